@@ -1,0 +1,714 @@
+// =============================================================================
+// measure_tests.cpp    Known-answer tests for bobriq-measure
+// =============================================================================
+
+#include "measure.hpp"
+#include "wrdata.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <sys/wait.h>
+
+using namespace bobriq;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+// ---- checks ------------------------------------------------------------------
+
+int failures = 0;
+
+void check(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::cout << "FAIL: " << what << '\n';
+        ++failures;
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what)
+{
+    const bool ok = std::fabs(value - expected) <= tolerance;
+    std::cout << (ok ? "ok    " : "FAIL  ") << what << ": " << value << " (expected " << expected << " +- "
+              << tolerance << ")\n";
+    if (!ok)
+        ++failures;
+}
+
+void check_throws(const std::function<void()>& action, const std::string& fragment, const std::string& what)
+{
+    try {
+        action();
+    } catch (const MeasureError& error) {
+        const bool ok = std::string(error.what()).find(fragment) != std::string::npos;
+        std::cout << (ok ? "ok    " : "FAIL  ") << what << ": " << error.what() << '\n';
+        if (!ok)
+            ++failures;
+        return;
+    }
+    std::cout << "FAIL  " << what << ": no error raised\n";
+    ++failures;
+}
+
+// ---- synthetic waveforms -----------------------------------------------------
+
+struct Trace {
+    Samples time;
+    Samples value;
+};
+
+// Piecewise-linear clock with a rise and fall of 20 ps, centred on each given
+// rising-edge time, so that the crossing of vdd/2 is exact under linear
+// interpolation. Filler points every 7 ps keep the grid uneven.
+Trace make_clock(const Samples& rising, double high_time, double stop, double vdd = 0.7)
+{
+    const double ramp = 20 * ps;
+    Samples corner_time{0.0};
+    Samples corner_value{0.0};
+    for (double edge : rising) {
+        const double fall = edge + high_time;
+        for (auto [t, v] : {std::pair{edge - ramp / 2, 0.0}, std::pair{edge + ramp / 2, vdd},
+                            std::pair{fall - ramp / 2, vdd}, std::pair{fall + ramp / 2, 0.0}}) {
+            corner_time.push_back(t);
+            corner_value.push_back(v);
+        }
+    }
+    corner_time.push_back(stop);
+    corner_value.push_back(0.0);
+
+    Trace trace;
+    trace.time = corner_time;
+    for (double t = 0.0; t < stop; t += 7 * ps)
+        trace.time.push_back(t);
+    std::sort(trace.time.begin(), trace.time.end());
+    trace.time.erase(std::unique(trace.time.begin(), trace.time.end()), trace.time.end());
+    for (double t : trace.time)
+        trace.value.push_back(interpolate(corner_time, corner_value, t));
+    return trace;
+}
+
+Samples regular_edges(double first, double period, int count)
+{
+    Samples edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(first + period * k);
+    return edges;
+}
+
+Trace sampled(double stop, double step, const std::function<double(double)>& signal)
+{
+    Trace trace;
+    const long points = std::lround(stop / step);
+    for (long j = 0; j <= points; ++j) {
+        const double t = step * static_cast<double>(j);
+        trace.time.push_back(t);
+        trace.value.push_back(signal(t));
+    }
+    return trace;
+}
+
+void write_wrdata(const std::string& path, const Trace& first, const std::string& first_name,
+                  const Trace* second = nullptr, const std::string& second_name = "")
+{
+    std::ofstream file(path);
+    file << " time            " << first_name;
+    if (second)
+        file << "  " << second_name;
+    file << '\n';
+    char row[128];
+    for (size_t i = 0; i < first.time.size(); ++i) {
+        std::snprintf(row, sizeof row, " %.12e  %.12e", first.time[i], first.value[i]);
+        file << row;
+        if (second) {
+            std::snprintf(row, sizeof row, "  %.12e", interpolate(second->time, second->value, first.time[i]));
+            file << row;
+        }
+        file << " \n";
+    }
+}
+
+// ---- running the tool --------------------------------------------------------
+
+struct ToolRun {
+    int status = -1;
+    std::string out;
+    std::string err;
+};
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+ToolRun run_tool(const std::vector<std::string>& args)
+{
+    std::string command = "'" MEASURE_TOOL "'";
+    for (const auto& arg : args)
+        command += " '" + arg + "'";
+    command += " >tool_stdout.txt 2>tool_stderr.txt";
+    std::cout << "run   " << command << '\n';
+
+    ToolRun run;
+    const int status = std::system(command.c_str());
+    run.status = (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
+    run.out = read_text("tool_stdout.txt");
+    run.err = read_text("tool_stderr.txt");
+    std::cout << run.out << run.err;
+    return run;
+}
+
+double figure(const std::string& out, const std::string& name)
+{
+    std::istringstream lines(out);
+    std::string line;
+    const std::string prefix = name + " = ";
+    while (std::getline(lines, line))
+        if (line.compare(0, prefix.size(), prefix) == 0)
+            return std::stod(line.substr(prefix.size()));
+    check(false, "figure " + name + " printed");
+    return std::nan("");
+}
+
+std::string case_file(const std::string& name)
+{
+    return std::string(MEASURE_CASES) + "/" + name;
+}
+
+void expect_file_error(const std::vector<std::string>& args, const std::string& file, const std::string& fragment)
+{
+    const ToolRun run = run_tool(args);
+    check(run.status != 0, "non-zero exit");
+    check(run.out.empty(), "no figure on stdout");
+    check(run.err.find(file) != std::string::npos, "message names the file");
+    check(run.err.find(fragment) != std::string::npos, "message contains '" + fragment + "'");
+    check(std::count(run.err.begin(), run.err.end(), '\n') == 1, "message is one line");
+}
+
+// ---- edges and frequency -----------------------------------------------------
+
+void edges_interpolated()
+{
+    const Samples time{0.0, 10 * ps, 20 * ps, 30 * ps, 40 * ps, 50 * ps};
+    const Samples value{0.0, 1.0, 0.0, 0.3, 0.2, 0.5};
+    const Samples edges = rising_edges(time, value, 0.3);
+    check(edges.size() == 3, "three rising crossings of 0.3");
+    if (edges.size() == 3) {
+        check_near(edges[0] / ps, 3.0, 1e-9, "first edge (ps)");
+        check_near(edges[1] / ps, 30.0, 1e-9, "edge landing on a sample (ps)");
+        check_near(edges[2] / ps, 43.3333333333, 1e-6, "third edge (ps)");
+    }
+
+    const Samples high_start{0.7, 0.7, 0.0, 0.0};
+    check(rising_edges(Samples{0, 1, 2, 3}, high_start, 0.35).empty(), "a record starting high has no edge");
+}
+
+void freq_square()
+{
+    const Trace clock = make_clock(regular_edges(50 * ps, 200 * ps, 40), 100 * ps, 8.1 * ns);
+    check_near(frequency(rising_edges(clock.time, clock.value, 0.35), 0) / 1e9, 5.0, 1e-9, "5 GHz square (GHz)");
+}
+
+void freq_skip()
+{
+    // Three cycles at 4 GHz, then 5 GHz.
+    Samples edges = regular_edges(50 * ps, 250 * ps, 4);
+    for (double t : regular_edges(edges.back() + 200 * ps, 200 * ps, 30))
+        edges.push_back(t);
+    const Trace clock = make_clock(edges, 100 * ps, 7.2 * ns);
+    const Samples found = rising_edges(clock.time, clock.value, 0.35);
+    check_near(frequency(found, 3) / 1e9, 5.0, 1e-9, "skip 3 leaves 5 GHz (GHz)");
+    check(std::fabs(frequency(found, 0) / 1e9 - 5.0) > 0.01, "skip 0 includes the 4 GHz cycles");
+    check_throws([&] { frequency(found, 33); }, "too few rising edges", "skip past the record");
+}
+
+// ---- divider -----------------------------------------------------------------
+
+// A divide-by-17 pair at 5 GHz. The output lags its input edge by 30 ps and
+// its first period holds only 5 input edges, as after a start-up.
+struct DividerPair {
+    Samples in;
+    Samples out;
+};
+
+DividerPair divider_17()
+{
+    DividerPair pair;
+    pair.in = regular_edges(100 * ps, 200 * ps, 17 * 12);
+    pair.out.push_back(pair.in[0] + 30 * ps);
+    for (size_t k = 5; k < pair.in.size(); k += 17)
+        pair.out.push_back(pair.in[k] + 30 * ps);
+    return pair;
+}
+
+DivideResult run_divide(const DividerPair& pair, int ratio, int skip)
+{
+    const double stop = pair.in.back() + 400 * ps;
+    const Trace in = make_clock(pair.in, 100 * ps, stop);
+    const Trace out = make_clock(pair.out, 2 * 200 * ps, stop);
+    return check_divide(rising_edges(in.time, in.value, 0.35), rising_edges(out.time, out.value, 0.35), ratio, skip);
+}
+
+void divide_17_clean()
+{
+    const DividerPair pair = divider_17();
+    const DivideResult result = run_divide(pair, 17, 1);
+    check(result.ok, "divide by 17 passes after skipping the start-up period");
+    check(result.periods == static_cast<int>(pair.out.size()) - 2, "complete periods after skip");
+    check(!run_divide(pair, 17, 0).ok, "the 5-edge start-up period fails without skip");
+}
+
+void divide_17_missing_input_edge()
+{
+    DividerPair pair = divider_17();
+    pair.in.erase(pair.in.begin() + 100);
+    const DivideResult result = run_divide(pair, 17, 1);
+    check(!result.ok, "one missing input edge fails");
+    check(std::count(result.counts.begin(), result.counts.end(), 16) == 1, "exactly one period holds 16");
+}
+
+void divide_17_missing_output_edge()
+{
+    DividerPair pair = divider_17();
+    pair.out.erase(pair.out.begin() + 6);
+    const DivideResult result = run_divide(pair, 17, 1);
+    check(!result.ok, "one missing output edge fails");
+    check(std::count(result.counts.begin(), result.counts.end(), 34) == 1, "exactly one period holds 34");
+}
+
+void divide_wrong_ratio()
+{
+    const DividerPair pair = divider_17();
+    check(!run_divide(pair, 16, 1).ok, "ratio 16 fails on a divide by 17");
+    check(!run_divide(pair, 18, 1).ok, "ratio 18 fails on a divide by 17");
+}
+
+// ---- REF to DIV edge error ---------------------------------------------------
+
+// REF at 250 MHz. DIV lags by a large error for the first 20 cycles (settling),
+// then by 12.5 ps with a +-1.5 ps alternating wobble.
+struct ClockPair {
+    Samples ref;
+    Samples div;
+    double stop;
+};
+
+ClockPair locked_pair(const std::vector<double>& wobble)
+{
+    ClockPair pair;
+    pair.ref = regular_edges(1 * ns, 4 * ns, 40);
+    for (size_t k = 0; k < pair.ref.size(); ++k) {
+        const double error = k < 20 ? 300 * ps : 12.5 * ps + wobble[k % wobble.size()];
+        pair.div.push_back(pair.ref[k] + error);
+    }
+    pair.stop = pair.ref.back() + 3 * ns;
+    return pair;
+}
+
+EdgeErrorResult run_edge_error(const Samples& ref, const Samples& div, double stop, int cycles)
+{
+    const Trace ref_trace = make_clock(ref, 2 * ns, stop);
+    const Trace div_trace = make_clock(div, 2 * ns, stop);
+    return edge_error(rising_edges(ref_trace.time, ref_trace.value, 0.35),
+                      rising_edges(div_trace.time, div_trace.value, 0.35), 4 * ns, cycles, 0.0, stop);
+}
+
+void lock_offset_wobble()
+{
+    const ClockPair pair = locked_pair({1.5 * ps, -1.5 * ps});
+    const EdgeErrorResult result = run_edge_error(pair.ref, pair.div, pair.stop, 20);
+    check_near(result.peak_to_peak / ps, 3.0, 0.01, "lock_pp (ps)");
+    check_near(std::fabs(result.mean) / ps, 12.5, 0.01, "static phase (ps)");
+    check_near(result.mean / ps, 12.5, 0.01, "signed mean, DIV late (ps)");
+}
+
+void lock_swapped_sign()
+{
+    const ClockPair pair = locked_pair({1.5 * ps, -1.5 * ps});
+    const EdgeErrorResult result = run_edge_error(pair.div, pair.ref, pair.stop, 20);
+    check_near(result.mean / ps, -12.5, 0.01, "signed mean with REF and DIV swapped (ps)");
+    check_near(result.peak_to_peak / ps, 3.0, 0.01, "lock_pp unchanged by the swap (ps)");
+}
+
+void lock_wobble_order()
+{
+    // Unequal excursions (+3 and -1 ps) in both orders give the same 4 ps.
+    const std::vector<double> high_first{3 * ps, 0.0, 0.0, -1 * ps, 0.0};
+    const std::vector<double> low_first{-1 * ps, 0.0, 0.0, 3 * ps, 0.0};
+    const ClockPair first = locked_pair(high_first);
+    const ClockPair second = locked_pair(low_first);
+    check_near(run_edge_error(first.ref, first.div, first.stop, 20).peak_to_peak / ps, 4.0, 0.01,
+               "lock_pp, high excursion first (ps)");
+    check_near(run_edge_error(second.ref, second.div, second.stop, 20).peak_to_peak / ps, 4.0, 0.01,
+               "lock_pp, low excursion first (ps)");
+    check_near(run_edge_error(first.ref, first.div, first.stop, 20).mean / ps, 12.9, 0.01,
+               "mean with unequal excursions (ps)");
+}
+
+void lock_last_cycles()
+{
+    const ClockPair pair = locked_pair({1.5 * ps, -1.5 * ps});
+    const EdgeErrorResult settled = run_edge_error(pair.ref, pair.div, pair.stop, 20);
+    check(settled.errors.size() == 20, "twenty pairs in the window");
+    const EdgeErrorResult longer = run_edge_error(pair.ref, pair.div, pair.stop, 21);
+    check_near(longer.peak_to_peak / ps, 300.0 - 11.0, 0.01, "21 cycles reach back into the settling (ps)");
+    check_throws([&] { run_edge_error(pair.ref, pair.div, pair.stop, 45); }, "longer than the record",
+                 "window longer than the record");
+}
+
+// ---- reference spur ----------------------------------------------------------
+
+// A 5.0 GHz tone with PM at 250 MHz, index beta, and AM cos(wm t) of depth a.
+// Its spectrum is exact:
+//   carrier  J0(beta)
+//   upper    J1(beta) + a/2 (J0(beta) + J2(beta))
+//   lower   -J1(beta) + a/2 (J0(beta) + J2(beta))
+// For beta = 0.02: J0 = 0.99990000, J1 = 0.0099995000, J2 = 0.0000499983.
+// The first 4 reference cycles carry a 4 GHz tone that the window must skip.
+constexpr double carrier_hz = 5.0e9;
+constexpr double fref = 250e6;
+constexpr int spur_cycles = 8;
+
+SpurResult run_pm_tone(double beta, double depth)
+{
+    const double lead = 4 / fref;
+    const double stop = lead + spur_cycles / fref;
+    const Trace tone = sampled(stop, 1 * ps, [&](double t) {
+        if (t < lead)
+            return 0.35 + 0.3 * std::cos(2 * pi * 4.0e9 * t + 0.5 * std::sin(2 * pi * fref * t));
+        const double phase = 2 * pi * carrier_hz * t + beta * std::sin(2 * pi * fref * t);
+        return 0.35 + 0.3 * (1 + depth * std::cos(2 * pi * fref * t)) * std::cos(phase);
+    });
+    return reference_spur(tone.time, tone.value, 0.35, fref, spur_cycles);
+}
+
+double db(double ratio)
+{
+    return 20 * std::log10(std::fabs(ratio));
+}
+
+void spur_pm_bessel()
+{
+    const double beta = 0.02;
+    const double expected = db(std::cyl_bessel_j(1.0, beta) / std::cyl_bessel_j(0.0, beta));
+    check_near(expected, -39.99957, 1e-4, "J1/J0 at beta 0.02 (dBc)");
+
+    const SpurResult result = run_pm_tone(beta, 0.0);
+    check_near(result.spur_dbc, expected, 0.1, "PM sideband (dBc)");
+    check_near(result.lower_dbc, result.upper_dbc, 0.01, "PM sidebands equal (dB)");
+    check_near(result.carrier_hz / 1e9, 5.0, 1e-9, "carrier (GHz)");
+}
+
+void check_am_tone(double depth)
+{
+    const double beta = 0.02;
+    const double j0 = std::cyl_bessel_j(0.0, beta);
+    const double j1 = std::cyl_bessel_j(1.0, beta);
+    const double j2 = std::cyl_bessel_j(2.0, beta);
+    const double upper = db((j1 + depth / 2 * (j0 + j2)) / j0);
+    const double lower = db((-j1 + depth / 2 * (j0 + j2)) / j0);
+
+    const SpurResult result = run_pm_tone(beta, depth);
+    check_near(result.upper_dbc, upper, 0.1, "upper sideband (dBc)");
+    check_near(result.lower_dbc, lower, 0.1, "lower sideband (dBc)");
+    check(std::fabs(upper - lower) > 6.0, "sidebands differ by more than 6 dB");
+    check_near(result.spur_dbc, std::max(upper, lower), 0.1, "spur is the larger sideband (dBc)");
+}
+
+void spur_am_upper_larger()
+{
+    check_am_tone(+0.01);
+}
+
+void spur_am_lower_larger()
+{
+    check_am_tone(-0.01);
+}
+
+void spur_clean_square()
+{
+    const double stop = 12 / fref;
+    const Trace clock = make_clock(regular_edges(50 * ps, 200 * ps, static_cast<int>(std::lround(stop / (200 * ps)))),
+                                   100 * ps, stop);
+    const SpurResult result = reference_spur(clock.time, clock.value, 0.35, fref, spur_cycles);
+    check_near(result.carrier_hz / 1e9, 5.0, 1e-9, "square carrier (GHz)");
+    check(result.spur_dbc < -100.0, "clean square has no reference spur");
+    std::cout << "      spur_dbc " << result.spur_dbc << "\n";
+}
+
+void spur_square_jitter()
+{
+    // Edges displaced by A sin(wm t) give the fundamental a PM index of wc A.
+    const double displacement = 0.5 * ps;
+    const double beta = 2 * pi * carrier_hz * displacement;
+    const double expected = db(std::cyl_bessel_j(1.0, beta) / std::cyl_bessel_j(0.0, beta));
+
+    const double stop = 12 / fref;
+    Samples edges;
+    for (double t = 50 * ps; t < stop; t += 200 * ps)
+        edges.push_back(t + displacement * std::sin(2 * pi * fref * t));
+    Trace clock = make_clock(edges, 100 * ps, stop);
+    const SpurResult result = reference_spur(clock.time, clock.value, 0.35, fref, spur_cycles);
+    check_near(result.spur_dbc, expected, 0.1, "square with 0.5 ps sinusoidal edge shift (dBc)");
+}
+
+// ---- supply power ------------------------------------------------------------
+
+// 1 mA steady plus a 10 mA trapezoid of 100 ps area-width each 4 ns, drawn
+// from the supply (negative branch current), after three cycles of 50 mA
+// start-up. The mean is 1.25 mA, or 0.875 mW at 0.7 V.
+Trace supply_current(double sign)
+{
+    const double period = 4 * ns;
+    Samples corner_time{0.0, 12 * ns - 1 * ps};
+    Samples corner_value{-50e-3, -50e-3};
+    for (int k = 3; k < 12; ++k) {
+        const double t = period * k + 1.3 * ns;
+        for (auto [at, i] : {std::pair{t - 1.3 * ns, -1e-3}, std::pair{t, -1e-3}, std::pair{t + 20 * ps, -11e-3},
+                             std::pair{t + 100 * ps, -11e-3}, std::pair{t + 120 * ps, -1e-3}}) {
+            corner_time.push_back(at);
+            corner_value.push_back(i);
+        }
+    }
+    corner_time.push_back(12 * period);
+    corner_value.push_back(-1e-3);
+
+    Trace trace;
+    trace.time = corner_time;
+    for (double t = 0.0; t < 12 * period; t += 13 * ps)
+        trace.time.push_back(t);
+    std::sort(trace.time.begin(), trace.time.end());
+    trace.time.erase(std::unique(trace.time.begin(), trace.time.end()), trace.time.end());
+    for (double t : trace.time)
+        trace.value.push_back(sign * interpolate(corner_time, corner_value, t));
+    return trace;
+}
+
+void power_pulse()
+{
+    const Trace current = supply_current(+1.0);
+    check_near(mean_power(current.time, current.value, 0.7, 4 * ns, 5) * 1e3, 0.875, 1e-9, "5 cycles (mW)");
+    check_near(mean_power(current.time, current.value, 0.7, 4 * ns, 9) * 1e3, 0.875, 1e-9, "9 cycles (mW)");
+}
+
+void power_sign()
+{
+    const Trace current = supply_current(-1.0);
+    check_near(mean_power(current.time, current.value, 0.7, 4 * ns, 5) * 1e3, -0.875, 1e-9,
+               "source absorbing power reads negative (mW)");
+}
+
+void power_window()
+{
+    const Trace current = supply_current(+1.0);
+    check(mean_power(current.time, current.value, 0.7, 4 * ns, 10) * 1e3 > 1.0, "10 cycles reach the start-up");
+    check_throws([&] { mean_power(current.time, current.value, 0.7, 4 * ns, 13); }, "longer than the record",
+                 "window longer than the record");
+}
+
+// ---- reader ------------------------------------------------------------------
+
+void reader_scale_per_vector()
+{
+    const std::string text =
+        " time        v(a)        time        i(vdd)\n"
+        " 0.0e+00     0.0         0.0e+00     -1.0e-3\n"
+        " 1.0e-12     0.5         1.0e-12     -2.0e-3\n"
+        " 2.0e-12     0.7         2.0e-12     -3.0e-3\n";
+    const Waveform wave = parse_wrdata(text, "inline");
+    check(wave.names == std::vector<std::string>{"v(a)", "i(vdd)"}, "names without the repeated scale");
+    check(wave.column("a") == Samples{0.0, 0.5, 0.7}, "bare node name finds v(a)");
+    check(wave.column("i(vdd)") == Samples{-1e-3, -2e-3, -3e-3}, "current column");
+
+    const std::string disagree =
+        " time  v(a)  time  v(b)\n"
+        " 0.0   0.0   0.0   0.0\n"
+        " 1.0   0.5   1.5   0.5\n";
+    check_throws([&] { parse_wrdata(disagree, "inline"); }, "scale columns disagree", "scale columns disagree");
+
+    const std::string backwards =
+        " time  v(a)\n"
+        " 0.0   0.0\n"
+        " 2.0   0.5\n"
+        " 1.0   0.5\n";
+    check_throws([&] { parse_wrdata(backwards, "inline"); }, "time goes backwards", "time goes backwards");
+
+    check_throws([&] { parse_wrdata(" time v(a)\n 0.0 nan\n 1.0 0.0\n", "inline"); }, "line 2", "nan rejected");
+}
+
+// ---- command line ------------------------------------------------------------
+
+void cli_freq_file()
+{
+    const Trace clock = make_clock(regular_edges(50 * ps, 200 * ps, 40), 100 * ps, 8.1 * ns);
+    write_wrdata("measure_clock_5g.txt", clock, "v(clk_i)");
+    const ToolRun run = run_tool({"freq", "measure_clock_5g.txt", "--signal", "v(clk_i)", "--level", "0.35"});
+    check(run.status == 0, "exit 0");
+    check_near(figure(run.out, "f_ghz"), 5.0, 1e-6, "f_ghz");
+}
+
+void cli_lock_file()
+{
+    const ClockPair pair = locked_pair({1.5 * ps, -1.5 * ps});
+    const Trace ref = make_clock(pair.ref, 2 * ns, pair.stop);
+    const Trace div = make_clock(pair.div, 2 * ns, pair.stop);
+    write_wrdata("measure_lock_pair.txt", ref, "v(ref)", &div, "v(div)");
+    const ToolRun run = run_tool({"lock", "measure_lock_pair.txt", "--ref", "v(ref)", "--div", "v(div)", "--level",
+                                  "0.35", "--period", "4n", "--cycles", "20"});
+    check(run.status == 0, "exit 0");
+    check_near(figure(run.out, "lock_pp_ps"), 3.0, 0.01, "lock_pp_ps");
+    check_near(figure(run.out, "static_phase_ps"), 12.5, 0.01, "static_phase_ps");
+    check_near(figure(run.out, "phase_mean_ps"), 12.5, 0.01, "phase_mean_ps");
+}
+
+void cli_ngspice_clock()
+{
+    // ngspice output of measure_ngspice_clock.cir: REF edges at 509 and
+    // 1509 ps, DIV edges 11 and 13 ps later.
+    const std::string file = case_file("measure_ngspice_clock.txt");
+    ToolRun run = run_tool({"lock", file, "--ref", "ref", "--div", "v(div)", "--level", "0.3", "--period", "1e-9",
+                            "--cycles", "2"});
+    check(run.status == 0, "lock exit 0");
+    check_near(figure(run.out, "lock_pp_ps"), 2.0, 0.01, "lock_pp_ps");
+    check_near(figure(run.out, "phase_mean_ps"), 12.0, 0.01, "phase_mean_ps");
+
+    run = run_tool({"freq", file, "--signal", "v(ref)", "--level", "0.3"});
+    check(run.status == 0, "freq exit 0");
+    check_near(figure(run.out, "f_ghz"), 1.0, 1e-6, "f_ghz");
+
+    run = run_tool({"edges", file, "--signal", "v(ref)", "--level", "0.3"});
+    check(run.status == 0, "edges exit 0");
+    check(std::count(run.out.begin(), run.out.end(), '\n') == 2, "two REF edges");
+    check_near(figure(run.out, "edge") / ps, 509.0, 0.001, "first REF edge (ps)");
+}
+
+void cli_missing_file()
+{
+    expect_file_error({"freq", "measure_no_such_file.txt", "--signal", "v(a)", "--level", "0.35"},
+                      "measure_no_such_file.txt", "cannot open file");
+}
+
+void cli_no_header()
+{
+    const std::string file = case_file("measure_noheader.txt");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.3"}, file, "no header line");
+}
+
+void cli_garbled_number()
+{
+    const std::string file = case_file("measure_garbled.txt");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.3"}, file,
+                      "garbled number '3.2000000Oe-11' on line 10");
+}
+
+void cli_ragged_row()
+{
+    const std::string file = case_file("measure_ragged.txt");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.3"}, file, "ragged row on line 7");
+}
+
+void cli_truncated_line()
+{
+    const std::string file = case_file("measure_truncated.txt");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.3"}, file, "truncated last line");
+}
+
+void cli_unknown_vector()
+{
+    const std::string file = case_file("measure_ngspice_clock.txt");
+    expect_file_error({"freq", file, "--signal", "v(nope)", "--level", "0.3"}, file, "no vector 'v(nope)'");
+}
+
+void cli_too_few_edges()
+{
+    const std::string file = case_file("measure_ngspice_clock.txt");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.3", "--skip", "1"}, file,
+                      "too few rising edges");
+    expect_file_error({"freq", file, "--signal", "v(ref)", "--level", "0.9"}, file, "too few rising edges");
+}
+
+void cli_window_too_long()
+{
+    const std::string file = case_file("measure_ngspice_clock.txt");
+    expect_file_error({"lock", file, "--ref", "v(ref)", "--div", "v(div)", "--level", "0.3", "--period", "1n",
+                       "--cycles", "3"},
+                      file, "longer than the record");
+    expect_file_error({"spur", file, "--signal", "v(ref)", "--level", "0.3", "--fref", "250meg", "--cycles", "1"},
+                      file, "longer than the record");
+}
+
+// ---- case table --------------------------------------------------------------
+
+const std::map<std::string, void (*)()> cases = {
+    {"edges_interpolated",            edges_interpolated},
+    {"freq_square",                   freq_square},
+    {"freq_skip",                     freq_skip},
+    {"divide_17_clean",               divide_17_clean},
+    {"divide_17_missing_input_edge",  divide_17_missing_input_edge},
+    {"divide_17_missing_output_edge", divide_17_missing_output_edge},
+    {"divide_wrong_ratio",            divide_wrong_ratio},
+    {"lock_offset_wobble",            lock_offset_wobble},
+    {"lock_swapped_sign",             lock_swapped_sign},
+    {"lock_wobble_order",             lock_wobble_order},
+    {"lock_last_cycles",              lock_last_cycles},
+    {"spur_pm_bessel",                spur_pm_bessel},
+    {"spur_am_upper_larger",          spur_am_upper_larger},
+    {"spur_am_lower_larger",          spur_am_lower_larger},
+    {"spur_clean_square",             spur_clean_square},
+    {"spur_square_jitter",            spur_square_jitter},
+    {"power_pulse",                   power_pulse},
+    {"power_sign",                    power_sign},
+    {"power_window",                  power_window},
+    {"reader_scale_per_vector",       reader_scale_per_vector},
+    {"cli_freq_file",                 cli_freq_file},
+    {"cli_lock_file",                 cli_lock_file},
+    {"cli_ngspice_clock",             cli_ngspice_clock},
+    {"cli_missing_file",              cli_missing_file},
+    {"cli_no_header",                 cli_no_header},
+    {"cli_garbled_number",            cli_garbled_number},
+    {"cli_ragged_row",                cli_ragged_row},
+    {"cli_truncated_line",            cli_truncated_line},
+    {"cli_unknown_vector",            cli_unknown_vector},
+    {"cli_too_few_edges",             cli_too_few_edges},
+    {"cli_window_too_long",           cli_window_too_long},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc == 2 && std::string(argv[1]) == "--list") {
+        for (const auto& entry : cases)
+            std::cout << entry.first << '\n';
+        return 0;
+    }
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::cerr << "usage: measure_tests CASE | --list\n";
+        return 2;
+    }
+
+    // An exception from the code under test is a failure, never a skip.
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cout << "FAIL: unexpected error: " << error.what() << '\n';
+        ++failures;
+    }
+    std::cout << (failures ? "FAILED " : "PASSED ") << argv[1] << '\n';
+    return failures ? 1 : 0;
+}
