@@ -1,4 +1,5 @@
 Clock pair for the bobriq-measure reader tests
+* Generator of measure_ngspice_clock.txt: run `ngspice -b measure_ngspice_clock.cir` here.
 
 * ---- sources -----------------------------------------------------------------
 * DIV runs 2 ps a cycle slow, so its edge error steps from 11 ps to 13 ps.
