@@ -1,0 +1,23 @@
+* =============================================================================
+* ring_dut.sp    Ring, buffers and their loads for ring benches
+* =============================================================================
+
+* ---- bias and ring -----------------------------------------------------------
+Xbias   vdd   0    nbias  pbias  bias
+Xvco    vdd   0    pbias  vctrl  band3 band2 band1 band0  p0 n0 p1 n1 p2 n2 p3 n3  vco
+Xbuf    vdd   0    p0 n0 p1 n1 p2 n2 p3 n3  clk_i clk_q clk_ib clk_qb  tap  outbuf
+
+* ---- serializer clock inputs -------------------------------------------------
+Cser_i   clk_i   0  {5f*cscale}
+Cser_q   clk_q   0  {5f*cscale}
+Cser_ib  clk_ib  0  {5f*cscale}
+Cser_qb  clk_qb  0  {5f*cscale}
+Xser_i   0  vddl  clk_i   ser_i   INVx4_ASAP7_75t_R
+Xser_q   0  vddl  clk_q   ser_q   INVx4_ASAP7_75t_R
+Xser_ib  0  vddl  clk_ib  ser_ib  INVx4_ASAP7_75t_R
+Xser_qb  0  vddl  clk_qb  ser_qb  INVx4_ASAP7_75t_R
+
+* ---- divider path ------------------------------------------------------------
+* The divider runs at N = 16 so that its first cell loads the tap as in the loop.
+Xdivbuf  vdd  0  tap    div_in  divbuf
+Xdiv     vdd  0  div_in  0 0 0 0  div_out  div_tap8  div

@@ -1,0 +1,182 @@
+#!/usr/bin/env bash
+# =============================================================================
+# ring_table.sh    Ring frequency per band and control voltage
+# usage: ring_table.sh OUTDIR "BANDS" "VCTRLS"   prints "band vctrl f_ghz"
+# =============================================================================
+
+set -u
+
+outdir=${1:?usage: ring_table.sh OUTDIR "BANDS" "VCTRLS"}
+bands=${2:?no band list given}
+vctrls=${3:?no vctrl list given}
+
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(cd "$here/.." && pwd)
+measure=$root/build/model/bobriq-measure
+dut=$here/ring_dut.sp
+jobs=${RING_JOBS:-1}    # points run side by side
+
+# ---- checks ------------------------------------------------------------------
+fail() { echo "ring_table: $*" >&2; exit 1; }
+
+for var in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
+    [ -n "${!var:-}" ] || fail "$var is not set"
+done
+[ -f "$SIGNOFF_HEADER" ]  || fail "missing header $SIGNOFF_HEADER"
+[ -f "$SIGNOFF_NETLIST" ] || fail "missing netlist $SIGNOFF_NETLIST"
+[ -f "$dut" ]             || fail "missing $dut"
+[ -x "$measure" ]         || fail "missing $measure (build model/ first)"
+command -v ngspice >/dev/null || fail "ngspice not found"
+for band in $bands; do
+    [[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 15 ] || fail "bad band '$band'"
+done
+for vctrl in $vctrls; do
+    [[ $vctrl =~ ^[0-9]*\.?[0-9]+$ ]] || fail "bad vctrl '$vctrl'"
+done
+mkdir -p "$outdir" || fail "cannot make $outdir"
+outdir=$(cd "$outdir" && pwd)
+
+# ---- timing ------------------------------------------------------------------
+# The window and step follow a typical period that grows with the band code,
+# scaled by the process corner. The window holds about 10 cycles and the step
+# stays under 1/50 of a cycle for a ring 15% faster than the estimate. The step
+# is also held under a corner cap, because with an on band switch longer steps
+# stop with a timestep error (at 4 ps at ff, 5 ps at tt and 8 ps at ss).
+skip=2
+count=6
+case ${SIGNOFF_PROCESS:-tt} in
+    ss) speed=0.6  cap=4 ;;
+    ff) speed=1.45 cap=2 ;;
+    *)  speed=1.0  cap=3 ;;
+esac
+period_ps() { awk -v b="$1" -v s="$speed" 'BEGIN { printf "%.1f", 111 * (1 + 0.19 * b) / s }'; }
+
+# ---- one point ---------------------------------------------------------------
+run_point() {
+    local band=$1 vctrl=$2 dir=$3 stretch=$4 shrink=$5 attempt=$6
+    local period tstop tmax bits k
+    period=$(period_ps "$band")
+    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 150 + 10.5 * p * s }')
+    tmax=$(awk -v p="$period" -v s="$shrink" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / s }')
+    bits=()
+    for k in 3 2 1 0; do
+        if (( (band >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
+    done
+
+    mkdir -p "$dir"
+    printf 'osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ng_nomodcheck\n' \
+        > "$dir/.spiceinit"
+    cat > "$dir/deck.sp" <<EOF
+Ring frequency at band $band, vctrl $vctrl V
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$dut"
+
+* ---- supplies and controls ---------------------------------------------------
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vctrl   vctrl  0  $vctrl
+Vband3  band3  0  ${bits[0]}
+Vband2  band2  0  ${bits[1]}
+Vband1  band1  0  ${bits[2]}
+Vband0  band0  0  ${bits[3]}
+
+* ---- analysis ----------------------------------------------------------------
+* The operating point is solved with the ring nodes held in a travelling state
+* and then released, so the ring runs at once and the bias has already settled.
+* rshunt gives the divider's dynamic nodes a DC path for that operating point.
+.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
+.options method=trap xmu=0.4 rshunt=1e10
+.tran 1p $tstop 0 $tmax
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ring.dat v(clk_i)
+rusage everything
+.endc
+.end
+EOF
+    rm -f "$dir/ring.dat"
+    (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
+        echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
+}
+
+# ---- log check and measurement -----------------------------------------------
+log_error() {
+    grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal|not found|cannot' "$1"
+}
+
+measure_point() {
+    local dir=$1
+    "$measure" edges "$dir/ring.dat" --signal 'v(clk_i)' --level "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+        > "$dir/edges.txt" 2> "$dir/measure.err" || return 1
+    awk -v skip=$skip -v count=$count '
+        /^edge = / { t[++n] = $3 }
+        END {
+            if (n < skip + count + 1) exit 1
+            printf "%.4f\n", count / (t[skip + count + 1] - t[skip + 1]) / 1e9
+        }' "$dir/edges.txt"
+}
+
+solve_point() {
+    local band=$1 vctrl=$2
+    local dir="$outdir/ring_b${band}_v${vctrl}"
+    local stretch=1 shrink=1 attempt freq err
+
+    rm -rf "$dir"
+
+    # A point that ends short of edges is run again with twice the window, and
+    # one that hits a timestep error again with half the step.
+    for attempt in 1 2 3; do
+        run_point "$band" "$vctrl" "$dir" "$stretch" "$shrink" "$attempt"
+        err=$(log_error "$dir/log.$attempt")
+        if [ -n "$err" ] || [ ! -s "$dir/ring.dat" ]; then
+            shrink=$((shrink * 2))
+            continue
+        fi
+        if freq=$(measure_point "$dir"); then
+            echo "$band $vctrl $freq" > "$dir/result"
+            return 0
+        fi
+        stretch=$((stretch * 2))
+    done
+    echo "ring_table: band $band vctrl $vctrl failed in $dir: ${err:-too few edges}" >&2
+    return 1
+}
+
+# ---- sweep -------------------------------------------------------------------
+status=0
+points=()
+for band in $bands; do
+    for vctrl in $vctrls; do
+        points+=("$band $vctrl")
+    done
+done
+
+running=0
+for point in "${points[@]}"; do
+    solve_point $point &
+    running=$((running + 1))
+    if [ "$running" -ge "$jobs" ]; then
+        wait -n || status=1
+        running=$((running - 1))
+    fi
+done
+while [ "$running" -gt 0 ]; do
+    wait -n || status=1
+    running=$((running - 1))
+done
+
+# ---- table -------------------------------------------------------------------
+for point in "${points[@]}"; do
+    set -- $point
+    result="$outdir/ring_b$1_v$2/result"
+    if [ -s "$result" ]; then
+        cat "$result"
+    else
+        status=1
+    fi
+done
+exit $status

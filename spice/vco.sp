@@ -1,0 +1,216 @@
+* =============================================================================
+* vco.sp    Four-stage pseudo-differential ring, 16 bands
+* =============================================================================
+
+.subckt vco vdd vss pbias vctrl band3 band2 band1 band0 p0 n0 p1 n1 p2 n2 p3 n3
+.param fin_area=9.18e-16 fin_perim=54e-9 sd_perim=68e-9
+
+* ---- supply header ----------------------------------------------------------
+* The header is 128 bias units (about 2.1 mA at tt) and is left well above the
+* ring's own demand, so it starves the ring only lightly.
+Nhdr      vr      pbias   vdd   vdd  pmos_slvt  l=60n  nfin=1024 asej={1024*fin_area} adej={1024*fin_area} psej={1024*fin_perim+sd_perim} pdej={1024*fin_perim+sd_perim}  $ 128 x bias unit
+
+* ---- main inverters ---------------------------------------------------------
+* p0 to p3 and n0 to n3 are chains, and the wrap is crossed (p3 drives n0).
+* Minimum length is kept here because twice the length leaves band 0 near
+* 4.5 GHz at the window top at ss.
+Nmn_p1    p1      p0      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}  $ slvt for band-0 speed at ss
+Nmp_p1    p1      p0      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_p2    p2      p1      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_p2    p2      p1      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_p3    p3      p2      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_p3    p3      p2      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_n0    n0      p3      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_n0    n0      p3      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_n1    n1      n0      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_n1    n1      n0      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_n2    n2      n1      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_n2    n2      n1      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_n3    n3      n2      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_n3    n3      n2      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmn_p0    p0      n3      vss   vss  nmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+Nmp_p0    p0      n3      vr    vdd  pmos_slvt  l=20n  nfin=12   asej={12*fin_area} adej={12*fin_area} psej={12*fin_perim+sd_perim} pdej={12*fin_perim+sd_perim}
+
+* ---- cross-coupled inverters ------------------------------------------------
+* The eight main inverters form one even loop, which can latch with p0 = n0
+* high, p1 = n1 low and so on. Only these inverters oppose that state. At half
+* the main inverter (6 fins) it still holds at every corner, so they are sized
+* at 5/6 (10 fins against 12), which breaks it at every corner, band and vctrl.
+Nxn_n0    n0      p0      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_n0    n0      p0      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_p0    p0      n0      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_p0    p0      n0      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_n1    n1      p1      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_n1    n1      p1      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_p1    p1      n1      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_p1    p1      n1      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_n2    n2      p2      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_n2    n2      p2      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_p2    p2      n2      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_p2    p2      n2      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_n3    n3      p3      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_n3    n3      p3      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxn_p3    p3      n3      vss   vss  nmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+Nxp_p3    p3      n3      vr    vdd  pmos_slvt  l=20n  nfin=10   asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}
+
+* ---- band capacitors --------------------------------------------------------
+* A set bit lands its capacitor on the node, so frequency falls with the code.
+* The three low bits sit a few percent above binary because the wire load on
+* an open switch node is a larger share of a small capacitor.
+Cb0_p0    p0      s0_p0   {2.2f*cscale}
+Cb1_p0    p0      s1_p0   {4.3f*cscale}
+Cb2_p0    p0      s2_p0   {8.45f*cscale}
+Cb3_p0    p0      s3_p0   {16.8f*cscale}
+Cb0_n0    n0      s0_n0   {2.2f*cscale}
+Cb1_n0    n0      s1_n0   {4.3f*cscale}
+Cb2_n0    n0      s2_n0   {8.45f*cscale}
+Cb3_n0    n0      s3_n0   {16.8f*cscale}
+Cb0_p1    p1      s0_p1   {2.2f*cscale}
+Cb1_p1    p1      s1_p1   {4.3f*cscale}
+Cb2_p1    p1      s2_p1   {8.45f*cscale}
+Cb3_p1    p1      s3_p1   {16.8f*cscale}
+Cb0_n1    n1      s0_n1   {2.2f*cscale}
+Cb1_n1    n1      s1_n1   {4.3f*cscale}
+Cb2_n1    n1      s2_n1   {8.45f*cscale}
+Cb3_n1    n1      s3_n1   {16.8f*cscale}
+Cb0_p2    p2      s0_p2   {2.2f*cscale}
+Cb1_p2    p2      s1_p2   {4.3f*cscale}
+Cb2_p2    p2      s2_p2   {8.45f*cscale}
+Cb3_p2    p2      s3_p2   {16.8f*cscale}
+Cb0_n2    n2      s0_n2   {2.2f*cscale}
+Cb1_n2    n2      s1_n2   {4.3f*cscale}
+Cb2_n2    n2      s2_n2   {8.45f*cscale}
+Cb3_n2    n2      s3_n2   {16.8f*cscale}
+Cb0_p3    p3      s0_p3   {2.2f*cscale}
+Cb1_p3    p3      s1_p3   {4.3f*cscale}
+Cb2_p3    p3      s2_p3   {8.45f*cscale}
+Cb3_p3    p3      s3_p3   {16.8f*cscale}
+Cb0_n3    n3      s0_n3   {2.2f*cscale}
+Cb1_n3    n3      s1_n3   {4.3f*cscale}
+Cb2_n3    n3      s2_n3   {8.45f*cscale}
+Cb3_n3    n3      s3_n3   {16.8f*cscale}
+
+Ns0_p0    s0_p0   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}  $ fins follow the capacitor
+Ns1_p0    s1_p0   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_p0    s2_p0   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_p0    s3_p0   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_n0    s0_n0   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_n0    s1_n0   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_n0    s2_n0   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_n0    s3_n0   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_p1    s0_p1   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_p1    s1_p1   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_p1    s2_p1   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_p1    s3_p1   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_n1    s0_n1   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_n1    s1_n1   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_n1    s2_n1   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_n1    s3_n1   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_p2    s0_p2   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_p2    s1_p2   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_p2    s2_p2   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_p2    s3_p2   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_n2    s0_n2   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_n2    s1_n2   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_n2    s2_n2   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_n2    s3_n2   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_p3    s0_p3   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_p3    s1_p3   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_p3    s2_p3   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_p3    s3_p3   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ns0_n3    s0_n3   band0   vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Ns1_n3    s1_n3   band1   vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ns2_n3    s2_n3   band2   vss   vss  nmos_rvt   l=20n  nfin=32   asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Ns3_n3    s3_n3   band3   vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+
+* An open switch node would ride the ring swing down to about -0.35 V, turn
+* its switch on backwards and stall the simulator, so each is held near vdd
+* through a resistor far above the capacitor's reactance.
+Rp0_p0    s0_p0   vdd     {1meg*rscale}
+Rp1_p0    s1_p0   vdd     {1meg*rscale}
+Rp2_p0    s2_p0   vdd     {1meg*rscale}
+Rp3_p0    s3_p0   vdd     {1meg*rscale}
+Rp0_n0    s0_n0   vdd     {1meg*rscale}
+Rp1_n0    s1_n0   vdd     {1meg*rscale}
+Rp2_n0    s2_n0   vdd     {1meg*rscale}
+Rp3_n0    s3_n0   vdd     {1meg*rscale}
+Rp0_p1    s0_p1   vdd     {1meg*rscale}
+Rp1_p1    s1_p1   vdd     {1meg*rscale}
+Rp2_p1    s2_p1   vdd     {1meg*rscale}
+Rp3_p1    s3_p1   vdd     {1meg*rscale}
+Rp0_n1    s0_n1   vdd     {1meg*rscale}
+Rp1_n1    s1_n1   vdd     {1meg*rscale}
+Rp2_n1    s2_n1   vdd     {1meg*rscale}
+Rp3_n1    s3_n1   vdd     {1meg*rscale}
+Rp0_p2    s0_p2   vdd     {1meg*rscale}
+Rp1_p2    s1_p2   vdd     {1meg*rscale}
+Rp2_p2    s2_p2   vdd     {1meg*rscale}
+Rp3_p2    s3_p2   vdd     {1meg*rscale}
+Rp0_n2    s0_n2   vdd     {1meg*rscale}
+Rp1_n2    s1_n2   vdd     {1meg*rscale}
+Rp2_n2    s2_n2   vdd     {1meg*rscale}
+Rp3_n2    s3_n2   vdd     {1meg*rscale}
+Rp0_p3    s0_p3   vdd     {1meg*rscale}
+Rp1_p3    s1_p3   vdd     {1meg*rscale}
+Rp2_p3    s2_p3   vdd     {1meg*rscale}
+Rp3_p3    s3_p3   vdd     {1meg*rscale}
+Rp0_n3    s0_n3   vdd     {1meg*rscale}
+Rp1_n3    s1_n3   vdd     {1meg*rscale}
+Rp2_n3    s2_n3   vdd     {1meg*rscale}
+Rp3_n3    s3_n3   vdd     {1meg*rscale}
+
+* ---- control varactors ------------------------------------------------------
+* Gate on the node and channel on vctrl, so the load falls as vctrl rises.
+Nv_p0     vctrl   p0      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ long channel for a wide C swing
+Nv_n0     vctrl   n0      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_p1     vctrl   p1      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_n1     vctrl   n1      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_p2     vctrl   p2      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_n2     vctrl   n2      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_p3     vctrl   p3      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nv_n3     vctrl   n3      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+
+* ---- wire load --------------------------------------------------------------
+Cw1     vr     vss    {cwire*cscale}
+Cw2     p0     vss    {cwire*cscale}
+Cw3     n0     vss    {cwire*cscale}
+Cw4     p1     vss    {cwire*cscale}
+Cw5     n1     vss    {cwire*cscale}
+Cw6     p2     vss    {cwire*cscale}
+Cw7     n2     vss    {cwire*cscale}
+Cw8     p3     vss    {cwire*cscale}
+Cw9     n3     vss    {cwire*cscale}
+Cw10    s0_p0  vss    {cwire*cscale}
+Cw11    s1_p0  vss    {cwire*cscale}
+Cw12    s2_p0  vss    {cwire*cscale}
+Cw13    s3_p0  vss    {cwire*cscale}
+Cw14    s0_n0  vss    {cwire*cscale}
+Cw15    s1_n0  vss    {cwire*cscale}
+Cw16    s2_n0  vss    {cwire*cscale}
+Cw17    s3_n0  vss    {cwire*cscale}
+Cw18    s0_p1  vss    {cwire*cscale}
+Cw19    s1_p1  vss    {cwire*cscale}
+Cw20    s2_p1  vss    {cwire*cscale}
+Cw21    s3_p1  vss    {cwire*cscale}
+Cw22    s0_n1  vss    {cwire*cscale}
+Cw23    s1_n1  vss    {cwire*cscale}
+Cw24    s2_n1  vss    {cwire*cscale}
+Cw25    s3_n1  vss    {cwire*cscale}
+Cw26    s0_p2  vss    {cwire*cscale}
+Cw27    s1_p2  vss    {cwire*cscale}
+Cw28    s2_p2  vss    {cwire*cscale}
+Cw29    s3_p2  vss    {cwire*cscale}
+Cw30    s0_n2  vss    {cwire*cscale}
+Cw31    s1_n2  vss    {cwire*cscale}
+Cw32    s2_n2  vss    {cwire*cscale}
+Cw33    s3_n2  vss    {cwire*cscale}
+Cw34    s0_p3  vss    {cwire*cscale}
+Cw35    s1_p3  vss    {cwire*cscale}
+Cw36    s2_p3  vss    {cwire*cscale}
+Cw37    s3_p3  vss    {cwire*cscale}
+Cw38    s0_n3  vss    {cwire*cscale}
+Cw39    s1_n3  vss    {cwire*cscale}
+Cw40    s2_n3  vss    {cwire*cscale}
+Cw41    s3_n3  vss    {cwire*cscale}
+
+.ends vco
