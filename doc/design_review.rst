@@ -111,8 +111,12 @@ below where it held.
        the cross-coupled inverters are weak. A supply ramp can end there, and
        no restart exists.
      - Serious
-     - RING_FIX
-     - RING_COVER
+     - The cross-coupled inverters are sized at 10 fins against 12 in the
+       main inverters. At 4 and 6 fins the latched state held at every
+       corner, and at 8 fins it broke at tt only.
+     - ring_start on the ring bench, which starts the ring from the latched
+       state and from a supply ramp at every corner. The same starts with
+       mismatch seeds are pending.
    * - DR10
      - The restart count is never cleared, so the fourth loss of lock over a
        long life stops a healthy PLL with calibration failed. Clearing it on

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# =============================================================================
+# results.py    Result tables for README and datasheet from a run
+# =============================================================================
+"""usage: results.py RUN_DIR RUN_NAME FILE...
+
+RUN_DIR is the signoff output folder of a whole run (build/signoff/bobriq).
+Each FILE has its tables rewritten between the marker lines
+'<!-- results: rows -->' or '<!-- results: benches -->' and '<!-- end -->'.
+"""
+
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bobriq.limits.toml"
+VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+CORNERS = ("tt", "ss", "ff")
+
+
+def fail(message):
+    sys.exit(f"results: {message}")
+
+
+# ---- limits ------------------------------------------------------------------
+def limits():
+    rows, row = {}, None
+    for line in LIMITS.read_text().splitlines():
+        line = line.strip()
+        if line == "[[spec]]":
+            row = {}
+            continue
+        match = re.match(r'(\w+)\s*=\s*(.+)$', line)
+        if row is None or not match:
+            continue
+        key, value = match.groups()
+        row[key] = value.strip().strip('"')
+        if key == "name":
+            rows[row["name"]] = row
+    return rows
+
+
+def bound(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']}")
+    return " ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+# ---- tables ------------------------------------------------------------------
+def rows_table(run, name):
+    values = run / "spec" / "values.csv"
+    report = run / "report.json"
+    if not values.is_file() or not report.is_file():
+        fail(f"{run} holds no values.csv or report.json")
+    status = {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}
+    found = {}
+    with open(values, newline="") as stream:
+        for entry in csv.DictReader(stream):
+            found.setdefault(entry["row"], {})[entry["where"]] = float(entry["value"])
+    lines = [f"The table below gives every row of the specification from {name}. Every figure is from the schematic "
+             "(no layout is drawn), and a blank cell is a row that the run could not measure, for the reason in "
+             "signoff/pending.", "",
+             "| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
+    for row_name, row in limits().items():
+        cells = [f"{found[row_name][corner]:.4g}" if corner in found.get(row_name, {}) else "" for corner in CORNERS]
+        stretch = " (stretch)" if row.get("stretch") == "true" else ""
+        lines.append(f"| {row_name} | {bound(row)} | " + " | ".join(cells) + f" | {status.get(row_name, 'not run')}{stretch} |")
+    return lines
+
+
+def benches_table(run, name):
+    lines = [f"The table below gives the CPU time of each bench at each corner from {name}, summed from the "
+             "ngspice logs of the bench's own runs.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
+    for bench in ("ring", "divider", "loop"):
+        cells = []
+        for corner in CORNERS:
+            log = run / "spec" / bench / corner / "command.log"
+            figures = dict(VALUE.match(line).groups() for line in log.read_text().splitlines()
+                           if VALUE.match(line)) if log.is_file() else {}
+            cells.append(figures.get("cpu_s", ""))
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def rewrite(path, tables):
+    text = path.read_text()
+    for marker, lines in tables.items():
+        pattern = re.compile(rf"(<!-- results: {marker} -->\n).*?(<!-- end -->)", re.S)
+        if not pattern.search(text):
+            continue
+        text = pattern.sub(lambda match: match.group(1) + "\n".join(lines) + "\n" + match.group(2), text)
+    path.write_text(text)
+
+
+def main():
+    if len(sys.argv) < 4:
+        fail(__doc__.strip().splitlines()[0])
+    run, name = Path(sys.argv[1]), sys.argv[2]
+    tables = {"rows": rows_table(run, name), "benches": benches_table(run, name)}
+    for path in map(Path, sys.argv[3:]):
+        rewrite(path, tables)
+
+
+if __name__ == "__main__":
+    main()
