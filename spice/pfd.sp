@@ -12,6 +12,9 @@ Nun1  u1     rst    vss    vss  nmos_lvt   l=20n   nfin=2   asej={2*fin_area} ad
 Nup3  u2     u1     vdd    vdd  pmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}  $ fast reset of the output node
 Nun2  u2     ref    ut2    vss  nmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
 Nun3  ut2    u1     vss    vss  nmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
+* The output node floats while the clock is low. Hold it high when idle, since
+* at ff it powered up near mid-rail and the flop started half set.
+Nuk   u2     ue     vdd    vdd  pmos_lvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}  $ idle keeper, weak against the stack
 
 * ---- up drivers --------------------------------------------------------------
 Nui1p ue     u2     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
@@ -30,6 +33,7 @@ Ndn1  d1     rst    vss    vss  nmos_lvt   l=20n   nfin=2   asej={2*fin_area} ad
 Ndp3  d2     d1     vdd    vdd  pmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}  $ fast reset of the output node
 Ndn2  d2     div    dt2    vss  nmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
 Ndn3  dt2    d1     vss    vss  nmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
+Ndk   d2     de     vdd    vdd  pmos_lvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}  $ idle keeper, weak against the stack
 
 * ---- dn drivers --------------------------------------------------------------
 Ndi1p de     d2     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}

@@ -1,0 +1,41 @@
+# PFD starts half set at ff
+
+## 1. Symptom
+
+At ff (0.735 V, -40 C) a deck of bias, refbuf, pfd and cp with PULSE inputs gave the wrong sign for REF-DIV offsets of 100 ps or more. At +100 ps (REF leading, code 5) it delivered -450 fC per cycle. DN rose at every DIV edge and stayed high until the next REF edge, and UP only pulsed for the reset width. Offsets of 0 and 50 ps were correct, and tt was correct.
+
+## 2. Cause
+
+The output node of each TSPC flop (u2, d2) has no DC path while its clock is low, because the precharged first stage holds the pull-up off and the clock holds the stack off. The reset loop (u2, AND, delay, rst, u1) is a loop of negative feedback at DC, so the operating point placed u2, d2 and rst near mid-rail. At tt, leakage pulled u2 and d2 high within the 5 ns before the first edge. At -40 C the leakage is far smaller, and both nodes were still at 0.345 V when the first REF edge came. The drivers read that level as set while the AND did not, so the first REF edge fired the reset and a DIV edge more than about 70 ps later set DN. The detector then kept that state, which is a valid one for DIV leading by one period minus the offset. With the old netlist and an initial condition forcing the idle state, the same ff run gave +14.9 fC.
+
+## 3. Fix
+
+A weak keeper (pmos_lvt, 1 fin, gate on the first driver output ue or de) is placed on each output node. It holds u2 and d2 high while idle, so the operating point has one idle solution. The 4-fin evaluating stack overrides it, and it is off while the flop is set, so the held state is unchanged. The change adds two devices.
+
+## 4. Verification
+
+The deck was rerun with the keepers at ff, tt and ss: code 5, C1 of 1 pF plus 50 pF on the pump output preset to vdd/2, each input through 200 ohm and its own refbuf, first edges at 5 ns. The table gives the net pump charge in the fourth reference cycle (20.9 to 24.9 ns) in fC, with REF leading taken as positive. The two earlier cycles agree within 1.5 fC.
+
+| offset (ps) | ff     | tt     | ss     |
+|-------------|--------|--------|--------|
+| -2000       | -237.4 | -236.3 | -260.0 |
+| -1000       | -128.0 | -128.7 | -138.7 |
+| -200        | -25.5  | -26.4  | -29.4  |
+| -100        | -12.4  | -13.2  | -15.1  |
+| -20         | -1.75  | -2.46  | -3.42  |
+| 0           | +1.00  | +0.29  | -0.38  |
+| +20         | +4.06  | +3.29  | +2.82  |
+| +100        | +14.8  | +14.2  | +14.8  |
+| +200        | +28.3  | +27.6  | +29.6  |
+| +1000       | +133.9 | +134.3 | +145.9 |
+| +2000       | +259.8 | +259.9 | +286.6 |
+
+The reset pulse was measured at vdd/2 on the rst node, and the overlap as the width of the later output at +100 ps. The keepers did not change the ff width (26.9 ps before, 27.2 ps after).
+
+| corner | rst width (ps) | overlap (ps) |
+|--------|----------------|--------------|
+| ff     | 27.2           | 35.5         |
+| tt     | 35.6           | 45.9         |
+| ss     | 48.6           | 61.9         |
+
+The rst width at ff is below the 30 ps target and is not corrected by this change.
