@@ -1,0 +1,58 @@
+* =============================================================================
+* loop_dut.sp    PLL top with its reference, codes and loads
+* =============================================================================
+
+* ---- supplies ----------------------------------------------------------------
+* The serializer and logic inputs sit on vddl, so i(vdd) counts the IP alone.
+Vdd      vdd      0        {vdd}
+Vddl     vddl     0        {vdd}
+
+* ---- reference ---------------------------------------------------------------
+Vref     ref_src  0        PULSE(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
+Rref     ref_src  ref_in   50
+
+* ---- codes -------------------------------------------------------------------
+Vband3   band3    0        {band3*vdd}
+Vband2   band2    0        {band2*vdd}
+Vband1   band1    0        {band1*vdd}
+Vband0   band0    0        {band0*vdd}
+Vtrim3   trim3    0        {trim3*vdd}
+Vtrim2   trim2    0        {trim2*vdd}
+Vtrim1   trim1    0        {trim1*vdd}
+Vtrim0   trim0    0        {trim0*vdd}
+Vratio3  ratio3   0        {ratio3*vdd}
+Vratio2  ratio2   0        {ratio2*vdd}
+Vratio1  ratio1   0        {ratio1*vdd}
+Vratio0  ratio0   0        {ratio0*vdd}
+Vcp_en   cp_en    0        {pump*vdd}
+Vpreset  preset   0        0
+Vsel1    sel1     0        {vdd}
+Vsel0    sel0     0        0
+
+* ---- device under test -------------------------------------------------------
+Xdut     vdd 0 ref_in band3 band2 band1 band0 trim3 trim2 trim1 trim0
++        ratio3 ratio2 ratio1 ratio0 cp_en preset sel1 sel0
++        clk_i clk_q clk_ib clk_qb clk_ref clk_div clk_tap  bobriq
+
+* ---- serializer clock inputs -------------------------------------------------
+Cser_i   clk_i    0        {5f*cscale}
+Cser_q   clk_q    0        {5f*cscale}
+Cser_ib  clk_ib   0        {5f*cscale}
+Cser_qb  clk_qb   0        {5f*cscale}
+Xser_i   0 vddl clk_i   ser_i   INVx4_ASAP7_75t_R
+Xser_q   0 vddl clk_q   ser_q   INVx4_ASAP7_75t_R
+Xser_ib  0 vddl clk_ib  ser_ib  INVx4_ASAP7_75t_R
+Xser_qb  0 vddl clk_qb  ser_qb  INVx4_ASAP7_75t_R
+
+* ---- logic inputs ------------------------------------------------------------
+Xlog_ref 0 vddl clk_ref log_ref INVx4_ASAP7_75t_R
+Xlog_div 0 vddl clk_div log_div INVx4_ASAP7_75t_R
+Xlog_tap 0 vddl clk_tap log_tap INVx4_ASAP7_75t_R
+
+* ---- start state -------------------------------------------------------------
+* The filter starts at the mid preset by .ic rather than by the preset
+* switches, which saves the 32 ns preset phase in every run. The ring nodes
+* are held in a travelling state so that the ring runs from the first step.
+.ic v(xdut.cp)={vdd/2} v(xdut.xlf.zero)={vdd/2} v(xdut.vctrl)={vdd/2}
++   v(xdut.p0)={vdd} v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p3)=0
++   v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd}
