@@ -125,20 +125,22 @@ write_deck() {
         echo ".param tref=$tref pump=$pump"
         echo ".include \"$dut\""
         # The PFD's dynamic nodes leave the operating point singular at ff
-        # without the shunts, which hold a 1 fF node for about 10 us.
-        echo ".options method=trap xmu=0.4 rshunt=1e10"
+        # without the shunts, which hold a 1 fF node for about 10 us. xmu is
+        # left at its default because 0.4 raised the ring by 0.5 % at tt.
+        echo ".options method=trap rshunt=1e10"
         echo ".tran 1p $stop 0 $max_step"
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "save $vectors"
         # A long run stops every chunk to write its waveform so far, so a run
-        # cut short by a time-out still leaves its record.
+        # cut short by a time-out still leaves its record. Each file holds
+        # the whole run up to its time.
         if [ "$chunk" -gt 0 ]; then
             for ((t = chunk; t < ${stop%n}; t += chunk)); do
                 echo "stop when time > ${t}n"
                 [ "$t" -eq "$chunk" ] && echo "run" || echo "resume"
-                echo "wrdata $name.txt $vectors"
+                echo "wrdata ${name}_$t.txt $vectors"
                 echo "delete all"
             done
             echo "resume"
@@ -154,7 +156,7 @@ write_deck() {
 
 run_deck() {
     local name=$1 err
-    rm -f "$name.txt"
+    rm -f "$name.txt" "$name"_*.txt
     ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice exit status $? on $name (see $name.log)"
     err=$(log_error "$name.log")
     [ -z "$err" ] || fail "$name: $err"
@@ -179,7 +181,8 @@ write_deck lock "$tref" 1 "$tstop" "v(clk_ref) v(clk_div) v(xdut.vctrl) v(clk_i)
 run_deck lock
 
 awk 'NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; print "time vctrl ref div"; next }
-     { print $1, $col["v(xdut.vctrl)"], $col["v(clk_ref)"], $col["v(clk_div)"] }' lock.txt > loop_wave.txt
+     { print $1, $col["v(xdut.vctrl)"], $col["v(clk_ref)"], $col["v(clk_div)"] }' lock.txt > loop_wave.txt ||
+    fail "cannot write loop_wave.txt"
 
 # ---- figures -----------------------------------------------------------------
 lock_out=$("$measure" lock lock.txt --ref 'v(clk_ref)' --div 'v(clk_div)' --level "$level" --period 4n --cycles 10) ||

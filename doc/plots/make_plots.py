@@ -39,7 +39,8 @@ def tuning(run, out, corner):
         if len(words) != 5 or words[0] != "band":
             fail(f"{table}: cannot read '{line}'")
         band, freqs = int(words[1]), [float(word) for word in words[2:]]
-        axes.plot(vctrl, freqs, marker="o", markersize=2.5, linewidth=1.0, label=str(band) if band in (0, 15) else None)
+        axes.plot(vctrl, freqs, marker="o", markersize=2.5, linewidth=1.0, color=plt.cm.viridis(band / 15),
+                  label=str(band) if band in (0, 15) else None)
         rows += 1
     if rows != 16:
         fail(f"{table}: {rows} bands instead of 16")
