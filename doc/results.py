@@ -29,8 +29,8 @@ def limits():
     rows, row = {}, None
     for line in LIMITS.read_text().splitlines():
         line = line.strip()
-        if line == "[[spec]]":
-            row = {}
+        if line.startswith("["):
+            row = {} if line == "[[spec]]" else None
             continue
         match = re.match(r'(\w+)\s*=\s*(.+)$', line)
         if row is None or not match:
@@ -40,6 +40,10 @@ def limits():
         if key == "name":
             rows[row["name"]] = row
     return rows
+
+
+def row_corners(row):
+    return re.findall(r'"(\w+)"', row["corners"]) if "corners" in row else CORNERS
 
 
 def bound(row):
@@ -57,20 +61,39 @@ def rows_table(run, name):
     report = run / "report.json"
     if not values.is_file() or not report.is_file():
         fail(f"{run} holds no values.csv or report.json")
-    status = {item["name"]: item["status"] for item in json.loads(report.read_text())["checks"]["spec"]["items"]}
+    items = json.loads(report.read_text())["checks"]["spec"]["items"]
+    status = {item["name"]: "open (pending)" if item.get("pending") else item["status"] for item in items}
     found = {}
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
             found.setdefault(entry["row"], {})[entry["where"]] = float(entry["value"])
+
+    # A row with one failed corner has no entry in values.csv, so its other
+    # corners are read from the bench logs.
+    for row_name, row in limits().items():
+        bench, _, figure = row["figure"].partition(".")
+        for corner in row_corners(row):
+            printed = figures(run / "spec" / bench / corner / "command.log")
+            if figure in printed and corner not in found.get(row_name, {}):
+                found.setdefault(row_name, {})[corner] = float(printed[figure])
     lines = [f"The table below gives every row of the specification from {name}. Every figure is from the schematic "
-             "(no layout is drawn), and a blank cell is a row that the run could not measure, for the reason in "
-             "signoff/pending.", "",
+             "(no layout is drawn). A blank cell is a corner that the run could not measure or a row with no bench "
+             "yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row "
+             "with a failed corner is read from its bench log.", "",
              "| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
     for row_name, row in limits().items():
-        cells = [f"{found[row_name][corner]:.4g}" if corner in found.get(row_name, {}) else "" for corner in CORNERS]
-        stretch = " (stretch)" if row.get("stretch") == "true" else ""
-        lines.append(f"| {row_name} | {bound(row)} | " + " | ".join(cells) + f" | {status.get(row_name, 'not run')}{stretch} |")
+        cells = [f"{found[row_name][corner]:.4g}" if corner in found.get(row_name, {}) else
+                 "" if corner in row_corners(row) else "n/a" for corner in CORNERS]
+        stretch = row.get("stretch") == "true"
+        verdict = status.get(row_name, "stretch, printed only" if stretch else "not run")
+        lines.append(f"| {row_name} | {bound(row)} | " + " | ".join(cells) + f" | {verdict} |")
     return lines
+
+
+def figures(log):
+    if not log.is_file():
+        return {}
+    return dict(VALUE.match(line).groups() for line in log.read_text().splitlines() if VALUE.match(line))
 
 
 def benches_table(run, name):
@@ -79,10 +102,7 @@ def benches_table(run, name):
     for bench in ("ring", "divider", "loop"):
         cells = []
         for corner in CORNERS:
-            log = run / "spec" / bench / corner / "command.log"
-            figures = dict(VALUE.match(line).groups() for line in log.read_text().splitlines()
-                           if VALUE.match(line)) if log.is_file() else {}
-            cells.append(figures.get("cpu_s", ""))
+            cells.append(figures(run / "spec" / bench / corner / "command.log").get("cpu_s", ""))
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
     return lines
 
