@@ -28,9 +28,10 @@ cd "$SIGNOFF_DIR" || fail "cannot enter $SIGNOFF_DIR"
 printf 'osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
 
 # ---- netlist -----------------------------------------------------------------
-# A block listed beside bobriq arrives twice, and ngspice fails on the second
-# copy of a subcircuit that holds a .param line. Exact repeats are dropped, and
-# a name defined two different ways stops the run.
+# A cell listed beside its parent would arrive twice, and ngspice fails on the
+# second copy of a subcircuit that holds a .param line. The bench lists name
+# the highest blocks only, so this is a guard: exact repeats are dropped, and a
+# name defined two different ways stops the run.
 awk '
     tolower($1) == ".subckt" { name = tolower($2); block = $0 "\n"; inside = 1; next }
     inside {
