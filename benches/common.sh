@@ -1,0 +1,88 @@
+# =============================================================================
+# common.sh    Environment checks and helpers shared by the benches
+# =============================================================================
+# Sourced, never run. The caller sets bench_name before sourcing.
+
+bench_here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+bench_root=$(cd "$bench_here/.." && pwd)
+measure=$bench_root/build/model/bobriq-measure
+osdi=${PDK_ROOT:-}/asap7/models/osdi/bsimcmg.osdi
+
+fail() { echo "${bench_name:-bench}: $*" >&2; exit 1; }
+
+# ---- environment -------------------------------------------------------------
+# require_env VAR...   every variable set and non-empty
+require_env() {
+    local var
+    for var in "$@"; do
+        [ -n "${!var:-}" ] || fail "$var is not set"
+    done
+}
+
+# require_files FILE...   every file present
+require_files() {
+    local file
+    for file in "$@"; do
+        [ -f "$file" ] || fail "missing $file"
+    done
+}
+
+# check_tools   ngspice, the kit's OSDI model and the measurement tool
+check_tools() {
+    [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+    [ -f "$osdi" ]         || fail "missing $osdi"
+    [ -x "$measure" ]      || fail "missing $measure (build model/ first)"
+    command -v ngspice >/dev/null || fail "ngspice not found"
+}
+
+# bench_start   the usual checks of a signoff command bench, then enter its folder
+bench_start() {
+    require_env SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD
+    require_files "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+    check_tools
+    mkdir -p "$SIGNOFF_DIR" || fail "cannot make $SIGNOFF_DIR"
+    cd "$SIGNOFF_DIR" || fail "cannot enter $SIGNOFF_DIR"
+    write_spiceinit .
+}
+
+# ---- ngspice -----------------------------------------------------------------
+# write_spiceinit DIR   one thread, the kit's compact model
+write_spiceinit() {
+    printf 'osdi %s\nset num_threads=1\nset ng_nomodcheck\n' "$osdi" > "$1/.spiceinit" ||
+        fail "cannot write $1/.spiceinit"
+}
+
+# log_error LOG   prints the first line that marks a failed run
+# ngspice can stop on a timestep error and still exit 0, so every run's log is
+# read rather than its exit status.
+log_error() {
+    grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal|not found|cannot' "$1"
+}
+
+# cpu_seconds FILE...   summed analysis time of ngspice logs
+cpu_seconds() {
+    cat "$@" 2>/dev/null |
+        awk '/Total analysis time \(seconds\)/ { s += $NF; n++ } END { if (n == 0) exit 1; printf "%.1f\n", s }'
+}
+
+# ---- netlist -----------------------------------------------------------------
+# unique_netlist OUT   writes $SIGNOFF_NETLIST with each subcircuit once
+# A cell listed beside its parent would arrive twice, and ngspice fails on the
+# second copy of a subcircuit that holds a .param line. The bench lists name
+# the highest blocks only, so this is a guard: exact repeats are dropped, and a
+# name defined two different ways stops the run.
+unique_netlist() {
+    awk '
+        tolower($1) == ".subckt" { name = tolower($2); block = $0 "\n"; inside = 1; next }
+        inside {
+            block = block $0 "\n"
+            if (tolower($1) != ".ends") next
+            inside = 0
+            if (!(name in seen)) { seen[name] = block; printf "%s", block }
+            else if (seen[name] != block) { print "subcircuit " name " is defined twice, in different ways" > "/dev/stderr"; exit 1 }
+            next
+        }
+        { print }
+    ' "$SIGNOFF_NETLIST" > "$1" || fail "cannot read $SIGNOFF_NETLIST"
+    export SIGNOFF_NETLIST=$1
+}
