@@ -65,10 +65,4 @@ Cwfo       fo       vss   {cwire*cscale}
 Cwmodout   modout   vss   {cwire*cscale}
 Cwpb       pb       vss   {cwire*cscale}
 
-* ---- initial state ----------------------------------------------------------
-* Operating-point aid only, because the dynamic nodes have no DC path while the
-* clock stands still. The chain starts from any state without it, all nodes at
-* 0 V included, and divides correctly from its third output period.
-.ic v(ab)={vdd} v(mb)={vdd} v(xa)=0 v(ya)={vdd} v(xm)={vdd} v(ym)={vdd}
-
 .ends div23
