@@ -50,21 +50,18 @@ Nap1  rn     ue     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} ad
 Nap2  rn     de     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
 Nan1  rn     ue     at     vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
 Nan2  at     de     vss    vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
-Nri1p ra     rn     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
-Nri1n ra     rn     vss    vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
-* The falling edge of rb is starved by a device biased from a fixed
-* fraction of vdd, below its zero-temperature-coefficient point, so that its
-* current rises with temperature and works against the gate-delay spread.
-Nsp   rb     ra     vdd    vdd  pmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
-Nsn   rb     ra     rs     vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
-Nss   rs     vst    vss    vss  nmos_slvt  l=20n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ starve
-Nri2p rst    rb     vdd    vdd  pmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
-Nri2n rst    rb     vss    vss  nmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
+* The rising edge of rst is starved by a device biased from a fixed third of
+* vdd, so that its current rises with temperature and offsets the gate-delay
+* spread of the rest of the reset loop. The AND drives this inverter directly,
+* since each plain gate in the loop adds to the corner spread of the pulse.
+Nrp   rst    rn     rs     vdd  pmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
+Nrn   rst    rn     vss    vss  nmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
+Nss   rs     vst    vdd    vdd  pmos_slvt  l=20n   nfin=16  asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}  $ starve
 
 * ---- starve bias -------------------------------------------------------------
-Rt    vdd    vst    {100k*rscale}
-Rb    vst    vss    {40k*rscale}
-Cst   vst    vss    {20f*cscale}
+Rt    vdd    vst    {47k*rscale}
+Rb    vst    vss    {93k*rscale}
+Cst   vst    vdd    {20f*cscale}
 
 * ---- wire load ---------------------------------------------------------------
 Cw1   u1     vss    {cwire*cscale}
@@ -85,10 +82,8 @@ Cw15  dn     vss    {cwire*cscale}
 Cw16  dnb    vss    {cwire*cscale}
 Cw17  rn     vss    {cwire*cscale}
 Cw18  at     vss    {cwire*cscale}
-Cw19  ra     vss    {cwire*cscale}
-Cw20  rb     vss    {cwire*cscale}
-Cw21  rs     vss    {cwire*cscale}
-Cw22  rst    vss    {cwire*cscale}
-Cw23  vst    vss    {cwire*cscale}
+Cw19  rs     vss    {cwire*cscale}
+Cw20  rst    vss    {cwire*cscale}
+Cw21  vst    vss    {cwire*cscale}
 
 .ends pfd
