@@ -20,8 +20,8 @@ Vp0     p0     0  @P0@
 
 * ---- input clock --------------------------------------------------------------
 * The edges take an eighth of a period, slower than those of the tap inverter
-* in outbuf (about 5% of a period at the top of band 0), and the resistor is
-* of the order of that inverter's output resistance.
+* in outbuf (about 5% of a period from 10 to 90% at the top of band 0, tt),
+* and the resistor stands for that inverter's output resistance.
 Vclk    src    0  PULSE(0 {vdd} {period/4} {period/8} {period/8} {3*period/8} {period})
 Rclk    src    tap  2k
 Ctap    tap    0  {cwire*cscale}

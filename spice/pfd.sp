@@ -52,7 +52,7 @@ Nan1  rn     ue     at     vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} ad
 Nan2  at     de     vss    vss  nmos_slvt  l=20n   nfin=2   asej={2*fin_area} adej={2*fin_area} psej={2*fin_perim+sd_perim} pdej={2*fin_perim+sd_perim}
 * The rising edge of rst is starved by a device biased from a fixed third of
 * vdd, so that its current rises with temperature and offsets the gate-delay
-* spread of the rest of the reset loop. The AND drives this inverter directly,
+* spread of the rest of the reset loop. The NAND drives this inverter directly,
 * since each plain gate in the loop adds to the corner spread of the pulse.
 Nrp   rst    rn     rs     vdd  pmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
 Nrn   rst    rn     vss    vss  nmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}

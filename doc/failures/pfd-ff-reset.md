@@ -42,11 +42,11 @@ The rst width at ff is below the 30 ps target and is not corrected by this chang
 
 ## 5. Reset pulse spread
 
-The reset pulse is the time for which UP and DN are both above vdd/2 with the two inputs aligned. The plan holds it between 30 and 50 ps at every corner. With the first reset path (AND, inverter, NMOS-starved inverter, inverter) it was 31.95 ps at ff, 41.0 ps at tt and 55.0 ps at ss, so ss was out of range, and ff sat 2 ps above the floor. The starved inverter added only 4.8 ps at ff and 8.0 ps at ss, and the six plain gates of the loop spread by 1.7 from ff to ss, more than the 1.67 that the range allows. Lengthening the delay alone would therefore have moved ss further out.
+The reset pulse is the time for which UP and DN are both above vdd/2 with the two inputs aligned. The plan holds it between 30 and 50 ps at every corner. With the first reset path (NAND, inverter, NMOS-starved inverter, inverter) it was 31.95 ps at ff, 41.0 ps at tt and 55.0 ps at ss, so ss was out of range, and ff sat 2 ps above the floor. The starved inverter added only 4.8 ps at ff and 8.0 ps at ss, and the six plain gates of the loop spread by 1.7 from ff to ss, more than the 1.67 that the range allows. Lengthening the delay alone would therefore have moved ss further out.
 
 ## 6. Fix
 
-The AND now drives a single inverter whose pull-up is starved by a 16-fin pmos_slvt with its gate at 93/140 of vdd, so rst rises through the starved device and falls through an unstarved 4-fin NMOS. The two plain inverters of the old path are gone. The starved edge is 8.0 ps at ff and 10.3 ps at ss, and at a stronger bias (40k instead of 47k on top) it was 15.0 ps at ff against 11.6 ps at ss, so its current rises with temperature as intended. The bias was set between those points for equal margin at ff and ss.
+The NAND now drives a single inverter whose pull-up is starved by a 16-fin pmos_slvt with its gate at 93/140 of vdd, so rst rises through the starved device and falls through an unstarved 4-fin NMOS. The two plain inverters of the old path are gone. The starved edge is 8.0 ps at ff and 10.3 ps at ss, and with less gate drive (40k instead of 47k on top) it was 15.0 ps at ff against 11.6 ps at ss, so its current rises with temperature as intended. The bias was set between those points for equal margin at ff and ss.
 
 ## 7. Verification after the fix
 
