@@ -17,8 +17,8 @@ unique_netlist "$SIGNOFF_DIR/cells_once.sp"
 vdd=$SIGNOFF_VDD
 read -r vmid vtop level < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g\n", v / 2, v - 0.15, v / 2 }')
 target_top=5.0          # GHz, ratio 20 from 250 MHz
-ratio_top=3.0           # bracket top, as a multiple of f_req
-resolution=1.02         # bisection stops when hi/lo is under this
+ratio_top=4.0           # bracket top, as a multiple of f_req
+resolution=1.025        # bisection stops when hi/lo is under this
 export RING_JOBS=1
 
 above() { awk -v a="$1" -v b="$2" 'BEGIN { exit !(a > b) }'; }
