@@ -1,0 +1,397 @@
+// =============================================================================
+// calib_seq.sv    Start-up sequencer, band search, trim and lock
+// =============================================================================
+
+module calib_seq (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  // ---- registers -----------------------------------------------------------------
+  input  logic [4:0]  ratio,
+  input  logic        ratio_written,
+  input  logic        band_hold,
+  input  logic [3:0]  band_written,
+  input  logic        trim_hold,
+  input  logic [3:0]  trim_written,
+
+  // ---- tap counter ---------------------------------------------------------------
+  output logic        window,
+  input  logic        busy,
+  input  logic [10:0] count,
+
+  // ---- lock detector -------------------------------------------------------------
+  output logic        monitor,
+  input  logic        locked,
+  input  logic        repeated,
+
+  // ---- analog controls -----------------------------------------------------------
+  output logic [3:0]  band,
+  output logic [3:0]  trim,
+  output logic [3:0]  ratio_p,
+  output logic        preset_en,
+  output logic [1:0]  preset_sel,
+  output logic        cp_en,
+
+  // ---- status --------------------------------------------------------------------
+  output logic        lock,
+  output logic        calibrating,
+  output logic        failed
+);
+
+  // ---- timing --------------------------------------------------------------------
+  localparam int INIT_CYCLES    = 16;
+  localparam int SETTLE_CYCLES  = 8;
+  localparam int SEARCH_WINDOW  = 32;
+  localparam int POINT_WINDOW   = 128;
+  localparam int MOVED_WINDOW   = 40;
+  localparam int READ_LIMIT     = 31;    // a stopped clk_tap reads as zero after this
+  localparam int ACQUIRE_LIMIT  = 255;   // step 4 and the 64-cycle run together
+  localparam int CLEAR_RESTARTS = 4096;
+  localparam int MAX_RESTARTS   = 3;
+  localparam int MIN_DIFFERENCE = 6;
+
+  localparam logic [1:0] PRESET_LOW  = 2'b01;
+  localparam logic [1:0] PRESET_MID  = 2'b10;
+  localparam logic [1:0] PRESET_HIGH = 2'b11;
+
+  typedef enum logic [3:0] {
+    INIT, SEARCH, NEIGHBOUR, LOW_POINT, HIGH_POINT, MOVED, SCALE, CENTRE,
+    ACQUIRE, LOCKED, FAILED
+  } state_t;
+
+  typedef enum logic [1:0] {SETTLE, OPEN, READ} phase_t;
+
+  state_t      state;
+  phase_t      phase;
+  logic [7:0]  timer;
+  logic [4:0]  read_timer;
+  logic        seen_busy;
+  logic        low_pending;
+
+  logic [3:0]  cal_band;
+  logic [1:0]  search_bit;
+  logic [3:0]  trial_band;
+  logic [10:0] trial_count;
+  logic [10:0] count_low, count_high, difference;
+  logic [8:0]  moved_count;
+  logic        trim_valid;
+  logic [3:0]  cal_trim;
+  logic [1:0]  restarts;
+  logic [12:0] locked_cycles;
+  logic [7:0]  acquire_timer;
+
+  // ---- targets at ratio N ----------------------------------------------------------
+  // A window of M reference cycles reads M * N / 8 counts of fvco/8.
+  logic [10:0] target_search, target_point;
+
+  assign target_search = 11'(ratio) << 2;
+  assign target_point  = 11'(ratio) << 4;
+
+  // ---- count read-back -------------------------------------------------------------
+  logic        read_ready;
+  logic [10:0] read_value;
+
+  assign read_ready = !busy || read_timer == 5'(READ_LIMIT);
+  assign read_value = (!busy && seen_busy) ? count : 11'd0;
+
+  // ---- two-point line against the target -------------------------------------------
+  // The line through the counts at 0.25 and 0.75 vdd reaches the window edges
+  // (0.15 V from each rail at 0.7 V) one fourteenth of the difference beyond
+  // them, so the target is reachable when |14 T - 7 (low + high)| <= 8 d.
+  logic signed [15:0] line_offset;
+  logic        [15:0] line_reach;
+  logic               line_ok, line_too_fast;
+
+  function automatic logic [15:0] reach_of(input logic [10:0] d);
+    return 16'(d) << 3;
+  endfunction
+
+  always_comb begin
+    line_offset   = 16'sd14 * $signed({5'd0, target_point})
+                  - 16'sd7 * $signed({4'd0, 12'(count_low) + 12'(read_value)});
+    line_reach    = reach_of(read_value >= count_low ? read_value - count_low : 11'd0);
+    line_ok       = (line_offset < 0 ? 16'(-line_offset) : 16'(line_offset)) <= line_reach;
+    line_too_fast = line_offset < 0;
+  end
+
+  // ---- moved band ------------------------------------------------------------------
+  logic        scale_start, scale_done;
+  logic [10:0] scaled_difference;
+  logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
+  logic [15:0] moved_offset;
+  logic        moved_ok;
+
+  slope_scale scale (
+    .clk(clk), .rst_n(rst_n), .start(scale_start),
+    .difference(difference), .middle_sum(12'(count_low) + 12'(count_high)),
+    .middle_count(moved_count), .done(scale_done), .scaled(scaled_difference)
+  );
+
+  // 3.2 as 819 / 256
+  assign moved_middle = 11'((20'(moved_count) * 20'd819) >> 8);
+  assign moved_offset = target_point >= moved_middle ? 16'(target_point - moved_middle) * 16'd14
+                                                     : 16'(moved_middle - target_point) * 16'd14;
+  assign moved_ok     = moved_offset <= reach_of(scaled_difference);
+
+  // ---- trim ------------------------------------------------------------------------
+  logic [3:0] trim_from_difference;
+  logic       trim_ready;
+
+  trim_calc trim_rule (
+    .clk(clk), .rst_n(rst_n), .difference(difference), .ratio(ratio),
+    .trim(trim_from_difference), .ready(trim_ready)
+  );
+
+  // ---- kept band on a RATIO write --------------------------------------------------
+  logic ratio_in_span;
+
+  assign ratio_in_span = target_point >= count_low && target_point <= count_high;
+
+  // ---- sequence --------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state         <= INIT;
+      phase         <= SETTLE;
+      timer         <= 8'(INIT_CYCLES - 1);
+      read_timer    <= '0;
+      seen_busy     <= 1'b0;
+      low_pending   <= 1'b0;
+      window        <= 1'b0;
+      cal_band      <= 4'd8;
+      search_bit    <= 2'd3;
+      trial_band    <= 4'd0;
+      trial_count   <= '0;
+      count_low     <= '0;
+      count_high    <= '0;
+      difference    <= '0;
+      moved_count   <= '0;
+      trim_valid    <= 1'b0;
+      cal_trim      <= 4'd0;
+      restarts      <= '0;
+      locked_cycles <= '0;
+      acquire_timer <= '0;
+      scale_start   <= 1'b0;
+    end else begin
+      scale_start <= 1'b0;
+      if (trim_valid && trim_ready) cal_trim <= trim_from_difference;
+
+      // ---- window and read-back timers ----
+      if (window && busy) seen_busy <= 1'b1;
+      if (phase == READ || low_pending) begin
+        if (read_timer != 5'(READ_LIMIT)) read_timer <= read_timer + 1'b1;
+      end else
+        read_timer <= '0;
+
+      // ---- low point read during the high point's settling ----
+      if (low_pending && read_ready) begin
+        count_low   <= read_value;
+        low_pending <= 1'b0;
+      end
+
+      if (ratio_written) begin
+        // ---- RATIO write ----
+        // While locked the band is kept when the new target lies between the
+        // stored counts at 0.25 and 0.75 vdd, and the trim follows N at once.
+        // Every other write restarts step 1 and is not counted as a restart.
+        if (state == LOCKED && ratio_in_span) begin
+          state         <= ACQUIRE;
+          acquire_timer <= '0;
+        end else begin
+          state       <= INIT;
+          phase       <= SETTLE;
+          timer       <= 8'(INIT_CYCLES - 1);
+          window      <= 1'b0;
+          low_pending <= 1'b0;
+          trim_valid  <= 1'b0;
+          if (state == FAILED) restarts <= '0;
+        end
+      end else
+        case (state)
+
+          // ---- step 1 ----
+          INIT:
+            if (timer != 0)
+              timer <= timer - 1'b1;
+            else if (band_hold) begin
+              state <= LOW_POINT;
+              phase <= SETTLE;
+              timer <= 8'(SETTLE_CYCLES - 1);
+              if (trim_hold) state <= CENTRE;
+            end else begin
+              state      <= SEARCH;
+              phase      <= SETTLE;
+              timer      <= 8'(SETTLE_CYCLES - 1);
+              cal_band   <= 4'd8;
+              search_bit <= 2'd3;
+            end
+
+          // ---- steps 2 and 3, counted phases ----
+          SEARCH, NEIGHBOUR, LOW_POINT, HIGH_POINT, MOVED:
+            case (phase)
+              SETTLE:
+                if (timer != 0)
+                  timer <= timer - 1'b1;
+                else if (!low_pending && !busy) begin
+                  phase     <= OPEN;
+                  window    <= 1'b1;
+                  seen_busy <= 1'b0;
+                  case (state)
+                    SEARCH, NEIGHBOUR: timer <= 8'(SEARCH_WINDOW - 1);
+                    MOVED:             timer <= 8'(MOVED_WINDOW - 1);
+                    default:           timer <= 8'(POINT_WINDOW - 1);
+                  endcase
+                end
+
+              OPEN:
+                if (timer != 0)
+                  timer <= timer - 1'b1;
+                else begin
+                  window <= 1'b0;
+                  if (state == LOW_POINT) begin
+                    // the high point settles while the low count is read
+                    state       <= HIGH_POINT;
+                    phase       <= SETTLE;
+                    timer       <= 8'(SETTLE_CYCLES - 1);
+                    low_pending <= 1'b1;
+                  end else
+                    phase <= READ;
+                end
+
+              default:
+                if (read_ready) begin
+                  phase <= SETTLE;
+                  timer <= 8'(SETTLE_CYCLES - 1);
+                  case (state)
+
+                    SEARCH: begin
+                      trial_band  <= cal_band;
+                      trial_count <= read_value;
+                      if (search_bit != 0) begin
+                        search_bit <= search_bit - 1'b1;
+                        cal_band   <= (read_value >= target_search ? cal_band : cal_band & ~(4'd1 << search_bit))
+                                    | (4'd1 << (search_bit - 1'b1));
+                      end else if (read_value >= target_search && cal_band == 4'd15) begin
+                        state <= LOW_POINT;
+                      end else begin
+                        // count the neighbour across the target
+                        state    <= NEIGHBOUR;
+                        cal_band <= read_value >= target_search ? cal_band + 1'b1 : cal_band - 1'b1;
+                      end
+                    end
+
+                    NEIGHBOUR: begin
+                      state <= LOW_POINT;
+                      if ((read_value >= target_search ? read_value - target_search : target_search - read_value)
+                          >= (trial_count >= target_search ? trial_count - target_search : target_search - trial_count))
+                        cal_band <= trial_band;
+                    end
+
+                    HIGH_POINT: begin
+                      count_high <= read_value;
+                      difference <= read_value >= count_low ? read_value - count_low : 11'd0;
+                      if (!trim_hold && (read_value < count_low || read_value - count_low < 11'(MIN_DIFFERENCE)))
+                        state <= FAILED;
+                      else if (band_hold || line_ok) begin
+                        state      <= CENTRE;
+                        trim_valid <= 1'b1;
+                      end else if (line_too_fast ? cal_band == 4'd15 : cal_band == 4'd0)
+                        state <= FAILED;
+                      else begin
+                        // one step, then a single count at mid in the new band
+                        state    <= MOVED;
+                        cal_band <= line_too_fast ? cal_band + 1'b1 : cal_band - 1'b1;
+                      end
+                    end
+
+                    default: begin
+                      state       <= SCALE;
+                      moved_count <= read_value[10:9] != 0 ? 9'h1ff : read_value[8:0];
+                      scale_start <= 1'b1;
+                    end
+                  endcase
+                end
+            endcase
+
+          // ---- moved band, slope carried over ----
+          SCALE:
+            if (!scale_start && scale_done) begin
+              if (!moved_ok || (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE)))
+                state <= FAILED;
+              else begin
+                state         <= CENTRE;
+                timer         <= '0;
+                difference    <= scaled_difference;
+                count_low     <= moved_middle >= (scaled_difference >> 1) ? moved_middle - (scaled_difference >> 1) : 11'd0;
+                count_high    <= moved_middle + (scaled_difference >> 1);
+                trim_valid    <= 1'b1;
+              end
+            end
+
+          // ---- step 4, preset back at mid before release ----
+          // After a moved band the preset is already at mid, and only the trim
+          // is waited for.
+          CENTRE:
+            if (timer != 0)
+              timer <= timer - 1'b1;
+            else if (trim_hold || trim_ready) begin
+              state         <= ACQUIRE;
+              acquire_timer <= '0;
+            end
+
+          // ---- steps 4 and 5 ----
+          ACQUIRE:
+            if (locked && acquire_timer != 0) begin
+              state         <= LOCKED;
+              locked_cycles <= '0;
+            end else if (acquire_timer == 8'(ACQUIRE_LIMIT))
+              lose_lock();
+            else
+              acquire_timer <= acquire_timer + 1'b1;
+
+          LOCKED:
+            if (repeated)
+              lose_lock();
+            else if (locked_cycles != 13'(CLEAR_RESTARTS)) begin
+              locked_cycles <= locked_cycles + 1'b1;
+              if (locked_cycles == 13'(CLEAR_RESTARTS - 1)) restarts <= '0;
+            end
+
+          default: ;
+        endcase
+    end
+
+  // ---- loss of lock ----------------------------------------------------------------
+  task automatic lose_lock();
+    if (restarts == 2'(MAX_RESTARTS))
+      state <= FAILED;
+    else begin
+      restarts <= restarts + 1'b1;
+      state    <= INIT;
+      phase    <= SETTLE;
+      timer    <= 8'(INIT_CYCLES - 1);
+      trim_valid <= 1'b0;
+    end
+  endtask
+
+  // ---- outputs ---------------------------------------------------------------------
+  logic acquiring;
+
+  assign acquiring   = state == ACQUIRE || state == LOCKED;
+  assign calibrating = !acquiring && state != FAILED;
+  assign failed      = state == FAILED;
+  assign lock        = state == LOCKED;
+  assign monitor     = (state == ACQUIRE && acquire_timer != 0) || state == LOCKED;
+  assign cp_en       = acquiring;
+  assign preset_en   = !acquiring;
+  assign ratio_p     = (acquiring || state == CENTRE) ? 4'(ratio - 5'd16) : 4'd0;
+  assign band        = band_hold ? band_written : cal_band;
+  assign trim        = trim_hold ? trim_written : cal_trim;
+
+  always_comb
+    case (state)
+      LOW_POINT:  preset_sel = PRESET_LOW;
+      HIGH_POINT: preset_sel = PRESET_HIGH;
+      default:    preset_sel = PRESET_MID;
+    endcase
+
+endmodule
