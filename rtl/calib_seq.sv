@@ -382,7 +382,9 @@ module calib_seq (
   assign lock        = state == LOCKED;
   assign monitor     = (state == ACQUIRE && acquire_timer != 0) || state == LOCKED;
   assign cp_en       = acquiring;
-  assign preset_en   = !acquiring;
+  // A failed sequence parks with the pump off and the preset open, so the
+  // outputs show no further restart.
+  assign preset_en   = !acquiring && state != FAILED;
   assign ratio_p     = (acquiring || state == CENTRE) ? 4'(ratio - 5'd16) : 4'd0;
   assign band        = band_hold ? band_written : cal_band;
   assign trim        = trim_hold ? trim_written : cal_trim;
