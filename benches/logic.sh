@@ -1,0 +1,59 @@
+#!/usr/bin/env bash
+# =============================================================================
+# logic.sh    Reset test and self-checking bench of the logic
+# =============================================================================
+
+set -u
+
+bench_name=logic
+source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
+
+model=$bench_root/build/model/bobriq-model
+characterisation=$bench_root/tests/cases/model_tt.char
+run_dir=${SIGNOFF_DIR:-$bench_root/build/logic}
+
+# ---- environment -------------------------------------------------------------
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || fail "$tool not found"
+done
+[ -x "$model" ] || fail "missing $model (make model first)"
+require_files "$characterisation" "$bench_root/tb/reset_tb.sv" "$bench_root/rtl/bobriq_ctrl.sv"
+mkdir -p "$run_dir" || fail "cannot make $run_dir"
+cd "$run_dir" || fail "cannot enter $run_dir"
+
+# figure NAME FILE   the number printed as "NAME = number" in FILE
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { print v }' "$2")
+    [[ $value =~ ^[0-9]+$ ]] || fail "no $1 in $2"
+    echo "$value"
+}
+
+# ---- reset test in Icarus ----------------------------------------------------
+# The testbench comes first so that its timescale covers the logic.
+iverilog -g2012 -Wall -o reset.vvp -s reset_tb "$bench_root/tb/reset_tb.sv" "$bench_root"/rtl/*.sv \
+    > iverilog.log 2>&1 || { cat iverilog.log >&2; fail "iverilog failed"; }
+vvp -n reset.vvp > reset.log 2>&1 || { cat reset.log >&2; fail "reset test crashed"; }
+grep -q '\$finish called' reset.log || fail "reset test did not finish"
+reset_unknowns=$(figure reset_unknowns reset.log)
+
+# ---- bench cases around the model --------------------------------------------
+"$model" logic "$characterisation" > bench.log 2>&1 || { tail -20 bench.log >&2; fail "bobriq-model logic failed"; }
+failures=$(figure failures bench.log)
+cases=$(figure cases bench.log)
+counted=$(grep -c '^case ' bench.log)
+[ "$counted" -eq "$cases" ] || fail "bench.log lists $counted cases but reports $cases"
+awk '/^case / { name = $0 } /FAIL/ { if (name != shown) print name; shown = name; print }' bench.log >&2
+
+# ---- figures -----------------------------------------------------------------
+# No ngspice runs here, so cpu_s is the CPU time of Icarus and the model,
+# taken from the shell's own count of its finished children.
+times > times.log
+cpu_s=$(tail -1 times.log | awk '
+    { n = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); n += part[1] * 60 + part[2] } }
+    END { if (NR == 0) exit 1; printf "%.1f", n }') || fail "cannot read times.log"
+
+echo "reset_unknowns = $reset_unknowns"
+echo "failures = $failures"
+echo "cases = $cases"
+echo "cpu_s = $cpu_s"
