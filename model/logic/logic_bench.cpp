@@ -23,6 +23,8 @@ namespace {
 
 // ---- registers and limits ----------------------------------------------------
 constexpr int    addr_ratio      = 0;
+constexpr int    addr_band       = 1;
+constexpr int    addr_trim       = 2;
 constexpr int    addr_status     = 3;
 constexpr int    status_refused  = 8;
 constexpr int    write_cycle     = 50;       // latest RATIO write after release
@@ -664,6 +666,41 @@ void band_moved_case(Bench& b)
         check_lock_point(b, sim, ratio, plant);
 }
 
+// ---- BAND and TRIM held by bit 7 ------------------------------------------------
+void held_codes_case(Bench& b)
+{
+    const int ratio = 18;
+    b.begin("band_and_trim_held");
+    int band, trim;
+    {
+        LoopSim sim(b.c);
+        if (!cold_start(b, sim, ratio).locked)
+            return;
+        band = sim.band();
+        trim = sim.trim();
+    }
+    // the neighbouring trim shows that the written code, not the rule's, is used
+    int written_trim = trim < 15 ? trim + 1 : trim - 1;
+    // The reset release passes a two-flop synchroniser, so the first writes
+    // wait for the third clk_ref edge.
+    LoopSim sim(b.c);
+    sim.run(4);
+    sim.write(addr_band, 0x80 | band);
+    sim.write(addr_trim, 0x80 | written_trim);
+    sim.run(write_cycle - 4);
+    sim.write(addr_ratio, ratio);
+    bool band_steady = true;
+    long locked = run_until(sim, b.cycles_of(lock_limit_s) - write_cycle, [&] {
+        band_steady = band_steady && sim.band() == band;
+        return sim.lock();
+    });
+    b.check("lock within 3 us of reset release", locked > 0, text(sim.time_s() * 1e6) + " us");
+    b.check("written band used throughout, no search", band_steady, "band " + std::to_string(sim.band()));
+    b.check("written trim used", sim.trim() == written_trim, "trim " + std::to_string(sim.trim()));
+    b.check("registers read back with bit 7", sim.read(addr_band) == (0x80 | band) && sim.read(addr_trim) == (0x80 | written_trim));
+    b.check("lock holds for 400 cycles", holds_lock(sim, hold_cycles));
+}
+
 // ---- ratio outside 16 to 20 ---------------------------------------------------
 void ratio_refused_case(Bench& b)
 {
@@ -711,6 +748,7 @@ LogicBenchResult run_logic_bench(const Characterisation& c, std::ostream& out)
     cases.push_back([&b] { write_before_lock_case(b); });
     cases.push_back([&b] { band_moved_case(b); });
     cases.push_back([&b] { ratio_refused_case(b); });
+    cases.push_back([&b] { held_codes_case(b); });
 
     // A case that throws counts as one failed check and the rest still run.
     for (auto& run : cases) {
