@@ -1,0 +1,65 @@
+// =============================================================================
+// loop_sim.hpp    Event-driven loop around the Verilated logic
+// =============================================================================
+
+#pragma once
+
+#include "characterisation.hpp"
+
+#include <iosfwd>
+#include <memory>
+
+namespace bobriq {
+
+struct Plant {
+    double ring_scale = 1.0;    // every band's frequency times this
+    double kvco_scale = 1.0;    // slope about mid window times this, same mid frequency
+    bool   ring_stuck = false;  // ring ignores vctrl and runs at stuck_hz
+    double stuck_hz   = 0.0;
+};
+
+// Register addresses of the logic
+enum Register { reg_ratio = 0, reg_band = 1, reg_trim = 2, reg_status = 3 };
+
+// Rising clk_ref edges fall at (k + 1/2) reference periods from construction,
+// so run() always stops half a period before the next rising edge. The logic
+// is reset on construction and released at time zero.
+class LoopSim {
+public:
+    explicit LoopSim(const Characterisation& c, const Plant& p = {});
+    ~LoopSim();
+    LoopSim(const LoopSim&) = delete;
+    LoopSim& operator=(const LoopSim&) = delete;
+
+    void   set_plant(const Plant& p);
+    void   hold_reset(int ref_cycles);
+    void   write(int addr, int data);
+    int    read(int addr);
+    void   run(long ref_cycles);
+    double time_s() const;
+    double vctrl_v() const;
+    double last_phase_error_s() const;
+    int    band() const;
+    int    trim() const;
+    int    ratio() const;
+    bool   lock() const;
+    bool   calibrating() const;
+    bool   failed() const;
+    bool   refused() const;
+    long   restarts_seen() const;
+    void   trace(std::ostream* out);
+
+    // ---- extra views for the model's own figures -----------------------------
+    bool   preset_en() const;
+    int    preset_sel() const;
+    bool   cp_en() const;
+    double pump_node_v() const;
+    long   ref_cycles() const;
+    long   stand_in_band_uses() const;
+
+private:
+    struct Impl;
+    std::unique_ptr<Impl> impl_;
+};
+
+}  // namespace bobriq

@@ -1,0 +1,367 @@
+// =============================================================================
+// main.cpp    bobriq-model: sweep, cold start and logic bench
+// =============================================================================
+
+#include "characterisation.hpp"
+#include "linear_loop.hpp"
+#include "loop_sim.hpp"
+#include "oscillator.hpp"
+#include "pfd_pump.hpp"
+
+#ifdef BOBRIQ_HAS_LOGIC_BENCH
+#include "logic_bench.hpp"
+#endif
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace bobriq;
+
+namespace {
+
+constexpr int  ratio_low    = 16;
+constexpr int  ratio_high   = 20;
+constexpr int  ratio_write_cycle = 50;    // latest RATIO write after release
+constexpr long lock_limit_cycles = 6000;
+constexpr int  reset_cycles = 4;
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << value << '\n';
+}
+
+// Runs until the lock flag rises, one reference cycle at a time.
+bool run_to_lock(LoopSim& sim, long limit)
+{
+    for (long cycle = 0; cycle < limit; ++cycle) {
+        sim.run(1);
+        if (sim.lock())
+            return true;
+    }
+    return false;
+}
+
+// =============================================================================
+// linear loop at a lock point
+// =============================================================================
+
+struct LockPoint {
+    int    band, trim, ratio;
+    double vctrl_v, vctrl_sim_v;
+};
+
+LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pump& pump, const LockPoint& point)
+{
+    TableCurve varactor = [&] {
+        std::vector<double> v, cap;
+        for (const auto& p : c.varactor)
+            v.push_back(p.vctrl_v), cap.push_back(p.c_f);
+        return TableCurve(v, cap);
+    }();
+    LinearLoop loop{};
+    loop.icp_a = pump.icp(point.trim, point.vctrl_v);
+    loop.kvco_hz_per_v = ring.slope(point.band, point.vctrl_v);
+    loop.ratio = point.ratio;
+    loop.filter = filter_values(c);
+    loop.filter.c3_f += varactor.value(point.vctrl_v);
+    loop.delay_s = 0.5 / c.fref_hz;
+    return analyse(loop);
+}
+
+struct SweepTotals {
+    Extremes bandwidth, margin, bandwidth_3db, peaking, lock_error;
+    long     unlocked = 0, outside_window = 0, stand_in = 0, kept_band = 0;
+};
+
+void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& ring, const Pump& pump,
+              LoopSim& sim, int ratio)
+{
+    LockPoint point{sim.band(), sim.trim(), ratio, 0.0, sim.vctrl_v()};
+    if (!ring.characterised(point.band)) {
+        ++totals.stand_in;
+        return;
+    }
+    point.vctrl_v = ring.vctrl_for(point.band, ratio * c.fref_hz);
+    if (point.vctrl_v < ring.window_low() || point.vctrl_v > ring.window_high())
+        ++totals.outside_window;
+    LoopFigures figures = loop_at(c, ring, pump, point);
+    totals.bandwidth.add(figures.bandwidth_hz);
+    totals.margin.add(figures.phase_margin_deg);
+    totals.bandwidth_3db.add(figures.bandwidth_3db_hz);
+    totals.peaking.add(figures.peaking_db);
+    totals.lock_error.add(std::fabs(point.vctrl_sim_v - point.vctrl_v));
+}
+
+// =============================================================================
+// sweep
+// =============================================================================
+
+int sweep(const Characterisation& c)
+{
+    Oscillator ring(c);
+    Pump pump(c);
+    SweepTotals totals;
+    long forced = 0, writes = 0;
+
+    // ---- every characterised band that holds a target, band held by BAND bit 7
+    for (int ratio = ratio_low; ratio <= ratio_high; ++ratio) {
+        for (const auto& entry : c.ring) {
+            int band = entry.first;
+            if (!ring.holds(band, ratio * c.fref_hz))
+                continue;
+            LoopSim sim(c);
+            sim.hold_reset(reset_cycles);
+            sim.write(reg_band, 0x80 | band);
+            sim.write(reg_ratio, ratio);
+            ++forced;
+            if (!run_to_lock(sim, lock_limit_cycles)) {
+                std::cerr << "sweep: no lock in band " << band << " at N = " << ratio << '\n';
+                ++totals.unlocked;
+                continue;
+            }
+            add_loop(totals, c, ring, pump, sim, ratio);
+        }
+    }
+
+    // ---- RATIO written while locked, after the logic's own search --------------
+    for (int ratio = ratio_low; ratio <= ratio_high; ++ratio) {
+        for (int next = ratio_low; next <= ratio_high; ++next) {
+            if (next == ratio)
+                continue;
+            LoopSim sim(c);
+            sim.hold_reset(reset_cycles);
+            sim.write(reg_ratio, ratio);
+            if (!run_to_lock(sim, lock_limit_cycles)) {
+                std::cerr << "sweep: no lock at N = " << ratio << '\n';
+                ++totals.unlocked;
+                continue;
+            }
+            int band = sim.band();
+            long restarts = sim.restarts_seen();
+            sim.write(reg_ratio, next);
+            sim.run(2);
+            ++writes;
+            if (!run_to_lock(sim, lock_limit_cycles)) {
+                std::cerr << "sweep: no lock after RATIO " << ratio << " to " << next << '\n';
+                ++totals.unlocked;
+                continue;
+            }
+            if (sim.band() == band && sim.restarts_seen() == restarts)
+                ++totals.kept_band;
+            add_loop(totals, c, ring, pump, sim, next);
+        }
+    }
+
+    // ---- figures ------------------------------------------------------------------
+    if (totals.bandwidth.count == 0)
+        throw std::runtime_error("sweep: no loop reached lock");
+    print("bw_min_mhz", totals.bandwidth.min / 1e6);
+    print("bw_max_mhz", totals.bandwidth.max / 1e6);
+    print("pm_min_deg", totals.margin.min);
+    print("bw3db_min_mhz", totals.bandwidth_3db.min / 1e6);
+    print("bw3db_max_mhz", totals.bandwidth_3db.max / 1e6);
+    print("peaking_max_db", totals.peaking.max);
+    print("loops", static_cast<double>(totals.bandwidth.count));
+    print("forced_band_loops", static_cast<double>(forced));
+    print("ratio_writes", static_cast<double>(writes));
+    print("ratio_writes_kept_band", static_cast<double>(totals.kept_band));
+    print("lock_vctrl_error_max_mv", totals.lock_error.max * 1e3);
+    print("unlocked", static_cast<double>(totals.unlocked));
+    print("lock_outside_window", static_cast<double>(totals.outside_window));
+    print("lock_on_uncharacterised_band", static_cast<double>(totals.stand_in));
+
+    // A loop that never locked or sits on a band the file leaves out has no
+    // figures, so the extremes above would be incomplete.
+    if (totals.unlocked || totals.stand_in) {
+        std::cerr << "sweep: " << totals.unlocked << " runs without lock, " << totals.stand_in
+                  << " locked on an uncharacterised band\n";
+        return 1;
+    }
+    return 0;
+}
+
+// =============================================================================
+// cold start
+// =============================================================================
+
+struct ColdStart {
+    bool   locked = false;
+    bool   band_moved = false;
+    double time_s = 0.0;
+    std::string trace;
+};
+
+ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
+{
+    LoopSim sim(c, plant);
+    std::ostringstream trace;
+    trace.precision(9);
+    trace << "# time_s band trim vctrl_v lock\n";
+    sim.trace(&trace);
+
+    sim.hold_reset(reset_cycles);
+    double release = sim.time_s();
+    sim.run(ratio_write_cycle);
+    sim.write(reg_ratio, ratio);
+
+    // A band change once the 0.25 vdd preset of the trim step has been seen is
+    // the band move of step 3.
+    ColdStart result;
+    bool trim_step = false;
+    int band = sim.band();
+    for (long cycle = 0; cycle < lock_limit_cycles; ++cycle) {
+        sim.run(1);
+        if (sim.preset_en() && sim.preset_sel() == 1)
+            trim_step = true;
+        if (trim_step && sim.band() != band)
+            result.band_moved = true;
+        band = sim.band();
+        if (sim.lock()) {
+            result.locked = true;
+            break;
+        }
+    }
+    result.time_s = sim.time_s() - release;
+    result.trace = trace.str();
+    return result;
+}
+
+int coldstart(const Characterisation& c, const std::string& trace_path, int only_ratio)
+{
+    std::vector<int> ratios;
+    for (int ratio = ratio_low; ratio <= ratio_high; ++ratio)
+        if (only_ratio == 0 || ratio == only_ratio)
+            ratios.push_back(ratio);
+
+    // ---- plain cold starts ----------------------------------------------------------
+    double worst = 0.0;
+    std::string worst_trace;
+    int failures = 0;
+    for (int ratio : ratios) {
+        ColdStart run = cold_start(c, ratio, Plant{});
+        if (!run.locked) {
+            std::cerr << "coldstart: no lock at N = " << ratio << '\n';
+            ++failures;
+            continue;
+        }
+        print("coldstart_n" + std::to_string(ratio) + "_us", run.time_s * 1e6);
+        if (run.time_s >= worst)
+            worst = run.time_s, worst_trace = run.trace;
+    }
+
+    // ---- band moved in step 3 ---------------------------------------------------------
+    // The file's ring never misses a target from its nearest band, so the move
+    // is forced: the slope about mid is cut and the ring scaled until the
+    // two-point line of the searched band falls short of the target.
+    const int move_ratio = only_ratio ? only_ratio : 18;
+    bool moved = false;
+    double move_time = 0.0;
+    Plant move_plant;
+    const double slopes[] = {0.5, 0.35, 0.25};
+    for (double slope : slopes) {
+        for (int step = 0; step <= 40 && !moved; ++step) {
+            Plant plant;
+            plant.kvco_scale = slope;
+            plant.ring_scale = 0.90 + 0.005 * step;
+            ColdStart run = cold_start(c, move_ratio, plant);
+            if (run.band_moved && run.locked) {
+                moved = true;
+                move_time = run.time_s;
+                move_plant = plant;
+            }
+        }
+        if (moved)
+            break;
+    }
+
+    // ---- figures ------------------------------------------------------------------------
+    if (worst > 0.0)
+        print("coldstart_us", worst * 1e6);
+    print("coldstart_failures", failures);
+    if (moved) {
+        print("coldstart_band_move_us", move_time * 1e6);
+        print("band_move_kvco_scale", move_plant.kvco_scale);
+        print("band_move_ring_scale", move_plant.ring_scale);
+    } else {
+        std::cerr << "coldstart: no plant in the scan moved the band in step 3\n";
+    }
+
+    if (!trace_path.empty()) {
+        std::ofstream out(trace_path);
+        out << worst_trace;
+        if (!out)
+            throw std::runtime_error("cannot write trace " + trace_path);
+    }
+    return failures || worst <= 0.0 || !moved ? 1 : 0;
+}
+
+// =============================================================================
+// logic bench
+// =============================================================================
+
+int logic(const Characterisation& c)
+{
+#ifdef BOBRIQ_HAS_LOGIC_BENCH
+    LogicBenchResult result = run_logic_bench(c, std::cout);
+    print("failures", result.failures);
+    print("cases", result.cases);
+    return 0;
+#else
+    (void)c;
+    std::cerr << "logic: model/logic/logic_bench.hpp was not present at build time\n";
+    return 1;
+#endif
+}
+
+int usage()
+{
+    std::cerr << "usage: bobriq-model sweep CHAR\n"
+                 "       bobriq-model coldstart CHAR [--trace FILE] [--ratio N]\n"
+                 "       bobriq-model logic CHAR\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (args.size() < 2)
+        return usage();
+    const std::string command = args[0];
+    try {
+        Characterisation c = read_characterisation(args[1]);
+        if (command == "sweep" && args.size() == 2)
+            return sweep(c);
+        if (command == "logic" && args.size() == 2)
+            return logic(c);
+        if (command == "coldstart") {
+            std::string trace_path;
+            int ratio = 0;
+            for (size_t i = 2; i < args.size(); ++i) {
+                if (args[i] == "--trace" && i + 1 < args.size()) {
+                    trace_path = args[++i];
+                } else if (args[i] == "--ratio" && i + 1 < args.size()) {
+                    char* end = nullptr;
+                    long value = std::strtol(args[++i].c_str(), &end, 10);
+                    if (*end || value < ratio_low || value > ratio_high)
+                        return usage();
+                    ratio = static_cast<int>(value);
+                } else {
+                    return usage();
+                }
+            }
+            return coldstart(c, trace_path, ratio);
+        }
+        return usage();
+    } catch (const std::exception& error) {
+        std::cerr << "bobriq-model: " << error.what() << '\n';
+        return 1;
+    }
+}

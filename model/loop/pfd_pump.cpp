@@ -1,0 +1,67 @@
+// =============================================================================
+// pfd_pump.cpp    Phase-frequency detector and charge pump
+// =============================================================================
+
+#include "pfd_pump.hpp"
+
+#include <algorithm>
+
+namespace bobriq {
+
+// ---- pump --------------------------------------------------------------------
+
+Pump::Pump(const Characterisation& c)
+{
+    for (int trim = 0; trim < 16; ++trim) {
+        std::vector<double> v, up, down;
+        for (const auto& point : c.pump[trim]) {
+            v.push_back(point.vctrl_v);
+            up.push_back(point.iup_a);
+            down.push_back(point.idn_a);
+        }
+        up_[trim] = TableCurve(v, up);
+        down_[trim] = TableCurve(v, down);
+    }
+}
+
+// ---- phase-frequency detector ------------------------------------------------
+
+void Pfd::ref_edge(double t)
+{
+    if (up_)
+        return;
+    up_ = true;
+    ref_at_ = t;
+    arm(t);
+}
+
+void Pfd::div_edge(double t)
+{
+    if (down_)
+        return;
+    down_ = true;
+    div_at_ = t;
+    arm(t);
+}
+
+void Pfd::arm(double t)
+{
+    if (up_ && down_) {
+        reset_at_ = t + reset_s_;
+        last_error_s_ = div_at_ - ref_at_;
+    }
+}
+
+void Pfd::clear()
+{
+    up_ = down_ = false;
+    reset_at_ = std::numeric_limits<double>::infinity();
+}
+
+double pair_charge(double t_ref, double t_div, double reset_s, double iup_a, double idn_a)
+{
+    double off = std::max(t_ref, t_div) + reset_s;
+    return iup_a * (off - t_ref) - idn_a * (off - t_div);
+}
+
+}  // namespace bobriq

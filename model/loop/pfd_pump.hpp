@@ -1,0 +1,55 @@
+// =============================================================================
+// pfd_pump.hpp    Phase-frequency detector and charge pump
+// =============================================================================
+
+#pragma once
+
+#include "characterisation.hpp"
+#include "curve.hpp"
+
+#include <array>
+#include <limits>
+
+namespace bobriq {
+
+class Pump {
+public:
+    explicit Pump(const Characterisation& c);
+
+    double up(int trim, double v) const { return up_[trim].value(v); }
+    double down(int trim, double v) const { return down_[trim].value(v); }
+    double icp(int trim, double v) const { return 0.5 * (up(trim, v) + down(trim, v)); }
+
+private:
+    std::array<TableCurve, 16> up_, down_;
+};
+
+// UP is set by REF, DN by DIV, and both clear one reset delay after the
+// second of the pair.
+class Pfd {
+public:
+    explicit Pfd(double reset_s) : reset_s_(reset_s) {}
+
+    void ref_edge(double t);
+    void div_edge(double t);
+    void clear();
+
+    bool   up() const { return up_; }
+    bool   down() const { return down_; }
+    double reset_time() const { return reset_at_; }
+    double last_error_s() const { return last_error_s_; }
+
+private:
+    void arm(double t);
+
+    double reset_s_;
+    bool   up_ = false, down_ = false;
+    double ref_at_ = 0.0, div_at_ = 0.0;
+    double reset_at_ = std::numeric_limits<double>::infinity();
+    double last_error_s_ = 0.0;
+};
+
+// Net pump charge of one REF and DIV edge pair.
+double pair_charge(double t_ref, double t_div, double reset_s, double iup_a, double idn_a);
+
+}  // namespace bobriq
