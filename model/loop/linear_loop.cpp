@@ -53,9 +53,9 @@ double phase_margin_at(const LinearLoop& loop, double f_hz)
 {
     double omega = 2 * pi * f_hz;
     auto b = node_capacitance(loop.filter, omega);
-    double lag = std::atan2(b.imag(), b.real()) - std::atan(omega * loop.filter.r3_ohm * loop.filter.c3_f) -
+    double margin = -std::atan2(b.imag(), b.real()) - std::atan(omega * loop.filter.r3_ohm * loop.filter.c3_f) -
                  omega * loop.delay_s;
-    return lag * degrees;
+    return margin * degrees;
 }
 
 LoopFigures analyse(const LinearLoop& loop)

@@ -78,6 +78,7 @@ struct LoopSim::Impl {
     // ---- analog and clock state ------------------------------------------------
     double      t = 0.0;
     long        half_edges = 1;       // next clk_ref edge at half_edges * period / 2
+    double      ref_offset_s = 0.0;
     long        cycles = 0;
     FilterState v{};
     double      phase = 0.0;          // ring cycles
@@ -105,7 +106,7 @@ struct LoopSim::Impl {
     void   ref_edge(bool rising);
     void   divider_edge(const Edge& edge);
     void   pfd_reset();
-    double next_ref_time() const { return half_edges * 0.5 * period_s; }
+    double next_ref_time() const { return half_edges * 0.5 * period_s + ref_offset_s; }
     double preset_v() const;
 };
 
@@ -399,7 +400,14 @@ void LoopSim::run(long ref_cycles)
     // run() ends on a falling clk_ref edge, an even half-edge count
     long end_half = impl_->half_edges + 2 * ref_cycles - 1;
     end_half -= end_half % 2;
-    impl_->advance(end_half * 0.5 * impl_->period_s);
+    impl_->advance(end_half * 0.5 * impl_->period_s + impl_->ref_offset_s);
+}
+
+void LoopSim::shift_reference(double seconds)
+{
+    if (!(std::fabs(seconds) < 0.25 * impl_->period_s))
+        throw std::invalid_argument("reference shift must be under a quarter period");
+    impl_->ref_offset_s += seconds;
 }
 
 double LoopSim::time_s() const { return impl_->t; }

@@ -50,6 +50,7 @@ public:
     void   trace(std::ostream* out);
 
     // ---- extra views for the model's own figures -----------------------------
+    void   shift_reference(double seconds);    // later REF edges from now on, under a quarter period
     bool   preset_en() const;
     int    preset_sel() const;
     bool   cp_en() const;

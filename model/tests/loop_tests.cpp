@@ -1,0 +1,454 @@
+// =============================================================================
+// loop_tests.cpp    Known-answer tests for the loop model
+// =============================================================================
+
+#include "characterisation.hpp"
+#include "curve.hpp"
+#include "divider.hpp"
+#include "filter.hpp"
+#include "linear_loop.hpp"
+#include "oscillator.hpp"
+#include "pfd_pump.hpp"
+
+#ifdef LOOP_TESTS_SIM
+#include "loop_sim.hpp"
+#endif
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include <sys/wait.h>
+
+using namespace bobriq;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+
+const std::string round_char = std::string(LOOP_CASES) + "/loop_round.char";
+
+// ---- checks ------------------------------------------------------------------
+
+int failures = 0;
+
+void check(bool condition, const std::string& what)
+{
+    if (!condition) {
+        std::cout << "FAIL: " << what << '\n';
+        ++failures;
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& what)
+{
+    std::ostringstream text;
+    text.precision(12);
+    text << what << ": " << value << " against " << expected << " +- " << tolerance;
+    check(std::fabs(value - expected) <= tolerance, text.str());
+}
+
+std::string read_text(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string write_case(const std::string& name, const std::string& text)
+{
+    std::string path = name + ".char";
+    std::ofstream(path) << text;
+    return path;
+}
+
+// Drops every line that starts with the prefix.
+std::string without(const std::string& text, const std::string& prefix)
+{
+    std::istringstream lines(text);
+    std::string out, line;
+    while (std::getline(lines, line))
+        if (line.compare(0, prefix.size(), prefix) != 0)
+            out += line + '\n';
+    return out;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    auto at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("test text lacks '" + from + "'");
+    return text.replace(at, from.size(), to);
+}
+
+void expect_refused(const std::string& name, const std::string& text, const std::string& words)
+{
+    std::string path = write_case(name, text);
+    try {
+        read_characterisation(path);
+        check(false, name + " was accepted");
+    } catch (const std::runtime_error& error) {
+        std::string message = error.what();
+        check(message.find(words) != std::string::npos, name + " message '" + message + "' lacks '" + words + "'");
+    }
+}
+
+FilterValues plan_filter() { return {1.0e-12, 3700.0, 31e-12, 14000.0, 0.1e-12}; }
+
+LinearLoop plan_loop()
+{
+    // Icp*Kvco/N = 150 uA x 90 MHz/V with N folded into Kvco
+    return {150e-6, 90e6, 1, plan_filter(), 2 * ns};
+}
+
+// =============================================================================
+// filter
+// =============================================================================
+
+void filter_charge()
+{
+    FilterValues f = plan_filter();
+    FilterState start = {0.31, 0.27, 0.36};
+    FilterDrive drive;
+    drive.current_a = 150e-6;
+    drive.varactor_f = 53e-15;
+    double dt = 3.7 * ns;
+    FilterState end = filter_step(f, start, drive, dt);
+    double gained = filter_charge(f, end, drive.varactor_f) - filter_charge(f, start, drive.varactor_f);
+    check_near(gained, 150e-6 * dt, 1e-12 * 150e-6 * dt + 1e-27, "charge gained equals I*dt");
+
+    drive.current_a = -150e-6;
+    FilterState back = filter_step(f, start, drive, dt);
+    check(back[0] < start[0], "a negative current lowers the pump node");
+}
+
+void filter_two_node()
+{
+    // R3 open: C1 beside R2 + C2, from zero, 100 uA for 3 ns
+    FilterValues f = {1.0e-12, 3700.0, 31e-12, 1e18, 1e-15};
+    FilterDrive drive;
+    drive.current_a = 100e-6;
+    FilterState end = filter_step(f, {0.0, 0.0, 0.0}, drive, 3 * ns);
+    check_near(end[0], 0.206250246723449, 1e-12, "two-node v1");
+    check_near(end[1], 0.00302418558956616, 1e-12, "two-node v2");
+    check_near(end[2], 0.0, 1e-9, "vctrl cut off");
+}
+
+void filter_preset()
+{
+    FilterValues f = plan_filter();
+    FilterDrive drive;
+    drive.preset = true;
+    drive.preset_v = 0.525;
+    drive.preset_tau_s = 4 * ns;
+    drive.varactor_f = 53e-15;
+    FilterState end = filter_step(f, {0.10, 0.10, 0.10}, drive, 32 * ns);
+    double expected = 0.525 + (0.10 - 0.525) * std::exp(-8.0);
+    for (int node = 0; node < 3; ++node)
+        check_near(end[node], expected, 1e-12, "preset node " + std::to_string(node));
+    check(std::fabs(end[2] - 0.525) < 0.001 * 0.70, "preset within 0.1% of vdd in eight cycles");
+}
+
+// =============================================================================
+// linear loop
+// =============================================================================
+
+void margin_plan_loop()
+{
+    LoopFigures figures = analyse(plan_loop());
+    check_near(figures.bandwidth_hz, 7642279.18157, 1.0, "plan loop crossover");
+    check_near(figures.phase_margin_deg, 59.7003828909, 1e-6, "plan loop margin");
+    check_near(figures.bandwidth_3db_hz, 13356435.4082, 2.0, "plan loop -3 dB");
+    check_near(figures.peaking_db, 1.29740063612, 1e-6, "plan loop peaking");
+}
+
+void margin_without_delay()
+{
+    LinearLoop loop = plan_loop();
+    loop.delay_s = 0.0;
+    LoopFigures figures = analyse(loop);
+    check_near(figures.bandwidth_hz, 7642279.18157, 1.0, "crossover without delay");
+    check_near(figures.phase_margin_deg, 65.2028239016, 1e-6, "margin without delay");
+    check_near(figures.bandwidth_3db_hz, 11716361.4667, 2.0, "-3 dB without delay");
+    check_near(figures.peaking_db, 1.17735862769, 1e-6, "peaking without delay");
+}
+
+void margin_high_gain()
+{
+    LinearLoop loop = plan_loop();
+    loop.icp_a *= 1.3;
+    LoopFigures figures = analyse(loop);
+    check_near(figures.bandwidth_hz, 9749211.82211, 1.0, "crossover at 1.3 times gain");
+    check_near(figures.phase_margin_deg, 56.4881837964, 1e-6, "margin at 1.3 times gain");
+    check_near(figures.bandwidth_3db_hz, 18276476.8129, 2.0, "-3 dB at 1.3 times gain");
+    check_near(figures.peaking_db, 1.14837786484, 1e-6, "peaking at 1.3 times gain");
+}
+
+void extremes_both_orders()
+{
+    Extremes rising, falling;
+    for (double x : {54.0, 61.5, 48.25})
+        rising.add(x);
+    for (double x : {48.25, 61.5, 54.0})
+        falling.add(x);
+    for (const Extremes* e : {&rising, &falling}) {
+        check_near(e->min, 48.25, 0.0, "smallest of three");
+        check_near(e->max, 61.5, 0.0, "largest of three");
+        check(e->count == 3, "three figures counted");
+    }
+}
+
+// =============================================================================
+// PFD, pump, ring and divider
+// =============================================================================
+
+void pfd_swapped_edges()
+{
+    double lead = pair_charge(0.0, 50 * ps, 40 * ps, 100e-6, 100e-6);
+    double lag = pair_charge(50 * ps, 0.0, 40 * ps, 100e-6, 100e-6);
+    check_near(lead, 5e-15, 1e-27, "REF leading by 50 ps gives +5 fC");
+    check_near(lag, -5e-15, 1e-27, "DIV leading by 50 ps gives -5 fC");
+    check_near(pair_charge(0.0, 0.0, 40 * ps, 110e-6, 100e-6), 0.4e-15, 1e-27, "mismatch over the reset pulse");
+
+    Pfd pfd(40 * ps);
+    pfd.ref_edge(1 * ns);
+    check(pfd.up() && !pfd.down(), "REF sets UP");
+    pfd.div_edge(1 * ns + 30 * ps);
+    check(pfd.up() && pfd.down(), "DIV sets DN");
+    check_near(pfd.reset_time(), 1 * ns + 70 * ps, 1e-21, "reset one delay after the later edge");
+    check_near(pfd.last_error_s(), 30 * ps, 1e-21, "DIV minus REF");
+    pfd.clear();
+    pfd.div_edge(2 * ns);
+    pfd.ref_edge(2 * ns + 30 * ps);
+    check_near(pfd.last_error_s(), -30 * ps, 1e-21, "swapped edges flip the error");
+}
+
+void curve_local_slope()
+{
+    MonotoneCurve line({0.1, 0.2, 0.35, 0.5, 0.6}, {3.0, 3.2, 3.5, 3.8, 4.0});
+    check_near(line.slope(0.27), 2.0, 1e-12, "slope of a straight table");
+    check_near(line.value(0.8), 4.4, 1e-12, "end slope held beyond the table");
+    check_near(line.value(0.0), 2.8, 1e-12, "end slope held below the table");
+    check_near(line.inverse(3.3), 0.25, 1e-12, "inverse of a straight table");
+
+    // y = x^2 at 0..4: the slope at the knot x = 3 is 6, the secant from 1 to 4 is 5
+    MonotoneCurve square({0, 1, 2, 3, 4}, {0, 1, 4, 9, 16});
+    check_near(square.slope(3.0), 6.0, 1e-12, "local slope at a knot");
+    check(square.slope(2.5) > square.slope(1.5), "slope rises along a convex table");
+}
+
+void oscillator_plant()
+{
+    Characterisation c = read_characterisation(round_char);
+    Oscillator ring(c);
+    double f = ring.frequency(8, 0.30), k = ring.slope(8, 0.30), mid = ring.frequency(8, 0.35);
+    check_near(k, 0.35 * 5.6e9 / 1.24, 0.01 * k, "band 8 slope from the table");
+
+    ring.set_deviation({1.01, 1.0, false, 0.0});
+    check_near(ring.frequency(8, 0.30), 1.01 * f, 1e-3, "ring 1% fast");
+    ring.set_deviation({1.0, 2.0, false, 0.0});
+    check_near(ring.frequency(8, 0.35), mid, 1e-3, "mid frequency kept under a slope change");
+    check_near(ring.slope(8, 0.30), 2.0 * k, 1e-3, "slope doubled");
+    check_near(ring.frequency(8, 0.30), mid + 2.0 * (f - mid), 1e-3, "frequency about mid doubled");
+    ring.set_deviation({1.0, 1.0, true, 3.9e9});
+    check_near(ring.frequency(8, 0.50), 3.9e9, 0.0, "stuck ring");
+    check_near(ring.slope(8, 0.50), 0.0, 0.0, "stuck ring has no slope");
+
+    ring.set_deviation({});
+    check(ring.characterised(8) && !ring.characterised(1), "bands 3 to 12 only");
+    double stand_in = ring.frequency(1, 0.35);
+    check_near(stand_in, 5.6e9 / 0.82, 0.005 * stand_in, "band 1 from the fitted period law");
+}
+
+void divider_tap_eighth()
+{
+    Divider divider;
+    divider.start(0.0, 16);
+    std::vector<double> tap, div;
+    for (int step = 0; step < 12; ++step) {
+        const DividerMark mark = divider.next();
+        if (mark.level)
+            (mark.output == DividerOutput::tap ? tap : div).push_back(mark.phase);
+        divider.pass(17);
+    }
+    check(div.size() == 2 && div[0] == 0.0 && div[1] == 16.0, "clk_div every 16 ring cycles, then 17 loaded");
+    check(tap.size() == 4 && tap[1] == 8.0 && tap[2] == 16.0 && tap[3] == 24.5, "clk_tap every 8 cycles at N = 16");
+}
+
+// =============================================================================
+// characterisation file
+// =============================================================================
+
+void char_reads_round()
+{
+    Characterisation c = read_characterisation(round_char);
+    check(c.corner == "test", "corner");
+    check_near(c.vdd_v, 0.70, 0.0, "vdd");
+    check_near(c.fref_hz, 250e6, 0.0, "fref");
+    check_near(c.r3_ohm, 14000, 0.0, "R3");
+    check(c.ring.size() == 10 && c.ring.count(3) && c.ring.count(12), "ten bands");
+    check(c.pump[15].size() == 3, "trim 15 at three points");
+    check_near(c.pump[8][1].iup_a, 198e-6, 1e-12, "trim 8 up current at mid");
+    check_near(c.preset_tau_s, 4e-9, 0.0, "preset time constant defaults to 4 ns");
+    check(c.pfd.size() == 5, "five pfd points");
+}
+
+void char_faults()
+{
+    const std::string good = read_text(round_char);
+    check(!good.empty(), "round file read");
+
+    try {
+        read_characterisation("no_such_file.char");
+        check(false, "missing file was accepted");
+    } catch (const std::runtime_error&) {
+    }
+    expect_refused("garbled", replaced(good, "3700", "3.7k"), "not a number");
+    expect_refused("unknown_key", good + "ring_gain 1 2\n", "unknown key");
+    expect_refused("short_line", replaced(good, "tap_delay_s   40e-12", "tap_delay_s"), "needs 1 fields");
+    expect_refused("long_line", replaced(good, "div_delay_s   60e-12", "div_delay_s   60e-12 1"), "needs 1 fields");
+    expect_refused("no_reset", without(good, "pfd_reset_s"), "missing record 'pfd_reset_s'");
+    expect_refused("no_trim_5", without(good, "pump           5 "), "pump trim 5");
+    expect_refused("short_band", without(without(without(good, "ring           7  0.65"), "ring           7  0.55"),
+                                         "ring           7  0.45"),
+                   "ring band 7 has fewer than 5");
+    expect_refused("pfd_one_side", without(without(good, "pfd           -"), "pfd           0e"), "fewer than 5 pfd");
+    expect_refused("twice", good + "vdd_v 0.7\n", "given twice");
+    expect_refused("band_16", good + "ring 16 0.3 5e9\n", "code out of range");
+    expect_refused("nan", replaced(good, "fref_hz       250e6", "fref_hz       nan"), "not a number");
+    expect_refused("descending", replaced(good, "ring          10  0.45", "ring          10  0.25"),
+                   "ring band 10 vctrl not strictly ascending");
+}
+
+#ifdef LOOP_TESTS_SIM
+
+// =============================================================================
+// closed loop
+// =============================================================================
+
+bool lock_band_8(LoopSim& sim)
+{
+    sim.hold_reset(4);
+    sim.write(reg_band, 0x88);
+    sim.write(reg_trim, 0x88);
+    sim.write(reg_ratio, 18);
+    for (int cycle = 0; cycle < 3000; ++cycle) {
+        sim.run(1);
+        if (sim.lock())
+            return true;
+    }
+    return false;
+}
+
+void sim_locks()
+{
+    Characterisation c = read_characterisation(round_char);
+    LoopSim sim(c);
+    check(lock_band_8(sim), "lock in band 8 at N = 18");
+    sim.run(1500);
+    check(sim.lock(), "lock held");
+    check(sim.band() == 8 && sim.trim() == 8 && sim.ratio() == 18, "band, trim and ratio as written");
+    check_near(sim.vctrl_v(), 0.33987342, 0.5e-3, "vctrl at the band's 4.5 GHz point");
+    check(std::fabs(sim.last_phase_error_s()) < 2 * ps, "static phase under 2 ps");
+    check(sim.restarts_seen() == 0, "no restart");
+}
+
+void sim_phase_step()
+{
+    // sampled linear loop, loop_expected.py
+    const std::vector<std::pair<int, double>> expected = {
+        {0, -10.0},     {1, -8.79357},  {2, -6.88303},  {3, -4.91763},   {4, -3.19751},  {5, -1.82041},
+        {6, -0.78293},  {7, -0.0382771}, {8, 0.472969}, {9, 0.807817},   {10, 1.01467},  {11, 1.13176},
+        {15, 1.16881},  {20, 0.97277},  {25, 0.789685}, {30, 0.641566},  {35, 0.521618}, {40, 0.424157},
+        {45, 0.344911}, {50, 0.28047},  {60, 0.185458}, {80, 0.0810894}, {100, 0.0354554}, {120, 0.0155025}};
+
+    Characterisation c = read_characterisation(round_char);
+    LoopSim sim(c);
+    check(lock_band_8(sim), "lock before the step");
+    sim.run(3000);
+    double baseline = 0.0;
+    for (int cycle = 0; cycle < 16; ++cycle) {
+        sim.run(1);
+        baseline += sim.last_phase_error_s() / 16;
+    }
+
+    sim.shift_reference(10 * ps);
+    std::vector<double> error;
+    for (int cycle = 0; cycle <= 120; ++cycle) {
+        sim.run(1);
+        error.push_back((sim.last_phase_error_s() - baseline) / ps);
+    }
+    for (const auto& [cycle, value] : expected)
+        check_near(error[cycle], value, 0.15, "error " + std::to_string(cycle) + " cycles after a 10 ps step");
+    check(sim.lock(), "lock kept through a 10 ps step");
+}
+
+void sim_cli_faults()
+{
+    auto status = [](const std::string& arguments) {
+        std::string command = std::string(MODEL_TOOL) + " " + arguments + " > /dev/null 2>&1";
+        int raw = std::system(command.c_str());
+        return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    };
+    std::string garbled = write_case("cli_garbled", replaced(read_text(round_char), "250e6", "250MHz"));
+    check(status("sweep no_such_file.char") != 0, "sweep of a missing file fails");
+    check(status("coldstart " + garbled) != 0, "coldstart of a garbled file fails");
+    check(status("logic " + garbled) != 0, "logic of a garbled file fails");
+    check(status("bogus " + round_char) != 0, "unknown command fails");
+}
+
+#endif
+
+const std::map<std::string, std::function<void()>> cases = {
+    {"filter_charge", filter_charge},
+    {"filter_two_node", filter_two_node},
+    {"filter_preset", filter_preset},
+    {"margin_plan_loop", margin_plan_loop},
+    {"margin_without_delay", margin_without_delay},
+    {"margin_high_gain", margin_high_gain},
+    {"extremes_both_orders", extremes_both_orders},
+    {"pfd_swapped_edges", pfd_swapped_edges},
+    {"curve_local_slope", curve_local_slope},
+    {"oscillator_plant", oscillator_plant},
+    {"divider_tap_eighth", divider_tap_eighth},
+    {"char_reads_round", char_reads_round},
+    {"char_faults", char_faults},
+#ifdef LOOP_TESTS_SIM
+    {"sim_locks", sim_locks},
+    {"sim_phase_step", sim_phase_step},
+    {"sim_cli_faults", sim_cli_faults},
+#endif
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc == 2 && std::string(argv[1]) == "--list") {
+        for (const auto& entry : cases)
+            std::cout << entry.first << '\n';
+        return 0;
+    }
+    if (argc != 2 || !cases.count(argv[1])) {
+        std::cerr << "usage: loop_tests CASE | --list\n";
+        return 2;
+    }
+
+    // An exception from the code under test is a failure, never a skip.
+    try {
+        cases.at(argv[1])();
+    } catch (const std::exception& error) {
+        std::cout << "FAIL: unexpected error: " << error.what() << '\n';
+        ++failures;
+    }
+    std::cout << (failures ? "FAILED " : "PASSED ") << argv[1] << '\n';
+    return failures ? 1 : 0;
+}
