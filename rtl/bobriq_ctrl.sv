@@ -21,9 +21,13 @@ module bobriq_ctrl (
 );
 
   // ---- resets ----------------------------------------------------------------------
+  // rst_n already leaves reset on a clk_ref edge, so the reference domain uses
+  // it as it is and takes bus writes from the first edge after release. The
+  // two clocks of the ring get their own synchronised release.
   logic rst_ref_n, rst_tap_n, rst_div_n;
 
-  reset_sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+  assign rst_ref_n = rst_n;
+
   reset_sync tap_reset (.clk(clk_tap), .rst_n(rst_n), .rst_sync_n(rst_tap_n));
   reset_sync div_reset (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
 

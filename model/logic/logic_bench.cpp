@@ -681,13 +681,11 @@ void held_codes_case(Bench& b)
     }
     // the neighbouring trim shows that the written code, not the rule's, is used
     int written_trim = trim < 15 ? trim + 1 : trim - 1;
-    // The reset release passes a two-flop synchroniser, so the first writes
-    // wait for the third clk_ref edge.
+    // written on the first edges after reset release
     LoopSim sim(b.c);
-    sim.run(4);
     sim.write(addr_band, 0x80 | band);
     sim.write(addr_trim, 0x80 | written_trim);
-    sim.run(write_cycle - 4);
+    sim.run(write_cycle);
     sim.write(addr_ratio, ratio);
     bool band_steady = true;
     long locked = run_until(sim, b.cycles_of(lock_limit_s) - write_cycle, [&] {

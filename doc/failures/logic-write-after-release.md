@@ -1,9 +1,9 @@
 # Register writes lost just after reset release
 
-Symptom: the first run of the held-codes case of the logic bench wrote BAND and TRIM with bit 7 on the first clk_ref edge after reset release. Both writes were lost, and the logic searched the band and computed the trim as usual.
+Symptom: the first run of the held-codes case of the logic bench wrote BAND and TRIM with bit 7 on the first clk_ref edges after reset release. Both writes were lost, and the logic searched the band and computed the trim as usual. The loop model's own tests, which hold BAND and TRIM the same way, failed for the same reason.
 
-Cause: rst_n is released through a two-flop synchroniser on clk_ref, so the registers stay in reset for the first two edges after release and ignore the bus.
+Cause: the logic passed rst_n through a further two-flop synchroniser on clk_ref, so its registers stayed in reset for two edges after release and ignored the bus.
 
-Fix: none in the logic, since the synchronised release is required. A bus write takes effect from the third clk_ref edge after release, and the bench case now writes after four cycles. Cold start writes RATIO well after that (50 cycles at the latest).
+Fix: rst_n is defined to leave reset on a clk_ref edge, so the reference domain now uses it as it is and takes writes from the first edge. The clk_tap and clk_div domains keep their own synchronised release. The held-codes case writes on the first edges after release and passes.
 
-Run: bobriq-model logic on the hand-written loop test characterisation, scratch build of the logic branch.
+Run: bobriq-model logic on the hand-written loop test characterisation, and ctest of the model, on the logic branch.
