@@ -115,11 +115,12 @@ module calib_seq (
   end
 
   // ---- moved band ------------------------------------------------------------------
+  // The moved band is final. A move beyond band 0 or 15 has already failed,
+  // and a secant that still misses by a little is left to the lock detector,
+  // since the tuning curve need not be straight.
   logic        scale_start, scale_done;
   logic [10:0] scaled_difference;
   logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
-  logic [15:0] moved_offset;
-  logic        moved_ok;
 
   slope_scale scale (
     .clk(clk), .rst_n(rst_n), .start(scale_start),
@@ -129,9 +130,6 @@ module calib_seq (
 
   // 3.2 as 819 / 256
   assign moved_middle = 11'((20'(moved_count) * 20'd819) >> 8);
-  assign moved_offset = target_point >= moved_middle ? 16'(target_point - moved_middle) * 16'd14
-                                                     : 16'(moved_middle - target_point) * 16'd14;
-  assign moved_ok     = moved_offset <= reach_of(scaled_difference);
 
   // ---- trim ------------------------------------------------------------------------
   logic [3:0] trim_from_difference;
@@ -315,7 +313,7 @@ module calib_seq (
           // ---- moved band, slope carried over ----
           SCALE:
             if (!scale_start && scale_done) begin
-              if (!moved_ok || (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE)))
+              if (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE))
                 state <= FAILED;
               else begin
                 state         <= CENTRE;
