@@ -44,7 +44,7 @@ module calib_seq (
   localparam int SEARCH_WINDOW  = 32;
   localparam int POINT_WINDOW   = 128;
   localparam int MOVED_WINDOW   = 40;
-  localparam int READ_LIMIT     = 31;    // a stopped clk_tap reads as zero after this
+  localparam int READ_LIMIT     = 31;    // counter still busy this long after a window
   localparam int ACQUIRE_LIMIT  = 255;   // step 4 and the 64-cycle run together
   localparam int CLEAR_RESTARTS = 4096;
   localparam int MAX_RESTARTS   = 3;
@@ -88,11 +88,15 @@ module calib_seq (
   assign target_point  = 11'(ratio) << 4;
 
   // ---- count read-back -------------------------------------------------------------
-  logic        read_ready;
+  // A window that never showed the counter busy read a silent clk_tap, so it
+  // counts zero. A counter still busy long after its window has lost clk_tap
+  // while counting, and the calibration fails.
+  logic        read_ready, counter_stuck;
   logic [10:0] read_value;
 
-  assign read_ready = !busy || read_timer == 5'(READ_LIMIT);
-  assign read_value = (!busy && seen_busy) ? count : 11'd0;
+  assign read_ready    = !busy;
+  assign read_value    = seen_busy ? count : 11'd0;
+  assign counter_stuck = read_timer == 5'(READ_LIMIT);
 
   // ---- two-point line against the target -------------------------------------------
   // The line through the counts at 0.25 and 0.75 vdd reaches the window edges
@@ -175,7 +179,7 @@ module calib_seq (
 
       // ---- window and read-back timers ----
       if (window && busy) seen_busy <= 1'b1;
-      if (phase == READ || low_pending) begin
+      if (busy && !window) begin
         if (read_timer != 5'(READ_LIMIT)) read_timer <= read_timer + 1'b1;
       end else
         read_timer <= '0;
@@ -225,6 +229,10 @@ module calib_seq (
 
           // ---- steps 2 and 3, counted phases ----
           SEARCH, NEIGHBOUR, LOW_POINT, HIGH_POINT, MOVED:
+            if (counter_stuck) begin
+              state       <= FAILED;
+              low_pending <= 1'b0;
+            end else
             case (phase)
               SETTLE:
                 if (timer != 0)
