@@ -30,6 +30,8 @@ constexpr int  ratio_high   = 20;
 constexpr int  ratio_write_cycle = 50;    // latest RATIO write after release
 constexpr long lock_limit_cycles = 6000;
 constexpr int  reset_cycles = 4;
+constexpr int  release_cycles = 4;        // the logic's reset synchroniser
+constexpr int  settle_cycles = 500;
 
 void print(const std::string& name, double value)
 {
@@ -76,12 +78,17 @@ LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pum
 
 struct SweepTotals {
     Extremes bandwidth, margin, bandwidth_3db, peaking, lock_error;
-    long     unlocked = 0, outside_window = 0, stand_in = 0, kept_band = 0;
+    long     unlocked = 0, lost = 0, outside_window = 0, stand_in = 0, kept_band = 0;
 };
 
 void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& ring, const Pump& pump,
               LoopSim& sim, int ratio)
 {
+    // settled a while, so that the event model's vctrl can be held against
+    // the lock point found from the ring's curve
+    sim.run(settle_cycles);
+    if (!sim.lock())
+        ++totals.lost;
     LockPoint point{sim.band(), sim.trim(), ratio, 0.0, sim.vctrl_v()};
     if (!ring.characterised(point.band)) {
         ++totals.stand_in;
@@ -117,6 +124,7 @@ int sweep(const Characterisation& c)
                 continue;
             LoopSim sim(c);
             sim.hold_reset(reset_cycles);
+            sim.run(release_cycles);
             sim.write(reg_band, 0x80 | band);
             sim.write(reg_ratio, ratio);
             ++forced;
@@ -136,6 +144,7 @@ int sweep(const Characterisation& c)
                 continue;
             LoopSim sim(c);
             sim.hold_reset(reset_cycles);
+            sim.run(release_cycles);
             sim.write(reg_ratio, ratio);
             if (!run_to_lock(sim, lock_limit_cycles)) {
                 std::cerr << "sweep: no lock at N = " << ratio << '\n';
@@ -173,13 +182,14 @@ int sweep(const Characterisation& c)
     print("ratio_writes_kept_band", static_cast<double>(totals.kept_band));
     print("lock_vctrl_error_max_mv", totals.lock_error.max * 1e3);
     print("unlocked", static_cast<double>(totals.unlocked));
+    print("lock_lost_after_lock", static_cast<double>(totals.lost));
     print("lock_outside_window", static_cast<double>(totals.outside_window));
     print("lock_on_uncharacterised_band", static_cast<double>(totals.stand_in));
 
     // A loop that never locked or sits on a band the file leaves out has no
     // figures, so the extremes above would be incomplete.
-    if (totals.unlocked || totals.stand_in) {
-        std::cerr << "sweep: " << totals.unlocked << " runs without lock, " << totals.stand_in
+    if (totals.unlocked || totals.lost || totals.stand_in) {
+        std::cerr << "sweep: " << totals.unlocked + totals.lost << " runs without lock, " << totals.stand_in
                   << " locked on an uncharacterised band\n";
         return 1;
     }
@@ -194,6 +204,7 @@ struct ColdStart {
     bool   locked = false;
     bool   band_moved = false;
     double time_s = 0.0;
+    double lock_vctrl_v = 0.0;
     std::string trace;
 };
 
@@ -210,24 +221,25 @@ ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
     sim.run(ratio_write_cycle);
     sim.write(reg_ratio, ratio);
 
-    // A band change once the 0.25 vdd preset of the trim step has been seen is
-    // the band move of step 3.
+    // A band change on leaving the 0.75 vdd count of step 3 is the band move.
     ColdStart result;
-    bool trim_step = false;
     int band = sim.band();
+    bool high_point = false;
     for (long cycle = 0; cycle < lock_limit_cycles; ++cycle) {
         sim.run(1);
-        if (sim.preset_en() && sim.preset_sel() == 1)
-            trim_step = true;
-        if (trim_step && sim.band() != band)
+        if (high_point && sim.band() != band)
             result.band_moved = true;
         band = sim.band();
+        high_point = sim.preset_en() && sim.preset_sel() == 3;
         if (sim.lock()) {
             result.locked = true;
             break;
         }
+        if (sim.failed())
+            break;
     }
     result.time_s = sim.time_s() - release;
+    result.lock_vctrl_v = sim.vctrl_v();
     result.trace = trace.str();
     return result;
 }
@@ -251,41 +263,47 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
             continue;
         }
         print("coldstart_n" + std::to_string(ratio) + "_us", run.time_s * 1e6);
-        if (run.time_s >= worst)
+        if (run.time_s > worst)
             worst = run.time_s, worst_trace = run.trace;
     }
 
     // ---- band moved in step 3 ---------------------------------------------------------
     // The file's ring never misses a target from its nearest band, so the move
-    // is forced: the slope about mid is cut and the ring scaled until the
-    // two-point line of the searched band falls short of the target.
+    // is forced by a plant: the slope about mid is cut and the ring scaled
+    // until the two-point line of the searched band falls short of the target.
+    // Every plant of the scan that moves the band and locks inside the control
+    // window counts, and the slowest is reported.
     const int move_ratio = only_ratio ? only_ratio : 18;
-    bool moved = false;
-    double move_time = 0.0;
+    Oscillator ring(c);
+    Extremes move_time;
     Plant move_plant;
-    const double slopes[] = {0.5, 0.35, 0.25};
-    for (double slope : slopes) {
-        for (int step = 0; step <= 40 && !moved; ++step) {
+    long moved_outside = 0;
+    for (double slope : {0.5, 0.35, 0.25}) {
+        for (int step = 0; step <= 40; ++step) {
             Plant plant;
             plant.kvco_scale = slope;
             plant.ring_scale = 0.90 + 0.005 * step;
             ColdStart run = cold_start(c, move_ratio, plant);
-            if (run.band_moved && run.locked) {
-                moved = true;
-                move_time = run.time_s;
-                move_plant = plant;
+            if (!run.band_moved || !run.locked)
+                continue;
+            if (run.lock_vctrl_v < ring.window_low() || run.lock_vctrl_v > ring.window_high()) {
+                ++moved_outside;
+                continue;
             }
+            if (run.time_s > move_time.max)
+                move_plant = plant;
+            move_time.add(run.time_s);
         }
-        if (moved)
-            break;
     }
 
     // ---- figures ------------------------------------------------------------------------
     if (worst > 0.0)
         print("coldstart_us", worst * 1e6);
     print("coldstart_failures", failures);
-    if (moved) {
-        print("coldstart_band_move_us", move_time * 1e6);
+    print("band_move_cases", static_cast<double>(move_time.count));
+    print("band_move_locked_outside_window", static_cast<double>(moved_outside));
+    if (move_time.count > 0) {
+        print("coldstart_band_move_us", move_time.max * 1e6);
         print("band_move_kvco_scale", move_plant.kvco_scale);
         print("band_move_ring_scale", move_plant.ring_scale);
     } else {
@@ -298,7 +316,7 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
         if (!out)
             throw std::runtime_error("cannot write trace " + trace_path);
     }
-    return failures || worst <= 0.0 || !moved ? 1 : 0;
+    return failures || worst <= 0.0 || move_time.count == 0 ? 1 : 0;
 }
 
 // =============================================================================

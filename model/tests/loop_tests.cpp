@@ -337,6 +337,7 @@ void char_faults()
 bool lock_band_8(LoopSim& sim)
 {
     sim.hold_reset(4);
+    sim.run(4);     // reset synchroniser
     sim.write(reg_band, 0x88);
     sim.write(reg_trim, 0x88);
     sim.write(reg_ratio, 18);
