@@ -218,8 +218,8 @@ ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
 
     sim.hold_reset(reset_cycles);
     double release = sim.time_s();
-    sim.run(ratio_write_cycle);
-    sim.write(reg_ratio, ratio);
+    sim.run(ratio_write_cycle - 1);
+    sim.write(reg_ratio, ratio);     // on the 50th rising clk_ref edge after release
 
     // A band change on leaving the 0.75 vdd count of step 3 is the band move.
     ColdStart result;

@@ -76,3 +76,115 @@ The ctest cases are listed in the table below. Each is a named case of `measure_
 | `cli_*` | The tool on generated files, on `tests/cases/measure_ngspice_clock.txt` and on broken files |
 
 The file `tests/cases/measure_ngspice_clock.txt` is the output of `measure_ngspice_clock.cir` in the same folder. The files `measure_garbled.txt`, `measure_truncated.txt`, `measure_ragged.txt` and `measure_noheader.txt` are cut from it.
+
+# bobriq-model
+
+## 7. Design
+
+`bobriq-model` is an event-driven C++17 model of the closed loop around the calibration logic. The logic is the real RTL (`rtl/*.sv`, top `bobriq_ctrl`), verilated by CMake, so the model needs Verilator 5 on PATH and the configure step stops when it is missing. The analog side comes from a characterisation file made by block simulations at one corner (Section 10). When `rtl/bobriq_ctrl.sv` is absent the analog library and its tests are still built, but `bobriq-model` is not, and the test `loop.logic_present` fails.
+
+The code is split by block, as listed in the table below.
+
+| File | Contents |
+|---|---|
+| `loop/characterisation.*` | Reader of the characterisation file |
+| `loop/curve.*` | Monotone cubic and piecewise linear tables |
+| `loop/filter.*` | Filter equations and their exact step |
+| `loop/oscillator.*` | f(vctrl) and its local slope for each band |
+| `loop/pfd_pump.*` | PFD state and pump currents |
+| `loop/divider.hpp` | Divider marks in ring phase |
+| `loop/loop_sim.*` | Event loop around the Verilated logic (`LoopSim`) |
+| `loop/linear_loop.*` | Linear loop at a lock point |
+| `loop/main.cpp` | The commands |
+
+## 8. Event model
+
+The filter has the pump node v1 (C1), the node v2 behind R2 (C2) and vctrl v3 (C3 with the ring's varactor load Cv), with pump current I into v1:
+
+```
+C1 dv1/dt      = I - (v1 - v2)/R2 - (v1 - v3)/R3
+C2 dv2/dt      = (v1 - v2)/R2
+(C3 + Cv) dv3/dt = (v1 - v3)/R3
+dphi/dt        = f(v0) + K(v0) (v3 - v0)
+```
+
+Between two events I is constant, Cv is taken at the interval's starting vctrl v0, and the ring phase phi (in cycles) follows the band's curve linearised at v0 with K its local slope. The four states and a constant are advanced together by the matrix exponential of this linear system (scaling and squaring with a 16-term Taylor series), which is exact for the linearised ring. Events are the clk_ref edges, the delayed clk_div and clk_tap edges and the end of the PFD reset pulse. Divider marks are phase thresholds, and their crossing times are solved by a bracketed Newton iteration on the same closed form.
+
+The blocks are modelled as follows.
+
+| Block | Model |
+|---|---|
+| Reference | clk_ref rises at (k + 1/2)/fref from construction and falls at k/fref. `run()` stops on a falling edge. |
+| PFD | UP set by the reference edge, DN by the clk_div edge, both cleared `pfd_reset_s` after the later one |
+| Pump | Iup(trim, v1) while UP and Idn(trim, v1) out while DN, taken at the pump node at each interval start, off while cp_en is low. Linear between table points, end values held beyond them. |
+| PFD offset | The `pfd` table at zero phase less the timing model's (Iup - Idn) x `pfd_reset_s` at trim 8 and mid vctrl, put on C1 at each reset and scaled by Icp(trim)/Icp(8) |
+| Ring | Monotone cubic (Fritsch-Carlson) through each band's points, Kvco its local slope. Beyond the characterised vctrl the end slope is held. |
+| Divider | N = 16 + ratio_p is loaded at each output cycle. clk_div is high for the first N/2 ring cycles and rises `div_delay_s` after its mark. clk_tap rises every N/2 ring cycles (fvco/8 at N = 16) and `tap_delay_s` after its mark. |
+| Preset | Each capacitor node is pulled to 0.25, 0.50 or 0.75 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of the tap after eight reference cycles |
+| Logic | Evaluated at every clock edge. Band, trim, ratio, preset and cp_en take effect at once. Construction resets the logic and releases it at time zero. |
+
+A band that the file leaves out is not part of the model. The band search still visits such bands, so while it counts them the model uses the nearest characterised band scaled by a least-squares line of 1/f at mid vctrl against the band code. `sweep` refuses a loop that locks on such a band.
+
+`Plant` deviations scale every band's frequency (`ring_scale`), scale f(vctrl) about its value at mid vctrl (`kvco_scale`), or hold the ring at `stuck_hz`. A register write is applied on the next rising clk_ref edge, one write per edge. Note that the logic synchronises its reset release, so a write in the first two cycles after release is lost.
+
+## 9. Commands
+
+The linear loop at a lock point is
+
+```
+L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s)
+Z(s) = 1 / (s B(s) (1 + s R3 C3'))
+B(s) = C1 + C2/(1 + s R2 C2) + C3'/(1 + s R3 C3'),   C3' = C3 + Cv(vlock)
+```
+
+with T the reference period, vlock the vctrl at which the band's curve gives N fref, Kvco the local slope there and Icp the mean of the up and down currents at the logic's trim and vlock. Bandwidth is the frequency of unit |L|, and the phase margin is taken there. The closed-loop -3 dB bandwidth and peaking are those of L/(1 + L).
+
+The commands print `name = number` lines and exit non-zero on any error, a missing or garbled characterisation file included. Their main figures are given in the table below.
+
+| Command | Runs | Figures |
+|---|---|---|
+| `sweep CHAR` | For N = 16 to 20, every characterised band that holds N fref inside the window (0.15 V to vdd - 0.15 V), held by BAND bit 7 while the logic trims it. Then for every pair of ratios, the logic's own cold start at the first and a RATIO write of the second once locked. Every run is settled 500 cycles after lock before its loop is taken. | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, `bw3db_min_mhz`, `bw3db_max_mhz`, `peaking_max_db`, `loops`, `ratio_writes_kept_band`, `lock_vctrl_error_max_mv`, `unlocked`, `lock_lost_after_lock` |
+| `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given. The slowest run's trace goes to FILE. | `coldstart_nN_us`, `coldstart_us`, `coldstart_band_move_us`, `band_move_cases` |
+| `logic CHAR` | `run_logic_bench` of `model/logic` | `failures`, `cases` |
+
+`sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete.
+
+When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.005, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`.
+
+## 10. Characterisation file
+
+The file is plain text with one record a line, `#` starting a comment and SI units named in each key. An unknown key, a short or long line, a non-number, a repeated single record or a missing record is an error. The records are listed in the table below.
+
+| Record | Fields | Rule |
+|---|---|---|
+| `corner` | name | required |
+| `vdd_v`, `fref_hz` | value | required |
+| `filter` | C1_F R2_ohm C2_F R3_ohm C3_F | required, one line |
+| `varactor_f` | VCTRL_V C_F | 3 or more, vctrl ascending |
+| `ring` | BAND VCTRL_V F_HZ | 5 or more a band, vctrl and frequency ascending |
+| `pump` | TRIM VCTRL_V IUP_A IDN_A | every trim 0 to 15 at 3 or more vctrl |
+| `pfd` | PHASE_S CHARGE_C | 5 or more, spanning zero, charge rising with REF leading |
+| `pfd_reset_s`, `div_delay_s`, `tap_delay_s` | value | required |
+| `preset_tau_s` | value | optional, 4e-9 by default |
+
+## 11. Loop model tests
+
+The cases of `loop_tests` are listed in the table below. The expected figures of the margin and phase-step cases come from `model/tests/loop_expected.py`, which solves the loop with mpmath by nodal analysis and a sampled linear loop, apart from the model's own code. `tests/cases/loop_round.char` is written by hand with round numbers for these tests and stands for no corner.
+
+| Case | Known answer |
+|---|---|
+| `filter_charge` | 150 uA for 3.7 ns adds exactly I dt of charge, and a negative current lowers v1 |
+| `filter_two_node` | R3 open: v1 = 0.206250 V and v2 = 3.024 mV after 100 uA for 3 ns from zero |
+| `filter_preset` | Every node at 0.525 + (0.10 - 0.525) e^-8 V after 32 ns of preset |
+| `margin_plan_loop` | The plan's filter at 150 uA x 90 MHz/V with the 2 ns delay: 7.6423 MHz, 59.700 deg, -3 dB at 13.356 MHz, 1.297 dB peaking |
+| `margin_without_delay` | The same without the delay: 65.203 deg |
+| `margin_high_gain` | The same at 1.3 times gain: 9.7492 MHz, 56.488 deg |
+| `extremes_both_orders` | Smallest and largest of three figures in both orders |
+| `pfd_swapped_edges` | +5 fC with REF 50 ps ahead, -5 fC with the edges swapped, 0.4 fC from 10 uA mismatch over 40 ps |
+| `curve_local_slope` | Exact slope and held end slope of a straight table; slope 6 at x = 3 of x^2, against a secant of 5 |
+| `oscillator_plant` | Ring scale, slope scale about mid, stuck ring, and a left-out band from the period fit |
+| `divider_tap_eighth` | clk_tap every 8 ring cycles at N = 16, the new N loaded at the cycle end |
+| `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band and a one-sided PFD table refused |
+| `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
+| `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
+| `sim_cli_faults` | The commands fail on a missing or garbled file and on an unknown command |
