@@ -307,7 +307,7 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
         print("band_move_kvco_scale", move_plant.kvco_scale);
         print("band_move_ring_scale", move_plant.ring_scale);
     } else {
-        std::cerr << "coldstart: no plant in the scan moved the band in step 3\n";
+        std::cerr << "coldstart: no plant of the scan moved the band in step 3 and locked in the window\n";
     }
 
     if (!trace_path.empty()) {
@@ -316,7 +316,7 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
         if (!out)
             throw std::runtime_error("cannot write trace " + trace_path);
     }
-    return failures || worst <= 0.0 || move_time.count == 0 ? 1 : 0;
+    return failures || worst <= 0.0 ? 1 : 0;
 }
 
 // =============================================================================

@@ -149,7 +149,7 @@ The commands print `name = number` lines and exit non-zero on any error, a missi
 
 `sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete.
 
-When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.005, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`.
+When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.005, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`. When no plant of the scan moves the band, the figure is left out and `band_move_cases` is 0.
 
 ## 10. Characterisation file
 
