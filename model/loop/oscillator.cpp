@@ -4,6 +4,7 @@
 
 #include "oscillator.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <stdexcept>
@@ -11,6 +12,7 @@
 namespace bobriq {
 
 constexpr double window_margin_v = 0.15;
+constexpr double min_frequency_hz = 1e6;
 
 Oscillator::Oscillator(const Characterisation& c)
     : vmid_(0.5 * c.vdd_v), window_low_(window_margin_v), window_high_(c.vdd_v - window_margin_v)
@@ -64,7 +66,9 @@ double Oscillator::frequency(int band, double vctrl) const
     Band b = band_of(band);
     double mid = b.curve->value(vmid_);
     double f = mid + deviation_.kvco_scale * (b.curve->value(vctrl) - mid);
-    return deviation_.ring_scale * b.factor * f;
+
+    // floor for a held end slope run far below the table
+    return std::max(deviation_.ring_scale * b.factor * f, min_frequency_hz);
 }
 
 double Oscillator::slope(int band, double vctrl) const

@@ -10,9 +10,11 @@ namespace bobriq {
 
 // ---- pump --------------------------------------------------------------------
 
-Pump::Pump(const Characterisation& c)
+Pump::Pump(const Characterisation& c) : vdd_(c.vdd_v), v_first_(0.0), v_last_(c.vdd_v)
 {
     for (int trim = 0; trim < 16; ++trim) {
+        v_first_ = std::max(v_first_, c.pump[trim].front().vctrl_v);
+        v_last_ = std::min(v_last_, c.pump[trim].back().vctrl_v);
         std::vector<double> v, up, down;
         for (const auto& point : c.pump[trim]) {
             v.push_back(point.vctrl_v);
@@ -22,6 +24,22 @@ Pump::Pump(const Characterisation& c)
         up_[trim] = TableCurve(v, up);
         down_[trim] = TableCurve(v, down);
     }
+}
+
+double Pump::up(int trim, double v) const
+{
+    double current = up_[trim].value(v);
+    if (v > v_last_)
+        current *= std::clamp((vdd_ - v) / (vdd_ - v_last_), 0.0, 1.0);
+    return current;
+}
+
+double Pump::down(int trim, double v) const
+{
+    double current = down_[trim].value(v);
+    if (v < v_first_)
+        current *= std::clamp(v / v_first_, 0.0, 1.0);
+    return current;
 }
 
 // ---- phase-frequency detector ------------------------------------------------

@@ -12,16 +12,19 @@
 
 namespace bobriq {
 
+// Beyond the table each current falls linearly to zero at the rail that it
+// drives toward, so a loop that cannot lock leaves vctrl between the rails.
 class Pump {
 public:
     explicit Pump(const Characterisation& c);
 
-    double up(int trim, double v) const { return up_[trim].value(v); }
-    double down(int trim, double v) const { return down_[trim].value(v); }
+    double up(int trim, double v) const;
+    double down(int trim, double v) const;
     double icp(int trim, double v) const { return 0.5 * (up(trim, v) + down(trim, v)); }
 
 private:
     std::array<TableCurve, 16> up_, down_;
+    double vdd_, v_first_, v_last_;
 };
 
 // UP is set by REF, DN by DIV, and both clear one reset delay after the

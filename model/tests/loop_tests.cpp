@@ -231,6 +231,19 @@ void pfd_swapped_edges()
     check_near(pfd.last_error_s(), -30 * ps, 1e-21, "swapped edges flip the error");
 }
 
+void pump_tables()
+{
+    Characterisation c = read_characterisation(round_char);
+    Pump pump(c);
+    check_near(pump.up(8, 0.35), 198e-6, 1e-12, "trim 8 up at mid");
+    check_near(pump.down(8, 0.15), 0.95 * 198e-6, 1e-12, "trim 8 down at the window bottom");
+    check_near(pump.icp(0, 0.25), 66e-6 * 0.5 * (1.02 + 0.975), 1e-12, "trim 0 mean between points");
+    check_near(pump.up(8, 0.625), 0.5 * 0.95 * 198e-6, 1e-12, "up current half-way from the table end to vdd");
+    check_near(pump.up(8, 0.70), 0.0, 0.0, "no up current at vdd");
+    check_near(pump.down(8, 0.0), 0.0, 0.0, "no down current at ground");
+    check_near(pump.down(8, 0.60), 1.04 * 198e-6, 1e-12, "down current held above the table");
+}
+
 void curve_local_slope()
 {
     MonotoneCurve line({0.1, 0.2, 0.35, 0.5, 0.6}, {3.0, 3.2, 3.5, 3.8, 4.0});
@@ -417,6 +430,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"margin_high_gain", margin_high_gain},
     {"extremes_both_orders", extremes_both_orders},
     {"pfd_swapped_edges", pfd_swapped_edges},
+    {"pump_tables", pump_tables},
     {"curve_local_slope", curve_local_slope},
     {"oscillator_plant", oscillator_plant},
     {"divider_tap_eighth", divider_tap_eighth},

@@ -116,9 +116,9 @@ The blocks are modelled as follows.
 |---|---|
 | Reference | clk_ref rises at (k + 1/2)/fref from construction and falls at k/fref. `run()` stops on a falling edge. |
 | PFD | UP set by the reference edge, DN by the clk_div edge, both cleared `pfd_reset_s` after the later one |
-| Pump | Iup(trim, v1) while UP and Idn(trim, v1) out while DN, taken at the pump node at each interval start, off while cp_en is low. Linear between table points, end values held beyond them. |
+| Pump | Iup(trim, v1) while UP and Idn(trim, v1) out while DN, taken at the pump node at each interval start, off while cp_en is low. Linear between table points. Beyond the table each current falls linearly to zero at the rail that it drives toward. |
 | PFD offset | The `pfd` table at zero phase less the timing model's (Iup - Idn) x `pfd_reset_s` at trim 8 and mid vctrl, put on C1 at each reset and scaled by Icp(trim)/Icp(8) |
-| Ring | Monotone cubic (Fritsch-Carlson) through each band's points, Kvco its local slope. Beyond the characterised vctrl the end slope is held. |
+| Ring | Monotone cubic (Fritsch-Carlson) through each band's points, Kvco its local slope. Beyond the characterised vctrl the end slope is held, with a floor of 1 MHz. |
 | Divider | N = 16 + ratio_p is loaded at each output cycle. clk_div is high for the first N/2 ring cycles and rises `div_delay_s` after its mark. clk_tap rises every N/2 ring cycles (fvco/8 at N = 16) and `tap_delay_s` after its mark. |
 | Preset | Each capacitor node is pulled to 0.25, 0.50 or 0.75 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of the tap after eight reference cycles |
 | Logic | Evaluated at every clock edge. Band, trim, ratio, preset and cp_en take effect at once. Construction resets the logic and releases it at time zero. |
@@ -180,6 +180,7 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `margin_without_delay` | The same without the delay: 65.203 deg |
 | `margin_high_gain` | The same at 1.3 times gain: 9.7492 MHz, 56.488 deg |
 | `extremes_both_orders` | Smallest and largest of three figures in both orders |
+| `pump_tables` | Table points and interpolation at trims 0 and 8, no up current at vdd and no down current at ground |
 | `pfd_swapped_edges` | +5 fC with REF 50 ps ahead, -5 fC with the edges swapped, 0.4 fC from 10 uA mismatch over 40 ps |
 | `curve_local_slope` | Exact slope and held end slope of a straight table; slope 6 at x = 3 of x^2, against a secant of 5 |
 | `oscillator_plant` | Ring scale, slope scale about mid, stuck ring, and a left-out band from the period fit |
