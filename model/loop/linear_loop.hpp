@@ -31,17 +31,20 @@ std::complex<double> open_loop(const LinearLoop& loop, double f_hz);
 double               phase_margin_at(const LinearLoop& loop, double f_hz);
 LoopFigures          analyse(const LinearLoop& loop);
 
-// Smallest and largest of a set of figures.
+// Smallest and largest of a set of figures, with the order in which each
+// was added (the first of equal figures is kept).
 struct Extremes {
     double min = std::numeric_limits<double>::infinity();
     double max = -std::numeric_limits<double>::infinity();
+    long   min_index = -1;
+    long   max_index = -1;
     long   count = 0;
     void add(double x)
     {
         if (x < min)
-            min = x;
+            min = x, min_index = count;
         if (x > max)
-            max = x;
+            max = x, max_index = count;
         ++count;
     }
 };

@@ -252,8 +252,8 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
             ratios.push_back(ratio);
 
     // ---- plain cold starts ----------------------------------------------------------
-    double worst = 0.0;
-    std::string worst_trace;
+    Extremes times;
+    std::vector<std::string> traces;
     int failures = 0;
     for (int ratio : ratios) {
         ColdStart run = cold_start(c, ratio, Plant{});
@@ -263,8 +263,8 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
             continue;
         }
         print("coldstart_n" + std::to_string(ratio) + "_us", run.time_s * 1e6);
-        if (run.time_s > worst)
-            worst = run.time_s, worst_trace = run.trace;
+        times.add(run.time_s);
+        traces.push_back(run.trace);
     }
 
     // ---- band moved in step 3 ---------------------------------------------------------
@@ -290,15 +290,15 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
                 ++moved_outside;
                 continue;
             }
-            if (run.time_s > move_time.max)
-                move_plant = plant;
             move_time.add(run.time_s);
+            if (move_time.max_index == move_time.count - 1)
+                move_plant = plant;
         }
     }
 
     // ---- figures ------------------------------------------------------------------------
-    if (worst > 0.0)
-        print("coldstart_us", worst * 1e6);
+    if (times.count > 0)
+        print("coldstart_us", times.max * 1e6);
     print("coldstart_failures", failures);
     print("band_move_cases", static_cast<double>(move_time.count));
     print("band_move_locked_outside_window", static_cast<double>(moved_outside));
@@ -312,11 +312,12 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
 
     if (!trace_path.empty()) {
         std::ofstream out(trace_path);
-        out << worst_trace;
+        if (times.count > 0)
+            out << traces[times.max_index];
         if (!out)
             throw std::runtime_error("cannot write trace " + trace_path);
     }
-    return failures || worst <= 0.0 ? 1 : 0;
+    return failures || times.count == 0 ? 1 : 0;
 }
 
 // =============================================================================

@@ -203,7 +203,16 @@ void extremes_both_orders()
         check_near(e->min, 48.25, 0.0, "smallest of three");
         check_near(e->max, 61.5, 0.0, "largest of three");
         check(e->count == 3, "three figures counted");
+        check(e->max_index == 1, "largest is the second");
     }
+    check(rising.min_index == 2 && falling.min_index == 0, "smallest found in either order");
+
+    Extremes pair_up, pair_down;
+    pair_up.add(2.58), pair_up.add(2.80);
+    pair_down.add(2.80), pair_down.add(2.58);
+    check(pair_up.max_index == 1 && pair_down.max_index == 0, "slower of two cold starts in either order");
+    check_near(pair_up.max, 2.80, 0.0, "slower cold start");
+    check_near(pair_down.max, 2.80, 0.0, "slower cold start, swapped");
 }
 
 // =============================================================================
@@ -394,11 +403,14 @@ void sim_phase_step()
         baseline += sim.last_phase_error_s() / 16;
     }
 
+    double before = sim.vctrl_v();
     sim.shift_reference(10 * ps);
     std::vector<double> error;
     for (int cycle = 0; cycle <= 120; ++cycle) {
         sim.run(1);
         error.push_back((sim.last_phase_error_s() - baseline) / ps);
+        if (cycle == 3)
+            check(sim.vctrl_v() < before - 0.1e-3, "a later reference lowers vctrl");
     }
     for (const auto& [cycle, value] : expected)
         check_near(error[cycle], value, 0.15, "error " + std::to_string(cycle) + " cycles after a 10 ps step");
