@@ -25,13 +25,13 @@ using namespace bobriq;
 
 namespace {
 
-constexpr int  ratio_low    = 16;
-constexpr int  ratio_high   = 20;
-constexpr int  ratio_write_cycle = 50;    // latest RATIO write after release
+constexpr int  ratio_low         = 16;
+constexpr int  ratio_high        = 20;
+constexpr int  ratio_write_cycle = 50;     // latest RATIO write after release
 constexpr long lock_limit_cycles = 6000;
-constexpr int  reset_cycles = 4;
-constexpr int  release_cycles = 4;        // the logic's reset synchroniser
-constexpr int  settle_cycles = 500;
+constexpr int  reset_cycles      = 4;
+constexpr int  release_cycles    = 4;      // the logic's reset synchroniser
+constexpr int  settle_cycles     = 500;
 
 void print(const std::string& name, double value)
 {
@@ -78,6 +78,7 @@ LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pum
 
 struct SweepTotals {
     Extremes bandwidth, margin, bandwidth_3db, peaking, lock_error;
+    std::vector<LockPoint> points;
     long     unlocked = 0, lost = 0, outside_window = 0, stand_in = 0, kept_band = 0;
 };
 
@@ -103,6 +104,16 @@ void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& 
     totals.bandwidth_3db.add(figures.bandwidth_3db_hz);
     totals.peaking.add(figures.peaking_db);
     totals.lock_error.add(std::fabs(point.vctrl_sim_v - point.vctrl_v));
+    totals.points.push_back(point);
+}
+
+void print_point(const std::string& name, const std::vector<LockPoint>& points, long index)
+{
+    const LockPoint& point = points.at(index);
+    print(name + "_band", point.band);
+    print(name + "_ratio", point.ratio);
+    print(name + "_trim", point.trim);
+    print(name + "_vctrl_v", point.vctrl_v);
 }
 
 // =============================================================================
@@ -176,6 +187,9 @@ int sweep(const Characterisation& c)
     print("bw3db_min_mhz", totals.bandwidth_3db.min / 1e6);
     print("bw3db_max_mhz", totals.bandwidth_3db.max / 1e6);
     print("peaking_max_db", totals.peaking.max);
+    print_point("bw_min", totals.points, totals.bandwidth.min_index);
+    print_point("bw_max", totals.points, totals.bandwidth.max_index);
+    print_point("pm_min", totals.points, totals.margin.min_index);
     print("loops", static_cast<double>(totals.bandwidth.count));
     print("forced_band_loops", static_cast<double>(forced));
     print("ratio_writes", static_cast<double>(writes));
