@@ -25,11 +25,13 @@ using namespace bobriq;
 
 namespace {
 
-constexpr int  ratio_low    = 16;
-constexpr int  ratio_high   = 20;
-constexpr int  ratio_write_cycle = 50;    // latest RATIO write after release
+constexpr int  ratio_low         = 16;
+constexpr int  ratio_high        = 20;
+constexpr int  ratio_write_cycle = 50;     // latest RATIO write after release
 constexpr long lock_limit_cycles = 6000;
-constexpr int  reset_cycles = 4;
+constexpr int  reset_cycles      = 4;
+constexpr int  release_cycles    = 4;      // the logic's reset synchroniser
+constexpr int  settle_cycles     = 500;
 
 void print(const std::string& name, double value)
 {
@@ -76,12 +78,18 @@ LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pum
 
 struct SweepTotals {
     Extremes bandwidth, margin, bandwidth_3db, peaking, lock_error;
-    long     unlocked = 0, outside_window = 0, stand_in = 0, kept_band = 0;
+    std::vector<LockPoint> points;
+    long     unlocked = 0, lost = 0, outside_window = 0, stand_in = 0, kept_band = 0;
 };
 
 void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& ring, const Pump& pump,
               LoopSim& sim, int ratio)
 {
+    // settled a while, so that the event model's vctrl can be held against
+    // the lock point found from the ring's curve
+    sim.run(settle_cycles);
+    if (!sim.lock())
+        ++totals.lost;
     LockPoint point{sim.band(), sim.trim(), ratio, 0.0, sim.vctrl_v()};
     if (!ring.characterised(point.band)) {
         ++totals.stand_in;
@@ -96,6 +104,16 @@ void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& 
     totals.bandwidth_3db.add(figures.bandwidth_3db_hz);
     totals.peaking.add(figures.peaking_db);
     totals.lock_error.add(std::fabs(point.vctrl_sim_v - point.vctrl_v));
+    totals.points.push_back(point);
+}
+
+void print_point(const std::string& name, const std::vector<LockPoint>& points, long index)
+{
+    const LockPoint& point = points.at(index);
+    print(name + "_band", point.band);
+    print(name + "_ratio", point.ratio);
+    print(name + "_trim", point.trim);
+    print(name + "_vctrl_v", point.vctrl_v);
 }
 
 // =============================================================================
@@ -117,6 +135,7 @@ int sweep(const Characterisation& c)
                 continue;
             LoopSim sim(c);
             sim.hold_reset(reset_cycles);
+            sim.run(release_cycles);
             sim.write(reg_band, 0x80 | band);
             sim.write(reg_ratio, ratio);
             ++forced;
@@ -136,6 +155,7 @@ int sweep(const Characterisation& c)
                 continue;
             LoopSim sim(c);
             sim.hold_reset(reset_cycles);
+            sim.run(release_cycles);
             sim.write(reg_ratio, ratio);
             if (!run_to_lock(sim, lock_limit_cycles)) {
                 std::cerr << "sweep: no lock at N = " << ratio << '\n';
@@ -167,19 +187,23 @@ int sweep(const Characterisation& c)
     print("bw3db_min_mhz", totals.bandwidth_3db.min / 1e6);
     print("bw3db_max_mhz", totals.bandwidth_3db.max / 1e6);
     print("peaking_max_db", totals.peaking.max);
+    print_point("bw_min", totals.points, totals.bandwidth.min_index);
+    print_point("bw_max", totals.points, totals.bandwidth.max_index);
+    print_point("pm_min", totals.points, totals.margin.min_index);
     print("loops", static_cast<double>(totals.bandwidth.count));
     print("forced_band_loops", static_cast<double>(forced));
     print("ratio_writes", static_cast<double>(writes));
     print("ratio_writes_kept_band", static_cast<double>(totals.kept_band));
     print("lock_vctrl_error_max_mv", totals.lock_error.max * 1e3);
     print("unlocked", static_cast<double>(totals.unlocked));
+    print("lock_lost_after_lock", static_cast<double>(totals.lost));
     print("lock_outside_window", static_cast<double>(totals.outside_window));
     print("lock_on_uncharacterised_band", static_cast<double>(totals.stand_in));
 
     // A loop that never locked or sits on a band the file leaves out has no
     // figures, so the extremes above would be incomplete.
-    if (totals.unlocked || totals.stand_in) {
-        std::cerr << "sweep: " << totals.unlocked << " runs without lock, " << totals.stand_in
+    if (totals.unlocked || totals.lost || totals.stand_in) {
+        std::cerr << "sweep: " << totals.unlocked + totals.lost << " runs without lock, " << totals.stand_in
                   << " locked on an uncharacterised band\n";
         return 1;
     }
@@ -194,6 +218,7 @@ struct ColdStart {
     bool   locked = false;
     bool   band_moved = false;
     double time_s = 0.0;
+    double lock_vctrl_v = 0.0;
     std::string trace;
 };
 
@@ -207,27 +232,28 @@ ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
 
     sim.hold_reset(reset_cycles);
     double release = sim.time_s();
-    sim.run(ratio_write_cycle);
-    sim.write(reg_ratio, ratio);
+    sim.run(ratio_write_cycle - 1);
+    sim.write(reg_ratio, ratio);     // on the 50th rising clk_ref edge after release
 
-    // A band change once the 0.25 vdd preset of the trim step has been seen is
-    // the band move of step 3.
+    // A band change on leaving the 0.75 vdd count of step 3 is the band move.
     ColdStart result;
-    bool trim_step = false;
     int band = sim.band();
+    bool high_point = false;
     for (long cycle = 0; cycle < lock_limit_cycles; ++cycle) {
         sim.run(1);
-        if (sim.preset_en() && sim.preset_sel() == 1)
-            trim_step = true;
-        if (trim_step && sim.band() != band)
+        if (high_point && sim.band() != band)
             result.band_moved = true;
         band = sim.band();
+        high_point = sim.preset_en() && sim.preset_sel() == 3;
         if (sim.lock()) {
             result.locked = true;
             break;
         }
+        if (sim.failed())
+            break;
     }
     result.time_s = sim.time_s() - release;
+    result.lock_vctrl_v = sim.vctrl_v();
     result.trace = trace.str();
     return result;
 }
@@ -240,8 +266,8 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
             ratios.push_back(ratio);
 
     // ---- plain cold starts ----------------------------------------------------------
-    double worst = 0.0;
-    std::string worst_trace;
+    Extremes times;
+    std::vector<std::string> traces;
     int failures = 0;
     for (int ratio : ratios) {
         ColdStart run = cold_start(c, ratio, Plant{});
@@ -251,54 +277,61 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
             continue;
         }
         print("coldstart_n" + std::to_string(ratio) + "_us", run.time_s * 1e6);
-        if (run.time_s >= worst)
-            worst = run.time_s, worst_trace = run.trace;
+        times.add(run.time_s);
+        traces.push_back(run.trace);
     }
 
     // ---- band moved in step 3 ---------------------------------------------------------
     // The file's ring never misses a target from its nearest band, so the move
-    // is forced: the slope about mid is cut and the ring scaled until the
-    // two-point line of the searched band falls short of the target.
+    // is forced by a plant: the slope about mid is cut and the ring scaled
+    // until the two-point line of the searched band falls short of the target.
+    // Every plant of the scan that moves the band and locks inside the control
+    // window counts, and the slowest is reported.
     const int move_ratio = only_ratio ? only_ratio : 18;
-    bool moved = false;
-    double move_time = 0.0;
+    Oscillator ring(c);
+    Extremes move_time;
     Plant move_plant;
-    const double slopes[] = {0.5, 0.35, 0.25};
-    for (double slope : slopes) {
-        for (int step = 0; step <= 40 && !moved; ++step) {
+    long moved_outside = 0;
+    for (double slope : {0.5, 0.35, 0.25}) {
+        for (int step = 0; step <= 40; ++step) {
             Plant plant;
             plant.kvco_scale = slope;
             plant.ring_scale = 0.90 + 0.005 * step;
             ColdStart run = cold_start(c, move_ratio, plant);
-            if (run.band_moved && run.locked) {
-                moved = true;
-                move_time = run.time_s;
-                move_plant = plant;
+            if (!run.band_moved || !run.locked)
+                continue;
+            if (run.lock_vctrl_v < ring.window_low() || run.lock_vctrl_v > ring.window_high()) {
+                ++moved_outside;
+                continue;
             }
+            move_time.add(run.time_s);
+            if (move_time.max_index == move_time.count - 1)
+                move_plant = plant;
         }
-        if (moved)
-            break;
     }
 
     // ---- figures ------------------------------------------------------------------------
-    if (worst > 0.0)
-        print("coldstart_us", worst * 1e6);
+    if (times.count > 0)
+        print("coldstart_us", times.max * 1e6);
     print("coldstart_failures", failures);
-    if (moved) {
-        print("coldstart_band_move_us", move_time * 1e6);
+    print("band_move_cases", static_cast<double>(move_time.count));
+    print("band_move_locked_outside_window", static_cast<double>(moved_outside));
+    if (move_time.count > 0) {
+        print("coldstart_band_move_us", move_time.max * 1e6);
         print("band_move_kvco_scale", move_plant.kvco_scale);
         print("band_move_ring_scale", move_plant.ring_scale);
     } else {
-        std::cerr << "coldstart: no plant in the scan moved the band in step 3\n";
+        std::cerr << "coldstart: no plant of the scan moved the band in step 3 and locked in the window\n";
     }
 
     if (!trace_path.empty()) {
         std::ofstream out(trace_path);
-        out << worst_trace;
+        if (times.count > 0)
+            out << traces[times.max_index];
         if (!out)
             throw std::runtime_error("cannot write trace " + trace_path);
     }
-    return failures || worst <= 0.0 || !moved ? 1 : 0;
+    return failures || times.count == 0 ? 1 : 0;
 }
 
 // =============================================================================

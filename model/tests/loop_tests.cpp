@@ -203,7 +203,16 @@ void extremes_both_orders()
         check_near(e->min, 48.25, 0.0, "smallest of three");
         check_near(e->max, 61.5, 0.0, "largest of three");
         check(e->count == 3, "three figures counted");
+        check(e->max_index == 1, "largest is the second");
     }
+    check(rising.min_index == 2 && falling.min_index == 0, "smallest found in either order");
+
+    Extremes pair_up, pair_down;
+    pair_up.add(2.58), pair_up.add(2.80);
+    pair_down.add(2.80), pair_down.add(2.58);
+    check(pair_up.max_index == 1 && pair_down.max_index == 0, "slower of two cold starts in either order");
+    check_near(pair_up.max, 2.80, 0.0, "slower cold start");
+    check_near(pair_down.max, 2.80, 0.0, "slower cold start, swapped");
 }
 
 // =============================================================================
@@ -229,6 +238,19 @@ void pfd_swapped_edges()
     pfd.div_edge(2 * ns);
     pfd.ref_edge(2 * ns + 30 * ps);
     check_near(pfd.last_error_s(), -30 * ps, 1e-21, "swapped edges flip the error");
+}
+
+void pump_tables()
+{
+    Characterisation c = read_characterisation(round_char);
+    Pump pump(c);
+    check_near(pump.up(8, 0.35), 198e-6, 1e-12, "trim 8 up at mid");
+    check_near(pump.down(8, 0.15), 0.95 * 198e-6, 1e-12, "trim 8 down at the window bottom");
+    check_near(pump.icp(0, 0.25), 66e-6 * 0.5 * (1.02 + 0.975), 1e-12, "trim 0 mean between points");
+    check_near(pump.up(8, 0.625), 0.5 * 0.95 * 198e-6, 1e-12, "up current half-way from the table end to vdd");
+    check_near(pump.up(8, 0.70), 0.0, 0.0, "no up current at vdd");
+    check_near(pump.down(8, 0.0), 0.0, 0.0, "no down current at ground");
+    check_near(pump.down(8, 0.60), 1.04 * 198e-6, 1e-12, "down current held above the table");
 }
 
 void curve_local_slope()
@@ -337,6 +359,7 @@ void char_faults()
 bool lock_band_8(LoopSim& sim)
 {
     sim.hold_reset(4);
+    sim.run(4);     // reset synchroniser
     sim.write(reg_band, 0x88);
     sim.write(reg_trim, 0x88);
     sim.write(reg_ratio, 18);
@@ -380,11 +403,14 @@ void sim_phase_step()
         baseline += sim.last_phase_error_s() / 16;
     }
 
+    double before = sim.vctrl_v();
     sim.shift_reference(10 * ps);
     std::vector<double> error;
     for (int cycle = 0; cycle <= 120; ++cycle) {
         sim.run(1);
         error.push_back((sim.last_phase_error_s() - baseline) / ps);
+        if (cycle == 3)
+            check(sim.vctrl_v() < before - 0.1e-3, "a later reference lowers vctrl");
     }
     for (const auto& [cycle, value] : expected)
         check_near(error[cycle], value, 0.15, "error " + std::to_string(cycle) + " cycles after a 10 ps step");
@@ -416,6 +442,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"margin_high_gain", margin_high_gain},
     {"extremes_both_orders", extremes_both_orders},
     {"pfd_swapped_edges", pfd_swapped_edges},
+    {"pump_tables", pump_tables},
     {"curve_local_slope", curve_local_slope},
     {"oscillator_plant", oscillator_plant},
     {"divider_tap_eighth", divider_tap_eighth},
