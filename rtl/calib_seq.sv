@@ -49,6 +49,7 @@ module calib_seq (
   localparam int CLEAR_RESTARTS = 4096;
   localparam int MAX_RESTARTS   = 3;
   localparam int MIN_DIFFERENCE = 6;
+  localparam int LINE_MARGIN    = 45;    // one count of a 40-cycle count, as 14 * 3.2
 
   localparam logic [1:0] PRESET_LOW  = 2'b01;
   localparam logic [1:0] PRESET_MID  = 2'b10;
@@ -102,6 +103,7 @@ module calib_seq (
   // The line through the counts at 0.25 and 0.75 vdd reaches the window edges
   // (0.15 V from each rail at 0.7 V) one fourteenth of the difference beyond
   // them, so the target is reachable when |14 T - 7 (low + high)| <= 8 d.
+  // The margin keeps count error from accepting a band that misses by a hair.
   logic signed [15:0] line_offset;
   logic        [15:0] line_reach;
   logic               line_ok, line_too_fast;
@@ -114,17 +116,19 @@ module calib_seq (
     line_offset   = 16'sd14 * $signed({5'd0, target_point})
                   - 16'sd7 * $signed({4'd0, 12'(count_low) + 12'(read_value)});
     line_reach    = reach_of(read_value >= count_low ? read_value - count_low : 11'd0);
-    line_ok       = (line_offset < 0 ? 16'(-line_offset) : 16'(line_offset)) <= line_reach;
+    line_ok       = (line_offset < 0 ? 16'(-line_offset) : 16'(line_offset)) + 16'(LINE_MARGIN) <= line_reach;
     line_too_fast = line_offset < 0;
   end
 
   // ---- moved band ------------------------------------------------------------------
-  // The moved band is final. A move beyond band 0 or 15 has already failed,
-  // and a secant that still misses by a little is left to the lock detector,
-  // since the tuning curve need not be straight.
+  // The band moves once. If its carried line still misses the target, the
+  // target lies between two bands and calibration fails.
   logic        scale_start, scale_done;
   logic [10:0] scaled_difference;
   logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
+  logic [10:0] moved_distance;
+  logic [15:0] moved_offset;
+  logic        moved_ok;
 
   slope_scale scale (
     .clk(clk), .rst_n(rst_n), .start(scale_start),
@@ -133,7 +137,10 @@ module calib_seq (
   );
 
   // 3.2 as 819 / 256
-  assign moved_middle = 11'((20'(moved_count) * 20'd819) >> 8);
+  assign moved_middle   = 11'((20'(moved_count) * 20'd819) >> 8);
+  assign moved_distance = target_point >= moved_middle ? target_point - moved_middle : moved_middle - target_point;
+  assign moved_offset   = 16'(moved_distance) * 16'd14;
+  assign moved_ok       = moved_offset + 16'(LINE_MARGIN) <= reach_of(scaled_difference);
 
   // ---- trim ------------------------------------------------------------------------
   logic [3:0] trim_from_difference;
@@ -321,7 +328,7 @@ module calib_seq (
           // ---- moved band, slope carried over ----
           SCALE:
             if (!scale_start && scale_done) begin
-              if (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE))
+              if (!moved_ok || (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE)))
                 state <= FAILED;
               else begin
                 state         <= CENTRE;

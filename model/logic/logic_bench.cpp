@@ -652,18 +652,20 @@ void band_moved_case(Bench& b)
     bool steady = true;
     long pump_on = run_until(sim, 200, [&] {
         steady = steady && sim.band() == moved_band && sim.preset_sel() == 2;
-        return sim.cp_en();
+        return sim.cp_en() || sim.failed();
     });
+    if (!b.check("calibration completes in the new band", pump_on > 0 && !sim.failed(),
+                 sim.failed() ? "calibration failed after the move" : ""))
+        return;
     b.check("one count at mid in the new band", steady && pump_on >= 48 && pump_on <= 80,
             std::to_string(pump_on) + " cycles from the move to pump on");
     long locked = run_until(sim, 400, [&] { return sim.lock(); });
+    if (!b.check("locks in the new band", locked > 0))
+        return;
     long total = write_cycle + low + moved + pump_on + locked;
-    b.check("lock within 700 cycles of the write", locked > 0 && total - write_cycle <= 700,
-            std::to_string(total - write_cycle) + " cycles");
-    b.check("lock within 3 us of reset release", locked > 0 && total <= b.cycles_of(lock_limit_s),
-            text(sim.time_s() * 1e6) + " us");
-    if (locked > 0)
-        check_lock_point(b, sim, ratio, plant);
+    b.check("lock within 700 cycles of the write", total - write_cycle <= 700, std::to_string(total - write_cycle) + " cycles");
+    b.check("lock within 3 us of reset release", total <= b.cycles_of(lock_limit_s), text(sim.time_s() * 1e6) + " us");
+    check_lock_point(b, sim, ratio, plant);
 }
 
 // ---- BAND and TRIM held by bit 7 ------------------------------------------------
