@@ -1,0 +1,598 @@
+#!/usr/bin/env bash
+# =============================================================================
+# model.sh    Block characterisation at the corner, then the loop model
+# =============================================================================
+
+set -u
+
+bench_name=model
+source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
+
+model=$bench_root/build/model/bobriq-model
+ring_table=$bench_here/ring_table.sh
+dut_ring=$bench_here/ring_dut.sp
+
+require_env SIGNOFF_CORNER
+require_files "$ring_table" "$dut_ring"
+bench_start
+unique_netlist "$SIGNOFF_DIR/cells_once.sp"
+rm -f model.char model.char.tmp
+
+# ---- settings ----------------------------------------------------------------
+vdd=$SIGNOFF_VDD
+corner=$SIGNOFF_CORNER
+level=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
+vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, 3 * v / 8, v / 2, 5 * v / 8, 3 * v / 4, v - 0.15 }')
+varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, v / 2, 3 * v / 4, v - 0.15 }')
+targets="4.0 4.25 4.5 4.75 5.0"
+phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
+varactor_step=0.02
+divider_clock_ghz=4.5
+jobs=2
+pfd_step=5p
+pump_points=9
+pump_sweep=$(awk -v v="$vdd" -v n="$pump_points" 'BEGIN { printf "%.6g %.6g %.6g", 0.15, v - 0.15, (v - 0.3) / (n - 1) }')
+
+# The ring decks follow ring_table.sh: a maximum step of 1/58 of a period,
+# capped per corner because longer steps stop on a timestep error.
+case ${SIGNOFF_PROCESS:-tt} in
+    ss) step_cap=4 ;;
+    ff) step_cap=2 ;;
+    *)  step_cap=3 ;;
+esac
+
+# ---- runs --------------------------------------------------------------------
+# run_decks NAME...   runs NAME.sp, two at a time, and stops on any failed log
+run_decks() {
+    local name pids=() names=() k err
+    for name in "$@"; do
+        ngspice -b "$name.sp" > "$name.log" 2>&1 &
+        pids+=($!)
+        names+=("$name")
+        if [ "${#pids[@]}" -ge "$jobs" ]; then
+            wait "${pids[0]}" || echo "ngspice exit status $?" >> "${names[0]}.log"
+            pids=("${pids[@]:1}")
+            names=("${names[@]:1}")
+        fi
+    done
+    for k in "${!pids[@]}"; do
+        wait "${pids[$k]}" || echo "ngspice exit status $?" >> "${names[$k]}.log"
+    done
+    for name in "$@"; do
+        err=$(log_error "$name.log")
+        [ -z "$err" ] || fail "$name: $err (see $SIGNOFF_DIR/$name.log)"
+        grep -q 'Total analysis time' "$name.log" || fail "$name ran no analysis (see $name.log)"
+    done
+}
+
+# ---- waveform helpers --------------------------------------------------------
+# crossings FILE VECTOR LEVEL rise|fall   interpolated crossing times
+crossings() {
+    awk -v name="$2" -v level="$3" -v dir="$4" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) col = i; if (!col) exit 2; next }
+        {
+            t = $1; v = $col
+            if (NR > 2) {
+                if (dir == "rise" && prev < level && v >= level) printf "%.9e\n", tp + (level - prev) * (t - tp) / (v - prev)
+                if (dir == "fall" && prev > level && v <= level) printf "%.9e\n", tp + (level - prev) * (t - tp) / (v - prev)
+            }
+            tp = t; prev = v
+        }' "$1"
+}
+
+# integral FILE VECTOR T0 T1   trapezoidal integral over the accepted time points
+integral() {
+    awk -v name="$2" -v a="$3" -v b="$4" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == name) col = i; if (!col) exit 2; next }
+        {
+            t = $1; v = $col
+            if (NR > 2 && t > a && tp < b) {
+                lo = tp < a ? a : tp; hi = t > b ? b : t
+                vlo = vp + (v - vp) * (lo - tp) / (t - tp)
+                vhi = vp + (v - vp) * (hi - tp) / (t - tp)
+                s += (vlo + vhi) / 2 * (hi - lo)
+            }
+            if (NR == 2) t0 = t
+            tp = t; vp = v
+        }
+        END { if (t0 > a || tp < b) exit 1; printf "%.9e\n", s }' "$1"
+}
+
+# deck_head TITLE   title line and the corner's models and cells
+deck_head() {
+    printf '%s\n.include "%s"\n.include "%s"\n' "$1" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+}
+
+# bit_level CODE K   the static level of bit K of CODE
+bit_level() { if (( ($1 >> $2) & 1 )); then echo "$vdd"; else echo 0; fi; }
+
+# =============================================================================
+# Filter
+# =============================================================================
+# ngspice reads the values from the netlist, scaled by the corner's rscale and
+# cscale.
+{
+    deck_head "Loop filter values at the corner"
+    cat <<'EOF'
+Vdd      vdd      0        {vdd}
+Vcp      cp       0        {vdd/2}
+Xlf      vdd 0 cp vctrl 0 0 0  lf
+
+.control
+op
+print @c.xlf.c1[capacitance] @r.xlf.r2[resistance] @c.xlf.c2[capacitance] @r.xlf.r3[resistance] @c.xlf.c3[capacitance]
+rusage everything
+.endc
+.end
+EOF
+} > char_filter.sp
+run_decks char_filter
+
+filter=$(awk '
+    /^@c\.xlf\.c1\[capacitance\] = / { v["c1"] = $3 }
+    /^@r\.xlf\.r2\[resistance\] = /  { v["r2"] = $3 }
+    /^@c\.xlf\.c2\[capacitance\] = / { v["c2"] = $3 }
+    /^@r\.xlf\.r3\[resistance\] = /  { v["r3"] = $3 }
+    /^@c\.xlf\.c3\[capacitance\] = / { v["c3"] = $3 }
+    END {
+        if (length(v) != 5) exit 1
+        for (k in v) if (v[k] + 0 <= 0) exit 1
+        printf "%.6g %.6g %.6g %.6g %.6g\n", v["c1"], v["r2"], v["c2"], v["r3"], v["c3"]
+    }' char_filter.log) || fail "filter values not found in char_filter.log"
+
+# =============================================================================
+# Pump
+# =============================================================================
+# UP or DN is held on and the output is swept as a DC source at vctrl, with
+# the bias from its own block. Every state is a separate DC sweep.
+{
+    deck_head "Pump current per trim code against vctrl"
+    cat <<'EOF'
+
+* ---- supplies and bias -------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Xbias    vdd 0 nbias pbias  bias
+Cw1      nbias    0        {cwire*cscale}
+Cw2      pbias    0        {cwire*cscale}
+
+* ---- pump --------------------------------------------------------------------
+Vup      up       0        0
+Vupb     upb      0        {vdd}
+Vdn      dn       0        0
+Vdnb     dnb      0        {vdd}
+Vtrim3   trim3    0        0
+Vtrim2   trim2    0        0
+Vtrim1   trim1    0        0
+Vtrim0   trim0    0        0
+Xcp      vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 vdd nbias pbias out  cp
+Vout     out      0        {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+EOF
+    for trim in $(seq 0 15); do
+        for k in 3 2 1 0; do
+            printf 'alter vtrim%d dc = %s\n' "$k" "$(bit_level "$trim" "$k")"
+        done
+        for state in up dn; do
+            if [ "$state" = up ]; then on=up; off=dn; else on=dn; off=up; fi
+            printf 'alter v%s dc = %s\nalter v%sb dc = 0\nalter v%s dc = 0\nalter v%sb dc = %s\n' \
+                "$on" "$vdd" "$on" "$off" "$off" "$vdd"
+            printf 'dc vout %s %s %s\nwrdata pump_%d_%s.txt i(vout)\n' $pump_sweep "$trim" "$state"
+        done
+    done
+    echo "rusage everything"
+    echo ".endc"
+    echo ".end"
+} > char_pump.sp
+
+run_decks char_pump
+
+# ngspice gives the source a positive current when the pump drives into it.
+pump=$(for trim in $(seq 0 15); do
+    for state in up dn; do
+        awk -v trim="$trim" -v state="$state" 'NR > 1 && NF == 2 { print trim, state, $1, $2 }' "pump_${trim}_$state.txt"
+    done
+done | awk -v points="$pump_points" '
+    { key = $1 " " sprintf("%.4g", $3); if ($2 == "up") up[key] = $4; else dn[key] = -$4; count[$1 " " $2]++ }
+    END {
+        for (trim = 0; trim <= 15; trim++) {
+            if (count[trim " up"] != points || count[trim " dn"] != points) {
+                print "pump sweep at trim " trim " is incomplete" > "/dev/stderr"; exit 1
+            }
+        }
+        for (key in up) {
+            if (up[key] <= 0 || dn[key] <= 0) { print "no pump current at " key > "/dev/stderr"; exit 1 }
+            printf "pump %s %.6g %.6g\n", key, up[key], dn[key]
+        }
+    }' | sort -k2,2n -k3,3g) || fail "pump sweep incomplete (see char_pump.log)"
+
+# =============================================================================
+# Divider
+# =============================================================================
+# The tap is driven through 50 Ohm with 20 ps edges at a mid-range clock, and
+# the divider runs at N = 16 as in calibration, so that tap8 is fvco/8. clk_div
+# carries the PFD and a logic input, clk_tap a logic input. The tap delay is
+# taken cell by cell, since the ripple through three cells can outlast one
+# input period.
+read -r clock_period divider_stop divider_step < <(awk -v f="$divider_clock_ghz" 'BEGIN {
+    p = 1e3 / f; printf "%.2fp %.0fp %.2fp\n", p, 100 + 2.2 * 16 * p, p / 50 }')
+{
+    deck_head "Divider delays from its input edge"
+    cat <<EOF
+
+* ---- supplies and clock ------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vddl     vddl     0        {vdd}
+Vtap     tap_src  0        PULSE(0 {vdd} 100p 20p 20p {$clock_period/2-20p} $clock_period)
+Rtap     tap_src  tap      50
+Cw17     tap      0        {cwire*cscale}
+
+* ---- divider -----------------------------------------------------------------
+Xdivbuf  vdd 0 tap div_in  divbuf
+Cw18     div_in   0        {cwire*cscale}
+Xdiv     vdd 0 div_in 0 0 0 0 clk_div clk_tap  div
+
+* ---- loads -------------------------------------------------------------------
+Xpfd     vdd 0 0 clk_div up upb dn dnb  pfd
+Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
+Xlog_tap 0 vddl clk_tap log_tap  INVx4_ASAP7_75t_R
+
+* ---- analysis ----------------------------------------------------------------
+.options method=trap xmu=0.4 rshunt=1e10
+.tran 1p $divider_stop 0 $divider_step
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata char_divider.txt v(div_in) v(xdiv.c1) v(xdiv.c2) v(xdiv.c3) v(clk_div) v(clk_tap)
+rusage everything
+.endc
+.end
+EOF
+} > char_divider.sp
+run_decks char_divider
+
+# stage_delay FROM TO   mean delay back to the last FROM edge, over the TO edges after the first
+stage_delay() {
+    local from to
+    from=$(crossings char_divider.txt "$1" "$level" rise) || return 1
+    to=$(crossings char_divider.txt "$2" "$level" rise) || return 1
+    awk -v from="$from" '
+        BEGIN { n = split(from, edge, "\n") }
+        NR > 1 {
+            last = ""
+            for (k = 1; k <= n; k++) if (edge[k] < $1) last = edge[k]
+            if (last != "") { sum += $1 - last; count++ }
+        }
+        END { if (count == 0) exit 1; printf "%.6g\n", sum / count }' <<< "$to"
+}
+div_delay=$(stage_delay 'v(div_in)' 'v(clk_div)') || fail "no clk_div edge in char_divider.txt"
+tap_delay=0
+for stage in 'v(div_in) v(xdiv.c1)' 'v(xdiv.c1) v(xdiv.c2)' 'v(xdiv.c2) v(xdiv.c3)' 'v(xdiv.c3) v(clk_tap)'; do
+    delay=$(stage_delay $stage) || fail "no edge for the stage $stage in char_divider.txt"
+    tap_delay=$(awk -v s="$tap_delay" -v d="$delay" 'BEGIN { printf "%.6g", s + d }')
+done
+
+# =============================================================================
+# PFD and pump
+# =============================================================================
+# The reference comes through 50 Ohm and refbuf as in the loop. DIV comes
+# through 50 Ohm and a divbuf, whose two stages match the divider's output
+# buffer. The pump is at trim 8 into a source at mid vctrl. Phase is taken at
+# the PFD inputs, so a short run first measures the two path delays.
+pfd_deck() {
+    local name=$1 stop=$2 div_wave=$3
+    deck_head "PFD and pump charge against phase"
+    cat <<EOF
+
+* ---- supplies and clocks -----------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vddl     vddl     0        {vdd}
+Vref     ref_src  0        PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)
+Rref     ref_src  ref_in   50
+Vdiv     div_src  0        $div_wave
+Rdiv     div_src  div_in   50
+
+* ---- bias, buffers, detector and pump -----------------------------------------
+Xbias    vdd 0 nbias pbias  bias
+Xrefbuf  vdd 0 ref_in clk_ref  refbuf
+Xdivbuf  vdd 0 div_in clk_div  divbuf
+Xpfd     vdd 0 clk_ref clk_div up upb dn dnb  pfd
+Xcp      vdd 0 up upb dn dnb vdd 0 0 0 vdd nbias pbias out  cp
+Vout     out      0        {vdd/2}
+
+* ---- wire and logic loads -----------------------------------------------------
+Cw1      nbias    0        {cwire*cscale}
+Cw2      pbias    0        {cwire*cscale}
+Cw3      up       0        {cwire*cscale}
+Cw4      upb      0        {cwire*cscale}
+Cw5      dn       0        {cwire*cscale}
+Cw6      dnb      0        {cwire*cscale}
+Cw7      out      0        {cwire*cscale}
+Xlog_ref 0 vddl clk_ref log_ref  INVx4_ASAP7_75t_R
+Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
+
+* ---- analysis ----------------------------------------------------------------
+.options method=trap xmu=0.4 rshunt=1e10
+.tran 1p $stop 0 $pfd_step
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(ref_src) v(div_src) v(clk_ref) v(clk_div) v(up) v(dn) i(vout)
+rusage everything
+.endc
+.end
+EOF
+}
+
+pfd_deck char_pfd_delay 5n "PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)" > char_pfd_delay.sp
+run_decks char_pfd_delay
+skew=$(for vector in 'v(ref_src)' 'v(clk_ref)' 'v(div_src)' 'v(clk_div)'; do
+        crossings char_pfd_delay.txt "$vector" "$level" rise | head -n 1
+    done | awk 'NF { t[++n] = $1 } END { if (n != 4) exit 1; printf "%.6g\n", (t[2] - t[1]) - (t[4] - t[3]) }') ||
+    fail "no clock edges in char_pfd_delay.txt"
+
+# One reference cycle settles the start, then one cycle per phase.
+div_wave=$(awk -v phases="0 $phases_ps" -v skew="$skew" -v v="$vdd" 'BEGIN {
+    n = split(phases, list, " ")
+    printf "PWL(0 0"
+    for (k = 1; k <= n; k++) {
+        t = 1e-9 + 4e-9 * (k - 1) + list[k] * 1e-12 + skew
+        printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 20e-12, v, t + 2e-9, v, t + 2.02e-9
+    }
+    printf ")"
+}')
+cycles=$(( $(wc -w <<< "$phases_ps") + 1 ))
+pfd_deck char_pfd "$((4 * cycles + 1))n" "$div_wave" > char_pfd.sp
+run_decks char_pfd
+
+ref_edges=$(crossings char_pfd.txt 'v(clk_ref)' "$level" rise)
+div_edges=$(crossings char_pfd.txt 'v(clk_div)' "$level" rise)
+[ "$(wc -l <<< "$ref_edges")" -eq "$cycles" ] && [ "$(wc -l <<< "$div_edges")" -eq "$cycles" ] ||
+    fail "expected $cycles reference and divider edges in char_pfd.txt"
+pfd=$(for ((k = 2; k <= cycles; k++)); do
+    start=$(awk -v k="$k" 'BEGIN { printf "%.6g", 4e-9 * (k - 1) + 0.5e-9 }')
+    charge=$(integral char_pfd.txt 'i(vout)' "$start" "$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 4e-9 }')") ||
+        { echo "no charge for cycle $k" >&2; exit 1; }
+    phase=$(awk -v r="$(sed -n "${k}p" <<< "$ref_edges")" -v d="$(sed -n "${k}p" <<< "$div_edges")" 'BEGIN { printf "%.6g", d - r }')
+    echo "pfd $phase $charge"
+done | sort -k2,2g) || fail "PFD charge not measured (see char_pfd.txt)"
+
+# The reset pulse is the time that UP and DN are both high, in the cycle at
+# zero phase.
+zero_cycle=$(awk -v phases="0 $phases_ps" 'BEGIN { n = split(phases, list, " "); for (k = 2; k <= n; k++) if (list[k] == 0) { print k; exit } }')
+reset=$(zero_start=$(awk -v k="$zero_cycle" 'BEGIN { printf "%.6g", 4e-9 * (k - 1) + 0.5e-9 }')
+    for vector in 'v(up)' 'v(dn)'; do
+        for dir in rise fall; do
+            crossings char_pfd.txt "$vector" "$level" "$dir" | awk -v a="$zero_start" '$1 > a { print; exit }'
+        done
+    done | awk 'NF { t[++n] = $1 } END {
+        if (n != 4) exit 1
+        on = t[1] > t[3] ? t[1] : t[3]; off = t[2] < t[4] ? t[2] : t[4]
+        if (off <= on) exit 1
+        printf "%.6g\n", off - on
+    }') || fail "no overlap of UP and DN at zero phase in char_pfd.txt"
+
+# A phase interval is dead when the charge rises by less than half of what the
+# trim 8 current at mid vctrl gives over it. The dead zone is the run of dead
+# intervals that holds zero phase.
+icp_mid=$(awk -v v="$vmid" '$1 == "pump" && $2 == 8 && $3 == v { printf "%.6g", ($4 + $5) / 2 }' <<< "$pump")
+[ -n "$icp_mid" ] || fail "no trim 8 pump current at $vmid V"
+read -r deadzone gain_min < <(awk -v icp="$icp_mid" '
+    { phase[++n] = $2; charge[n] = $3 }
+    END {
+        gain_min = 1e9
+        for (k = 1; k < n; k++) {
+            gain[k] = (charge[k + 1] - charge[k]) / (phase[k + 1] - phase[k]) / icp
+            dead[k] = gain[k] < 0.5
+            if (phase[k] > -10.1e-12 && phase[k + 1] < 10.1e-12 && gain[k] < gain_min) gain_min = gain[k]
+        }
+        for (k = 1; k < n; k++) if (phase[k] <= 0 && phase[k + 1] >= 0 && dead[k]) { lo = k; hi = k; break }
+        if (!lo) { printf "0 %.4g\n", gain_min; exit }
+        while (lo > 1 && dead[lo - 1]) lo--
+        while (hi < n - 1 && dead[hi + 1]) hi++
+        printf "%.4g %.4g\n", (phase[hi + 1] - phase[lo]) * 1e12, gain_min
+    }' <<< "$pfd")
+[ -n "${gain_min:-}" ] || fail "PFD gain not computed"
+
+# =============================================================================
+# Ring
+# =============================================================================
+declare -A freq
+
+# ring_points "BANDS" "VCTRLS"   runs the points not yet known
+ring_points() {
+    local bands=() points=() band vctrl line
+    for band in $1; do
+        for vctrl in $2; do
+            if [ -z "${freq[$band $vctrl]:-}" ]; then bands+=("$band"); break; fi
+        done
+    done
+    for vctrl in $2; do
+        for band in $1; do
+            if [ -z "${freq[$band $vctrl]:-}" ]; then points+=("$vctrl"); break; fi
+        done
+    done
+    [ "${#bands[@]}" -gt 0 ] || return 0
+    RING_JOBS=$jobs bash "$ring_table" "$SIGNOFF_DIR/ring" "${bands[*]}" "${points[*]}" > ring_points.txt ||
+        fail "ring points failed for bands ${bands[*]} (see $SIGNOFF_DIR/ring)"
+    while read -r line; do
+        set -- $line
+        [ "$#" -eq 3 ] || fail "ring table line '$line' not understood"
+        freq[$1 $2]=$3
+    done < ring_points.txt
+}
+
+# The calibration's binary search at mid window, run for every target at
+# once, one search step at a time.
+declare -A band_of
+for target in $targets; do band_of[$target]=0; done
+for bit in 8 4 2 1; do
+    tries=$(for target in $targets; do echo $((band_of[$target] + bit)); done | sort -n -u | tr '\n' ' ')
+    ring_points "$tries" "$vmid"
+    for target in $targets; do
+        try=$((band_of[$target] + bit))
+        if awk -v f="${freq[$try $vmid]}" -v t="$target" 'BEGIN { exit !(f >= t) }'; then band_of[$target]=$try; fi
+    done
+done
+
+# Each band found and its neighbour across the target
+bands=$(for target in $targets; do
+    band=${band_of[$target]}
+    echo "$band"
+    [ "$band" -lt 15 ] && echo $((band + 1))
+done | sort -n -u | tr '\n' ' ')
+ring_points "$bands" "$vmid"
+ring_points "$bands" "$vctrls"
+ring=$(for band in $bands; do
+    for vctrl in $vctrls; do
+        awk -v b="$band" -v v="$vctrl" -v f="${freq[$band $vctrl]}" 'BEGIN { printf "ring %d %s %.6g\n", b, v, f * 1e9 }'
+    done
+done)
+
+# The band kept for the middle target carries the varactor runs.
+band_mid=${band_of[4.5]}
+next=$((band_mid + 1))
+if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next $vmid]}" \
+    'BEGIN { da = a - 4.5; db = b - 4.5; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
+    band_mid=$next
+fi
+
+# =============================================================================
+# Varactor
+# =============================================================================
+# The ring runs at the band above with vctrl held, then vctrl is ramped by
+# 20 mV over 50 ps. The charge drawn from the source between a rising p0 edge
+# before the ramp and one three cycles after it, less the leakage over the
+# same time, is the ring's load on vctrl. Both ends sit at the same ring phase,
+# so the large charge that the ring nodes swap with vctrl every cycle cancels.
+declare -A ramp_at
+varactor_names=()
+for vctrl in $varactor_vctrls; do
+    name=char_varactor_$vctrl
+    read -r period tmax ramp_start stop v0 v1 < <(awk -v f="${freq[$band_mid $vctrl]}" -v c="$step_cap" \
+        -v v="$vctrl" -v d="$varactor_step" 'BEGIN {
+            p = 1e3 / f; t = p / 58; if (t > c) t = c
+            printf "%.2f %.2fp %.0f %.0fp %.6g %.6g\n", p, t, 150 + 4 * p, 150 + 9 * p, v - d / 2, v + d / 2 }')
+    bits=()
+    for k in 3 2 1 0; do bits+=("$(bit_level "$band_mid" "$k")"); done
+    {
+        deck_head "Ring load on vctrl at band $band_mid, $vctrl V"
+        echo ".include \"$dut_ring\""
+        cat <<EOF
+
+* ---- supplies and controls ---------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vddl     vddl     0        {vdd}
+Vctrl    vctrl    0        PWL(0 $v0 ${ramp_start}p $v0 $((ramp_start + 50))p $v1)
+Vband3   band3    0        ${bits[0]}
+Vband2   band2    0        ${bits[1]}
+Vband1   band1    0        ${bits[2]}
+Vband0   band0    0        ${bits[3]}
+
+* ---- analysis ----------------------------------------------------------------
+* As in the ring table, the ring starts from a travelling state.
+.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
+.options method=trap xmu=0.4 rshunt=1e10
+.tran 1p $stop 0 $tmax
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata $name.txt v(p0) i(vctrl)
+rusage everything
+.endc
+.end
+EOF
+    } > "$name.sp"
+    varactor_names+=("$name")
+    ramp_at[$vctrl]=$ramp_start
+done
+run_decks "${varactor_names[@]}"
+
+varactor=$(for vctrl in $varactor_vctrls; do
+    name=char_varactor_$vctrl
+    ramp_start=$(awk -v t="${ramp_at[$vctrl]}" 'BEGIN { printf "%.6g", t * 1e-12 }')
+    edges=$(crossings "$name.txt" 'v(p0)' "$level" rise)
+    read -r t0 t1 t2 < <(awk -v a="$ramp_start" -v b="$(awk -v a="$ramp_start" 'BEGIN { print a + 50e-12 }')" '
+        { t[++n] = $1 }
+        END {
+            for (k = 1; k <= n; k++) if (t[k] < a) last = k
+            for (k = 1; k <= n; k++) if (t[k] > b) { first = k; break }
+            if (last < 3 || !first || first + 3 > n) exit 1
+            print t[last - 2], t[last], t[first + 3]
+        }' <<< "$edges") || { echo "too few p0 edges in $name.txt" >&2; exit 1; }
+    leak=$(integral "$name.txt" 'i(vctrl)' "$t0" "$t1") || exit 1
+    drawn=$(integral "$name.txt" 'i(vctrl)' "$t1" "$t2") || exit 1
+    awk -v v="$vctrl" -v leak="$leak" -v drawn="$drawn" -v t0="$t0" -v t1="$t1" -v t2="$t2" -v d="$varactor_step" \
+        'BEGIN { printf "varactor_f %s %.6g\n", v, -(drawn - leak * (t2 - t1) / (t1 - t0)) / d }'
+done) || fail "varactor load not measured"
+
+# =============================================================================
+# Characterisation file
+# =============================================================================
+{
+    echo "# BOBRIQ block characterisation at corner $corner, written by benches/model.sh"
+    echo "# Ring bands from the calibration's search at $vmid V; varactor runs at band $band_mid"
+    printf 'corner        %s\n' "$corner"
+    printf 'vdd_v         %s\n' "$vdd"
+    printf 'fref_hz       250e6\n'
+    printf 'filter        %s\n' "$filter"
+    awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$varactor"
+    awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$ring"
+    awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pump"
+    awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pfd"
+    printf 'pfd_reset_s   %s\n' "$reset"
+    printf 'div_delay_s   %s\n' "$div_delay"
+    printf 'tap_delay_s   %s\n' "$tap_delay"
+} > model.char.tmp || fail "cannot write model.char"
+mv model.char.tmp model.char
+
+cpu=$(cpu_seconds ring/*/log.* char_*.log) || fail "no ngspice analysis time in the logs"
+block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v div="$div_delay" -v tap="$tap_delay" \
+    -v icp="$icp_mid" -v band="$band_mid" 'BEGIN {
+        printf "pfd_deadzone_ps = %s\n", dz
+        printf "pfd_gain_min = %s\n", gain
+        printf "pfd_reset_ps = %.2f\n", reset * 1e12
+        printf "div_delay_ps = %.2f\n", div * 1e12
+        printf "tap_delay_ps = %.2f\n", tap * 1e12
+        printf "icp_trim8_ua = %.2f\n", icp * 1e6
+        printf "band_4g5 = %d\n", band
+    }')
+varactor_mid=$(awk -v v="$vmid" '$2 == v { printf "varactor_mid_ff = %.2f\n", $3 * 1e15 }' <<< "$varactor")
+
+# =============================================================================
+# Model
+# =============================================================================
+# The file stays in place when the model fails, for make char.
+[ -x "$model" ] || { echo "$block_figures"; echo "cpu_s = $cpu"; fail "missing $model (the loop model is not built)"; }
+
+# model_figures COMMAND   the model's figure lines, every other line refused
+model_figures() {
+    local out
+    out=$("$model" "$1" model.char 2> "model_$1.err") || fail "bobriq-model $1 failed: $(tail -n 3 "model_$1.err")"
+    awk '
+        /^[ \t]*$/ || /^#/ { next }
+        $2 == "=" && NF == 3 && $1 ~ /^[a-z][a-z0-9_]*$/ && $3 ~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print; next }
+        { print "unexpected line from the model: " $0 > "/dev/stderr"; bad = 1 }
+        END { exit bad }' <<< "$out" || fail "bobriq-model $1 printed a line that is not a figure"
+}
+sweep=$(model_figures sweep) || exit 1
+coldstart=$(model_figures coldstart) || exit 1
+for figure in bw_min_mhz bw_max_mhz pm_min_deg; do
+    grep -q "^$figure = " <<< "$sweep" || fail "bobriq-model sweep printed no $figure"
+done
+grep -q "^coldstart_us = " <<< "$coldstart" || fail "bobriq-model coldstart printed no coldstart_us"
+
+echo "$sweep"
+echo "$coldstart"
+echo "$block_figures"
+echo "$varactor_mid"
+echo "cpu_s = $cpu"

@@ -1,0 +1,7 @@
+# PFD transfer deck stopped at node ref_in
+
+The first PFD and pump transfer deck of the model bench stopped at tt with "Timestep too small" at node ref_in, 25.03 ns into the run, on the reference edge of the cycle at zero phase. The deck drives refbuf through 50 ohm with 20 ps edges and DIV through 50 ohm and a divbuf, with a 5 ps maximum step and the default trapezoidal integration. Cycles at other phases had passed, and a shorter deck with the same sources ran through.
+
+The 50 ohm source and the input capacitance of refbuf form a pole far below a picosecond, and in that cycle the DIV source corners fell within a few picoseconds of the reference corners, so the step was cut at breakpoints close together on that stiff node. The trapezoidal rule rings on such a node once the step grows again, which is the failure met by the ring decks (ring transients stopped with a timestep error) and the loop at ff (design review DR19).
+
+The deck now uses `xmu=0.4`, as the ring table and divider decks do, and the same run completes at tt in 38 CPU-s. The circuit is unchanged. Run: the model bench at tt, char_pfd in build/signoff/bobriq.sim.model/spec/model/tt.
