@@ -83,7 +83,7 @@ struct SweepTotals {
 };
 
 void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& ring, const Pump& pump,
-              LoopSim& sim, int ratio)
+              LoopSim& sim, int ratio, const std::string& how)
 {
     // settled a while, so that the event model's vctrl can be held against
     // the lock point found from the ring's curve
@@ -99,6 +99,10 @@ void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& 
     if (point.vctrl_v < ring.window_low() || point.vctrl_v > ring.window_high())
         ++totals.outside_window;
     LoopFigures figures = loop_at(c, ring, pump, point);
+    std::cerr << "loop " << how << ": band " << point.band << " N " << ratio << " trim " << point.trim << " vctrl "
+              << point.vctrl_v << " V Kvco " << ring.slope(point.band, point.vctrl_v) / 1e9 << " GHz/V Icp "
+              << pump.icp(point.trim, point.vctrl_v) * 1e6 << " uA bw " << figures.bandwidth_hz / 1e6 << " MHz pm "
+              << figures.phase_margin_deg << " deg\n";
     totals.bandwidth.add(figures.bandwidth_hz);
     totals.margin.add(figures.phase_margin_deg);
     totals.bandwidth_3db.add(figures.bandwidth_3db_hz);
@@ -144,7 +148,7 @@ int sweep(const Characterisation& c)
                 ++totals.unlocked;
                 continue;
             }
-            add_loop(totals, c, ring, pump, sim, ratio);
+            add_loop(totals, c, ring, pump, sim, ratio, "band held");
         }
     }
 
@@ -172,9 +176,11 @@ int sweep(const Characterisation& c)
                 ++totals.unlocked;
                 continue;
             }
-            if (sim.band() == band && sim.restarts_seen() == restarts)
+            bool kept = sim.band() == band && sim.restarts_seen() == restarts;
+            if (kept)
                 ++totals.kept_band;
-            add_loop(totals, c, ring, pump, sim, next);
+            add_loop(totals, c, ring, pump, sim, next,
+                     "RATIO " + std::to_string(ratio) + " to " + std::to_string(next) + (kept ? " kept" : " recalibrated"));
         }
     }
 

@@ -147,7 +147,7 @@ The commands print `name = number` lines and exit non-zero on any error, a missi
 | `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given. The slowest run's trace goes to FILE. | `coldstart_nN_us`, `coldstart_us`, `coldstart_band_move_us`, `band_move_cases` |
 | `logic CHAR` | `run_logic_bench` of `model/logic` | `failures`, `cases` |
 
-`sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete.
+`sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete. It lists every loop on stderr with its band, ratio, trim, lock vctrl, Kvco, Icp, bandwidth and margin, and how it was reached.
 
 When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.005, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`. When no plant of the scan moves the band, the figure is left out and `band_move_cases` is 0.
 
