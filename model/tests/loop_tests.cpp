@@ -417,6 +417,33 @@ void sim_phase_step()
     check(sim.lock(), "lock kept through a 10 ps step");
 }
 
+void sim_pfd_offset()
+{
+    // 1 fC more at every point of the transfer shifts the lock by -1 fC / Icp
+    std::string text = read_text(round_char);
+    for (const char* line : {"pfd           -100e-12  -1.980e-14", "pfd           -50e-12  -9.900e-15",
+                             "pfd           0e-12  0.000e+00", "pfd           50e-12  9.900e-15",
+                             "pfd           100e-12  1.980e-14"}) {
+        std::istringstream words(line);
+        std::string key, phase;
+        double charge;
+        words >> key >> phase >> charge;
+        std::ostringstream shifted;
+        shifted << key << "  " << phase << "  " << charge + 1e-15;
+        text = replaced(text, line, shifted.str());
+    }
+
+    auto static_phase = [](const Characterisation& c) {
+        LoopSim sim(c);
+        check(lock_band_8(sim), "lock in band 8");
+        sim.run(3000);
+        return sim.last_phase_error_s();
+    };
+    double plain = static_phase(read_characterisation(round_char));
+    double offset = static_phase(read_characterisation(write_case("pfd_offset", text)));
+    check_near((offset - plain) / ps, -1e-15 / 197.95e-6 / ps, 0.1, "lock moved by the transfer's offset");
+}
+
 void sim_cli_faults()
 {
     auto status = [](const std::string& arguments) {
@@ -451,6 +478,7 @@ const std::map<std::string, std::function<void()>> cases = {
 #ifdef LOOP_TESTS_SIM
     {"sim_locks", sim_locks},
     {"sim_phase_step", sim_phase_step},
+    {"sim_pfd_offset", sim_pfd_offset},
     {"sim_cli_faults", sim_cli_faults},
 #endif
 };

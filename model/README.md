@@ -188,4 +188,5 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band and a one-sided PFD table refused |
 | `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
 | `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
+| `sim_pfd_offset` | 1 fC added to the whole PFD transfer moves the lock by -1 fC / 197.95 uA = -5.05 ps |
 | `sim_cli_faults` | The commands fail on a missing or garbled file and on an unknown command |
