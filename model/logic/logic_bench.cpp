@@ -5,6 +5,7 @@
 #include "logic_bench.hpp"
 
 #include "loop_sim.hpp"
+#include "oscillator.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -82,34 +83,27 @@ private:
 };
 
 // =============================================================================
-// ring from the characterisation
+// ring as the loop model runs it
 // =============================================================================
 
+// Bands that the file leaves out run in the model as stand-ins scaled from
+// the nearest characterised band, and the checks judge them the same way.
 bool characterised(const Characterisation& c, int band)
 {
     auto it = c.ring.find(band);
     return it != c.ring.end() && it->second.size() >= 2;
 }
 
-double table_hz(const Characterisation& c, int band, double vctrl)
-{
-    const auto& points = c.ring.at(band);
-    size_t i = 0;
-    while (i + 2 < points.size() && vctrl > points[i + 1].vctrl_v)
-        ++i;
-    const auto& a = points[i];
-    const auto& b = points[i + 1];
-    return a.f_hz + (vctrl - a.vctrl_v) * (b.f_hz - a.f_hz) / (b.vctrl_v - a.vctrl_v);
-}
-
-// The plant's deviation as LoopSim applies it: the slope about mid scaled,
-// then every frequency scaled.
 double ring_hz(const Characterisation& c, int band, double vctrl, const Plant& plant)
 {
-    if (plant.ring_stuck)
-        return plant.stuck_hz;
-    double mid = table_hz(c, band, 0.5 * c.vdd_v);
-    return plant.ring_scale * (mid + plant.kvco_scale * (table_hz(c, band, vctrl) - mid));
+    Oscillator ring(c);
+    ring.set_deviation({plant.ring_scale, plant.kvco_scale, plant.ring_stuck, plant.stuck_hz});
+    return ring.frequency(band, vctrl);
+}
+
+std::string band_name(const Characterisation& c, int band)
+{
+    return "band " + std::to_string(band) + (characterised(c, band) ? "" : " (stand-in)");
 }
 
 // 128-cycle counts of fvco/8, at 0.75 less at 0.25 of vdd
@@ -129,14 +123,10 @@ int expected_trim(double difference, int ratio)
 
 bool band_holds(const Bench& b, int band, const Plant& plant, double target, std::string& detail)
 {
-    if (!characterised(b.c, band)) {
-        detail = "band " + std::to_string(band) + " is not characterised";
-        return false;
-    }
     double low = ring_hz(b.c, band, b.window_low(), plant);
     double high = ring_hz(b.c, band, b.window_high(), plant);
-    detail = "band " + std::to_string(band) + " spans " + text(low / 1e9) + " to " + text(high / 1e9) +
-             " GHz, target " + text(target / 1e9) + " GHz";
+    detail = band_name(b.c, band) + " spans " + text(low / 1e9) + " to " + text(high / 1e9) + " GHz, target " +
+             text(target / 1e9) + " GHz";
     return low <= target && target <= high;
 }
 
@@ -239,12 +229,10 @@ void check_lock_point(Bench& b, LoopSim& sim, int ratio, const Plant& plant)
     b.check("band holds the target", band_holds(b, sim.band(), plant, b.target_hz(ratio), detail), detail);
     double v = sim.vctrl_v();
     b.check("vctrl inside the window", v >= b.window_low() && v <= b.window_high(), text(v, 3) + " V");
-    if (characterised(b.c, sim.band())) {
-        double d = expected_difference(b.c, sim.band(), plant);
-        int trim = expected_trim(d, ratio);
-        b.check("trim within one code of the two-point rule", std::abs(sim.trim() - trim) <= 1,
-                "trim " + std::to_string(sim.trim()) + ", " + std::to_string(trim) + " from a difference of " + text(d, 3));
-    }
+    double d = expected_difference(b.c, sim.band(), plant);
+    int trim = expected_trim(d, ratio);
+    b.check("trim within one code of the two-point rule", std::abs(sim.trim() - trim) <= 1,
+            "trim " + std::to_string(sim.trim()) + ", " + std::to_string(trim) + " from a difference of " + text(d, 3));
 }
 
 // =============================================================================
@@ -299,14 +287,13 @@ void cannot_calibrate_case(Bench& b)
 {
     const int ratio = 16;
     b.begin("target_outside_every_band");
+    // every band, stand-ins too, below the target even at the supply rail
     double fastest = 0.0;
-    for (const auto& band : b.c.ring)
-        for (const auto& point : band.second)
-            fastest = std::max(fastest, point.f_hz);
+    for (int band = 0; band <= 15; ++band)
+        fastest = std::max(fastest, ring_hz(b.c, band, b.c.vdd_v, Plant{}));
     Plant plant;
-    plant.ring_scale = 0.35 * b.target_hz(ratio) / fastest;
-    b.note("ring scaled by " + text(plant.ring_scale) + ", fastest characterised point " + text(fastest * plant.ring_scale / 1e9) +
-           " GHz");
+    plant.ring_scale = 0.8 * b.target_hz(ratio) / fastest;
+    b.note("ring scaled by " + text(plant.ring_scale) + ", band 0 at the rail " + text(fastest * plant.ring_scale / 1e9) + " GHz");
 
     LoopSim sim(b.c, plant);
     sim.run(write_cycle);
@@ -379,11 +366,9 @@ void small_difference_case(Bench& b)
             return;
         band = sim.band();
     }
-    if (!b.check("band of the nominal start is characterised", characterised(b.c, band), "band " + std::to_string(band)))
-        return;
     Plant plant;
     plant.kvco_scale = 5.0 / expected_difference(b.c, band, Plant{});
-    b.note("band " + std::to_string(band) + ", slope scaled by " + text(plant.kvco_scale) + " for a difference of " +
+    b.note(band_name(b.c, band) + ", slope scaled by " + text(plant.kvco_scale) + " for a difference of " +
            text(expected_difference(b.c, band, plant), 3) + " counts");
 
     LoopSim sim(b.c, plant);
@@ -425,8 +410,6 @@ void ratio_write_case(Bench& b, bool inside)
         auto trial = std::make_unique<LoopSim>(b.c);
         if (!cold_start(b, *trial, r).locked)
             return;
-        if (!characterised(b.c, trial->band()))
-            continue;
         int next = ratio_for_span(b, trial->band(), r, inside);
         if (next > 0) {
             from = r;
@@ -629,9 +612,6 @@ void band_moved_case(Bench& b)
         return;
     int band = sim.band();
     double target = b.target_hz(ratio);
-    if (!b.check("searched band and the next are characterised", characterised(b.c, band) && characterised(b.c, band + 1),
-                 "band " + std::to_string(band)))
-        return;
 
     // Band k's window is put 2 % above the target and band k + 1 must hold
     // it, as the ring of a hotter die would.
