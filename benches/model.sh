@@ -111,7 +111,8 @@ bit_level() { if (( ($1 >> $2) & 1 )); then echo "$vdd"; else echo 0; fi; }
 # Filter
 # =============================================================================
 # ngspice reads the values from the netlist, scaled by the corner's rscale and
-# cscale.
+# cscale. The idle preset switches leave near-singular nodes at ff, so the
+# operating point needs the shunt and a larger gmin, as in the preset runs.
 {
     deck_head "Loop filter values at the corner"
     cat <<'EOF'
@@ -119,6 +120,7 @@ Vdd      vdd      0        {vdd}
 Vcp      cp       0        {vdd/2}
 Xlf      vdd 0 cp vctrl 0 0 0  lf
 
+.options rshunt=1e10 gmin=1e-11
 .control
 op
 print @c.xlf.c1[capacitance] @r.xlf.r2[resistance] @c.xlf.c2[capacitance] @r.xlf.r3[resistance] @c.xlf.c3[capacitance]
