@@ -30,7 +30,6 @@ phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
 varactor_step=0.02
 divider_clock_ghz=4.5
 jobs=2
-pfd_step=5p
 pump_points=9
 pump_sweep=$(awk -v v="$vdd" -v n="$pump_points" 'BEGIN { printf "%.6g %.6g %.6g", 0.15, v - 0.15, (v - 0.3) / (n - 1) }')
 
@@ -42,10 +41,16 @@ case ${SIGNOFF_PROCESS:-tt} in
     *)  step_cap=3 ;;
 esac
 
+# The PFD deck stops on a timestep error at ref_in at ff with a 5 ps step.
+case ${SIGNOFF_PROCESS:-tt} in
+    ff) pfd_step=2.5p ;;
+    *)  pfd_step=5p ;;
+esac
+
 # ---- runs --------------------------------------------------------------------
-# run_decks NAME...   runs NAME.sp, two at a time, and stops on any failed log
-run_decks() {
-    local name pids=() names=() k err
+# run_batch NAME...   runs NAME.sp, two at a time
+run_batch() {
+    local name pids=() names=() k
     for name in "$@"; do
         ngspice -b "$name.sp" > "$name.log" 2>&1 &
         pids+=($!)
@@ -59,6 +64,22 @@ run_decks() {
     for k in "${!pids[@]}"; do
         wait "${pids[$k]}" || echo "ngspice exit status $?" >> "${names[$k]}.log"
     done
+}
+
+# run_decks NAME...   runs the decks and stops on any failed log
+# As in the ring table, a deck stopped by a timestep error runs once more at
+# half the maximum step. The first log is kept for the CPU sum.
+run_decks() {
+    local name retry=() err
+    run_batch "$@"
+    for name in "$@"; do
+        grep -q 'Timestep too small' "$name.log" || continue
+        mv "$name.log" "$name.first.log"
+        awk '$1 == ".tran" && NF == 5 && $5 ~ /p$/ { $5 = (substr($5, 1, length($5) - 1) / 2) "p" } { print }' \
+            "$name.sp" > "$name.sp.tmp" && mv "$name.sp.tmp" "$name.sp" || fail "cannot rewrite $name.sp"
+        retry+=("$name")
+    done
+    [ "${#retry[@]}" -eq 0 ] || run_batch "${retry[@]}"
     for name in "$@"; do
         err=$(log_error "$name.log")
         [ -z "$err" ] || fail "$name: $err (see $SIGNOFF_DIR/$name.log)"
