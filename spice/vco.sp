@@ -160,15 +160,32 @@ Rp2_n3    s2_n3   vdd     {1meg*rscale}
 Rp3_n3    s3_n3   vdd     {1meg*rscale}
 
 * ---- control varactors ------------------------------------------------------
-* Gate on the node and channel on vctrl, so the load falls as vctrl rises.
-Nv_p0     vctrl   p0      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ long channel for a wide C swing
-Nv_n0     vctrl   n0      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_p1     vctrl   p1      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_n1     vctrl   n1      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_p2     vctrl   p2      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_n2     vctrl   n2      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_p3     vctrl   p3      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nv_n3     vctrl   n3      vctrl vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+* Gate on the node and channel on the control side, so the load falls as the
+* control rises. On vctrl alone an SLVT device gives a slope that peaks near
+* 0.27 V and is gone by 0.55 V, so the SLVT devices take their channel from
+* vshift, a follower about 0.2 V below vctrl. That moves their slope into the
+* upper part of the window and keeps their charge off the loop filter. The
+* SRAM devices on vctrl fill the bottom of the window, where the follower runs
+* short of headroom, and load vctrl little at mid window, where they seldom invert.
+Nsf       vdd     vctrl   vshift vss  nmos_slvt  l=20n  nfin=128  asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ about 0.2 V below vctrl; more fins would lower the offset
+Rsf       vshift  vss     {5k*rscale}     $ 6 uA at the window bottom keeps the follower pole near 100 MHz
+Csf       vshift  vss     {0.1p*cscale}   $ absorbs the ring-rate charge that the eight phases leave
+Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ upper and middle part of the window
+Nvs_n0    vshift  n0      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_p1    vshift  p1      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_n1    vshift  n1      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_p2    vshift  p2      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_n2    vshift  n2      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_p3    vshift  p3      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvs_n3    vshift  n3      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
+Nvc_p0    vctrl   p0      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}  $ bottom of the window
+Nvc_n0    vctrl   n0      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_p1    vctrl   p1      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_n1    vctrl   n1      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_p2    vctrl   p2      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_n2    vctrl   n2      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_p3    vctrl   p3      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nvc_n3    vctrl   n3      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
 
 * ---- wire load --------------------------------------------------------------
 Cw1     vr     vss    {cwire*cscale}
@@ -212,5 +229,6 @@ Cw38    s0_n3  vss    {cwire*cscale}
 Cw39    s1_n3  vss    {cwire*cscale}
 Cw40    s2_n3  vss    {cwire*cscale}
 Cw41    s3_n3  vss    {cwire*cscale}
+Cw42    vshift vss    {cwire*cscale}
 
 .ends vco
