@@ -3,8 +3,10 @@
 * =============================================================================
 
 * ---- bias and ring -----------------------------------------------------------
+* Vring only measures the ring's supply current.
 Xbias   vdd   0    nbias  pbias  bias
-Xvco    vdd   0    pbias  vctrl  band3 band2 band1 band0  p0 n0 p1 n1 p2 n2 p3 n3  vco
+Vring   vdd   vdd_ring  0
+Xvco    vdd_ring  0  pbias  vctrl  band3 band2 band1 band0  p0 n0 p1 n1 p2 n2 p3 n3  vco
 Xbuf    vdd   0    p0 n0 p1 n1 p2 n2 p3 n3  clk_i clk_q clk_ib clk_qb  tap  outbuf
 
 * ---- serializer clock inputs -------------------------------------------------
@@ -17,7 +19,11 @@ Xser_q   0  vddl  clk_q   ser_q   INVx4_ASAP7_75t_R
 Xser_ib  0  vddl  clk_ib  ser_ib  INVx4_ASAP7_75t_R
 Xser_qb  0  vddl  clk_qb  ser_qb  INVx4_ASAP7_75t_R
 
-* ---- divider path ------------------------------------------------------------
-* The divider runs at N = 16 so that its first cell loads the tap as in the loop.
-Xdivbuf  vdd  0  tap    div_in  divbuf
-Xdiv     vdd  0  div_in  0 0 0 0  div_out  div_tap8  div
+* ---- divider input -----------------------------------------------------------
+* Only divbuf and the first 2/3 cell load the tap. With p low the cell divides
+* by two as at N = 16, and its modulus input is held low, where the second
+* cell keeps it for 7 of its 8 output periods at N = 16.
+Xdivbuf  vdd  0  tap     div_in  divbuf
+Xdiv     vdd  0  div_in  0  0  div_c1  div_m0  div23
+Cdiv_c1  div_c1  0  {cwire*cscale}
+Cdiv_m0  div_m0  0  {cwire*cscale}

@@ -10,63 +10,71 @@ outdir=${1:?usage: ring_table.sh OUTDIR "BANDS" "VCTRLS"}
 bands=${2:?no band list given}
 vctrls=${3:?no vctrl list given}
 
-here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-root=$(cd "$here/.." && pwd)
-measure=$root/build/model/bobriq-measure
-dut=$here/ring_dut.sp
+bench_name=ring_table
+source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/common.sh"
+dut=$bench_here/ring_dut.sp
 jobs=${RING_JOBS:-1}    # points run side by side
+tmax_fixed=${RING_TMAX:-}
 
 # ---- checks ------------------------------------------------------------------
-fail() { echo "ring_table: $*" >&2; exit 1; }
-
-for var in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
-    [ -n "${!var:-}" ] || fail "$var is not set"
-done
-[ -f "$SIGNOFF_HEADER" ]  || fail "missing header $SIGNOFF_HEADER"
-[ -f "$SIGNOFF_NETLIST" ] || fail "missing netlist $SIGNOFF_NETLIST"
-[ -f "$dut" ]             || fail "missing $dut"
-[ -x "$measure" ]         || fail "missing $measure (build model/ first)"
-command -v ngspice >/dev/null || fail "ngspice not found"
+require_env SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD
+require_files "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$dut"
+check_tools
 for band in $bands; do
     [[ $band =~ ^[0-9]+$ ]] && [ "$band" -le 15 ] || fail "bad band '$band'"
 done
 for vctrl in $vctrls; do
     [[ $vctrl =~ ^[0-9]*\.?[0-9]+$ ]] || fail "bad vctrl '$vctrl'"
 done
+if [ -n "$tmax_fixed" ]; then
+    [[ $tmax_fixed =~ ^[0-9]*\.?[0-9]+p$ ]] || fail "bad RING_TMAX '$tmax_fixed' (give picoseconds, as 4p)"
+fi
 mkdir -p "$outdir" || fail "cannot make $outdir"
 outdir=$(cd "$outdir" && pwd)
 
 # ---- timing ------------------------------------------------------------------
-# The window and step follow a typical period that grows with the band code,
-# scaled by the process corner. The window holds about 10 cycles and the step
-# stays under 1/50 of a cycle for a ring 15% faster than the estimate. The step
-# is also held under a corner cap, because with an on band switch longer steps
-# stop with a timestep error (at 4 ps at ff, 5 ps at tt and 8 ps at ss).
+# The window and step follow a typical period that grows with the band code and
+# falls with vctrl (about 17% over each half of the window), scaled by the
+# process corner. The window holds 8.5 typical cycles for 7 rising edges, and
+# the step stays under 1/50 of a cycle for a ring 15% faster than the estimate.
+# Every point of a band takes the step of its mid-window period, because a
+# change of step alone moves the frequency by up to 0.09%. The step is also
+# held under a corner cap, because with an on band switch longer steps stop
+# with a timestep error (at 4 ps at ff, 5 ps at tt and 8 ps at ss).
+# RING_TMAX replaces the computed step, so that a bench can characterise the
+# ring at the step of its own runs, and that step is never halved on a retry.
 skip=2
-count=6
+count=4
 case ${SIGNOFF_PROCESS:-tt} in
     ss) speed=0.6  cap=4 ;;
     ff) speed=1.45 cap=2 ;;
     *)  speed=1.0  cap=3 ;;
 esac
-period_ps() { awk -v b="$1" -v s="$speed" 'BEGIN { printf "%.1f", 111 * (1 + 0.19 * b) / s }'; }
+period_ps() {
+    awk -v b="$1" -v v="$2" -v d="$SIGNOFF_VDD" -v s="$speed" 'BEGIN {
+        printf "%.1f", 156 * (1 + 0.115 * b) / s / (1 + 0.17 * (v - d / 2) / (d / 2 - 0.15)) }'
+}
 
 # ---- one point ---------------------------------------------------------------
 run_point() {
     local band=$1 vctrl=$2 dir=$3 stretch=$4 shrink=$5 attempt=$6
-    local period tstop tmax bits k
-    period=$(period_ps "$band")
-    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 150 + 10.5 * p * s }')
-    tmax=$(awk -v p="$period" -v s="$shrink" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / s }')
+    local period step_period tstop tmax bits k
+    period=$(period_ps "$band" "$vctrl")
+    step_period=$(period_ps "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')")
+    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 150 + 8.5 * p * s }')
+    if [ -n "$tmax_fixed" ]; then
+        tmax=$tmax_fixed
+    else
+        tmax=$(awk -v p="$step_period" -v s="$shrink" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / s }')
+    fi
     bits=()
     for k in 3 2 1 0; do
         if (( (band >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
     done
 
     mkdir -p "$dir"
-    printf 'osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ng_nomodcheck\n' \
-        > "$dir/.spiceinit"
-    cat > "$dir/deck.sp" <<EOF
+    write_spiceinit "$dir"
+    cat > "$dir/deck.sp" <<DECK
 Ring frequency at band $band, vctrl $vctrl V
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
@@ -97,17 +105,13 @@ wrdata ring.dat v(clk_i)
 rusage everything
 .endc
 .end
-EOF
+DECK
     rm -f "$dir/ring.dat"
     (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
         echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
 }
 
-# ---- log check and measurement -----------------------------------------------
-log_error() {
-    grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal|not found|cannot' "$1"
-}
-
+# ---- measurement -------------------------------------------------------------
 measure_point() {
     local dir=$1
     "$measure" edges "$dir/ring.dat" --signal 'v(clk_i)' --level "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
@@ -133,6 +137,7 @@ solve_point() {
         run_point "$band" "$vctrl" "$dir" "$stretch" "$shrink" "$attempt"
         err=$(log_error "$dir/log.$attempt")
         if [ -n "$err" ] || [ ! -s "$dir/ring.dat" ]; then
+            [ -z "$tmax_fixed" ] || break
             shrink=$((shrink * 2))
             continue
         fi
