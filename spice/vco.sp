@@ -163,29 +163,29 @@ Rp3_n3    s3_n3   vdd     {1meg*rscale}
 * Gate on the node and channel on the control side, so the load falls as the
 * control rises. On vctrl alone an SLVT device gives a slope that peaks near
 * 0.27 V and is gone by 0.55 V, so the SLVT devices take their channel from
-* vshift, a follower about 0.2 V below vctrl. That moves their slope into the
+* vshift, a follower 0.12 to 0.17 V below vctrl. That moves their slope into the
 * upper part of the window and keeps their charge off the loop filter. The
 * SRAM devices on vctrl fill the bottom of the window, where the follower runs
 * short of headroom, and load vctrl little at mid window, where they seldom invert.
-Nsf       vdd     vctrl   vshift vss  nmos_slvt  l=20n  nfin=128  asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ about 0.2 V below vctrl; more fins would lower the offset
-Rsf       vshift  vss     {5k*rscale}     $ 6 uA at the window bottom keeps the follower pole near 100 MHz
-Csf       vshift  vss     {0.1p*cscale}   $ absorbs the ring-rate charge that the eight phases leave
-Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ upper and middle part of the window
-Nvs_n0    vshift  n0      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_p1    vshift  p1      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_n1    vshift  n1      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_p2    vshift  p2      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_n2    vshift  n2      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_p3    vshift  p3      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvs_n3    vshift  n3      vshift vss  nmos_slvt  l=120n nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
-Nvc_p0    vctrl   p0      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}  $ bottom of the window
-Nvc_n0    vctrl   n0      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_p1    vctrl   p1      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_n1    vctrl   n1      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_p2    vctrl   p2      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_n2    vctrl   n2      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_p3    vctrl   p3      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
-Nvc_n3    vctrl   n3      vctrl  vss  nmos_sram  l=120n nfin=28   asej={28*fin_area} adej={28*fin_area} psej={28*fin_perim+sd_perim} pdej={28*fin_perim+sd_perim}
+Nsf       vdd     vctrl   vshift vss  nmos_slvt  l=20n  nfin=128  asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ offset 0.15 V at mid window, tt; fewer fins raise it
+Rsf       vshift  vss     {5k*rscale}     $ 6 to 13 uA at the window bottom hold the follower pole above 200 MHz
+Csf       vshift  vss     {0.1p*cscale}   $ takes the ring-rate charge that the eight phases leave
+Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}  $ upper three quarters; 34 keeps overlap near its earlier share
+Nvs_n0    vshift  n0      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_p1    vshift  p1      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_n1    vshift  n1      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_p2    vshift  p2      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_n2    vshift  n2      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_p3    vshift  p3      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvs_n3    vshift  n3      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
+Nvc_p0    vctrl   p0      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}  $ bottom quarter; 18 levels the slope at ss, 20 tilts it
+Nvc_n0    vctrl   n0      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_p1    vctrl   p1      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_n1    vctrl   n1      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_p2    vctrl   p2      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_n2    vctrl   n2      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_p3    vctrl   p3      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
+Nvc_n3    vctrl   n3      vctrl  vss  nmos_sram  l=120n nfin=18   asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}
 
 * ---- wire load --------------------------------------------------------------
 Cw1     vr     vss    {cwire*cscale}
