@@ -127,7 +127,7 @@ flat_figures=$(awk -v vq1="$vq1" -v vq3="$vq3" -v g0="$g0" -v g1="$g1" -v mid="$
 load_run() {
     local dir="$SIGNOFF_DIR/load" period tramp tmax bits k
     period=$(awk -v b="$band_5g" -v s="$speed" 'BEGIN { print 156 * (1 + 0.115 * b) / s }')
-    tramp=$(awk -v p="$period" 'BEGIN { printf "%.0f", 8 * p }')
+    tramp=$(awk -v p="$period" 'BEGIN { printf "%.0f", 6 * p }')
     tmax=$(awk -v p="$period" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t }')
     bits=()
     for k in 3 2 1 0; do
@@ -173,7 +173,7 @@ DECK
         FNR == 1 { next }
         { t[++m] = $1; i[m] = $3; r[m] = $4 }
         END {
-            # whole periods inside each ramp, a period clear of each corner
+            # whole periods inside each ramp, clear of its corners by 3/4 of a period
             for (k = 1; k <= n; k++) {
                 if (e[k] > t0 + tr / 8 && !a1) a1 = e[k]
                 if (e[k] < t0 + tr - tr / 8) b1 = e[k]

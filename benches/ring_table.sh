@@ -35,7 +35,7 @@ outdir=$(cd "$outdir" && pwd)
 # ---- timing ------------------------------------------------------------------
 # The window and step follow a typical period that grows with the band code and
 # falls with vctrl (about 17% over each half of the window), scaled by the
-# process corner. The window holds 8.5 typical cycles for 7 rising edges, and
+# process corner. The window holds 7.5 typical cycles for 6 rising edges, and
 # the step stays under 1/50 of a cycle for a ring 15% faster than the estimate.
 # Every point of a band takes the step of its mid-window period, because a
 # change of step alone moves the frequency by up to 0.09%. The step is also
@@ -44,10 +44,10 @@ outdir=$(cd "$outdir" && pwd)
 # RING_TMAX replaces the computed step, so that a bench can characterise the
 # ring at the step of its own runs, and that step is never halved on a retry.
 skip=2
-count=4
+count=3
 case ${SIGNOFF_PROCESS:-tt} in
     ss) speed=0.6  cap=4 ;;
-    ff) speed=1.45 cap=2 ;;
+    ff) speed=1.45 cap=2.5 ;;
     *)  speed=1.0  cap=3 ;;
 esac
 period_ps() {
@@ -61,7 +61,7 @@ run_point() {
     local period step_period tstop tmax bits k
     period=$(period_ps "$band" "$vctrl")
     step_period=$(period_ps "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')")
-    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 150 + 8.5 * p * s }')
+    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 100 + 7.5 * p * s }')
     if [ -n "$tmax_fixed" ]; then
         tmax=$tmax_fixed
     else
