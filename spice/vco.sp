@@ -170,7 +170,7 @@ Rp3_n3    s3_n3   vdd     {1meg*rscale}
 Nsf       vdd     vctrl   vshift vss  nmos_slvt  l=20n  nfin=128  asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ offset 0.15 V at mid window, tt; fewer fins raise it
 Rsf       vshift  vss     {5k*rscale}     $ 6 to 13 uA at the window bottom hold the follower pole above 200 MHz
 Csf       vshift  vss     {0.1p*cscale}   $ takes the ring-rate charge that the eight phases leave
-Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}  $ upper three quarters; 34 keeps overlap near its earlier share
+Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}  $ upper three quarters; 34 holds Kvco/N near 160 MHz/V at most
 Nvs_n0    vshift  n0      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
 Nvs_p1    vshift  p1      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
 Nvs_n1    vshift  n1      vshift vss  nmos_slvt  l=120n nfin=34   asej={34*fin_area} adej={34*fin_area} psej={34*fin_perim+sd_perim} pdej={34*fin_perim+sd_perim}
