@@ -21,8 +21,8 @@ Xser_qb  0  vddl  clk_qb  ser_qb  INVx4_ASAP7_75t_R
 
 * ---- divider input -----------------------------------------------------------
 * Only divbuf and the first 2/3 cell load the tap. With p low the cell divides
-* by two as at N = 16, and its modulus input is held low, where the second
-* cell keeps it for 7 of its 8 output periods at N = 16.
+* by two as at N = 16, and its modulus input is held low, where it sits for
+* most of each divider cycle at N = 16.
 Xdivbuf  vdd  0  tap     div_in  divbuf
 Xdiv     vdd  0  div_in  0  0  div_c1  div_m0  div23
 Cdiv_c1  div_c1  0  {cwire*cscale}
