@@ -23,8 +23,11 @@ vdd=$SIGNOFF_VDD
 corner=$SIGNOFF_CORNER
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
-vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, 3 * v / 8, v / 2, 5 * v / 8, 3 * v / 4, v - 0.15 }')
-varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, v / 2, 3 * v / 4, v - 0.15 }')
+# Two more ring points a band, at 3/8 and 5/8 of vdd, took the ff run to 1071
+# CPU-s against a budget of 800, so the window ends and quarter points stand
+# alone. The varactor runs take the quarter points.
+vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, v / 2, 3 * v / 4, v - 0.15 }')
+varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g", v / 4, v / 2, 3 * v / 4 }')
 targets="4.0 4.25 4.5 4.75 5.0"
 phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
 varactor_step=0.02
