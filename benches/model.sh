@@ -59,13 +59,13 @@ run_batch() {
         pids+=($!)
         names+=("$name")
         if [ "${#pids[@]}" -ge "$jobs" ]; then
-            wait "${pids[0]}" || echo "ngspice exit status $?" >> "${names[0]}.log"
+            wait "${pids[0]}" || echo "error: ngspice exit status $?" >> "${names[0]}.log"
             pids=("${pids[@]:1}")
             names=("${names[@]:1}")
         fi
     done
     for k in "${!pids[@]}"; do
-        wait "${pids[$k]}" || echo "ngspice exit status $?" >> "${names[$k]}.log"
+        wait "${pids[$k]}" || echo "error: ngspice exit status $?" >> "${names[$k]}.log"
     done
 }
 
@@ -90,7 +90,7 @@ run_decks() {
     done
 }
 
-# ---- waveform helpers --------------------------------------------------------
+# ---- waveform measures -------------------------------------------------------
 # crossings FILE VECTOR LEVEL rise|fall   interpolated crossing times
 crossings() {
     awk -v name="$2" -v level="$3" -v dir="$4" '
