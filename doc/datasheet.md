@@ -46,7 +46,7 @@ The filter is sized on the whole network, with the third pole, the load of C3 on
 | C1 | 1.0 pF |
 | R2, C2 | 3.7 kΩ, 31 pF |
 | R3 | 14 kΩ |
-| C3 | 47 fF, plus about 53 fF of ring MOS capacitance on vctrl at tt |
+| C3 | 87 fF, plus about 13 fF of ring MOS capacitance on vctrl at tt |
 
 ## 4. Calibration and logic
 
