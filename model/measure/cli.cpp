@@ -4,7 +4,9 @@
 
 #include "cli.hpp"
 
+#include "isf.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "wrdata.hpp"
 
 #include <cctype>
@@ -13,6 +15,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <map>
+#include <algorithm>
 #include <set>
 #include <sstream>
 
@@ -27,7 +30,11 @@ const char* const usage_text =
     "  lock   FILE --ref NAME --div NAME --level V --period T --cycles M\n"
     "  spur   FILE --signal NAME --level V --fref F --cycles M\n"
     "  power  FILE --current NAME --vdd V --period T --cycles M\n"
-    "  edges  FILE --signal NAME --level V\n";
+    "  edges  FILE --signal NAME --level V\n"
+    "  states FILE --nodes A,B,.. --level V --start T --count N\n"
+    "  ringnoise FILE --nodes A,B,.. --level V --start T --count N --noise DIR\n"
+    "         --kicked FILE --kick-first T --kick-spacing T --kick-count N --kick-charge Q\n"
+    "         --supply NAME --vdd V --rscale R --cscale C\n";
 
 struct UsageError {
     std::string message;
@@ -47,6 +54,9 @@ const std::map<std::string, Command> commands = {
     {"spur",   {{"signal", "level", "fref", "cycles"}, {}}},
     {"power",  {{"current", "vdd", "period", "cycles"}, {}}},
     {"edges",  {{"signal", "level"}, {}}},
+    {"states", {{"nodes", "level", "start", "count"}, {}}},
+    {"ringnoise", {{"nodes", "level", "start", "count", "noise", "kicked", "kick-first", "kick-spacing",
+                    "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
 };
 
 // SPICE scale suffixes, so that 400p or 250meg can be passed as in a deck.
@@ -136,6 +146,180 @@ void print(std::ostream& out, const char* name, const char* format, double value
     out << name << " = " << text << '\n';
 }
 
+// ---- ring noise --------------------------------------------------------------
+
+constexpr double two_pi = 6.283185307179586476925;
+constexpr int cycle_points = 512;
+constexpr int isf_harmonics = 40;
+constexpr double isf_floor = 0.05;
+constexpr double offset = 1e6;
+constexpr double jitter_start = 10e3;
+constexpr double jitter_stop = 125e6;
+
+std::vector<std::string> node_list(const std::string& text)
+{
+    std::vector<std::string> nodes;
+    std::string node;
+    std::istringstream stream(text);
+    while (std::getline(stream, node, ','))
+        if (!node.empty())
+            nodes.push_back(node);
+    if (nodes.empty())
+        throw UsageError{"--nodes needs a comma-separated list"};
+    return nodes;
+}
+
+// State times run evenly over the first whole cycle of the first node after
+// the start time.
+Samples state_times(const Waveform& wave, const std::string& node, double level, double start, int count)
+{
+    Samples edges;
+    for (double t : rising_edges(wave.time, wave.column(node), level))
+        if (t >= start)
+            edges.push_back(t);
+    if (edges.size() < 2)
+        throw MeasureError("no whole cycle of '" + node + "' after the start time");
+    Samples times;
+    for (int j = 0; j < count; ++j)
+        times.push_back(edges[0] + (edges[1] - edges[0]) * j / count);
+    return times;
+}
+
+Waveform read_named(const std::string& path)
+{
+    try {
+        return read_wrdata(path);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
+}
+
+double file_mean(const std::string& path, const std::string& vector)
+{
+    const Waveform wave = read_named(path);
+    const auto& values = wave.column(vector);
+    double sum = 0.0;
+    for (double v : values)
+        sum += v;
+    return sum / static_cast<double>(values.size());
+}
+
+// Capacitance of the kick node at a phase, from the sampled states.
+double capacitance_at(std::vector<std::pair<double, double>> points, double phase)
+{
+    std::sort(points.begin(), points.end());
+    const size_t n = points.size();
+    for (size_t i = 0; i < n; ++i) {
+        const auto& a = points[i];
+        const auto b = i + 1 < n ? points[i + 1] : std::make_pair(points[0].first + two_pi, points[0].second);
+        double p = phase;
+        if (p < a.first)
+            p += two_pi;
+        if (p >= a.first && p <= b.first)
+            return a.second + (b.second - a.second) * (p - a.first) / (b.first - a.first);
+    }
+    return points.front().second;
+}
+
+void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
+{
+    const auto nodes = node_list(options.text("nodes"));
+    const double level = options.real("level");
+    const double start = options.real("start");
+    const int count = options.count("count", 16);
+    const std::string folder = options.text("noise");
+
+    // waveform ISF of every node
+    std::vector<Cycle> cycles;
+    std::vector<Isf> isfs;
+    std::vector<Samples> edges;
+    for (const auto& node : nodes) {
+        cycles.push_back(average_cycle(wave.time, wave.column(node), level, start, cycle_points));
+        isfs.push_back(waveform_isf(cycles.back().value, isf_harmonics, isf_floor));
+        edges.push_back(rising_edges(wave.time, wave.column(node), level));
+    }
+    const double period = cycles.front().period;
+    const double f0 = 1.0 / period;
+
+    // sampled states: capacitance and device noise of every node
+    const Samples times = state_times(wave, nodes.front(), level, start, count);
+    std::vector<NoiseState> states;
+    std::vector<std::pair<double, double>> kick_node_caps;
+    double f_low = 0.0, f_high = 0.0;
+    for (int j = 0; j < count; ++j) {
+        NoiseState state;
+        for (size_t k = 0; k < nodes.size(); ++k) {
+            const std::string stem = folder + "/s" + std::to_string(j) + "_" + nodes[k];
+            const double cap = file_mean(stem + "_cap.txt", "cap");
+            if (!(cap > 0.0))
+                throw MeasureError(stem + "_cap.txt: node capacitance is not positive");
+            const double phase = phase_at(edges[k], times[static_cast<size_t>(j)]);
+            const double half = (cycles[k].high - cycles[k].low) / 2;
+            state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));
+            if (k == 0)
+                kick_node_caps.emplace_back(phase, cap);
+
+            const NoiseFile noise = read_noise_file(stem + ".txt");
+            if (j == 0 && k == 0) {
+                f_low = noise.f_low;
+                f_high = noise.f_high;
+            } else if (noise.f_low != f_low || noise.f_high != f_high) {
+                throw MeasureError(stem + ".txt: noise frequencies differ from the first state's");
+            }
+            state.nodes.push_back(noise.devices);
+        }
+        states.push_back(state);
+    }
+    const PhaseNoise noise = phase_noise(states, f_low, f_high);
+
+    // charge kicks on the first node
+    const Waveform kicked = read_named(options.text("kicked"));
+    const auto kicked_edges = rising_edges(kicked.time, kicked.column(nodes.front()), level);
+    Samples kick_times;
+    for (int i = 0; i < options.count("kick-count", 2); ++i)
+        kick_times.push_back(options.real("kick-first") + options.positive("kick-spacing") * i);
+    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period);
+    const double charge = options.positive("kick-charge");
+    const double half = (cycles.front().high - cycles.front().low) / 2;
+    Samples kick_gamma;
+    for (size_t i = 0; i < kicks.shift.size(); ++i)
+        kick_gamma.push_back(kicks.shift[i] * half * capacitance_at(kick_node_caps, kicks.phase[i]) / charge);
+    double kick_dc = 0.0;
+    for (double g : kick_gamma)
+        kick_dc += g / static_cast<double>(kick_gamma.size());
+
+    // power, figure of merit and jitter through the loop
+    const double power = mean_power(wave.time, wave.column(options.text("supply")), options.positive("vdd"), period,
+                                    cycles.front().cycles);
+    const double pn = 10 * std::log10(noise.ssb(offset));
+    const Loop loop = plan_loop(options.positive("rscale"), options.positive("cscale"));
+    const double jitter = integrated_jitter([&](double f) { return noise.ssb(f); },
+                                            [&](double f) { return loop.highpass(f); }, f0, jitter_start,
+                                            jitter_stop);
+    double corner = 0.0;
+    if (noise.thermal > 0.0 && noise.flicker > 0.0)
+        corner = noise.f_ref * std::pow(noise.flicker / noise.thermal, 1.0 / noise.slope);
+
+    print(out, "ring_f0_ghz", "%.5f", f0 * 1e-9);
+    print(out, "ring_power_mw", "%.4f", power * 1e3);
+    print(out, "ring_isf_rms", "%.4f", isfs.front().rms);
+    print(out, "ring_isf_dc", "%.4f", isfs.front().dc);
+    print(out, "ring_isf_rms_kicks", "%.4f", std::sqrt(mean_square(kick_gamma)));
+    print(out, "ring_isf_dc_kicks", "%.4f", kick_dc);
+    print(out, "ring_pn_thermal_1mhz_dbc", "%.2f", 10 * std::log10(noise.ssb_thermal(offset)));
+    print(out, "ring_pn_flicker_1mhz_dbc", "%.2f", 10 * std::log10(noise.ssb_flicker(offset)));
+    print(out, "ring_pn_1mhz_dbc", "%.2f", pn);
+    print(out, "ring_flicker_slope", "%.3f", noise.slope);
+    print(out, "ring_flicker_corner_mhz", "%.3f", corner * 1e-6);
+    print(out, "ring_fom_db", "%.2f", figure_of_merit(pn, offset, f0, power));
+    print(out, "loop_crossover_mhz", "%.3f", loop.crossover() * 1e-6);
+    print(out, "ring_jitter_ps", "%.4f", jitter * 1e12);
+    for (size_t i = 0; i < kick_gamma.size(); ++i) {
+        print(out, "kick_phase_rad", "%.4f", kicks.phase[i]);
+        print(out, "kick_isf", "%.4f", kick_gamma[i]);
+    }
+}
+
 // ---- commands ----------------------------------------------------------------
 
 void run_command(const std::string& command, const Waveform& wave, const Options& options, std::ostream& out)
@@ -180,6 +364,24 @@ void run_command(const std::string& command, const Waveform& wave, const Options
             throw MeasureError("no rising edges of '" + options.text("signal") + "'");
         for (double t : edges)
             print(out, "edge", "%.12g", t);
+
+    } else if (command == "states") {
+        const auto nodes = node_list(options.text("nodes"));
+        const Samples times = state_times(wave, nodes.front(), options.real("level"), options.real("start"),
+                                          options.count("count", 16));
+        for (double t : times) {
+            char text[32];
+            std::snprintf(text, sizeof text, "%.12g", t);
+            out << "state = " << text;
+            for (const auto& node : nodes) {
+                std::snprintf(text, sizeof text, " %.6f", interpolate(wave.time, wave.column(node), t));
+                out << text;
+            }
+            out << '\n';
+        }
+
+    } else if (command == "ringnoise") {
+        ring_noise(wave, options, out);
     }
 }
 

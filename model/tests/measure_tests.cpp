@@ -2,7 +2,9 @@
 // measure_tests.cpp    Known-answer tests for bobriq-measure
 // =============================================================================
 
+#include "isf.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
@@ -652,6 +654,264 @@ void cli_window_too_long()
                       file, "longer than the record");
 }
 
+// ---- impulse sensitivity -----------------------------------------------------
+
+// A sine of 0.3 V about 0.2 V at 5 GHz, 2 ps a point. Its ISF is cos(theta)
+// with phase 0 at the rising crossing, whatever the amplitude.
+Trace sine_wave(double amplitude, double offset, double cycles)
+{
+    const double period = 200 * ps;
+    return sampled(cycles * period, 2 * ps,
+                   [&](double t) { return offset + amplitude * std::sin(2 * pi * t / period + 0.4); });
+}
+
+void isf_sine_rms()
+{
+    for (double amplitude : {0.3, 0.05}) {
+        const Trace wave = sine_wave(amplitude, 0.2, 12);
+        const Cycle cycle = average_cycle(wave.time, wave.value, 0.2, 0.3 * ns, 256);
+        const Isf isf = waveform_isf(cycle.value, 20, 0.05);
+        check_near(isf.rms, 1 / std::sqrt(2.0), 1e-3, "rms of a sine's ISF, amplitude " + std::to_string(amplitude));
+        check_near(isf.dc, 0.0, 1e-3, "dc of a sine's ISF");
+        check_near(cycle.period / ps, 200.0, 1e-3, "period (ps)");
+    }
+}
+
+void isf_sine_sign()
+{
+    const Trace wave = sine_wave(0.3, 0.2, 12);
+    const Cycle cycle = average_cycle(wave.time, wave.value, 0.2, 0.3 * ns, 256);
+    const Isf isf = waveform_isf(cycle.value, 20, 0.05);
+    check_near(periodic_interpolate(isf.gamma, 0.0), 1.0, 2e-3, "ISF at the rising crossing");
+    check_near(periodic_interpolate(isf.gamma, pi), -1.0, 2e-3, "ISF at the falling crossing");
+    check_near(periodic_interpolate(isf.gamma, pi / 2), 0.0, 2e-3, "ISF at the crest");
+}
+
+// A square-ish wave settles on its rails, where f' and f'' both vanish. The
+// floor keeps the ISF there small instead of growing without bound.
+void isf_floor_on_rails()
+{
+    const double period = 200 * ps;
+    const Trace wave = sampled(12 * period, 1 * ps, [&](double t) {
+        return 0.35 + 0.35 * std::tanh(4 * std::sin(2 * pi * t / period));
+    });
+    const Cycle cycle = average_cycle(wave.time, wave.value, 0.35, 0.3 * ns, 256);
+    const Isf isf = waveform_isf(cycle.value, 40, 0.05);
+    check(periodic_interpolate(isf.gamma, pi / 2) < 0.05, "ISF on the upper rail is small");
+    check(periodic_interpolate(isf.gamma, 0.0) > 0.1, "ISF on the rising edge is positive");
+    check(isf.rms < 1 / std::sqrt(2.0), "rms below a sine's");
+}
+
+// Kicks at three phases advance the kicked run by 0.02, 0.05 and -0.01 rad.
+void isf_kick_shifts()
+{
+    const double period = 200 * ps;
+    const Samples reference = regular_edges(100 * ps, period, 40);
+    const Samples kick_times{1.03 * ns, 2.06 * ns, 3.15 * ns};
+    const Samples shift{0.02, 0.05, -0.01};
+    Samples kicked = reference;
+    for (size_t i = 0; i < kick_times.size(); ++i)
+        for (double& edge : kicked)
+            if (edge > kick_times[i] + period)
+                edge -= shift[i] / (2 * pi) * period;
+
+    const Kicks kicks = kick_shifts(reference, kicked, kick_times, period);
+    check(kicks.shift.size() == 3, "three kicks");
+    if (kicks.shift.size() == 3) {
+        for (size_t i = 0; i < 3; ++i) {
+            check_near(kicks.shift[i], shift[i], 1e-9, "shift of kick " + std::to_string(i + 1) + " (rad)");
+        }
+        check_near(kicks.phase[0], 2 * pi * 0.65, 1e-9, "phase of kick 1 (rad)");
+        check_near(kicks.phase[2], 2 * pi * 0.25, 1e-9, "phase of kick 3 (rad)");
+    }
+    check_throws([&] { kick_shifts(reference, kicked, Samples{1.03 * ns, 1.10 * ns, 2.0 * ns}, period); },
+                 "no settled edge", "kicks closer than the settling time");
+}
+
+// ---- phase noise -------------------------------------------------------------
+
+NoiseState one_node_state(double sensitivity, const std::string& device, DeviceDensity density)
+{
+    NoiseState state;
+    state.sensitivity = {sensitivity};
+    state.nodes.resize(1);
+    state.nodes[0][device] = density;
+    return state;
+}
+
+// L(f) = s^2 S / (2 (2 pi f)^2) for a white source of S A^2/Hz on a node of
+// constant sensitivity s rad/C.
+void pn_thermal_known()
+{
+    const double s = 2e13, density = 1e-23, f = 1e6;
+    std::vector<NoiseState> states;
+    for (int j = 0; j < 16; ++j)
+        states.push_back(one_node_state(j % 2 ? s : -s, "mn", {density, 0.0, 0.0}));
+    const PhaseNoise noise = phase_noise(states, 1e6, 1e7);
+    const double expected = s * s * density / (2 * std::pow(2 * pi * f, 2));
+    check_near(noise.ssb(f) / expected, 1.0, 1e-12, "thermal L(1 MHz) against s^2 S / 2 w^2");
+    check_near(noise.ssb(2 * f) / noise.ssb(f), 0.25, 1e-12, "thermal slope 1/f^2");
+}
+
+// A flicker source under a sensitivity of mean zero is not converted, one
+// under a constant sensitivity is, with the device's slope added to 1/f^2.
+void pn_flicker_known()
+{
+    const double s = 2e13, flicker = 4e-21, f = 1e6;
+    std::vector<NoiseState> cancelling, constant;
+    for (int j = 0; j < 16; ++j) {
+        const double c = std::cos(2 * pi * j / 16);
+        cancelling.push_back(one_node_state(s * c, "mn", {0.0, flicker, flicker / 10}));
+        constant.push_back(one_node_state(s, "mn", {0.0, flicker, flicker / 10}));
+    }
+    check(phase_noise(cancelling, 1e6, 1e7).ssb(f) < 1e-12 * phase_noise(constant, 1e6, 1e7).ssb(f),
+          "flicker under a zero-mean ISF is not converted");
+    const PhaseNoise noise = phase_noise(constant, 1e6, 1e7);
+    check_near(noise.slope, 1.0, 1e-12, "flicker slope of the device");
+    check_near(noise.ssb(f) / (s * s * flicker / (2 * std::pow(2 * pi * f, 2))), 1.0, 1e-12, "flicker L(1 MHz)");
+    check_near(noise.ssb(10 * f) / noise.ssb(f), 1e-3, 1e-15, "flicker slope 1/f^3");
+}
+
+// A pull-down active only where the ISF is negative and a pull-up only where
+// it is positive are independent, so their upconverted flicker adds in power
+// and does not cancel.
+void pn_flicker_devices_add()
+{
+    const double s = 2e13, flicker = 4e-21;
+    std::vector<NoiseState> states;
+    double mean_up = 0.0;
+    for (int j = 0; j < 16; ++j) {
+        const double c = std::cos(2 * pi * (j + 0.5) / 16);
+        NoiseState state;
+        state.sensitivity = {s * c};
+        state.nodes.resize(1);
+        state.nodes[0]["mp"] = {0.0, c > 0 ? flicker : 0.0, c > 0 ? flicker / 10 : 0.0};
+        state.nodes[0]["mn"] = {0.0, c < 0 ? flicker : 0.0, c < 0 ? flicker / 10 : 0.0};
+        mean_up += c > 0 ? s * c * std::sqrt(flicker) / 16 : 0.0;
+        states.push_back(state);
+    }
+    const double expected = 2 * mean_up * mean_up / (2 * std::pow(2 * pi * 1e6, 2));
+    check_near(phase_noise(states, 1e6, 1e7).ssb(1e6) / expected, 1.0, 1e-12, "two devices add in power");
+}
+
+// FoM = L - 20 log(f0 / df) + 10 log(P / 1 mW)
+void pn_figure_of_merit()
+{
+    check_near(figure_of_merit(-90.0, 1e6, 5e9, 0.5e-3), -90.0 - 73.9794000867 - 3.0102999566, 1e-9,
+               "FoM at -90 dBc/Hz, 5 GHz, 0.5 mW");
+}
+
+// ---- loop and jitter ---------------------------------------------------------
+
+// L(f) = a / f^2 through |1 - H|^2 = f^2 / (f^2 + fc^2) integrates to
+// sigma_phi^2 = (2 a / fc) (atan(f2 / fc) - atan(f1 / fc)).
+void jitter_first_order_highpass()
+{
+    const double a = 1e3, fc = 8e6, f0 = 5e9, f1 = 10e3, f2 = 125e6;
+    const double sigma = integrated_jitter([&](double f) { return a / (f * f); },
+                                           [&](double f) { return f * f / (f * f + fc * fc); }, f0, f1, f2);
+    const double expected = std::sqrt(2 * a / fc * (std::atan(f2 / fc) - std::atan(f1 / fc))) / (2 * pi * f0);
+    check_near(sigma / expected, 1.0, 1e-6, "jitter against the closed form");
+    check_near(expected / ps, 0.6176, 1e-3, "closed form (ps)");
+}
+
+// With C1, R3 and C3 left out, G = K (R2 + 1/(s C2)) / s exp(-s T).
+void loop_open_loop_known()
+{
+    Loop loop;
+    loop.gain = 13500;
+    loop.r2 = 3.7e3;
+    loop.c2 = 31e-12;
+    loop.delay = 2e-9;
+    const double f = 8e6, w = 2 * pi * f;
+    const std::complex<double> s(0.0, w);
+    const std::complex<double> expected = loop.gain * (loop.r2 + 1.0 / (s * loop.c2)) / s * std::exp(-s * loop.delay);
+    const std::complex<double> g = loop.open_loop(f);
+    check_near(std::abs(g) / std::abs(expected), 1.0, 1e-12, "|G| at 8 MHz");
+    check_near(std::arg(g), std::arg(expected), 1e-12, "phase of G at 8 MHz");
+    check(std::arg(g) < -pi / 2, "delay and integrator lag");
+    check_near(loop.highpass(1e3), 0.0, 1e-6, "|1 - H|^2 deep inside the loop");
+    check_near(loop.highpass(1e10), 1.0, 1e-3, "|1 - H|^2 far outside the loop");
+    const Loop plan = plan_loop(1.0, 1.0);
+    check(plan.crossover() > 5e6 && plan.crossover() < 12e6, "the plan's loop crosses over inside 5 to 12 MHz");
+}
+
+// ---- noise files -------------------------------------------------------------
+
+void noise_file_devices()
+{
+    const std::string file = case_file("noise_state.txt");
+    const NoiseFile noise = read_noise_file(file);
+    check_near(noise.f_low, 1e6, 1e-3, "lower frequency");
+    check_near(noise.f_high, 1e7, 1e-3, "upper frequency");
+    check(noise.devices.count("nmn") == 1 && noise.devices.count("nmp") == 1, "both devices found");
+    check(noise.devices.size() == 2, "sources of a device are not taken as devices");
+    if (noise.devices.count("nmn")) {
+        const DeviceDensity& n = noise.devices.at("nmn");
+        check(n.flicker_low > 0.0 && n.thermal > 0.0, "flicker and thermal present");
+        check_near(n.flicker_low / n.flicker_high, 10.0, 0.5, "flicker falls as 1/f");
+    }
+}
+
+// Files for the ringnoise command: one node "a", 16 states, two kicks. The
+// last state's noise file is garbled when asked.
+void write_ring_noise_case(const std::string& garble)
+{
+    const double period = 200 * ps;
+    const Trace wave = sampled(20 * period, 1 * ps, [&](double t) { return 0.35 + 0.3 * std::sin(2 * pi * t / period); });
+    Trace current = wave;
+    for (double& i : current.value)
+        i = -1e-3;
+    write_wrdata("noise_reference.txt", wave, "v(a)", &current, "i(vddring)");
+    write_wrdata("noise_kicked.txt", wave, "v(a)", &current, "i(vddring)");
+    std::system("mkdir -p noise_case");
+    const std::string source = read_text(case_file("noise_state.txt"));
+    for (int j = 0; j < 16; ++j) {
+        std::ofstream(("noise_case/s" + std::to_string(j) + "_a.txt").c_str()) << (j == 15 ? garble : "") + source;
+        std::ofstream(("noise_case/s" + std::to_string(j) + "_a_cap.txt").c_str())
+            << " frequency cap\n 1e8 20e-15\n 2e8 20e-15\n";
+    }
+}
+
+std::vector<std::string> ring_noise_args()
+{
+    return {"ringnoise", "noise_reference.txt", "--nodes", "a", "--level", "0.35", "--start", "0.1n",
+            "--count", "16", "--noise", "noise_case", "--kicked", "noise_kicked.txt", "--kick-first", "1.03n",
+            "--kick-spacing", "0.41n", "--kick-count", "2", "--kick-charge", "0.5f", "--supply", "i(vddring)",
+            "--vdd", "0.7", "--rscale", "1", "--cscale", "1"};
+}
+
+void cli_ring_noise_file()
+{
+    write_ring_noise_case("");
+    const ToolRun run = run_tool(ring_noise_args());
+    check(run.status == 0, "exit status 0");
+    check_near(figure(run.out, "ring_f0_ghz"), 5.0, 1e-4, "carrier (GHz)");
+    check_near(figure(run.out, "ring_power_mw"), 0.7, 1e-4, "power (mW)");
+    check_near(figure(run.out, "ring_isf_rms"), 1 / std::sqrt(2.0), 2e-3, "ISF rms of the sine node");
+    check_near(figure(run.out, "ring_isf_rms_kicks"), 0.0, 1e-9, "no shift without kicks");
+    check(figure(run.out, "ring_jitter_ps") > 0.0, "jitter printed");
+}
+
+void cli_ring_noise_garbled()
+{
+    write_ring_noise_case(" frequency onoise_mn\n 1e6 4.2e-12\n 1e7 x\n");
+    const ToolRun run = run_tool(ring_noise_args());
+    check(run.status != 0, "non-zero exit");
+    check(run.out.empty(), "no figure on stdout");
+    check(run.err.find("noise_case/s15_a.txt: garbled number 'x'") != std::string::npos, "message names the noise file");
+}
+
+void cli_ring_noise_missing()
+{
+    write_ring_noise_case("");
+    std::remove("noise_case/s15_a.txt");
+    const ToolRun run = run_tool(ring_noise_args());
+    check(run.status != 0, "non-zero exit");
+    check(run.out.empty(), "no figure on stdout");
+    check(run.err.find("noise_case/s15_a.txt: cannot open file") != std::string::npos, "message names the file");
+}
+
 // ---- case table --------------------------------------------------------------
 
 const std::map<std::string, void (*)()> cases = {
@@ -686,6 +946,20 @@ const std::map<std::string, void (*)()> cases = {
     {"cli_unknown_vector",            cli_unknown_vector},
     {"cli_too_few_edges",             cli_too_few_edges},
     {"cli_window_too_long",           cli_window_too_long},
+    {"isf_sine_rms",                  isf_sine_rms},
+    {"isf_sine_sign",                 isf_sine_sign},
+    {"isf_floor_on_rails",            isf_floor_on_rails},
+    {"isf_kick_shifts",               isf_kick_shifts},
+    {"pn_thermal_known",              pn_thermal_known},
+    {"pn_flicker_known",              pn_flicker_known},
+    {"pn_flicker_devices_add",        pn_flicker_devices_add},
+    {"pn_figure_of_merit",            pn_figure_of_merit},
+    {"jitter_first_order_highpass",   jitter_first_order_highpass},
+    {"loop_open_loop_known",          loop_open_loop_known},
+    {"noise_file_devices",            noise_file_devices},
+    {"cli_ring_noise_file",           cli_ring_noise_file},
+    {"cli_ring_noise_garbled",        cli_ring_noise_garbled},
+    {"cli_ring_noise_missing",        cli_ring_noise_missing},
 };
 
 }  // namespace

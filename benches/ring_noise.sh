@@ -1,0 +1,235 @@
+#!/usr/bin/env bash
+# =============================================================================
+# ring_noise.sh    Ring phase noise estimate from its ISF and device noise
+# =============================================================================
+
+set -u
+
+bench_name=noise
+source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
+
+hold=$bench_here/noise_hold.sp
+ring_dut=$bench_here/ring_dut.sp
+ring_table=$bench_here/ring_table.sh
+require_files "$hold" "$ring_dut" "$ring_table"
+require_env SIGNOFF_RSCALE SIGNOFF_CSCALE
+bench_start
+unique_netlist "$SIGNOFF_DIR/cells_once.sp"
+
+# ---- settings ----------------------------------------------------------------
+vdd=$SIGNOFF_VDD
+target=5.0
+nodes=(p0 n0 p1 n1 p2 n2 p3 n3)
+states=20
+kicks=20
+kick_charge=0.5e-15
+max_step=2p
+read -r vlow vmid vhigh level < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g\n", 0.15, v / 2, v - 0.15, v / 2 }')
+
+# The band search starts where the 5.0 GHz band was found at each corner.
+case ${SIGNOFF_PROCESS:-tt} in
+    ss) band=1 ;;
+    ff) band=9 ;;
+    *)  band=5 ;;
+esac
+
+calc()  { awk "BEGIN { printf \"%.6g\", $1 }"; }
+above() { awk -v a="$1" -v b="$2" 'BEGIN { exit !(a > b) }'; }
+
+# ---- band and control voltage ------------------------------------------------
+ring_freq() {
+    local line
+    line=$(bash "$ring_table" "$SIGNOFF_DIR/table" "$1" "$2") || fail "ring run failed at band $1, vctrl $2"
+    set -- $line
+    [ "$#" -eq 3 ] || fail "ring table line '$line' not understood"
+    echo "$3"
+}
+side()   { above "$1" "$target" && echo 1 || echo 0; }
+nearer() { awk -v a="$1" -v b="$2" -v t="$target" 'BEGIN { da = a - t; db = b - t; exit !((da < 0 ? -da : da) < (db < 0 ? -db : db)) }'; }
+
+# Step from the starting band until two neighbours straddle the target at mid
+# control, then keep the nearer.
+declare -A fmid
+fmid[$band]=$(ring_freq "$band" "$vmid")
+found=0
+for step in $(seq 1 15); do
+    if [ "$(side "${fmid[$band]}")" = 1 ]; then next=$((band + 1)); else next=$((band - 1)); fi
+    [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
+    fmid[$next]=$(ring_freq "$next" "$vmid")
+    if [ "$(side "${fmid[$next]}")" != "$(side "${fmid[$band]}")" ]; then
+        nearer "${fmid[$next]}" "${fmid[$band]}" && band=$next
+        found=1
+        break
+    fi
+    band=$next
+done
+[ "$found" = 1 ] || fail "no two bands straddle $target GHz at mid control"
+
+# One secant step from mid control towards the window end on the target's
+# side, then one more from the nearer bracket.
+if above "${fmid[$band]}" "$target"; then vend=$vlow; else vend=$vhigh; fi
+fend=$(ring_freq "$band" "$vend")
+above "$(calc "($fend - $target) * (${fmid[$band]} - $target)")" 0 &&
+    fail "band $band does not reach $target GHz inside the window ($fend GHz at $vend V)"
+vfirst=$(calc "$vmid + ($target - ${fmid[$band]}) * ($vend - $vmid) / ($fend - ${fmid[$band]})")
+ffirst=$(ring_freq "$band" "$vfirst")
+if above "$(calc "($ffirst - $target) * (${fmid[$band]} - $target)")" 0; then
+    vother=$vend; fother=$fend
+else
+    vother=$vmid; fother=${fmid[$band]}
+fi
+vctrl=$(calc "$vfirst + ($target - $ffirst) * ($vother - $vfirst) / ($fother - $ffirst)")
+fest=$(ring_freq "$band" "$vctrl")
+period=$(calc "1e-9 / $fest")
+
+# ---- decks -------------------------------------------------------------------
+# The ring gets its own supply so that its power is read alone. Every other
+# line of the ring bench's load deck is used as it stands.
+awk '$1 == "Xvco" && $2 == "vdd" { $2 = "vddring"; n++ } { print } END { exit n != 1 }' "$ring_dut" > dut.sp ||
+    fail "cannot give the ring its own supply in $ring_dut"
+
+band_bits() {
+    local k
+    for k in 3 2 1 0; do
+        if (( (band >> k) & 1 )); then echo "Vband$k  band$k  0  {vdd}"; else echo "Vband$k  band$k  0  0"; fi
+    done
+}
+
+supplies() {
+    echo "Vdd      vdd      0  {vdd}"
+    echo "Vddring  vddring  0  {vdd}"
+    echo "Vddl     vddl     0  {vdd}"
+    echo "Vctrl    vctrl    0  $vctrl"
+    band_bits
+}
+
+# ---- transients --------------------------------------------------------------
+# The kicked run and the reference carry the same source with the same
+# breakpoints, so both take the same steps until the first kick. Each kick is
+# a 2 ps triangle on p0, and the kicks walk through the cycle by 1/20 of a
+# period each.
+start=1.0e-9
+kick_first=$(calc "$start + 3 * $period")
+kick_spacing=$(calc "(2 + 1 / $kicks) * $period")
+tstop=$(calc "$kick_first + ($kicks + 1) * $kick_spacing")
+peak=$(calc "$kick_charge / 1e-12")
+
+write_tran() {
+    local name=$1 amplitude=$2 i t
+    {
+        echo "Ring $name run at band $band, vctrl $vctrl V"
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo ".include \"dut.sp\""
+        echo
+        echo "* ---- supplies and controls ---------------------------------------------------"
+        supplies
+        echo
+        echo "* ---- charge kicks on p0 ------------------------------------------------------"
+        printf 'Ikick  0  p0  PWL(0 0'
+        for i in $(seq 0 $((kicks - 1))); do
+            t=$(calc "$kick_first + $i * $kick_spacing")
+            printf ' %s 0 %s %s %s 0' "$(calc "$t - 1e-12")" "$t" "$(calc "$peak * $amplitude")" "$(calc "$t + 1e-12")"
+        done
+        printf ')\n\n'
+        echo "* ---- analysis ----------------------------------------------------------------"
+        echo ".ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}"
+        echo ".options method=trap xmu=0.4 rshunt=1e10"
+        echo ".tran 1p $tstop 0 $max_step"
+        echo
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "run"
+        echo "wrdata $name.dat v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) i(vddring)"
+        echo "rusage everything"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+}
+
+run_deck() {
+    local name=$1 err
+    rm -f "$name.dat"
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || echo "error: ngspice exit status $?" >> "$name.log"
+    if err=$(log_error "$name.log"); then
+        echo "$name run failed: $err" >&2
+        return 1
+    fi
+    [ -s "$name.dat" ] || { echo "$name run wrote no data" >&2; return 1; }
+}
+
+write_tran reference 0
+write_tran kicked 1
+run_deck reference & reference_job=$!
+run_deck kicked    & kicked_job=$!
+wait "$reference_job" || fail "reference transient failed (see $SIGNOFF_DIR/reference.log)"
+wait "$kicked_job"    || fail "kicked transient failed (see $SIGNOFF_DIR/kicked.log)"
+
+# ---- sampled states ----------------------------------------------------------
+node_list=$(IFS=,; echo "${nodes[*]}")
+"$measure" states reference.dat --nodes "$node_list" --level "$level" --start "$start" --count "$states" \
+    > states.txt || fail "no states from the reference run"
+[ "$(grep -c '^state = ' states.txt)" -eq "$states" ] || fail "expected $states states in states.txt"
+
+# ---- device noise ------------------------------------------------------------
+# Each state sets the holding sources, then each node in turn gets the AC
+# drive for its capacitance and is the output of one noise run. The default
+# sparse solver is kept, because KLU breaks .noise.
+mkdir -p noise
+rm -f noise/*.txt
+{
+    echo "Ring device noise at $states sampled states, band $band, vctrl $vctrl V"
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"dut.sp\""
+    for node in "${nodes[@]}"; do echo ".param v_$node=0"; done
+    echo ".include \"$hold\""
+    echo
+    echo "* ---- supplies and controls ---------------------------------------------------"
+    supplies
+    echo
+    echo "* ---- analysis ----------------------------------------------------------------"
+    echo ".options rshunt=1e10"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    run=0
+    j=0
+    while read -r _ _ _ values; do
+        read -r -a volts <<< "$values"
+        for k in "${!nodes[@]}"; do echo "alter @vh_${nodes[$k]}[dc] = ${volts[$k]}"; done
+        for node in "${nodes[@]}"; do
+            run=$((run + 1))
+            echo "alter @vh_$node[acmag] = 1"
+            echo "ac lin 2 1e8 2e8"
+            echo "let cap = -imag(i(vh_$node)) / (2 * pi * real(frequency))"
+            echo "wrdata noise/s${j}_${node}_cap.txt cap"
+            echo "noise v(sense_$node) vh_$node lin 2 1e6 1e7 1"
+            echo "setplot noise$((2 * run - 1))"
+            echo "wrdata noise/s${j}_${node}.txt all"
+            echo "alter @vh_$node[acmag] = 0"
+        done
+        j=$((j + 1))
+    done < states.txt
+    echo "rusage everything"
+    echo ".endc"
+    echo ".end"
+} > noise.sp
+run_deck noise || fail "noise runs failed (see $SIGNOFF_DIR/noise.log)"
+
+# ---- figures -----------------------------------------------------------------
+figures=$("$measure" ringnoise reference.dat --nodes "$node_list" --level "$level" --start "$start" \
+    --count "$states" --noise noise --kicked kicked.dat --kick-first "$kick_first" \
+    --kick-spacing "$kick_spacing" --kick-count "$kicks" --kick-charge "$kick_charge" \
+    --supply 'i(vddring)' --vdd "$vdd" --rscale "$SIGNOFF_RSCALE" --cscale "$SIGNOFF_CSCALE") ||
+    fail "phase noise estimate failed"
+echo "$figures" > figures.txt
+
+cpu=$(cpu_seconds table/*/log.* reference.log kicked.log noise.log) || fail "no cpu time found in the logs"
+
+# ---- report ------------------------------------------------------------------
+echo "ring_band = $band"
+echo "ring_vctrl_v = $vctrl"
+echo "$figures" | grep -v '^kick_'
+echo "cpu_s = $cpu"
