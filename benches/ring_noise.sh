@@ -20,7 +20,7 @@ unique_netlist "$SIGNOFF_DIR/cells_once.sp"
 vdd=$SIGNOFF_VDD
 target=5.0
 nodes=(p0 n0 p1 n1 p2 n2 p3 n3)
-states=20
+states=16
 kicks=20
 kick_charge=0.5e-15
 max_step=2p
@@ -88,6 +88,12 @@ period=$(calc "1e-9 / $fest")
 awk '$1 == "Xvco" && $2 == "vdd" { $2 = "vddring"; n++ } { print } END { exit n != 1 }' "$ring_dut" > dut.sp ||
     fail "cannot give the ring its own supply in $ring_dut"
 
+# The held states leave out the divider's cells. Its dynamic nodes have no DC
+# path of their own, so every operating point fell to source stepping at about
+# 9 s each, and the divider sits two stages beyond the ring nodes.
+awk '$1 == "Xdiv" { n++; next } { print } END { exit n != 1 }' dut.sp > dut_hold.sp ||
+    fail "cannot take the divider out of the held-state deck"
+
 band_bits() {
     local k
     for k in 3 2 1 0; do
@@ -107,10 +113,10 @@ supplies() {
 # The kicked run and the reference carry the same source with the same
 # breakpoints, so both take the same steps until the first kick. Each kick is
 # a 2 ps triangle on p0, and the kicks walk through the cycle by 1/20 of a
-# period each.
-start=1.0e-9
+# period each. A kick's shift is read at least half a period after it.
+start=0.8e-9
 kick_first=$(calc "$start + 3 * $period")
-kick_spacing=$(calc "(2 + 1 / $kicks) * $period")
+kick_spacing=$(calc "(1.5 + 1 / $kicks) * $period")
 tstop=$(calc "$kick_first + ($kicks + 1) * $kick_spacing")
 peak=$(calc "$kick_charge / 1e-12")
 
@@ -175,14 +181,15 @@ node_list=$(IFS=,; echo "${nodes[*]}")
 # ---- device noise ------------------------------------------------------------
 # Each state sets the holding sources, then each node in turn gets the AC
 # drive for its capacitance and is the output of one noise run. The default
-# sparse solver is kept, because KLU breaks .noise.
+# sparse solver is kept, because KLU breaks .noise. Plots are destroyed as
+# they are written, since ngspice slows down as hundreds of them pile up.
 mkdir -p noise
 rm -f noise/*.txt
 {
     echo "Ring device noise at $states sampled states, band $band, vctrl $vctrl V"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
-    echo ".include \"dut.sp\""
+    echo ".include \"dut_hold.sp\""
     for node in "${nodes[@]}"; do echo ".param v_$node=0"; done
     echo ".include \"$hold\""
     echo
@@ -194,21 +201,20 @@ rm -f noise/*.txt
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    run=0
     j=0
     while read -r _ _ _ values; do
         read -r -a volts <<< "$values"
         for k in "${!nodes[@]}"; do echo "alter @vh_${nodes[$k]}[dc] = ${volts[$k]}"; done
         for node in "${nodes[@]}"; do
-            run=$((run + 1))
             echo "alter @vh_$node[acmag] = 1"
-            echo "ac lin 2 1e8 2e8"
+            echo "ac dec 1 $(calc "$fest * 1e8") $(calc "$fest * 1e9")"
             echo "let cap = -imag(i(vh_$node)) / (2 * pi * real(frequency))"
             echo "wrdata noise/s${j}_${node}_cap.txt cap"
             echo "noise v(sense_$node) vh_$node lin 2 1e6 1e7 1"
-            echo "setplot noise$((2 * run - 1))"
+            echo "setplot previous"
             echo "wrdata noise/s${j}_${node}.txt all"
             echo "alter @vh_$node[acmag] = 0"
+            echo "destroy all"
         done
         j=$((j + 1))
     done < states.txt

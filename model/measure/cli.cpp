@@ -194,18 +194,26 @@ Waveform read_named(const std::string& path)
     }
 }
 
-double file_mean(const std::string& path, const std::string& vector)
+// The node capacitance is taken at the carrier, because the bank capacitors
+// sit behind their switches' resistance and read larger at low frequency.
+double capacitance_at(const std::string& path, double f0)
 {
     const Waveform wave = read_named(path);
-    const auto& values = wave.column(vector);
-    double sum = 0.0;
-    for (double v : values)
-        sum += v;
-    return sum / static_cast<double>(values.size());
+    const auto& values = wave.column("cap");
+    size_t best = 0;
+    for (size_t i = 1; i < wave.time.size(); ++i)
+        if (std::fabs(wave.time[i] - f0) < std::fabs(wave.time[best] - f0))
+            best = i;
+    if (std::fabs(wave.time[best] - f0) > 0.2 * f0)
+        throw MeasureError(path + ": no capacitance within 20% of the carrier");
+    if (!(values[best] > 0.0))
+        throw MeasureError(path + ": node capacitance is not positive");
+    return values[best];
 }
 
-// Capacitance of the kick node at a phase, from the sampled states.
-double capacitance_at(std::vector<std::pair<double, double>> points, double phase)
+// Periodic linear interpolation between points (phase, value) taken at
+// uneven phases, such as the sampled states or the kicks.
+double periodic_lookup(std::vector<std::pair<double, double>> points, double phase)
 {
     std::sort(points.begin(), points.end());
     const size_t n = points.size();
@@ -244,16 +252,17 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     // sampled states: capacitance and device noise of every node
     const Samples times = state_times(wave, nodes.front(), level, start, count);
     std::vector<NoiseState> states;
+    std::vector<Samples> phases;
     std::vector<std::pair<double, double>> kick_node_caps;
     double f_low = 0.0, f_high = 0.0;
     for (int j = 0; j < count; ++j) {
         NoiseState state;
+        phases.emplace_back();
         for (size_t k = 0; k < nodes.size(); ++k) {
             const std::string stem = folder + "/s" + std::to_string(j) + "_" + nodes[k];
-            const double cap = file_mean(stem + "_cap.txt", "cap");
-            if (!(cap > 0.0))
-                throw MeasureError(stem + "_cap.txt: node capacitance is not positive");
+            const double cap = capacitance_at(stem + "_cap.txt", f0);
             const double phase = phase_at(edges[k], times[static_cast<size_t>(j)]);
+            phases.back().push_back(phase);
             const double half = (cycles[k].high - cycles[k].low) / 2;
             state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));
             if (k == 0)
@@ -278,15 +287,27 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     Samples kick_times;
     for (int i = 0; i < options.count("kick-count", 2); ++i)
         kick_times.push_back(options.real("kick-first") + options.positive("kick-spacing") * i);
-    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period);
+    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period / 2);
     const double charge = options.positive("kick-charge");
     const double half = (cycles.front().high - cycles.front().low) / 2;
     Samples kick_gamma;
     for (size_t i = 0; i < kicks.shift.size(); ++i)
-        kick_gamma.push_back(kicks.shift[i] * half * capacitance_at(kick_node_caps, kicks.phase[i]) / charge);
+        kick_gamma.push_back(kicks.shift[i] * half * periodic_lookup(kick_node_caps, kicks.phase[i]) / charge);
     double kick_dc = 0.0;
     for (double g : kick_gamma)
         kick_dc += g / static_cast<double>(kick_gamma.size());
+
+    // The same estimate with every node's sensitivity read from the kicks on
+    // the first node at that node's own phase. The eight nodes carry the same
+    // devices and loads, so they differ only in phase.
+    std::vector<std::pair<double, double>> kick_table;
+    for (size_t i = 0; i < kicks.shift.size(); ++i)
+        kick_table.emplace_back(kicks.phase[i], kicks.shift[i] / charge);
+    std::vector<NoiseState> kick_states = states;
+    for (size_t j = 0; j < kick_states.size(); ++j)
+        for (size_t k = 0; k < nodes.size(); ++k)
+            kick_states[j].sensitivity[k] = periodic_lookup(kick_table, phases[j][k]);
+    const PhaseNoise kick_noise = phase_noise(kick_states, f_low, f_high);
 
     // power, figure of merit and jitter through the loop
     const double power = mean_power(wave.time, wave.column(options.text("supply")), options.positive("vdd"), period,
@@ -296,6 +317,9 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     const double jitter = integrated_jitter([&](double f) { return noise.ssb(f); },
                                             [&](double f) { return loop.highpass(f); }, f0, jitter_start,
                                             jitter_stop);
+    const double kick_jitter = integrated_jitter([&](double f) { return kick_noise.ssb(f); },
+                                                 [&](double f) { return loop.highpass(f); }, f0, jitter_start,
+                                                 jitter_stop);
     double corner = 0.0;
     if (noise.thermal > 0.0 && noise.flicker > 0.0)
         corner = noise.f_ref * std::pow(noise.flicker / noise.thermal, 1.0 / noise.slope);
@@ -314,6 +338,8 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     print(out, "ring_fom_db", "%.2f", figure_of_merit(pn, offset, f0, power));
     print(out, "loop_crossover_mhz", "%.3f", loop.crossover() * 1e-6);
     print(out, "ring_jitter_ps", "%.4f", jitter * 1e12);
+    print(out, "ring_pn_1mhz_kicks_dbc", "%.2f", 10 * std::log10(kick_noise.ssb(offset)));
+    print(out, "ring_jitter_kicks_ps", "%.4f", kick_jitter * 1e12);
     for (size_t i = 0; i < kick_gamma.size(); ++i) {
         print(out, "kick_phase_rad", "%.4f", kicks.phase[i]);
         print(out, "kick_isf", "%.4f", kick_gamma[i]);

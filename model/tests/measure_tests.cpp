@@ -869,7 +869,7 @@ void write_ring_noise_case(const std::string& garble)
     for (int j = 0; j < 16; ++j) {
         std::ofstream(("noise_case/s" + std::to_string(j) + "_a.txt").c_str()) << (j == 15 ? garble : "") + source;
         std::ofstream(("noise_case/s" + std::to_string(j) + "_a_cap.txt").c_str())
-            << " frequency cap\n 1e8 20e-15\n 2e8 20e-15\n";
+            << " frequency cap\n 5e8 25e-15\n 5e9 20e-15\n";
     }
 }
 
