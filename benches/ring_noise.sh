@@ -20,7 +20,10 @@ unique_netlist "$SIGNOFF_DIR/cells_once.sp"
 vdd=$SIGNOFF_VDD
 target=5.0
 nodes=(p0 n0 p1 n1 p2 n2 p3 n3)
-states=16
+# With an odd count of states the eight nodes, 1/8 of a cycle apart, are
+# sampled at 8 x 17 distinct phases. At 16 states they fell on the same 16,
+# and the estimate moved by 1.5 dB against 17 or 20 states.
+states=17
 kicks=20
 kick_charge=0.5e-15
 max_step=2p
@@ -156,19 +159,23 @@ write_tran() {
 
 run_deck() {
     local name=$1 err
-    rm -f "$name.dat"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || echo "error: ngspice exit status $?" >> "$name.log"
     if err=$(log_error "$name.log"); then
         echo "$name run failed: $err" >&2
         return 1
     fi
-    [ -s "$name.dat" ] || { echo "$name run wrote no data" >&2; return 1; }
+}
+
+run_tran() {
+    rm -f "$1.dat"
+    run_deck "$1" || return 1
+    [ -s "$1.dat" ] || { echo "$1 run wrote no data" >&2; return 1; }
 }
 
 write_tran reference 0
 write_tran kicked 1
-run_deck reference & reference_job=$!
-run_deck kicked    & kicked_job=$!
+run_tran reference & reference_job=$!
+run_tran kicked    & kicked_job=$!
 wait "$reference_job" || fail "reference transient failed (see $SIGNOFF_DIR/reference.log)"
 wait "$kicked_job"    || fail "kicked transient failed (see $SIGNOFF_DIR/kicked.log)"
 
@@ -223,6 +230,8 @@ rm -f noise/*.txt
     echo ".end"
 } > noise.sp
 run_deck noise || fail "noise runs failed (see $SIGNOFF_DIR/noise.log)"
+written=$(find noise -name 's*_*.txt' -size +0 | wc -l)
+[ "$written" -eq $((2 * states * ${#nodes[@]})) ] || fail "noise runs wrote $written of $((2 * states * ${#nodes[@]})) files"
 
 # ---- figures -----------------------------------------------------------------
 figures=$("$measure" ringnoise reference.dat --nodes "$node_list" --level "$level" --start "$start" \

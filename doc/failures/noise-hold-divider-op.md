@@ -1,0 +1,11 @@
+# Held-state noise runs fell to source stepping
+
+The first noise run of the ring at ss (band 1, vctrl 0.3251 V) held the eight ring nodes at a sampled state with the whole load deck of the ring bench in place. Every operating point failed its direct iteration, dynamic gmin stepping and true gmin stepping, and converged only through source stepping. One state's AC and noise analyses took about 18 s, so 160 of them would have taken about 25 minutes against a budget of 300 CPU-s for the bench.
+
+The divider's TSPC nodes have no DC path of their own, and `rshunt=1e10` does not make them solvable from a cold start with the ring nodes held. With the divider's cells taken out the same operating points took about 0.3 s, while taking out the bias cell instead changed nothing.
+
+The held-state deck now leaves out the divider's cells and keeps divbuf, the output buffers and the serializer loads. The divider sits two stages beyond the ring nodes, so it adds no noise or capacitance to them. The transients, which give the ISF, the kicks and the power, keep the whole load.
+
+A second cost came from ngspice itself. With every plot kept, the 320 analyses of one run took 265 s of wall time against 116 s of analysis time, because each new plot slows the next. Each plot is now destroyed once written, and the run takes about 95 s at 20 states.
+
+Run: scratch noise runs at ss in build/dev/ss_run of this worktree.
