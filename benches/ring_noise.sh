@@ -108,7 +108,7 @@ supplies() {
     echo "Vdd      vdd      0  {vdd}"
     echo "Vddring  vddring  0  {vdd}"
     echo "Vddl     vddl     0  {vdd}"
-    echo "Vctrl    vctrl    0  $vctrl"
+    echo "Vctrl    vctrl    0  dc $vctrl  ac 0"
     band_bits
 }
 
@@ -186,8 +186,9 @@ node_list=$(IFS=,; echo "${nodes[*]}")
 [ "$(grep -c '^state = ' states.txt)" -eq "$states" ] || fail "expected $states states in states.txt"
 
 # ---- device noise ------------------------------------------------------------
-# Each state sets the holding sources, then each node in turn gets the AC
-# drive for its capacitance and is the output of one noise run. The default
+# Each state sets the holding sources and reads the ring's load on vctrl,
+# then each node in turn gets the AC drive for its capacitance and is the
+# output of one noise run. The default
 # sparse solver is kept, because KLU breaks .noise. Plots are destroyed as
 # they are written, since ngspice slows down as hundreds of them pile up.
 mkdir -p noise
@@ -212,6 +213,12 @@ rm -f noise/*.txt
     while read -r _ _ _ values; do
         read -r -a volts <<< "$values"
         for k in "${!nodes[@]}"; do echo "alter @vh_${nodes[$k]}[dc] = ${volts[$k]}"; done
+        echo "alter @vctrl[acmag] = 1"
+        echo "ac dec 1 1e6 1e7"
+        echo "let cap = -imag(i(vctrl)) / (2 * pi * real(frequency))"
+        echo "wrdata noise/s${j}_vctrl_cap.txt cap"
+        echo "alter @vctrl[acmag] = 0"
+        echo "destroy all"
         for node in "${nodes[@]}"; do
             echo "alter @vh_$node[acmag] = 1"
             echo "ac dec 1 $(calc "$fest * 1e8") $(calc "$fest * 1e9")"
@@ -231,7 +238,8 @@ rm -f noise/*.txt
 } > noise.sp
 run_deck noise || fail "noise runs failed (see $SIGNOFF_DIR/noise.log)"
 written=$(find noise -name 's*_*.txt' -size +0 | wc -l)
-[ "$written" -eq $((2 * states * ${#nodes[@]})) ] || fail "noise runs wrote $written of $((2 * states * ${#nodes[@]})) files"
+expected=$((states * (2 * ${#nodes[@]} + 1)))
+[ "$written" -eq "$expected" ] || fail "noise runs wrote $written of $expected files"
 
 # ---- figures -----------------------------------------------------------------
 figures=$("$measure" ringnoise reference.dat --nodes "$node_list" --level "$level" --start "$start" \

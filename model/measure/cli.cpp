@@ -194,20 +194,21 @@ Waveform read_named(const std::string& path)
     }
 }
 
-// The node capacitance is taken at the carrier, because the bank capacitors
+// A node's capacitance is taken at the carrier, because the bank capacitors
 // sit behind their switches' resistance and read larger at low frequency.
-double capacitance_at(const std::string& path, double f0)
+// The load on vctrl is taken at the low end, where the loop acts on it.
+double capacitance_at(const std::string& path, double f)
 {
     const Waveform wave = read_named(path);
     const auto& values = wave.column("cap");
     size_t best = 0;
     for (size_t i = 1; i < wave.time.size(); ++i)
-        if (std::fabs(wave.time[i] - f0) < std::fabs(wave.time[best] - f0))
+        if (std::fabs(wave.time[i] - f) < std::fabs(wave.time[best] - f))
             best = i;
-    if (std::fabs(wave.time[best] - f0) > 0.2 * f0)
-        throw MeasureError(path + ": no capacitance within 20% of the carrier");
+    if (std::fabs(wave.time[best] - f) > 0.2 * f)
+        throw MeasureError(path + ": no capacitance within 20% of " + std::to_string(f * 1e-6) + " MHz");
     if (!(values[best] > 0.0))
-        throw MeasureError(path + ": node capacitance is not positive");
+        throw MeasureError(path + ": capacitance is not positive");
     return values[best];
 }
 
@@ -255,7 +256,9 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     std::vector<Samples> phases;
     std::vector<std::pair<double, double>> kick_node_caps;
     double f_low = 0.0, f_high = 0.0;
+    double vctrl_load = 0.0;
     for (int j = 0; j < count; ++j) {
+        vctrl_load += capacitance_at(folder + "/s" + std::to_string(j) + "_vctrl_cap.txt", 1e6) / count;
         NoiseState state;
         phases.emplace_back();
         for (size_t k = 0; k < nodes.size(); ++k) {
@@ -326,6 +329,7 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
 
     print(out, "ring_f0_ghz", "%.5f", f0 * 1e-9);
     print(out, "ring_power_mw", "%.4f", power * 1e3);
+    print(out, "ring_vctrl_load_ff", "%.2f", vctrl_load * 1e15);
     print(out, "ring_isf_rms", "%.4f", isfs.front().rms);
     print(out, "ring_isf_dc", "%.4f", isfs.front().dc);
     print(out, "ring_isf_rms_kicks", "%.4f", std::sqrt(mean_square(kick_gamma)));

@@ -870,6 +870,8 @@ void write_ring_noise_case(const std::string& garble)
         std::ofstream(("noise_case/s" + std::to_string(j) + "_a.txt").c_str()) << (j == 15 ? garble : "") + source;
         std::ofstream(("noise_case/s" + std::to_string(j) + "_a_cap.txt").c_str())
             << " frequency cap\n 5e8 25e-15\n 5e9 20e-15\n";
+        std::ofstream(("noise_case/s" + std::to_string(j) + "_vctrl_cap.txt").c_str())
+            << " frequency cap\n 1e6 " << (j < 8 ? 40e-15 : 60e-15) << "\n 1e7 30e-15\n";
     }
 }
 
@@ -888,6 +890,7 @@ void cli_ring_noise_file()
     check(run.status == 0, "exit status 0");
     check_near(figure(run.out, "ring_f0_ghz"), 5.0, 1e-4, "carrier (GHz)");
     check_near(figure(run.out, "ring_power_mw"), 0.7, 1e-4, "power (mW)");
+    check_near(figure(run.out, "ring_vctrl_load_ff"), 50.0, 1e-6, "load on vctrl, mean over states (fF)");
     check_near(figure(run.out, "ring_isf_rms"), 1 / std::sqrt(2.0), 2e-3, "ISF rms of the sine node");
     check_near(figure(run.out, "ring_isf_rms_kicks"), 0.0, 1e-9, "no shift without kicks");
     check(figure(run.out, "ring_jitter_ps") > 0.0, "jitter printed");
