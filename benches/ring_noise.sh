@@ -116,10 +116,11 @@ supplies() {
 # The kicked run and the reference carry the same source with the same
 # breakpoints, so both take the same steps until the first kick. Each kick is
 # a 2 ps triangle on p0, and the kicks walk through the cycle by 1/20 of a
-# period each. A kick's shift is read at least half a period after it.
+# period each. A kick's shift is read at least one period after it, since a
+# read after half a period gave an ISF 8% lower at ss.
 start=0.8e-9
 kick_first=$(calc "$start + 3 * $period")
-kick_spacing=$(calc "(1.5 + 1 / $kicks) * $period")
+kick_spacing=$(calc "(2 + 1 / $kicks) * $period")
 tstop=$(calc "$kick_first + ($kicks + 1) * $kick_spacing")
 peak=$(calc "$kick_charge / 1e-12")
 

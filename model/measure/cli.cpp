@@ -9,13 +9,13 @@
 #include "noise.hpp"
 #include "wrdata.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <map>
-#include <algorithm>
 #include <set>
 #include <sstream>
 
@@ -290,7 +290,7 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     Samples kick_times;
     for (int i = 0; i < options.count("kick-count", 2); ++i)
         kick_times.push_back(options.real("kick-first") + options.positive("kick-spacing") * i);
-    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period / 2);
+    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period);
     const double charge = options.positive("kick-charge");
     const double half = (cycles.front().high - cycles.front().low) / 2;
     Samples kick_gamma;
