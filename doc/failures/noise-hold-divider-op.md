@@ -8,4 +8,6 @@ The held-state deck now leaves out the divider's cells and keeps divbuf, the out
 
 A second cost came from ngspice itself. With every plot kept, the 320 analyses of one run took 265 s of wall time against 116 s of analysis time, because each new plot slows the next. Each plot is now destroyed once written, and the run takes about 95 s at 20 states.
 
+The bench still took 315.8 CPU-s at tt against its 300, of which the noise runs took 124 s. Every operating point spent its full direct iteration before dynamic gmin stepping converged. The held-state deck now sets `noopiter`, which goes straight to gmin stepping. One state then took 1.7 s instead of 5.0 s at ss, and the capacitances and noise densities agreed to 8 digits.
+
 Run: scratch noise runs at ss in build/dev/ss_run of this worktree.
