@@ -118,8 +118,8 @@ supplies() {
 # a 2 ps triangle on p0, and the kicks walk through the cycle by 1/20 of a
 # period each. A kick's shift is read at least one period after it, since a
 # read after half a period gave an ISF 8% lower at ss.
-start=0.8e-9
-kick_first=$(calc "$start + 3 * $period")
+start=0.6e-9
+kick_first=$(calc "$start + 2 * $period")
 kick_spacing=$(calc "(2 + 1 / $kicks) * $period")
 tstop=$(calc "$kick_first + ($kicks + 1) * $kick_spacing")
 peak=$(calc "$kick_charge / 1e-12")
@@ -187,9 +187,9 @@ node_list=$(IFS=,; echo "${nodes[*]}")
 [ "$(grep -c '^state = ' states.txt)" -eq "$states" ] || fail "expected $states states in states.txt"
 
 # ---- device noise ------------------------------------------------------------
-# Each state sets the holding sources and reads the ring's load on vctrl,
-# then each node in turn gets the AC drive for its capacitance and is the
-# output of one noise run. The default
+# Each state sets the holding sources and reads the ring's load on vctrl
+# and the capacitance of p0, then each node in turn is the output of one
+# noise run. The default
 # sparse solver is kept, because KLU breaks .noise. Plots are destroyed as
 # they are written, since ngspice slows down as hundreds of them pile up.
 # The direct iteration of the operating point never converged from a cold
@@ -223,11 +223,13 @@ rm -f noise/*.txt
         echo "wrdata noise/s${j}_vctrl_cap.txt cap"
         echo "alter @vctrl[acmag] = 0"
         echo "destroy all"
+        echo "alter @vh_${nodes[0]}[acmag] = 1"
+        echo "ac dec 1 $(calc "$target * 1e8") $(calc "$target * 1e9")"
+        echo "let cap = -imag(i(vh_${nodes[0]})) / (2 * pi * real(frequency))"
+        echo "wrdata noise/s${j}_${nodes[0]}_cap.txt cap"
+        echo "destroy all"
         for node in "${nodes[@]}"; do
             echo "alter @vh_$node[acmag] = 1"
-            echo "ac dec 1 $(calc "$target * 1e8") $(calc "$target * 1e9")"
-            echo "let cap = -imag(i(vh_$node)) / (2 * pi * real(frequency))"
-            echo "wrdata noise/s${j}_${node}_cap.txt cap"
             echo "noise v(sense_$node) vh_$node lin 2 1e6 1e7 1"
             echo "setplot previous"
             echo "wrdata noise/s${j}_${node}.txt all"
@@ -242,7 +244,7 @@ rm -f noise/*.txt
 } > noise.sp
 run_deck noise || fail "noise runs failed (see $SIGNOFF_DIR/noise.log)"
 written=$(find noise -name 's*_*.txt' -size +0 | wc -l)
-expected=$((states * (2 * ${#nodes[@]} + 1)))
+expected=$((states * (${#nodes[@]} + 2)))
 [ "$written" -eq "$expected" ] || fail "noise runs wrote $written of $expected files"
 
 # ---- figures -----------------------------------------------------------------

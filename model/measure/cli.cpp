@@ -250,33 +250,39 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     const double period = cycles.front().period;
     const double f0 = 1.0 / period;
 
-    // sampled states: capacitance and device noise of every node
+    // sampled states: the first node's capacitance, the load on vctrl and
+    // the device noise into every node
     const Samples times = state_times(wave, nodes.front(), level, start, count);
-    std::vector<NoiseState> states;
-    std::vector<Samples> phases;
-    std::vector<std::pair<double, double>> kick_node_caps;
-    double f_low = 0.0, f_high = 0.0;
+    std::vector<Samples> phases(static_cast<size_t>(count));
+    std::vector<std::pair<double, double>> node_caps;
     double vctrl_load = 0.0;
     for (int j = 0; j < count; ++j) {
-        vctrl_load += capacitance_at(folder + "/s" + std::to_string(j) + "_vctrl_cap.txt", 1e6) / count;
-        NoiseState state;
-        phases.emplace_back();
-        for (size_t k = 0; k < nodes.size(); ++k) {
-            const std::string stem = folder + "/s" + std::to_string(j) + "_" + nodes[k];
-            const double cap = capacitance_at(stem + "_cap.txt", f0);
-            const double phase = phase_at(edges[k], times[static_cast<size_t>(j)]);
-            phases.back().push_back(phase);
-            const double half = (cycles[k].high - cycles[k].low) / 2;
-            state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));
-            if (k == 0)
-                kick_node_caps.emplace_back(phase, cap);
+        const std::string stem = folder + "/s" + std::to_string(j) + "_";
+        for (size_t k = 0; k < nodes.size(); ++k)
+            phases[static_cast<size_t>(j)].push_back(phase_at(edges[k], times[static_cast<size_t>(j)]));
+        node_caps.emplace_back(phases[static_cast<size_t>(j)].front(), capacitance_at(stem + nodes.front() + "_cap.txt", f0));
+        vctrl_load += capacitance_at(stem + "vctrl_cap.txt", 1e6) / count;
+    }
 
-            const NoiseFile noise = read_noise_file(stem + ".txt");
+    // The eight nodes carry the same devices and loads, so each node's
+    // capacitance is the first node's at the same phase of its own cycle.
+    std::vector<NoiseState> states;
+    double f_low = 0.0, f_high = 0.0;
+    for (int j = 0; j < count; ++j) {
+        NoiseState state;
+        for (size_t k = 0; k < nodes.size(); ++k) {
+            const std::string path = folder + "/s" + std::to_string(j) + "_" + nodes[k] + ".txt";
+            const double phase = phases[static_cast<size_t>(j)][k];
+            const double half = (cycles[k].high - cycles[k].low) / 2;
+            const double cap = periodic_lookup(node_caps, phase);
+            state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));
+
+            const NoiseFile noise = read_noise_file(path);
             if (j == 0 && k == 0) {
                 f_low = noise.f_low;
                 f_high = noise.f_high;
             } else if (noise.f_low != f_low || noise.f_high != f_high) {
-                throw MeasureError(stem + ".txt: noise frequencies differ from the first state's");
+                throw MeasureError(path + ": noise frequencies differ from the first state's");
             }
             state.nodes.push_back(noise.devices);
         }
@@ -295,7 +301,7 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     const double half = (cycles.front().high - cycles.front().low) / 2;
     Samples kick_gamma;
     for (size_t i = 0; i < kicks.shift.size(); ++i)
-        kick_gamma.push_back(kicks.shift[i] * half * periodic_lookup(kick_node_caps, kicks.phase[i]) / charge);
+        kick_gamma.push_back(kicks.shift[i] * half * periodic_lookup(node_caps, kicks.phase[i]) / charge);
     double kick_dc = 0.0;
     for (double g : kick_gamma)
         kick_dc += g / static_cast<double>(kick_gamma.size());
