@@ -256,11 +256,11 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     std::vector<Samples> phases(static_cast<size_t>(count));
     std::vector<std::pair<double, double>> node_caps;
     double vctrl_load = 0.0;
-    for (int j = 0; j < count; ++j) {
+    for (size_t j = 0; j < times.size(); ++j) {
         const std::string stem = folder + "/s" + std::to_string(j) + "_";
         for (size_t k = 0; k < nodes.size(); ++k)
-            phases[static_cast<size_t>(j)].push_back(phase_at(edges[k], times[static_cast<size_t>(j)]));
-        node_caps.emplace_back(phases[static_cast<size_t>(j)].front(), capacitance_at(stem + nodes.front() + "_cap.txt", f0));
+            phases[j].push_back(phase_at(edges[k], times[j]));
+        node_caps.emplace_back(phases[j].front(), capacitance_at(stem + nodes.front() + "_cap.txt", f0));
         vctrl_load += capacitance_at(stem + "vctrl_cap.txt", 1e6) / count;
     }
 
@@ -268,11 +268,11 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     // capacitance is the first node's at the same phase of its own cycle.
     std::vector<NoiseState> states;
     double f_low = 0.0, f_high = 0.0;
-    for (int j = 0; j < count; ++j) {
+    for (size_t j = 0; j < times.size(); ++j) {
         NoiseState state;
         for (size_t k = 0; k < nodes.size(); ++k) {
             const std::string path = folder + "/s" + std::to_string(j) + "_" + nodes[k] + ".txt";
-            const double phase = phases[static_cast<size_t>(j)][k];
+            const double phase = phases[j][k];
             const double half = (cycles[k].high - cycles[k].low) / 2;
             const double cap = periodic_lookup(node_caps, phase);
             state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));

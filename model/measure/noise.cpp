@@ -6,6 +6,7 @@
 
 #include "wrdata.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -111,7 +112,6 @@ static NoiseFile parse_noise_file(const std::string& path)
     if (flicker_devices.empty())
         fail("no per-device flicker noise (run .noise with a points-per-summary value)");
 
-    auto last = [](const std::vector<double>& column) { return column.back(); };
     for (size_t c = 0; c < wave.names.size(); ++c) {
         const std::string& name = wave.names[c];
         if (!starts_with(name, "onoise_") || name == "onoise_spectrum" || starts_with(name, "onoise_total"))
@@ -122,7 +122,7 @@ static NoiseFile parse_noise_file(const std::string& path)
             const double total = wave.columns[c].front();
             DeviceDensity density;
             density.flicker_low = flicker.front() * flicker.front();
-            density.flicker_high = last(flicker) * last(flicker);
+            density.flicker_high = flicker.back() * flicker.back();
             density.thermal = std::max(0.0, total * total - density.flicker_low);
             noise.devices[device] = density;
             continue;
