@@ -10,6 +10,6 @@ A second cost came from ngspice itself. With every plot kept, the 320 analyses o
 
 The bench still took 315.8 CPU-s at tt against its 300, of which the noise runs took 124 s. Every operating point spent its full direct iteration before dynamic gmin stepping converged. The held-state deck now sets `noopiter`, which goes straight to gmin stepping. One state then took 1.7 s instead of 5.0 s at ss, and the capacitances and noise densities agreed to 8 digits.
 
-At ff the bench then still took 313.2 CPU-s. The node capacitance is now read on p0 alone and taken for every node at the same phase of its own cycle, since the eight nodes carry the same devices and loads, and the kicks start two periods after 0.6 ns instead of three after 0.8 ns. On the ss transient this moved the estimate by 0.05 dB against eight separate capacitances.
+At ff the bench then still took 313.2 CPU-s. The node capacitance is now read on p0 alone and taken for every node at the same phase of its own cycle, since the eight nodes carry the same devices and loads, and the kicks start two periods after 0.6 ns instead of three after 0.8 ns. On the ss transient this moved the estimate by 0.05 dB against eight separate capacitances. The bench then took 187.9 CPU-s at ss, 208.0 at tt and 282.7 at ff.
 
 Run: scratch noise runs at ss in build/dev/ss_run of this worktree.

@@ -2,7 +2,7 @@
 
 Flicker noise falls with gate area, so the main and cross-coupled inverters of a copy of the ring in the build folder were drawn at twice the minimum length (40 nm) with their fin counts kept. The header, band bank and varactors were left as drawn.
 
-At ss, band 0 then reaches only 4.22 GHz at the window top (vctrl 0.515 V) against the 5.25 GHz target, and 6.44 GHz as drawn. No band holds 5.0 GHz at mid control, so the noise bench stopped at its band search and no phase noise was estimated. The ring would need about 1.5 times its drive at the same load to recover the speed, which brings back the power and the load on vctrl of the ring scaled by two.
+At ss, band 0 then reaches only 4.22 GHz at the window top (vctrl 0.515 V) against the 5.25 GHz target, and 6.44 GHz as drawn. No band holds 5.0 GHz at mid control, so the noise bench stopped at its band search and no phase noise was estimated.
 
 No change was made to the ring. The ring's term at ss is 2.05 ps as drawn (bench noise, an estimate), under the 2.5 ps that calls for a resize.
 
