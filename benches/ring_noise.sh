@@ -189,12 +189,12 @@ node_list=$(IFS=,; echo "${nodes[*]}")
 # ---- device noise ------------------------------------------------------------
 # Each state sets the holding sources and reads the ring's load on vctrl
 # and the capacitance of p0, then each node in turn is the output of one
-# noise run. The default
-# sparse solver is kept, because KLU breaks .noise. Plots are destroyed as
-# they are written, since ngspice slows down as hundreds of them pile up.
-# The direct iteration of the operating point never converged from a cold
-# start here, so noopiter goes straight to gmin stepping, which cut the cost
-# of a state from 5.0 to 1.7 s at ss with the same results to 8 digits.
+# noise run. The default sparse solver is kept, because KLU breaks .noise.
+# Plots are destroyed as they are written, since ngspice slows down as
+# hundreds of them pile up. The direct iteration of the operating point never
+# converged from a cold start here, so noopiter goes straight to gmin
+# stepping, which cut the cost of a state from 5.0 to 1.7 s at ss with the
+# same results to 8 digits.
 mkdir -p noise
 rm -f noise/*.txt
 {
@@ -258,6 +258,8 @@ echo "$figures" > figures.txt
 cpu=$(cpu_seconds table/*/log.* reference.log kicked.log noise.log) || fail "no cpu time found in the logs"
 
 # ---- report ------------------------------------------------------------------
+# ngspice has no periodic noise analysis and its devices are silent in a
+# transient, so the phase noise, figure of merit and jitter are estimates.
 echo "ring_band = $band"
 echo "ring_vctrl_v = $vctrl"
 echo "$figures" | grep -v '^kick_'
