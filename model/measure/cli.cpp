@@ -4,9 +4,12 @@
 
 #include "cli.hpp"
 
+#include "isf.hpp"
 #include "measure.hpp"
+#include "noise.hpp"
 #include "wrdata.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
@@ -27,7 +30,11 @@ const char* const usage_text =
     "  lock   FILE --ref NAME --div NAME --level V --period T --cycles M\n"
     "  spur   FILE --signal NAME --level V --fref F --cycles M\n"
     "  power  FILE --current NAME --vdd V --period T --cycles M\n"
-    "  edges  FILE --signal NAME --level V\n";
+    "  edges  FILE --signal NAME --level V\n"
+    "  states FILE --nodes A,B,.. --level V --start T --count N\n"
+    "  ringnoise FILE --nodes A,B,.. --level V --start T --count N --noise DIR\n"
+    "         --kicked FILE --kick-first T --kick-spacing T --kick-count N --kick-charge Q\n"
+    "         --supply NAME --vdd V --rscale R --cscale C\n";
 
 struct UsageError {
     std::string message;
@@ -47,6 +54,9 @@ const std::map<std::string, Command> commands = {
     {"spur",   {{"signal", "level", "fref", "cycles"}, {}}},
     {"power",  {{"current", "vdd", "period", "cycles"}, {}}},
     {"edges",  {{"signal", "level"}, {}}},
+    {"states", {{"nodes", "level", "start", "count"}, {}}},
+    {"ringnoise", {{"nodes", "level", "start", "count", "noise", "kicked", "kick-first", "kick-spacing",
+                    "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
 };
 
 // SPICE scale suffixes, so that 400p or 250meg can be passed as in a deck.
@@ -136,6 +146,216 @@ void print(std::ostream& out, const char* name, const char* format, double value
     out << name << " = " << text << '\n';
 }
 
+// ---- ring noise --------------------------------------------------------------
+
+constexpr double two_pi = 6.283185307179586476925;
+constexpr int cycle_points = 512;
+constexpr int isf_harmonics = 40;
+constexpr double isf_floor = 0.05;
+constexpr double offset = 1e6;
+constexpr double jitter_start = 10e3;
+constexpr double jitter_stop = 125e6;
+
+std::vector<std::string> node_list(const std::string& text)
+{
+    std::vector<std::string> nodes;
+    std::string node;
+    std::istringstream stream(text);
+    while (std::getline(stream, node, ','))
+        if (!node.empty())
+            nodes.push_back(node);
+    if (nodes.empty())
+        throw UsageError{"--nodes needs a comma-separated list"};
+    return nodes;
+}
+
+// State times run evenly over the first whole cycle of the first node after
+// the start time.
+Samples state_times(const Waveform& wave, const std::string& node, double level, double start, int count)
+{
+    Samples edges;
+    for (double t : rising_edges(wave.time, wave.column(node), level))
+        if (t >= start)
+            edges.push_back(t);
+    if (edges.size() < 2)
+        throw MeasureError("no whole cycle of '" + node + "' after the start time");
+    Samples times;
+    for (int j = 0; j < count; ++j)
+        times.push_back(edges[0] + (edges[1] - edges[0]) * j / count);
+    return times;
+}
+
+Waveform read_named(const std::string& path)
+{
+    try {
+        return read_wrdata(path);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
+}
+
+// A node's capacitance is taken at the carrier, because the bank capacitors
+// sit behind their switches' resistance and read larger at low frequency.
+// The load on vctrl is taken at the low end, where the loop acts on it.
+double capacitance_at(const std::string& path, double f)
+{
+    const Waveform wave = read_named(path);
+    const auto& values = wave.column("cap");
+    size_t best = 0;
+    for (size_t i = 1; i < wave.time.size(); ++i)
+        if (std::fabs(wave.time[i] - f) < std::fabs(wave.time[best] - f))
+            best = i;
+    if (std::fabs(wave.time[best] - f) > 0.2 * f)
+        throw MeasureError(path + ": no capacitance within 20% of " + std::to_string(f * 1e-6) + " MHz");
+    if (!(values[best] > 0.0))
+        throw MeasureError(path + ": capacitance is not positive");
+    return values[best];
+}
+
+// Periodic linear interpolation between points (phase, value) taken at
+// uneven phases, such as the sampled states or the kicks.
+double periodic_lookup(std::vector<std::pair<double, double>> points, double phase)
+{
+    std::sort(points.begin(), points.end());
+    const size_t n = points.size();
+    for (size_t i = 0; i < n; ++i) {
+        const auto& a = points[i];
+        const auto b = i + 1 < n ? points[i + 1] : std::make_pair(points[0].first + two_pi, points[0].second);
+        double p = phase;
+        if (p < a.first)
+            p += two_pi;
+        if (p >= a.first && p <= b.first)
+            return a.second + (b.second - a.second) * (p - a.first) / (b.first - a.first);
+    }
+    return points.front().second;
+}
+
+void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
+{
+    const auto nodes = node_list(options.text("nodes"));
+    const double level = options.real("level");
+    const double start = options.real("start");
+    const int count = options.count("count", 16);
+    const std::string folder = options.text("noise");
+
+    // waveform ISF of every node
+    std::vector<Cycle> cycles;
+    std::vector<Isf> isfs;
+    std::vector<Samples> edges;
+    for (const auto& node : nodes) {
+        cycles.push_back(average_cycle(wave.time, wave.column(node), level, start, cycle_points));
+        isfs.push_back(waveform_isf(cycles.back().value, isf_harmonics, isf_floor));
+        edges.push_back(rising_edges(wave.time, wave.column(node), level));
+    }
+    const double period = cycles.front().period;
+    const double f0 = 1.0 / period;
+
+    // sampled states: the first node's capacitance, the load on vctrl and
+    // the device noise into every node
+    const Samples times = state_times(wave, nodes.front(), level, start, count);
+    std::vector<Samples> phases(static_cast<size_t>(count));
+    std::vector<std::pair<double, double>> node_caps;
+    double vctrl_load = 0.0;
+    for (size_t j = 0; j < times.size(); ++j) {
+        const std::string stem = folder + "/s" + std::to_string(j) + "_";
+        for (size_t k = 0; k < nodes.size(); ++k)
+            phases[j].push_back(phase_at(edges[k], times[j]));
+        node_caps.emplace_back(phases[j].front(), capacitance_at(stem + nodes.front() + "_cap.txt", f0));
+        vctrl_load += capacitance_at(stem + "vctrl_cap.txt", 1e6) / count;
+    }
+
+    // The eight nodes carry the same devices and loads, so each node's
+    // capacitance is the first node's at the same phase of its own cycle.
+    std::vector<NoiseState> states;
+    double f_low = 0.0, f_high = 0.0;
+    for (size_t j = 0; j < times.size(); ++j) {
+        NoiseState state;
+        for (size_t k = 0; k < nodes.size(); ++k) {
+            const std::string path = folder + "/s" + std::to_string(j) + "_" + nodes[k] + ".txt";
+            const double phase = phases[j][k];
+            const double half = (cycles[k].high - cycles[k].low) / 2;
+            const double cap = periodic_lookup(node_caps, phase);
+            state.sensitivity.push_back(periodic_interpolate(isfs[k].gamma, phase) / (half * cap));
+
+            const NoiseFile noise = read_noise_file(path);
+            if (j == 0 && k == 0) {
+                f_low = noise.f_low;
+                f_high = noise.f_high;
+            } else if (noise.f_low != f_low || noise.f_high != f_high) {
+                throw MeasureError(path + ": noise frequencies differ from the first state's");
+            }
+            state.nodes.push_back(noise.devices);
+        }
+        states.push_back(state);
+    }
+    const PhaseNoise noise = phase_noise(states, f_low, f_high);
+
+    // charge kicks on the first node
+    const Waveform kicked = read_named(options.text("kicked"));
+    const auto kicked_edges = rising_edges(kicked.time, kicked.column(nodes.front()), level);
+    Samples kick_times;
+    for (int i = 0; i < options.count("kick-count", 2); ++i)
+        kick_times.push_back(options.real("kick-first") + options.positive("kick-spacing") * i);
+    const Kicks kicks = kick_shifts(edges.front(), kicked_edges, kick_times, period);
+    const double charge = options.positive("kick-charge");
+    const double half = (cycles.front().high - cycles.front().low) / 2;
+    Samples kick_gamma;
+    for (size_t i = 0; i < kicks.shift.size(); ++i)
+        kick_gamma.push_back(kicks.shift[i] * half * periodic_lookup(node_caps, kicks.phase[i]) / charge);
+    double kick_dc = 0.0;
+    for (double g : kick_gamma)
+        kick_dc += g / static_cast<double>(kick_gamma.size());
+
+    // The same estimate with every node's sensitivity read from the kicks on
+    // the first node at that node's own phase. The eight nodes carry the same
+    // devices and loads, so they differ only in phase.
+    std::vector<std::pair<double, double>> kick_table;
+    for (size_t i = 0; i < kicks.shift.size(); ++i)
+        kick_table.emplace_back(kicks.phase[i], kicks.shift[i] / charge);
+    std::vector<NoiseState> kick_states = states;
+    for (size_t j = 0; j < kick_states.size(); ++j)
+        for (size_t k = 0; k < nodes.size(); ++k)
+            kick_states[j].sensitivity[k] = periodic_lookup(kick_table, phases[j][k]);
+    const PhaseNoise kick_noise = phase_noise(kick_states, f_low, f_high);
+
+    // power, figure of merit and jitter through the loop
+    const double power = mean_power(wave.time, wave.column(options.text("supply")), options.positive("vdd"), period,
+                                    cycles.front().cycles);
+    const double pn = 10 * std::log10(noise.ssb(offset));
+    const Loop loop = plan_loop(options.positive("rscale"), options.positive("cscale"));
+    const double jitter = integrated_jitter([&](double f) { return noise.ssb(f); },
+                                            [&](double f) { return loop.highpass(f); }, f0, jitter_start,
+                                            jitter_stop);
+    const double kick_jitter = integrated_jitter([&](double f) { return kick_noise.ssb(f); },
+                                                 [&](double f) { return loop.highpass(f); }, f0, jitter_start,
+                                                 jitter_stop);
+    double corner = 0.0;
+    if (noise.thermal > 0.0 && noise.flicker > 0.0)
+        corner = noise.f_ref * std::pow(noise.flicker / noise.thermal, 1.0 / noise.slope);
+
+    print(out, "ring_f0_ghz", "%.5f", f0 * 1e-9);
+    print(out, "ring_power_mw", "%.4f", power * 1e3);
+    print(out, "ring_vctrl_load_ff", "%.2f", vctrl_load * 1e15);
+    print(out, "ring_isf_rms", "%.4f", isfs.front().rms);
+    print(out, "ring_isf_dc", "%.4f", isfs.front().dc);
+    print(out, "ring_isf_rms_kicks", "%.4f", std::sqrt(mean_square(kick_gamma)));
+    print(out, "ring_isf_dc_kicks", "%.4f", kick_dc);
+    print(out, "ring_pn_thermal_1mhz_dbc", "%.2f", 10 * std::log10(noise.ssb_thermal(offset)));
+    print(out, "ring_pn_flicker_1mhz_dbc", "%.2f", 10 * std::log10(noise.ssb_flicker(offset)));
+    print(out, "ring_pn_1mhz_dbc", "%.2f", pn);
+    print(out, "ring_flicker_slope", "%.3f", noise.slope);
+    print(out, "ring_flicker_corner_mhz", "%.3f", corner * 1e-6);
+    print(out, "ring_fom_db", "%.2f", figure_of_merit(pn, offset, f0, power));
+    print(out, "loop_crossover_mhz", "%.3f", loop.crossover() * 1e-6);
+    print(out, "ring_jitter_ps", "%.4f", jitter * 1e12);
+    print(out, "ring_pn_1mhz_kicks_dbc", "%.2f", 10 * std::log10(kick_noise.ssb(offset)));
+    print(out, "ring_jitter_kicks_ps", "%.4f", kick_jitter * 1e12);
+    for (size_t i = 0; i < kick_gamma.size(); ++i) {
+        print(out, "kick_phase_rad", "%.4f", kicks.phase[i]);
+        print(out, "kick_isf", "%.4f", kick_gamma[i]);
+    }
+}
+
 // ---- commands ----------------------------------------------------------------
 
 void run_command(const std::string& command, const Waveform& wave, const Options& options, std::ostream& out)
@@ -180,6 +400,24 @@ void run_command(const std::string& command, const Waveform& wave, const Options
             throw MeasureError("no rising edges of '" + options.text("signal") + "'");
         for (double t : edges)
             print(out, "edge", "%.12g", t);
+
+    } else if (command == "states") {
+        const auto nodes = node_list(options.text("nodes"));
+        const Samples times = state_times(wave, nodes.front(), options.real("level"), options.real("start"),
+                                          options.count("count", 16));
+        for (double t : times) {
+            char text[32];
+            std::snprintf(text, sizeof text, "%.12g", t);
+            out << "state = " << text;
+            for (const auto& node : nodes) {
+                std::snprintf(text, sizeof text, " %.6f", interpolate(wave.time, wave.column(node), t));
+                out << text;
+            }
+            out << '\n';
+        }
+
+    } else if (command == "ringnoise") {
+        ring_noise(wave, options, out);
     }
 }
 
