@@ -267,6 +267,13 @@ Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
 Xlog_tap 0 vddl clk_tap log_tap  INVx4_ASAP7_75t_R
 
 * ---- analysis ----------------------------------------------------------------
+* The cells start in the state that gives a first output edge 14 input cycles
+* in. From any other state the chain divides correctly only from its third
+* output period, which the window does not hold.
+.ic v(xdiv.x0.ab)={vdd} v(xdiv.x0.mb)={vdd} v(xdiv.x0.xa)=0 v(xdiv.x0.ya)={vdd} v(xdiv.x0.xm)={vdd} v(xdiv.x0.ym)={vdd}
++   v(xdiv.x1.ab)={vdd} v(xdiv.x1.mb)={vdd} v(xdiv.x1.xa)=0 v(xdiv.x1.ya)={vdd} v(xdiv.x1.xm)={vdd} v(xdiv.x1.ym)={vdd}
++   v(xdiv.x2.ab)={vdd} v(xdiv.x2.mb)={vdd} v(xdiv.x2.xa)=0 v(xdiv.x2.ya)={vdd} v(xdiv.x2.xm)={vdd} v(xdiv.x2.ym)={vdd}
++   v(xdiv.x3.ab)={vdd} v(xdiv.x3.mb)={vdd} v(xdiv.x3.xa)=0 v(xdiv.x3.ya)={vdd} v(xdiv.x3.xm)={vdd} v(xdiv.x3.ym)={vdd}
 .options method=trap xmu=0.4 rshunt=1e10
 .tran 1p $divider_stop 0 $divider_step
 

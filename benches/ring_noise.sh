@@ -86,9 +86,10 @@ vctrl=$(calc "$vfirst + ($target - $ffirst) * ($vother - $vfirst) / ($fother - $
 period=$(calc "1e-9 / $target")
 
 # ---- decks -------------------------------------------------------------------
-# The ring gets its own supply so that its power is read alone. Every other
-# line of the ring bench's load deck is used as it stands.
-awk '$1 == "Xvco" && $2 == "vdd" { $2 = "vddring"; n++ } { print } END { exit n != 1 }' "$ring_dut" > dut.sp ||
+# The ring's current sense is fed from a supply of its own so that its power
+# is read alone. Every other line of the ring bench's load deck is used as it
+# stands.
+awk '$1 == "Vring" && $2 == "vdd" { $2 = "vddring"; n++ } { print } END { exit n != 1 }' "$ring_dut" > dut.sp ||
     fail "cannot give the ring its own supply in $ring_dut"
 
 # The held states leave out the divider's cells. Its dynamic nodes have no DC

@@ -15,7 +15,9 @@ import re
 import sys
 from pathlib import Path
 
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "bobriq.limits.toml"
+SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
+LIMITS = SIGNOFF / "bobriq.limits.toml"
+CONFIG = SIGNOFF / "bobriq.toml"
 VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 CORNERS = ("tt", "ss", "ff")
 
@@ -25,9 +27,17 @@ def fail(message):
 
 
 # ---- limits ------------------------------------------------------------------
+# The locked rows come first, then the project's own rows from the
+# configuration, in file order.
 def limits():
+    rows = spec_rows(LIMITS)
+    rows.update(spec_rows(CONFIG))
+    return rows
+
+
+def spec_rows(path):
     rows, row = {}, None
-    for line in LIMITS.read_text().splitlines():
+    for line in path.read_text().splitlines():
         line = line.strip()
         if line.startswith("["):
             row = {} if line == "[[spec]]" else None
@@ -99,12 +109,26 @@ def figures(log):
 def benches_table(run, name):
     lines = [f"The table below gives the CPU time of each bench at each corner from {name}, summed from the "
              "ngspice logs of the bench's own runs.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
-    for bench in ("ring", "divider", "loop"):
+    # A bench with no corners runs once and is printed under tt.
+    totals = dict.fromkeys(CORNERS, 0.0)
+    for bench in benches():
         cells = []
         for corner in CORNERS:
-            cells.append(figures(run / "spec" / bench / corner / "command.log").get("cpu_s", ""))
+            cpu = figures(run / "spec" / bench / corner / "command.log").get("cpu_s", "")
+            cells.append(cpu)
+            if cpu:
+                totals[corner] += float(cpu)
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    lines.append("| total | " + " | ".join(f"{totals[corner]:.1f}" for corner in CORNERS) + " |")
+    lines += ["", f"The whole run sums to {sum(totals.values()):.0f} CPU-s."]
     return lines
+
+
+def benches():
+    names = re.findall(r'^\[\[bench\]\]\s*\nname\s*=\s*"(\w+)"', CONFIG.read_text(), re.M)
+    if not names:
+        fail(f"no bench found in {CONFIG}")
+    return names
 
 
 def rewrite(path, tables):
