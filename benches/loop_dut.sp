@@ -8,7 +8,7 @@ Vdd      vdd      0        {vdd}
 Vddl     vddl     0        {vdd}
 
 * ---- reference ---------------------------------------------------------------
-Vref     ref_src  0        PULSE(0 {vdd} {tref} 20p 20p {2n-20p} 4n)
+* The deck writes Vref on ref_src, so each run places its own edges.
 Rref     ref_src  ref_in   50
 
 * ---- codes -------------------------------------------------------------------
@@ -50,9 +50,9 @@ Xlog_div 0 vddl clk_div log_div INVx4_ASAP7_75t_R
 Xlog_tap 0 vddl clk_tap log_tap INVx4_ASAP7_75t_R
 
 * ---- start state -------------------------------------------------------------
-* The filter starts at the mid preset by .ic rather than by the preset
-* switches, which saves the 32 ns preset phase in every run. The ring nodes
-* are held in a travelling state so that the ring runs from the first step.
-.ic v(xdut.cp)={vdd/2} v(xdut.xlf.zero)={vdd/2} v(xdut.vctrl)={vdd/2}
+* The filter starts at vstart by .ic rather than by the preset switches, which
+* saves the 32 ns preset phase in every run. The ring nodes are held in a
+* travelling state so that the ring runs from the first step.
+.ic v(xdut.cp)={vstart} v(xdut.xlf.zero)={vstart} v(xdut.vctrl)={vstart}
 +   v(xdut.p0)={vdd} v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p3)=0
 +   v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd}

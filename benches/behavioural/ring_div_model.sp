@@ -1,0 +1,26 @@
+* =============================================================================
+* ring_div_model.sp    Fitted ring and divider, divided edge only
+* =============================================================================
+
+.subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 v0=0.35 ratio=20 fref=250e6
++ delay=100p phi0=0 cload=50f sharp=40
+
+* ---- excess phase ------------------------------------------------------------
+* The node holds the ring's phase in cycles beyond ratio*fref*time, so it stays
+* small over a long run. u(time) keeps the operating point at zero phase.
+Bphase   vss      phase    I = ({a0} + {a1}*(v(vctrl,vss) - {v0}) + {a2}*(v(vctrl,vss) - {v0})**2
++                            + {a3}*(v(vctrl,vss) - {v0})**3 - {ratio}*{fref})*u(time)
+Cphase   phase    vss      1
+Rphase   phase    vss      1e15
+
+* ---- control load ------------------------------------------------------------
+Cload    vctrl    vss      {cload}
+
+* ---- divided edge ------------------------------------------------------------
+* Only the divided clock is drawn, so no ring cycle limits the time step. The
+* divider delay shifts the edge as a fixed time.
+Bdiv     div_src  vss      V = v(vdd,vss)*0.5*(1 + tanh({sharp}*sin(2*pi*({fref}*(time - {delay})
++                            + (v(phase) + {phi0})/{ratio}))))
+Rdiv     div_src  div      100
+
+.ends ring_div_model

@@ -1,0 +1,47 @@
+* =============================================================================
+* loop_fitted.sp    Transistor pump and filter around the fitted ring
+* =============================================================================
+
+* ---- supplies ----------------------------------------------------------------
+Vdd      vdd      0        {vdd}
+Vddl     vddl     0        {vdd}
+
+* ---- reference ---------------------------------------------------------------
+Rref     ref_src  ref_in   50
+
+* ---- codes -------------------------------------------------------------------
+Vtrim3   trim3    0        {trim3*vdd}
+Vtrim2   trim2    0        {trim2*vdd}
+Vtrim1   trim1    0        {trim1*vdd}
+Vtrim0   trim0    0        {trim0*vdd}
+Vcp_en   cp_en    0        {vdd}
+Vpreset  preset   0        0
+Vsel1    sel1     0        {vdd}
+Vsel0    sel0     0        0
+
+* ---- transistor blocks -------------------------------------------------------
+* Wired as in the top, with its wire loads.
+Xbias    vdd  0  nbias  pbias  bias
+Xrefbuf  vdd  0  ref_in  clk_ref  refbuf
+Xpfd     vdd  0  clk_ref  clk_div  up  upb  dn  dnb  pfd
+Xcp      vdd  0  up  upb  dn  dnb  trim3 trim2 trim1 trim0  cp_en  nbias  pbias  cp  cp
+Xlf      vdd  0  cp  vctrl  preset  sel1  sel0  lf
+Cw1      nbias    0        {cwire*cscale}
+Cw2      pbias    0        {cwire*cscale}
+Cw3      up       0        {cwire*cscale}
+Cw4      upb      0        {cwire*cscale}
+Cw5      dn       0        {cwire*cscale}
+Cw6      dnb      0        {cwire*cscale}
+Cw7      cp       0        {cwire*cscale}
+Cw8      vctrl    0        {cwire*cscale}
+
+* ---- fitted ring and divider -------------------------------------------------
+Xring    vdd  0  vctrl  clk_div  ring_div_model  a0={fit_a0} a1={fit_a1} a2={fit_a2} a3={fit_a3}
++        v0={fit_v0} ratio={ratio} delay={fit_delay} phi0={phi0} cload={fit_cload}
+
+* ---- logic inputs ------------------------------------------------------------
+Xlog_ref 0 vddl clk_ref log_ref INVx4_ASAP7_75t_R
+Xlog_div 0 vddl clk_div log_div INVx4_ASAP7_75t_R
+
+* ---- start state -------------------------------------------------------------
+.ic v(cp)={vstart} v(xlf.zero)={vstart} v(vctrl)={vstart}
