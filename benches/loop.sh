@@ -36,7 +36,7 @@ gain_target=13500            # Icp*Kvco/N in A*Hz/V, 150 uA x 90 MHz/V
 unit_current=16.5e-6
 phase_error=200              # ps, run 1 and the full run
 ref_step=20                  # ps, reference step of the step runs
-settle_cycles=${LOOP_SETTLE_CYCLES:-150}
+settle_cycles=${LOOP_SETTLE_CYCLES:-120}
 lock_cycles=10
 step_cycles=10
 full_stop=${LOOP_TSTOP:-500n}
@@ -99,7 +99,10 @@ cycle_errors() {
 # ring_point BAND VCTRL DIR   prints "f_ghz cload_f"
 # The ring with the ring bench's loads runs at vctrl for about ten cycles, and
 # vctrl then ramps by 30 mV over 1.2 ns. The mean current of the ramp over
-# whole cycles, less that of the hold, gives the ring's load on vctrl.
+# whole cycles, less that of the hold, gives the ring's load on vctrl. The
+# deck adds the top's wire loads and uses the loop runs' options, because
+# without the wire loads the ring ran 0.8 % fast and with xmu=0.4 a further
+# 1.0 %, both against the ring inside the whole loop at tt.
 ring_point() {
     local band=$1 vctrl=$2 dir=$3 k bits=() hold ramp
     for k in 3 2 1 0; do
@@ -125,8 +128,10 @@ Vband2  band2  0  ${bits[1]}
 Vband1  band1  0  ${bits[2]}
 Vband0  band0  0  ${bits[3]}
 
+$(k=0; for node in pbias vctrl p0 n0 p1 n1 p2 n2 p3 n3 tap div_in; do k=$((k + 1)); echo "Cw$k  $node  0  {cwire*cscale}"; done)
+
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10
+.options method=trap rshunt=1e10
 .tran 1p $((hold + ramp))p 0 $max_step
 
 .control
@@ -212,51 +217,55 @@ if [ "$band" -lt 15 ]; then
     fi
 fi
 
-# ---- fit ---------------------------------------------------------------------
-# Five points across the window give a cubic f(vctrl) about mid. Its local
-# slope at the lock voltage is the fitted ring's gain there. The trim follows
-# the calibration, from the two-point secant over the middle half.
+# ---- fit ----------------------------------------------------------------------
+# A quartic through five points across the window gives f(vctrl) about mid,
+# exactly at every point. Its local slope at the lock voltage is the fitted
+# ring's gain there. The trim follows the calibration, from the two-point
+# secant over the middle half.
 others=$(echo "$fit_vctrls" | awk -v m="$vmid" '{ for (k = 1; k <= NF; k++) if ($k != m) printf "%s ", $k }')
 ring_points "$band" "$others" > fit_points.txt || exit 1
 echo "$vmid ${fmid[$band]} $(awk '{ print $2 }' "ring/b${band}_v$vmid.result")" >> fit_points.txt
 sort -n fit_points.txt -o fit_points.txt
 
-read -r fit_a0 fit_a1 fit_a2 fit_a3 v_lock slope cload < <(awk -v v0="$vmid" -v t="$target_ghz" -v lo="$vlow" -v hi="$vhigh" '
-    { x[NR] = $1 - v0; y[NR] = $2 * 1e9; c[NR] = $3 }
+# fit_ring SHIFT_HZ   prints the coefficients, lock voltage, local slope and load
+fit_ring() {
+    awk -v shift="$1" -v v0="$vmid" -v t="$target_ghz" -v lo="$vlow" -v hi="$vhigh" '
+    function f(x) { return p[0] + p[1] * x + p[2] * x ^ 2 + p[3] * x ^ 3 + p[4] * x ^ 4 - t * 1e9 }
+    { x[NR] = $1 - v0; y[NR] = $2 * 1e9 + shift; c[NR] = $3 }
     END {
         n = NR
-        for (r = 0; r < 4; r++) {
-            for (s = 0; s < 4; s++) { a[r, s] = 0; for (k = 1; k <= n; k++) a[r, s] += x[k] ^ (r + s) }
-            b[r] = 0; for (k = 1; k <= n; k++) b[r] += y[k] * x[k] ^ r
+        if (n != 5) { print "nan"; exit }
+        for (r = 0; r < n; r++) {
+            for (s = 0; s < n; s++) a[r, s] = x[r + 1] ^ s
+            b[r] = y[r + 1]
         }
-        for (p = 0; p < 4; p++)
-            for (r = p + 1; r < 4; r++) {
-                q = a[r, p] / a[p, p]
-                for (s = p; s < 4; s++) a[r, s] -= q * a[p, s]
-                b[r] -= q * b[p]
+        for (q = 0; q < n; q++)
+            for (r = q + 1; r < n; r++) {
+                m = a[r, q] / a[q, q]
+                for (s = q; s < n; s++) a[r, s] -= m * a[q, s]
+                b[r] -= m * b[q]
             }
-        for (r = 3; r >= 0; r--) {
-            s = b[r]; for (k = r + 1; k < 4; k++) s -= a[r, k] * p3[k]
-            p3[r] = s / a[r, r]
+        for (r = n - 1; r >= 0; r--) {
+            s = b[r]; for (k = r + 1; k < n; k++) s -= a[r, k] * p[k]
+            p[r] = s / a[r, r]
         }
-        # bisection for the lock voltage inside the window
-        xl = lo - v0; xh = hi - v0
-        fl = p3[0] + p3[1] * xl + p3[2] * xl ^ 2 + p3[3] * xl ^ 3 - t * 1e9
-        fh = p3[0] + p3[1] * xh + p3[2] * xh ^ 2 + p3[3] * xh ^ 3 - t * 1e9
-        if (fl * fh > 0) { print "nan"; exit }
+        # lock voltage by bisection inside the window
+        xl = lo - v0; xh = hi - v0; fl = f(xl)
+        if (fl * f(xh) > 0) { print "nan"; exit }
         for (k = 0; k < 60; k++) {
             xm = (xl + xh) / 2
-            fm = p3[0] + p3[1] * xm + p3[2] * xm ^ 2 + p3[3] * xm ^ 3 - t * 1e9
-            if (fm * fl > 0) { xl = xm; fl = fm } else xh = xm
+            if (f(xm) * fl > 0) { xl = xm; fl = f(xm) } else xh = xm
         }
         xm = (xl + xh) / 2
-        g = p3[1] + 2 * p3[2] * xm + 3 * p3[3] * xm ^ 2
+        g = p[1] + 2 * p[2] * xm + 3 * p[3] * xm ^ 2 + 4 * p[4] * xm ^ 3
         # load on vctrl, interpolated between the nearest points
-        for (k = 1; k < n && x[k + 1] < xm; k++) ;
+        for (k = 1; k < n - 1 && x[k + 1] < xm; k++) ;
         w = (xm - x[k]) / (x[k + 1] - x[k]); if (w < 0) w = 0; if (w > 1) w = 1
-        cl = c[k] + w * (c[k + 1] - c[k])
-        printf "%.9g %.9g %.9g %.9g %.6f %.6g %.4g\n", p3[0], p3[1], p3[2], p3[3], xm + v0, g, cl
-    }' fit_points.txt)
+        printf "%.9g %.9g %.9g %.9g %.9g %.6f %.6g %.4g\n", p[0], p[1], p[2], p[3], p[4], xm + v0, g, c[k] + w * (c[k + 1] - c[k])
+    }' fit_points.txt
+}
+
+read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring 0)
 [ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "target $target_ghz GHz is outside band $band's window"
 flow=$(awk -v v="$vlow" '$1 == v { print $2 }' fit_points.txt)
 fhigh=$(awk -v v="$vhigh" '$1 == v { print $2 }' fit_points.txt)
@@ -301,6 +310,7 @@ whole_deck() {
             echo "stop when time > ${mark}n"
             echo "run"
             echo "wrdata ${name}_mark.txt $vectors"
+            echo "delete all"
             echo "resume"
         elif [ "$chunk" -gt 0 ]; then
             for ((t = chunk; t < stop; t += chunk)); do
@@ -330,12 +340,12 @@ Fitted loop at N = $ratio, band $band, trim $trim
 .include "$ring_div"
 $(bits "$trim" trim)
 .param ratio=$ratio vstart=$vstart phi0=$4
-.param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_v0=$vmid
+.param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_a4=$fit_a4 fit_v0=$vmid
 .param fit_delay=${div_delay}p fit_cload=$cload
 $reference
 .include "$fitted"
 .options method=trap rshunt=1e10
-.tran 1p ${stop}n
+.tran 1p ${stop}n 0 $max_step
 .control
 set wr_singlescale
 set wr_vecnames
@@ -353,9 +363,9 @@ EOF
 # and the excess phase grows at f(VSTART) - N*fref.
 phi0() {
     awk -v v="$1" -v td="$2" -v v0="$vmid" -v d="$div_delay" -v n="$ratio" \
-        -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" 'BEGIN {
+        -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" 'BEGIN {
         x = v - v0
-        df = a0 + a1 * x + a2 * x ^ 2 + a3 * x ^ 3 - n * 250e6
+        df = a0 + a1 * x + a2 * x ^ 2 + a3 * x ^ 3 + a4 * x ^ 4 - n * 250e6
         printf "%.9g\n", -n * 250e6 * (td - d) * 1e-12 - df * td * 1e-12
     }'
 }
@@ -369,10 +379,34 @@ run_deck() {
     progress "$name done, $(cpu_seconds "$name.log") CPU-s"
 }
 
+# ---- calibration run ---------------------------------------------------------
+# The whole loop with its pump off runs at the fitted lock voltage. vctrl dips
+# by about 25 mV as the ring starts, since the varactors take charge, and
+# recovers through R3 in about 2 ns. The ring's frequency from 4 to 9 ns at the
+# mean vctrl there shifts the fit, so that the fitted ring passes through the
+# transistor ring inside the loop, and gives the divider's delay.
+quiet_ref='Vref ref_src 0 0'
+v_fit=$v_lock
+whole_deck calibrate "$v_fit" 0 9 "$quiet_ref" "v(clk_i) v(clk_div) v(xdut.vctrl)"
+run_deck calibrate
+read -r f_loop v_loop < <(
+    { edges calibrate.txt 'v(clk_i)' | awk '{ print "e", $1 }'
+      awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xdut.vctrl)") c = i; next } { print "w", $1, $c }' calibrate.txt; } |
+    awk '$1 == "e" && $2 > 4e-9 { e[++n] = $2 } $1 == "w" && $2 > 4e-9 { if (m++) { s += ($2 - t) * (v + $3) / 2; d += $2 - t } t = $2; v = $3 }
+         END { if (n < 10 || d <= 0) exit 1; printf "%.9g %.6f\n", (n - 1) / (e[n] - e[1]), s / d }') ||
+    fail "too few ring edges in the calibration run"
+shift_hz=$(awk -v f="$f_loop" -v v="$v_loop" -v v0="$vmid" -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" \
+    'BEGIN { x = v - v0; printf "%.6g\n", f - (a0 + x * (a1 + x * (a2 + x * (a3 + x * a4)))) }')
+read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring "$shift_hz")
+[ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "target $target_ghz GHz is outside band $band's window after the calibration"
+div_delay=$({ edges calibrate.txt 'v(clk_div)' | awk '{ print "d", $1 }'; edges calibrate.txt 'v(clk_i)' | awk '{ print "i", $1 }'; } |
+    sort -k2,2g | awk '$2 > 4e-9 && $1 == "i" { t = $2 } $2 > 4e-9 && $1 == "d" && t != "" { printf "%.3f\n", ($2 - t) * 1e12; exit }')
+[ -n "$div_delay" ] || fail "no divider edge after a ring edge in the calibration run"
+progress "calibration: ring at $(awk -v f="$f_loop" 'BEGIN { printf "%.5g", f / 1e9 }') GHz at $v_loop V, fit shifted by $(awk -v s="$shift_hz" 'BEGIN { printf "%.3g", s / 1e6 }') MHz, lock at $v_lock V"
+
 # ---- run 2 pre-run -----------------------------------------------------------
 # The pump is off and the reference held low, so the divider edges are those of
 # run 2 up to its first reference edge, which is then put on the first one.
-quiet_ref='Vref ref_src 0 0'
 whole_deck prerun "$v_lock" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
 if [ "$full" -eq 1 ]; then
     whole_deck full_prerun "$vmid" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
@@ -382,8 +416,6 @@ fi
 run_deck prerun
 div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
 [ -n "$div_first" ] || fail "no divider edge in the pre-run"
-div_delay=$(edges prerun.txt 'v(clk_i)' | awk -v d="$div_first" '$1 * 1e12 < d { t = $1 * 1e12 } END { if (t == "") exit 1; printf "%.3f\n", d - t }') ||
-    fail "no ring edge before the first divider edge"
 
 # ---- runs --------------------------------------------------------------------
 # Run 2 and the fitted step run share the reference: ten cycles in lock from
@@ -486,7 +518,7 @@ if [ "$full" -eq 1 ]; then
 fi
 
 # ---- report ------------------------------------------------------------------
-logs=(ring/*/log prerun.log whole.log fitted_settle.log fitted_step.log)
+logs=(ring/*/log calibrate.log prerun.log whole.log fitted_settle.log fitted_step.log)
 [ "$full" -eq 1 ] && logs+=(full_prerun.log full.log)
 cpu=$(cpu_seconds "${logs[@]}") || fail "no analysis time in the logs"
 
@@ -510,7 +542,9 @@ echo "band_used = $band"
 echo "trim_used = $trim"
 echo "kvco_secant_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.4g", k / 1e9 }')"
 echo "kvco_local_ghz_per_v = $(awk -v k="$slope" 'BEGIN { printf "%.4g", k / 1e9 }')"
+echo "vctrl_fit_v = $v_fit"
 echo "vctrl_lock_v = $v_lock"
+echo "ring_shift_mhz = $(awk -v s="$shift_hz" 'BEGIN { printf "%.4g", s / 1e6 }')"
 echo "ring_cload_ff = $(awk -v c="$cload" 'BEGIN { printf "%.4g", c * 1e15 }')"
 echo "div_delay_ps = $div_delay"
 if [ "$full" -eq 1 ]; then

@@ -36,8 +36,8 @@ Cw7      cp       0        {cwire*cscale}
 Cw8      vctrl    0        {cwire*cscale}
 
 * ---- fitted ring and divider -------------------------------------------------
-Xring    vdd  0  vctrl  clk_div  ring_div_model  a0={fit_a0} a1={fit_a1} a2={fit_a2} a3={fit_a3}
-+        v0={fit_v0} ratio={ratio} delay={fit_delay} phi0={phi0} cload={fit_cload}
+Xring    vdd  0  vctrl  clk_div  ring_div_model  a0={fit_a0} a1={fit_a1} a2={fit_a2} a3={fit_a3} a4={fit_a4}
++        v0={fit_v0} ratio={ratio} delay={fit_delay} phi0={phi0} cload={fit_cload} swing={vdd}
 
 * ---- logic inputs ------------------------------------------------------------
 Xlog_ref 0 vddl clk_ref log_ref INVx4_ASAP7_75t_R

@@ -2,14 +2,16 @@
 * ring_div_model.sp    Fitted ring and divider, divided edge only
 * =============================================================================
 
-.subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 v0=0.35 ratio=20 fref=250e6
-+ delay=100p phi0=0 cload=50f sharp=40
+.subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 a4=0 v0=0.35 ratio=20 fref=250e6
++ delay=100p phi0=0 cload=50f sharp=40 swing=0.7
 
 * ---- excess phase ------------------------------------------------------------
 * The node holds the ring's phase in cycles beyond ratio*fref*time, so it stays
-* small over a long run. u(time) keeps the operating point at zero phase.
-Bphase   vss      phase    I = ({a0} + {a1}*(v(vctrl,vss) - {v0}) + {a2}*(v(vctrl,vss) - {v0})**2
-+                            + {a3}*(v(vctrl,vss) - {v0})**3 - {ratio}*{fref})*u(time)
+* small over a long run. u(time - 1f) keeps the operating point at zero phase,
+* since ngspice gives u(0) = 0.5.
+Bphase   vss      phase    I = ({a0} + (v(vctrl,vss) - {v0})*({a1} + (v(vctrl,vss) - {v0})*({a2}
++                            + (v(vctrl,vss) - {v0})*({a3} + (v(vctrl,vss) - {v0})*{a4})))
++                            - {ratio}*{fref})*u(time - 1f)
 Cphase   phase    vss      1
 Rphase   phase    vss      1e15
 
@@ -18,8 +20,9 @@ Cload    vctrl    vss      {cload}
 
 * ---- divided edge ------------------------------------------------------------
 * Only the divided clock is drawn, so no ring cycle limits the time step. The
-* divider delay shifts the edge as a fixed time.
-Bdiv     div_src  vss      V = v(vdd,vss)*0.5*(1 + tanh({sharp}*sin(2*pi*({fref}*(time - {delay})
+* divider delay shifts the edge as a fixed time. The swing is a parameter,
+* because v(vdd,vss) in this source left the operating point at NaN.
+Bdiv     div_src  vss      V = {swing}*0.5*(1 + tanh({sharp}*sin(2*pi*({fref}*(time - {delay})
 +                            + (v(phase) + {phi0})/{ratio}))))
 Rdiv     div_src  div      100
 

@@ -5,7 +5,8 @@
 """usage: make_plots.py RING_RUN_DIR LOOP_RUN_DIR OUT_DIR
 
 RING_RUN_DIR holds ring_table.txt from the ring bench, LOOP_RUN_DIR holds
-loop_wave.txt and loop_edges.txt from the loop bench, both at one corner.
+loop_wave.txt (run 1) and step_corrections.txt (runs 1 and 2) from the loop
+bench, both at one corner.
 """
 
 import subprocess
@@ -94,9 +95,33 @@ def lock(run, out, corner):
     bottom.set_ylabel("DIV - REF (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(linewidth=0.3)
-    top.set_title(f"Lock transient, N = 20, {corner['name']} (schematic, loop bench)", fontsize=9)
+    top.set_title(f"Lock transient, N = 20, {corner['name']} (loop bench run 1: transistor pump and filter, "
+                  "fitted ring)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / f"lock_{corner['name']}.png")
+
+
+# ---- step correction ---------------------------------------------------------
+def step(run, out, corner):
+    table = run / "step_corrections.txt"
+    if not table.is_file():
+        fail(f"missing {table}")
+    rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != 3 for row in rows):
+        fail(f"{table}: cannot read")
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    axes.plot([row[0] for row in rows], [row[1] for row in rows], marker="o", markersize=3, linewidth=1.0,
+              label="whole transistor loop (run 2)")
+    axes.plot([row[0] for row in rows], [row[2] for row in rows], marker="s", markersize=3, linewidth=1.0,
+              label="fitted ring and divider (run 1)")
+    axes.set_xlabel("reference cycle after the step")
+    axes.set_ylabel("correction (ps)")
+    axes.set_title(f"Correction of a 20 ps reference step, N = 20, {corner['name']} (schematic, loop bench)",
+                   fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / f"step_{corner['name']}.png")
 
 
 def header_vdd(run):
@@ -119,6 +144,7 @@ def main():
     corner = {"name": ring.name, "vdd": header_vdd(ring), "ref": "ref", "div": "div"}
     tuning(ring, out, corner)
     lock(loop, out, corner)
+    step(loop, out, corner)
 
 
 if __name__ == "__main__":
