@@ -408,14 +408,25 @@ progress "calibration: ring at $(awk -v f="$f_loop" 'BEGIN { printf "%.5g", f / 
 # The pump is off and the reference held low, so the divider edges are those of
 # run 2 up to its first reference edge, which is then put on the first one.
 whole_deck prerun "$v_lock" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
-if [ "$full" -eq 1 ]; then
-    whole_deck full_prerun "$vmid" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
-    run_deck full_prerun &
-    full_pid=$!
-fi
 run_deck prerun
 div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
 [ -n "$div_first" ] || fail "no divider edge in the pre-run"
+
+# ---- full run ----------------------------------------------------------------
+# The whole transistor loop from the preset vctrl with DIV 200 ps early, as
+# run 1. It is the longest run, so it starts first and runs beside the others.
+if [ "$full" -eq 1 ]; then
+    whole_deck full_prerun "$vmid" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+    run_deck full_prerun
+    full_div=$(edges full_prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
+    [ -n "$full_div" ] || fail "no divider edge in the full pre-run"
+    full_cycles=$(awk -v t="${full_stop%n}" 'BEGIN { printf "%d", t / 4 }')
+    whole_deck full "$vmid" 1 "${full_stop%n}" \
+        "$(reference_pwl "$(awk -v d="$full_div" -v e="$phase_error" 'BEGIN { print d + e }')" "$full_cycles" 0 0)" \
+        "v(clk_ref) v(clk_div) v(xdut.vctrl) v(xdut.xlf.zero) v(clk_i) i(vdd)" 50
+    run_deck full &
+    full_pid=$!
+fi
 
 # ---- runs --------------------------------------------------------------------
 # Run 2 and the fitted step run share the reference: ten cycles in lock from
@@ -449,16 +460,7 @@ else
     run_deck fitted_step
 fi
 
-# ---- full run ----------------------------------------------------------------
-if [ "$full" -eq 1 ]; then
-    wait "$full_pid" || exit 1
-    full_div=$(edges full_prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
-    [ -n "$full_div" ] || fail "no divider edge in the full pre-run"
-    full_cycles=$(awk -v t="${full_stop%n}" 'BEGIN { printf "%d", t / 4 }')
-    whole_deck full "$vmid" 1 "${full_stop%n}" "$(reference_pwl "$(awk -v d="$full_div" -v e="$phase_error" 'BEGIN { print d + e }')" "$full_cycles" 0 0)" \
-        "v(clk_ref) v(clk_div) v(xdut.vctrl) v(xdut.xlf.zero) v(clk_i) i(vdd)" 50
-    run_deck full
-fi
+[ "$full" -eq 1 ] && { wait "$full_pid" || exit 1; }
 
 # ---- run 1 figures -----------------------------------------------------------
 awk 'NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; print "time vctrl zero ref div"; next }
