@@ -5,20 +5,10 @@
 
 set -u
 
-here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-root=$(cd "$here/../.." && pwd)
-measure=$root/build/model/bobriq-measure
-
-fail() { echo "behavioural loop: $*" >&2; exit 1; }
-
-# ---- environment -------------------------------------------------------------
-for var in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD; do
-    [ -n "${!var:-}" ] || fail "$var is not set"
-done
-[ -x "$measure" ] || fail "missing $measure (build model/ first)"
-command -v ngspice >/dev/null || fail "ngspice not found"
-mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" || fail "cannot enter $SIGNOFF_DIR"
-printf 'osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\nset ng_nomodcheck\n' > .spiceinit
+bench_name="behavioural loop"
+source "$(dirname "${BASH_SOURCE[0]}")/../common.sh"
+here=$bench_here/behavioural
+bench_start
 
 # ---- settings ----------------------------------------------------------------
 f0=${LOOP_F0:-5e9}
@@ -60,10 +50,10 @@ rusage everything
 DECK
 rm -f model.txt
 ngspice -b model.sp > model.log 2>&1 || fail "ngspice exit status $?"
-err=$(grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal' model.log) && fail "$err"
+err=$(log_error model.log) && fail "$err"
 [ -s model.txt ] || fail "no waveform written"
 
 # ---- figures -----------------------------------------------------------------
 "$measure" lock model.txt --ref 'v(ref)' --div 'v(div)' --level "$level" --period 4n --cycles 10 ||
     fail "lock measure failed"
-awk '/Total analysis time \(seconds\)/ { printf "cpu_s = %.1f\n", $NF }' model.log
+echo "cpu_s = $(cpu_seconds model.log)"
