@@ -36,7 +36,7 @@ gain_target=13500            # Icp*Kvco/N in A*Hz/V, 150 uA x 90 MHz/V
 unit_current=16.5e-6
 phase_error=200              # ps, run 1 and the full run
 ref_step=20                  # ps, reference step of the step runs
-settle_cycles=${LOOP_SETTLE_CYCLES:-120}
+settle_cycles=${LOOP_SETTLE_CYCLES:-100}
 lock_cycles=10
 step_cycles=10
 full_stop=${LOOP_TSTOP:-500n}
@@ -405,9 +405,10 @@ div_delay=$({ edges calibrate.txt 'v(clk_div)' | awk '{ print "d", $1 }'; edges 
 progress "calibration: ring at $(awk -v f="$f_loop" 'BEGIN { printf "%.5g", f / 1e9 }') GHz at $v_loop V, fit shifted by $(awk -v s="$shift_hz" 'BEGIN { printf "%.3g", s / 1e6 }') MHz, lock at $v_lock V"
 
 # ---- run 2 pre-run -----------------------------------------------------------
-# The pump is off and the reference held low, so the divider edges are those of
-# run 2 up to its first reference edge, which is then put on the first one.
-whole_deck prerun "$v_lock" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+# The reference is held low, so the divider edges are those of run 2 up to its
+# first reference edge, which is then put on the first one. The pump is on as
+# in run 2, because with it off the first edge came 23 ps later at tt.
+whole_deck prerun "$v_lock" 1 5 "$quiet_ref" "v(clk_i) v(clk_div)"
 run_deck prerun
 div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
 [ -n "$div_first" ] || fail "no divider edge in the pre-run"
@@ -416,7 +417,7 @@ div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", 
 # The whole transistor loop from the preset vctrl with DIV 200 ps early, as
 # run 1. It is the longest run, so it starts first and runs beside the others.
 if [ "$full" -eq 1 ]; then
-    whole_deck full_prerun "$vmid" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+    whole_deck full_prerun "$vmid" 1 5 "$quiet_ref" "v(clk_i) v(clk_div)"
     run_deck full_prerun
     full_div=$(edges full_prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
     [ -n "$full_div" ] || fail "no divider edge in the full pre-run"
