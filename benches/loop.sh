@@ -406,9 +406,9 @@ progress "calibration: ring at $(awk -v f="$f_loop" 'BEGIN { printf "%.5g", f / 
 
 # ---- run 2 pre-run -----------------------------------------------------------
 # The reference is held low, so the divider edges are those of run 2 up to its
-# first reference edge, which is then put on the first one. The pump is on as
-# in run 2, because with it off the first edge came 23 ps later at tt.
-whole_deck prerun "$v_lock" 1 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+# first reference edge, which is then put on the first one. DIV-REF then
+# starts at minus the reference buffer's delay (about 23 ps at tt).
+whole_deck prerun "$v_lock" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
 run_deck prerun
 div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
 [ -n "$div_first" ] || fail "no divider edge in the pre-run"
@@ -417,7 +417,7 @@ div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", 
 # The whole transistor loop from the preset vctrl with DIV 200 ps early, as
 # run 1. It is the longest run, so it starts first and runs beside the others.
 if [ "$full" -eq 1 ]; then
-    whole_deck full_prerun "$vmid" 1 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+    whole_deck full_prerun "$vmid" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
     run_deck full_prerun
     full_div=$(edges full_prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
     [ -n "$full_div" ] || fail "no divider edge in the full pre-run"
