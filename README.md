@@ -56,7 +56,7 @@ The tuning curves of all 16 bands and the lock transient at tt are in doc/plots,
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the closed transistor loop at the typical corner with N = 20, and draws the plots in doc/plots. The second runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores and takes about 15 minutes on an 8-core machine. A line is printed as each simulation ends, with its CPU time. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
@@ -72,7 +72,7 @@ The project needs the tools below. ngspice must be version 45 or newer, with the
 | cmake, g++ | The measurement tool in model/ |
 | python3 with matplotlib | The plots (installed into build/venv by `make plots`) |
 
-Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`.
+Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. `make loop CORNER=tt N=20 FULL=1` adds the whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner.
 
 ## Sign-off
 

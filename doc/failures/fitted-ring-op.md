@@ -1,0 +1,8 @@
+# Fitted ring operating point
+
+The first runs of the fitted loop (transistor refbuf, PFD, pump, filter and bias around ring_div_model.sp) stopped at the operating point, at tt and at ff, with every node voltage NaN after gmin and source stepping. Two faults of the model were found in scratch decks at tt.
+
+- ngspice gives u(0) = 0.5, so the integrator current was half on at the operating point and the 1e15 Ohm leak put the phase node at 5e22 V. The current is now multiplied by u(time - 1f), which is 0 at the operating point and costs 1e-7 of a cycle.
+- The divided edge was drawn as v(vdd,vss) times a tanh of a sine. With that factor the operating point ended in NaN, and with the constant 0.7 it converged. The swing is now a parameter set to vdd.
+
+With both changes the operating point converges by source stepping. The same u(time) factor in ring_model.sp of the first behavioural loop also gives half the current at the operating point, which is harmless there because its current is zero at the start voltage.
