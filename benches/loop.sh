@@ -2,12 +2,6 @@
 # =============================================================================
 # loop.sh    Loop lock, static phase and step response in two runs
 # =============================================================================
-# Run 1 is the transistor refbuf, PFD, pump, filter and bias around a ring and
-# divider fitted at this corner, and gives lock_pp_ps. Run 2 is the whole
-# transistor loop started in lock, and gives static_phase_ps, spur_dbc,
-# power_mw and loop.miscounts. A 20 ps reference step in both gives
-# loop.correction_err_pct. LOOP_FULL=1 adds the whole transistor loop settling
-# from 200 ps of error, whose figures start with full_.
 
 set -u
 
@@ -43,9 +37,10 @@ full_stop=${LOOP_TSTOP:-500n}
 [[ $settle_cycles =~ ^[0-9]+$ ]] && [ "$settle_cycles" -ge 20 ] || fail "LOOP_SETTLE_CYCLES must be 20 or more"
 [[ $full_stop =~ ^[0-9]+n$ ]] || fail "LOOP_TSTOP must be whole nanoseconds, as 500n"
 
-# Every transistor run and every ring point of the fit uses this maximum step,
-# because the ring's frequency depends on it (0.09 % between 2 and 4 ps, which
-# is 3.6 ps of edge error a reference cycle).
+# Every run and every ring point of the fit uses this maximum step, because the
+# ring's frequency depends on it (0.09 % between 2 and 4 ps, which is 3.6 ps of
+# edge error a reference cycle). The fitted runs need it as well, since the
+# transistor PFD stops on a timestep error at its input edges with 8 ps.
 max_step=4p
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
