@@ -3,7 +3,7 @@
 # loop.sh    Loop lock, static phase and step response in two runs
 # =============================================================================
 
-set -u
+set -u -o pipefail
 
 bench_name=loop
 source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
@@ -435,8 +435,8 @@ whole_deck whole "$v_lock" 1 "$step_stop" "$(reference_pwl "$div_first" "$count"
     "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)" 0 "$step_mark"
 
 # The fitted DIV is low from the start and rises first at 1.2 ns, as the
-# transistor divider does. With it high at the operating point, the PFD at ss
-# started with DN set and pulled vctrl down by 90 mV before the first edge.
+# transistor divider does. With it high at the operating point, the pump at ss
+# pulled vctrl down by 90 mV before the first reference edge.
 fitted_first=1200
 fitted_deck fitted_step "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
     "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
