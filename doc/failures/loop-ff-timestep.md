@@ -18,6 +18,6 @@ The whole transistor loop at ff (0.735 V, -40 C, band 10, trim 2, pump off) stop
 | ff model cards at 25 C | stops at 0.31 ns |
 | tt model cards at -40 C | runs its 2 ns |
 
-The fault follows the ff model cards, not the temperature, the reference edge, the PFD or the extracted kit cells. The ring points of the loop bench's fit fail the same way at ff: the ring with its buffers, divider and bias (ring_dut.sp with the top's wire loads, no pump or PFD) stopped at 0.03 to 0.61 ns in bands 0, 1, 2, 4 and 8 at vctrl 0.3675 V, each naming nbias. The ring bench meets this limit with xmu=0.4 and a 2 ps step at ff (ring-timestep-collapse.md), which would double the cost of every loop run at ff. The cause inside the ring is not found yet, and the loop rows at ff stay open until the reworked ring is merged and run at 4 ps.
+The fault follows the ff model cards, not the temperature, the reference edge, the PFD or the extracted kit cells. The ring points of the loop bench's fit fail the same way at ff: the ring with its buffers, divider and bias (ring_dut.sp with the top's wire loads, no pump or PFD) stopped at 0.03 to 0.61 ns in bands 0, 1, 2, 4 and 8 at vctrl 0.3675 V, each naming nbias. The ring bench meets this limit with xmu=0.4 and a 2 ps step at ff (see the failure note "Ring transients stopped with a timestep error"), which would double the cost of every loop run at ff. The cause inside the ring is not found yet, and the loop rows at ff stay open until the reworked ring is merged and run at 4 ps.
 
 A related limit was found at tt. The fitted loop of the loop bench (transistor refbuf, PFD, pump, filter and bias, fitted ring) stops at an edge of the PFD's inputs with a maximum step of 8 ps or more, with or without the pump, and runs with 4 ps. Run 1 of the loop bench therefore keeps the 4 ps maximum step of the whole loop, although its ring gives only the divided edge.
