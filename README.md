@@ -56,7 +56,7 @@ The tuning curves of all 16 bands and the lock transient at tt are in doc/plots,
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores and takes about 15 minutes on an 8-core machine. A line is printed as each simulation ends, with its CPU time. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length, about 15 minutes at tt on a shared 8-core machine when run alone with two simulations at a time. A line is printed as each simulation ends, with its CPU time. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
