@@ -2,11 +2,13 @@
 # =============================================================================
 # results.py    Result tables for README and datasheet from a run
 # =============================================================================
-"""usage: results.py RUN_DIR RUN_NAME FILE...
+"""usage: results.py RUN_DIR RUN_NAME [--full CORNER=DIR NAME]... FILE...
 
 RUN_DIR is the signoff output folder of a whole run (build/signoff/bobriq).
-Each FILE has its tables rewritten between the marker lines
-'<!-- results: rows -->' or '<!-- results: benches -->' and '<!-- end -->'.
+Each FILE has its tables rewritten between a marker line
+'<!-- results: TABLE -->' and '<!-- end -->', for the tables named in TABLES.
+--full names the folder and run of a whole-transistor loop run at a corner
+(make loop FULL=1).
 """
 
 import csv
@@ -131,6 +133,83 @@ def benches():
     return names
 
 
+# ---- bench figures -------------------------------------------------------------
+# Each table lists figures that a bench prints beside its judged rows.
+FIGURES = {
+    "ring": ("ring", "the ring bench", [
+        ("f_low_ghz", "Slowest band at the window bottom (GHz)"),
+        ("f_high_ghz", "Fastest band at the window top (GHz)"),
+        ("overlap_min_pct", "Least band overlap (% of step)"),
+        ("slope_error_pct", "Worst local slope against the secant (%)"),
+        ("half_slope_ratio", "Lower-half over upper-half mean slope"),
+        ("kvco_mid_ghz_per_v", "Secant slope of the 5.0 GHz band (GHz/V)"),
+        ("vctrl_load_ff", "Ring load on vctrl at mid window (fF)"),
+        ("ring_supply_ua", "Ring supply current (uA)"),
+    ]),
+    "loop": ("loop", "the loop bench", [
+        ("band_used", "Band"),
+        ("trim_used", "Trim"),
+        ("kvco_local_ghz_per_v", "Local ring slope at lock (GHz/V)"),
+        ("lock_pp_ps", "Run 1: edge error peak to peak, last ten cycles (ps)"),
+        ("run1_cycles", "Run 1: reference cycles"),
+        ("static_phase_ps", "Run 2: static phase error (ps)"),
+        ("spur_dbc", "Run 2: reference spur (dBc)"),
+        ("power_mw", "Run 2: supply power of the analog blocks (mW)"),
+        ("miscounts", "Run 2: miscounted divider periods"),
+        ("run2_periods", "Run 2: divider periods checked"),
+        ("correction_err_pct", "Step correction, run 2 against run 1 (%)"),
+    ]),
+    "model": ("model", "the model bench", [
+        ("bw_min_mhz", "Least open-loop bandwidth (MHz)"),
+        ("bw_max_mhz", "Greatest open-loop bandwidth (MHz)"),
+        ("pm_min_deg", "Least phase margin (deg)"),
+        ("bw3db_min_mhz", "Least closed-loop -3 dB bandwidth (MHz)"),
+        ("bw3db_max_mhz", "Greatest closed-loop -3 dB bandwidth (MHz)"),
+        ("peaking_max_db", "Greatest closed-loop peaking (dB)"),
+        ("coldstart_us", "Cold start, worst ratio (us)"),
+        ("coldstart_band_move_us", "Cold start with the band moved in step 3 (us)"),
+        ("pfd_reset_ps", "PFD reset pulse (ps)"),
+        ("pfd_deadzone_ps", "PFD and pump dead zone (ps)"),
+        ("div_delay_ps", "Divider delay (ps)"),
+    ]),
+    "noise": ("noise", "the noise bench", [
+        ("ring_isf_rms", "ISF rms from the waveform"),
+        ("ring_isf_rms_kicks", "ISF rms from the charge kicks"),
+        ("ring_isf_dc", "ISF dc term from the waveform"),
+        ("ring_pn_1mhz_dbc", "Ring phase noise at 1 MHz (dBc/Hz)"),
+        ("ring_fom_db", "Ring figure of merit (dB)"),
+        ("ring_jitter_ps", "Ring term of the integrated jitter (ps)"),
+    ]),
+}
+
+
+def figures_table(run, name, key):
+    bench, label, wanted = FIGURES[key]
+    printed = {corner: figures(run / "spec" / bench / corner / "command.log") for corner in CORNERS}
+    lines = [f"The table below gives figures of {label} from {name}. A blank cell is a figure that the "
+             "bench did not print at that corner.", "",
+             "| Figure | tt | ss | ff |", "|---|---|---|---|"]
+    for figure, text in wanted:
+        lines.append(f"| {text} | " + " | ".join(printed[corner].get(figure, "") for corner in CORNERS) + " |")
+    return lines
+
+
+def full_table(runs):
+    lines = ["The table below gives each whole-transistor loop run from 200 ps of phase error, one at each "
+             "corner, with the run that made it. Every figure is from the schematic.", "",
+             "| Corner | Run | Edge error pp, last ten cycles (ps) | Static phase (ps) | Run 1 from the same start (ps pp) |",
+             "|---|---|---|---|---|"]
+    for corner, (folder, name) in runs.items():
+        log = Path(folder) / "spec" / "loop" / corner / "command.log"
+        printed = figures(log)
+        if not printed:
+            lines.append(f"| {corner} | {name} | stopped, see its log | | |")
+            continue
+        lines.append(f"| {corner} | {name} | {printed.get('full_lock_pp_ps', '')} | "
+                     f"{printed.get('full_static_phase_ps', '')} | {printed.get('lock_pp_ps', '')} |")
+    return lines
+
+
 def rewrite(path, tables):
     text = path.read_text()
     for marker, lines in tables.items():
@@ -145,8 +224,21 @@ def main():
     if len(sys.argv) < 4:
         fail(__doc__.strip().splitlines()[0])
     run, name = Path(sys.argv[1]), sys.argv[2]
+    rest, full = sys.argv[3:], {}
+    while rest and rest[0] == "--full":
+        if len(rest) < 3 or "=" not in rest[1]:
+            fail("--full takes CORNER=DIR and a run name")
+        corner, folder = rest[1].split("=", 1)
+        full[corner] = (folder, rest[2])
+        rest = rest[3:]
+    if not rest:
+        fail("no file to rewrite")
     tables = {"rows": rows_table(run, name), "benches": benches_table(run, name)}
-    for path in map(Path, sys.argv[3:]):
+    for key in FIGURES:
+        tables[key] = figures_table(run, name, key)
+    if full:
+        tables["full"] = full_table(full)
+    for path in map(Path, rest):
         rewrite(path, tables)
 
 

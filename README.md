@@ -1,6 +1,6 @@
 # BOBRIQ
 
-BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and a MOS capacitor on the control voltage. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the design is pre-layout.
+BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and by MOS capacitors on the control voltage whose tuning curve is flat over the middle half of the control window. SystemVerilog logic on the reference clock searches the band, trims the pump current from a two-point frequency count and watches lock. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the design is pre-layout. A C++17 event-driven model of the loop around the Verilated logic gives the bandwidth, phase margin and cold start.
 
 ## Block diagram
 
@@ -10,7 +10,9 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
                       │      │       │                       │        ▼
                       └──────┼───────┼────── div ◄──── divbuf ◄───────┘
                              │       │       ▲ ratio   └─► tap8 (fvco/8)
-            bias ─► cp, vco header
+            bias ─► cp, vco header   │       │
+                                     │       │
+         ctrl (rtl/, on clk_ref) ────┴───────┴──► band, trim, ratio, preset, cp_en, lock
 ```
 
 ## Results
@@ -69,14 +71,17 @@ The project needs the tools below. ngspice must be version 45 or newer, with the
 |---|---|
 | signoff | The project's sign-off. `signoff run signoff/bobriq.toml` runs every bench at the typical, slow and fast corners and holds each figure to its limit. Only a last line of SIGNOFF PASS is signed off. |
 | ngspice 45 | Every circuit simulation |
-| cmake, g++ | The measurement tool in model/ |
+| cmake, g++ | The measurement tool and the loop model in model/ |
+| Verilator 5 | The logic inside the loop model |
+| Icarus Verilog | The logic's reset test |
+| Yosys with read_slang | The logic's latch check |
 | python3 with matplotlib | The plots (installed into build/venv by `make plots`) |
 
 Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. `make loop CORNER=tt N=20 FULL=1` adds the whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner.
 
 ## Sign-off
 
-.ci/run builds the measurement tool, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited.
+.ci/run installs Verilator and Icarus, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited.
 
 ## Layout
 
@@ -84,7 +89,9 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 |---|---|
 | spice/ | One block a file, as hand-written subcircuits |
 | benches/ | Bench scripts and decks; benches/behavioural holds the behavioural ring, divider, PFD and pump |
-| model/ | The C++17 measurement code and its tests |
+| rtl/ | The calibration and lock logic, one SystemVerilog module a file |
+| tb/ | The Icarus reset and sequencer testbenches and the Yosys latch check |
+| model/ | The C++17 measurement code, the loop model and their tests |
 | signoff/ | The sign-off configuration, the locked limits copy and the pending list |
 | doc/ | The datasheet, the design review, design failures and plots |
-| tests/cases | Test inputs written by the project |
+| tests/cases | Test inputs written by the project, among them the tt characterisation of the logic bench |
