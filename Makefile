@@ -10,7 +10,7 @@ FULL   ?= 0
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring divider loop char plots signoff clean
+.PHONY: all model check ring divider loop noise char plots signoff clean
 
 all: model
 
@@ -33,6 +33,14 @@ divider: model
 # of CPU at one corner.
 loop: model
 	LOOP_FULL=$(FULL) $(SIM) loop --corner $(CORNER)
+
+# The noise bench has no row of its own yet, so the sign-off run skips it. Each
+# corner's log is kept under build/noise_runs for the datasheet.
+noise: model
+	$(SIM) noise --corner $(CORNER)
+	mkdir -p build/noise_runs/spec/noise
+	rm -rf build/noise_runs/spec/noise/$(CORNER)
+	cp -r build/signoff/bobriq.sim.noise/spec/noise/$(CORNER) build/noise_runs/spec/noise/
 
 # ---- characterisation file for the logic bench -------------------------------
 # The bench writes its file before the model runs, so the file is copied even

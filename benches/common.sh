@@ -8,7 +8,19 @@ bench_root=$(cd "$bench_here/.." && pwd)
 measure=$bench_root/build/model/bobriq-measure
 osdi=${PDK_ROOT:-}/asap7/models/osdi/bsimcmg.osdi
 
-fail() { echo "${bench_name:-bench}: $*" >&2; exit 1; }
+# A bench that stops still prints the CPU time that it spent, from its main
+# shell only, so that the cost of a failed run is counted too.
+fail() {
+    local spent
+    if [ -n "${SIGNOFF_DIR:-}" ] && [ "$BASHPID" = "$$" ] &&
+        spent=$(find "$SIGNOFF_DIR" -type f -name '*log*' -exec cat {} + 2>/dev/null |
+                awk '/Total analysis time \(seconds\)/ { s += $NF; n++ } END { if (n) printf "%.1f", s }') &&
+        [ -n "$spent" ]; then
+        echo "cpu_s = $spent"
+    fi
+    echo "${bench_name:-bench}: $*" >&2
+    exit 1
+}
 
 # ---- environment -------------------------------------------------------------
 # require_env VAR...   every variable set and non-empty

@@ -30,9 +30,9 @@ gain_target=13500            # Icp*Kvco/N in A*Hz/V, 150 uA x 90 MHz/V
 unit_current=16.5e-6
 phase_error=200              # ps, run 1 and the full run
 ref_step=20                  # ps, reference step of the step runs
-settle_cycles=${LOOP_SETTLE_CYCLES:-100}
+settle_cycles=${LOOP_SETTLE_CYCLES:-130}
 lock_cycles=10
-step_cycles=10
+step_cycles=9
 full_stop=${LOOP_TSTOP:-500n}
 [[ $settle_cycles =~ ^[0-9]+$ ]] && [ "$settle_cycles" -ge 20 ] || fail "LOOP_SETTLE_CYCLES must be 20 or more"
 [[ $full_stop =~ ^[0-9]+n$ ]] || fail "LOOP_TSTOP must be whole nanoseconds, as 500n"
@@ -425,12 +425,15 @@ if [ "$full" -eq 1 ]; then
 fi
 
 # ---- runs --------------------------------------------------------------------
-# Run 2 and the fitted step run share the reference: ten cycles in lock from
-# an edge on the first DIV edge, then ten with every edge 20 ps later.
-step_at=$((lock_cycles + 1))
-count=$((lock_cycles + step_cycles))
+# Run 2 and the fitted step run share the reference: eleven cycles in lock
+# from an edge on the first DIV edge, then nine with every edge 20 ps later.
+# The first edge can come within 1 ns of the start, where the lock measure has
+# no half period of record before it, so the ten cycles in lock are the last
+# ten before the step.
+step_at=$((lock_cycles + 2))
+count=$((lock_cycles + 1 + step_cycles))
 step_stop=$(awk -v f="$div_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
-step_mark=$(awk -v f="$div_first" -v n="$step_at" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 - 1 }')
+step_mark=$(awk -v f="$div_first" -v n="$step_at" 'BEGIN { printf "%d", int(f / 1000) + (n - 1) * 4 }')
 whole_deck whole "$v_lock" 1 "$step_stop" "$(reference_pwl "$div_first" "$count" "$step_at" "$ref_step")" \
     "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)" 0 "$step_mark"
 

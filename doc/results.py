@@ -2,13 +2,14 @@
 # =============================================================================
 # results.py    Result tables for README and datasheet from a run
 # =============================================================================
-"""usage: results.py RUN_DIR RUN_NAME [--full CORNER=DIR NAME]... FILE...
+"""usage: results.py RUN_DIR RUN_NAME [--full CORNER=DIR NAME]... [--bench BENCH=DIR NAME]... FILE...
 
 RUN_DIR is the signoff output folder of a whole run (build/signoff/bobriq).
 Each FILE has its tables rewritten between a marker line
 '<!-- results: TABLE -->' and '<!-- end -->', for the tables named in TABLES.
 --full names the folder and run of a whole-transistor loop run at a corner
-(make loop FULL=1).
+(make loop FULL=1). --bench takes a bench's figure table from another folder
+and run, for a bench that the whole run does not run (make noise).
 """
 
 import csv
@@ -200,7 +201,7 @@ def full_table(runs):
              "| Corner | Run | Edge error pp, last ten cycles (ps) | Static phase (ps) | Run 1 from the same start (ps pp) |",
              "|---|---|---|---|---|"]
     for corner, (folder, name) in runs.items():
-        log = Path(folder) / "spec" / "loop" / corner / "command.log"
+        log = folder / "spec" / "loop" / corner / "command.log"
         printed = figures(log)
         if not printed:
             lines.append(f"| {corner} | {name} | stopped, see its log | | |")
@@ -224,18 +225,19 @@ def main():
     if len(sys.argv) < 4:
         fail(__doc__.strip().splitlines()[0])
     run, name = Path(sys.argv[1]), sys.argv[2]
-    rest, full = sys.argv[3:], {}
-    while rest and rest[0] == "--full":
+    rest, full, other = sys.argv[3:], {}, {}
+    while rest and rest[0] in ("--full", "--bench"):
         if len(rest) < 3 or "=" not in rest[1]:
-            fail("--full takes CORNER=DIR and a run name")
-        corner, folder = rest[1].split("=", 1)
-        full[corner] = (folder, rest[2])
+            fail(f"{rest[0]} takes KEY=DIR and a run name")
+        key, folder = rest[1].split("=", 1)
+        (full if rest[0] == "--full" else other)[key] = (Path(folder), rest[2])
         rest = rest[3:]
     if not rest:
         fail("no file to rewrite")
     tables = {"rows": rows_table(run, name), "benches": benches_table(run, name)}
     for key in FIGURES:
-        tables[key] = figures_table(run, name, key)
+        folder, label = other.get(key, (run, name))
+        tables[key] = figures_table(folder, label, key)
     if full:
         tables["full"] = full_table(full)
     for path in map(Path, rest):
