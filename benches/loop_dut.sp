@@ -49,6 +49,20 @@ Xlog_ref 0 vddl clk_ref log_ref INVx4_ASAP7_75t_R
 Xlog_div 0 vddl clk_div log_div INVx4_ASAP7_75t_R
 Xlog_tap 0 vddl clk_tap log_tap INVx4_ASAP7_75t_R
 
+* ---- loads of the input cells ------------------------------------------------
+* The kit cells carry no junction areas, so an open output has a pole well
+* under a picosecond. The trapezoidal rule rings on it at a 4 ps step, and at ff
+* the ringing stops the run on a timestep error at the next clock edge. Each
+* output therefore carries its next stage, one INVx4 input (2.3 fF in the kit's
+* Liberty at tt).
+Cls_i    ser_i    0        {2.3f*cscale}
+Cls_q    ser_q    0        {2.3f*cscale}
+Cls_ib   ser_ib   0        {2.3f*cscale}
+Cls_qb   ser_qb   0        {2.3f*cscale}
+Cll_ref  log_ref  0        {2.3f*cscale}
+Cll_div  log_div  0        {2.3f*cscale}
+Cll_tap  log_tap  0        {2.3f*cscale}
+
 * ---- start state -------------------------------------------------------------
 * The filter starts at vstart by .ic rather than by the preset switches, which
 * saves the 32 ns preset phase in every run. The ring nodes are held in a

@@ -19,6 +19,16 @@ Xser_q   0  vddl  clk_q   ser_q   INVx4_ASAP7_75t_R
 Xser_ib  0  vddl  clk_ib  ser_ib  INVx4_ASAP7_75t_R
 Xser_qb  0  vddl  clk_qb  ser_qb  INVx4_ASAP7_75t_R
 
+* The kit cells carry no junction areas, so an open output has a pole well
+* under a picosecond. The trapezoidal rule rings on it at a 4 ps step, and at ff
+* the ringing stops the run on a timestep error at the next ring edge. Each
+* output therefore carries its next stage, one INVx4 input (2.3 fF in the kit's
+* Liberty at tt).
+Cls_i    ser_i   0  {2.3f*cscale}
+Cls_q    ser_q   0  {2.3f*cscale}
+Cls_ib   ser_ib  0  {2.3f*cscale}
+Cls_qb   ser_qb  0  {2.3f*cscale}
+
 * ---- divider input -----------------------------------------------------------
 * Only divbuf and the first 2/3 cell load the tap. With p low the cell divides
 * by two as at N = 16, and its modulus input is held low, where it sits for
