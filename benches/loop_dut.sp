@@ -53,8 +53,8 @@ Xlog_tap 0 vddl clk_tap log_tap INVx4_ASAP7_75t_R
 * The kit cells carry no junction areas, so an open output has a pole well
 * under a picosecond. The trapezoidal rule rings on it at a 4 ps step, and at ff
 * the ringing stops the run on a timestep error at the next clock edge. Each
-* output therefore carries its next stage, one INVx4 input (2.3 fF in the kit's
-* Liberty at tt).
+* output therefore carries its next stage, one INVx4 input (2.3 fF in the asap7
+* platform's TT Liberty).
 Cls_i    ser_i    0        {2.3f*cscale}
 Cls_q    ser_q    0        {2.3f*cscale}
 Cls_ib   ser_ib   0        {2.3f*cscale}
