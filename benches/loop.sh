@@ -339,6 +339,10 @@ $(bits "$trim" trim)
 .param fit_delay=${div_delay}p fit_cload=$cload
 $reference
 .include "$fitted"
+* One INVx4 input on each logic input cell, as in the whole loop's deck. An open
+* output stopped run 1 at ff on a timestep error at a reference edge.
+Cll_ref  log_ref  0  {2.3f*cscale}
+Cll_div  log_div  0  {2.3f*cscale}
 .options method=trap rshunt=1e10
 .tran 1p ${stop}n 0 $max_step
 .control
