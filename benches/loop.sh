@@ -434,7 +434,9 @@ fi
 step_at=$((lock_cycles + 1))
 count=$((lock_cycles + step_cycles))
 step_stop=$(awk -v f="$div_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
-step_mark=$(awk -v f="$div_first" -v n="$step_at" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 - 1 }')
+# The mark is rounded up, because with the first DIV edge late in its
+# nanosecond (1.99 ns at ff) a truncated mark cut the last cycle in lock short.
+step_mark=$(awk -v f="$div_first" -v n="$step_at" 'BEGIN { m = f / 1000 + (n - 1) * 4 - 1; printf "%d", m == int(m) ? m : int(m) + 1 }')
 whole_deck whole "$v_lock" 1 "$step_stop" "$(reference_pwl "$div_first" "$count" "$step_at" "$ref_step")" \
     "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)" 0 "$step_mark"
 
