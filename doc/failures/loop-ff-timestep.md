@@ -1,6 +1,6 @@
 # Whole loop stops at ff with a 4 ps step
 
-The whole transistor loop at ff (0.735 V, -40 C, band 10, trim 2, pump off) stopped with "Timestep too small" within its first 0.7 ns. The node named in the log changed from run to run (ref_in, nbias), and so did the time (0.14 to 0.64 ns). The ring points of the loop bench's fit (ring_dut.sp with the top's wire loads, no pump or PFD) stopped the same way at 0.03 to 0.61 ns, each naming nbias. All runs in this note are scratch decks of the schematic, 1.5 to 6 ns long, at ff and a 4 ps maximum step unless stated.
+The whole transistor loop at ff (0.735 V, -40 C, band 10, trim 2, pump off) stopped with "Timestep too small" within its first 0.7 ns. The node named in the log changed from run to run (ref_in, nbias), and so did the time (0.14 to 0.64 ns). The ring points of the loop bench's fit (ring_dut.sp with the top's wire loads, no pump or PFD) stopped the same way at 0.03 to 0.61 ns, each naming nbias. The runs of sections 1 and 2 are scratch decks of the schematic, 1.5 to 6 ns long, at ff and a 4 ps maximum step unless stated.
 
 ## 1. Changes that did not help
 
@@ -46,13 +46,25 @@ The lone inverter shows that the open output alone is not enough, and that the s
 
 Every output of an input cell now carries its next stage, one INVx4 input, as 2.3 fF scaled by cscale (the pin capacitance of INVx4_ASAP7_75t_R in the TT Liberty of the flow's asap7 platform). The loads sit in the loop bench's device deck and in the ring deck, so the ring points of the fit and the ring bench see the same loads. No circuit of the IP, no option and no step was changed. The load moves the ring's frequency by less than 0.001 % (3.07156 and 3.07158 GHz at tt, band 10, vctrl 0.35 V, without and with it).
 
-The fitted loop's deck (loop_fitted.sp) still leaves log_ref and log_div open. A 20 ns scratch run of it at ff with a 4 ps step ran to its end, so it was left as it is.
+The fitted loop's deck left log_ref and log_div open as well. A 20 ns scratch run of it at ff, with the fit of a tt run, ran to its end, but in the first loop bench run at ff with the loads above, run 1 (fitted_settle) stopped at 69.42 ns on the rising reference edge of cycle 18, naming ref_in, after 148 CPU-s. The loop bench now adds the same two loads when it writes the fitted decks. They belong beside the cells in the fitted loop's deck, where they have not been moved yet.
 
 ## 4. Loop bench at ff
 
-The loop bench was run once at ff with the fix (`signoff sim`, two jobs). Its figures come from the schematic.
+With the loads, every transient of the loop bench at ff runs to its end at a 4 ps step. The first complete run then failed in its measure of run 2, because the mark that ends the record of the cycles in lock was truncated to whole nanoseconds. With the first divider edge at 1.99 ns, the tenth reference edge in lock lost its half period of record. The mark is now rounded up.
 
-RESULTS_PENDING
+The following table gives the figures of the last loop bench run at ff (`signoff sim`, two jobs, band 8, trim 1). They come from the schematic.
+
+| Figure | Value | Limit | Row |
+|---|---|---|---|
+| lock_pp_ps | 3.718 ps | at most 2 | missed |
+| static_phase_ps | 21.595 ps | at most 60 | met |
+| spur_dbc | -60.109 dBc | at most -35 | met |
+| power_mw | 1.2401 mW | at most 14 | met |
+| miscounts | 0 | 0 | met |
+| correction_err_pct | 6.86 % | at most 20 | met |
+| cpu_s | 1356.2 s | | |
+
+The lock figure comes from run 1 (the fitted ring around the transistor pump and filter, 100 cycles from 200 ps of error) and is an open fault of the loop at ff, not of the simulation. It was the same, 3.718 ps, in the run before the mark was fixed.
 
 ## 5. Related limit at tt
 
