@@ -237,11 +237,14 @@ table gives each finding and what covers it now.
      - The loop run at ff stopped on "timestep too small" within its first
        nanosecond.
      - Serious
-     - The stop follows the ff model cards and is not found in one node. Run
-       1 and the model do not need the whole ring at ff, and the ring bench
-       meets the limit with xmu=0.4 and a 2.5 ps step.
-     - The failure note "Whole loop stops at ff with a 4 ps step" and the loop
-       rows at ff, which stay on the pending list while run 2 stops.
+     - The outputs of the kit inverters that stand for the serializer and
+       logic inputs were left open. The kit cells carry no junction areas, so
+       each open output had a pole well under a picosecond, on which the
+       trapezoidal rule rang at a 4 ps step until an edge of the ring or the
+       reference stopped the run. Each output now carries its next stage, one
+       INVx4 input, and no step or option was changed.
+     - The failure note "Whole loop stops at ff with a 4 ps step" with its
+       evidence, and the loop rows at ff, which the loop bench now measures.
    * - DR20
      - A band move in step 3 without its 8 settling cycles, and a RATIO write
        late after reset, push the cold start past 3 us.

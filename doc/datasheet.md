@@ -128,4 +128,4 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 ## 11. Open items
 
-Every row that is not met or not built yet is listed in signoff/pending with its reason. In particular, the mismatch run of the ring (I/Q spacing), the whole jitter estimate, the comparison of the model with the transistors (agree bench), the logic's OpenROAD flow, the planted faults and the corner crossings are not built yet. The whole transistor loop stops on "timestep too small" at ff with a 4 ps step, so the loop rows there have no figure (the failure note "Whole loop stops at ff with a 4 ps step").
+Every row that is not met or not built yet is listed in signoff/pending with its reason. In particular, the mismatch run of the ring (I/Q spacing), the whole jitter estimate, the comparison of the model with the transistors (agree bench), the logic's OpenROAD flow, the planted faults and the corner crossings are not built yet.
