@@ -15,12 +15,14 @@ and run, for a bench that the whole run does not run (make noise).
 import csv
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 LIMITS = SIGNOFF / "bobriq.limits.toml"
 CONFIG = SIGNOFF / "bobriq.toml"
+MEASURE = SIGNOFF.parent / "build" / "model" / "bobriq-measure"
 VALUE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 CORNERS = ("tt", "ss", "ff")
 
@@ -201,14 +203,33 @@ def full_table(runs):
              "| Corner | Run | Edge error pp, last ten cycles (ps) | Static phase (ps) | Run 1 from the same start (ps pp) |",
              "|---|---|---|---|---|"]
     for corner, (folder, name) in runs.items():
-        log = folder / "spec" / "loop" / corner / "command.log"
-        printed = figures(log)
-        if not printed:
+        bench = folder / "spec" / "loop" / corner
+        printed = figures(bench / "command.log")
+        if "full_lock_pp_ps" not in printed:
+            printed.update(measure_full(bench))
+        if "full_lock_pp_ps" not in printed:
             lines.append(f"| {corner} | {name} | stopped, see its log | | |")
             continue
-        lines.append(f"| {corner} | {name} | {printed.get('full_lock_pp_ps', '')} | "
+        lines.append(f"| {corner} | {name} | {printed['full_lock_pp_ps']} | "
                      f"{printed.get('full_static_phase_ps', '')} | {printed.get('lock_pp_ps', '')} |")
     return lines
+
+
+# A bench that stopped after its whole run had finished printed no full_
+# figures, so they are measured here from the run's own waveform, as the bench
+# would have measured them.
+def measure_full(bench):
+    wave = bench / "full.txt"
+    vdd = {"tt": 0.70, "ss": 0.665, "ff": 0.735}[bench.name]
+    if not wave.is_file() or not MEASURE.is_file():
+        return {}
+    result = subprocess.run([str(MEASURE), "lock", str(wave), "--ref", "v(clk_ref)", "--div", "v(clk_div)",
+                             "--level", f"{vdd / 2:.4g}", "--period", "4n", "--cycles", "10"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        return {}
+    return {f"full_{key}": value for key, value in
+            (VALUE.match(line).groups() for line in result.stdout.splitlines() if VALUE.match(line))}
 
 
 def rewrite(path, tables):
