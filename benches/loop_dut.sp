@@ -66,7 +66,14 @@ Cll_tap  log_tap  0        {2.3f*cscale}
 * ---- start state -------------------------------------------------------------
 * The filter starts at vstart by .ic rather than by the preset switches, which
 * saves the 32 ns preset phase in every run. The ring nodes are held in a
-* travelling state so that the ring runs from the first step.
+* travelling state so that the ring runs from the first step. The divider cells
+* start in the state whose first output period is already N long. From the state
+* that the operating point gives, the first period at ss held 12 ring cycles,
+* which put run 2 out of lock before its cycles in lock.
 .ic v(xdut.cp)={vstart} v(xdut.xlf.zero)={vstart} v(xdut.vctrl)={vstart}
 +   v(xdut.p0)={vdd} v(xdut.p1)=0 v(xdut.p2)={vdd} v(xdut.p3)=0
 +   v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd}
++   v(xdut.xdiv.x0.ab)={vdd} v(xdut.xdiv.x0.mb)={vdd} v(xdut.xdiv.x0.xa)=0 v(xdut.xdiv.x0.ya)={vdd} v(xdut.xdiv.x0.xm)={vdd} v(xdut.xdiv.x0.ym)={vdd}
++   v(xdut.xdiv.x1.ab)={vdd} v(xdut.xdiv.x1.mb)={vdd} v(xdut.xdiv.x1.xa)=0 v(xdut.xdiv.x1.ya)={vdd} v(xdut.xdiv.x1.xm)={vdd} v(xdut.xdiv.x1.ym)={vdd}
++   v(xdut.xdiv.x2.ab)={vdd} v(xdut.xdiv.x2.mb)={vdd} v(xdut.xdiv.x2.xa)=0 v(xdut.xdiv.x2.ya)={vdd} v(xdut.xdiv.x2.xm)={vdd} v(xdut.xdiv.x2.ym)={vdd}
++   v(xdut.xdiv.x3.ab)={vdd} v(xdut.xdiv.x3.mb)={vdd} v(xdut.xdiv.x3.xa)=0 v(xdut.xdiv.x3.ya)={vdd} v(xdut.xdiv.x3.xm)={vdd} v(xdut.xdiv.x3.ym)={vdd}
