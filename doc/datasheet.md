@@ -82,6 +82,18 @@ The logic is nine SystemVerilog modules. Yosys (read_slang, generic synthesis) m
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Slowest band at the window bottom (GHz) | 2.2600 | 1.4650 | 3.3950 |
+| Fastest band at the window top (GHz) | 8.3540 | 6.1700 | 11.0480 |
+| Least band overlap (% of step) | 151.59 | 39.27 | 397.29 |
+| Worst local slope against the secant (%) | 2.69 | 5.68 | 4.10 |
+| Lower-half over upper-half mean slope | 1.104 | 1.155 | 1.078 |
+| Secant slope of the 5.0 GHz band (GHz/V) | 3.1650 | 2.7616 | 2.8805 |
+| Ring load on vctrl at mid window (fF) | 12.6 | 12.7 | 12.7 |
+| Ring supply current (uA) | 866.0 | 615.9 | 1238.3 |
 <!-- end -->
 
 The ring bench measures each point over three periods after two, with a maximum step of 1/58 of the band's mid-window period and at most 3 ps (2.5 ps at ff). Its decks leave out the top's wire loads on the ring nodes and use xmu=0.4, so they read the ring a little fast against the ring inside the loop (the failure note "Transistor loop settles slower than its behavioural fit" gives 1.9% at tt). The loop bench therefore fits its own ring from decks with the top's loads and the loop's options.
@@ -91,6 +103,21 @@ The ring bench measures each point over three periods after two, with a maximum 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Least open-loop bandwidth (MHz) | 5.53246 | 7.3539 | 4.87634 |
+| Greatest open-loop bandwidth (MHz) | 7.69354 | 9.99972 | 6.23892 |
+| Least phase margin (deg) | 59.6573 | 50.8421 | 56.1685 |
+| Least closed-loop -3 dB bandwidth (MHz) | 8.87567 | 13.4488 | 7.58503 |
+| Greatest closed-loop -3 dB bandwidth (MHz) | 13.4678 | 19.124 | 9.89046 |
+| Greatest closed-loop peaking (dB) | 1.59637 | 1.36221 | 2.4851 |
+| Cold start, worst ratio (us) | 2.564 | 2.58 | 2.552 |
+| Cold start with the band moved in step 3 (us) | 2.852 |  | 2.796 |
+| PFD reset pulse (ps) | 40.72 | 51.27 | 34.02 |
+| PFD and pump dead zone (ps) | 0 | 0 | 0 |
+| Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
 ## 7. Loop runs on transistors
@@ -98,6 +125,21 @@ The model is an event-driven C++17 simulation of the loop around the Verilated l
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band | 3 | 1 | 8 |
+| Trim | 1 | 2 | 1 |
+| Local ring slope at lock (GHz/V) | 3.107 | 2.428 | 3.154 |
+| Run 1: edge error peak to peak, last ten cycles (ps) | 0.887 | 12.747 | 0.121 |
+| Run 1: reference cycles | 130 | 130 | 130 |
+| Run 2: static phase error (ps) | 22.330 | 19.340 | 21.054 |
+| Run 2: reference spur (dBc) | -62.785 | -49.905 | -65.623 |
+| Run 2: supply power of the analog blocks (mW) | 0.92273 | 0.744233 | 1.23903 |
+| Run 2: miscounted divider periods | 0 | 0 | 0 |
+| Run 2: divider periods checked | 19 | 19 | 19 |
+| Step correction, run 2 against run 1 (%) | 16.98 | 16.05 | 10.71 |
 <!-- end -->
 
 The transistor loop first settled about twice as slowly as its behavioural fit. The cause was a start-frequency error at the preset vctrl (the failure note "Transistor loop settles slower than its behavioural fit"), which the fit now carries.
@@ -105,16 +147,74 @@ The transistor loop first settled about twice as slowly as its behavioural fit. 
 The whole transistor loop from 200 ps of phase error over 500 ns is a make target (`make loop CORNER=... N=20 FULL=1`, about an hour of CPU a corner). Its runs are recorded in the table below.
 
 <!-- results: full -->
+The table below gives each whole-transistor loop run from 200 ps of phase error, one at each corner, with the run that made it. Every figure is from the schematic.
+
+| Corner | Run | Edge error pp, last ten cycles (ps) | Static phase (ps) | Run 1 from the same start (ps pp) |
+|---|---|---|---|---|
+| tt | make loop CORNER=tt N=20 FULL=1 at commit 4ddd9fd | 0.456 | 22.008 | 3.723 |
+| ss | make loop CORNER=ss N=20 FULL=1 at commit 4ddd9fd | 14.818 | 48.095 |  |
+| ff | make loop CORNER=ff N=20 FULL=1 at commit 7d5a402 | 0.584 | 27.209 | 0.119 |
 <!-- end -->
+
+The tt and ss runs came from the loop bench before run 1 was lengthened to 130 cycles, so their run 1 ran 100 cycles. At ss that bench stopped on the record fault of the failure note "Run 2 lock measure failed at ss" after the whole run had finished, so the figures of its whole run were measured from its waveform by doc/results.py and it gave no run 1 figure. The whole loop at ss starts about 320 MHz slow at the preset vctrl on band 1 and is still settling at 500 ns, as run 1 is at 130 cycles.
 
 ## 8. Results
 
 <!-- results: rows -->
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). Every figure is from the schematic (no layout is drawn). A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | pass |
+| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | pass |
+| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | pass |
+| iq_spacing | ≤ 3.0 deg |  |  |  | open (pending) |
+| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | pass |
+| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | pass |
+| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | open (pending) |
+| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | pass |
+| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | pass |
+| power | ≤ 20 mW | 0.9227 | n/a | n/a | pass |
+| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | stretch, printed only |
+| jitter | ≤ 4.0 ps |  |  |  | open (pending) |
+| jitter_stretch | ≤ 3.0 ps |  |  |  | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | open (pending) |
+| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | pass |
+| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | pass |
+| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | pass |
+| agree_phase_peak | ≤ 20 % |  |  |  | open (pending) |
+| agree_phase_settle | ≤ 20 % |  |  |  | open (pending) |
+| agree_ratio_peak | ≤ 20 % |  |  |  | open (pending) |
+| agree_ratio_settle | ≤ 20 % |  |  |  | open (pending) |
+| logic_bench | ≤ 0 | 0 | n/a | n/a | pass |
+| logic_cases | ≥ 7 | 23 | n/a | n/a | pass |
+| logic_reset | ≤ 0 | 0 | n/a | n/a | pass |
+| flow_route | ≤ 0 |  | n/a | n/a | open (pending) |
+| flow_setup | ≥ 0 ns |  | n/a | n/a | open (pending) |
+| flow_hold | ≥ 0 ns |  | n/a | n/a | open (pending) |
+| logic_power | ≤ 1000 uW |  | n/a | n/a | stretch, printed only |
+| ring_start | ≤ 0 | 0 | 0 | 0 | pass |
+| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | pass |
+| loop_count | ≤ 0 | 0 | 0 | 0 | pass |
+| loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | pass |
 <!-- end -->
 
 ## 9. Bench cost
 
 <!-- results: benches -->
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c), summed from the ngspice logs of the bench's own runs.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| ring | 895.8 | 1072.3 | 1050.4 |
+| divider | 325.6 | 333.4 | 322.2 |
+| loop | 2107.6 | 2057.7 | 1903.4 |
+| model | 474.7 | 446.0 | 550.3 |
+| logic | 15.8 |  |  |
+| noise |  |  |  |
+| total | 3819.5 | 3909.4 | 3826.3 |
+
+The whole run sums to 11555 CPU-s.
 <!-- end -->
 
 The tables of sections 5 to 9 are generated by doc/results.py from the output folder of a whole sign-off run.
@@ -124,6 +224,16 @@ The tables of sections 5 to 9 are generated by doc/results.py from the output fo
 ngspice has no periodic noise analysis and its devices are silent in transient, so the ring's phase noise is an estimate. The noise bench takes the ring at the band that holds 5.0 GHz at each corner, with vctrl set for 5.0 GHz. It forms each node's impulse sensitivity function from the simulated waveform as Γ = f′/(f′² + f″²), normalised so that a sine gives an rms of 1/√2, and checks it with 20 charge kicks of 0.5 fC in one transient. Device noise comes from .noise at 17 states over the cycle, with each ring node held at its sampled voltage, and thermal and flicker noise are kept apart. The ring's term of the integrated jitter is its phase noise through the loop's high-pass, |1 − H|², from 10 kHz to 125 MHz, with the plan's loop at the corner's passives and the 2 ns sampling delay. Pump, filter, reference and divider noise are not in these figures, so the jitter row is still open. The table below gives the estimate.
 
 <!-- results: noise -->
+The table below gives figures of the noise bench from make noise at each corner at commit a76b829. A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ISF rms from the waveform | 0.1194 | 0.1265 | 0.1252 |
+| ISF rms from the charge kicks | 0.1566 | 0.1551 | 0.1548 |
+| ISF dc term from the waveform | 0.0183 | 0.0171 | 0.0134 |
+| Ring phase noise at 1 MHz (dBc/Hz) | -80.53 | -80.22 | -79.90 |
+| Ring figure of merit (dB) | -156.73 | -157.98 | -154.27 |
+| Ring term of the integrated jitter (ps) | 2.0229 | 2.0852 | 2.3936 |
 <!-- end -->
 
 ## 11. Open items
