@@ -57,6 +57,14 @@ def spec_rows(path):
     return rows
 
 
+def corner_vdd(corner):
+    blocks = re.split(r"^\[\[corner\]\]", LIMITS.read_text(), flags=re.M)[1:]
+    for block in blocks:
+        if re.search(rf'^name\s*=\s*"{corner}"', block, re.M):
+            return float(re.search(r"^vdd\s*=\s*([0-9.]+)", block, re.M).group(1))
+    fail(f"no corner {corner} in {LIMITS}")
+
+
 def row_corners(row):
     return re.findall(r'"(\w+)"', row["corners"]) if "corners" in row else CORNERS
 
@@ -137,9 +145,10 @@ def benches():
 
 
 # ---- bench figures -------------------------------------------------------------
-# Each table lists figures that a bench prints beside its judged rows.
+# Each table, named after its bench, lists figures that the bench prints beside
+# its judged rows.
 FIGURES = {
-    "ring": ("ring", "the ring bench", [
+    "ring": ("the ring bench", [
         ("f_low_ghz", "Slowest band at the window bottom (GHz)"),
         ("f_high_ghz", "Fastest band at the window top (GHz)"),
         ("overlap_min_pct", "Least band overlap (% of step)"),
@@ -149,7 +158,7 @@ FIGURES = {
         ("vctrl_load_ff", "Ring load on vctrl at mid window (fF)"),
         ("ring_supply_ua", "Ring supply current (uA)"),
     ]),
-    "loop": ("loop", "the loop bench", [
+    "loop": ("the loop bench", [
         ("band_used", "Band"),
         ("trim_used", "Trim"),
         ("kvco_local_ghz_per_v", "Local ring slope at lock (GHz/V)"),
@@ -162,7 +171,7 @@ FIGURES = {
         ("run2_periods", "Run 2: divider periods checked"),
         ("correction_err_pct", "Step correction, run 2 against run 1 (%)"),
     ]),
-    "model": ("model", "the model bench", [
+    "model": ("the model bench", [
         ("bw_min_mhz", "Least open-loop bandwidth (MHz)"),
         ("bw_max_mhz", "Greatest open-loop bandwidth (MHz)"),
         ("pm_min_deg", "Least phase margin (deg)"),
@@ -175,7 +184,7 @@ FIGURES = {
         ("pfd_deadzone_ps", "PFD and pump dead zone (ps)"),
         ("div_delay_ps", "Divider delay (ps)"),
     ]),
-    "noise": ("noise", "the noise bench", [
+    "noise": ("the noise bench", [
         ("ring_isf_rms", "ISF rms from the waveform"),
         ("ring_isf_rms_kicks", "ISF rms from the charge kicks"),
         ("ring_isf_dc", "ISF dc term from the waveform"),
@@ -187,8 +196,8 @@ FIGURES = {
 
 
 def figures_table(run, name, key):
-    bench, label, wanted = FIGURES[key]
-    printed = {corner: figures(run / "spec" / bench / corner / "command.log") for corner in CORNERS}
+    label, wanted = FIGURES[key]
+    printed = {corner: figures(run / "spec" / key / corner / "command.log") for corner in CORNERS}
     lines = [f"The table below gives figures of {label} from {name}. A blank cell is a figure that the "
              "bench did not print at that corner.", "",
              "| Figure | tt | ss | ff |", "|---|---|---|---|"]
@@ -220,7 +229,7 @@ def full_table(runs):
 # would have measured them.
 def measure_full(bench):
     wave = bench / "full.txt"
-    vdd = {"tt": 0.70, "ss": 0.665, "ff": 0.735}[bench.name]
+    vdd = corner_vdd(bench.name)
     if not wave.is_file() or not MEASURE.is_file():
         return {}
     result = subprocess.run([str(MEASURE), "lock", str(wave), "--ref", "v(clk_ref)", "--div", "v(clk_div)",
