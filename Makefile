@@ -10,7 +10,7 @@ FULL   ?= 0
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring divider loop noise char plots signoff clean
+.PHONY: all model check ring divider loop noise char plots wireload signoff clean
 
 all: model
 
@@ -81,6 +81,16 @@ plots: model build/venv/bin/python
 build/venv/bin/python:
 	python3 -m venv build/venv
 	build/venv/bin/pip install --quiet matplotlib
+
+# ---- doubled wire loads ------------------------------------------------------
+# Every corner bench again at one corner with cwire doubled, and a table of each
+# row's figure and margin at both loads in build/wireload/CORNER/table.md. BASE
+# names the values.csv of a whole sign-off run for the nominal figures, or else
+# each bench runs at both loads.
+BASE ?=
+
+wireload: model
+	WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model
