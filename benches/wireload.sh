@@ -20,7 +20,6 @@ cd "$root" || die "cannot enter $root"
 command -v signoff > /dev/null || die "signoff not found"
 command -v python3 > /dev/null || die "python3 not found"
 [[ $jobs =~ ^[1-9]$ ]] || die "WIRE_JOBS must be 1 to 9"
-[ -z "$base_csv" ] || [ -f "$base_csv" ] || die "missing $base_csv"
 
 # ---- benches -----------------------------------------------------------------
 # Only benches with cells see the wire loads. A bench with no_corners runs no
@@ -74,6 +73,7 @@ for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
 
 # ---- table -------------------------------------------------------------------
 if [ -n "$base_csv" ]; then
+    [ -f "$base_csv" ] || die "missing $base_csv"
     base_files=("$base_csv")
 else
     base_files=("$out"/base/*.csv)
