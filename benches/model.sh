@@ -624,8 +624,13 @@ for figure in bw_min_mhz bw_max_mhz pm_min_deg; do
 done
 grep -q "^coldstart_us = " <<< "$coldstart" || fail "bobriq-model coldstart printed no coldstart_us"
 
+# ---- jitter estimate ---------------------------------------------------------
+noise=$(bash "$bench_here/model_noise.sh") || fail "jitter estimate failed (see $SIGNOFF_DIR/noise)"
+cpu=$(cpu_seconds ring/*/log.* char_*.log noise/*.log noise/ring/*.log) || fail "no ngspice analysis time in the logs"
+
 echo "$sweep"
 echo "$coldstart"
 echo "$block_figures"
 echo "$varactor_mid"
+echo "$noise"
 echo "cpu_s = $cpu"

@@ -50,39 +50,45 @@ ring_freq() {
 side()   { above "$1" "$target" && echo 1 || echo 0; }
 nearer() { awk -v a="$1" -v b="$2" -v t="$target" 'BEGIN { da = a - t; db = b - t; exit !((da < 0 ? -da : da) < (db < 0 ? -db : db)) }'; }
 
-# Step from the starting band until two neighbours straddle the target at mid
-# control, then keep the nearer.
-declare -A fmid
-fmid[$band]=$(ring_freq "$band" "$vmid") || exit 1
-found=0
-for step in $(seq 1 15); do
-    if [ "$(side "${fmid[$band]}")" = 1 ]; then next=$((band + 1)); else next=$((band - 1)); fi
-    [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
-    fmid[$next]=$(ring_freq "$next" "$vmid") || exit 1
-    if [ "$(side "${fmid[$next]}")" != "$(side "${fmid[$band]}")" ]; then
-        nearer "${fmid[$next]}" "${fmid[$band]}" && band=$next
-        found=1
-        break
-    fi
-    band=$next
-done
-[ "$found" = 1 ] || fail "no two bands straddle $target GHz at mid control"
-
-# One secant step from mid control towards the window end on the target's
-# side, then one more from the nearer bracket. The transient reads the
-# frequency that this control voltage gives.
-if above "${fmid[$band]}" "$target"; then vend=$vlow; else vend=$vhigh; fi
-fend=$(ring_freq "$band" "$vend") || exit 1
-above "$(calc "($fend - $target) * (${fmid[$band]} - $target)")" 0 &&
-    fail "band $band does not reach $target GHz inside the window ($fend GHz at $vend V)"
-vfirst=$(calc "$vmid + ($target - ${fmid[$band]}) * ($vend - $vmid) / ($fend - ${fmid[$band]})")
-ffirst=$(ring_freq "$band" "$vfirst") || exit 1
-if above "$(calc "($ffirst - $target) * (${fmid[$band]} - $target)")" 0; then
-    vother=$vend; fother=$fend
+# The model bench passes the band and control voltage of its lock point.
+if [ -n "${RING_NOISE_BAND:-}" ]; then
+    band=$RING_NOISE_BAND
+    vctrl=${RING_NOISE_VCTRL:?RING_NOISE_VCTRL is not set}
 else
-    vother=$vmid; fother=${fmid[$band]}
+    # Step from the starting band until two neighbours straddle the target at mid
+    # control, then keep the nearer.
+    declare -A fmid
+    fmid[$band]=$(ring_freq "$band" "$vmid") || exit 1
+    found=0
+    for step in $(seq 1 15); do
+        if [ "$(side "${fmid[$band]}")" = 1 ]; then next=$((band + 1)); else next=$((band - 1)); fi
+        [ "$next" -ge 0 ] && [ "$next" -le 15 ] || break
+        fmid[$next]=$(ring_freq "$next" "$vmid") || exit 1
+        if [ "$(side "${fmid[$next]}")" != "$(side "${fmid[$band]}")" ]; then
+            nearer "${fmid[$next]}" "${fmid[$band]}" && band=$next
+            found=1
+            break
+        fi
+        band=$next
+    done
+    [ "$found" = 1 ] || fail "no two bands straddle $target GHz at mid control"
+
+    # One secant step from mid control towards the window end on the target's
+    # side, then one more from the nearer bracket. The transient reads the
+    # frequency that this control voltage gives.
+    if above "${fmid[$band]}" "$target"; then vend=$vlow; else vend=$vhigh; fi
+    fend=$(ring_freq "$band" "$vend") || exit 1
+    above "$(calc "($fend - $target) * (${fmid[$band]} - $target)")" 0 &&
+        fail "band $band does not reach $target GHz inside the window ($fend GHz at $vend V)"
+    vfirst=$(calc "$vmid + ($target - ${fmid[$band]}) * ($vend - $vmid) / ($fend - ${fmid[$band]})")
+    ffirst=$(ring_freq "$band" "$vfirst") || exit 1
+    if above "$(calc "($ffirst - $target) * (${fmid[$band]} - $target)")" 0; then
+        vother=$vend; fother=$fend
+    else
+        vother=$vmid; fother=${fmid[$band]}
+    fi
+    vctrl=$(calc "$vfirst + ($target - $ffirst) * ($vother - $vfirst) / ($fother - $ffirst)")
 fi
-vctrl=$(calc "$vfirst + ($target - $ffirst) * ($vother - $vfirst) / ($fother - $ffirst)")
 period=$(calc "1e-9 / $target")
 
 # ---- decks -------------------------------------------------------------------

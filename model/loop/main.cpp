@@ -3,6 +3,7 @@
 // =============================================================================
 
 #include "characterisation.hpp"
+#include "jitter.hpp"
 #include "linear_loop.hpp"
 #include "loop_sim.hpp"
 #include "oscillator.hpp"
@@ -362,7 +363,8 @@ int usage()
 {
     std::cerr << "usage: bobriq-model sweep CHAR\n"
                  "       bobriq-model coldstart CHAR [--trace FILE] [--ratio N]\n"
-                 "       bobriq-model logic CHAR\n";
+                 "       bobriq-model logic CHAR\n"
+                 "       bobriq-model jitter CHAR --lock | NOISE [--table FILE]\n";
     return 2;
 }
 
@@ -380,6 +382,8 @@ int main(int argc, char** argv)
             return sweep(c);
         if (command == "logic" && args.size() == 2)
             return logic(c);
+        if (command == "jitter")
+            return jitter_main(c, args);
         if (command == "coldstart") {
             std::string trace_path;
             int ratio = 0;
