@@ -282,14 +282,6 @@ done) || fail "edge stages not measured (see the *_edge.log files)"
 # =============================================================================
 # Noise file and the model
 # =============================================================================
-# density NAME FILE   squared noise from a wrdata spectrum, every row checked
-density() {
-    awk -v name="$1" '
-        NR == 1 { if ($1 != "frequency" || $2 != "onoise_spectrum") exit 1; next }
-        NF != 2 || $1 + 0 <= 0 || $2 !~ /^[-+0-9.eE]+$/ { exit 1 }
-        { printf "density %s %.6g %.6g\n", name, $1, $2 * $2; n++ }
-        END { if (n < 10) exit 1 }' "$2" || { echo "bad or missing noise output $2" >&2; return 1; }
-}
 ring_value() {
     local x
     x=$(figure "$1" "$ring") || { echo "ring noise printed no $1" >&2; return 1; }
@@ -305,12 +297,12 @@ ring_value() {
     awk -v r="$reset" -v f="$fref" 'BEGIN { printf "value pump_duty %.6g\n", r * f }'
     echo "$edge_values"
     for name in pump_on pump_off filter; do
-        density "$name" "$name.txt" || exit 1
+        echo "spectrum $name $name.txt"
     done
     for block in "${blocks[@]}"; do
         read -r -a stages <<< "${path[$block]}"
         for k in "${!stages[@]}"; do
-            density "${block}_stage$k" "${block}_stage$k.txt" || exit 1
+            echo "spectrum ${block}_stage$k ${block}_stage$k.txt"
         done
     done
 ) > noise.txt.tmp || fail "cannot write the noise file"

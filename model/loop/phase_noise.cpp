@@ -90,6 +90,40 @@ const Spectrum& NoiseSources::spectrum(const std::string& name) const
     return found->second;
 }
 
+// wrdata of onoise_spectrum from a .noise run, squared to a density
+Spectrum read_onoise(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        fail(path + ": cannot open .noise output");
+    std::string line;
+    if (!std::getline(file, line))
+        fail(path + ": empty .noise output");
+    std::istringstream head(line);
+    std::string scale, vector, extra;
+    if (!(head >> scale >> vector) || scale != "frequency" || vector != "onoise_spectrum" || (head >> extra))
+        fail(path + ": header is not 'frequency onoise_spectrum'");
+    Spectrum spectrum;
+    int number = 1;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream stream(line);
+        std::string a, b, rest;
+        if (!(stream >> a))
+            continue;
+        double f = 0.0, v = 0.0;
+        if (!(stream >> b) || (stream >> rest) || !read_number(a, f) || !read_number(b, v))
+            fail(path + ":" + std::to_string(number) + ": row is not two numbers");
+        if (!(f > 0.0) || v < 0.0 || (!spectrum.f_hz.empty() && f <= spectrum.f_hz.back()))
+            fail(path + ":" + std::to_string(number) + ": frequency must be positive and rising, noise at least zero");
+        spectrum.f_hz.push_back(f);
+        spectrum.density.push_back(v * v);
+    }
+    if (spectrum.f_hz.size() < 2)
+        fail(path + ": fewer than two noise points");
+    return spectrum;
+}
+
 NoiseSources read_noise_sources(const std::string& path)
 {
     std::ifstream file(path);
@@ -127,6 +161,12 @@ NoiseSources read_noise_sources(const std::string& path)
                 fail(where + "frequencies of " + fields[1] + " do not rise");
             spectrum.f_hz.push_back(f);
             spectrum.density.push_back(s);
+        } else if (fields[0] == "spectrum" && fields.size() == 3) {
+            if (noise.spectra.count(fields[1]))
+                fail(where + "density " + fields[1] + " given twice");
+            const std::string folder = path.find('/') == std::string::npos ? "" : path.substr(0, path.rfind('/') + 1);
+            const std::string file = fields[2].front() == '/' ? fields[2] : folder + fields[2];
+            noise.spectra[fields[1]] = read_onoise(file);
         } else {
             fail(where + "line not understood: " + line);
         }

@@ -31,7 +31,11 @@ struct Spectrum {
 };
 
 // ---- noise file --------------------------------------------------------------
-// Lines "value NAME X" and "density NAME F S", written by the model bench.
+// Lines "value NAME X", "density NAME F S" and "spectrum NAME FILE", written by
+// the model bench. FILE is wrdata of onoise_spectrum from a .noise run, taken
+// from the noise file's folder unless its path is absolute.
+
+Spectrum read_onoise(const std::string& path);
 
 struct NoiseSources {
     std::map<std::string, double>   values;
