@@ -231,7 +231,11 @@ for block in "${blocks[@]}"; do
             IFS=: read -r node _ _ <<< "${stages[$k]}"
             printf 'Vh%d      %-8s 0        dc 0  ac 0\nHs%d      s%d       0        Vh%d  1\n' "$k" "$node" "$k" "$k" "$k"
         done
-        printf '\n.options rshunt=1e10\n.control\nset wr_singlescale\nset wr_vecnames\n'
+        # Gmin stepping failed at every operating point of these decks and
+        # source stepping then converged, so both steps before it are skipped.
+        # This cut the divider deck from 87 to 4 CPU-s at ss with the same
+        # currents and capacitances.
+        printf '\n.options rshunt=1e10 noopiter gminsteps=0\n.control\nset wr_singlescale\nset wr_vecnames\n'
         for k in "${!stages[@]}"; do
             for j in "${!stages[@]}"; do
                 IFS=: read -r _ before after <<< "${stages[$j]}"
