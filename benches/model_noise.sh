@@ -24,6 +24,15 @@ noise_sweep="dec 10 1e3 1e12"
 # N = 16 + p, so p = 4 at N = 20
 ratio_bits="0 1 0 0"
 
+# Gmin stepping failed at every operating point of the edge decks at tt and
+# ss, and source stepping then converged, so it is skipped there. This cut
+# the divider deck from 87 to 4 CPU-s at ss with the same currents and
+# capacitances. At ff source stepping failed without it on the divider deck.
+case ${SIGNOFF_PROCESS:-tt} in
+    ff) edge_options="rshunt=1e10" ;;
+    *)  edge_options="rshunt=1e10 noopiter gminsteps=0" ;;
+esac
+
 # ---- lock point --------------------------------------------------------------
 lock=$("$model" jitter ../model.char --lock 2> lock.err) || fail "no lock point: $(tail -n 2 lock.err)"
 figure() { awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<< "$2"; }
@@ -231,11 +240,7 @@ for block in "${blocks[@]}"; do
             IFS=: read -r node _ _ <<< "${stages[$k]}"
             printf 'Vh%d      %-8s 0        dc 0  ac 0\nHs%d      s%d       0        Vh%d  1\n' "$k" "$node" "$k" "$k" "$k"
         done
-        # Gmin stepping failed at every operating point of these decks and
-        # source stepping then converged, so both steps before it are skipped.
-        # This cut the divider deck from 87 to 4 CPU-s at ss with the same
-        # currents and capacitances.
-        printf '\n.options rshunt=1e10 noopiter gminsteps=0\n.control\nset wr_singlescale\nset wr_vecnames\n'
+        printf '\n.options %s\n.control\nset wr_singlescale\nset wr_vecnames\n' "$edge_options"
         for k in "${!stages[@]}"; do
             for j in "${!stages[@]}"; do
                 IFS=: read -r _ before after <<< "${stages[$j]}"
