@@ -225,7 +225,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The ring's impulse sensitivity function (ISF) is formed for each node from the simulated waveform at the lock band and vctrl as Γ = f′/(f′² + f″²), normalised so that a sine gives an rms of 1/√2, and is checked against 20 charge kicks of 0.5 fC in one transient. Device noise comes from .noise at 17 states over the cycle, with each ring node held at its sampled voltage. Thermal and flicker noise are kept apart, and flicker is weighted by the ISF's dc term. The pump's output noise current is taken at the lock vctrl and trim with UP and DN both on, weighted by the reset overlap's share of the reference period, and with both off for the rest of the period. The filter's noise at vctrl is taken with the pump node open and is divided down by the ring's load. For refbuf, the PFD and the divider with divbuf, each stage on the path of the rising edge is held at mid-rail in turn, with the stages before it switched. Its noise current over its transition time, divided by its drive current, gives its edge jitter, and every edge is sampled once a reference period. The ring and filter reach the output through the high-pass 1/(1 + G), the pump through the filter's transimpedance and the ring's gain, and the edges through the closed-loop low-pass, referred to 5.0 GHz. The PFD counts twice, for its two flops. Supply noise and the reference source's own noise are not included.
 
-The table below gives each source's part of the estimate and its sum, from worktree runs of the model bench at each corner (signoff sim of the model bench at commit ab3b44c, 2026-12-21). Every figure is an estimate from the model and the schematic's noise.
+The table below gives each source's part of the estimate and its sum, from worktree runs of the model bench on 2026-12-21 (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff, each with the decks that the bench now runs at that corner). Every figure is an estimate from the model and the schematic's noise.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -257,7 +257,7 @@ The ring's own figures from the same runs are given in the table below. The char
 | Flicker corner (MHz) | 0.402 | 0.403 | 0.258 |
 | Ring figure of merit (dB) | -156.72 | -157.96 | -154.26 |
 
-The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the same runs (doc/plots/noise_plots.py, from each run's noise/pn_by_source.txt). The noise decks cost 202 CPU-s at tt, 221 CPU-s at ss and 162 CPU-s at ff on top of the rest of the model bench.
+The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the same runs (doc/plots/noise_plots.py, from each run's noise/pn_by_source.txt). The noise decks cost 151 CPU-s at tt, 118 CPU-s at ss and 162 CPU-s at ff in these runs, on top of the rest of the model bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
