@@ -10,10 +10,11 @@ Vddl     vddl     0        {vdd}
 Rref     ref_src  ref_in   50
 
 * ---- codes -------------------------------------------------------------------
-Vtrim3   trim3    0        {trim3*vdd}
-Vtrim2   trim2    0        {trim2*vdd}
-Vtrim1   trim1    0        {trim1*vdd}
-Vtrim0   trim0    0        {trim0*vdd}
+* The trim moves to next_trim at trim_at, as the logic's bus write does.
+Vtrim3   trim3    0        PWL(0 {trim3*vdd} {trim_at} {trim3*vdd} {trim_at+20p} {next_trim3*vdd})
+Vtrim2   trim2    0        PWL(0 {trim2*vdd} {trim_at} {trim2*vdd} {trim_at+20p} {next_trim2*vdd})
+Vtrim1   trim1    0        PWL(0 {trim1*vdd} {trim_at} {trim1*vdd} {trim_at+20p} {next_trim1*vdd})
+Vtrim0   trim0    0        PWL(0 {trim0*vdd} {trim_at} {trim0*vdd} {trim_at+20p} {next_trim0*vdd})
 Vcp_en   cp_en    0        {vdd}
 Vpreset  preset   0        0
 Vsel1    sel1     0        {vdd}
@@ -37,7 +38,8 @@ Cw8      vctrl    0        {cwire*cscale}
 
 * ---- fitted ring and divider -------------------------------------------------
 Xring    vdd  0  vctrl  clk_div  ring_div_model  a0={fit_a0} a1={fit_a1} a2={fit_a2} a3={fit_a3} a4={fit_a4}
-+        v0={fit_v0} ratio={ratio} delay={fit_delay} phi0={phi0} cload={fit_cload} swing={vdd}
++        v0={fit_v0} ratio={ratio} next_ratio={next_ratio} ratio_at={ratio_at} delay={fit_delay} phi0={phi0}
++        cload={fit_cload} swing={vdd}
 
 * ---- logic inputs ------------------------------------------------------------
 Xlog_ref 0 vddl clk_ref log_ref INVx4_ASAP7_75t_R

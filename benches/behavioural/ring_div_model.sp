@@ -3,14 +3,17 @@
 * =============================================================================
 
 .subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 a4=0 v0=0.35 ratio=20 fref=250e6
-+ delay=100p phi0=0 cload=50f sharp=40 swing=0.7
++ next_ratio=20 ratio_at=1 delay=100p phi0=0 cload=50f sharp=40 swing=0.7
 
 * ---- excess phase ------------------------------------------------------------
-* The node holds the ring's phase in cycles beyond ratio*fref*time, so it stays
-* small over a long run. u(time - 1f) keeps the operating point at zero phase,
-* since ngspice gives u(0) = 0.5.
-Bphase   vss      phase    I = ({a0} + (v(vctrl,vss) - {v0})*({a1} + (v(vctrl,vss) - {v0})*({a2}
-+                            + (v(vctrl,vss) - {v0})*({a3} + (v(vctrl,vss) - {v0})*{a4})))
+* The node holds the divider's phase beyond fref*time, scaled by the first
+* ratio to ring cycles, so it stays small over a long run. The ratio moves to
+* next_ratio at ratio_at, which a step deck puts on a divider cycle start.
+* u(time - 1f) keeps the operating point at zero phase, since ngspice gives
+* u(0) = 0.5.
+Bphase   vss      phase    I = (({a0} + (v(vctrl,vss) - {v0})*({a1} + (v(vctrl,vss) - {v0})*({a2}
++                            + (v(vctrl,vss) - {v0})*({a3} + (v(vctrl,vss) - {v0})*{a4}))))
++                            *{ratio}/({ratio} + ({next_ratio} - {ratio})*u(time - {ratio_at}))
 +                            - {ratio}*{fref})*u(time - 1f)
 Cphase   phase    vss      1
 Rphase   phase    vss      1e15

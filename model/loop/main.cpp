@@ -1,5 +1,5 @@
 // =============================================================================
-// main.cpp    bobriq-model: sweep, cold start and logic bench
+// main.cpp    bobriq-model: sweep, cold start, steps and logic bench
 // =============================================================================
 
 #include "characterisation.hpp"
@@ -7,6 +7,7 @@
 #include "loop_sim.hpp"
 #include "oscillator.hpp"
 #include "pfd_pump.hpp"
+#include "step.hpp"
 
 #ifdef BOBRIQ_HAS_LOGIC_BENCH
 #include "logic_bench.hpp"
@@ -341,6 +342,38 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
 }
 
 // =============================================================================
+// step
+// =============================================================================
+
+// Prints the state before the step and writes one line a reference cycle.
+int step(const Characterisation& c, const StepSetup& setup, const std::string& trace_path)
+{
+    StepRun run = run_step(c, setup);
+    if (!run.locked) {
+        std::cerr << "step: no lock in band " << setup.band << " at N = " << setup.ratio << '\n';
+        return 1;
+    }
+    print("step_band", run.band);
+    print("step_trim", run.trim_before);
+    print("step_vctrl_v", run.vctrl_before_v);
+    print("step_cycle", run.step_cycle);
+
+    std::ofstream out(trace_path);
+    out.precision(9);
+    out << "# cycle error_ps vctrl_v trim ratio lock\n";
+    bool lost = false;
+    for (const auto& entry : run.cycles) {
+        out << entry.cycle << ' ' << entry.error_s * 1e12 << ' ' << entry.vctrl_v << ' ' << entry.trim << ' '
+            << entry.ratio << ' ' << (entry.lock ? 1 : 0) << '\n';
+        lost = lost || !entry.lock;
+    }
+    if (!out)
+        throw std::runtime_error("cannot write trace " + trace_path);
+    print("step_lock_lost", lost ? 1 : 0);
+    return 0;
+}
+
+// =============================================================================
 // logic bench
 // =============================================================================
 
@@ -362,6 +395,7 @@ int usage()
 {
     std::cerr << "usage: bobriq-model sweep CHAR\n"
                  "       bobriq-model coldstart CHAR [--trace FILE] [--ratio N]\n"
+                 "       bobriq-model step CHAR phase|ratio --band B --ratio N --trace FILE [--cycles K]\n"
                  "       bobriq-model logic CHAR\n";
     return 2;
 }
@@ -380,6 +414,39 @@ int main(int argc, char** argv)
             return sweep(c);
         if (command == "logic" && args.size() == 2)
             return logic(c);
+        if (command == "step" && args.size() >= 3) {
+            StepSetup setup;
+            if (args[2] == "ratio")
+                setup.kind = StepKind::ratio;
+            else if (args[2] != "phase")
+                return usage();
+            std::string trace_path;
+            for (size_t i = 3; i + 1 < args.size(); i += 2) {
+                const std::string& option = args[i];
+                if (option == "--trace") {
+                    trace_path = args[i + 1];
+                    continue;
+                }
+                char* end = nullptr;
+                long value = std::strtol(args[i + 1].c_str(), &end, 10);
+                if (*end)
+                    return usage();
+                if (option == "--band" && value >= 0 && value <= 15)
+                    setup.band = static_cast<int>(value);
+                else if (option == "--ratio" && value >= ratio_low && value <= ratio_high)
+                    setup.ratio = static_cast<int>(value);
+                else if (option == "--cycles" && value >= 10 && value <= 2000)
+                    setup.step_cycles = static_cast<int>(value);
+                else
+                    return usage();
+            }
+            if (trace_path.empty() || (args.size() - 3) % 2)
+                return usage();
+            if (setup.kind == StepKind::ratio && setup.ratio == ratio_high)
+                return usage();
+            setup.ratio_after = setup.ratio + 1;
+            return step(c, setup, trace_path);
+        }
         if (command == "coldstart") {
             std::string trace_path;
             int ratio = 0;

@@ -1,0 +1,332 @@
+# =============================================================================
+# fitted_loop.sh    Ring fit, calibration and decks of the fitted loop
+# =============================================================================
+# Sourced after common.sh. The caller sets vdd, ratio, band, trim and
+# target_ghz, and enters its run folder.
+
+fitted=$bench_here/loop_fitted.sp
+dut=$bench_here/loop_dut.sp
+ring_dut=$bench_here/ring_dut.sp
+ring_div=$bench_here/behavioural/ring_div_model.sp
+require_files "$fitted" "$dut" "$ring_dut" "$ring_div"
+
+# ---- settings ----------------------------------------------------------------
+# Every run and every ring point of the fit uses this maximum step, because the
+# ring's frequency depends on it (0.09 % between 2 and 4 ps, which is 3.6 ps of
+# edge error a reference cycle). The fitted runs need it as well, since the
+# transistor PFD stops on a timestep error at its input edges with 8 ps.
+max_step=4p
+
+level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
+fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')
+read -r vlow vmid vhigh < <(echo "$fit_vctrls" | awk '{ print $1, $3, $5 }')
+
+# ---- helpers -----------------------------------------------------------------
+progress() { echo "$bench_name: $*" | tee -a progress.log >&2; }
+
+check_log() {
+    local log=$1 err
+    err=$(log_error "$log")
+    [ -z "$err" ] || fail "$log: $err"
+}
+
+bits() { local code=$1 name=$2 k; for k in 3 2 1 0; do printf '.param %s%d=%d\n' "$name" "$k" $(((code >> k) & 1)); done; }
+
+# reference_pwl FIRST COUNT STEP_AT STEP_PS   PWL clock, edges of 20 ps
+# Edge k (from 1) rises at FIRST + (k - 1) * 4 ns, and from edge STEP_AT on
+# every edge comes STEP_PS later. Before FIRST the reference is held low.
+reference_pwl() {
+    awk -v first="$1" -v count="$2" -v at="$3" -v shift="$4" -v v="$vdd" 'BEGIN {
+        printf "Vref ref_src 0 PWL(0 0"
+        for (k = 1; k <= count; k++) {
+            t = first + (k - 1) * 4000 + (k >= at ? shift : 0)
+            printf "\n+ %.3fp 0 %.3fp %s %.3fp %s %.3fp 0", t, t + 20, v, t + 2000, v, t + 2020
+        }
+        print ")"
+    }'
+}
+
+edges() { "$measure" edges "$1" --signal "$2" --level "$level" | awk '{ print $3 }'; }
+
+# cycle_errors FILE   "k div-ref" in ps for every reference edge with a DIV edge near it
+cycle_errors() {
+    local file=$1
+    { edges "$file" 'v(clk_ref)' | awk '{ print "r", $1 }'
+      edges "$file" 'v(clk_div)' | awk '{ print "d", $1 }'; } |
+    awk '$1 == "r" { r[++nr] = $2 } $1 == "d" { d[++nd] = $2 }
+         END {
+             for (k = 1; k <= nr; k++) {
+                 best = ""
+                 for (j = 1; j <= nd; j++)
+                     if (best == "" || (d[j] - r[k]) ^ 2 < (best - r[k]) ^ 2) best = d[j]
+                 if (best != "" && (best - r[k]) ^ 2 < 1e-18) printf "%d %.4f\n", k, (best - r[k]) * 1e12
+             }
+         }'
+}
+
+# ---- ring points -------------------------------------------------------------
+# ring_point BAND VCTRL DIR   prints "f_ghz cload_f"
+# The ring with the ring bench's loads runs at vctrl for about ten cycles, and
+# vctrl then ramps by 30 mV over 1.2 ns. The mean current of the ramp over
+# whole cycles, less that of the hold, gives the ring's load on vctrl. The
+# deck adds the top's wire loads and uses the loop runs' options, because
+# without the wire loads the ring ran 0.8 % fast and with xmu=0.4 a further
+# 1.0 %, both against the ring inside the whole loop at tt.
+ring_point() {
+    local band=$1 vctrl=$2 dir=$3 k bits=() hold ramp
+    for k in 3 2 1 0; do
+        if (( (band >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
+    done
+    read -r hold ramp < <(awk -v b="$band" -v p="${SIGNOFF_PROCESS:-tt}" 'BEGIN {
+        s = p == "ss" ? 0.6 : p == "ff" ? 1.45 : 1.0
+        t = 111 * (1 + 0.19 * b) / s
+        r = 5 * t < 1200 ? 1200 : 5 * t
+        printf "%.0f %.0f\n", 400 + 11 * t, r }')
+    mkdir -p "$dir" && write_spiceinit "$dir"
+    cat > "$dir/deck.sp" <<EOF
+Ring point at band $band, vctrl $vctrl V, step $max_step
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$ring_dut"
+
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vctrl   vctrl  0  PWL(0 $vctrl ${hold}p $vctrl $((hold + ramp))p {$vctrl + 0.03})
+Vband3  band3  0  ${bits[0]}
+Vband2  band2  0  ${bits[1]}
+Vband1  band1  0  ${bits[2]}
+Vband0  band0  0  ${bits[3]}
+
+$(k=0; for node in pbias vctrl p0 n0 p1 n1 p2 n2 p3 n3 tap div_in; do k=$((k + 1)); echo "Cw$k  $node  0  {cwire*cscale}"; done)
+
+.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
+.options method=trap rshunt=1e10
+.tran 1p $((hold + ramp))p 0 $max_step
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ring.dat v(clk_i) i(vctrl)
+rusage everything
+.endc
+.end
+EOF
+    (cd "$dir" && rm -f ring.dat && ngspice -b deck.sp > log 2>&1) || fail "ngspice exit status $? in $dir"
+    check_log "$dir/log"
+    [ -s "$dir/ring.dat" ] || fail "$dir wrote no waveform"
+    { edges "$dir/ring.dat" 'v(clk_i)' | awk '{ print "e", $1 }'
+      awk 'NR > 1 { print "w", $1, $3 }' "$dir/ring.dat"; } |
+    awk -v hold="${hold}e-12" -v ramp="${ramp}e-12" '
+        $1 == "e" { e[++n] = $2; next }
+        { t[++m] = $2; i[m] = $3 }
+        function mean(a, b,   s, j, lo, hi) {
+            s = 0
+            for (j = 2; j <= m; j++) {
+                if (t[j] <= a || t[j - 1] >= b) continue
+                lo = t[j - 1] < a ? a : t[j - 1]; hi = t[j] > b ? b : t[j]
+                s += (hi - lo) * (i[j] + i[j - 1]) / 2
+            }
+            return s / (b - a)
+        }
+        END {
+            for (k = 1; k <= n && e[k] < 0.4e-9; k++) ;
+            first = k
+            for (k = first; k <= n && e[k] < hold; k++) ;
+            last = k - 1
+            for (k = last + 1; k <= n && e[k] < hold + 0.1e-9; k++) ;
+            start = k
+            stop = n
+            if (last - first < 6 || stop - start < 3) exit 1
+            f = (last - first) / (e[last] - e[first])
+            c = -(mean(e[start], e[stop]) - mean(e[first], e[last])) / (0.03 / ramp)
+            printf "%.6f %.4g\n", f / 1e9, c
+        }' || fail "ring point band $band vctrl $vctrl has too few edges"
+}
+
+# ring_points BAND "VCTRLS"   prints "vctrl f_ghz cload_f", points side by side
+ring_points() {
+    local band=$1 vctrl running=0 status=0
+    for vctrl in $2; do
+        ( ring_point "$band" "$vctrl" "ring/b${band}_v$vctrl" > "ring/b${band}_v$vctrl.result" &&
+          progress "ring point band $band vctrl $vctrl: $(cat "ring/b${band}_v$vctrl.result")" ) &
+        running=$((running + 1))
+        if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
+    done
+    while [ "$running" -gt 0 ]; do wait -n || status=1; running=$((running - 1)); done
+    [ "$status" -eq 0 ] || fail "ring points of band $band failed"
+    for vctrl in $2; do echo "$vctrl $(cat "ring/b${band}_v$vctrl.result")"; done
+}
+
+# fit_ring SHIFT_HZ   prints the coefficients, lock voltage, local slope and load
+fit_ring() {
+    awk -v shift="$1" -v v0="$vmid" -v t="$target_ghz" -v lo="$vlow" -v hi="$vhigh" '
+    function f(x) { return p[0] + p[1] * x + p[2] * x ^ 2 + p[3] * x ^ 3 + p[4] * x ^ 4 - t * 1e9 }
+    { x[NR] = $1 - v0; y[NR] = $2 * 1e9 + shift; c[NR] = $3 }
+    END {
+        n = NR
+        if (n != 5) { print "nan"; exit }
+        for (r = 0; r < n; r++) {
+            for (s = 0; s < n; s++) a[r, s] = x[r + 1] ^ s
+            b[r] = y[r + 1]
+        }
+        for (q = 0; q < n; q++)
+            for (r = q + 1; r < n; r++) {
+                m = a[r, q] / a[q, q]
+                for (s = q; s < n; s++) a[r, s] -= m * a[q, s]
+                b[r] -= m * b[q]
+            }
+        for (r = n - 1; r >= 0; r--) {
+            s = b[r]; for (k = r + 1; k < n; k++) s -= a[r, k] * p[k]
+            p[r] = s / a[r, r]
+        }
+        # lock voltage by bisection inside the window
+        xl = lo - v0; xh = hi - v0; fl = f(xl)
+        if (fl * f(xh) > 0) { print "nan"; exit }
+        for (k = 0; k < 60; k++) {
+            xm = (xl + xh) / 2
+            if (f(xm) * fl > 0) { xl = xm; fl = f(xm) } else xh = xm
+        }
+        xm = (xl + xh) / 2
+        g = p[1] + 2 * p[2] * xm + 3 * p[3] * xm ^ 2 + 4 * p[4] * xm ^ 3
+        # load on vctrl, interpolated between the nearest points
+        for (k = 1; k < n - 1 && x[k + 1] < xm; k++) ;
+        w = (xm - x[k]) / (x[k + 1] - x[k]); if (w < 0) w = 0; if (w > 1) w = 1
+        printf "%.9g %.9g %.9g %.9g %.9g %.6f %.6g %.4g\n", p[0], p[1], p[2], p[3], p[4], xm + v0, g, c[k] + w * (c[k + 1] - c[k])
+    }' fit_points.txt
+}
+
+# ---- transistor decks --------------------------------------------------------
+# whole_deck NAME VSTART PUMP STOP REFERENCE VECTORS [CHUNK [MARK]]
+# The whole transistor loop. A run longer than CHUNK ns writes its waveform
+# every CHUNK ns, so a run cut short still leaves its record, and MARK (ns)
+# writes NAME_mark.txt on the way.
+whole_deck() {
+    local name=$1 vstart=$2 pump=$3 stop=$4 reference=$5 vectors=$6 chunk=${7:-0} mark=${8:-0} t
+    {
+        echo "Whole loop at N = $ratio, band $band, trim $trim"
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        bits "$band" band
+        bits "$trim" trim
+        bits $((ratio - 16)) ratio
+        echo ".param pump=$pump vstart=$vstart"
+        echo "$reference"
+        echo ".include \"$dut\""
+        # The PFD's dynamic nodes leave the operating point singular at ff
+        # without the shunts, which hold a 1 fF node for about 10 us.
+        echo ".options method=trap rshunt=1e10"
+        echo ".tran 1p ${stop}n 0 $max_step"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "save $vectors"
+        if [ "$mark" -gt 0 ]; then
+            echo "stop when time > ${mark}n"
+            echo "run"
+            echo "wrdata ${name}_mark.txt $vectors"
+            echo "delete all"
+            echo "resume"
+        elif [ "$chunk" -gt 0 ]; then
+            for ((t = chunk; t < stop; t += chunk)); do
+                echo "stop when time > ${t}n"
+                [ "$t" -eq "$chunk" ] && echo "run" || echo "resume"
+                echo "wrdata ${name}_$t.txt $vectors"
+                echo "delete all"
+            done
+            echo "resume"
+        else
+            echo "run"
+        fi
+        echo "wrdata $name.txt $vectors"
+        echo "rusage everything"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+}
+
+# fitted_deck NAME VSTART FIRST_DIV PHI0 STOP REFERENCE
+# A step deck sets fit_next_trim and fit_trim_at (s) to change the trim, and
+# fit_next_ratio and fit_ratio_at (s) to change N, during the run.
+fitted_deck() {
+    local name=$1 vstart=$2 stop=$5 reference=$6
+    cat > "$name.sp" <<EOF
+Fitted loop at N = $ratio, band $band, trim $trim
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$ring_div"
+$(bits "$trim" trim)
+$(bits "${fit_next_trim:-$trim}" next_trim)
+.param trim_at=${fit_trim_at:-1}
+.param ratio=$ratio next_ratio=${fit_next_ratio:-$ratio} ratio_at=${fit_ratio_at:-1} vstart=$vstart phi0=$4
+.param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_a4=$fit_a4 fit_v0=$vmid
+.param fit_delay=${div_delay}p fit_cload=$cload
+$reference
+.include "$fitted"
+* One INVx4 input on each logic input cell, as in the whole loop's deck. An open
+* output stopped run 1 at ff on a timestep error at a reference edge.
+Cll_ref  log_ref  0  {2.3f*cscale}
+Cll_div  log_div  0  {2.3f*cscale}
+.options method=trap rshunt=1e10
+.tran 1p ${stop}n 0 $max_step
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk_ref) v(clk_div) v(vctrl) v(xlf.zero)
+run
+wrdata $name.txt v(clk_ref) v(clk_div) v(vctrl) v(xlf.zero)
+rusage everything
+.endc
+.end
+EOF
+}
+
+# phi0 VSTART FIRST_DIV_PS   phase offset that puts the fitted DIV's first edge there
+# Until the first reference edge the pump is idle, so vctrl holds its start
+# and the excess phase grows at f(VSTART) - N*fref.
+phi0() {
+    awk -v v="$1" -v td="$2" -v v0="$vmid" -v d="$div_delay" -v n="$ratio" \
+        -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" 'BEGIN {
+        x = v - v0
+        df = a0 + a1 * x + a2 * x ^ 2 + a3 * x ^ 3 + a4 * x ^ 4 - n * 250e6
+        printf "%.9g\n", -n * 250e6 * (td - d) * 1e-12 - df * td * 1e-12
+    }'
+}
+
+run_deck() {
+    local name=$1
+    rm -f "$name.txt" "$name"_*.txt
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice exit status $? on $name (see $name.log)"
+    check_log "$name.log"
+    [ -s "$name.txt" ] || fail "$name wrote no waveform"
+    progress "$name done, $(cpu_seconds "$name.log") CPU-s"
+}
+
+# ---- calibration run ---------------------------------------------------------
+quiet_ref='Vref ref_src 0 0'
+
+# calibrate_fit   shifts the fit to the ring inside the loop and sets div_delay
+# The whole loop with its pump off runs at the fitted lock voltage. vctrl dips
+# by about 25 mV as the ring starts, since the varactors take charge, and
+# recovers through R3 in about 2 ns. The ring's frequency from 4 to 9 ns at the
+# mean vctrl there shifts the fit, so that the fitted ring passes through the
+# transistor ring inside the loop, and gives the divider's delay.
+calibrate_fit() {
+    v_fit=$v_lock
+    whole_deck calibrate "$v_fit" 0 9 "$quiet_ref" "v(clk_i) v(clk_div) v(xdut.vctrl)"
+    run_deck calibrate
+    read -r f_loop v_loop < <(
+        { edges calibrate.txt 'v(clk_i)' | awk '{ print "e", $1 }'
+          awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xdut.vctrl)") c = i; next } { print "w", $1, $c }' calibrate.txt; } |
+        awk '$1 == "e" && $2 > 4e-9 { e[++n] = $2 } $1 == "w" && $2 > 4e-9 { if (m++) { s += ($2 - t) * (v + $3) / 2; d += $2 - t } t = $2; v = $3 }
+             END { if (n < 10 || d <= 0) exit 1; printf "%.9g %.6f\n", (n - 1) / (e[n] - e[1]), s / d }') ||
+        fail "too few ring edges in the calibration run"
+    shift_hz=$(awk -v f="$f_loop" -v v="$v_loop" -v v0="$vmid" -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" \
+        'BEGIN { x = v - v0; printf "%.6g\n", f - (a0 + x * (a1 + x * (a2 + x * (a3 + x * a4)))) }')
+    read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring "$shift_hz")
+    [ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "target $target_ghz GHz is outside band $band's window after the calibration"
+    div_delay=$({ edges calibrate.txt 'v(clk_div)' | awk '{ print "d", $1 }'; edges calibrate.txt 'v(clk_i)' | awk '{ print "i", $1 }'; } |
+        sort -k2,2g | awk '$2 > 4e-9 && $1 == "i" { t = $2 } $2 > 4e-9 && $1 == "d" && t != "" { printf "%.3f\n", ($2 - t) * 1e12; exit }')
+    [ -n "$div_delay" ] || fail "no divider edge after a ring edge in the calibration run"
+    progress "calibration: ring at $(awk -v f="$f_loop" 'BEGIN { printf "%.5g", f / 1e9 }') GHz at $v_loop V, fit shifted by $(awk -v s="$shift_hz" 'BEGIN { printf "%.3g", s / 1e6 }') MHz, lock at $v_lock V"
+}

@@ -1,0 +1,67 @@
+// =============================================================================
+// step.cpp    Phase and ratio steps of the locked loop
+// =============================================================================
+
+#include "step.hpp"
+
+#include "loop_sim.hpp"
+
+namespace bobriq {
+
+namespace {
+
+constexpr int  reset_cycles      = 4;
+constexpr int  release_cycles    = 4;
+constexpr long lock_limit_cycles = 6000;
+
+StepCycle sample(const LoopSim& sim, int cycle)
+{
+    return {cycle, sim.last_phase_error_s(), sim.vctrl_v(), sim.trim(), sim.ratio(), sim.lock()};
+}
+
+}  // namespace
+
+StepRun run_step(const Characterisation& c, const StepSetup& setup)
+{
+    LoopSim sim(c);
+    sim.hold_reset(reset_cycles);
+    sim.run(release_cycles);
+    sim.write(reg_band, 0x80 | setup.band);
+    sim.write(reg_ratio, setup.ratio);
+
+    StepRun run;
+    for (long cycle = 0; cycle < lock_limit_cycles && !run.locked; ++cycle) {
+        sim.run(1);
+        run.locked = sim.lock();
+    }
+    if (!run.locked)
+        return run;
+    sim.run(setup.settle_cycles);
+
+    run.band = sim.band();
+    run.trim_before = sim.trim();
+    run.vctrl_before_v = sim.vctrl_v();
+
+    // ---- cycles in lock
+    int cycle = 0;
+    for (int k = 0; k < setup.lock_cycles; ++k) {
+        sim.run(1);
+        run.cycles.push_back(sample(sim, ++cycle));
+    }
+
+    // ---- step
+    // run() stops half a period before a rising REF edge, so the shift moves
+    // that edge and all later ones. A RATIO write is taken at that edge.
+    if (setup.kind == StepKind::phase)
+        sim.shift_reference(setup.shift_s);
+    else
+        sim.write(reg_ratio, setup.ratio_after);
+    run.step_cycle = cycle + 1;
+    for (int k = 0; k < setup.step_cycles; ++k) {
+        sim.run(1);
+        run.cycles.push_back(sample(sim, ++cycle));
+    }
+    return run;
+}
+
+}  // namespace bobriq

@@ -1,0 +1,48 @@
+// =============================================================================
+// step.hpp    Phase and ratio steps of the locked loop
+// =============================================================================
+
+#pragma once
+
+#include "characterisation.hpp"
+
+#include <string>
+#include <vector>
+
+namespace bobriq {
+
+enum class StepKind { phase, ratio };
+
+struct StepSetup {
+    StepKind kind         = StepKind::phase;
+    int      band         = 8;
+    int      ratio        = 18;
+    double   shift_s      = 20e-12;    // phase step, later REF edges
+    int      ratio_after  = 19;        // ratio step, RATIO written while locked
+    int      lock_cycles  = 10;        // recorded before the step
+    int      step_cycles  = 120;       // recorded from the step on
+    long     settle_cycles = 1500;     // after lock, before the record
+};
+
+struct StepCycle {
+    int    cycle;      // reference edge, 1 at the first recorded edge
+    double error_s;    // DIV - REF at the PFD
+    double vctrl_v;
+    int    trim;
+    int    ratio;
+    bool   lock;
+};
+
+struct StepRun {
+    bool   locked = false;
+    int    band = 0;
+    int    trim_before = 0;
+    double vctrl_before_v = 0.0;
+    int    step_cycle = 0;      // first recorded edge that the step reaches
+    std::vector<StepCycle> cycles;
+};
+
+// The loop locks with its band held, settles, and is stepped from there.
+StepRun run_step(const Characterisation& c, const StepSetup& setup);
+
+}  // namespace bobriq
