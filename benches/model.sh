@@ -5,7 +5,15 @@
 
 set -u
 
-bench_name=model
+# model characterises every band around 4.0 to 5.0 GHz and runs the model,
+# agree characterises the preset band only and steps the model and the fitted
+# loop from the same state.
+mode=${1:-model}
+case $mode in
+    model|agree) ;;
+    *) echo "usage: model.sh [model|agree]" >&2; exit 2 ;;
+esac
+bench_name=$mode
 source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
 
 model=$bench_root/build/model/bobriq-model
@@ -29,10 +37,18 @@ vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, v / 2, 3 * v / 4, v - 0.15 }')
 varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g", v / 4, v / 2, 3 * v / 4 }')
 targets="4.0 4.25 4.5 4.75 5.0"
+band_target=4.5
+# The agree bench's preset band must hold 4.5 and 4.75 GHz, so its search
+# aims between them.
+if [ "$mode" = agree ]; then
+    targets=4.625
+    band_target=4.625
+fi
 phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
 varactor_step=0.02
 divider_clock_ghz=4.5
-jobs=2
+jobs=${MODEL_JOBS:-2}
+[[ $jobs =~ ^[1-9]$ ]] || fail "MODEL_JOBS must be 1 to 9"
 pump_points=9
 pump_sweep=$(awk -v v="$vdd" -v n="$pump_points" 'BEGIN { printf "%.6g %.6g %.6g", 0.15, v - 0.15, (v - 0.3) / (n - 1) }')
 
@@ -482,20 +498,23 @@ bands=$(for target in $targets; do
     [ "$band" -lt 15 ] && echo $((band + 1))
 done | sort -n -u | tr '\n' ' ')
 ring_points "$bands" "$vmid"
+
+# The band nearer the middle target carries the varactor runs, and in the
+# agree bench it is the only band characterised.
+band_mid=${band_of[$band_target]}
+next=$((band_mid + 1))
+if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next $vmid]}" -v t="$band_target" \
+    'BEGIN { da = a - t; db = b - t; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
+    band_mid=$next
+fi
+[ "$mode" = agree ] && bands=$band_mid
+
 ring_points "$bands" "$vctrls"
 ring=$(for band in $bands; do
     for vctrl in $vctrls; do
         awk -v b="$band" -v v="$vctrl" -v f="${freq[$band $vctrl]}" 'BEGIN { printf "ring %d %s %.6g\n", b, v, f * 1e9 }'
     done
 done)
-
-# The band kept for the middle target carries the varactor runs.
-band_mid=${band_of[4.5]}
-next=$((band_mid + 1))
-if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next $vmid]}" \
-    'BEGIN { da = a - 4.5; db = b - 4.5; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
-    band_mid=$next
-fi
 
 # =============================================================================
 # Varactor
@@ -600,6 +619,11 @@ block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v d
         printf "band_4g5 = %d\n", band
     }')
 varactor_mid=$(awk -v v="$vmid" '$2 == v { printf "varactor_mid_ff = %.2f\n", $3 * 1e15 }' <<< "$varactor")
+
+if [ "$mode" = agree ]; then
+    source "$bench_here/agree_steps.sh"
+    exit 0
+fi
 
 # =============================================================================
 # Model

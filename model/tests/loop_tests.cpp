@@ -12,6 +12,7 @@
 
 #ifdef LOOP_TESTS_SIM
 #include "loop_sim.hpp"
+#include "step.hpp"
 #endif
 
 #include <cmath>
@@ -417,6 +418,46 @@ void sim_phase_step()
     check(sim.lock(), "lock kept through a 10 ps step");
 }
 
+void sim_step_phase()
+{
+    Characterisation c = read_characterisation(round_char);
+    StepSetup setup;
+    setup.band = 8;
+    setup.step_cycles = 40;
+    StepRun run = run_step(c, setup);
+    check(run.locked, "lock before the step");
+    check(run.band == 8 && run.trim_before == 5, "band held and trim from the logic");
+    check(run.step_cycle == setup.lock_cycles + 1, "step on the edge after the cycles in lock");
+    check(static_cast<int>(run.cycles.size()) == setup.lock_cycles + setup.step_cycles, "one entry a cycle");
+    const double before = run.cycles[run.step_cycle - 2].error_s;
+    check_near((run.cycles[run.step_cycle - 1].error_s - before) / ps, -20.0, 0.01, "first stepped edge 20 ps later");
+    for (const auto& entry : run.cycles)
+        check(entry.lock && entry.ratio == 18, "lock and ratio kept through the step");
+}
+
+void sim_step_ratio()
+{
+    Characterisation c = read_characterisation(round_char);
+    StepSetup setup;
+    setup.kind = StepKind::ratio;
+    setup.band = 8;
+    setup.step_cycles = 100;
+    StepRun run = run_step(c, setup);
+    check(run.locked, "lock before the step");
+    int first_19 = 0;
+    for (const auto& entry : run.cycles)
+        if (entry.ratio == 19 && !first_19)
+            first_19 = entry.cycle;
+    check(first_19 == run.step_cycle + 1, "RATIO taken at the edge after the write");
+
+    // One ring cycle more in the first divider period at N = 19, 1/(19 fref)
+    // at the 4.5 GHz lock point.
+    const double before = run.cycles[first_19 - 1].error_s;
+    check_near((run.cycles[first_19 + 1].error_s - before) / ps, 222.2, 2.0, "DIV one ring cycle later");
+    check(run.cycles.back().lock, "lock again by the end");
+    check(run.cycles.back().vctrl_v > run.vctrl_before_v + 0.1, "vctrl raised for 4.75 GHz");
+}
+
 void sim_pfd_offset()
 {
     // 1 fC more at every point of the transfer shifts the lock by -1 fC / Icp
@@ -478,6 +519,8 @@ const std::map<std::string, std::function<void()>> cases = {
 #ifdef LOOP_TESTS_SIM
     {"sim_locks", sim_locks},
     {"sim_phase_step", sim_phase_step},
+    {"sim_step_phase", sim_step_phase},
+    {"sim_step_ratio", sim_step_ratio},
     {"sim_pfd_offset", sim_pfd_offset},
     {"sim_cli_faults", sim_cli_faults},
 #endif

@@ -1,0 +1,173 @@
+# =============================================================================
+# agree_steps.sh    Model against the fitted loop, phase and ratio steps
+# =============================================================================
+# Sourced by model.sh in agree mode, once model.char is written.
+
+[ -x "$model" ] || fail "missing $model (the loop model is not built)"
+
+# ---- settings ----------------------------------------------------------------
+ratio=18
+next_ratio=19
+target_ghz=4.5
+band=$band_mid
+ref_step=20                                  # ps
+lock_cycles=11                               # fitted loop, before the step
+phase_cycles=${AGREE_PHASE_CYCLES:-45}       # from the step on
+ratio_cycles=${AGREE_RATIO_CYCLES:-80}
+settle_share=0.1                             # settling band, share of the peak
+fitted_first=1200                            # ps, first REF and DIV edge
+[[ $phase_cycles =~ ^[0-9]+$ && $ratio_cycles =~ ^[0-9]+$ ]] || fail "AGREE_PHASE_CYCLES and AGREE_RATIO_CYCLES must be counts"
+
+# ---- preset band -------------------------------------------------------------
+# A RATIO write keeps the band only when the new target lies in the middle
+# half of its window, so both targets must lie there.
+read -r f_quarter f_three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }' |
+    { read -r a b; echo "${freq[$band $a]:-} ${freq[$band $b]:-}"; })
+awk -v lo="$f_quarter" -v hi="$f_three" 'BEGIN { exit !(lo != "" && hi != "" && lo <= 4.5 && hi >= 4.75) }' ||
+    fail "band $band spans $f_quarter to $f_three GHz over the middle half, not 4.5 and 4.75 GHz"
+
+# ---- model -------------------------------------------------------------------
+for kind in phase ratio; do
+    cycles=$phase_cycles
+    [ "$kind" = ratio ] && cycles=$ratio_cycles
+    "$model" step model.char "$kind" --band "$band" --ratio "$ratio" --cycles "$cycles" --trace "model_$kind.txt" \
+        > "model_$kind.out" 2> "model_$kind.err" || fail "bobriq-model step $kind failed: $(tail -n 3 "model_$kind.err")"
+done
+model_value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "model_$1.out"; }
+trim=$(model_value phase step_trim)
+model_step=$(model_value phase step_cycle)
+[ -n "$trim" ] && [ -n "$model_step" ] && [ "$(model_value ratio step_trim)" = "$trim" ] ||
+    fail "the model's phase and ratio runs do not start from the same trim"
+[ "$(model_value phase step_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
+
+# The logic takes the RATIO write at a REF edge and the divider loads the new
+# ratio at its next cycle start. The new trim follows some cycles later.
+read -r ratio_cycle trim_cycle next_trim trim_changes < <(awk -v n="$ratio" -v t="$trim" '
+    /^#/ { next }
+    $5 != n && !r { r = $1 }
+    $4 != last && NR > 2 { changes++ }
+    $4 != t && !c { c = $1; next_trim = $4 }
+    { last = $4 }
+    END { print r + 0, c + 0, next_trim + 0, changes + 0 }' model_ratio.txt)
+[ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
+[ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
+static_ps=$(awk -v s="$model_step" '!/^#/ && $1 == s - 1 { print $2 }' model_ratio.txt)
+
+# ---- fitted loop -------------------------------------------------------------
+# The fitted ring of the loop bench at the preset band, the model's trim and
+# N = 18, shifted to the ring inside the whole loop by the calibration run.
+source "$bench_here/fitted_loop.sh"
+: > progress.log
+mkdir -p ring
+ring_points "$band" "$fit_vctrls" > fit_points.txt || exit 1
+read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring 0)
+[ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "$target_ghz GHz is outside band $band's window"
+calibrate_fit
+
+# Model cycle k is fitted cycle k + offset, so that both steps fall on the
+# same edge after the cycles in lock.
+offset=$((lock_cycles + 1 - model_step))
+step_at=$((lock_cycles + 1))
+ref_time() { awk -v f="$fitted_first" -v k="$1" 'BEGIN { printf "%.3f", f + (k - 1) * 4000 }'; }
+
+count=$((lock_cycles + phase_cycles))
+fitted_deck agree_phase "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
+    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
+    "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
+
+# The ratio changes at the divider cycle start that follows the register
+# change, which is one divider delay before that DIV edge. The trim changes
+# half a nanosecond before the REF edge that the model's logic changed it on.
+fit_next_ratio=$next_ratio
+fit_ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + offset + 1)))" -v e="$static_ps" -v d="$div_delay" \
+    'BEGIN { printf "%.3fp", t + e - d }')
+if [ "$trim_cycle" -gt 0 ]; then
+    fit_next_trim=$next_trim
+    fit_trim_at=$(awk -v t="$(ref_time $((trim_cycle + offset)))" 'BEGIN { printf "%.3fp", t - 500 }')
+fi
+count=$((lock_cycles + ratio_cycles))
+fitted_deck agree_ratio "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
+    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
+    "$(reference_pwl "$fitted_first" "$count" 0 0)"
+unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
+
+if [ "$jobs" -ge 2 ]; then
+    run_deck agree_ratio &
+    ratio_pid=$!
+    run_deck agree_phase
+    wait "$ratio_pid" || exit 1
+else
+    run_deck agree_ratio
+    run_deck agree_phase
+fi
+
+# ---- comparison --------------------------------------------------------------
+# paired_errors FILE   "k div-ref" in ps, the k-th REF edge with the k-th DIV edge
+paired_errors() {
+    { edges "$1" 'v(clk_ref)' | awk '{ print "r", $1 }'
+      edges "$1" 'v(clk_div)' | awk '{ print "d", $1 }'; } |
+    awk '$1 == "r" { r[++nr] = $2 } $1 == "d" { d[++nd] = $2 }
+         END { for (k = 1; k <= nr && k <= nd; k++) printf "%d %.4f\n", k, (d[k] - r[k]) * 1e12 }'
+}
+
+# step_figures FILE STEP_EDGE   peak (ps) and settling time (ns) of one trace
+# The final phase error is the mean of the ten cycles before the step. The
+# loop has settled from the first edge after which every error lies within
+# settle_share of the peak excursion of that value.
+step_figures() {
+    awk -v s="$2" -v share="$settle_share" '
+        { e[$1] = $2; if ($1 > n) n = $1 }
+        END {
+            if (s < 11 || n < s + 10) exit 1
+            for (k = s - 10; k < s; k++) final += e[k] / 10
+            for (k = s; k <= n; k++) { d = e[k] - final; if (d < 0) d = -d; if (d > peak) peak = d }
+            band = share * peak; last = s - 1
+            for (k = s; k <= n; k++) { d = e[k] - final; if (d < 0) d = -d; if (d > band) last = k }
+            if (last > n - 5) exit 2
+            printf "%.3f %.2f\n", peak, (last + 1 - s) * 4
+        }' "$1"
+}
+
+for kind in phase ratio; do
+    paired_errors "agree_$kind.txt" > "fitted_$kind.errors"
+    awk -v o="$offset" '!/^#/ { print $1 + o, $2 }' "model_$kind.txt" > "model_$kind.errors"
+    awk -v lo=-2000 -v hi=2000 '$2 < lo || $2 > hi { exit 1 }' "fitted_$kind.errors" ||
+        fail "the fitted loop slipped a cycle on the $kind step (see fitted_$kind.errors)"
+    # a plot reads both traces from one file
+    awk 'NR == FNR { m[$1] = $2; next } $1 in m { print $1, m[$1], $2 }' "model_$kind.errors" "fitted_$kind.errors" |
+        { echo "cycle model_ps fitted_ps"; cat; } > "agree_$kind.dat"
+done
+
+for kind in phase ratio; do
+    for side in model fitted; do
+        read -r peak settle < <(step_figures "${side}_$kind.errors" "$step_at") ||
+            fail "the $side $kind step has too few cycles or has not settled by the end of its record"
+        eval "${side}_${kind}_peak=\$peak ${side}_${kind}_settle=\$settle"
+    done
+done
+
+# ---- report ------------------------------------------------------------------
+share_pct() { awk -v m="$1" -v t="$2" 'BEGIN { d = m - t; if (d < 0) d = -d; printf "%.2f", t > 0 ? 100 * d / t : 1e9 }'; }
+cpu=$(cpu_seconds ring/*/log.* ring/*/log char_*.log calibrate.log agree_phase.log agree_ratio.log) ||
+    fail "no ngspice analysis time in the logs"
+
+echo "phase_peak_err_pct = $(share_pct "$model_phase_peak" "$fitted_phase_peak")"
+echo "phase_settle_err_pct = $(share_pct "$model_phase_settle" "$fitted_phase_settle")"
+echo "ratio_peak_err_pct = $(share_pct "$model_ratio_peak" "$fitted_ratio_peak")"
+echo "ratio_settle_err_pct = $(share_pct "$model_ratio_settle" "$fitted_ratio_settle")"
+echo "phase_peak_model_ps = $model_phase_peak"
+echo "phase_peak_fitted_ps = $fitted_phase_peak"
+echo "phase_settle_model_ns = $model_phase_settle"
+echo "phase_settle_fitted_ns = $fitted_phase_settle"
+echo "ratio_peak_model_ps = $model_ratio_peak"
+echo "ratio_peak_fitted_ps = $fitted_ratio_peak"
+echo "ratio_settle_model_ns = $model_ratio_settle"
+echo "ratio_settle_fitted_ns = $fitted_ratio_settle"
+echo "band_used = $band"
+echo "trim_used = $trim"
+[ "$trim_cycle" -gt 0 ] || next_trim=$trim
+echo "trim_after_ratio = $next_trim"
+echo "vctrl_model_v = $(model_value phase step_vctrl_v)"
+echo "vctrl_fitted_v = $v_lock"
+echo "div_delay_ps = $div_delay"
+echo "cpu_s = $cpu"
