@@ -6,9 +6,11 @@
 [ -x "$model" ] || fail "missing $model (the loop model is not built)"
 
 # ---- settings ----------------------------------------------------------------
-ratio=18
-next_ratio=19
-target_ghz=4.5
+ratio=$agree_ratio
+next_ratio=$((ratio + 1))
+target_ghz=$(awk -v n="$ratio" 'BEGIN { printf "%.6g", n * 0.25 }')
+kinds=$agree_step
+[ "$kinds" = both ] && kinds="phase ratio"
 band=$band_mid
 ref_step=20                                  # ps
 lock_cycles=11                               # fitted loop, before the step
@@ -20,42 +22,53 @@ fitted_first=1200                            # ps, first REF and DIV edge
 
 # ---- preset band -------------------------------------------------------------
 # A RATIO write keeps the band only when the new target lies in the middle
-# half of its window, so both targets must lie there.
-read -r f_quarter f_three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }' |
-    { read -r a b; echo "${freq[$band $a]:-} ${freq[$band $b]:-}"; })
-awk -v lo="$f_quarter" -v hi="$f_three" 'BEGIN { exit !(lo != "" && hi != "" && lo <= 4.5 && hi >= 4.75) }' ||
-    fail "band $band spans $f_quarter to $f_three GHz over the middle half, not 4.5 and 4.75 GHz"
+# half of its window, so every target must lie there.
+read -r quarter three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }')
+f_quarter=${freq[$band $quarter]:-}
+f_three=${freq[$band $three]:-}
+awk -v lo="$f_quarter" -v hi="$f_three" -v t="$agree_targets" 'BEGIN {
+    n = split(t, f, " "); ok = lo != "" && hi != ""
+    for (k = 1; k <= n; k++) if (f[k] < lo || f[k] > hi) ok = 0
+    exit !ok }' || fail "band $band spans $f_quarter to $f_three GHz over the middle half, short of $agree_targets GHz"
 
 # ---- model -------------------------------------------------------------------
-for kind in phase ratio; do
+for kind in $kinds; do
     cycles=$phase_cycles
     [ "$kind" = ratio ] && cycles=$ratio_cycles
     "$model" step model.char "$kind" --band "$band" --ratio "$ratio" --cycles "$cycles" --trace "model_$kind.txt" \
         > "model_$kind.out" 2> "model_$kind.err" || fail "bobriq-model step $kind failed: $(tail -n 3 "model_$kind.err")"
 done
 model_value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "model_$1.out"; }
-trim=$(model_value phase step_trim)
-model_step=$(model_value phase step_cycle)
-[ -n "$trim" ] && [ -n "$model_step" ] && [ "$(model_value ratio step_trim)" = "$trim" ] ||
-    fail "the model's phase and ratio runs do not start from the same trim"
-[ "$(model_value phase step_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
+first=${kinds%% *}
+trim=$(model_value "$first" step_trim)
+model_step=$(model_value "$first" step_cycle)
+for kind in $kinds; do
+    [ -n "$trim" ] && [ -n "$model_step" ] && [ "$(model_value "$kind" step_trim)" = "$trim" ] ||
+        fail "the model's step runs do not start from the same trim"
+done
+if [ "$agree_step" != ratio ]; then
+    [ "$(model_value phase step_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
+fi
 
 # The logic takes the RATIO write at a REF edge and the divider loads the new
 # ratio at its next cycle start. The new trim follows some cycles later.
-read -r ratio_cycle trim_cycle next_trim trim_changes < <(awk -v n="$ratio" -v t="$trim" '
-    /^#/ { next }
-    $5 != n && !r { r = $1 }
-    $4 != last && NR > 2 { changes++ }
-    $4 != t && !c { c = $1; next_trim = $4 }
-    { last = $4 }
-    END { print r + 0, c + 0, next_trim + 0, changes + 0 }' model_ratio.txt)
-[ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
-[ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
-static_ps=$(awk -v s="$model_step" '!/^#/ && $1 == s - 1 { print $2 }' model_ratio.txt)
+if [ "$agree_step" != phase ]; then
+    read -r ratio_cycle trim_cycle next_trim trim_changes < <(awk -v n="$ratio" -v t="$trim" '
+        /^#/ { next }
+        $5 != n && !r { r = $1 }
+        $4 != last && NR > 2 { changes++ }
+        $4 != t && !c { c = $1; next_trim = $4 }
+        { last = $4 }
+        END { print r + 0, c + 0, next_trim + 0, changes + 0 }' model_ratio.txt)
+    [ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
+    [ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
+    [ "$trim_cycle" -gt 0 ] || next_trim=$trim
+    static_ps=$(awk -v s="$model_step" '!/^#/ && $1 == s - 1 { print $2 }' model_ratio.txt)
+fi
 
 # ---- fitted loop -------------------------------------------------------------
-# The fitted ring of the loop bench at the preset band, the model's trim and
-# N = 18, shifted to the ring inside the whole loop by the calibration run.
+# The fitted ring of the loop bench at the preset band, with the model's trim
+# and N, shifted to the ring inside the whole loop by the calibration run.
 source "$bench_here/fitted_loop.sh"
 : > progress.log
 mkdir -p ring
@@ -70,36 +83,45 @@ offset=$((lock_cycles + 1 - model_step))
 step_at=$((lock_cycles + 1))
 ref_time() { awk -v f="$fitted_first" -v k="$1" 'BEGIN { printf "%.3f", f + (k - 1) * 4000 }'; }
 
-count=$((lock_cycles + phase_cycles))
-fitted_deck agree_phase "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-    "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
+decks=()
+if [ "$agree_step" != ratio ]; then
+    count=$((lock_cycles + phase_cycles))
+    fitted_deck agree_phase "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
+        "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
+        "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
+    decks+=(agree_phase)
+fi
 
 # The ratio changes at the divider cycle start that follows the register
 # change, which is one divider delay before that DIV edge. The trim changes
 # half a nanosecond before the REF edge that the model's logic changed it on.
-fit_next_ratio=$next_ratio
-fit_ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + offset + 1)))" -v e="$static_ps" -v d="$div_delay" \
-    'BEGIN { printf "%.3fp", t + e - d }')
-if [ "$trim_cycle" -gt 0 ]; then
-    fit_next_trim=$next_trim
-    fit_trim_at=$(awk -v t="$(ref_time $((trim_cycle + offset)))" 'BEGIN { printf "%.3fp", t - 500 }')
+if [ "$agree_step" != phase ]; then
+    fit_next_ratio=$next_ratio
+    fit_ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + offset + 1)))" -v e="$static_ps" -v d="$div_delay" \
+        'BEGIN { printf "%.3fp", t + e - d }')
+    if [ "$trim_cycle" -gt 0 ]; then
+        fit_next_trim=$next_trim
+        fit_trim_at=$(awk -v t="$(ref_time $((trim_cycle + offset)))" 'BEGIN { printf "%.3fp", t - 500 }')
+    fi
+    count=$((lock_cycles + ratio_cycles))
+    fitted_deck agree_ratio "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
+        "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
+        "$(reference_pwl "$fitted_first" "$count" 0 0)"
+    unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
+    decks+=(agree_ratio)
 fi
-count=$((lock_cycles + ratio_cycles))
-fitted_deck agree_ratio "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-    "$(reference_pwl "$fitted_first" "$count" 0 0)"
-unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
 
-if [ "$jobs" -ge 2 ]; then
-    run_deck agree_ratio &
-    ratio_pid=$!
-    run_deck agree_phase
-    wait "$ratio_pid" || exit 1
-else
-    run_deck agree_ratio
-    run_deck agree_phase
-fi
+# The ratio run is the longer, so it starts first.
+pids=()
+for ((k = ${#decks[@]} - 1; k >= 0; k--)); do
+    if [ "$jobs" -ge 2 ] && [ "$k" -gt 0 ]; then
+        run_deck "${decks[$k]}" &
+        pids+=($!)
+    else
+        run_deck "${decks[$k]}"
+    fi
+done
+for pid in "${pids[@]}"; do wait "$pid" || exit 1; done
 
 # ---- comparison --------------------------------------------------------------
 # paired_errors FILE   "k div-ref" in ps, the k-th REF edge with the k-th DIV edge
@@ -128,7 +150,7 @@ step_figures() {
         }' "$1"
 }
 
-for kind in phase ratio; do
+for kind in $kinds; do
     paired_errors "agree_$kind.txt" > "fitted_$kind.errors"
     awk -v o="$offset" '!/^#/ { print $1 + o, $2 }' "model_$kind.txt" > "model_$kind.errors"
     awk -v lo=-2000 -v hi=2000 '$2 < lo || $2 > hi { exit 1 }' "fitted_$kind.errors" ||
@@ -138,7 +160,7 @@ for kind in phase ratio; do
         { echo "cycle model_ps fitted_ps"; cat; } > "agree_$kind.dat"
 done
 
-for kind in phase ratio; do
+for kind in $kinds; do
     for side in model fitted; do
         read -r peak settle < <(step_figures "${side}_$kind.errors" "$step_at") ||
             fail "the $side $kind step has too few cycles or has not settled by the end of its record"
@@ -148,26 +170,27 @@ done
 
 # ---- report ------------------------------------------------------------------
 share_pct() { awk -v m="$1" -v t="$2" 'BEGIN { d = m - t; if (d < 0) d = -d; printf "%.2f", t > 0 ? 100 * d / t : 1e9 }'; }
-cpu=$(cpu_seconds ring/*/log.* ring/*/log char_*.log calibrate.log agree_phase.log agree_ratio.log) ||
+cpu=$(cpu_seconds ring/*/log.* ring/*/log char_*.log calibrate.log "${decks[@]/%/.log}") ||
     fail "no ngspice analysis time in the logs"
 
-echo "phase_peak_err_pct = $(share_pct "$model_phase_peak" "$fitted_phase_peak")"
-echo "phase_settle_err_pct = $(share_pct "$model_phase_settle" "$fitted_phase_settle")"
-echo "ratio_peak_err_pct = $(share_pct "$model_ratio_peak" "$fitted_ratio_peak")"
-echo "ratio_settle_err_pct = $(share_pct "$model_ratio_settle" "$fitted_ratio_settle")"
-echo "phase_peak_model_ps = $model_phase_peak"
-echo "phase_peak_fitted_ps = $fitted_phase_peak"
-echo "phase_settle_model_ns = $model_phase_settle"
-echo "phase_settle_fitted_ns = $fitted_phase_settle"
-echo "ratio_peak_model_ps = $model_ratio_peak"
-echo "ratio_peak_fitted_ps = $fitted_ratio_peak"
-echo "ratio_settle_model_ns = $model_ratio_settle"
-echo "ratio_settle_fitted_ns = $fitted_ratio_settle"
+for kind in $kinds; do
+    for figure in peak settle; do
+        model_figure=$(eval echo "\$model_${kind}_$figure")
+        fitted_figure=$(eval echo "\$fitted_${kind}_$figure")
+        echo "${kind}_${figure}_err_pct = $(share_pct "$model_figure" "$fitted_figure")"
+    done
+done
+for kind in $kinds; do
+    for side in model fitted; do
+        echo "${kind}_peak_${side}_ps = $(eval echo "\$${side}_${kind}_peak")"
+        echo "${kind}_settle_${side}_ns = $(eval echo "\$${side}_${kind}_settle")"
+    done
+done
+echo "ratio_used = $ratio"
 echo "band_used = $band"
 echo "trim_used = $trim"
-[ "$trim_cycle" -gt 0 ] || next_trim=$trim
-echo "trim_after_ratio = $next_trim"
-echo "vctrl_model_v = $(model_value phase step_vctrl_v)"
+[ "$agree_step" = phase ] || echo "trim_after_ratio = $next_trim"
+echo "vctrl_model_v = $(model_value "$first" step_vctrl_v)"
 echo "vctrl_fitted_v = $v_lock"
 echo "div_delay_ps = $div_delay"
 echo "cpu_s = $cpu"

@@ -38,11 +38,18 @@ vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4
 varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g", v / 4, v / 2, 3 * v / 4 }')
 targets="4.0 4.25 4.5 4.75 5.0"
 band_target=4.5
-# The agree bench's preset band must hold 4.5 and 4.75 GHz, so its search
-# aims between them.
+# The agree bench's preset band must hold N*fref and, for the ratio step,
+# (N + 1)*fref, so its search aims between them. The sign-off run steps both
+# from N = 18.
 if [ "$mode" = agree ]; then
-    targets=4.625
-    band_target=4.625
+    agree_ratio=${BOBRIQ_RATIO:-18}
+    agree_step=${AGREE_STEP:-both}
+    [[ $agree_step =~ ^(phase|ratio|both)$ ]] || fail "AGREE_STEP must be phase, ratio or both"
+    [[ $agree_ratio =~ ^(1[6-9]|20)$ ]] || fail "BOBRIQ_RATIO must be 16 to 20"
+    [ "$agree_step" = phase ] || [ "$agree_ratio" -lt 20 ] || fail "the ratio step needs N under 20"
+    agree_targets=$(awk -v n="$agree_ratio" -v s="$agree_step" 'BEGIN { printf "%.6g", n * 0.25; if (s != "phase") printf " %.6g", (n + 1) * 0.25 }')
+    targets=$(echo "$agree_targets" | awk '{ printf "%.6g", ($1 + $NF) / 2 }')
+    band_target=$targets
 fi
 phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
 varactor_step=0.02
