@@ -7,10 +7,11 @@ N      ?= 20
 CONFIG := signoff/bobriq.toml
 JOBS   ?= 2
 FULL   ?= 0
+STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring divider loop noise char plots signoff clean
+.PHONY: all model check ring divider loop noise char step plots signoff clean
 
 all: model
 
@@ -41,6 +42,19 @@ noise: model
 	mkdir -p build/noise_runs/spec/noise
 	rm -rf build/noise_runs/spec/noise/$(CORNER)
 	cp -r build/signoff/bobriq.sim.noise/spec/noise/$(CORNER) build/noise_runs/spec/noise/
+
+# ---- one step, model against transistors -------------------------------------
+# The agree bench runs STEP (phase, or ratio from N to N + 1) alone, and the
+# plot goes to doc/plots. The bench returns non-zero when its other step's rows
+# are missing, so the plot needs only this run's trace.
+AGREE_RUN = build/signoff/bobriq.sim.agree/spec/agree/$(CORNER)
+
+step: model build/venv/bin/python
+	@case "$(STEP)" in phase|ratio) ;; *) echo "STEP must be phase or ratio"; exit 2 ;; esac
+	@[ "$(FULL)" = 0 ] || { echo "make step has no FULL=1 run: the whole transistor loop from a snapshot in lock is not in the agree bench"; exit 2; }
+	rm -f $(AGREE_RUN)/agree_$(STEP).dat
+	AGREE_STEP=$(STEP) $(SIM) agree --corner $(CORNER) || test -s $(AGREE_RUN)/agree_$(STEP).dat
+	build/venv/bin/python doc/plots/step_plot.py $(AGREE_RUN)/agree_$(STEP).dat $(STEP) $(CORNER) $(N) doc/plots
 
 # ---- characterisation file for the logic bench -------------------------------
 # The bench writes its file before the model runs, so the file is copied even

@@ -506,15 +506,15 @@ bands=$(for target in $targets; do
 done | sort -n -u | tr '\n' ' ')
 ring_points "$bands" "$vmid"
 
-# The band nearer the middle target carries the varactor runs, and in the
-# agree bench it is the only band characterised.
+# The band nearer the middle target carries the varactor runs. The agree bench
+# characterises this band and the other one tried, the least that the model
+# needs to stand in for the bands that the logic passes out of reset.
 band_mid=${band_of[$band_target]}
 next=$((band_mid + 1))
 if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next $vmid]}" -v t="$band_target" \
     'BEGIN { da = a - t; db = b - t; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
     band_mid=$next
 fi
-[ "$mode" = agree ] && bands=$band_mid
 
 ring_points "$bands" "$vctrls"
 ring=$(for band in $bands; do
