@@ -6,7 +6,7 @@
 set -u
 
 # model characterises every band around 4.0 to 5.0 GHz and runs the model,
-# agree characterises the preset band only and steps the model and the fitted
+# agree characterises the preset band and its neighbour and steps the model and the fitted
 # loop from the same state.
 mode=${1:-model}
 case $mode in
