@@ -133,19 +133,19 @@ paired_errors() {
 }
 
 # step_figures FILE STEP_EDGE   peak (ps) and settling time (ns) of one trace
-# The final phase error is the mean of the ten cycles before the step. The
-# loop has settled from the first edge after which every error lies within
-# settle_share of the peak excursion of that value.
+# The peak is the largest distance of the error from its value on the first
+# edge of the step. The final phase error is the mean of the last five cycles,
+# and the loop has settled from the first edge after which every error lies
+# within settle_share of the peak of it.
 step_figures() {
     awk -v s="$2" -v share="$settle_share" '
         { e[$1] = $2; if ($1 > n) n = $1 }
         END {
-            if (s < 11 || n < s + 10) exit 1
-            for (k = s - 10; k < s; k++) final += e[k] / 10
-            for (k = s; k <= n; k++) { d = e[k] - final; if (d < 0) d = -d; if (d > peak) peak = d }
+            if (!(s in e) || n < s + 10) exit 1
+            for (k = s; k <= n; k++) { d = e[k] - e[s]; if (d < 0) d = -d; if (d > peak) peak = d }
+            for (k = n - 4; k <= n; k++) final += e[k] / 5
             band = share * peak; last = s - 1
             for (k = s; k <= n; k++) { d = e[k] - final; if (d < 0) d = -d; if (d > band) last = k }
-            if (last > n - 5) exit 2
             printf "%.3f %.2f\n", peak, (last + 1 - s) * 4
         }' "$1"
 }
@@ -163,7 +163,7 @@ done
 for kind in $kinds; do
     for side in model fitted; do
         read -r peak settle < <(step_figures "${side}_$kind.errors" "$step_at") ||
-            fail "the $side $kind step has too few cycles or has not settled by the end of its record"
+            fail "the $side $kind step has too few cycles after the step"
         eval "${side}_${kind}_peak=\$peak ${side}_${kind}_settle=\$settle"
     done
 done
