@@ -169,7 +169,7 @@ for kind in $kinds; do
 done
 
 # ---- report ------------------------------------------------------------------
-share_pct() { awk -v m="$1" -v t="$2" 'BEGIN { d = m - t; if (d < 0) d = -d; printf "%.2f", t > 0 ? 100 * d / t : 1e9 }'; }
+share_pct() { awk -v m="$1" -v t="$2" 'BEGIN { d = m - t; if (d < 0) d = -d; printf "%.2f", (t > 0 ? 100 * d / t : 1e9) }'; }
 cpu=$(cpu_seconds ring/*/log.* ring/*/log char_*.log calibrate.log "${decks[@]/%/.log}") ||
     fail "no ngspice analysis time in the logs"
 
