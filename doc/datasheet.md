@@ -120,9 +120,49 @@ The table below gives figures of the model bench from the clean-clone CI run of 
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
+The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie in the middle half of its window, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
+
+The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. The ratio step writes RATIO = 19 in lock, and 80 cycles follow it. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it.
+
+The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
+
+| Figure | Definition |
+|---|---|
+| Peak | Largest distance of the error from its value on the first edge of the step |
+| Final phase error | Mean error over the last five recorded cycles |
+| Settling time | Time from the first edge of the step to the first edge after which every error lies within 10 % of the peak of the final phase error |
+| Agreement | \|model − transistors\| / transistors, of the peak and of the settling time, at most 20 % |
+
+The following table gives the agree bench's figures from `signoff sim signoff/bobriq.toml agree --corner tt` and `--corner ff` at commit 2ec22c4. The fitted side's figures are from the schematic with the fitted ring, the others from the model. The bench has not been run at ss.
+
+| Figure | tt | ff |
+|---|---|---|
+| Preset band | 4 | 10 |
+| Trim before and after the RATIO write | 1 and 2 | 1 and 1 |
+| Lock vctrl, model and fitted loop (V) | 0.26501 and 0.28871 | 0.29817 and 0.31682 |
+| Phase step peak, model and fitted loop (ps) | 22.858 and 23.743 | 24.154 and 22.574 |
+| Phase step peak agreement, agree.phase_peak_err_pct (%) | 3.73 | 7.00 |
+| Phase step settling, model and fitted loop (ns) | 40 and 48 | 100 and 68 |
+| Phase step settling agreement, agree.phase_settle_err_pct (%) | 16.67 | 47.06, missed |
+| Ratio step peak, model and fitted loop (ps) | 964.88 and 1038.4 | 1162.5 and 1225.5 |
+| Ratio step peak agreement, agree.ratio_peak_err_pct (%) | 7.08 | 5.14 |
+| Ratio step settling, model and fitted loop (ns) | 224 and 232 | 192 and 200 |
+| Ratio step settling agreement, agree.ratio_settle_err_pct (%) | 3.45 | 4.00 |
+| CPU time of the bench (s) | 1060.2 | 1074.3 |
+
+The fitted loop is not quite in lock when its step comes. Its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1 and -7.1 ps. At ff the drift hides the fitted loop's overshoot after the phase step, and the model's overshoot of about 4 ps leaves the 10 % band late, which is the miss of the failure note "Agree phase settling at ff". The bench costs about 1,070 CPU-s a corner, twice the 500 CPU-s planned, and the ratio step's 91 cycles of the fitted loop take about 440 of them.
+
+The step plots below come from the same runs (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
+
+![Phase step at tt](plots/step_phase_tt.png)
+
+![Ratio step at tt](plots/step_ratio_tt.png)
+
+The whole transistor loop through the same steps from a snapshot in lock (`make step FULL=1`) is not built, so the design review's whole-transistor step responses at each corner are not recorded yet.
+
 ## 7. Loop runs on transistors
 
-The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
+The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The fitted runs keep the 4 ps maximum step as well, because longer steps stopped on the fitted DIV edges or moved the figures (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
 The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
