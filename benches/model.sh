@@ -5,9 +5,9 @@
 
 set -u
 
-# model characterises every band around 4.0 to 5.0 GHz and runs the model,
-# agree characterises the preset band and its neighbour and steps the model and the fitted
-# loop from the same state.
+# model characterises every band around 4.0 to 5.0 GHz and runs the model.
+# agree characterises the preset band and its neighbour, then steps the model
+# and the fitted loop from the same band and trim.
 mode=${1:-model}
 case $mode in
     model|agree) ;;
