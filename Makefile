@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring divider loop noise char step plots wireload signoff clean
+.PHONY: all model check ring divider loop char step plots wireload signoff clean
 
 all: model
 
@@ -34,14 +34,6 @@ divider: model
 # of CPU at one corner.
 loop: model
 	LOOP_FULL=$(FULL) $(SIM) loop --corner $(CORNER)
-
-# The noise bench has no row of its own yet, so the sign-off run skips it. Each
-# corner's log is kept under build/noise_runs for the datasheet.
-noise: model
-	$(SIM) noise --corner $(CORNER)
-	mkdir -p build/noise_runs/spec/noise
-	rm -rf build/noise_runs/spec/noise/$(CORNER)
-	cp -r build/signoff/bobriq.sim.noise/spec/noise/$(CORNER) build/noise_runs/spec/noise/
 
 # ---- one step, model against transistors -------------------------------------
 # The agree bench runs STEP (phase, or ratio from N to N + 1) alone, and the
