@@ -6,15 +6,19 @@
 
 #include "isf.hpp"
 #include "measure.hpp"
+#include "mismatch.hpp"
 #include "noise.hpp"
+#include "quadrature.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -31,6 +35,8 @@ const char* const usage_text =
     "  spur   FILE --signal NAME --level V --fref F --cycles M\n"
     "  power  FILE --current NAME --vdd V --period T --cycles M\n"
     "  edges  FILE --signal NAME --level V\n"
+    "  iq     FILE --signals I,Q,IB,QB --level V --start T --cycles M\n"
+    "  mismatch NETLIST --out FILE --cells A,B,.. --seed S --sigma V\n"
     "  states FILE --nodes A,B,.. --level V --start T --count N\n"
     "  ringnoise FILE --nodes A,B,.. --level V --start T --count N --noise DIR\n"
     "         --kicked FILE --kick-first T --kick-spacing T --kick-count N --kick-charge Q\n"
@@ -54,6 +60,8 @@ const std::map<std::string, Command> commands = {
     {"spur",   {{"signal", "level", "fref", "cycles"}, {}}},
     {"power",  {{"current", "vdd", "period", "cycles"}, {}}},
     {"edges",  {{"signal", "level"}, {}}},
+    {"iq",     {{"signals", "level", "start", "cycles"}, {}}},
+    {"mismatch", {{"out", "cells", "seed", "sigma"}, {}}},
     {"states", {{"nodes", "level", "start", "count"}, {}}},
     {"ringnoise", {{"nodes", "level", "start", "count", "noise", "kicked", "kick-first", "kick-spacing",
                     "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
@@ -401,6 +409,24 @@ void run_command(const std::string& command, const Waveform& wave, const Options
         for (double t : edges)
             print(out, "edge", "%.12g", t);
 
+    } else if (command == "iq") {
+        const auto names = node_list(options.text("signals"));
+        if (names.size() != 4)
+            throw UsageError{"--signals needs four names (i, q, ib, qb)"};
+        const double level = options.real("level");
+        std::array<Samples, 4> edges;
+        for (size_t p = 0; p < 4; ++p)
+            edges[p] = rising_edges(wave.time, wave.column(names[p]), level);
+        const auto result = quadrature(edges, options.real("start"), options.count("cycles", 1));
+        const char* const labels[4] = {"iq_i_q_error_deg", "iq_q_ib_error_deg", "iq_ib_qb_error_deg",
+                                       "iq_qb_i_error_deg"};
+        for (size_t p = 0; p < 4; ++p)
+            print(out, labels[p], "%.4f", result.error_deg[p]);
+        print(out, "iq_error_deg", "%.4f", result.worst_deg);
+        print(out, "iq_worst_quadrant", "%.0f", result.worst_quadrant);
+        print(out, "iq_f_ghz", "%.5f", 1e-9 / result.period);
+        print(out, "iq_cycles", "%.0f", result.cycles);
+
     } else if (command == "states") {
         const auto nodes = node_list(options.text("nodes"));
         const Samples times = state_times(wave, nodes.front(), options.real("level"), options.real("start"),
@@ -422,6 +448,44 @@ void run_command(const std::string& command, const Waveform& wave, const Options
 }
 
 }  // namespace
+
+// ---- mismatch ----------------------------------------------------------------
+
+void mismatch(const std::string& path, const Options& options, std::ostream& out)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw MeasureError("cannot open file");
+    std::ostringstream text;
+    text << input.rdbuf();
+
+    std::set<std::string> cells;
+    for (auto name : node_list(options.text("cells"))) {
+        for (char& c : name)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        cells.insert(name);
+    }
+    const int seed = options.count("seed", 0);
+    const double sigma = options.real("sigma");
+    if (!(sigma >= 0.0))
+        throw UsageError{"--sigma must not be negative, got '" + options.text("sigma") + "'"};
+
+    const MismatchResult result = apply_mismatch(text.str(), cells, static_cast<std::uint64_t>(seed), sigma);
+    const std::string target = options.text("out");
+    std::ofstream file(target);
+    file << result.netlist;
+    file.close();
+    if (!file)
+        throw MeasureError("cannot write " + target);
+
+    print(out, "devices", "%.0f", static_cast<double>(result.draws.size()));
+    for (const auto& draw : result.draws) {
+        char line[160];
+        std::snprintf(line, sizeof line, "device %s.%s %g %.4f\n", draw.cell.c_str(), draw.device.c_str(),
+                      draw.nfin, draw.delvtrand * 1e3);
+        out << line;
+    }
+}
 
 // ---- entry -------------------------------------------------------------------
 
@@ -445,12 +509,16 @@ int run_measure(const std::vector<std::string>& args, std::ostream& out, std::os
     const std::string& path = args[1];
     try {
         const Options options(command->second, args);
-        const Waveform wave = read_wrdata(path);
 
         // Figures are held back until every one has been computed, so an
         // error never leaves a partial set on stdout.
         std::ostringstream figures;
-        run_command(args[0], wave, options, figures);
+        if (args[0] == "mismatch") {
+            mismatch(path, options, figures);
+        } else {
+            const Waveform wave = read_wrdata(path);
+            run_command(args[0], wave, options, figures);
+        }
         out << figures.str();
         return 0;
     } catch (const UsageError& error) {

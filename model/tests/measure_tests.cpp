@@ -4,15 +4,19 @@
 
 #include "isf.hpp"
 #include "measure.hpp"
+#include "mismatch.hpp"
 #include "noise.hpp"
+#include "quadrature.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <set>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -915,6 +919,278 @@ void cli_ring_noise_missing()
     check(run.err.find("noise_case/s15_a.txt: cannot open file") != std::string::npos, "message names the file");
 }
 
+// ---- quadrature --------------------------------------------------------------
+
+// Four clocks at 5 GHz whose q, ib and qb edges sit at the given offsets from
+// i, in degrees, with an optional 1 ps cycle-to-cycle wobble on q.
+std::array<Trace, 4> quad_clocks(const std::array<double, 3>& offsets_deg, double wobble = 0.0)
+{
+    const double period = 200 * ps;
+    std::array<Samples, 4> rising;
+    for (int k = 0; k < 14; ++k) {
+        const double base = 100 * ps + period * k;
+        rising[0].push_back(base);
+        for (int p = 1; p < 4; ++p)
+            rising[static_cast<size_t>(p)].push_back(base + period * offsets_deg[static_cast<size_t>(p) - 1] / 360 +
+                                                     (p == 1 ? wobble * ((k % 2) ? 1 : -1) : 0.0));
+    }
+    std::array<Trace, 4> traces;
+    for (size_t p = 0; p < 4; ++p)
+        traces[p] = make_clock(rising[p], 100 * ps, 3.0 * ns);
+    return traces;
+}
+
+std::array<Samples, 4> quad_edges(const std::array<Trace, 4>& traces)
+{
+    std::array<Samples, 4> edges;
+    for (size_t p = 0; p < 4; ++p)
+        edges[p] = rising_edges(traces[p].time, traces[p].value, 0.35);
+    return edges;
+}
+
+void iq_known_spacing()
+{
+    // q 2 deg late, ib on time, qb 1 deg early: errors +2, -2, -1, +1
+    const auto result = quadrature(quad_edges(quad_clocks({92.0, 180.0, 269.0})), 1 * ns, 6);
+    check_near(result.error_deg[0], 2.0, 1e-6, "i to q (deg)");
+    check_near(result.error_deg[1], -2.0, 1e-6, "q to ib (deg)");
+    check_near(result.error_deg[2], -1.0, 1e-6, "ib to qb (deg)");
+    check_near(result.error_deg[3], 1.0, 1e-6, "qb to i (deg)");
+    check_near(result.worst_deg, 2.0, 1e-6, "worst (deg)");
+    check(result.worst_quadrant == 1, "a tie goes to the first quadrant");
+    check_near(1 / result.period * 1e-9, 5.0, 1e-9, "frequency (GHz)");
+}
+
+void iq_worst_both_orders()
+{
+    // errors 0, -1, -2, +3
+    auto result = quadrature(quad_edges(quad_clocks({90.0, 179.0, 267.0})), 1 * ns, 4);
+    check_near(result.worst_deg, 3.0, 1e-6, "largest error last (deg)");
+    check(result.worst_quadrant == 4, "quadrant 4 holds it");
+    check_near(result.error_deg[3], 3.0, 1e-6, "qb to i is long (deg)");
+
+    // errors +3, -2, -1, 0
+    result = quadrature(quad_edges(quad_clocks({93.0, 181.0, 270.0})), 1 * ns, 4);
+    check_near(result.worst_deg, 3.0, 1e-6, "largest error first (deg)");
+    check(result.worst_quadrant == 1, "quadrant 1 holds it");
+    check_near(result.error_deg[1], -2.0, 1e-6, "q to ib is short (deg)");
+}
+
+void iq_average_cycles()
+{
+    // +-1 ps on q alternating is +-1.8 deg a cycle and averages out over an
+    // even count of cycles
+    const auto result = quadrature(quad_edges(quad_clocks({90.0, 180.0, 270.0}, 1 * ps)), 1 * ns, 4);
+    check_near(result.worst_deg, 0.0, 1e-6, "wobble averages to zero (deg)");
+    const auto odd = quadrature(quad_edges(quad_clocks({90.0, 180.0, 270.0}, 1 * ps)), 1 * ns, 5);
+    check_near(odd.worst_deg, 1.8 / 5, 1e-6, "odd count keeps one cycle's wobble (deg)");
+}
+
+void iq_swapped_phases()
+{
+    // q and qb swapped: the sequence runs backwards and must fail
+    check_throws([] { quadrature(quad_edges(quad_clocks({270.0, 180.0, 90.0})), 1 * ns, 4); }, "comes before",
+                 "swapped q and qb");
+}
+
+void iq_too_few_cycles()
+{
+    const auto edges = quad_edges(quad_clocks({90.0, 180.0, 270.0}));
+    check_throws([&] { quadrature(edges, 2.2 * ns, 4); }, "too few whole cycles", "start too late");
+    check_throws([&] { quadrature(edges, 0.0, 3); }, "at least four cycles", "three cycles refused");
+    std::array<Samples, 4> missing = edges;
+    missing[2].clear();
+    check_throws([&] { quadrature(missing, 1 * ns, 4); }, "0 rising edges of ib", "ib without edges");
+}
+
+void write_quad_file(const std::string& path, const std::array<Trace, 4>& traces, bool with_qb)
+{
+    std::ofstream file(path);
+    file << " time  v(clk_i)  v(clk_q)  v(clk_ib)" << (with_qb ? "  v(clk_qb)" : "") << '\n';
+    char row[64];
+    for (size_t j = 0; j < traces[0].time.size(); ++j) {
+        const double t = traces[0].time[j];
+        std::snprintf(row, sizeof row, " %.12e", t);
+        file << row;
+        for (size_t p = 0; p < (with_qb ? 4u : 3u); ++p) {
+            std::snprintf(row, sizeof row, "  %.12e", interpolate(traces[p].time, traces[p].value, t));
+            file << row;
+        }
+        file << '\n';
+    }
+}
+
+void cli_iq_file()
+{
+    // The file is sampled on the i trace's grid, so the other corners are
+    // cut and a small interpolation error is allowed.
+    write_quad_file("measure_iq.txt", quad_clocks({91.0, 181.0, 270.0}), true);
+    const ToolRun run = run_tool({"iq", "measure_iq.txt", "--signals", "clk_i,clk_q,clk_ib,clk_qb", "--level", "0.35",
+                                  "--start", "1n", "--cycles", "5"});
+    check(run.status == 0, "exit status 0");
+    check_near(figure(run.out, "iq_i_q_error_deg"), 1.0, 0.05, "i to q (deg)");
+    check_near(figure(run.out, "iq_ib_qb_error_deg"), -1.0, 0.05, "ib to qb (deg)");
+    check_near(figure(run.out, "iq_error_deg"), 1.0, 0.05, "worst (deg)");
+    check_near(figure(run.out, "iq_f_ghz"), 5.0, 1e-3, "frequency (GHz)");
+}
+
+void cli_iq_missing_signal()
+{
+    write_quad_file("measure_iq_three.txt", quad_clocks({90.0, 180.0, 270.0}), false);
+    const ToolRun run = run_tool({"iq", "measure_iq_three.txt", "--signals", "clk_i,clk_q,clk_ib,clk_qb", "--level",
+                                  "0.35", "--start", "1n", "--cycles", "4"});
+    check(run.status != 0, "non-zero exit");
+    check(run.out.empty(), "no figure on stdout");
+    check(run.err.find("clk_qb") != std::string::npos, "message names the missing signal");
+}
+
+// ---- mismatch ----------------------------------------------------------------
+
+const std::set<std::string> mismatch_cells{"ring", "buf"};
+
+std::string mismatch_netlist()
+{
+    return read_text(case_file("mismatch_cells.sp"));
+}
+
+size_t occurrences(const std::string& text, const std::string& word)
+{
+    size_t count = 0;
+    for (size_t at = text.find(word); at != std::string::npos; at = text.find(word, at + 1))
+        ++count;
+    return count;
+}
+
+void normal_source_moments()
+{
+    NormalSource source(7);
+    const int n = 200000;
+    double sum = 0.0, square = 0.0;
+    int inside = 0;
+    for (int i = 0; i < n; ++i) {
+        const double x = source.next();
+        sum += x;
+        square += x * x;
+        inside += std::fabs(x) < 1.0;
+    }
+    check_near(sum / n, 0.0, 0.01, "mean");
+    check_near(std::sqrt(square / n), 1.0, 0.01, "standard deviation");
+    check_near(static_cast<double>(inside) / n, 0.6827, 0.005, "share within one sigma");
+
+    // first draws of seed 1, fixed by std::mt19937_64, so any library agrees
+    NormalSource first(1);
+    NormalSource again(1);
+    for (int i = 0; i < 8; ++i)
+        check(first.next() == again.next(), "seed 1 repeats, draw " + std::to_string(i));
+}
+
+void mismatch_same_seed()
+{
+    const auto a = apply_mismatch(mismatch_netlist(), mismatch_cells, 3, 0.015);
+    const auto b = apply_mismatch(mismatch_netlist(), mismatch_cells, 3, 0.015);
+    check(a.netlist == b.netlist, "same seed gives the same netlist");
+    check(!a.draws.empty(), "devices drawn");
+}
+
+void mismatch_seeds_differ()
+{
+    const auto a = apply_mismatch(mismatch_netlist(), mismatch_cells, 3, 0.015);
+    const auto b = apply_mismatch(mismatch_netlist(), mismatch_cells, 4, 0.015);
+    check(a.netlist != b.netlist, "seeds 3 and 4 differ");
+    check(a.draws.size() == b.draws.size(), "same devices");
+    int same = 0;
+    for (size_t i = 0; i < a.draws.size(); ++i)
+        same += a.draws[i].delvtrand == b.draws[i].delvtrand;
+    check(same == 0, "no device keeps its value");
+}
+
+void mismatch_one_per_device()
+{
+    const std::string source = mismatch_netlist();
+    const auto result = apply_mismatch(source, mismatch_cells, 5, 0.015);
+    check(result.draws.size() == 6, "six devices in ring and buf");
+    check(occurrences(result.netlist, "delvtrand=") == 6, "six values in the netlist");
+    for (const auto& device : {"Nn1 ", "Np1 ", "Nn2 ", "Np2 ", "Nbn ", "Nbp "}) {
+        const size_t at = result.netlist.find(std::string("\n") + device);
+        const size_t end = result.netlist.find('\n', at + 1);
+        check(at != std::string::npos && occurrences(result.netlist.substr(at, end - at), "delvtrand=") == 1,
+              std::string("one value on ") + device);
+    }
+    check(result.netlist.find("Nk1 a b vss vss nmos_rvt l=20n nfin=2\n") != std::string::npos,
+          "device outside the listed cells untouched");
+    check(result.netlist.find("$ wide, for matching") != std::string::npos, "inline comment kept");
+    check(result.draws[1].nfin == 12, "nfin from a continuation line");
+    const size_t lines_in = static_cast<size_t>(std::count(source.begin(), source.end(), '\n'));
+    check(static_cast<size_t>(std::count(result.netlist.begin(), result.netlist.end(), '\n')) == lines_in,
+          "no line added or lost");
+    const auto zero = apply_mismatch(source, mismatch_cells, 5, 0.0);
+    for (const auto& draw : zero.draws)
+        check(draw.delvtrand == 0.0, "sigma 0 gives 0 on " + draw.device);
+}
+
+void mismatch_sigma_root_nfin()
+{
+    // 2000 devices of one fin and 2000 of sixteen
+    std::string netlist = ".subckt ring a b vdd vss\n";
+    for (int i = 0; i < 2000; ++i) {
+        netlist += "Nf" + std::to_string(i) + " a b vss vss nmos_rvt l=20n nfin=1\n";
+        netlist += "Ns" + std::to_string(i) + " a b vss vss nmos_rvt l=20n nfin=16\n";
+    }
+    netlist += ".ends ring\n";
+    const auto result = apply_mismatch(netlist, {"ring"}, 11, 0.015);
+    double one = 0.0, sixteen = 0.0;
+    for (const auto& draw : result.draws)
+        (draw.nfin == 1 ? one : sixteen) += draw.delvtrand * draw.delvtrand / 2000;
+    check_near(std::sqrt(one) * 1e3, 15.0, 0.6, "sigma of one fin (mV)");
+    check_near(std::sqrt(sixteen) * 1e3, 3.75, 0.15, "sigma of sixteen fins (mV)");
+}
+
+void mismatch_faults()
+{
+    const std::string good = mismatch_netlist();
+    std::string no_nfin = good;
+    no_nfin.replace(no_nfin.find("nfin=4"), 6, "w=40n");
+    check_throws([&] { apply_mismatch(no_nfin, mismatch_cells, 1, 0.015); }, "has no nfin", "device without nfin");
+
+    std::string garbled = good;
+    garbled.replace(garbled.find("nfin=4"), 6, "nfin=4x");
+    check_throws([&] { apply_mismatch(garbled, mismatch_cells, 1, 0.015); }, "garbled nfin", "garbled nfin");
+
+    std::string short_line = good;
+    short_line.insert(short_line.find(".ends buf"), "Nbroken out in\n");
+    check_throws([&] { apply_mismatch(short_line, mismatch_cells, 1, 0.015); }, "garbled device line",
+                 "short device line");
+
+    std::string twice = good;
+    twice.replace(twice.find("nfin=4"), 6, "nfin=4 delvtrand=0.01");
+    check_throws([&] { apply_mismatch(twice, mismatch_cells, 1, 0.015); }, "already has delvtrand",
+                 "device already drawn");
+
+    check_throws([&] { apply_mismatch(good, {"ring", "buf", "nocell"}, 1, 0.015); }, "no subcircuit nocell",
+                 "listed cell missing");
+
+    std::string nested = good;
+    nested.insert(nested.find(".ends ring"), "Xinner a b vdd vss keep\n");
+    check_throws([&] { apply_mismatch(nested, mismatch_cells, 1, 0.015); }, "share", "nested instance");
+}
+
+void cli_mismatch_file()
+{
+    const std::vector<std::string> args{"mismatch", case_file("mismatch_cells.sp"), "--out", "mismatch_out.sp",
+                                        "--cells", "ring,buf", "--seed", "9", "--sigma", "15m"};
+    ToolRun run = run_tool(args);
+    check(run.status == 0, "exit status 0");
+    check_near(figure(run.out, "devices"), 6, 0, "devices");
+    const std::string first = read_text("mismatch_out.sp");
+    run = run_tool(args);
+    check(read_text("mismatch_out.sp") == first, "same file from the same seed");
+    check(first == apply_mismatch(mismatch_netlist(), mismatch_cells, 9, 0.015).netlist, "tool matches library");
+
+    run = run_tool({"mismatch", "mismatch_no_such.sp", "--out", "mismatch_out.sp", "--cells", "ring", "--seed", "1",
+                    "--sigma", "15m"});
+    check(run.status != 0 && run.out.empty(), "missing netlist fails");
+}
+
 // ---- case table --------------------------------------------------------------
 
 const std::map<std::string, void (*)()> cases = {
@@ -963,6 +1239,20 @@ const std::map<std::string, void (*)()> cases = {
     {"cli_ring_noise_file",           cli_ring_noise_file},
     {"cli_ring_noise_garbled",        cli_ring_noise_garbled},
     {"cli_ring_noise_missing",        cli_ring_noise_missing},
+    {"iq_known_spacing",              iq_known_spacing},
+    {"iq_worst_both_orders",          iq_worst_both_orders},
+    {"iq_average_cycles",             iq_average_cycles},
+    {"iq_swapped_phases",             iq_swapped_phases},
+    {"iq_too_few_cycles",             iq_too_few_cycles},
+    {"cli_iq_file",                   cli_iq_file},
+    {"cli_iq_missing_signal",         cli_iq_missing_signal},
+    {"normal_source_moments",         normal_source_moments},
+    {"mismatch_same_seed",            mismatch_same_seed},
+    {"mismatch_seeds_differ",         mismatch_seeds_differ},
+    {"mismatch_one_per_device",       mismatch_one_per_device},
+    {"mismatch_sigma_root_nfin",      mismatch_sigma_root_nfin},
+    {"mismatch_faults",               mismatch_faults},
+    {"cli_mismatch_file",             cli_mismatch_file},
 };
 
 }  // namespace
