@@ -13,6 +13,7 @@ bench_start
 
 vdd=$SIGNOFF_VDD
 read -r vlow vmid vhigh < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g\n", 0.15, v / 2, v - 0.15 }')
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 jobs=${RING_JOBS:-1}
 export RING_JOBS=$jobs
 
@@ -159,7 +160,7 @@ Vband0  band0  0  ${bits[3]}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata load.dat v(clk_i) i(vctrl) i(vring)
+wrdata load.dat v(clk_i) i(vctrl) i(vring) v(clk_q) v(clk_ib) v(clk_qb)
 rusage everything
 .endc
 .end
@@ -191,6 +192,120 @@ DECK
             printf "vctrl_load_ff = %.1f\n", c * 1e15
             printf "ring_supply_ua = %.1f\n", qr / (b1 - a1) * 1e6
         }' "$dir/edges.txt" "$dir/load.dat" || fail "load run could not be measured (see $dir)"
+    "$measure" iq "$dir/load.dat" --signals clk_i,clk_q,clk_ib,clk_qb --level "$half" \
+        --start 300p --cycles 8 > "$dir/iq.txt" 2>> "$dir/measure.err" || fail "load run has no I/Q spacing (see $dir)"
+    awk '$1 == "iq_error_deg" { print "iq_nominal_deg = " $3 }' "$dir/iq.txt"
+}
+
+# ---- mismatch ----------------------------------------------------------------
+# Every device of the ring, buffers, bias and divider input gets its own
+# delvtrand from the seed's netlist. The kit's DELVTRAND lowers |Vt| by its
+# value for both device types, which leaves a symmetric draw unchanged. Each
+# cell is instanced once in the deck, so a draw belongs to one device.
+mismatch_cells="vco outbuf bias divbuf div23"
+
+seed_netlists() {
+    local dir="$SIGNOFF_DIR/mismatch" cell seed
+    for cell in $mismatch_cells; do
+        [ "$(awk -v c="$cell" 'toupper(substr($1, 1, 1)) == "X" && $NF == c { n++ } END { print n + 0 }' "$dut")" = 1 ] ||
+            fail "$cell is not instanced exactly once in $dut"
+    done
+    mkdir -p "$dir"
+    for seed in $(seq 1 "$seeds"); do
+        "$measure" mismatch "$SIGNOFF_NETLIST" --out "$dir/seed_$seed.sp" --cells "${mismatch_cells// /,}" \
+            --seed "$seed" --sigma "$SIGNOFF_VTSIGMA" > "$dir/seed_$seed.draws" 2> "$dir/seed_$seed.err" ||
+            fail "mismatch netlist of seed $seed failed: $(cat "$dir/seed_$seed.err")"
+    done
+}
+
+# The I/Q run is the latched start at the 5.0 GHz band and vctrl. The ring
+# leaves the latch by 0.3 ns and its spacing has settled by 0.6 ns, within
+# 0.05 deg of the spacing a nanosecond later, so the run measures five cycles
+# from 0.6 ns to keep 30 seeds near 300 CPU-s.
+iq_cycles=5
+iq_settle=0.6e-9
+
+iq_run() {
+    local seed=$1 attempt=$2
+    local dir="$SIGNOFF_DIR/iq_s$seed" tstop tmax bits k
+    tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 200 }')
+    tmax=$(awk -v a="$attempt" -v c="$cap" 'BEGIN { t = 200 / 50; if (t > c) t = c; printf "%.2fp", t / a }')
+    bits=()
+    for k in 3 2 1 0; do
+        if (( (band_5g >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
+    done
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    cat > "$dir/deck.sp" <<DECK
+Ring I/Q with mismatch seed $seed, band $band_5g, vctrl $vctrl_5g V
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_DIR/mismatch/seed_$seed.sp"
+.include "$dut"
+
+* ---- supplies and controls ---------------------------------------------------
+Vdd     vdd    0  {vdd}
+Vddl    vddl   0  {vdd}
+Vctrl   vctrl  0  $vctrl_5g
+Vband3  band3  0  ${bits[0]}
+Vband2  band2  0  ${bits[1]}
+Vband1  band1  0  ${bits[2]}
+Vband0  band0  0  ${bits[3]}
+
+* ---- analysis ----------------------------------------------------------------
+.ic v(p0)={vdd} v(n0)={vdd} v(p1)=0 v(n1)=0 v(p2)={vdd} v(n2)={vdd} v(p3)=0 v(n3)=0
+.options method=trap xmu=0.4 rshunt=1e10
+.tran 1p $tstop 0 $tmax
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata iq.dat v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+rusage everything
+.endc
+.end
+DECK
+    rm -f "$dir/iq.dat"
+    (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
+        echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
+}
+
+iq_case() {
+    local seed=$1 log="$SIGNOFF_DIR/iq_s$1/log" attempt
+    rm -f "$log".*
+    for attempt in 1 2 4; do
+        iq_run "$seed" "$attempt"
+        grep -q 'Timestep too small' "$log.$attempt" || break
+    done
+}
+
+# Prints one row for a seed: seed, started, worst, quadrant, four errors, GHz.
+# A seed that does not start gives no spacing and counts as a start failure.
+iq_measure() {
+    local seed=$1 dir="$SIGNOFF_DIR/iq_s$1" log edges out
+    log=$(ls "$dir"/log.* | sort | tail -n 1)
+    if log_error "$log" > /dev/null; then
+        echo "I/Q run of seed $seed failed in $dir" >&2; return 1
+    fi
+    if out=$("$measure" edges "$dir/iq.dat" --signal clk_i --level "$half" 2>&1); then
+        edges=$(echo "$out" | awk -v s="$iq_settle" '/^edge = / && $3 > s { n++ } END { print n + 0 }')
+    elif echo "$out" | grep -q 'no rising edges'; then
+        edges=0
+    else
+        echo "$out" >&2; return 1
+    fi
+    if [ "$edges" -le "$iq_cycles" ]; then
+        echo "$seed 0"; return 0
+    fi
+    out=$("$measure" iq "$dir/iq.dat" --signals clk_i,clk_q,clk_ib,clk_qb --level "$half" --start "$iq_settle" \
+          --cycles "$iq_cycles" 2>&1) || { echo "$out" >&2; return 1; }
+    echo "$out" | awk -v s="$seed" '
+        { v[$1] = $3 }
+        END {
+            printf "%d 1 %.4f %d %.4f %.4f %.4f %.4f %.5f\n", s, v["iq_error_deg"], v["iq_worst_quadrant"],
+                v["iq_i_q_error_deg"], v["iq_q_ib_error_deg"], v["iq_ib_qb_error_deg"], v["iq_qb_i_error_deg"],
+                v["iq_f_ghz"]
+        }'
 }
 
 # ---- start-up ----------------------------------------------------------------
@@ -225,7 +340,7 @@ start_run() {
     cat > "$dir/deck.sp" <<DECK
 Ring start from $kind, band $band, vctrl $vctrl V
 .include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
+.include "${start_netlist:-$SIGNOFF_NETLIST}"
 .include "$dut"
 
 * ---- supplies and controls ---------------------------------------------------
@@ -299,6 +414,34 @@ starts=(
     "ramp_fast   ramp   0   $vhigh"
     "ramp_slow   ramp   15  $vlow"
 )
+
+# ---- 5.0 GHz point -----------------------------------------------------------
+# vctrl for 5.0 GHz in band_5g, from the quadratic through its three map points
+vctrl_5g=$(awk -v b="$band_5g" -v x0="$vlow" -v x1="$vmid" -v x2="$vhigh" '
+    function f(x,    a, b, c) {
+        a = y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+        b = y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+        c = y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))
+        return a + b + c - 5.0
+    }
+    $2 == b { y0 = $3; y1 = $4; y2 = $5; found = 1 }
+    END {
+        if (!found) exit 1
+        lo = x0; hi = x2
+        if (f(lo) * f(hi) > 0) { print "5.0 GHz lies outside band " b > "/dev/stderr"; exit 1 }
+        for (k = 0; k < 60; k++) { m = (lo + hi) / 2; if (f(lo) * f(m) <= 0) hi = m; else lo = m }
+        printf "%.4f\n", (lo + hi) / 2
+    }' ring_table.txt) || fail "no vctrl gives 5.0 GHz in band $band_5g"
+
+require_env SIGNOFF_SEEDS SIGNOFF_VTSIGMA
+seeds=$SIGNOFF_SEEDS
+[[ "$seeds" =~ ^[1-9][0-9]*$ ]] || fail "SIGNOFF_SEEDS must be a positive whole number, got '$seeds'"
+seed_netlists
+
+# ---- runs --------------------------------------------------------------------
+# RING_MISMATCH_STARTS=1 adds the four start cases on every seed, about 600
+# CPU-s a corner, which CI does not pay for.
+all_starts=${RING_MISMATCH_STARTS:-0}
 load_run > load.txt &
 running=1
 for entry in "${starts[@]}"; do
@@ -306,8 +449,25 @@ for entry in "${starts[@]}"; do
     start_case $entry &
     running=$((running + 1))
 done
+for seed in $(seq 1 "$seeds"); do
+    if [ "$running" -ge "$jobs" ]; then wait -n; running=$((running - 1)); fi
+    iq_case "$seed" &
+    running=$((running + 1))
+done
+if [ "$all_starts" = 1 ]; then
+    for seed in $(seq 1 "$seeds"); do
+        for entry in "${starts[@]}"; do
+            set -- $entry
+            if [ "$running" -ge "$jobs" ]; then wait -n; running=$((running - 1)); fi
+            start_netlist="$SIGNOFF_DIR/mismatch/seed_$seed.sp" start_case "${1}_s$seed" "$2" "$3" "$4" &
+            running=$((running + 1))
+        done
+    done
+fi
 wait
-[ -s load.txt ] || fail "the load run printed nothing"
+for figure in vctrl_load_ff ring_supply_ua iq_nominal_deg; do
+    grep -q "^$figure = " load.txt || fail "the load run printed no $figure"
+done
 
 start_failures=0
 rm -f start_edges.txt
@@ -318,6 +478,45 @@ for entry in "${starts[@]}"; do
     [ "$edges" -ge 6 ] || start_failures=$((start_failures + 1))
 done
 
+# ---- I/Q figures -------------------------------------------------------------
+rm -f iq_seeds.txt
+for seed in $(seq 1 "$seeds"); do
+    iq_measure "$seed" >> iq_seeds.txt || fail "I/Q run of seed $seed could not be measured"
+done
+iq_figures=$(awk -v n="$seeds" '
+    { count++ }
+    $2 == 0 { stopped++; next }
+    !seen || $3 > worst { worst = $3; seed = $1; quadrant = $4; seen = 1 }
+    !fmin || $9 < fmin { fmin = $9 }
+    $9 > fmax { fmax = $9 }
+    END {
+        if (count != n) { print "expected " n " seeds, read " count > "/dev/stderr"; exit 1 }
+        if (stopped) print "iq_error_deg is not given: " stopped " seeds did not oscillate" > "/dev/stderr"
+        else {
+            printf "iq_error_deg = %.4f\n", worst
+            printf "iq_worst_seed = %d\n", seed
+            printf "iq_worst_quadrant = %d\n", quadrant
+            printf "iq_f_min_ghz = %.4f\n", fmin
+            printf "iq_f_max_ghz = %.4f\n", fmax
+        }
+        printf "start_mismatch_failures = %d\n", stopped
+    }' iq_seeds.txt) || fail "I/Q figures failed"
+iq_cpu=$(cpu_seconds "$SIGNOFF_DIR"/iq_s*/log.*) || fail "no cpu time found in the I/Q logs"
+
+if [ "$all_starts" = 1 ]; then
+    all_failures=$(awk '$1 == "start_mismatch_failures" { print $3 }' <<< "$iq_figures")
+    rm -f start_mismatch_edges.txt
+    for seed in $(seq 1 "$seeds"); do
+        for entry in "${starts[@]}"; do
+            set -- $entry
+            edges=$(start_edges "${1}_s$seed" "$2") || fail "start run ${1}_s$seed did not complete"
+            echo "${1}_s$seed $edges" >> start_mismatch_edges.txt
+            [ "$edges" -ge 6 ] || all_failures=$((all_failures + 1))
+        done
+    done
+    starts_cpu=$(cpu_seconds "$SIGNOFF_DIR"/start_*_s[0-9]*/log.*) || fail "no cpu time found in the seeded start logs"
+fi
+
 # ---- cpu time ----------------------------------------------------------------
 cpu=$(cpu_seconds $(find "$SIGNOFF_DIR" -name 'log.*')) || fail "no cpu time found in the logs"
 
@@ -326,8 +525,18 @@ echo "$figures"
 echo "$flat_figures"
 cat load.txt
 echo "start_failures = $start_failures"
+echo "vctrl_5g_v = $vctrl_5g"
+echo "$iq_figures"
+echo "mismatch_cpu_s = $iq_cpu"
+if [ "$all_starts" = 1 ]; then
+    echo "start_mismatch_all_failures = $all_failures"
+    echo "mismatch_starts_cpu_s = $starts_cpu"
+fi
 echo "cpu_s = $cpu"
 echo "band  f(${vlow} V)  f(${vmid} V)  f(${vhigh} V)  GHz"
 sed 's/^band //' ring_table.txt | awk '{ printf "band %3d  %7.3f  %7.3f  %7.3f\n", $1, $2, $3, $4 }'
 echo "local slope over secant at $g0 to $g4 V, secant from $vq1 to $vq3 V"
 cat flat_table.txt
+echo "I/Q error from 90 deg at band $band_5g, vctrl $vctrl_5g V, sigma $SIGNOFF_VTSIGMA V for one fin"
+echo "seed  started  worst  quadrant  i-q  q-ib  ib-qb  qb-i  GHz"
+awk '{ printf "seed %3d  %d", $1, $2; if ($2) printf "  %7.4f  %d  %7.4f  %7.4f  %7.4f  %7.4f  %8.5f", $3, $4, $5, $6, $7, $8, $9; printf "\n" }' iq_seeds.txt
