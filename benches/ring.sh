@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # =============================================================================
-# ring.sh    Ring tuning map, flatness, band overlap and start-up
+# ring.sh    Ring tuning map, flatness, start-up and I/Q spacing
 # =============================================================================
 
 set -u
