@@ -98,9 +98,9 @@ The table below gives figures of the ring bench from the clean-clone CI run of 2
 
 The ring bench measures each point over three periods after two, with a maximum step of 1/58 of the band's mid-window period and at most 3 ps (2.5 ps at ff). Its decks leave out the top's wire loads on the ring nodes and use xmu=0.4, so they read the ring a little fast against the ring inside the loop (the failure note "Transistor loop settles slower than its behavioural fit" gives 1.9% at tt). The loop bench therefore fits its own ring from decks with the top's loads and the loop's options.
 
-The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, which was checked on single devices, and the model does not scale it by the fin count.
+The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt.
 
-The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, at each corner, on the commit that added the run). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
+The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench at commit 5483479, seeds 1 to 30, at each corner). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -113,7 +113,7 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
 | CPU time of the mismatch part (s) | 181 | 190 | 293 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.11 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and under 0.16 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 748, 949 and 1021 CPU-s at tt, ss and ff in these runs.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and under 0.16 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 748, 949 and 1021 CPU-s at tt, ss and ff in these runs.
 
 ## 6. Loop model
 
