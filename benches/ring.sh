@@ -222,6 +222,12 @@ seed_netlists() {
 # leaves the latch by 0.3 ns and its spacing has settled by 0.6 ns, within
 # 0.05 deg of the spacing a nanosecond later, so the run measures five cycles
 # from 0.6 ns to keep 30 seeds near 300 CPU-s.
+#
+# The step is 1/50 of the 5.0 GHz cycle at every corner, above the tuning
+# map's caps of 3 ps at tt and 2 ps at ff, which halves the cost at ff. At ff
+# a 4 ps step ran band 9 without a timestep error and moved the spacing of
+# seed 1 by 0.07 deg against 2 ps. A run that stops on a timestep error is
+# repeated at half the step, as the start cases are.
 iq_cycles=5
 iq_settle=0.6e-9
 
@@ -229,7 +235,7 @@ iq_run() {
     local seed=$1 attempt=$2
     local dir="$SIGNOFF_DIR/iq_s$seed" tstop tmax bits k
     tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 200 }')
-    tmax=$(awk -v a="$attempt" -v c="$cap" 'BEGIN { t = 200 / 50; if (t > c) t = c; printf "%.2fp", t / a }')
+    tmax=$(awk -v a="$attempt" 'BEGIN { printf "%.2fp", 200 / 50 / a }')
     bits=()
     for k in 3 2 1 0; do
         if (( (band_5g >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
