@@ -445,8 +445,8 @@ seeds=$SIGNOFF_SEEDS
 seed_netlists
 
 # ---- runs --------------------------------------------------------------------
-# RING_MISMATCH_STARTS=1 adds the four start cases on every seed, about 600
-# CPU-s a corner, which CI does not pay for.
+# RING_MISMATCH_STARTS=1 adds the four start cases on every seed, about 2,100
+# CPU-s at ss, which CI does not pay for.
 all_starts=${RING_MISMATCH_STARTS:-0}
 load_run > load.txt &
 running=1

@@ -115,6 +115,18 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 
 The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and under 0.16 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 748, 949 and 1021 CPU-s at tt, ss and ff in these runs.
 
+The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only when RING_MISMATCH_STARTS=1 is set, since they cost far more than CI can pay. The table below gives that run at ss (signoff sim of the ring bench at commit 8fa4c4c).
+
+| Start case with mismatch, ss | Seeds | Did not oscillate | CPU time (s) |
+|---|---|---|---|
+| Latched, 5.0 GHz point | 30 | 0 | 200 |
+| Latched, band 0 at the window top | 30 | 0 | 375 |
+| Latched, band 15 at the window bottom | 30 | 0 | 650 |
+| Supply ramp, band 0 at the window top | 30 | 0 | 412 |
+| Supply ramp, band 15 at the window bottom | 30 | 0 | 668 |
+
+The tt and ff corners were not run in this mode.
+
 ## 6. Loop model
 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
