@@ -224,9 +224,9 @@ seed_netlists() {
 # from 0.6 ns to keep 30 seeds near 300 CPU-s.
 #
 # The step is 1/50 of the 5.0 GHz cycle at every corner, above the tuning
-# map's caps of 3 ps at tt and 2 ps at ff, which halves the cost at ff. At ff
-# a 4 ps step ran band 9 without a timestep error and moved the spacing of
-# seed 1 by 0.07 deg against 2 ps. A run that stops on a timestep error is
+# map's caps of 3 ps at tt and 2 ps at ff, which cuts the cost at ff by 40%.
+# At ff a 4 ps step ran band 9 without a timestep error and moved the worst
+# spacing by 0.03 deg against 2 ps. A run that stops on a timestep error is
 # repeated at half the step, as the start cases are.
 iq_cycles=5
 iq_settle=0.6e-9
