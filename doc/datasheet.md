@@ -100,20 +100,20 @@ The ring bench measures each point over three periods after two, with a maximum 
 
 The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt.
 
-The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench at commit 5483479, seeds 1 to 30, at each corner). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
+The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, at commit e50140e for tt and ff and at commit 5483479 for ss, whose step of 4 ps is the same). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band and vctrl for 5.0 GHz | 3, 0.2937 V | 1, 0.4235 V | 9, 0.3929 V |
-| Worst quadrant error, 30 seeds (deg) | 3.73 | 4.08 | 3.36 |
+| Worst quadrant error, 30 seeds (deg) | 3.75 | 4.08 | 3.39 |
 | Seed and quadrant of the worst | 4, q to ib | 4, q to ib | 4, q to ib |
-| Rms of the 120 quadrant errors (deg) | 1.01 | 1.12 | 0.90 |
-| Frequency over the seeds (GHz) | 4.897 to 5.022 | 4.958 to 5.032 | 4.654 to 5.026 |
+| Rms of the 120 quadrant errors (deg) | 1.01 | 1.12 | 0.95 |
+| Frequency over the seeds (GHz) | 4.906 to 5.033 | 4.958 to 5.032 | 4.667 to 5.048 |
 | Nominal quadrant error, no mismatch (deg) | 0.17 | 0.25 | 0.15 |
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
-| CPU time of the mismatch part (s) | 181 | 190 | 293 |
+| CPU time of the mismatch part (s) | 143 | 190 | 171 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and under 0.16 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 748, 949 and 1021 CPU-s at tt, ss and ff in these runs.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and under 0.16 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 752, 949 and 895 CPU-s at tt, ss and ff in these runs. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only when RING_MISMATCH_STARTS=1 is set, since they cost far more than CI can pay. The table below gives that run at ss (signoff sim of the ring bench at commit 8fa4c4c).
 
