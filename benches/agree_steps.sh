@@ -170,8 +170,7 @@ done
 
 # ---- report ------------------------------------------------------------------
 share_pct() { awk -v m="$1" -v t="$2" 'BEGIN { d = m - t; if (d < 0) d = -d; printf "%.2f", (t > 0 ? 100 * d / t : 1e9) }'; }
-cpu=$(cpu_seconds ring/*/log.* ring/*/log char_*.log calibrate.log "${decks[@]/%/.log}") ||
-    fail "no ngspice analysis time in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 for kind in $kinds; do
     for figure in peak settle; do

@@ -12,10 +12,7 @@ osdi=${PDK_ROOT:-}/asap7/models/osdi/bsimcmg.osdi
 # shell only, so that the cost of a failed run is counted too.
 fail() {
     local spent
-    if [ -n "${SIGNOFF_DIR:-}" ] && [ "$BASHPID" = "$$" ] &&
-        spent=$(find "$SIGNOFF_DIR" -type f -name '*log*' -exec cat {} + 2>/dev/null |
-                awk '/Total analysis time \(seconds\)/ { s += $NF; n++ } END { if (n) printf "%.1f", s }') &&
-        [ -n "$spent" ]; then
+    if [ "$BASHPID" = "$$" ] && spent=$(bench_cpu_seconds); then
         echo "cpu_s = $spent"
     fi
     echo "${bench_name:-bench}: $*" >&2
@@ -71,10 +68,23 @@ log_error() {
     grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal|not found|cannot' "$1"
 }
 
-# cpu_seconds FILE...   summed analysis time of ngspice logs
-cpu_seconds() {
+# analysis_seconds FILE...   summed analysis time of ngspice logs
+# ngspice times its analyses by the clock, so on a loaded machine this grows
+# with the load. It serves for progress lines and the share of a bench's parts.
+analysis_seconds() {
     cat "$@" 2>/dev/null |
         awk '/Total analysis time \(seconds\)/ { s += $NF; n++ } END { if (n == 0) exit 1; printf "%.1f\n", s }'
+}
+
+# bench_cpu_seconds   CPU time of every finished child of the bench's shell
+# The kernel adds each reaped process's user and system time, with that of its
+# own reaped children, to its parent's, so the bench's shell holds the CPU time
+# of every ngspice run, measure and model call that it has waited for.
+bench_cpu_seconds() {
+    local ticks
+    ticks=$(getconf CLK_TCK) && [ -r "/proc/$$/stat" ] || return 1
+    sed 's/^.*) //' "/proc/$$/stat" |
+        awk -v hz="$ticks" 'NF >= 15 { printf "%.1f\n", ($14 + $15) / hz; ok = 1 } END { exit !ok }'
 }
 
 # ---- netlist -----------------------------------------------------------------

@@ -159,7 +159,7 @@ done
 [ "$fmax" != 0 ] || echo "no frequency divided at every ratio in three rounds"
 
 # ---- figures -----------------------------------------------------------------
-cpu=$(cpu_seconds $(find "$SIGNOFF_DIR" -name 'log.*')) || fail "no CPU time in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 cat runs.txt
 [ "$bound" = 1 ] && echo "fmax is a lower bound: the bracket top divides at every ratio"

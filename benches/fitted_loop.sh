@@ -299,7 +299,7 @@ run_deck() {
     ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice exit status $? on $name (see $name.log)"
     check_log "$name.log"
     [ -s "$name.txt" ] || fail "$name wrote no waveform"
-    progress "$name done, $(cpu_seconds "$name.log") CPU-s"
+    progress "$name done, $(analysis_seconds "$name.log") s of analysis"
 }
 
 # ---- calibration run ---------------------------------------------------------

@@ -216,7 +216,7 @@ fi
 # ---- report ------------------------------------------------------------------
 logs=(ring/*/log calibrate.log prerun.log whole.log fitted_settle.log fitted_step.log)
 [ "$full" -eq 1 ] && logs+=(full_prerun.log full.log)
-cpu=$(cpu_seconds "${logs[@]}") || fail "no analysis time in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 # run 1, fitted ring and divider around transistor pump and filter
 echo "lock_pp_ps = $lock_pp"

@@ -614,7 +614,7 @@ done) || fail "varactor load not measured"
 } > model.char.tmp || fail "cannot write model.char"
 mv model.char.tmp model.char
 
-cpu=$(cpu_seconds ring/*/log.* char_*.log) || fail "no ngspice analysis time in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v div="$div_delay" -v tap="$tap_delay" \
     -v icp="$icp_mid" -v band="$band_mid" 'BEGIN {
         printf "pfd_deadzone_ps = %s\n", dz
@@ -657,7 +657,7 @@ grep -q "^coldstart_us = " <<< "$coldstart" || fail "bobriq-model coldstart prin
 
 # ---- jitter estimate ---------------------------------------------------------
 noise=$(bash "$bench_here/model_noise.sh") || fail "jitter estimate failed (see $SIGNOFF_DIR/noise)"
-cpu=$(cpu_seconds ring/*/log.* char_*.log noise/*.log noise/ring/*.log) || fail "no ngspice analysis time in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 echo "$sweep"
 echo "$coldstart"

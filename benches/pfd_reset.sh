@@ -19,7 +19,7 @@ err=$(log_error log.1)
 [ -z "$err" ] || fail "run failed: $err"
 
 # ---- figures -----------------------------------------------------------------
-cpu=$(cpu_seconds log.1) || fail "no CPU time in the log"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 awk -v cpu="$cpu" '
     $2 == "=" && $1 ~ /^(up|dn|rst)_(rise|fall)$/ { t[$1] = $3 }
     END {

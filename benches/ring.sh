@@ -507,7 +507,7 @@ iq_figures=$(awk -v n="$seeds" '
         }
         printf "start_mismatch_failures = %d\n", stopped
     }' iq_seeds.txt) || fail "I/Q figures failed"
-iq_cpu=$(cpu_seconds "$SIGNOFF_DIR"/iq_s*/log.*) || fail "no cpu time found in the I/Q logs"
+iq_cpu=$(analysis_seconds "$SIGNOFF_DIR"/iq_s*/log.*) || fail "no cpu time found in the I/Q logs"
 
 if [ "$all_starts" = 1 ]; then
     all_failures=$(awk '$1 == "start_mismatch_failures" { print $3 }' <<< "$iq_figures")
@@ -520,11 +520,11 @@ if [ "$all_starts" = 1 ]; then
             [ "$edges" -ge 6 ] || all_failures=$((all_failures + 1))
         done
     done
-    starts_cpu=$(cpu_seconds "$SIGNOFF_DIR"/start_*_s[0-9]*/log.*) || fail "no cpu time found in the seeded start logs"
+    starts_cpu=$(analysis_seconds "$SIGNOFF_DIR"/start_*_s[0-9]*/log.*) || fail "no cpu time found in the seeded start logs"
 fi
 
 # ---- cpu time ----------------------------------------------------------------
-cpu=$(cpu_seconds $(find "$SIGNOFF_DIR" -name 'log.*')) || fail "no cpu time found in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 # ---- report ------------------------------------------------------------------
 echo "$figures"
@@ -533,10 +533,10 @@ cat load.txt
 echo "start_failures = $start_failures"
 echo "vctrl_5g_v = $vctrl_5g"
 echo "$iq_figures"
-echo "mismatch_cpu_s = $iq_cpu"
+echo "mismatch_analysis_s = $iq_cpu"
 if [ "$all_starts" = 1 ]; then
     echo "start_mismatch_all_failures = $all_failures"
-    echo "mismatch_starts_cpu_s = $starts_cpu"
+    echo "mismatch_starts_analysis_s = $starts_cpu"
 fi
 echo "cpu_s = $cpu"
 echo "band  f(${vlow} V)  f(${vmid} V)  f(${vhigh} V)  GHz"

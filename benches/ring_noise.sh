@@ -262,7 +262,7 @@ figures=$("$measure" ringnoise reference.dat --nodes "$node_list" --level "$leve
     fail "phase noise estimate failed"
 echo "$figures" > figures.txt
 
-cpu=$(cpu_seconds table/*/log.* reference.log kicked.log noise.log) || fail "no cpu time found in the logs"
+cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 # ---- report ------------------------------------------------------------------
 # ngspice has no periodic noise analysis and its devices are silent in a

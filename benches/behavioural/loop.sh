@@ -56,4 +56,4 @@ err=$(log_error model.log) && fail "$err"
 # ---- figures -----------------------------------------------------------------
 "$measure" lock model.txt --ref 'v(ref)' --div 'v(div)' --level "$level" --period 4n --cycles 10 ||
     fail "lock measure failed"
-echo "cpu_s = $(cpu_seconds model.log)"
+echo "cpu_s = $(bench_cpu_seconds)"
