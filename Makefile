@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring divider loop char step plots wireload signoff clean
+.PHONY: all model check ring ring-starts divider loop char step plots wireload signoff clean
 
 all: model
 
@@ -26,6 +26,11 @@ check: model
 # ---- benches at one corner ---------------------------------------------------
 ring: model
 	$(SIM) ring --corner $(CORNER)
+
+# Every start case of the ring bench again on each mismatch seed, about 3,000
+# CPU-s a corner, which is too long for the sign-off run.
+ring-starts: model
+	RING_MISMATCH_STARTS=1 $(SIM) ring --corner $(CORNER)
 
 divider: model
 	$(SIM) divider --corner $(CORNER)
