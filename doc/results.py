@@ -9,7 +9,7 @@ Each FILE has its tables rewritten between a marker line
 '<!-- results: TABLE -->' and '<!-- end -->', for the tables named in TABLES.
 --full names the folder and run of a whole-transistor loop run at a corner
 (make loop FULL=1). --bench takes a bench's figure table from another folder
-and run, for a bench that the whole run does not run (make noise).
+and run, for a bench that the whole run does not run.
 """
 
 import csv
@@ -120,8 +120,8 @@ def figures(log):
 
 
 def benches_table(run, name):
-    lines = [f"The table below gives the CPU time of each bench at each corner from {name}, summed from the "
-             "ngspice logs of the bench's own runs.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
+    lines = [f"The table below gives the CPU time of each bench at each corner from {name}, the user and "
+             "system time of every process that the bench ran and waited for.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
     # A bench with no corners runs once and is printed under tt.
     totals = dict.fromkeys(CORNERS, 0.0)
     for bench in benches():
@@ -157,6 +157,11 @@ FIGURES = {
         ("kvco_mid_ghz_per_v", "Secant slope of the 5.0 GHz band (GHz/V)"),
         ("vctrl_load_ff", "Ring load on vctrl at mid window (fF)"),
         ("ring_supply_ua", "Ring supply current (uA)"),
+        ("vctrl_5g_v", "vctrl for 5.0 GHz in that band (V)"),
+        ("iq_error_deg", "Worst I/Q spacing error over the mismatch seeds (deg)"),
+        ("iq_worst_seed", "Seed of the worst spacing error"),
+        ("iq_nominal_deg", "I/Q spacing error without mismatch (deg)"),
+        ("start_mismatch_failures", "Seeds that did not start from the latched state"),
     ]),
     "loop": ("the loop bench", [
         ("band_used", "Band"),
@@ -184,20 +189,43 @@ FIGURES = {
         ("pfd_deadzone_ps", "PFD and pump dead zone (ps)"),
         ("div_delay_ps", "Divider delay (ps)"),
     ]),
-    "noise": ("the noise bench", [
-        ("ring_isf_rms", "ISF rms from the waveform"),
-        ("ring_isf_rms_kicks", "ISF rms from the charge kicks"),
-        ("ring_isf_dc", "ISF dc term from the waveform"),
+    "model_noise": ("the model bench's jitter estimate", [
+        ("jitter_band", "Band at N = 20"),
+        ("jitter_trim", "Trim at N = 20"),
+        ("jitter_bw_mhz", "Open-loop bandwidth at that lock point (MHz)"),
+        ("jitter_ring_ps", "Ring part (ps)"),
+        ("jitter_pump_ps", "Pump part (ps)"),
+        ("jitter_filter_ps", "Filter part (ps)"),
+        ("jitter_refbuf_ps", "Reference buffer part (ps)"),
+        ("jitter_pfd_ps", "PFD part (ps)"),
+        ("jitter_divider_ps", "Divider part (ps)"),
+        ("jitter_ps", "Random jitter estimate, 10 kHz to 125 MHz (ps)"),
+        ("pn_1mhz_dbc", "Phase noise at 1 MHz in lock (dBc/Hz)"),
         ("ring_pn_1mhz_dbc", "Ring phase noise at 1 MHz (dBc/Hz)"),
         ("ring_fom_db", "Ring figure of merit (dB)"),
-        ("ring_jitter_ps", "Ring term of the integrated jitter (ps)"),
+        ("ring_isf_rms", "ISF rms from the waveform"),
+        ("ring_isf_rms_kicks", "ISF rms from the charge kicks"),
+    ]),
+    "agree": ("the agree bench", [
+        ("band_used", "Preset band"),
+        ("trim_used", "Trim before the RATIO write"),
+        ("trim_after_ratio", "Trim after the RATIO write"),
+        ("phase_peak_model_ps", "Phase step peak, model (ps)"),
+        ("phase_peak_fitted_ps", "Phase step peak, fitted loop (ps)"),
+        ("phase_settle_model_ns", "Phase step settling, model (ns)"),
+        ("phase_settle_fitted_ns", "Phase step settling, fitted loop (ns)"),
+        ("ratio_peak_model_ps", "Ratio step peak, model (ps)"),
+        ("ratio_peak_fitted_ps", "Ratio step peak, fitted loop (ps)"),
+        ("ratio_settle_model_ns", "Ratio step settling, model (ns)"),
+        ("ratio_settle_fitted_ns", "Ratio step settling, fitted loop (ns)"),
     ]),
 }
 
 
 def figures_table(run, name, key):
     label, wanted = FIGURES[key]
-    printed = {corner: figures(run / "spec" / key / corner / "command.log") for corner in CORNERS}
+    bench = key.split("_")[0]
+    printed = {corner: figures(run / "spec" / bench / corner / "command.log") for corner in CORNERS}
     lines = [f"The table below gives figures of {label} from {name}. A blank cell is a figure that the "
              "bench did not print at that corner.", "",
              "| Figure | tt | ss | ff |", "|---|---|---|---|"]
