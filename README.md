@@ -81,7 +81,14 @@ The project needs the tools below. ngspice must be version 45 or newer, with the
 | Yosys with read_slang | The logic's latch check |
 | python3 with matplotlib | The plots (installed into build/venv by `make plots`) |
 
-Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. `make loop CORNER=tt N=20 FULL=1` adds the whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner.
+Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. The longer runs below are make targets outside the sign-off run, and their results are recorded in the datasheet.
+
+| Target | Run |
+|---|---|
+| `make loop CORNER=tt N=20 FULL=1` | The whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner |
+| `make step CORNER=tt N=18 STEP=phase` | One step of the agree bench (`STEP=ratio` for the ratio step from N to N + 1), with its plot of model and fitted loop on one axis |
+| `make wireload CORNER=tt` | Every corner bench again with the wire loads doubled, and a table of each row's figure and margin at both loads (`BASE=` names the values.csv of a whole run for the nominal figures) |
+| `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, about 3,000 CPU-s |
 
 ## Sign-off
 
