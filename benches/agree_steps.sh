@@ -32,22 +32,33 @@ awk -v lo="$f_quarter" -v hi="$f_three" -v t="$agree_targets" 'BEGIN {
     exit !ok }' || fail "band $band spans $f_quarter to $f_three GHz over the middle half, short of $agree_targets GHz"
 
 # ---- model -------------------------------------------------------------------
-for kind in $kinds; do
+# Both steps come in one run, the RATIO write phase_cycles after the phase
+# step. Each step's window keeps its length, because both loops are still
+# creeping at the window's end and the settling time is taken against the
+# mean of its last five cycles, so a shorter window moves the figure (the
+# model's phase settling at ff went from 100 to 48 ns at 40 cycles).
+if [ "$agree_step" = both ]; then
+    runs=both
+    "$model" step model.char both --band "$band" --ratio "$ratio" --phase-cycles "$phase_cycles" --cycles "$ratio_cycles" \
+        --trace model_both.txt > model_both.out 2> model_both.err || fail "bobriq-model step both failed: $(tail -n 3 model_both.err)"
+else
+    runs=$kinds
     cycles=$phase_cycles
-    [ "$kind" = ratio ] && cycles=$ratio_cycles
-    "$model" step model.char "$kind" --band "$band" --ratio "$ratio" --cycles "$cycles" --trace "model_$kind.txt" \
-        > "model_$kind.out" 2> "model_$kind.err" || fail "bobriq-model step $kind failed: $(tail -n 3 "model_$kind.err")"
-done
-model_value() { awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "model_$1.out"; }
-first=${kinds%% *}
-trim=$(model_value "$first" step_trim)
-model_step=$(model_value "$first" step_cycle)
-for kind in $kinds; do
-    [ -n "$trim" ] && [ -n "$model_step" ] && [ "$(model_value "$kind" step_trim)" = "$trim" ] ||
-        fail "the model's step runs do not start from the same trim"
-done
-if [ "$agree_step" != ratio ]; then
-    [ "$(model_value phase step_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
+    [ "$kinds" = ratio ] && cycles=$ratio_cycles
+    "$model" step model.char "$kinds" --band "$band" --ratio "$ratio" --cycles "$cycles" --trace "model_$kinds.txt" \
+        > "model_$kinds.out" 2> "model_$kinds.err" || fail "bobriq-model step $kinds failed: $(tail -n 3 "model_$kinds.err")"
+fi
+model_value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "model_$runs.out"; }
+trim=$(model_value step_trim)
+model_step=$(model_value step_cycle)
+[ -n "$trim" ] && [ -n "$model_step" ] || fail "the model's step run printed no trim or step cycle"
+model_ratio_step=$model_step
+if [ "$agree_step" = both ]; then
+    model_ratio_step=$(model_value ratio_step_cycle)
+    [ "$model_ratio_step" = $((model_step + phase_cycles)) ] || fail "the model's RATIO write is not $phase_cycles cycles after the phase step"
+    [ "$(model_value phase_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
+elif [ "$agree_step" = phase ]; then
+    [ "$(model_value step_lock_lost)" = 0 ] || fail "the model lost lock on the phase step"
 fi
 
 # The logic takes the RATIO write at a REF edge and the divider loads the new
@@ -59,11 +70,11 @@ if [ "$agree_step" != phase ]; then
         $4 != last && NR > 2 { changes++ }
         $4 != t && !c { c = $1; next_trim = $4 }
         { last = $4 }
-        END { print r + 0, c + 0, next_trim + 0, changes + 0 }' model_ratio.txt)
+        END { print r + 0, c + 0, next_trim + 0, changes + 0 }' "model_$runs.txt")
     [ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
     [ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
     [ "$trim_cycle" -gt 0 ] || next_trim=$trim
-    static_ps=$(awk -v s="$model_step" '!/^#/ && $1 == s - 1 { print $2 }' model_ratio.txt)
+    static_ps=$(awk -v s="$model_ratio_step" '!/^#/ && $1 == s - 1 { print $2 }' "model_$runs.txt")
 fi
 
 # ---- fitted loop -------------------------------------------------------------
@@ -81,20 +92,15 @@ calibrate_fit
 # same edge after the cycles in lock.
 offset=$((lock_cycles + 1 - model_step))
 step_at=$((lock_cycles + 1))
-ref_time() { awk -v f="$fitted_first" -v k="$1" 'BEGIN { printf "%.3f", f + (k - 1) * 4000 }'; }
-
-decks=()
-if [ "$agree_step" != ratio ]; then
-    count=$((lock_cycles + phase_cycles))
-    fitted_deck agree_phase "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-        "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-        "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
-    decks+=(agree_phase)
-fi
+ratio_step_at=$((model_ratio_step + offset))
+shift_ps=0
+[ "$agree_step" = ratio ] || shift_ps=$ref_step
+ref_time() { awk -v f="$fitted_first" -v k="$1" -v at="$step_at" -v s="$shift_ps" 'BEGIN { printf "%.3f", f + (k - 1) * 4000 + (k >= at ? s : 0) }'; }
 
 # The ratio changes at the divider cycle start that follows the register
 # change, which is one divider delay before that DIV edge. The trim changes
 # half a nanosecond before the REF edge that the model's logic changed it on.
+count=$((lock_cycles + phase_cycles))
 if [ "$agree_step" != phase ]; then
     fit_next_ratio=$next_ratio
     fit_ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + offset + 1)))" -v e="$static_ps" -v d="$div_delay" \
@@ -104,24 +110,13 @@ if [ "$agree_step" != phase ]; then
         fit_trim_at=$(awk -v t="$(ref_time $((trim_cycle + offset)))" 'BEGIN { printf "%.3fp", t - 500 }')
     fi
     count=$((lock_cycles + ratio_cycles))
-    fitted_deck agree_ratio "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-        "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-        "$(reference_pwl "$fitted_first" "$count" 0 0)"
-    unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
-    decks+=(agree_ratio)
+    [ "$agree_step" = both ] && count=$((lock_cycles + phase_cycles + ratio_cycles))
 fi
-
-# The ratio run is the longer, so it starts first.
-pids=()
-for ((k = ${#decks[@]} - 1; k >= 0; k--)); do
-    if [ "$jobs" -ge 2 ] && [ "$k" -gt 0 ]; then
-        run_deck "${decks[$k]}" &
-        pids+=($!)
-    else
-        run_deck "${decks[$k]}"
-    fi
-done
-for pid in "${pids[@]}"; do wait "$pid" || exit 1; done
+fitted_deck "agree_$runs" "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
+    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
+    "$(reference_pwl "$fitted_first" "$count" "$([ "$agree_step" = ratio ] && echo 0 || echo "$step_at")" "$shift_ps")"
+unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
+run_deck "agree_$runs"
 
 # ---- comparison --------------------------------------------------------------
 # paired_errors FILE   "k div-ref" in ps, the k-th REF edge with the k-th DIV edge
@@ -150,11 +145,20 @@ step_figures() {
         }' "$1"
 }
 
+# Each step's record ends where the next one starts.
+paired_errors "agree_$runs.txt" > fitted_all.errors
+awk -v o="$offset" '!/^#/ { print $1 + o, $2 }' "model_$runs.txt" > model_all.errors
+awk -v lo=-2000 -v hi=2000 '$2 < lo || $2 > hi { exit 1 }' fitted_all.errors ||
+    fail "the fitted loop slipped a cycle (see fitted_all.errors)"
 for kind in $kinds; do
-    paired_errors "agree_$kind.txt" > "fitted_$kind.errors"
-    awk -v o="$offset" '!/^#/ { print $1 + o, $2 }' "model_$kind.txt" > "model_$kind.errors"
-    awk -v lo=-2000 -v hi=2000 '$2 < lo || $2 > hi { exit 1 }' "fitted_$kind.errors" ||
-        fail "the fitted loop slipped a cycle on the $kind step (see fitted_$kind.errors)"
+    from=1 to=1000000 at=$step_at
+    if [ "$agree_step" = both ]; then
+        if [ "$kind" = phase ]; then to=$((ratio_step_at - 1)); else from=$((ratio_step_at - lock_cycles)) at=$ratio_step_at; fi
+    fi
+    eval "${kind}_at=\$at"
+    for side in model fitted; do
+        awk -v a="$from" -v b="$to" '$1 >= a && $1 <= b' "${side}_all.errors" > "${side}_$kind.errors"
+    done
     # a plot reads both traces from one file
     awk 'NR == FNR { m[$1] = $2; next } $1 in m { print $1, m[$1], $2 }' "model_$kind.errors" "fitted_$kind.errors" |
         { echo "cycle model_ps fitted_ps"; cat; } > "agree_$kind.dat"
@@ -162,7 +166,7 @@ done
 
 for kind in $kinds; do
     for side in model fitted; do
-        read -r peak settle < <(step_figures "${side}_$kind.errors" "$step_at") ||
+        read -r peak settle < <(step_figures "${side}_$kind.errors" "$(eval echo "\$${kind}_at")") ||
             fail "the $side $kind step has too few cycles after the step"
         eval "${side}_${kind}_peak=\$peak ${side}_${kind}_settle=\$settle"
     done
@@ -189,7 +193,7 @@ echo "ratio_used = $ratio"
 echo "band_used = $band"
 echo "trim_used = $trim"
 [ "$agree_step" = phase ] || echo "trim_after_ratio = $next_trim"
-echo "vctrl_model_v = $(model_value "$first" step_vctrl_v)"
+echo "vctrl_model_v = $(model_value step_vctrl_v)"
 echo "vctrl_fitted_v = $v_lock"
 echo "div_delay_ps = $div_delay"
 echo "cpu_s = $cpu"

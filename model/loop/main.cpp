@@ -358,12 +358,17 @@ int step(const Characterisation& c, const StepSetup& setup, const std::string& t
     print("step_trim", run.trim_before);
     print("step_vctrl_v", run.vctrl_before_v);
     print("step_cycle", run.step_cycle);
+    if (setup.kind == StepKind::both)
+        print("ratio_step_cycle", run.ratio_step_cycle);
 
     std::ofstream out(trace_path);
     out.precision(9);
     out << "# cycle error_ps vctrl_v trim ratio lock\n";
     bool lost = false;
+    bool phase_lost = false;
     for (const auto& entry : run.cycles) {
+        if (!run.ratio_step_cycle || entry.cycle < run.ratio_step_cycle)
+            phase_lost = phase_lost || !entry.lock;
         out << entry.cycle << ' ' << entry.error_s * 1e12 << ' ' << entry.vctrl_v << ' ' << entry.trim << ' '
             << entry.ratio << ' ' << (entry.lock ? 1 : 0) << '\n';
         lost = lost || !entry.lock;
@@ -371,6 +376,8 @@ int step(const Characterisation& c, const StepSetup& setup, const std::string& t
     if (!out)
         throw std::runtime_error("cannot write trace " + trace_path);
     print("step_lock_lost", lost ? 1 : 0);
+    if (setup.kind == StepKind::both)
+        print("phase_lock_lost", phase_lost ? 1 : 0);
     return 0;
 }
 
@@ -396,7 +403,8 @@ int usage()
 {
     std::cerr << "usage: bobriq-model sweep CHAR\n"
                  "       bobriq-model coldstart CHAR [--trace FILE] [--ratio N]\n"
-                 "       bobriq-model step CHAR phase|ratio --band B --ratio N --trace FILE [--cycles K]\n"
+                 "       bobriq-model step CHAR phase|ratio|both --band B --ratio N --trace FILE [--cycles K]\n"
+                 "            [--phase-cycles K]\n"
                  "       bobriq-model logic CHAR\n"
                  "       bobriq-model jitter CHAR --lock | NOISE [--table FILE]\n";
     return 2;
@@ -422,6 +430,8 @@ int main(int argc, char** argv)
             StepSetup setup;
             if (args[2] == "ratio")
                 setup.kind = StepKind::ratio;
+            else if (args[2] == "both")
+                setup.kind = StepKind::both;
             else if (args[2] != "phase")
                 return usage();
             std::string trace_path;
@@ -441,12 +451,14 @@ int main(int argc, char** argv)
                     setup.ratio = static_cast<int>(value);
                 else if (option == "--cycles" && value >= 10 && value <= 2000)
                     setup.step_cycles = static_cast<int>(value);
+                else if (option == "--phase-cycles" && value >= 10 && value <= 2000 && setup.kind == StepKind::both)
+                    setup.phase_cycles = static_cast<int>(value);
                 else
                     return usage();
             }
             if (trace_path.empty() || (args.size() - 3) % 2)
                 return usage();
-            if (setup.kind == StepKind::ratio && setup.ratio == ratio_high)
+            if (setup.kind != StepKind::phase && setup.ratio == ratio_high)
                 return usage();
             setup.ratio_after = setup.ratio + 1;
             return step(c, setup, trace_path);

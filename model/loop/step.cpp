@@ -52,11 +52,22 @@ StepRun run_step(const Characterisation& c, const StepSetup& setup)
     // ---- step
     // run() stops half a period before a rising REF edge, so the shift moves
     // that edge and all later ones. A RATIO write is taken at that edge.
-    if (setup.kind == StepKind::phase)
-        sim.shift_reference(setup.shift_s);
-    else
+    if (setup.kind == StepKind::ratio)
         sim.write(reg_ratio, setup.ratio_after);
+    else
+        sim.shift_reference(setup.shift_s);
     run.step_cycle = cycle + 1;
+
+    // ---- ratio step after the phase step
+    if (setup.kind == StepKind::both) {
+        for (int k = 0; k < setup.phase_cycles; ++k) {
+            sim.run(1);
+            run.cycles.push_back(sample(sim, ++cycle));
+        }
+        sim.write(reg_ratio, setup.ratio_after);
+        run.ratio_step_cycle = cycle + 1;
+    }
+
     for (int k = 0; k < setup.step_cycles; ++k) {
         sim.run(1);
         run.cycles.push_back(sample(sim, ++cycle));

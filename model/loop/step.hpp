@@ -11,7 +11,7 @@
 
 namespace bobriq {
 
-enum class StepKind { phase, ratio };
+enum class StepKind { phase, ratio, both };
 
 struct StepSetup {
     StepKind kind         = StepKind::phase;
@@ -21,6 +21,7 @@ struct StepSetup {
     int      ratio_after  = 19;        // ratio step, RATIO written while locked
     int      lock_cycles  = 10;        // recorded before the step
     int      step_cycles  = 120;       // recorded from the step on
+    int      phase_cycles = 40;        // both, phase step to RATIO write
     long     settle_cycles = 1500;     // after lock, before the record
 };
 
@@ -38,11 +39,13 @@ struct StepRun {
     int    band = 0;
     int    trim_before = 0;
     double vctrl_before_v = 0.0;
-    int    step_cycle = 0;      // first recorded edge that the step reaches
+    int    step_cycle = 0;        // first recorded edge that the step reaches
+    int    ratio_step_cycle = 0;  // both, the edge that takes the RATIO write
     std::vector<StepCycle> cycles;
 };
 
-// The loop locks with its band held, settles, and is stepped from there.
+// The loop locks with its band held, settles, and is stepped from there. The
+// both kind takes the phase step, then the RATIO write phase_cycles later.
 StepRun run_step(const Characterisation& c, const StepSetup& setup);
 
 }  // namespace bobriq

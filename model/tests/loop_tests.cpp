@@ -458,6 +458,32 @@ void sim_step_ratio()
     check(run.cycles.back().vctrl_v > run.vctrl_before_v + 0.1, "vctrl raised for 4.75 GHz");
 }
 
+void sim_step_both()
+{
+    Characterisation c = read_characterisation(round_char);
+    StepSetup setup;
+    setup.kind = StepKind::both;
+    setup.band = 8;
+    setup.phase_cycles = 30;
+    setup.step_cycles = 100;
+    StepRun run = run_step(c, setup);
+    check(run.locked, "lock before the steps");
+    check(run.ratio_step_cycle == run.step_cycle + setup.phase_cycles, "RATIO written after the phase cycles");
+    check(static_cast<int>(run.cycles.size()) == setup.lock_cycles + setup.phase_cycles + setup.step_cycles,
+          "one entry a cycle");
+    const double before = run.cycles[run.step_cycle - 2].error_s;
+    check_near((run.cycles[run.step_cycle - 1].error_s - before) / ps, -20.0, 0.01, "first stepped edge 20 ps later");
+    int first_19 = 0;
+    for (const auto& entry : run.cycles) {
+        if (entry.cycle < run.ratio_step_cycle)
+            check(entry.lock && entry.ratio == 18, "lock and ratio kept through the phase step");
+        if (entry.ratio == 19 && !first_19)
+            first_19 = entry.cycle;
+    }
+    check(first_19 == run.ratio_step_cycle + 1, "RATIO taken at the edge after the write");
+    check(run.cycles.back().lock, "lock again by the end");
+}
+
 void sim_pfd_offset()
 {
     // 1 fC more at every point of the transfer shifts the lock by -1 fC / Icp
@@ -521,6 +547,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"sim_phase_step", sim_phase_step},
     {"sim_step_phase", sim_step_phase},
     {"sim_step_ratio", sim_step_ratio},
+    {"sim_step_both", sim_step_both},
     {"sim_pfd_offset", sim_pfd_offset},
     {"sim_cli_faults", sim_cli_faults},
 #endif
