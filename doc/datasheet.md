@@ -151,7 +151,9 @@ The table below gives figures of the model bench from the clean-clone CI run of 
 
 The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie in the middle half of its window, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
 
-The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. The ratio step writes RATIO = 19 in lock, and 80 cycles follow it. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it.
+Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
+
+The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
 
 The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
 
@@ -162,26 +164,28 @@ The figures are defined in the following table. Every error is DIV − REF at th
 | Settling time | Time from the first edge of the step to the first edge after which every error lies within 10 % of the peak of the final phase error |
 | Agreement | \|model − transistors\| / transistors, of the peak and of the settling time, at most 20 % |
 
-The following table gives the agree bench's figures from `signoff sim signoff/bobriq.toml agree --corner tt` and `--corner ff` at commit 2ec22c4. The fitted side's figures are from the schematic with the fitted ring, the others from the model. The bench has not been run at ss.
+The following table gives the agree bench's figures from `signoff sim signoff/bobriq.toml agree --corner C --out build/agree_C` at tt, ss and ff at commit e847617, the first runs with both steps in one record. The fitted side's figures are from the schematic with the fitted ring, the others from the model.
 
-| Figure | tt | ff |
-|---|---|---|
-| Preset band | 4 | 10 |
-| Trim before and after the RATIO write | 1 and 2 | 1 and 1 |
-| Lock vctrl, model and fitted loop (V) | 0.26501 and 0.28871 | 0.29817 and 0.31682 |
-| Phase step peak, model and fitted loop (ps) | 22.858 and 23.743 | 24.154 and 22.574 |
-| Phase step peak agreement, agree.phase_peak_err_pct (%) | 3.73 | 7.00 |
-| Phase step settling, model and fitted loop (ns) | 40 and 48 | 100 and 68 |
-| Phase step settling agreement, agree.phase_settle_err_pct (%) | 16.67 | 47.06, missed |
-| Ratio step peak, model and fitted loop (ps) | 964.88 and 1038.4 | 1162.5 and 1225.5 |
-| Ratio step peak agreement, agree.ratio_peak_err_pct (%) | 7.08 | 5.14 |
-| Ratio step settling, model and fitted loop (ns) | 224 and 232 | 192 and 200 |
-| Ratio step settling agreement, agree.ratio_settle_err_pct (%) | 3.45 | 4.00 |
-| CPU time of the bench (s) | 1060.2 | 1074.3 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band | 4 | 1 | 10 |
+| Trim before and after the RATIO write | 1 and 2 | 1 and 2 | 1 and 1 |
+| Lock vctrl, model and fitted loop (V) | 0.26501 and 0.28871 | 0.24347 and 0.27514 | 0.29817 and 0.31682 |
+| Phase step peak, model and fitted loop (ps) | 22.858 and 23.743 | 22.569 and 19.616 | 24.154 and 22.574 |
+| Phase step peak agreement, agree.phase_peak_err_pct (%) | 3.73 | 15.05 | 7.00 |
+| Phase step settling, model and fitted loop (ns) | 40 and 48 | 28 and 116 | 100 and 68 |
+| Phase step settling agreement, agree.phase_settle_err_pct (%) | 16.67 | 75.86, missed | 47.06, missed |
+| Ratio step peak, model and fitted loop (ps) | 964.30 and 1037.4 | 859.74 and 939.53 | 1161.4 and 1227.8 |
+| Ratio step peak agreement, agree.ratio_peak_err_pct (%) | 7.04 | 8.49 | 5.41 |
+| Ratio step settling, model and fitted loop (ns) | 224 and 232 | 228 and 236 | 192 and 200 |
+| Ratio step settling agreement, agree.ratio_settle_err_pct (%) | 3.45 | 3.39 | 4.00 |
+| CPU time of the bench, cpu_s (s) | 922.0 | 938.2 | 959.5 |
 
-The fitted loop is not quite in lock when its step comes. Its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1 and -7.1 ps. At ff the drift hides the fitted loop's overshoot after the phase step, and the model's overshoot of about 4 ps leaves the 10 % band late, which is the miss of the failure note "Agree phase settling at ff". The bench costs about 1,070 CPU-s a corner, twice the 500 CPU-s planned, and the ratio step's 91 cycles of the fitted loop take about 440 of them.
+At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
-The step plots below come from the same runs (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
+The fitted loop is not quite in lock when its step comes. Its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
+
+The step plots below come from the separate runs at commit 2ec22c4, whose phase step at tt is the same to the digit (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
 
 ![Phase step at tt](plots/step_phase_tt.png)
 
