@@ -215,7 +215,7 @@ The table below gives figures of the loop bench from the clean-clone CI run of 2
 | Step correction, run 2 against run 1 (%) | 16.98 | 16.05 | 10.71 |
 <!-- end -->
 
-The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt --out build/loop_tt`, and the same at ff), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient, and it converged at ff in every deck. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The tt figures of that run are those of the table above to the digit, at 1437.9 CPU-s.
+The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt --out build/loop_tt`, and the same at ff), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
 
 The transistor loop first settled about twice as slowly as its behavioural fit. The cause was a start-frequency error at the preset vctrl (the failure note "Transistor loop settles slower than its behavioural fit"), which the fit now carries.
 
