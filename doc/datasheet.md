@@ -113,7 +113,7 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
 | CPU time of the mismatch part (s) | 143 | 190 | 171 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis and the resize that it calls for. The ring bench as a whole took 752, 949 and 895 CPU-s at tt, ss and ff in these runs. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench as a whole took 752, 949 and 895 CPU-s at tt, ss and ff in these runs. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only when RING_MISMATCH_STARTS=1 is set, since they cost far more than CI can pay. The table below gives that run at ss (signoff sim of the ring bench at commit 8fa4c4c).
 

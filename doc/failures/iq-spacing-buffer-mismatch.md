@@ -4,6 +4,32 @@ Symptom: the ring bench's mismatch part (30 seeds of DELVTRAND, σ 15 mV for one
 
 Cause: a least-squares fit of the 120 quadrant errors on the draws of each device group, taken along the path of every rising clock edge, explains 68% of their variance. The first-stage NMOS of outbuf (Nfn, 8 fins, σ 5.3 mV) gives 0.12 deg per mV and 0.83 deg rms, and the clock driver PMOS (Ndp, 16 fins) 0.076 deg per mV and 0.34 deg rms. Every ring device group gives 0.15 deg rms or less at ss (0.17 at ff). A rising clock edge is timed by Nfn pulling its first-stage output down, then by Ndp pulling the clock up, so these two devices set most of its spread. In seed 4 Nfn_p2 drew +8.5 mV and Nfn_n0 −13.9 mV (2.6 σ), which moves q early and ib late.
 
-Fix: none is in the design yet. Scratch runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) would hold each pair 180 deg apart without loading the ring further, which was not tried.
+Fix: none is in the design yet. Scratch runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) were tried afterwards and are given below.
 
 Run: signoff sim of the ring bench at every corner on this branch, with the fit done by a scratch script on its iq_seeds.txt and seed draws, and the resizes in scratch decks under build/scratch/resize.
+
+## Attempts without loading the ring
+
+Nine versions of outbuf were run at ss in scratch decks, none of which reached the 2.5 deg aimed at, so outbuf is unchanged. Each run used the ring bench's mismatch part as it stands (the seeded netlist from bobriq-measure mismatch at σ 15 mV, seeds 1 to 30, the latched start in band 1 at 0.4235 V, a 4 ps step, five cycles from 0.6 ns). A device that a version adds draws its own offset, and every device already in outbuf keeps its seed's normal draw, scaled to its new fin count. A run without mismatch in the same deck gives the nominal frequency and the mean supply currents from 0.6 ns to the end.
+
+The table below gives the figures of each version at ss, from the schematic. In every version the worst seed is seed 4 in the q to ib quadrant. The ring current is the current through Vring, and the total is the current from vdd (ring, bias, outbuf and the divider input).
+
+| Version | Worst (deg) | Rms (deg) | Nominal f (GHz) | Ring (uA) | Total vdd (uA) |
+|---|---|---|---|---|---|
+| As designed (8-fin first stages) | 4.08 | 1.12 | 5.0051 | 627.9 | 862.8 |
+| 4-fin cross-coupled inverters on the four first-stage pairs | 3.39 | 1.10 | 5.0171 | 628.8 | 909.8 |
+| The same and 4-fin cross-coupled inverters on the two clock pairs | 3.29 | 1.09 | 5.0169 | 628.8 | 932.6 |
+| 8-fin cross-coupled inverters on the first-stage and clock pairs | 3.68 | 1.34 | 5.0275 | 629.2 | 1019.3 |
+| First stage in lvt, NMOS and PMOS | 3.52 | 0.97 | 4.9749 | 627.3 | 870.8 |
+| First-stage NMOS in lvt | 3.50 | 0.99 | 4.9878 | 627.5 | 865.6 |
+| 14 fins on p0, n0, p2, n2 and 2 fins on p1, n1, p3, n3 | 3.22 | 0.93 | 5.0068 | 628.1 | 863.3 |
+| The same and 8-fin cross-coupled inverters on fp0/fn0 and fp2/fn2 | 2.93 | 0.97 | 5.0181 | 628.9 | 910.5 |
+| 18 fins on p0, n0, p2, n2 and 2 fins on p1, n1, p3, n3 | 2.92 | 0.88 | 4.9401 | 628.3 | 865.0 |
+
+Cross-coupling helps little because the added inverters bring their own offsets onto the same nodes. At 4 fins they take the worst seed down by about 0.7 deg and leave the rms where it was, and at 8 fins on both stages they make the rms worse (1.34 deg) while raising the supply current by 18%. Low-threshold first stages lower the rms to 0.97 deg, since a larger overdrive makes the edge less sensitive to an offset, but the worst seed stays at 3.5 deg.
+
+Moving first-stage fins from the odd ring nodes to the even ones keeps the ring where it is. The spacing from p0 to p2 spans the delays into p1 and p2, and the spacing from p2 to n0 spans the delays into p3 and n0, so loads that alternate between odd and even nodes leave the quadrants equal. At 14 and 2 fins the ring carries the same 128 fins of first-stage gates as before and runs within 0.03% of its frequency, and the tap inverter (2 fins) still drives divbuf, whose input has 2 fins. At 18 and 2 fins the ring carries 160 fins and runs 1.3% slow. Going from 14 to 18 fins lowered the rms only from 0.93 to 0.88 deg. A fit of the variance as a/fins + b through these two versions gives b = 0.50 deg² (an estimate from two points), so about 0.7 deg rms comes from devices other than the clock-path first stages (the drivers, the ring and the rest). With the worst of 30 seeds near 3.3 times the rms, that floor alone gives about 2.3 deg, so no first-stage size reaches 2.5 deg at ss, and the drivers must be dealt with too.
+
+None of these versions was run at tt or ff, through the whole ring bench or through the divider bench. The most promising for further work are 14 and 2 fins with or without cross-coupling, together with a driver stage whose offsets are averaged or reduced, which must then be checked for range, overlap, flatness and start-up at every corner.
+
+Run: scratch decks under build/scratch/iq (run.sh, with the versions generated by mk2.sh and mk3.sh), at ss only, from a netlist of the ring bench's cells at commit ce148d2.
