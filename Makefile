@@ -30,7 +30,7 @@ ring: model
 # Every start case of the ring bench again on each mismatch seed, about 3,000
 # CPU-s a corner, which is too long for the sign-off run.
 ring-starts: model
-	RING_MISMATCH_STARTS=1 $(SIM) ring --corner $(CORNER)
+	RING_JOBS=$(JOBS) RING_MISMATCH_STARTS=1 $(SIM) ring --corner $(CORNER)
 
 divider: model
 	$(SIM) divider --corner $(CORNER)
