@@ -70,8 +70,10 @@ the pending list (signoff/pending).
        agree bench, and a RATIO write that recalibrates when the new target
        lies outside the band's measured span.
      - The logic bench cases with RATIO written while locked inside and
-       outside the band's middle half. The agree bench (agree_ratio_peak and
-       agree_ratio_settle at ff) does not exist yet.
+       outside the band's middle half, and the agree bench, whose preset band
+       must hold 4.5 and 4.75 GHz in the middle half of its window or the
+       bench stops. agree_ratio_peak and agree_ratio_settle are met at tt, ss
+       and ff in the whole sign-off run recorded in the datasheet (section 8).
    * - DR6
      - A loop 1.1 percent fast slipped every 90 cycles with lock held, and a
        loop that could never lock restarted forever.
@@ -184,8 +186,13 @@ table gives each finding and what covers it now.
        run would reach about 22,000 CPU-s with the benches still to come.
      - Serious
      - The loop bench in two runs, ring decks that load the tap with divbuf
-       and one 2/3 cell, the divider's highest frequency by bisection, and a
-       model bench that characterises only the bands that hold a target.
+       and one 2/3 cell, the divider's highest frequency by bisection, a
+       model bench that characterises only the bands that hold a target, and
+       an agree bench that characterises its preset band and the band beside
+       it and takes both steps in one fitted run. cpu_s is the CPU time of
+       the bench's processes, since ngspice's analysis time is clock time and
+       grew with the load of the whole run (failure note "Bench CPU time was
+       the clock time of the analyses").
      - The cpu_s figure of every bench and the bench-cost table of the
        datasheet (section 9).
    * - DR15
@@ -209,7 +216,12 @@ table gives each finding and what covers it now.
        taken from decks without the top's wire loads. The fit now uses the
        loop's own loads and options.
      - The failure note "Transistor loop settles slower than its behavioural
-       fit" with its comparison, and the loop_correction row.
+       fit" with its comparison, the loop_correction row, and the four agree
+       rows (model against the fitted loop of run 1). agree_phase_settle is
+       missed at ss and ff, because the fitted loop is still drifting toward
+       its static phase error when the step comes, and the whole-transistor
+       step responses (make step FULL=1) are not built. Both stand in the
+       pending list.
    * - DR17
      - The ring's local slope at mid window was 1.27 times its two-point
        secant and fell to about 0.6 of it near the quarter points, so the
@@ -231,8 +243,11 @@ table gives each finding and what covers it now.
        17 states over the cycle at the 5.0 GHz band of every corner. Its term
        through the loop's high-pass stays under 2.5 ps at ss, so the ring
        was not resized.
-     - The noise bench (ring_jitter_ps, ring_pn_1mhz_dbc, ring_fom_db), an
-       estimate. The whole jitter row is not built yet.
+     - The jitter row on the model bench, an estimate that folds the ring,
+       pump, filter, reference buffer, PFD and divider through the loop at
+       each corner's lock point (datasheet section 10), with the ring's phase
+       noise at 1 MHz and its figure of merit beside it. The ring part stays
+       under 2.6 ps at every corner, so the ring was not resized.
    * - DR19
      - The loop run at ff stopped on "timestep too small" within its first
        nanosecond.

@@ -164,22 +164,12 @@ The figures are defined in the following table. Every error is DIV − REF at th
 | Settling time | Time from the first edge of the step to the first edge after which every error lies within 10 % of the peak of the final phase error |
 | Agreement | \|model − transistors\| / transistors, of the peak and of the settling time, at most 20 % |
 
-The following table gives the agree bench's figures from `signoff sim signoff/bobriq.toml agree --corner C --out build/agree_C` at tt, ss and ff at commit e847617, the first runs with both steps in one record. The fitted side's figures are from the schematic with the fitted ring, the others from the model.
+The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Preset band | 4 | 1 | 10 |
-| Trim before and after the RATIO write | 1 and 2 | 1 and 2 | 1 and 1 |
-| Lock vctrl, model and fitted loop (V) | 0.26501 and 0.28871 | 0.24347 and 0.27514 | 0.29817 and 0.31682 |
-| Phase step peak, model and fitted loop (ps) | 22.858 and 23.743 | 22.569 and 19.616 | 24.154 and 22.574 |
-| Phase step peak agreement, agree.phase_peak_err_pct (%) | 3.73 | 15.05 | 7.00 |
-| Phase step settling, model and fitted loop (ns) | 40 and 48 | 28 and 116 | 100 and 68 |
-| Phase step settling agreement, agree.phase_settle_err_pct (%) | 16.67 | 75.86, missed | 47.06, missed |
-| Ratio step peak, model and fitted loop (ps) | 964.30 and 1037.4 | 859.74 and 939.53 | 1161.4 and 1227.8 |
-| Ratio step peak agreement, agree.ratio_peak_err_pct (%) | 7.04 | 8.49 | 5.41 |
-| Ratio step settling, model and fitted loop (ns) | 224 and 232 | 228 and 236 | 192 and 200 |
-| Ratio step settling agreement, agree.ratio_settle_err_pct (%) | 3.45 | 3.39 | 4.00 |
-| CPU time of the bench, cpu_s (s) | 922.0 | 938.2 | 959.5 |
+<!-- results: agree -->
+<!-- end -->
+
+The same bench was first run at each corner in a worktree (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
@@ -300,39 +290,12 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The ring's impulse sensitivity function (ISF) is formed for each node from the simulated waveform at the lock band and vctrl as Γ = f′/(f′² + f″²), normalised so that a sine gives an rms of 1/√2, and is checked against 20 charge kicks of 0.5 fC in one transient. Device noise comes from .noise at 17 states over the cycle, with each ring node held at its sampled voltage. Thermal and flicker noise are kept apart, and flicker is weighted by the ISF's dc term. The pump's output noise current is taken at the lock vctrl and trim with UP and DN both on, weighted by the reset overlap's share of the reference period, and with both off for the rest of the period. The filter's noise at vctrl is taken with the pump node open and is divided down by the ring's load. For refbuf, the PFD and the divider with divbuf, each stage on the path of the rising edge is held at mid-rail in turn, with the stages before it switched. Its noise current over its transition time, divided by its drive current, gives its edge jitter, and every edge is sampled once a reference period. The ring and filter reach the output through the high-pass 1/(1 + G), the pump through the filter's transimpedance and the ring's gain, and the edges through the closed-loop low-pass, referred to 5.0 GHz. The PFD counts twice, for its two flops. Supply noise and the reference source's own noise are not included.
 
-The table below gives each source's part of the estimate and its sum, from worktree runs of the model bench on 2026-12-21 (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff, each with the decks that the bench now runs at that corner). Every figure is an estimate from the model and the schematic's noise.
+The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band and trim at N = 20 | 3, 1 | 1, 2 | 9, 1 |
-| Lock vctrl (V) | 0.2946 | 0.4202 | 0.3920 |
-| Pump current at lock (uA) | 78.44 | 106.71 | 79.61 |
-| Ring slope at lock (GHz/V) | 3.255 | 2.724 | 3.033 |
-| Open-loop bandwidth at lock (MHz) | 7.253 | 9.375 | 5.829 |
-| Ring part (ps) | 2.069 | 2.043 | 2.515 |
-| Pump part (ps) | 0.349 | 0.513 | 0.288 |
-| Filter part (ps) | 0.944 | 0.927 | 0.766 |
-| Reference buffer part (ps) | 0.015 | 0.029 | 0.009 |
-| PFD part (ps) | 0.059 | 0.111 | 0.036 |
-| Divider part (ps) | 0.068 | 0.140 | 0.037 |
-| Random jitter estimate, 10 kHz to 125 MHz (ps) | 2.302 | 2.308 | 2.646 |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -100.86 | -101.32 | -101.06 |
+<!-- results: model_noise -->
+<!-- end -->
 
-The ring's own figures from the same runs are given in the table below. The charge kicks give a larger rms but a smaller dc term than the waveform, so the phase noise that they give differs by up to 4.4 dB at ff, and the jitter above uses the waveform's ISF.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Ring frequency at the lock vctrl (GHz) | 4.9908 | 4.9817 | 4.9873 |
-| ISF rms from the waveform | 0.1193 | 0.1266 | 0.1250 |
-| ISF rms from the charge kicks | 0.1532 | 0.1577 | 0.1564 |
-| ISF dc term from the waveform | 0.0182 | 0.0172 | 0.0134 |
-| Ring power (mW) | 0.597 | 0.416 | 0.910 |
-| Ring phase noise at 1 MHz (dBc/Hz) | -80.52 | -80.20 | -79.89 |
-| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -82.59 | -80.80 | -84.29 |
-| Flicker corner (MHz) | 0.402 | 0.403 | 0.258 |
-| Ring figure of merit (dB) | -156.72 | -157.96 | -154.26 |
-
-The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the same runs (doc/plots/noise_plots.py, from each run's noise/pn_by_source.txt). The noise decks cost 151 CPU-s at tt, 118 CPU-s at ss and 162 CPU-s at ff in these runs, on top of the rest of the model bench, and the ring's decks take most of it.
+The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In worktree runs of the model bench the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
