@@ -115,17 +115,15 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 
 The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench as a whole took 752, 949 and 895 CPU-s at tt, ss and ff in these runs. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
-The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only when RING_MISMATCH_STARTS=1 is set, since they cost far more than CI can pay. The table below gives that run at ss (signoff sim of the ring bench at commit 8fa4c4c).
+The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only by `make ring-starts`, since they cost far more than CI can pay. The table below gives those runs, each with the 30 latched starts at the 5.0 GHz point, from the schematic.
 
-| Start case with mismatch, ss | Seeds | Did not oscillate | CPU time (s) |
-|---|---|---|---|
-| Latched, 5.0 GHz point | 30 | 0 | 200 |
-| Latched, band 0 at the window top | 30 | 0 | 375 |
-| Latched, band 15 at the window bottom | 30 | 0 | 650 |
-| Supply ramp, band 0 at the window top | 30 | 0 | 412 |
-| Supply ramp, band 15 at the window bottom | 30 | 0 | 668 |
+| Corner | Run | Seeded starts | Did not oscillate | Bench CPU time (s) |
+|---|---|---|---|---|
+| tt | `make ring-starts CORNER=tt` at commit ce148d2 (3 points at a time) | 150 | 0 | 2,516 |
+| ss | signoff sim of the ring bench with RING_MISMATCH_STARTS=1 at commit 8fa4c4c | 150 | 0 | 3,035 (analysis time) |
+| ff | `make ring-starts CORNER=ff` at commit ce148d2 (3 points at a time) | 150 | 0 | 2,969 |
 
-The tt and ff corners were not run in this mode.
+The ss run predates the change of cpu_s to process CPU time, so its cost is the summed analysis time of its logs. At ss the seeded starts alone took 200 s (5.0 GHz point), 375 s (band 0 latched), 650 s (band 15 latched), 412 s (band 0 ramp) and 668 s (band 15 ramp) of analysis.
 
 ## 6. Loop model
 
