@@ -119,9 +119,9 @@ The other start cases (latched in band 0 at the window top and in band 15 at the
 
 | Corner | Run | Seeded starts | Did not oscillate | Bench CPU time (s) |
 |---|---|---|---|---|
-| tt | `make ring-starts CORNER=tt` at commit ce148d2 (3 points at a time) | 150 | 0 | 2,516 |
+| tt | `make ring-starts CORNER=tt` at commit 2f08604 (3 points at a time) | 150 | 0 | 2,516 |
 | ss | signoff sim of the ring bench with RING_MISMATCH_STARTS=1 at commit 8fa4c4c | 150 | 0 | 3,035 (analysis time) |
-| ff | `make ring-starts CORNER=ff` at commit ce148d2 (3 points at a time) | 150 | 0 | 2,969 |
+| ff | `make ring-starts CORNER=ff` at commit 2f08604 (3 points at a time) | 150 | 0 | 2,969 |
 
 The ss run predates the change of cpu_s to process CPU time, so its cost is the summed analysis time of its logs. At ss the seeded starts alone took 200 s (5.0 GHz point), 375 s (band 0 latched), 650 s (band 15 latched), 412 s (band 0 ramp) and 668 s (band 15 ramp) of analysis.
 
