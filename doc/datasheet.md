@@ -299,6 +299,19 @@ The charge kicks give a larger ISF rms but a smaller dc term than the waveform, 
 
 ![Phase noise by source at ff, estimate](plots/pn_ff.png)
 
-## 11. Open items
+## 11. Doubled wire loads
 
-Every row that is not met or not built yet is listed in signoff/pending with its reason. In particular, the mismatch run of the ring (I/Q spacing), the whole jitter estimate, the comparison of the model with the transistors (agree bench), the logic's OpenROAD flow, the planted faults and the corner crossings are not built yet.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item.
+
+<!-- wireload: tt -->
+<!-- end -->
+
+<!-- wireload: ss -->
+<!-- end -->
+
+<!-- wireload: ff -->
+<!-- end -->
+
+## 12. Open items
+
+Every row that is not met or not built yet is listed in signoff/pending with its reason. The I/Q spacing with mismatch misses its limit at every corner, the phase settling of the agree bench misses at ss and ff, lock at ss and the least bandwidth at ff are still missed, and the logic's OpenROAD flow, the planted faults, the corner crossings and the whole-transistor step runs (make step FULL=1) are not built yet.
