@@ -39,7 +39,9 @@ mkdir -p "$out"
 # ---- runs --------------------------------------------------------------------
 # run_bench BENCH LABEL [--at ...]   one signoff sim, its table kept under LABEL
 # Each bench has its own sim folder, so different benches run side by side,
-# but the two loads of one bench run one after the other.
+# but the two loads of one bench run one after the other. signoff sim exits 1
+# on a missed row as well as on a failed bench, so the table, not the exit
+# status, shows whether every row was measured.
 run_bench() {
     local bench=$1 label=$2 status
     shift 2
@@ -48,28 +50,24 @@ run_bench() {
     mkdir -p "$out/$label"
     cp "build/signoff/bobriq.sim.$bench/spec/values.csv" "$out/$label/$bench.csv" 2>/dev/null ||
         : > "$out/$label/$bench.csv"
-    echo "$bench at $label: exit $status, cpu_s $(awk '$1 == "cpu_s" { v = $3 } END { print v }' "$out/$label.$bench.out")"
-    return "$status"
+    echo "$bench at $label: exit $status, cpu_s $(grep -o 'cpu_s=[0-9.]*' "$out/$label.$bench.out" | tail -n 1 | cut -d= -f2)"
 }
 
 run_both() {
-    local bench=$1 status=0
-    if [ -z "$base_csv" ]; then run_bench "$bench" base || status=1; fi
-    run_bench "$bench" doubled --at "cwire=$doubled" || status=1
-    return "$status"
+    if [ -z "$base_csv" ]; then run_bench "$1" base; fi
+    run_bench "$1" doubled --at "cwire=$doubled"
 }
 
 pids=()
-failed=0
 for bench in $benches; do
     if [ "${#pids[@]}" -ge "$jobs" ]; then
-        wait "${pids[0]}" || failed=1
+        wait "${pids[0]}"
         pids=("${pids[@]:1}")
     fi
     run_both "$bench" &
     pids+=($!)
 done
-for pid in "${pids[@]}"; do wait "$pid" || failed=1; done
+for pid in "${pids[@]}"; do wait "$pid"; done
 
 # ---- table -------------------------------------------------------------------
 if [ -n "$base_csv" ]; then
@@ -78,6 +76,7 @@ if [ -n "$base_csv" ]; then
 else
     base_files=("$out"/base/*.csv)
 fi
-python3 "$here/wireload_table.py" "$config" "$corner" "$doubled" "$out/doubled" "${base_files[@]}" |
-    tee "$out/table.md" || die "the table could not be made"
-[ "$failed" -eq 0 ] || die "a bench failed, see $out/*.out"
+python3 "$here/wireload_table.py" "$config" "$corner" "$doubled" "$out/doubled" "${base_files[@]}" > "$out/table.md" ||
+    die "the table could not be made"
+cat "$out/table.md"
+! grep -q 'had no figure' "$out/table.md" || die "a row was not measured at one of the loads, see $out/*.out"
