@@ -25,7 +25,8 @@ def read_values(paths, corner):
     for path in paths:
         with open(path, newline="") as f:
             for record in csv.DictReader(f):
-                if record["where"] == corner:
+                # A run with --at names its corner as "tt cwire=3e-16".
+                if record["where"].split()[0] == corner:
                     values[record["row"]] = float(record["value"])
     return values
 
@@ -51,7 +52,7 @@ def main():
 
     print(f"Rows at corner {corner} with cwire at 0.15 fF and at {float(doubled) * 1e15:.2g} fF "
           "(schematic). Margin is the distance to the limit, and its change is the doubled "
-          "margin less the nominal, as a share of the limit.")
+          "margin less the nominal, as a share of the limit (in the row's unit for a limit of 0).")
     print()
     print("| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |")
     print("|---|---|---|---|---|---|---|---|")
@@ -72,12 +73,12 @@ def main():
             continue
         m0, limit = margin(row, base[name])
         m1, _ = margin(row, wide[name])
-        change = 100 * (m1 - m0) / abs(limit) if limit else float("nan")
+        change = f"{100 * (m1 - m0) / abs(limit):+.1f} %" if limit else f"{m1 - m0:+.4g}"
         status = "met" if m1 >= 0 else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         print(f"| {name} | {limit_text} | {base[name]:.4g} | {wide[name]:.4g} | {m0:.4g} | {m1:.4g} "
-              f"| {change:+.1f} % | {status} |")
+              f"| {change} | {status} |")
     if missing:
         print()
         print(f"{missing} row(s) had no figure at one of the two loads.")
