@@ -100,7 +100,7 @@ def rows_table(run, name):
             if figure in printed and corner not in found.get(row_name, {}):
                 found.setdefault(row_name, {})[corner] = float(printed[figure])
     lines = [f"The table below gives every row of the specification from {name}. Every figure is from the schematic "
-             "(no layout is drawn). A blank cell is a corner that the run could not measure or a row with no bench "
+             "(no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench "
              "yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row "
              "with a failed corner is read from its bench log.", "",
              "| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]

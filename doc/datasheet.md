@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Yosys (read_slang, generic synthesis) m
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -94,6 +94,11 @@ The table below gives figures of the ring bench from the clean-clone CI run of 2
 | Secant slope of the 5.0 GHz band (GHz/V) | 3.1650 | 2.7616 | 2.8805 |
 | Ring load on vctrl at mid window (fF) | 12.6 | 12.7 | 12.7 |
 | Ring supply current (uA) | 866.0 | 615.9 | 1238.3 |
+| vctrl for 5.0 GHz in that band (V) | 0.2937 | 0.4235 | 0.3929 |
+| Worst I/Q spacing error over the mismatch seeds (deg) | 3.7460 | 4.0757 | 3.3913 |
+| Seed of the worst spacing error | 4 | 4 | 4 |
+| I/Q spacing error without mismatch (deg) | 0.1707 | 0.2539 | 0.1489 |
+| Seeds that did not start from the latched state | 0 | 0 | 0 |
 <!-- end -->
 
 The ring bench measures each point over three periods after two, with a maximum step of 1/58 of the band's mid-window period and at most 3 ps (2.5 ps at ff). Its decks leave out the top's wire loads on the ring nodes and use xmu=0.4, so they read the ring a little fast against the ring inside the loop (the failure note "Transistor loop settles slower than its behavioural fit" gives 1.9% at tt). The loop bench therefore fits its own ring from decks with the top's loads and the loop's options.
@@ -130,7 +135,7 @@ The ss run predates the change of cpu_s to process CPU time, so its cost is the 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -165,6 +170,23 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band | 4 | 1 | 10 |
+| Trim before the RATIO write | 1 | 1 | 1 |
+| Trim after the RATIO write | 2 | 2 | 1 |
+| Lock vctrl, model (V) | 0.265007 | 0.243472 | 0.298167 |
+| Lock vctrl, fitted loop (V) | 0.288710 | 0.275141 | 0.316817 |
+| Phase step peak, model (ps) | 22.858 | 22.569 | 24.154 |
+| Phase step peak, fitted loop (ps) | 23.743 | 19.616 | 22.574 |
+| Phase step settling, model (ns) | 40.00 | 28.00 | 100.00 |
+| Phase step settling, fitted loop (ns) | 48.00 | 116.00 | 68.00 |
+| Ratio step peak, model (ps) | 964.304 | 859.738 | 1161.400 |
+| Ratio step peak, fitted loop (ps) | 1037.359 | 939.528 | 1227.828 |
+| Ratio step settling, model (ns) | 224.00 | 228.00 | 192.00 |
+| Ratio step settling, fitted loop (ns) | 232.00 | 236.00 | 200.00 |
 <!-- end -->
 
 The same bench was first run at each corner in a worktree (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
@@ -186,7 +208,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The fitted runs keep the 4 ps maximum step as well, because longer steps stopped on the fitted DIV edges or moved the figures (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -224,14 +246,14 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c). Every figure is from the schematic (no layout is drawn). A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). Every figure is from the schematic (no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | pass |
 | range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | pass |
 | band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | pass |
-| iq_spacing | ≤ 3.0 deg |  |  |  | open (pending) |
+| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | open (pending) |
 | divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | pass |
 | lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | pass |
 | lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | open (pending) |
@@ -239,16 +261,16 @@ The table below gives every row of the specification from the clean-clone CI run
 | ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | pass |
 | power | ≤ 20 mW | 0.9227 | n/a | n/a | pass |
 | power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | stretch, printed only |
-| jitter | ≤ 4.0 ps |  |  |  | open (pending) |
-| jitter_stretch | ≤ 3.0 ps |  |  |  | stretch, printed only |
+| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | pass |
+| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | stretch, printed only |
 | bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | open (pending) |
 | bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | pass |
 | phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | pass |
 | cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | pass |
-| agree_phase_peak | ≤ 20 % |  |  |  | open (pending) |
-| agree_phase_settle | ≤ 20 % |  |  |  | open (pending) |
-| agree_ratio_peak | ≤ 20 % |  |  |  | open (pending) |
-| agree_ratio_settle | ≤ 20 % |  |  |  | open (pending) |
+| agree_phase_peak | ≤ 20 % | 3.73 | 15.05 | 7 | pass |
+| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | pass |
+| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | pass |
 | logic_cases | ≥ 7 | 23 | n/a | n/a | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | pass |
@@ -257,6 +279,7 @@ The table below gives every row of the specification from the clean-clone CI run
 | flow_hold | ≥ 0 ns |  | n/a | n/a | open (pending) |
 | logic_power | ≤ 1000 uW |  | n/a | n/a | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | pass |
+| ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | pass |
 | tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | pass |
 | loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | pass |
@@ -265,19 +288,19 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run at commit 0091296, signoff 1.6c), summed from the ngspice logs of the bench's own runs.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 895.8 | 1072.3 | 1050.4 |
-| divider | 325.6 | 333.4 | 322.2 |
-| loop | 2107.6 | 2057.7 | 1903.4 |
-| model | 474.7 | 446.0 | 550.3 |
-| logic | 15.8 |  |  |
-| noise |  |  |  |
-| total | 3819.5 | 3909.4 | 3826.3 |
+| ring | 622.6 | 755.6 | 732.8 |
+| divider | 180.1 | 186.4 | 181.9 |
+| loop | 1192.0 | 1154.5 | 1251.3 |
+| model | 392.7 | 362.8 | 503.3 |
+| agree | 837.5 | 891.4 | 920.4 |
+| logic | 15.5 |  |  |
+| total | 3240.4 | 3350.7 | 3589.7 |
 
-The whole run sums to 11555 CPU-s.
+The whole run sums to 10181 CPU-s.
 <!-- end -->
 
 The whole sign-off run must stay under 12,000 CPU-s, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc. Runs before 2026-12-21 summed the analysis times of the ngspice logs instead, which ngspice measures by the clock, so their costs grew with the load of the whole run (the failure note "Bench CPU time was the clock time of the analyses").
@@ -293,6 +316,32 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band at N = 20 | 3 | 1 | 9 |
+| Trim at N = 20 | 1 | 2 | 1 |
+| Lock vctrl (V) | 0.2946 | 0.4202 | 0.3920 |
+| Pump current at lock (uA) | 78.442 | 106.706 | 79.605 |
+| Ring slope at lock (GHz/V) | 3.2553 | 2.7244 | 3.0329 |
+| Open-loop bandwidth at that lock point (MHz) | 7.253 | 9.375 | 5.829 |
+| Ring part (ps) | 2.0688 | 2.0430 | 2.5154 |
+| Pump part (ps) | 0.3489 | 0.5134 | 0.2878 |
+| Filter part (ps) | 0.9435 | 0.9266 | 0.7664 |
+| Reference buffer part (ps) | 0.0153 | 0.0292 | 0.0091 |
+| PFD part (ps) | 0.0592 | 0.1114 | 0.0360 |
+| Divider part (ps) | 0.0682 | 0.1398 | 0.0366 |
+| Random jitter estimate, 10 kHz to 125 MHz (ps) | 2.3023 | 2.3084 | 2.6457 |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -100.86 | -101.32 | -101.06 |
+| Ring phase noise at 1 MHz (dBc/Hz) | -80.52 | -80.20 | -79.89 |
+| Ring figure of merit (dB) | -156.72 | -157.96 | -154.26 |
+| ISF rms from the waveform | 0.1193 | 0.1266 | 0.1250 |
+| ISF rms from the charge kicks | 0.1532 | 0.1577 | 0.1564 |
+| ISF dc term from the waveform | 0.0182 | 0.0172 | 0.0134 |
+| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -82.59 | -80.80 | -84.29 |
+| Flicker corner (MHz) | 0.402 | 0.403 | 0.258 |
+| Ring power (mW) | 0.5973 | 0.4159 | 0.9096 |
 <!-- end -->
 
 The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In worktree runs of the model bench the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
@@ -303,15 +352,99 @@ The charge kicks give a larger ISF rms but a smaller dc term than the waveform, 
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do: band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The cause of neither has been analysed yet. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
 
 <!-- wireload: tt -->
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+
+| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
+| range_high | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
+| band_overlap | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
+| iq_spacing | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
+| divider_margin | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
+| lock_tt | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| lock | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| static_phase | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
+| ref_spur | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
+| power | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
+| power_stretch | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
+| jitter | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
+| jitter_stretch | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
+| bandwidth_low | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
+| bandwidth_high | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
+| phase_margin | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
+| cold_start | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
+| agree_phase_peak | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
+| agree_phase_settle | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
+| agree_ratio_peak | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
+| agree_ratio_settle | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
+| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
+| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
 <!-- end -->
 
 <!-- wireload: ss -->
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+
+| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
+| range_high | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
+| band_overlap | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
+| iq_spacing | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
+| divider_margin | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
+| lock | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
+| static_phase | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
+| ref_spur | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
+| jitter | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
+| jitter_stretch | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
+| bandwidth_low | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
+| bandwidth_high | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
+| phase_margin | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
+| cold_start | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
+| agree_phase_peak | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
+| agree_phase_settle | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
+| agree_ratio_peak | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
+| agree_ratio_settle | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
+| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
+| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
 <!-- end -->
 
 <!-- wireload: ff -->
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+
+| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
+| range_high | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
+| band_overlap | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
+| iq_spacing | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
+| divider_margin | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
+| lock | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
+| static_phase | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
+| ref_spur | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
+| jitter | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
+| jitter_stretch | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
+| bandwidth_low | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
+| bandwidth_high | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
+| phase_margin | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
+| cold_start | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
+| agree_phase_peak | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
+| agree_phase_settle | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
+| agree_ratio_peak | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
+| agree_ratio_settle | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
+| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
+| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
 <!-- end -->
 
 ## 12. Open items
