@@ -116,9 +116,9 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 | Frequency over the seeds (GHz) | 4.906 to 5.033 | 4.958 to 5.032 | 4.667 to 5.048 |
 | Nominal quadrant error, no mismatch (deg) | 0.17 | 0.25 | 0.15 |
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
-| CPU time of the mismatch part (s) | 143 | 190 | 171 |
+| Analysis time of the mismatch part, summed from its logs (s) | 143 | 190 | 171 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench as a whole took 752, 949 and 895 CPU-s at tt, ss and ff in these runs. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only by `make ring-starts`, since they cost far more than CI can pay. The table below gives those runs, each with the 30 latched starts at the 5.0 GHz point, from the schematic.
 
