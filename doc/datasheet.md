@@ -189,6 +189,8 @@ The table below gives figures of the agree bench from the clean-clone CI run of 
 | Ratio step settling, fitted loop (ns) | 232.00 | 236.00 | 200.00 |
 <!-- end -->
 
+`make step CORNER=tt N=18 STEP=phase` runs the phase step alone, with the preset band chosen for 4.5 GHz only. At commit b915184 it took band 5 and trim 2 and gave a peak of 22.76 ps in the model against 24.16 ps in the fitted loop (5.82 %) and settling times of 36 and 44 ns (18.18 %), for 610 CPU-s.
+
 The same bench was first run at each corner in a worktree (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
