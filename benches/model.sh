@@ -614,7 +614,6 @@ done) || fail "varactor load not measured"
 } > model.char.tmp || fail "cannot write model.char"
 mv model.char.tmp model.char
 
-cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v div="$div_delay" -v tap="$tap_delay" \
     -v icp="$icp_mid" -v band="$band_mid" 'BEGIN {
         printf "pfd_deadzone_ps = %s\n", dz
@@ -636,7 +635,7 @@ fi
 # Model
 # =============================================================================
 # The file stays in place when the model fails, for make char.
-[ -x "$model" ] || { echo "$block_figures"; echo "cpu_s = $cpu"; fail "missing $model (the loop model is not built)"; }
+[ -x "$model" ] || { echo "$block_figures"; fail "missing $model (the loop model is not built)"; }
 
 # model_figures COMMAND   the model's figure lines, every other line refused
 model_figures() {

@@ -228,6 +228,18 @@ seed_netlists() {
 # At ff a 4 ps step ran band 9 without a timestep error and moved the worst
 # spacing by 0.03 deg against 2 ps. A run that stops on a timestep error is
 # repeated at half the step, as the start cases are.
+# retry_at_half_step LOG COMMAND...   runs COMMAND ATTEMPT, writing LOG.ATTEMPT
+# A run stopped by a timestep error is repeated at half the step, at most twice.
+retry_at_half_step() {
+    local log=$1 attempt
+    shift
+    rm -f "$log".*
+    for attempt in 1 2 4; do
+        "$@" "$attempt"
+        grep -q 'Timestep too small' "$log.$attempt" || break
+    done
+}
+
 iq_cycles=5
 iq_settle=0.6e-9
 
@@ -276,14 +288,7 @@ DECK
         echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
 }
 
-iq_case() {
-    local seed=$1 log="$SIGNOFF_DIR/iq_s$1/log" attempt
-    rm -f "$log".*
-    for attempt in 1 2 4; do
-        iq_run "$seed" "$attempt"
-        grep -q 'Timestep too small' "$log.$attempt" || break
-    done
-}
+iq_case() { retry_at_half_step "$SIGNOFF_DIR/iq_s$1/log" iq_run "$1"; }
 
 # Prints one row for a seed: seed, started, worst, quadrant, four errors, GHz.
 # A seed that does not start gives no spacing and counts as a start failure.
@@ -383,15 +388,7 @@ DECK
 # needs 6 rising edges in it.
 start_settle() { if [ "$1" = latch ]; then echo 1e-9; else echo 3e-9; fi; }
 
-# A run stopped by a timestep error is repeated at half the step, at most twice.
-start_case() {
-    local name=$1 log="$SIGNOFF_DIR/start_$1/log" attempt
-    rm -f "$log".*
-    for attempt in 1 2 4; do
-        start_run "$@" "$attempt"
-        grep -q 'Timestep too small' "$log.$attempt" || break
-    done
-}
+start_case() { retry_at_half_step "$SIGNOFF_DIR/start_$1/log" start_run "$@"; }
 
 start_edges() {
     local dir="$SIGNOFF_DIR/start_$1" settle out log
