@@ -95,6 +95,7 @@ struct LoopSim::Impl {
     long          restarts = 0;
     long          stand_in_cycles = 0;
     std::ostream* trace_out = nullptr;
+    double        trace_origin_s = 0.0;
 
     Impl(const Characterisation& characterisation, const Plant& plant);
 
@@ -230,7 +231,7 @@ void LoopSim::Impl::ref_edge(bool rising)
         start_write();
     }
     if (trace_out)
-        *trace_out << t << ' ' << band << ' ' << trim << ' ' << v[2] << ' ' << (lock ? 1 : 0) << '\n';
+        *trace_out << t - trace_origin_s << ' ' << band << ' ' << trim << ' ' << v[2] << ' ' << (lock ? 1 : 0) << '\n';
 }
 
 void LoopSim::Impl::divider_edge(const Edge& edge)
@@ -422,7 +423,7 @@ bool   LoopSim::calibrating() const { return impl_->bus_read(reg_status) & 2; }
 bool   LoopSim::failed() const { return impl_->bus_read(reg_status) & 4; }
 bool   LoopSim::refused() const { return impl_->bus_read(reg_status) & 8; }
 long   LoopSim::restarts_seen() const { return impl_->restarts; }
-void   LoopSim::trace(std::ostream* out) { impl_->trace_out = out; }
+void   LoopSim::trace(std::ostream* out, double origin_s) { impl_->trace_out = out; impl_->trace_origin_s = origin_s; }
 bool   LoopSim::preset_en() const { return impl_->preset_en; }
 int    LoopSim::preset_sel() const { return impl_->preset_sel; }
 bool   LoopSim::cp_en() const { return impl_->cp_en; }

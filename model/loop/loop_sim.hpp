@@ -47,7 +47,7 @@ public:
     bool   failed() const;
     bool   refused() const;
     long   restarts_seen() const;
-    void   trace(std::ostream* out);
+    void   trace(std::ostream* out, double origin_s = 0.0);    // times less origin_s
 
     // ---- extra views for the model's own figures -----------------------------
     void   shift_reference(double seconds);    // later REF edges from now on, under a quarter period

@@ -233,13 +233,14 @@ struct ColdStart {
 ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
 {
     LoopSim sim(c, plant);
-    std::ostringstream trace;
-    trace.precision(9);
-    trace << "# time_s band trim vctrl_v lock\n";
-    sim.trace(&trace);
-
     sim.hold_reset(reset_cycles);
     double release = sim.time_s();
+
+    std::ostringstream trace;
+    trace.precision(9);
+    trace << "# time_from_release_s band trim vctrl_v lock\n";
+    sim.trace(&trace, release);
+
     sim.run(ratio_write_cycle - 1);
     sim.write(reg_ratio, ratio);     // on the 50th rising clk_ref edge after release
 

@@ -15,6 +15,7 @@
 #include "step.hpp"
 #endif
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -511,6 +512,67 @@ void sim_pfd_offset()
     check_near((offset - plain) / ps, -1e-15 / 197.95e-6 / ps, 0.1, "lock moved by the transfer's offset");
 }
 
+void sim_coldstart_trace()
+{
+    // Release falls on a falling clk_ref edge, so the rising edges come at
+    // (k + 1/2) periods after it, and the run stops half a period after the
+    // edge that raises lock.
+    const double period = 4 * ns;
+    std::string command = std::string(MODEL_TOOL) + " coldstart " + round_char +
+                          " --ratio 18 --trace coldstart_trace.txt > coldstart_trace.out 2> /dev/null";
+    check(std::system(command.c_str()) == 0, "coldstart at N = 18 runs");
+
+    std::istringstream printed(read_text("coldstart_trace.out"));
+    double lock_time = 0.0;
+    std::string line;
+    while (std::getline(printed, line))
+        if (line.rfind("coldstart_n18_us = ", 0) == 0)
+            lock_time = std::stod(line.substr(19)) * 1e-6;
+    check(lock_time > 0.0, "cold start time printed");
+
+    std::istringstream lines(read_text("coldstart_trace.txt"));
+    std::getline(lines, line);
+    check(line == "# time_from_release_s band trim vctrl_v lock", "trace header");
+
+    std::vector<double> time, vctrl;
+    std::vector<int> bands;
+    int band = -1, trim = -1, locks = 0;
+    bool lock = false;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        double t, v;
+        int flag;
+        words >> t >> band >> trim >> v >> flag;
+        check(!words.fail(), "trace line read: " + line);
+        time.push_back(t);
+        vctrl.push_back(v);
+        if (bands.empty() || bands.back() != band)
+            bands.push_back(band);
+        lock = flag == 1;
+        locks += flag;
+    }
+    check(!time.empty(), "trace has lines");
+    if (time.empty())
+        return;
+
+    // ---- one line a rising edge from release -----------------------------------
+    check(std::lround(lock_time / period) == static_cast<long>(time.size()), "one line a reference cycle");
+    double worst = 0.0;
+    for (std::size_t k = 0; k < time.size(); ++k)
+        worst = std::max(worst, std::fabs(time[k] - (k + 0.5) * period));
+    check_near(worst, 0.0, 1e-15, "every line on a rising edge from release");
+    check_near(time.back(), lock_time - period / 2, 1e-15, "last line on the lock edge");
+    check(lock && locks == 1, "lock on the last line only");
+
+    // ---- presets, search and lock point ------------------------------------------
+    check_near(vctrl.front(), 0.35, 1e-9, "preset to 0.50 vdd at release");
+    check_near(*std::min_element(vctrl.begin(), vctrl.end()), 0.175, 0.2e-3, "two-point count at 0.25 vdd");
+    check_near(*std::max_element(vctrl.begin(), vctrl.end()), 0.525, 0.2e-3, "two-point count at 0.75 vdd");
+    check(bands == std::vector<int>({8, 12, 10, 9, 8}), "binary search from band 8, nearer of 9 and 8 kept");
+    check(band == 8 && trim == 5, "band 8 and the logic's trim 5 at lock");
+    check_near(vctrl.back(), 0.33987342, 0.5e-3, "vctrl at the band's 4.5 GHz point");
+}
+
 void sim_cli_faults()
 {
     auto status = [](const std::string& arguments) {
@@ -549,6 +611,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"sim_step_ratio", sim_step_ratio},
     {"sim_step_both", sim_step_both},
     {"sim_pfd_offset", sim_pfd_offset},
+    {"sim_coldstart_trace", sim_coldstart_trace},
     {"sim_cli_faults", sim_cli_faults},
 #endif
 };

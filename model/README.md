@@ -144,7 +144,7 @@ The commands print `name = number` lines and exit non-zero on any error, a missi
 | Command | Runs | Figures |
 |---|---|---|
 | `sweep CHAR` | For N = 16 to 20, every characterised band that holds N fref inside the window (0.15 V to vdd - 0.15 V), held by BAND bit 7 while the logic trims it. Then for every pair of ratios, the logic's own cold start at the first and a RATIO write of the second once locked. Every run is settled 500 cycles after lock before its loop is taken. | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, `bw3db_min_mhz`, `bw3db_max_mhz`, `peaking_max_db`, band, ratio, trim and vctrl of the extreme loops (`pm_min_band` and so on), `loops`, `ratio_writes_kept_band`, `lock_vctrl_error_max_mv`, `unlocked`, `lock_lost_after_lock` |
-| `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given. The slowest run's trace goes to FILE. | `coldstart_nN_us`, `coldstart_us`, `coldstart_band_move_us`, `band_move_cases` |
+| `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given. The slowest run's trace goes to FILE, one line a rising clk_ref edge after release: time from release, band, trim, vctrl and lock. | `coldstart_nN_us`, `coldstart_us`, `coldstart_band_move_us`, `band_move_cases` |
 | `step CHAR phase\|ratio --band B --ratio N --trace FILE [--cycles K]` | Band B held by BAND bit 7 at N, locked and settled 1500 cycles, then ten cycles in lock and either every REF edge 20 ps later or a RATIO write of N + 1, followed for K cycles (120 by default). FILE gets one line a cycle: cycle, DIV - REF (ps), vctrl, trim, ratio and lock. | `step_band`, `step_trim`, `step_vctrl_v`, `step_cycle` (first edge of the step), `step_lock_lost` |
 | `logic CHAR` | `run_logic_bench` of `model/logic` | `failures`, `cases` |
 
@@ -190,4 +190,5 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
 | `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
 | `sim_pfd_offset` | 1 fC added to the whole PFD transfer moves the lock by -1 fC / 197.95 uA = -5.05 ps |
+| `sim_coldstart_trace` | Cold start at N = 18: one trace line a rising edge at (k + 1/2) x 4 ns from release, lock on the last line only, half a period before the printed time, presets at 0.50, 0.25 and 0.75 of vdd, bands 8, 12, 10, 9 and 8, lock in band 8 at trim 5 and 0.33987 V |
 | `sim_cli_faults` | The commands fail on a missing or garbled file and on an unknown command |
