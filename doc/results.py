@@ -250,6 +250,8 @@ def full_table(runs):
              "|---|---|---|---|---|"]
     for corner, (folder, name) in runs.items():
         bench = folder / "spec" / "loop" / corner
+        if not bench.is_dir():
+            fail(f"missing {bench} of the run '{name}'")
         printed = figures(bench / "command.log")
         if "full_lock_pp_ps" not in printed:
             printed.update(measure_full(bench))

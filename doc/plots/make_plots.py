@@ -95,7 +95,7 @@ def lock(run, out, corner):
     bottom.set_ylabel("DIV - REF (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(linewidth=0.3)
-    top.set_title(f"Lock transient, N = 20, {corner['name']} (loop bench run 1: transistor pump and filter, "
+    top.set_title(f"Lock transient, N = 20, {corner['name']}\n(loop bench run 1: transistor pump and filter, "
                   "fitted ring)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / f"lock_{corner['name']}.png")

@@ -90,6 +90,8 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make step CORNER=tt N=18 STEP=phase` | One step of the agree bench (`STEP=ratio` for the ratio step from N to N + 1), with its plot of model and fitted loop on one axis |
 | `make wireload CORNER=tt` | Every corner bench again with the wire loads doubled, and a table of each row's figure and margin at both loads (`BASE=` names the values.csv of a whole run for the nominal figures) |
 | `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, about 3,000 CPU-s |
+| `make coldstart CORNER=tt N=20` | The model's cold start from reset release at one ratio, with its plot of band, trim, vctrl and lock in doc/plots. The characterisation is the corner's model.char of the whole run in build/signoff/bobriq, or else tests/cases/model_CORNER.char. |
+| `make datasheet RUN="..."` | The README and datasheet tables and the plots of tuning, lock, step correction, phase noise and cold start redrawn from the whole run in build/signoff/bobriq, whose description RUN gives. FULL_TT, FULL_SS and FULL_FF name the folders of the whole-transistor loop runs, and FULL_TT_RUN and so on their descriptions. |
 
 ## Sign-off
 
