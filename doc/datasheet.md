@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Yosys (read_slang, generic synthesis) m
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -135,7 +135,7 @@ The ss run predates the change of cpu_s to process CPU time, so its cost is the 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -151,6 +151,10 @@ The table below gives figures of the model bench from the clean-clone CI run of 
 | PFD and pump dead zone (ps) | 0 | 0 | 0 |
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
+
+The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make coldstart CORNER=tt` at commit af0c22c, with the model on the tt characterisation of the clean-clone CI run at commit a574156, and the model gave a cold start of 2.54 µs.
+
+![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
 The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie in the middle half of its window, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
 
@@ -170,7 +174,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -210,7 +214,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The fitted runs keep the 4 ps maximum step as well, because longer steps stopped on the fitted DIV edges or moved the figures (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -248,7 +252,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). Every figure is from the schematic (no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
+The table below gives every row of the specification from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). Every figure is from the schematic (no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -290,19 +294,19 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 622.6 | 755.6 | 732.8 |
-| divider | 180.1 | 186.4 | 181.9 |
-| loop | 1192.0 | 1154.5 | 1251.3 |
-| model | 392.7 | 362.8 | 503.3 |
-| agree | 837.5 | 891.4 | 920.4 |
-| logic | 15.5 |  |  |
-| total | 3240.4 | 3350.7 | 3589.7 |
+| ring | 799.0 | 942.3 | 930.0 |
+| divider | 252.4 | 261.6 | 250.0 |
+| loop | 1499.5 | 1424.8 | 1402.1 |
+| model | 436.9 | 410.6 | 617.5 |
+| agree | 862.0 | 796.8 | 800.6 |
+| logic | 15.1 |  |  |
+| total | 3864.9 | 3836.1 | 4000.2 |
 
-The whole run sums to 10181 CPU-s.
+The whole run sums to 11701 CPU-s.
 <!-- end -->
 
 The whole sign-off run must stay under 12,000 CPU-s, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc. Runs before 2026-12-21 summed the analysis times of the ngspice logs instead, which ngspice measures by the clock, so their costs grew with the load of the whole run (the failure note "Bench CPU time was the clock time of the analyses").
@@ -318,7 +322,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run with an empty HOME at commit 0c24313, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
