@@ -81,7 +81,9 @@ the pending list (signoff/pending).
      - Lock after 64 clean samples, a single repeat drops it, and three
        restarts set calibration failed.
      - The logic bench cases with the ring 1 percent fast and slow, stuck
-       0.5 percent fast, and with the target outside every band.
+       0.5 percent fast, and with the target outside every band. The planted
+       fault lock_forgives_repeat (a detector that lets one repeat pass) fails
+       seven checks of the logic bench, three of them in the stuck case.
    * - DR7
      - A written band 0 at ff drives clk_div near 690 MHz.
      - Minor
@@ -121,8 +123,10 @@ below where it held.
        main inverters. At 4 and 6 fins the latched state held at every
        corner, and at 8 fins it broke at tt only.
      - ring_start on the ring bench, which starts the ring from the latched
-       state and from a supply ramp at every corner. The same starts with
-       mismatch seeds are pending.
+       state and from a supply ramp at every corner, ring_start_mismatch on
+       the same bench (the latched start on each of 30 mismatch seeds), and
+       make ring-starts, which ran every start case on every seed at tt, ss
+       and ff with no failure (datasheet section 5).
    * - DR10
      - The restart count is never cleared, so the fourth loss of lock over a
        long life stops a healthy PLL with calibration failed. Clearing it on
