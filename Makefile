@@ -118,17 +118,18 @@ build/venv/bin/python:
 # The README and datasheet tables and the plots of a whole run are redrawn from
 # WHOLE_RUN. RUN names that run in every table. The whole-transistor loop runs
 # of the datasheet come from make loop FULL=1 outside the whole run, so their
-# folders and names are passed on. An empty FULL_TT, FULL_SS or FULL_FF drops
-# that corner's row, and with all three empty the table is left as it stands.
+# folders and names are passed on, for example FULL_TT=DIR and FULL_TT_RUN="make
+# loop ... at commit X". With all three empty, as by default, the table is left
+# as it stands, and with some set, an empty one drops that corner's row.
 COMMIT := $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD -- 2>/dev/null || echo " with uncommitted changes")
 RUN    ?= the last whole sign-off run in build/signoff/bobriq, with the work tree at commit $(COMMIT)
 
-FULL_TT     ?= /work/full_tt/build/signoff/bobriq.sim.loop
-FULL_TT_RUN ?= make loop CORNER=tt N=20 FULL=1 at commit 4ddd9fd
-FULL_SS     ?= /work/full_ss/build/signoff/bobriq.sim.loop
-FULL_SS_RUN ?= make loop CORNER=ss N=20 FULL=1 at commit 4ddd9fd
-FULL_FF     ?= /work/full_ff/build/signoff/bobriq.sim.loop
-FULL_FF_RUN ?= make loop CORNER=ff N=20 FULL=1 at commit 7d5a402
+FULL_TT     ?=
+FULL_TT_RUN ?= make loop CORNER=tt N=20 FULL=1
+FULL_SS     ?=
+FULL_SS_RUN ?= make loop CORNER=ss N=20 FULL=1
+FULL_FF     ?=
+FULL_FF_RUN ?= make loop CORNER=ff N=20 FULL=1
 
 datasheet: model build/venv/bin/python
 	@[ -s $(WHOLE_RUN)/report.json ] || { echo "make datasheet: no $(WHOLE_RUN)/report.json, so there is no whole sign-off run to read (make signoff writes one)"; exit 2; }
