@@ -155,8 +155,11 @@ datasheet: model build/venv/bin/python
 # each bench runs at both loads.
 BASE ?=
 
+# N given on the command line sets the ratio of the loop and agree benches, and
+# otherwise each bench keeps its sign-off ratio, so that BASE compares like
+# with like.
 wireload: model
-	WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
+	$(if $(filter command line,$(origin N)),BOBRIQ_RATIO=$(N)) WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model
