@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring ring-starts divider loop char step plots wireload signoff clean
+.PHONY: all model check ring ring-starts divider loop char step plots wireload crossings signoff clean
 
 all: model
 
@@ -102,6 +102,13 @@ BASE ?=
 
 wireload: model
 	WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
+
+# ---- corner crossings --------------------------------------------------------
+# The ring, model and divider benches at slow-cold, fast-hot-low-supply and the
+# passives against the transistors, about 5,000 CPU-s, with a table in
+# build/crossings/table.md. CORNER does not apply.
+crossings: model
+	BOBRIQ_RATIO=$(N) CROSS_JOBS=$(JOBS) bash benches/crossings.sh
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model
