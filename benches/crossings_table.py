@@ -139,6 +139,24 @@ def main():
             print(f"| {name} | {row['name']} | {limit_text(row)} | {value:.4g} | {unit} | {slack:.4g} "
                   f"| {status}{stretch} |")
 
+    print()
+    print("The same rows side by side, each as figure (margin), with a miss marked.")
+    print()
+    print("| Row | Limit | Unit | " + " | ".join(name for name, _ in crossings) + " |")
+    print("|---|---|---|" + "---|" * len(crossings))
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        cells = []
+        for name, _ in crossings:
+            value = runs[name, bench].figure(row)
+            if value is None:
+                cells.append("none, MISS")
+                continue
+            slack = margin(row, value)
+            cells.append(f"{value:.4g} ({slack:.4g})" + (", MISS" if slack < 0 else ""))
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        print(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+
     if failed:
         print()
         print("| Crossing | Bench | Reason |")
