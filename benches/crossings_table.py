@@ -63,7 +63,17 @@ class Run:
             return self.values[row["name"]]
         return self.printed.get(row["figure"].split(".", 1)[1])
 
+    # A figure that signoff did not judge, because the bench failed after
+    # printing it, is shown but never passes.
+    def judged(self, row):
+        return row["name"] in self.values
+
     def reason(self):
+        if self.out.exists():
+            said = [l.split("gave no value: ", 1)[-1].strip() for l in self.out.read_text(errors="replace").splitlines()
+                    if "exited with" in l or "not measured" in l]
+            if said:
+                return said[0]
         lines = []
         for path in (self.log, self.out):
             if path and path.exists():
@@ -99,8 +109,12 @@ def main():
     for (name, bench), run in runs.items():
         own = [r for r in rows if r["figure"].startswith(bench + ".")]
         unmeasured = [r["name"] for r in own if run.figure(r) is None]
-        if unmeasured or run.status == "not run":
-            failed[name, bench] = run.reason()
+        if run.status == "not run":
+            failed[name, bench] = ("not run", "no status was written")
+        elif run.out.exists() and "exited with" in run.out.read_text(errors="replace"):
+            failed[name, bench] = ("bench failed", run.reason())
+        elif unmeasured:
+            failed[name, bench] = ("not measured: " + ", ".join(unmeasured), run.reason())
 
     print("Block benches at the corner crossings (schematic), each run by signoff sim with the")
     print("arguments below. A row with no figure is a miss.")
@@ -113,7 +127,7 @@ def main():
             run = runs[name, bench]
             total += run.cpu_s or 0
             cpu = f"{run.cpu_s:.1f}" if run.cpu_s is not None else "none"
-            result = "failed" if (name, bench) in failed else "complete"
+            result = failed[name, bench][0] if (name, bench) in failed else "complete"
             print(f"| {name} | `{args.strip()}` | {bench} | {run.status} | {cpu} | {result} |")
     print()
     print(f"Total cpu_s: {total:.0f}")
@@ -134,7 +148,9 @@ def main():
                 continue
             slack = margin(row, value)
             status = "pass" if slack >= 0 else "MISS"
-            if status == "MISS" and not stretch:
+            if not runs[name, bench].judged(row):
+                status = "MISS, from the log of a failed run"
+            if status != "pass" and not stretch:
                 misses += 1
             print(f"| {name} | {row['name']} | {limit_text(row)} | {value:.4g} | {unit} | {slack:.4g} "
                   f"| {status}{stretch} |")
@@ -153,7 +169,8 @@ def main():
                 cells.append("none, MISS")
                 continue
             slack = margin(row, value)
-            cells.append(f"{value:.4g} ({slack:.4g})" + (", MISS" if slack < 0 else ""))
+            missed = slack < 0 or not runs[name, bench].judged(row)
+            cells.append(f"{value:.4g} ({slack:.4g})" + (", MISS" if missed else ""))
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         print(f"| {label} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 
@@ -161,10 +178,10 @@ def main():
         print()
         print("| Crossing | Bench | Reason |")
         print("|---|---|---|")
-        for (name, bench), reason in failed.items():
+        for (name, bench), (_, reason) in failed.items():
             print(f"| {name} | {bench} | {cell(reason)} |")
     print()
-    print(f"Misses: {misses}. Failed bench runs: {len(failed)}.")
+    print(f"Misses: {misses}. Bench runs failed or incomplete: {len(failed)}.")
 
 
 if __name__ == "__main__":

@@ -27,11 +27,13 @@ ratio_bits="0 1 0 0"
 # Gmin stepping failed at every operating point of the edge decks at tt and
 # ss, and source stepping then converged, so it is skipped there. This cut
 # the divider deck from 87 to 4 CPU-s at ss with the same currents and
-# capacitances. At ff source stepping failed without it on the divider deck.
-case ${SIGNOFF_PROCESS:-tt} in
-    ff) edge_options="rshunt=1e10" ;;
-    *)  edge_options="rshunt=1e10 noopiter gminsteps=0" ;;
-esac
+# capacitances. At ff, and at ss at -40 C, source stepping failed without it
+# on the divider deck, so it is kept at ff and below 0 C.
+if [ "${SIGNOFF_PROCESS:-tt}" = ff ] || awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { exit !(t < 0) }'; then
+    edge_options="rshunt=1e10"
+else
+    edge_options="rshunt=1e10 noopiter gminsteps=0"
+fi
 
 # ---- lock point --------------------------------------------------------------
 lock=$("$model" jitter ../model.char --lock 2> lock.err) || fail "no lock point: $(tail -n 2 lock.err)"
