@@ -105,7 +105,7 @@ wireload: model
 
 # ---- corner crossings --------------------------------------------------------
 # The ring, model and divider benches at slow-cold, fast-hot-low-supply and the
-# passives against the transistors, about 5,000 CPU-s, with a table in
+# passives against the transistors, about 5,200 CPU-s, with a table in
 # build/crossings/table.md. CORNER does not apply.
 crossings: model
 	BOBRIQ_RATIO=$(N) CROSS_JOBS=$(JOBS) bash benches/crossings.sh

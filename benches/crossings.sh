@@ -43,12 +43,15 @@ run_bench() {
     signoff sim "$config" "$bench" "$@" --out "$out/$name/$bench" > "$out/$name/$bench.out" 2>&1
     status=$?
     echo "$status" > "$out/$name/$bench.status"
-    echo "$bench at $name: exit $status, cpu_s $(grep -o 'cpu_s=[0-9.]*' "$out/$name/$bench.out" | tail -n 1 | cut -d= -f2)"
+    # signoff shortens a long figure line, so cpu_s is read from the bench's log
+    echo "$bench at $name: exit $status, cpu_s $(cat "$out/$name/$bench"/spec/"$bench"/*/command.log 2>/dev/null |
+        awk '$1 == "cpu_s" && $2 == "=" { value = $3 } END { print value }')"
 }
 
 # Each run holds as many slots as it keeps simulations going. The ring bench
 # runs its vctrl load deck beside its pool of RING_JOBS, so it takes one slot
-# more than its pool.
+# more than its pool, except with CROSS_JOBS=1, where the load deck still
+# overlaps the first point for about 20 s.
 ring_jobs=$(( jobs > 1 ? jobs - 1 : 1 ))
 slots() {
     local weight
@@ -90,3 +93,5 @@ done
 python3 "$here/crossings_table.py" "$config" "$out" "${benches[*]}" "${names[@]}" > "$out/table.md" ||
     die "the table could not be made"
 cat "$out/table.md"
+grep -q '^Misses: 0\. Bench runs failed or incomplete: 0\.$' "$out/table.md" ||
+    die "rows were missed or not measured, see $out/table.md"

@@ -90,6 +90,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make step CORNER=tt N=18 STEP=phase` | One step of the agree bench (`STEP=ratio` for the ratio step from N to N + 1), with its plot of model and fitted loop on one axis |
 | `make wireload CORNER=tt` | Every corner bench again with the wire loads doubled, and a table of each row's figure and margin at both loads (`BASE=` names the values.csv of a whole run for the nominal figures) |
 | `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, about 3,000 CPU-s |
+| `make crossings JOBS=3` | The ring, model and divider benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, about 5,200 CPU-s, with a table of every row in build/crossings/table.md |
 
 ## Sign-off
 

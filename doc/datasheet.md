@@ -449,6 +449,59 @@ Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the
 | loop_correction | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
 <!-- end -->
 
-## 12. Open items
+## 12. Corner crossings
 
-Every row that is not met or not built yet is listed in signoff/pending with its reason. The I/Q spacing with mismatch misses its limit at every corner, the phase settling of the agree bench misses at ss and ff, lock at ss and the least bandwidth at ff are still missed, and the logic's OpenROAD flow, the planted faults, the corner crossings and the whole-transistor step runs (make step FULL=1) are not built yet.
+The locked corners pair slow transistors with a hot die and high resistors and capacitors, and fast transistors with a cold die and low ones. The specification's ranges (0.7 V ±5 %, −40 to 125 °C, resistors and capacitors within 20 %) also allow the crossings of those pairs. `make crossings` runs the shortest bench of each block once at four of them, outside CI, and writes build/crossings/table.md. The benches are ring (vco, outbuf, bias, divbuf and div23), divider (div) and model. The model bench characterises refbuf, the PFD, the pump, the filter, the divider and the ring at the crossing and then runs the loop model and the jitter estimate, so it shows whether the loop still calibrates and locks there and what bandwidth, phase margin and jitter it keeps. The loop and agree benches are not run at the crossings.
+
+The crossings are set as follows, each from a locked corner with one or two values changed.
+
+| Crossing | signoff sim arguments | Process | vdd (V) | Temperature (°C) | rscale, cscale |
+|---|---|---|---|---|---|
+| ss_cold | `--corner ss --at temp=-40` | ss | 0.665 | −40 | 1.2 |
+| ff_hot_lowv | `--corner ff --at temp=125 --at vdd=0.665` | ff | 0.665 | 125 | 0.8 |
+| ss_rc_low | `--corner ss --at rscale=0.8 --at cscale=0.8` | ss | 0.665 | 125 | 0.8 |
+| ff_rc_high | `--corner ff --at rscale=1.2 --at cscale=1.2` | ff | 0.735 | −40 | 1.2 |
+
+The table below gives each row's figure and, in parentheses, its margin to the limit in the row's unit, negative for a miss. The figures are from the schematic, from `make crossings JOBS=3 N=20` at commit e93a01f. The model bench at ss_cold stopped in its jitter estimate in that run and was run again alone with the same arguments at commit b5702fd, after the fix of the failure note "Edge noise deck operating point failed at ss and -40 C", and its figures are from that run. The jitter rows are estimates from simulated sensitivities and device noise (section 10).
+
+| Row | Limit | ss_cold | ff_hot_lowv | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| range_low | ≤ 4.0 GHz | 1.658 (2.342) | 2.941 (1.059) | 2.0 (2.0) | 2.514 (1.486) |
+| range_high | ≥ 5.0 GHz | 7.075 (2.075) | 9.1 (4.1) | 6.421 (1.421) | 10.59 (5.586) |
+| band_overlap | ≥ 25 % | 52.04 (27.04) | 266.4 (241.4) | 120.9 (95.92) | 204.0 (179.0) |
+| iq_spacing | ≤ 3.0 deg | 4.269 (−1.269), missed | 3.894 (−0.894), missed | 4.025 (−1.025), missed | none, missed |
+| divider_margin | ≥ 1.0 | 1.719 (0.7186) | 2.328 (1.328) | 1.795 (0.7947) | 2.828 (1.828) |
+| jitter | ≤ 4.0 ps | 2.382 (1.618) | 2.102 (1.898) | 1.848 (2.152) | 6.152 (−2.152), missed |
+| jitter_stretch | ≤ 3.0 ps | 2.382 (0.6183) | 2.102 (0.8976) | 1.848 (1.152) | 6.152 (−3.152), missed (stretch) |
+| bandwidth_low | ≥ 5 MHz | 3.863 (−1.137), missed | 8.261 (3.261) | 8.748 (3.748) | 3.223 (−1.777), missed |
+| bandwidth_high | ≤ 12 MHz | 6.451 (5.549) | 11.38 (0.6174) | 10.79 (1.205) | 5.29 (6.71) |
+| phase_margin | ≥ 50 deg | 59.48 (9.48) | 56.72 (6.721) | 57.64 (7.636) | 61.54 (11.54) |
+| cold_start | ≤ 3.0 us | 2.588 (0.412) | 2.572 (0.428) | 2.564 (0.436) | 2.588 (0.412) |
+| ring_start | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| ring_start_mismatch | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 2 (−2), missed |
+| tuning_flatness | ≤ 10 % | 8.46 (1.54) | 8.97 (1.03) | 3.29 (6.71) | 7.11 (2.89) |
+
+Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (30 to 38 loops a crossing, none unlocked), with the cold start under 2.6 µs. The range, band overlap, flatness, start-up, divider margin, phase margin and greatest bandwidth are met at all four. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending.
+
+1. The I/Q spacing misses at every crossing, with seed 4 the worst in the q to ib quadrant each time, as at the locked corners (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers").
+2. At ff_rc_high the ring bench counted seeds 19 and 21 as not started, so ring_start_mismatch is 2 and iq_spacing has no figure. Both rings oscillate, at 4.17 and 4.42 GHz, slowed by the mismatch of the bias cell's PMOS mirror, and give five clock edges after 0.6 ns where the bench needs more than five. The worst spacing of the other 28 seeds is 4.32 deg (seed 4), so the row would miss in any case (failure note "Slow mismatch seeds read as start failures at ff with passives at 1.2").
+3. The least bandwidth falls to 3.86 MHz at ss_cold and 3.22 MHz at ff_rc_high. The pump current goes as 1/(μ·R²) and R2 as R, so the loop gain drops with the higher mobility at −40 °C, and at ff_rc_high the resistors at 1.2 no longer offset it as they do at the ff corner. At ss_cold the low loops lock at the bottom of the window at the lowest trims (failure notes "Least bandwidth 3.9 MHz at ss and -40 C" and "Narrow loop and high jitter at ff with passives at 1.2").
+4. The jitter estimate is 6.15 ps at ff_rc_high, of which the ring gives 6.05 ps. The ring's phase noise at 1 MHz there is −73.7 dBc/Hz, 6.2 dB above the ff corner's, and the device behind the rise has not been found.
+
+No fix of a circuit was made for these misses, so nothing in spice/ changed. The one change is to the model bench's edge noise decks, which now keep gmin stepping below 0 °C as well as at ff. This leaves the options at the three locked corners as they were, so the sign-off run does not change.
+
+The table below gives each run's CPU time, the cpu_s that the bench prints.
+
+| Crossing | ring (s) | model (s) | divider (s) | Total (s) |
+|---|---|---|---|---|
+| ss_cold | 659.5 | 340.1 | 215.1 | 1214.7 |
+| ff_hot_lowv | 820.7 | 585.7 | 194.3 | 1600.7 |
+| ss_rc_low | 736.6 | 347.9 | 187.8 | 1272.3 |
+| ff_rc_high | 460.7 | 475.5 | 178.6 | 1114.8 |
+| Total | 2677.5 | 1749.2 | 775.8 | 5202.5 |
+
+The first model run at ss_cold, which stopped, took 561.8 CPU-s more. With `JOBS=3` the ring runs one at a time with two tuning points side by side and its load deck beside them, and then the model and divider runs go three at a time, one simulation each. The whole target took 42 minutes of wall time on the shared 8-core machine.
+
+## 13. Open items
+
+Every row that is not met or not built yet is listed in signoff/pending with its reason. The I/Q spacing with mismatch misses its limit at every corner, the phase settling of the agree bench misses at ss and ff, lock at ss and the least bandwidth at ff are still missed, and the logic's OpenROAD flow, the planted faults and the whole-transistor step runs (make step FULL=1) are not built yet. The misses at doubled wire load (section 11) and at the corner crossings (section 12) are in that list as the project's own rows.
