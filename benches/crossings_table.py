@@ -108,7 +108,7 @@ def main():
     failed = {}
     for (name, bench), run in runs.items():
         own = [r for r in rows if r["figure"].startswith(bench + ".")]
-        unmeasured = [r["name"] for r in own if run.figure(r) is None]
+        unmeasured = [r["name"] for r in own if not run.judged(r)]
         if run.status == "not run":
             failed[name, bench] = ("not run", "no status was written")
         elif run.out.exists() and "exited with" in run.out.read_text(errors="replace"):
