@@ -481,14 +481,14 @@ The table below gives each row's figure and, in parentheses, its margin to the l
 | ring_start_mismatch | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 2 (−2), missed |
 | tuning_flatness | ≤ 10 % | 8.46 (1.54) | 8.97 (1.03) | 3.29 (6.71) | 7.11 (2.89) |
 
-Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (30 to 38 loops a crossing, none unlocked), with the cold start under 2.6 µs. The range, band overlap, flatness, start-up, divider margin, phase margin and greatest bandwidth are met at all four. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending.
+Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (30 to 38 loops a crossing, none unlocked), with the cold start under 2.6 µs. The range, band overlap, flatness, start-up without mismatch (ring_start), divider margin, phase margin and greatest bandwidth are met at all four. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending.
 
 1. The I/Q spacing misses at every crossing, with seed 4 the worst in the q to ib quadrant each time, as at the locked corners (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers").
 2. At ff_rc_high the ring bench counted seeds 19 and 21 as not started, so ring_start_mismatch is 2 and iq_spacing has no figure. Both rings oscillate, at 4.17 and 4.42 GHz, slowed by the mismatch of the bias cell's PMOS mirror, and give five clock edges after 0.6 ns where the bench needs more than five. The worst spacing of the other 28 seeds is 4.32 deg (seed 4), so the row would miss in any case (failure note "Slow mismatch seeds read as start failures at ff with passives at 1.2").
 3. The least bandwidth falls to 3.86 MHz at ss_cold and 3.22 MHz at ff_rc_high. The pump current goes as 1/(μ·R²) and R2 as R, so the loop gain drops with the higher mobility at −40 °C, and at ff_rc_high the resistors at 1.2 no longer offset it as they do at the ff corner. At ss_cold the low loops lock at the bottom of the window at the lowest trims (failure notes "Least bandwidth 3.9 MHz at ss and -40 C" and "Narrow loop and high jitter at ff with passives at 1.2").
-4. The jitter estimate is 6.15 ps at ff_rc_high, of which the ring gives 6.05 ps. The ring's phase noise at 1 MHz there is −73.7 dBc/Hz, 6.2 dB above the ff corner's, and the device behind the rise has not been found.
+4. The jitter estimate is 6.15 ps at ff_rc_high, of which the ring gives 6.05 ps. The ring's phase noise at 1 MHz there is −73.7 dBc/Hz, 6.2 dB above the −79.9 dBc/Hz at the ff corner in section 10, and the device behind the rise has not been found (failure note "Narrow loop and high jitter at ff with passives at 1.2").
 
-No fix of a circuit was made for these misses, so nothing in spice/ changed. The one change is to the model bench's edge noise decks, which now keep gmin stepping below 0 °C as well as at ff. This leaves the options at the three locked corners as they were, so the sign-off run does not change.
+No fix of a circuit was made for these misses, so nothing in spice/ changed. The one change is to the model bench's edge noise decks, which now keep gmin stepping below 0 °C as well as at ff. This leaves the options at the three locked corners as they were, so their runs were not repeated.
 
 The table below gives each run's CPU time, the cpu_s that the bench prints.
 
