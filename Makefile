@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring ring-starts divider loop char coldstart step plots datasheet wireload signoff clean
+.PHONY: all model check ring ring-starts divider loop char coldstart step plots datasheet wireload crossings signoff clean
 
 all: model
 
@@ -160,6 +160,13 @@ BASE ?=
 # with like.
 wireload: model
 	$(if $(filter command line,$(origin N)),BOBRIQ_RATIO=$(N)) WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
+
+# ---- corner crossings --------------------------------------------------------
+# The ring, model and divider benches at slow-cold, fast-hot-low-supply and the
+# passives against the transistors, about 5,200 CPU-s, with a table in
+# build/crossings/table.md. CORNER does not apply.
+crossings: model
+	BOBRIQ_RATIO=$(N) CROSS_JOBS=$(JOBS) bash benches/crossings.sh
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model

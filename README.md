@@ -92,6 +92,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, about 3,000 CPU-s |
 | `make coldstart CORNER=tt N=20` | The model's cold start from reset release at one ratio, with its plot of band, trim, vctrl and lock in doc/plots. The characterisation is the corner's model.char of the whole run in build/signoff/bobriq, or else tests/cases/model_CORNER.char. |
 | `make datasheet RUN="..."` | The README and datasheet tables and the plots of tuning, lock, step correction, phase noise and cold start redrawn from the whole run in build/signoff/bobriq, whose description RUN gives. FULL_TT, FULL_SS and FULL_FF name the folders of the whole-transistor loop runs, and FULL_TT_RUN and so on their descriptions. |
+| `make crossings JOBS=3` | The ring, model and divider benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, about 5,200 CPU-s, with a table of every row in build/crossings/table.md |
 
 ## Sign-off
 
