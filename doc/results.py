@@ -132,8 +132,21 @@ def benches_table(run, name):
             if cpu:
                 totals[corner] += float(cpu)
         lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+
+    # Each planted fault reruns its row's bench on a patched copy.
+    for fault in sorted((run / "faults").glob("*/run/spec/*")):
+        if fault.parents[2].name == "clean-spec":
+            continue
+        cells = []
+        for corner in CORNERS:
+            cpu = figures(fault / corner / "command.log").get("cpu_s", "")
+            cells.append(cpu)
+            if cpu:
+                totals[corner] += float(cpu)
+        lines.append(f"| fault {fault.parents[2].name} ({fault.name}) | " + " | ".join(cells) + " |")
+
     lines.append("| total | " + " | ".join(f"{totals[corner]:.1f}" for corner in CORNERS) + " |")
-    lines += ["", f"The whole run sums to {sum(totals.values()):.0f} CPU-s."]
+    lines += ["", f"The whole run sums to {sum(totals.values()):.0f} CPU-s, the faults included."]
     return lines
 
 
