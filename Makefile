@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring ring-starts divider loop char step plots wireload signoff clean
+.PHONY: all model check ring ring-starts divider loop char step plots wireload flow signoff clean
 
 all: model
 
@@ -102,6 +102,19 @@ BASE ?=
 
 wireload: model
 	WIRE_JOBS=$(JOBS) bash benches/wireload.sh $(CORNER) $(BASE)
+
+# ---- logic layout ------------------------------------------------------------
+# The flow has its own slow, fast and typical library corners, so CORNER and N
+# are accepted as for the other targets and ignored. The layout is drawn even
+# when a row misses, as long as the flow left its GDS.
+PYTHON_EXE ?= python3
+FLOW_RUN   := build/signoff/bobriq.sim.flow/spec/flow/tt
+FLOW_GDS   := $(FLOW_RUN)/orfs/results/asap7/bobriq_ctrl/base/6_final.gds
+
+flow:
+	rm -f $(FLOW_GDS)
+	signoff sim $(CONFIG) flow || test -s $(FLOW_GDS)
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/layout.png
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model
