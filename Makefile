@@ -114,7 +114,7 @@ FLOW_GDS   := $(FLOW_RUN)/orfs/results/asap7/bobriq_ctrl/base/6_final.gds
 flow:
 	rm -f $(FLOW_GDS)
 	signoff sim $(CONFIG) flow || test -s $(FLOW_GDS)
-	$(PYTHON_EXE) doc/plots/layout_plot.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/plots/layout.png
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(FLOW_GDS) doc/plots/layout.png
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model

@@ -81,8 +81,9 @@ The project needs the tools below. ngspice must be version 45 or newer, with the
 | Icarus Verilog | The logic's reset test |
 | Yosys with read_slang | The logic's latch check |
 | python3 with matplotlib | The plots (installed into build/venv by `make plots`) |
+| OpenROAD flow scripts ($FLOW_HOME) with Yosys, OpenROAD and KLayout | The logic's layout on the asap7 platform (`make flow`) |
 
-Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. The longer runs below are make targets outside the sign-off run, and their results are recorded in the datasheet.
+Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `make loop CORNER=tt N=20`. `make flow` runs the flow bench, which takes the logic through the OpenROAD flow and times its routed layout, and draws that layout to doc/plots/layout.png. The longer runs below are make targets outside the sign-off run, and their results are recorded in the datasheet.
 
 | Target | Run |
 |---|---|
@@ -103,6 +104,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | benches/ | Bench scripts and decks; benches/behavioural holds the behavioural ring, divider, PFD and pump |
 | rtl/ | The calibration and lock logic, one SystemVerilog module a file |
 | tb/ | The Icarus reset and sequencer testbenches and the Yosys latch check |
+| flow/ | The logic's OpenROAD flow: its script, settings, SDC and repair hook |
 | model/ | The C++17 measurement code, the loop model and their tests |
 | signoff/ | The sign-off configuration, the locked limits copy and the pending list |
 | doc/ | The datasheet, the design review, design failures and plots |
