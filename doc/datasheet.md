@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-BOBRIQ is an integer-N charge-pump PLL that makes the four quarter-rate clocks of a forwarded-clock die-to-die transmitter (I, Q, IB and QB) at 4.0 to 5.0 GHz from a 250 MHz reference, with N = 16 to 20. It is designed on the ASAP7 predictive FinFET models for 0.7 V ±5% and −40 to 125 °C, and it is pre-layout: every figure in this datasheet is a schematic figure, simulated with junction areas from the fin count of each device and 0.15 fF of estimated wire on every local net.
+BOBRIQ is an integer-N charge-pump PLL that makes the four quarter-rate clocks of a forwarded-clock die-to-die transmitter (I, Q, IB and QB) at 4.0 to 5.0 GHz from a 250 MHz reference, with N = 16 to 20. It is designed on the ASAP7 predictive FinFET models for 0.7 V ±5% and −40 to 125 °C, and its analog blocks are pre-layout: every figure of them in this datasheet is a schematic figure, simulated with junction areas from the fin count of each device and 0.15 fF of estimated wire on every local net. Only the logic is laid out, by the OpenROAD flow of section 12.
 
 The oscillator is a four-stage pseudo-differential inverter ring with cross-coupled inverters in every stage and a crossed wrap. Each of its eight nodes carries a 4-bit switched-capacitor bank, which sets one of 16 bands, and MOS capacitors that tune inside the band. The MOS capacitors are split so that the tuning curve is flat over the middle half of the control window. SLVT devices have their channel on a node that a source follower holds below vctrl, and cover the upper three quarters of the window, while SRAM-threshold devices on vctrl itself cover its bottom quarter. This is the band scheme of the rotary travelling-wave oscillator of "A 12 GHz 30 mW 130 nm CMOS Rotary Travelling Wave Voltage Controlled Oscillator" (Section 3), carried to a ring. Frequency rises with vctrl and falls with the band code, so band 0 is the fastest.
 
@@ -449,6 +449,47 @@ Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the
 | loop_correction | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
 <!-- end -->
 
-## 12. Open items
+## 12. Logic layout
 
-Every row that is not met or not built yet is listed in signoff/pending with its reason. The I/Q spacing with mismatch misses its limit at every corner, the phase settling of the agree bench misses at ss and ff, lock at ss and the least bandwidth at ff are still missed, and the logic's OpenROAD flow, the planted faults, the corner crossings and the whole-transistor step runs (make step FULL=1) are not built yet.
+The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl once the clocks are propagated, since the flow's own step repairs against ideal clocks.
+
+The clocks are listed in the table below. clk_div and clk_tap are timed well above their rates in lock, so that a written band 0 at the fast corner is covered.
+
+| Clock | Period (ps) | Frequency | Source |
+|---|---|---|---|
+| clk_ref | 4000 | 250 MHz | Reference |
+| clk_div | 1333 | 750 MHz | Feedback divider output |
+| clk_tap | 667 | 1.5 GHz | fvco/8 from the third divider cell |
+
+Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 late. The bus inputs and rst_n arrive 800 ps after a clk_ref edge from a BUFx2 driver, and every output is required 800 ps before the next clk_ref edge into 4 fF. Signals between the clocks pass through two-flop synchronisers, except the count value, which is read across once the synchronised busy flag has fallen. Each crossing is bounded by a set_max_delay that ignores clock latency and has no hold check, as the table below gives. A crossing whose flops the SDC cannot find stops the run.
+
+| Crossing | From | To | Bound (ps) |
+|---|---|---|---|
+| Count window | clk_ref flop | clk_tap synchroniser | 667 |
+| Counter busy | clk_tap flop | clk_ref synchroniser | 667 |
+| Count value | clk_tap count flops | clk_ref flops | 4000 |
+| Lock sample | clk_div flop | falling-edge clk_ref synchroniser | 1333 |
+| Reset release | rst_n | clk_tap reset synchroniser | 800 + 667 |
+| Reset release | rst_n | clk_div reset synchroniser | 800 + 1333 |
+
+The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist. The table below gives the figures of the routed layout, OpenROAD flow, from one run of `signoff sim signoff/bobriq.toml flow` at commit 48f7cce.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Violations (DRC and antenna) | 0 | 0 |
+| Worst setup slack, slow and fast | 0.0628 ns | at least 0 |
+| Worst hold slack, slow and fast | 0.0276 ns | at least 0 |
+| Power at typical (estimate) | 2,233 uW | at most 1000 (stretch) |
+| Bench CPU time | 2,135 s | |
+
+The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's detailed routing").
+
+The routed layout is shown below with its routing metals M2 to M7. It was drawn by doc/plots/layout_plot.py from the GDS of the same run.
+
+![Routed layout of the logic](plots/layout.png)
+
+The layout fault (tests/faults/flow-slow-corner-libraries.patch) gives the flow's slow corner the fast libraries. With it, the bench timed the routed design at @FSETUP@ ns of setup slack at the slow corner, so flow_setup fails, while the clean flow meets it. The fault runs in the release run alone because of the bench's cost.
+
+## 13. Open items
+
+Every row that is not met or not built yet is listed in signoff/pending with its reason. The I/Q spacing with mismatch misses its limit at every corner, the phase settling of the agree bench misses at ss and ff, lock at ss and the least bandwidth at ff are still missed, and the circuit and logic faults, the corner crossings and the whole-transistor step runs (make step FULL=1) are not built yet. The flow bench of section 12 meets its rows but costs 2,135 CPU-s, which the budget of the whole sign-off run cannot hold beside the other benches, and the logic's estimated power misses its stretch row.
