@@ -2,8 +2,8 @@
 # post_cts.tcl    Timing repair after the clock tree, both corners
 # =============================================================================
 
-# The stock CTS step repairs before the SDC sees a built tree, so the repair
-# is done here with propagated clocks instead.
+# The SDC propagates the clocks only once ::clock_tree_built is set, so the
+# repair after the tree runs here rather than in the stock CTS step.
 set ::clock_tree_built 1
 source $::env(BOBRIQ_SDC)
 
