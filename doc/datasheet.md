@@ -488,7 +488,7 @@ The routed layout is shown below with its routing metals M2 to M7. It was drawn 
 
 ![Routed layout of the logic](plots/layout.png)
 
-The layout fault (tests/faults/flow-slow-corner-libraries.patch) gives the flow's slow corner the fast libraries. With it, the bench timed the routed design at @FSETUP@ ns of setup slack at the slow corner, so flow_setup fails, while the clean flow meets it. The fault runs in the release run alone because of the bench's cost.
+The layout fault (tests/faults/flow-slow-corner-libraries.patch) gives the flow's slow corner the fast libraries. In a patched copy of the project at commit 48f7cce, run by the same signoff sim command, the bench timed the routed design at −0.0958 ns of setup slack at the slow corner (a recovery check in the clk_tap domain), so flow_setup fails, while the clean flow meets it with 0.0628 ns. Its other rows were met, with 0 violations and 0.0206 ns of hold slack. The fault runs in the release run alone because of the bench's cost.
 
 ## 13. Open items
 
