@@ -451,7 +451,7 @@ Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the
 
 ## 12. Logic layout
 
-The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl once the clocks are propagated, since the flow's own step repairs against ideal clocks.
+The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
 
 The clocks are listed in the table below. clk_div and clk_tap are timed well above their rates in lock, so that a written band 0 at the fast corner is covered.
 
