@@ -11,7 +11,7 @@ STEP   ?= phase
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
-.PHONY: all model check ring ring-starts divider loop char coldstart step plots datasheet wireload crossings signoff clean
+.PHONY: all model check ring ring-starts divider loop char coldstart step plots datasheet wireload crossings flow signoff clean
 
 all: model
 
@@ -167,6 +167,19 @@ wireload: model
 # build/crossings/table.md. CORNER does not apply.
 crossings: model
 	BOBRIQ_RATIO=$(N) CROSS_JOBS=$(JOBS) bash benches/crossings.sh
+
+# ---- logic layout ------------------------------------------------------------
+# The flow has its own slow, fast and typical library corners, so CORNER and N
+# are accepted as for the other targets and ignored. The layout is drawn even
+# when a row misses, as long as the flow left its GDS.
+PYTHON_EXE ?= python3
+FLOW_RUN   := build/signoff/bobriq.sim.flow/spec/flow/tt
+FLOW_GDS   := $(FLOW_RUN)/orfs/results/asap7/bobriq_ctrl/base/6_final.gds
+
+flow:
+	rm -f $(FLOW_GDS)
+	signoff sim $(CONFIG) flow || test -s $(FLOW_GDS)
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(FLOW_GDS) doc/plots/layout.png
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: model
