@@ -88,7 +88,11 @@ the pending list (signoff/pending).
      - A written band 0 at ff drives clk_div near 690 MHz.
      - Minor
      - clk_div is timed at 750 MHz and the fvco/8 counter clock at 1.5 GHz.
-     - flow_setup. The logic's flow does not exist yet.
+     - flow_setup and flow_hold on the flow bench, which times the routed
+       logic with its SPEF at the slow and fast libraries with a 5 percent
+       derate, clk_div at 1333 ps and clk_tap at 667 ps (datasheet section
+       13), and the planted fault flow_slow_corner_libraries, which fails
+       flow_setup in the release run.
    * - DR8
      - Bandwidth was undefined (open-loop crossover 7.2 MHz against a
        closed-loop -3 dB bandwidth of 13.4 MHz).
@@ -198,7 +202,9 @@ table gives each finding and what covers it now.
        grew with the load of the whole run (failure note "Bench CPU time was
        the clock time of the analyses").
      - The cpu_s figure of every bench and the bench-cost table of the
-       datasheet (section 9).
+       datasheet (section 9), which counts the planted faults' runs too. The
+       flow bench added about 2,000 CPU-s, which the budget cannot hold
+       beside the other benches, and stands in the pending list.
    * - DR15
      - Ten transistor cycles started from the end state of a behavioural run
        show nothing, because a ring fit 0.05 to 0.09 percent off ramps the

@@ -545,7 +545,34 @@ The routed layout is shown below with its routing metals M2 to M7. It was drawn 
 
 ![Routed layout of the logic](plots/layout.png)
 
-The layout fault (tests/faults/flow-slow-corner-libraries.patch) gives the flow's slow corner the fast libraries. In a patched copy of the project at commit 48f7cce, run by the same signoff sim command, the bench timed the routed design at −0.0958 ns of setup slack at the slow corner (a recovery check in the clk_tap domain), so flow_setup fails, while the clean flow meets it with 0.0628 ns. Its other rows were met, with 0 violations and 0.0206 ns of hold slack. The fault runs in the release run alone because of the bench's cost.
+
+## 14. Planted faults
+
+Four faults are planted to show that the sign-off catches slips of the kind a designer makes. Each is a patch in tests/faults, whose first lines say that it is a deliberate test bug, and signoff applies it to a copy of the project, reruns the bench of the row that it must fail at every corner of that row, and passes the fault only if the row fails there and passes in the clean run. A crash is no catch. The faults are listed in the table below.
+
+| Fault | Slip | Row that must fail | Run in |
+|---|---|---|---|
+| divider_bits_reversed | The programming bits of the 2/3 chain wired in reverse order, p3 to the first cell | divider_margin (divider bench) | every sign-off run |
+| pump_unit_double | The pump's bias unit drawn with 16 fins where the mirror ratios assume 8, so every pump unit carries twice its current | phase_margin (model bench) | the release run |
+| lock_forgives_repeat | A lock detector that lets one repeat of its samples pass | logic_bench (logic bench) | every sign-off run |
+| flow_slow_corner_libraries | The flow's slow corner given the fast libraries in flow/config.mk, so repair never sees slow timing | flow_setup (flow bench) | the release run |
+
+The model and flow benches are too long for their faults to run in CI beside the benches themselves (section 9), so those two run only with `signoff run signoff/bobriq.toml --release`. The pump fault moves a row of the model: the trim is set from the ring's slope alone, so it cannot take back a pump that is twice as strong.
+
+Each fault was also run on its own before it went into the configuration. The table below gives what those runs found, all from the schematic or the routed layout as the bench measures it.
+
+| Fault | Run | Result |
+|---|---|---|
+| divider_bits_reversed | `signoff run signoff/bobriq.toml --only faults` at commit f15dd76 | fmax_ratio 0 at tt, ss and ff, as no frequency divides at every ratio (limit at least 1.0) |
+| pump_unit_double | `signoff sim` of the model bench at ss on a patched copy at commit f15dd76 | phase margin 33.0 deg (limit at least 50) and greatest bandwidth 16.6 MHz (limit at most 12), both missed |
+| lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit f15dd76 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
+| flow_slow_corner_libraries | `signoff sim signoff/bobriq.toml flow` on a patched copy at commit 48f7cce | setup slack −0.0958 ns at the slow corner (a recovery check in the clk_tap domain), with 0 violations and 0.0206 ns of hold slack |
+
+RELEASE_FAULTS_TEXT
+
+## 15. Release run
+
+RELEASE_TEXT
 
 ## 16. Open items
 
