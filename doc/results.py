@@ -99,8 +99,9 @@ def rows_table(run, name):
             printed = figures(run / "spec" / bench / corner / "command.log")
             if figure in printed and corner not in found.get(row_name, {}):
                 found.setdefault(row_name, {})[corner] = float(printed[figure])
-    lines = [f"The table below gives every row of the specification from {name}. Every figure is from the schematic "
-             "(no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench "
+    lines = [f"The table below gives every row of the specification from {name}. The analog rows are from the schematic "
+             "(no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the "
+             "logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench "
              "yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row "
              "with a failed corner is read from its bench log.", "",
              "| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]

@@ -1,6 +1,6 @@
 # BOBRIQ
 
-BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and by MOS capacitors on the control voltage whose tuning curve is flat over the middle half of the control window. SystemVerilog logic on the reference clock searches the band, trims the pump current from a two-point frequency count and watches lock. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the design is pre-layout. A C++17 event-driven model of the loop around the Verilated logic gives the bandwidth, phase margin and cold start.
+BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and by MOS capacitors on the control voltage whose tuning curve is flat over the middle half of the control window. SystemVerilog logic on the reference clock searches the band, trims the pump current from a two-point frequency count and watches lock. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the analog design is pre-layout, while the logic is placed and routed by the stock OpenROAD flow. A C++17 event-driven model of the loop around the Verilated logic gives the bandwidth, phase margin and cold start.
 
 ## Block diagram
 
