@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-BOBRIQ is an integer-N charge-pump PLL that makes the four quarter-rate clocks of a forwarded-clock die-to-die transmitter (I, Q, IB and QB) at 4.0 to 5.0 GHz from a 250 MHz reference, with N = 16 to 20. It is designed on the ASAP7 predictive FinFET models for 0.7 V ±5% and −40 to 125 °C, and its analog blocks are pre-layout: every figure of them in this datasheet is a schematic figure, simulated with junction areas from the fin count of each device and 0.15 fF of estimated wire on every local net. Only the logic is laid out, by the OpenROAD flow of section 12.
+BOBRIQ is an integer-N charge-pump PLL that makes the four quarter-rate clocks of a forwarded-clock die-to-die transmitter (I, Q, IB and QB) at 4.0 to 5.0 GHz from a 250 MHz reference, with N = 16 to 20. It is designed on the ASAP7 predictive FinFET models for 0.7 V ±5% and −40 to 125 °C, and its analog blocks are pre-layout: every figure of them in this datasheet is a schematic figure, simulated with junction areas from the fin count of each device and 0.15 fF of estimated wire on every local net. Only the logic is laid out, by the OpenROAD flow of section 13.
 
 The oscillator is a four-stage pseudo-differential inverter ring with cross-coupled inverters in every stage and a crossed wrap. Each of its eight nodes carries a 4-bit switched-capacitor bank, which sets one of 16 bands, and MOS capacitors that tune inside the band. The MOS capacitors are split so that the tuning curve is flat over the middle half of the control window. SLVT devices have their channel on a node that a source follower holds below vctrl, and cover the upper three quarters of the window, while SRAM-threshold devices on vctrl itself cover its bottom quarter. This is the band scheme of the rotary travelling-wave oscillator of "A 12 GHz 30 mW 130 nm CMOS Rotary Travelling Wave Voltage Controlled Oscillator" (Section 3), carried to a ring. Frequency rises with vctrl and falls with the band code, so band 0 is the fastest.
 
