@@ -69,6 +69,17 @@ def row_corners(row):
     return re.findall(r'"(\w+)"', row["corners"]) if "corners" in row else CORNERS
 
 
+def margin(row, values):
+    """Least distance to the limit over the measured corners, negative for a miss."""
+    distances = []
+    for value in values:
+        if "min" in row:
+            distances.append(value - float(row["min"]))
+        if "max" in row:
+            distances.append(float(row["max"]) - value)
+    return f"{min(distances):.4g}" if distances else ""
+
+
 def bound(row):
     parts = []
     if "min" in row:
@@ -103,14 +114,16 @@ def rows_table(run, name):
              "(no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the "
              "logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench "
              "yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row "
-             "with a failed corner is read from its bench log.", "",
-             "| Row | Limit | tt | ss | ff | Status |", "|---|---|---|---|---|---|"]
+             "with a failed corner is read from its bench log. The margin is the least distance to the limit over the "
+             "measured corners, in the row's unit, and negative for a miss.", "",
+             "| Row | Limit | tt | ss | ff | Margin | Status |", "|---|---|---|---|---|---|---|"]
     for row_name, row in limits().items():
         cells = [f"{found[row_name][corner]:.4g}" if corner in found.get(row_name, {}) else
                  "" if corner in row_corners(row) else "n/a" for corner in CORNERS]
         stretch = row.get("stretch") == "true"
         verdict = status.get(row_name, "stretch, printed only" if stretch else "not run")
-        lines.append(f"| {row_name} | {bound(row)} | " + " | ".join(cells) + f" | {verdict} |")
+        least = margin(row, found.get(row_name, {}).values())
+        lines.append(f"| {row_name} | {bound(row)} | " + " | ".join(cells) + f" | {least} | {verdict} |")
     return lines
 
 
