@@ -8,6 +8,7 @@ CONFIG := signoff/bobriq.toml
 JOBS   ?= 2
 FULL   ?= 0
 STEP   ?= phase
+PYTHON_EXE ?= python3
 
 SIM      = BOBRIQ_RATIO=$(N) signoff sim $(CONFIG)
 
@@ -146,6 +147,7 @@ datasheet: model build/venv/bin/python
 	    README.md doc/datasheet.md
 	build/venv/bin/python doc/plots/make_plots.py $(WHOLE_RUN)/spec/ring/tt $(WHOLE_RUN)/spec/loop/tt doc/plots
 	build/venv/bin/python doc/plots/noise_plots.py doc/plots $(WHOLE_RUN)/spec/model/tt $(WHOLE_RUN)/spec/model/ff
+	$(PYTHON_EXE) doc/plots/layout_plot.py $(WHOLE_RUN)/spec/flow/tt/orfs/results/asap7/bobriq_ctrl/base/6_final.gds doc/plots/layout.png
 	@$(MAKE) --no-print-directory coldstart CORNER=$(CORNER) N=$(N)
 
 # ---- doubled wire loads ------------------------------------------------------
@@ -172,7 +174,6 @@ crossings: model
 # The flow has its own slow, fast and typical library corners, so CORNER and N
 # are accepted as for the other targets and ignored. The layout is drawn even
 # when a row misses, as long as the flow left its GDS.
-PYTHON_EXE ?= python3
 FLOW_RUN   := build/signoff/bobriq.sim.flow/spec/flow/tt
 FLOW_GDS   := $(FLOW_RUN)/orfs/results/asap7/bobriq_ctrl/base/6_final.gds
 
