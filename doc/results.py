@@ -240,6 +240,15 @@ FIGURES = {
         ("ring_flicker_corner_mhz", "Flicker corner (MHz)"),
         ("ring_power_mw", "Ring power (mW)"),
     ]),
+    "flow": ("the flow bench (routed layout, OpenROAD flow, one run under tt)", [
+        ("drc_errors", "Detailed-route DRC errors"),
+        ("antenna_nets", "Nets that fail the antenna check"),
+        ("violations", "Violations, the two counts above"),
+        ("setup_slack_ns", "Worst setup slack, slow and fast, 5% derate (ns)"),
+        ("hold_slack_ns", "Worst hold slack, slow and fast, 5% derate (ns)"),
+        ("power_uw", "Power at typical, an estimate from set activity (uW)"),
+        ("cpu_s", "Bench CPU time (s)"),
+    ]),
     "agree": ("the agree bench", [
         ("band_used", "Preset band"),
         ("trim_used", "Trim before the RATIO write"),

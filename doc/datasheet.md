@@ -529,15 +529,10 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 | Reset release | rst_n | clk_tap reset synchroniser | 800 + 667 |
 | Reset release | rst_n | clk_div reset synchroniser | 800 + 1333 |
 
-The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist. The table below gives the figures of the routed layout, OpenROAD flow, from one run of `signoff sim signoff/bobriq.toml flow` at commit 48f7cce.
+The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
-| Figure | Value | Limit |
-|---|---|---|
-| Violations (DRC and antenna) | 0 | 0 |
-| Worst setup slack, slow and fast | 0.0628 ns | at least 0 |
-| Worst hold slack, slow and fast | 0.0276 ns | at least 0 |
-| Power at typical (estimate) | 2,233 uW | at most 1000 (stretch) |
-| Bench CPU time | 2,135 s | |
+<!-- results: flow -->
+<!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's detailed routing").
 
