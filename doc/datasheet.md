@@ -534,7 +534,7 @@ The flow bench (benches/flow.sh) runs the flow, then times the routed design wit
 <!-- results: flow -->
 <!-- end -->
 
-The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's detailed routing").
+The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's OpenROAD flow").
 
 The routed layout is shown below with its routing metals M2 to M7. It was drawn by doc/plots/layout_plot.py from the GDS of the same run.
 
