@@ -21,7 +21,7 @@ The table below splits the CPU time of that run by step. The figures are the use
 
 Detailed routing spent 164 s on pin access and 547, 648, 109 and 16 s on its iterations 0 to 3. The line "cpu time = 00:22:02" near the end of the route log is the router's own total for these iterations (1,320 s), printed once when detailed routing completes, so it is not a further cost. The step's 1,522 s are the pin access, this total and about 40 s of loading and writing the design.
 
-The logic is larger than the 2,000 cells assumed for the flow. Synthesis gives 5,553 cells (627 um2), of which 1,306 are INVx1 and 316 are DFFASRHQNx1 flip-flops, each of the latter with its own tie cell, and about 6,100 instances are placed before fill. The router makes 17,224 M1 to M2 vias for the pins alone. Iteration 0 leaves 870 to 1,010 violations in every run (end-of-line keep-out and rechecks on M2, spacing and shorts on M1 at the pins), so iteration 1 again reroutes every net, and the first two iterations each cost a full routing pass. The global router runs a pin access of its own (about 175 s), which detailed routing repeats. Every OpenROAD step also reads 20 liberty files (RVT and LVT at the slow and fast corners) and the database before it starts, which takes about 11 s (the macro placement step, which does nothing else for this block, took 11.4 s). Over 16 steps this is about 175 s, an estimate.
+The logic is larger than the 2,000 cells assumed for the flow. Synthesis gives 5,553 cells (627 um2), of which 1,306 are INVx1 and 316 are DFFASRHQNx1 flip-flops, each of which needs a tie cell of its own on its unused set or reset pin, and about 6,100 instances are placed before fill. The router makes 17,224 M1 to M2 vias for the pins alone. Iteration 0 leaves 870 to 1,010 violations in every run (end-of-line keep-out and rechecks on M2, spacing and shorts on M1 at the pins), so iteration 1 again reroutes every net, and the first two iterations each cost a full routing pass. The global router runs a pin access of its own (about 175 s), which detailed routing repeats. Every OpenROAD step also reads 20 liberty files (RVT and LVT at the slow and fast corners) and the database before it starts, which takes about 11 s (the macro placement step, which does nothing else for this block, took 11.4 s). Over 16 steps this is about 175 s, an estimate.
 
 ## 3. Tries
 
@@ -33,13 +33,16 @@ Each try ran flow/run.sh on two cores, and its CPU time is the user and system t
 | 1        | utilisation 50%, density 0.60                                        | 2,234   | 273 + 1,440                 | 0          | 0.0510           | 0.0198          |
 | 2        | utilisation 65%, density 0.75, top layer M5, SKIP_REPORT_METRICS = 1 | 2,052   | 223 + 1,423                 | 0          | 0.0504           | 0.0259          |
 | 3        | try 2 with ABC_AREA = 1                                              | stopped | n/a                         | n/a        | n/a              | n/a             |
+| bench    | settings of try 2, run by the flow bench                             | 2,469 † | 289 + 1,641                 | 0          | 0.0504           | 0.0259          |
 
 \* Sum of the step logs, as no whole-run time was taken of that run.
 
-Try 3 was stopped in the floorplan step. Its synthesis gave 5,589 cells (613 um2) against 5,553, so area-driven mapping does not make the netlist smaller in instances. A denser floorplan shortened the routing passes but left more violations for the later iterations, and detailed routing moved by less than 10% from 30% to 65% utilisation. The CPU time of the same work also varies between runs on the shared machine (pin access took 164 to 207 s, and the steps before global routing took 405 s in try 1 against 355 s in the original run). Leaving out the stock timing and clock-skew reports of every step (SKIP_REPORT_METRICS) is the one clear saving, about 100 CPU-s, and nothing in the bench reads those reports.
+† The bench's own cpu_s figure, which includes its timing run.
+
+Try 3 was stopped in the floorplan step. Its synthesis gave 5,589 cells (613 um2) against 5,553, so area-driven mapping does not make the netlist smaller in instances. A denser floorplan shortened the routing passes but left more violations for the later iterations, and detailed routing moved by less than 10% from 30% to 65% utilisation. The CPU time of the same work also varies between runs on the shared machine. The bench run of the try 2 settings routed the same layout as try 2, with the same 1,008 violations after iteration 0 and the same slacks, but took 417 CPU-s more. Its pin access took 274 s against 207 s, and iteration 0 took 504 s against 390 s. Leaving out the stock timing and clock-skew reports of every step (SKIP_REPORT_METRICS) is the one clear saving, about 100 CPU-s, and nothing in the bench reads those reports.
 
 ## 4. Fix
 
 The settings of try 2 are kept: utilisation 65%, placement density 0.75, routing up to M5 and no per-step metrics reports. M6 and M7 carried under 0.5% of the global routes at 30% utilisation. Clocks, derates, hold margin and the SDC are unchanged, and the routed layout has no DRC, routing or antenna violations and positive setup and hold slack at both corners.
 
-The flow still costs about 2,050 CPU-s, about four times its share, and no stock setting was found that brings it near 500 CPU-s. The cost follows from the instance count, which only fewer cells from the RTL or running the flow less often than every sign-off run can reduce.
+With these settings the flow cost 2,052 CPU-s in try 2 and 2,469 CPU-s in the bench run, four to five times its share, and no stock setting was found that brings it near 500 CPU-s. Apart from the metrics reports, the gain of the new floorplan lies within the spread between runs. The cost follows from the instance count, which only fewer cells from the RTL or running the flow less often than every sign-off run can reduce.
