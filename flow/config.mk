@@ -36,7 +36,7 @@ export FASTROUTE_TCL      = $(BOBRIQ_FLOW_DIR)/fastroute.tcl
 export MAX_ROUTING_LAYER  = M5
 
 # ---- reports -----------------------------------------------------------------
-# The stock timing and clock-skew reports of every step cost about 100 CPU-s
+# The stock timing and clock-skew reports of every step cost 60 to 100 CPU-s
 # in all. The bench times the routed design itself and reads none of them.
 export SKIP_REPORT_METRICS = 1
 

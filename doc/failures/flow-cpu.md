@@ -39,7 +39,7 @@ Each try ran flow/run.sh on two cores, and its CPU time is the user and system t
 
 † The bench's own cpu_s figure, which includes its timing run.
 
-Try 3 was stopped in the floorplan step. Its synthesis gave 5,589 cells (613 um2) against 5,553, so area-driven mapping does not make the netlist smaller in instances. A denser floorplan shortened the routing passes but left more violations for the later iterations, and detailed routing moved by less than 10% from 30% to 65% utilisation. The CPU time of the same work also varies between runs on the shared machine. The bench run of the try 2 settings routed the same layout as try 2, with the same 1,008 violations after iteration 0 and the same slacks, but took 417 CPU-s more. Its pin access took 274 s against 207 s, and iteration 0 took 504 s against 390 s. Leaving out the stock timing and clock-skew reports of every step (SKIP_REPORT_METRICS) is the one clear saving, about 100 CPU-s, and nothing in the bench reads those reports.
+Try 3 was stopped in the floorplan step. Its synthesis gave 5,589 cells (613 um2) against 5,553, so area-driven mapping does not make the netlist smaller in instances. A denser floorplan shortened the routing passes but left more violations for the later iterations, and detailed routing moved by less than 10% from 30% to 65% utilisation. The CPU time of the same work also varies between runs on the shared machine. The bench run of the try 2 settings routed the same layout as try 2, with the same 1,008 violations after iteration 0 and the same slacks, but took 417 CPU-s more. Its pin access took 274 s against 207 s, and iteration 0 took 504 s against 390 s. Leaving out the stock timing and clock-skew reports of every step (SKIP_REPORT_METRICS) is the one clear saving, 60 to 100 CPU-s over the steps before global routing, and nothing in the bench reads those reports.
 
 ## 4. Fix
 
