@@ -18,43 +18,43 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). Every figure is from the schematic (no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
+The table below gives every row of the specification from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | pass |
-| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | pass |
-| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | pass |
-| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | open (pending) |
-| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | pass |
-| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | pass |
-| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | open (pending) |
-| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | pass |
-| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | pass |
-| power | ≤ 20 mW | 0.9227 | n/a | n/a | pass |
-| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | stretch, printed only |
-| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | pass |
-| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | open (pending) |
-| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | pass |
-| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | pass |
-| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | pass |
-| agree_phase_peak | ≤ 20 % | 3.73 | 15.05 | 7 | pass |
-| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | pass |
-| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | pass |
-| logic_bench | ≤ 0 | 0 | n/a | n/a | pass |
-| logic_cases | ≥ 7 | 23 | n/a | n/a | pass |
-| logic_reset | ≤ 0 | 0 | n/a | n/a | pass |
-| flow_route | ≤ 0 |  | n/a | n/a | open (pending) |
-| flow_setup | ≥ 0 ns |  | n/a | n/a | open (pending) |
-| flow_hold | ≥ 0 ns |  | n/a | n/a | open (pending) |
-| logic_power | ≤ 1000 uW |  | n/a | n/a | stretch, printed only |
-| ring_start | ≤ 0 | 0 | 0 | 0 | pass |
-| ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | pass |
-| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | pass |
-| loop_count | ≤ 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | pass |
+| Row | Limit | tt | ss | ff | Margin | Status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | 0.605 | pass |
+| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | 1.17 | pass |
+| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | 14.27 | pass |
+| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | -1.076 | open (pending) |
+| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | 0.4768 | pass |
+| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | 1.113 | pass |
+| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | -10.75 | open (pending) |
+| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | 37.67 | pass |
+| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | 14.91 | pass |
+| power | ≤ 20 mW | 0.9227 | n/a | n/a | 19.08 | pass |
+| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | 13.08 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | 1.354 | pass |
+| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | 0.3543 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | -0.1237 | open (pending) |
+| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | 2 | pass |
+| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | 0.8421 | pass |
+| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | 0.42 | pass |
+| agree_phase_peak | ≤ 20 % | 3.73 | 15.05 | 7 | 4.95 | pass |
+| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | -55.86 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | 11.51 | pass |
+| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | 16 | pass |
+| logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| logic_cases | ≥ 7 | 23 | n/a | n/a | 16 | pass |
+| logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| flow_setup | ≥ 0 ns | 0.0628 | n/a | n/a | 0.0628 | pass |
+| flow_hold | ≥ 0 ns | 0.0276 | n/a | n/a | 0.0276 | pass |
+| logic_power | ≤ 1000 uW | 2233 | n/a | n/a | -1233 | stretch, printed only |
+| ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | 4.32 | pass |
+| loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | 3.02 | pass |
 <!-- end -->
 
 The table is generated by doc/results.py from the output folder of a whole sign-off run. The CPU time of each bench is in the datasheet (doc/datasheet.md), with the design, ports and open items.

@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Yosys (read_slang, generic synthesis) m
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -135,7 +135,7 @@ The ss run predates the change of cpu_s to process CPU time, so its cost is the 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -174,7 +174,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -214,7 +214,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The fitted runs keep the 4 ps maximum step as well, because longer steps stopped on the fitted DIV edges or moved the figures (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -252,61 +252,66 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). Every figure is from the schematic (no layout is drawn), and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log.
+The table below gives every row of the specification from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | pass |
-| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | pass |
-| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | pass |
-| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | open (pending) |
-| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | pass |
-| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | pass |
-| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | open (pending) |
-| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | pass |
-| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | pass |
-| power | ≤ 20 mW | 0.9227 | n/a | n/a | pass |
-| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | stretch, printed only |
-| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | pass |
-| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | open (pending) |
-| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | pass |
-| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | pass |
-| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | pass |
-| agree_phase_peak | ≤ 20 % | 3.73 | 15.05 | 7 | pass |
-| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | pass |
-| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | pass |
-| logic_bench | ≤ 0 | 0 | n/a | n/a | pass |
-| logic_cases | ≥ 7 | 23 | n/a | n/a | pass |
-| logic_reset | ≤ 0 | 0 | n/a | n/a | pass |
-| flow_route | ≤ 0 |  | n/a | n/a | open (pending) |
-| flow_setup | ≥ 0 ns |  | n/a | n/a | open (pending) |
-| flow_hold | ≥ 0 ns |  | n/a | n/a | open (pending) |
-| logic_power | ≤ 1000 uW |  | n/a | n/a | stretch, printed only |
-| ring_start | ≤ 0 | 0 | 0 | 0 | pass |
-| ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | pass |
-| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | pass |
-| loop_count | ≤ 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | pass |
+| Row | Limit | tt | ss | ff | Margin | Status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | 0.605 | pass |
+| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | 1.17 | pass |
+| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | 14.27 | pass |
+| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | -1.076 | open (pending) |
+| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | 0.4768 | pass |
+| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | 1.113 | pass |
+| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | -10.75 | open (pending) |
+| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | 37.67 | pass |
+| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | 14.91 | pass |
+| power | ≤ 20 mW | 0.9227 | n/a | n/a | 19.08 | pass |
+| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | 13.08 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | 1.354 | pass |
+| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | 0.3543 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | -0.1237 | open (pending) |
+| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | 2 | pass |
+| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | 0.8421 | pass |
+| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | 0.42 | pass |
+| agree_phase_peak | ≤ 20 % | 3.73 | 15.05 | 7 | 4.95 | pass |
+| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | -55.86 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | 11.51 | pass |
+| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | 16 | pass |
+| logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| logic_cases | ≥ 7 | 23 | n/a | n/a | 16 | pass |
+| logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
+| flow_setup | ≥ 0 ns | 0.0628 | n/a | n/a | 0.0628 | pass |
+| flow_hold | ≥ 0 ns | 0.0276 | n/a | n/a | 0.0276 | pass |
+| logic_power | ≤ 1000 uW | 2233 | n/a | n/a | -1233 | stretch, printed only |
+| ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | 4.32 | pass |
+| loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
+| loop_correction | ≤ 20 % | 16.98 | 16.05 | 10.71 | 3.02 | pass |
 <!-- end -->
 
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 799.0 | 942.3 | 930.0 |
-| divider | 252.4 | 261.6 | 250.0 |
-| loop | 1499.5 | 1424.8 | 1402.1 |
-| model | 436.9 | 410.6 | 617.5 |
-| agree | 862.0 | 796.8 | 800.6 |
-| logic | 15.1 |  |  |
-| total | 3864.9 | 3836.1 | 4000.2 |
+| ring | 750.2 | 859.0 | 882.4 |
+| divider | 201.2 | 229.9 | 204.1 |
+| loop | 1455.0 | 1373.3 | 1364.6 |
+| model | 464.5 | 426.4 | 567.9 |
+| agree | 840.6 | 809.8 | 842.5 |
+| logic | 10.2 |  |  |
+| flow | 2434.0 |  |  |
+| fault divider_bits_reversed (divider) | 267.8 | 277.4 | 271.1 |
+| fault flow_slow_corner_libraries (flow) | 1975.7 |  |  |
+| fault lock_forgives_repeat (logic) | 8.9 |  |  |
+| fault pump_unit_double (model) | 423.1 | 351.0 | 448.5 |
+| total | 8831.2 | 4326.8 | 4581.1 |
 
-The whole run sums to 11701 CPU-s.
+The whole run sums to 17739 CPU-s, the faults included.
 <!-- end -->
 
 The whole sign-off run must stay under 12,000 CPU-s, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc. Runs before 2026-12-21 summed the analysis times of the ngspice logs instead, which ngspice measures by the clock, so their costs grew with the load of the whole run (the failure note "Bench CPU time was the clock time of the analyses").
@@ -322,7 +327,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run at commit a574156 (bash .ci/run with an empty HOME, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -532,6 +537,17 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Detailed-route DRC errors | 0 |  |  |
+| Nets that fail the antenna check | 0 |  |  |
+| Violations, the two counts above | 0 |  |  |
+| Worst setup slack, slow and fast, 5% derate (ns) | 0.0628 |  |  |
+| Worst hold slack, slow and fast, 5% derate (ns) | 0.0276 |  |  |
+| Power at typical, an estimate from set activity (uW) | 2232.7 |  |  |
+| Bench CPU time (s) | 2434.0 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's OpenROAD flow").
@@ -563,11 +579,20 @@ Each fault was also run on its own before it went into the configuration. The ta
 | lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit f15dd76 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
 | flow_slow_corner_libraries | `signoff sim signoff/bobriq.toml flow` on a patched copy at commit 48f7cce | setup slack −0.0958 ns at the slow corner (a recovery check in the clk_tap domain), with 0 violations and 0.0206 ns of hold slack |
 
-RELEASE_FAULTS_TEXT
+All four were then run by the release run of section 15, each on its own patched copy, and each was caught, as the table below gives.
+
+| Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
+|---|---|---|---|
+| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 816 over three corners |
+| pump_unit_double | phase_margin | 33.0 deg at ss and 48.1 deg at ff (56.7 at tt), with the greatest bandwidth 16.6 MHz at ss and 14.1 MHz at ff | 1,223 over three corners |
+| lock_forgives_repeat | logic_bench | 7 failures | 9 |
+| flow_slow_corner_libraries | flow_setup | −0.0958 ns, with 0 violations and 0.0206 ns of hold slack | 1,976 |
 
 ## 15. Release run
 
-RELEASE_TEXT
+`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), from a work tree with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+
+The run took 17,739 CPU-s, of which the faults took 4,023. The machine was shared with other runs during its benches, which raises the CPU time of the same work by up to a fifth (section 9). The commits after 217f1eb change the documents, the pending list, the results script, the make targets and CI's tool checks, and move the divider fault to the release run, but no circuit, bench, logic or flow setting.
 
 ## 16. Open items
 
