@@ -97,7 +97,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited.
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow. CI runs the lock detector's fault, and `signoff run signoff/bobriq.toml --release` runs all four (datasheet section 14). The release run of 2026-12-21 ended SIGNOFF FAIL, on the four rows that stand open, with all four faults caught.
 
 ## Layout
 
@@ -112,3 +112,4 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | signoff/ | The sign-off configuration, the locked limits copy and the pending list |
 | doc/ | The datasheet, the design review, design failures and plots |
 | tests/cases | Test inputs written by the project, among them the tt characterisation of the logic bench |
+| tests/faults | The planted faults, one patch each |
