@@ -574,12 +574,12 @@ Each fault was also run on its own before it went into the configuration. The ta
 
 | Fault | Run | Result |
 |---|---|---|
-| divider_bits_reversed | `signoff run signoff/bobriq.toml --only faults` at commit f15dd76 | fmax_ratio 0 at tt, ss and ff, as no frequency divides at every ratio (limit at least 1.0) |
+| divider_bits_reversed | `signoff run signoff/bobriq.toml --only faults` at commit fd5e174 | fmax_ratio 0 at tt, ss and ff, as no frequency divides at every ratio (limit at least 1.0) |
 | pump_unit_double | `signoff sim` of the model bench at ss on a patched copy at commit f15dd76 | phase margin 33.0 deg (limit at least 50) and greatest bandwidth 16.6 MHz (limit at most 12), both missed |
-| lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit f15dd76 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
+| lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit fd5e174 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
 | flow_slow_corner_libraries | `signoff sim signoff/bobriq.toml flow` on a patched copy at commit 48f7cce | setup slack −0.0958 ns at the slow corner (a recovery check in the clk_tap domain), with 0 violations and 0.0206 ns of hold slack |
 
-All four were then run by the release run of section 15, each on its own patched copy, and each was caught, as the table below gives.
+The `--only faults` run was stopped after both of its faults had run, in the clean rerun of every row that it adds to judge them, so it gave no verdict of its own. All four were then run by the release run of section 15, each on its own patched copy, and each was caught, as the table below gives.
 
 | Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
 |---|---|---|---|
