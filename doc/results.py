@@ -136,29 +136,18 @@ def figures(log):
 def benches_table(run, name):
     lines = [f"The table below gives the CPU time of each bench at each corner from {name}, the user and "
              "system time of every process that the bench ran and waited for.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
-    # A bench with no corners runs once and is printed under tt.
+    # A bench with no corners runs once and is printed under tt. Each planted
+    # fault reruns its row's bench on a patched copy.
+    folders = [(bench, run / "spec" / bench) for bench in benches()]
+    folders += [(f"fault {fault.parents[2].name} ({fault.name})", fault)
+                for fault in sorted((run / "faults").glob("*/run/spec/*")) if fault.parents[2].name != "clean-spec"]
     totals = dict.fromkeys(CORNERS, 0.0)
-    for bench in benches():
-        cells = []
-        for corner in CORNERS:
-            cpu = figures(run / "spec" / bench / corner / "command.log").get("cpu_s", "")
-            cells.append(cpu)
+    for label, folder in folders:
+        cells = [figures(folder / corner / "command.log").get("cpu_s", "") for corner in CORNERS]
+        for corner, cpu in zip(CORNERS, cells):
             if cpu:
                 totals[corner] += float(cpu)
-        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
-
-    # Each planted fault reruns its row's bench on a patched copy.
-    for fault in sorted((run / "faults").glob("*/run/spec/*")):
-        if fault.parents[2].name == "clean-spec":
-            continue
-        cells = []
-        for corner in CORNERS:
-            cpu = figures(fault / corner / "command.log").get("cpu_s", "")
-            cells.append(cpu)
-            if cpu:
-                totals[corner] += float(cpu)
-        lines.append(f"| fault {fault.parents[2].name} ({fault.name}) | " + " | ".join(cells) + " |")
-
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     lines.append("| total | " + " | ".join(f"{totals[corner]:.1f}" for corner in CORNERS) + " |")
     lines += ["", f"The whole run sums to {sum(totals.values()):.0f} CPU-s, the faults included."]
     return lines
