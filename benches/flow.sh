@@ -11,6 +11,7 @@ source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
 run_dir=${SIGNOFF_DIR:-$bench_root/build/flow_bench}
 work=$run_dir/orfs
 results=$work/results/asap7/bobriq_ctrl/base
+reports=$work/reports/asap7/bobriq_ctrl/base
 logs=$work/logs/asap7/bobriq_ctrl/base
 
 # ---- environment -------------------------------------------------------------
