@@ -17,7 +17,8 @@ for tool in iverilog vvp; do
     command -v "$tool" >/dev/null || fail "$tool not found"
 done
 [ -x "$model" ] || fail "missing $model (make model first)"
-require_files "$characterisation" "$bench_root/tb/reset_tb.sv" "$bench_root/tb/seq_tb.sv" "$bench_root/rtl/bobriq_ctrl.sv"
+require_files "$characterisation" "$bench_root/tb/reset_tb.sv" "$bench_root/tb/seq_tb.sv" "$bench_root/tb/arith_tb.sv" \
+    "$bench_root/rtl/bobriq_ctrl.sv"
 mkdir -p "$run_dir" || fail "cannot make $run_dir"
 cd "$run_dir" || fail "cannot enter $run_dir"
 
@@ -45,13 +46,23 @@ grep -q '\$finish called' sequencer.log || fail "sequencer testbench did not fin
 sequencer_failures=$(figure seq_failures sequencer.log)
 sequencer_cases=$(grep -c '^case ' sequencer.log)
 
+# ---- serial arithmetic against its formulas, in Icarus -----------------------
+iverilog -g2012 -o arith.vvp -s arith_tb "$bench_root/tb/arith_tb.sv" "$bench_root/rtl/trim_calc.sv" "$bench_root/rtl/slope_scale.sv" \
+    > iverilog_arith.log 2>&1 || { cat iverilog_arith.log >&2; fail "iverilog failed on the arithmetic testbench"; }
+vvp -n arith.vvp > arith.log 2>&1 || { cat arith.log >&2; fail "arithmetic testbench crashed"; }
+grep -q '\$finish called' arith.log || fail "arithmetic testbench did not finish"
+arith_failures=$(figure arith_failures arith.log)
+arith_checks=$(figure arith_checks arith.log)
+[ "$arith_checks" -gt 0 ] || fail "arithmetic testbench made no check"
+arith_cases=$(grep -c '^case ' arith.log)
+
 # ---- bench cases around the model --------------------------------------------
 "$model" logic "$characterisation" > bench.log 2>&1 || { tail -20 bench.log >&2; fail "bobriq-model logic failed"; }
 failures=$(figure failures bench.log)
 cases=$(figure cases bench.log)
 counted=$(grep -c '^case ' bench.log)
 [ "$counted" -eq "$cases" ] || fail "bench.log lists $counted cases but reports $cases"
-awk '/^case / { name = $0 } /FAIL/ { if (name != shown) print name; shown = name; print }' sequencer.log bench.log >&2
+awk '/^case / { name = $0 } /FAIL/ { if (name != shown) print name; shown = name; print }' sequencer.log arith.log bench.log >&2
 
 # ---- figures -----------------------------------------------------------------
 # No ngspice runs here, so cpu_s is the CPU time of Icarus and the model,
@@ -61,10 +72,12 @@ cpu_s=$(tail -1 times.log | awk '
     { n = 0; for (i = 1; i <= 2; i++) { split($i, part, "m"); sub("s", "", part[2]); n += part[1] * 60 + part[2] } }
     END { if (NR == 0) exit 1; printf "%.1f", n }') || fail "cannot read times.log"
 
-# The sequencer testbench's checks and cases count with the model's.
+# The Icarus testbenches' checks and cases count with the model's.
 echo "reset_unknowns = $reset_unknowns"
 echo "model_failures = $failures"
 echo "sequencer_failures = $sequencer_failures"
-echo "failures = $((failures + sequencer_failures))"
-echo "cases = $((cases + sequencer_cases))"
+echo "arith_failures = $arith_failures"
+echo "arith_checks = $arith_checks"
+echo "failures = $((failures + sequencer_failures + arith_failures))"
+echo "cases = $((cases + sequencer_cases + arith_cases))"
 echo "cpu_s = $cpu_s"

@@ -8,7 +8,7 @@ set -u
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/.." && pwd)
 work=${1:-$root/build/flow}
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-$(nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 

@@ -49,7 +49,7 @@ module bobriq_ctrl (
 
   // ---- clock crossings -------------------------------------------------------------
   logic        window, busy;
-  logic [10:0] count;
+  logic [9:0]  count;
   logic        monitor, locked, repeated;
 
   tap_counter counter (

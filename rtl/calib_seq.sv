@@ -17,7 +17,7 @@ module calib_seq (
   // ---- tap counter ---------------------------------------------------------------
   output logic        window,
   input  logic        busy,
-  input  logic [10:0] count,
+  input  logic [9:0]  count,
 
   // ---- lock detector -------------------------------------------------------------
   output logic        monitor,
@@ -64,7 +64,7 @@ module calib_seq (
 
   state_t      state;
   phase_t      phase;
-  logic [7:0]  timer;
+  logic [6:0]  timer;
   logic [4:0]  read_timer;
   logic        seen_busy;
   logic        low_pending;
@@ -72,9 +72,8 @@ module calib_seq (
   logic [3:0]  cal_band;
   logic [1:0]  search_bit;
   logic [3:0]  trial_band;
-  logic [10:0] trial_count;
+  logic [10:0] trial_distance;
   logic [10:0] count_low, count_high, difference;
-  logic [8:0]  moved_count;
   logic        trim_valid;
   logic [3:0]  cal_trim;
   logic [1:0]  restarts;
@@ -96,51 +95,54 @@ module calib_seq (
   logic [10:0] read_value;
 
   assign read_ready    = !busy;
-  assign read_value    = seen_busy ? count : 11'd0;
+  assign read_value    = seen_busy ? 11'(count) : 11'd0;
   assign counter_stuck = read_timer == 5'(READ_LIMIT);
+
+  // ---- search distance -------------------------------------------------------------
+  // Each search count keeps its distance from the target, so the neighbour is
+  // judged with one subtraction.
+  logic [10:0] search_distance;
+
+  assign search_distance = read_value >= target_search ? read_value - target_search : target_search - read_value;
 
   // ---- two-point line against the target -------------------------------------------
   // The line through the counts at 0.25 and 0.75 vdd reaches the window edges
   // (0.15 V from each rail at 0.7 V) one fourteenth of the difference beyond
   // them, so the target is reachable when |14 T - 7 (low + high)| <= 8 d.
   // The margin keeps count error from accepting a band that misses by a hair.
-  logic signed [15:0] line_offset;
-  logic        [15:0] line_reach;
-  logic               line_ok, line_too_fast;
-
-  function automatic logic [15:0] reach_of(input logic [10:0] d);
-    return 16'(d) << 3;
-  endfunction
+  logic [11:0] point_sum;
+  logic [11:0] line_error;         // |2 T - low - high|
+  logic [10:0] read_difference;
+  logic        line_ok, line_too_fast;
 
   always_comb begin
-    line_offset   = 16'sd14 * $signed({5'd0, target_point})
-                  - 16'sd7 * $signed({4'd0, 12'(count_low) + 12'(read_value)});
-    line_reach    = reach_of(read_value >= count_low ? read_value - count_low : 11'd0);
-    line_ok       = (line_offset < 0 ? 16'(-line_offset) : 16'(line_offset)) + 16'(LINE_MARGIN) <= line_reach;
-    line_too_fast = line_offset < 0;
+    point_sum       = 12'(count_low) + 12'(read_value);
+    line_too_fast   = point_sum > {target_point, 1'b0};
+    line_error      = line_too_fast ? point_sum - {target_point, 1'b0} : {target_point, 1'b0} - point_sum;
+    read_difference = read_value >= count_low ? read_value - count_low : 11'd0;
+    line_ok         = (15'(line_error) << 3) - 15'(line_error) + 15'(LINE_MARGIN) <= {1'b0, read_difference, 3'd0};
   end
 
   // ---- moved band ------------------------------------------------------------------
   // The band moves once. If its carried line still misses the target, the
-  // target lies between two bands and calibration fails.
-  logic        scale_start, scale_done;
+  // target lies between two bands and calibration fails. The old band's part
+  // of the scaling runs while the new band settles and counts.
+  logic        scale_prepare, scale_start, scale_done;
   logic [10:0] scaled_difference;
   logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
   logic [10:0] moved_distance;
-  logic [15:0] moved_offset;
   logic        moved_ok;
 
   slope_scale scale (
-    .clk(clk), .rst_n(rst_n), .start(scale_start),
+    .clk(clk), .rst_n(rst_n), .prepare(scale_prepare), .start(scale_start),
     .difference(difference), .middle_sum(12'(count_low) + 12'(count_high)),
-    .middle_count(moved_count), .done(scale_done), .scaled(scaled_difference)
+    .middle_count(read_value[10:9] != 0 ? 9'h1ff : read_value[8:0]),
+    .done(scale_done), .scaled(scaled_difference), .moved_middle(moved_middle)
   );
 
-  // 3.2 as 819 / 256
-  assign moved_middle   = 11'((20'(moved_count) * 20'd819) >> 8);
+  assign scale_start    = state == MOVED && phase == READ && read_ready && !counter_stuck && !ratio_written;
   assign moved_distance = target_point >= moved_middle ? target_point - moved_middle : moved_middle - target_point;
-  assign moved_offset   = 16'(moved_distance) * 16'd14;
-  assign moved_ok       = moved_offset + 16'(LINE_MARGIN) <= reach_of(scaled_difference);
+  assign moved_ok       = (15'(moved_distance) << 4) - (15'(moved_distance) << 1) + 15'(LINE_MARGIN) <= {1'b0, scaled_difference, 3'd0};
 
   // ---- trim ------------------------------------------------------------------------
   logic [3:0] trim_from_difference;
@@ -159,29 +161,28 @@ module calib_seq (
   // ---- sequence --------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state         <= INIT;
-      phase         <= SETTLE;
-      timer         <= 8'(INIT_CYCLES - 1);
-      read_timer    <= '0;
-      seen_busy     <= 1'b0;
-      low_pending   <= 1'b0;
-      window        <= 1'b0;
-      cal_band      <= 4'd8;
-      search_bit    <= 2'd3;
-      trial_band    <= 4'd0;
-      trial_count   <= '0;
-      count_low     <= '0;
-      count_high    <= '0;
-      difference    <= '0;
-      moved_count   <= '0;
-      trim_valid    <= 1'b0;
-      cal_trim      <= 4'd0;
-      restarts      <= '0;
-      locked_cycles <= '0;
-      acquire_timer <= '0;
-      scale_start   <= 1'b0;
+      state          <= INIT;
+      phase          <= SETTLE;
+      timer          <= 7'(INIT_CYCLES - 1);
+      read_timer     <= '0;
+      seen_busy      <= 1'b0;
+      low_pending    <= 1'b0;
+      window         <= 1'b0;
+      cal_band       <= 4'd8;
+      search_bit     <= 2'd3;
+      trial_band     <= 4'd0;
+      trial_distance <= '0;
+      count_low      <= '0;
+      count_high     <= '0;
+      difference     <= '0;
+      trim_valid     <= 1'b0;
+      cal_trim       <= 4'd0;
+      restarts       <= '0;
+      locked_cycles  <= '0;
+      acquire_timer  <= '0;
+      scale_prepare  <= 1'b0;
     end else begin
-      scale_start <= 1'b0;
+      scale_prepare <= 1'b0;
       if (trim_valid && trim_ready) cal_trim <= trim_from_difference;
 
       // ---- window and read-back timers ----
@@ -208,7 +209,7 @@ module calib_seq (
         end else begin
           state       <= INIT;
           phase       <= SETTLE;
-          timer       <= 8'(INIT_CYCLES - 1);
+          timer       <= 7'(INIT_CYCLES - 1);
           window      <= 1'b0;
           low_pending <= 1'b0;
           trim_valid  <= 1'b0;
@@ -224,12 +225,12 @@ module calib_seq (
             else if (band_hold) begin
               state <= LOW_POINT;
               phase <= SETTLE;
-              timer <= 8'(SETTLE_CYCLES - 1);
+              timer <= 7'(SETTLE_CYCLES - 1);
               if (trim_hold) state <= CENTRE;
             end else begin
               state      <= SEARCH;
               phase      <= SETTLE;
-              timer      <= 8'(SETTLE_CYCLES - 1);
+              timer      <= 7'(SETTLE_CYCLES - 1);
               cal_band   <= 4'd8;
               search_bit <= 2'd3;
             end
@@ -249,9 +250,9 @@ module calib_seq (
                   window    <= 1'b1;
                   seen_busy <= 1'b0;
                   case (state)
-                    SEARCH, NEIGHBOUR: timer <= 8'(SEARCH_WINDOW - 1);
-                    MOVED:             timer <= 8'(MOVED_WINDOW - 1);
-                    default:           timer <= 8'(POINT_WINDOW - 1);
+                    SEARCH, NEIGHBOUR: timer <= 7'(SEARCH_WINDOW - 1);
+                    MOVED:             timer <= 7'(MOVED_WINDOW - 1);
+                    default:           timer <= 7'(POINT_WINDOW - 1);
                   endcase
                 end
 
@@ -264,7 +265,7 @@ module calib_seq (
                     // the high point settles while the low count is read
                     state       <= HIGH_POINT;
                     phase       <= SETTLE;
-                    timer       <= 8'(SETTLE_CYCLES - 1);
+                    timer       <= 7'(SETTLE_CYCLES - 1);
                     low_pending <= 1'b1;
                   end else
                     phase <= READ;
@@ -273,12 +274,12 @@ module calib_seq (
               default:
                 if (read_ready) begin
                   phase <= SETTLE;
-                  timer <= 8'(SETTLE_CYCLES - 1);
+                  timer <= 7'(SETTLE_CYCLES - 1);
                   case (state)
 
                     SEARCH: begin
-                      trial_band  <= cal_band;
-                      trial_count <= read_value;
+                      trial_band     <= cal_band;
+                      trial_distance <= search_distance;
                       if (search_bit != 0) begin
                         search_bit <= search_bit - 1'b1;
                         cal_band   <= (read_value >= target_search ? cal_band : cal_band & ~(4'd1 << search_bit))
@@ -294,15 +295,14 @@ module calib_seq (
 
                     NEIGHBOUR: begin
                       state <= LOW_POINT;
-                      if ((read_value >= target_search ? read_value - target_search : target_search - read_value)
-                          >= (trial_count >= target_search ? trial_count - target_search : target_search - trial_count))
+                      if (search_distance >= trial_distance)
                         cal_band <= trial_band;
                     end
 
                     HIGH_POINT: begin
                       count_high <= read_value;
-                      difference <= read_value >= count_low ? read_value - count_low : 11'd0;
-                      if (!trim_hold && (read_value < count_low || read_value - count_low < 11'(MIN_DIFFERENCE)))
+                      difference <= read_difference;
+                      if (!trim_hold && read_difference < 11'(MIN_DIFFERENCE))
                         state <= FAILED;
                       else if (band_hold || line_ok) begin
                         state      <= CENTRE;
@@ -311,15 +311,14 @@ module calib_seq (
                         state <= FAILED;
                       else begin
                         // one step, then a single count at mid in the new band
-                        state    <= MOVED;
-                        cal_band <= line_too_fast ? cal_band + 1'b1 : cal_band - 1'b1;
+                        state         <= MOVED;
+                        cal_band      <= line_too_fast ? cal_band + 1'b1 : cal_band - 1'b1;
+                        scale_prepare <= 1'b1;
                       end
                     end
 
                     default: begin
                       state       <= SCALE;
-                      moved_count <= read_value[10:9] != 0 ? 9'h1ff : read_value[8:0];
-                      scale_start <= 1'b1;
                     end
                   endcase
                 end
@@ -327,7 +326,7 @@ module calib_seq (
 
           // ---- moved band, slope carried over ----
           SCALE:
-            if (!scale_start && scale_done) begin
+            if (scale_done) begin
               if (!moved_ok || (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE)))
                 state <= FAILED;
               else begin
@@ -381,7 +380,7 @@ module calib_seq (
       restarts <= restarts + 1'b1;
       state    <= INIT;
       phase    <= SETTLE;
-      timer    <= 8'(INIT_CYCLES - 1);
+      timer    <= 7'(INIT_CYCLES - 1);
       trim_valid <= 1'b0;
     end
   endtask

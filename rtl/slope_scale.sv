@@ -5,63 +5,183 @@
 module slope_scale (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,
+  input  logic        prepare,      // old band's line held from this cycle
+  input  logic        start,        // middle_count valid this cycle
   input  logic [10:0] difference,   // 128-cycle difference of the old band
   input  logic [11:0] middle_sum,   // 128-cycle low plus high count, old band
   input  logic [8:0]  middle_count, // 40-cycle count at mid, new band
   output logic        done,
-  output logic [10:0] scaled        // difference of the new band
+  output logic [10:0] scaled,       // difference of the new band
+  output logic [10:0] moved_middle  // 128-cycle count at mid, new band
 );
 
-  // ---- operands ------------------------------------------------------------------
   // Frequency ratio r = 3.2 * k40 / (sum / 2), so d' = d * 40.96 * k40^2 / sum^2,
-  // taken as d * k40^2 * 4096 / (100 * sum^2), rounded.
-  localparam int NUM = 44;
+  // rounded and saturated at 2047. It is taken as (2048 d k40^2 + m / 2) / m
+  // with m = 50 sum^2, which gives the same quotient as d k40^2 4096 / (100 sum^2).
+  //
+  // Every product is formed one bit a cycle, most significant bit first, on a
+  // single residue kept below m and a quotient beside it. The old band's
+  // part (m, then 2048 d as quotient and residue of m) is ready within 44
+  // cycles of prepare, well inside the new band's settling and counting. The
+  // two passes over k40 then take 17 cycles from start.
+  localparam int WIDTH = 30;                  // 50 * 4095^2 < 2^30
+  localparam logic [11:0] FIFTY_BITS = 12'b110010_000000;
+  localparam logic [9:0]  MIDDLE_GAIN = 10'd819;   // 3.2 as 819 / 256
 
-  logic [17:0]    count_squared;
-  logic [23:0]    sum_squared;
-  logic [NUM-1:0] numerator;
-  logic [NUM-1:0] denominator;
+  typedef enum logic [2:0] {IDLE, FIFTY, SQUARE, DIVIDE, READY, FIRST_PASS, SECOND_PASS, FINISHED} mode_t;
 
-  assign count_squared = 18'(middle_count) * 18'(middle_count);
-  assign sum_squared   = 24'(middle_sum) * 24'(middle_sum);
-  assign denominator   = NUM'(sum_squared) * NUM'(100);
-  assign numerator     = ((NUM'(difference) * NUM'(count_squared)) << 12) + (denominator >> 1);
+  mode_t            mode;
+  logic [4:0]       step;
+  logic [11:0]      bits;           // operand of the pre-read products, next bit on top
+  logic [8:0]       count;
+  logic [WIDTH-1:0] modulus, residue, multiplicand;
+  logic [11:0]      quotient;       // 2048 stands for every larger value
+  logic [11:0]      quotient_step;
+  logic             zero_modulus;
+  logic [18:0]      middle_product;
 
-  // ---- restoring division, one quotient bit a cycle ------------------------------
-  logic [NUM-1:0] remainder;
-  logic [NUM-1:0] divisor;        // denominator shifted to the bit being tried
-  logic [3:0]     bit_index;
-  logic           running;
+  // ---- one bit of a product ------------------------------------------------------
+  // residue and quotient take 2 * value + bit * (quotient_step * m + multiplicand)
+  logic             reduce, operand_bit;
+  logic [WIDTH:0]   doubled, first, second;
+  logic [WIDTH+1:0] first_less, second_less;   // borrow on top
+  logic             first_over, second_over;
+  logic [12:0]      quotient_sum;
+  logic [WIDTH-1:0] residue_next;
+  logic [11:0]      quotient_next;
 
-  assign done = !running && !start;
+  assign reduce = mode == DIVIDE || mode == READY || mode == FIRST_PASS || mode == SECOND_PASS || mode == FINISHED;
 
+  always_comb
+    case (mode)
+      READY:                   operand_bit = middle_count[8];
+      FIRST_PASS, SECOND_PASS: operand_bit = count[step[3:0]];
+      default:                 operand_bit = bits[11];
+    endcase
+
+  assign doubled     = {residue, 1'b0};
+  assign first_less  = {1'b0, doubled} - (WIDTH+2)'(modulus);
+  assign first_over  = reduce && !first_less[WIDTH+1];
+  assign first       = first_over ? first_less[WIDTH:0] : doubled;
+  assign second      = first + (operand_bit ? (WIDTH+1)'(multiplicand) : '0);
+  assign second_less = {1'b0, second} - (WIDTH+2)'(modulus);
+  assign second_over = reduce && !second_less[WIDTH+1];
+
+  assign residue_next  = second_over ? second_less[WIDTH-1:0] : second[WIDTH-1:0];
+  assign quotient_sum  = {quotient, 1'b0} + (operand_bit ? 13'(quotient_step) : 13'd0)
+                       + 13'(first_over) + 13'(second_over);
+  assign quotient_next = (quotient[11] || quotient_sum[12:11] != 0) ? 12'd2048 : quotient_sum[11:0];
+
+  // ---- sequence ------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      running   <= 1'b0;
-      remainder <= '0;
-      divisor   <= '0;
-      bit_index <= '0;
-      scaled    <= '0;
-    end else if (start) begin
-      running   <= 1'b1;
-      remainder <= numerator;
-      divisor   <= denominator << 10;
-      bit_index <= 4'd10;
-      scaled    <= '0;
-      // quotient saturates at 2047
-      if (denominator == '0 || numerator >= (denominator << 11)) begin
-        running <= 1'b0;
-        scaled  <= '1;
-      end
-    end else if (running) begin
-      if (remainder >= divisor) begin
-        remainder         <= remainder - divisor;
-        scaled[bit_index] <= 1'b1;
-      end
-      divisor <= divisor >> 1;
-      if (bit_index == 4'd0) running <= 1'b0;
-      else                   bit_index <= bit_index - 1'b1;
-    end
+      mode           <= IDLE;
+      step           <= '0;
+      bits           <= '0;
+      count          <= '0;
+      modulus        <= '0;
+      residue        <= '0;
+      multiplicand   <= '0;
+      quotient       <= '0;
+      quotient_step  <= '0;
+      zero_modulus   <= 1'b0;
+      middle_product <= '0;
+    end else if (prepare) begin
+      mode          <= FIFTY;
+      step          <= 5'd5;
+      bits          <= FIFTY_BITS;
+      residue       <= '0;
+      multiplicand  <= WIDTH'(middle_sum);
+      quotient      <= '0;
+      quotient_step <= '0;
+    end else
+      case (mode)
+
+        // ---- 50 sum, then m = 50 sum * sum ----
+        FIFTY, SQUARE: begin
+          residue <= residue_next;
+          bits    <= {bits[10:0], 1'b0};
+          step    <= step - 1'b1;
+          if (step == 0) begin
+            residue <= '0;
+            if (mode == FIFTY) begin
+              mode         <= SQUARE;
+              step         <= 5'd11;
+              bits         <= middle_sum;
+              multiplicand <= residue_next;
+            end else begin
+              mode         <= DIVIDE;
+              step         <= 5'd21;
+              bits         <= {difference, 1'b0};
+              modulus      <= residue_next;
+              zero_modulus <= residue_next == '0;
+              multiplicand <= WIDTH'(1);
+            end
+          end
+        end
+
+        // ---- 2048 d as quotient and residue of m ----
+        DIVIDE: begin
+          residue  <= residue_next;
+          quotient <= quotient_next;
+          bits     <= {bits[10:0], 1'b0};
+          step     <= step - 1'b1;
+          if (step == 0) begin
+            mode          <= READY;
+            residue       <= '0;
+            quotient      <= '0;
+            multiplicand  <= residue_next;
+            quotient_step <= quotient_next;
+          end
+        end
+
+        // ---- first pass, 2048 d k40 ----
+        READY:
+          if (start) begin
+            mode           <= FIRST_PASS;
+            step           <= 5'd7;
+            count          <= middle_count;
+            residue        <= residue_next;
+            quotient       <= quotient_next;
+            middle_product <= middle_count[8] ? 19'(MIDDLE_GAIN) : '0;
+          end
+
+        // The last bit of the first pass and the top bit of the second share
+        // a cycle: the second pass starts from nothing, so its first bit only
+        // copies the first pass's result or clears it.
+        FIRST_PASS: begin
+          step           <= step - 1'b1;
+          residue        <= residue_next;
+          quotient       <= quotient_next;
+          middle_product <= {middle_product[17:0], 1'b0} + (operand_bit ? 19'(MIDDLE_GAIN) : '0);
+          if (step == 0) begin
+            mode          <= SECOND_PASS;
+            step          <= 5'd7;
+            multiplicand  <= residue_next;
+            quotient_step <= quotient_next;
+            residue       <= count[8] ? residue_next : '0;
+            quotient      <= count[8] ? quotient_next : '0;
+          end
+        end
+
+        // ---- second pass, 2048 d k40^2 ----
+        SECOND_PASS: begin
+          step     <= step - 1'b1;
+          residue  <= residue_next;
+          quotient <= quotient_next;
+          if (step == 0) mode <= FINISHED;
+        end
+
+        default: ;
+      endcase
+
+  // ---- rounding ------------------------------------------------------------------
+  // In FINISHED the doubled residue against m is the half-way test.
+  logic [11:0] rounded;
+
+  assign rounded      = quotient + 12'(first_over);
+  assign done         = mode == FINISHED;
+  assign scaled       = (zero_modulus || rounded[11]) ? 11'h7ff : rounded[10:0];
+  assign moved_middle = middle_product[18:8];
 
 endmodule

@@ -3,7 +3,7 @@
 // =============================================================================
 
 module tap_counter #(
-  parameter int WIDTH = 11
+  parameter int WIDTH = 10
 ) (
   input  logic             clk_ref,
   input  logic             rst_ref_n,
@@ -15,6 +15,8 @@ module tap_counter #(
 );
 
   // ---- clk_tap domain ----------------------------------------------------------
+  // At the 1.5 GHz that clk_tap is timed for, a 128-cycle window reads 768, so
+  // ten bits hold every count. The tally stops at all ones.
   logic             window_tap;
   logic             active;
   logic [WIDTH-1:0] tally;

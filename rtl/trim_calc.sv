@@ -13,23 +13,38 @@ module trim_calc (
 
   // The ideal pump code is x = 0.95 * 18.33 * N / d, and round(x) >= c holds
   // when 2 * 17.4135 * N >= (2c - 1) * d. Scaled by 32, the left side is
-  // 1114 * N (0.04 % low). The trim is round(x) - 4 clamped to 0..15, found
-  // bit by bit over four cycles, so no divider is needed.
+  // 1114 * N (0.04 % low), so the test is (2c - 1) * d <= floor(1114 N / 32).
+  // The trim is round(x) - 4 clamped to 0..15, found bit by bit over four
+  // cycles. The product (2 trim + 7) * d of the bits kept so far is carried
+  // from cycle to cycle, so each bit costs one addition.
   logic [10:0] held_difference;
   logic [4:0]  held_ratio;
   logic [1:0]  bit_index;
   logic [3:0]  partial;
+  logic [11:0] product;            // 2048 and above saturate
   logic        running;
 
-  logic [3:0]  guess;
-  logic [15:0] scaled_ratio;
-  logic [21:0] scaled_difference;
-  logic        passes;
+  // ---- limit of N ----------------------------------------------------------------
+  // RATIO takes 16 to 20 only.
+  logic [10:0] limit;
 
-  assign guess             = partial | (4'd1 << bit_index);
-  assign scaled_ratio      = 16'(held_ratio) * 16'd1114;
-  assign scaled_difference = 22'({held_difference, 5'd0}) * (22'(guess) * 22'd2 + 22'd7);
-  assign passes            = 22'(scaled_ratio) >= scaled_difference;
+  always_comb
+    case (held_ratio)
+      5'd16:   limit = 11'd557;
+      5'd17:   limit = 11'd591;
+      5'd18:   limit = 11'd626;
+      5'd19:   limit = 11'd661;
+      default: limit = 11'd696;
+    endcase
+
+  // ---- trial bit -----------------------------------------------------------------
+  logic [15:0] trial;
+  logic        passes;
+  logic [13:0] start_product;
+
+  assign trial         = 16'(product) + (16'(held_difference) << (3'(bit_index) + 3'd1));
+  assign passes        = !product[11] && trial <= 16'(limit);
+  assign start_product = (14'(difference) << 3) - 14'(difference);
 
   assign ready = !running && held_difference == difference && held_ratio == ratio;
 
@@ -39,6 +54,7 @@ module trim_calc (
       held_ratio      <= 5'd16;
       bit_index       <= 2'd3;
       partial         <= '0;
+      product         <= '0;
       running         <= 1'b1;
       trim            <= '0;
     end else if (held_difference != difference || held_ratio != ratio) begin
@@ -46,12 +62,16 @@ module trim_calc (
       held_ratio      <= ratio;
       bit_index       <= 2'd3;
       partial         <= '0;
+      product         <= start_product[13:11] != 0 ? 12'd2048 : start_product[11:0];
       running         <= 1'b1;
     end else if (running) begin
-      if (passes) partial <= guess;
+      if (passes) begin
+        partial <= partial | (4'd1 << bit_index);
+        product <= trial[11:0];
+      end
       if (bit_index == 2'd0) begin
         running <= 1'b0;
-        trim    <= passes ? guess : partial;
+        trim    <= passes ? partial | 4'd1 : partial;
       end else
         bit_index <= bit_index - 1'b1;
     end
