@@ -77,8 +77,7 @@ module calib_seq (
   logic        trim_valid;
   logic [3:0]  cal_trim;
   logic [1:0]  restarts;
-  logic [12:0] locked_cycles;
-  logic [7:0]  acquire_timer;
+  logic [12:0] dwell;              // cycles in ACQUIRE or in LOCKED
 
   // ---- targets at ratio N ----------------------------------------------------------
   // A window of M reference cycles reads M * N / 8 counts of fvco/8.
@@ -135,7 +134,7 @@ module calib_seq (
 
   slope_scale scale (
     .clk(clk), .rst_n(rst_n), .prepare(scale_prepare), .start(scale_start),
-    .difference(difference), .middle_sum(12'(count_low) + 12'(count_high)),
+    .difference(difference), .middle_sum(count_low + count_high),
     .middle_count(read_value[10:9] != 0 ? 9'h1ff : read_value[8:0]),
     .done(scale_done), .scaled(scaled_difference), .moved_middle(moved_middle)
   );
@@ -178,8 +177,7 @@ module calib_seq (
       trim_valid     <= 1'b0;
       cal_trim       <= 4'd0;
       restarts       <= '0;
-      locked_cycles  <= '0;
-      acquire_timer  <= '0;
+      dwell          <= '0;
       scale_prepare  <= 1'b0;
     end else begin
       scale_prepare <= 1'b0;
@@ -205,7 +203,7 @@ module calib_seq (
         // Every other write restarts step 1 and is not counted as a restart.
         if (state == LOCKED && ratio_in_span) begin
           state         <= ACQUIRE;
-          acquire_timer <= '0;
+          dwell         <= '0;
         end else begin
           state       <= INIT;
           phase       <= SETTLE;
@@ -317,9 +315,8 @@ module calib_seq (
                       end
                     end
 
-                    default: begin
-                      state       <= SCALE;
-                    end
+                    default:
+                      state <= SCALE;
                   endcase
                 end
             endcase
@@ -347,25 +344,25 @@ module calib_seq (
               timer <= timer - 1'b1;
             else if (trim_hold || trim_ready) begin
               state         <= ACQUIRE;
-              acquire_timer <= '0;
+              dwell         <= '0;
             end
 
           // ---- steps 4 and 5 ----
           ACQUIRE:
-            if (locked && acquire_timer != 0) begin
-              state         <= LOCKED;
-              locked_cycles <= '0;
-            end else if (acquire_timer == 8'(ACQUIRE_LIMIT))
+            if (locked && dwell != 0) begin
+              state <= LOCKED;
+              dwell <= '0;
+            end else if (dwell == 13'(ACQUIRE_LIMIT))
               lose_lock();
             else
-              acquire_timer <= acquire_timer + 1'b1;
+              dwell <= dwell + 1'b1;
 
           LOCKED:
             if (repeated)
               lose_lock();
-            else if (locked_cycles != 13'(CLEAR_RESTARTS)) begin
-              locked_cycles <= locked_cycles + 1'b1;
-              if (locked_cycles == 13'(CLEAR_RESTARTS - 1)) restarts <= '0;
+            else if (dwell != 13'(CLEAR_RESTARTS)) begin
+              dwell <= dwell + 1'b1;
+              if (dwell == 13'(CLEAR_RESTARTS - 1)) restarts <= '0;
             end
 
           default: ;
@@ -392,7 +389,7 @@ module calib_seq (
   assign calibrating = !acquiring && state != FAILED;
   assign failed      = state == FAILED;
   assign lock        = state == LOCKED;
-  assign monitor     = (state == ACQUIRE && acquire_timer != 0) || state == LOCKED;
+  assign monitor     = (state == ACQUIRE && dwell != 0) || state == LOCKED;
   assign cp_en       = acquiring;
   // A failed sequence parks with the pump off and the preset open, so the
   // outputs show no further restart.

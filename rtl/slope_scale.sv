@@ -6,9 +6,9 @@ module slope_scale (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        prepare,      // old band's line held from this cycle
-  input  logic        start,        // middle_count valid this cycle
+  input  logic        start,        // middle_count held from this cycle
   input  logic [10:0] difference,   // 128-cycle difference of the old band
-  input  logic [11:0] middle_sum,   // 128-cycle low plus high count, old band
+  input  logic [10:0] middle_sum,   // 128-cycle low plus high count, old band
   input  logic [8:0]  middle_count, // 40-cycle count at mid, new band
   output logic        done,
   output logic [10:0] scaled,       // difference of the new band
@@ -16,24 +16,24 @@ module slope_scale (
 );
 
   // Frequency ratio r = 3.2 * k40 / (sum / 2), so d' = d * 40.96 * k40^2 / sum^2,
-  // rounded and saturated at 2047. It is taken as (2048 d k40^2 + m / 2) / m
-  // with m = 50 sum^2, which gives the same quotient as d k40^2 4096 / (100 sum^2).
+  // rounded and saturated at 2047. It is taken as the quotient of 1024 d k40^2
+  // by m = 25 sum^2, rounded up when twice the residue reaches m, which gives
+  // the same result as (d k40^2 4096 + 50 sum^2) / (100 sum^2).
   //
   // Every product is formed one bit a cycle, most significant bit first, on a
   // single residue kept below m and a quotient beside it. The old band's
-  // part (m, then 2048 d as quotient and residue of m) is ready within 44
-  // cycles of prepare, well inside the new band's settling and counting. The
-  // two passes over k40 then take 17 cycles from start.
-  localparam int WIDTH = 30;                  // 50 * 4095^2 < 2^30
-  localparam logic [11:0] FIFTY_BITS = 12'b110010_000000;
-  localparam logic [9:0]  MIDDLE_GAIN = 10'd819;   // 3.2 as 819 / 256
+  // part (m, then 1024 d as quotient and residue of m) is ready 37 cycles
+  // after prepare, inside the new band's settling and counting. The two
+  // passes over k40 then take 17 cycles from start. The operands are read
+  // bit by bit from the inputs, which hold still meanwhile.
+  localparam int WIDTH = 27;                   // 25 * 2047^2 < 2^27
+  localparam logic [4:0] TWENTY_FIVE = 5'd25;
+  localparam logic [9:0] MIDDLE_GAIN = 10'd819; // 3.2 as 819 / 256
 
-  typedef enum logic [2:0] {IDLE, FIFTY, SQUARE, DIVIDE, READY, FIRST_PASS, SECOND_PASS, FINISHED} mode_t;
+  typedef enum logic [2:0] {IDLE, FACTOR, SQUARE, DIVIDE, READY, FIRST_PASS, SECOND_PASS, FINISHED} mode_t;
 
   mode_t            mode;
   logic [4:0]       step;
-  logic [11:0]      bits;           // operand of the pre-read products, next bit on top
-  logic [8:0]       count;
   logic [WIDTH-1:0] modulus, residue, multiplicand;
   logic [11:0]      quotient;       // 2048 stands for every larger value
   logic [11:0]      quotient_step;
@@ -49,14 +49,18 @@ module slope_scale (
   logic [12:0]      quotient_sum;
   logic [WIDTH-1:0] residue_next;
   logic [11:0]      quotient_next;
+  logic [20:0]      dividend;
 
-  assign reduce = mode == DIVIDE || mode == READY || mode == FIRST_PASS || mode == SECOND_PASS || mode == FINISHED;
+  assign reduce   = mode == DIVIDE || mode == READY || mode == FIRST_PASS || mode == SECOND_PASS || mode == FINISHED;
+  assign dividend = {difference, 10'd0};
 
   always_comb
     case (mode)
-      READY:                   operand_bit = middle_count[8];
-      FIRST_PASS, SECOND_PASS: operand_bit = count[step[3:0]];
-      default:                 operand_bit = bits[11];
+      FACTOR:  operand_bit = TWENTY_FIVE[step[2:0]];
+      SQUARE:  operand_bit = middle_sum[step[3:0]];
+      DIVIDE:  operand_bit = dividend[step];
+      READY:   operand_bit = middle_count[8];
+      default: operand_bit = middle_count[step[2:0]];
     endcase
 
   assign doubled     = {residue, 1'b0};
@@ -77,8 +81,6 @@ module slope_scale (
     if (!rst_n) begin
       mode           <= IDLE;
       step           <= '0;
-      bits           <= '0;
-      count          <= '0;
       modulus        <= '0;
       residue        <= '0;
       multiplicand   <= '0;
@@ -87,9 +89,8 @@ module slope_scale (
       zero_modulus   <= 1'b0;
       middle_product <= '0;
     end else if (prepare) begin
-      mode          <= FIFTY;
-      step          <= 5'd5;
-      bits          <= FIFTY_BITS;
+      mode          <= FACTOR;
+      step          <= 5'd4;
       residue       <= '0;
       multiplicand  <= WIDTH'(middle_sum);
       quotient      <= '0;
@@ -97,22 +98,19 @@ module slope_scale (
     end else
       case (mode)
 
-        // ---- 50 sum, then m = 50 sum * sum ----
-        FIFTY, SQUARE: begin
+        // ---- 25 sum, then m = 25 sum * sum ----
+        FACTOR, SQUARE: begin
           residue <= residue_next;
-          bits    <= {bits[10:0], 1'b0};
           step    <= step - 1'b1;
           if (step == 0) begin
             residue <= '0;
-            if (mode == FIFTY) begin
+            if (mode == FACTOR) begin
               mode         <= SQUARE;
-              step         <= 5'd11;
-              bits         <= middle_sum;
+              step         <= 5'd10;
               multiplicand <= residue_next;
             end else begin
               mode         <= DIVIDE;
-              step         <= 5'd21;
-              bits         <= {difference, 1'b0};
+              step         <= 5'd20;
               modulus      <= residue_next;
               zero_modulus <= residue_next == '0;
               multiplicand <= WIDTH'(1);
@@ -120,11 +118,10 @@ module slope_scale (
           end
         end
 
-        // ---- 2048 d as quotient and residue of m ----
+        // ---- 1024 d as quotient and residue of m ----
         DIVIDE: begin
           residue  <= residue_next;
           quotient <= quotient_next;
-          bits     <= {bits[10:0], 1'b0};
           step     <= step - 1'b1;
           if (step == 0) begin
             mode          <= READY;
@@ -135,12 +132,11 @@ module slope_scale (
           end
         end
 
-        // ---- first pass, 2048 d k40 ----
+        // ---- first pass, 1024 d k40 ----
         READY:
           if (start) begin
             mode           <= FIRST_PASS;
             step           <= 5'd7;
-            count          <= middle_count;
             residue        <= residue_next;
             quotient       <= quotient_next;
             middle_product <= middle_count[8] ? 19'(MIDDLE_GAIN) : '0;
@@ -159,12 +155,12 @@ module slope_scale (
             step          <= 5'd7;
             multiplicand  <= residue_next;
             quotient_step <= quotient_next;
-            residue       <= count[8] ? residue_next : '0;
-            quotient      <= count[8] ? quotient_next : '0;
+            residue       <= middle_count[8] ? residue_next : '0;
+            quotient      <= middle_count[8] ? quotient_next : '0;
           end
         end
 
-        // ---- second pass, 2048 d k40^2 ----
+        // ---- second pass, 1024 d k40^2 ----
         SECOND_PASS: begin
           step     <= step - 1'b1;
           residue  <= residue_next;

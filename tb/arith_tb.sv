@@ -52,7 +52,7 @@ module arith_tb;
   // ---- slope scaling ---------------------------------------------------------------
   logic        prepare = 1'b0, start = 1'b0;
   logic [10:0] difference = '0;
-  logic [11:0] middle_sum = '0;
+  logic [10:0] middle_sum = '0;
   logic [8:0]  middle_count = '0;
   logic        done;
   logic [10:0] scaled, moved_middle;
@@ -73,11 +73,11 @@ module arith_tb;
   endfunction
 
   // The old band's line is held for the 48 cycles of the new band's settling
-  // and counting, then the count arrives.
+  // and counting, then the count arrives and is held as well.
   task automatic check_scale(input int d, input int sum, input int k);
     int cycles = 0;
     @(negedge clk);
-    {difference, middle_sum} = {11'(d), 12'(sum)};
+    {difference, middle_sum} = {11'(d), 11'(sum)};
     prepare = 1'b1;
     @(negedge clk);
     prepare = 1'b0;
@@ -86,7 +86,6 @@ module arith_tb;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
-    middle_count = 9'(~k);
     while (!done && cycles < 40) begin
       @(negedge clk);
       cycles++;
@@ -99,7 +98,7 @@ module arith_tb;
   // ---- cases -----------------------------------------------------------------------
   int seed = 7;
   int limit_differences[5] = '{0, 1, 6, 1023, 2047};
-  int limit_sums[5]        = '{0, 1, 600, 2046, 4095};
+  int limit_sums[5]        = '{0, 1, 600, 2046, 2047};
   int limit_counts[5]      = '{0, 1, 100, 255, 511};
 
   initial begin
@@ -124,7 +123,7 @@ module arith_tb;
 
     $display("case scale_random");
     repeat (3000)
-      check_scale($urandom % 2048, $urandom % 4096, $urandom % 512);
+      check_scale($urandom % 2048, $urandom % 2048, $urandom % 512);
 
     $display("arith_checks = %0d", checks);
     $display("arith_failures = %0d", failures);
