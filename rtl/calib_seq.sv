@@ -147,8 +147,13 @@ module calib_seq (
   logic [3:0] trim_from_difference;
   logic       trim_ready;
 
+  // The rule restarts on a new difference or a RATIO write. A difference
+  // that comes out unchanged keeps the trim ready.
+  logic       difference_changed;
+
   trim_calc trim_rule (
-    .clk(clk), .rst_n(rst_n), .difference(difference), .ratio(ratio),
+    .clk(clk), .rst_n(rst_n), .start(difference_changed || ratio_written),
+    .difference(difference), .ratio(ratio),
     .trim(trim_from_difference), .ready(trim_ready)
   );
 
@@ -179,8 +184,10 @@ module calib_seq (
       restarts       <= '0;
       dwell          <= '0;
       scale_prepare  <= 1'b0;
+      difference_changed <= 1'b0;
     end else begin
-      scale_prepare <= 1'b0;
+      scale_prepare      <= 1'b0;
+      difference_changed <= 1'b0;
       if (trim_valid && trim_ready) cal_trim <= trim_from_difference;
 
       // ---- window and read-back timers ----
@@ -298,8 +305,9 @@ module calib_seq (
                     end
 
                     HIGH_POINT: begin
-                      count_high <= read_value;
-                      difference <= read_difference;
+                      count_high         <= read_value;
+                      difference         <= read_difference;
+                      difference_changed <= read_difference != difference;
                       if (!trim_hold && read_difference < 11'(MIN_DIFFERENCE))
                         state <= FAILED;
                       else if (band_hold || line_ok) begin
@@ -330,6 +338,7 @@ module calib_seq (
                 state         <= CENTRE;
                 timer         <= '0;
                 difference    <= scaled_difference;
+                difference_changed <= scaled_difference != difference;
                 count_low     <= moved_middle >= (scaled_difference >> 1) ? moved_middle - (scaled_difference >> 1) : 11'd0;
                 count_high    <= moved_middle + (scaled_difference >> 1);
                 trim_valid    <= 1'b1;

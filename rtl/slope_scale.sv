@@ -28,7 +28,6 @@ module slope_scale (
   // bit by bit from the inputs, which hold still meanwhile.
   localparam int WIDTH = 27;                   // 25 * 2047^2 < 2^27
   localparam logic [4:0] TWENTY_FIVE = 5'd25;
-  localparam logic [9:0] MIDDLE_GAIN = 10'd819; // 3.2 as 819 / 256
 
   typedef enum logic [2:0] {IDLE, FACTOR, SQUARE, DIVIDE, READY, FIRST_PASS, SECOND_PASS, FINISHED} mode_t;
 
@@ -38,7 +37,6 @@ module slope_scale (
   logic [11:0]      quotient;       // 2048 stands for every larger value
   logic [11:0]      quotient_step;
   logic             zero_modulus;
-  logic [18:0]      middle_product;
 
   // ---- one bit of a product ------------------------------------------------------
   // residue and quotient take 2 * value + bit * (quotient_step * m + multiplicand)
@@ -79,15 +77,14 @@ module slope_scale (
   // ---- sequence ------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      mode           <= IDLE;
-      step           <= '0;
-      modulus        <= '0;
-      residue        <= '0;
-      multiplicand   <= '0;
-      quotient       <= '0;
-      quotient_step  <= '0;
-      zero_modulus   <= 1'b0;
-      middle_product <= '0;
+      mode          <= IDLE;
+      step          <= '0;
+      modulus       <= '0;
+      residue       <= '0;
+      multiplicand  <= '0;
+      quotient      <= '0;
+      quotient_step <= '0;
+      zero_modulus  <= 1'b0;
     end else if (prepare) begin
       mode          <= FACTOR;
       step          <= 5'd4;
@@ -135,21 +132,19 @@ module slope_scale (
         // ---- first pass, 1024 d k40 ----
         READY:
           if (start) begin
-            mode           <= FIRST_PASS;
-            step           <= 5'd7;
-            residue        <= residue_next;
-            quotient       <= quotient_next;
-            middle_product <= middle_count[8] ? 19'(MIDDLE_GAIN) : '0;
+            mode     <= FIRST_PASS;
+            step     <= 5'd7;
+            residue  <= residue_next;
+            quotient <= quotient_next;
           end
 
         // The last bit of the first pass and the top bit of the second share
         // a cycle: the second pass starts from nothing, so its first bit only
         // copies the first pass's result or clears it.
         FIRST_PASS: begin
-          step           <= step - 1'b1;
-          residue        <= residue_next;
-          quotient       <= quotient_next;
-          middle_product <= {middle_product[17:0], 1'b0} + (operand_bit ? 19'(MIDDLE_GAIN) : '0);
+          step     <= step - 1'b1;
+          residue  <= residue_next;
+          quotient <= quotient_next;
           if (step == 0) begin
             mode          <= SECOND_PASS;
             step          <= 5'd7;
@@ -170,6 +165,14 @@ module slope_scale (
 
         default: ;
       endcase
+
+  // ---- 128-cycle count at mid ----------------------------------------------------
+  // 3.2 as 819 / 256, and 819 = 3 * 273
+  logic [10:0] tripled;
+  logic [18:0] middle_product;
+
+  assign tripled        = (11'(middle_count) << 1) + 11'(middle_count);
+  assign middle_product = (19'(tripled) << 8) + (19'(tripled) << 4) + 19'(tripled);
 
   // ---- rounding ------------------------------------------------------------------
   // In FINISHED the doubled residue against m is the half-way test.

@@ -22,13 +22,14 @@ module arith_tb;
   endtask
 
   // ---- trim ------------------------------------------------------------------------
+  logic        trim_start = 1'b0;
   logic [10:0] trim_difference = '0;
   logic [4:0]  trim_ratio = 5'd16;
   logic [3:0]  trim;
   logic        trim_ready;
 
   trim_calc trim_rule (
-    .clk(clk), .rst_n(rst_n), .difference(trim_difference), .ratio(trim_ratio),
+    .clk(clk), .rst_n(rst_n), .start(trim_start), .difference(trim_difference), .ratio(trim_ratio),
     .trim(trim), .ready(trim_ready)
   );
 
@@ -44,7 +45,9 @@ module arith_tb;
     @(negedge clk);
     trim_difference = 11'(difference);
     trim_ratio      = 5'(ratio);
+    trim_start      = 1'b1;
     @(negedge clk);
+    trim_start = 1'b0;
     while (!trim_ready) @(negedge clk);
     expect_equal(trim, trim_of(difference, ratio), $sformatf("trim at d %0d N %0d", difference, ratio));
   endtask
