@@ -90,12 +90,13 @@ module calib_seq (
   // A window that never showed the counter busy read a silent clk_tap, so it
   // counts zero. A counter still busy long after its window has lost clk_tap
   // while counting, and the calibration fails.
-  logic        read_ready, counter_stuck;
+  logic        read_ready, counter_stuck, count_read;
   logic [10:0] read_value;
 
   assign read_ready    = !busy;
   assign read_value    = seen_busy ? 11'(count) : 11'd0;
   assign counter_stuck = read_timer == 5'(READ_LIMIT);
+  assign count_read    = phase == READ && read_ready && !counter_stuck && !ratio_written;
 
   // ---- search distance -------------------------------------------------------------
   // Each search count keeps its distance from the target, so the neighbour is
@@ -139,7 +140,7 @@ module calib_seq (
     .done(scale_done), .scaled(scaled_difference), .moved_middle(moved_middle)
   );
 
-  assign scale_start    = state == MOVED && phase == READ && read_ready && !counter_stuck && !ratio_written;
+  assign scale_start    = state == MOVED && count_read;
   assign moved_distance = target_point >= moved_middle ? target_point - moved_middle : moved_middle - target_point;
   assign moved_ok       = (15'(moved_distance) << 4) - (15'(moved_distance) << 1) + 15'(LINE_MARGIN) <= {1'b0, scaled_difference, 3'd0};
 
@@ -174,8 +175,6 @@ module calib_seq (
       window         <= 1'b0;
       cal_band       <= 4'd8;
       search_bit     <= 2'd3;
-      trial_band     <= 4'd0;
-      trial_distance <= '0;
       count_low      <= '0;
       count_high     <= '0;
       difference     <= '0;
@@ -283,8 +282,6 @@ module calib_seq (
                   case (state)
 
                     SEARCH: begin
-                      trial_band     <= cal_band;
-                      trial_distance <= search_distance;
                       if (search_bit != 0) begin
                         search_bit <= search_bit - 1'b1;
                         cal_band   <= (read_value >= target_search ? cal_band : cal_band & ~(4'd1 << search_bit))
@@ -376,6 +373,15 @@ module calib_seq (
 
           default: ;
         endcase
+    end
+
+  // ---- search step kept for the neighbour ----------------------------------------
+  // Every search count writes these before the neighbour reads them, so they
+  // carry no reset.
+  always_ff @(posedge clk)
+    if (state == SEARCH && count_read) begin
+      trial_band     <= cal_band;
+      trial_distance <= search_distance;
     end
 
   // ---- loss of lock ----------------------------------------------------------------

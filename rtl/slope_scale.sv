@@ -75,19 +75,45 @@ module slope_scale (
   assign quotient_next = (quotient[11] || quotient_sum[12:11] != 0) ? 12'd2048 : quotient_sum[11:0];
 
   // ---- sequence ------------------------------------------------------------------
+  logic last_step;
+
+  assign last_step = step == 0;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      mode          <= IDLE;
-      step          <= '0;
-      modulus       <= '0;
-      residue       <= '0;
-      multiplicand  <= '0;
-      quotient      <= '0;
-      quotient_step <= '0;
-      zero_modulus  <= 1'b0;
+      mode <= IDLE;
+      step <= '0;
     end else if (prepare) begin
-      mode          <= FACTOR;
-      step          <= 5'd4;
+      mode <= FACTOR;
+      step <= 5'd4;
+    end else
+      case (mode)
+        FACTOR, SQUARE, DIVIDE, FIRST_PASS, SECOND_PASS: begin
+          step <= step - 1'b1;
+          if (last_step)
+            case (mode)
+              FACTOR:     {mode, step} <= {SQUARE, 5'd10};
+              SQUARE:     {mode, step} <= {DIVIDE, 5'd20};
+              DIVIDE:     mode <= READY;
+              FIRST_PASS: {mode, step} <= {SECOND_PASS, 5'd7};
+              default:    mode <= FINISHED;
+            endcase
+        end
+
+        READY:
+          if (start) begin
+            mode <= FIRST_PASS;
+            step <= 5'd7;
+          end
+
+        default: ;
+      endcase
+
+  // ---- datapath ------------------------------------------------------------------
+  // Every sequence writes these registers before it reads them, so they carry
+  // no reset.
+  always_ff @(posedge clk)
+    if (prepare) begin
       residue       <= '0;
       multiplicand  <= WIDTH'(middle_sum);
       quotient      <= '0;
@@ -96,44 +122,35 @@ module slope_scale (
       case (mode)
 
         // ---- 25 sum, then m = 25 sum * sum ----
-        FACTOR, SQUARE: begin
-          residue <= residue_next;
-          step    <= step - 1'b1;
-          if (step == 0) begin
+        FACTOR, SQUARE:
+          if (!last_step)
+            residue <= residue_next;
+          else begin
             residue <= '0;
-            if (mode == FACTOR) begin
-              mode         <= SQUARE;
-              step         <= 5'd10;
+            if (mode == FACTOR)
               multiplicand <= residue_next;
-            end else begin
-              mode         <= DIVIDE;
-              step         <= 5'd20;
+            else begin
               modulus      <= residue_next;
               zero_modulus <= residue_next == '0;
               multiplicand <= WIDTH'(1);
             end
           end
-        end
 
         // ---- 1024 d as quotient and residue of m ----
-        DIVIDE: begin
-          residue  <= residue_next;
-          quotient <= quotient_next;
-          step     <= step - 1'b1;
-          if (step == 0) begin
-            mode          <= READY;
+        DIVIDE:
+          if (!last_step) begin
+            residue  <= residue_next;
+            quotient <= quotient_next;
+          end else begin
             residue       <= '0;
             quotient      <= '0;
             multiplicand  <= residue_next;
             quotient_step <= quotient_next;
           end
-        end
 
         // ---- first pass, 1024 d k40 ----
         READY:
           if (start) begin
-            mode     <= FIRST_PASS;
-            step     <= 5'd7;
             residue  <= residue_next;
             quotient <= quotient_next;
           end
@@ -141,26 +158,21 @@ module slope_scale (
         // The last bit of the first pass and the top bit of the second share
         // a cycle: the second pass starts from nothing, so its first bit only
         // copies the first pass's result or clears it.
-        FIRST_PASS: begin
-          step     <= step - 1'b1;
-          residue  <= residue_next;
-          quotient <= quotient_next;
-          if (step == 0) begin
-            mode          <= SECOND_PASS;
-            step          <= 5'd7;
+        FIRST_PASS:
+          if (!last_step) begin
+            residue  <= residue_next;
+            quotient <= quotient_next;
+          end else begin
             multiplicand  <= residue_next;
             quotient_step <= quotient_next;
             residue       <= middle_count[8] ? residue_next : '0;
             quotient      <= middle_count[8] ? quotient_next : '0;
           end
-        end
 
         // ---- second pass, 1024 d k40^2 ----
         SECOND_PASS: begin
-          step     <= step - 1'b1;
           residue  <= residue_next;
           quotient <= quotient_next;
-          if (step == 0) mode <= FINISHED;
         end
 
         default: ;
