@@ -24,8 +24,8 @@ module slope_scale (
   // single residue kept below m and a quotient beside it. The old band's
   // part (m, then 1024 d as quotient and residue of m) is ready 37 cycles
   // after prepare, inside the new band's settling and counting. The two
-  // passes over k40 then take 17 cycles from start. The operands are read
-  // bit by bit from the inputs, which hold still meanwhile.
+  // passes over k40 end 16 cycles after start. The operands are read bit by
+  // bit from the inputs, which hold still meanwhile.
   localparam int WIDTH = 27;                   // 25 * 2047^2 < 2^27
   localparam logic [4:0] TWENTY_FIVE = 5'd25;
 
@@ -36,7 +36,6 @@ module slope_scale (
   logic [WIDTH-1:0] modulus, residue, multiplicand;
   logic [11:0]      quotient;       // 2048 stands for every larger value
   logic [11:0]      quotient_step;
-  logic             zero_modulus;
 
   // ---- one bit of a product ------------------------------------------------------
   // residue and quotient take 2 * value + bit * (quotient_step * m + multiplicand)
@@ -131,7 +130,6 @@ module slope_scale (
               multiplicand <= residue_next;
             else begin
               modulus      <= residue_next;
-              zero_modulus <= residue_next == '0;
               multiplicand <= WIDTH'(1);
             end
           end
@@ -187,12 +185,13 @@ module slope_scale (
   assign middle_product = (19'(tripled) << 8) + (19'(tripled) << 4) + 19'(tripled);
 
   // ---- rounding ------------------------------------------------------------------
-  // In FINISHED the doubled residue against m is the half-way test.
+  // In FINISHED the doubled residue against m is the half-way test. A zero
+  // sum leaves m at zero, and the result saturates.
   logic [11:0] rounded;
 
   assign rounded      = quotient + 12'(first_over);
   assign done         = mode == FINISHED;
-  assign scaled       = (zero_modulus || rounded[11]) ? 11'h7ff : rounded[10:0];
+  assign scaled       = (middle_sum == 0 || rounded[11]) ? 11'h7ff : rounded[10:0];
   assign moved_middle = middle_product[18:8];
 
 endmodule
