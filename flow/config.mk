@@ -31,6 +31,11 @@ export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.45
 export FASTROUTE_TCL      = $(BOBRIQ_FLOW_DIR)/fastroute.tcl
 
+# ---- reports -----------------------------------------------------------------
+# The stock timing and skew reports of every step are left out, since the
+# flow bench times the routed design itself.
+export SKIP_REPORT_METRICS = 1
+
 # ---- timing repair -----------------------------------------------------------
 # The clk_tap counter misses 667 ps at the slow corner with RVT cells alone,
 # so repair may swap cells on its path to LVT.
