@@ -376,10 +376,11 @@ module calib_seq (
     end
 
   // ---- search step kept for the neighbour ----------------------------------------
-  // Every search count writes these before the neighbour reads them, so they
-  // carry no reset.
-  always_ff @(posedge clk)
-    if (state == SEARCH && count_read) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      trial_band     <= 4'd0;
+      trial_distance <= '0;
+    end else if (state == SEARCH && count_read) begin
       trial_band     <= cal_band;
       trial_distance <= search_distance;
     end

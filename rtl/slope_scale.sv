@@ -6,7 +6,7 @@ module slope_scale (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        prepare,      // old band's line held from this cycle
-  input  logic        start,        // middle_count held from this cycle
+  input  logic        start,        // middle_count valid this cycle
   input  logic [10:0] difference,   // 128-cycle difference of the old band
   input  logic [10:0] middle_sum,   // 128-cycle low plus high count, old band
   input  logic [8:0]  middle_count, // 40-cycle count at mid, new band
@@ -24,8 +24,9 @@ module slope_scale (
   // single residue kept below m and a quotient beside it. The old band's
   // part (m, then 1024 d as quotient and residue of m) is ready 37 cycles
   // after prepare, inside the new band's settling and counting. The two
-  // passes over k40 end 16 cycles after start. The operands are read bit by
-  // bit from the inputs, which hold still meanwhile.
+  // passes over k40 end 17 cycles after start. The old band's operands are
+  // read bit by bit from the inputs, which hold still meanwhile. k40 is taken
+  // into a register at start, so the tap count reaches no wide logic.
   localparam int WIDTH = 27;                   // 25 * 2047^2 < 2^27
   localparam logic [4:0] TWENTY_FIVE = 5'd25;
 
@@ -36,6 +37,7 @@ module slope_scale (
   logic [WIDTH-1:0] modulus, residue, multiplicand;
   logic [11:0]      quotient;       // 2048 stands for every larger value
   logic [11:0]      quotient_step;
+  logic [8:0]       count;
 
   // ---- one bit of a product ------------------------------------------------------
   // residue and quotient take 2 * value + bit * (quotient_step * m + multiplicand)
@@ -56,8 +58,7 @@ module slope_scale (
       FACTOR:  operand_bit = TWENTY_FIVE[step[2:0]];
       SQUARE:  operand_bit = middle_sum[step[3:0]];
       DIVIDE:  operand_bit = dividend[step];
-      READY:   operand_bit = middle_count[8];
-      default: operand_bit = middle_count[step[2:0]];
+      default: operand_bit = count[step[3:0]];
     endcase
 
   assign doubled     = {residue, 1'b0};
@@ -102,17 +103,22 @@ module slope_scale (
         READY:
           if (start) begin
             mode <= FIRST_PASS;
-            step <= 5'd7;
+            step <= 5'd8;
           end
 
         default: ;
       endcase
 
   // ---- datapath ------------------------------------------------------------------
-  // Every sequence writes these registers before it reads them, so they carry
-  // no reset.
-  always_ff @(posedge clk)
-    if (prepare) begin
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      modulus       <= '0;
+      residue       <= '0;
+      multiplicand  <= '0;
+      quotient      <= '0;
+      quotient_step <= '0;
+      count         <= '0;
+    end else if (prepare) begin
       residue       <= '0;
       multiplicand  <= WIDTH'(middle_sum);
       quotient      <= '0;
@@ -148,10 +154,7 @@ module slope_scale (
 
         // ---- first pass, 1024 d k40 ----
         READY:
-          if (start) begin
-            residue  <= residue_next;
-            quotient <= quotient_next;
-          end
+          if (start) count <= middle_count;
 
         // The last bit of the first pass and the top bit of the second share
         // a cycle: the second pass starts from nothing, so its first bit only
@@ -163,8 +166,8 @@ module slope_scale (
           end else begin
             multiplicand  <= residue_next;
             quotient_step <= quotient_next;
-            residue       <= middle_count[8] ? residue_next : '0;
-            quotient      <= middle_count[8] ? quotient_next : '0;
+            residue       <= count[8] ? residue_next : '0;
+            quotient      <= count[8] ? quotient_next : '0;
           end
 
         // ---- second pass, 1024 d k40^2 ----
@@ -181,7 +184,7 @@ module slope_scale (
   logic [10:0] tripled;
   logic [18:0] middle_product;
 
-  assign tripled        = (11'(middle_count) << 1) + 11'(middle_count);
+  assign tripled        = (11'(count) << 1) + 11'(count);
   assign middle_product = (19'(tripled) << 8) + (19'(tripled) << 4) + 19'(tripled);
 
   // ---- rounding ------------------------------------------------------------------

@@ -76,7 +76,7 @@ module arith_tb;
   endfunction
 
   // The old band's line is held for the 48 cycles of the new band's settling
-  // and counting, then the count arrives and is held as well.
+  // and counting, then the count arrives for one cycle.
   task automatic check_scale(input int d, input int sum, input int k);
     int cycles = 0;
     @(negedge clk);
@@ -89,11 +89,12 @@ module arith_tb;
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
+    middle_count = 9'(~k);
     while (!done && cycles < 40) begin
       @(negedge clk);
       cycles++;
     end
-    expect_equal(cycles, 16, $sformatf("cycles to the scaled difference at d %0d sum %0d k %0d", d, sum, k));
+    expect_equal(cycles, 17, $sformatf("cycles to the scaled difference at d %0d sum %0d k %0d", d, sum, k));
     expect_equal(scaled, scaled_of(d, sum, k), $sformatf("scaled difference at d %0d sum %0d k %0d", d, sum, k));
     expect_equal(moved_middle, (k * 819) >> 8, $sformatf("middle count at k %0d", k));
   endtask
