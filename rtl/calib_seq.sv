@@ -126,7 +126,8 @@ module calib_seq (
   // ---- moved band ------------------------------------------------------------------
   // The band moves once. If its carried line still misses the target, the
   // target lies between two bands and calibration fails. The old band's part
-  // of the scaling runs while the new band settles and counts.
+  // of the scaling runs while the new band settles and counts. Both counts of
+  // the old band are ten-bit reads, so their sum fits in eleven bits.
   logic        scale_prepare, scale_start, scale_done;
   logic [10:0] scaled_difference;
   logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
@@ -166,23 +167,23 @@ module calib_seq (
   // ---- sequence --------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state          <= INIT;
-      phase          <= SETTLE;
-      timer          <= 7'(INIT_CYCLES - 1);
-      read_timer     <= '0;
-      seen_busy      <= 1'b0;
-      low_pending    <= 1'b0;
-      window         <= 1'b0;
-      cal_band       <= 4'd8;
-      search_bit     <= 2'd3;
-      count_low      <= '0;
-      count_high     <= '0;
-      difference     <= '0;
-      trim_valid     <= 1'b0;
-      cal_trim       <= 4'd0;
-      restarts       <= '0;
-      dwell          <= '0;
-      scale_prepare  <= 1'b0;
+      state              <= INIT;
+      phase              <= SETTLE;
+      timer              <= 7'(INIT_CYCLES - 1);
+      read_timer         <= '0;
+      seen_busy          <= 1'b0;
+      low_pending        <= 1'b0;
+      window             <= 1'b0;
+      cal_band           <= 4'd8;
+      search_bit         <= 2'd3;
+      count_low          <= '0;
+      count_high         <= '0;
+      difference         <= '0;
+      trim_valid         <= 1'b0;
+      cal_trim           <= 4'd0;
+      restarts           <= '0;
+      dwell              <= '0;
+      scale_prepare      <= 1'b0;
       difference_changed <= 1'b0;
     end else begin
       scale_prepare      <= 1'b0;
