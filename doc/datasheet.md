@@ -64,7 +64,7 @@ The logic runs on clk_ref at 250 MHz. It searches the band by counting clk_tap (
 | 4 | Ratio N, preset released, pump on, acquisition | up to 100 |
 | 5 | Lock: clk_div halved and sampled on the falling clk_ref edge alternates for 64 cycles | 64 |
 
-The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies in the middle half of the band's measured span, where the tuning curve is flat, and then recomputes the trim from the stored difference. Otherwise the sequence recalibrates.
+The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. When the band moves in step 3a, the difference is carried to the new band as d′ = round(40.96 × d × k² / s²), where k is the 40-cycle count and s the sum of the two 128-cycle counts, and the trim follows from d′. The scaling ends 18 cycles after the 40-cycle count has been read, and the pump turns on 6 cycles later with the new trim. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies in the middle half of the band's measured span, where the tuning curve is flat, and then recomputes the trim from the stored difference. Otherwise the sequence recalibrates.
 
 The registers are listed in the table below. A value of RATIO outside 16 to 20 is refused, and the old ratio is kept.
 
@@ -75,7 +75,7 @@ The registers are listed in the table below. A value of RATIO outside 16 to 20 i
 | TRIM | 2 | 3:0, 7 | rw | Trim from step 3. Bit 7 holds a written trim and skips the trim. |
 | STATUS | 3 | 0 to 3 | r | Lock, calibrating, calibration failed, ratio refused |
 
-The logic is nine SystemVerilog modules. Yosys (read_slang, generic synthesis) maps it with no latch and no warning, which a ctest case checks. The Icarus reset test counts the output bits that are unknown after reset, and the logic bench closes the loop around the C++ model of section 6 at tt with the characterisation in tests/cases/model_tt.char.
+The logic is nine SystemVerilog modules. Its arithmetic is done one bit a cycle during the windows that calibration already spends. The trim is found over four cycles with one adder, from the product (2 × trim + 7) × d carried between cycles. The scaling of step 3a forms its products and quotient on one residue kept below 25 × s². The old band's part takes 37 cycles during the new band's settling and count, and two passes over k follow the count. The counter is ten bits wide, since a 128-cycle window at the 1.5 GHz for which clk_tap is timed reads at most 768. Yosys (read_slang, generic synthesis) maps the logic with no latch and no warning, which a ctest case checks. The Icarus reset test counts the output bits that are unknown after reset. An Icarus testbench (tb/arith_tb.sv) checks the trim at every difference from 0 to 2047 at each ratio, and the scaling and its latency at 6,125 sets of counts, against the formulas above. The logic bench runs both and then closes the loop around the C++ model of section 6 at tt with the characterisation in tests/cases/model_tt.char.
 
 ## 5. Oscillator
 
@@ -513,7 +513,7 @@ The first model run at ss_cold, which stopped, took 561.8 CPU-s more. With `JOBS
 
 ## 13. Logic layout
 
-The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
+The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45, with as many threads as the machine has cores. The stock metrics reports of each step are left out, since the bench times the routed design itself. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
 
 The clocks are listed in the table below. clk_div and clk_tap are timed well above their rates in lock, so that a written band 0 at the fast corner is covered.
 

@@ -41,8 +41,26 @@ Each try ran flow/run.sh on two cores, and its CPU time is the user and system t
 
 Try 3 was stopped in the floorplan step. Its synthesis gave 5,589 cells (613 um2) against 5,553, so area-driven mapping does not make the netlist smaller in instances. A denser floorplan shortened the routing passes but left more violations for the later iterations, and detailed routing moved by less than 10% from 30% to 65% utilisation. The CPU time of the same work also varies between runs on the shared machine. The bench run of the try 2 settings routed the same layout as try 2, with the same 1,008 violations after iteration 0 and the same slacks, but took 417 CPU-s more. Its pin access took 274 s against 207 s, and iteration 0 took 504 s against 390 s. Leaving out the stock timing and clock-skew reports of every step (SKIP_REPORT_METRICS) is the one clear saving, 60 to 100 CPU-s over the steps before global routing, and nothing in the bench reads those reports.
 
-## 4. Fix
+## 4. Smaller logic
 
-None. The flow keeps the settings of commit 48f7cce (30% utilisation, density 0.45, routing up to M7), because the release run and the layout fault were run on them, and the gain of the other floorplans lies within the spread between runs. Leaving out the per-step metrics reports would save 60 to 100 CPU-s and was not adopted for the same reason. No stock setting was found that brings the flow near 500 CPU-s. The cost follows from the instance count, which only fewer cells from the RTL can reduce, so the whole sign-off run stays over its budget, as the pending list says.
+The logic was then reworked so that its arithmetic runs one bit a cycle (the failure note "Logic larger than needed after the first synthesis"), and the flow takes as many threads as the machine has cores instead of a fixed two. The table below gives the runs of the reworked logic in the order they were run. The flow bench runs are `signoff sim signoff/bobriq.toml flow` with FLOW_CORES set to the thread count, and their CPU time is the bench's own cpu_s, which includes its timing run. The flow/run.sh runs are timed from their step logs, and their slacks and power come from benches/flow_sta.tcl run on their results as the bench runs it.
 
-Run: flow/run.sh on the flowspeed work tree at commits b7d8d21 to 1e855bc (tries 1 to 3) and signoff sim of the flow bench with the settings of try 2, each on two cores.
+| run | commit  | setting                                                    | threads | cells after synthesis | CPU (s) | global + detailed route (s) | violations after iteration 0 | setup slack (ns) | hold slack (ns) | power (uW) |
+|-----|---------|------------------------------------------------------------|---------|-----------------------|---------|-----------------------------|------------------------------|------------------|-----------------|------------|
+| 1   | c7bf610 | flow bench, settings of 48f7cce                            | 3       | 3,781                 | 1,967.2 | 207 + 1,214                 | 667                          | 0.0639           | 0.0199          | 869.6      |
+| 2   | b0df09b | flow/run.sh, SKIP_REPORT_METRICS, cell padding 2 and 1     | 2       | n/a                   | 1,584 * | 107 + 1,062                 | 577                          | 0.0594           | 0.0280          | 1,045.0    |
+| 3   | b0df09b | flow/run.sh, SKIP_REPORT_METRICS, cell padding 4 and 2     | 2       | n/a                   | 1,590 * | 117 + 1,067                 | 542                          | n/a              | n/a             | n/a        |
+| 4   | eb5c722 | flow bench, SKIP_REPORT_METRICS                            | 2       | 3,555                 | 1,892.1 | n/a                         | 574                          | 0.1312           | 0.0270          | 5,778.8    |
+| 5   | 3824782 | flow bench, SKIP_REPORT_METRICS                            | 2       | 3,490                 | 2,045.5 | 208 + 1,325                 | 580                          | 0.0667           | 0.0200          | 591.2      |
+
+\* Sum of the step logs, without a timing run.
+
+Every run ended with no violation. The cell padding of runs 2 and 3 (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT) left 542 to 577 violations after the first iteration against 667, and detailed routing cost the same, so padding was not kept. Leaving out the per-step metrics reports saved about 60 CPU-s over the steps before global routing and the final report. Detailed routing still takes about two thirds of the run. Its pin access takes about 150 s, and its first two iterations about 430 and 460 s, because the first leaves 540 to 670 violations on M2 and M3 and the second reroutes again. Every step spends 15 to 20 s reading the 20 liberty files and the database (the macro placement step, which does nothing else for this block, took 16.9 s in run 2), so the steps together cost about 250 s whatever the logic, an estimate.
+
+The power figures come from the activity that the timing run propagates from the inputs and clocks, not from simulation. Run 2 read the moved-band count straight from the tap counter and gave 1,045.0 uW. Run 4 in addition left the slope datapath without reset, and the estimate of its combinational logic rose to 5.5 mW. Run 5 keeps the resets and takes the count into a register before the datapath reads it, and gives 591.2 uW.
+
+## 5. Fix
+
+The flow leaves out the per-step metrics reports (SKIP_REPORT_METRICS), which nothing in the bench reads, and runs with as many threads as the machine has cores. Run 5 is the logic as committed. Its slow corner has 66.7 ps of setup and 54.8 ps of hold slack and its fast corner 371.9 ps and 20.0 ps, and its power estimate of 591.2 uW meets logic_power. The flow bench took 2,045.5 CPU-s in run 5 against 2,135 to 2,545 before, while the machine carried a load of about 7. A third fewer cells did not lower the CPU time by more than the spread between runs, because detailed routing cost the same (1,325 s in run 5 against 1,214 s in run 1). The bench is still far above the 800 CPU-s aimed at and above the share of about 500 CPU-s that the sign-off budget leaves it, so the whole sign-off run stays over its budget, as the pending list says.
+
+Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824782 with FLOW_CORES as in the table, and flow/run.sh at commit b0df09b with SKIP_REPORT_METRICS and the padding settings of the table added to flow/config.mk, on two threads. Earlier tries: flow/run.sh on the flowspeed work tree at commits b7d8d21 to 1e855bc (tries 1 to 3) and signoff sim of the flow bench with the settings of try 2, each on two cores.
