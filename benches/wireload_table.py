@@ -31,6 +31,17 @@ def read_values(paths, corner):
     return values
 
 
+# A jitter figure is an estimate, and an agree figure compares the model with
+# the fitted loop on the schematic.
+def source(row):
+    bench, _, figure = row["figure"].partition(".")
+    if bench == "model":
+        return "estimate" if figure.startswith("jitter") else "model"
+    if bench == "agree":
+        return "model and schematic"
+    return "schematic"
+
+
 def margin(row, value):
     if "min" in row:
         return value - row["min"], row["min"]
@@ -50,12 +61,15 @@ def main():
         sys.exit(f"no doubled-load results in {doubled_dir}")
     wide = read_values(doubled_files, corner)
 
-    print(f"Rows at corner {corner} with cwire at 0.15 fF and at {float(doubled) * 1e15:.2g} fF "
-          "(schematic). Margin is the distance to the limit, and its change is the doubled "
-          "margin less the nominal, as a share of the limit (in the row's unit for a limit of 0).")
+    print(f"Rows at corner {corner} with cwire at 0.15 fF and at {float(doubled) * 1e15:.2g} fF. "
+          "The source of a row is the schematic for a transistor bench, the loop model on the corner's "
+          "characterisation from the schematic, or an estimate for the jitter, and an agree row compares "
+          "the model with the fitted loop on the schematic. Margin is the distance to the limit, and its "
+          "change is the doubled margin less the nominal, as a share of the limit (in the row's unit for "
+          "a limit of 0).")
     print()
-    print("| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |")
+    print("|---|---|---|---|---|---|---|---|---|")
     missing = 0
     for row in rows:
         bench = row["figure"].split(".")[0]
@@ -68,7 +82,7 @@ def main():
         limit_text = (f"at least {row['min']}" if "min" in row else f"at most {row['max']}")
         if name not in base or name not in wide:
             missing += 1
-            print(f"| {name} | {limit_text} | {base.get(name, 'none')} | {wide.get(name, 'none')} "
+            print(f"| {name} | {source(row)} | {limit_text} | {base.get(name, 'none')} | {wide.get(name, 'none')} "
                   "| | | | not measured |")
             continue
         m0, limit = margin(row, base[name])
@@ -77,7 +91,7 @@ def main():
         status = "met" if m1 >= 0 else "missed"
         if row.get("stretch"):
             status += " (stretch)"
-        print(f"| {name} | {limit_text} | {base[name]:.4g} | {wide[name]:.4g} | {m0:.4g} | {m1:.4g} "
+        print(f"| {name} | {source(row)} | {limit_text} | {base[name]:.4g} | {wide[name]:.4g} | {m0:.4g} | {m1:.4g} "
               f"| {change} | {status} |")
     if missing:
         print()

@@ -363,99 +363,99 @@ The charge kicks give a larger ISF rms but a smaller dc term than the waveform, 
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do: band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The cause of neither has been analysed yet. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do, band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The band overlap falls because every bank switch node carries the same wire load whatever the bit's weight (failure note "Band overlap falls under 25% at ss with doubled wire loads"). What in the ring raises the transistor loop's correction with the wire has not been found. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
 
 <!-- wireload: tt -->
-Rows at corner tt with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
-| range_high | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
-| band_overlap | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
-| iq_spacing | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
-| divider_margin | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
-| lock_tt | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| lock | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| static_phase | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
-| ref_spur | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
-| power | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
-| power_stretch | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
-| jitter | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
-| jitter_stretch | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
-| bandwidth_low | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
-| bandwidth_high | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
-| phase_margin | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
-| cold_start | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
-| agree_phase_peak | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
-| agree_phase_settle | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
-| agree_ratio_peak | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
-| agree_ratio_settle | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
+| range_high | schematic | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
+| band_overlap | schematic | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
+| iq_spacing | schematic | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
+| divider_margin | schematic | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
+| lock_tt | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| lock | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| static_phase | schematic | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
+| ref_spur | schematic | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
+| power | schematic | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
+| power_stretch | schematic | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
+| jitter | estimate | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
+| bandwidth_high | model | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
+| phase_margin | model | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
+| cold_start | model | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
+| agree_ratio_peak | model and schematic | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
 <!-- end -->
 
 <!-- wireload: ss -->
-Rows at corner ss with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
-| range_high | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
-| band_overlap | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
-| iq_spacing | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
-| divider_margin | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
-| lock | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
-| static_phase | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
-| ref_spur | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
-| jitter | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
-| jitter_stretch | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
-| bandwidth_low | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
-| bandwidth_high | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
-| phase_margin | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
-| cold_start | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
-| agree_phase_peak | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
-| agree_phase_settle | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
-| agree_ratio_peak | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
-| agree_ratio_settle | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
+| range_high | schematic | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
+| band_overlap | schematic | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
+| iq_spacing | schematic | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
+| divider_margin | schematic | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
+| lock | schematic | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
+| static_phase | schematic | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
+| ref_spur | schematic | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
+| jitter | estimate | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
+| bandwidth_high | model | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
+| phase_margin | model | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
+| cold_start | model | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
 <!-- end -->
 
 <!-- wireload: ff -->
-Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
-| range_high | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
-| band_overlap | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
-| iq_spacing | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
-| divider_margin | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
-| lock | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
-| static_phase | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
-| ref_spur | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
-| jitter | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
-| jitter_stretch | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
-| bandwidth_low | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
-| bandwidth_high | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
-| phase_margin | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
-| cold_start | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
-| agree_phase_peak | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
-| agree_phase_settle | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
-| agree_ratio_peak | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
-| agree_ratio_settle | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
+| range_high | schematic | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
+| band_overlap | schematic | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
+| iq_spacing | schematic | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
+| divider_margin | schematic | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
+| lock | schematic | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
+| static_phase | schematic | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
+| ref_spur | schematic | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
+| jitter | estimate | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
+| bandwidth_high | model | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
+| phase_margin | model | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
+| cold_start | model | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
 <!-- end -->
 
 ## 12. Corner crossings
