@@ -6,4 +6,4 @@ Cause: the up gate sits near vdd - 0.2 V. The p-input pair's tail is only about 
 
 Fix: the p-input half is folded through two mirrors so that its output is a mirror drain and can reach the up gate level. The replica node then follows the output within 2 mV from 0.10 V to vdd - 0.10 V.
 
-Run: operating-point sweep op_tt in /tmp/cp.
+Run: an operating-point sweep of the pump at tt, in decks that were not committed. No committed bench reproduces the plain five-transistor half. The model bench's pump sweep (`signoff sim signoff/bobriq.toml model --corner tt`, the pump lines of its model.char) gives UP and DN of the built pump on every trim code from 0.15 V to vdd - 0.15 V.

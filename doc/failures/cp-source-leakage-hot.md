@@ -6,4 +6,4 @@ Cause: the sources were super-low-threshold devices. The switched-off trim segme
 
 Fix: the sources, the replica units and the DN reference use low-threshold devices, which leak about twenty times less. Mismatch on code 0 at ss is now within 3% over the window.
 
-Run: static current sweep dc_ss in /tmp/cp.
+Run: a static current sweep of the pump at ss, in decks that were not committed. No committed bench reproduces the super-low-threshold sources. The model bench's pump sweep at ss (`signoff sim signoff/bobriq.toml model --corner ss`, the pump lines of its model.char) gives UP and DN of the built pump on every trim code over the window.

@@ -6,4 +6,4 @@ Cause: the ASAP7 devices saturate softly even in weak inversion and at long chan
 
 Fix: a replica branch (one UP unit and one DN unit with their switches) is held at the output voltage by an amplifier that sets the UP gate. UP then follows DN at every output voltage. The same sweep now matches within 1% at tt and ff.
 
-Run: static current sweep (dc_tt, dc_ss) in /tmp/cp, variants a to f before the replica and the sweep after it.
+Run: static current sweeps of the pump at tt and ss, in decks that were not committed, on six versions of the sources before the replica and on the pump with it. No committed bench reproduces the plain mirrored sources. The model bench's pump sweep (`signoff sim signoff/bobriq.toml model --corner C`, the pump lines of its model.char) gives UP and DN of the built pump on every trim code over the window.

@@ -6,4 +6,4 @@ Cause, in part: the pump's unit current comes from the beta-multiplier and goes 
 
 Fix: not made. The trim's choice at the window bottom and the bias current's temperature slope both bear on it, and either change moves every corner.
 
-Run: the model bench at the slow-cold crossing, rerun after the fix of the failure note "Edge noise deck operating point failed at ss and -40 C" (build/crossings/ss_cold/model).
+Run: `make crossings`, whose model bench at this crossing is `signoff sim signoff/bobriq.toml model --corner ss --at temp=-40`, rerun after the fix of the failure note "Edge noise deck operating point failed at ss and -40 C". That command reproduces the miss, and it was not rerun for this note.

@@ -4,7 +4,7 @@ Symptom: the ring bench at the crossing `--corner ff --at rscale=1.2 --at cscale
 
 Cause: both rings do oscillate. Released from the latched state at band 5 and vctrl 0.3449 V, which gives 5.0 GHz without mismatch, seed 19 ran at 4.17 GHz and seed 21 at 4.42 GHz. The I/Q run lasts 1.9 ns and the bench counts a start only when more than five rising edges of clk_i fall after 0.6 ns, which a ring below about 4.6 GHz can miss. Both seeds gave exactly five.
 
-The frequency is set by the mismatch of the bias cell's PMOS mirror. Hand runs of seed 19's I/Q deck with the draws of some devices set to zero gave these frequencies:
+The frequency is set by the mismatch of the bias cell's PMOS mirror. Runs of seed 19's I/Q deck with the draws of some devices set to zero gave these frequencies:
 
 | Draws kept | Frequency (GHz) |
 |---|---|
@@ -15,8 +15,8 @@ The frequency is set by the mismatch of the bias cell's PMOS mirror. Hand runs o
 
 In seed 19 the two 8-fin mirror devices differ by 12.7 mV (1.7 σ of the difference), and in seed 21 by 12.9 mV. The beta-multiplier's current is its ΔVgs over Rs, so a mirror offset adds to ΔVgs. At -40 C and with Rs at 1.2 times nominal, ΔVgs and the current are small and the offset moves the current by a large share. The ring's header mirrors that current and sets the ring's frequency. The other crossings show the same trend in the spread of the seeds' frequencies: 4.75 to 5.03 GHz at ss and -40 C, and 4.96 to 5.04 GHz at ff and 125 C.
 
-Over the 28 seeds that the bench measured the worst spacing error is 4.32 deg (seed 4, q to ib), the miss of the failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers". Seeds 19 and 21, measured by hand over four cycles after 0.6 ns, give 1.71 and 2.19 deg.
+Over the 28 seeds that the bench measured the worst spacing error is 4.32 deg (seed 4, q to ib), the miss of the failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers". Seeds 19 and 21, measured over four cycles after 0.6 ns from their I/Q waveforms outside the bench, give 1.71 and 2.19 deg.
 
 Fix: not made. The bench's start count could use a run long enough for the slowest ring that the bias mismatch can give, and the mirror of the bias cell could be given more fins or a larger ΔVgs to cut the offset's share. Either change needs the ring bench rerun at this crossing and at ff.
 
-Run: make crossings (build/crossings/ff_rc_high/ring), and hand runs of seed 19's I/Q deck in build/diag/nobias, build/diag/biasonly and build/diag/mirror of this worktree.
+Run: `make crossings`, whose ring bench at this crossing is `signoff sim signoff/bobriq.toml ring --corner ff --at rscale=1.2 --at cscale=1.2`. That command reproduces the miss, and it was not rerun for this note. The runs of seed 19's I/Q deck with draws set to zero were copies of the bench's deck that were not committed, and no committed bench reproduces them.

@@ -8,4 +8,4 @@ Cause of the jitter, in part: the ring's part is 6.05 ps of the 6.15. At the loc
 
 Fix: not made. A bias current that tracks the resistors less, or a pump trim range that reaches further, would be needed, and both change every corner.
 
-Run: make crossings (build/crossings/ff_rc_high/model).
+Run: `make crossings`, whose model bench at this crossing is `signoff sim signoff/bobriq.toml model --corner ff --at rscale=1.2 --at cscale=1.2`. That command reproduces both misses, and it was not rerun for this note.

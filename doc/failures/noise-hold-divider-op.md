@@ -12,4 +12,4 @@ The bench still took 315.8 CPU-s at tt against its 300, of which the noise runs 
 
 At ff the bench then still took 313.2 CPU-s. The node capacitance is now read on p0 alone and taken for every node at the same phase of its own cycle, since the eight nodes carry the same devices and loads, and the kicks start two periods after 0.6 ns instead of three after 0.8 ns. On the ss transient this moved the estimate by 0.05 dB against eight separate capacitances. The bench then took 187.9 CPU-s at ss, 208.0 at tt and 282.7 at ff.
 
-Run: scratch noise runs at ss in build/dev/ss_run of this worktree.
+Run: noise runs of the held-state deck at ss, from copies of the noise script that were not committed. The ring noise script (benches/ring_noise.sh) now runs inside the model bench's jitter estimate (`signoff sim signoff/bobriq.toml model --corner ss`) with every change above. No committed bench runs the held state with the divider's cells or with every plot kept.

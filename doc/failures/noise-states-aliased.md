@@ -6,4 +6,4 @@ The eight ring nodes are 1/8 of a cycle apart, and each state reads all eight. W
 
 The bench now samples 17 states, which puts the nodes on 8 x 17 distinct phases at the cost of 16. On the same transient at ss, 17, 20 and 40 states gave -80.3, -80.5 and -80.5 dBc/Hz and 2.07, 2.03 and 2.02 ps.
 
-Run: bench noise at ss and scratch runs in build/dev/conv of this worktree.
+Run: the noise bench at ss, and copies of its script with 16, 20 and 40 states that were not committed. The script (benches/ring_noise.sh) now runs inside the model bench's jitter estimate (`signoff sim signoff/bobriq.toml model --corner ss`) with 17 states, and no committed bench takes the number of states as a parameter.

@@ -6,4 +6,4 @@ Cause: the off-state share of a bank branch (switch drain and the wire load on i
 
 Fix: switch fins follow the capacitor (8, 16, 32, 64), the three low capacitors sit 1 to 10% above binary (2.2, 4.3, 8.45 and 16.8 fF), and the varactor grew from 32 to 48 fins. Bands 0 and 1 then overlap by 59% and bands 7 and 8 by 46% at ss.
 
-Run: scratch ring tables at tt and ss in /tmp/vco, then ss points of bands 0, 1, 7 and 8.
+Run: ring tables at tt and ss, then ss points of bands 0, 1, 7 and 8, in decks that were not committed. No committed bench reproduces the earlier switch sizes. The ring bench (`make ring CORNER=ss`) gives the tuning map of the built bank and its least overlap (band_overlap).

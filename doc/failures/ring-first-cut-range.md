@@ -6,4 +6,4 @@ Cause: the bank was small against the node's own load (about 10 fF), and an rvt 
 
 Fix: slvt inverters for speed, an slvt varactor at 120 nm (48 fins) and Cu = 2.2 fF with switches whose fins follow the capacitor. Band 0 then reaches 6.9 GHz at the window top at ss and band 15 falls to 3.72 GHz at the window bottom at ff.
 
-Run: scratch ring runs of bands 0 and 15 at both window ends, tt, then ss and ff, in /tmp/vco.
+Run: ring runs of bands 0 and 15 at both window ends, at tt, then ss and ff, in decks that were not committed. No committed bench reproduces the first sizing. The ring bench (`make ring CORNER=C`) gives the range of the built ring (range_low and range_high).

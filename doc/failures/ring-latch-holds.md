@@ -6,4 +6,4 @@ Cause: with the wrap crossed the eight main inverters form one even loop, which 
 
 Fix: the cross-coupled inverters are 10 fins against 12 (5/6). At 8 fins (2/3) the state already broke at tt, which leaves too little margin. The ring bench keeps the latched start as a case at every corner.
 
-Run: scratch latched-state releases at tt, ss and ff in /tmp/vco.
+Run: latched-state releases at tt, ss and ff, in decks that were not committed. No committed bench reproduces the 4-, 6- and 8-fin versions. The ring bench (`make ring CORNER=C`) releases the built ring from the latched state at every corner (ring_start), and `make ring-starts CORNER=C` does so on every mismatch seed.

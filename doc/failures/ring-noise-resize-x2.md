@@ -1,6 +1,6 @@
 # Ring scaled by two for noise loads vctrl past C3
 
-The ring's phase noise estimate at ss was 2.05 ps through the loop (bench noise), under the 2.5 ps at which the ring must be resized for noise. A resize was still tried on a copy of the ring in the build folder, to know its cost. Every ring device, header, band capacitor, band switch and varactor was doubled, which keeps the frequency and the tuning shape.
+The ring's phase noise estimate at ss was 2.05 ps through the loop (bench noise), under the 2.5 ps at which the ring must be resized for noise. A resize was still tried on a copy of the ring, which was not committed, to know its cost. Every ring device, header, band capacitor, band switch and varactor was doubled, which keeps the frequency and the tuning shape.
 
 The table below compares the two rings at ss, each from the noise bench at the 5.0 GHz band and one ring table point for band 0 at the window top. The figures are from the schematic, and the phase noise and jitter are estimates.
 
@@ -18,4 +18,4 @@ The scaled ring meets the band 0 target of 5.25 GHz and costs only 0.38 mW more,
 
 No change was made to the ring. The band 0 figure of the drawn ring is from the ring bench of the clean-clone CI run.
 
-Run: bench noise at ss on build/resize/x2.sp and ring table point band 0 at 0.515 V, in build/resize of this worktree.
+Run: the noise bench at ss and one ring table point (band 0 at 0.515 V) on that copy. No committed netlist or bench reproduces it. The model bench's jitter estimate at ss (`signoff sim signoff/bobriq.toml model --corner ss`) gives the figures of the ring as drawn.

@@ -6,6 +6,6 @@ Cause: with the bias cell replaced by ideal sources the error moved to the heade
 
 Fix: open switch nodes are held near vdd by 1 MOhm resistors, the benches run with `xmu=0.4` and `rshunt=1e10`, the step is held under a corner cap (4 ps at ss, 3 ps at tt, 2 ps at ff), and a point is rerun at half the step after a timestep error, at most twice. A point that still fails fails the bench.
 
-Run: scratch ring runs at ff (band 15 at both window ends, band 0 at the top) and ss (band 8) in /tmp/vco.
+Run: ring runs at ff (band 15 at both window ends, band 0 at the top) and ss (band 8), in decks that were not committed. No committed bench runs the ring without the fixes. The ring bench (`make ring CORNER=ff`) runs the decks with them and reruns a point at half its step after a timestep error.
 
 Later finding: at ff the open outputs of the serializer input cells also stopped ring runs at a 4 ps step, in every band, because the trapezoidal rule rings on their sub-picosecond pole (see the failure note "Whole loop stops at ff with a 4 ps step"). The ring deck now loads each of them with one INVx4 input. The ring bench keeps xmu=0.4 and its corner caps, and whether the load lets them be relaxed was not tried.

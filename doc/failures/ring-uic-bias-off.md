@@ -6,4 +6,4 @@ Cause: with `uic` every capacitor starts uncharged, including the bias cell's de
 
 Fix: the ring benches solve the operating point with the ring nodes held by `.ic` (no `uic`) and then release them, so the bias is settled when the ring starts. The latched-state start case is run the same way. Only the supply-ramp case uses `uic`, since every node must start from 0 V there.
 
-Run: scratch ring run at tt, band 0, vctrl 0.55 V, in /tmp/vco.
+Run: a ring run at tt, band 0, vctrl 0.55 V, in a deck that was not committed. No committed bench starts the ring with `uic` from `.ic` on its nodes. The ring bench (`make ring CORNER=tt`) runs its start cases as described above.
