@@ -118,7 +118,7 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
 | Analysis time of the mismatch part, summed from its logs (s) | 143 | 190 | 171 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried at ss in decks outside the ring bench, which were not committed. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only by `make ring-starts`, since they cost far more than CI can pay. The table below gives those runs, each with the 30 latched starts at the 5.0 GHz point, from the schematic.
 
@@ -195,7 +195,7 @@ The table below gives figures of the agree bench from the release run of 2026-12
 
 `make step CORNER=tt N=18 STEP=phase` runs the phase step alone, with the preset band chosen for 4.5 GHz only. At commit b915184 it took band 5 and trim 2 and gave a peak of 22.76 ps in the model against 24.16 ps in the fitted loop (5.82 %) and settling times of 36 and 44 ns (18.18 %), for 610 CPU-s.
 
-The same bench was first run at each corner in a worktree (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
+The same bench was first run at each corner outside the whole sign-off run (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
@@ -355,7 +355,7 @@ The table below gives figures of the model bench's jitter estimate from the rele
 | Ring power (mW) | 0.5973 | 0.4159 | 0.9096 |
 <!-- end -->
 
-The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In worktree runs of the model bench the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
+The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In runs of the model bench outside the whole sign-off run, whose commit is not recorded, the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
@@ -590,7 +590,7 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Release run
 
-`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), from a work tree with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
 The run took 17,739 CPU-s, of which the faults took 4,023. The machine was shared with other runs during its benches, which raises the CPU time of the same work by up to a fifth (section 9). The commits after 217f1eb change the documents, the pending list, the results script, the make targets and CI's tool checks, and move the divider fault to the release run, but no circuit, bench, logic or flow setting.
 

@@ -1,6 +1,6 @@
 # Agree phase settling at ss
 
-The first agree bench run at ss missed agree_phase_settle: the model settled 28 ns after the 20 ps reference step and the fitted loop 116 ns after it, 75.86 % apart against at most 20 %. The phase peak (15.05 %), the ratio peak (8.49 %) and the ratio settling (3.39 %) were met. Run: `signoff sim signoff/bobriq.toml agree --corner ss --out build/agree_ss` at commit e847617, band 1, trim 1, N = 18.
+The first agree bench run at ss missed agree_phase_settle: the model settled 28 ns after the 20 ps reference step and the fitted loop 116 ns after it, 75.86 % apart against at most 20 %. The phase peak (15.05 %), the ratio peak (8.49 %) and the ratio settling (3.39 %) were met. Run: `signoff sim signoff/bobriq.toml agree --corner ss` at commit e847617 (with an output folder of its own), band 1, trim 1, N = 18.
 
 The cause is the one of the failure note "Agree phase settling at ff". The fitted loop starts at its lock voltage with DIV − REF at -26.1 ps, and it is not in lock when the step comes: its error rises to -13.9 ps over the eleven cycles before the step. After the step it returns to -14.1 ps within 13 cycles and then creeps down at about 0.2 ps a cycle toward its static error, reaching -19.7 ps on the last cycle before the RATIO write. The final error is the mean of those last five cycles, so the fitted loop counts as settled only once the creep reaches the 2 ps band around it, 29 cycles after the step. The model starts settled at -2.8 ps and returns to within its band after 7 cycles.
 

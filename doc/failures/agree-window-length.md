@@ -14,4 +14,4 @@ The table below gives the settling times that the bench's own measure returns fo
 
 Both records keep their lengths (45 cycles after the phase step and 80 after the RATIO write), so the four agree figures keep their meaning. The combined run saves only the second run's eleven cycles in lock and its operating point. A settling time that is independent of the record would need the final error from a longer record or from the loop's static error, which is a change of the figure's definition and was not made.
 
-Model runs: bobriq-model step of this branch on the model.char files of the agree runs at tt and ff, commit 2ec22c4, with its phase and ratio records set to each length.
+Model runs: `bobriq-model step` at commit 2ec22c4 on the model.char of each agree run (`signoff sim signoff/bobriq.toml agree --corner tt`, and `--corner ff`), with its phase and ratio records set to each length. The fitted loop's figures were read from the same runs' recorded errors cut short, by a script that was not committed.

@@ -5,3 +5,5 @@ At ff the first divider deck of the bench (band 8 at the window top, ratio 16) s
 The TSPC nodes have no DC path while the clock is held, and the in-cell initial state alone did not give ngspice a solvable matrix at -40 C. Changing vctrl, moving the ring back onto vdd, raising gmin or the iteration limits did not help.
 
 The deck now uses `.options method=trap xmu=0.4 rshunt=1e10`, the options of the ring table decks, and the operating point then converges through dynamic gmin stepping. The 1e10 ohm shunt holds a 1 fF node for about 10 us, far longer than a clock phase. The chain started on its own from all three fixed states tried at tt (all nodes at 0 V and two mixed states), so the initial state remains an operating-point aid.
+
+Run: the divider bench at ff (`make divider CORNER=ff`), which runs the deck with these options. No committed bench runs it without them, so none reproduces the failure.

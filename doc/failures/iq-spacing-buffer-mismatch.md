@@ -4,13 +4,13 @@ Symptom: the ring bench's mismatch part (30 seeds of DELVTRAND, σ 15 mV for one
 
 Cause: a least-squares fit of the 120 quadrant errors on the draws of each device group, taken along the path of every rising clock edge, explains 68% of their variance. The first-stage NMOS of outbuf (Nfn, 8 fins, σ 5.3 mV) gives 0.12 deg per mV and 0.83 deg rms, and the clock driver PMOS (Ndp, 16 fins) 0.076 deg per mV and 0.34 deg rms. Every ring device group gives 0.15 deg rms or less at ss (0.17 at ff). A rising clock edge is timed by Nfn pulling its first-stage output down, then by Ndp pulling the clock up, so these two devices set most of its spread. In seed 4 Nfn_p2 drew +8.5 mV and Nfn_n0 −13.9 mV (2.6 σ), which moves q early and ib late.
 
-Fix: none that meets the row is in the design yet. Scratch runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) were tried afterwards and are given below.
+Fix: none that meets the row is in the design yet. Separate runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) were tried afterwards and are given below.
 
-Run: signoff sim of the ring bench at every corner on this branch, with the fit done by a scratch script on its iq_seeds.txt and seed draws, and the resizes in scratch decks under build/scratch/resize.
+Run: `make ring CORNER=C` at tt, ss and ff, which reproduces the miss on the committed outbuf. The fit was done on the bench's iq_seeds.txt and seed draws by a script that was not committed, and the resizes ran in decks that were not committed, so no committed bench reproduces them.
 
 ## Attempts without loading the ring
 
-Nine versions of outbuf were run at ss in scratch decks, none of which reached the 2.5 deg aimed at, so outbuf is unchanged. Each run used the ring bench's mismatch part as it stands (the seeded netlist from bobriq-measure mismatch at σ 15 mV, seeds 1 to 30, the latched start in band 1 at 0.4235 V, a 4 ps step, five cycles from 0.6 ns). A device that a version adds draws its own offset, and every device already in outbuf keeps its seed's normal draw, scaled to its new fin count. A run without mismatch in the same deck gives the nominal frequency and the mean supply currents from 0.6 ns to the end.
+Nine versions of outbuf were run at ss in decks outside the bench, none of which reached the 2.5 deg aimed at, so outbuf is unchanged. Each run used the ring bench's mismatch part as it stands (the seeded netlist from bobriq-measure mismatch at σ 15 mV, seeds 1 to 30, the latched start in band 1 at 0.4235 V, a 4 ps step, five cycles from 0.6 ns). A device that a version adds draws its own offset, and every device already in outbuf keeps its seed's normal draw, scaled to its new fin count. A run without mismatch in the same deck gives the nominal frequency and the mean supply currents from 0.6 ns to the end.
 
 The table below gives the figures of each version at ss, from the schematic. In every version the worst seed is seed 4 in the q to ib quadrant. The ring current is the current through Vring, and the total is the current from vdd (ring, bias, outbuf and the divider input).
 
@@ -30,7 +30,7 @@ Cross-coupling helps little because the added inverters bring their own offsets 
 
 Moving first-stage fins from the odd ring nodes to the even ones keeps the ring where it is. The spacing from p0 to p2 spans the delays into p1 and p2, and the spacing from p2 to n0 spans the delays into p3 and n0, so loads that alternate between odd and even nodes leave the quadrants equal. At 14 and 2 fins the ring carries the same 128 fins of first-stage gates as before and runs within 0.03% of its frequency, and the tap inverter (2 fins) still drives divbuf, whose input has 2 fins. At 18 and 2 fins the ring carries 160 fins and runs 1.3% slow. Going from 14 to 18 fins lowered the rms only from 0.93 to 0.88 deg. A fit of the variance as a/fins + b through these two versions gives b = 0.50 deg² (an estimate from two points), so about 0.7 deg rms comes from devices other than the clock-path first stages (the drivers, the ring and the rest). With the worst of 30 seeds near 3.3 times the rms, that floor alone gives about 2.3 deg, so no first-stage size reaches 2.5 deg at ss, and the drivers must be dealt with too.
 
-The two best versions were then run at tt (band 3, 0.2937 V) and ff (band 9, 0.3929 V) in the same scratch decks. The table below gives their figures, from the schematic.
+The two best versions were then run at tt (band 3, 0.2937 V) and ff (band 9, 0.3929 V) in the same decks. The table below gives their figures, from the schematic.
 
 | Version | tt worst (deg) | tt rms (deg) | tt nominal f (GHz) | ff worst (deg) | ff rms (deg) | ff nominal f (GHz) |
 |---|---|---|---|---|---|---|
@@ -39,15 +39,15 @@ The two best versions were then run at tt (band 3, 0.2937 V) and ff (band 9, 0.3
 
 Neither version was run through the whole ring bench or through the divider bench, and neither was run without change at tt or ff for a nominal reference in these decks. The most promising for further work are 14 and 2 fins with or without cross-coupling, together with a driver stage whose offsets are averaged or reduced, which must then be checked for range, overlap, flatness and start-up at every corner.
 
-Run: scratch decks under build/scratch/iq (run.sh, with the versions generated by mk2.sh and mk3.sh), at ss and, for the two best versions, at tt and ff, from a netlist of the ring bench's cells at commit ce148d2.
+Run: decks of the ring bench's mismatch part with each version written in, at ss and, for the two best versions, at tt and ff, from a netlist of the ring bench's cells at commit ce148d2. The decks and the scripts that wrote the versions were not committed, so no committed bench reproduces the table.
 
 ## The best version in the ring bench
 
 The version with 14 fins on the first stages of p0, n0, p2 and n2, 2 fins on those of p1, n1, p3 and n3 (the tap inverter included) and 8-fin cross-coupled inverters between fp0 and fn0 and between fp2 and fn2 was put into outbuf and run through the ring bench at ss. It missed the row with 3.17 deg, so it is a twelfth attempt and not a fix, and outbuf was returned to its first design. It has not been run at tt or ff, nor through the divider bench. Note that its 2-fin first stages fall below the 8 fins on every first-buffer device that the budgets of the architecture ask for (BOBRIQ architecture, Section 6).
 
-The table below compares the scratch deck with the ring bench at ss, both from the schematic.
+The table below compares the version deck with the ring bench at ss, both from the schematic.
 
-| Figure | Scratch deck | Ring bench |
+| Figure | Version deck | Ring bench |
 |---|---|---|
 | Band and vctrl for 5.0 GHz | 1, 0.4235 V | 1, 0.4185 V |
 | Worst quadrant error, 30 seeds (deg) | 2.93 | 3.17 |
@@ -55,7 +55,7 @@ The table below compares the scratch deck with the ring bench at ss, both from t
 | Rms of the 120 quadrant errors (deg) | 0.97 | 1.04 |
 | Frequency over the seeds (GHz) | 4.983 to 5.042 | 4.970 to 5.029 |
 
-The two differ because the mismatch netlist hands out its draws in the order in which the devices stand in the cell. The scratch deck listed the cross-coupled inverters after the clock drivers and the committed cell lists them before, so those 16 devices received other draws in every seed, while every other device kept its own (compared in the draws of seeds 4 and 10). In seed 4 the draw of Ndp_q less that of Ndp_ib went from 0.01 to 3.12 mV, which at the driver PMOS's 0.076 deg per mV accounts for about 0.24 deg of the rise in the q to ib quadrant (an estimate from the fit above). The two figures are therefore two samples of the same spread, and the version has no margin at ss. The device order stays as committed, because reordering the cell to recover the scratch draws would only pick the sample that passes.
+The two differ because the mismatch netlist hands out its draws in the order in which the devices stand in the cell. The version deck listed the cross-coupled inverters after the clock drivers and the committed cell lists them before, so those 16 devices received other draws in every seed, while every other device kept its own (compared in the draws of seeds 4 and 10). In seed 4 the draw of Ndp_q less that of Ndp_ib went from 0.01 to 3.12 mV, which at the driver PMOS's 0.076 deg per mV accounts for about 0.24 deg of the rise in the q to ib quadrant (an estimate from the fit above). The two figures are therefore two samples of the same spread, and the version has no margin at ss. The device order stays as committed, because reordering the cell to recover the version deck's draws would only pick the sample that passes.
 
 The other ring rows were met at ss. The table below gives them beside the figures of outbuf as first designed, from the clean-clone CI run at commit a574156, both from the schematic.
 
@@ -68,6 +68,6 @@ The other ring rows were met at ss. The table below gives them beside the figure
 | ring_start | at most 0 | 0 | 0 |
 | ring_start_mismatch | at most 0 | 0 | 0 |
 
-The ring runs slightly faster, so 5.0 GHz in band 1 needs 0.4185 V against 0.4235 V, and band 0 reaches 6.190 GHz at the window top against 6.170 GHz (0.3%). The nominal spacing error is 0.24 deg against 0.25 deg, the ring's supply current is 613.4 uA against 615.9 uA, and the load on vctrl is 12.3 fF against 12.7 fF. The bench does not print the current of outbuf. In a hand deck of the ring at tt in band 0 at vctrl 0.55 V, the current from vdd rose from 1240.9 to 1320.1 uA with this version, and the 2-fin tap inverter's edges took 7.6% (rising) and 6.9% (falling) of the 8.32 GHz period from 10 to 90%, against 4.8% and 4.3% with 8 fins. That is still faster than the divider bench's source, whose edges take an eighth of a period.
+The ring runs slightly faster, so 5.0 GHz in band 1 needs 0.4185 V against 0.4235 V, and band 0 reaches 6.190 GHz at the window top against 6.170 GHz (0.3%). The nominal spacing error is 0.24 deg against 0.25 deg, the ring's supply current is 613.4 uA against 615.9 uA, and the load on vctrl is 12.3 fF against 12.7 fF. The bench does not print the current of outbuf. In a separate deck of the ring at tt in band 0 at vctrl 0.55 V, the current from vdd rose from 1240.9 to 1320.1 uA with this version, and the 2-fin tap inverter's edges took 7.6% (rising) and 6.9% (falling) of the 8.32 GHz period from 10 to 90%, against 4.8% and 4.3% with 8 fins. That is still faster than the divider bench's source, whose edges take an eighth of a period.
 
-Run: `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner ss` at commit e782117 (cpu_s 790.7, with 175.5 s of analysis in the mismatch part), and two hand decks of the ring at tt under build/scratch/tap, one with each outbuf.
+Run: `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner ss` at commit e782117 (cpu_s 790.7, with 175.5 s of analysis in the mismatch part), and two decks of the ring at tt, one with each outbuf, which were not committed. The version itself is not committed, so no committed bench reproduces this section.

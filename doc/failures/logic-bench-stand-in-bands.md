@@ -6,4 +6,4 @@ Cause: the tt file holds only bands 4 to 7, the bands that the search visits at 
 
 Fix: the bench judges every band through the model's own ring, stand-ins included, and names a stand-in band as such in its output. The DR3 case still builds its target from two characterised bands. All 20 cases of the model part then pass on the tt file.
 
-Run: bash benches/logic.sh on the tt characterisation committed with the model bench, on the logic branch.
+Run: the logic bench (`signoff sim signoff/bobriq.toml logic`, which runs benches/logic.sh on tests/cases/model_tt.char), before the fix. No committed build holds the bench that read the file's tables directly, so no committed target reproduces the failure.

@@ -1,6 +1,6 @@
 # Whole loop stops at ff with a 4 ps step
 
-The whole transistor loop at ff (0.735 V, -40 C, band 10, trim 2, pump off) stopped with "Timestep too small" within its first 0.7 ns. The node named in the log changed from run to run (ref_in, nbias), and so did the time (0.14 to 0.64 ns). The ring points of the loop bench's fit (ring_dut.sp with the top's wire loads, no pump or PFD) stopped the same way at 0.03 to 0.61 ns, each naming nbias. The runs of sections 1 and 2 are scratch decks of the schematic, 1.5 to 6 ns long, at ff and a 4 ps maximum step unless stated.
+The whole transistor loop at ff (0.735 V, -40 C, band 10, trim 2, pump off) stopped with "Timestep too small" within its first 0.7 ns. The node named in the log changed from run to run (ref_in, nbias), and so did the time (0.14 to 0.64 ns). The ring points of the loop bench's fit (ring_dut.sp with the top's wire loads, no pump or PFD) stopped the same way at 0.03 to 0.61 ns, each naming nbias. The runs of sections 1 and 2 are decks of the schematic that were not committed, 1.5 to 6 ns long, at ff and a 4 ps maximum step unless stated.
 
 ## 1. Changes that did not help
 
@@ -46,7 +46,7 @@ The lone inverter shows that the open output alone is not enough, and that the s
 
 Every output of an input cell now carries its next stage, one INVx4 input, as 2.3 fF scaled by cscale (the pin capacitance of INVx4_ASAP7_75t_R in the TT Liberty of the flow's asap7 platform). The loads sit in the loop bench's device deck and in the ring deck, so the ring points of the fit and the ring bench see the same loads. No circuit of the IP, no option and no step was changed. The load moves the ring's frequency by less than 0.001 % (3.07156 and 3.07158 GHz at tt, band 10, vctrl 0.35 V, without and with it).
 
-The fitted loop's deck left log_ref and log_div open as well. A 20 ns scratch run of it at ff, with the fit of a tt run, ran to its end, but in the first loop bench run at ff with the loads above, run 1 (fitted_settle) stopped at 69.42 ns on the rising reference edge of cycle 18, naming ref_in, after 148 CPU-s. The loop bench now adds the same two loads when it writes the fitted decks. They belong beside the cells in the fitted loop's deck, where they have not been moved yet.
+The fitted loop's deck left log_ref and log_div open as well. A 20 ns run of it at ff outside the bench, with the fit of a tt run, ran to its end, but in the first loop bench run at ff with the loads above, run 1 (fitted_settle) stopped at 69.42 ns on the rising reference edge of cycle 18, naming ref_in, after 148 CPU-s. The loop bench now adds the same two loads when it writes the fitted decks. They belong beside the cells in the fitted loop's deck, where they have not been moved yet.
 
 ## 4. Loop bench at ff
 
@@ -69,3 +69,7 @@ The lock figure comes from run 1 (the fitted ring around the transistor pump and
 ## 5. Related limit at tt
 
 The fitted loop of the loop bench (transistor refbuf, PFD, pump, filter and bias, fitted ring) stops at an edge of the PFD's inputs with a maximum step of 8 ps or more, with or without the pump, and runs with 4 ps. Run 1 of the loop bench therefore keeps the 4 ps maximum step of the whole loop, although its ring gives only the divided edge.
+
+## 6. Runs
+
+The loop bench at ff (`make loop CORNER=ff N=20`) runs every transient with the loads. No committed bench leaves the outputs open, so none reproduces the stop, and the decks of sections 1 and 2 were not committed.

@@ -22,3 +22,5 @@ At tt and ff the loop gain near the top of the window is therefore well under it
 Because the slope changes so fast, the figures also depend on how finely the curve is sampled. The runs with seven points a band gave 2.86 MHz at tt, 12.15 MHz and 46.1 deg at ss and 4.87 MHz at ff, against 3.19, 12.13, 45.9 and 4.10 with five. The bench keeps five points, because seven took the ff run to 1071 CPU-s against its budget of 800. A flat curve removes most of that sensitivity.
 
 The fix is the flat tuning curve that the architecture requires, with the local slope within 10% of the secant over the middle half of the window at every corner. It belongs to the ring's varactors, which are being redesigned. The rows stay open until that lands, after which the model bench is run again at every corner.
+
+Run: the model bench at tt, ss and ff (`signoff sim signoff/bobriq.toml model --corner C`) on the ring before its varactors were reworked. That ring is no longer in the design, so no committed target reproduces the table, and the same command gives the figures of the present ring.

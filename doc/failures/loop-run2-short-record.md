@@ -5,3 +5,5 @@ In the first whole sign-off run with the two-run loop bench, the loop bench stop
 Run 2 now holds eleven cycles in lock and the measure takes the last ten before the step, and nine cycles follow the step, so the run is still twenty reference cycles. The mark is the whole nanoseconds of the first edge plus 44 ns, which leaves at least 3 ns of record after the tenth edge.
 
 Once the record was long enough, run 2 at ss measured a static phase error of 774 ps and one miscounted period. Its first divider period held 12 ring cycles, not 20, because the 2/3 cells started from the state that the operating point gives, since their initial state had moved out of div23.sp. The reference is aligned to the first divider edge, so the short period put the loop 836 ps out before its cycles in lock. The loop deck now sets the cells' initial state, as the divider bench's deck does.
+
+Run: the whole sign-off run, then the loop bench at ss (`make loop CORNER=ss N=20`), which runs with both fixes. No committed bench runs run 2 with the old mark or without the cells' initial state, so none reproduces the failures.

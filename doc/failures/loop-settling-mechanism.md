@@ -2,7 +2,7 @@
 
 The whole transistor loop at tt settled from 200 ps of phase error about twice as slowly as a behavioural loop fitted to it. The cause is a start-frequency error. At the preset vctrl of 0.35 V the ring inside the loop runs at 5.026 GHz, 26 MHz above the 5.0 GHz target, so DIV gains about 21 ps on the reference every cycle until C2 has moved from 0.350 V to the lock voltage of 0.342 V. C2 moves at the loop's slow mode near the 1.4 MHz zero, and that tail sets the settling time. A fit whose ring sits exactly on the target at the preset voltage leaves only the 200 ps step, which the loop removes in about ten cycles.
 
-A second fault made the fits disagree with the transistors. The ring decks of the ring bench leave out the top's wire loads on the ring nodes and run with xmu=0.4, while the loop decks use the default of 0.5. With a 4 ps step such a deck gave 5.121 GHz at 0.35 V in band 4 at tt, against 5.026 GHz from a deck with the wire loads and the loop's options, so a fit from it puts the lock voltage 25 mV low (0.318 against 0.342 V) and the start-frequency error at 120 MHz. A pair of scratch decks at 0.3415 V split the 1.9 % into 0.8 % from the wire loads and 1.0 % from xmu. The loop bench now fits its ring from decks with the wire loads and the loop's options, and a calibration run of the whole loop with the pump off moved that fit by only 0.09 MHz at tt.
+A second fault made the fits disagree with the transistors. The ring decks of the ring bench leave out the top's wire loads on the ring nodes and run with xmu=0.4, while the loop decks use the default of 0.5. With a 4 ps step such a deck gave 5.121 GHz at 0.35 V in band 4 at tt, against 5.026 GHz from a deck with the wire loads and the loop's options, so a fit from it puts the lock voltage 25 mV low (0.318 against 0.342 V) and the start-frequency error at 120 MHz. A pair of decks at 0.3415 V, not committed, split the 1.9 % into 0.8 % from the wire loads and 1.0 % from xmu. The loop bench now fits its ring from decks with the wire loads and the loop's options, and a calibration run of the whole loop with the pump off moved that fit by only 0.09 MHz at tt.
 
 ## 1. Comparison
 
@@ -25,4 +25,6 @@ The pump current and the ring's load on vctrl are in both runs, since the pump a
 
 ## 3. Runs
 
-Transistor: loop.sh of the first loop (LOOP_TSTOP=160n) at tt, 1336 CPU-s. Fitted: scratch decks from the loop bench's fitted_settle deck at tt with the reference moved to the transistor run's start error, 161 ns each, 214 and 212 CPU-s.
+Transistor: loop.sh of the first loop (LOOP_TSTOP=160n) at tt, 1336 CPU-s. Fitted: copies of the loop bench's fitted_settle deck at tt with the reference moved to the transistor run's start error, 161 ns each, 214 and 212 CPU-s, which were not committed.
+
+The first loop and its ring are no longer in the design, so no committed target reproduces the table. The whole transistor loop from 200 ps of error now runs as `make loop CORNER=tt N=20 FULL=1` (LOOP_TSTOP sets its length), on the present ring, and the loop bench's loop_correction row ties its fitted ring to the transistors.

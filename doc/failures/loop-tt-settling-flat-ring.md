@@ -5,3 +5,5 @@ The first whole sign-off run after the ring's varactors were reworked missed loc
 Run 1 now runs 130 reference cycles. The settling of run 1 costs about 8 CPU-s a cycle in a whole sign-off run, so this adds about 240 CPU-s at each corner.
 
 At ss the same search lands on band 1, whose lock voltage is 0.465 V, and the ring starts about 320 MHz slow. Run 1 there was still at +88 ps after 100 cycles, so the lock row at ss stays open.
+
+Run: the whole sign-off run after the rework. `LOOP_SETTLE_CYCLES=100 BOBRIQ_RATIO=20 signoff sim signoff/bobriq.toml loop --corner tt` runs run 1 for 100 cycles, as in the failing run, and was not rerun for this note.

@@ -40,6 +40,8 @@ The reset pulse was measured at vdd/2 on the rst node, and the overlap as the wi
 
 The rst width at ff is below the 30 ps target and is not corrected by this change.
 
+The decks of sections 1 to 4 were not committed, and no committed bench runs the PFD without its keepers, so none reproduces the wrong sign. The model bench's PFD and pump transfer (char_pfd, `signoff sim signoff/bobriq.toml model --corner C`) measures the charge around zero phase at every corner.
+
 ## 5. Reset pulse spread
 
 The reset pulse is the time for which UP and DN are both above vdd/2 with the two inputs aligned. The plan holds it between 30 and 50 ps at every corner. With the first reset path (NAND, inverter, NMOS-starved inverter, inverter) it was 31.95 ps at ff, 41.0 ps at tt and 55.0 ps at ss, so ss was out of range, and ff sat 2 ps above the floor. The starved inverter added only 4.8 ps at ff and 8.0 ps at ss, and the six plain gates of the loop spread by 1.7 from ff to ss, more than the 1.67 that the range allows. Lengthening the delay alone would therefore have moved ss further out.
@@ -50,13 +52,15 @@ The NAND now drives a single inverter whose pull-up is starved by a 16-fin pmos_
 
 ## 7. Verification after the fix
 
-The PFD reset testbench (pfd_reset) drives REF and DIV from equal 20 ps edge sources through 50 ohm and a refbuf each, loads the PFD with the charge pump at trim 8, the loop filter and the logic inputs, and reads the third edge pair. It was run by hand on the schematic at each corner. The table gives its figures before and after the change.
+The PFD reset testbench (pfd_reset) drives REF and DIV from equal 20 ps edge sources through 50 ohm and a refbuf each, loads the PFD with the charge pump at trim 8, the loop filter and the logic inputs, and reads the third edge pair. It runs on the schematic as `make pfd CORNER=C`. The figures of the table were taken before that target existed, at commit 9506bea and before it, in runs whose command was not recorded. The last column is the summed analysis time of the log, which the bench printed as cpu_s at that commit (failure note "Bench CPU time was the clock time of the analyses").
 
-| corner | both high before (ps) | both high after (ps) | rst width after (ps) | DN ahead of UP (ps) | CPU (s) |
-|--------|-----------------------|----------------------|----------------------|---------------------|---------|
+| corner | both high before (ps) | both high after (ps) | rst width after (ps) | DN ahead of UP (ps) | Analysis (s) |
+|--------|-----------------------|----------------------|----------------------|---------------------|--------------|
 | ff     | 31.95                 | 32.61                | 24.85                | 4.11                | 33.2    |
 | tt     | 41.0                  | 38.23                | 30.82                | 5.52                | 38.3    |
 | ss     | 55.02                 | 47.34                | 39.34                | 8.37                | 26.2    |
+
+`make pfd CORNER=tt` and `make pfd CORNER=ff` at commit fd1c7ed gave the same figures after the change to the hundredth of a picosecond, in 35.8 and 32.3 CPU-s (cpu_s, now the CPU time of the bench's processes). ss was not rerun.
 
 DN rises 4 to 8 ps ahead of UP, as before the change (4.12 ps at ff, 5.53 at tt and 8.39 at ss). Its cause was not traced. With REF leading by 100 ps at ff, UP was 131.8 ps wide and DN 36.2 ps, so the sign is unchanged. With the inputs 20 ps apart, the output on the leading side was the wider one, by the amounts below (UP minus DN), so there is no dead zone at that offset. The lead of DN shows as the asymmetry between the two signs. The pump transfer table of Section 4 was not rerun with the new reset path.
 

@@ -6,4 +6,4 @@ Cause: near the bottom of the window vshift is only a few tens of millivolts abo
 
 Fix: the filler is an SRAM device on vctrl, whose slope peaks near 0.1 V and is nearly gone by mid window, where it seldom inverts. With 48 SLVT fins on vshift and 28 SRAM fins on vctrl the slope error was 3.1% at tt (band 4) with 17 fF on vctrl, but the tuning range per band was about 1.5 times the earlier one (band overlap 255% at tt), so Kvco/N would have passed the reach of the pump trim. The devices were scaled to 34 and 18 fins, and the follower to 128 fins on 5 kΩ, which sets vshift 0.12 to 0.17 V below vctrl at mid window. The ring bench then gave slope errors of 2.9% at tt, 5.8% at ss and 4.3% at ff over the bands around 4.0 to 5.0 GHz, with 12.6 to 12.7 fF on vctrl at mid window.
 
-Run: scratch vctrl ramps over 16 ns at tt, ss and ff, with the vctrl charge integrated over whole ring periods, then `signoff sim signoff/bobriq.toml ring` at tt, ss and ff.
+Run: vctrl ramps over 16 ns at tt, ss and ff, with the vctrl charge integrated over whole ring periods, in decks that were not committed, then `signoff sim signoff/bobriq.toml ring --corner C` at tt, ss and ff for the figures of the fix. No committed bench reproduces the earlier versions. The ring bench (`make ring CORNER=C`) gives the slope error of the built ring (tuning_flatness) and its load on vctrl.

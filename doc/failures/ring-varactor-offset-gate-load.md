@@ -6,4 +6,4 @@ Cause: a MOS capacitor loads vctrl by its gate capacitance times the share of th
 
 Fix: the capacitors that shape the upper part of the curve take their channel from a source follower of vctrl instead of from vctrl itself, so they no longer load the filter (see the follower note).
 
-Run: scratch vctrl ramps over 16 ns at tt, ss and ff, with the vctrl charge integrated over whole ring periods.
+Run: vctrl ramps over 16 ns at tt, ss and ff, with the vctrl charge integrated over whole ring periods, in decks that were not committed. The offset-gate versions are not in the design, so no committed bench reproduces them.

@@ -6,4 +6,4 @@ Cause: the device inverts while the node is more than about 0.19 V (its threshol
 
 Fix: part of the capacitance is moved onto a control node that sits a fixed offset below vctrl, which moves its slope up the window (see the notes on the offset-gate and follower attempts).
 
-Run: scratch ramps of vctrl over 16 and 24 ns at tt (band 4) and ss (band 1) with the ring, its buffers, divbuf and the first divider cell.
+Run: ramps of vctrl over 16 and 24 ns at tt (band 4) and ss (band 1) with the ring, its buffers, divbuf and the first divider cell, in decks that were not committed. The single-device varactor is not in the design, so no committed bench reproduces it. The ring bench (`make ring CORNER=C`) gives the slope error of the built ring (tuning_flatness).
