@@ -63,7 +63,7 @@ The plots are in doc/plots. The tuning curves of all 16 bands, the lock transien
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length, about 15 minutes at tt on a shared 8-core machine when run alone with two simulations at a time. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while iq_spacing stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. In the release run at commit 217f1eb the ring bench took 750 CPU-s and the loop bench 1,455 CPU-s at tt (datasheet section 9), and the wall time of the main job itself has not been recorded. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while iq_spacing stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
@@ -90,11 +90,11 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make loop CORNER=tt N=20 FULL=1` | The whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner |
 | `make step CORNER=tt N=18 STEP=phase` | One step of the agree bench (`STEP=ratio` for the ratio step from N to N + 1), with its plot of model and fitted loop on one axis |
 | `make wireload CORNER=tt` | Every corner bench again with the wire loads doubled, and a table of each row's figure and margin at both loads (`BASE=` names the values.csv of a whole run for the nominal figures) |
-| `make pfd CORNER=tt` | The PFD reset testbench, with REF and DIV aligned, each through its own refbuf, and the pump at trim 8, the filter and the logic inputs as load, about 35 CPU-s. It prints the time for which UP and DN are both high (both_high_ps), the width of the reset pulse (rst_ps) and the lead of UP over DN (up_lead_ps). |
-| `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, about 3,000 CPU-s |
+| `make pfd CORNER=tt` | The PFD reset testbench, with REF and DIV aligned, each through its own refbuf, and the pump at trim 8, the filter and the logic inputs as load, 35.8 CPU-s at tt and 32.3 at ff at commit fd1c7ed. It prints the time for which UP and DN are both high (both_high_ps), the width of the reset pulse (rst_ps) and the lead of UP over DN (up_lead_ps). |
+| `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, 2,516 CPU-s at tt and 2,969 at ff in the runs of datasheet section 5 |
 | `make coldstart CORNER=tt N=20` | The model's cold start from reset release at one ratio, with its plot of band, trim, vctrl and lock in doc/plots. The characterisation is the corner's model.char of the whole run in build/signoff/bobriq, or else tests/cases/model_CORNER.char. |
 | `make datasheet RUN="..."` | The README and datasheet tables and the plots of tuning, lock, step correction, phase noise and cold start redrawn from the whole run in build/signoff/bobriq, whose description RUN gives. FULL_TT, FULL_SS and FULL_FF name the folders of the whole-transistor loop runs, and FULL_TT_RUN and so on their descriptions. |
-| `make crossings JOBS=3` | The ring, model and divider benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, about 5,200 CPU-s, with a table of every row in build/crossings/table.md |
+| `make crossings JOBS=3` | The ring, model and divider benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, 5,202 CPU-s in the run at commit e93a01f (datasheet section 12), with a table of every row in build/crossings/table.md |
 
 ## Sign-off
 

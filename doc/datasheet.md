@@ -103,7 +103,7 @@ The table below gives figures of the ring bench from the release run of 2026-12-
 
 The ring bench measures each point over three periods after two, with a maximum step of 1/58 of the band's mid-window period and at most 3 ps (2.5 ps at ff). Its decks leave out the top's wire loads on the ring nodes and use xmu=0.4, so they read the ring a little fast against the ring inside the loop (the failure note "Transistor loop settles slower than its behavioural fit" gives 1.9% at tt). The loop bench therefore fits its own ring from decks with the top's loads and the loop's options.
 
-The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt.
+The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt, in a check made before commit 8fa4c4c whose deck was not committed.
 
 The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, at commit e50140e for tt and ff and at commit 5483479 for ss, whose step of 4 ps is the same). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
@@ -160,7 +160,7 @@ The agree bench checks the model against transistors on two steps from lock. It 
 
 Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
 
-The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
+The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far, in the agree runs at commit 2ec22c4, are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
 
 The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
 
@@ -231,7 +231,7 @@ The table below gives figures of the loop bench from the release run of 2026-12-
 | Step correction, run 2 against run 1 (%) | 16.98 | 16.05 | 10.71 |
 <!-- end -->
 
-The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt --out build/loop_tt`, and the same at ff), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
+The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff, each with an output folder of its own), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
 
 The transistor loop first settled about twice as slowly as its behavioural fit. The cause was a start-frequency error at the preset vctrl (the failure note "Transistor loop settles slower than its behavioural fit"), which the fit now carries.
 
@@ -355,7 +355,7 @@ The table below gives figures of the model bench's jitter estimate from the rele
 | Ring power (mW) | 0.5973 | 0.4159 | 0.9096 |
 <!-- end -->
 
-The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In runs of the model bench outside the whole sign-off run, whose commit is not recorded, the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
+The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
