@@ -64,7 +64,7 @@ The logic runs on clk_ref at 250 MHz. It searches the band by counting clk_tap (
 | 4 | Ratio N, preset released, pump on, acquisition | up to 100 |
 | 5 | Lock: clk_div halved and sampled on the falling clk_ref edge alternates for 64 cycles | 64 |
 
-The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies in the middle half of the band's measured span, where the tuning curve is flat, and then recomputes the trim from the stored difference. Otherwise the sequence recalibrates.
+The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies between the band's two counts at 0.25 and 0.75 of vdd, and then recomputes the trim from the stored difference. That span is wider than the middle half of the window, where the tuning curve is held flat (design review DR26). Otherwise the sequence recalibrates.
 
 The registers are listed in the table below. A value of RATIO outside 16 to 20 is refused, and the old ratio is kept.
 
@@ -156,7 +156,7 @@ The plot below follows the model's band, trim, vctrl and lock flag from reset re
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
-The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie in the middle half of its window, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
+The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie between the band's frequencies at 0.25 and 0.75 of vdd, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
 
 Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
 
