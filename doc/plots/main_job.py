@@ -141,7 +141,6 @@ def bench_cpu(folder):
 
 
 def judge(bench, status, output):
-    """Returns the missed rows as lines, and the reasons why the run failed."""
     lines = output.read_text(errors="replace").splitlines() if output.is_file() else []
     rows, faults, missed = [], [], []
     for line in lines:
