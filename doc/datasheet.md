@@ -602,7 +602,7 @@ Every row that is not met or not built yet stands in signoff/pending with its re
 |---|---|---|---|
 | iq_spacing | 4.08 deg at ss | at most 3.0 | Offsets of outbuf's first-stage NMOS and driver PMOS. Twelve outbuf versions are recorded, and the best run through the ring bench gave 3.17 deg at ss (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"). |
 | lock | 12.7 ps at ss | at most 2.0 | Run 1 lands on band 1, starts about 320 MHz slow and is still settling after its 130 reference cycles. |
-| bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at the bottom of the window, where the ring's slope is low. |
+| bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at 0.155 V, 5 mV inside the window bottom, with trim 0, 58.5 uA and a local slope of 3.03 GHz/V (`signoff sim signoff/bobriq.toml model --corner ff` at commit fd1c7ed). |
 | agree_phase_settle | 75.9% at ss | at most 20 | The fitted loop is still drifting toward its own static phase error when the step comes (failure notes "Agree phase settling at ss" and "Agree phase settling at ff"). |
 
 The project's own open items are the CPU time of the whole sign-off run, which the flow bench takes over 12,000 CPU-s and whose flow alone exceeds 25 CPU-minutes (section 9 and the failure note "CPU time of the logic's OpenROAD flow"), the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11) and the misses at the corner crossings (section 12). Three of the four planted faults run in the release run alone (section 14).
