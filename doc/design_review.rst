@@ -288,9 +288,9 @@ table gives each finding and what covers it now.
        the corners. The kit path comes from PDK_ROOT, the .ic is in the decks
        that need it, and benches/common.sh holds the shared checks.
      - The PFD reset testbench, run as make pfd CORNER=C (UP and DN both
-       high for 38.23 ps at tt and 32.61 ps at ff at commit fd1c7ed, ss not
-       rerun), and the model bench's pfd_deadzone_ps and pfd_reset_ps at
-       every corner.
+       high for 38.23 ps at tt and 32.61 ps at ff at commit fd1c7ed, and
+       47.33 ps at ss at commit fb28b7e), and the model bench's
+       pfd_deadzone_ps and pfd_reset_ps at every corner.
 
 4. Review of the built specification
 ====================================

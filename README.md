@@ -90,7 +90,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make loop CORNER=tt N=20 FULL=1` | The whole transistor loop settling from 200 ps of phase error over 500 ns, about an hour of CPU at one corner |
 | `make step CORNER=tt N=18 STEP=phase` | One step of the agree bench (`STEP=ratio` for the ratio step from N to N + 1), with its plot of model and fitted loop on one axis |
 | `make wireload CORNER=tt` | Every corner bench again with the wire loads doubled, and a table of each row's figure and margin at both loads (`BASE=` names the values.csv of a whole run for the nominal figures) |
-| `make pfd CORNER=tt` | The PFD reset testbench, with REF and DIV aligned, each through its own refbuf, and the pump at trim 8, the filter and the logic inputs as load, 35.8 CPU-s at tt and 32.3 at ff at commit fd1c7ed. It prints the time for which UP and DN are both high (both_high_ps), the width of the reset pulse (rst_ps) and the lead of UP over DN (up_lead_ps). |
+| `make pfd CORNER=tt` | The PFD reset testbench, with REF and DIV aligned, each through its own refbuf, and the pump at trim 8, the filter and the logic inputs as load, 24.6 to 35.8 CPU-s a corner at commits fd1c7ed and fb28b7e. It prints the time for which UP and DN are both high (both_high_ps), the width of the reset pulse (rst_ps) and the lead of UP over DN (up_lead_ps). |
 | `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, 2,516 CPU-s at tt and 2,969 at ff in the runs of datasheet section 5 |
 | `make coldstart CORNER=tt N=20` | The model's cold start from reset release at one ratio, with its plot of band, trim, vctrl and lock in doc/plots. The characterisation is the corner's model.char of the whole run in build/signoff/bobriq, or else tests/cases/model_CORNER.char. |
 | `make datasheet RUN="..."` | The README and datasheet tables and the plots of tuning, lock, step correction, phase noise and cold start redrawn from the whole run in build/signoff/bobriq, whose description RUN gives. FULL_TT, FULL_SS and FULL_FF name the folders of the whole-transistor loop runs, and FULL_TT_RUN and so on their descriptions. |

@@ -60,7 +60,7 @@ The PFD reset testbench (pfd_reset) drives REF and DIV from equal 20 ps edge sou
 | tt     | 41.0                  | 38.23                | 30.82                | 5.52                | 38.3    |
 | ss     | 55.02                 | 47.34                | 39.34                | 8.37                | 26.2    |
 
-`make pfd CORNER=tt` and `make pfd CORNER=ff` at commit fd1c7ed gave the same figures after the change to the hundredth of a picosecond, in 35.8 and 32.3 CPU-s (cpu_s, now the CPU time of the bench's processes). ss was not rerun.
+`make pfd CORNER=tt` and `make pfd CORNER=ff` at commit fd1c7ed gave the same figures after the change to the hundredth of a picosecond, in 35.8 and 32.3 CPU-s (cpu_s, now the CPU time of the bench's processes). `make pfd CORNER=ss` at commit fb28b7e gave 47.33, 39.34 and 8.38 ps, within 0.01 ps of the table, in 24.6 CPU-s.
 
 DN rises 4 to 8 ps ahead of UP, as before the change (4.12 ps at ff, 5.53 at tt and 8.39 at ss). Its cause was not traced. With REF leading by 100 ps at ff, UP was 131.8 ps wide and DN 36.2 ps, so the sign is unchanged. With the inputs 20 ps apart, the output on the leading side was the wider one, by the amounts below (UP minus DN), so there is no dead zone at that offset. The lead of DN shows as the asymmetry between the two signs. The pump transfer table of Section 4 was not rerun with the new reset path.
 
