@@ -390,7 +390,7 @@ today and has no run of the fix behind it.
        logic bench is to gain cases between the middle-half edge and the
        count point that must recalibrate.
      - None yet. logic_bench holds the present rule. bobriq-model sweep on
-       tests/cases/model_tt.char at commit 1817253 shows the case (5.52 MHz,
+       tests/cases/model_tt.char at commit 5ae6c36 shows the case (5.52 MHz,
        band 5, N = 19, trim 2, vctrl 0.528 V).
    * - DR27
      - Some inputs of the model are typed or taken from another circuit.

@@ -6,4 +6,4 @@ The cause is the ring's tuning curve, as DR17 of the design review predicted. Ba
 
 The fix is not in the model. Either the ring is made flat over the middle half of the window, as the plan requires (the ring bench's flatness row), or the kept-band rule is narrowed to the part of the span where the slope holds. The row stays open until one of the two is done.
 
-The ring has since been flattened, and tests/cases/model_tt.char was made again from it, so the sweep above no longer reproduces 2.86 MHz. `build/model/bobriq-model sweep tests/cases/model_tt.char` at commit 1817253 gave bw_min_mhz = 5.52 (band 5, N = 19, trim 2, vctrl 0.528 V), reached by writing RATIO 19 while locked at N = 17, where the logic keeps the band. That is the kept-band case that sets the tt bandwidth_low figure.
+The ring has since been flattened, and tests/cases/model_tt.char was made again from it, so the sweep above no longer reproduces 2.86 MHz. `build/model/bobriq-model sweep tests/cases/model_tt.char` at commit 5ae6c36 gave bw_min_mhz = 5.52 (band 5, N = 19, trim 2, vctrl 0.528 V), reached by writing RATIO 19 while locked at N = 17, where the logic keeps the band. That is the kept-band case that sets the tt bandwidth_low figure.

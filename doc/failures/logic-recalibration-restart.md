@@ -6,4 +6,4 @@ Cause: the model counts a restart as a fall of lock followed by a preset, as see
 
 Fix: the case now expects the one restart that the outputs show and checks the logic's count by its effect. Three losses of lock follow the write, and each must relock. Had the write been counted, the third loss would have ended in calibration failed.
 
-Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case ratio_write_in_lock_outside_span now passes (commit 1817253). No committed build holds the first version of the check, so no committed target reproduces the failure.
+Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case ratio_write_in_lock_outside_span now passes (commit 5ae6c36). No committed build holds the first version of the check, so no committed target reproduces the failure.

@@ -6,4 +6,4 @@ Cause: the check, not the logic. The halved feedback clock is sampled on the fal
 
 Fix: the bench now calls a slip a phase error beyond half a reference period, and lock must be low within eight cycles of every slip. The stuck-ring case passes with this rule, with 262 slip cycles and none with lock high after them.
 
-Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case ring_stuck_half_percent_fast now passes with 262 slip cycles and none with lock high after them (commit 1817253). No committed build holds the first version of the check, so no committed target reproduces the failure.
+Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case ring_stuck_half_percent_fast now passes with 262 slip cycles and none with lock high after them (commit 5ae6c36). No committed build holds the first version of the check, so no committed target reproduces the failure.

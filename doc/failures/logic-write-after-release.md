@@ -6,4 +6,4 @@ Cause: the logic passed rst_n through a further two-flop synchroniser on clk_ref
 
 Fix: rst_n is defined to leave reset on a clk_ref edge, so the reference domain now uses it as it is and takes writes from the first edge. The clk_tap and clk_div domains keep their own synchronised release. The held-codes case writes on the first edges after release and passes.
 
-Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case band_and_trim_held now passes (commit 1817253), and `make check`. No committed build holds the logic with the extra synchroniser, so no committed target reproduces the failure.
+Run: `build/model/bobriq-model logic tests/cases/loop_round.char` after `make model`, whose case band_and_trim_held now passes (commit 5ae6c36), and `make check`. No committed build holds the logic with the extra synchroniser, so no committed target reproduces the failure.
