@@ -40,7 +40,7 @@ The ports of the top subcircuit are listed in the table below. Codes are static 
 
 ## 3. Loop filter and dynamics
 
-The filter is sized on the whole network, with the third pole, the load of C3 on C1 and the 2 ns sampling delay included, for an open-loop unity-gain frequency of 7.75 MHz at Icp·Kvco/N = 150 µA × 90 MHz/V. Its values are given in the table below, each spread by ±20% over the corners.
+The filter is sized on the whole network, with the third pole, the load of C3 on C1 and the 2 ns sampling delay included, for a target open-loop unity-gain frequency of 7.75 MHz, the geometric centre of 5 to 12 MHz, at Icp·Kvco/N = 150 µA × 90 MHz/V. The ctest case margin_plan_loop (`make check`), the plan's filter at that gain with the 2 ns delay, gives 59.7 deg at 7.64 MHz from the model's equations. Its values are given in the table below, each spread by ±20% over the corners.
 
 | Element | Value |
 |---|---|
@@ -199,7 +199,7 @@ The same bench was first run at each corner outside the whole sign-off run (`sig
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
-The fitted loop is not quite in lock when its step comes. Its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
+The fitted loop is not quite in lock when its step comes. In the agree runs at commit 2ec22c4 (tt and ff) and e847617 (ss), its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
 
 The step plots below come from the separate runs at commit 2ec22c4, whose phase step at tt is the same to the digit (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
 
