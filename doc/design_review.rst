@@ -432,9 +432,9 @@ today and has no run of the fix behind it.
        run of the fix exists yet.
    * - DR29
      - CI runs one of the four planted faults, since the divider, pump and
-       flow faults run in the release run alone. The clean-clone CI run of
-       the landed design took 51 minutes on 8 cores and 15,360 CPU-s summed
-       over the benches, with the loop bench over 25 CPU-minutes at all
+       flow faults run in the release run alone. The review's clean-clone
+       CI run of the landed design, whose commit the review does not name,
+       took 51 minutes on 8 cores and 15,360 CPU-s summed over the benches, with the loop bench over 25 CPU-minutes at all
        three corners (1,505 to 1,556 CPU-s) and the flow bench at 2,442
        CPU-s. The logic maps to 5,553 cells, with a 44-bit restoring divider
        and 22-bit products, and its power estimate is 2.2 mW against a
