@@ -297,8 +297,7 @@ table gives each finding and what covers it now.
 
 The built design was read once more with every netlist, the loop and agree
 benches, the model's equations and tests, the logic, the pending list and the
-records, beside the figures of a clean-clone CI run. Each finding was checked
-against the code and the run before it was entered. DR29 and DR33 are being
+records, beside the figures of a clean-clone CI run. DR29 and DR33 are being
 worked on now. The fixes of the other findings are planned and not yet in the
 design, so where the table names a row as cover, that row shows the failure
 today and has no run of the fix behind it.
