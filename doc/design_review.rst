@@ -72,8 +72,9 @@ the pending list (signoff/pending).
      - The logic bench cases with RATIO written while locked inside and
        outside the band's measured span, and the agree bench, whose preset
        band must hold 4.5 and 4.75 GHz between its frequencies at 0.25 and
-       0.75 of vdd or the bench stops. agree_ratio_peak and agree_ratio_settle are met at tt, ss
-       and ff in the whole sign-off run recorded in the datasheet (section 8).
+       0.75 of vdd or the bench stops. agree_ratio_peak and
+       agree_ratio_settle are met at tt, ss and ff in the whole sign-off run
+       recorded in the datasheet (section 8).
    * - DR6
      - A loop 1.1 percent fast slipped every 90 cycles with lock held, and a
        loop that could never lock restarted forever.
@@ -312,145 +313,143 @@ today and has no run of the fix behind it.
      - Fix
      - Covered by
    * - DR22
-     - The beta-multiplier sits near weak inversion, so the pump's unit
-       current times its resistor goes with absolute temperature (50.0, 64.1
-       and 87.5 mV at -40, 25 and 125 C at tt, within 2 percent at ss and
-       ff, in an operating point of the bias cell loaded by one pump unit).
-       Icp R2 then runs from 0.78 to 1.34 of typical, which the trim cannot
-       see. bandwidth_low is 4.88 MHz at ff, 3.86 MHz at ss and -40 C and
-       3.22 MHz at ff with resistors 20 percent high. The trim also steps by
-       17 to 25 percent at codes 0 to 2 and aims 5 percent low.
+     - The beta-multiplier sits near weak inversion, so the pump's unit current
+       times its resistor goes with absolute temperature (50.0, 64.1 and 87.5
+       mV at -40, 25 and 125 C at tt, within 2 percent at ss and ff, in an
+       operating point of the bias cell loaded by one pump unit). Icp R2 then
+       runs from 0.78 to 1.34 of typical, which the trim cannot see.
+       bandwidth_low is 4.88 MHz at ff, 3.86 MHz at ss and -40 C and 3.22 MHz
+       at ff with resistors 20 percent high. The trim also steps by 17 to 25
+       percent at codes 0 to 2 and aims 5 percent low.
      - Serious
-     - Not built. A CTAT leg beside the beta-multiplier (a gate-source
-       voltage over a resistor of the same kind) is to hold the unit current
-       times R within 6 percent over -40 to 125 C at every corner, with four
-       trim bits over a larger base, steps of at most 8 percent over the
-       codes in use, and the aim at target.
+     - Not built. A CTAT leg beside the beta-multiplier (a gate-source voltage
+       over a resistor of the same kind) is to hold the unit current times R
+       within 6 percent over -40 to 125 C at every corner, with four trim bits
+       over a larger base, steps of at most 8 percent over the codes in use,
+       and the aim at target.
      - None yet. The row on the unit current times R is not built, and no
        committed bench runs the bias cell's operating point alone.
-       bandwidth_low, bandwidth_high and phase_margin on the model bench and
-       at the crossings (make crossings) show the misses.
+       bandwidth_low, bandwidth_high and phase_margin on the model bench and at
+       the crossings (make crossings) show the misses.
    * - DR23
-     - The first-stage NMOS of outbuf (8 fins, 5.3 mV) gives about 0.9
-       degrees rms a quadrant, and the drivers and ring leave a floor of
-       about 0.7 degrees rms (a fit over eleven versions), so the worst of
-       30 seeds stays near 2.3 degrees whatever the first stage, and every
-       version kept the ring's load. iq_spacing is 3.75, 4.08 and 3.39
-       degrees at tt, ss and ff and 4.27 degrees at ss and -40 C.
+     - The first-stage NMOS of outbuf (8 fins, 5.3 mV) gives about 0.9 degrees
+       rms a quadrant, and the drivers and ring leave a floor of about 0.7
+       degrees rms (a fit over eleven versions), so the worst of 30 seeds stays
+       near 2.3 degrees whatever the first stage, and every version kept the
+       ring's load. iq_spacing is 3.75, 4.08 and 3.39 degrees at tt, ss and ff
+       and 4.27 degrees at ss and -40 C.
      - Serious
-     - Not built. The ring, its bank, varactors, follower and header and
-       outbuf are to be scaled together by about four in fins and
-       capacitors, which halves the effect of every offset and keeps the
-       frequency, Kvco and band map, with C3 cut to hold the total load on
-       vctrl. This spends about 3.3 mW in all, within the 20 mW limit, and
-       takes the ring's jitter term from about 2.1 to 1.0 ps.
+     - Not built. The ring, its bank, varactors, follower and header and outbuf
+       are to be scaled together by about four in fins and capacitors, which
+       halves the effect of every offset and keeps the frequency, Kvco and band
+       map, with C3 cut to hold the total load on vctrl. This spends about 3.3
+       mW in all, within the 20 mW limit, and takes the ring's jitter term from
+       about 2.1 to 1.0 ps.
      - iq_spacing on the ring bench at every corner and at the crossings,
        jitter and power. iq_spacing misses at every corner and stands in the
        pending list.
    * - DR24
      - At ff with resistors 20 percent high, 1024 fins of header at the bias
-       unit of 9.3 uA supply at most 1.19 mA against the ring's 1.24 mA, so
-       the ring is starved and its frequency follows pbias (about 59 MHz per
-       mV). Seeds 19 and 21 run at 4.17 and 4.42 GHz and count as not
-       started, and the jitter estimate reaches 6.15 ps.
+       unit of 9.3 uA supply at most 1.19 mA against the ring's 1.24 mA, so the
+       ring is starved and its frequency follows pbias (about 59 MHz per mV).
+       Seeds 19 and 21 run at 4.17 and 4.42 GHz and count as not started, and
+       the jitter estimate reaches 6.15 ps.
      - Serious
-     - Not built. The header is to be sized for twice the worst demand at
-       -3 sigma of the mirror, the mirror pair given 32 fins at 120 nm,
-       pbias decoupled by 1 pF, and the ring bench's start counted over a
-       window sized for 4.0 GHz.
+     - Not built. The header is to be sized for twice the worst demand at -3
+       sigma of the mirror, the mirror pair given 32 fins at 120 nm, pbias
+       decoupled by 1 pF, and the ring bench's start counted over a window
+       sized for 4.0 GHz.
      - ring_start_mismatch and jitter at the ff_rc_high crossing of make
-       crossings, which miss and stand in the pending list. No run of the
-       fix exists yet.
+       crossings, which miss and stand in the pending list. No run of the fix
+       exists yet.
    * - DR25
      - Run 1 at ss presets vctrl to mid window, but band 1 locks at 0.464 V,
-       132 mV away. The proportional path corrects the frequency within a
-       few cycles while C2 stays at the preset, and the phase error left
-       (about 1.1 ns) decays with a time constant of about 148 ns, which
-       leaves about 10 ps peak to peak at cycle 130 (12.7 ps measured). The
-       same estimate gives 0.8 ps at tt, where 0.887 ps was measured.
+       132 mV away. The proportional path corrects the frequency within a few
+       cycles while C2 stays at the preset, and the phase error left (about 1.1
+       ns) decays with a time constant of about 148 ns, which leaves about 10
+       ps peak to peak at cycle 130 (12.7 ps measured). The same estimate gives
+       0.8 ps at tt, where 0.887 ps was measured.
      - Serious
      - Not built. C2 is to be preset to the lock voltage that the two counts
-       predict (0.469 V against 0.464 V here) through a ladder fine enough
-       for 15 mV, and run 1 is to start from the preset that the logic
-       chooses and run, limited by a count of cycles, until its last ten
-       cycles hold.
-     - lock on the loop bench at every corner, which misses at ss and stands
-       in the pending list. No run of the fix exists yet.
+       predict (0.469 V against 0.464 V here) through a ladder fine enough for
+       15 mV, and run 1 is to start from the preset that the logic chooses and
+       run, limited by a count of cycles, until its last ten cycles hold.
+     - lock on the loop bench at every corner, which misses at ss and stands in
+       the pending list. No run of the fix exists yet.
    * - DR26
      - A RATIO write keeps the band whenever the new target lies between the
        band's counts at 0.25 and 0.75 of vdd, not only in the middle half of
        the window where the tuning curve is flat, and the logic bench and the
        agree bench hold the same rule. At tt, lock at N = 17 and a write of
-       RATIO 19 keep band 5, which locks at 0.528 V with trim 2 and sets the
-       tt bandwidth_low figure (5.53 MHz).
+       RATIO 19 keep band 5, which locks at 0.528 V with trim 2 and sets the tt
+       bandwidth_low figure (5.53 MHz).
      - Serious
      - Not built. The logic is to keep the band only inside the middle half,
        with the bound written once for the logic and both benches, and the
-       logic bench is to gain cases between the middle-half edge and the
-       count point that must recalibrate.
+       logic bench is to gain cases between the middle-half edge and the count
+       point that must recalibrate.
      - None yet. logic_bench holds the present rule. bobriq-model sweep on
        tests/cases/model_tt.char at commit 5ae6c36 shows the case (5.52 MHz,
        band 5, N = 19, trim 2, vctrl 0.528 V).
    * - DR27
-     - Some inputs of the model are typed or taken from another circuit.
-       The preset time constant is a typed 4 ns, searched bands other than
-       the found one and its neighbour run as stand-ins from a fitted law,
-       the PFD and pump transfer is taken at trim 8 into an ideal vdd/2
-       source with only its offset used, and the ring points come from a
-       deck without the top's wire loads and at another time step, so the
-       model's lock vctrl differs from the loop's by 20 to 30 mV. The model's
-       static phase is -4.1, -2.8 and -7.1 ps against 22.3, 19.3 and 21.1 ps
-       on transistors, and at ff the 4.88 MHz loop locks 5 mV inside the
-       window bottom, within that shift.
+     - Some inputs of the model are typed or taken from another circuit. The
+       preset time constant is a typed 4 ns, searched bands other than the
+       found one and its neighbour run as stand-ins from a fitted law, the PFD
+       and pump transfer is taken at trim 8 into an ideal vdd/2 source with
+       only its offset used, and the ring points come from a deck without the
+       top's wire loads and at another time step, so the model's lock vctrl
+       differs from the loop's by 20 to 30 mV. The model's static phase is
+       -4.1, -2.8 and -7.1 ps against 22.3, 19.3 and 21.1 ps on transistors,
+       and at ff the 4.88 MHz loop locks 5 mV inside the window bottom, within
+       that shift.
      - Serious
-     - Not built. Every input is to come from the corner's benches at the
-       trim and vctrl in use with the filter attached, the ring points from
-       the loop's own ring deck, the preset transient measured, and every
-       searched band characterised.
-     - None yet. The agree rows compare the model with the fitted loop, and
-       no row holds the model's static phase against run 2's.
+     - Not built. Every input is to come from the corner's benches at the trim
+       and vctrl in use with the filter attached, the ring points from the
+       loop's own ring deck, the preset transient measured, and every searched
+       band characterised.
+     - None yet. The agree rows compare the model with the fitted loop, and no
+       row holds the model's static phase against run 2's.
    * - DR28
      - The settling-time agreement is ill-conditioned. Its final value is the
-       mean of the last five cycles of a record that still creeps, its band
-       is 10 percent of the peak, it is counted in whole 4 ns cycles (14
-       percent of the model's 28 ns at ss), and the fitted loop gets 11
-       cycles before the step against a slow mode of 41 cycles at ss, while
-       the two sides lock 24 to 32 mV apart. agree_phase_settle is 75.9
-       percent at ss and 47.1 percent at ff, and the model alone gives 52 to
-       144 ns for records of 35 to 60 cycles.
+       mean of the last five cycles of a record that still creeps, its band is
+       10 percent of the peak, it is counted in whole 4 ns cycles (14 percent
+       of the model's 28 ns at ss), and the fitted loop gets 11 cycles before
+       the step against a slow mode of 41 cycles at ss, while the two sides
+       lock 24 to 32 mV apart. agree_phase_settle is 75.9 percent at ss and
+       47.1 percent at ff, and the model alone gives 52 to 144 ns for records
+       of 35 to 60 cycles.
      - Serious
      - Not built. Each side's step response is to be isolated against an
        unstepped twin from the same start (or the fitted loop started from a
        settled snapshot), settling taken against the known final value and
        interpolated within the cycle, the record held to at least 60 cycles,
-       the model started at the fitted loop's vctrl, the run-2 tie taken in
-       the agree band at N = 18, and make step FULL=1 built for the whole
+       the model started at the fitted loop's vctrl, the run-2 tie taken in the
+       agree band at N = 18, and make step FULL=1 built for the whole
        transistor loop.
      - agree_phase_settle and agree_phase_peak at every corner, where the
-       settling row misses at ss and ff and stands in the pending list. No
-       run of the fix exists yet.
+       settling row misses at ss and ff and stands in the pending list. No run
+       of the fix exists yet.
    * - DR29
-     - CI runs one of the four planted faults, since the divider, pump and
-       flow faults run in the release run alone. The review's clean-clone
-       CI run of the landed design, whose commit the review does not name,
-       took 51 minutes on 8 cores and 15,360 CPU-s summed over the benches, with the loop bench over 25 CPU-minutes at all
-       three corners (1,505 to 1,556 CPU-s) and the flow bench at 2,442
-       CPU-s. The logic maps to 5,553 cells, with a 44-bit restoring divider
-       and 22-bit products, and its power estimate is 2.2 mW against a
-       stretch limit of 1 mW.
+     - CI runs one of the four planted faults, since the divider, pump and flow
+       faults run in the release run alone. The review's clean-clone CI run of
+       the landed design, whose commit the review does not name, took 51
+       minutes on 8 cores and 15,360 CPU-s summed over the benches, with the
+       loop bench over 25 CPU-minutes at all three corners (1,505 to 1,556
+       CPU-s) and the flow bench at 2,442 CPU-s. The logic maps to 5,553 cells,
+       with a 44-bit restoring divider and 22-bit products, and its power
+       estimate is 2.2 mW against a stretch limit of 1 mW.
      - Serious
-     - Being worked on. Every fault is to run in CI on a short bench, the
-       logic is to be made smaller with narrower arithmetic done serially,
-       so that the flow costs well under 1,000 CPU-s and the logic's power
-       falls, the flow's detailed route is to use the idle cores, and the
-       fitted runs are to cost less than the whole transistor run they stand
-       in for. The flow settings tried so far and the longer steps of the
-       fitted runs are recorded in the failure notes "CPU time of the
-       logic's OpenROAD flow" and "Fitted loop stops with a maximum step
-       above 4 ps".
-     - The bench-cost table of a clean-clone CI run (datasheet section 9),
-       the flow rows and logic_power. budget-flow stands in the pending
-       list, and no CI run of the fix exists yet.
+     - Being worked on. Every fault is to run in CI on a short bench, the logic
+       is to be made smaller with narrower arithmetic done serially, so that
+       the flow costs well under 1,000 CPU-s and the logic's power falls, the
+       flow's detailed route is to use the idle cores, and the fitted runs are
+       to cost less than the whole transistor run they stand in for. The flow
+       settings tried so far and the longer steps of the fitted runs are
+       recorded in the failure notes "CPU time of the logic's OpenROAD flow"
+       and "Fitted loop stops with a maximum step above 4 ps".
+     - The bench-cost table of a clean-clone CI run (datasheet section 9), the
+       flow rows and logic_power. budget-flow stands in the pending list, and
+       no CI run of the fix exists yet.
    * - DR30
      - Some known-answer tests cannot catch a ratio or trim slip. The margin
        tests run at N = 1, so a loop without its 1/N passes, the logic bench
@@ -460,52 +459,54 @@ today and has no run of the fix behind it.
        tt), while a corner with no band-move case passes with a blank.
      - Minor
      - Not built. Known loops at N = 16 and 20, exact trims except at a
-       rounding boundary, a sweep that fails on a lock outside the window,
-       and cold_start taken as the worse of the plain and band-moved starts,
-       with a corner that has no band-move case failing.
+       rounding boundary, a sweep that fails on a lock outside the window, and
+       cold_start taken as the worse of the plain and band-moved starts, with a
+       corner that has no band-move case failing.
      - None yet. ctest and cold_start hold the present tests.
    * - DR31
-     - Run 2's spur and static phase come from ten cycles after a start that
-       is not yet in lock, and the fitted decks leave the header's load off
-       pbias. The ss spur is -49.9 dBc at 0.15 fF and -69.3 dBc at 0.3 fF, a
-       19 dB swing from a small change of wire.
+     - Run 2's spur and static phase come from ten cycles after a start that is
+       not yet in lock, and the fitted decks leave the header's load off pbias.
+       The ss spur is -49.9 dBc at 0.15 fF and -69.3 dBc at 0.3 fF, a 19 dB
+       swing from a small change of wire.
      - Minor
-     - Not built. At least 32 windowed cycles after a pre-roll, and the
-       header or its gate load on pbias in every fitted and characterisation
-       deck, which may also explain the loop_correction miss at ff with
-       doubled wire loads.
+     - Not built. At least 32 windowed cycles after a pre-roll, and the header
+       or its gate load on pbias in every fitted and characterisation deck,
+       which may also explain the loop_correction miss at ff with doubled wire
+       loads.
      - None yet. ref_spur, static_phase and loop_correction hold the present
        runs.
    * - DR32
-     - The ring's ISF from its waveform and from the charge kicks differ by
-       28 percent (rms 0.119 against 0.153 at tt), and the jitter estimate
-       takes the waveform's, the smaller.
+     - The ring's ISF from its waveform and from the charge kicks differ by 28
+       percent (rms 0.119 against 0.153 at tt), and the jitter estimate takes
+       the waveform's, the smaller.
      - Minor
-     - Not built. The estimate is to take, term by term, the larger of the
-       two until they agree within 10 percent, and the difference is to be
+     - Not built. The estimate is to take, term by term, the larger of the two
+       until they agree within 10 percent, and the difference is to be
        explained in a failure note.
-     - None yet. The jitter row takes the waveform's ISF, and the model
-       bench prints both rms figures (datasheet section 10).
+     - None yet. The jitter row takes the waveform's ISF, and the model bench
+       prints both rms figures (datasheet section 10).
    * - DR33
-     - The records did not all stand. Nine failure notes named a folder on
-       the machine, several files said that a run was done by hand, DR21's
-       cover cited a PFD bench that nothing ran, the pending reason of
-       bandwidth_low had no record behind it, datasheet section 11 labelled
-       model and estimate rows as schematic, and some figures named no run.
+     - The records did not all stand. Nine failure notes named a folder on the
+       machine, several files credited a run to a person, DR21's cover cited a
+       PFD bench that nothing ran, the pending reason of bandwidth_low had no
+       record behind it, datasheet section 11 labelled model and estimate rows
+       as schematic, and some figures named no run.
      - Minor
      - Every failure note but the four named in the next column names the
-       committed bench or make target that reproduces it, with its
-       parameters, or says that none does now, and none of them or of the
-       datasheet's sections names a machine folder or a run by hand. The PFD reset
-       bench runs as make pfd CORNER=C. The pending reason of bandwidth_low
-       gives only what the runs show and names them. The doubled-wire tables
-       give each row's source (schematic, model, estimate, or model and
-       schematic), and their generator, benches/wireload_table.py, writes
-       it. Figures without a run name one, or say that it was not recorded.
-     - No test. The records are read against this finding at each landing.
-       Not changed yet: the README's opening and plots paragraphs, which
-       call the subcircuits hand-written and name a worktree run, and the
-       failure notes "Fitted loop stops with a maximum step above 4 ps",
-       "CPU time of the logic's OpenROAD flow", "Logic larger than needed
-       after the first synthesis" and "Divider bench over its CPU budget",
-       which name scratch copies, a work tree, a branch or runs by hand.
+       committed bench or make target that reproduces it, with its parameters,
+       or says that none does now, and none of them or of the datasheet's
+       sections names a machine folder or credits a run to a person. The PFD
+       reset bench runs as make pfd CORNER=C. The pending reason of
+       bandwidth_low gives only what the runs show and names them. The
+       doubled-wire tables give each row's source (schematic, model, estimate,
+       or model and schematic), and their generator, benches/wireload_table.py,
+       writes it. Figures without a run name one, or say that it was not
+       recorded.
+     - No test. The records are read against this finding at each landing. Not
+       changed yet: the README's opening paragraph, which describes how the
+       subcircuits were written, and its plots paragraph, which names a
+       worktree run, and the failure notes "Fitted loop stops with a maximum
+       step above 4 ps", "CPU time of the logic's OpenROAD flow", "Logic larger
+       than needed after the first synthesis" and "Divider bench over its CPU
+       budget", which name scratch copies, a work tree or a branch, or credit
+       runs to a person.
