@@ -6,4 +6,4 @@ Run 2 now holds eleven cycles in lock and the measure takes the last ten before 
 
 Once the record was long enough, run 2 at ss measured a static phase error of 774 ps and one miscounted period. Its first divider period held 12 ring cycles, not 20, because the 2/3 cells started from the state that the operating point gives, since their initial state had moved out of div23.sp. The reference is aligned to the first divider edge, so the short period put the loop 836 ps out before its cycles in lock. The loop deck now sets the cells' initial state, as the divider bench's deck does.
 
-Run: the whole sign-off run, then the loop bench at ss (`make loop CORNER=ss N=20`), which runs with both fixes. No committed bench runs run 2 with the old mark or without the cells' initial state, so none reproduces the failures.
+Run: the first whole sign-off run with the two-run loop bench, then runs of the loop bench at ss whose commands were not recorded. The loop bench at ss (`make loop CORNER=ss N=20`) runs with both fixes. No committed bench runs run 2 with the old mark or without the cells' initial state, so none reproduces the failures.
