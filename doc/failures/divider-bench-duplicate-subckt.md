@@ -6,4 +6,4 @@ The bench netlist holds each listed cell with the subcircuits under it, so div23
 
 The bench now writes cells_once.sp in its run folder, in which an exact repeat of a subcircuit is dropped, and it stops if a name is defined two different ways. The ring table and the divider decks include that file. The rerun at tt completed.
 
-The rerun was `make divider CORNER=tt`. No committed bench lists div23 twice without the guard, so none reproduces the stop.
+The rerun was the same command. No committed bench lists div23 twice without the guard, so none reproduces the stop.

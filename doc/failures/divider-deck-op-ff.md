@@ -6,4 +6,4 @@ The TSPC nodes have no DC path while the clock is held, and the in-cell initial 
 
 The deck now uses `.options method=trap xmu=0.4 rshunt=1e10`, the options of the ring table decks, and the operating point then converges through dynamic gmin stepping. The 1e10 ohm shunt holds a 1 fF node for about 10 us, far longer than a clock phase. The chain started on its own from all three fixed states tried at tt (all nodes at 0 V and two mixed states), so the initial state remains an operating-point aid.
 
-Run: the divider bench at ff (`make divider CORNER=ff`), which runs the deck with these options. No committed bench runs it without them, so none reproduces the failure.
+The divider bench at ff (`make divider CORNER=ff`) runs the deck with these options. No committed bench runs it without them, so none reproduces the failure.

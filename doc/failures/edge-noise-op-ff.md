@@ -6,4 +6,4 @@ Skipping the direct iteration and gmin stepping (`noopiter gminsteps=0`) cut the
 
 The decks keep gmin stepping at ff, where it converges (23 CPU-s for all three edge decks), and skip it at tt and ss.
 
-Run: the model bench's jitter estimate (`signoff sim signoff/bobriq.toml model --corner C`), which runs the edge decks with these options. No committed bench runs them at ff with `noopiter gminsteps=0`, the failing case.
+The model bench's jitter estimate (`signoff sim signoff/bobriq.toml model --corner C`) runs the edge decks with these options. No committed bench runs them at ff with `noopiter gminsteps=0`, the failing case, so none reproduces it.

@@ -9,4 +9,4 @@ With both changes the operating point converges by source stepping.
 
 A third fault showed in the first ss sign-off run of the loop bench. The fitted DIV was high at the operating point, with its first rising edge at 3 ns, and at ss the pump pulled vctrl from 0.355 V to 0.263 V before the first reference edge. Run 1 then swung to +536 ps and the step run lost lock. At tt the same start held vctrl at 0.350 V. The fitted DIV now starts low and rises first at 1.2 ns, as the transistor divider starts low. The same u(time) factor in ring_model.sp of the first behavioural loop also gives half the current at the operating point, which is harmless there because its current is zero at the start voltage.
 
-Run: the fitted loop runs inside the loop bench (`make loop CORNER=ss N=20`, and at tt and ff) with all three fixes. No committed bench runs the model without them, so none reproduces the failures.
+The fitted loop runs inside the loop bench (`make loop CORNER=ss N=20`, and at tt and ff) with all three fixes. No committed bench runs the model without them, so none reproduces the failures.

@@ -4,4 +4,4 @@ After the initial state of the 2/3 cells moved out of div23.sp into the decks th
 
 The divider deck of the model bench now sets the same initial state as the divider bench's deck, on all four cells.
 
-Run: the model bench at tt and ff (`signoff sim signoff/bobriq.toml model --corner tt`, and `--corner ff`), which now sets the state. No committed bench runs the deck without it, so none reproduces the stop.
+The model bench at tt and ff (`signoff sim signoff/bobriq.toml model --corner tt`, and `--corner ff`) now sets the state. No committed bench runs the deck without it, so none reproduces the stop.
