@@ -35,7 +35,8 @@ def run_folder(bench):
 # ngspice process under a bench is read from /proc while it runs, and its last
 # reading is printed when it is gone. The known processes are read five times a
 # second and the whole process table once a second, so a figure can fall short
-# by at most the CPU time of its last fifth of a second.
+# by at most the CPU time of its last fifth of a second, and a run that ends
+# within a second of its start can go unseen. The benches' runs take longer.
 TICKS = os.sysconf("SC_CLK_TCK")
 POLL_S = 0.2
 SCAN_EVERY = 5
