@@ -70,4 +70,4 @@ The other ring rows were met at ss. The table below gives them beside the figure
 
 The ring runs slightly faster, so 5.0 GHz in band 1 needs 0.4185 V against 0.4235 V, and band 0 reaches 6.190 GHz at the window top against 6.170 GHz (0.3%). The nominal spacing error is 0.24 deg against 0.25 deg, the ring's supply current is 613.4 uA against 615.9 uA, and the load on vctrl is 12.3 fF against 12.7 fF. The bench does not print the current of outbuf. In a separate deck of the ring at tt in band 0 at vctrl 0.55 V, the current from vdd rose from 1240.9 to 1320.1 uA with this version, and the 2-fin tap inverter's edges took 7.6% (rising) and 6.9% (falling) of the 8.32 GHz period from 10 to 90%, against 4.8% and 4.3% with 8 fins. That is still faster than the divider bench's source, whose edges take an eighth of a period.
 
-Run: `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner ss` at commit e782117 (cpu_s 790.7, with 175.5 s of analysis in the mismatch part), and two decks of the ring at tt, one with each outbuf, which were not committed. The version itself is not committed, so no committed bench reproduces this section.
+Run: `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner ss` at commit e782117 (cpu_s 790.7, with 175.5 s of analysis in the mismatch part), and two decks of the ring at tt, one with each outbuf, which were not committed. Commit e782117 held the version in outbuf and is not in the project's history, so no committed bench reproduces this section.
