@@ -4,6 +4,6 @@ Symptom: the MOS capacitors were given a gate node of their own, coupled to the 
 
 Cause: a MOS capacitor loads vctrl by its gate capacitance times the share of the cycle in which it is inverted. A device that adds slope in the upper half of the window is inverted for about half the cycle at mid window, so every flat set of devices on vctrl draws more charge from it than the single device that it replaces. The tuning range stayed the same while the fin count went from 48 to 88 per node.
 
-Fix: the capacitors that shape the upper part of the curve take their channel from a source follower of vctrl instead of from vctrl itself, so they no longer load the filter (see the follower note).
+Fix: the capacitors that shape the upper part of the curve take their channel from a source follower of vctrl instead of from vctrl itself, so they no longer load the filter (failure note "Follower-shifted varactors out of balance").
 
 Run: vctrl ramps over 16 ns at tt, ss and ff, with the vctrl charge integrated over whole ring periods, in decks that were not committed. The offset-gate versions are not in the design, so no committed bench reproduces them.
