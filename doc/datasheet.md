@@ -40,7 +40,7 @@ The ports of the top subcircuit are listed in the table below. Codes are static 
 
 ## 3. Loop filter and dynamics
 
-The filter is sized on the whole network, with the third pole, the load of C3 on C1 and the 2 ns sampling delay included, for an open-loop unity-gain frequency of 7.75 MHz at Icp·Kvco/N = 150 µA × 90 MHz/V. Its values are given in the table below, each spread by ±20% over the corners.
+The filter is sized on the whole network, with the third pole, the load of C3 on C1 and the 2 ns sampling delay included, for a target open-loop unity-gain frequency of 7.75 MHz, the geometric centre of 5 to 12 MHz, at Icp·Kvco/N = 150 µA × 90 MHz/V. The ctest case margin_plan_loop (`make check`), the plan's filter at that gain with the 2 ns delay, gives 59.7 deg at 7.64 MHz from the model's equations. Its values are given in the table below, each spread by ±20% over the corners.
 
 | Element | Value |
 |---|---|
@@ -64,7 +64,7 @@ The logic runs on clk_ref at 250 MHz. It searches the band by counting clk_tap (
 | 4 | Ratio N, preset released, pump on, acquisition | up to 100 |
 | 5 | Lock: clk_div halved and sampled on the falling clk_ref edge alternates for 64 cycles | 64 |
 
-The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. When the band moves in step 3a, the difference is carried to the new band as d′ = round(40.96 × d × k² / s²), where k is the 40-cycle count and s the sum of the two 128-cycle counts, and the trim follows from d′. The scaling ends 18 cycles after the 40-cycle count has been read, and the pump turns on 6 cycles later with the new trim. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies in the middle half of the band's measured span, where the tuning curve is flat, and then recomputes the trim from the stored difference. Otherwise the sequence recalibrates.
+The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. When the band moves in step 3a, the difference is carried to the new band as d′ = round(40.96 × d × k² / s²), where k is the 40-cycle count and s the sum of the two 128-cycle counts, and the trim follows from d′. The scaling ends 18 cycles after the 40-cycle count has been read, and the pump turns on 6 cycles later with the new trim. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies between the band's two counts at 0.25 and 0.75 of vdd, and then recomputes the trim from the stored difference. That span is wider than the middle half of the window, where the tuning curve is held flat (design review DR26). Otherwise the sequence recalibrates.
 
 The registers are listed in the table below. A value of RATIO outside 16 to 20 is refused, and the old ratio is kept.
 
@@ -103,7 +103,7 @@ The table below gives figures of the ring bench from the release run of 2026-12-
 
 The ring bench measures each point over three periods after two, with a maximum step of 1/58 of the band's mid-window period and at most 3 ps (2.5 ps at ff). Its decks leave out the top's wire loads on the ring nodes and use xmu=0.4, so they read the ring a little fast against the ring inside the loop (the failure note "Transistor loop settles slower than its behavioural fit" gives 1.9% at tt). The loop bench therefore fits its own ring from decks with the top's loads and the loop's options.
 
-The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt.
+The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt, in a check made before commit 8fa4c4c whose deck was not committed.
 
 The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, at commit e50140e for tt and ff and at commit 5483479 for ss, whose step of 4 ps is the same). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
@@ -118,7 +118,7 @@ The table below gives the I/Q figures from the schematic, in the ring bench's mi
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
 | Analysis time of the mismatch part, summed from its logs (s) | 143 | 190 | 171 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried in scratch decks at ss. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
+The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried at ss in decks outside the ring bench, which were not committed. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only by `make ring-starts`, since they cost far more than CI can pay. The table below gives those runs, each with the 30 latched starts at the 5.0 GHz point, from the schematic.
 
@@ -132,7 +132,7 @@ The ss run predates the change of cpu_s to process CPU time, so its cost is the 
 
 ## 6. Loop model
 
-The model is an event-driven C++17 simulation of the loop around the Verilated logic (model/README.md). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
+The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
 The table below gives figures of the model bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -156,11 +156,11 @@ The plot below follows the model's band, trim, vctrl and lock flag from reset re
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
-The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie in the middle half of its window, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
+The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie between the band's frequencies at 0.25 and 0.75 of vdd, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
 
 Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
 
-The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
+The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far, in the agree runs at commit 2ec22c4, are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
 
 The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
 
@@ -195,11 +195,11 @@ The table below gives figures of the agree bench from the release run of 2026-12
 
 `make step CORNER=tt N=18 STEP=phase` runs the phase step alone, with the preset band chosen for 4.5 GHz only. At commit b915184 it took band 5 and trim 2 and gave a peak of 22.76 ps in the model against 24.16 ps in the fitted loop (5.82 %) and settling times of 36 and 44 ns (18.18 %), for 610 CPU-s.
 
-The same bench was first run at each corner in a worktree (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
+The same bench was first run at each corner outside the whole sign-off run (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
-The fitted loop is not quite in lock when its step comes. Its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
+The fitted loop is not quite in lock when its step comes. In the agree runs at commit 2ec22c4 (tt and ff) and e847617 (ss), its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
 
 The step plots below come from the separate runs at commit 2ec22c4, whose phase step at tt is the same to the digit (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
 
@@ -231,7 +231,7 @@ The table below gives figures of the loop bench from the release run of 2026-12-
 | Step correction, run 2 against run 1 (%) | 16.98 | 16.05 | 10.71 |
 <!-- end -->
 
-The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt --out build/loop_tt`, and the same at ff), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
+The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff, each with an output folder of its own), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
 
 The transistor loop first settled about twice as slowly as its behavioural fit. The cause was a start-frequency error at the preset vctrl (the failure note "Transistor loop settles slower than its behavioural fit"), which the fit now carries.
 
@@ -355,7 +355,7 @@ The table below gives figures of the model bench's jitter estimate from the rele
 | Ring power (mW) | 0.5973 | 0.4159 | 0.9096 |
 <!-- end -->
 
-The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In worktree runs of the model bench the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
+The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
@@ -363,99 +363,99 @@ The charge kicks give a larger ISF rms but a smaller dc term than the waveform, 
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do: band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The cause of neither has been analysed yet. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do, band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The band overlap falls because every bank switch node carries the same wire load whatever the bit's weight (failure note "Band overlap falls under 25% at ss with doubled wire loads"). What in the ring raises the transistor loop's correction with the wire has not been found. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
 
 <!-- wireload: tt -->
-Rows at corner tt with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
-| range_high | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
-| band_overlap | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
-| iq_spacing | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
-| divider_margin | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
-| lock_tt | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| lock | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| static_phase | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
-| ref_spur | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
-| power | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
-| power_stretch | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
-| jitter | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
-| jitter_stretch | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
-| bandwidth_low | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
-| bandwidth_high | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
-| phase_margin | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
-| cold_start | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
-| agree_phase_peak | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
-| agree_phase_settle | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
-| agree_ratio_peak | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
-| agree_ratio_settle | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
+| range_high | schematic | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
+| band_overlap | schematic | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
+| iq_spacing | schematic | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
+| divider_margin | schematic | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
+| lock_tt | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| lock | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
+| static_phase | schematic | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
+| ref_spur | schematic | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
+| power | schematic | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
+| power_stretch | schematic | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
+| jitter | estimate | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
+| bandwidth_high | model | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
+| phase_margin | model | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
+| cold_start | model | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
+| agree_ratio_peak | model and schematic | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
 <!-- end -->
 
 <!-- wireload: ss -->
-Rows at corner ss with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
-| range_high | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
-| band_overlap | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
-| iq_spacing | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
-| divider_margin | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
-| lock | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
-| static_phase | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
-| ref_spur | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
-| jitter | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
-| jitter_stretch | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
-| bandwidth_low | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
-| bandwidth_high | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
-| phase_margin | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
-| cold_start | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
-| agree_phase_peak | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
-| agree_phase_settle | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
-| agree_ratio_peak | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
-| agree_ratio_settle | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
+| range_high | schematic | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
+| band_overlap | schematic | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
+| iq_spacing | schematic | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
+| divider_margin | schematic | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
+| lock | schematic | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
+| static_phase | schematic | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
+| ref_spur | schematic | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
+| jitter | estimate | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
+| bandwidth_high | model | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
+| phase_margin | model | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
+| cold_start | model | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
 <!-- end -->
 
 <!-- wireload: ff -->
-Rows at corner ff with cwire at 0.15 fF and at 0.3 fF (schematic). Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
 
-| Row | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
-|---|---|---|---|---|---|---|---|
-| range_low | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
-| range_high | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
-| band_overlap | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
-| iq_spacing | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
-| divider_margin | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
-| lock | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
-| static_phase | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
-| ref_spur | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
-| jitter | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
-| jitter_stretch | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
-| bandwidth_low | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
-| bandwidth_high | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
-| phase_margin | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
-| cold_start | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
-| agree_phase_peak | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
-| agree_phase_settle | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
-| agree_ratio_peak | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
-| agree_ratio_settle | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
-| ring_start | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| ring_start_mismatch | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
-| loop_count | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
+| Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
+|---|---|---|---|---|---|---|---|---|
+| range_low | schematic | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
+| range_high | schematic | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
+| band_overlap | schematic | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
+| iq_spacing | schematic | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
+| divider_margin | schematic | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
+| lock | schematic | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
+| static_phase | schematic | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
+| ref_spur | schematic | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
+| jitter | estimate | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
+| jitter_stretch | estimate | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
+| bandwidth_high | model | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
+| phase_margin | model | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
+| cold_start | model | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
+| ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| tuning_flatness | schematic | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
+| loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
+| loop_correction | schematic | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
 <!-- end -->
 
 ## 12. Corner crossings
@@ -590,7 +590,7 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Release run
 
-`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), from a work tree with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
 The run took 17,739 CPU-s, of which the faults took 4,023. The machine was shared with other runs during its benches, which raises the CPU time of the same work by up to a fifth (section 9). The commits after 217f1eb change the documents, the pending list, the results script, the make targets and CI's tool checks, and move the divider fault to the release run, but no circuit, bench, logic or flow setting.
 
@@ -602,7 +602,7 @@ Every row that is not met or not built yet stands in signoff/pending with its re
 |---|---|---|---|
 | iq_spacing | 4.08 deg at ss | at most 3.0 | Offsets of outbuf's first-stage NMOS and driver PMOS. Twelve outbuf versions are recorded, and the best run through the ring bench gave 3.17 deg at ss (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"). |
 | lock | 12.7 ps at ss | at most 2.0 | Run 1 lands on band 1, starts about 320 MHz slow and is still settling after its 130 reference cycles. |
-| bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at the bottom of the window, where the ring's slope is low. |
+| bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at 0.155 V, 5 mV inside the window bottom, with trim 0, 58.5 uA and a local slope of 3.03 GHz/V (`signoff sim signoff/bobriq.toml model --corner ff` at commit fd1c7ed). |
 | agree_phase_settle | 75.9% at ss | at most 20 | The fitted loop is still drifting toward its own static phase error when the step comes (failure notes "Agree phase settling at ss" and "Agree phase settling at ff"). |
 
 The project's own open items are the CPU time of the whole sign-off run, which the flow bench takes over 12,000 CPU-s and whose flow alone exceeds 25 CPU-minutes (section 9 and the failure note "CPU time of the logic's OpenROAD flow"), the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11) and the misses at the corner crossings (section 12). Three of the four planted faults run in the release run alone (section 14).
