@@ -35,8 +35,10 @@ outdir=$(cd "$outdir" && pwd)
 # ---- timing ------------------------------------------------------------------
 # The window and step follow a typical period that grows with the band code and
 # falls with vctrl (about 17% over each half of the window), scaled by the
-# process corner. The window holds 7.5 typical cycles for 6 rising edges, and
-# the step stays under 1/50 of a cycle for a ring 15% faster than the estimate.
+# process corner. The step stays under 1/50 of a cycle for a ring 15% faster
+# than the estimate. The run stops at the last rising edge that the count
+# reads (autostop), so the window of 12 typical cycles only bounds a slow ring,
+# and the steps up to that edge do not depend on the window.
 # Every point of a band takes the step of its mid-window period, because a
 # change of step alone moves the frequency by up to 0.09%. The step is also
 # held under a corner cap, because with an on band switch longer steps stop
@@ -45,6 +47,7 @@ outdir=$(cd "$outdir" && pwd)
 # ring at the step of its own runs, and that step is never halved on a retry.
 skip=2
 count=3
+level=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 case ${SIGNOFF_PROCESS:-tt} in
     ss) speed=0.6  cap=4 ;;
     ff) speed=1.45 cap=2.5 ;;
@@ -61,7 +64,7 @@ run_point() {
     local period step_period tstop tmax bits k
     period=$(period_ps "$band" "$vctrl")
     step_period=$(period_ps "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')")
-    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 100 + 7.5 * p * s }')
+    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 100 + 12 * p * s }')
     if [ -n "$tmax_fixed" ]; then
         tmax=$tmax_fixed
     else
@@ -94,7 +97,10 @@ Vband0  band0  0  ${bits[3]}
 * and then released, so the ring runs at once and the bias has already settled.
 * rshunt gives the divider's dynamic nodes a DC path for that operating point.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10
+* A .meas line makes batch ngspice run the analysis once more after the
+* control section, so the section ends with quit.
+.options method=trap xmu=0.4 rshunt=1e10 autostop
+.meas tran edge_stop when v(clk_i)=$level rise=$((skip + count + 1))
 .tran 1p $tstop 0 $tmax
 
 .control
@@ -103,6 +109,7 @@ set wr_vecnames
 run
 wrdata ring.dat v(clk_i)
 rusage everything
+quit
 .endc
 .end
 DECK
@@ -112,9 +119,16 @@ DECK
 }
 
 # ---- measurement -------------------------------------------------------------
+# point_error LOG   the first failure in LOG, leaving out the stop measure
+# The stop measure fails on a record that ends short of edges, which the
+# edge count below reports instead.
+point_error() {
+    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
+}
+
 measure_point() {
     local dir=$1
-    "$measure" edges "$dir/ring.dat" --signal 'v(clk_i)' --level "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+    "$measure" edges "$dir/ring.dat" --signal 'v(clk_i)' --level "$level" \
         > "$dir/edges.txt" 2> "$dir/measure.err" || return 1
     awk -v skip=$skip -v count=$count '
         /^edge = / { t[++n] = $3 }
@@ -135,7 +149,7 @@ solve_point() {
     # one that hits a timestep error again with half the step.
     for attempt in 1 2 3; do
         run_point "$band" "$vctrl" "$dir" "$stretch" "$shrink" "$attempt"
-        err=$(log_error "$dir/log.$attempt")
+        err=$(point_error "$dir/log.$attempt")
         if [ -n "$err" ] || [ ! -s "$dir/ring.dat" ]; then
             [ -z "$tmax_fixed" ] || break
             shrink=$((shrink * 2))
