@@ -327,7 +327,7 @@ iq_measure() {
 # dynamic nodes a DC path for the held operating point.
 start_run() {
     local name=$1 kind=$2 band=$3 vctrl=$4 attempt=$5
-    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic tran
+    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic tran settle
     period=$(awk -v b="$band" -v s="$speed" 'BEGIN { print 156 * (1 + 0.115 * b) / s }')
     tstop=$(awk -v p="$period" -v s="$(start_settle "$kind")" 'BEGIN { printf "%.0fp", s * 1e12 + 12 * p }')
     tmax=$(awk -v p="$period" -v a="$attempt" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / a }')
@@ -344,6 +344,7 @@ start_run() {
         ic="* every node starts from 0 V"
         tran=".tran 1p $tstop 0 $tmax uic"
     fi
+    settle=$(start_settle "$kind")
     bits=("${bits[@]/SUPPLY/$supply}")
 
     mkdir -p "$dir"
@@ -364,8 +365,12 @@ Vband1  band1  0  ${bits[2]}
 Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
+* The run stops at the last edge that the start needs. With a .meas line,
+* batch ngspice would run the analysis again after the control section, so
+* the section ends with quit.
 $ic
-.options method=trap xmu=0.4 rshunt=1e10
+.options method=trap xmu=0.4 rshunt=1e10 autostop
+.meas tran edge_stop when v(clk_i)=$half rise=$start_count td=$settle
 $tran
 
 .control
@@ -374,6 +379,7 @@ set wr_vecnames
 run
 wrdata start.dat v(clk_i)
 rusage everything
+quit
 .endc
 .end
 DECK
@@ -386,7 +392,15 @@ DECK
 # while the bias settles, so edges are counted from 3 ns there and from 1 ns
 # after a release from the latch. The window is 12 typical periods, and a start
 # needs 6 rising edges in it.
+start_count=6
 start_settle() { if [ "$1" = latch ]; then echo 1e-9; else echo 3e-9; fi; }
+
+# run_error LOG   the first failure in LOG, leaving out the stop measure
+# The stop measure fails on a ring that does not start, which the edge count
+# reports instead.
+run_error() {
+    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
+}
 
 start_case() { retry_at_half_step "$SIGNOFF_DIR/start_$1/log" start_run "$@"; }
 
@@ -394,7 +408,7 @@ start_edges() {
     local dir="$SIGNOFF_DIR/start_$1" settle out log
     settle=$(start_settle "$2")
     log=$(ls "$dir"/log.* | sort | tail -n 1)
-    if log_error "$log" > /dev/null; then
+    if run_error "$log" > /dev/null; then
         echo "start run $1 failed in $dir" >&2; return 1
     fi
     if out=$("$measure" edges "$dir/start.dat" --signal 'v(clk_i)' --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" 2>&1); then
@@ -478,7 +492,7 @@ for entry in "${starts[@]}"; do
     set -- $entry
     edges=$(start_edges "$1" "$2") || fail "start run $1 did not complete"
     echo "$1 $edges" >> start_edges.txt
-    [ "$edges" -ge 6 ] || start_failures=$((start_failures + 1))
+    [ "$edges" -ge "$start_count" ] || start_failures=$((start_failures + 1))
 done
 
 # ---- I/Q figures -------------------------------------------------------------
@@ -514,7 +528,7 @@ if [ "$all_starts" = 1 ]; then
             set -- $entry
             edges=$(start_edges "${1}_s$seed" "$2") || fail "start run ${1}_s$seed did not complete"
             echo "${1}_s$seed $edges" >> start_mismatch_edges.txt
-            [ "$edges" -ge 6 ] || all_failures=$((all_failures + 1))
+            [ "$edges" -ge "$start_count" ] || all_failures=$((all_failures + 1))
         done
     done
     starts_cpu=$(analysis_seconds "$SIGNOFF_DIR"/start_*_s[0-9]*/log.*) || fail "no cpu time found in the seeded start logs"
