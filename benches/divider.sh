@@ -58,6 +58,14 @@ echo "fastest visited band $fastest, $f_req GHz at the window top"
 # ends on a timestep error is repeated with half the step. verdict[RATIO_FREQ]
 # is set to 1 when the ratio divides and 0 when it does not, and the function
 # fails only when the run does.
+#
+# A fourth output edge inside the window means that a period was short, so
+# the deck stops there (autostop) with the verdict already fixed. A record
+# that ends short of it makes the stop measure fail, which is not an error.
+run_error() {
+    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
+}
+
 declare -A verdict
 run_ratio() {
     local ratio=$1 freq=$2 key="$1_$2"
@@ -77,11 +85,12 @@ run_ratio() {
         sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|" \
             -e "s|@FREQ@|$freq|g; s|@RATIO@|$ratio|; s|@TSTOP@|$tstop|; s|@TMAX@|$tmax|" \
             -e "s|@P3@|${bits[0]}|; s|@P2@|${bits[1]}|; s|@P1@|${bits[2]}|; s|@P0@|${bits[3]}|" \
+            -e "s|@LEVEL@|$level|" \
             "$template" > "$dir/deck.sp"
         rm -f "$dir/divider.dat"
         (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
             echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
-        err=$(log_error "$dir/log.$attempt")
+        err=$(run_error "$dir/log.$attempt")
         if grep -q 'Timestep too small' "$dir/log.$attempt" && [ "$attempt" -lt 3 ]; then
             tmax=$(awk -v t="${tmax%p}" 'BEGIN { printf "%.3fp", t / 2 }')
             continue
@@ -117,13 +126,30 @@ run_ratio() {
 }
 
 # ---- fmax search -------------------------------------------------------------
-# Bisection on a log scale in [lo, hi] times f_req, with the ratio that failed
-# last as the only one run at each probe. The other ratios are then run at the
-# best frequency found. If one of them fails there, it leads a new bisection
-# below, and at most three such rounds run. lo is a bound until a probe at it
-# has passed at every ratio.
+# The probes lie on the points of a bisection on a log scale, 64 steps over
+# [1, 4] times f_req and 32 over [0.5, 1], with each point rounded as that
+# bisection rounds it. Under a margin that falls with frequency, the highest
+# point at which ratio 19 divides is the bisection's result, and the search
+# below finds it from a starting point. It walks up or down by doubling steps
+# from there and bisects the last bracket. Ratio 19, which failed below ratio
+# 17 at tt, is the only one run at each probe, and the other four ratios are
+# then run at the point found. If one of them fails there, it leads a new
+# bisection below, for at most three rounds in all. 4.0 itself is never run,
+# and the result is then a bound.
+#
+# The starting points are the results of the three corners when the search was
+# written (2.089, 1.477 and 3.364 times f_req), so that an unchanged divider
+# needs two probes. A ratio that fails at 0.5 times f_req, the lowest point the
+# search can reach, fails at every probe, so the margin is 0 at once.
+case ${SIGNOFF_PROCESS:-tt} in
+    ss) start_point=18 ;;
+    ff) start_point=56 ;;
+    *)  start_point=34 ;;
+esac
+top_point=64
+floor_point=-32
 order=(19 17 18 20 16)
-lo=1; hi=$ratio_top; fmax=0; bound=0
+fmax=0; bound=0
 : > runs.txt
 
 to_front() {
@@ -132,15 +158,61 @@ to_front() {
     order=("$first" "${rest[@]}")
 }
 
-for round in 1 2 3; do
-    for count in 1 2 3 4 5 6 7 8; do
-        above "$(calc "$hi / $lo")" "$resolution" || break
-        middle=$(calc "sqrt($lo * $hi)")
-        freq=$(calc "$f_req * $middle")
-        run_ratio "${order[0]}" "$freq" || fail "run at $freq GHz, ratio ${order[0]}, did not finish"
-        if [ "${verdict[${order[0]}_$freq]}" = 1 ]; then lo=$middle; else hi=$middle; fi
+# point_value K   the multiple of f_req at point K, as the bisection reaches it
+point_value() {
+    local k=$1 lo hi low high middle value
+    if [ "$k" -ge 0 ]; then lo=1; hi=$ratio_top; low=0; high=$top_point; else lo=0.5; hi=1; low=$floor_point; high=0; fi
+    [ "$k" != "$low" ] || { echo "$lo"; return; }
+    [ "$k" != "$high" ] || { echo "$hi"; return; }
+    while :; do
+        middle=$(( (low + high) / 2 ))
+        value=$(calc "sqrt($lo * $hi)")
+        [ "$middle" != "$k" ] || { echo "$value"; return; }
+        if [ "$k" -gt "$middle" ]; then lo=$value; low=$middle; else hi=$value; high=$middle; fi
     done
+}
 
+# divides_at RATIO K   runs the ratio at point K, true when it divides
+divides_at() {
+    local freq
+    freq=$(calc "$f_req * $(point_value "$2")")
+    run_ratio "$1" "$freq" || fail "run at $freq GHz, ratio $1, did not finish"
+    [ "${verdict[$1_$freq]}" = 1 ]
+}
+
+# ---- first round ---------------------------------------------------------------
+passed=""; failed_at=$top_point; step=1
+if divides_at "${order[0]}" "$start_point"; then
+    passed=$start_point
+    while [ $((passed + step)) -lt "$top_point" ]; do
+        if divides_at "${order[0]}" $((passed + step)); then passed=$((passed + step)); step=$((step * 2))
+        else failed_at=$((passed + step)); break; fi
+    done
+elif divides_at "${order[0]}" "$floor_point"; then
+    failed_at=$start_point
+    while :; do
+        if [ $((failed_at - step)) -le "$floor_point" ]; then passed=$floor_point; break; fi
+        if divides_at "${order[0]}" $((failed_at - step)); then passed=$((failed_at - step)); break; fi
+        failed_at=$((failed_at - step)); step=$((step * 2))
+    done
+fi
+
+rounds_left=0
+if [ -n "$passed" ]; then
+    while [ $((failed_at - passed)) -gt 1 ]; do
+        middle=$(( (passed + failed_at) / 2 ))
+        if divides_at "${order[0]}" "$middle"; then passed=$middle; else failed_at=$middle; fi
+    done
+    lo=$(point_value "$passed")
+    if [ "$failed_at" = "$top_point" ]; then hi=$ratio_top; else hi=$(point_value "$failed_at"); fi
+    if [ "$passed" -ge 0 ]; then rounds_left=2; else rounds_left=1; fi
+fi
+
+# ---- later rounds --------------------------------------------------------------
+# Each round checks the other ratios at lo. A ratio that fails there and at the
+# floor ends the search, and one that divides at the floor leads a plain
+# bisection below lo.
+while [ -n "$passed" ]; do
     freq=$(calc "$f_req * $lo")
     failed=""
     for ratio in "${order[@]}"; do
@@ -152,11 +224,21 @@ for round in 1 2 3; do
         [ "$hi" != "$ratio_top" ] || bound=1
         break
     fi
+    [ "$rounds_left" -gt 0 ] || break
+    divides_at "$failed" "$floor_point" || break
+    rounds_left=$((rounds_left - 1))
     to_front "$failed"
     hi=$lo
     if [ "$lo" = 1 ]; then lo=0.5; else lo=1; fi
+    for count in 1 2 3 4 5 6 7 8; do
+        above "$(calc "$hi / $lo")" "$resolution" || break
+        middle=$(calc "sqrt($lo * $hi)")
+        freq=$(calc "$f_req * $middle")
+        run_ratio "${order[0]}" "$freq" || fail "run at $freq GHz, ratio ${order[0]}, did not finish"
+        if [ "${verdict[${order[0]}_$freq]}" = 1 ]; then lo=$middle; else hi=$middle; fi
+    done
 done
-[ "$fmax" != 0 ] || echo "no frequency divided at every ratio in three rounds"
+[ "$fmax" != 0 ] || echo "no frequency divided at every ratio"
 
 # ---- figures -----------------------------------------------------------------
 cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
