@@ -341,7 +341,7 @@ done
 # buffer. The pump is at trim 8 into a source at mid vctrl. Phase is taken at
 # the PFD inputs, so a short run first measures the two path delays.
 pfd_deck() {
-    local name=$1 stop=$2 div_wave=$3
+    local name=$1 stop=$2 div_wave=$3 measures=${4:-}
     deck_head "PFD and pump charge against phase"
     cat <<EOF
 
@@ -373,7 +373,8 @@ Xlog_ref 0 vddl clk_ref log_ref  INVx4_ASAP7_75t_R
 Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
 
 * ---- analysis ----------------------------------------------------------------
-.options method=trap xmu=0.4 rshunt=1e10
+.options method=trap xmu=0.4 rshunt=1e10${measures:+ autostop}
+${measures}
 .tran 1p $stop 0 $pfd_step
 
 .control
@@ -382,12 +383,18 @@ set wr_vecnames
 run
 wrdata $name.txt v(ref_src) v(div_src) v(clk_ref) v(clk_div) v(up) v(dn) i(vout)
 rusage everything
+quit
 .endc
 .end
 EOF
 }
 
-pfd_deck char_pfd_delay 5n "PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)" > char_pfd_delay.sp
+# The delay run stops once both buffered clocks have risen (autostop), since
+# only their first edges are read. quit keeps batch ngspice from running the
+# analysis a second time for the .meas lines.
+pfd_deck char_pfd_delay 5n "PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)" \
+    ".meas tran ref_stop when v(clk_ref)=$level rise=1
+.meas tran div_stop when v(clk_div)=$level rise=1" > char_pfd_delay.sp
 run_decks char_pfd_delay
 skew=$(for vector in 'v(ref_src)' 'v(clk_ref)' 'v(div_src)' 'v(clk_div)'; do
         crossings char_pfd_delay.txt "$vector" "$level" rise | head -n 1
@@ -556,9 +563,12 @@ Vband1   band1    0        ${bits[2]}
 Vband0   band0    0        ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
-* As in the ring table, the ring starts from a travelling state.
+* As in the ring table, the ring starts from a travelling state. The run
+* stops at the fourth p0 edge after the ramp (autostop), the last one read,
+* and quit keeps batch ngspice from running it again for the .meas line.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10
+.options method=trap xmu=0.4 rshunt=1e10 autostop
+.meas tran edge_stop when v(p0)=$level rise=4 td=$((ramp_start + 50))p
 .tran 1p $stop 0 $tmax
 
 .control
@@ -567,6 +577,7 @@ set wr_vecnames
 run
 wrdata $name.txt v(p0) i(vctrl)
 rusage everything
+quit
 .endc
 .end
 EOF
