@@ -327,9 +327,10 @@ iq_measure() {
 # dynamic nodes a DC path for the held operating point.
 start_run() {
     local name=$1 kind=$2 band=$3 vctrl=$4 attempt=$5
-    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic tran settle
+    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic tran settle stop
+    settle=$(start_settle "$kind")
     period=$(awk -v b="$band" -v s="$speed" 'BEGIN { print 156 * (1 + 0.115 * b) / s }')
-    tstop=$(awk -v p="$period" -v s="$(start_settle "$kind")" 'BEGIN { printf "%.0fp", s * 1e12 + 12 * p }')
+    tstop=$(awk -v p="$period" -v s="$settle" 'BEGIN { printf "%.0fp", s * 1e12 + 12 * p }')
     tmax=$(awk -v p="$period" -v a="$attempt" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / a }')
     bits=()
     for k in 3 2 1 0; do
@@ -338,13 +339,15 @@ start_run() {
     if [ "$kind" = latch ]; then
         supply="{vdd}"
         ic=".ic v(p0)={vdd} v(n0)={vdd} v(p1)=0 v(n1)=0 v(p2)={vdd} v(n2)={vdd} v(p3)=0 v(n3)=0"
+        stop=".options autostop
+.meas tran edge_stop when v(clk_i)=$half rise=$start_count td=$settle"
         tran=".tran 1p $tstop 0 $tmax"
     else
         supply="PWL(0 0 1n {vdd})"
         ic="* every node starts from 0 V"
+        stop="* runs to the end of the window"
         tran=".tran 1p $tstop 0 $tmax uic"
     fi
-    settle=$(start_settle "$kind")
     bits=("${bits[@]/SUPPLY/$supply}")
 
     mkdir -p "$dir"
@@ -365,12 +368,13 @@ Vband1  band1  0  ${bits[2]}
 Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
-* The run stops at the last edge that the start needs. With a .meas line,
-* batch ngspice would run the analysis again after the control section, so
-* the section ends with quit.
+* A latched start stops at the last edge that it needs. With uic, ngspice 45
+* fulfils the stop measure at 0 s and ends the run there, so the ramp keeps
+* its whole window. With a .meas line, batch ngspice would run the analysis
+* again after the control section, so the section ends with quit.
 $ic
-.options method=trap xmu=0.4 rshunt=1e10 autostop
-.meas tran edge_stop when v(clk_i)=$half rise=$start_count td=$settle
+.options method=trap xmu=0.4 rshunt=1e10
+$stop
 $tran
 
 .control
