@@ -126,21 +126,20 @@ run_ratio() {
 }
 
 # ---- fmax search -------------------------------------------------------------
-# The probes lie on the points of a bisection on a log scale, 64 steps over
-# [1, 4] times f_req and 32 over [0.5, 1], with each point rounded as that
-# bisection rounds it. Under a margin that falls with frequency, the highest
-# point at which ratio 19 divides is the bisection's result, and the search
-# below finds it from a starting point. It walks up or down by doubling steps
-# from there and bisects the last bracket. Ratio 19, which failed below ratio
-# 17 at tt, is the only one run at each probe, and the other four ratios are
-# then run at the point found. If one of them fails there, it leads a new
-# bisection below, for at most three rounds in all. 4.0 itself is never run,
-# and the result is then a bound.
+# Each probe runs ratio 19 alone, which failed below ratio 17 at tt, at a point
+# of a bisection on a log scale: 64 steps over 1 to 4 times f_req and 32 over
+# 0.5 to 1, each value rounded as that bisection rounds it. A divider that
+# divides at one frequency divides below it as well, so the highest point at
+# which ratio 19 divides is the bisection's result. The search walks from a
+# starting point in doubling steps until it brackets that point, then bisects
+# the bracket. The other four ratios are run at the point found, and one that
+# fails there leads a new bisection below, for at most three rounds in all.
+# 4.0 times f_req is never run, and a result just under it is a bound.
 #
-# The starting points are the results of the three corners when the search was
-# written (2.089, 1.477 and 3.364 times f_req), so that an unchanged divider
-# needs two probes. A ratio that fails at 0.5 times f_req, the lowest point the
-# search can reach, fails at every probe, so the margin is 0 at once.
+# The starting points are the margins of the three corners when the search was
+# written (2.089, 1.477 and 3.364), so that an unchanged divider needs two
+# probes. A ratio that fails at 0.5 times f_req, the lowest point that the
+# search reaches, fails at every probe, so the margin is then 0 at once.
 case ${SIGNOFF_PROCESS:-tt} in
     ss) start_point=18 ;;
     ff) start_point=56 ;;
@@ -180,7 +179,7 @@ divides_at() {
     [ "${verdict[$1_$freq]}" = 1 ]
 }
 
-# ---- first round ---------------------------------------------------------------
+# ---- first round -------------------------------------------------------------
 passed=""; failed_at=$top_point; step=1
 if divides_at "${order[0]}" "$start_point"; then
     passed=$start_point
@@ -208,7 +207,7 @@ if [ -n "$passed" ]; then
     if [ "$passed" -ge 0 ]; then rounds_left=2; else rounds_left=1; fi
 fi
 
-# ---- later rounds --------------------------------------------------------------
+# ---- later rounds ------------------------------------------------------------
 # Each round checks the other ratios at lo. A ratio that fails there and at the
 # floor ends the search, and one that divides at the floor leads a plain
 # bisection below lo.
