@@ -59,33 +59,29 @@ echo "fastest visited band $fastest, $f_req GHz at the window top"
 # is set to 1 when the ratio divides and 0 when it does not, and the function
 # fails only when the run does.
 #
-# A fourth output edge inside the window means that a period was short, so
-# the deck stops there (autostop) with the verdict already fixed. A record
-# that ends short of it makes the stop measure fail, which is not an error.
+# The deck stops at the fourth output edge (autostop). Its first three periods
+# then decide, unless all three are right, in which case the run is repeated
+# over its whole window so that a later period is checked too, as before the
+# stop. A record that ends short of the fourth edge makes the stop measure
+# fail, which is not an error.
 run_error() {
     grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
 }
 
-declare -A verdict
-run_ratio() {
-    local ratio=$1 freq=$2 key="$1_$2"
-    [ -z "${verdict[$key]:-}" ] || return 0
-    local dir="$SIGNOFF_DIR/fmax_${freq}_n$ratio" p=$((ratio - 16)) bits=() k
-    local period tstop tmax attempt err fin divide ok periods
-    for k in 3 2 1 0; do
-        if (( (p >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
-    done
-    period=$(awk -v f="$freq" 'BEGIN { printf "%.4f", 1000 / f }')
-    tstop=$(awk -v t="$period" -v n="$ratio" 'BEGIN { printf "%.0fp", (2 * n + 20.5) * t }')
-    tmax=$(awk -v t="$period" 'BEGIN { printf "%.3fp", t / 50 }')
-    rm -rf "$dir"; mkdir -p "$dir"
-    cp .spiceinit "$dir/"
-
+# divider_run DIR RATIO FREQ TSTOP TMAX BITS STOP   one deck, repeated at half the step after a timestep error
+divider_run() {
+    local dir=$1 ratio=$2 freq=$3 tstop=$4 tmax=$5 bits=($6) stop=$7 autostop="" measure_line="* no stop measure"
+    local attempt err
+    if [ "$stop" = 1 ]; then
+        autostop=" autostop"
+        measure_line=".meas tran edge_stop when v(div_out)=$level rise=4"
+    fi
+    rm -f "$dir"/log.*
     for attempt in 1 2 3; do
         sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|" \
             -e "s|@FREQ@|$freq|g; s|@RATIO@|$ratio|; s|@TSTOP@|$tstop|; s|@TMAX@|$tmax|" \
             -e "s|@P3@|${bits[0]}|; s|@P2@|${bits[1]}|; s|@P1@|${bits[2]}|; s|@P0@|${bits[3]}|" \
-            -e "s|@LEVEL@|$level|" \
+            -e "s|@AUTOSTOP@|$autostop|; s|@STOP@|$measure_line|" \
             "$template" > "$dir/deck.sp"
         rm -f "$dir/divider.dat"
         (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
@@ -101,20 +97,41 @@ run_ratio() {
         echo "divider: $freq GHz ratio $ratio failed: ${err:-no waveform}" >&2
         return 1
     fi
+}
 
-    # divbuf must pass every input cycle, or the count at div_in would hide
-    # a dropped edge. No output edges at all is a failed divide.
-    fin=$("$measure" freq "$dir/divider.dat" --signal 'v(div_in)' --level "$level" --skip 3 |
-        awk '$1 == "f_ghz" { print $3 }')
-    [ -n "$fin" ] || { echo "divider: no input frequency in $dir" >&2; return 1; }
-    divide=$("$measure" divide "$dir/divider.dat" --in 'v(div_in)' --out 'v(div_out)' \
-        --level "$level" --ratio "$ratio" --skip 0 2> "$dir/divide.err")
-    if [ -z "$divide" ] && ! grep -q 'too few output rising edges' "$dir/divide.err"; then
-        echo "divider: divide check failed in $dir: $(cat "$dir/divide.err")" >&2
-        return 1
-    fi
-    ok=$(echo "$divide" | awk '$1 == "divide_ok" { print $3 }')
-    periods=$(echo "$divide" | awk '$1 == "out_periods" { print $3 }')
+declare -A verdict
+run_ratio() {
+    local ratio=$1 freq=$2 key="$1_$2"
+    [ -z "${verdict[$key]:-}" ] || return 0
+    local dir="$SIGNOFF_DIR/fmax_${freq}_n$ratio" p=$((ratio - 16)) bits=() k
+    local period tstop tmax fin divide ok periods stop
+    for k in 3 2 1 0; do
+        if (( (p >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
+    done
+    period=$(awk -v f="$freq" 'BEGIN { printf "%.4f", 1000 / f }')
+    tstop=$(awk -v t="$period" -v n="$ratio" 'BEGIN { printf "%.0fp", (2 * n + 20.5) * t }')
+    tmax=$(awk -v t="$period" 'BEGIN { printf "%.3fp", t / 50 }')
+    rm -rf "$dir"; mkdir -p "$dir"
+    cp .spiceinit "$dir/"
+
+    for stop in 1 0; do
+        divider_run "$dir" "$ratio" "$freq" "$tstop" "$tmax" "${bits[*]}" "$stop" || return 1
+
+        # divbuf must pass every input cycle, or the count at div_in would hide
+        # a dropped edge. No output edges at all is a failed divide.
+        fin=$("$measure" freq "$dir/divider.dat" --signal 'v(div_in)' --level "$level" --skip 3 |
+            awk '$1 == "f_ghz" { print $3 }')
+        [ -n "$fin" ] || { echo "divider: no input frequency in $dir" >&2; return 1; }
+        divide=$("$measure" divide "$dir/divider.dat" --in 'v(div_in)' --out 'v(div_out)' \
+            --level "$level" --ratio "$ratio" --skip 0 2> "$dir/divide.err")
+        if [ -z "$divide" ] && ! grep -q 'too few output rising edges' "$dir/divide.err"; then
+            echo "divider: divide check failed in $dir: $(cat "$dir/divide.err")" >&2
+            return 1
+        fi
+        ok=$(echo "$divide" | awk '$1 == "divide_ok" { print $3 }')
+        periods=$(echo "$divide" | awk '$1 == "out_periods" { print $3 }')
+        [ "$stop" = 1 ] && [ "${ok:-0}" = 1 ] && [ "${periods:-0}" -ge 3 ] || break
+    done
     if [ "${ok:-0}" = 1 ] && [ "${periods:-0}" -ge 2 ] &&
         awk -v a="$fin" -v b="$freq" 'BEGIN { exit !(a > 0.995 * b && a < 1.005 * b) }'; then
         ok=1

@@ -40,15 +40,14 @@ Xlog_tap 0  vddl  div_tap8  log_tap  INVx4_ASAP7_75t_R
 * input cycles in. The chain also starts from any other state, all nodes at
 * 0 V included, but then divides correctly only from its third output period,
 * and the window would be longer. rshunt gives the dynamic nodes a DC path,
-* without which the operating point fails at ff. A fourth output edge comes
-* only after a short period, so the run stops there (autostop), and quit keeps
-* batch ngspice from running the analysis again for the .meas line.
+* without which the operating point fails at ff. quit keeps batch ngspice from
+* running the analysis a second time for a .meas line.
 .ic v(xdiv.x0.ab)={vdd} v(xdiv.x0.mb)={vdd} v(xdiv.x0.xa)=0 v(xdiv.x0.ya)={vdd} v(xdiv.x0.xm)={vdd} v(xdiv.x0.ym)={vdd}
 +   v(xdiv.x1.ab)={vdd} v(xdiv.x1.mb)={vdd} v(xdiv.x1.xa)=0 v(xdiv.x1.ya)={vdd} v(xdiv.x1.xm)={vdd} v(xdiv.x1.ym)={vdd}
 +   v(xdiv.x2.ab)={vdd} v(xdiv.x2.mb)={vdd} v(xdiv.x2.xa)=0 v(xdiv.x2.ya)={vdd} v(xdiv.x2.xm)={vdd} v(xdiv.x2.ym)={vdd}
 +   v(xdiv.x3.ab)={vdd} v(xdiv.x3.mb)={vdd} v(xdiv.x3.xa)=0 v(xdiv.x3.ya)={vdd} v(xdiv.x3.xm)={vdd} v(xdiv.x3.ym)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10 autostop
-.meas tran edge_stop when v(div_out)=@LEVEL@ rise=4
+.options method=trap xmu=0.4 rshunt=1e10@AUTOSTOP@
+@STOP@
 .tran 1p @TSTOP@ 0 @TMAX@
 
 .control
