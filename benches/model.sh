@@ -564,9 +564,9 @@ Vband0   band0    0        ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
 * As in the ring table, the ring starts from a travelling state and its
-* operating point from gmin stepping (noopiter). The run
-* stops at the fourth p0 edge after the ramp (autostop), the last one read,
-* and quit keeps batch ngspice from running it again for the .meas line.
+* operating point from gmin stepping (noopiter). The run stops at the fourth
+* p0 edge after the ramp (autostop), the last one read, and quit keeps batch
+* ngspice from running it again for the .meas line.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
 .options method=trap xmu=0.4 rshunt=1e10 noopiter autostop
 .meas tran edge_stop when v(p0)=$level rise=4 td=$((ramp_start + 50))p
