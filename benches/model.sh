@@ -563,11 +563,9 @@ Vband1   band1    0        ${bits[2]}
 Vband0   band0    0        ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
-* As in the ring table, the ring starts from a travelling state. Unlike the
-* ring table, the operating point keeps its direct iteration, because noopiter
-* moved this load by 0.05% at tt: it is a difference of large charges. The run
-* stops at the fourth p0 edge after the ramp (autostop), the last one read,
-* and quit keeps batch ngspice from running it again for the .meas line.
+* As in the ring table, the ring starts from a travelling state. The run stops
+* at the fourth p0 edge after the ramp (autostop), the last one read, and quit
+* keeps batch ngspice from running it again for the .meas line.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
 .options method=trap xmu=0.4 rshunt=1e10 autostop
 .meas tran edge_stop when v(p0)=$level rise=4 td=$((ramp_start + 50))p

@@ -153,7 +153,7 @@ Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10 noopiter
+.options method=trap xmu=0.4 rshunt=1e10
 .tran 1p {300p+2*${tramp}p} 0 $tmax
 
 .control
@@ -271,7 +271,7 @@ Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
 .ic v(p0)={vdd} v(n0)={vdd} v(p1)=0 v(n1)=0 v(p2)={vdd} v(n2)={vdd} v(p3)=0 v(n3)=0
-.options method=trap xmu=0.4 rshunt=1e10 noopiter
+.options method=trap xmu=0.4 rshunt=1e10
 .tran 1p $tstop 0 $tmax
 
 .control
@@ -373,7 +373,7 @@ Vband0  band0  0  ${bits[3]}
 * its whole window. With a .meas line, batch ngspice would run the analysis
 * again after the control section, so the section ends with quit.
 $ic
-.options method=trap xmu=0.4 rshunt=1e10 noopiter
+.options method=trap xmu=0.4 rshunt=1e10
 $stop
 $tran
 

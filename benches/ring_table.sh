@@ -96,12 +96,10 @@ Vband0  band0  0  ${bits[3]}
 * The operating point is solved with the ring nodes held in a travelling state
 * and then released, so the ring runs at once and the bias has already settled.
 * rshunt gives the divider's dynamic nodes a DC path for that operating point.
-* Its direct iteration failed on every ring deck at tt, ss and ff before gmin
-* stepping converged, so noopiter starts with gmin stepping.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
 * A .meas line makes batch ngspice run the analysis once more after the
 * control section, so the section ends with quit.
-.options method=trap xmu=0.4 rshunt=1e10 noopiter autostop
+.options method=trap xmu=0.4 rshunt=1e10 autostop
 .meas tran edge_stop when v(clk_i)=$level rise=$((skip + count + 1))
 .tran 1p $tstop 0 $tmax
 

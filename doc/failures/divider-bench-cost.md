@@ -25,3 +25,5 @@ The table below gives the figures of `signoff sim signoff/bobriq.toml divider` a
 | ff     | 8            | 6.061       | 19.52      | 3.221      | 191.7   |
 
 The source has not been compared with the ring at the failing frequency, which lies above the ring's top frequency (range_high of the CI run) at every corner.
+
+Later change: the search now walks from each corner's last margin over the same bisection points, a ratio that fails at 0.5 times f_req gives the margin of 0 at once, and each run stops at its fourth output edge (failure note "Ring, divider and model benches over their CPU share").
