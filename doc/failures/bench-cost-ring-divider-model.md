@@ -72,5 +72,6 @@ The fault divider_bits_reversed was run by applying its patch with `patch -p1` t
 |---|---|---|---|---|---|---|
 | divider_bits_reversed | tt | 2 | 60.4 | 32,997 | 0 | 6c8500d |
 | divider_bits_reversed | ss | 2 | 67.6 | 36,961 | 0 | 01d6b56 |
+| divider_bits_reversed | ff | 2 | 84.6 | 46,845 | 0 | 6f9d773 |
 
-At tt the fault's divider search was that of commit 0a32c2d, whose repeat of a stopped run with three right periods does not arise in a run of one period, and its ring points were those of commit 0a32c2d. At ss the ring points carried noopiter, which did not change f_req (6.1701 GHz, as without it). The fault was not run at ff.
+At tt the fault's divider search was that of commit 0a32c2d, whose repeat of a stopped run with three right periods does not arise in a run of one period, and its ring points were those of commit 0a32c2d. At ss the ring points carried noopiter, which did not change f_req (6.1701 GHz, as without it). At ff the run at 0.5 times f_req (2.9371 GHz) stopped at 12.5 ns on a timestep error at xdiv.x0.ab with its step of 3.4 ps, and the bench repeated it at half the step, as it does for any divider run, which took the fault's cost at ff to 84.6 CPU-s.
