@@ -38,7 +38,7 @@ The divider bench bisected between f_req and 4 times f_req on ratio 19 in six pr
 No circuit, stimulus, maximum step or measurement was changed.
 
 - A `.meas` on the last edge that a run reads, with `.options autostop`, stops the ring table points at the sixth rising edge of clk_i, the latched starts at the sixth edge after their settling time, the varactor runs at the fourth p0 edge after the ramp and the PFD delay run once both buffered clocks have risen. ngspice takes the same steps up to the stop whatever the window, so the records are the old ones cut short, sample for sample. A ring point at band 4 and 0.35 V at tt gave the same file with windows of 1.8 and 4.0 ns. The window of a ring point was raised to 12 typical periods, since it now only bounds a slow ring.
-- With a `.meas` line, batch ngspice runs the analysis once more after the control section, which doubled the cost in the first trial, so every such deck ends its control section with quit.
+- With a `.meas` line, batch ngspice runs the analysis once more after the control section, which made a trial deck run twice, so every such deck ends its control section with quit.
 - With uic, ngspice 45 fulfils the stop measure at 0 s and ends the run there, so the start case from a supply ramp keeps its whole window.
 - A stop measure that fails means a record short of edges, which the edge count already reports, so the benches leave that message out of the log check.
 - A divider run stops at its fourth output edge. If its first three periods are all right, the run is repeated over its whole window, so that every period of the old record is still checked. Three right periods fit in the window of 2N + 20.5 input cycles only if the first output edge comes within 4.5 cycles, and the set state puts it about 14 cycles in, so a passing run never pays for the repeat.
@@ -48,7 +48,7 @@ Solving the ring decks' operating points by gmin stepping from the start (noopit
 
 ## 4. Results
 
-The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run where no run of that commit was made, and after is the commit named, whose bench files for that bench are those of commit 0a32c2d. The same work took up to a third more CPU time when the machine carried more runs, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
+The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run of section 1 where no run of that commit was made. After is the commit named, whose files for that bench differ from those of commit 0a32c2d in comments at most. The same work took up to a third more CPU time when the machine carried more runs, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
 
 | Bench | Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Commit after |
 |---|---|---|---|---|---|---|
