@@ -53,7 +53,7 @@ The table below gives the CPU time (cpu_s) and Newton iterations of each bench f
 | Bench | Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Commit after |
 |---|---|---|---|---|---|---|
 | ring | tt | 824.6 | 557.6 | 347,846 | 269,981 | 50fc2d0 |
-| ring | ss | @RING_SS_OLD@ | 715.5 | @RING_SS_OLD_IT@ | 322,297 | 0a32c2d |
+| ring | ss | 964.8 | 715.5 | 419,835 | 322,297 | 0a32c2d |
 | ring | ff | 974 (CI) | 706.8 | | 311,423 | 0a32c2d |
 | divider | tt | 271.1 | 142.1 | 130,407 | 75,108 | 0a32c2d |
 | divider | ss | 287 (CI) | 141.2 | | 77,650 | 0a32c2d |
@@ -62,9 +62,9 @@ The table below gives the CPU time (cpu_s) and Newton iterations of each bench f
 | model | ss | 436.1 | 373.4 | 187,220 | 159,436 | 0a32c2d |
 | model | ff | 672.0 | 480.4 | 290,583 | 247,329 | 50fc2d0 |
 
-The ring bench's savings sit in its tuning map, flatness points and latched starts, which fell from 275,502 to 197,637 iterations at tt. Its 30 I/Q seeds are untouched, because their figure averages the last five whole cycles of each record, so a run stopped earlier would average other cycles. The model bench's savings are in its ring points (78,958 to 55,262 iterations at tt, 77,085 to 51,761 at ss and 121,344 to 82,902 at ff) and its varactor and PFD delay runs. Its noise transients and noise states, the PFD charge run, the pump sweeps and bobriq-model are untouched and now take about two thirds of it.
+The ring bench's savings sit in its tuning map, flatness points and latched starts, which fell from 275,502 to 197,637 iterations at tt and from 327,189 to 229,651 at ss. Its 30 I/Q seeds are untouched, because their figure averages the last five whole cycles of each record, so a run stopped earlier would average other cycles. The model bench's savings are in its ring points (78,958 to 55,262 iterations at tt, 77,085 to 51,761 at ss and 121,344 to 82,902 at ff) and its varactor and PFD delay runs. Its noise transients and noise states, the PFD charge run, the pump sweeps and bobriq-model are untouched and now take about two thirds of it.
 
-Every figure that the ring and model benches print came out the same as in the run before, line for line, for the ring at tt and for the model at every corner, and the ring's figures at ss and ff are those of the release run in the datasheet's ring table. The divider margin was 2.0885, 1.4768 and 3.3636 at tt, ss and ff, as before.
+Every figure that the ring and model benches print came out the same as in the run before, line for line, for the ring at tt and ss and for the model at every corner, and the ring's figures at ff are those of the release run in the datasheet's ring table. The divider margin was 2.0885, 1.4768 and 3.3636 at tt, ss and ff, as before.
 
 The fault divider_bits_reversed was run by applying its patch with `patch -p1` to a copy of the project and running the divider bench there. The table below gives those runs. Ratio 19 divides by 28, so it failed at the starting point and at 0.5 times f_req, and the search stopped there.
 
