@@ -48,17 +48,19 @@ Solving the ring decks' operating points by gmin stepping from the start (noopit
 
 ## 4. Results
 
-The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run of section 1 where no run of that commit was made. After is the commit named, whose files for that bench differ from those of commit 0a32c2d in comments at most. The same work took up to a third more CPU time when the machine carried more runs, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
+The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run of section 1 where no run of that commit was made. After is the commit named, whose files for that bench differ from those of commit 0a32c2d in comments at most. The same work took up to a third more CPU time when the machine carried more runs, as the two runs after at tt show, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
 
 | Bench | Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Commit after |
 |---|---|---|---|---|---|---|
 | ring | tt | 824.6 | 557.6 | 347,846 | 269,981 | 50fc2d0 |
+| ring | tt | | 647.8 | | 269,981 | 16f4457 |
 | ring | ss | 964.8 | 715.5 | 419,835 | 322,297 | 0a32c2d |
 | ring | ff | 974 (CI) | 706.8 | | 311,423 | 0a32c2d |
 | divider | tt | 271.1 | 142.1 | 130,407 | 75,108 | 0a32c2d |
 | divider | ss | 287 (CI) | 141.2 | | 77,650 | 0a32c2d |
 | divider | ff | 273 (CI) | 134.4 | | 72,656 | 0a32c2d |
 | model | tt | 525.1 | 351.1 | 210,572 | 184,243 | f06921c |
+| model | tt | | 423.0 | | 184,243 | 16f4457 |
 | model | ss | 436.1 | 373.4 | 187,220 | 159,436 | 0a32c2d |
 | model | ff | 672.0 | 480.4 | 290,583 | 247,329 | 50fc2d0 |
 
