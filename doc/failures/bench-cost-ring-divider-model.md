@@ -48,7 +48,7 @@ Solving the ring decks' operating points by gmin stepping from the start (noopit
 
 ## 4. Results
 
-The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run of section 1 where no run of that commit was made. After is the commit named, whose files for that bench differ from those of commit 0a32c2d in comments at most. The same work took up to a third more CPU time when the machine carried more runs, as the two runs after at tt show, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
+The table below gives the CPU time (cpu_s) and Newton iterations of each bench from `signoff sim signoff/bobriq.toml BENCH --corner C` on the schematic. Before is commit a4b94ee, or the clean-clone CI run of section 1 where no run of that commit was made. After is the commit named, whose files for that bench differ from those of commit 0a32c2d in comments at most. The same work took up to a third more CPU time when the machine carried more runs, as the second runs after at tt and ff show, and the runs before at tt shared it with more runs than those after, so the iterations are the better comparison.
 
 | Bench | Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Commit after |
 |---|---|---|---|---|---|---|
@@ -63,6 +63,7 @@ The table below gives the CPU time (cpu_s) and Newton iterations of each bench f
 | model | tt | | 423.0 | | 184,243 | 16f4457 |
 | model | ss | 436.1 | 373.4 | 187,220 | 159,436 | 0a32c2d |
 | model | ff | 672.0 | 480.4 | 290,583 | 247,329 | 50fc2d0 |
+| model | ff | | 570.4 | | 247,329 | 16f4457 |
 
 The ring bench's savings sit in its tuning map, flatness points and latched starts, which fell from 275,502 to 197,637 iterations at tt and from 327,189 to 229,651 at ss. Its 30 I/Q seeds are untouched, because their figure averages the last five whole cycles of each record, so a run stopped earlier would average other cycles. The model bench's savings are in its ring points (78,958 to 55,262 iterations at tt, 77,085 to 51,761 at ss and 121,344 to 82,902 at ff) and its varactor and PFD delay runs. Its noise transients and noise states, the PFD charge run, the pump sweeps and bobriq-model are untouched and now take about two thirds of it.
 
