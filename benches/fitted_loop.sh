@@ -11,11 +11,17 @@ ring_div=$bench_here/behavioural/ring_div_model.sp
 require_files "$fitted" "$dut" "$ring_dut" "$ring_div"
 
 # ---- settings ----------------------------------------------------------------
-# Every run and every ring point of the fit uses this maximum step, because the
-# ring's frequency depends on it (0.09 % between 2 and 4 ps, which is 3.6 ps of
-# edge error a reference cycle). The fitted runs need it as well, since the
-# transistor PFD stops on a timestep error at its input edges with 8 ps.
+# Every transistor ring run and every ring point of the fit uses this maximum
+# step, because the ring's frequency depends on it (0.09 % between 2 and 4 ps,
+# which is 3.6 ps of edge error a reference cycle).
 max_step=4p
+
+# The fitted runs lower chgtol, because the kit's gate charges lie below the
+# default 10 fC and the step control would otherwise see no transistor edge.
+# The edges then set the step, and fitted_max_step bounds only the quiet stretches
+# between them. Runs at 16 ps and more stopped on fitted DIV edges.
+fitted_max_step=10p
+fitted_options="chgtol=1e-16"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')
@@ -267,8 +273,8 @@ $reference
 * output stopped run 1 at ff on a timestep error at a reference edge.
 Cll_ref  log_ref  0  {2.3f*cscale}
 Cll_div  log_div  0  {2.3f*cscale}
-.options method=trap rshunt=1e10
-.tran 1p ${stop}n 0 $max_step
+.options method=trap rshunt=1e10 $fitted_options
+.tran 1p ${stop}n 0 $fitted_max_step
 .control
 set wr_singlescale
 set wr_vecnames
