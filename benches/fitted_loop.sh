@@ -19,8 +19,8 @@ max_step=4p
 # The fitted runs lower chgtol, because the kit's gate charges lie below the
 # default 10 fC and the step control would otherwise see no transistor edge.
 # The edges then set the step, and fitted_max_step bounds only the quiet stretches
-# between them. Runs at 16 ps and more stopped on fitted DIV edges.
-fitted_max_step=10p
+# between them. At 10 ps the settling run stopped on a DIV edge at ff.
+fitted_max_step=8p
 fitted_options="chgtol=1e-16"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
