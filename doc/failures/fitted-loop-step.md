@@ -1,6 +1,6 @@
 # Fitted loop stops with a maximum step above 4 ps
 
-The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. No longer step was found that runs at every corner and leaves the figures where the 4 ps runs put them, so the fitted runs keep 4 ps.
+The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run, and most of the agree bench. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. With the default tolerances no step above 4 ps runs at every corner and leaves the figures in place. With chgtol=1e-16 the fitted runs now take an 8 ps maximum step, at about 58 % of the former CPU time a reference cycle, short of the third that was aimed at.
 
 ## 1. Runs
 
@@ -34,6 +34,38 @@ At 4 ps every edge holds about eight points, and every fitted run of the bench h
 
 The two 8 ps runs that completed moved the figures. At tt (gear) lock_pp rose from 0.887 to 1.462 ps and the error trace of run 1 differed from the 4 ps trace by up to 5.2 ps (cycle 68). At ff (trapezoidal) the trace differed by up to 28.3 ps at cycle 23, 4.9 % of its 580 ps peak, and by 0.9 ps after 130 cycles. An error of that size would take a fifth of the 20 % allowed to the model's agreement rows, so even a step that ran at one corner could not be used there.
 
-## 4. Outcome
 
-The fitted runs keep their 4 ps maximum step at every corner, and the loop bench's cost is unchanged. The fitted loop's ring fit, calibration run and decks moved into one sourced script, which the agree bench uses as well. A cheaper fitted run needs the DIV edge to be seen by the step control, for example a breakpoint at each edge that the fitted ring predicts, which ngspice's B source cannot set.
+## 4. Later runs
+
+A second set of scratch copies of run 1 was taken from the loop bench run at tt at commit a4b94ee, whose figures are those of the release to the digit (lock_pp 0.887 ps, correction 16.98 %). Each was compared with that run's 4 ps trace of DIV-REF, cycle by cycle. The CPU times were taken with /usr/bin/time from the ngspice process while two loop benches ran beside it. The following table lists the runs, of 40 ns (10 cycles), 100 ns or the whole 519 ns.
+
+| Step | Change | Result |
+|---|---|---|
+| 4 ps | none | 519 ns, 281793 iterations, 131314 points, 686 CPU-s |
+| 2 ps | none | 40 ns, 0.58 ps from the 4 ps trace at cycle 10 |
+| 4 ps | DIV edge from the XSPICE square model | stops at 1.184 ns, at the first DIV edge (vsel0#branch) |
+| 8 ps | 10 pF on the DIV source | 40 ns, 3.7 ps from the 4 ps trace at cycle 10 |
+| 16 ps | 10 pF on the DIV source | stops at 9.45 ns, on the first REF edge (ref_in) |
+| 16 ps | 10 pF on the DIV source, method=gear | 40 ns, 3.3 ps off at cycle 10; the whole run stops at 325.5 ns (ref_in) |
+| 16 ps | 10 pF on the DIV source, trtol=1 | 40 ns, 1.6 ps off at cycle 10 |
+| 16 ps | 10 pF on the DIV source, chgtol=1e-16 | 40 ns within 1.1 ps; the whole run stops at 45.01 ns on a DIV edge |
+| 16, 20 ps | 100 pF on the DIV source, chgtol=1e-16 | stop at 57.03 and 41.01 ns, on DIV edges |
+| 32 ps | 10 pF on the DIV source, chgtol=1e-16 | stops at 1.19 ns |
+| 16 ps | 10 pF on the DIV source, chgtol=1e-17 | stops at 5.15 ns |
+| 16, 24 ps | chgtol=1e-16, method=gear | 100 ns, 3.0 and 3.1 ps off after 25 cycles |
+| 16, 24 ps | chgtol=1e-16, xmu=0.45 and 0.4 | stop at 77.09 and 31.01 ns |
+| 12 ps | chgtol=1e-16 | 519 ns, 133597 iterations, at most 1.36 ps off, lock_pp 0.779 ps |
+| 10 ps | chgtol=1e-16 | 519 ns, 149981 iterations, 317 CPU-s, at most 0.93 ps off (cycle 13), lock_pp 0.909 ps |
+| 8 ps | chgtol=1e-16 | 519 ns, 174158 iterations, 399 CPU-s, at most 0.95 ps off (cycle 15), lock_pp 0.891 ps |
+
+The capacitor on the DIV source loads only the ideal source, so it was meant to let the truncation error see the edge without touching the loop. It did not shorten the steps across the DIV edge, and the 10 ps runs with and without it took 58814 and 58717 points.
+
+The square code model integrates its phase at every time point and sets a temporary breakpoint at each edge it predicts, which is the breakpoint the note above asked for. Its control, f(vctrl)/N in GHz with an identity table, gave the right edges alone, but in the loop it stopped on its first edge with a step of 5e-24 s. It predicts the edge again at every Newton iteration from a control that moves with vctrl, keeps the smallest prediction as the breakpoint and the last one for its output, so the step can land just short of the edge and leave a step of almost nothing, which the transistor deck does not take. Any XSPICE device also lowers trtol to 1 for the whole deck unless xtrtol is set. The d_osc model was read in the ngspice source and not run. It fixes each half period from its control at one call three quarters of the way through, so its edge would not follow vctrl over the last quarter, in which the pump acts.
+
+With chgtol=1e-16 the gate charges of the refbuf, PFD and pump count in the truncation error, so their edges set the step and the maximum step bounds only the quiet stretches. In a cycle in lock of the 10 ps run, 69 of 449 points lie within the 130 ps after each REF edge, at 0.2 to 7 ps, and the other 380 sit at 10 ps. The DIV edge is still crossed in steps of the maximum (clk_div at 0.02, 0.08, 0.21 and 0.40 V on successive 10 ps steps), because before the PFD responds nothing in the deck moves enough charge. The stops at 57.03 ns at tt and at 121.164 ns at ff (section 5), whose last points were read, fall on such an edge.
+
+The fitted step run (20 cycles from lock) was also run at 2 ps from the same bench run. Its trace differs from the 4 ps trace by at most 0.16 ps, and the 10 ps trace differs from the 2 ps one by up to 0.53 ps (cycle 20), so the longer step costs accuracy against the 4 ps run rather than gaining it.
+
+## 5. Loop bench runs
+
+The loop bench ran with chgtol=1e-16 and a 10 ps step at commit 817b00e (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff). At tt it gave lock_pp 0.909 ps against 0.887 ps and correction_err_pct 17.72 against 16.98 %, with run 2 unchanged (static phase 22.33 ps), for 1140.3 CPU-s against 1526.2 CPU-s at commit a4b94ee. The fitted corrections after the step moved by up to 0.24 ps (17.322 to 17.560 ps at cycle 9). At ff run 1 stopped at 121.164 ns on a rising DIV edge (ref_in), which clk_div crossed in 10 ps steps, after 833.5 CPU-s of the bench. A scratch copy of that deck ran its 519 ns at 8 ps (179396 iterations, lock_pp 0.160 ps) and at 6 ps (220611 iterations, lock_pp 0.127 ps), against 0.121 ps in the release, so the step is now 8 ps.
