@@ -16,12 +16,10 @@ require_files "$fitted" "$dut" "$ring_dut" "$ring_div"
 # which is 3.6 ps of edge error a reference cycle).
 max_step=4p
 
-# The fitted runs lower chgtol, because the kit's gate charges lie below the
-# default 10 fC and the step control would otherwise see no transistor edge.
-# The edges then set the step, and fitted_max_step bounds only the quiet stretches
-# between them. At 10 ps the settling run stopped on a DIV edge at ff.
-fitted_max_step=8p
-fitted_options="chgtol=1e-16"
+# A fitted deck takes fitted_max_step and fitted_options, which loop.sh changes
+# for run 1's settling run alone.
+fitted_max_step=$max_step
+fitted_options=
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')
@@ -273,7 +271,7 @@ $reference
 * output stopped run 1 at ff on a timestep error at a reference edge.
 Cll_ref  log_ref  0  {2.3f*cscale}
 Cll_div  log_div  0  {2.3f*cscale}
-.options method=trap rshunt=1e10 $fitted_options
+.options method=trap rshunt=1e10${fitted_options:+ $fitted_options}
 .tran 1p ${stop}n 0 $fitted_max_step
 .control
 set wr_singlescale
