@@ -1,6 +1,6 @@
 # Fitted loop stops with a maximum step above 4 ps
 
-The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run, and most of the agree bench. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. With the default tolerances no step above 4 ps runs at every corner and leaves the figures in place. With chgtol=1e-16 the fitted runs now take an 8 ps maximum step, at about 58 % of the former CPU time a reference cycle, short of the third that was aimed at.
+The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run, and most of the agree bench. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. With the default tolerances no step above 4 ps runs at every corner and leaves the figures in place. Run 1's settling run now takes an 8 ps maximum step with chgtol=1e-16, at about 58 % of its former CPU time a reference cycle, short of the third that was aimed at. The fitted step runs of the loop and agree benches keep 4 ps and the default tolerances, because at 8 ps their figures moved.
 
 ## 1. Runs
 
@@ -68,4 +68,20 @@ The fitted step run (20 cycles from lock) was also run at 2 ps from the same ben
 
 ## 5. Loop bench runs
 
-The loop bench ran with chgtol=1e-16 and a 10 ps step at commit 817b00e (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff). At tt it gave lock_pp 0.909 ps against 0.887 ps and correction_err_pct 17.72 against 16.98 %, with run 2 unchanged (static phase 22.33 ps), for 1140.3 CPU-s against 1526.2 CPU-s at commit a4b94ee. The fitted corrections after the step moved by up to 0.24 ps (17.322 to 17.560 ps at cycle 9). At ff run 1 stopped at 121.164 ns on a rising DIV edge (ref_in), which clk_div crossed in 10 ps steps, after 833.5 CPU-s of the bench. A scratch copy of that deck ran its 519 ns at 8 ps (179396 iterations, lock_pp 0.160 ps) and at 6 ps (220611 iterations, lock_pp 0.127 ps), against 0.121 ps in the release, so the step is now 8 ps.
+The loop bench ran with chgtol=1e-16 and a 10 ps step at commit 817b00e (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff). At tt it gave lock_pp 0.909 ps against 0.887 ps and correction_err_pct 17.72 against 16.98 %, with run 2 unchanged (static phase 22.33 ps), for 1140.3 CPU-s against 1526.2 CPU-s at commit a4b94ee. The fitted corrections after the step moved by up to 0.24 ps (17.322 to 17.560 ps at cycle 9). At ff run 1 stopped at 121.164 ns on a rising DIV edge (ref_in), which clk_div crossed in 10 ps steps, after 833.5 CPU-s of the bench. A scratch copy of that deck ran its 519 ns at 8 ps (179396 iterations, lock_pp 0.160 ps) and at 6 ps (220611 iterations, lock_pp 0.127 ps), against 0.121 ps in the release, so the next bench runs took 8 ps.
+
+At 8 ps in every fitted run (commit 04fd086, the same commands, and `MODEL_JOBS=1 signoff sim signoff/bobriq.toml agree --corner tt`) the loop bench ran at tt and ff and the agree bench at tt. The following table compares them with the release.
+
+| Figure | tt release | tt 8 ps | ff release | ff 8 ps |
+|---|---|---|---|---|
+| lock_pp_ps | 0.887 | 0.891 | 0.121 | 0.140 |
+| static_phase_ps (run 2) | 22.33 | 22.33 | 21.05 | 21.054 |
+| correction_err_pct | 16.98 | 18.95 | 10.71 | 13.26 |
+| Loop bench cpu_s | 1526.2 | 1287.1 | 1524 (CI) | 1263.7 |
+| phase_peak_err_pct | 3.73 | 4.70 | | |
+| phase_settle_err_pct | 16.67 | 16.67 | | |
+| ratio_peak_err_pct | 7.04 | 6.97 | | |
+| ratio_settle_err_pct | 3.45 | 3.45 | | |
+| Agree bench cpu_s | 1050 (CI) | 771.9 | | |
+
+The tt release column of the loop bench is the run at commit a4b94ee. The correction moved by 2.0 and 2.6 points and the phase peak agreement by 1.0 point, because the fitted step run's trace moved by up to 0.69 ps from the 2 ps run (cycle 18), against 0.16 ps at 4 ps. The corrections after the step rose by up to 0.39 ps (14.020 to 14.411 ps at cycle 7 at tt). lock_pp moved by 0.004 ps at tt and 0.019 ps at ff, against its limit of 2 ps.
