@@ -85,3 +85,20 @@ At 8 ps in every fitted run (commit 04fd086, the same commands, and `MODEL_JOBS=
 | Agree bench cpu_s | 1050 (CI) | 771.9 | | |
 
 The tt release column of the loop bench is the run at commit a4b94ee. The correction moved by 2.0 and 2.6 points and the phase peak agreement by 1.0 point, because the fitted step run's trace moved by up to 0.69 ps from the 2 ps run (cycle 18), against 0.16 ps at 4 ps. The corrections after the step rose by up to 0.39 ps (14.020 to 14.411 ps at cycle 7 at tt). lock_pp moved by 0.004 ps at tt and 0.019 ps at ff, against its limit of 2 ps.
+
+At ss the same commit gave lock_pp 13.101 ps against 12.75 ps in the release (the lock row is already open there, because run 1 is still settling after 130 cycles), correction_err_pct 15.99 against 16.05 % and static phase 19.34 ps, for 1306.8 CPU-s. The settling run took 168836 iterations.
+
+## 6. Outcome
+
+Run 1's settling run takes chgtol=1e-16 and an 8 ps maximum step (commit 8d41002), and every other fitted run, the loop bench's step run and the agree bench's run, keeps its 4 ps deck unchanged to the character. The loop bench at that commit (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff) gave the following figures, with three benches running on the machine.
+
+| Figure | tt release | tt | ff release | ff |
+|---|---|---|---|---|
+| lock_pp_ps | 0.887 | 0.891 | 0.121 | 0.140 |
+| static_phase_ps (run 2) | 22.33 | 22.33 | 21.05 | 21.054 |
+| correction_err_pct | 16.98 | 16.98 | 10.71 | 10.71 |
+| cpu_s | 1526.2 | 1434.1 | 1524 (CI) | 1441 |
+
+The settling run at tt costs 3.07 CPU-s a reference cycle against 5.28 before (399 and 686 CPU-s for its 130 cycles, the scratch copies of section 4), which is 58 %, and 62 % of the Newton iterations. At ff it takes 64 % of the former iterations. The step runs and the agree bench cost what they did, and the agree figures are those of the release, since their decks did not change. At ss the settling run's lock_pp is that of the 8 ps run above (13.101 ps), and the loop bench was not run at ss at commit 8d41002, nor the agree bench at ss or ff.
+
+A third of the former cost would need the DIV edge resolved without a short step everywhere. The B source sets no breakpoint, a capacitor on it did not reach the truncation error, and the square model's breakpoints stop the transistor deck. A code model that schedules the edge as an event from the integrated phase was not tried.
