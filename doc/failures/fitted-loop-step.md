@@ -68,7 +68,7 @@ The fitted step run (20 cycles from lock) was also run at 2 ps from the same ben
 
 ## 5. Loop bench runs
 
-The loop bench ran with chgtol=1e-16 and a 10 ps step at commit 817b00e (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff). At tt it gave lock_pp 0.909 ps against 0.887 ps and correction_err_pct 17.72 against 16.98 %, with run 2 unchanged (static phase 22.33 ps), for 1140.3 CPU-s against 1526.2 CPU-s at commit a4b94ee. The fitted corrections after the step moved by up to 0.24 ps (17.322 to 17.560 ps at cycle 9). At ff run 1 stopped at 121.164 ns on a rising DIV edge (ref_in), which clk_div crossed in 10 ps steps, after 833.5 CPU-s of the bench. A scratch copy of that deck ran its 519 ns at 8 ps (179396 iterations, lock_pp 0.160 ps) and at 6 ps (220611 iterations, lock_pp 0.127 ps), against 0.121 ps in the release, so the next bench runs took 8 ps.
+The loop bench ran with chgtol=1e-16 and a 10 ps step at commit 817b00e (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff). At tt it gave lock_pp 0.909 ps against 0.887 ps and correction_err_pct 17.72 against 16.98 %, with run 2 unchanged (static phase 22.33 ps), for 1140.3 CPU-s against 1526.2 CPU-s at commit a4b94ee. The fitted corrections after the step moved by up to 0.24 ps (17.322 to 17.560 ps at cycle 9). At ff run 1 stopped at 121.164 ns on a rising DIV edge (ref_in), which clk_div crossed in 10 ps steps, after 833.5 CPU-s of the bench. A scratch copy of that deck ran its 519 ns at 8 ps (179396 iterations, lock_pp 0.140 ps) and at 6 ps (220611 iterations, lock_pp 0.138 ps), against 0.121 ps in the release, so the next bench runs took 8 ps.
 
 At 8 ps in every fitted run (commit 04fd086, the same commands, and `MODEL_JOBS=1 signoff sim signoff/bobriq.toml agree --corner tt`) the loop bench ran at tt and ff and the agree bench at tt. The following table compares them with the release.
 
