@@ -90,7 +90,7 @@ At ss the same commit gave lock_pp 13.101 ps against 12.75 ps in the release (th
 
 ## 6. Outcome
 
-Run 1's settling run takes chgtol=1e-16 and an 8 ps maximum step (commit 8d41002), and every other fitted run, the loop bench's step run and the agree bench's run, keeps its 4 ps deck unchanged to the character. The loop bench at that commit (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff) gave the following figures, with three benches running on the machine.
+Run 1's settling run takes chgtol=1e-16 and an 8 ps maximum step (commit 8d41002), and every other fitted run, the loop bench's step run and the agree bench's run, keeps its 4 ps deck unchanged (the step deck of the tt run below matches that of commit a4b94ee line by line, apart from the run folder in its paths). The loop bench at that commit (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff) gave the following figures, with three benches running on the machine.
 
 | Figure | tt release | tt | ff release | ff |
 |---|---|---|---|---|
