@@ -462,7 +462,11 @@ today and has no run of the fix behind it.
        rounding boundary, a sweep that fails on a lock outside the window, and
        cold_start taken as the worse of the plain and band-moved starts, with a
        corner that has no band-move case failing.
-     - None yet. ctest and cold_start hold the present tests.
+     - None yet for the loops, the sweep and cold_start, which ctest and the
+       model bench hold as they were. The logic bench now runs an arithmetic
+       testbench (tb/arith_tb.sv) that checks the trim rule against its
+       formula at every count difference from 0 to 2047 for N = 16 to 20, but
+       its closed-loop cases still check trims to one code.
    * - DR31
      - Run 2's spur and static phase come from ten cycles after a start that is
        not yet in lock, and the fitted decks leave the header's load off pbias.
@@ -492,21 +496,17 @@ today and has no run of the fix behind it.
        record behind it, datasheet section 11 labelled model and estimate rows
        as schematic, and some figures named no run.
      - Minor
-     - Every failure note but the four named in the next column names the
-       committed bench or make target that reproduces it, with its parameters,
-       or says that none does now, and none of them or of the datasheet's
-       sections names a machine folder or credits a run to a person. The PFD
-       reset bench runs as make pfd CORNER=C. The pending reason of
-       bandwidth_low gives only what the runs show and names them. The
-       doubled-wire tables give each row's source (schematic, model, estimate,
-       or model and schematic), and their generator, benches/wireload_table.py,
-       writes it. Figures without a run name one, or say that it was not
-       recorded.
-     - No test. The records are read against this finding at each landing. Not
-       changed yet: the README's opening paragraph, which describes how the
-       subcircuits were written, and its plots paragraph, which names a
-       worktree run, and the failure notes "Fitted loop stops with a maximum
-       step above 4 ps", "CPU time of the logic's OpenROAD flow", "Logic larger
-       than needed after the first synthesis" and "Divider bench over its CPU
-       budget", which name scratch copies, a work tree or a branch, or credit
-       runs to a person.
+     - Every failure note names the committed bench or make target that
+       reproduces it, with its parameters, or says that none does now, and
+       none of them or of the datasheet's sections names a machine folder or
+       credits a run to a person. The test inputs and the model's README say
+       that their figures were typed, not who typed them. The PFD reset bench
+       runs as make pfd CORNER=C. The pending reason of bandwidth_low gives
+       only what the runs show and names them. The doubled-wire tables give
+       each row's source (schematic, model, estimate, or model and
+       schematic), and their generator, benches/wireload_table.py, writes it.
+       Figures without a run name one, or say that it was not recorded.
+     - No test. The records are read against this finding at each landing.
+       Not changed: the README's opening paragraph, which calls the
+       subcircuits hand-written in the specification's sense of SPICE written
+       as source rather than drawn.

@@ -198,7 +198,7 @@ void cli_jitter()
 {
     const std::string chars = cases_dir + "/model_tt.char";
     check(model_status("jitter " + chars + " " + cases_dir + "/noise_sources.txt", "cli_jitter.out") == 0,
-          "jitter of the hand-written noise file runs");
+          "jitter of the typed noise file runs");
     std::map<std::string, double> figures;
     std::ifstream out("cli_jitter.out");
     std::string name, equals;

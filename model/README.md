@@ -61,7 +61,7 @@ The ctest cases are listed in the table below. Each is a named case of `measure_
 
 | Case | Known answer |
 |---|---|
-| `edges_interpolated` | Crossings of 0.3 at 3.0, 30.0 and 43.33 ps on a hand-made ramp |
+| `edges_interpolated` | Crossings of 0.3 at 3.0, 30.0 and 43.33 ps on a typed ramp |
 | `freq_square`, `freq_skip` | 5.000 GHz square, with and without three 4 GHz start-up cycles |
 | `divide_17_*`, `divide_wrong_ratio` | Divide by 17 passes, a missing input or output edge fails, ratios 16 and 18 fail |
 | `lock_offset_wobble` | DIV 12.5 ps late with a +-1.5 ps wobble gives 3.00 ps peak-to-peak and 12.50 ps mean |
@@ -170,7 +170,7 @@ The file is plain text with one record a line, `#` starting a comment and SI uni
 
 ## 11. Loop model tests
 
-The cases of `loop_tests` are listed in the table below. The expected figures of the margin and phase-step cases come from `model/tests/loop_expected.py`, which solves the loop with mpmath by nodal analysis and a sampled linear loop, apart from the model's own code. `tests/cases/loop_round.char` is written by hand with round numbers for these tests and stands for no corner.
+The cases of `loop_tests` are listed in the table below. The expected figures of the margin and phase-step cases come from `model/tests/loop_expected.py`, which solves the loop with mpmath by nodal analysis and a sampled linear loop, apart from the model's own code. `tests/cases/loop_round.char` holds round numbers typed for these tests and stands for no corner.
 
 | Case | Known answer |
 |---|---|

@@ -6,13 +6,13 @@ The divider bench took 713.7 CPU-s at tt, 699.1 at ss and 896.6 at ff in the cle
 
 ## 2. Cause
 
-Every point of the search was a ring-driven run. The ring was pushed above its band by raising its own supply in five 50 mV steps, so each setting had an unknown frequency, was run at all five ratios, and was often repeated once its frequency was measured. The band table ran every band that the search visits for five targets, although only the fastest one sets f_req. The highest setting, band 0 with the ring at 0.90 V, runs at 9.95 GHz at tt, which is 1.835 times f_req. A hand run of that setting at ratio 19 on the schematic divided correctly, so the tt figure was the top of the settings and not the divider's limit.
+Every point of the search was a ring-driven run. The ring was pushed above its band by raising its own supply in five 50 mV steps, so each setting had an unknown frequency, was run at all five ratios, and was often repeated once its frequency was measured. The band table ran every band that the search visits for five targets, although only the fastest one sets f_req. The highest setting, band 0 with the ring at 0.90 V, runs at 9.95 GHz at tt, which is 1.835 times f_req. A run of that setting at ratio 19 on the schematic, in the divider deck of the bench at that commit, divided correctly, so the tt figure was the top of the settings and not the divider's limit.
 
 ## 3. Fix
 
 The bench now finds the fastest visited band directly. The search keeps a bit while the band runs above the target at mid control, and the 5.0 GHz target passes last, so its first passing trial (8, 4, 2, 1, else 0) is the fastest band visited for any ratio. f_req is that band's frequency at the window top from the ring table, as before.
 
-The divider is then driven through divbuf by a source with edges of an eighth of a period and 2 kohm of source impedance, slower than the tap inverter of outbuf, whose edges take about 5% of a period (10 to 90%) at the top of band 0 at tt. The duty cycle at div_in was 51.7% from the ring and 50.5% from the source, at 8.8 GHz at tt. The input frequency is then exact, and the highest divided frequency is found by bisection on a log scale between f_req and 4.0 times f_req, down to 2.5%. Each probe runs ratio 19 alone, which failed below ratio 17 at tt, and the other four ratios are run at the best frequency found. If one of them fails there, it leads a new bisection below, for at most three rounds. The cells start from the set state that div23 used to hold as a .ic, which the bench deck now sets itself. The ring table decks do not need it: band 8 at 0.585 V at ff gave 6.0610 GHz with and without it, in hand runs of the ring table on the schematic.
+The divider is then driven through divbuf by a source with edges of an eighth of a period and 2 kohm of source impedance, slower than the tap inverter of outbuf, whose edges take about 5% of a period (10 to 90%) at the top of band 0 at tt. The duty cycle at div_in was 51.7% from the ring and 50.5% from the source, at 8.8 GHz at tt. The input frequency is then exact, and the highest divided frequency is found by bisection on a log scale between f_req and 4.0 times f_req, down to 2.5%. Each probe runs ratio 19 alone, which failed below ratio 17 at tt, and the other four ratios are run at the best frequency found. If one of them fails there, it leads a new bisection below, for at most three rounds. The cells start from the set state that div23 used to hold as a .ic, which the bench deck now sets itself. The ring table decks do not need it: band 8 at 0.585 V at ff gave 6.0610 GHz with and without it, in runs of benches/ring_table.sh on the schematic.
 
 ## 4. Results
 

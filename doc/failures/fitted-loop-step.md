@@ -4,7 +4,7 @@ The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias
 
 ## 1. Runs
 
-The runs are scratch copies of run 1 (fitted_settle, 130 cycles from 200 ps of error) from the clean-clone CI run, at tt and ff, with only the options and the maximum step changed. The following table lists them. The cost is given as Newton iterations, because the CPU time of one iteration varied from 1.0 to 2.6 ms with the load of the machine.
+The runs are copies of the run 1 deck (fitted_settle, 130 cycles from 200 ps of error) that the loop bench leaves in its run folder, taken from the clean-clone CI run at tt and ff, with only the options and the maximum step changed. The loop bench (`signoff sim signoff/bobriq.toml loop --corner tt`) writes the same deck, and `--at` does not reach its options, so the variants are edits of that deck. The following table lists them. The cost is given as Newton iterations, because the CPU time of one iteration varied from 1.0 to 2.6 ms with the load of the machine.
 
 | Corner | Step | Options | Result |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The two 8 ps runs that completed moved the figures. At tt (gear) lock_pp rose fr
 
 ## 4. Later runs
 
-A second set of scratch copies of run 1 was taken from the loop bench run at tt at commit a4b94ee, whose figures are those of the release to the digit (lock_pp 0.887 ps, correction 16.98 %). Each was compared with that run's 4 ps trace of DIV-REF, cycle by cycle. The CPU times were taken with /usr/bin/time from the ngspice process while two loop benches ran beside it. The following table lists the runs, of 40 ns (10 cycles), 100 ns or the whole 519 ns.
+A second set of copies of the run 1 deck was taken from the loop bench run at tt at commit a4b94ee (`signoff sim signoff/bobriq.toml loop --corner tt`), whose figures are those of the release to the digit (lock_pp 0.887 ps, correction 16.98 %). Each was compared with that run's 4 ps trace of DIV-REF, cycle by cycle. The CPU times were taken with /usr/bin/time from the ngspice process while two loop benches ran beside it. The following table lists the runs, of 40 ns (10 cycles), 100 ns or the whole 519 ns.
 
 | Step | Change | Result |
 |---|---|---|
@@ -99,6 +99,6 @@ Run 1's settling run takes chgtol=1e-16 and an 8 ps maximum step (commit 8d41002
 | correction_err_pct | 16.98 | 16.98 | 10.71 | 10.71 |
 | cpu_s | 1526.2 | 1434.1 | 1524 (CI) | 1441 |
 
-The settling run at tt costs 3.07 CPU-s a reference cycle against 5.28 before (399 and 686 CPU-s for its 130 cycles, the scratch copies of section 4), which is 58 %, and 62 % of the Newton iterations. At ff it takes 64 % of the former iterations. The step runs and the agree bench cost what they did, and the agree figures are those of the release, since their decks did not change. At ss the settling run's lock_pp is that of the 8 ps run above (13.101 ps), and the loop bench was not run at ss at commit 8d41002, nor the agree bench at ss or ff.
+The settling run at tt costs 3.07 CPU-s a reference cycle against 5.28 before (399 and 686 CPU-s for its 130 cycles, the deck copies of section 4), which is 58 %, and 62 % of the Newton iterations. At ff it takes 64 % of the former iterations. The step runs and the agree bench cost what they did, and the agree figures are those of the release, since their decks did not change. At ss the settling run's lock_pp is that of the 8 ps run above (13.101 ps), and the loop bench was not run at ss at commit 8d41002, nor the agree bench at ss or ff.
 
 A third of the former cost would need the DIV edge resolved without a short step everywhere. The B source sets no breakpoint, a capacitor on it did not reach the truncation error, and the square model's breakpoints stop the transistor deck. A code model that schedules the edge as an event from the integrated phase was not tried.

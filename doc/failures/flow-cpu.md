@@ -6,7 +6,7 @@ The flow bench takes the calibration logic through the stock OpenROAD flow on AS
 
 ## 2. Cause
 
-The table below splits the CPU time of that run by step. The figures are the user and system times in the step logs of the run at 30% utilisation and a placement density of 0.45 (build/flow in the flow work tree, 3 threads).
+The table below splits the CPU time of that run by step. The figures are the user and system times in the step logs of the run at 30% utilisation and a placement density of 0.45 (flow/run.sh on 3 threads at commit 48f7cce).
 
 | step            | CPU (s) |
 |-----------------|---------|
@@ -63,4 +63,4 @@ The power figures come from the activity that the timing run propagates from the
 
 The flow leaves out the per-step metrics reports (SKIP_REPORT_METRICS), which nothing in the bench reads, and runs with as many threads as the machine has cores. Run 5 is the logic as committed. Its slow corner has 66.7 ps of setup and 54.8 ps of hold slack and its fast corner 371.9 ps and 20.0 ps, and its power estimate of 591.2 uW meets logic_power. The flow bench took 2,045.5 CPU-s in run 5 against 2,135 to 2,545 before, while the machine carried a load of about 7. A third fewer cells did not lower the CPU time by more than the spread between runs, because detailed routing cost the same (1,325 s in run 5 against 1,214 s in run 1). The bench is still far above the 800 CPU-s aimed at and above the share of about 500 CPU-s that the sign-off budget leaves it, so the whole sign-off run stays over its budget, as the pending list says.
 
-Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824782 with FLOW_CORES as in the table, and flow/run.sh at commit b0df09b with SKIP_REPORT_METRICS and the padding settings of the table added to flow/config.mk, on two threads. Earlier tries: flow/run.sh on the flowspeed work tree at commits b7d8d21 to 1e855bc (tries 1 to 3) and signoff sim of the flow bench with the settings of try 2, each on two cores.
+Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824782 with FLOW_CORES as in the table, and flow/run.sh at commit b0df09b with SKIP_REPORT_METRICS and the padding settings of the table added to flow/config.mk, on two threads. Earlier tries: flow/run.sh with the settings of commits b7d8d21 to 1e855bc (tries 1 to 3) and signoff sim of the flow bench with the settings of try 2, each on two cores.
