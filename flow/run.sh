@@ -8,7 +8,10 @@ set -u
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/.." && pwd)
 work=${1:-$root/build/flow}
-cores=${FLOW_CORES:-$(nproc)}
+
+# signoff sets OMP_NUM_THREADS=1 for its benches, which nproc would obey, so
+# the count is taken without it.
+cores=${FLOW_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 

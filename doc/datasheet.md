@@ -563,14 +563,14 @@ The routed layout is shown below with its routing metals M2 to M7. It was drawn 
 
 Four faults are planted to show that the sign-off catches slips of the kind a designer makes. Each is a patch in tests/faults, whose first lines say that it is a deliberate test bug, and signoff applies it to a copy of the project, reruns the bench of the row that it must fail at every corner of that row, and passes the fault only if the row fails there and passes in the clean run. A crash is no catch. The faults are listed in the table below.
 
-| Fault | Slip | Row that must fail | Run in |
-|---|---|---|---|
-| divider_bits_reversed | The programming bits of the 2/3 chain wired in reverse order, p3 to the first cell | divider_margin (divider bench) | the release run |
-| pump_unit_double | The pump's bias unit drawn with 16 fins where the mirror ratios assume 8, so every pump unit carries twice its current | phase_margin (model bench) | the release run |
-| lock_forgives_repeat | A lock detector that lets one repeat of its samples pass | logic_bench (logic bench) | every sign-off run |
-| flow_slow_corner_libraries | The flow's slow corner given the fast libraries in flow/config.mk, so repair never sees slow timing | flow_setup (flow bench) | the release run |
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| divider_bits_reversed | The programming bits of the 2/3 chain wired in reverse order, p3 to the first cell | divider_margin (divider bench) |
+| pump_unit_double | The pump's bias unit drawn with 16 fins where the mirror ratios assume 8, so every pump unit carries twice its current | phase_margin (model bench) |
+| lock_forgives_repeat | A lock detector that lets one repeat of its samples pass | logic_bench (logic bench) |
+| flow_slow_corner_libraries | The flow's slow corner given the fast libraries in flow/config.mk, so repair never sees slow timing | flow_setup (flow bench) |
 
-With the flow bench at about 2,000 CPU-s, the benches alone fill the 12,000 CPU-s of the CI run (section 9), so the faults on the divider, model and flow benches run only with `signoff run signoff/bobriq.toml --release`, and CI runs the logic fault alone. The pump fault moves a row of the model: the trim is set from the ring's slope alone, so it cannot take back a pump that is twice as strong.
+Every sign-off run, CI's included, runs all four. Each is aimed at the shortest bench that shows its slip, and the divider bench gives a margin of 0 as soon as a ratio fails at half of f_req, so the divider fault costs about a quarter of the bench. The pump fault moves a row of the model: the trim is set from the ring's slope alone, so it cannot take back a pump that is twice as strong.
 
 Each fault was also run on its own before it went into the configuration. The table below gives what those runs found, all from the schematic or the routed layout as the bench measures it.
 
