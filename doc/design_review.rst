@@ -298,8 +298,8 @@ table gives each finding and what covers it now.
 
 The built design was read once more with every netlist, the loop and agree
 benches, the model's equations and tests, the logic, the pending list and the
-records, beside the figures of a clean-clone CI run. DR29 and DR33 are being
-worked on now. The fixes of the other findings are planned and not yet in the
+records, beside the figures of a clean-clone CI run. DR29 is partly fixed
+and DR33 is fixed in the records. The fixes of the other findings are planned and not yet in the
 design, so where the table names a row as cover, that row shows the failure
 today and has no run of the fix behind it.
 
@@ -439,17 +439,21 @@ today and has no run of the fix behind it.
        with a 44-bit restoring divider and 22-bit products, and its power
        estimate is 2.2 mW against a stretch limit of 1 mW.
      - Serious
-     - Being worked on. Every fault is to run in CI on a short bench, the logic
-       is to be made smaller with narrower arithmetic done serially, so that
-       the flow costs well under 1,000 CPU-s and the logic's power falls, the
-       flow's detailed route is to use the idle cores, and the fitted runs are
-       to cost less than the whole transistor run they stand in for. The flow
-       settings tried so far and the longer steps of the fitted runs are
-       recorded in the failure notes "CPU time of the logic's OpenROAD flow"
-       and "Fitted loop stops with a maximum step above 4 ps".
-     - The bench-cost table of a clean-clone CI run (datasheet section 9), the
-       flow rows and logic_power. budget-flow stands in the pending list, and
-       no CI run of the fix exists yet.
+     - Partly fixed. Every fault runs in CI, and the divider bench gives a
+       margin of 0 as soon as a ratio fails at half of f_req, so the divider
+       fault costs about a quarter of the bench. The logic does its arithmetic
+       one bit a cycle and maps to 3,490 cells, and its power estimate is
+       591 uW, but detailed routing costs about the same as before. The
+       fitted settling run takes an 8 ps step at 58 percent of its former CPU
+       time a cycle, while the fitted step runs keep 4 ps. The ring, divider
+       and model benches stop each run at the last edge that they read. The
+       flow counts its threads without the OMP_NUM_THREADS=1 that signoff
+       sets, which had left it on one thread.
+     - The bench-cost table of the clean-clone CI run at commit f3769ae
+       (datasheet section 9): 15,818 CPU-s with all four faults, against
+       12,000, with the flow bench and the flow fault over 25 CPU-minutes.
+       The flow rows and logic_power are met in it. budget-cpu stands in the
+       pending list.
    * - DR30
      - Some known-answer tests cannot catch a ratio or trim slip. The margin
        tests run at N = 1, so a loop without its 1/N passes, the logic bench

@@ -18,7 +18,7 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -27,8 +27,8 @@ The table below gives every row of the specification from the release run of 202
 | band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | 14.27 | pass |
 | iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | -1.076 | open (pending) |
 | divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | 0.4768 | pass |
-| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | 1.113 | pass |
-| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | -10.75 | open (pending) |
+| lock_tt | ≤ 2.0 ps | 0.891 | n/a | n/a | 1.109 | pass |
+| lock | ≤ 2.0 ps | 0.891 | 13.1 | 0.14 | -11.1 | open (pending) |
 | static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | 37.67 | pass |
 | ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | 14.91 | pass |
 | power | ≤ 20 mW | 0.9227 | n/a | n/a | 19.08 | pass |
@@ -44,12 +44,12 @@ The table below gives every row of the specification from the release run of 202
 | agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | 11.51 | pass |
 | agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | 16 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| logic_cases | ≥ 7 | 23 | n/a | n/a | 16 | pass |
+| logic_cases | ≥ 7 | 27 | n/a | n/a | 20 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| flow_setup | ≥ 0 ns | 0.0628 | n/a | n/a | 0.0628 | pass |
-| flow_hold | ≥ 0 ns | 0.0276 | n/a | n/a | 0.0276 | pass |
-| logic_power | ≤ 1000 uW | 2233 | n/a | n/a | -1233 | stretch, printed only |
+| flow_setup | ≥ 0 ns | 0.0667 | n/a | n/a | 0.0667 | pass |
+| flow_hold | ≥ 0 ns | 0.02 | n/a | n/a | 0.02 | pass |
+| logic_power | ≤ 1000 uW | 591.2 | n/a | n/a | 408.8 | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | 4.32 | pass |
@@ -63,7 +63,7 @@ The plots are in doc/plots. The tuning curves of all 16 bands, the lock transien
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. In the release run at commit 217f1eb the ring bench took 750 CPU-s and the loop bench 1,455 CPU-s at tt (datasheet section 9), and the wall time of the main job itself has not been recorded. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while iq_spacing stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit c6c9f9f with an empty HOME on the 8-core machine, beside one single-threaded run of the flow, `make plots` took about 15 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 606 CPU-s and the loop bench 1,370 CPU-s. It ended with status 0 and printed iq_spacing as missed. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while iq_spacing stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
@@ -98,7 +98,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow. CI runs the lock detector's fault, and `signoff run signoff/bobriq.toml --release` runs all four (datasheet section 14). The release run of 2026-12-21 ended SIGNOFF FAIL, on the four rows that stand open, with all four faults caught.
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-21 at commit f3769ae ended SIGNOFF OPEN, on the four rows that stand open, with all four faults caught, in 15,818 CPU-s, which is over the 12,000 CPU-s that the sign-off run may take (datasheet section 9).
 
 ## Layout
 

@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Its arithmetic is done one bit a cycle 
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -135,7 +135,7 @@ The ss run predates the change of cpu_s to process CPU time, so its cost is the 
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -146,7 +146,7 @@ The table below gives figures of the model bench from the release run of 2026-12
 | Greatest closed-loop -3 dB bandwidth (MHz) | 13.4678 | 19.124 | 9.89046 |
 | Greatest closed-loop peaking (dB) | 1.59637 | 1.36221 | 2.4851 |
 | Cold start, worst ratio (us) | 2.564 | 2.58 | 2.552 |
-| Cold start with the band moved in step 3 (us) | 2.852 |  | 2.796 |
+| Cold start with the band moved in step 3 (us) | 2.864 |  | 2.856 |
 | PFD reset pulse (ps) | 40.72 | 51.27 | 34.02 |
 | PFD and pump dead zone (ps) | 0 | 0 | 0 |
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
@@ -174,7 +174,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -214,14 +214,14 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The settling run takes a maximum step of 8 ps with chgtol=1e-16, under which the transistor edges set the step and the 8 ps bounds only the quiet stretches between them. The fitted step runs of this bench and of the agree bench keep the 4 ps step and the default tolerances, because at 8 ps their traces moved by up to 0.7 ps and the correction by 2 points, and longer steps stopped on the fitted DIV edges (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band | 3 | 1 | 8 |
 | Trim | 1 | 2 | 1 |
 | Local ring slope at lock (GHz/V) | 3.107 | 2.428 | 3.154 |
-| Run 1: edge error peak to peak, last ten cycles (ps) | 0.887 | 12.747 | 0.121 |
+| Run 1: edge error peak to peak, last ten cycles (ps) | 0.891 | 13.101 | 0.140 |
 | Run 1: reference cycles | 130 | 130 | 130 |
 | Run 2: static phase error (ps) | 22.330 | 19.340 | 21.054 |
 | Run 2: reference spur (dBc) | -62.785 | -49.905 | -65.623 |
@@ -252,7 +252,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -261,8 +261,8 @@ The table below gives every row of the specification from the release run of 202
 | band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | 14.27 | pass |
 | iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | -1.076 | open (pending) |
 | divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | 0.4768 | pass |
-| lock_tt | ≤ 2.0 ps | 0.887 | n/a | n/a | 1.113 | pass |
-| lock | ≤ 2.0 ps | 0.887 | 12.75 | 0.121 | -10.75 | open (pending) |
+| lock_tt | ≤ 2.0 ps | 0.891 | n/a | n/a | 1.109 | pass |
+| lock | ≤ 2.0 ps | 0.891 | 13.1 | 0.14 | -11.1 | open (pending) |
 | static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | 37.67 | pass |
 | ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | 14.91 | pass |
 | power | ≤ 20 mW | 0.9227 | n/a | n/a | 19.08 | pass |
@@ -278,12 +278,12 @@ The table below gives every row of the specification from the release run of 202
 | agree_ratio_peak | ≤ 20 % | 7.04 | 8.49 | 5.41 | 11.51 | pass |
 | agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | 16 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| logic_cases | ≥ 7 | 23 | n/a | n/a | 16 | pass |
+| logic_cases | ≥ 7 | 27 | n/a | n/a | 20 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| flow_setup | ≥ 0 ns | 0.0628 | n/a | n/a | 0.0628 | pass |
-| flow_hold | ≥ 0 ns | 0.0276 | n/a | n/a | 0.0276 | pass |
-| logic_power | ≤ 1000 uW | 2233 | n/a | n/a | -1233 | stretch, printed only |
+| flow_setup | ≥ 0 ns | 0.0667 | n/a | n/a | 0.0667 | pass |
+| flow_hold | ≥ 0 ns | 0.02 | n/a | n/a | 0.02 | pass |
+| logic_power | ≤ 1000 uW | 591.2 | n/a | n/a | 408.8 | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | 4.32 | pass |
@@ -294,29 +294,31 @@ The table below gives every row of the specification from the release run of 202
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 750.2 | 859.0 | 882.4 |
-| divider | 201.2 | 229.9 | 204.1 |
-| loop | 1455.0 | 1373.3 | 1364.6 |
-| model | 464.5 | 426.4 | 567.9 |
-| agree | 840.6 | 809.8 | 842.5 |
-| logic | 10.2 |  |  |
-| flow | 2434.0 |  |  |
-| fault divider_bits_reversed (divider) | 267.8 | 277.4 | 271.1 |
-| fault flow_slow_corner_libraries (flow) | 1975.7 |  |  |
-| fault lock_forgives_repeat (logic) | 8.9 |  |  |
-| fault pump_unit_double (model) | 423.1 | 351.0 | 448.5 |
-| total | 8831.2 | 4326.8 | 4581.1 |
+| ring | 674.8 | 778.9 | 770.2 |
+| divider | 150.7 | 158.9 | 145.1 |
+| loop | 1347.1 | 1287.2 | 1306.8 |
+| model | 452.1 | 406.9 | 528.7 |
+| agree | 915.1 | 855.8 | 936.3 |
+| logic | 16.5 |  |  |
+| flow | 1679.9 |  |  |
+| fault divider_bits_reversed (divider) | 59.4 | 67.7 | 87.6 |
+| fault flow_slow_corner_libraries (flow) | 1854.2 |  |  |
+| fault lock_forgives_repeat (logic) | 19.8 |  |  |
+| fault pump_unit_double (model) | 454.2 | 349.9 | 514.5 |
+| total | 7623.8 | 3905.3 | 4289.2 |
 
-The whole run sums to 17739 CPU-s, the faults included.
+The whole run sums to 15818 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Neither holds now. The flow bench alone takes 2,000 to 2,500 CPU-s, most of it in detailed routing (failure note "CPU time of the logic's OpenROAD flow"), and with it the benches of a CI run, which runs the logic fault alone, came to 12,535 CPU-s in the clean-clone CI run at commit f6999eb (bash .ci/run with an empty HOME, signoff 1.6c, 2026-12-21), of which the flow bench took 2,479 and the logic fault 9, and to 14,611 CPU-s in the same CI run at commit 43cd0a5, with the flow bench at 2,545. The two commits run the same benches, and the second run had the machine to itself, so the CPU time of the same work varies by about a sixth between runs on this machine. In the second run the loop bench at ff took 1,508.5 CPU-s, just over its 25 CPU-minutes. The table above is from the release run, whose benches ran on a machine shared with other runs. The release run adds the other three faults. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc. Runs before 2026-12-21 summed the analysis times of the ngspice logs instead, which ngspice measures by the clock, so their costs grew with the load of the whole run (the failure note "Bench CPU time was the clock time of the analyses").
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Neither holds in the run above. It sums to 15,818 CPU-s, and the flow bench (1,680 CPU-s) and the flow fault (1,854) are each over 25 CPU-minutes, while every other bench stays under it (the loop bench at tt is the largest, at 1,347). The faults add 3,407 CPU-s, of which the flow fault is over half. The flow bench ran on one thread in this run (section 15), and detailed routing costs about the same for the smaller logic of 3,490 cells as for the 5,553 cells before (the failure note "CPU time of the logic's OpenROAD flow"). Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and the same work has varied by a sixth to a fifth between runs on this machine with its load.
 
-The ring, divider and model benches stop their ring, start, divider and delay runs at the last edge that the measurement reads, the divider search starts from each corner's last margin, and a ratio that fails at half of f_req ends that search with a margin of 0. Their figures are unchanged. The failure note "Ring, divider and model benches over their CPU share" gives the runs and their cost before and after, which the table above predates.
+The run of the same benches before this work, the clean-clone CI run at commit 43cd0a5, took 14,611 CPU-s with the logic fault alone, against 12,411 CPU-s for the benches here. The fitted settling run of the loop bench takes an 8 ps step with chgtol=1e-16, at 58 % of its former CPU time a reference cycle, while its step runs and the agree bench's fitted run keep 4 ps (the failure note "Fitted loop stops with a maximum step above 4 ps").
+
+The ring, divider and model benches stop their ring, start, divider and delay runs at the last edge that the measurement reads, the divider search starts from each corner's last margin, and a ratio that fails at half of f_req ends that search with a margin of 0. Their figures are unchanged. The failure note "Ring, divider and model benches over their CPU share" gives the runs and their cost before and after.
 
 The tables of sections 5 to 10 are generated by doc/results.py from the output folder of a whole sign-off run. `make datasheet` runs it on build/signoff/bobriq and redraws the plots that come from that run.
 
@@ -329,7 +331,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -515,7 +517,7 @@ The first model run at ss_cold, which stopped, took 561.8 CPU-s more. With `JOBS
 
 ## 13. Logic layout
 
-The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45, with as many threads as the machine has cores. The stock metrics reports of each step are left out, since the bench times the routed design itself. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
+The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45, with as many threads as the machine has cores (the CI run of section 15 still ran it on one). The stock metrics reports of each step are left out, since the bench times the routed design itself. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
 
 The clocks are listed in the table below. clk_div and clk_tap are timed well above their rates in lock, so that a written band 0 at the fast corner is covered.
 
@@ -539,17 +541,17 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the release run of 2026-12-21 (signoff run signoff/bobriq.toml --release at commit 217f1eb, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Detailed-route DRC errors | 0 |  |  |
 | Nets that fail the antenna check | 0 |  |  |
 | Violations, the two counts above | 0 |  |  |
-| Worst setup slack, slow and fast, 5% derate (ns) | 0.0628 |  |  |
-| Worst hold slack, slow and fast, 5% derate (ns) | 0.0276 |  |  |
-| Power at typical, an estimate from set activity (uW) | 2232.7 |  |  |
-| Bench CPU time (s) | 2434.0 |  |  |
+| Worst setup slack, slow and fast, 5% derate (ns) | 0.0667 |  |  |
+| Worst hold slack, slow and fast, 5% derate (ns) | 0.0200 |  |  |
+| Power at typical, an estimate from set activity (uW) | 591.2 |  |  |
+| Bench CPU time (s) | 1679.9 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. The bench costs more than the budget of the whole sign-off run (12,000 CPU-s) has left beside the other benches, and most of it goes to detailed routing (the failure note "CPU time of the logic's OpenROAD flow").
@@ -581,20 +583,22 @@ Each fault was also run on its own before it went into the configuration. The ta
 | lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit fd5e174 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
 | flow_slow_corner_libraries | `signoff sim signoff/bobriq.toml flow` on a patched copy at commit 48f7cce | setup slack −0.0958 ns at the slow corner (a recovery check in the clk_tap domain), with 0 violations and 0.0206 ns of hold slack |
 
-The `--only faults` run was stopped after both of its faults had run, in the clean rerun of every row that it adds to judge them, so it gave no verdict of its own. All four were then run by the release run of section 15, each on its own patched copy, and each was caught, as the table below gives.
+The `--only faults` run was stopped after both of its faults had run, in the clean rerun of every row that it adds to judge them, so it gave no verdict of its own. All four were then run by the clean-clone CI run of section 15, each on its own patched copy, and each was caught, as the table below gives.
 
 | Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
 |---|---|---|---|
-| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 816 over three corners |
-| pump_unit_double | phase_margin | 33.0 deg at ss and 48.1 deg at ff (56.7 at tt), with the greatest bandwidth 16.6 MHz at ss and 14.1 MHz at ff | 1,223 over three corners |
-| lock_forgives_repeat | logic_bench | 7 failures | 9 |
-| flow_slow_corner_libraries | flow_setup | −0.0958 ns, with 0 violations and 0.0206 ns of hold slack | 1,976 |
+| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 215 over three corners |
+| pump_unit_double | phase_margin | 33.0 deg at ss, with the three corners from 33.0 to 56.7 deg and two of them under 50 | 1,319 over three corners |
+| lock_forgives_repeat | logic_bench | 7 failures | 20 |
+| flow_slow_corner_libraries | flow_setup | −0.0716 ns | 1,854 |
 
-## 15. Release run
+## 15. Sign-off run
 
-`signoff run signoff/bobriq.toml --release` was run once at the end of this work, at commit 217f1eb on 2026-12-21 (signoff 1.6c), with the model built by `make model`. It runs every check and the four planted faults, and allows no open item. Its verdict was SIGNOFF FAIL. The lock check and the goal (power_total_mw, 3.16 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-21 ran `bash .ci/run` in a fresh clone of commit f3769ae with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (94 of 94 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 1.51 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
-The run took 17,739 CPU-s, of which the faults took 4,023. The machine was shared with other runs during its benches, which raises the CPU time of the same work by up to a fifth (section 9). The commits after 217f1eb change the documents, the pending list, the results script, the make targets and CI's tool checks, and move the divider fault to the release run, but no circuit, bench, logic or flow setting.
+The run took 15,818 CPU-s, of which the faults took 3,407, and 83 minutes of wall time. The flow bench and the flow fault ran on one thread, because signoff sets OMP_NUM_THREADS=1 for its benches and the flow took its thread count from nproc, which obeys it (the failure note "CPU time of the logic's OpenROAD flow"). Commit c6c9f9f after the run counts the cores without that variable, and the commits after f3769ae otherwise change documents, test-input comments, one test's message and the pending list, but no circuit, bench, logic or flow setting.
+
+The release run of 2026-12-21 (`signoff run signoff/bobriq.toml --release` at commit 217f1eb) ran the same faults on the larger logic and the earlier benches. It ended SIGNOFF FAIL on the same four rows, with all four faults caught, in 17,739 CPU-s on a machine shared with other runs.
 
 ## 16. Open items
 
@@ -603,8 +607,8 @@ Every row that is not met or not built yet stands in signoff/pending with its re
 | Row | Worst figure | Limit | Why it is open |
 |---|---|---|---|
 | iq_spacing | 4.08 deg at ss | at most 3.0 | Offsets of outbuf's first-stage NMOS and driver PMOS. Twelve outbuf versions are recorded, and the best run through the ring bench gave 3.17 deg at ss (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"). |
-| lock | 12.7 ps at ss | at most 2.0 | Run 1 lands on band 1, starts about 320 MHz slow and is still settling after its 130 reference cycles. |
+| lock | 13.1 ps at ss | at most 2.0 | Run 1 lands on band 1, starts about 320 MHz slow and is still settling after its 130 reference cycles. The settling run's 8 ps step moved it from 12.7 ps (failure note "Fitted loop stops with a maximum step above 4 ps"). |
 | bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at 0.155 V, 5 mV inside the window bottom, with trim 0, 58.5 uA and a local slope of 3.03 GHz/V (`signoff sim signoff/bobriq.toml model --corner ff` at commit fd1c7ed). |
 | agree_phase_settle | 75.9% at ss | at most 20 | The fitted loop is still drifting toward its own static phase error when the step comes (failure notes "Agree phase settling at ss" and "Agree phase settling at ff"). |
 
-The project's own open items are the CPU time of the whole sign-off run, which the flow bench takes over 12,000 CPU-s and whose flow alone exceeds 25 CPU-minutes (section 9 and the failure note "CPU time of the logic's OpenROAD flow"), the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11) and the misses at the corner crossings (section 12). Three of the four planted faults run in the release run alone (section 14).
+The project's own open items are the CPU time of the whole sign-off run, 15,818 CPU-s against 12,000 with the flow bench and the flow fault each over 25 CPU-minutes (section 9), the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11) and the misses at the corner crossings (section 12).

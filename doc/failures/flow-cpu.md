@@ -64,3 +64,7 @@ The power figures come from the activity that the timing run propagates from the
 The flow leaves out the per-step metrics reports (SKIP_REPORT_METRICS), which nothing in the bench reads, and runs with as many threads as the machine has cores. Run 5 is the logic as committed. Its slow corner has 66.7 ps of setup and 54.8 ps of hold slack and its fast corner 371.9 ps and 20.0 ps, and its power estimate of 591.2 uW meets logic_power. The flow bench took 2,045.5 CPU-s in run 5 against 2,135 to 2,545 before, while the machine carried a load of about 7. A third fewer cells did not lower the CPU time by more than the spread between runs, because detailed routing cost the same (1,325 s in run 5 against 1,214 s in run 1). The bench is still far above the 800 CPU-s aimed at and above the share of about 500 CPU-s that the sign-off budget leaves it, so the whole sign-off run stays over its budget, as the pending list says.
 
 Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824782 with FLOW_CORES as in the table, and flow/run.sh at commit b0df09b with SKIP_REPORT_METRICS and the padding settings of the table added to flow/config.mk, on two threads. Earlier tries: flow/run.sh with the settings of commits b7d8d21 to 1e855bc (tries 1 to 3) and signoff sim of the flow bench with the settings of try 2, each on two cores.
+
+## 6. One thread under signoff
+
+In the clean-clone CI run at commit f3769ae (`bash .ci/run`, whose `signoff run signoff/bobriq.toml` runs the flow bench and the flow fault), both flows ran every OpenROAD step with `-threads 1`. signoff sets OMP_NUM_THREADS=1 in each bench's environment, and GNU nproc obeys that variable, so flow/run.sh passed NUM_CORES=1 to the flow. The flow bench took 1,679.9 CPU-s and the flow fault 1,854.2 CPU-s on one thread, against 1,892 to 2,046 CPU-s for the runs above on two or three threads, and the CI run took 83 minutes of wall time, most of its last half hour in the flow fault's detailed routing. flow/run.sh now counts the cores with those two variables removed (commit c6c9f9f). A flow bench run with that count has not been made, so its CPU time on eight threads is not known.
