@@ -67,4 +67,4 @@ Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824
 
 ## 6. One thread under signoff
 
-In the clean-clone CI run at commit f3769ae (`bash .ci/run`, whose `signoff run signoff/bobriq.toml` runs the flow bench and the flow fault), both flows ran every OpenROAD step with `-threads 1`. signoff sets OMP_NUM_THREADS=1 in each bench's environment, and GNU nproc obeys that variable, so flow/run.sh passed NUM_CORES=1 to the flow. The flow bench took 1,679.9 CPU-s and the flow fault 1,854.2 CPU-s on one thread, against 1,892 to 2,046 CPU-s for the runs above on two or three threads, and the CI run took 83 minutes of wall time, most of its last half hour in the flow fault's detailed routing. flow/run.sh now counts the cores with those two variables removed (commit c6c9f9f). A flow bench run with that count has not been made, so its CPU time on eight threads is not known.
+In the clean-clone CI run at commit f3769ae (`bash .ci/run`, whose `signoff run signoff/bobriq.toml` runs the flow bench and the flow fault), both flows ran every OpenROAD step with `-threads 1`. signoff sets OMP_NUM_THREADS=1 in each bench's environment, and GNU nproc obeys that variable, so flow/run.sh passed NUM_CORES=1 to the flow. The flow bench took 1,679.9 CPU-s and the flow fault 1,854.2 CPU-s on one thread, against 1,892 to 2,046 CPU-s for the runs above on two or three threads, and the CI run took 83 minutes of wall time, most of its last half hour in the flow fault's detailed routing. flow/run.sh now counts the cores with those two variables removed (commit c6c9f9f). `signoff sim signoff/bobriq.toml flow` at that commit, in a fresh clone on the 8-core machine with no other run, then ran every step with `-threads 8` and gave the same layout figures (0 violations, 0.0667 ns of setup and 0.0200 ns of hold slack, 591.2 uW) in 1,973.8 CPU-s and 12 minutes of wall time, so eight threads cost about 300 CPU-s more than one and save about half an hour of wall time on each flow.
