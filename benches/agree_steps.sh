@@ -21,8 +21,8 @@ fitted_first=1200                            # ps, first REF and DIV edge
 [[ $phase_cycles =~ ^[0-9]+$ && $ratio_cycles =~ ^[0-9]+$ ]] || fail "AGREE_PHASE_CYCLES and AGREE_RATIO_CYCLES must be counts"
 
 # ---- preset band -------------------------------------------------------------
-# A RATIO write keeps the band only when the new target lies in the middle
-# half of its window, so every target must lie there.
+# A RATIO write keeps the band only when the new target lies between the
+# band's counts at 0.25 and 0.75 of vdd, so every target must lie there.
 read -r quarter three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }')
 f_quarter=${freq[$band $quarter]:-}
 f_three=${freq[$band $three]:-}
