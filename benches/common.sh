@@ -68,6 +68,14 @@ log_error() {
     grep -E -m1 'Timestep too small|[Ee]rror|aborted|fatal|not found|cannot' "$1"
 }
 
+# stop_log_error LOG   as log_error, leaving out a failed stop measure
+# A deck that ends at its last edge read (autostop on the measure edge_stop)
+# fails that measure when its record is short of edges, which the edge count
+# of the bench then reports instead.
+stop_log_error() {
+    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
+}
+
 # analysis_seconds FILE...   summed analysis time of ngspice logs
 # ngspice times its analyses by the clock, so on a loaded machine this grows
 # with the load. It serves for progress lines and the share of a bench's parts.

@@ -63,10 +63,7 @@ echo "fastest visited band $fastest, $f_req GHz at the window top"
 # then decide, unless all three are right, in which case the run is repeated
 # over its whole window so that a later period is checked too, as before the
 # stop. A record that ends short of the fourth edge makes the stop measure
-# fail, which is not an error.
-run_error() {
-    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
-}
+# fail, which is not an error (stop_log_error).
 
 # divider_run DIR RATIO FREQ TSTOP TMAX BITS STOP   one deck, repeated at half the step after a timestep error
 divider_run() {
@@ -86,7 +83,7 @@ divider_run() {
         rm -f "$dir/divider.dat"
         (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
             echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
-        err=$(run_error "$dir/log.$attempt")
+        err=$(stop_log_error "$dir/log.$attempt")
         if grep -q 'Timestep too small' "$dir/log.$attempt" && [ "$attempt" -lt 3 ]; then
             tmax=$(awk -v t="${tmax%p}" 'BEGIN { printf "%.3fp", t / 2 }')
             continue

@@ -399,20 +399,13 @@ DECK
 start_count=6
 start_settle() { if [ "$1" = latch ]; then echo 1e-9; else echo 3e-9; fi; }
 
-# run_error LOG   the first failure in LOG, leaving out the stop measure
-# The stop measure fails on a ring that does not start, which the edge count
-# reports instead.
-run_error() {
-    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
-}
-
 start_case() { retry_at_half_step "$SIGNOFF_DIR/start_$1/log" start_run "$@"; }
 
 start_edges() {
     local dir="$SIGNOFF_DIR/start_$1" settle out log
     settle=$(start_settle "$2")
     log=$(ls "$dir"/log.* | sort | tail -n 1)
-    if run_error "$log" > /dev/null; then
+    if stop_log_error "$log" > /dev/null; then
         echo "start run $1 failed in $dir" >&2; return 1
     fi
     if out=$("$measure" edges "$dir/start.dat" --signal 'v(clk_i)' --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" 2>&1); then

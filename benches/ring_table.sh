@@ -119,13 +119,6 @@ DECK
 }
 
 # ---- measurement -------------------------------------------------------------
-# point_error LOG   the first failure in LOG, leaving out the stop measure
-# The stop measure fails on a record that ends short of edges, which the
-# edge count below reports instead.
-point_error() {
-    grep -v -e '^Error: measure  *edge_stop ' -e '^ *\.meas tran edge_stop .* failed!$' "$1" | log_error /dev/stdin
-}
-
 measure_point() {
     local dir=$1
     "$measure" edges "$dir/ring.dat" --signal 'v(clk_i)' --level "$level" \
@@ -149,7 +142,7 @@ solve_point() {
     # one that hits a timestep error again with half the step.
     for attempt in 1 2 3; do
         run_point "$band" "$vctrl" "$dir" "$stretch" "$shrink" "$attempt"
-        err=$(point_error "$dir/log.$attempt")
+        err=$(stop_log_error "$dir/log.$attempt")
         if [ -n "$err" ] || [ ! -s "$dir/ring.dat" ]; then
             [ -z "$tmax_fixed" ] || break
             shrink=$((shrink * 2))
