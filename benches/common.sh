@@ -95,6 +95,24 @@ bench_cpu_seconds() {
         awk -v hz="$ticks" 'NF >= 15 { printf "%.1f\n", ($14 + $15) / hz; ok = 1 } END { exit !ok }'
 }
 
+# write_nodeset DATA NODE...   .nodeset lines from the first row of DATA
+# DATA is a wrdata file of every vector with their names. Device nodes (with #)
+# and the nodes named are left out, the latter being held by sources or .ic.
+write_nodeset() {
+    local data=$1
+    shift
+    awk -v skip="$*" '
+        BEGIN { n = split(skip, list, " "); for (k = 1; k <= n; k++) left[list[k]] = 1; left["time"] = 1 }
+        NR == 1 { for (k = 1; k <= NF; k++) name[k] = $k; next }
+        NR == 2 {
+            for (k = 2; k <= NF; k++)
+                if (name[k] !~ /#/ && !(name[k] in left)) { printf ".nodeset v(%s)=%s\n", name[k], $k; count++ }
+            exit
+        }
+        END { exit count == 0 }
+    ' "$data"
+}
+
 # ---- netlist -----------------------------------------------------------------
 # unique_netlist OUT   writes $SIGNOFF_NETLIST with each subcircuit once
 # A cell listed beside its parent would arrive twice, and ngspice fails on the

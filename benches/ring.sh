@@ -16,6 +16,8 @@ read -r vlow vmid vhigh < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g\n", 
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 jobs=${RING_JOBS:-1}
 export RING_JOBS=$jobs
+export RING_NODESETS=$SIGNOFF_DIR/nodesets    # for the map, flatness and load runs
+held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- tuning map --------------------------------------------------------------
 bands=$(seq -s ' ' 0 15)
@@ -153,6 +155,7 @@ Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
+.include "$RING_NODESETS/band_$band_5g.sp"
 .options method=trap xmu=0.4 rshunt=1e10
 .tran 1p {300p+2*${tramp}p} 0 $tmax
 
@@ -243,21 +246,25 @@ retry_at_half_step() {
 iq_cycles=5
 iq_settle=0.6e-9
 
-iq_run() {
-    local seed=$1 attempt=$2
-    local dir="$SIGNOFF_DIR/iq_s$seed" tstop tmax bits k
-    tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 200 }')
-    tmax=$(awk -v a="$attempt" 'BEGIN { printf "%.2fp", 200 / 50 / a }')
+# iq_deck TITLE NETLIST TSTOP TMAX NODESET   the latched start at 5.0 GHz
+# With NODESET "-" the run stops at its first steps and writes every node.
+iq_deck() {
+    local title=$1 netlist=$2 tstop=$3 tmax=$4 nodeset=$5 bits k store
     bits=()
     for k in 3 2 1 0; do
         if (( (band_5g >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
     done
-    mkdir -p "$dir"
-    write_spiceinit "$dir"
-    cat > "$dir/deck.sp" <<DECK
-Ring I/Q with mismatch seed $seed, band $band_5g, vctrl $vctrl_5g V
+    if [ "$nodeset" = - ]; then
+        store="wrdata op.dat all"
+        nodeset="* solved from scratch"
+    else
+        store="wrdata iq.dat v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)"
+        nodeset=".include \"$nodeset\""
+    fi
+    cat <<DECK
+$title
 .include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_DIR/mismatch/seed_$seed.sp"
+.include "$netlist"
 .include "$dut"
 
 * ---- supplies and controls ---------------------------------------------------
@@ -270,7 +277,10 @@ Vband1  band1  0  ${bits[2]}
 Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
+* The nodeset is the nominal latched state, from which Newton converges at once
+* on every seed instead of falling back to gmin stepping.
 .ic v(p0)={vdd} v(n0)={vdd} v(p1)=0 v(n1)=0 v(p2)={vdd} v(n2)={vdd} v(p3)=0 v(n3)=0
+$nodeset
 .options method=trap xmu=0.4 rshunt=1e10
 .tran 1p $tstop 0 $tmax
 
@@ -278,11 +288,35 @@ Vband0  band0  0  ${bits[3]}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata iq.dat v(clk_i) v(clk_q) v(clk_ib) v(clk_qb)
+$store
 rusage everything
 .endc
 .end
 DECK
+}
+
+# iq_nodeset   the nominal latched state, solved once for every seed
+iq_nodeset() {
+    local dir="$SIGNOFF_DIR/iq_op" err
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    iq_deck "Ring latched state at band $band_5g, vctrl $vctrl_5g V" "$SIGNOFF_NETLIST" 2p 1p - > "$dir/deck.sp"
+    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
+    if err=$(log_error "$dir/log") || [ ! -s "$dir/op.dat" ]; then
+        fail "latched operating point failed in $dir: ${err:-no data}"
+    fi
+    write_nodeset "$dir/op.dat" $held_nodes > iq_nodeset.sp || fail "no nodeset from $dir/op.dat"
+}
+
+iq_run() {
+    local seed=$1 attempt=$2
+    local dir="$SIGNOFF_DIR/iq_s$seed" tstop tmax
+    tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 200 }')
+    tmax=$(awk -v a="$attempt" 'BEGIN { printf "%.2fp", 200 / 50 / a }')
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    iq_deck "Ring I/Q with mismatch seed $seed, band $band_5g, vctrl $vctrl_5g V" \
+        "$SIGNOFF_DIR/mismatch/seed_$seed.sp" "$tstop" "$tmax" "$SIGNOFF_DIR/iq_nodeset.sp" > "$dir/deck.sp"
     rm -f "$dir/iq.dat"
     (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
         echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
@@ -327,7 +361,7 @@ iq_measure() {
 # dynamic nodes a DC path for the held operating point.
 start_run() {
     local name=$1 kind=$2 band=$3 vctrl=$4 attempt=$5
-    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic tran settle stop
+    local dir="$SIGNOFF_DIR/start_$name" period tstop tmax bits k supply ic settle
     settle=$(start_settle "$kind")
     period=$(awk -v b="$band" -v s="$speed" 'BEGIN { print 156 * (1 + 0.115 * b) / s }')
     tstop=$(awk -v p="$period" -v s="$settle" 'BEGIN { printf "%.0fp", s * 1e12 + 12 * p }')
@@ -339,14 +373,9 @@ start_run() {
     if [ "$kind" = latch ]; then
         supply="{vdd}"
         ic=".ic v(p0)={vdd} v(n0)={vdd} v(p1)=0 v(n1)=0 v(p2)={vdd} v(n2)={vdd} v(p3)=0 v(n3)=0"
-        stop=".options autostop
-.meas tran edge_stop when v(clk_i)=$half rise=$start_count td=$settle"
-        tran=".tran 1p $tstop 0 $tmax"
     else
         supply="PWL(0 0 1n {vdd})"
-        ic="* every node starts from 0 V"
-        stop="* runs to the end of the window"
-        tran=".tran 1p $tstop 0 $tmax uic"
+        ic="* every node but vctrl starts from 0 V"
     fi
     bits=("${bits[@]/SUPPLY/$supply}")
 
@@ -368,14 +397,15 @@ Vband1  band1  0  ${bits[2]}
 Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
-* A latched start stops at the last edge that it needs. With uic, ngspice 45
-* fulfils the stop measure at 0 s and ends the run there, so the ramp keeps
-* its whole window. With a .meas line, batch ngspice would run the analysis
-* again after the control section, so the section ends with quit.
+* A start stops at the last edge that it needs. The ramp takes its operating
+* point with the supplies at 0 V rather than uic, because with uic ngspice 45
+* fulfils the stop measure at 0 s and ends the run there. With a .meas line,
+* batch ngspice would run the analysis again after the control section, so
+* the section ends with quit.
 $ic
-.options method=trap xmu=0.4 rshunt=1e10
-$stop
-$tran
+.options method=trap xmu=0.4 rshunt=1e10 autostop
+.meas tran edge_stop when v(clk_i)=$half rise=$start_count td=$settle
+.tran 1p $tstop 0 $tmax
 
 .control
 set wr_singlescale
@@ -451,6 +481,7 @@ require_env SIGNOFF_SEEDS SIGNOFF_VTSIGMA
 seeds=$SIGNOFF_SEEDS
 [[ "$seeds" =~ ^[1-9][0-9]*$ ]] || fail "SIGNOFF_SEEDS must be a positive whole number, got '$seeds'"
 seed_netlists
+iq_nodeset
 
 # ---- runs --------------------------------------------------------------------
 # RING_MISMATCH_STARTS=1 adds the four start cases on every seed, about 2,100

@@ -15,6 +15,8 @@ source "$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)/common.sh"
 dut=$bench_here/ring_dut.sp
 jobs=${RING_JOBS:-1}    # points run side by side
 tmax_fixed=${RING_TMAX:-}
+nodesets=${RING_NODESETS:-}    # folder of band nodesets, made on first use
+held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- checks ------------------------------------------------------------------
 require_env SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD
@@ -26,6 +28,10 @@ done
 for vctrl in $vctrls; do
     [[ $vctrl =~ ^[0-9]*\.?[0-9]+$ ]] || fail "bad vctrl '$vctrl'"
 done
+if [ -n "$nodesets" ]; then
+    mkdir -p "$nodesets" || fail "cannot make $nodesets"
+    nodesets=$(cd "$nodesets" && pwd)
+fi
 if [ -n "$tmax_fixed" ]; then
     [[ $tmax_fixed =~ ^[0-9]*\.?[0-9]+p$ ]] || fail "bad RING_TMAX '$tmax_fixed' (give picoseconds, as 4p)"
 fi
@@ -59,25 +65,24 @@ period_ps() {
 }
 
 # ---- one point ---------------------------------------------------------------
-run_point() {
-    local band=$1 vctrl=$2 dir=$3 stretch=$4 shrink=$5 attempt=$6
-    local period step_period tstop tmax bits k
-    period=$(period_ps "$band" "$vctrl")
-    step_period=$(period_ps "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')")
-    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 100 + 12 * p * s }')
-    if [ -n "$tmax_fixed" ]; then
-        tmax=$tmax_fixed
-    else
-        tmax=$(awk -v p="$step_period" -v s="$shrink" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / s }')
-    fi
+# point_deck BAND VCTRL TSTOP TMAX MODE NODESET   writes a point's deck
+# MODE "-" stops the run at its first steps and writes every node, for the
+# nodeset of the band, and MODE "+" is the frequency run.
+point_deck() {
+    local band=$1 vctrl=$2 tstop=$3 tmax=$4 mode=$5 nodeset=${6:-} bits k stop store
     bits=()
     for k in 3 2 1 0; do
         if (( (band >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
     done
-
-    mkdir -p "$dir"
-    write_spiceinit "$dir"
-    cat > "$dir/deck.sp" <<DECK
+    if [ "$mode" = - ]; then
+        stop="* the operating point and two steps"
+        store="wrdata op.dat all"
+    else
+        stop=".meas tran edge_stop when v(clk_i)=$level rise=$((skip + count + 1))"
+        store="wrdata ring.dat v(clk_i)"
+    fi
+    if [ -n "$nodeset" ]; then nodeset=".include \"$nodeset\""; else nodeset="* no nodeset"; fi
+    cat <<DECK
 Ring frequency at band $band, vctrl $vctrl V
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
@@ -96,26 +101,88 @@ Vband0  band0  0  ${bits[3]}
 * The operating point is solved with the ring nodes held in a travelling state
 * and then released, so the ring runs at once and the bias has already settled.
 * rshunt gives the divider's dynamic nodes a DC path for that operating point.
+* From the band's nodeset Newton converges in a few iterations, where it would
+* otherwise fail and fall back to gmin stepping. Both land on the same point
+* within the Newton tolerance.
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
+$nodeset
 * A .meas line makes batch ngspice run the analysis once more after the
 * control section, so the section ends with quit.
 .options method=trap xmu=0.4 rshunt=1e10 autostop
-.meas tran edge_stop when v(clk_i)=$level rise=$((skip + count + 1))
+$stop
 .tran 1p $tstop 0 $tmax
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ring.dat v(clk_i)
+$store
 rusage everything
 quit
 .endc
 .end
 DECK
+}
+
+run_point() {
+    local band=$1 vctrl=$2 dir=$3 stretch=$4 shrink=$5 attempt=$6
+    local period step_period tstop tmax nodeset=
+    period=$(period_ps "$band" "$vctrl")
+    step_period=$(period_ps "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')")
+    tstop=$(awk -v p="$period" -v s="$stretch" 'BEGIN { printf "%.0fp", 100 + 12 * p * s }')
+    if [ -n "$tmax_fixed" ]; then
+        tmax=$tmax_fixed
+    else
+        tmax=$(awk -v p="$step_period" -v s="$shrink" -v c="$cap" 'BEGIN { t = p / 58; if (t > c) t = c; printf "%.2fp", t / s }')
+    fi
+    [ -z "$nodesets" ] || nodeset="$nodesets/band_$band.sp"
+
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    point_deck "$band" "$vctrl" "$tstop" "$tmax" + "$nodeset" > "$dir/deck.sp"
     rm -f "$dir/ring.dat"
     (cd "$dir" && ngspice -b deck.sp > "log.$attempt" 2>&1) ||
         echo "error: ngspice exit status $?" >> "$dir/log.$attempt"
+}
+
+# ---- nodesets ----------------------------------------------------------------
+# band_nodeset BAND [FROM]   solves the band's held state at mid window once
+# Every node outside the sources and the held ring nodes goes into the nodeset.
+# Device nodes (names with #) cannot be set and are left out. Started from the
+# nodeset of FROM, a band one bank bit away, Newton takes about 10 iterations
+# against about 260 for gmin stepping from scratch.
+band_nodeset() {
+    local band=$1 from=${2:-} dir="$nodesets/op_b$1" err nodeset=
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    [ -z "$from" ] || nodeset="$nodesets/band_$from.sp"
+    point_deck "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')" 2p 1p - "$nodeset" > "$dir/deck.sp"
+    rm -f "$dir/op.dat"
+    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
+    if err=$(log_error "$dir/log") || [ ! -s "$dir/op.dat" ]; then
+        echo "ring_table: operating point of band $band failed in $dir: ${err:-no data}" >&2
+        return 1
+    fi
+    write_nodeset "$dir/op.dat" $held_nodes > "$nodesets/band_$band.sp.new" &&
+        mv "$nodesets/band_$band.sp.new" "$nodesets/band_$band.sp"
+}
+
+# The bands are solved from band 15 down, each from a solved band with one bank
+# bit more. Switching a bit off converged in 8 to 14 iterations at tt, while
+# switching one on fell back to gmin stepping for five of the bands.
+band_nodesets() {
+    local order band bit from
+    order=$(for band in $(seq 15 -1 0); do
+        echo "$(( (band & 1) + (band >> 1 & 1) + (band >> 2 & 1) + (band >> 3 & 1) )) $band"
+    done | sort -k1,1nr -k2,2nr | awk '{ print $2 }')
+    for band in $order; do
+        [[ " $bands " == *" $band "* ]] && [ ! -s "$nodesets/band_$band.sp" ] || continue
+        from=
+        for bit in 1 2 4 8; do
+            if (( !(band & bit) )) && [ -s "$nodesets/band_$((band | bit)).sp" ]; then from=$((band | bit)); break; fi
+        done
+        band_nodeset "$band" "$from" || return 1
+    done
 }
 
 # ---- measurement -------------------------------------------------------------
@@ -160,6 +227,10 @@ solve_point() {
 
 # ---- sweep -------------------------------------------------------------------
 status=0
+if [ -n "$nodesets" ]; then
+    band_nodesets || exit 1
+fi
+
 points=()
 for band in $bands; do
     for vctrl in $vctrls; do
