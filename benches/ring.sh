@@ -16,7 +16,7 @@ read -r vlow vmid vhigh < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g\n", 
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 jobs=${RING_JOBS:-1}
 export RING_JOBS=$jobs
-export RING_NODESETS=$SIGNOFF_DIR/nodesets    # for the map, flatness and load runs
+export RING_NODESETS=$SIGNOFF_DIR/nodesets    # for the map and flatness points
 held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- tuning map --------------------------------------------------------------
@@ -126,7 +126,9 @@ flat_figures=$(awk -v vq1="$vq1" -v vq3="$vq3" -v g0="$g0" -v g1="$g1" -v mid="$
 # vctrl ramps 20 mV up and back down about mid window in the 5.0 GHz band. The
 # charge drawn over whole ring periods on each ramp, taken as a difference,
 # gives the capacitance with any leakage cancelled. The ring's supply current
-# is taken over the same periods.
+# is taken over the same periods. The run takes no nodeset, because from the
+# band's nodeset its operating point moved by 31 uV at the follower and at ff
+# the supply current read 1235.2 uA against 1238.3.
 load_run() {
     local dir="$SIGNOFF_DIR/load" period tramp tmax bits k
     period=$(awk -v b="$band_5g" -v s="$speed" 'BEGIN { print 156 * (1 + 0.115 * b) / s }')
@@ -155,7 +157,6 @@ Vband0  band0  0  ${bits[3]}
 
 * ---- analysis ----------------------------------------------------------------
 .ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.include "$RING_NODESETS/band_$band_5g.sp"
 .options method=trap xmu=0.4 rshunt=1e10
 .tran 1p {300p+2*${tramp}p} 0 $tmax
 
