@@ -20,6 +20,9 @@ export RING_NODESETS=$SIGNOFF_DIR/nodesets    # for the map and flatness points
 held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- tuning map --------------------------------------------------------------
+# Nodesets of an earlier run in the same folder would only seed Newton, but
+# they are cleared so that each run starts from its own.
+rm -rf "$RING_NODESETS"
 bands=$(seq -s ' ' 0 15)
 bash "$bench_here/ring_table.sh" "$SIGNOFF_DIR/table" "$bands" "$vlow $vmid $vhigh" > table.raw ||
     fail "tuning map failed (see $SIGNOFF_DIR/table)"
