@@ -94,37 +94,44 @@ The table below splits the ring bench's run at tt at commit ac82891 (`RING_JOBS=
 | Supply ramp starts | 2 | 15,523 | 20.2 | 6 % |
 | Load on vctrl | 1 | 4,116 | 6.7 | 2 % |
 
-Matrix loading, which is the evaluation of the BSIM-CMG devices, is about 90 % of every run's analysis time, so the cost follows the iterations. Every run but the supply ramps solves its operating point with the ring held by .ic. Newton fails there from its default start, and ngspice falls back to dynamic gmin stepping, which took 262 iterations a run at tt, 798 at ss and 403 at ff. That is 11 % of the bench at tt, 31 % at ss and 12 % at ff. The transients take about four iterations a step, and their maximum step binds throughout. A ring point runs about 0.7 of a period to its first edge, then the two periods that it skips and the three that it measures, and stops at its sixth edge. The supply ramps ran to the end of their windows, 1.0 and 2.0 ns past the sixth edge after 3 ns at tt.
+Matrix loading, which is the evaluation of the BSIM-CMG devices, is about 90 % of every run's analysis time, so the cost follows the iterations. Every run but the supply ramps solves its operating point with the ring held by .ic. Newton fails there from its default start, and ngspice falls back to dynamic gmin stepping, which took about 260 iterations a run at tt, 800 to 950 at ss and 280 to 400 at ff. That is 11 % of the bench at tt, 31 % at ss and 12 % at ff. The transients take about four iterations a step, and their maximum step binds throughout. A ring point runs about 0.7 of a period to its first edge, then the two periods that it skips and the three that it measures, and stops at its sixth edge. The supply ramps ran to the end of their windows, 1.0 and 2.0 ns past the sixth edge after 3 ns at tt.
 
 ### 5.2 Changes
 
-- The held state of each band at mid window is solved once, and its node voltages at 0 s are written as a nodeset, which every map and flatness point of that band includes. From it Newton converges in 8 or 9 iterations. Band 15 is solved by gmin stepping and every other band from a solved band with one bank bit more, in 8 to 14 iterations. Switching a bit on instead fell back to gmin stepping for five of the sixteen bands at tt. The source nodes, the eight held ring nodes and the devices' internal nodes are left out of the nodeset.
-- The I/Q seeds include the nodeset of the nominal latched state at the 5.0 GHz point, solved once by gmin stepping. Two seeds at ss fell back to gmin stepping, and the others converged from it.
+- The held state of each band at mid window is solved once, and its node voltages at 0 s are written as a nodeset, which every map and flatness point of that band includes. From it Newton converges in 5 to 12 iterations. Band 15 is solved by gmin stepping and every other band from a solved band with one bank bit more, in 8 to 14 iterations. In Gray code order, where half of the steps switch a bit on, five of the sixteen bands fell back to gmin stepping at tt. The source nodes, the eight held ring nodes and the devices' internal nodes are left out of the nodeset.
+- The I/Q seeds include the nodeset of the nominal latched state at the 5.0 GHz point, solved once by gmin stepping. The seeds converged from it in 6 to 10 iterations, except two at ss that fell back to gmin stepping.
 - The supply ramps take their operating point with both supplies at 0 V, where every node but vctrl sits at 0 V, instead of uic. With uic, ngspice 45 fulfils the stop measure at 0 s, so the ramps had kept their whole window. They now stop at the sixth edge after 3 ns as the latched starts do. Their edges came within 5 ps of those from uic at tt.
 - ring_table.sh uses nodesets only when RING_NODESETS names a folder, which the ring bench sets. The divider, model and noise benches call it without one and are unchanged.
 
-The load run keeps gmin stepping. From the band's nodeset its operating point differed by 31 µV at the source follower (xvco.vshift), and at ff the supply current read 1235.2 µA against 1238.3 and the nominal I/Q error 0.1474 deg against 0.1489, which are the values that noopiter gave in section 3.
+The load run keeps gmin stepping. From the band's nodeset its operating point differed by 31 µV at the source follower (xvco.vshift), and at ff the supply current read 1235.2 µA against 1238.3 and the nominal I/Q error 0.1474 deg against 0.1489, close to what noopiter gave in section 3 (1235.2 µA and 0.1473 deg).
 
 ### 5.3 Tried and dropped
 
 The following were run and left out, because they moved figures beyond their noise or saved little.
 
-- A longer maximum step for the map. `RING_TMAX=3.5p` and `RING_TMAX=4p` with `bash benches/ring_table.sh` on bands 0, 3, 8 and 15 at 0.15, 0.35 and 0.55 V at tt raised every frequency, band 15 at 0.15 V from 2.2595 GHz to 2.2606 and 2.2619 GHz and band 0 at 0.35 V from 7.1480 GHz to 7.1620 and 7.1756 GHz.
-- A step of 5 ps instead of 4 ps for the I/Q seeds, in decks of seeds 1, 4, 10 and 30 at tt that were not committed. It saved 15 to 19 % of their iterations but moved seed 4's error from 3.746 to 3.857 deg and its frequency by 0.2 %.
-- One skipped period instead of two, or two measured periods instead of three. From the edges of every map and flatness point of the tt run, the frequency moved by up to 0.15 % and 0.05 % (band 0 at 0.15 V). In band 0 every bank switch is off, and the floating nodes behind the switches drift through the whole run, so the frequency has no settled value that an earlier window would reach.
-- reltol=2e-3, or vntol=1e-5 with abstol=1e-10, on points of bands 0, 3 and 15, gave 1 to 4 % fewer iterations.
-- noopiter alone, which saved 94 iterations on a point of band 3 and cost 15 more on one of band 15.
+- A longer maximum step for the map. `RING_TMAX=3.5p` and `RING_TMAX=4p` with `bash benches/ring_table.sh` of commit ac82891, on bands 0, 3, 8 and 15 at 0.15, 0.35 and 0.55 V at tt, raised every frequency, band 15 at 0.15 V from 2.2595 GHz to 2.2606 and 2.2619 GHz and band 0 at 0.35 V from 7.1480 GHz to 7.1620 and 7.1756 GHz.
+- A step of 5 ps instead of 4 ps for the I/Q seeds, in decks of seeds 1, 4, 10 and 30 at tt that were not committed. It saved 14 to 19 % of their iterations but moved seed 4's error from 3.746 to 3.857 deg and its frequency by 0.2 %.
+- One skipped period instead of two, or two measured periods instead of three. From the edges of every map and flatness point of the tt run, the frequency moved by up to 0.15 % and 0.05 % (band 0 at 0.15 V). In band 0 every bank switch is off, and the floating nodes behind the switches drift through the whole run, so the frequency keeps moving and an earlier window reads another value.
+- Looser tolerances and noopiter, in copies of the tt run's decks for band 0 at 0.15 V, band 3 at 0.35 V and band 15 at 0.15 V, which were not committed. reltol=2e-3, or vntol=1e-5 with abstol=1e-10, gave 0.6 to 4 % fewer iterations and moved the frequencies by up to 1.4e-5 of their value. noopiter saved 94 iterations on the first two points and cost 15 more on the third.
 
 ### 5.4 Results
 
-The table below gives the bench's cost before and after, each pair run one after the other with `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner C`. Before is commit ac82891.
+The table below gives every run of `RING_JOBS=2 signoff sim signoff/bobriq.toml ring --corner C` made for this pass at commits ac82891 (before) and 0fb8b13 (after), in the order in which they ran at each corner. The machine carried other benches throughout (load average 4 to 7), and the same run at tt took from 333.7 to 373.7 CPU-s, so the iterations are the comparison that holds. Log time is the elapsed time that the ngspice logs give, summed, and its share for an iteration shows the load.
 
-| Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Commit after |
+| Corner | Commit | CPU (s) | Iterations | Log time (s) | Log time per iteration (ms) |
 |---|---|---|---|---|---|
-| tt | 373.7 | TT_CPU | 269,981 | TT_IT | 88df833 |
-| ss | 411.4 | SS_CPU | 322,297 | SS_IT | 88df833 |
-| ff | 430.6 | 373.7 | 311,423 | 271,917 | 88df833 |
+| tt | ac82891 | 373.7 | 269,981 | 368.8 | 1.37 |
+| tt | 0fb8b13 | 335.6 | 239,502 | 330.5 | 1.38 |
+| tt | ac82891 | 333.7 | 269,981 | 327.6 | 1.21 |
+| tt | 0fb8b13 | 371.0 | 239,502 | 364.7 | 1.52 |
+| tt | ac82891 | 355.9 | 269,981 | 351.7 | 1.30 |
+| ss | ac82891 | 411.4 | 322,297 | 405.9 | 1.26 |
+| ss | 0fb8b13 | 314.7 | 223,722 | 310.0 | 1.39 |
+| ff | ac82891 | 430.6 | 311,423 | 424.7 | 1.36 |
+| ff | 0fb8b13 | 372.2 | 271,917 | 365.5 | 1.34 |
 
-Every figure that the bench prints in its summary came out as before at each corner, and as in the datasheet's ring table. The frequencies of the map and flatness points moved by at most 1e-5 of their value, except band 10 at 0.35 V at tt (3.3e-5). One printed slope ratio changed in its last digit (band 11 at ff, 1.002 to 1.003). The I/Q errors of some seeds moved, the largest being seed 30 at tt (2.3888 to 2.4569 deg) and seed 13 at ff (1.1528 to 1.1203 deg). The spacing of seed 30 was still settling over the five cycles measured, and the operating points from the nodeset and from gmin stepping differ by about 0.1 mV at the divider's dynamic nodes, which lie within the Newton tolerance. The worst seed is seed 4 at every corner, and its error did not move.
+The iterations fell by 11.3 % at tt, 30.6 % at ss and 12.7 % at ff. The operating points, which took 40 to 43 s of the logs at tt, 130 s at ss and 57 s at ff, now take about 7, 11 and 7 s. At tt that saving is about as large as the spread between runs of the same commit.
 
-The aim of 500 CPU-s a corner in the clean-clone CI run is not reached at tt if the CI run's cost scales with the iterations (674.8 CPU-s times IT_RATIO gives about TT_CI). The remaining cost is in transients whose steps and windows set the figures, as section 5.3 shows.
+Every figure in the bench's summary came out as before at each corner, and as in the datasheet's ring table. The frequencies of the map and flatness points moved by at most 1e-5 of their value, except band 10 at 0.35 V at tt (3.3e-5), and one printed slope ratio changed in its last digit (band 11 at ff, 1.002 to 1.003). The I/Q errors of some seeds moved. At tt these were seed 30 (2.3888 to 2.4569 deg), seed 10 (1.6699 to 1.6890), seed 1 (1.2200 to 1.2130) and seed 27 (0.9357 to 0.9387), at ff seed 13 (1.1528 to 1.1203) and seed 5 (1.7764 to 1.7736), and every other seed moved by 0.0012 deg or less. The operating points from the nodeset and from gmin stepping differ by about 0.1 mV at the divider's dynamic nodes, within the Newton tolerance, and the spacing of seed 30 was still settling over the five cycles measured. The worst seed is seed 4 at every corner, and its error did not move.
+
+Scaled by the iterations, the clean-clone CI run's 674.8, 778.9 and 770.2 CPU-s would become about 599, 541 and 673 CPU-s, so the aim of 500 CPU-s a corner is not reached. What remains is transient time at a maximum step and over windows that set the figures (section 5.3).
