@@ -73,6 +73,14 @@ case ${SIGNOFF_PROCESS:-tt} in
     *)  pfd_step=5p ;;
 esac
 
+# At tt the operating points of the divider and PFD decks fail direct
+# iteration and both kinds of gmin stepping before source stepping converges,
+# about 2,700 Newton iterations each. Source stepping converges at once at
+# every corner, so these decks start there. The pump sweeps converge by gmin
+# stepping and never by direct iteration, and source stepping fails on them at
+# ff, so they only skip the direct attempt.
+source_op="noopiter gminsteps=0"
+
 # ---- runs --------------------------------------------------------------------
 # run_batch NAME...   runs NAME.sp, two at a time
 run_batch() {
@@ -94,15 +102,22 @@ run_batch() {
 
 # run_decks NAME...   runs the decks and stops on any failed log
 # As in the ring table, a deck stopped by a timestep error runs once more at
-# half the maximum step. The first log is kept for the CPU sum.
+# half the maximum step. A deck whose operating point fails by source stepping
+# alone runs once more with the whole sequence. The first log is kept.
 run_decks() {
     local name retry=() err
     run_batch "$@"
     for name in "$@"; do
-        grep -q 'Timestep too small' "$name.log" || continue
+        if grep -q 'source stepping failed' "$name.log" && grep -q "^\.options .*$source_op" "$name.sp"; then
+            sed "/^\.options /s/ $source_op//" "$name.sp" > "$name.sp.tmp" && mv "$name.sp.tmp" "$name.sp" ||
+                fail "cannot rewrite $name.sp"
+        elif grep -q 'Timestep too small' "$name.log"; then
+            awk '$1 == ".tran" && NF == 5 && $5 ~ /p$/ { $5 = (substr($5, 1, length($5) - 1) / 2) "p" } { print }' \
+                "$name.sp" > "$name.sp.tmp" && mv "$name.sp.tmp" "$name.sp" || fail "cannot rewrite $name.sp"
+        else
+            continue
+        fi
         mv "$name.log" "$name.first.log"
-        awk '$1 == ".tran" && NF == 5 && $5 ~ /p$/ { $5 = (substr($5, 1, length($5) - 1) / 2) "p" } { print }' \
-            "$name.sp" > "$name.sp.tmp" && mv "$name.sp.tmp" "$name.sp" || fail "cannot rewrite $name.sp"
         retry+=("$name")
     done
     [ "${#retry[@]}" -eq 0 ] || run_batch "${retry[@]}"
@@ -217,6 +232,7 @@ Vtrim0   trim0    0        0
 Xcp      vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 vdd nbias pbias out  cp
 Vout     out      0        {vdd/2}
 
+.options noopiter
 .control
 set wr_singlescale
 set wr_vecnames
@@ -297,7 +313,7 @@ Xlog_tap 0 vddl clk_tap log_tap  INVx4_ASAP7_75t_R
 +   v(xdiv.x1.ab)={vdd} v(xdiv.x1.mb)={vdd} v(xdiv.x1.xa)=0 v(xdiv.x1.ya)={vdd} v(xdiv.x1.xm)={vdd} v(xdiv.x1.ym)={vdd}
 +   v(xdiv.x2.ab)={vdd} v(xdiv.x2.mb)={vdd} v(xdiv.x2.xa)=0 v(xdiv.x2.ya)={vdd} v(xdiv.x2.xm)={vdd} v(xdiv.x2.ym)={vdd}
 +   v(xdiv.x3.ab)={vdd} v(xdiv.x3.mb)={vdd} v(xdiv.x3.xa)=0 v(xdiv.x3.ya)={vdd} v(xdiv.x3.xm)={vdd} v(xdiv.x3.ym)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10
+.options method=trap xmu=0.4 rshunt=1e10 $source_op
 .tran 1p $divider_stop 0 $divider_step
 
 .control
@@ -373,7 +389,7 @@ Xlog_ref 0 vddl clk_ref log_ref  INVx4_ASAP7_75t_R
 Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
 
 * ---- analysis ----------------------------------------------------------------
-.options method=trap xmu=0.4 rshunt=1e10${measures:+ autostop}
+.options method=trap xmu=0.4 rshunt=1e10 $source_op${measures:+ autostop}
 ${measures}
 .tran 1p $stop 0 $pfd_step
 
