@@ -69,6 +69,9 @@ The agree bench's characterisation was run alone at tt, `signoff sim signoff/bob
 | Run | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Change |
 |---|---|---|---|---|---|
 | agree characterisation, tt | 92.5 | 96.7 | 89,917 | 78,869 | -12.3 % |
+| agree bench, tt | 571.8 | 558.2 | 399,709 | 388,661 | -2.8 % |
+
+The whole agree bench at tt (`signoff sim signoff/bobriq.toml agree --corner tt`, the second row) printed the same figures before and after, its four rows at 3.73, 16.67, 7.04 and 3.45 %.
 
 The fault pump_unit_double was run by applying its patch with `patch -p1` to a copy of the project at commit e8eb1df, building the model there with `make model`, and running the model bench at ss. phase_margin came out at 33.0449 deg (at least 50) and bandwidth_high at 16.5928 MHz (at most 12), both missed as in the datasheet's fault table, for 199.5 CPU-s and 154,034 iterations. No deck of that run needed the second attempt with the whole operating-point sequence. The fault was not run at tt or ff.
 
