@@ -6,7 +6,7 @@ The model bench took 452, 407 and 529 CPU-s at tt, ss and ff in the last whole s
 
 ## 2. Cause
 
-The table below splits `signoff sim signoff/bobriq.toml model --corner C` at commit ac82891 into its parts, as Newton iterations from the ngspice logs. The iteration count does not depend on the machine's load. The same runs took 237.9, 198.1 and 340.8 CPU-s at tt, ss and ff on a machine that carried fewer runs than the whole sign-off run. bobriq-model adds about 14 CPU-s at tt (4.2 for the sweep, 9.9 for the cold starts, 0.1 for the jitter).
+The table below splits `signoff sim signoff/bobriq.toml model --corner C` at commit ac82891 into its parts, as Newton iterations from the ngspice logs. The iteration count does not depend on the machine's load. These runs took 237.9, 198.1 and 340.8 CPU-s at tt, ss and ff, and the CPU time of the same work rises with the machine's load. bobriq-model adds about 14 CPU-s at tt (4.2 for the sweep, 9.9 for the cold starts, 0.1 for the jitter).
 
 | Part | Script that writes the decks | Runs (tt, ss, ff) | tt | ss | ff |
 |---|---|---|---|---|---|
