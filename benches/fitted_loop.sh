@@ -16,10 +16,15 @@ require_files "$fitted" "$dut" "$ring_dut" "$ring_div"
 # which is 3.6 ps of edge error a reference cycle).
 max_step=4p
 
-# A fitted deck takes fitted_max_step and fitted_options, which loop.sh changes
-# for run 1's settling run alone.
-fitted_max_step=$max_step
-fitted_options=
+# A fitted deck lowers chgtol, so that the kit's gate charges (below the
+# default 10 fC) count in the truncation error. The edges of the refbuf, PFD
+# and pump and the fitted ring's step pacing then set the step, and the
+# maximum step bounds only the quiet stretches. A step run also sets trtol=1,
+# because with the default its trace drifted from a 2 ps run by up to 0.3 ps
+# at 4 ps and 0.7 ps at 8 ps. Above 16 ps the settling run stopped on a
+# reference edge (ref_in).
+fitted_max_step=16p
+fitted_options="chgtol=1e-16 trtol=1"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')

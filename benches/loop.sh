@@ -137,14 +137,10 @@ fitted_deck fitted_step "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_fir
     "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
     "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
 
-# The settling run lowers chgtol, because the kit's gate charges lie below the
-# default 10 fC and the step control would otherwise see no transistor edge.
-# The edges then set the step, and 8 ps bounds only the quiet stretches. The
-# step runs keep 4 ps, because at 8 ps their trace moved by up to 0.7 ps from
-# a 2 ps run, against 0.16 ps at 4 ps. At 10 ps the settling run stopped on a
-# DIV edge at ff.
+# The settling run keeps the default trtol. Only its last ten cycles are
+# read, and with trtol=1 it took more Newton iterations than at 8 ps before.
 settle_stop=$(awk -v f="$fitted_first" -v e="$phase_error" -v n="$settle_cycles" 'BEGIN { printf "%d", (f + e) / 1000 + (n - 1) * 4 + 2 }')
-fitted_max_step=8p fitted_options="chgtol=1e-16" \
+fitted_options="chgtol=1e-16" \
     fitted_deck fitted_settle "$vmid" "$fitted_first" "$(phi0 "$vmid" "$fitted_first")" "$settle_stop" \
     "$(reference_pwl $((fitted_first + phase_error)) "$settle_cycles" 0 0)"
 

@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 a4=0 v0=0.35 ratio=20 fref=250e6
-+ next_ratio=20 ratio_at=1 delay=100p phi0=0 cload=50f sharp=40 swing=0.7
++ next_ratio=20 ratio_at=1 delay=100p phi0=0 cload=50f sharp=40 swing=0.7 pace=4.15 pace_tau=20p
 
 * ---- excess phase ------------------------------------------------------------
 * The node holds the divider's phase beyond fref*time, scaled by the first
@@ -28,5 +28,16 @@ Cload    vctrl    vss      {cload}
 Bdiv     div_src  vss      V = {swing}*0.5*(1 + tanh({sharp}*sin(2*pi*({fref}*(time - {delay})
 +                            + (v(phase) + {phi0})/{ratio}))))
 Rdiv     div_src  div      100
+
+* ---- step pacing -------------------------------------------------------------
+* A B source sets no breakpoint, and the loop's own charges never shorten the
+* step across a DIV edge. This node carries a sine whose phase is
+* pace*asinh(dt/pace_tau), with dt the time to the nearest DIV edge, so its
+* frequency peaks at each edge and falls as 1/dt away from it. The truncation
+* error of its charge on Cpace then holds the step to a few ps across every
+* edge, rising and falling. It loads nothing, and pace=0 turns it off.
+Bpace    pace     vss      V = sin({pace}*asinh(sin(2*pi*({fref}*(time - {delay})
++                            + (v(phase) + {phi0})/{ratio}))/(2*pi*{fref}*{pace_tau})))
+Cpace    pace     vss      1p
 
 .ends ring_div_model
