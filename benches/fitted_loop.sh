@@ -21,10 +21,10 @@ max_step=4p
 # and pump and the fitted ring's step pacing then set the step, and the
 # maximum step bounds only the quiet stretches. A step run also sets trtol=1,
 # because with the default its trace drifted from a 2 ps run by up to 0.3 ps
-# at 4 ps and 0.7 ps at 8 ps. Above 16 ps the settling run stopped on a
-# reference edge (ref_in).
+# at 4 ps and 0.7 ps at 8 ps. At 32 ps the settling run stopped on a
+# timestep error at ref_in.
 fitted_max_step=16p
-fitted_options="chgtol=1e-16 trtol=1"
+fitted_options="chgtol=1e-15 trtol=1"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')
