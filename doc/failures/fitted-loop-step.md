@@ -1,6 +1,6 @@
 # Fitted loop stops with a maximum step above 4 ps
 
-The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run, and most of the agree bench. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. With the default tolerances no step above 4 ps runs at every corner and leaves the figures in place. Run 1's settling run now takes an 8 ps maximum step with chgtol=1e-16, at about 58 % of its former CPU time a reference cycle, short of the third that was aimed at. The fitted step runs of the loop and agree benches keep 4 ps and the default tolerances, because at 8 ps their figures moved.
+The fitted runs of the loop bench (transistor refbuf, PFD, pump, filter and bias around the fitted ring and divider) cost about half of the bench, 1019 of 2108 CPU-s at tt in the clean-clone CI run, and most of the agree bench. Their ring draws only the divided edge, so a longer maximum step was tried to make them cheaper. With the default tolerances no step above 4 ps runs at every corner and leaves the figures in place. Run 1's settling run now takes an 8 ps maximum step with chgtol=1e-16, at about 58 % of its former CPU time a reference cycle, short of the third that was aimed at. The fitted step runs of the loop and agree benches kept 4 ps and the default tolerances, because at 8 ps their figures moved. Every fitted run now takes a 16 ps maximum step, with a pacing node in the fitted divider that holds the step short across each DIV edge and with tighter tolerances (sections 7 and 8).
 
 ## 1. Runs
 
@@ -102,3 +102,131 @@ Run 1's settling run takes chgtol=1e-16 and an 8 ps maximum step (commit 8d41002
 The settling run at tt costs 3.07 CPU-s a reference cycle against 5.28 before (399 and 686 CPU-s for its 130 cycles, the deck copies of section 4), which is 58 %, and 62 % of the Newton iterations. At ff it takes 64 % of the former iterations. The step runs and the agree bench cost what they did, and the agree figures are those of the release, since their decks did not change. At ss the settling run's lock_pp is that of the 8 ps run above (13.101 ps), and the loop bench was not run at ss at commit 8d41002, nor the agree bench at ss or ff.
 
 A third of the former cost would need the DIV edge resolved without a short step everywhere. The B source sets no breakpoint, a capacitor on it did not reach the truncation error, and the square model's breakpoints stop the transistor deck. A code model that schedules the edge as an event from the integrated phase was not tried.
+
+## 7. Step pacing
+
+The trace of a fitted step run moves with the maximum step for two reasons, which were told apart on copies of the loop bench's step deck (20 cycles, 79 ns) from its run at tt at commit ac82891 (`signoff sim signoff/bobriq.toml loop --corner tt`). Each copy was compared with a copy run at a 2 ps maximum step, cycle by cycle on DIV-REF.
+
+The first is the DIV edge, which at 8 ps is crossed in steps of the maximum, so that the PFD sees it as a few straight segments. A pacing node was added to the fitted ring and divider (benches/behavioural/ring_div_model.sp). It carries a sine whose phase is pace·asinh(dt/pace_tau), where dt is the time to the nearest DIV edge, taken from the same integrated phase as the edge. Its frequency peaks at each edge, rising or falling, so the truncation error of its charge on 1 pF shortens the step there and leaves the rest of the cycle to the maximum step. With pace=4.15 and pace_tau=20 ps and trtol=1, the step falls from 16 ps to 8 ps about 70 ps before a DIV edge and to 4 and 2 ps on the way to it. The node loads nothing in the loop.
+
+The second is the truncation error that the default trtol of 7 lets through. With chgtol=1e-16 and no pacing, the trace drifted from the 2 ps run by 0.31 ps at 4 ps. With trtol=1 it stays within 0.16 ps at 8 to 64 ps, because the pacing node and the transistor edges then set the step.
+
+The following table lists the copies of the step deck. The CPU time was taken with /usr/bin/time from the ngspice process while one to three other runs shared the machine, so the Newton iterations are the steadier measure of cost. The 2 ps copy took 83069 iterations and 81.3 CPU-s.
+
+| Step | Options | Pacing | Iterations | CPU-s | Largest difference from 2 ps (ps) |
+|---|---|---|---|---|---|
+| 4 ps | none (bench before) | no | 42437 | 67.3 | 0.164 |
+| 4 ps | chgtol=1e-16 | no | 44564 | 49.2 | 0.312 |
+| 8 ps | chgtol=1e-16 | no | 25690 | 31.2 | 0.692 |
+| 8 ps | chgtol=1e-16 | yes | 26085 | 33.3 | 0.534 |
+| 6 ps | chgtol=1e-16 | yes | 32311 | 38.4 | 0.354 |
+| 8 ps | chgtol=1e-16 reltol=1e-4 | yes | 37431 | 53.0 | 0.132 |
+| 8 ps | trtol=1 | yes | 27476 | 33.0 | 0.640 |
+| 8 ps | chgtol=1e-16 trtol=1 | no | 32684 | 34.2 | 0.208 |
+| 8 ps | chgtol=1e-16 trtol=1 | yes | 34064 | 47.6 | 0.156 |
+| 16 ps | chgtol=1e-16 trtol=1 | no | 23621 | 28.5 | 0.206 |
+| 16 ps | chgtol=1e-16 trtol=1 | yes | 26027 | 25.0 | 0.149 |
+| 32 ps | chgtol=1e-16 trtol=1 | yes | 22752 | 28.4 | 0.159 |
+| 64 ps | chgtol=1e-16 trtol=1 | yes | 21862 | 32.1 | 0.154 |
+| 16 ps | chgtol=1e-16 trtol=2 | yes | 22845 | 33.8 | 0.219 |
+| 16 ps | chgtol=1e-16 trtol=3.5 | yes | 20217 | 28.1 | 0.328 |
+| 16 ps | trtol=1 | yes | 19239 | 37.6 | 0.710 |
+| 16 ps | chgtol=3e-15 trtol=1 | yes | 20202 | 26.8 | 0.211 |
+| 16 ps | chgtol=1e-15 trtol=2 | yes | 19503 | 21.5 | 0.239 |
+| 16 ps | chgtol=1e-15 trtol=1 | yes | 21833 | 37.4 | 0.076 |
+
+The last row is what the step runs of the loop and agree benches now take. It is closer to the 2 ps run than the 4 ps deck it replaces, for 51 % of its iterations. A 16 ps maximum step was kept rather than 32 or 64 ps, which saved few iterations here and stopped the settling run (below).
+
+The settling run (130 cycles, 519 ns) behaves differently, because its pump pulses are long while the loop settles. The following table lists copies of its deck from the same bench run, compared with the copy at 4 ps and default options (the release's settings), whose lock_pp is 0.887 ps.
+
+| Step | Options | Pacing | Iterations | CPU-s | lock_pp (ps) | Largest difference from 4 ps (ps) |
+|---|---|---|---|---|---|---|
+| 4 ps | none | no | 281793 | 419.4 | 0.887 | |
+| 8 ps | chgtol=1e-16 (bench before) | no | 174158 | | 0.891 | 0.946 (cycle 15) |
+| 16 ps | chgtol=1e-16 trtol=1 | yes | 189479 | 299.3 | 0.877 | 1.175 (cycle 13) |
+| 16 ps | chgtol=1e-16 | yes | 121792 | 162.0 | 0.904 | 1.269 (cycle 14) |
+| 16 ps | chgtol=1e-15 | yes | 106270 | 141.3 | 0.328 | 3.036 (cycle 31) |
+| 32 ps | chgtol=1e-16 | yes | | | | stops at 29.0 ns (ref_in) |
+| 64 ps | chgtol=1e-16 | yes | | | | stops at 3.17 ns (ref_in) |
+
+The settling run takes the fourth row, at 70 % of the iterations of the 8 ps run before. Over the last ten cycles, which lock_pp reads, it lies within 0.22 ps of the 4 ps trace, against 0.19 ps for the 8 ps run.
+
+The pacing node was also run alone, in a deck that holds only it with a fixed DIV phase, over 80 ns and 41 DIV edges. With trtol=1 it shortened the step below 8 ps at every edge, at 16 ps and at 32 ps. With the default trtol it did so at 35 edges at 16 ps and at 6 at 32 ps, because the truncation error is estimated from the points already taken, and a sine sampled that coarsely can pass for a smooth curve. In the settling run, which keeps the default trtol, the pacing is therefore not sure to act at every edge, and its figures were checked directly (the table above).
+
+The agree bench's fitted run (136 cycles, 543 ns) was copied from the agree bench run at tt at commit ac82891 (`signoff sim signoff/bobriq.toml agree --corner tt`) and run at 2 ps as the reference. The following table gives its four agreement figures, from the same model figures, and the largest difference of each trace from the 2 ps trace, before and after the RATIO write.
+
+| Step | Options | Pacing | Iterations | CPU-s | phase peak (%) | phase settle (%) | ratio peak (%) | ratio settle (%) | Difference from 2 ps (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 ps | none | no | 575390 | 720.9 | 3.87 | 16.67 | 6.94 | 3.45 | |
+| 4 ps | none (bench before) | no | 295311 | | 3.73 | 16.67 | 7.04 | 3.45 | 0.73, 0.63 |
+| 16 ps | chgtol=1e-16 trtol=1 | yes | 197170 | 230.3 | 3.67 | 16.67 | 6.93 | 3.45 | 0.15, 0.14 |
+| 16 ps | chgtol=1e-15 trtol=1 | yes | 157785 | 204.3 | 3.69 | 16.67 | 6.96 | 3.45 | 0.14, 0.40 |
+
+The 4 ps trace of the release drifts by up to 0.73 ps from the 2 ps trace over the 45 cycles after the phase step, so it was the least accurate of the three, and the agreement figures move by at most 0.2 points between the rows.
+
+## 8. Bench runs
+
+The loop bench was run at tt at commit ac82891, before the change, and at commit 5caa672, after it, side by side with LOOP_JOBS=1 each (`LOOP_JOBS=1 signoff sim signoff/bobriq.toml loop --corner tt`), so that both met the same load. The following table compares them.
+
+| Figure | Before (ac82891) | After (5caa672) |
+|---|---|---|
+| lock_pp_ps | 0.891 | 0.904 |
+| static_phase_ps | 22.33 | 22.33 |
+| spur_dbc | -62.785 | -62.785 |
+| power_mw | 0.92273 | 0.92273 |
+| miscounts | 0 | 0 |
+| correction_err_pct | 16.98 | 16.90 |
+| Settling run, analysis (s) | 257.8 | 166.9 |
+| Step run, analysis (s) | 73.3 | 39.5 |
+| cpu_s | 783.0 | 660.5 |
+
+The bench takes 84 % of its former CPU time. The rest of it is transistor runs at the 4 ps step on which the ring's frequency depends (run 2 with about 320 s of analysis, the calibration, the pre-run and the ring points), about 450 of the 660 CPU-s, so no change to the fitted runs alone can take the bench below about 70 %.
+
+The agree bench was run at tt at the same two commits with MODEL_JOBS=1 (`MODEL_JOBS=1 signoff sim signoff/bobriq.toml agree --corner tt`), each beside one other run of one process. The following table compares them.
+
+| Figure | Before (ac82891) | After (5caa672) |
+|---|---|---|
+| phase_peak_err_pct | 3.73 | 3.69 |
+| phase_settle_err_pct | 16.67 | 16.67 |
+| ratio_peak_err_pct | 7.04 | 6.96 |
+| ratio_settle_err_pct | 3.45 | 3.45 |
+| Fitted run, iterations | 295311 | 157785 |
+| Fitted run, analysis (s) | 417.6 | 197.8 |
+| cpu_s | 589.1 | 390.1 |
+
+The bench takes 66 % of its former CPU time. The model's figures are unchanged to the digit, and the fitted ones are those of the deck copy in section 7.
+
+At ss and ff both benches were run once at commit 5caa672 (`LOOP_JOBS=2 signoff sim signoff/bobriq.toml loop --corner C`, and the agree bench in the same way with MODEL_JOBS=2 at ss and MODEL_JOBS=1 at ff). They are compared with the clean-clone CI run at commit f3769ae, whose loop and agree decks are those of commit ac82891. The CPU times of the two cannot be compared, because the CI machine took 1347 CPU-s for the loop bench at tt where this one took 667 to 783 CPU-s at commit ac82891. The following table gives the figures.
+
+| Figure | ss before (CI) | ss after | ff before (CI) | ff after |
+|---|---|---|---|---|
+| lock_pp_ps | 13.101 | 12.877 | 0.140 | 0.117 |
+| static_phase_ps | 19.34 | 19.34 | 21.054 | 21.054 |
+| spur_dbc | -49.905 | -49.905 | -65.623 | -65.623 |
+| power_mw | 0.744233 | 0.74423 | 1.23903 | 1.239 |
+| miscounts | 0 | 0 | 0 | 0 |
+| correction_err_pct | 16.05 | 15.99 | 10.71 | 13.24 |
+| phase_peak_err_pct | 15.05 | 14.15 | 7.00 | 5.84 |
+| phase_settle_err_pct | 75.86 | 75.86 | 47.06 | 47.06 |
+| ratio_peak_err_pct | 8.49 | 8.48 | 5.41 | 5.27 |
+| ratio_settle_err_pct | 3.39 | 3.39 | 4.00 | 4.00 |
+| Loop bench cpu_s | 1287.2 | 677.0 | 1306.8 | 440.1 |
+| Agree bench cpu_s | 855.8 | 401.7 | 936.3 | 262.4 |
+
+The settling run completed at both corners, with 119699 iterations at ss and 123887 at ff. lock_pp moved by 0.22 ps at ss, where the row is open because run 1 is still settling after 130 cycles, and by 0.023 ps at ff, where the release's 4 ps run gave 0.121 ps. The phase peak agreement moved by 0.9 points at ss and 1.2 points at ff, because the fitted peak rose from 19.616 to 19.771 ps and from 22.574 to 22.822 ps. No 2 ps copy of the agree deck was run at ss or ff, so which of the two is nearer is not known there.
+
+The correction at ff moved by 2.5 points. The step deck of that run was copied and run again at 2 ps and at 4 ps with default options, and with two other settings, against the same run 2. The following table gives the result.
+
+| Step | Options | Pacing | Iterations | correction_err_pct | Largest difference from 2 ps (ps) |
+|---|---|---|---|---|---|
+| 2 ps | none | no | 83074 | 11.99 | |
+| 4 ps | none (release) | no | 42546 | 10.71 | 0.465 |
+| 16 ps | chgtol=1e-15 trtol=1 (bench) | yes | 23199 | 13.24 | 0.434 |
+| 8 ps | chgtol=1e-15 trtol=1 | yes | 31444 | 13.48 | 0.436 |
+| 16 ps | chgtol=1e-16 trtol=1 | yes | 29887 | 12.35 | 0.236 |
+
+The 4 ps step of the release is itself 1.3 points from the 2 ps run at ff, and the bench's new settings are as far on the other side. With chgtol=1e-16 the trace stays within 0.24 ps of the 2 ps run at ff and 0.15 ps at tt, and the correction within 0.4 points (12.35 against 11.99 % at ff, 16.82 against 16.68 % at tt, where the release gave 16.98 % and the bench now 16.90 %), for about a fifth more iterations in the step runs than with 1e-15 (26027 against 21833 at tt, and 197170 against 157785 in the agree bench's fitted run). The bench takes chgtol=1e-15 because it was the one run at every corner in the time available. Whether the step runs should take chgtol=1e-16 instead is open.
+
+## 9. Present state
+
+Every fitted run now takes a 16 ps maximum step and the pacing node, the step runs with chgtol=1e-15 and trtol=1 and the settling run with chgtol=1e-16. On this machine the loop bench takes 84 % and the agree bench 66 % of their former CPU time at tt. Scaled to the CI run at commit f3769ae, that is about 1,130 CPU-s for the loop bench, over its aim of 1,000, and about 600 for the agree bench. Run 2, the calibration, the pre-run and the ring points of the loop bench were not changed, and they now take about two thirds of it.
