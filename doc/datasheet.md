@@ -199,7 +199,7 @@ The same bench was first run at each corner outside the whole sign-off run (`sig
 
 At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
 
-The fitted loop is not quite in lock when its step comes. In the agree runs at commit 2ec22c4 (tt and ff) and e847617 (ss), its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench costs about 920 to 960 CPU-s a corner, and the fitted run of 136 cycles takes about 600 of them.
+The fitted loop is not quite in lock when its step comes. In the agree runs at commit 2ec22c4 (tt and ff) and e847617 (ss), its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench cost about 920 to 960 CPU-s a corner in the CI run at commit f3769ae, of which the fitted run of 136 cycles took about 600. With the paced 16 ps step (section 7) the fitted run of the agree bench at tt took 197.8 s of analysis against 417.6 s on the same machine, and the four figures moved by at most 0.08 points at tt, 0.9 at ss and 1.2 at ff (agree_phase_peak).
 
 The step plots below come from the separate runs at commit 2ec22c4, whose phase step at tt is the same to the digit (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
 
@@ -211,7 +211,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 
 ## 7. Loop runs on transistors
 
-The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. The settling run takes a maximum step of 8 ps with chgtol=1e-16, under which the transistor edges set the step and the 8 ps bounds only the quiet stretches between them. The fitted step runs of this bench and of the agree bench keep the 4 ps step and the default tolerances, because at 8 ps their traces moved by up to 0.7 ps and the correction by 2 points, and longer steps stopped on the fitted DIV edges (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
+The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-15 and trtol=1, under which the step trace at tt stays within 0.08 ps of the same deck run at 2 ps, against 0.16 ps for the former 4 ps deck (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
 The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit f3769ae, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -517,7 +517,7 @@ The first model run at ss_cold, which stopped, took 561.8 CPU-s more. With `JOBS
 
 ## 13. Logic layout
 
-The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45, with as many threads as the machine has cores (the CI run of section 15 still ran it on one). The stock metrics reports of each step are left out, since the bench times the routed design itself. Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
+The logic (top module bobriq_ctrl) is placed and routed by the stock OpenROAD flow scripts on the asap7 platform, run by flow/run.sh with the settings of flow/config.mk and the constraints of flow/bobriq_ctrl.sdc. Yosys reads the SystemVerilog through its slang front end and maps it to the slow library. Floorplan, placement, clock tree and routing are the flow's own steps, at 30% utilisation and a placement density of 0.45, with as many threads as the machine has cores, whose idle OpenMP threads sleep rather than spin. The stock metrics reports of each step are left out, since the bench times the routed design itself, and the global route step leaves its pin access to detailed routing, which repeats it in full (flow/global_route_pre.tcl). Timing repair sees the slow and the fast library together, and may use LVT cells beside RVT. The repair after the clock tree runs in flow/post_cts.tcl, because the SDC propagates the clocks only once the tree is marked as built.
 
 The clocks are listed in the table below. clk_div and clk_tap are timed well above their rates in lock, so that a written band 0 at the fast corner is covered.
 
