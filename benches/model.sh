@@ -81,6 +81,13 @@ esac
 # ff, so they only skip the direct attempt.
 source_op="noopiter gminsteps=0"
 
+# Each band's held ring state is solved once into a nodeset for its points.
+# Without one, every point's operating point failed Newton and fell back to
+# gmin stepping. Nodesets of an earlier run are cleared, so that each run
+# starts from its own.
+ring_nodesets=$SIGNOFF_DIR/ring_nodesets
+rm -rf "$ring_nodesets"
+
 # ---- runs --------------------------------------------------------------------
 # run_batch NAME...   runs NAME.sp, two at a time
 run_batch() {
@@ -499,7 +506,7 @@ ring_points() {
         done
     done
     [ "${#bands[@]}" -gt 0 ] || return 0
-    RING_JOBS=$jobs bash "$ring_table" "$SIGNOFF_DIR/ring" "${bands[*]}" "${points[*]}" > ring_points.txt ||
+    RING_JOBS=$jobs RING_NODESETS=$ring_nodesets bash "$ring_table" "$SIGNOFF_DIR/ring" "${bands[*]}" "${points[*]}" > ring_points.txt ||
         fail "ring points failed for bands ${bands[*]} (see $SIGNOFF_DIR/ring)"
     while read -r line; do
         set -- $line
