@@ -198,14 +198,9 @@ node_list=$(IFS=,; echo "${nodes[*]}")
 # and the capacitance of p0, then each node in turn is the output of one
 # noise run. The default sparse solver is kept, because KLU breaks .noise.
 # Plots are destroyed as they are written, since ngspice slows down as
-# hundreds of them pile up. The direct iteration of the operating point never
-# converged from a cold start here, so noopiter goes straight to gmin
-# stepping, which cut the cost of a state from 5.0 to 1.7 s at ss with the
-# same results to 8 digits.
-mkdir -p noise
-rm -f noise/*.txt
-{
-    echo "Ring device noise at $states sampled states, band $band, vctrl $vctrl V"
+# hundreds of them pile up.
+hold_head() {
+    echo "$1"
     echo ".include \"$SIGNOFF_HEADER\""
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"dut_hold.sp\""
@@ -216,6 +211,23 @@ rm -f noise/*.txt
     supplies
     echo
     echo "* ---- analysis ----------------------------------------------------------------"
+}
+
+hold_state() {
+    local k
+    for k in "${!nodes[@]}"; do echo "alter @vh_${nodes[$k]}[dc] = ${volts[$k]}"; done
+}
+
+mkdir -p noise
+rm -f noise/*.txt noise/*.dat noise/*.sp state_*.sp state_*.log
+
+# Every analysis solves its operating point afresh from a cold start, and
+# direct iteration never converged there, so each state's point is solved
+# once by gmin stepping (noopiter) and written as a nodeset. The state's own
+# deck then starts its ten analyses from that nodeset, where Newton converges
+# in a few iterations instead of about 120 for gmin stepping at tt.
+{
+    hold_head "Ring held-state operating points at $states sampled states, band $band, vctrl $vctrl V"
     echo ".options rshunt=1e10 noopiter"
     echo ".control"
     echo "set wr_singlescale"
@@ -223,7 +235,33 @@ rm -f noise/*.txt
     j=0
     while read -r _ _ _ values; do
         read -r -a volts <<< "$values"
-        for k in "${!nodes[@]}"; do echo "alter @vh_${nodes[$k]}[dc] = ${volts[$k]}"; done
+        hold_state
+        echo "op"
+        echo "wrdata noise/op_$j.dat all"
+        echo "destroy all"
+        j=$((j + 1))
+    done < states.txt
+    echo "rusage everything"
+    echo ".endc"
+    echo ".end"
+} > hold_op.sp
+run_deck hold_op || fail "held-state operating points failed (see $SIGNOFF_DIR/hold_op.log)"
+
+held_nodes="vdd vddring vddl vctrl band0 band1 band2 band3 ${nodes[*]} ${nodes[*]/#/sense_}"
+state_names=()
+j=0
+while read -r _ _ _ values; do
+    read -r -a volts <<< "$values"
+    [ -s "noise/op_$j.dat" ] || fail "no operating point for state $j (see $SIGNOFF_DIR/hold_op.log)"
+    write_nodeset "noise/op_$j.dat" $held_nodes > "noise/nodeset_$j.sp" || fail "no nodeset from noise/op_$j.dat"
+    {
+        hold_head "Ring device noise at state $j of $states, band $band, vctrl $vctrl V"
+        echo ".include \"noise/nodeset_$j.sp\""
+        echo ".options rshunt=1e10"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        hold_state
         echo "alter @vctrl[acmag] = 1"
         echo "ac dec 1 1e6 1e7"
         echo "let cap = -imag(i(vctrl)) / (2 * pi * real(frequency))"
@@ -243,13 +281,26 @@ rm -f noise/*.txt
             echo "alter @vh_$node[acmag] = 0"
             echo "destroy all"
         done
-        j=$((j + 1))
-    done < states.txt
-    echo "rusage everything"
-    echo ".endc"
-    echo ".end"
-} > noise.sp
-run_deck noise || fail "noise runs failed (see $SIGNOFF_DIR/noise.log)"
+        echo "rusage everything"
+        echo ".endc"
+        echo ".end"
+    } > "state_$j.sp"
+    state_names+=("state_$j")
+    j=$((j + 1))
+done < states.txt
+
+# two states at a time, as the transients
+running=()
+for name in "${state_names[@]}"; do
+    run_deck "$name" & running+=($!)
+    if [ "${#running[@]}" -ge 2 ]; then
+        wait "${running[0]}" || fail "noise runs failed (see $SIGNOFF_DIR/state_*.log)"
+        running=("${running[@]:1}")
+    fi
+done
+for job in "${running[@]}"; do
+    wait "$job" || fail "noise runs failed (see $SIGNOFF_DIR/state_*.log)"
+done
 written=$(find noise -name 's*_*.txt' -size +0 | wc -l)
 expected=$((states * (${#nodes[@]} + 2)))
 [ "$written" -eq "$expected" ] || fail "noise runs wrote $written of $expected files"
