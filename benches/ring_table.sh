@@ -170,8 +170,13 @@ band_nodeset() {
 # The bands are solved from band 15 down, each from a solved band with one bank
 # bit more. Switching a bit off converged in 8 to 14 iterations at tt, while
 # switching one on fell back to gmin stepping for five of the bands.
+# A caller that asks for a few bands at a time, as the model bench's band
+# search does, can leave no such band solved. The band then starts from the
+# solved band with the fewest bits changed, because a failed start costs at
+# most about 50 iterations before gmin stepping, against about 260 at tt and
+# 950 at ss for gmin stepping alone.
 band_nodesets() {
-    local order band bit from
+    local order band bit from other distance best
     order=$(for band in $(seq 15 -1 0); do
         echo "$(( (band & 1) + (band >> 1 & 1) + (band >> 2 & 1) + (band >> 3 & 1) )) $band"
     done | sort -k1,1nr -k2,2nr | awk '{ print $2 }')
@@ -181,6 +186,14 @@ band_nodesets() {
         for bit in 1 2 4 8; do
             if (( !(band & bit) )) && [ -s "$nodesets/band_$((band | bit)).sp" ]; then from=$((band | bit)); break; fi
         done
+        if [ -z "$from" ]; then
+            best=5
+            for other in $(seq 15 -1 0); do
+                [ -s "$nodesets/band_$other.sp" ] || continue
+                distance=$(( ((band ^ other) & 1) + ((band ^ other) >> 1 & 1) + ((band ^ other) >> 2 & 1) + ((band ^ other) >> 3 & 1) ))
+                if [ "$distance" -lt "$best" ]; then best=$distance; from=$other; fi
+            done
+        fi
         band_nodeset "$band" "$from" || return 1
     done
 }
