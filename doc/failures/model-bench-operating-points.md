@@ -78,3 +78,56 @@ The fault pump_unit_double was run by applying its patch with `patch -p1` to a c
 ## 5. Open
 
 The aim of 300 CPU-s a corner is not met by the model bench's own decks. Their share is about a third of the iterations, and the largest of them, the PFD and pump charge run, is set by its maximum step of 5 ps (2.5 ps at ff) over twelve 4 ns reference cycles. The rest of the cost lies in the ring points of ring_table.sh and the ring noise runs of ring_noise.sh.
+
+## 6. Ring points and held noise states
+
+### 6.1 Where the time went
+
+Section 2 puts 62, 64 and 59 % of the bench's iterations at tt, ss and ff in the ring points of ring_table.sh and the ring noise runs of ring_noise.sh. Each ring point solved its held travelling state from scratch, and Newton failed there every time and fell back to gmin stepping. The ring bench had already been given a nodeset for each band (bench-cost-ring-divider-model.md, section 5), but the model bench called ring_table.sh without RING_NODESETS.
+
+The held-state noise deck ran two ac runs and eight noise runs at each of its 17 states, in one deck. ngspice solves the operating point afresh for every ac and noise analysis, and it starts each time from the same cold start. Each of the 170 operating points therefore took a full gmin stepping sequence, 76 to 152 iterations at tt, and the ten points of one state took exactly the same count.
+
+### 6.2 Changes
+
+No circuit, stimulus, maximum step, window, state or measurement was changed.
+
+- model.sh passes RING_NODESETS to ring_table.sh, with a folder ring_nodesets in its run folder that is cleared at the start of each run. Each band's held state at mid window is solved once and every point of the band starts from it.
+- The model bench asks for its bands a few at a time, as its band search goes, so a band often had no solved band with one bank bit more, and it was solved from scratch. ring_table.sh now starts such a band from the solved band with the fewest bits changed. Band 4 from band 8, with two bits changed, converged in 20 iterations at tt and 23 at ss. Where the start failed (band 7 at tt, band 3 at ss, bands 12 and 14 at ff) gmin stepping took over, and the band cost within 16 iterations of a start from scratch. The ring bench asks for all 16 bands in one call, where every band but band 15 finds a solved band with one bit more, so it never takes the new start. The ring bench was not run again.
+- ring_noise.sh solves the operating point of every state once, in a deck of its own (hold_op.sp) with gmin stepping as before, and writes each as a nodeset. Each state then runs its ten analyses in its own deck (state_J.sp) from that nodeset, two decks at a time. Every operating point now converges in 5 iterations (6 for one state at ff).
+
+The noise and capacitance files of the states agree with those of the single deck to within 8.4e-9 of their value at every corner, for every entry above 1e-4 of the largest in its row.
+
+### 6.3 Checked and not changed
+
+- Both noise transients already end where they are read. The reference run is averaged over every cycle after its start for the ISF, the period and the supply power, and the last kick is read at the reference's last edge, which the kicked run must reach.
+- Every ring point and every noise run is read by a printed figure (section 2 for the ring points). The charge kicks give the datasheet's kick rows.
+- One nodeset for all the states was tried in decks written from the tt run's held-state deck, which were not committed. From the nodeset of state 0, state 0 converged in 5 iterations but the other states took 178 to 252, more than gmin stepping. Source stepping on the same decks took about 72 iterations a point at tt, against 5 from the state's own nodeset.
+
+### 6.4 Results
+
+The table below gives `MODEL_JOBS=2 signoff sim signoff/bobriq.toml model --corner C` before, at commit 47b0e16, and after, at commit 7bac96b, as Newton iterations summed from the ngspice logs and the bench's cpu_s. Other benches shared the machine with a load that fell during the session, so the iterations are the comparison that holds.
+
+| Corner | CPU before (s) | CPU after (s) | Iterations before | Iterations after | Change |
+|---|---|---|---|---|---|
+| tt | 248.8 | 129.0 | 173,195 | 149,495 | -13.7 % |
+| ss | 246.2 | 113.1 | 154,147 | 127,773 | -17.1 % |
+| ff | 230.9 | 177.6 | 242,077 | 213,007 | -12.0 % |
+
+The next table splits the same runs by the two parts that changed. The ring points include the band nodesets.
+
+| Part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| ring points | 55,262 | 49,027 | 51,761 | 33,186 | 82,902 | 74,374 |
+| ring noise states | 20,350 | 2,885 | 9,610 | 1,811 | 23,780 | 3,238 |
+
+Every line that the bench prints came out as before at every corner, apart from cpu_s. bandwidth_low, bandwidth_high, phase_margin, cold_start, jitter and jitter_stretch are unchanged. In model.char one ring frequency moved in its fifth digit at ff (band 11 at 0.1837 V, 4.0215 to 4.0216 GHz), and none at tt or ss.
+
+The same runs at commit b64375c, before a band could start from the nearest solved band, took 150,050, 129,621 and 213,465 iterations (212.8, 206.5 and 199.6 CPU-s) with the same printed lines.
+
+The fault pump_unit_double was run by applying its patch with `patch -p1` to a copy of the project at commit 7bac96b, building the model there with `make model`, and running the model bench at ss. phase_margin came out at 33.0449 deg (at least 50) and bandwidth_high at 16.5928 MHz (at most 12), both missed as before, for 108.9 CPU-s and 127,660 iterations. The fault was not run at tt or ff.
+
+The agree bench's characterisation was run alone at tt, `signoff sim signoff/bobriq.toml agree --corner tt` with bobriq-model not built, so that the bench stopped once model.char was written. It ran 12 ring points and no ring noise. Its iterations went from 78,869 at commit 47b0e16 to 76,412 at commit 7bac96b (53.3 and 48.9 CPU-s), and model.char came out the same.
+
+### 6.5 Open
+
+What remains of the ring noise is its two transients, about 20,000 iterations each at every corner, set by their maximum step of 2 ps over 21 kick spacings. The ring points now spend nearly all of their iterations in transients at the step cap of their corner. Neither can be cut further without moving the figures that read them.
