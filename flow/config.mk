@@ -29,7 +29,10 @@ export CORE_UTILIZATION   = 30
 export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY      = 0.45
-export FASTROUTE_TCL      = $(BOBRIQ_FLOW_DIR)/fastroute.tcl
+
+# ---- routing -----------------------------------------------------------------
+export FASTROUTE_TCL        = $(BOBRIQ_FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(BOBRIQ_FLOW_DIR)/global_route_pre.tcl
 
 # ---- reports -----------------------------------------------------------------
 # The stock timing and skew reports of every step are left out, since the
