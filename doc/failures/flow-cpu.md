@@ -68,3 +68,45 @@ Run: `signoff sim signoff/bobriq.toml flow` at commits c7bf610, eb5c722 and 3824
 ## 6. One thread under signoff
 
 In the clean-clone CI run at commit f3769ae (`bash .ci/run`, whose `signoff run signoff/bobriq.toml` runs the flow bench and the flow fault), both flows ran every OpenROAD step with `-threads 1`. signoff sets OMP_NUM_THREADS=1 in each bench's environment, and GNU nproc obeys that variable, so flow/run.sh passed NUM_CORES=1 to the flow. The flow bench took 1,679.9 CPU-s and the flow fault 1,854.2 CPU-s on one thread, against 1,892 to 2,046 CPU-s for the runs above on two or three threads, and the CI run took 83 minutes of wall time, most of its last half hour in the flow fault's detailed routing. flow/run.sh now counts the cores with those two variables removed (commit c6c9f9f). `signoff sim signoff/bobriq.toml flow` at that commit, in a fresh clone on the 8-core machine with no other run, then ran every step with `-threads 8` and gave the same layout figures (0 violations, 0.0667 ns of setup and 0.0200 ns of hold slack, 591.2 uW) in 1,973.8 CPU-s and 12 minutes of wall time, so eight threads cost about 300 CPU-s more than one and save about half an hour of wall time on each flow.
+
+
+## 7. Step overheads and repeated pin access
+
+The logic of run 5 was taken through further tries, with the RTL unchanged except in try 3. Each try ran flow/run.sh on one thread, and its CPU time is the user and system time of the whole run as /usr/bin/time gives it, without the timing run. Slacks, power and antenna nets come from benches/flow_sta.tcl run on each try's results as the flow bench runs it, which took a further 15 to 28 CPU-s. The table below gives the tries, each with the settings that differ from commit ac82891. The route time is the CPU time of the global and detailed route steps, and every try ended with no routing violation and no antenna net.
+
+| try | setting                                                                                                   | CPU (s) | global + detailed route (s) | violations after iteration 0 | setup slack (ns) | hold slack (ns) | power (uW) |
+|-----|-----------------------------------------------------------------------------------------------------------|---------|-----------------------------|------------------------------|------------------|-----------------|------------|
+| 0   | none                                                                                                      | 971.8   | 118 + 631                   | 580                          | 0.0667           | 0.0200          | 591.2      |
+| 1   | ASAP7_USE_VT = RVT                                                                                        | 765.7   | 80 + 529                    | 552                          | 0.0461           | 0.0197          | 846.5      |
+| 2   | SKIP_INCREMENTAL_REPAIR, GPL_TIMING_DRIVEN = 0, GPL_ROUTABILITY_DRIVEN = 0, SKIP_GATE_CLONING, SKIP_PIN_SWAP | 864.2   | 80 + 568                    | 449                          | 0.0276           | 0.0270          | 604.1      |
+| 3   | RVT alone, no pin access in global routing, synchronous reset in the clk_ref datapath                     | 928.9   | 20 + 750                    | 528                          | n/a              | n/a             | n/a        |
+| 4   | no pin access in global routing                                                                           | 872.5   | 17 + 596                    | 702                          | 0.0639           | 0.0201          | 591.7      |
+| 5   | RVT alone, no pin access in global routing                                                                | 786.1   | 14 + 607                    | 523                          | 0.0377           | 0.0197          | 846.5      |
+| 6   | try 5 with MAX_ROUTING_LAYER = M5                                                                         | 840.2   | 13 + 653                    | 647                          | 0.0478           | 0.0276          | 850.6      |
+| 7   | try 5 with GPL_TIMING_DRIVEN = 0, GPL_ROUTABILITY_DRIVEN = 0                                              | 891.6   | 27 + 700                    | 639                          | 0.0003           | 0.0281          | 877.2      |
+| 8   | try 5 with utilisation 45%, density 0.60                                                                  | 1,074.9 | 18 + 902                    | 655                          | 0.0463           | 0.0280          | 833.9      |
+
+The machine carried the other helpers' runs, so the same work cost more in later tries. Tries 0 and 3 ran side by side, as did tries 4 to 6 and tries 7 and 8, and runs of one group compare best. In try 0 the pin access of the global route step took 95 s and that of detailed routing 83 s, and detailed routing spent 228, 220, 65 and 11 s on its iterations 0 to 3. The first two iterations each reroute every net, so iteration 1 costs a full pass whatever iteration 0 leaves, and no try brought iteration 0 near zero violations.
+
+The stock global route step runs the detailed router's pin access before it routes, and detailed routing, started from the saved database in its own process, does the whole pin access again. A hook before global routing (flow/global_route_pre.tcl) now makes that call do nothing, so the pin access is done once. Global routing then takes 13 to 20 s against 80 to 118 s, detailed routing is unchanged within the spread between runs, and try 4 keeps the slacks and power of try 0.
+
+With RVT cells alone, every OpenROAD step reads 10 liberty files instead of 20, and the steps other than routing took about 5 s each against about 10 s. The clk_tap counter then needs the repair after global routing. In try 5 that repair left it at -5.1 ps against its 10 ps margin on the global route estimate, and the routed design has 37.7 ps of setup slack at the slow corner. Synthesis on the RVT libraries alone maps the logic to 3,561 cells against 3,490, and the power estimate rises from 591 to 847 uW, all of it in the combinational group (627 against 391 uW). Leakage stays under 1 uW in both, so the rise comes from the activity that the timing run propagates through a different netlist.
+
+The settings of try 2 saved little CPU time and cost 39 ps of setup slack. In try 3 the clk_ref datapath reset synchronously, which removes the tie cell of every unused set or reset pin. Synthesis then took DFFHQx4 flip-flops and about 200 more cells for the reset, and detailed routing cost more, since its last four violations took a sixth iteration of 129 s. The change was not kept and its timing was not run. Try 6 stopped routing at M5, which uses almost no M6 or M7 wire, and left more violations for the later iterations. Try 7 placed without timing and routability, which saved 10 s of placement but left 0.3 ps of setup slack. Try 8 placed denser, and detailed routing spent 183 s on a sixth iteration for its last violation.
+
+The flow now leaves the pin access to detailed routing and runs on RVT cells alone (try 5). The table below gives the flow bench with these settings at commit 27ebb3a, next to the one-thread run of try 5.
+
+| run                                | threads | CPU (s) | wall time (s) | setup slack (ns) | hold slack (ns) | power (uW) |
+|------------------------------------|---------|---------|---------------|------------------|-----------------|------------|
+| try 5, flow/run.sh and timing run  | 1       | 803.1 * | 786           | 0.0377           | 0.0197          | 846.5      |
+| flow bench                         | 2       | 814.8   | 516           | 0.0377           | 0.0197          | 846.5      |
+
+\* The run's 786.1 CPU-s and its timing run's 17.0 CPU-s.
+
+Both gave the same layout, with 0 violations after routing and no antenna net, so the thread count does not change the result. Two threads cost about 1.5% more CPU than one and take two thirds of the wall time, while eight threads cost about 17% more than one in section 6. flow/run.sh therefore runs on two threads unless FLOW_CORES is set, or on one where the machine has a single core. Four threads were not measured, since the runs here were held to two cores.
+
+The bench cost 814.8 CPU-s against about 1,000 CPU-s for the settings of commit ac82891 on the same machine (try 0 and its timing run), so it is still about 15 CPU-s over the 800 aimed at. Detailed routing is now three quarters of the run, and its first two iterations cost 420 to 460 s between them whatever the settings tried. Setup slack falls from 66.7 to 37.7 ps and the power estimate rises from 591.2 to 846.5 uW, both inside their limits.
+
+The planted fault tests/faults/flow_slow_corner_libraries.patch, applied to commit 27ebb3a, still makes flow_setup fail. The flow bench on two threads then gave -0.1009 ns of setup slack, with 0 violations, 0.0200 ns of hold slack and 856.5 uW. It cost 1,093.8 CPU-s, 279 more than without the fault, most of it in detailed routing (865 s), whose last violation took a sixth iteration of 164 s.
+
+Run: `signoff sim signoff/bobriq.toml flow` at commit 27ebb3a with FLOW_CORES=2, with and without the fault patch, and flow/run.sh at commit ac82891 with the settings of the table added to flow/config.mk (tries 6 to 8 to the flow/config.mk of commit 27ebb3a, try 3 also with the clk_ref flops of calib_seq, ctrl_regs, slope_scale, trim_calc and lock_detect reset synchronously), each on one thread.
