@@ -40,10 +40,9 @@ export PRE_GLOBAL_ROUTE_TCL = $(BOBRIQ_FLOW_DIR)/global_route_pre.tcl
 export SKIP_REPORT_METRICS = 1
 
 # ---- timing repair -----------------------------------------------------------
-# RVT cells alone halve the liberty files that every step reads. The clk_tap
-# counter still meets 667 ps at the slow corner once the repair after global
-# routing has sized its path.
-export ASAP7_USE_VT           = RVT
+# The clk_tap counter misses 667 ps at the slow corner with RVT cells alone,
+# so repair may swap cells on its path to LVT.
+export ASAP7_USE_VT           = RVT LVT
 export HOLD_SLACK_MARGIN      = 20
 export SETUP_SLACK_MARGIN     = 10
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -9,12 +9,9 @@ here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 root=$(cd "$here/.." && pwd)
 work=${1:-$root/build/flow}
 
-# Two threads cost about as much CPU as one and take two thirds of its wall
-# time, while eight cost about a sixth more CPU. signoff sets
-# OMP_NUM_THREADS=1 for its benches, which nproc would obey, so the cores are
-# counted without it.
-cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-cores=${FLOW_CORES:-$(( cores < 2 ? cores : 2 ))}
+# signoff sets OMP_NUM_THREADS=1 for its benches, which nproc would obey, so
+# the count is taken without it.
+cores=${FLOW_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
