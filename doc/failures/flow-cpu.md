@@ -94,7 +94,7 @@ With RVT cells alone, every OpenROAD step reads 10 liberty files instead of 20, 
 
 The settings of try 2 saved little CPU time and cost 39 ps of setup slack. In try 3 the clk_ref datapath reset synchronously, which removes the tie cell of every unused set or reset pin. Synthesis then took DFFHQx4 flip-flops and about 200 more cells for the reset, and detailed routing cost more, since its last four violations took a sixth iteration of 129 s. The change was not kept and its timing was not run. Try 6 stopped routing at M5, which uses almost no M6 or M7 wire, and left more violations for the later iterations. Try 7 placed without timing and routability, which saved 10 s of placement but left 0.3 ps of setup slack. Try 8 placed denser, and detailed routing spent 183 s on a sixth iteration for its last violation.
 
-The flow now leaves the pin access to detailed routing and runs on RVT cells alone (try 5). The table below gives the flow bench with these settings at commit 27ebb3a, next to the one-thread run of try 5.
+RVT cells alone were then tried in the flow bench (commit 27ebb3a), next to the one-thread run of try 5. The table below gives both.
 
 | run                                | threads | CPU (s) | wall time (s) | setup slack (ns) | hold slack (ns) | power (uW) |
 |------------------------------------|---------|---------|---------------|------------------|-----------------|------------|
@@ -103,10 +103,10 @@ The flow now leaves the pin access to detailed routing and runs on RVT cells alo
 
 \* The run's 786.1 CPU-s and its timing run's 17.0 CPU-s.
 
-Both gave the same layout, with 0 violations after routing and no antenna net, so the thread count does not change the result. Two threads cost about 1.5% more CPU than one and take two thirds of the wall time, while eight threads cost about 17% more than one in section 6. flow/run.sh therefore runs on two threads unless FLOW_CORES is set, or on one where the machine has a single core. Four threads were not measured, since the runs here were held to two cores.
+Both gave the same layout, with 0 violations after routing and no antenna net, so the thread count does not change the result. The planted fault tests/faults/flow_slow_corner_libraries.patch, applied to commit 27ebb3a, still made flow_setup fail, with -0.1009 ns of setup slack, 0 violations, 0.0200 ns of hold slack and 856.5 uW, for 1,093.8 CPU-s on two threads. Its last violation took a sixth iteration of 164 s.
 
-The bench cost 814.8 CPU-s against about 1,000 CPU-s for the settings of commit ac82891 on the same machine (try 0 and its timing run), so it is still about 15 CPU-s over the 800 aimed at. Detailed routing is now three quarters of the run, and its first two iterations cost 420 to 460 s between them whatever the settings tried. Setup slack falls from 66.7 to 37.7 ps and the power estimate rises from 591.2 to 846.5 uW, both inside their limits.
+RVT alone saved about 90 CPU-s against try 4 but raised the power estimate by 43 % and took 26 ps of setup slack, so it was not kept. The flow keeps LVT cells beside RVT and leaves the pin access to detailed routing (try 4).
 
-The planted fault tests/faults/flow_slow_corner_libraries.patch, applied to commit 27ebb3a, still makes flow_setup fail. The flow bench on two threads then gave -0.1009 ns of setup slack, with 0 violations, 0.0200 ns of hold slack and 856.5 uW. It cost 1,093.8 CPU-s, 279 more than without the fault, most of it in detailed routing (865 s), whose last violation took a sixth iteration of 164 s.
+The detailed router's idle OpenMP threads spin by default, which is most of the extra CPU time of more threads. Two runs of flow/run.sh with the settings of try 4 on four threads, one after the other on the same machine, gave the same layout (0 violations, 10,369 um of wire, 30,365 vias). With the default wait policy the run took 653.2 CPU-s and 325 s of wall time, and with OMP_WAIT_POLICY=PASSIVE 584.2 CPU-s and 293 s, of which detailed routing took 439 and 394 CPU-s. flow/run.sh therefore sets that policy, and the flow keeps taking as many threads as the machine has cores.
 
-Run: `signoff sim signoff/bobriq.toml flow` at commit 27ebb3a with FLOW_CORES=2, with and without the fault patch, and flow/run.sh at commit ac82891 with the settings of the table added to flow/config.mk (tries 6 to 8 to the flow/config.mk of commit 27ebb3a, try 3 also with the clk_ref flops of calib_seq, ctrl_regs, slope_scale, trim_calc and lock_detect reset synchronously), each on one thread.
+Run: `signoff sim signoff/bobriq.toml flow` at commit 27ebb3a with FLOW_CORES=2, with and without the fault patch, flow/run.sh at commit ac82891 with the settings of the table added to flow/config.mk (tries 6 to 8 to the flow/config.mk of commit 27ebb3a, try 3 also with the clk_ref flops of calib_seq, ctrl_regs, slope_scale, trim_calc and lock_detect reset synchronously), each on one thread, and flow/run.sh with FLOW_CORES=4 at the settings of try 4 with and without OMP_WAIT_POLICY=PASSIVE.
