@@ -110,3 +110,5 @@ RVT alone saved about 90 CPU-s against try 4 but raised the power estimate by 43
 The detailed router's idle OpenMP threads spin by default, which is most of the extra CPU time of more threads. Two runs of flow/run.sh with the settings of try 4 on four threads, one after the other on the same machine, gave the same layout (0 violations, 10,369 um of wire, 30,365 vias). With the default wait policy the run took 653.2 CPU-s and 325 s of wall time, and with OMP_WAIT_POLICY=PASSIVE 584.2 CPU-s and 293 s, of which detailed routing took 439 and 394 CPU-s. flow/run.sh therefore sets that policy, and the flow keeps taking as many threads as the machine has cores.
 
 Run: `signoff sim signoff/bobriq.toml flow` at commit 27ebb3a with FLOW_CORES=2, with and without the fault patch, flow/run.sh at commit ac82891 with the settings of the table added to flow/config.mk (tries 6 to 8 to the flow/config.mk of commit 27ebb3a, try 3 also with the clk_ref flops of calib_seq, ctrl_regs, slope_scale, trim_calc and lock_detect reset synchronously), each on one thread, and flow/run.sh with FLOW_CORES=4 at the settings of try 4 with and without OMP_WAIT_POLICY=PASSIVE.
+
+The flow bench with these settings (commit d369e67, eight threads, a machine carrying about two other runs) took 607.6 CPU-s and gave 0 violations, 0.0639 ns of setup and 0.0201 ns of hold slack and 591.7 uW. The flow fault applied to the same commit gave -0.0685 ns of setup slack, so flow_setup still fails, with 0 violations, 0.0197 ns of hold slack and 600 uW, for 686.4 CPU-s. Both were `signoff sim signoff/bobriq.toml flow`, the fault on a copy of the commit with tests/faults/flow_slow_corner_libraries.patch applied.
