@@ -439,21 +439,23 @@ today and has no run of the fix behind it.
        with a 44-bit restoring divider and 22-bit products, and its power
        estimate is 2.2 mW against a stretch limit of 1 mW.
      - Serious
-     - Partly fixed. Every fault runs in CI, and the divider bench gives a
-       margin of 0 as soon as a ratio fails at half of f_req, so the divider
-       fault costs about a quarter of the bench. The logic does its arithmetic
-       one bit a cycle and maps to 3,490 cells, and its power estimate is
-       591 uW, but detailed routing costs about the same as before. The
-       fitted settling run takes an 8 ps step at 58 percent of its former CPU
-       time a cycle, while the fitted step runs keep 4 ps. The ring, divider
-       and model benches stop each run at the last edge that they read. The
-       flow counts its threads without the OMP_NUM_THREADS=1 that signoff
-       sets, which had left it on one thread.
-     - The bench-cost table of the clean-clone CI run at commit f3769ae
-       (datasheet section 9): 15,818 CPU-s with all four faults, against
-       12,000, with the flow bench and the flow fault over 25 CPU-minutes.
-       The flow rows and logic_power are met in it. budget-cpu stands in the
-       pending list.
+     - Fixed. Every fault runs in CI, and the divider bench gives a margin of
+       0 as soon as a ratio fails at half of f_req. The logic does its
+       arithmetic one bit a cycle and maps to 3,490 cells (2,000 were aimed
+       at), with a power estimate of 592 uW. Every fitted run takes a 16 ps
+       maximum step, paced short across each DIV edge. The ring and model
+       benches start their held operating points from nodesets, and the ring,
+       divider and model benches stop each run at the last edge that they
+       read. The
+       flow leaves the global router's pin access to detailed routing, sleeps
+       its idle OpenMP threads and counts its threads without the
+       OMP_NUM_THREADS=1 that signoff sets.
+     - The bench-cost table of the clean-clone CI run at commit 0dccac9
+       (datasheet section 9): 5,170 CPU-s with all four faults caught, no
+       bench over 730 CPU-s at one corner, and 16.5 minutes of wall time on
+       8 cores. The same work took about 2 to 3 times the CPU time on the
+       machine of the run at commit f3769ae, and scaled to it the run would
+       take about 12,700 CPU-s, an estimate.
    * - DR30
      - Some known-answer tests cannot catch a ratio or trim slip. The margin
        tests run at N = 1, so a loop without its 1/N passes, the logic bench

@@ -86,7 +86,7 @@ The logic of run 5 was taken through further tries, with the RTL unchanged excep
 | 7   | try 5 with GPL_TIMING_DRIVEN = 0, GPL_ROUTABILITY_DRIVEN = 0                                              | 891.6   | 27 + 700                    | 639                          | 0.0003           | 0.0281          | 877.2      |
 | 8   | try 5 with utilisation 45%, density 0.60                                                                  | 1,074.9 | 18 + 902                    | 655                          | 0.0463           | 0.0280          | 833.9      |
 
-The machine carried the other helpers' runs, so the same work cost more in later tries. Tries 0 and 3 ran side by side, as did tries 4 to 6 and tries 7 and 8, and runs of one group compare best. In try 0 the pin access of the global route step took 95 s and that of detailed routing 83 s, and detailed routing spent 228, 220, 65 and 11 s on its iterations 0 to 3. The first two iterations each reroute every net, so iteration 1 costs a full pass whatever iteration 0 leaves, and no try brought iteration 0 near zero violations.
+The machine carried other runs at the same time, so the same work cost more in later tries. Tries 0 and 3 ran side by side, as did tries 4 to 6 and tries 7 and 8, and runs of one group compare best. In try 0 the pin access of the global route step took 95 s and that of detailed routing 83 s, and detailed routing spent 228, 220, 65 and 11 s on its iterations 0 to 3. The first two iterations each reroute every net, so iteration 1 costs a full pass whatever iteration 0 leaves, and no try brought iteration 0 near zero violations.
 
 The stock global route step runs the detailed router's pin access before it routes, and detailed routing, started from the saved database in its own process, does the whole pin access again. A hook before global routing (flow/global_route_pre.tcl) now makes that call do nothing, so the pin access is done once. Global routing then takes 13 to 20 s against 80 to 118 s, detailed routing is unchanged within the spread between runs, and try 4 keeps the slacks and power of try 0.
 
