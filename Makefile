@@ -28,8 +28,8 @@ check: model
 ring: model
 	$(SIM) ring --corner $(CORNER)
 
-# Every start case of the ring bench again on each mismatch seed, about 3,000
-# CPU-s a corner, which is too long for the sign-off run.
+# Every start case of the ring bench again on each mismatch seed, 120 runs that
+# cost about twice the rest of the ring bench, so the sign-off run leaves them out.
 ring-starts: model
 	RING_JOBS=$(JOBS) RING_MISMATCH_STARTS=1 $(SIM) ring --corner $(CORNER)
 

@@ -488,8 +488,8 @@ seed_netlists
 iq_nodeset
 
 # ---- runs --------------------------------------------------------------------
-# RING_MISMATCH_STARTS=1 adds the four start cases on every seed, about 2,100
-# CPU-s at ss, which CI does not pay for.
+# RING_MISMATCH_STARTS=1 adds the four start cases on every seed, 120 runs that
+# cost about twice the rest of the bench, so CI leaves them to make ring-starts.
 all_starts=${RING_MISMATCH_STARTS:-0}
 load_run > load.txt &
 running=1

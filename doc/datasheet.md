@@ -609,7 +609,7 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 The clean-clone CI run of 2026-12-21 ran `bash .ci/run` in a fresh clone of commit 0dccac9 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (94 of 94 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 1.51 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
-The run took 5,170 CPU-s in its benches and faults, of which the faults took 1,347, and 16.5 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The commits after 0dccac9 change documents and the pending list alone.
+The run took 5,170 CPU-s in its benches and faults, of which the faults took 1,347, and 16.5 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The commits after 0dccac9 change documents, the pending list and two comments on make ring-starts, in benches/ring.sh and the Makefile.
 
 The release run of 2026-12-21 (`signoff run signoff/bobriq.toml --release` at commit 217f1eb) ran the same faults on the larger logic and the earlier benches. It ended SIGNOFF FAIL on the same four rows, with all four faults caught, in 17,739 CPU-s on a machine shared with other runs.
 
