@@ -113,6 +113,23 @@ write_nodeset() {
     ' "$data"
 }
 
+# solve_nodeset DIR OUT NODE...   runs DIR/deck.sp, which writes op.dat, and
+# puts its first point into OUT as a nodeset, less the nodes named
+solve_nodeset() {
+    local dir=$1 out=$2 err
+    shift 2
+    rm -f "$dir/op.dat"
+    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
+    if err=$(log_error "$dir/log") || [ ! -s "$dir/op.dat" ]; then
+        echo "operating point failed in $dir: ${err:-no data}" >&2
+        return 1
+    fi
+    write_nodeset "$dir/op.dat" "$@" > "$out.new" && mv "$out.new" "$out"
+}
+
+# Nodes of ring_dut.sp that its sources or .ic hold
+ring_held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
+
 # ---- netlist -----------------------------------------------------------------
 # unique_netlist OUT   writes $SIGNOFF_NETLIST with each subcircuit once
 # A cell listed beside its parent would arrive twice, and ngspice fails on the

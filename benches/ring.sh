@@ -17,7 +17,6 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 jobs=${RING_JOBS:-1}
 export RING_JOBS=$jobs
 export RING_NODESETS=$SIGNOFF_DIR/nodesets    # for the map and flatness points
-held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- tuning map --------------------------------------------------------------
 # Nodesets of an earlier run in the same folder would only seed Newton, but
@@ -301,15 +300,11 @@ DECK
 
 # iq_nodeset   the nominal latched state, solved once for every seed
 iq_nodeset() {
-    local dir="$SIGNOFF_DIR/iq_op" err
+    local dir="$SIGNOFF_DIR/iq_op"
     mkdir -p "$dir"
     write_spiceinit "$dir"
     iq_deck "Ring latched state at band $band_5g, vctrl $vctrl_5g V" "$SIGNOFF_NETLIST" 2p 1p - > "$dir/deck.sp"
-    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
-    if err=$(log_error "$dir/log") || [ ! -s "$dir/op.dat" ]; then
-        fail "latched operating point failed in $dir: ${err:-no data}"
-    fi
-    write_nodeset "$dir/op.dat" $held_nodes > iq_nodeset.sp || fail "no nodeset from $dir/op.dat"
+    solve_nodeset "$dir" iq_nodeset.sp $ring_held_nodes || fail "no latched-state nodeset from $dir"
 }
 
 iq_run() {

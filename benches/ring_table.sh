@@ -16,7 +16,6 @@ dut=$bench_here/ring_dut.sp
 jobs=${RING_JOBS:-1}    # points run side by side
 tmax_fixed=${RING_TMAX:-}
 nodesets=${RING_NODESETS:-}    # folder of band nodesets, made on first use
-held_nodes="vdd vddl vdd_ring vctrl band0 band1 band2 band3 p0 p1 p2 p3 n0 n1 n2 n3"
 
 # ---- checks ------------------------------------------------------------------
 require_env SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD
@@ -152,20 +151,16 @@ run_point() {
 # nodeset of FROM, a band one bank bit away, Newton takes about 10 iterations
 # against about 260 for gmin stepping from scratch.
 band_nodeset() {
-    local band=$1 from=${2:-} dir="$nodesets/op_b$1" err nodeset=
+    local band=$1 from=${2:-} dir="$nodesets/op_b$1" nodeset=
     mkdir -p "$dir"
     write_spiceinit "$dir"
     [ -z "$from" ] || nodeset="$nodesets/band_$from.sp"
     point_deck "$band" "$(awk -v d="$SIGNOFF_VDD" 'BEGIN { print d / 2 }')" 2p 1p - "$nodeset" > "$dir/deck.sp"
-    rm -f "$dir/op.dat"
-    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
-    if err=$(log_error "$dir/log") || [ ! -s "$dir/op.dat" ]; then
-        echo "ring_table: operating point of band $band failed in $dir: ${err:-no data}" >&2
-        return 1
-    fi
-    write_nodeset "$dir/op.dat" $held_nodes > "$nodesets/band_$band.sp.new" &&
-        mv "$nodesets/band_$band.sp.new" "$nodesets/band_$band.sp"
+    solve_nodeset "$dir" "$nodesets/band_$band.sp" $ring_held_nodes
 }
+
+# bank_bits CODE   the bank bits that CODE sets
+bank_bits() { echo $(( ($1 & 1) + ($1 >> 1 & 1) + ($1 >> 2 & 1) + ($1 >> 3 & 1) )); }
 
 # The bands are solved from band 15 down, each from a solved band with one bank
 # bit more. Switching a bit off converged in 8 to 14 iterations at tt, while
@@ -178,7 +173,7 @@ band_nodeset() {
 band_nodesets() {
     local order band bit from other distance best
     order=$(for band in $(seq 15 -1 0); do
-        echo "$(( (band & 1) + (band >> 1 & 1) + (band >> 2 & 1) + (band >> 3 & 1) )) $band"
+        echo "$(bank_bits "$band") $band"
     done | sort -k1,1nr -k2,2nr | awk '{ print $2 }')
     for band in $order; do
         [[ " $bands " == *" $band "* ]] && [ ! -s "$nodesets/band_$band.sp" ] || continue
@@ -190,7 +185,7 @@ band_nodesets() {
             best=5
             for other in $(seq 15 -1 0); do
                 [ -s "$nodesets/band_$other.sp" ] || continue
-                distance=$(( ((band ^ other) & 1) + ((band ^ other) >> 1 & 1) + ((band ^ other) >> 2 & 1) + ((band ^ other) >> 3 & 1) ))
+                distance=$(bank_bits $((band ^ other)))
                 if [ "$distance" -lt "$best" ]; then best=$distance; from=$other; fi
             done
         fi
