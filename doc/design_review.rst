@@ -450,9 +450,9 @@ today and has no run of the fix behind it.
        flow leaves the global router's pin access to detailed routing, sleeps
        its idle OpenMP threads and counts its threads without the
        OMP_NUM_THREADS=1 that signoff sets.
-     - The bench-cost table of the clean-clone CI run at commit 0dccac9
-       (datasheet section 9): 5,170 CPU-s with all four faults caught, no
-       bench over 730 CPU-s at one corner, and 16.5 minutes of wall time on
+     - The bench-cost table of the clean-clone CI run at commit 0c7b7e3
+       (datasheet section 9): 5,029 CPU-s with all four faults caught, no
+       bench over 630 CPU-s at one corner, and 15.6 minutes of wall time on
        8 cores. The same work took about 2 to 3 times the CPU time on the
        machine of the run at commit f3769ae, and scaled to it the run would
        take about 12,700 CPU-s, an estimate.

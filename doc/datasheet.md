@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Its arithmetic is done one bit a cycle 
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -136,7 +136,7 @@ The ss run at commit 8fa4c4c predates the change of cpu_s to process CPU time, s
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -175,7 +175,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -215,7 +215,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-15 and trtol=1, under which the step trace at tt stays within 0.08 ps of the same deck run at 2 ps, against 0.16 ps for the former 4 ps deck (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -253,7 +253,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -295,29 +295,29 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 211.7 | 197.1 | 240.3 |
-| divider | 53.2 | 60.4 | 53.0 |
-| loop | 406.4 | 385.2 | 401.4 |
-| model | 135.2 | 117.7 | 182.8 |
-| agree | 236.8 | 215.9 | 257.4 |
-| logic | 8.2 |  |  |
-| flow | 660.3 |  |  |
-| fault divider_bits_reversed (divider) | 26.2 | 34.1 | 39.9 |
-| fault flow_slow_corner_libraries (flow) | 730.3 |  |  |
-| fault lock_forgives_repeat (logic) | 8.5 |  |  |
-| fault pump_unit_double (model) | 159.9 | 154.8 | 193.3 |
-| total | 2636.7 | 1165.2 | 1368.1 |
+| ring | 206.2 | 190.2 | 240.3 |
+| divider | 48.4 | 50.9 | 45.5 |
+| loop | 417.8 | 383.4 | 429.6 |
+| model | 133.9 | 118.5 | 208.2 |
+| agree | 252.5 | 237.1 | 271.9 |
+| logic | 9.8 |  |  |
+| flow | 629.5 |  |  |
+| fault divider_bits_reversed (divider) | 30.8 | 29.5 | 37.0 |
+| fault flow_slow_corner_libraries (flow) | 612.4 |  |  |
+| fault lock_forgives_repeat (logic) | 7.9 |  |  |
+| fault pump_unit_double (model) | 141.9 | 128.8 | 166.9 |
+| total | 2491.1 | 1138.4 | 1399.4 |
 
-The whole run sums to 5170 CPU-s, the faults included.
+The whole run sums to 5029 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,170 CPU-s, of which the faults take 1,347, and its largest bench is the flow fault at 730 CPU-s. The whole `bash .ci/run` took 16.5 minutes of wall time on the 8-core machine, of which the benches took 10.1 and the faults 5.6. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,029 CPU-s, of which the faults take 1,155, and its largest bench is the flow bench at 630 CPU-s. The whole `bash .ci/run` took 15.6 minutes of wall time on the 8-core machine, of which the benches took 10.1 and the faults 4.7. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
 
-The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 212 CPU-s in the run above with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run above would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s. On two cores that is still under two hours.
+The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the run above with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run above would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s. On two cores that is still under two hours.
 
 The changes since the run at commit f3769ae are the following.
 
@@ -344,7 +344,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -554,7 +554,7 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0dccac9, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -564,7 +564,7 @@ The table below gives figures of the flow bench (routed layout, OpenROAD flow, o
 | Worst setup slack, slow and fast, 5% derate (ns) | 0.0639 |  |  |
 | Worst hold slack, slow and fast, 5% derate (ns) | 0.0201 |  |  |
 | Power at typical, an estimate from set activity (uW) | 591.7 |  |  |
-| Bench CPU time (s) | 660.3 |  |  |
+| Bench CPU time (s) | 629.5 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -600,16 +600,16 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 | Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
 |---|---|---|---|
-| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 100 over three corners |
-| pump_unit_double | phase_margin | 33.0 deg at ss, with the three corners from 33.0 to 56.7 deg and two of them under 50 | 508 over three corners |
-| lock_forgives_repeat | logic_bench | 7 failures | 8.5 |
-| flow_slow_corner_libraries | flow_setup | −0.0685 ns | 730 |
+| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 97 over three corners |
+| pump_unit_double | phase_margin | 33.0 deg at ss, with the three corners from 33.0 to 56.7 deg and two of them under 50 | 438 over three corners |
+| lock_forgives_repeat | logic_bench | 7 failures | 7.9 |
+| flow_slow_corner_libraries | flow_setup | −0.0685 ns | 612 |
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-21 ran `bash .ci/run` in a fresh clone of commit 0dccac9 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (94 of 94 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 1.51 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-21 ran `bash .ci/run` in a fresh clone of commit 0c7b7e3 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (94 of 94 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 1.51 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 26 of its 30 rows. It failed on the four rows that stand open in signoff/pending: iq_spacing, lock at ss, bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
-The run took 5,170 CPU-s in its benches and faults, of which the faults took 1,347, and 16.5 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The commits after 0dccac9 change documents, the pending list and two comments on make ring-starts, in benches/ring.sh and the Makefile.
+The run took 5,029 CPU-s in its benches and faults, of which the faults took 1,155, and 15.6 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. An earlier run of the same benches at commit 0dccac9, before the ring bench and the ring table took their nodeset solver from one helper, gave the same figures in 5,170 CPU-s and 16.5 minutes.
 
 The release run of 2026-12-21 (`signoff run signoff/bobriq.toml --release` at commit 217f1eb) ran the same faults on the larger logic and the earlier benches. It ended SIGNOFF FAIL on the same four rows, with all four faults caught, in 17,739 CPU-s on a machine shared with other runs.
 
