@@ -203,6 +203,54 @@ DECK
     awk '$1 == "iq_error_deg" { print "iq_nominal_deg = " $3 }' "$dir/iq.txt"
 }
 
+# ---- header ------------------------------------------------------------------
+# The ring cell's header line is run alone from the bias cell, its drain 0.1 V
+# below vdd and its gate raised by 3 sigma of the bias pair's mismatch. The
+# offset source stands for that draw and is no part of the design. Its
+# current over the ring's supply current is the header's margin.
+cell_line() {
+    awk -v c="$1" -v d="$2" '
+        tolower($1) == ".subckt" && $2 == c { inside = 1; next }
+        tolower($1) == ".ends" { inside = 0 }
+        inside && $1 == d { print; found = 1; exit }
+        END { exit !found }' "$SIGNOFF_NETLIST"
+}
+
+header_run() {
+    local dir="$SIGNOFF_DIR/header" device params pair_fins offset
+    device=$(cell_line vco Nhdr) || fail "no header Nhdr in the vco cell"
+    params=$(awk '
+        tolower($1) == ".subckt" && $2 == "vco" { inside = 1; next }
+        inside && tolower($1) == ".param" { print; exit }' "$SIGNOFF_NETLIST")
+    pair_fins=$(cell_line bias Np2 | grep -o 'nfin=[0-9]*' | cut -d= -f2) || fail "no bias pair Np2 in the bias cell"
+    offset=$(awk -v s="$SIGNOFF_VTSIGMA" -v n="$pair_fins" 'BEGIN { printf "%.4g", 3 * s / sqrt(n) }')
+    device=$(awk '{ $1 = "Nheader"; $2 = "drain"; $3 = "gate"; print }' <<< "$device")
+    mkdir -p "$dir"
+    write_spiceinit "$dir"
+    cat > "$dir/deck.sp" <<DECK
+Ring header capacity with its mirror 3 sigma weak
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+$params
+
+Vdd      vdd    0      {vdd}
+Xbias    vdd    0      nbias  pbias  bias
+Voffset  gate   pbias  $offset
+Vdrain   drain  0      {vdd-0.1}
+$device
+
+.control
+op
+print i(vdrain)
+.endc
+.end
+DECK
+    (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
+    err=$(log_error "$dir/log") && fail "header run failed in $dir: $err"
+    awk -v o="$offset" '$1 == "i(vdrain)" && $2 == "=" { printf "header_capacity_ma = %.3f\nheader_offset_mv = %.2f\n", $3 * 1e3, o * 1e3; found = 1 }
+        END { exit !found }' "$dir/log" || fail "header run printed no current (see $dir)"
+}
+
 # ---- mismatch ----------------------------------------------------------------
 # Every device of the ring, buffers, bias and divider input gets its own
 # delvtrand from the seed's netlist. The kit's DELVTRAND lowers |Vt| by its
@@ -227,7 +275,9 @@ seed_netlists() {
 # The I/Q run is the latched start at the 5.0 GHz band and vctrl. The ring
 # leaves the latch by 0.3 ns and its spacing has settled by 0.6 ns, within
 # 0.05 deg of the spacing a nanosecond later, so the run measures five cycles
-# from 0.6 ns to keep 30 seeds near 300 CPU-s.
+# from 0.6 ns to keep 30 seeds near 300 CPU-s. The window holds those cycles
+# at 4.0 GHz, so a seed that runs slow is measured rather than counted as
+# not started.
 #
 # The step is 1/50 of the 5.0 GHz cycle at every corner, above the tuning
 # map's caps of 3 ps at tt and 2 ps at ff, which cuts the cost at ff by 40%.
@@ -310,7 +360,7 @@ iq_nodeset() {
 iq_run() {
     local seed=$1 attempt=$2
     local dir="$SIGNOFF_DIR/iq_s$seed" tstop tmax
-    tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 200 }')
+    tstop=$(awk -v s="$iq_settle" -v n="$iq_cycles" 'BEGIN { printf "%.0fp", s * 1e12 + (n + 1.5) * 250 }')
     tmax=$(awk -v a="$attempt" 'BEGIN { printf "%.2fp", 200 / 50 / a }')
     mkdir -p "$dir"
     write_spiceinit "$dir"
@@ -512,6 +562,9 @@ wait
 for figure in vctrl_load_ff ring_supply_ua iq_nominal_deg; do
     grep -q "^$figure = " load.txt || fail "the load run printed no $figure"
 done
+header_figures=$(header_run) || exit 1
+header_figures+=$'\n'$(awk -v s="$(awk '$1 == "ring_supply_ua" { print $3 }' load.txt)" \
+    '$1 == "header_capacity_ma" { printf "header_margin = %.2f\n", $3 * 1e3 / s }' <<< "$header_figures")
 
 start_failures=0
 rm -f start_edges.txt
@@ -568,6 +621,7 @@ cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 echo "$figures"
 echo "$flat_figures"
 cat load.txt
+echo "$header_figures"
 echo "start_failures = $start_failures"
 echo "vctrl_5g_v = $vctrl_5g"
 echo "$iq_figures"

@@ -4,7 +4,7 @@
 *
 * Mirror units for 16.5 uA at tt, 1:1:
 *   nbias   nmos_slvt  l=60n  nfin=8   source at vss
-*   pbias   pmos_slvt  l=60n  nfin=8   source at vdd
+*   pbias   pmos_slvt  l=120n nfin=32  source at vdd
 * Keep the mirror drain above about 0.12 V from its rail, since the units sit
 * near weak inversion.
 
@@ -16,10 +16,10 @@ Nn1   nbias  nbias  vss    vss  nmos_slvt  l=60n  nfin=8
 +     asej={8*fin_area}  adej={8*fin_area}  psej={8*fin_perim+sd_perim}  pdej={8*fin_perim+sd_perim}
 Nn2   pbias  nbias  src    vss  nmos_slvt  l=60n  nfin=32
 +     asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 4x unit sets the beta ratio
-Np1   nbias  pbias  vdd    vdd  pmos_slvt  l=60n  nfin=8
-+     asej={8*fin_area}  adej={8*fin_area}  psej={8*fin_perim+sd_perim}  pdej={8*fin_perim+sd_perim}
-Np2   pbias  pbias  vdd    vdd  pmos_slvt  l=60n  nfin=8
-+     asej={8*fin_area}  adej={8*fin_area}  psej={8*fin_perim+sd_perim}  pdej={8*fin_perim+sd_perim}
+Np1   nbias  pbias  vdd    vdd  pmos_slvt  l=120n nfin=32
++     asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Np2   pbias  pbias  vdd    vdd  pmos_slvt  l=120n nfin=32
++     asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ large to hold the header's mirror offset near 2.7 mV
 Rs    src    vss    {4.2k*rscale}
 
 * ---- start-up ----------------------------------------------------------------
@@ -34,7 +34,7 @@ Nsk   pbias  start  nbias  vss  nmos_lvt   l=20n  nfin=1
 
 * ---- decoupling --------------------------------------------------------------
 Cnb   nbias  vss    {100f*cscale}
-Cpb   pbias  vdd    {100f*cscale}
+Cpb   pbias  vss    {1p*cscale}     $ to ground, so a supply ramp finds the ring's header on
 
 * ---- wire load ---------------------------------------------------------------
 Cw1   nbias  vss    {cwire*cscale}

@@ -6,7 +6,7 @@
 .param fin_area=9.18e-16 fin_perim=54e-9 sd_perim=68e-9
 
 * ---- reference and enable ----------------------------------------------------
-Nrp   rd     pbias  vdd    vdd  pmos_slvt  l=60n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}  $ bias unit, 16.5 uA
+Nrp   rd     pbias  vdd    vdd  pmos_slvt  l=120n  nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ bias unit, 16.5 uA
 Nren  ng     enb    rd     vdd  pmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
 Nnd   ng     ng     vss    vss  nmos_lvt   l=60n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ down unit
 Nenbp enb    en     vdd    vdd  pmos_rvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}
@@ -30,7 +30,7 @@ Nan1  aa     r      an     vss  nmos_slvt  l=40n   nfin=8   asej={8*fin_area} ad
 Nan2  pg     out    an     vss  nmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nal1  aa     aa     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nal2  pg     aa     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Natp  ap     pbias  vdd    vdd  pmos_slvt  l=60n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}  $ 1 bias unit
+Natp  ap     pbias  vdd    vdd  pmos_slvt  l=120n  nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 1 bias unit
 Nap1  ab     r      ap     vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nap2  ac     out    ap     vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 * The p-input half is folded through mirrors because its tail sits above the
@@ -99,7 +99,7 @@ Nbn1  ma     out    tn     vss  nmos_slvt  l=40n   nfin=8   asej={8*fin_area} ad
 Nbn2  idle   idle   tn     vss  nmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nbl1  ma     ma     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nbl2  idle   ma     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nbtp  tp     pbias  vdd    vdd  pmos_slvt  l=60n   nfin=16  asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}  $ 2 bias units
+Nbtp  tp     pbias  vdd    vdd  pmos_slvt  l=120n  nfin=64  asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ 2 bias units
 Nbp1  mb     out    tp     vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nbp2  idle   idle   tp     vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 Nbk1  mb     mb     vss    vss  nmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}

@@ -8,32 +8,32 @@
 * ---- first stage ------------------------------------------------------------
 * Every ring node gets the same inverter, so the ring sees a symmetric load.
 * The p1 inverter is the tap for divbuf.
-Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}  $ 8 fins for I/Q matching
-Nfp_p0    fp0     p0      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_n0    fn0     n0      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_n0    fn0     n0      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_p1    tap     p1      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_p1    tap     p1      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_n1    fn1     n1      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_n1    fn1     n1      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_p2    fp2     p2      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_p2    fp2     p2      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_n2    fn2     n2      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_n2    fn2     n2      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_p3    fp3     p3      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_p3    fp3     p3      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfn_n3    fn3     n3      vss   vss  nmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
-Nfp_n3    fn3     n3      vdd   vdd  pmos_rvt   l=20n  nfin=8    asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
+Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 8 fins for I/Q matching
+Nfp_p0    fp0     p0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_n0    fn0     n0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_n0    fn0     n0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_p1    tap     p1      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_p1    tap     p1      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_n1    fn1     n1      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_n1    fn1     n1      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_p2    fp2     p2      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_p2    fp2     p2      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_n2    fn2     n2      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_n2    fn2     n2      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_p3    fp3     p3      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_p3    fp3     p3      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfn_n3    fn3     n3      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
+Nfp_n3    fn3     n3      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 
 * ---- clock drivers ----------------------------------------------------------
-Ndn_i     clk_i   fp0     vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}  $ fan-out near 3 into INVx4 and 5 fF
-Ndp_i     clk_i   fp0     vdd   vdd  pmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndn_q     clk_q   fp2     vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndp_q     clk_q   fp2     vdd   vdd  pmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndn_ib    clk_ib  fn0     vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndp_ib    clk_ib  fn0     vdd   vdd  pmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndn_qb    clk_qb  fn2     vss   vss  nmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
-Ndp_qb    clk_qb  fn2     vdd   vdd  pmos_rvt   l=20n  nfin=16   asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}
+Ndn_i     clk_i   fp0     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ fan-out near 3 into INVx4 and 5 fF
+Ndp_i     clk_i   fp0     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndn_q     clk_q   fp2     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndp_q     clk_q   fp2     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndn_ib    clk_ib  fn0     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndp_ib    clk_ib  fn0     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndn_qb    clk_qb  fn2     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
+Ndp_qb    clk_qb  fn2     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
 
 * ---- wire load --------------------------------------------------------------
 Cw1     fp0    vss    {cwire*cscale}
