@@ -10,7 +10,7 @@ C1       cp       vss      {1.0p*cscale}
 R2       cp       zero     {3.7k*rscale}
 C2       zero     vss      {31p*cscale}
 R3       cp       vctrl    {14k*rscale}
-C3       vctrl    vss      {50f*cscale}   $ ring varactors and follower add about 50 fF at mid vctrl, for 0.1 pF in all
+C3       vctrl    vss      {20f*cscale}   $ the ring adds 50 fF at mid vctrl and 90 fF at the window bottom, where the phase margin is least
 
 * ---- select decode -----------------------------------------------------------
 * Code 00 presets to the middle tap, like code 10.
