@@ -163,6 +163,7 @@ constexpr double isf_floor = 0.05;
 constexpr double offset = 1e6;
 constexpr double jitter_start = 10e3;
 constexpr double jitter_stop = 125e6;
+constexpr double estimate_tolerance = 0.10;
 
 std::vector<std::string> node_list(const std::string& text)
 {
@@ -296,7 +297,8 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
         }
         states.push_back(state);
     }
-    const PhaseNoise noise = phase_noise(states, f_low, f_high);
+    const DeviceParts waveform_parts = device_parts(states);
+    const PhaseNoise waveform_noise = phase_noise(waveform_parts, f_low, f_high);
 
     // charge kicks on the first node
     const Waveform kicked = read_named(options.text("kicked"));
@@ -324,19 +326,27 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     for (size_t j = 0; j < kick_states.size(); ++j)
         for (size_t k = 0; k < nodes.size(); ++k)
             kick_states[j].sensitivity[k] = periodic_lookup(kick_table, phases[j][k]);
-    const PhaseNoise kick_noise = phase_noise(kick_states, f_low, f_high);
+    const DeviceParts kick_parts = device_parts(kick_states);
+    const PhaseNoise kick_noise = phase_noise(kick_parts, f_low, f_high);
+
+    // The waveform's ISF reads the ring's own devices low, and the kicks on one
+    // node read the header's common-mode path low, so each device's part is
+    // taken from the larger of the two.
+    const NoiseChoice choice = larger_estimate(waveform_parts, kick_parts, f_low, f_high, estimate_tolerance);
+    const PhaseNoise& noise = choice.noise;
 
     // power, figure of merit and jitter through the loop
     const double power = mean_power(wave.time, wave.column(options.text("supply")), options.positive("vdd"), period,
                                     cycles.front().cycles);
     const double pn = 10 * std::log10(noise.ssb(offset));
     const Loop loop = plan_loop(options.positive("rscale"), options.positive("cscale"));
-    const double jitter = integrated_jitter([&](double f) { return noise.ssb(f); },
-                                            [&](double f) { return loop.highpass(f); }, f0, jitter_start,
-                                            jitter_stop);
-    const double kick_jitter = integrated_jitter([&](double f) { return kick_noise.ssb(f); },
-                                                 [&](double f) { return loop.highpass(f); }, f0, jitter_start,
-                                                 jitter_stop);
+    auto jitter_of = [&](const PhaseNoise& estimate) {
+        return integrated_jitter([&](double f) { return estimate.ssb(f); },
+                                 [&](double f) { return loop.highpass(f); }, f0, jitter_start, jitter_stop);
+    };
+    const double jitter = jitter_of(noise);
+    const double waveform_jitter = jitter_of(waveform_noise);
+    const double kick_jitter = jitter_of(kick_noise);
     double corner = 0.0;
     if (noise.thermal > 0.0 && noise.flicker > 0.0)
         corner = noise.f_ref * std::pow(noise.flicker / noise.thermal, 1.0 / noise.slope);
@@ -356,6 +366,20 @@ void ring_noise(const Waveform& wave, const Options& options, std::ostream& out)
     print(out, "ring_fom_db", "%.2f", figure_of_merit(pn, offset, f0, power));
     print(out, "loop_crossover_mhz", "%.3f", loop.crossover() * 1e-6);
     print(out, "ring_jitter_ps", "%.4f", jitter * 1e12);
+
+    // both estimates, term by term
+    print(out, "ring_pn_thermal_1mhz_waveform_dbc", "%.2f", 10 * std::log10(waveform_noise.ssb_thermal(offset)));
+    print(out, "ring_pn_thermal_1mhz_kicks_dbc", "%.2f", 10 * std::log10(kick_noise.ssb_thermal(offset)));
+    print(out, "ring_pn_thermal_kicks_over_waveform", "%.3f", choice.thermal.ratio());
+    print(out, "ring_pn_thermal_kicks_share", "%.3f", choice.thermal.kicks_share);
+    print(out, "ring_pn_flicker_1mhz_waveform_dbc", "%.2f", 10 * std::log10(waveform_noise.ssb_flicker(offset)));
+    print(out, "ring_pn_flicker_1mhz_kicks_dbc", "%.2f", 10 * std::log10(kick_noise.ssb_flicker(offset)));
+    print(out, "ring_pn_flicker_kicks_over_waveform", "%.3f", choice.flicker.ratio());
+    print(out, "ring_pn_flicker_kicks_share", "%.3f", choice.flicker.kicks_share);
+    print(out, "ring_flicker_slope_waveform", "%.3f", waveform_noise.slope);
+    print(out, "ring_flicker_slope_kicks", "%.3f", kick_noise.slope);
+    print(out, "ring_pn_1mhz_waveform_dbc", "%.2f", 10 * std::log10(waveform_noise.ssb(offset)));
+    print(out, "ring_jitter_waveform_ps", "%.4f", waveform_jitter * 1e12);
     print(out, "ring_pn_1mhz_kicks_dbc", "%.2f", 10 * std::log10(kick_noise.ssb(offset)));
     print(out, "ring_jitter_kicks_ps", "%.4f", kick_jitter * 1e12);
     for (size_t i = 0; i < kick_gamma.size(); ++i) {

@@ -160,12 +160,10 @@ double PhaseNoise::ssb(double f) const
     return ssb_thermal(f) + ssb_flicker(f);
 }
 
-PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, double f_high)
+DeviceParts device_parts(const std::vector<NoiseState>& states)
 {
     if (states.empty())
         fail("no sampled states");
-    if (!(f_low > 0.0 && f_high > f_low))
-        fail("noise frequencies must be positive and rising");
     const size_t nodes = states.front().sensitivity.size();
     for (const auto& state : states)
         if (state.sensitivity.size() != nodes || state.nodes.size() != nodes)
@@ -177,9 +175,10 @@ PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, doub
             for (const auto& entry : node)
                 devices.insert(entry.first);
 
-    double thermal = 0.0, flicker_low = 0.0, flicker_high = 0.0;
+    DeviceParts parts;
     const double count = static_cast<double>(states.size());
     for (const auto& device : devices) {
+        DevicePart part;
         double low = 0.0, high = 0.0;
         for (const auto& state : states) {
             double white = 0.0, slow_low = 0.0, slow_high = 0.0;
@@ -192,12 +191,26 @@ PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, doub
                 slow_low += s * std::sqrt(found->second.flicker_low);
                 slow_high += s * std::sqrt(found->second.flicker_high);
             }
-            thermal += white * white / count;
+            part.thermal += white * white / count;
             low += slow_low / count;
             high += slow_high / count;
         }
-        flicker_low += low * low;
-        flicker_high += high * high;
+        part.flicker_low = low * low;
+        part.flicker_high = high * high;
+        parts[device] = part;
+    }
+    return parts;
+}
+
+PhaseNoise phase_noise(const DeviceParts& parts, double f_low, double f_high)
+{
+    if (!(f_low > 0.0 && f_high > f_low))
+        fail("noise frequencies must be positive and rising");
+    double thermal = 0.0, flicker_low = 0.0, flicker_high = 0.0;
+    for (const auto& entry : parts) {
+        thermal += entry.second.thermal;
+        flicker_low += entry.second.flicker_low;
+        flicker_high += entry.second.flicker_high;
     }
 
     PhaseNoise noise;
@@ -207,6 +220,93 @@ PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, doub
     if (flicker_low > 0.0 && flicker_high > 0.0)
         noise.slope = std::log(flicker_low / flicker_high) / std::log(f_high / f_low);
     return noise;
+}
+
+PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, double f_high)
+{
+    return phase_noise(device_parts(states), f_low, f_high);
+}
+
+// ---- waveform against kicks --------------------------------------------------
+
+double TermChoice::ratio() const
+{
+    if (waveform > 0.0)
+        return kicks / waveform;
+    return kicks > 0.0 ? HUGE_VAL : 1.0;
+}
+
+TermChoice choose_term(const TermParts& waveform, const TermParts& kicks, double tolerance)
+{
+    if (waveform.size() != kicks.size())
+        fail("both estimates must hold the same devices");
+    if (!(tolerance >= 0.0))
+        fail("tolerance must not be negative");
+    const double limit = 1.0 + tolerance;
+
+    TermChoice term;
+    double waveform_high = 0.0, kicks_high = 0.0, from_kicks = 0.0;
+    for (size_t i = 0; i < waveform.size(); ++i) {
+        const auto& w = waveform[i];
+        const auto& k = kicks[i];
+        if (!(w.first >= 0.0 && w.second >= 0.0 && k.first >= 0.0 && k.second >= 0.0))
+            fail("a device's part is negative or not a number");
+        term.waveform += w.first;
+        term.kicks += k.first;
+        waveform_high += w.second;
+        kicks_high += k.second;
+        if (k.first > limit * w.first) {
+            term.taken += k.first;
+            term.taken_high += k.second;
+            from_kicks += k.first;
+        } else {
+            term.taken += w.first;
+            term.taken_high += w.second;
+        }
+    }
+
+    // A whole term apart by more than the tolerance never stays under the kicks.
+    if (term.kicks > limit * term.waveform && term.taken < term.kicks) {
+        term.taken = term.kicks;
+        term.taken_high = kicks_high;
+        from_kicks = term.kicks;
+    }
+    term.kicks_share = term.taken > 0.0 ? from_kicks / term.taken : 0.0;
+    return term;
+}
+
+NoiseChoice larger_estimate(const DeviceParts& waveform, const DeviceParts& kicks, double f_low, double f_high,
+                            double tolerance)
+{
+    if (!(f_low > 0.0 && f_high > f_low))
+        fail("noise frequencies must be positive and rising");
+    std::set<std::string> devices;
+    for (const auto& entry : waveform)
+        devices.insert(entry.first);
+    for (const auto& entry : kicks)
+        devices.insert(entry.first);
+
+    TermParts thermal_waveform, thermal_kicks, flicker_waveform, flicker_kicks;
+    for (const auto& device : devices) {
+        const auto w = waveform.find(device);
+        const auto k = kicks.find(device);
+        const DevicePart a = w == waveform.end() ? DevicePart{} : w->second;
+        const DevicePart b = k == kicks.end() ? DevicePart{} : k->second;
+        thermal_waveform.emplace_back(a.thermal, a.thermal);
+        thermal_kicks.emplace_back(b.thermal, b.thermal);
+        flicker_waveform.emplace_back(a.flicker_low, a.flicker_high);
+        flicker_kicks.emplace_back(b.flicker_low, b.flicker_high);
+    }
+
+    NoiseChoice choice;
+    choice.thermal = choose_term(thermal_waveform, thermal_kicks, tolerance);
+    choice.flicker = choose_term(flicker_waveform, flicker_kicks, tolerance);
+    choice.noise.thermal = choice.thermal.taken / (two_pi * two_pi);
+    choice.noise.flicker = choice.flicker.taken / (two_pi * two_pi);
+    choice.noise.f_ref = f_low;
+    if (choice.flicker.taken > 0.0 && choice.flicker.taken_high > 0.0)
+        choice.noise.slope = std::log(choice.flicker.taken / choice.flicker.taken_high) / std::log(f_high / f_low);
+    return choice;
 }
 
 double figure_of_merit(double ssb_dbc, double offset, double f0, double power)

@@ -10,6 +10,8 @@
 #include <functional>
 #include <map>
 #include <string>
+#include <utility>
+#include <vector>
 
 namespace bobriq {
 
@@ -55,7 +57,53 @@ struct PhaseNoise {
     double ssb(double f) const;                // L(f), linear
 };
 
+// Each device's part of the sums behind S_phi, before the 1/(2 pi)^2: the
+// thermal term, and the flicker term at the lower and upper .noise frequency.
+struct DevicePart {
+    double thermal = 0.0;
+    double flicker_low = 0.0;
+    double flicker_high = 0.0;
+};
+
+using DeviceParts = std::map<std::string, DevicePart>;
+
+DeviceParts device_parts(const std::vector<NoiseState>& states);
+
+PhaseNoise phase_noise(const DeviceParts& parts, double f_low, double f_high);
+
 PhaseNoise phase_noise(const std::vector<NoiseState>& states, double f_low, double f_high);
+
+// ---- waveform against kicks --------------------------------------------------
+// The two ISF estimates are compared device by device. A device's thermal or
+// flicker part is taken from the kicks when it exceeds the waveform's by more
+// than the tolerance, and from the waveform otherwise. Flicker is compared at
+// the lower .noise frequency, and the part taken brings its own slope. A term
+// whose kicks' total exceeds the waveform's by more than the tolerance is
+// never left below the kicks' total.
+
+struct TermChoice {
+    double waveform = 0.0;          // totals of the term
+    double kicks = 0.0;
+    double taken = 0.0;
+    double taken_high = 0.0;        // flicker at the upper frequency
+    double kicks_share = 0.0;       // part of taken that comes from the kicks
+
+    double ratio() const;           // kicks over waveform
+};
+
+// Parts of one term, device by device, at the lower and upper frequency.
+using TermParts = std::vector<std::pair<double, double>>;
+
+TermChoice choose_term(const TermParts& waveform, const TermParts& kicks, double tolerance);
+
+struct NoiseChoice {
+    PhaseNoise noise;
+    TermChoice thermal;
+    TermChoice flicker;
+};
+
+NoiseChoice larger_estimate(const DeviceParts& waveform, const DeviceParts& kicks, double f_low, double f_high,
+                            double tolerance);
 
 double figure_of_merit(double ssb_dbc, double offset, double f0, double power);
 

@@ -798,6 +798,75 @@ void pn_flicker_devices_add()
     check_near(phase_noise(states, 1e6, 1e7).ssb(1e6) / expected, 1.0, 1e-12, "two devices add in power");
 }
 
+// ---- waveform against kicks --------------------------------------------------
+
+// Device a is taken from the kicks (3 > 1.1 x 1), b from the waveform, which
+// is larger, and c from the waveform, since 2.125 lies within 10% of 2.
+void estimate_device_choice()
+{
+    const TermParts waveform{{1.0, 1.0}, {4.0, 4.0}, {2.0, 2.0}};
+    const TermParts kicks{{3.0, 3.0}, {1.0, 1.0}, {2.125, 2.125}};
+    const TermChoice term = choose_term(waveform, kicks, 0.10);
+    check(term.waveform == 7.0, "waveform total 7");
+    check(term.kicks == 6.125, "kicks total 6.125");
+    check(term.taken == 9.0, "taken 3 + 4 + 2 = 9");
+    check_near(term.kicks_share, 1.0 / 3.0, 1e-15, "share from the kicks");
+    check_near(term.ratio(), 6.125 / 7.0, 1e-15, "kicks over waveform");
+}
+
+// Both devices lie within 10% or are taken from the kicks, yet the kicks'
+// total is 30% above the waveform's, so the term takes the kicks' total.
+void estimate_term_floor()
+{
+    const TermParts waveform{{1.0, 0.5}, {1.0, 0.5}};
+    const TermParts kicks{{1.09375, 0.25}, {1.5, 0.75}};
+    const TermChoice term = choose_term(waveform, kicks, 0.10);
+    check(term.taken == 2.59375, "taken is the kicks' total");
+    check(term.taken_high == 1.0, "upper frequency follows the kicks");
+    check(term.kicks_share == 1.0, "all of it from the kicks");
+
+    const TermChoice apart = choose_term({{2.0, 2.0}}, {{1.0, 1.0}}, 0.10);
+    check(apart.taken == 2.0 && apart.kicks_share == 0.0, "the larger waveform is kept");
+}
+
+// Exactly 10% apart is still agreement, so the waveform is kept.
+void estimate_tolerance_edge()
+{
+    const TermChoice edge = choose_term({{1.0, 1.0}}, {{1.1, 1.1}}, 0.10);
+    check(edge.taken == 1.0 && edge.kicks_share == 0.0, "1.1 against 1 keeps the waveform");
+    const TermChoice above = choose_term({{1.0, 1.0}}, {{1.125, 1.125}}, 0.10);
+    check(above.taken == 1.125 && above.kicks_share == 1.0, "1.125 against 1 takes the kicks");
+    const TermChoice zero = choose_term({{0.0, 0.0}}, {{0.0, 0.0}}, 0.10);
+    check(zero.taken == 0.0 && zero.ratio() == 1.0, "two silent estimates agree");
+    check_throws([] { choose_term({{1.0, 1.0}}, {{-1.0, 1.0}}, 0.10); }, "negative", "a negative part");
+    check_throws([] { choose_term({{1.0, 1.0}}, {}, 0.10); }, "same devices", "devices that differ");
+}
+
+// Thermal comes from mp's waveform part and mn's kicks, flicker from mn's
+// kicks (slope 2) and mp's waveform (slope 1), and a device that only one
+// estimate holds counts as silent in the other.
+void estimate_phase_noise()
+{
+    const double scale = 4 * pi * pi;
+    DeviceParts waveform, kicks;
+    waveform["mn"] = {1.0, 1.0, 0.1};
+    waveform["mp"] = {2.0, 2.0, 0.2};
+    kicks["mn"] = {4.0, 3.0, 0.03};
+    kicks["mp"] = {1.0, 1.0, 0.1};
+    kicks["rs"] = {0.5, 0.0, 0.0};
+    const NoiseChoice choice = larger_estimate(waveform, kicks, 1e6, 1e7, 0.10);
+    check_near(choice.noise.thermal * scale, 4.0 + 2.0 + 0.5, 1e-12, "thermal from the larger parts");
+    check_near(choice.noise.flicker * scale, 3.0 + 2.0, 1e-12, "flicker at 1 MHz from the larger parts");
+    check_near(choice.noise.slope, std::log10(5.0 / 0.23), 1e-12, "slope of the parts taken");
+    check_near(choice.noise.f_ref, 1e6, 0.0, "flicker referred to the lower frequency");
+    check_near(choice.thermal.kicks_share, 4.5 / 6.5, 1e-15, "thermal share from the kicks");
+    check_near(choice.flicker.kicks_share, 0.6, 1e-15, "flicker share from the kicks");
+
+    const PhaseNoise alone = phase_noise(waveform, 1e6, 1e7);
+    check_near(alone.thermal * scale, 3.0, 1e-12, "waveform thermal alone");
+    check_near(alone.slope, 1.0, 1e-12, "waveform slope alone");
+}
+
 // FoM = L - 20 log(f0 / df) + 10 log(P / 1 mW)
 void pn_figure_of_merit()
 {
@@ -857,17 +926,22 @@ void noise_file_devices()
     }
 }
 
-// Files for the ringnoise command: one node "a", 16 states, two kicks. The
-// last state's noise file is garbled when asked.
-void write_ring_noise_case(const std::string& garble)
+// Files for the ringnoise command: one node "a", 16 states, two kicks at
+// 1.03 and 1.44 ns, each of which advances the kicked run by kick_shift rad.
+// The last state's noise file is garbled when asked.
+void write_ring_noise_case(const std::string& garble, double kick_shift = 0.0)
 {
     const double period = 200 * ps;
     const Trace wave = sampled(20 * period, 1 * ps, [&](double t) { return 0.35 + 0.3 * std::sin(2 * pi * t / period); });
+    const Trace kicked = sampled(20 * period, 1 * ps, [&](double t) {
+        const int before = (t > 1.03 * ns) + (t > 1.44 * ns);
+        return 0.35 + 0.3 * std::sin(2 * pi * t / period + before * kick_shift);
+    });
     Trace current = wave;
     for (double& i : current.value)
         i = -1e-3;
     write_wrdata("noise_reference.txt", wave, "v(a)", &current, "i(vddring)");
-    write_wrdata("noise_kicked.txt", wave, "v(a)", &current, "i(vddring)");
+    write_wrdata("noise_kicked.txt", kicked, "v(a)", &current, "i(vddring)");
     std::system("mkdir -p noise_case");
     const std::string source = read_text(case_file("noise_state.txt"));
     for (int j = 0; j < 16; ++j) {
@@ -898,6 +972,40 @@ void cli_ring_noise_file()
     check_near(figure(run.out, "ring_isf_rms"), 1 / std::sqrt(2.0), 2e-3, "ISF rms of the sine node");
     check_near(figure(run.out, "ring_isf_rms_kicks"), 0.0, 1e-9, "no shift without kicks");
     check(figure(run.out, "ring_jitter_ps") > 0.0, "jitter printed");
+    check(figure(run.out, "ring_pn_thermal_1mhz_dbc") == figure(run.out, "ring_pn_thermal_1mhz_waveform_dbc"),
+          "silent kicks leave the waveform's thermal term");
+    check(figure(run.out, "ring_pn_thermal_kicks_share") == 0.0, "nothing taken from silent kicks");
+    check(figure(run.out, "ring_pn_thermal_kicks_over_waveform") == 0.0, "silent kicks over the waveform");
+}
+
+// Kicks of 0.5 fC that advance the sine by 0.1 rad each give 2e14 rad/C at
+// every phase, above the sine's own ISF of at most 1 / (0.3 V x 20 fF), so
+// both terms come from the kicks, and the flicker term, which a sine's ISF
+// does not convert, from the kicks alone.
+void cli_ring_noise_kicks_taken()
+{
+    write_ring_noise_case("", 0.1);
+    const ToolRun run = run_tool(ring_noise_args());
+    check(run.status == 0, "exit status 0");
+    check(figure(run.out, "ring_pn_thermal_1mhz_dbc") == figure(run.out, "ring_pn_thermal_1mhz_kicks_dbc"),
+          "thermal term from the kicks");
+    check(figure(run.out, "ring_pn_flicker_1mhz_dbc") == figure(run.out, "ring_pn_flicker_1mhz_kicks_dbc"),
+          "flicker term from the kicks");
+    check(figure(run.out, "ring_pn_thermal_kicks_share") == 1.0, "thermal share from the kicks");
+    check(figure(run.out, "ring_pn_flicker_kicks_share") == 1.0, "flicker share from the kicks");
+    check(figure(run.out, "ring_pn_thermal_kicks_over_waveform") > 1.1, "kicks more than 10% above");
+    check(figure(run.out, "ring_flicker_slope") == figure(run.out, "ring_flicker_slope_kicks"), "slope of the kicks");
+    check(figure(run.out, "ring_jitter_ps") == figure(run.out, "ring_jitter_kicks_ps"), "jitter of the kicks");
+
+    // L(1 MHz) = s^2 S / (2 (2 pi f)^2) with s = 2e14 rad/C and the thermal
+    // densities of both devices in the case's noise file
+    const NoiseFile noise = read_noise_file(case_file("noise_state.txt"));
+    double density = 0.0;
+    for (const auto& entry : noise.devices)
+        density += entry.second.thermal;
+    const double s = 0.1 / 0.5e-15;
+    const double expected = 10 * std::log10(s * s * density / (2 * std::pow(2 * pi * 1e6, 2)));
+    check_near(figure(run.out, "ring_pn_thermal_1mhz_dbc"), expected, 0.02, "thermal L(1 MHz) of the kicks (dBc/Hz)");
 }
 
 void cli_ring_noise_garbled()
@@ -1233,10 +1341,15 @@ const std::map<std::string, void (*)()> cases = {
     {"pn_flicker_known",              pn_flicker_known},
     {"pn_flicker_devices_add",        pn_flicker_devices_add},
     {"pn_figure_of_merit",            pn_figure_of_merit},
+    {"estimate_device_choice",        estimate_device_choice},
+    {"estimate_term_floor",           estimate_term_floor},
+    {"estimate_tolerance_edge",       estimate_tolerance_edge},
+    {"estimate_phase_noise",          estimate_phase_noise},
     {"jitter_first_order_highpass",   jitter_first_order_highpass},
     {"loop_open_loop_known",          loop_open_loop_known},
     {"noise_file_devices",            noise_file_devices},
     {"cli_ring_noise_file",           cli_ring_noise_file},
+    {"cli_ring_noise_kicks_taken",    cli_ring_noise_kicks_taken},
     {"cli_ring_noise_garbled",        cli_ring_noise_garbled},
     {"cli_ring_noise_missing",        cli_ring_noise_missing},
     {"iq_known_spacing",              iq_known_spacing},
