@@ -4,13 +4,31 @@ Symptom: the ring bench's mismatch part (30 seeds of DELVTRAND, σ 15 mV for one
 
 Cause: a least-squares fit of the 120 quadrant errors on the draws of each device group, taken along the path of every rising clock edge, explains 68% of their variance. The first-stage NMOS of outbuf (Nfn, 8 fins, σ 5.3 mV) gives 0.12 deg per mV and 0.83 deg rms, and the clock driver PMOS (Ndp, 16 fins) 0.076 deg per mV and 0.34 deg rms. Every ring device group gives 0.15 deg rms or less at ss (0.17 at ff). A rising clock edge is timed by Nfn pulling its first-stage output down, then by Ndp pulling the clock up, so these two devices set most of its spread. In seed 4 Nfn_p2 drew +8.5 mV and Nfn_n0 −13.9 mV (2.6 σ), which moves q early and ib late.
 
-Fix: none that meets the row is in the design yet. Separate runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) were tried afterwards and are given below.
+Fix: the ring and outbuf were scaled together by four in fins and capacitors. Every ring inverter, bank capacitor and switch, varactor, the follower with its resistor and capacitor, and every first-stage inverter and clock driver of outbuf are four times their first size, so each draw's σ halves while the ratio of every load to its drive, and with it the frequency, Kvco and band map, stays where it was. C3 was cut to hold the load on vctrl. The ring's header and bias mirror were resized at the same time (failure note "Slow mismatch seeds read as start failures at ff with passives at 1.2"), which starves the ring less, so the whole ring runs 3 to 8% faster. The table below gives the ring bench before and after, from the schematic.
 
-Run: `make ring CORNER=C` at tt, ss and ff, which reproduces the miss on the committed outbuf. The fit was done on the bench's iq_seeds.txt and seed draws by a script that was not committed, and the resizes ran in decks that were not committed, so no committed bench reproduces them.
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Worst quadrant error, 30 seeds (deg) | 3.75 | 2.00 | 4.08 | 1.81 | 3.39 | 1.61 |
+| Rms of the 120 quadrant errors (deg) | 1.01 | 0.56 | 1.12 | 0.50 | 0.95 | 0.43 |
+| Seed and quadrant of the worst | 4, q to ib | 4, q to ib | 4, q to ib | 4, q to ib | 4, q to ib | 4, q to ib |
+| Band and vctrl for 5.0 GHz | 3, 0.2937 V | 4, 0.3699 V | 1, 0.4235 V | 1, 0.3199 V | 9, 0.3929 V | 9, 0.3418 V |
+| Fastest band at the window top (GHz) | 8.354 | 8.896 | 6.170 | 6.674 | 11.05 | 11.51 |
+| Least band overlap (% of step) | 151.6 | 149.0 | 39.27 | 37.65 | 397.3 | 393.3 |
+| Worst local slope against the secant (%) | 2.69 | 3.48 | 5.68 | 5.33 | 4.10 | 4.56 |
+| Ring load on vctrl at mid window (fF) | 12.6 | 50.0 | 12.7 | 50.7 | 12.7 | 51.5 |
+| Ring supply current (uA) | 866 | 3,710 | 616 | 2,618 | 1,238 | 5,382 |
+
+The rms fell by 0.45 to 0.55 of its value and the worst seed by 0.44 to 0.53, as halved offsets would give. Seed 4 is still the worst at every corner, in the same quadrant, and at tt it sits at the 2.0 deg aimed at, 1.0 deg inside the limit. The "before" figures are from the clean-clone CI run at commit 0c7b7e3 and the "after" figures from `signoff sim signoff/bobriq.toml ring --corner C` with RING_JOBS=3 at commit cb75a32 (237, 209 and 260 CPU-s at tt, ss and ff). The CI run of the release gives the figures that the datasheet holds.
+
+## Attempts in outbuf alone
+
+None of the attempts below met the row, and each kept the ring's load as it was. Separate runs of the same 30 seeds at ss, in the same band and at the same vctrl, measured two resizes of outbuf. With the first stage at 24 fins (NMOS and PMOS) the worst error fell to 2.55 deg and the rms to 0.82 deg, but the heavier load on the ring nodes took the ring from 5.00 to 4.51 GHz. Doubling the drivers to 32 fins as well gave 2.68 deg, probably because their larger gate slows the first stage's output and undoes their own gain. A timing spread in degrees grows with frequency, so 24 fins would give about 2.8 deg at 5.0 GHz (an estimate scaled from 4.51 GHz), which leaves no margin. By the same scaling the first stage would need about 32 fins, with the band and vctrl for 5.0 GHz found again, and the extra ring load must then be checked against range, overlap, flatness and start-up at every corner and against the loop and noise benches. Cross-coupled inverters between the complementary first-stage outputs (fp0 with fn0, fp2 with fn2) were tried afterwards and are given below.
+
+Run: `make ring CORNER=C` at tt, ss and ff gives the figures after the fix, and the same command at commit 0c7b7e3 reproduces the miss. The fit was done on the bench's iq_seeds.txt and seed draws by a script that was not committed, and the resizes ran in decks that were not committed, so no committed bench reproduces them.
 
 ## Attempts without loading the ring
 
-Nine versions of outbuf were run at ss in decks outside the bench, none of which reached the 2.5 deg aimed at, so outbuf is unchanged. Each run used the ring bench's mismatch part as it stands (the seeded netlist from bobriq-measure mismatch at σ 15 mV, seeds 1 to 30, the latched start in band 1 at 0.4235 V, a 4 ps step, five cycles from 0.6 ns). A device that a version adds draws its own offset, and every device already in outbuf keeps its seed's normal draw, scaled to its new fin count. A run without mismatch in the same deck gives the nominal frequency and the mean supply currents from 0.6 ns to the end.
+Nine versions of outbuf were run at ss in decks outside the bench, none of which reached the 2.5 deg aimed at, so outbuf was left as it was. Each run used the ring bench's mismatch part as it stands (the seeded netlist from bobriq-measure mismatch at σ 15 mV, seeds 1 to 30, the latched start in band 1 at 0.4235 V, a 4 ps step, five cycles from 0.6 ns). A device that a version adds draws its own offset, and every device already in outbuf keeps its seed's normal draw, scaled to its new fin count. A run without mismatch in the same deck gives the nominal frequency and the mean supply currents from 0.6 ns to the end.
 
 The table below gives the figures of each version at ss, from the schematic. In every version the worst seed is seed 4 in the q to ib quadrant. The ring current is the current through Vring, and the total is the current from vdd (ring, bias, outbuf and the divider input).
 
