@@ -22,9 +22,10 @@ max_step=4p
 # maximum step bounds only the quiet stretches. A step run also sets trtol=1,
 # because with the default its trace drifted from a 2 ps run by up to 0.3 ps
 # at 4 ps and 0.7 ps at 8 ps. At 32 ps the settling run stopped on a
-# timestep error at ref_in.
+# timestep error at ref_in. At chgtol=1e-15 the step run at ss read the
+# loop's correction 0.6 points above a 2 ps run, and at 1e-16 within 0.1.
 fitted_max_step=16p
-fitted_options="chgtol=1e-15 trtol=1"
+fitted_options="chgtol=1e-16 trtol=1"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')

@@ -105,20 +105,22 @@ The ring bench measures each point over three periods after two, with a maximum 
 
 The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt, in a check made before commit 8fa4c4c whose deck was not committed.
 
-The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, at commit e50140e for tt and ff and at commit 5483479 for ss, whose step of 4 ps is the same). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
+The ring and outbuf are sized for this spread rather than for power. Every ring inverter, bank capacitor and switch, varactor and the follower, and every first-stage inverter and clock driver of outbuf, has four times the fins or capacitance of the first design, which halves each draw's σ while every load keeps its ratio to its drive. The ring draws 2.6 to 5.4 mA at 5.0 GHz over the corners. Its PMOS header takes its gate from pbias, and is sized so that with the bias pair's mirror 3 σ weak (8 mV, from 32 fins) it still carries at least twice the ring's current at every corner and crossing, so it never sets the ring's frequency. The ring bench gives this margin as a figure of its own (table above), from an operating point of the bias cell and the header's line alone.
+
+The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, RING_JOBS=3, at commit cb75a32). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band and vctrl for 5.0 GHz | 3, 0.2937 V | 1, 0.4235 V | 9, 0.3929 V |
-| Worst quadrant error, 30 seeds (deg) | 3.75 | 4.08 | 3.39 |
+| Band and vctrl for 5.0 GHz | 4, 0.3699 V | 1, 0.3199 V | 9, 0.3418 V |
+| Worst quadrant error, 30 seeds (deg) | 2.00 | 1.81 | 1.61 |
 | Seed and quadrant of the worst | 4, q to ib | 4, q to ib | 4, q to ib |
-| Rms of the 120 quadrant errors (deg) | 1.01 | 1.12 | 0.95 |
-| Frequency over the seeds (GHz) | 4.906 to 5.033 | 4.958 to 5.032 | 4.667 to 5.048 |
-| Nominal quadrant error, no mismatch (deg) | 0.17 | 0.25 | 0.15 |
+| Rms of the 120 quadrant errors (deg) | 0.56 | 0.50 | 0.43 |
+| Frequency over the seeds (GHz) | 4.995 to 5.024 | 4.986 to 5.014 | 4.998 to 5.029 |
+| Nominal quadrant error, no mismatch (deg) | 0.14 | 0.28 | 0.10 |
 | Seeded latched starts that did not oscillate | 0 | 0 | 0 |
-| Analysis time of the mismatch part, summed from its logs (s) | 143 | 190 | 171 |
+| Analysis time of the mismatch part, summed from its logs (s) | 68 | 58 | 70 |
 
-The row is missed at every corner (limit 3 deg). A fit of the quadrant errors on the draws of each device group puts most of the spread on the first-stage NMOS of outbuf (8 fins, about 0.10 to 0.12 deg per mV) and the driver PMOS (16 fins), which time every rising clock edge, and at most 0.17 deg rms on any group of ring devices. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives the analysis, the resizes and the buffer versions tried at ss in decks outside the ring bench, which were not committed. The best of them (18-fin first stages on the clock nodes and 2-fin ones on the others, 2.92 deg, or 14 and 2 fins with cross-coupled inverters, 2.93 deg) still left no margin under 3 deg, so outbuf is unchanged. The ring bench's logs summed 752, 949 and 895 s of analysis at tt, ss and ff in these runs, which predate the change of cpu_s to process CPU time. Seed 19 runs 7% slow at ff (4.67 GHz) with a normal spacing, so the spread in frequency does not set the figure.
+The row is met at every corner with at least 1.0 deg to spare. Seed 4 is the worst everywhere, in the q to ib quadrant, as it was at the first size, where the same seeds gave 3.75, 4.08 and 3.39 deg and a fit of the quadrant errors on each device group's draws put most of the spread on the first-stage NMOS of outbuf and the driver PMOS. The failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers" gives that analysis, the twelve outbuf versions tried at the first size and the figures of the ring bench before and after the scaling. The I/Q run lasts long enough for five cycles at 4.0 GHz after its 0.6 ns settle, so a seed that runs slow is measured rather than counted as not started.
 
 The other start cases (latched in band 0 at the window top and in band 15 at the bottom, and the two supply ramps) are run on the same 30 seeds only by `make ring-starts`, since they cost far more than CI can pay. The table below gives those runs, each with the 30 latched starts at the 5.0 GHz point, from the schematic.
 
@@ -339,7 +341,7 @@ The tables of sections 5 to 10 are generated by doc/results.py from the output f
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the phase noise and random jitter in this section are estimates built from simulated sensitivities and device noise. The jitter of a noiseless run is never used as random jitter. The model bench takes every source at the lock point that the logic reaches at N = 20 in the model (band, trim and vctrl for 5.0 GHz), and folds each one through its own transfer of the linear loop at that point, with the ring's load on vctrl and the 2 ns sampling delay.
 
-The ring's impulse sensitivity function (ISF) is formed for each node from the simulated waveform at the lock band and vctrl as Γ = f′/(f′² + f″²), normalised so that a sine gives an rms of 1/√2, and is checked against 20 charge kicks of 0.5 fC in one transient. Device noise comes from .noise at 17 states over the cycle, with each ring node held at its sampled voltage. Thermal and flicker noise are kept apart, and flicker is weighted by the ISF's dc term. The pump's output noise current is taken at the lock vctrl and trim with UP and DN both on, weighted by the reset overlap's share of the reference period, and with both off for the rest of the period. The filter's noise at vctrl is taken with the pump node open and is divided down by the ring's load. For refbuf, the PFD and the divider with divbuf, each stage on the path of the rising edge is held at mid-rail in turn, with the stages before it switched. Its noise current over its transition time, divided by its drive current, gives its edge jitter, and every edge is sampled once a reference period. The ring and filter reach the output through the high-pass 1/(1 + G), the pump through the filter's transimpedance and the ring's gain, and the edges through the closed-loop low-pass, referred to 5.0 GHz. The PFD counts twice, for its two flops. Supply noise and the reference source's own noise are not included.
+The ring's impulse sensitivity function (ISF) is formed for each node from the simulated waveform at the lock band and vctrl as Γ = f′/(f′² + f″²), normalised so that a sine gives an rms of 1/√2, and again from the phase shifts that 20 charge kicks of 0.5 fC on p0 give in one transient. Device noise comes from .noise at 17 states over the cycle, with each ring node held at its sampled voltage. Thermal and flicker noise are kept apart, and flicker is weighted by the ISF's dc term. The pump's output noise current is taken at the lock vctrl and trim with UP and DN both on, weighted by the reset overlap's share of the reference period, and with both off for the rest of the period. The filter's noise at vctrl is taken with the pump node open and is divided down by the ring's load. For refbuf, the PFD and the divider with divbuf, each stage on the path of the rising edge is held at mid-rail in turn, with the stages before it switched. Its noise current over its transition time, divided by its drive current, gives its edge jitter, and every edge is sampled once a reference period. The ring and filter reach the output through the high-pass 1/(1 + G), the pump through the filter's transimpedance and the ring's gain, and the edges through the closed-loop low-pass, referred to 5.0 GHz. The PFD counts twice, for its two flops. Supply noise and the reference source's own noise are not included.
 
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
@@ -372,7 +374,7 @@ The table below gives figures of the model bench's jitter estimate from the clea
 | Ring power (mW) | 0.5973 | 0.4159 | 0.9096 |
 <!-- end -->
 
-The charge kicks give a larger ISF rms but a smaller dc term than the waveform, so the phase noise that they give differs from the waveform's by a few dB, and the jitter uses the waveform's ISF. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
+The two ISFs do not agree. The waveform's treats each node as if it swung alone and reads the ring's own devices low, while kicks on one node read the path from the bias cell and header through vr low (failure note "Ring ISF from the waveform and from charge kicks 28% apart"). The ring's phase noise is therefore formed both ways, device by device, and each device's thermal and flicker part is taken from the kicks where it exceeds the waveform's by more than 10%, and from the waveform otherwise. The table gives the sum of each estimate, their ratio for each term and the share of the taken term that came from the kicks. The ring sets the jitter at every corner, and ff is the worst corner, where the loop is narrowest. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
 
 ![Phase noise by source at tt, estimate](plots/pn_tt.png)
 
