@@ -230,3 +230,19 @@ The 4 ps step of the release is itself 1.3 points from the 2 ps run at ff, and t
 ## 9. Present state
 
 Every fitted run now takes a 16 ps maximum step and the pacing node, the step runs with chgtol=1e-15 and trtol=1 and the settling run with chgtol=1e-16. On this machine the loop bench takes 84 % and the agree bench 66 % of their former CPU time at tt. Scaled to the CI run at commit f3769ae, that is about 1,130 CPU-s for the loop bench, over its aim of 1,000, and about 600 for the agree bench. Run 2, the calibration, the pre-run and the ring points of the loop bench were not changed, and they now take about two thirds of it.
+
+## 10. Step runs at chgtol=1e-16
+
+With the ring and outbuf scaled four times (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"), the loop bench at ss gave correction_err_pct = 20.27 against at most 20, at cycle 6 after the step, where it had given 15.99. The whole transistor loop's correction runs about one cycle behind the fitted loop's from the first cycle after the step. C3 is not the cause: runs of the loop bench at ss with C3 at 20, 35 and 50 fF gave 20.27, 20.53 and 21.23 %.
+
+The bench's step deck from that run was run again against the same run 2, at a 2 ps maximum step with default options and at the bench's 16 ps with chgtol=1e-16. The table below gives the result at ss.
+
+| Step | Options | Pacing | Iterations | correction_err_pct |
+|---|---|---|---|---|
+| 16 ps | chgtol=1e-15 trtol=1 (bench) | yes | 20540 | 20.27 |
+| 16 ps | chgtol=1e-16 trtol=1 | yes | 23495 | 19.63 |
+| 2 ps | none | no | not read | 19.70 |
+
+The step runs of the loop and agree benches now use chgtol=1e-16, which reads the correction as the 2 ps run does within 0.1 points, for about 14 % more iterations of the step run. The row is met at ss with 0.4 points of margin. The lag of the whole transistor loop behind the fitted one at ss is not explained.
+
+Run: `signoff sim signoff/bobriq.toml loop --corner ss` with LOOP_JOBS=2 at commit d07f644 (20.27 %), and the same with C3 at 35 and 50 fF in copies of that commit whose lf.sp was edited and not committed. The two reruns of the step deck were copies of the bench's fitted_step.sp from the run at commit d07f644 with the options or the step changed, and were not committed.
