@@ -241,7 +241,7 @@ The bench's step deck from that run was run again against the same run 2, at a 2
 |---|---|---|---|---|
 | 16 ps | chgtol=1e-15 trtol=1 (bench) | yes | 20540 | 20.27 |
 | 16 ps | chgtol=1e-16 trtol=1 | yes | 23495 | 19.63 |
-| 2 ps | none | no | not read | 19.70 |
+| 2 ps | none | no | 83522 | 19.70 |
 
 The step runs of the loop and agree benches now use chgtol=1e-16, which reads the correction as the 2 ps run does within 0.1 points, for about 14 % more iterations of the step run. The row is met at ss with 0.4 points of margin. The lag of the whole transistor loop behind the fitted one at ss is not explained.
 
