@@ -583,7 +583,7 @@ Four faults are planted to show that the sign-off catches slips of the kind a de
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | divider_bits_reversed | The programming bits of the 2/3 chain wired in reverse order, p3 to the first cell | divider_margin (divider bench) |
-| pump_unit_double | The pump's bias unit drawn with 16 fins where the mirror ratios assume 8, so every pump unit carries twice its current | phase_margin (model bench) |
+| pump_unit_double | The pump's bias unit drawn with 64 fins where the mirror ratios assume 32, so every pump unit carries twice its current | phase_margin (model bench) |
 | lock_forgives_repeat | A lock detector that lets one repeat of its samples pass | logic_bench (logic bench) |
 | flow_slow_corner_libraries | The flow's slow corner given the fast libraries in flow/config.mk, so repair never sees slow timing | flow_setup (flow bench) |
 
@@ -594,7 +594,7 @@ Each fault was also run on its own before it went into the configuration. The ta
 | Fault | Run | Result |
 |---|---|---|
 | divider_bits_reversed | `signoff run signoff/bobriq.toml --only faults` at commit fd5e174 | fmax_ratio 0 at tt, ss and ff, as no frequency divides at every ratio (limit at least 1.0) |
-| pump_unit_double | `signoff sim` of the model bench at ss on a patched copy at commit f15dd76 | phase margin 33.0 deg (limit at least 50) and greatest bandwidth 16.6 MHz (limit at most 12), both missed |
+| pump_unit_double | `signoff sim` of the model bench at ss on a patched copy at commit f15dd76, and again on the redrawn patch at commit 21e1de1, after the pump's mirrors moved to 32 fins at 120 nm | phase margin 33.0 and 33.5 deg (limit at least 50) and greatest bandwidth 16.6 and 17.3 MHz (limit at most 12), at f15dd76 and 21e1de1 |
 | lock_forgives_repeat | `signoff run signoff/bobriq.toml --only faults` at commit fd5e174 | logic.failures 7 (limit 0), among them lock held past 2,468 slip cycles of a ring stuck 0.5% fast, and no lock drop in the loss-of-lock cases |
 | flow_slow_corner_libraries | `signoff sim signoff/bobriq.toml flow` on a patched copy at commit 48f7cce | setup slack −0.0958 ns at the slow corner (a recovery check in the clk_tap domain), with 0 violations and 0.0206 ns of hold slack |
 
