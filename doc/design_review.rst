@@ -298,10 +298,11 @@ table gives each finding and what covers it now.
 
 The built design was read once more with every netlist, the loop and agree
 benches, the model's equations and tests, the logic, the pending list and the
-records, beside the figures of a clean-clone CI run. DR29 is partly fixed
-and DR33 is fixed in the records. The fixes of the other findings are planned and not yet in the
-design, so where the table names a row as cover, that row shows the failure
-today and has no run of the fix behind it.
+records, beside the figures of a clean-clone CI run. DR23, DR24, DR29 and
+DR32 are fixed in the design and DR33 in the records. The fixes of the other
+findings are planned and not yet in the design, so where the table names a
+row as cover, that row shows the failure today and has no run of the fix
+behind it.
 
 .. list-table::
    :header-rows: 1
@@ -339,15 +340,17 @@ today and has no run of the fix behind it.
        ring's load. iq_spacing is 3.75, 4.08 and 3.39 degrees at tt, ss and ff
        and 4.27 degrees at ss and -40 C.
      - Serious
-     - Not built. The ring, its bank, varactors, follower and header and outbuf
-       are to be scaled together by about four in fins and capacitors, which
-       halves the effect of every offset and keeps the frequency, Kvco and band
-       map, with C3 cut to hold the total load on vctrl. This spends about 3.3
-       mW in all, within the 20 mW limit, and takes the ring's jitter term from
-       about 2.1 to 1.0 ps.
-     - iq_spacing on the ring bench at every corner and at the crossings,
-       jitter and power. iq_spacing misses at every corner and stands in the
-       pending list.
+     - Fixed. The ring (inverters, bank capacitors and switches, varactors,
+       follower with its resistor and capacitor) and outbuf (first stages and
+       drivers) have four times their first fins and capacitance, and C3 is
+       cut from 87 to 20 fF, so that the load on vctrl at the window bottom,
+       where the phase margin is least, stays near 0.1 pF. The ring runs 3 to
+       8 percent faster, as its header no longer starves it (DR24), and the
+       analog blocks draw about 3.1 mW at tt.
+     - iq_spacing on the ring bench: 2.00, 1.81 and 1.61 degrees at tt, ss
+       and ff (rms 0.56, 0.50 and 0.43) at commit cb75a32, and the figures of
+       the clean-clone CI run and of make crossings in datasheet sections 5,
+       12 and 15. power on the loop bench and jitter on the model bench.
    * - DR24
      - At ff with resistors 20 percent high, 1024 fins of header at the bias
        unit of 9.3 uA supply at most 1.19 mA against the ring's 1.24 mA, so the
@@ -355,13 +358,16 @@ today and has no run of the fix behind it.
        Seeds 19 and 21 run at 4.17 and 4.42 GHz and count as not started, and
        the jitter estimate reaches 6.15 ps.
      - Serious
-     - Not built. The header is to be sized for twice the worst demand at -3
-       sigma of the mirror, the mirror pair given 32 fins at 120 nm, pbias
-       decoupled by 1 pF, and the ring bench's start counted over a window
-       sized for 4.0 GHz.
-     - ring_start_mismatch and jitter at the ff_rc_high crossing of make
-       crossings, which miss and stand in the pending list. No run of the fix
-       exists yet.
+     - Fixed. The bias pair and the pump's PMOS mirrors are 32 fins at 120 nm
+       a unit (a 2.7 mV sigma), pbias has 1 pF to ground, so that a supply
+       ramp finds the header on, and the header is 12,288 fins at 20 nm, which
+       carries at least twice the ring's current at 5.0 GHz with the pair's
+       mirror 3 sigma weak. The I/Q run lasts five cycles at 4.0 GHz after its
+       settle, so a slow seed is measured rather than counted as not started.
+     - The ring bench's header_margin (header current with the mirror 3 sigma
+       weak over the ring's supply current, 5.28 at tt at commit cb75a32),
+       ring_start_mismatch and jitter at every corner and at the crossings of
+       make crossings (datasheet section 12).
    * - DR25
      - Run 1 at ss presets vctrl to mid window, but band 1 locks at 0.464 V,
        132 mV away. The proportional path corrects the frequency within a few
@@ -490,11 +496,19 @@ today and has no run of the fix behind it.
        percent (rms 0.119 against 0.153 at tt), and the jitter estimate takes
        the waveform's, the smaller.
      - Minor
-     - Not built. The estimate is to take, term by term, the larger of the two
-       until they agree within 10 percent, and the difference is to be
-       explained in a failure note.
-     - None yet. The jitter row takes the waveform's ISF, and the model bench
-       prints both rms figures (datasheet section 10).
+     - Fixed in the estimate, not in the methods. The ring's phase noise is
+       formed both ways, and each device's thermal and flicker part is taken
+       from the kicks where it exceeds the waveform's by more than 10 percent.
+       The failure note "Ring ISF from the waveform and from charge kicks 28%
+       apart" explains the gap: the waveform's ISF treats each node as if it
+       swung alone (about half of the gap), the held-state capacitance that
+       normalises the kicks reads high on the rising edge (about a third),
+       and kicks on p0 read the path through the header low. The two methods
+       do not yet agree within 10 percent.
+     - jitter and jitter_stretch on the model bench, which print both
+       estimates, their ratio for each term and the share taken from the
+       kicks (datasheet section 10), and the unit tests of the choice in make
+       check.
    * - DR33
      - The records did not all stand. Nine failure notes named a folder on the
        machine, several files credited a run to a person, DR21's cover cited a
