@@ -490,45 +490,43 @@ The crossings are set as follows, each from a locked corner with one or two valu
 | ss_rc_low | `--corner ss --at rscale=0.8 --at cscale=0.8` | ss | 0.665 | 125 | 0.8 |
 | ff_rc_high | `--corner ff --at rscale=1.2 --at cscale=1.2` | ff | 0.735 | −40 | 1.2 |
 
-The table below gives each row's figure and, in parentheses, its margin to the limit in the row's unit, negative for a miss. The figures are from the schematic, from `make crossings JOBS=3 N=20` at commit e93a01f. The model bench at ss_cold stopped in its jitter estimate in that run and was run again alone with the same arguments at commit b5702fd, after the fix of the failure note "Edge noise deck operating point failed at ss and -40 C", and its figures are from that run. The jitter rows are estimates from simulated sensitivities and device noise (section 10).
+The table below gives each row's figure and, in parentheses, its margin to the limit in the row's unit, negative for a miss. The figures are from the schematic, from `make crossings JOBS=4 N=20` at commit f47aa03, after the ring and outbuf were scaled four times and the header resized (section 5). The jitter rows are estimates from simulated sensitivities and device noise (section 10).
 
 | Row | Limit | ss_cold | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 1.658 (2.342) | 2.941 (1.059) | 2.0 (2.0) | 2.514 (1.486) |
-| range_high | ≥ 5.0 GHz | 7.075 (2.075) | 9.1 (4.1) | 6.421 (1.421) | 10.59 (5.586) |
-| band_overlap | ≥ 25 % | 52.04 (27.04) | 266.4 (241.4) | 120.9 (95.92) | 204.0 (179.0) |
-| iq_spacing | ≤ 3.0 deg | 4.269 (−1.269), missed | 3.894 (−0.894), missed | 4.025 (−1.025), missed | none, missed |
-| divider_margin | ≥ 1.0 | 1.719 (0.7186) | 2.328 (1.328) | 1.795 (0.7947) | 2.828 (1.828) |
-| jitter | ≤ 4.0 ps | 2.382 (1.618) | 2.102 (1.898) | 1.848 (2.152) | 6.152 (−2.152), missed |
-| jitter_stretch | ≤ 3.0 ps | 2.382 (0.6183) | 2.102 (0.8976) | 1.848 (1.152) | 6.152 (−3.152), missed (stretch) |
-| bandwidth_low | ≥ 5 MHz | 3.863 (−1.137), missed | 8.261 (3.261) | 8.748 (3.748) | 3.223 (−1.777), missed |
-| bandwidth_high | ≤ 12 MHz | 6.451 (5.549) | 11.38 (0.6174) | 10.79 (1.205) | 5.29 (6.71) |
-| phase_margin | ≥ 50 deg | 59.48 (9.48) | 56.72 (6.721) | 57.64 (7.636) | 61.54 (11.54) |
-| cold_start | ≤ 3.0 us | 2.588 (0.412) | 2.572 (0.428) | 2.564 (0.436) | 2.588 (0.412) |
+| range_low | ≤ 4 GHz | 1.721 (2.279) | 3.017 (0.983) | 2.045 (1.955) | 2.669 (1.331) |
+| range_high | ≥ 5 GHz | 7.676 (2.676) | 9.549 (4.549) | 6.784 (1.784) | 11.38 (6.377) |
+| band_overlap | ≥ 25 % | 49.17 (24.17) | 264.2 (239.2) | 115.8 (90.84) | 215.7 (190.7) |
+| iq_spacing | ≤ 3 deg | 1.81 (1.19) | 1.719 (1.281) | 2.045 (0.9549) | 1.498 (1.502) |
+| divider_margin | ≥ 1 | 1.611 (0.6105) | 2.229 (1.229) | 1.719 (0.7186) | 2.651 (1.651) |
+| jitter | ≤ 4 ps | 1.431 (2.569) | 1.246 (2.753) | 1.184 (2.816) | 1.718 (2.282) |
+| jitter_stretch | ≤ 3 ps | 1.431 (1.569) | 1.246 (1.754) | 1.184 (1.816) | 1.718 (1.282) |
+| bandwidth_low | ≥ 5 MHz | 4.71 (−0.2902), missed | 8.348 (3.348) | 9.197 (4.197) | 3.794 (−1.206), missed |
+| bandwidth_high | ≤ 12 MHz | 6.545 (5.455) | 11.87 (0.1319) | 12.29 (−0.2918), missed | 5.415 (6.585) |
+| phase_margin | ≥ 50 deg | 61.5 (11.5) | 55.23 (5.235) | 56.43 (6.435) | 62.04 (12.04) |
+| cold_start | ≤ 3 us | 2.572 (0.428) | 2.564 (0.436) | 2.568 (0.432) | 2.584 (0.416) |
 | ring_start | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| ring_start_mismatch | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 2 (−2), missed |
-| tuning_flatness | ≤ 10 % | 8.46 (1.54) | 8.97 (1.03) | 3.29 (6.71) | 7.11 (2.89) |
+| ring_start_mismatch | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
+| tuning_flatness | ≤ 10 % | 8.02 (1.98) | 8.83 (1.17) | 4.93 (5.07) | 4.76 (5.24) |
 
-Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (30 to 38 loops a crossing, none unlocked), with the cold start under 2.6 µs. The range, band overlap, flatness, start-up without mismatch (ring_start), divider margin, phase margin and greatest bandwidth are met at all four. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending.
+Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (29 to 36 loops a crossing, none unlocked), with the cold start under 2.6 µs. The I/Q spacing is met at all four with at least 0.95 deg to spare, every seed starts, and the jitter estimate is at most 1.72 ps. The ring's header carries 2.18 to 11.8 times the ring's current with its mirror 3 σ weak, least at ff_rc_high. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending. All three come from the spread of the loop gain that design review DR22 describes, which the trim cannot see.
 
-1. The I/Q spacing misses at every crossing, with seed 4 the worst in the q to ib quadrant each time, as at the locked corners (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers").
-2. At ff_rc_high the ring bench counted seeds 19 and 21 as not started, so ring_start_mismatch is 2 and iq_spacing has no figure. Both rings oscillate, at 4.17 and 4.42 GHz, slowed by the mismatch of the bias cell's PMOS mirror, and give five clock edges after 0.6 ns where the bench needs more than five. The worst spacing of the other 28 seeds is 4.32 deg (seed 4), so the row would miss in any case (failure note "Slow mismatch seeds read as start failures at ff with passives at 1.2").
-3. The least bandwidth falls to 3.86 MHz at ss_cold and 3.22 MHz at ff_rc_high. The pump current goes as 1/(μ·R²) and R2 as R, so the loop gain drops with the higher mobility at −40 °C, and at ff_rc_high the resistors at 1.2 no longer offset it as they do at the ff corner. At ss_cold the low loops lock at the bottom of the window at the lowest trims (failure notes "Least bandwidth 3.9 MHz at ss and -40 C" and "Narrow loop and high jitter at ff with passives at 1.2").
-4. The jitter estimate is 6.15 ps at ff_rc_high, of which the ring gives 6.05 ps. The ring's phase noise at 1 MHz there is −73.7 dBc/Hz, 6.2 dB above the −79.9 dBc/Hz at the ff corner in section 10, and the device behind the rise has not been found (failure note "Narrow loop and high jitter at ff with passives at 1.2").
+1. The least bandwidth is 4.71 MHz at ss_cold and 3.79 MHz at ff_rc_high, against 3.86 and 3.22 MHz before the scaling. The pump current goes as 1/(μ·R²) and R2 as R, so the loop gain drops with the higher mobility at −40 °C, and at ff_rc_high the resistors at 1.2 no longer offset it as they do at the ff corner (failure notes "Least bandwidth 3.9 MHz at ss and -40 C" and "Narrow loop and high jitter at ff with passives at 1.2").
+2. The greatest bandwidth is 12.29 MHz at ss_rc_low, where it was 10.79 MHz before. The resistors at 0.8 raise the pump current times R2 by about a quarter, and the scaled ring raised the greatest bandwidth at ss as well (failure note "Greatest bandwidth over 12 MHz at ss with passives at 0.8").
 
-No fix of a circuit was made for these misses, so nothing in spice/ changed. The one change is to the model bench's edge noise decks, which now keep gmin stepping below 0 °C as well as at ff. This leaves the options at the three locked corners as they were, so their runs were not repeated.
+Before the scaling, at commit e93a01f, the I/Q spacing missed at all four crossings (3.89 to 4.27 deg, and no figure at ff_rc_high), ring_start_mismatch was 2 at ff_rc_high, where the bias mirror's mismatch slowed two seeds below the I/Q run's window, and the jitter estimate there was 6.15 ps with a starved ring (failure notes "Slow mismatch seeds read as start failures at ff with passives at 1.2" and "Narrow loop and high jitter at ff with passives at 1.2").
 
 The table below gives each run's CPU time, the cpu_s that the bench prints.
 
 | Crossing | ring (s) | model (s) | divider (s) | Total (s) |
 |---|---|---|---|---|
-| ss_cold | 659.5 | 340.1 | 215.1 | 1214.7 |
-| ff_hot_lowv | 820.7 | 585.7 | 194.3 | 1600.7 |
-| ss_rc_low | 736.6 | 347.9 | 187.8 | 1272.3 |
-| ff_rc_high | 460.7 | 475.5 | 178.6 | 1114.8 |
-| Total | 2677.5 | 1749.2 | 775.8 | 5202.5 |
+| ss_cold | 189.4 | 136.0 | 89.1 | 414.5 |
+| ff_hot_lowv | 237.4 | 207.0 | 118.3 | 562.7 |
+| ss_rc_low | 186.9 | 129.4 | 97.6 | 413.9 |
+| ff_rc_high | 241.0 | 199.7 | 98.5 | 539.2 |
+| Total | 854.7 | 672.1 | 403.5 | 1930.3 |
 
-The first model run at ss_cold, which stopped, took 561.8 CPU-s more. With `JOBS=3` the ring runs one at a time with two tuning points side by side and its load deck beside them, and then the model and divider runs go three at a time, one simulation each. The whole target took 42 minutes of wall time on the shared 8-core machine.
+With `JOBS=4` the ring runs take three tuning points side by side and their load deck beside them, and the model and divider runs go four at a time. The whole target took about 10 minutes of wall time on the 8-core machine, which a loop bench of two simulations shared.
 
 ## 13. Logic layout
 

@@ -17,6 +17,8 @@ In seed 19 the two 8-fin mirror devices differ by 12.7 mV (1.7 σ of the differe
 
 Over the 28 seeds that the bench measured the worst spacing error is 4.32 deg (seed 4, q to ib), the miss of the failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers". Seeds 19 and 21, measured over four cycles after 0.6 ns from their I/Q waveforms outside the bench, give 1.71 and 2.19 deg.
 
-Fix: not made. The bench's start count could use a run long enough for the slowest ring that the bias mismatch can give, and the mirror of the bias cell could be given more fins or a larger ΔVgs to cut the offset's share. Either change needs the ring bench rerun at this crossing and at ff.
+Fix: the header no longer sets the ring's frequency, and the I/Q run is long enough for a slow ring. The bias pair Np1 and Np2 are 32 fins at 120 nm (σ 2.7 mV for one device against 5.3 mV), and the pump's PMOS mirrors take the same unit. The header is 12,288 fins at 20 nm and carries at least twice the ring's current at 5.0 GHz with the bias pair's mirror 3 σ weak, which the ring bench now gives as header_margin. pbias has 1 pF to ground. The I/Q run lasts five cycles at 4.0 GHz after its 0.6 ns settle. This went in with the ring and outbuf scaled four times (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"), so the ring's demand rose fourfold as well.
 
-Run: `make crossings`, whose ring bench at this crossing is `signoff sim signoff/bobriq.toml ring --corner ff --at rscale=1.2 --at cscale=1.2`. That command reproduces the miss, and it was not rerun for this note. The runs of seed 19's I/Q deck with draws set to zero were copies of the bench's deck that were not committed, and no committed bench reproduces them.
+At this crossing `make crossings JOBS=4 N=20` at commit f47aa03 then gave start_mismatch_failures = 0 and an I/Q spacing error of 1.50 deg (seed 4), with every seed between 4.984 and 5.028 GHz. Seeds 19 and 21 ran at 4.984 and 4.995 GHz, with errors of 0.74 and 1.00 deg. The header carries 11.58 mA with the mirror 3 σ weak against the ring's 5.30 mA, a margin of 2.18, the least of the three corners and four crossings.
+
+Run: `make crossings`, whose ring bench at this crossing is `signoff sim signoff/bobriq.toml ring --corner ff --at rscale=1.2 --at cscale=1.2`. At commit e93a01f that command gave the miss, and at commit f47aa03 the figures after the fix. The runs of seed 19's I/Q deck with draws set to zero were copies of the bench's deck that were not committed, and no committed bench reproduces them.
