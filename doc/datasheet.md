@@ -47,7 +47,7 @@ The filter is sized on the whole network, with the third pole, the load of C3 on
 | C1 | 1.0 pF |
 | R2, C2 | 3.7 kΩ, 31 pF |
 | R3 | 14 kΩ |
-| C3 | 87 fF, plus the ring's MOS capacitance on vctrl (section 5) |
+| C3 | 20 fF, plus the ring's MOS capacitance on vctrl, 50 fF at mid window and about 90 fF at the window bottom (section 5) |
 
 Bandwidth in this datasheet is the open-loop unity-gain frequency, where the phase margin is taken. The closed-loop −3 dB bandwidth and peaking are given beside it. The calibration trims the pump so that Icp·Kvco/N lands 5% below 13,500 A·Hz/V, with Kvco taken from the two-point count. Because the ring's local slope stays within 10% of that secant over the middle half of the window, the trimmed loop gain follows it there.
 
@@ -382,7 +382,7 @@ The two ISFs do not agree. The waveform's treats each node as if it swung alone 
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do, band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The band overlap falls because every bank switch node carries the same wire load whatever the bit's weight (failure note "Band overlap falls under 25% at ss with doubled wire loads"). What in the ring raises the transistor loop's correction with the wire has not been found. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do, band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The band overlap falls because every bank switch node carries the same wire load whatever the bit's weight (failure note "Band overlap falls under 25% at ss with doubled wire loads"). What in the ring raises the transistor loop's correction with the wire has not been found. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner. These runs were made on the ring and outbuf at their first size, before the scaling of section 5, and have not been repeated since.
 
 <!-- wireload: tt -->
 Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
@@ -619,9 +619,7 @@ Every row that is not met or not built yet stands in signoff/pending with its re
 
 | Row | Worst figure | Limit | Why it is open |
 |---|---|---|---|
-| iq_spacing | 4.08 deg at ss | at most 3.0 | Offsets of outbuf's first-stage NMOS and driver PMOS. Twelve outbuf versions are recorded, and the best run through the ring bench gave 3.17 deg at ss (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers"). |
-| lock | 12.88 ps at ss | at most 2.0 | Run 1 lands on band 1, starts about 320 MHz slow and is still settling after its 130 reference cycles. The settling run's paced 16 ps step moved it from 13.10 ps, and the 4 ps step had given 12.75 ps (failure note "Fitted loop stops with a maximum step above 4 ps"). |
-| bandwidth_low | 4.88 MHz at ff | at least 5 | Band 8 held at N = 18 locks at 0.155 V, 5 mV inside the window bottom, with trim 0, 58.5 uA and a local slope of 3.03 GHz/V (`signoff sim signoff/bobriq.toml model --corner ff` at commit fd1c7ed). |
+| bandwidth_low | 4.79 MHz at ff | at least 5 | Band 9 held at N = 18 locks at 0.182 V, near the window bottom, with trim 0 (`signoff sim signoff/bobriq.toml model --corner ff` at commit cb75a32). The pump current times R goes with absolute temperature and the trim sees Kvco alone (design review DR22). |
 | agree_phase_settle | 75.9% at ss | at most 20 | The fitted loop is still drifting toward its own static phase error when the step comes (failure notes "Agree phase settling at ss" and "Agree phase settling at ff"). |
 
-The project's own open items are the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11) and the misses at the corner crossings (section 12).
+The project's own open items are the whole-transistor step runs (make step FULL=1), which are not built, the two misses at doubled wire load (section 11), which were run on the ring before its scaling, and the three bandwidth misses at the corner crossings (section 12).
