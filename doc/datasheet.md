@@ -214,7 +214,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 
 ## 7. Loop runs on transistors
 
-The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-15 and trtol=1, under which the step trace at tt stays within 0.08 ps of the same deck run at 2 ps, against 0.16 ps for the former 4 ps deck (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
+The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
 The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -250,7 +250,7 @@ The table below gives each whole-transistor loop run from 200 ps of phase error,
 | ff | make loop CORNER=ff N=20 FULL=1 at commit 7d5a402 | 0.584 | 27.209 | 0.119 |
 <!-- end -->
 
-The tt and ss runs came from the loop bench before run 1 was lengthened to 130 cycles, so their run 1 ran 100 cycles. At ss that bench stopped on the record fault of the failure note "Run 2 lock measure failed at ss" after the whole run had finished, so the figures of its whole run were measured from its waveform by doc/results.py and it gave no run 1 figure. The whole loop at ss starts about 320 MHz slow at the preset vctrl on band 1 and is still settling at 500 ns, as run 1 is at 130 cycles.
+The tt and ss runs came from the loop bench before run 1 was lengthened to 130 cycles, so their run 1 ran 100 cycles. At ss that bench stopped on the record fault of the failure note "Run 2 lock measure failed at ss" after the whole run had finished, so the figures of its whole run were measured from its waveform by doc/results.py and it gave no run 1 figure. The whole loop at ss starts about 320 MHz slow at the preset vctrl on band 1 and is still settling at 500 ns, as run 1 is at 130 cycles. All three runs predate the scaling of the ring and outbuf (section 5) and have not been repeated on it.
 
 ## 8. Results
 
