@@ -18,31 +18,31 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 0c7b7e3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit 105f552, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 2.26 | 1.465 | 3.395 | 0.605 | pass |
-| range_high | ≥ 5.0 GHz | 8.354 | 6.17 | 11.05 | 1.17 | pass |
-| band_overlap | ≥ 25 % | 151.6 | 39.27 | 397.3 | 14.27 | pass |
-| iq_spacing | ≤ 3.0 deg | 3.746 | 4.076 | 3.391 | -1.076 | open (pending) |
-| divider_margin | ≥ 1.0 | 2.088 | 1.477 | 3.364 | 0.4768 | pass |
-| lock_tt | ≤ 2.0 ps | 0.904 | n/a | n/a | 1.096 | pass |
-| lock | ≤ 2.0 ps | 0.904 | 12.88 | 0.117 | -10.88 | open (pending) |
-| static_phase | ≤ 60 ps | 22.33 | 19.34 | 21.05 | 37.67 | pass |
-| ref_spur | ≤ -35 dBc | -62.78 | -49.91 | -65.62 | 14.91 | pass |
-| power | ≤ 20 mW | 0.9227 | n/a | n/a | 19.08 | pass |
-| power_stretch | ≤ 14 mW | 0.9227 | n/a | n/a | 13.08 | stretch, printed only |
-| jitter | ≤ 4.0 ps | 2.302 | 2.308 | 2.646 | 1.354 | pass |
-| jitter_stretch | ≤ 3.0 ps | 2.302 | 2.308 | 2.646 | 0.3543 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 5.532 | 7.354 | 4.876 | -0.1237 | open (pending) |
-| bandwidth_high | ≤ 12 MHz | 7.694 | 10 | 6.239 | 2 | pass |
-| phase_margin | ≥ 50 deg | 59.66 | 50.84 | 56.17 | 0.8421 | pass |
-| cold_start | ≤ 3.0 us | 2.564 | 2.58 | 2.552 | 0.42 | pass |
-| agree_phase_peak | ≤ 20 % | 3.69 | 14.15 | 5.84 | 5.85 | pass |
-| agree_phase_settle | ≤ 20 % | 16.67 | 75.86 | 47.06 | -55.86 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 6.96 | 8.48 | 5.27 | 11.52 | pass |
-| agree_ratio_settle | ≤ 20 % | 3.45 | 3.39 | 4 | 16 | pass |
+| range_low | ≤ 4.0 GHz | 2.327 | 1.511 | 3.482 | 0.518 | pass |
+| range_high | ≥ 5.0 GHz | 8.896 | 6.674 | 11.51 | 1.674 | pass |
+| band_overlap | ≥ 25 % | 149 | 37.65 | 393.2 | 12.65 | pass |
+| iq_spacing | ≤ 3.0 deg | 1.998 | 1.806 | 1.614 | 1.002 | pass |
+| divider_margin | ≥ 1.0 | 2 | 1.646 | 3.221 | 0.6458 | pass |
+| lock_tt | ≤ 2.0 ps | 1.48 | n/a | n/a | 0.52 | pass |
+| lock | ≤ 2.0 ps | 1.48 | 1.377 | 0.08 | 0.52 | pass |
+| static_phase | ≤ 60 ps | 19.87 | 20.54 | 21.83 | 38.17 | pass |
+| ref_spur | ≤ -35 dBc | -55.36 | -55.68 | -53.83 | 18.83 | pass |
+| power | ≤ 20 mW | 3.08 | n/a | n/a | 16.92 | pass |
+| power_stretch | ≤ 14 mW | 3.08 | n/a | n/a | 10.92 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 1.274 | 1.52 | 1.157 | 2.48 | pass |
+| jitter_stretch | ≤ 3.0 ps | 1.274 | 1.52 | 1.157 | 1.48 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 6.098 | 9.041 | 4.801 | -0.1992 | open (pending) |
+| bandwidth_high | ≤ 12 MHz | 7.734 | 10.33 | 6.313 | 1.671 | pass |
+| phase_margin | ≥ 50 deg | 59.79 | 51.3 | 55.24 | 1.304 | pass |
+| cold_start | ≤ 3.0 us | 2.556 | 2.58 | 2.568 | 0.42 | pass |
+| agree_phase_peak | ≤ 20 % | 4.37 | 10.3 | 6.42 | 9.7 | pass |
+| agree_phase_settle | ≤ 20 % | 0 | 73.08 | 35.29 | -53.08 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 7.1 | 13.16 | 5.54 | 6.84 | pass |
+| agree_ratio_settle | ≤ 20 % | 1.69 | 3.23 | 4.17 | 15.83 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | logic_cases | ≥ 7 | 27 | n/a | n/a | 20 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
@@ -52,9 +52,9 @@ The table below gives every row of the specification from the clean-clone CI run
 | logic_power | ≤ 1000 uW | 591.7 | n/a | n/a | 408.3 | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| tuning_flatness | ≤ 10 % | 2.69 | 5.68 | 4.1 | 4.32 | pass |
+| tuning_flatness | ≤ 10 % | 3.48 | 5.33 | 4.56 | 4.67 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 16.9 | 15.99 | 13.24 | 3.1 | pass |
+| loop_correction | ≤ 20 % | 7.52 | 19.63 | 17.1 | 0.37 | pass |
 <!-- end -->
 
 The table is generated by doc/results.py from the output folder of a whole sign-off run. The CPU time of each bench is in the datasheet (doc/datasheet.md), with the design, ports and open items.
