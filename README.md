@@ -63,7 +63,7 @@ The plots are in doc/plots. The tuning curves of all 16 bands, the lock transien
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 0dccac9 with an empty HOME on the 8-core machine with no other run, `make plots` took 4.9 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 193 CPU-s and the loop bench 374 CPU-s. It ended with status 0 and printed iq_spacing as missed. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while iq_spacing stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 65b67c0 with an empty HOME on the 8-core machine with no other run, `make plots` took 5.0 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 204 CPU-s and the loop bench 381 CPU-s. It ended with status 0, and every row of the two benches was met. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while a row stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
