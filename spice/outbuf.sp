@@ -8,7 +8,7 @@
 * ---- first stage ------------------------------------------------------------
 * Every ring node gets the same inverter, so the ring sees a symmetric load.
 * The p1 inverter is the tap for divbuf.
-Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 8 fins for I/Q matching
+Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 32 fins, four times the first cut, halve each offset's share of the I/Q error
 Nfp_p0    fp0     p0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 Nfn_n0    fn0     n0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 Nfp_n0    fn0     n0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
@@ -26,7 +26,7 @@ Nfn_n3    fn3     n3      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_a
 Nfp_n3    fn3     n3      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 
 * ---- clock drivers ----------------------------------------------------------
-Ndn_i     clk_i   fp0     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ fan-out near 3 into INVx4 and 5 fF
+Ndn_i     clk_i   fp0     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ four times the first cut; its own load outweighs INVx4 and 5 fF
 Ndp_i     clk_i   fp0     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
 Ndn_q     clk_q   fp2     vss   vss  nmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}
 Ndp_q     clk_q   fp2     vdd   vdd  pmos_rvt   l=20n  nfin=64   asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}

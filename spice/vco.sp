@@ -15,7 +15,7 @@ Nhdr      vr      pbias   vdd   vdd  pmos_slvt  l=20n  nfin=12288 asej={12288*fi
 * p0 to p3 and n0 to n3 are chains, and the wrap is crossed (p3 drives n0).
 * Minimum length is kept here because twice the length leaves band 0 near
 * 4.5 GHz at the window top at ss.
-Nmn_p1    p1      p0      vss   vss  nmos_slvt  l=20n  nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ slvt for band-0 speed at ss
+Nmn_p1    p1      p0      vss   vss  nmos_slvt  l=20n  nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ slvt for band-0 speed at ss; four times the first cut halves each offset
 Nmp_p1    p1      p0      vr    vdd  pmos_slvt  l=20n  nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
 Nmn_p2    p2      p1      vss   vss  nmos_slvt  l=20n  nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
 Nmp_p2    p2      p1      vr    vdd  pmos_slvt  l=20n  nfin=48   asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}
@@ -35,8 +35,8 @@ Nmp_p0    p0      n3      vr    vdd  pmos_slvt  l=20n  nfin=48   asej={48*fin_ar
 * ---- cross-coupled inverters ------------------------------------------------
 * The eight main inverters form one even loop, which can latch with p0 = n0
 * high, p1 = n1 low and so on. Only these inverters oppose that state. At half
-* the main inverter (6 fins) it still holds at every corner, so they are sized
-* at 5/6 (10 fins against 12), which breaks it at every corner, band and vctrl.
+* the main inverter it still holds at every corner, so they are sized at 5/6
+* (40 fins against 48), which breaks it at every corner, band and vctrl.
 Nxn_n0    n0      p0      vss   vss  nmos_slvt  l=20n  nfin=40   asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+sd_perim} pdej={40*fin_perim+sd_perim}
 Nxp_n0    n0      p0      vr    vdd  pmos_slvt  l=20n  nfin=40   asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+sd_perim} pdej={40*fin_perim+sd_perim}
 Nxn_p0    p0      n0      vss   vss  nmos_slvt  l=20n  nfin=40   asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+sd_perim} pdej={40*fin_perim+sd_perim}
@@ -171,7 +171,7 @@ Rp3_n3    s3_n3   vdd     {1meg*rscale}
 Nsf       vdd     vctrl   vshift vss  nmos_slvt  l=20n  nfin=512  asej={512*fin_area} adej={512*fin_area} psej={512*fin_perim+sd_perim} pdej={512*fin_perim+sd_perim}  $ offset 0.15 V at mid window, tt; fewer fins raise it
 Rsf       vshift  vss     {1.25k*rscale}  $ 24 to 52 uA at the window bottom hold the follower pole above 200 MHz
 Csf       vshift  vss     {0.4p*cscale}   $ takes the ring-rate charge that the eight phases leave
-Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}  $ upper three quarters; 34 holds Kvco/N near 160 MHz/V at most
+Nvs_p0    vshift  p0      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}  $ upper three quarters; 136 holds Kvco/N near 160 MHz/V at most
 Nvs_n0    vshift  n0      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
 Nvs_p1    vshift  p1      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
 Nvs_n1    vshift  n1      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
@@ -179,7 +179,7 @@ Nvs_p2    vshift  p2      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin
 Nvs_n2    vshift  n2      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
 Nvs_p3    vshift  p3      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
 Nvs_n3    vshift  n3      vshift vss  nmos_slvt  l=120n nfin=136   asej={136*fin_area} adej={136*fin_area} psej={136*fin_perim+sd_perim} pdej={136*fin_perim+sd_perim}
-Nvc_p0    vctrl   p0      vctrl  vss  nmos_sram  l=120n nfin=72   asej={72*fin_area} adej={72*fin_area} psej={72*fin_perim+sd_perim} pdej={72*fin_perim+sd_perim}  $ bottom quarter; 18 levels the slope at ss, 20 tilts it
+Nvc_p0    vctrl   p0      vctrl  vss  nmos_sram  l=120n nfin=72   asej={72*fin_area} adej={72*fin_area} psej={72*fin_perim+sd_perim} pdej={72*fin_perim+sd_perim}  $ bottom quarter; 72 levels the slope at ss, 80 tilts it
 Nvc_n0    vctrl   n0      vctrl  vss  nmos_sram  l=120n nfin=72   asej={72*fin_area} adej={72*fin_area} psej={72*fin_perim+sd_perim} pdej={72*fin_perim+sd_perim}
 Nvc_p1    vctrl   p1      vctrl  vss  nmos_sram  l=120n nfin=72   asej={72*fin_area} adej={72*fin_area} psej={72*fin_perim+sd_perim} pdej={72*fin_perim+sd_perim}
 Nvc_n1    vctrl   n1      vctrl  vss  nmos_sram  l=120n nfin=72   asej={72*fin_area} adej={72*fin_area} psej={72*fin_perim+sd_perim} pdej={72*fin_perim+sd_perim}
