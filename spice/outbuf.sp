@@ -8,7 +8,7 @@
 * ---- first stage ------------------------------------------------------------
 * Every ring node gets the same inverter, so the ring sees a symmetric load.
 * The p1 inverter is the tap for divbuf.
-Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 32 fins, four times the first cut, halve each offset's share of the I/Q error
+Nfn_p0    fp0     p0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ four times the first cut, which halves each offset's share of the I/Q error
 Nfp_p0    fp0     p0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 Nfn_n0    fn0     n0      vss   vss  nmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
 Nfp_n0    fn0     n0      vdd   vdd  pmos_rvt   l=20n  nfin=32    asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}
