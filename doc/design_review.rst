@@ -348,9 +348,10 @@ behind it.
        8 percent faster, as its header no longer starves it (DR24), and the
        analog blocks draw about 3.1 mW at tt.
      - iq_spacing on the ring bench: 2.00, 1.81 and 1.61 degrees at tt, ss
-       and ff (rms 0.56, 0.50 and 0.43) at commit cb75a32, and the figures of
-       the clean-clone CI run and of make crossings in datasheet sections 5,
-       12 and 15. power on the loop bench and jitter on the model bench.
+       and ff in the clean-clone CI run at commit 105f552, and 1.50 to 2.05
+       degrees at the four crossings of make crossings at commit f47aa03
+       (datasheet sections 5 and 12). power on the loop bench (3.08 mW at
+       tt) and jitter on the model bench (1.16 to 1.52 ps, an estimate).
    * - DR24
      - At ff with resistors 20 percent high, 1024 fins of header at the bias
        unit of 9.3 uA supply at most 1.19 mA against the ring's 1.24 mA, so the
@@ -365,9 +366,11 @@ behind it.
        mirror 3 sigma weak. The I/Q run lasts five cycles at 4.0 GHz after its
        settle, so a slow seed is measured rather than counted as not started.
      - The ring bench's header_margin (header current with the mirror 3 sigma
-       weak over the ring's supply current, 5.28 at tt at commit cb75a32),
-       ring_start_mismatch and jitter at every corner and at the crossings of
-       make crossings (datasheet section 12).
+       weak over the ring's supply current): 5.28, 7.87 and 3.59 at tt, ss
+       and ff in the clean-clone CI run at commit 105f552, and 2.18 to 11.8 at
+       the crossings, least at ff_rc_high. ring_start_mismatch is 0 and the
+       jitter estimate at most 1.72 ps at every corner and crossing
+       (datasheet sections 5, 10 and 12).
    * - DR25
      - Run 1 at ss presets vctrl to mid window, but band 1 locks at 0.464 V,
        132 mV away. The proportional path corrects the frequency within a few
