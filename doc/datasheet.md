@@ -132,8 +132,9 @@ The other start cases (latched in band 0 at the window top and in band 15 at the
 | ss | signoff sim of the ring bench with RING_MISMATCH_STARTS=1 at commit 8fa4c4c | 150 | 0 | 3,035 (analysis time) |
 | ff | `make ring-starts CORNER=ff` at commit 2f08604 (3 points at a time) | 150 | 0 | 2,969 |
 | ss | `make ring-starts CORNER=ss JOBS=4` at commit 0dccac9, in a fresh clone on a machine with no other run | 150 | 0 | 619.1 |
+| ss | `make ring-starts CORNER=ss JOBS=2` at commit 78d839a, after the scaling, in a fresh clone on the machine shared with three wire-load runs | 150 | 0 | 616.2 |
 
-Every run in this table was made on the ring and outbuf at their first size, before the scaling above. The ss run at commit 8fa4c4c predates the change of cpu_s to process CPU time, so its cost is the summed analysis time of its logs. The run at commit 0dccac9 starts each held state from a nodeset and solves the supply-ramp starts from supplies at 0 V, stopped at their sixth edge (section 9), and it exits with status 1 because iq_spacing is missed. At ss the seeded starts alone took 200 s (5.0 GHz point), 375 s (band 0 latched), 650 s (band 15 latched), 412 s (band 0 ramp) and 668 s (band 15 ramp) of analysis.
+Every run in this table but the last was made on the ring and outbuf at their first size, before the scaling above. The last gave 454 s of analysis in its seeded starts and ended with status 0. The ss run at commit 8fa4c4c predates the change of cpu_s to process CPU time, so its cost is the summed analysis time of its logs. The run at commit 0dccac9 starts each held state from a nodeset and solves the supply-ramp starts from supplies at 0 V, stopped at their sixth edge (section 9), and it exits with status 1 because iq_spacing is missed. At ss the seeded starts alone took 200 s (5.0 GHz point), 375 s (band 0 latched), 650 s (band 15 latched), 412 s (band 0 ramp) and 668 s (band 15 ramp) of analysis.
 
 ## 6. Loop model
 
