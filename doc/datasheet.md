@@ -403,99 +403,101 @@ The ring's phase noise improved by 5.6 to 8.4 dB for 4.2 to 4.4 times its power,
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. Two rows do, band_overlap at ss (24.76 % against at least 25 %) and loop_correction at ff (27.82 % against at most 20 %). The band overlap falls because every bank switch node carries the same wire load whatever the bit's weight (failure note "Band overlap falls under 25% at ss with doubled wire loads"). What in the ring raises the transistor loop's correction with the wire has not been found. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner. These runs were made on the ring and outbuf at their first size, before the scaling of section 5, and have not been repeated since.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. On the scaled ring (section 5) three rows do, and the two of the first size no longer do. At tt loop_correction rises from 7.52 to 22.17 % (at most 20 %), as it did at ff on the first-size ring, which gives 14.66 % at ff now. At ss lock rises from 1.38 to 3.18 ps (at most 2.0 ps). The doubled wire slows the ring, so band 1 locks at 0.365 V against 0.341 V, further from run 1's preset at mid window (design review DR25). The agree bench stops there without a figure, because band 2 then spans only 3.93 to 4.70 GHz between 0.25 and 0.75 of vdd, short of the 4.5 and 4.75 GHz targets of its steps. The band overlap at ss is 40.38 % at 0.3 fF, since the bank's switch nodes now carry four times the capacitance against the same wire. The divider margin at ss falls to 1.04 and is met. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner. What in the ring raises the transistor loop's correction with the wire has not been found.
 
 <!-- wireload: tt -->
-Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 2.26 | 2.252 | 1.74 | 1.748 | +0.2 % | met |
-| range_high | schematic | at least 5.0 | 8.354 | 7.962 | 3.354 | 2.962 | -7.8 % | met |
-| band_overlap | schematic | at least 25 | 151.6 | 126 | 126.6 | 101 | -102.3 % | met |
-| iq_spacing | schematic | at most 3.0 | 3.746 | 3.755 | -0.746 | -0.7552 | -0.3 % | missed |
-| divider_margin | schematic | at least 1.0 | 2.088 | 1.682 | 1.088 | 0.6818 | -40.7 % | met |
-| lock_tt | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| lock | schematic | at most 2.0 | 0.887 | 0.976 | 1.113 | 1.024 | -4.4 % | met |
-| static_phase | schematic | at most 60 | 22.33 | 19.28 | 37.67 | 40.72 | +5.1 % | met |
-| ref_spur | schematic | at most -35 | -62.78 | -50.68 | 27.78 | 15.68 | -34.6 % | met |
-| power | schematic | at most 20 | 0.9227 | 0.9493 | 19.08 | 19.05 | -0.1 % | met |
-| power_stretch | schematic | at most 14 | 0.9227 | 0.9493 | 13.08 | 13.05 | -0.2 % | met (stretch) |
-| jitter | estimate | at most 4.0 | 2.302 | 2.22 | 1.698 | 1.78 | +2.1 % | met |
-| jitter_stretch | estimate | at most 3.0 | 2.302 | 2.22 | 0.6977 | 0.7801 | +2.7 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 5.532 | 6.453 | 0.5325 | 1.453 | +18.4 % | met |
-| bandwidth_high | model | at most 12 | 7.694 | 7.595 | 4.306 | 4.405 | +0.8 % | met |
-| phase_margin | model | at least 50 | 59.66 | 59.74 | 9.657 | 9.739 | +0.2 % | met |
-| cold_start | model | at most 3.0 | 2.564 | 2.58 | 0.436 | 0.42 | -0.5 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 3.73 | 4.66 | 16.27 | 15.34 | -4.6 % | met |
-| agree_phase_settle | model and schematic | at most 20 | 16.67 | 16.67 | 3.33 | 3.33 | +0.0 % | met |
-| agree_ratio_peak | model and schematic | at most 20 | 7.04 | 6.95 | 12.96 | 13.05 | +0.4 % | met |
-| agree_ratio_settle | model and schematic | at most 20 | 3.45 | 3.45 | 16.55 | 16.55 | +0.0 % | met |
+| range_low | schematic | at most 4.0 | 2.327 | 2.325 | 1.673 | 1.675 | +0.0 % | met |
+| range_high | schematic | at least 5.0 | 8.896 | 8.78 | 3.896 | 3.78 | -2.3 % | met |
+| band_overlap | schematic | at least 25 | 149 | 153.3 | 124 | 128.3 | +17.4 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.998 | 1.95 | 1.002 | 1.05 | +1.6 % | met |
+| divider_margin | schematic | at least 1.0 | 2 | 1.576 | 1 | 0.576 | -42.4 % | met |
+| lock_tt | schematic | at most 2.0 | 1.48 | 1.91 | 0.52 | 0.09 | -21.5 % | met |
+| lock | schematic | at most 2.0 | 1.48 | 1.91 | 0.52 | 0.09 | -21.5 % | met |
+| static_phase | schematic | at most 60 | 19.87 | 19.22 | 40.13 | 40.78 | +1.1 % | met |
+| ref_spur | schematic | at most -35 | -55.36 | -50.3 | 20.36 | 15.3 | -14.5 % | met |
+| power | schematic | at most 20 | 3.08 | 3.096 | 16.92 | 16.9 | -0.1 % | met |
+| power_stretch | schematic | at most 14 | 3.08 | 3.096 | 10.92 | 10.9 | -0.1 % | met (stretch) |
+| jitter | estimate | at most 4.0 | 1.274 | 1.262 | 2.726 | 2.739 | +0.3 % | met |
+| jitter_stretch | estimate | at most 3.0 | 1.274 | 1.262 | 1.726 | 1.738 | +0.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 6.098 | 6.082 | 1.098 | 1.082 | -0.3 % | met |
+| bandwidth_high | model | at most 12 | 7.734 | 7.717 | 4.266 | 4.283 | +0.1 % | met |
+| phase_margin | model | at least 50 | 59.79 | 59.88 | 9.791 | 9.884 | +0.2 % | met |
+| cold_start | model | at most 3.0 | 2.556 | 2.572 | 0.444 | 0.428 | -0.5 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 4.37 | 5.23 | 15.63 | 14.77 | -4.3 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 0 | 0 | 20 | 20 | +0.0 % | met |
+| agree_ratio_peak | model and schematic | at most 20 | 7.1 | 7.19 | 12.9 | 12.81 | -0.5 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 1.69 | 1.69 | 18.31 | 18.31 | +0.0 % | met |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 2.69 | 2.18 | 7.31 | 7.82 | +5.1 % | met |
+| tuning_flatness | schematic | at most 10 | 3.48 | 3.69 | 6.52 | 6.31 | -2.1 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 16.98 | 13.54 | 3.02 | 6.46 | +17.2 % | met |
+| loop_correction | schematic | at most 20 | 7.52 | 22.17 | 12.48 | -2.17 | -73.3 % | missed |
 <!-- end -->
 
 <!-- wireload: ss -->
-Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 1.465 | 1.46 | 2.535 | 2.54 | +0.1 % | met |
-| range_high | schematic | at least 5.0 | 6.17 | 5.803 | 1.17 | 0.803 | -7.3 % | met |
-| band_overlap | schematic | at least 25 | 39.27 | 24.76 | 14.27 | -0.24 | -58.0 % | missed |
-| iq_spacing | schematic | at most 3.0 | 4.076 | 4.239 | -1.076 | -1.239 | -5.4 % | missed |
-| divider_margin | schematic | at least 1.0 | 1.477 | 1.189 | 0.4768 | 0.1892 | -28.8 % | met |
-| lock | schematic | at most 2.0 | 12.75 | 1.464 | -10.75 | 0.536 | +564.1 % | met |
-| static_phase | schematic | at most 60 | 19.34 | 23.74 | 40.66 | 36.26 | -7.3 % | met |
-| ref_spur | schematic | at most -35 | -49.91 | -69.32 | 14.91 | 34.32 | +55.5 % | met |
-| jitter | estimate | at most 4.0 | 2.308 | 2.35 | 1.692 | 1.65 | -1.0 % | met |
-| jitter_stretch | estimate | at most 3.0 | 2.308 | 2.35 | 0.6916 | 0.6501 | -1.4 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 7.354 | 7.073 | 2.354 | 2.073 | -5.6 % | met |
-| bandwidth_high | model | at most 12 | 10 | 9.724 | 2 | 2.276 | +2.3 % | met |
-| phase_margin | model | at least 50 | 50.84 | 51.51 | 0.8421 | 1.508 | +1.3 % | met |
-| cold_start | model | at most 3.0 | 2.58 | 2.568 | 0.42 | 0.432 | +0.4 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 15.05 | 13.99 | 4.95 | 6.01 | +5.3 % | met |
-| agree_phase_settle | model and schematic | at most 20 | 75.86 | 74.07 | -55.86 | -54.07 | +9.0 % | missed |
-| agree_ratio_peak | model and schematic | at most 20 | 8.49 | 12.5 | 11.51 | 7.5 | -20.1 % | met |
-| agree_ratio_settle | model and schematic | at most 20 | 3.39 | 3.28 | 16.61 | 16.72 | +0.5 % | met |
+| range_low | schematic | at most 4.0 | 1.511 | 1.509 | 2.489 | 2.491 | +0.1 % | met |
+| range_high | schematic | at least 5.0 | 6.674 | 6.559 | 1.674 | 1.559 | -2.3 % | met |
+| band_overlap | schematic | at least 25 | 37.65 | 40.38 | 12.65 | 15.38 | +10.9 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.806 | 1.775 | 1.194 | 1.225 | +1.0 % | met |
+| divider_margin | schematic | at least 1.0 | 1.646 | 1.044 | 0.6458 | 0.0443 | -60.1 % | met |
+| lock | schematic | at most 2.0 | 1.377 | 3.176 | 0.623 | -1.176 | -90.0 % | missed |
+| static_phase | schematic | at most 60 | 20.54 | 16.83 | 39.46 | 43.17 | +6.2 % | met |
+| ref_spur | schematic | at most -35 | -55.68 | -45.19 | 20.68 | 10.19 | -30.0 % | met |
+| jitter | estimate | at most 4.0 | 1.52 | 1.512 | 2.48 | 2.488 | +0.2 % | met |
+| jitter_stretch | estimate | at most 3.0 | 1.52 | 1.512 | 1.48 | 1.488 | +0.3 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 9.041 | 9.24 | 4.041 | 4.24 | +4.0 % | met |
+| bandwidth_high | model | at most 12 | 10.33 | 10.32 | 1.671 | 1.676 | +0.0 % | met |
+| phase_margin | model | at least 50 | 51.3 | 51.48 | 1.304 | 1.48 | +0.4 % | met |
+| cold_start | model | at most 3.0 | 2.58 | 2.576 | 0.42 | 0.424 | +0.1 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 10.3 | none | | | | not measured |
+| agree_phase_settle | model and schematic | at most 20 | 73.08 | none | | | | not measured |
+| agree_ratio_peak | model and schematic | at most 20 | 13.16 | none | | | | not measured |
+| agree_ratio_settle | model and schematic | at most 20 | 3.23 | none | | | | not measured |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 5.68 | 5.32 | 4.32 | 4.68 | +3.6 % | met |
+| tuning_flatness | schematic | at most 10 | 5.33 | 5.63 | 4.67 | 4.37 | -3.0 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 16.05 | 19.42 | 3.95 | 0.58 | -16.9 % | met |
+| loop_correction | schematic | at most 20 | 19.63 | 19.97 | 0.37 | 0.03 | -1.7 % | met |
+
+4 row(s) had no figure at one of the two loads.
 <!-- end -->
 
 <!-- wireload: ff -->
-Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff` at commit d5e2166 for 0.3 fF and the whole sign-off run at the same commit for 0.15 fF.
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 3.395 | 3.385 | 0.605 | 0.615 | +0.3 % | met |
-| range_high | schematic | at least 5.0 | 11.05 | 10.67 | 6.048 | 5.672 | -7.5 % | met |
-| band_overlap | schematic | at least 25 | 397.3 | 349.5 | 372.3 | 324.5 | -191.0 % | met |
-| iq_spacing | schematic | at most 3.0 | 3.391 | 3.479 | -0.3913 | -0.4793 | -2.9 % | missed |
-| divider_margin | schematic | at least 1.0 | 3.364 | 2.828 | 2.364 | 1.828 | -53.5 % | met |
-| lock | schematic | at most 2.0 | 0.121 | 0.019 | 1.879 | 1.981 | +5.1 % | met |
-| static_phase | schematic | at most 60 | 21.05 | 23.93 | 38.95 | 36.07 | -4.8 % | met |
-| ref_spur | schematic | at most -35 | -65.62 | -53.44 | 30.62 | 18.44 | -34.8 % | met |
-| jitter | estimate | at most 4.0 | 2.646 | 2.656 | 1.354 | 1.344 | -0.3 % | met |
-| jitter_stretch | estimate | at most 3.0 | 2.646 | 2.656 | 0.3543 | 0.3437 | -0.4 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 4.876 | 4.826 | -0.1237 | -0.1741 | -1.0 % | missed |
-| bandwidth_high | model | at most 12 | 6.239 | 6.258 | 5.761 | 5.742 | -0.2 % | met |
-| phase_margin | model | at least 50 | 56.17 | 56.05 | 6.169 | 6.048 | -0.2 % | met |
-| cold_start | model | at most 3.0 | 2.552 | 2.564 | 0.448 | 0.436 | -0.4 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 7 | 7.81 | 13 | 12.19 | -4.0 % | met |
-| agree_phase_settle | model and schematic | at most 20 | 47.06 | 56.25 | -27.06 | -36.25 | -45.9 % | missed |
-| agree_ratio_peak | model and schematic | at most 20 | 5.41 | 5.04 | 14.59 | 14.96 | +1.9 % | met |
-| agree_ratio_settle | model and schematic | at most 20 | 4 | 5.88 | 16 | 14.12 | -9.4 % | met |
+| range_low | schematic | at most 4.0 | 3.482 | 3.479 | 0.518 | 0.521 | +0.1 % | met |
+| range_high | schematic | at least 5.0 | 11.51 | 11.4 | 6.508 | 6.398 | -2.2 % | met |
+| band_overlap | schematic | at least 25 | 393.2 | 398.8 | 368.2 | 373.8 | +22.0 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.614 | 1.599 | 1.386 | 1.401 | +0.5 % | met |
+| divider_margin | schematic | at least 1.0 | 3.221 | 2.708 | 2.221 | 1.708 | -51.3 % | met |
+| lock | schematic | at most 2.0 | 0.08 | 0.083 | 1.92 | 1.917 | -0.1 % | met |
+| static_phase | schematic | at most 60 | 21.83 | 24.45 | 38.17 | 35.55 | -4.4 % | met |
+| ref_spur | schematic | at most -35 | -53.83 | -48.39 | 18.83 | 13.39 | -15.6 % | met |
+| jitter | estimate | at most 4.0 | 1.157 | 1.158 | 2.843 | 2.842 | -0.0 % | met |
+| jitter_stretch | estimate | at most 3.0 | 1.157 | 1.158 | 1.843 | 1.842 | -0.0 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 4.801 | 4.775 | -0.1992 | -0.2251 | -0.5 % | missed |
+| bandwidth_high | model | at most 12 | 6.313 | 6.371 | 5.687 | 5.629 | -0.5 % | met |
+| phase_margin | model | at least 50 | 55.24 | 55.2 | 5.242 | 5.2 | -0.1 % | met |
+| cold_start | model | at most 3.0 | 2.568 | 2.572 | 0.432 | 0.428 | -0.1 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 6.42 | 6.35 | 13.58 | 13.65 | +0.4 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 35.29 | 35.29 | -15.29 | -15.29 | +0.0 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 5.54 | 6.07 | 14.46 | 13.93 | -2.7 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 4.17 | 4.17 | 15.83 | 15.83 | +0.0 % | met |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 4.1 | 3.48 | 5.9 | 6.52 | +6.2 % | met |
+| tuning_flatness | schematic | at most 10 | 4.56 | 4.04 | 5.44 | 5.96 | +5.2 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 10.71 | 27.82 | 9.29 | -7.82 | -85.5 % | missed |
+| loop_correction | schematic | at most 20 | 17.1 | 14.66 | 2.9 | 5.34 | +12.2 % | met |
 <!-- end -->
 
 ## 12. Corner crossings
