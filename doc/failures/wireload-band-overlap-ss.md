@@ -4,6 +4,6 @@ Symptom: make wireload CORNER=ss at commit d5e2166 (schematic, cwire 0.3 fF on e
 
 Cause: each bank branch carries the same wire capacitor on its switch node (s0 to s3 of every ring node), whatever its weight. With the switch off, that capacitor and the switch's drain sit in series with the branch's capacitor and take a larger share of a small one, so the low bits step less than binary. The bank's capacitors (2.2, 4.3, 8.45 and 16.8 fF) sit 1 to 10% above binary to make up for the off-state share at 0.15 fF (failure note "Band steps grew with the bit weight"). At 0.3 fF that correction falls short, and the step from band 7 to band 8, where bits 0 to 2 turn off and bit 3 turns on, grows against the tuning range.
 
-Fix: none is in the design. A bank built from repeated unit branches (one, two, four and eight copies of one capacitor with its switch) would carry wire in proportion to the weight, so the steps would stay binary whatever the wire load. It changes every ring node's load and needs the ring, divider, loop, model and agree benches again at every corner.
+Fix: the ring's scaling by four (failure note "I/Q spacing misses 3 deg at ss on the first-stage buffers") gives every bank branch four times its capacitance and switch against the same wire, so the wire's share falls by four. `make wireload CORNER=ss JOBS=2` at commit 78d839a gave an overlap_min_pct of 40.38% at 0.3 fF against 37.65% at 0.15 fF in the clean-clone CI run at commit 105f552, so the row is met with doubled wire. A bank of repeated unit branches, which would carry wire in proportion to the weight, was not built.
 
-Run: make wireload CORNER=ss at commit d5e2166, the ring bench's tuning table in its command.log, with the pair overlaps computed from the table as the bench computes its minimum.
+Run: make wireload CORNER=ss at commit d5e2166 (the miss) and at commit 78d839a (after the scaling), the ring bench's tuning table in its command.log, with the pair overlaps computed from the table as the bench computes its minimum.
