@@ -320,7 +320,7 @@ The table below gives the CPU time of each bench at each corner from the clean-c
 The whole run sums to 5164 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,164 CPU-s, of which the faults take 1,129, and its largest bench is the flow fault at 622 CPU-s. The whole `bash .ci/run` took 15.5 minutes of wall time on the 8-core machine, of which the benches took 10.1 and the faults 4.7. The scaled ring (section 5) left the ring and loop benches within 10 % of their cost at commit 0c7b7e3 and the model bench within 25 %, and the I/Q run's longer window adds about 15 s to the ring bench. The divider bench took 75 to 86 CPU-s against 46 to 51, because the ring's faster bands raise the top frequency that its search must divide. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,164 CPU-s, of which the faults take 1,129, and its largest bench is the flow fault at 622 CPU-s. The whole `bash .ci/run` took 15.5 minutes of wall time on the 8-core machine, of which the benches took 10.1 and the faults 4.7. The scaled ring (section 5) left the ring and loop benches within 10 % of their cost at commit 0c7b7e3 and the model bench within 25 %, and the I/Q runs last 17 % longer (2.225 ns against 1.9 ns) for their window at 4.0 GHz. The divider bench took 75 to 86 CPU-s against 46 to 51, because the ring's faster bands raise the top frequency that its search must divide. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
