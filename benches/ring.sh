@@ -216,13 +216,13 @@ cell_line() {
         END { exit !found }' "$SIGNOFF_NETLIST"
 }
 
+# header_run SUPPLY_UA   the header's figures against the ring's supply current
 header_run() {
-    local dir="$SIGNOFF_DIR/header" device params pair_fins offset
+    local supply=$1 dir="$SIGNOFF_DIR/header" device params pair_fins offset
     device=$(cell_line vco Nhdr) || fail "no header Nhdr in the vco cell"
-    params=$(awk '
-        tolower($1) == ".subckt" && $2 == "vco" { inside = 1; next }
-        inside && tolower($1) == ".param" { print; exit }' "$SIGNOFF_NETLIST")
-    pair_fins=$(cell_line bias Np2 | grep -o 'nfin=[0-9]*' | cut -d= -f2) || fail "no bias pair Np2 in the bias cell"
+    params=$(cell_line vco .param) || fail "no .param line in the vco cell"
+    pair_fins=$(cell_line bias Np2 | grep -o 'nfin=[0-9]*' | cut -d= -f2)
+    [[ $pair_fins =~ ^[1-9][0-9]*$ ]] || fail "no fin count for the bias pair Np2 in the bias cell"
     offset=$(awk -v s="$SIGNOFF_VTSIGMA" -v n="$pair_fins" 'BEGIN { printf "%.4g", 3 * s / sqrt(n) }')
     device=$(awk '{ $1 = "Nheader"; $2 = "drain"; $3 = "gate"; print }' <<< "$device")
     mkdir -p "$dir"
@@ -247,7 +247,8 @@ print i(vdrain)
 DECK
     (cd "$dir" && ngspice -b deck.sp > log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/log"
     err=$(log_error "$dir/log") && fail "header run failed in $dir: $err"
-    awk -v o="$offset" '$1 == "i(vdrain)" && $2 == "=" { printf "header_capacity_ma = %.3f\nheader_offset_mv = %.2f\n", $3 * 1e3, o * 1e3; found = 1 }
+    awk -v o="$offset" -v s="$supply" '$1 == "i(vdrain)" && $2 == "=" { found = 1
+            printf "header_capacity_ma = %.3f\nheader_offset_mv = %.2f\nheader_margin = %.2f\n", $3 * 1e3, o * 1e3, $3 * 1e6 / s }
         END { exit !found }' "$dir/log" || fail "header run printed no current (see $dir)"
 }
 
@@ -562,9 +563,7 @@ wait
 for figure in vctrl_load_ff ring_supply_ua iq_nominal_deg; do
     grep -q "^$figure = " load.txt || fail "the load run printed no $figure"
 done
-header_figures=$(header_run) || exit 1
-header_figures+=$'\n'$(awk -v s="$(awk '$1 == "ring_supply_ua" { print $3 }' load.txt)" \
-    '$1 == "header_capacity_ma" { printf "header_margin = %.2f\n", $3 * 1e3 / s }' <<< "$header_figures")
+header_figures=$(header_run "$(awk '$1 == "ring_supply_ua" { print $3 }' load.txt)") || exit 1
 
 start_failures=0
 rm -f start_edges.txt
