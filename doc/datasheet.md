@@ -82,7 +82,7 @@ The logic is nine SystemVerilog modules. Its arithmetic is done one bit a cycle 
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -141,7 +141,7 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -180,7 +180,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -220,7 +220,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -258,7 +258,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -300,27 +300,27 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 217.2 | 203.5 | 255.0 |
-| divider | 75.1 | 83.9 | 86.3 |
-| loop | 417.1 | 389.5 | 432.6 |
-| model | 166.4 | 116.1 | 193.0 |
-| agree | 273.8 | 233.6 | 291.1 |
-| logic | 8.5 |  |  |
-| flow | 592.6 |  |  |
-| fault divider_bits_reversed (divider) | 22.1 | 26.5 | 26.7 |
-| fault flow_slow_corner_libraries (flow) | 622.1 |  |  |
-| fault lock_forgives_repeat (logic) | 6.6 |  |  |
-| fault pump_unit_double (model) | 139.4 | 107.6 | 177.5 |
-| total | 2540.9 | 1160.7 | 1462.2 |
+| ring | 214.9 | 191.2 | 247.8 |
+| divider | 69.9 | 79.9 | 82.2 |
+| loop | 412.2 | 378.0 | 433.3 |
+| model | 169.2 | 117.2 | 190.9 |
+| agree | 281.6 | 244.5 | 295.8 |
+| logic | 8.8 |  |  |
+| flow | 626.2 |  |  |
+| fault divider_bits_reversed (divider) | 21.6 | 26.8 | 27.8 |
+| fault flow_slow_corner_libraries (flow) | 615.5 |  |  |
+| fault lock_forgives_repeat (logic) | 6.7 |  |  |
+| fault pump_unit_double (model) | 140.8 | 107.9 | 170.9 |
+| total | 2567.4 | 1145.5 | 1448.7 |
 
-The whole run sums to 5164 CPU-s, the faults included.
+The whole run sums to 5162 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,164 CPU-s, of which the faults take 1,129, and its largest bench is the flow fault at 622 CPU-s. The whole `bash .ci/run` took 15.5 minutes of wall time on the 8-core machine, of which the benches took 10.1 and the faults 4.7. The scaled ring (section 5) left the ring and loop benches within 10 % of their cost at commit 0c7b7e3 and the model bench within 25 %, and the I/Q runs last 17 % longer (2.225 ns against 1.9 ns) for their window at 4.0 GHz. The divider bench took 75 to 86 CPU-s against 46 to 51, because the ring's faster bands raise the top frequency that its search must divide. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,162 CPU-s, of which the faults take 1,118, and its largest bench is the flow bench at 626 CPU-s. The whole `bash .ci/run` took 15.6 minutes of wall time on the 8-core machine, of which the benches took 10.2 and the faults 4.7. The scaled ring (section 5) left the ring and loop benches within 10 % of their cost at commit 0c7b7e3, while the model bench rose by 26 % at tt and fell by 1 and 8 % at ss and ff, and the I/Q runs last 17 % longer (2.225 ns against 1.9 ns) for their window at 4.0 GHz. The divider bench took 70 to 82 CPU-s against 46 to 51, because the ring's faster bands raise the top frequency that its search must divide. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
@@ -349,7 +349,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -577,7 +577,7 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-21 (bash .ci/run in a fresh clone with an empty HOME at commit c1e4d1f, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -587,7 +587,7 @@ The table below gives figures of the flow bench (routed layout, OpenROAD flow, o
 | Worst setup slack, slow and fast, 5% derate (ns) | 0.0639 |  |  |
 | Worst hold slack, slow and fast, 5% derate (ns) | 0.0201 |  |  |
 | Power at typical, an estimate from set activity (uW) | 591.7 |  |  |
-| Bench CPU time (s) | 592.6 |  |  |
+| Bench CPU time (s) | 626.2 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -630,9 +630,9 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-21 ran `bash .ci/run` in a fresh clone of commit c1e4d1f with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (99 of 99 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 3.67 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 28 of its 30 rows. It failed on the two rows that stand open in signoff/pending: bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit aa53012 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (99 of 99 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 3.67 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 28 of its 30 rows. It failed on the two rows that stand open in signoff/pending: bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
 
-The run took 5,164 CPU-s in its benches and faults, of which the faults took 1,129, and 15.5 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The same run at commit 105f552, which differs from c1e4d1f in comments and records alone, gave every row's figure to the digit in 5,273 CPU-s and 15.7 minutes. The run before the ring's scaling, at commit 0c7b7e3, took 5,029 CPU-s and 15.6 minutes.
+The run took 5,162 CPU-s in its benches and faults, of which the faults took 1,118, and 15.6 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The same run at commits 105f552 and c1e4d1f gave every row's figure to the digit in 5,273 and 5,164 CPU-s. Commit c1e4d1f differs from 105f552 in comments and records alone, and aa53012 from c1e4d1f in the ring bench's header run, whose figures are unchanged. The run before the ring's scaling, at commit 0c7b7e3, took 5,029 CPU-s and 15.6 minutes.
 
 The release run of 2026-12-21 (`signoff run signoff/bobriq.toml --release` at commit 217f1eb) ran the same faults on the larger logic and the earlier benches. It ended SIGNOFF FAIL on the same four rows, with all four faults caught, in 17,739 CPU-s on a machine shared with other runs.
 
