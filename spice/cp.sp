@@ -6,9 +6,9 @@
 .param fin_area=9.18e-16 fin_perim=54e-9 sd_perim=68e-9
 
 * ---- reference and enable ----------------------------------------------------
-Nrp   rd     pbias  vdd    vdd  pmos_slvt  l=120n  nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ bias unit, 16.5 uA
-Nren  ng     enb    rd     vdd  pmos_slvt  l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}
-Nnd   ng     ng     vss    vss  nmos_lvt   l=60n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ down unit
+Nrp   rd     pbias  vdd    vdd  pmos_slvt  l=120n  nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ bias unit
+Nren  ng     enb    rd     vdd  pmos_slvt  l=20n   nfin=16  asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}  $ 4 fins dropped 150 mV at 31 uA
+Nnd   ng     ng     vss    vss  nmos_lvt   l=60n   nfin=30  asej={30*fin_area} adej={30*fin_area} psej={30*fin_perim+sd_perim} pdej={30*fin_perim+sd_perim}  $ 3 units
 Nenbp enb    en     vdd    vdd  pmos_rvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}
 Nenbn enb    en     vss    vss  nmos_rvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}
 Npu   pg     en     vdd    vdd  pmos_lvt   l=20n   nfin=4   asej={4*fin_area} adej={4*fin_area} psej={4*fin_perim+sd_perim} pdej={4*fin_perim+sd_perim}  $ overrides the replica amplifier
@@ -19,10 +19,10 @@ Cng   ng     vss    {200f*cscale}
 * ---- replica -----------------------------------------------------------------
 * The replica holds its mid node at the output voltage, so the up gate is
 * set where the up current equals the down current at that output voltage.
-Nrup  ru     pg     vdd    vdd  pmos_lvt   l=60n   nfin=48  asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ 1 unit
-Nrus  r      vss    ru     vdd  pmos_slvt  l=20n   nfin=24  asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim+sd_perim} pdej={24*fin_perim+sd_perim}  $ switch drop at mid code
-Nrds  r      vdd    rn     vss  nmos_slvt  l=20n   nfin=24  asej={24*fin_area} adej={24*fin_area} psej={24*fin_perim+sd_perim} pdej={24*fin_perim+sd_perim}
-Nrdn  rn     ng     vss    vss  nmos_lvt   l=60n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 1 unit
+Nrup  ru     pg     vdd    vdd  pmos_lvt   l=60n   nfin=48  asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ 3 units
+Nrus  r      vss    ru     vdd  pmos_slvt  l=20n   nfin=18  asej={18*fin_area} adej={18*fin_area} psej={18*fin_perim+sd_perim} pdej={18*fin_perim+sd_perim}  $ switch drop at mid code
+Nrds  r      vdd    rn     vss  nmos_slvt  l=20n   nfin=14  asej={14*fin_area} adej={14*fin_area} psej={14*fin_perim+sd_perim} pdej={14*fin_perim+sd_perim}
+Nrdn  rn     ng     vss    vss  nmos_lvt   l=60n   nfin=30  asej={30*fin_area} adej={30*fin_area} psej={30*fin_perim+sd_perim} pdej={30*fin_perim+sd_perim}  $ 3 units
 
 * ---- replica amplifier -------------------------------------------------------
 Natn  an     nbias  vss    vss  nmos_slvt  l=60n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}  $ 1 bias unit
@@ -43,21 +43,22 @@ Naq1  ad     ad     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} ad
 Naq2  pg     ad     vdd    vdd  pmos_slvt  l=40n   nfin=8   asej={8*fin_area} adej={8*fin_area} psej={8*fin_perim+sd_perim} pdej={8*fin_perim+sd_perim}
 
 * ---- up sources --------------------------------------------------------------
-* Sources are low-threshold and run near weak inversion for headroom. A
-* super-low-threshold segment that is switched off leaks several microamps
-* at 125 C, which the replica cannot see.
-Nus   xu     pg     vdd    vdd  pmos_lvt   l=60n   nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perim+sd_perim} pdej={192*fin_perim+sd_perim}  $ 4 units, always on
-Nut0  xu     gu0    vdd    vdd  pmos_lvt   l=60n   nfin=48  asej={48*fin_area} adej={48*fin_area} psej={48*fin_perim+sd_perim} pdej={48*fin_perim+sd_perim}  $ 1 unit
-Nut1  xu     gu1    vdd    vdd  pmos_lvt   l=60n   nfin=96  asej={96*fin_area} adej={96*fin_area} psej={96*fin_perim+sd_perim} pdej={96*fin_perim+sd_perim}  $ 2 units
-Nut2  xu     gu2    vdd    vdd  pmos_lvt   l=60n   nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perim+sd_perim} pdej={192*fin_perim+sd_perim}  $ 4 units
-Nut3  xu     gu3    vdd    vdd  pmos_lvt   l=60n   nfin=384 asej={384*fin_area} adej={384*fin_area} psej={384*fin_perim+sd_perim} pdej={384*fin_perim+sd_perim}  $ 8 units
+* A unit is a third of the bias unit, so Icp = (13 + trim) units and no code
+* step exceeds 1/13. Sources are low-threshold and run near weak inversion for
+* headroom. A super-low-threshold segment that is switched off leaks several
+* microamps at 125 C, which the replica cannot see.
+Nus   xu     pg     vdd    vdd  pmos_lvt   l=60n   nfin=208 asej={208*fin_area} adej={208*fin_area} psej={208*fin_perim+sd_perim} pdej={208*fin_perim+sd_perim}  $ 13 units, always on
+Nut0  xu     gu0    vdd    vdd  pmos_lvt   l=60n   nfin=16  asej={16*fin_area} adej={16*fin_area} psej={16*fin_perim+sd_perim} pdej={16*fin_perim+sd_perim}  $ 1 unit
+Nut1  xu     gu1    vdd    vdd  pmos_lvt   l=60n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 2 units
+Nut2  xu     gu2    vdd    vdd  pmos_lvt   l=60n   nfin=64  asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ 4 units
+Nut3  xu     gu3    vdd    vdd  pmos_lvt   l=60n   nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ 8 units
 
 * ---- down sources ------------------------------------------------------------
-Nds   xd     ng     vss    vss  nmos_lvt   l=60n   nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ 4 units, always on
-Ndt0  xd     gd0    vss    vss  nmos_lvt   l=60n   nfin=32  asej={32*fin_area} adej={32*fin_area} psej={32*fin_perim+sd_perim} pdej={32*fin_perim+sd_perim}  $ 1 unit
-Ndt1  xd     gd1    vss    vss  nmos_lvt   l=60n   nfin=64  asej={64*fin_area} adej={64*fin_area} psej={64*fin_perim+sd_perim} pdej={64*fin_perim+sd_perim}  $ 2 units
-Ndt2  xd     gd2    vss    vss  nmos_lvt   l=60n   nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ 4 units
-Ndt3  xd     gd3    vss    vss  nmos_lvt   l=60n   nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perim+sd_perim} pdej={256*fin_perim+sd_perim}  $ 8 units
+Nds   xd     ng     vss    vss  nmos_lvt   l=60n   nfin=130 asej={130*fin_area} adej={130*fin_area} psej={130*fin_perim+sd_perim} pdej={130*fin_perim+sd_perim}  $ 13 units, always on
+Ndt0  xd     gd0    vss    vss  nmos_lvt   l=60n   nfin=10  asej={10*fin_area} adej={10*fin_area} psej={10*fin_perim+sd_perim} pdej={10*fin_perim+sd_perim}  $ 1 unit
+Ndt1  xd     gd1    vss    vss  nmos_lvt   l=60n   nfin=20  asej={20*fin_area} adej={20*fin_area} psej={20*fin_perim+sd_perim} pdej={20*fin_perim+sd_perim}  $ 2 units
+Ndt2  xd     gd2    vss    vss  nmos_lvt   l=60n   nfin=40  asej={40*fin_area} adej={40*fin_area} psej={40*fin_perim+sd_perim} pdej={40*fin_perim+sd_perim}  $ 4 units
+Ndt3  xd     gd3    vss    vss  nmos_lvt   l=60n   nfin=80  asej={80*fin_area} adej={80*fin_area} psej={80*fin_perim+sd_perim} pdej={80*fin_perim+sd_perim}  $ 8 units
 
 * ---- trim gating -------------------------------------------------------------
 Nt0p  tb0    trim0  vdd    vdd  pmos_rvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}
@@ -86,10 +87,10 @@ Ndp3  gd3    trim3  ng     vss  nmos_lvt   l=20n   nfin=1   asej={1*fin_area} ad
 Ndo3  gd3    tb3    vss    vss  nmos_rvt   l=20n   nfin=1   asej={1*fin_area} adej={1*fin_area} psej={1*fin_perim+sd_perim} pdej={1*fin_perim+sd_perim}
 
 * ---- steering switches -------------------------------------------------------
-Nuso  out    upb    xu     vdd  pmos_slvt  l=20n   nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perim+sd_perim} pdej={256*fin_perim+sd_perim}  $ 10 mV at 314 uA, window top
-Nusi  idle   up     xu     vdd  pmos_slvt  l=20n   nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perim+sd_perim} pdej={256*fin_perim+sd_perim}
-Ndso  out    dn     xd     vss  nmos_slvt  l=20n   nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perim+sd_perim} pdej={192*fin_perim+sd_perim}
-Ndsi  idle   dnb    xd     vss  nmos_slvt  l=20n   nfin=192 asej={192*fin_area} adej={192*fin_area} psej={192*fin_perim+sd_perim} pdej={192*fin_perim+sd_perim}
+Nuso  out    upb    xu     vdd  pmos_slvt  l=20n   nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}  $ 10 mV at 157 uA, window top
+Nusi  idle   up     xu     vdd  pmos_slvt  l=20n   nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perim+sd_perim} pdej={128*fin_perim+sd_perim}
+Ndso  out    dn     xd     vss  nmos_slvt  l=20n   nfin=96  asej={96*fin_area} adej={96*fin_area} psej={96*fin_perim+sd_perim} pdej={96*fin_perim+sd_perim}
+Ndsi  idle   dnb    xd     vss  nmos_slvt  l=20n   nfin=96  asej={96*fin_area} adej={96*fin_area} psej={96*fin_perim+sd_perim} pdej={96*fin_perim+sd_perim}
 
 * ---- idle buffer -------------------------------------------------------------
 * Two five-transistor stages share the output, so the buffer follows from
