@@ -26,12 +26,11 @@ Vratio1  ratio1   0        {ratio1*vdd}
 Vratio0  ratio0   0        {ratio0*vdd}
 Vcp_en   cp_en    0        {pump*vdd}
 Vpreset  preset   0        0
-Vsel1    sel1     0        {vdd}
-Vsel0    sel0     0        0
+Vcode    code     0        0
 
 * ---- device under test -------------------------------------------------------
 Xdut     vdd 0 ref_in band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+        ratio3 ratio2 ratio1 ratio0 cp_en preset sel1 sel0
++        ratio3 ratio2 ratio1 ratio0 cp_en preset code code code code code code
 +        clk_i clk_q clk_ib clk_qb clk_ref clk_div clk_tap  bobriq
 
 * ---- serializer clock inputs -------------------------------------------------

@@ -19,8 +19,7 @@ Vtrim1   trim1    0        0
 Vtrim0   trim0    0        0
 Vcp_en   cp_en    0        {vdd}
 Vpreset  preset   0        0
-Vsel1    sel1     0        {vdd}
-Vsel0    sel0     0        0
+Vcode    code     0        0
 
 * ---- reference and feedback clocks --------------------------------------------
 * Both inputs come through their own refbuf from equal sources, so they reach
@@ -36,7 +35,7 @@ Xdivbuf  vdd  0  div_in  clk_div  refbuf
 Xbias    vdd  0  nbias  pbias  bias
 Xpfd     vdd  0  clk_ref  clk_div  up  upb  dn  dnb  pfd
 Xcp      vdd  0  up  upb  dn  dnb  trim3 trim2 trim1 trim0  cp_en  nbias  pbias  cp  cp
-Xlf      vdd  0  cp  vctrl  preset  sel1  sel0  lf
+Xlf      vdd  0  cp  vctrl  preset  code code code code code code  lf
 
 * ---- wire load ----------------------------------------------------------------
 Cw1      up       0        {cwire*cscale}

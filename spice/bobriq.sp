@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt bobriq vdd vss ref_in band3 band2 band1 band0 trim3 trim2 trim1 trim0
-+ ratio3 ratio2 ratio1 ratio0 cp_en preset_en preset_sel1 preset_sel0
++ ratio3 ratio2 ratio1 ratio0 cp_en preset_en preset5 preset4 preset3 preset2 preset1 preset0
 + clk_i clk_q clk_ib clk_qb clk_ref clk_div clk_tap
 
 * ---- bias and reference ------------------------------------------------------
@@ -15,7 +15,7 @@ Xpfd     vdd  vss  clk_ref  clk_div  up  upb  dn  dnb  pfd
 Xcp      vdd  vss  up  upb  dn  dnb  trim3 trim2 trim1 trim0  cp_en  nbias  pbias  cp  cp
 
 * ---- filter ------------------------------------------------------------------
-Xlf      vdd  vss  cp  vctrl  preset_en  preset_sel1  preset_sel0  lf
+Xlf      vdd  vss  cp  vctrl  preset_en  preset5 preset4 preset3 preset2 preset1 preset0  lf
 
 * ---- ring and buffers --------------------------------------------------------
 Xvco     vdd  vss  pbias  vctrl  band3 band2 band1 band0  p0 n0 p1 n1 p2 n2 p3 n3  vco

@@ -13,7 +13,7 @@ Cref     ref      0        {1f*cscale}
 * ---- loop --------------------------------------------------------------------
 Xpfd     vdd 0 ref div up dn            pfd_model   level={vdd/2} swing={vdd}
 Xpump    vdd 0 up dn cp                 pump_model  icp={icp} swing={vdd}
-Xlf      vdd 0 cp vctrl 0 0 0           lf
+Xlf      vdd 0 cp vctrl 0 0 0 0 0 0 0   lf
 Xring    vdd 0 vctrl clk phase          ring_model  f0={f0} v0={vdd/2} kvco={kvco}
 Xdiv     vdd 0 clk div                  div_model   ratio={ratio} level={vdd/2} swing={vdd}
 
