@@ -8,7 +8,8 @@ set -u
 bench_name=logic
 source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
 
-model=$bench_root/build/model/bobriq-model
+# BOBRIQ_MODEL_DIR names another build of model/, for a private run.
+model=${BOBRIQ_MODEL_DIR:-$bench_root/build/model}/bobriq-model
 characterisation=$bench_root/tests/cases/model_tt.char
 run_dir=${SIGNOFF_DIR:-$bench_root/build/logic}
 
@@ -18,9 +19,19 @@ for tool in iverilog vvp; do
 done
 [ -x "$model" ] || fail "missing $model (make model first)"
 require_files "$characterisation" "$bench_root/tb/reset_tb.sv" "$bench_root/tb/seq_tb.sv" "$bench_root/tb/arith_tb.sv" \
-    "$bench_root/rtl/bobriq_ctrl.sv"
+    "$bench_root/tb/calib_rules_pkg.sv" "$bench_root/rtl/bobriq_pkg.sv" "$bench_root/rtl/bobriq_ctrl.sv"
 mkdir -p "$run_dir" || fail "cannot make $run_dir"
 cd "$run_dir" || fail "cannot enter $run_dir"
+
+# ---- sources -----------------------------------------------------------------
+# Icarus needs a package ahead of its users, and a testbench ahead of the
+# logic so that its timescale covers it.
+package=$bench_root/rtl/bobriq_pkg.sv
+rules=$bench_root/tb/calib_rules_pkg.sv
+rtl=("$package")
+for file in "$bench_root"/rtl/*.sv; do
+    [ "$file" = "$package" ] || rtl+=("$file")
+done
 
 # figure NAME FILE   the number printed as "NAME = number" in FILE
 figure() {
@@ -31,15 +42,14 @@ figure() {
 }
 
 # ---- reset test in Icarus ----------------------------------------------------
-# The testbench comes first so that its timescale covers the logic.
-iverilog -g2012 -Wall -o reset.vvp -s reset_tb "$bench_root/tb/reset_tb.sv" "$bench_root"/rtl/*.sv \
+iverilog -g2012 -Wall -o reset.vvp -s reset_tb "$bench_root/tb/reset_tb.sv" "${rtl[@]}" \
     > iverilog.log 2>&1 || { cat iverilog.log >&2; fail "iverilog failed"; }
 vvp -n reset.vvp > reset.log 2>&1 || { cat reset.log >&2; fail "reset test crashed"; }
 grep -q '\$finish called' reset.log || fail "reset test did not finish"
 reset_unknowns=$(figure reset_unknowns reset.log)
 
 # ---- sequencer against an open-loop ring, in Icarus ---------------------------
-iverilog -g2012 -o sequencer.vvp -s seq_tb "$bench_root/tb/seq_tb.sv" "$bench_root"/rtl/*.sv \
+iverilog -g2012 -o sequencer.vvp -s seq_tb "$package" "$rules" "$bench_root/tb/seq_tb.sv" "${rtl[@]:1}" \
     > iverilog_sequencer.log 2>&1 || { cat iverilog_sequencer.log >&2; fail "iverilog failed on the sequencer testbench"; }
 vvp -n sequencer.vvp > sequencer.log 2>&1 || { cat sequencer.log >&2; fail "sequencer testbench crashed"; }
 grep -q '\$finish called' sequencer.log || fail "sequencer testbench did not finish"
@@ -47,7 +57,8 @@ sequencer_failures=$(figure seq_failures sequencer.log)
 sequencer_cases=$(grep -c '^case ' sequencer.log)
 
 # ---- serial arithmetic against its formulas, in Icarus -----------------------
-iverilog -g2012 -o arith.vvp -s arith_tb "$bench_root/tb/arith_tb.sv" "$bench_root/rtl/trim_calc.sv" "$bench_root/rtl/slope_scale.sv" \
+iverilog -g2012 -o arith.vvp -s arith_tb "$package" "$rules" "$bench_root/tb/arith_tb.sv" "$bench_root/rtl/trim_calc.sv" \
+    "$bench_root/rtl/preset_calc.sv" "$bench_root/rtl/slope_scale.sv" \
     > iverilog_arith.log 2>&1 || { cat iverilog_arith.log >&2; fail "iverilog failed on the arithmetic testbench"; }
 vvp -n arith.vvp > arith.log 2>&1 || { cat arith.log >&2; fail "arithmetic testbench crashed"; }
 grep -q '\$finish called' arith.log || fail "arithmetic testbench did not finish"

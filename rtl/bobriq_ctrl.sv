@@ -2,7 +2,9 @@
 // bobriq_ctrl.sv    Calibration and lock logic of the PLL
 // =============================================================================
 
-module bobriq_ctrl (
+module bobriq_ctrl
+  import bobriq_pkg::*;
+(
   input  logic       clk_ref,
   input  logic       clk_div,
   input  logic       clk_tap,
@@ -15,7 +17,7 @@ module bobriq_ctrl (
   output logic [3:0] trim,
   output logic [3:0] ratio_p,
   output logic       preset_en,
-  output logic [1:0] preset_sel,
+  output logic [5:0] preset_code,
   output logic       cp_en,
   output logic       lock
 );
@@ -65,7 +67,7 @@ module bobriq_ctrl (
   // ---- sequencer -------------------------------------------------------------------
   logic [3:0] next_band, next_trim, next_ratio_p;
   logic       next_preset_en, next_cp_en, next_lock, next_calibrating, next_failed;
-  logic [1:0] next_preset_sel;
+  logic [5:0] next_preset_code;
 
   calib_seq sequencer (
     .clk(clk_ref), .rst_n(rst_ref_n),
@@ -75,7 +77,7 @@ module bobriq_ctrl (
     .window(window), .busy(busy), .count(count),
     .monitor(monitor), .locked(locked), .repeated(repeated),
     .band(next_band), .trim(next_trim), .ratio_p(next_ratio_p),
-    .preset_en(next_preset_en), .preset_sel(next_preset_sel), .cp_en(next_cp_en),
+    .preset_en(next_preset_en), .preset_code(next_preset_code), .cp_en(next_cp_en),
     .lock(next_lock), .calibrating(next_calibrating), .failed(next_failed)
   );
 
@@ -88,7 +90,7 @@ module bobriq_ctrl (
       trim        <= 4'd0;
       ratio_p     <= 4'd0;
       preset_en   <= 1'b1;
-      preset_sel  <= 2'b10;
+      preset_code <= 6'(PRESET_MID);
       cp_en       <= 1'b0;
       lock        <= 1'b0;
       calibrating <= 1'b1;
@@ -98,7 +100,7 @@ module bobriq_ctrl (
       trim        <= next_trim;
       ratio_p     <= next_ratio_p;
       preset_en   <= next_preset_en;
-      preset_sel  <= next_preset_sel;
+      preset_code <= next_preset_code;
       cp_en       <= next_cp_en;
       lock        <= next_lock;
       calibrating <= next_calibrating;

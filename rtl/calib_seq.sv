@@ -2,7 +2,9 @@
 // calib_seq.sv    Start-up sequencer, band search, trim and lock
 // =============================================================================
 
-module calib_seq (
+module calib_seq
+  import bobriq_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
 
@@ -29,7 +31,7 @@ module calib_seq (
   output logic [3:0]  trim,
   output logic [3:0]  ratio_p,
   output logic        preset_en,
-  output logic [1:0]  preset_sel,
+  output logic [5:0]  preset_code,
   output logic        cp_en,
 
   // ---- status --------------------------------------------------------------------
@@ -42,22 +44,15 @@ module calib_seq (
   localparam int INIT_CYCLES    = 16;
   localparam int SETTLE_CYCLES  = 8;
   localparam int SEARCH_WINDOW  = 32;
-  localparam int POINT_WINDOW   = 128;
   localparam int MOVED_WINDOW   = 40;
   localparam int READ_LIMIT     = 31;    // counter still busy this long after a window
   localparam int ACQUIRE_LIMIT  = 255;   // step 4 and the 64-cycle run together
   localparam int CLEAR_RESTARTS = 4096;
   localparam int MAX_RESTARTS   = 3;
-  localparam int MIN_DIFFERENCE = 6;
-  localparam int LINE_MARGIN    = 45;    // one count of a 40-cycle count, as 14 * 3.2
-
-  localparam logic [1:0] PRESET_LOW  = 2'b01;
-  localparam logic [1:0] PRESET_MID  = 2'b10;
-  localparam logic [1:0] PRESET_HIGH = 2'b11;
 
   typedef enum logic [3:0] {
-    INIT, SEARCH, NEIGHBOUR, LOW_POINT, HIGH_POINT, MOVED, SCALE, CENTRE,
-    ACQUIRE, LOCKED, FAILED
+    INIT, SEARCH, NEIGHBOUR, LOW_POINT, HIGH_POINT, MOVED, SCALE, CHECK,
+    PREDICT, PRESET, ACQUIRE, LOCKED, FAILED
   } state_t;
 
   typedef enum logic [1:0] {SETTLE, OPEN, READ} phase_t;
@@ -73,7 +68,10 @@ module calib_seq (
   logic [1:0]  search_bit;
   logic [3:0]  trial_band;
   logic [10:0] trial_distance;
-  logic [10:0] count_low, count_high, difference;
+  logic [10:0] count_low, difference;
+  logic [11:0] count_sum;          // low + high, or twice the middle of a moved band
+  logic        counted;            // count_sum and difference belong to this band
+  logic        hold_high;          // line from the high point, whose preset stays on
   logic        trim_valid;
   logic [3:0]  cal_trim;
   logic [1:0]  restarts;
@@ -83,8 +81,8 @@ module calib_seq (
   // A window of M reference cycles reads M * N / 8 counts of fvco/8.
   logic [10:0] target_search, target_point;
 
-  assign target_search = 11'(ratio) << 2;
-  assign target_point  = 11'(ratio) << 4;
+  assign target_search = 11'(ratio) * 11'(SEARCH_WINDOW / TAP_DIVIDE);
+  assign target_point  = 11'(ratio) * 11'(POINT_WINDOW / TAP_DIVIDE);
 
   // ---- count read-back -------------------------------------------------------------
   // A window that never showed the counter busy read a silent clk_tap, so it
@@ -105,24 +103,6 @@ module calib_seq (
 
   assign search_distance = read_value >= target_search ? read_value - target_search : target_search - read_value;
 
-  // ---- two-point line against the target -------------------------------------------
-  // The line through the counts at 0.25 and 0.75 vdd reaches the window edges
-  // (0.15 V from each rail at 0.7 V) one fourteenth of the difference beyond
-  // them, so the target is reachable when |14 T - 7 (low + high)| <= 8 d.
-  // The margin keeps count error from accepting a band that misses by a hair.
-  logic [11:0] point_sum;
-  logic [11:0] line_error;         // |2 T - low - high|
-  logic [10:0] read_difference;
-  logic        line_ok, line_too_fast;
-
-  always_comb begin
-    point_sum       = 12'(count_low) + 12'(read_value);
-    line_too_fast   = point_sum > {target_point, 1'b0};
-    line_error      = line_too_fast ? point_sum - {target_point, 1'b0} : {target_point, 1'b0} - point_sum;
-    read_difference = read_value >= count_low ? read_value - count_low : 11'd0;
-    line_ok         = (15'(line_error) << 3) - 15'(line_error) + 15'(LINE_MARGIN) <= {1'b0, read_difference, 3'd0};
-  end
-
   // ---- moved band ------------------------------------------------------------------
   // The band moves once. If its carried line still misses the target, the
   // target lies between two bands and calibration fails. The old band's part
@@ -131,19 +111,48 @@ module calib_seq (
   logic        scale_prepare, scale_start, scale_done;
   logic [10:0] scaled_difference;
   logic [10:0] moved_middle;       // 128-cycle count at mid from the 40-cycle count
-  logic [10:0] moved_distance;
-  logic        moved_ok;
 
   slope_scale scale (
     .clk(clk), .rst_n(rst_n), .prepare(scale_prepare), .start(scale_start),
-    .difference(difference), .middle_sum(count_low + count_high),
+    .difference(difference), .middle_sum(count_sum[10:0]),
     .middle_count(read_value[10:9] != 0 ? 9'h1ff : read_value[8:0]),
     .done(scale_done), .scaled(scaled_difference), .moved_middle(moved_middle)
   );
 
-  assign scale_start    = state == MOVED && count_read;
-  assign moved_distance = target_point >= moved_middle ? target_point - moved_middle : moved_middle - target_point;
-  assign moved_ok       = (15'(moved_distance) << 4) - (15'(moved_distance) << 1) + 15'(LINE_MARGIN) <= {1'b0, scaled_difference, 3'd0};
+  assign scale_start = state == MOVED && count_read;
+
+  // ---- two-point line against the target -------------------------------------------
+  // The line is judged from its stored sum and difference, a cycle after the
+  // high point's read or the end of the scaling, which keeps the counter and
+  // the scaling off the comparisons. With e = 2T - low - high the target is
+  // reachable inside the window when 7 |e| + margin <= 8 d, and lies in its
+  // middle half when 7 |e| <= 4 d. The margin keeps count error from
+  // accepting a band that misses by a hair.
+  logic [10:0] read_difference;
+  logic [11:0] line_error;         // |e|
+  logic [15:0] weighted_error;
+  logic        line_ok, line_middle, line_too_fast;
+
+  always_comb begin
+    read_difference = read_value >= count_low ? read_value - count_low : 11'd0;
+    line_too_fast   = count_sum > {target_point, 1'b0};
+    line_error      = line_too_fast ? count_sum - {target_point, 1'b0} : {target_point, 1'b0} - count_sum;
+    weighted_error  = 16'(LINE_ERROR_WEIGHT) * 16'(line_error);
+    line_ok         = weighted_error + 16'(LINE_MARGIN) <= 16'(WINDOW_SPAN_WEIGHT) * 16'(difference);
+    line_middle     = weighted_error <= 16'(MIDDLE_SPAN_WEIGHT) * 16'(difference);
+  end
+
+  // ---- predicted preset ------------------------------------------------------------
+  // The division starts as the line is judged, and runs for nothing when the
+  // band then moves.
+  logic [5:0] predicted_code;
+  logic       predicted_ready;
+
+  preset_calc preset_rule (
+    .clk(clk), .rst_n(rst_n), .start(state == CHECK),
+    .error_size(line_error), .error_negative(line_too_fast), .difference(difference),
+    .code(predicted_code), .ready(predicted_ready)
+  );
 
   // ---- trim ------------------------------------------------------------------------
   logic [3:0] trim_from_difference;
@@ -159,11 +168,6 @@ module calib_seq (
     .trim(trim_from_difference), .ready(trim_ready)
   );
 
-  // ---- kept band on a RATIO write --------------------------------------------------
-  logic ratio_in_span;
-
-  assign ratio_in_span = target_point >= count_low && target_point <= count_high;
-
   // ---- sequence --------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -177,8 +181,10 @@ module calib_seq (
       cal_band           <= 4'd8;
       search_bit         <= 2'd3;
       count_low          <= '0;
-      count_high         <= '0;
+      count_sum          <= '0;
       difference         <= '0;
+      counted            <= 1'b0;
+      hold_high          <= 1'b0;
       trim_valid         <= 1'b0;
       cal_trim           <= 4'd0;
       restarts           <= '0;
@@ -205,10 +211,11 @@ module calib_seq (
 
       if (ratio_written) begin
         // ---- RATIO write ----
-        // While locked the band is kept when the new target lies between the
-        // stored counts at 0.25 and 0.75 vdd, and the trim follows N at once.
-        // Every other write restarts step 1 and is not counted as a restart.
-        if (state == LOCKED && ratio_in_span) begin
+        // While locked the band is kept when the new target's lock voltage
+        // lies in the middle half of the window, and the trim follows N at
+        // once with no preset. Every other write restarts step 1 and is not
+        // counted as a restart.
+        if (state == LOCKED && counted && line_middle) begin
           state         <= ACQUIRE;
           dwell         <= '0;
         end else begin
@@ -218,6 +225,7 @@ module calib_seq (
           window      <= 1'b0;
           low_pending <= 1'b0;
           trim_valid  <= 1'b0;
+          counted     <= 1'b0;
           if (state == FAILED) restarts <= '0;
         end
       end else
@@ -231,7 +239,10 @@ module calib_seq (
               state <= LOW_POINT;
               phase <= SETTLE;
               timer <= 7'(SETTLE_CYCLES - 1);
-              if (trim_hold) state <= CENTRE;
+              if (trim_hold) begin
+                state     <= PREDICT;
+                hold_high <= 1'b0;
+              end
             end else begin
               state      <= SEARCH;
               phase      <= SETTLE;
@@ -303,22 +314,15 @@ module calib_seq (
                     end
 
                     HIGH_POINT: begin
-                      count_high         <= read_value;
+                      count_sum          <= 12'(count_low) + 12'(read_value);
                       difference         <= read_difference;
                       difference_changed <= read_difference != difference;
+                      counted            <= 1'b1;
+                      hold_high          <= 1'b1;
                       if (!trim_hold && read_difference < 11'(MIN_DIFFERENCE))
                         state <= FAILED;
-                      else if (band_hold || line_ok) begin
-                        state      <= CENTRE;
-                        trim_valid <= 1'b1;
-                      end else if (line_too_fast ? cal_band == 4'd15 : cal_band == 4'd0)
-                        state <= FAILED;
-                      else begin
-                        // one step, then a single count at mid in the new band
-                        state         <= MOVED;
-                        cal_band      <= line_too_fast ? cal_band + 1'b1 : cal_band - 1'b1;
-                        scale_prepare <= 1'b1;
-                      end
+                      else
+                        state <= CHECK;
                     end
 
                     default:
@@ -330,28 +334,49 @@ module calib_seq (
           // ---- moved band, slope carried over ----
           SCALE:
             if (scale_done) begin
-              if (!moved_ok || (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE)))
+              difference         <= scaled_difference;
+              difference_changed <= scaled_difference != difference;
+              count_sum          <= {moved_middle, 1'b0};
+              hold_high          <= 1'b0;
+              if (!trim_hold && scaled_difference < 11'(MIN_DIFFERENCE))
                 state <= FAILED;
-              else begin
-                state         <= CENTRE;
-                timer         <= '0;
-                difference    <= scaled_difference;
-                difference_changed <= scaled_difference != difference;
-                count_low     <= moved_middle >= (scaled_difference >> 1) ? moved_middle - (scaled_difference >> 1) : 11'd0;
-                count_high    <= moved_middle + (scaled_difference >> 1);
-                trim_valid    <= 1'b1;
-              end
+              else
+                state <= CHECK;
             end
 
-          // ---- step 4, preset back at mid before release ----
-          // After a moved band the preset is already at mid, and only the trim
-          // is waited for.
-          CENTRE:
+          // ---- line against the window ----
+          // A moved band whose carried line still misses fails.
+          CHECK:
+            if (band_hold || line_ok) begin
+              state      <= PREDICT;
+              trim_valid <= 1'b1;
+            end else if (!hold_high || (line_too_fast ? cal_band == 4'd15 : cal_band == 4'd0))
+              state <= FAILED;
+            else begin
+              // one step, then a single count at mid in the new band
+              state         <= MOVED;
+              phase         <= SETTLE;
+              timer         <= 7'(SETTLE_CYCLES - 1);
+              cal_band      <= line_too_fast ? cal_band + 1'b1 : cal_band - 1'b1;
+              scale_prepare <= 1'b1;
+            end
+
+          // ---- step 4, preset at the predicted lock voltage ----
+          // The last count's preset holds until the code and the trim are
+          // ready. With band and trim both held there are no counts, and the
+          // preset stays at mid.
+          PREDICT:
+            if ((!counted || predicted_ready) && (trim_hold || trim_ready)) begin
+              state <= PRESET;
+              timer <= 7'(PRESET_CYCLES - 1);
+            end
+
+          PRESET:
             if (timer != 0)
               timer <= timer - 1'b1;
-            else if (trim_hold || trim_ready) begin
-              state         <= ACQUIRE;
-              dwell         <= '0;
+            else begin
+              state <= ACQUIRE;
+              dwell <= '0;
             end
 
           // ---- steps 4 and 5 ----
@@ -392,10 +417,11 @@ module calib_seq (
       state <= FAILED;
     else begin
       restarts <= restarts + 1'b1;
-      state    <= INIT;
-      phase    <= SETTLE;
-      timer    <= 7'(INIT_CYCLES - 1);
+      state      <= INIT;
+      phase      <= SETTLE;
+      timer      <= 7'(INIT_CYCLES - 1);
       trim_valid <= 1'b0;
+      counted    <= 1'b0;
     end
   endtask
 
@@ -411,15 +437,20 @@ module calib_seq (
   // A failed sequence parks with the pump off and the preset open, so the
   // outputs show no further restart.
   assign preset_en   = !acquiring && state != FAILED;
-  assign ratio_p     = (acquiring || state == CENTRE) ? 4'(ratio - 5'd16) : 4'd0;
+  assign ratio_p     = (acquiring || state == PRESET) ? 4'(ratio - 5'(RATIO_MIN)) : 4'd0;
   assign band        = band_hold ? band_written : cal_band;
   assign trim        = trim_hold ? trim_written : cal_trim;
 
+  // The ladder draws no current at code 0, so every state without a preset
+  // drives it.
   always_comb
     case (state)
-      LOW_POINT:  preset_sel = PRESET_LOW;
-      HIGH_POINT: preset_sel = PRESET_HIGH;
-      default:    preset_sel = PRESET_MID;
+      LOW_POINT:               preset_code = 6'(PRESET_LOW);
+      HIGH_POINT:              preset_code = 6'(PRESET_HIGH);
+      CHECK, PREDICT:          preset_code = hold_high ? 6'(PRESET_HIGH) : 6'(PRESET_MID);
+      PRESET:                  preset_code = counted ? predicted_code : 6'(PRESET_MID);
+      ACQUIRE, LOCKED, FAILED: preset_code = 6'd0;
+      default:                 preset_code = 6'(PRESET_MID);
     endcase
 
 endmodule

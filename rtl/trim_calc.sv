@@ -2,7 +2,9 @@
 // trim_calc.sv    Pump trim from the two-point difference
 // =============================================================================
 
-module trim_calc (
+module trim_calc
+  import bobriq_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,        // difference or ratio changed on the last edge
@@ -12,38 +14,44 @@ module trim_calc (
   output logic        ready         // trim belongs to the present inputs
 );
 
-  // The ideal pump code is x = 0.95 * 18.33 * N / d, and round(x) >= c holds
-  // when 2 * 17.4135 * N >= (2c - 1) * d. Scaled by 32, the left side is
-  // 1114 * N (0.04 % low), so the test is (2c - 1) * d <= floor(1114 N / 32).
-  // The trim is round(x) - 4 clamped to 0..15, found bit by bit over four
-  // cycles. The product (2 trim + 7) * d of the bits kept so far is carried
-  // from cycle to cycle, so each bit costs one addition. The inputs hold
-  // still until the next start.
-  logic [1:0]  bit_index;
-  logic [11:0] product;            // 2048 and above saturate
-  logic        running;
+  // The ideal pump code is x = TRIM_NUMERATOR N / (TRIM_DENOMINATOR d), and
+  // the trim is round(x) - PUMP_BASE clamped to 0..15. Code c passes when
+  // round(x) >= c + PUMP_BASE, that is (2c + 2 PUMP_BASE - 1) d <= limit(N),
+  // with no rounding error since the left side is an integer. The largest
+  // passing code is found bit by bit over four cycles. The product of the
+  // bits kept so far is carried from cycle to cycle, so each bit costs one
+  // addition. The inputs hold still until the next start.
+  localparam int START_FACTOR = 2 * PUMP_BASE - 1;
+  localparam int LIMIT_BITS   = $clog2(trim_limit(RATIO_MAX) + 1);
+  localparam int START_BITS   = 11 + $clog2(START_FACTOR + 1);
+  localparam int WIDEST       = START_BITS > LIMIT_BITS + 1 ? START_BITS : LIMIT_BITS + 1;
+  localparam int TRIAL_BITS   = WIDEST > 16 ? WIDEST : 16;
+
+  logic [1:0]            bit_index;
+  logic [LIMIT_BITS:0]   product;            // top bit set: beyond every limit
+  logic                  running;
 
   // ---- limit of N ----------------------------------------------------------------
   // RATIO takes 16 to 20 only.
-  logic [10:0] limit;
+  logic [LIMIT_BITS-1:0] limit;
 
   always_comb
     case (ratio)
-      5'd16:   limit = 11'd557;
-      5'd17:   limit = 11'd591;
-      5'd18:   limit = 11'd626;
-      5'd19:   limit = 11'd661;
-      default: limit = 11'd696;
+      5'd16:   limit = LIMIT_BITS'(trim_limit(16));
+      5'd17:   limit = LIMIT_BITS'(trim_limit(17));
+      5'd18:   limit = LIMIT_BITS'(trim_limit(18));
+      5'd19:   limit = LIMIT_BITS'(trim_limit(19));
+      default: limit = LIMIT_BITS'(trim_limit(20));
     endcase
 
   // ---- trial bit -----------------------------------------------------------------
-  logic [15:0] trial;
-  logic        passes;
-  logic [13:0] start_product;
+  logic [TRIAL_BITS-1:0] trial;
+  logic [TRIAL_BITS-1:0] start_product;
+  logic                  passes;
 
-  assign trial         = 16'(product) + (16'(difference) << (3'(bit_index) + 3'd1));
-  assign passes        = !product[11] && trial <= 16'(limit);
-  assign start_product = (14'(difference) << 3) - 14'(difference);
+  assign trial         = TRIAL_BITS'(product) + (TRIAL_BITS'(difference) << (3'(bit_index) + 3'd1));
+  assign passes        = !product[LIMIT_BITS] && trial <= TRIAL_BITS'(limit);
+  assign start_product = TRIAL_BITS'(START_FACTOR) * TRIAL_BITS'(difference);
 
   assign ready = !running && !start;
 
@@ -56,12 +64,13 @@ module trim_calc (
     end else if (start) begin
       bit_index <= 2'd3;
       trim      <= '0;
-      product   <= start_product[13:11] != 0 ? 12'd2048 : start_product[11:0];
+      product   <= (start_product >> LIMIT_BITS) != 0 ? (LIMIT_BITS+1)'(1) << LIMIT_BITS
+                                                      : start_product[LIMIT_BITS:0];
       running   <= 1'b1;
     end else if (running) begin
       if (passes) begin
         trim    <= trim | (4'd1 << bit_index);
-        product <= trial[11:0];
+        product <= trial[LIMIT_BITS:0];
       end
       if (bit_index == 2'd0)
         running <= 1'b0;

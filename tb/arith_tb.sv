@@ -1,10 +1,12 @@
 // =============================================================================
-// arith_tb.sv    Serial trim and slope scaling against their formulas
+// arith_tb.sv    Serial trim, preset code and scaling against their rules
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module arith_tb;
+
+  import calib_rules_pkg::*;
 
   logic clk = 1'b0, rst_n = 1'b0;
 
@@ -28,18 +30,10 @@ module arith_tb;
   logic [3:0]  trim;
   logic        trim_ready;
 
-  trim_calc trim_rule (
+  trim_calc trim_unit (
     .clk(clk), .rst_n(rst_n), .start(trim_start), .difference(trim_difference), .ratio(trim_ratio),
     .trim(trim), .ready(trim_ready)
   );
-
-  // largest code whose rounding test passes, as 1114 N >= 32 d (2 code + 7)
-  function automatic int trim_of(input int difference, input int ratio);
-    int code = 0;
-    for (int c = 0; c < 16; c++)
-      if (1114 * ratio >= 32 * difference * (2 * c + 7)) code = c;
-    return code;
-  endfunction
 
   task automatic check_trim(input int difference, input int ratio);
     @(negedge clk);
@@ -49,7 +43,54 @@ module arith_tb;
     @(negedge clk);
     trim_start = 1'b0;
     while (!trim_ready) @(negedge clk);
-    expect_equal(trim, trim_of(difference, ratio), $sformatf("trim at d %0d N %0d", difference, ratio));
+    expect_equal(trim, trim_rule(difference, ratio), $sformatf("trim at d %0d N %0d", difference, ratio));
+  endtask
+
+  // ---- preset code -----------------------------------------------------------------
+  logic        preset_start = 1'b0;
+  logic [11:0] error_size = '0;
+  logic        error_negative = 1'b0;
+  logic [10:0] preset_difference = '0;
+  logic [5:0]  code;
+  logic        code_ready;
+
+  preset_calc preset_rule_unit (
+    .clk(clk), .rst_n(rst_n), .start(preset_start), .error_size(error_size), .error_negative(error_negative),
+    .difference(preset_difference), .code(code), .ready(code_ready)
+  );
+
+  // The code must be ready after one cycle a quotient bit, six in all, or
+  // after one for a zero error.
+  task automatic check_code(input int error, input int difference);
+    int cycles = 0;
+    @(negedge clk);
+    error_size        = 12'(error < 0 ? -error : error);
+    error_negative    = error < 0;
+    preset_difference = 11'(difference);
+    preset_start      = 1'b1;
+    @(negedge clk);
+    preset_start = 1'b0;
+    while (!code_ready && cycles < 20) begin
+      @(negedge clk);
+      cycles++;
+    end
+    expect_equal(cycles, error == 0 ? 1 : 6, $sformatf("cycles to the code at e %0d d %0d", error, difference));
+    expect_equal(code, preset_rule(error, difference), $sformatf("code at e %0d d %0d", error, difference));
+  endtask
+
+  // Both sides of the rounding threshold of every step, 32 |e| = (2q - 1) d,
+  // and the largest errors.
+  task automatic check_code_thresholds(input int difference);
+    for (int step = 1; step <= 19; step++) begin
+      int first = ((2 * step - 1) * difference + 31) / 32;
+      for (int error = first - 1; error <= first; error++)
+        if (error >= 0 && error < 4096) begin
+          check_code(error, difference);
+          check_code(-error, difference);
+        end
+    end
+    check_code(4095, difference);
+    check_code(-4095, difference);
   endtask
 
   // ---- slope scaling ---------------------------------------------------------------
@@ -114,6 +155,20 @@ module arith_tb;
       for (int d = 0; d < 2048; d++)
         check_trim(d, ratio);
 
+    $display("case preset_small_differences");
+    for (int d = 0; d <= 64; d++)
+      for (int error = -(2 * d + 40); error <= 2 * d + 40; error++)
+        check_code(error, d);
+
+    $display("case preset_thresholds");
+    for (int d = 0; d < 2048; d++)
+      check_code_thresholds(d);
+
+    $display("case preset_random");
+    void'($urandom(seed));
+    repeat (20000)
+      check_code(int'($urandom % 8191) - 4095, $urandom % 2048);
+
     $display("case scale_limits");
     foreach (limit_differences[i])
       foreach (limit_sums[j])
@@ -121,7 +176,6 @@ module arith_tb;
           check_scale(limit_differences[i], limit_sums[j], limit_counts[m]);
 
     $display("case scale_near_lock");
-    void'($urandom(seed));
     repeat (3000)
       check_scale(6 + $urandom % 200, 300 + $urandom % 500, 50 + $urandom % 100);
 

@@ -14,7 +14,7 @@ module reset_tb;
   logic [7:0] bus_rdata;
   logic [3:0] band, trim, ratio_p;
   logic       preset_en, cp_en, lock;
-  logic [1:0] preset_sel;
+  logic [5:0] preset_code;
 
   bobriq_ctrl dut (.*);
 
@@ -34,7 +34,7 @@ module reset_tb;
 
   function automatic int output_unknowns();
     return unknowns(32'(band), 4) + unknowns(32'(trim), 4) + unknowns(32'(ratio_p), 4)
-         + unknowns(32'(preset_en), 1) + unknowns(32'(preset_sel), 2)
+         + unknowns(32'(preset_en), 1) + unknowns(32'(preset_code), 6)
          + unknowns(32'(cp_en), 1) + unknowns(32'(lock), 1);
   endfunction
 
@@ -48,8 +48,8 @@ module reset_tb;
       $display("  address %0d reads %b", address, bus_rdata);
     end
     bus_addr = 2'd0;
-    $display("  band %b trim %b ratio_p %b preset_en %b preset_sel %b cp_en %b lock %b",
-             band, trim, ratio_p, preset_en, preset_sel, cp_en, lock);
+    $display("  band %b trim %b ratio_p %b preset_en %b preset_code %b cp_en %b lock %b",
+             band, trim, ratio_p, preset_en, preset_code, cp_en, lock);
   endtask
 
   // ---- test ------------------------------------------------------------------------

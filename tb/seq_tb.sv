@@ -6,6 +6,9 @@
 
 module seq_tb;
 
+  import bobriq_pkg::*;
+  import calib_rules_pkg::*;
+
   logic       clk_ref = 1'b0, clk_div = 1'b0, clk_tap = 1'b0;
   logic       rst_n = 1'b0;
   logic       bus_we = 1'b0;
@@ -14,7 +17,7 @@ module seq_tb;
   logic [7:0] bus_rdata;
   logic [3:0] band, trim, ratio_p;
   logic       preset_en, cp_en, lock;
-  logic [1:0] preset_sel;
+  logic [5:0] preset_code;
 
   bobriq_ctrl dut (.*);
 
@@ -25,11 +28,7 @@ module seq_tb;
   real vctrl, ring_hz;
 
   always @* begin
-    case (preset_sel)
-      2'b01:   vctrl = 0.175;
-      2'b11:   vctrl = 0.525;
-      default: vctrl = 0.35;
-    endcase
+    vctrl   = preset_en ? 0.7 * preset_code / 64.0 : 0.35;
     ring_hz = 8.4e9 * (0.925 ** band) * (1.0 + 0.5 * (vctrl - 0.35));
   end
 
@@ -72,13 +71,38 @@ module seq_tb;
     write(2'd0, 8'd18);
   endtask
 
-  // cycles until the pump turns on or calibration fails
+  // cycles until the pump turns on or calibration fails, with the preset
+  // outputs of each cycle
+  int preset_on[$];
+  int preset_value[$];
+
   task automatic calibrate(output int cycles);
     cycles = 0;
+    preset_on.delete();
+    preset_value.delete();
     while (!cp_en && !bus_rdata[2] && cycles < 2000) begin
       @(posedge clk_ref);
+      #1;
+      preset_on.push_back(preset_en);
+      preset_value.push_back(preset_code);
       cycles++;
     end
+  endtask
+
+  // The last count's preset holds until the predicted code, which lasts
+  // exactly PRESET_CYCLES, and the pump turns on as the preset opens.
+  task automatic check_final_preset(input int ratio);
+    int last = preset_on.size() - 1;
+    int code = preset_rule(line_error(ratio, dut.sequencer.count_sum), dut.sequencer.difference);
+    int held = 0;
+    for (int k = last - 1; k >= 0 && preset_on[k] && preset_value[k] == code; k--)
+      held++;
+    expect_true(!preset_on[last] && preset_value[last] == 0 && cp_en, "preset open at code 0 as the pump turns on");
+    expect_true(held == PRESET_CYCLES, $sformatf("code %0d held %0d cycles", code, held));
+    expect_true(last - held - 1 >= 0 && preset_value[last - held - 1] == PRESET_HIGH,
+                $sformatf("high point's code %0d before it", preset_value[last - held - 1]));
+    expect_true(trim == trim_rule(dut.sequencer.difference, ratio),
+                $sformatf("trim %0d from a difference of %0d", trim, dut.sequencer.difference));
   endtask
 
   // ---- cases -----------------------------------------------------------------------
@@ -91,6 +115,7 @@ module seq_tb;
     expect_true(cp_en, $sformatf("pump on after %0d cycles", cycles));
     expect_true(band == 4'd8, $sformatf("band %0d for 4.5 GHz", band));
     expect_true(ratio_p == 4'd2, "ratio 18 on the divider");
+    check_final_preset(18);
 
     $display("case silent_tap");
     restart(1'b0);

@@ -4,6 +4,7 @@
 
 #include "logic_bench.hpp"
 
+#include "calibration.hpp"
 #include "loop_sim.hpp"
 #include "oscillator.hpp"
 
@@ -106,19 +107,44 @@ std::string band_name(const Characterisation& c, int band)
     return "band " + std::to_string(band) + (characterised(c, band) ? "" : " (stand-in)");
 }
 
-// 128-cycle counts of fvco/8, at 0.75 less at 0.25 of vdd
-double expected_difference(const Characterisation& c, int band, const Plant& plant)
+// 128-cycle counts of fvco/8 at 0.25 and 0.75 of vdd, before the floor
+struct RingCounts {
+    double low, high;
+};
+
+RingCounts ring_counts(const Characterisation& c, int band, const Plant& plant)
 {
-    double df = ring_hz(c, band, 0.75 * c.vdd_v, plant) - ring_hz(c, band, 0.25 * c.vdd_v, plant);
-    return 16.0 * df / c.fref_hz;
+    const double count_hz = static_cast<double>(package::TAP_DIVIDE) * c.fref_hz / package::POINT_WINDOW;
+    return {ring_hz(c, band, 0.25 * c.vdd_v, plant) / count_hz, ring_hz(c, band, 0.75 * c.vdd_v, plant) / count_hz};
 }
 
-int expected_trim(double difference, int ratio)
+double expected_difference(const Characterisation& c, int band, const Plant& plant)
 {
-    if (difference <= 0.0)
-        return 15;
-    long code = std::lround(0.95 * 18.33 * ratio / difference) - 4;
-    return static_cast<int>(std::clamp(code, 0L, 15L));
+    RingCounts counts = ring_counts(c, band, plant);
+    return counts.high - counts.low;
+}
+
+// A window reads the floor or the ceiling of its count, so the rule's trim
+// from the ring is one code, or two at a rounding boundary.
+std::vector<int> ring_trims(const RingCounts& counts, int ratio)
+{
+    std::vector<int> trims;
+    for (long low : {static_cast<long>(std::floor(counts.low)), static_cast<long>(std::ceil(counts.low))})
+        for (long high : {static_cast<long>(std::floor(counts.high)), static_cast<long>(std::ceil(counts.high))}) {
+            int trim = trim_rule(std::max(0L, high - low), ratio);
+            if (std::find(trims.begin(), trims.end(), trim) == trims.end())
+                trims.push_back(trim);
+        }
+    std::sort(trims.begin(), trims.end());
+    return trims;
+}
+
+std::string list(const std::vector<int>& values)
+{
+    std::string out;
+    for (int value : values)
+        out += (out.empty() ? "" : " or ") + std::to_string(value);
+    return out;
 }
 
 bool band_holds(const Bench& b, int band, const Plant& plant, double target, std::string& detail)
@@ -175,20 +201,72 @@ private:
     long slips_ = 0;
 };
 
+// Preset and pump outputs of every cycle, as the analog blocks see them
+class PresetRecord {
+public:
+    void step(const LoopSim& sim) { cycles_.push_back({sim.preset_en(), sim.preset_code(), sim.cp_en(), sim.vctrl_v()}); }
+    void clear() { cycles_.clear(); }
+
+    // The last preset before the pump turned on: its code, the cycles that it
+    // held, the code before it and vctrl in its last cycle. False when the
+    // pump never turned on.
+    struct Final {
+        int    code = -1, cycles = 0, previous = -1;
+        bool   opened_at_zero = false;
+        double release_v = 0.0;
+    };
+    bool final_preset(Final& final) const
+    {
+        long on = -1;
+        for (long k = 1; k < static_cast<long>(cycles_.size()) && on < 0; ++k)
+            if (cycles_[k].cp_en && !cycles_[k - 1].cp_en)
+                on = k;
+        if (on < 1 || !cycles_[on - 1].preset_en)
+            return false;
+        final.code = cycles_[on - 1].code;
+        final.opened_at_zero = !cycles_[on].preset_en && cycles_[on].code == 0;
+        final.release_v = cycles_[on - 1].vctrl_v;
+        long k = on - 1;
+        for (; k >= 0 && cycles_[k].preset_en && cycles_[k].code == final.code; --k)
+            ++final.cycles;
+        final.previous = k >= 0 && cycles_[k].preset_en ? cycles_[k].code : -1;
+        return true;
+    }
+
+private:
+    struct Cycle {
+        bool   preset_en;
+        int    code;
+        bool   cp_en;
+        double vctrl_v;
+    };
+    std::vector<Cycle> cycles_;
+};
+
 struct Start {
     bool   locked = false;
+    bool   band_moved = false;   // band changed on leaving the 0.75 vdd count
     long   write_to_lock = -1;   // cycles
     double lock_time_s = 0.0;
 };
 
 // Reset release, RATIO written at write_cycle, then up to 3 us from release
-Start cold_start(Bench& b, LoopSim& sim, int ratio)
+Start cold_start(Bench& b, LoopSim& sim, int ratio, PresetRecord* record = nullptr)
 {
     Start start;
     sim.run(write_cycle);
     sim.write(addr_ratio, ratio);
     long limit = b.cycles_of(lock_limit_s) - write_cycle;
-    start.write_to_lock = run_until(sim, limit, [&] { return sim.lock(); });
+    int band = sim.band();
+    bool high_point = false;
+    start.write_to_lock = run_until(sim, limit, [&] {
+        if (record)
+            record->step(sim);
+        start.band_moved = start.band_moved || (high_point && sim.band() != band);
+        band = sim.band();
+        high_point = sim.preset_en() && sim.preset_code() == package::PRESET_HIGH;
+        return sim.lock();
+    });
     start.locked = start.write_to_lock > 0;
     start.lock_time_s = sim.time_s();
     b.check("lock within 3 us of reset release", start.locked,
@@ -223,16 +301,62 @@ bool lose_and_relock(const Bench& b, LoopSim& sim, int ratio, bool fast)
     return sim.lock();
 }
 
-void check_lock_point(Bench& b, LoopSim& sim, int ratio, const Plant& plant)
+// ---- rules against the logic's own counts ---------------------------------------
+long stored_error(const LoopSim& sim, int ratio)
+{
+    return line_error(ratio, sim.logic_counts().sum);
+}
+
+std::string counts_text(const LoopSim& sim, int ratio)
+{
+    LogicCounts counts = sim.logic_counts();
+    return "low + high " + std::to_string(counts.sum) + ", d " + std::to_string(counts.difference) + ", e " +
+           std::to_string(line_error(ratio, counts.sum));
+}
+
+// The final preset is the rule's code from the counts, after the last count's
+// code, for exactly PRESET_CYCLES, and opens to code 0 as the pump turns on.
+void check_final_preset(Bench& b, const PresetRecord& record, const LoopSim& sim, int ratio, int previous)
+{
+    PresetRecord::Final final;
+    if (!b.check("pump turned on after a preset", record.final_preset(final)))
+        return;
+    LogicCounts counts = sim.logic_counts();
+    int code = counts.counted ? preset_rule(line_error(ratio, counts.sum), counts.difference) : package::PRESET_MID;
+    b.check("preset at the rule's code from the counts", final.code == code,
+            "code " + std::to_string(final.code) + ", rule " + std::to_string(code) + " from " + counts_text(sim, ratio));
+    b.check("held for exactly " + std::to_string(package::PRESET_CYCLES) + " cycles",
+            final.cycles == package::PRESET_CYCLES, std::to_string(final.cycles) + " cycles");
+    b.check("after the previous code " + std::to_string(previous), final.previous == previous,
+            "code " + std::to_string(final.previous));
+    b.check("preset opens at code 0 as the pump turns on", final.opened_at_zero);
+    double preset_v = final.code / 64.0 * b.c.vdd_v;
+    b.check("vctrl at the code as the preset opens", std::fabs(final.release_v - preset_v) < 1e-3,
+            text(final.release_v * 1e3, 4) + " mV against " + text(preset_v * 1e3, 4) + " mV");
+}
+
+// The trim must be the rule's from the logic's stored difference, and from
+// the ring's counts, where ring_counted says that the logic counted this
+// plant, unless the counts sit at a rounding boundary.
+void check_lock_point(Bench& b, LoopSim& sim, int ratio, const Plant& plant, bool ring_counted = true)
 {
     std::string detail;
     b.check("band holds the target", band_holds(b, sim.band(), plant, b.target_hz(ratio), detail), detail);
     double v = sim.vctrl_v();
     b.check("vctrl inside the window", v >= b.window_low() && v <= b.window_high(), text(v, 3) + " V");
-    double d = expected_difference(b.c, sim.band(), plant);
-    int trim = expected_trim(d, ratio);
-    b.check("trim within one code of the two-point rule", std::abs(sim.trim() - trim) <= 1,
-            "trim " + std::to_string(sim.trim()) + ", " + std::to_string(trim) + " from a difference of " + text(d, 3));
+
+    LogicCounts counts = sim.logic_counts();
+    int trim = trim_rule(counts.difference, ratio);
+    b.check("trim is the rule's from the logic's difference", sim.trim() == trim,
+            "trim " + std::to_string(sim.trim()) + ", rule " + std::to_string(trim) + " from d " +
+                std::to_string(counts.difference) + " at N " + std::to_string(ratio));
+    if (!ring_counted)
+        return;
+    RingCounts ring = ring_counts(b.c, sim.band(), plant);
+    std::vector<int> trims = ring_trims(ring, ratio);
+    b.check("trim is the rule's from the ring's counts", std::find(trims.begin(), trims.end(), sim.trim()) != trims.end(),
+            "trim " + std::to_string(sim.trim()) + ", rule " + list(trims) + " from counts " + text(ring.low, 5) +
+                " and " + text(ring.high, 5));
 }
 
 // =============================================================================
@@ -244,9 +368,18 @@ void cold_start_case(Bench& b, int ratio)
 {
     b.begin("cold_start_ratio_" + std::to_string(ratio));
     LoopSim sim(b.c);
-    Start start = cold_start(b, sim, ratio);
+    PresetRecord record;
+    Start start = cold_start(b, sim, ratio, &record);
+    check_final_preset(b, record, sim, ratio, package::PRESET_HIGH);
     if (!start.locked)
         return;
+    PresetRecord::Final final;
+    if (record.final_preset(final) && characterised(b.c, sim.band())) {
+        Oscillator ring(b.c);
+        double lock_v = ring.vctrl_for(sim.band(), b.target_hz(ratio));
+        b.note("preset " + std::to_string(final.code) + " at " + text(final.code / 64.0 * b.c.vdd_v, 4) +
+               " V, the ring's lock voltage in " + band_name(b.c, sim.band()) + " " + text(lock_v, 4) + " V");
+    }
     b.check("ratio as written", sim.ratio() == ratio && (sim.read(addr_ratio) & 31) == ratio,
             "divider " + std::to_string(sim.ratio()) + ", register " + std::to_string(sim.read(addr_ratio) & 31));
     b.check("lock holds for 400 cycles", holds_lock(sim, hold_cycles));
@@ -347,11 +480,14 @@ void band_boundary_case(Bench& b)
            text(plant.ring_scale) + (nearer_found ? ", band nearer at mid" : ", band farther at mid"));
 
     LoopSim sim(b.c, plant);
-    if (!cold_start(b, sim, ratio).locked)
+    Start start = cold_start(b, sim, ratio);
+    if (!start.locked)
         return;
     b.check("band is not the one that cannot reach", sim.band() != band, "band " + std::to_string(sim.band()));
     b.check("lock holds for 400 cycles", holds_lock(sim, hold_cycles));
-    check_lock_point(b, sim, ratio, plant);
+    if (start.band_moved)
+        b.note("band moved in step 3, so the difference is the scaled one");
+    check_lock_point(b, sim, ratio, plant, !start.band_moved);
 }
 
 // ---- DR4, a difference of 5 counts ---------------------------------------------
@@ -380,56 +516,115 @@ void small_difference_case(Bench& b)
     b.check("no restart seen", sim.restarts_seen() == 0, std::to_string(sim.restarts_seen()));
 }
 
-// ---- DR5, DR12, DR17, RATIO written in lock ------------------------------------
-// The band is kept when the new target lies between the band's frequencies at
-// 0.25 and 0.75 of vdd. A 3 % margin keeps the choice clear of count error.
-int ratio_for_span(const Bench& b, int band, int ratio, bool inside)
+// ---- DR5, DR17, DR26, RATIO written in lock ---------------------------------------
+// The band is kept only when the new target's predicted lock voltage lies in
+// the middle half of the window. The cases place it there, between the middle
+// half's edge and a count point on either side, and beyond a count point.
+enum class Zone { middle, below_middle, above_middle, beyond };
+
+const char* zone_name(Zone zone)
 {
-    Plant nominal;
-    double low = ring_hz(b.c, band, 0.25 * b.c.vdd_v, nominal);
-    double high = ring_hz(b.c, band, 0.75 * b.c.vdd_v, nominal);
-    double margin = 0.03 * (high - low);
-    for (int r : {ratio + 1, ratio - 1, ratio + 2, ratio - 2}) {
-        if (r < 16 || r > 20)
-            continue;
-        double target = b.target_hz(r);
-        bool in = target >= low + margin && target <= high - margin;
-        bool out = target < low - margin || target > high + margin;
-        if (inside ? in : out)
-            return r;
+    switch (zone) {
+    case Zone::middle: return "middle_half";
+    case Zone::below_middle: return "below_middle_half";
+    case Zone::above_middle: return "above_middle_half";
+    default: return "beyond_count_points";
     }
-    return -1;
 }
 
-void ratio_write_case(Bench& b, bool inside)
+// e lies in the zone with margin counts to spare on each side.
+bool in_zone(Zone zone, long error, long difference, long margin)
 {
-    b.begin(inside ? "ratio_write_in_lock_inside_span" : "ratio_write_in_lock_outside_span");
-    std::unique_ptr<LoopSim> sim;
-    int from = -1, to = -1;
-    for (int r : {18, 17, 19, 16, 20}) {
-        auto trial = std::make_unique<LoopSim>(b.c);
-        if (!cold_start(b, *trial, r).locked)
-            return;
-        int next = ratio_for_span(b, trial->band(), r, inside);
-        if (next > 0) {
-            from = r;
-            to = next;
-            sim = std::move(trial);
-            break;
+    const long size = std::labs(error);
+    const auto inside_middle = [&](long e) { return keeps_band(e, difference); };
+    switch (zone) {
+    case Zone::middle:
+        return inside_middle(size + margin);
+    case Zone::below_middle:
+    case Zone::above_middle:
+        return (zone == Zone::below_middle) == (error < 0) && !inside_middle(size - margin) && size + margin < difference;
+    default:
+        return size - margin > difference;
+    }
+}
+
+struct WritePlan {
+    int   from = 0, to = 0, band = -1;
+    Plant plant;
+};
+
+// Candidates from the ring's counts, scaled so that the write lands in the
+// zone; each is run until the logic's own counts confirm one.
+std::unique_ptr<LoopSim> plan_ratio_write(Bench& b, Zone zone, WritePlan& plan)
+{
+    struct Candidate {
+        WritePlan plan;
+        double    cost;
+    };
+    std::vector<Candidate> candidates;
+    for (int step = -40; step <= 40; ++step) {
+        Plant plant;
+        plant.ring_scale = 1.0 + 0.0025 * step;
+        for (const auto& entry : b.c.ring) {
+            int band = entry.first;
+            if (!characterised(b.c, band))
+                continue;
+            RingCounts ring = ring_counts(b.c, band, plant);
+            long low = std::lround(ring.low), high = std::lround(ring.high);
+            long difference = high - low;
+            for (int from = package::RATIO_MIN; from <= package::RATIO_MAX; ++from)
+                for (int to = package::RATIO_MIN; to <= package::RATIO_MAX; ++to) {
+                    long first = line_error(from, low + high), second = line_error(to, low + high);
+                    if (to == from || std::labs(first) * 4 > difference || !in_zone(zone, second, difference, 3))
+                        continue;
+                    double cost = std::labs(to - from) + std::labs(first) / static_cast<double>(difference);
+                    candidates.push_back({{from, to, band, plant}, cost});
+                }
         }
     }
-    if (!b.check("a ratio pair for the band's span", from > 0))
+    std::stable_sort(candidates.begin(), candidates.end(),
+                     [](const Candidate& x, const Candidate& y) { return x.cost < y.cost; });
+
+    const int tries = 12;
+    for (int k = 0; k < static_cast<int>(candidates.size()) && k < tries; ++k) {
+        const WritePlan& trial = candidates[k].plan;
+        auto sim = std::make_unique<LoopSim>(b.c, trial.plant);
+        sim->run(write_cycle);
+        sim->write(addr_ratio, trial.from);
+        if (run_until(*sim, b.cycles_of(lock_limit_s), [&] { return sim->lock(); }) < 0 || sim->band() != trial.band)
+            continue;
+        LogicCounts counts = sim->logic_counts();
+        if (!in_zone(zone, line_error(trial.to, counts.sum), counts.difference, 0))
+            continue;
+        plan = trial;
+        return sim;
+    }
+    return nullptr;
+}
+
+void ratio_write_case(Bench& b, Zone zone)
+{
+    const bool kept_expected = zone == Zone::middle;
+    b.begin(std::string("ratio_write_in_lock_") + zone_name(zone));
+    WritePlan plan;
+    std::unique_ptr<LoopSim> sim = plan_ratio_write(b, zone, plan);
+    if (!b.check("a locked ratio, ring scale and new ratio for the zone", sim != nullptr))
         return;
     sim->run(hold_cycles);
-    int band = sim->band();
-    long restarts = sim->restarts_seen();
-    b.note("locked at ratio " + std::to_string(from) + " in band " + std::to_string(band) + ", RATIO written " + std::to_string(to));
+    const int band = sim->band();
+    const long restarts = sim->restarts_seen();
+    const LogicCounts counts = sim->logic_counts();
+    const long error = line_error(plan.to, counts.sum);
+    b.note("ring scaled by " + text(plan.plant.ring_scale) + ", locked at ratio " + std::to_string(plan.from) + " in " +
+           band_name(b.c, band) + ", RATIO written " + std::to_string(plan.to) + ": " + counts_text(*sim, plan.to) +
+           ", predicted code " + std::to_string(preset_rule(error, counts.difference)));
 
-    sim->write(addr_ratio, to);
-    bool band_kept = true, calibrated = false;
+    sim->write(addr_ratio, plan.to);
+    bool band_kept = true, calibrated = false, preset = false;
     auto watch = [&] {
         band_kept = band_kept && sim->band() == band;
         calibrated = calibrated || sim->calibrating();
+        preset = preset || sim->preset_en();
     };
     long dropped = run_until(*sim, 10, [&] {
         watch();
@@ -443,23 +638,23 @@ void ratio_write_case(Bench& b, bool inside)
     });
     b.check("relocks within 3 us of the write", relocked > 0,
             relocked > 0 ? text((dropped + relocked) / b.c.fref_hz * 1e6) + " us" : "");
-    b.check("ratio as written", sim->ratio() == to);
-    if (inside) {
+    b.check("ratio as written", sim->ratio() == plan.to);
+    if (kept_expected) {
         b.check("no restart counted", sim->restarts_seen() == restarts, std::to_string(sim->restarts_seen() - restarts));
         b.check("band kept", band_kept && sim->band() == band, "band " + std::to_string(sim->band()));
         b.check("no recalibration", !calibrated);
-        double d = expected_difference(b.c, band, Plant{});
-        int trim = expected_trim(d, to);
-        b.check("trim recomputed for the new ratio", std::abs(sim->trim() - trim) <= 1,
-                "trim " + std::to_string(sim->trim()) + ", " + std::to_string(trim) + " from a difference of " + text(d, 3));
+        b.check("no preset", !preset);
+        int trim = trim_rule(counts.difference, plan.to);
+        b.check("trim is the rule's for the new ratio from the stored difference", sim->trim() == trim,
+                "trim " + std::to_string(sim->trim()) + ", rule " + std::to_string(trim));
     } else {
         b.check("recalibrated", calibrated);
     }
     if (relocked <= 0)
         return;
     b.check("lock holds for 400 cycles", holds_lock(*sim, hold_cycles));
-    check_lock_point(b, *sim, to, Plant{});
-    if (inside)
+    check_lock_point(b, *sim, plan.to, plan.plant);
+    if (zone != Zone::beyond)
         return;
 
     // The outputs show the recalibration as a preset after lock, so the
@@ -468,7 +663,7 @@ void ratio_write_case(Bench& b, bool inside)
             std::to_string(sim->restarts_seen() - restarts));
     bool relocked_each = true;
     for (int loss = 1; loss <= 3 && relocked_each; ++loss)
-        relocked_each = lose_and_relock(b, *sim, to, loss % 2 == 1);
+        relocked_each = lose_and_relock(b, *sim, plan.to, loss % 2 == 1);
     b.check("three losses after the write all relock", relocked_each, "so the write was not counted as a restart");
 }
 
@@ -494,7 +689,7 @@ void offset_case(Bench& b, double scale)
     b.check("in lock at the end", sim.lock(), "restarts " + std::to_string(sim.restarts_seen()));
     b.check("calibration failed clear", !sim.failed());
     if (sim.lock())
-        check_lock_point(b, sim, ratio, plant);
+        check_lock_point(b, sim, ratio, plant, sim.restarts_seen() > 0);
 }
 
 // ---- DR6, DR10, ring stuck 0.5 % fast ------------------------------------------
@@ -584,12 +779,12 @@ void write_before_lock_case(Bench& b)
     sim.run(write_cycle);
     sim.write(addr_ratio, first);
     // write again once the low point of step 3 is under way
-    long low = run_until(sim, 600, [&] { return sim.preset_sel() == 1; });
+    long low = run_until(sim, 600, [&] { return sim.preset_code() == package::PRESET_LOW; });
     if (!b.check("step 3 reached", low > 0))
         return;
     sim.run(20);
     sim.write(addr_ratio, second);
-    long mid = run_until(sim, 4, [&] { return sim.preset_sel() == 2; });
+    long mid = run_until(sim, 4, [&] { return sim.preset_code() == package::PRESET_MID; });
     b.check("preset back at mid at once", mid > 0, mid > 0 ? std::to_string(mid) + " cycles" : "");
     long locked = run_until(sim, b.cycles_of(lock_limit_s), [&] { return sim.lock(); });
     b.check("locks as a fresh start", locked > 0 && std::abs((locked + std::max(mid, 0L)) - reference) <= 10,
@@ -607,7 +802,7 @@ void band_moved_case(Bench& b)
     LoopSim sim(b.c);
     sim.run(write_cycle);
     sim.write(addr_ratio, ratio);
-    long low = run_until(sim, 600, [&] { return sim.preset_sel() == 1; });
+    long low = run_until(sim, 600, [&] { return sim.preset_code() == package::PRESET_LOW; });
     if (!b.check("step 3 reached", low > 0))
         return;
     int band = sim.band();
@@ -628,24 +823,40 @@ void band_moved_case(Bench& b)
     if (!b.check("band moved", moved > 0))
         return;
     b.check("by one step to the slower band", sim.band() == band + 1, "band " + std::to_string(sim.band()));
+    // 8 settling cycles, the 40-cycle count, the scaling and the final preset,
+    // with a few cycles of read-back and prediction
+    const long least = 8 + 40 + 17 + package::PRESET_CYCLES;
+    const long most = least + 20;
     int moved_band = sim.band();
     bool steady = true;
+    long off_mid = 0;
+    PresetRecord record;
+    record.step(sim);
     long pump_on = run_until(sim, 200, [&] {
-        steady = steady && sim.band() == moved_band && sim.preset_sel() == 2;
+        record.step(sim);
+        steady = steady && sim.band() == moved_band;
+        if (sim.preset_en() && sim.preset_code() != package::PRESET_MID)
+            ++off_mid;
         return sim.cp_en() || sim.failed();
     });
     if (!b.check("calibration completes in the new band", pump_on > 0 && !sim.failed(),
                  sim.failed() ? "calibration failed after the move" : ""))
         return;
-    b.check("one count at mid in the new band", steady && pump_on >= 48 && pump_on <= 80,
-            std::to_string(pump_on) + " cycles from the move to pump on");
+    b.check("one count at mid in the new band", steady && pump_on >= least && pump_on <= most,
+            std::to_string(pump_on) + " cycles from the move to pump on, " + std::to_string(least) + " to " +
+                std::to_string(most) + " allowed");
+    check_final_preset(b, record, sim, ratio, package::PRESET_MID);
+    PresetRecord::Final final;
+    long expected_off_mid = record.final_preset(final) && final.code != package::PRESET_MID ? package::PRESET_CYCLES : 0;
+    b.check("preset at mid until the final preset", off_mid == expected_off_mid,
+            std::to_string(off_mid) + " cycles off mid");
     long locked = run_until(sim, 400, [&] { return sim.lock(); });
     if (!b.check("locks in the new band", locked > 0))
         return;
     long total = write_cycle + low + moved + pump_on + locked;
     b.check("lock within 700 cycles of the write", total - write_cycle <= 700, std::to_string(total - write_cycle) + " cycles");
     b.check("lock within 3 us of reset release", total <= b.cycles_of(lock_limit_s), text(sim.time_s() * 1e6) + " us");
-    check_lock_point(b, sim, ratio, plant);
+    check_lock_point(b, sim, ratio, plant, false);
 }
 
 // ---- BAND and TRIM held by bit 7 ------------------------------------------------
@@ -670,15 +881,66 @@ void held_codes_case(Bench& b)
     sim.run(write_cycle);
     sim.write(addr_ratio, ratio);
     bool band_steady = true;
+    PresetRecord record;
     long locked = run_until(sim, b.cycles_of(lock_limit_s) - write_cycle, [&] {
+        record.step(sim);
         band_steady = band_steady && sim.band() == band;
         return sim.lock();
     });
     b.check("lock within 3 us of reset release", locked > 0, text(sim.time_s() * 1e6) + " us");
     b.check("written band used throughout, no search", band_steady, "band " + std::to_string(sim.band()));
     b.check("written trim used", sim.trim() == written_trim, "trim " + std::to_string(sim.trim()));
+
+    // With no counts the preset stays at mid from the write to the pump's turn-on.
+    PresetRecord::Final final;
+    const int least = package::PRESET_CYCLES + 16;
+    b.check("preset at mid until the pump turns on", record.final_preset(final) && final.code == package::PRESET_MID &&
+                final.previous == -1 && final.cycles >= least && final.opened_at_zero,
+            "code " + std::to_string(final.code) + " for " + std::to_string(final.cycles) + " cycles");
     b.check("registers read back with bit 7", sim.read(addr_band) == (0x80 | band) && sim.read(addr_trim) == (0x80 | written_trim));
     b.check("lock holds for 400 cycles", holds_lock(sim, hold_cycles));
+}
+
+// ---- held band whose line misses the target -------------------------------------
+// The band is held where the target lies far beyond the window, so the
+// predicted code must stop at the clamp. The loop cannot lock there, and only
+// the first preset is judged.
+void held_band_clamp_case(Bench& b, bool fast)
+{
+    const int ratio = fast ? package::RATIO_MIN : package::RATIO_MAX;
+    b.begin(std::string("held_band_preset_clamped_") + (fast ? "low" : "high"));
+    int band = -1;
+    for (const auto& entry : b.c.ring)
+        if (characterised(b.c, entry.first) && (band < 0 || (fast ? entry.first < band : entry.first > band)))
+            band = entry.first;
+    if (!b.check("a characterised band", band >= 0))
+        return;
+    const double target = b.target_hz(ratio);
+    Plant plant;
+    plant.ring_scale = fast ? 1.1 * target / ring_hz(b.c, band, b.window_low(), Plant{})
+                            : 0.9 * target / ring_hz(b.c, band, b.window_high(), Plant{});
+    RingCounts ring = ring_counts(b.c, band, plant);
+    double unclamped = package::PRESET_MID + package::PRESET_GAIN * line_error(ratio, std::lround(ring.low + ring.high)) /
+                                                 (ring.high - ring.low);
+    b.note(band_name(b.c, band) + " held at N " + std::to_string(ratio) + ", ring scaled by " + text(plant.ring_scale) +
+           ", unclamped code " + text(unclamped, 3));
+
+    LoopSim sim(b.c, plant);
+    sim.run(write_cycle);
+    sim.write(addr_band, 0x80 | band);
+    sim.write(addr_ratio, ratio);
+    PresetRecord record;
+    long pump_on = run_until(sim, b.cycles_of(lock_limit_s), [&] {
+        record.step(sim);
+        return sim.cp_en() || sim.failed();
+    });
+    if (!b.check("pump turns on in the held band", pump_on > 0 && sim.cp_en() && sim.band() == band))
+        return;
+    check_final_preset(b, record, sim, ratio, package::PRESET_HIGH);
+    const int clamp = fast ? package::PRESET_MIN : package::PRESET_MAX;
+    b.check("code at the clamp", sim.logic_counts().counted &&
+                preset_rule(stored_error(sim, ratio), sim.logic_counts().difference) == clamp,
+            counts_text(sim, ratio));
 }
 
 // ---- ratio outside 16 to 20 ---------------------------------------------------
@@ -718,8 +980,10 @@ LogicBenchResult run_logic_bench(const Characterisation& c, std::ostream& out)
     cases.push_back([&b] { cannot_calibrate_case(b); });
     cases.push_back([&b] { band_boundary_case(b); });
     cases.push_back([&b] { small_difference_case(b); });
-    cases.push_back([&b] { ratio_write_case(b, true); });
-    cases.push_back([&b] { ratio_write_case(b, false); });
+    cases.push_back([&b] { ratio_write_case(b, Zone::middle); });
+    cases.push_back([&b] { ratio_write_case(b, Zone::below_middle); });
+    cases.push_back([&b] { ratio_write_case(b, Zone::above_middle); });
+    cases.push_back([&b] { ratio_write_case(b, Zone::beyond); });
     cases.push_back([&b] { offset_case(b, 1.01); });
     cases.push_back([&b] { offset_case(b, 0.99); });
     cases.push_back([&b] { stuck_case(b); });
@@ -729,6 +993,8 @@ LogicBenchResult run_logic_bench(const Characterisation& c, std::ostream& out)
     cases.push_back([&b] { band_moved_case(b); });
     cases.push_back([&b] { ratio_refused_case(b); });
     cases.push_back([&b] { held_codes_case(b); });
+    cases.push_back([&b] { held_band_clamp_case(b, true); });
+    cases.push_back([&b] { held_band_clamp_case(b, false); });
 
     // A case that throws counts as one failed check and the rest still run.
     for (auto& run : cases) {

@@ -11,6 +11,7 @@
 #include "pfd_pump.hpp"
 
 #include "Vbobriq_ctrl.h"
+#include "Vbobriq_ctrl___024root.h"
 #include "verilated.h"
 
 #include <algorithm>
@@ -85,7 +86,7 @@ struct LoopSim::Impl {
     std::priority_queue<Edge, std::vector<Edge>, std::greater<Edge>> edges;
 
     // ---- logic outputs ---------------------------------------------------------
-    int  band = 0, trim = 0, ratio = 16, preset_sel = 0;
+    int  band = 0, trim = 0, ratio = 16, preset_code = 0;
     bool preset_en = false, cp_en = false, lock = false;
 
     // ---- bus and monitors ------------------------------------------------------
@@ -160,7 +161,7 @@ void LoopSim::Impl::take_outputs()
     trim = logic->trim;
     ratio = 16 + logic->ratio_p;
     preset_en = logic->preset_en;
-    preset_sel = logic->preset_sel;
+    preset_code = logic->preset_code;
     cp_en = logic->cp_en;
     lock = logic->lock;
 
@@ -173,14 +174,7 @@ void LoopSim::Impl::take_outputs()
     }
 }
 
-double LoopSim::Impl::preset_v() const
-{
-    switch (preset_sel) {
-    case 1: return 0.25 * c.vdd_v;
-    case 3: return 0.75 * c.vdd_v;
-    default: return 0.50 * c.vdd_v;
-    }
-}
+double LoopSim::Impl::preset_v() const { return preset_code / 64.0 * c.vdd_v; }
 
 // =============================================================================
 // bus
@@ -425,9 +419,16 @@ bool   LoopSim::refused() const { return impl_->bus_read(reg_status) & 8; }
 long   LoopSim::restarts_seen() const { return impl_->restarts; }
 void   LoopSim::trace(std::ostream* out, double origin_s) { impl_->trace_out = out; impl_->trace_origin_s = origin_s; }
 bool   LoopSim::preset_en() const { return impl_->preset_en; }
-int    LoopSim::preset_sel() const { return impl_->preset_sel; }
+int    LoopSim::preset_code() const { return impl_->preset_code; }
 bool   LoopSim::cp_en() const { return impl_->cp_en; }
 long   LoopSim::ref_cycles() const { return impl_->cycles; }
 long   LoopSim::stand_in_band_uses() const { return impl_->stand_in_cycles; }
+
+LogicCounts LoopSim::logic_counts() const
+{
+    const auto* root = impl_->logic->rootp;
+    return {root->bobriq_ctrl__DOT__sequencer__DOT__count_low, root->bobriq_ctrl__DOT__sequencer__DOT__count_sum,
+            root->bobriq_ctrl__DOT__sequencer__DOT__difference, root->bobriq_ctrl__DOT__sequencer__DOT__counted != 0};
+}
 
 }  // namespace bobriq

@@ -21,6 +21,14 @@ struct Plant {
 // Register addresses of the logic
 enum Register { reg_ratio = 0, reg_band = 1, reg_trim = 2, reg_status = 3 };
 
+// The sequencer's stored line, read from inside the logic
+struct LogicCounts {
+    long low;          // 128-cycle count at 0.25 vdd
+    long sum;          // low + high, or twice the middle of a moved band
+    long difference;   // high - low, or the moved band's scaled difference
+    bool counted;      // the three belong to the band in use
+};
+
 // Rising clk_ref edges fall at (k + 1/2) reference periods from construction,
 // so run() always stops half a period before the next rising edge. The logic
 // is reset on construction and released at time zero.
@@ -52,7 +60,8 @@ public:
     // ---- extra views for the model's own figures -----------------------------
     void   shift_reference(double seconds);    // later REF edges from now on, under a quarter period
     bool   preset_en() const;
-    int    preset_sel() const;
+    int    preset_code() const;        // 64ths of vdd, 0 with the preset open
+    LogicCounts logic_counts() const;
     bool   cp_en() const;
     double pump_node_v() const;
     long   ref_cycles() const;

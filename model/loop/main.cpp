@@ -2,6 +2,7 @@
 // main.cpp    bobriq-model: sweep, cold start, steps and logic bench
 // =============================================================================
 
+#include "bobriq_constants.hpp"
 #include "characterisation.hpp"
 #include "jitter.hpp"
 #include "linear_loop.hpp"
@@ -14,6 +15,7 @@
 #include "logic_bench.hpp"
 #endif
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -253,7 +255,7 @@ ColdStart cold_start(const Characterisation& c, int ratio, const Plant& plant)
         if (high_point && sim.band() != band)
             result.band_moved = true;
         band = sim.band();
-        high_point = sim.preset_en() && sim.preset_sel() == 3;
+        high_point = sim.preset_en() && sim.preset_code() == package::PRESET_HIGH;
         if (sim.lock()) {
             result.locked = true;
             break;
@@ -295,17 +297,19 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
     // is forced by a plant: the slope about mid is cut and the ring scaled
     // until the two-point line of the searched band falls short of the target.
     // Every plant of the scan that moves the band and locks inside the control
-    // window counts, and the slowest is reported.
+    // window counts, and the slowest is reported. The shallow cuts are needed
+    // at ss, where adjacent bands overlap by under half a step, so a deep cut
+    // leaves the target beyond the reach of both bands and calibration fails.
     const int move_ratio = only_ratio ? only_ratio : 18;
     Oscillator ring(c);
     Extremes move_time;
     Plant move_plant;
     long moved_outside = 0;
-    for (double slope : {0.5, 0.35, 0.25}) {
-        for (int step = 0; step <= 40; ++step) {
+    for (double slope : {0.9, 0.75, 0.6, 0.5, 0.35, 0.25}) {
+        for (int step = 0; step <= 80; ++step) {
             Plant plant;
             plant.kvco_scale = slope;
-            plant.ring_scale = 0.90 + 0.005 * step;
+            plant.ring_scale = 0.90 + 0.0025 * step;
             ColdStart run = cold_start(c, move_ratio, plant);
             if (!run.band_moved || !run.locked)
                 continue;
@@ -320,8 +324,10 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
     }
 
     // ---- figures ------------------------------------------------------------------------
+    // The cold start is the slower of the plain and band-moved starts, so a
+    // run without a band-moved start has no figure.
     if (times.count > 0)
-        print("coldstart_us", times.max * 1e6);
+        print("coldstart_plain_us", times.max * 1e6);
     print("coldstart_failures", failures);
     print("band_move_cases", static_cast<double>(move_time.count));
     print("band_move_locked_outside_window", static_cast<double>(moved_outside));
@@ -332,6 +338,8 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
     } else {
         std::cerr << "coldstart: no plant of the scan moved the band in step 3 and locked in the window\n";
     }
+    if (times.count > 0 && move_time.count > 0)
+        print("coldstart_us", std::max(times.max, move_time.max) * 1e6);
 
     if (!trace_path.empty()) {
         std::ofstream out(trace_path);
@@ -340,7 +348,7 @@ int coldstart(const Characterisation& c, const std::string& trace_path, int only
         if (!out)
             throw std::runtime_error("cannot write trace " + trace_path);
     }
-    return failures || times.count == 0 ? 1 : 0;
+    return failures || times.count == 0 || move_time.count == 0 ? 1 : 0;
 }
 
 // =============================================================================

@@ -4,6 +4,7 @@
 
 #include "cli.hpp"
 
+#include "calibration.hpp"
 #include "isf.hpp"
 #include "measure.hpp"
 #include "mismatch.hpp"
@@ -40,7 +41,8 @@ const char* const usage_text =
     "  states FILE --nodes A,B,.. --level V --start T --count N\n"
     "  ringnoise FILE --nodes A,B,.. --level V --start T --count N --noise DIR\n"
     "         --kicked FILE --kick-first T --kick-spacing T --kick-count N --kick-charge Q\n"
-    "         --supply NAME --vdd V --rscale R --cscale C\n";
+    "         --supply NAME --vdd V --rscale R --cscale C\n"
+    "  codes  --f-low HZ --f-high HZ --ratio N   (no FILE)\n";
 
 struct UsageError {
     std::string message;
@@ -65,6 +67,7 @@ const std::map<std::string, Command> commands = {
     {"states", {{"nodes", "level", "start", "count"}, {}}},
     {"ringnoise", {{"nodes", "level", "start", "count", "noise", "kicked", "kick-first", "kick-spacing",
                     "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
+    {"codes",  {{"f-low", "f-high", "ratio"}, {}}},
 };
 
 // SPICE scale suffixes, so that 400p or 250meg can be passed as in a deck.
@@ -84,9 +87,10 @@ double spice_scale(const char* suffix)
 
 class Options {
 public:
-    Options(const Command& command, const std::vector<std::string>& args)
+    // Options follow the command and its FILE, or the command alone.
+    Options(const Command& command, const std::vector<std::string>& args, size_t first = 2)
     {
-        for (size_t i = 2; i < args.size(); i += 2) {
+        for (size_t i = first; i < args.size(); i += 2) {
             const std::string& flag = args[i];
             if (flag.size() < 3 || flag.compare(0, 2, "--") != 0)
                 throw UsageError{"expected an option, got '" + flag + "'"};
@@ -511,6 +515,40 @@ void mismatch(const std::string& path, const Options& options, std::ostream& out
     }
 }
 
+// ---- calibration codes -------------------------------------------------------
+// The logic's counts and codes for a ring whose frequencies at 0.25 and 0.75
+// of vdd are given. A count is floor(f * 128 / (8 * 250 MHz)), which a window
+// reads to within one count.
+
+void codes(const Options& options, std::ostream& out)
+{
+    const double f_low = options.positive("f-low");
+    const double f_high = options.positive("f-high");
+    const int ratio = options.count("ratio", package::RATIO_MIN);
+    if (ratio > package::RATIO_MAX)
+        throw UsageError{"--ratio must be " + std::to_string(package::RATIO_MIN) + " to " +
+                         std::to_string(package::RATIO_MAX) + ", got '" + options.text("ratio") + "'"};
+
+    // The tap counter is ten bits wide.
+    const long low = point_count(f_low), high = point_count(f_high);
+    if (low > 1023 || high > 1023)
+        throw MeasureError("a count above 1023 overflows the logic's counter");
+    const CalibrationCodes result = calibration_codes(low, high, ratio);
+    if (result.difference < package::MIN_DIFFERENCE)
+        throw MeasureError("a difference of " + std::to_string(result.difference) + " counts is under " +
+                           std::to_string(package::MIN_DIFFERENCE) + ", so the logic fails calibration");
+
+    print(out, "count_low", "%.0f", static_cast<double>(result.count_low));
+    print(out, "count_high", "%.0f", static_cast<double>(result.count_high));
+    print(out, "difference", "%.0f", static_cast<double>(result.difference));
+    print(out, "line_error", "%.0f", static_cast<double>(result.error));
+    print(out, "trim", "%.0f", result.trim);
+    print(out, "preset_code", "%.0f", result.preset_code);
+    print(out, "preset_frac", "%.6f", result.preset_code / 64.0);
+    print(out, "in_window", "%.0f", result.in_window ? 1.0 : 0.0);
+    print(out, "keeps_band", "%.0f", result.keeps_band ? 1.0 : 0.0);
+}
+
 // ---- entry -------------------------------------------------------------------
 
 int run_measure(const std::vector<std::string>& args, std::ostream& out, std::ostream& err)
@@ -524,6 +562,21 @@ int run_measure(const std::vector<std::string>& args, std::ostream& out, std::os
     if (command == commands.end()) {
         err << "bobriq-measure: unknown command '" << args[0] << "' (see bobriq-measure help)\n";
         return 2;
+    }
+
+    if (args[0] == "codes") {
+        try {
+            std::ostringstream figures;
+            codes(Options(command->second, args, 1), figures);
+            out << figures.str();
+            return 0;
+        } catch (const UsageError& error) {
+            err << "bobriq-measure: codes: " << error.message << " (see bobriq-measure help)\n";
+            return 2;
+        } catch (const std::exception& error) {
+            err << "bobriq-measure: codes: " << error.what() << '\n';
+            return 1;
+        }
     }
     if (args.size() < 2) {
         err << "bobriq-measure: " << args[0] << ": no FILE given (see bobriq-measure help)\n";

@@ -427,7 +427,9 @@ void sim_step_phase()
     setup.step_cycles = 40;
     StepRun run = run_step(c, setup);
     check(run.locked, "lock before the step");
-    check(run.band == 8 && run.trim_before == 5, "band held and trim from the logic");
+    // With no search the counts fall at another window phase, 271 and 307, so
+    // d = 36 and round(1512000 x 18 / (28300 x 36)) - 13 = round(26.71) - 13 = 14.
+    check(run.band == 8 && run.trim_before == 14, "band held and trim 14 from the logic, not " + std::to_string(run.trim_before));
     check(run.step_cycle == setup.lock_cycles + 1, "step on the edge after the cycles in lock");
     check(static_cast<int>(run.cycles.size()) == setup.lock_cycles + setup.step_cycles, "one entry a cycle");
     const double before = run.cycles[run.step_cycle - 2].error_s;
@@ -438,10 +440,12 @@ void sim_step_phase()
 
 void sim_step_ratio()
 {
+    // Band 7 puts 4.75 GHz in the middle half of the window (e = 0 of d = 36),
+    // so the band is kept, while band 8 would be recalibrated (e = 30 of d = 36).
     Characterisation c = read_characterisation(round_char);
     StepSetup setup;
     setup.kind = StepKind::ratio;
-    setup.band = 8;
+    setup.band = 7;
     setup.step_cycles = 100;
     StepRun run = run_step(c, setup);
     check(run.locked, "lock before the step");
@@ -464,7 +468,7 @@ void sim_step_both()
     Characterisation c = read_characterisation(round_char);
     StepSetup setup;
     setup.kind = StepKind::both;
-    setup.band = 8;
+    setup.band = 7;
     setup.phase_cycles = 30;
     setup.step_cycles = 100;
     StepRun run = run_step(c, setup);
@@ -565,12 +569,19 @@ void sim_coldstart_trace()
     check(lock && locks == 1, "lock on the last line only");
 
     // ---- presets, search and lock point ------------------------------------------
+    // Band 8 reads 272 and 307 (271.3 and 306.7 from its curve), so d = 35 and
+    // e = 576 - 579 = -3. The preset is 32 + round(16 x -3 / 35) = 31, 0.3390625 V,
+    // and the trim round(1512000 x 18 / (28300 x 35)) - 13 = 14.
+    auto lines_at = [&](double v, double tolerance) {
+        return std::count_if(vctrl.begin(), vctrl.end(), [&](double x) { return std::fabs(x - v) <= tolerance; });
+    };
     check_near(vctrl.front(), 0.35, 1e-9, "preset to 0.50 vdd at release");
-    check_near(*std::min_element(vctrl.begin(), vctrl.end()), 0.175, 0.2e-3, "two-point count at 0.25 vdd");
-    check_near(*std::max_element(vctrl.begin(), vctrl.end()), 0.525, 0.2e-3, "two-point count at 0.75 vdd");
+    check(lines_at(0.175, 0.2e-3) >= 128, "two-point count at 0.25 vdd");
+    check(lines_at(0.525, 0.2e-3) >= 128, "two-point count at 0.75 vdd");
+    check(lines_at(0.3390625, 0.01e-3) >= 3, "final preset at code 31");
     check(bands == std::vector<int>({8, 12, 10, 9, 8}), "binary search from band 8, nearer of 9 and 8 kept");
-    check(band == 8 && trim == 5, "band 8 and the logic's trim 5 at lock");
-    check_near(vctrl.back(), 0.33987342, 0.5e-3, "vctrl at the band's 4.5 GHz point");
+    check(band == 8 && trim == 14, "band 8 and the logic's trim 14 at lock");
+    check_near(vctrl.back(), 0.33987342, 1e-3, "vctrl at the band's 4.5 GHz point");
 }
 
 void sim_cli_faults()

@@ -1299,6 +1299,118 @@ void cli_mismatch_file()
     check(run.status != 0 && run.out.empty(), "missing netlist fails");
 }
 
+// ---- calibration codes -------------------------------------------------------
+// Each frequency is given half a count above a whole count of 15.625 MHz, so
+// that the floor is plain. With 2T = 32 N, e = 2T - low - high.
+
+ToolRun run_codes(long low, long high, int ratio)
+{
+    auto hz = [](long count) { return std::to_string((count + 0.5) * 15.625e6); };
+    return run_tool({"codes", "--f-low", hz(low), "--f-high", hz(high), "--ratio", std::to_string(ratio)});
+}
+
+void expect_codes(long low, long high, int ratio, const std::map<std::string, double>& expected)
+{
+    const ToolRun run = run_codes(low, high, ratio);
+    check(run.status == 0, "exit 0");
+    for (const auto& [name, value] : expected)
+        check_near(figure(run.out, name), value, 1e-9, name);
+}
+
+void codes_known_counts()
+{
+    // N = 19, e = 608 - 576 = 32, d = 50: trim round(1512000 x 19 / (28300 x 50))
+    // = round(20.30) less 13, code 32 + round(16 x 32 / 50) = 32 + round(10.24)
+    expect_codes(263, 313, 19,
+                 {{"count_low", 263}, {"count_high", 313}, {"difference", 50}, {"line_error", 32}, {"trim", 7},
+                  {"preset_code", 42}, {"preset_frac", 0.65625}, {"in_window", 1}, {"keeps_band", 0}});
+    // the same line with the target below mid, N = 17: e = 544 - 576 = -32,
+    // trim round(18.17) less 13
+    expect_codes(263, 313, 17, {{"line_error", -32}, {"preset_code", 22}, {"trim", 5}});
+}
+
+void codes_count_floor()
+{
+    // 4.25 GHz is exactly 272 counts, one hertz less is 271
+    ToolRun run = run_tool({"codes", "--f-low", "4.25e9", "--f-high", "4.8g", "--ratio", "18"});
+    check(run.status == 0, "exit 0");
+    check_near(figure(run.out, "count_low"), 272, 0, "count at a whole count");
+    check_near(figure(run.out, "count_high"), 307, 0, "4.8 GHz is 307.2 counts");
+    run = run_tool({"codes", "--f-low", "4249999999", "--f-high", "4.8g", "--ratio", "18"});
+    check_near(figure(run.out, "count_low"), 271, 0, "count just below a whole count");
+}
+
+void codes_trim_rounding()
+{
+    // x = 1512000 N / (28300 d): 22.496 at N = 16 and d = 38 rounds down,
+    // 17.502 at N = 19 and d = 58 rounds up
+    expect_codes(237, 275, 16, {{"trim", 9}, {"preset_code", 32}});
+    expect_codes(275, 333, 19, {{"trim", 5}, {"preset_code", 32}});
+    // beyond both ends of the trim
+    expect_codes(240, 250, 20, {{"trim", 15}});
+    expect_codes(200, 400, 16, {{"trim", 0}});
+}
+
+void codes_preset_rounding()
+{
+    // 16 x 32 / 60 = 8.53 rounds away from mid either side, 16 x 32 / 62 = 8.26 toward it
+    expect_codes(258, 318, 19, {{"line_error", 32}, {"preset_code", 41}});
+    expect_codes(290, 350, 19, {{"line_error", -32}, {"preset_code", 23}});
+    expect_codes(257, 319, 19, {{"line_error", 32}, {"preset_code", 40}});
+    expect_codes(289, 351, 19, {{"line_error", -32}, {"preset_code", 24}});
+}
+
+void codes_middle_half_edge()
+{
+    // 7 |e| <= 4 d with |e| = 32: d = 56 keeps the band, d = 54 does not
+    expect_codes(260, 316, 19, {{"line_error", 32}, {"keeps_band", 1}, {"preset_code", 41}});
+    expect_codes(261, 315, 19, {{"line_error", 32}, {"keeps_band", 0}, {"preset_code", 41}});
+    expect_codes(292, 348, 19, {{"line_error", -32}, {"keeps_band", 1}, {"preset_code", 23}});
+    expect_codes(293, 347, 19, {{"line_error", -32}, {"keeps_band", 0}, {"preset_code", 23}});
+}
+
+void codes_window_edge()
+{
+    // 7 |e| + 45 <= 8 d with |e| = 32: d = 34 reaches, d = 32 does not
+    expect_codes(271, 305, 18, {{"line_error", 0}, {"in_window", 1}});
+    expect_codes(271, 305, 19, {{"line_error", 32}, {"in_window", 1}, {"preset_code", 47}});
+    expect_codes(272, 304, 19, {{"line_error", 32}, {"in_window", 0}, {"preset_code", 48}});
+    expect_codes(304, 336, 18, {{"line_error", -64}, {"in_window", 0}, {"preset_code", 14}});
+}
+
+void codes_clamp()
+{
+    // 16 x 100 / 40 = 40 codes from mid either way, held at 14 and 50
+    expect_codes(186, 226, 16, {{"line_error", 100}, {"preset_code", 50}, {"preset_frac", 50.0 / 64}});
+    expect_codes(286, 326, 16, {{"line_error", -100}, {"preset_code", 14}, {"preset_frac", 14.0 / 64}});
+}
+
+void codes_faults()
+{
+    auto refused = [](const std::vector<std::string>& args, int status, const std::string& fragment) {
+        const ToolRun run = run_tool(args);
+        check(run.status == status, "exit " + std::to_string(status));
+        check(run.out.empty(), "no figure on stdout");
+        check(run.err.find(fragment) != std::string::npos, "message contains '" + fragment + "'");
+    };
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g"}, 2, "missing option --ratio");
+    refused({"codes", "--f-low", "4.2x9", "--f-high", "4.8g", "--ratio", "18"}, 2, "--f-low needs a number");
+    refused({"codes", "--f-low", "-4.2g", "--f-high", "4.8g", "--ratio", "18"}, 2, "--f-low must be positive");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "21"}, 2, "--ratio must be 16 to 20");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "15"}, 2, "--ratio needs a whole number");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "18.5"}, 2, "--ratio needs a whole number");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "18", "--f-low", "4.3g"}, 2, "given twice");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "18", "--band", "3"}, 2, "unknown option");
+    refused({"codes", "ring.txt", "--f-low", "4.2g", "--f-high", "4.8g", "--ratio", "18"}, 2, "expected an option");
+    refused({"codes", "--f-low", "4.8g", "--f-high", "4.2g", "--ratio", "18"}, 1, "under 6");
+    refused({"codes", "--f-low", "4.2g", "--f-high", "16.1g", "--ratio", "18"}, 1, "above 1023");
+
+    // five counts fail and six pass
+    refused({"codes", "--f-low", std::to_string(300.5 * 15.625e6), "--f-high", std::to_string(305.5 * 15.625e6),
+             "--ratio", "19"}, 1, "difference of 5 counts");
+    check(run_codes(300, 306, 19).status == 0, "a difference of 6 counts passes");
+}
+
 // ---- case table --------------------------------------------------------------
 
 const std::map<std::string, void (*)()> cases = {
@@ -1366,6 +1478,14 @@ const std::map<std::string, void (*)()> cases = {
     {"mismatch_sigma_root_nfin",      mismatch_sigma_root_nfin},
     {"mismatch_faults",               mismatch_faults},
     {"cli_mismatch_file",             cli_mismatch_file},
+    {"codes_known_counts",            codes_known_counts},
+    {"codes_count_floor",             codes_count_floor},
+    {"codes_trim_rounding",           codes_trim_rounding},
+    {"codes_preset_rounding",         codes_preset_rounding},
+    {"codes_middle_half_edge",        codes_middle_half_edge},
+    {"codes_window_edge",             codes_window_edge},
+    {"codes_clamp",                   codes_clamp},
+    {"codes_faults",                  codes_faults},
 };
 
 }  // namespace

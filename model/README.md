@@ -28,6 +28,9 @@ The commands and the figures that they print are given in the table below. Times
 | `spur` | `--signal NAME --level V --fref F --cycles M` | `spur_dbc`, `carrier_ghz` |
 | `power` | `--current NAME --vdd V --period T --cycles M` | `power_mw` |
 | `edges` | `--signal NAME --level V` | one `edge` line per rising edge |
+| `codes` | `--f-low HZ --f-high HZ --ratio N`, with no FILE | `count_low`, `count_high`, `difference`, `line_error`, `trim`, `preset_code`, `preset_frac`, `in_window`, `keeps_band` |
+
+`codes` gives the counts and codes that the calibration logic would reach in a band whose ring runs at f-low at 0.25 of vdd and f-high at 0.75 of vdd, for ratio N, so that a bench can start a loop from the codes that the logic would choose.
 
 ## 4. Figures
 
@@ -44,6 +47,10 @@ The figures are defined as follows.
 | `spur_dbc` | Larger of the two sidebands at the carrier +- fref, relative to the carrier |
 | `carrier_ghz` | Frequency of the largest DFT bin |
 | `power_mw` | Time-weighted mean of -vdd * i over the last M periods |
+| `count_low`, `count_high` | floor(f x 128 / (8 x 250 MHz)), the 128-cycle count of clk_tap. A window of the logic reads the floor or the count above it. |
+| `difference` | d = count_high - count_low |
+| `line_error` | e = 2T - count_low - count_high, with T = 16 N the count at N x 250 MHz |
+| `trim`, `preset_code`, `in_window`, `keeps_band` | The calibration rules of section 12 on these counts; `preset_frac` is `preset_code`/64 |
 
 A REF edge is used by `lock` only when half a period of record lies on both sides of it, so that a DIV edge beyond the end of the record cannot be paired with the wrong neighbour.
 
@@ -53,7 +60,7 @@ ngspice gives a voltage source that delivers power a negative branch current, so
 
 ## 5. Errors
 
-The tool exits non-zero with one line on stderr, naming the file and the problem, and prints no figure when any of the following occurs: a missing file, no header line, a garbled or non-finite number, a ragged row, a truncated last line, time running backwards, an unknown vector name, too few edges for the request, or a window longer than the record. Option errors exit with status 2.
+The tool exits non-zero with one line on stderr, naming the file and the problem, and prints no figure when any of the following occurs: a missing file, no header line, a garbled or non-finite number, a ragged row, a truncated last line, time running backwards, an unknown vector name, too few edges for the request, or a window longer than the record. `codes` also fails when a count exceeds the logic's 1023 or the difference is under 6 counts, where the logic fails calibration. Option errors exit with status 2.
 
 ## 6. Tests
 
@@ -74,6 +81,14 @@ The ctest cases are listed in the table below. Each is a named case of `measure_
 | `power_pulse`, `power_sign`, `power_window` | 0.875 mW from a pulsed 1.25 mA mean at 0.7 V, sign reversal, start-up excluded |
 | `reader_scale_per_vector` | Layout without `wr_singlescale`, time running backwards, NaN |
 | `cli_*` | The tool on generated files, on `tests/cases/measure_ngspice_clock.txt` and on broken files |
+| `codes_known_counts` | Counts 263 and 313 at N = 19: e = 32, trim 8 (x = 20.89), code 42, in the window and outside its middle half; at N = 17 e = -32, code 22 and trim 6 |
+| `codes_count_floor` | 4.25 GHz is 272 counts and 1 Hz less is 271 |
+| `codes_trim_rounding` | x = 27.49 (N = 16, d = 32) gives trim 14 and x = 25.57 (N = 20, d = 43) trim 13; x beyond the code range gives 15 and 0 |
+| `codes_preset_rounding` | 16 x 32 / 60 = 8.53 gives codes 41 and 23, 16 x 32 / 62 = 8.26 gives 40 and 24 |
+| `codes_middle_half_edge` | \|e\| = 32 keeps the band at d = 56 and not at d = 54, on both sides of mid |
+| `codes_window_edge` | \|e\| = 32 reaches the window at d = 34 and not at d = 32; e = -64 at d = 32 gives the clamp 14 |
+| `codes_clamp` | e = +-100 at d = 40 gives codes 50 and 14 |
+| `codes_faults` | A missing, garbled, negative, repeated or unknown option, a ratio of 15, 21 or 18.5 and a FILE argument exit 2; counts above 1023 and a difference of 5 exit 1, while 6 passes |
 
 The file `tests/cases/measure_ngspice_clock.txt` is the output of `measure_ngspice_clock.cir` in the same folder. The files `measure_garbled.txt`, `measure_truncated.txt`, `measure_ragged.txt` and `measure_noheader.txt` are cut from it.
 
@@ -96,6 +111,10 @@ The code is split by block, as listed in the table below.
 | `loop/loop_sim.*` | Event loop around the Verilated logic (`LoopSim`) |
 | `loop/linear_loop.*` | Linear loop at a lock point |
 | `loop/main.cpp` | The commands |
+| `logic/calibration.*` | The calibration rules (section 12), shared with `bobriq-measure codes` |
+| `logic/package_header.cmake` | Writes `bobriq_constants.hpp` from `rtl/bobriq_pkg.sv` at build time |
+| `logic/public.vlt` | Verilator configuration that keeps the sequencer's counts readable |
+| `logic/logic_bench.*` | The logic bench (section 13) |
 
 ## 8. Event model
 
@@ -120,7 +139,7 @@ The blocks are modelled as follows.
 | PFD offset | The `pfd` table at zero phase less the timing model's (Iup - Idn) x `pfd_reset_s` at trim 8 and mid vctrl, put on C1 at each reset and scaled by Icp(trim)/Icp(8) |
 | Ring | Monotone cubic (Fritsch-Carlson) through each band's points, Kvco its local slope. Beyond the characterised vctrl the end slope is held, with a floor of 1 MHz. |
 | Divider | N = 16 + ratio_p is loaded at each output cycle. clk_div is high for the first N/2 ring cycles and rises `div_delay_s` after its mark. clk_tap rises every N/2 ring cycles (fvco/8 at N = 16) and `tap_delay_s` after its mark. |
-| Preset | Each capacitor node is pulled to 0.25, 0.50 or 0.75 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of the tap after eight reference cycles |
+| Preset | While preset_en is high, each capacitor node is pulled to preset_code/64 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of its code after eight reference cycles |
 | Logic | Evaluated at every clock edge. Band, trim, ratio, preset and cp_en take effect at once. Construction resets the logic and releases it at time zero. |
 
 A band that the file leaves out is not part of the model. The band search still visits such bands, so while it counts them the model uses the nearest characterised band scaled by a least-squares line of 1/f at mid vctrl against the band code. `sweep` refuses a loop that locks on such a band.
@@ -144,13 +163,13 @@ The commands print `name = number` lines and exit non-zero on any error, a missi
 | Command | Runs | Figures |
 |---|---|---|
 | `sweep CHAR` | For N = 16 to 20, every characterised band that holds N fref inside the window (0.15 V to vdd - 0.15 V), held by BAND bit 7 while the logic trims it. Then for every pair of ratios, the logic's own cold start at the first and a RATIO write of the second once locked. Every run is settled 500 cycles after lock before its loop is taken. | `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`, `bw3db_min_mhz`, `bw3db_max_mhz`, `peaking_max_db`, band, ratio, trim and vctrl of the extreme loops (`pm_min_band` and so on), `loops`, `ratio_writes_kept_band`, `lock_vctrl_error_max_mv`, `unlocked`, `lock_lost_after_lock` |
-| `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given. The slowest run's trace goes to FILE, one line a rising clk_ref edge after release: time from release, band, trim, vctrl and lock. | `coldstart_nN_us`, `coldstart_us`, `coldstart_band_move_us`, `band_move_cases` |
+| `coldstart CHAR [--trace FILE] [--ratio N]` | Reset for 4 cycles, RATIO written on the 50th clk_ref edge after release, time from release to the lock flag, for each ratio or the one given, and the band-moved starts below. The slowest plain run's trace goes to FILE, one line a rising clk_ref edge after release: time from release, band, trim, vctrl and lock. | `coldstart_nN_us`, `coldstart_plain_us`, `coldstart_band_move_us`, `band_move_cases`, `coldstart_us` (the larger of the plain and band-moved figures) |
 | `step CHAR phase\|ratio --band B --ratio N --trace FILE [--cycles K]` | Band B held by BAND bit 7 at N, locked and settled 1500 cycles, then ten cycles in lock and either every REF edge 20 ps later or a RATIO write of N + 1, followed for K cycles (120 by default). FILE gets one line a cycle: cycle, DIV - REF (ps), vctrl, trim, ratio and lock. | `step_band`, `step_trim`, `step_vctrl_v`, `step_cycle` (first edge of the step), `step_lock_lost` |
 | `logic CHAR` | `run_logic_bench` of `model/logic` | `failures`, `cases` |
 
 `sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete. It lists every loop on stderr with its band, ratio, trim, lock vctrl, Kvco, Icp, bandwidth and margin, and how it was reached.
 
-When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.005, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`. When no plant of the scan moves the band, the figure is left out and `band_move_cases` is 0.
+When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.0025, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`. When no plant of the scan moves the band, `band_move_cases` is 0, neither `coldstart_band_move_us` nor `coldstart_us` is printed, and the command fails, since the cold start would then leave out the slower path.
 
 ## 10. Characterisation file
 
@@ -190,5 +209,47 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
 | `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
 | `sim_pfd_offset` | 1 fC added to the whole PFD transfer moves the lock by -1 fC / 197.95 uA = -5.05 ps |
-| `sim_coldstart_trace` | Cold start at N = 18: one trace line a rising edge at (k + 1/2) x 4 ns from release, lock on the last line only, half a period before the printed time, presets at 0.50, 0.25 and 0.75 of vdd, bands 8, 12, 10, 9 and 8, lock in band 8 at trim 5 and 0.33987 V |
+| `sim_step_phase` | Band 8 held at N = 18, counts 271 and 307, so trim 14 (x = 27.49); the first stepped edge 20 ps later |
+| `sim_step_ratio`, `sim_step_both` | Band 7 held, where 4.75 GHz lies in the middle half (counts 286 and 322, e = 0, d = 36), so the RATIO write from 18 to 19 keeps the band: DIV one ring cycle (222.2 ps) later on the first period at 19, lock again and vctrl raised by more than 0.1 V |
+| `sim_coldstart_trace` | Cold start at N = 18: one trace line a rising edge at (k + 1/2) x 4 ns from release, lock on the last line only, half a period before the printed time, presets at 0.50, 0.25 and 0.75 of vdd, bands 8, 12, 10, 9 and 8, counts 272 and 307, so the final preset at code 31 (0.3390625 V) and trim 15, and vctrl at lock within 1 mV of 0.33987 V |
 | `sim_cli_faults` | The commands fail on a missing or garbled file and on an unknown command |
+
+## 12. Calibration rules
+
+The rules of the calibration logic are written once more in C++ (`logic/calibration.*`), for `bobriq-measure codes` and the logic bench. Their constants are not typed here: CMake turns every `localparam` line of `rtl/bobriq_pkg.sv` into a C++ constant of `bobriq_constants.hpp` at build time, and the build stops on a line that is not a plain integer expression. The logic's own testbenches check the serial hardware against the same rules written in SystemVerilog (`tb/calib_rules_pkg.sv`).
+
+The rules are given in the table below, with d = high - low and e = 2T - low - high from the 128-cycle counts at 0.25 and 0.75 of vdd, and T = 16 N. Rounding takes halves away from zero.
+
+| Rule | Definition | Constants |
+|---|---|---|
+| Trim | clamp(round(TRIM_NUMERATOR N / (TRIM_DENOMINATOR d)) - PUMP_BASE, 0, 15), 15 for d = 0 | TRIM_NUMERATOR = 112 TARGET_GAIN, TRIM_DENOMINATOR = 5 PUMP_UNIT_NA, PUMP_BASE = 13 |
+| Preset code | clamp(32 + round(16 e / d), 14, 50), 32 for e = 0 and the clamp on the side of e for d = 0 | PRESET_MID, PRESET_GAIN, PRESET_MIN, PRESET_MAX |
+| Band reaches the target | 7 \|e\| + 45 <= 8 d | LINE_ERROR_WEIGHT, LINE_MARGIN, WINDOW_SPAN_WEIGHT |
+| RATIO write keeps the band | 7 \|e\| <= 4 d | LINE_ERROR_WEIGHT, MIDDLE_SPAN_WEIGHT |
+
+TARGET_GAIN (Icp Kvco / N in A Hz/V, 13,500) and PUMP_UNIT_NA (the pump's unit current in nA, 5,500) are the two values to retune. The factor 112/5 is 0.35 V between the count points over 15.625 MHz a count, in nA.
+
+## 13. Logic bench
+
+`bobriq-model logic CHAR` runs the cases below around the Verilated logic and prints one line a check and `failures` and `cases`. The bench reads the sequencer's stored counts through `LoopSim::logic_counts()`, so the trim and the preset code are held exactly to the rules of section 12 on the logic's own counts. The trim is also held to the rule on the ring's counts from the characterisation, where it may take either value at a rounding boundary, since a window reads the floor of its count or the count above it. The cases are listed in the table below.
+
+| Case | Checks |
+|---|---|
+| `cold_start_ratio_16` to `_20` | Lock within 3 us of reset release, the final preset at the rule's code for exactly 12 cycles after the 0.75 vdd count's code 48, opening to code 0 as the pump turns on with vctrl at the code, lock held for 400 cycles, band holding the target, vctrl in the window and the exact trim |
+| `loss_of_lock` | Ring scaled out of the band in lock: lock drops, step 1 restarts, relock within 3 us, one restart, exact trim |
+| `target_outside_every_band` | Calibration failed within 3 us, no lock, no restart |
+| `band_boundary` | Target 1 % below a band's reach: the logic ends in a band that holds it |
+| `difference_of_5_counts` | Calibration failed |
+| `ratio_write_in_lock_middle_half` | RATIO written with the new lock voltage in the middle half: band kept, no restart, no recalibration and no preset, trim from the stored difference at the new N |
+| `ratio_write_in_lock_below_middle_half`, `_above_middle_half` | RATIO written with the new lock voltage between a middle-half edge and a count point: recalibrated |
+| `ratio_write_in_lock_beyond_count_points` | RATIO written beyond a count point: recalibrated, seen once on the outputs and not counted as a restart |
+| `ring_offset_plus_1_percent`, `_minus_1_percent` | Lock never held past a slip, in lock at the end |
+| `ring_stuck_half_percent_fast` | Calibration failed after at most three restarts, and the sequence stays stopped |
+| `four_losses_close_together`, `_far_apart` | The fourth loss ends in calibration failed only when the losses fall within 4096 locked cycles |
+| `ratio_write_before_lock` | A second write during step 3 restarts at once as a fresh start, not counted as a restart |
+| `band_moved_in_step_3` | The band moves one step, one count at mid, then the final preset at the rule's code after code 32, lock within 3 us |
+| `ratio_refused` | RATIO of 21, 15, 0 and 146 refused, old ratio and lock kept |
+| `band_and_trim_held` | Written band and trim used with no search, the preset at code 32 until the pump turns on |
+| `held_band_preset_clamped_low`, `_high` | A held band whose line misses the target far below or above: the final preset at code 14 or 50 |
+
+The RATIO-write cases find their start from the ring's counts, scaling the ring in steps of 0.25 % and trying the locked ratio, the band and the new ratio, until the logic's own counts put the new target in the case's zone.
