@@ -61,6 +61,14 @@ write_spiceinit() {
         fail "cannot write $1/.spiceinit"
 }
 
+# write_corner_include DIR   the corner's models and cells for committed decks
+# A committed deck includes corner.inc, which ngspice finds in the folder that
+# it runs in, so one deck file serves every corner.
+write_corner_include() {
+    printf '.include "%s"\n.include "%s"\n' "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" > "$1/corner.inc" ||
+        fail "cannot write $1/corner.inc"
+}
+
 # log_error LOG   prints the first line that marks a failed run
 # ngspice can stop on a timestep error and still exit 0, so every run's log is
 # read rather than its exit status.

@@ -27,7 +27,7 @@ crossings=(
     "ss_rc_low    --corner ss --at rscale=0.8 --at cscale=0.8"
     "ff_rc_high   --corner ff --at rscale=1.2 --at cscale=1.2"
 )
-benches=(ring model divider)
+benches=(ring model divider pump preset)
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -43,8 +43,9 @@ run_bench() {
     signoff sim "$config" "$bench" "$@" --out "$out/$name/$bench" > "$out/$name/$bench.out" 2>&1
     status=$?
     echo "$status" > "$out/$name/$bench.status"
-    # signoff shortens a long figure line, so cpu_s is read from the bench's log
-    echo "$bench at $name: exit $status, cpu_s $(cat "$out/$name/$bench"/spec/"$bench"/*/command.log 2>/dev/null |
+    # signoff shortens a long figure line, so cpu_s is read from the bench's log,
+    # command.log of a command bench or run.log of a deck
+    echo "$bench at $name: exit $status, cpu_s $(cat "$out/$name/$bench"/spec/"$bench"/*/{command,run}.log 2>/dev/null |
         awk '$1 == "cpu_s" && $2 == "=" { value = $3 } END { print value }')"
 }
 

@@ -46,7 +46,9 @@ class Run:
                     if value is not None:
                         self.values[record["row"]] = value
         self.printed = {}
-        logs = sorted((folder / bench / "spec" / bench).glob("*/command.log"))
+        # command.log of a command bench, run.log of a deck
+        logs = sorted((folder / bench / "spec" / bench).glob("*/command.log")) or \
+            sorted((folder / bench / "spec" / bench).glob("*/run.log"))
         self.log = logs[0] if logs else None
         if self.log:
             for line in self.log.read_text(errors="replace").splitlines():
@@ -115,6 +117,9 @@ def main():
             failed[name, bench] = ("bench failed", run.reason())
         elif unmeasured:
             failed[name, bench] = ("not measured: " + ", ".join(unmeasured), run.reason())
+        elif not own and run.status != "0":
+            # with no row to miss, a non-zero exit is a failed run
+            failed[name, bench] = ("bench failed", run.reason())
 
     print("Block benches at the corner crossings (schematic), each run by signoff sim with the")
     print("arguments below. A row with no figure is a miss.")

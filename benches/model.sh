@@ -57,7 +57,6 @@ divider_clock_ghz=4.5
 jobs=${MODEL_JOBS:-2}
 [[ $jobs =~ ^[1-9]$ ]] || fail "MODEL_JOBS must be 1 to 9"
 pump_points=9
-pump_sweep=$(awk -v v="$vdd" -v n="$pump_points" 'BEGIN { printf "%.6g %.6g %.6g", 0.15, v - 0.15, (v - 0.3) / (n - 1) }')
 
 # The ring decks follow ring_table.sh: a maximum step of 1/58 of a period,
 # capped per corner because longer steps stop on a timestep error.
@@ -179,25 +178,8 @@ bit_level() { if (( ($1 >> $2) & 1 )); then echo "$vdd"; else echo 0; fi; }
 # =============================================================================
 # Filter
 # =============================================================================
-# ngspice reads the values from the netlist, scaled by the corner's rscale and
-# cscale. The idle preset switches leave near-singular nodes at ff, so the
-# operating point needs the shunt and a larger gmin, as in the preset runs.
-{
-    deck_head "Loop filter values at the corner"
-    cat <<'EOF'
-Vdd      vdd      0        {vdd}
-Vcp      cp       0        {vdd/2}
-Xlf      vdd 0 cp vctrl 0 0 0  lf
-
-.options rshunt=1e10 gmin=1e-11
-.control
-op
-print @c.xlf.c1[capacitance] @r.xlf.r2[resistance] @c.xlf.c2[capacitance] @r.xlf.r3[resistance] @c.xlf.c3[capacitance]
-rusage everything
-.endc
-.end
-EOF
-} > char_filter.sp
+write_corner_include .
+cp "$bench_here/model/filter.sp" char_filter.sp || fail "cannot copy the filter deck"
 run_decks char_filter
 
 filter=$(awk '
@@ -215,51 +197,7 @@ filter=$(awk '
 # =============================================================================
 # Pump
 # =============================================================================
-# UP or DN is held on and the output is swept as a DC source at vctrl, with
-# the bias from its own block. Every state is a separate DC sweep.
-{
-    deck_head "Pump current per trim code against vctrl"
-    cat <<'EOF'
-
-* ---- supplies and bias -------------------------------------------------------
-Vdd      vdd      0        {vdd}
-Xbias    vdd 0 nbias pbias  bias
-Cw1      nbias    0        {cwire*cscale}
-Cw2      pbias    0        {cwire*cscale}
-
-* ---- pump --------------------------------------------------------------------
-Vup      up       0        0
-Vupb     upb      0        {vdd}
-Vdn      dn       0        0
-Vdnb     dnb      0        {vdd}
-Vtrim3   trim3    0        0
-Vtrim2   trim2    0        0
-Vtrim1   trim1    0        0
-Vtrim0   trim0    0        0
-Xcp      vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 vdd nbias pbias out  cp
-Vout     out      0        {vdd/2}
-
-.options noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-EOF
-    for trim in $(seq 0 15); do
-        for k in 3 2 1 0; do
-            printf 'alter vtrim%d dc = %s\n' "$k" "$(bit_level "$trim" "$k")"
-        done
-        for state in up dn; do
-            if [ "$state" = up ]; then on=up; off=dn; else on=dn; off=up; fi
-            printf 'alter v%s dc = %s\nalter v%sb dc = 0\nalter v%s dc = 0\nalter v%sb dc = %s\n' \
-                "$on" "$vdd" "$on" "$off" "$off" "$vdd"
-            printf 'dc vout %s %s %s\nwrdata pump_%d_%s.txt i(vout)\n' $pump_sweep "$trim" "$state"
-        done
-    done
-    echo "rusage everything"
-    echo ".endc"
-    echo ".end"
-} > char_pump.sp
-
+cp "$bench_here/model/pump.sp" char_pump.sp || fail "cannot copy the pump deck"
 run_decks char_pump
 
 # ngspice gives the source a positive current when the pump drives into it.

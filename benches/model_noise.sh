@@ -115,29 +115,8 @@ rusage everything
 EOF
 } > pump.sp
 
-# The pump node is left open, so every resistor's noise reaches vctrl through
-# the filter alone. The model adds the ring's load and the loop.
-{
-    deck_head "Loop filter noise at vctrl with the pump node open"
-    cat <<'EOF'
-
-Vdd      vdd      0        dc {vdd}  ac 0
-Xlf      vdd 0 cp vctrl 0 0 0  lf
-
-.options rshunt=1e10 gmin=1e-11
-.control
-set wr_singlescale
-set wr_vecnames
-EOF
-    echo "noise v(vctrl) vdd $noise_sweep"
-    cat <<'EOF'
-setplot previous
-wrdata filter.txt onoise_spectrum
-rusage everything
-.endc
-.end
-EOF
-} > filter.sp
+write_corner_include .
+cp "$bench_here/model/filter_noise.sp" filter.sp || fail "cannot copy the filter noise deck"
 
 # =============================================================================
 # Edges
