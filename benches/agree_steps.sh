@@ -11,7 +11,6 @@ next_ratio=$((ratio + 1))
 target_ghz=$(awk -v n="$ratio" 'BEGIN { printf "%.6g", n * 0.25 }')
 kinds=$agree_step
 [ "$kinds" = both ] && kinds="phase ratio"
-band=$band_mid
 ref_step=20                                  # ps
 lock_cycles=11                               # fitted loop, before the step
 phase_cycles=${AGREE_PHASE_CYCLES:-45}       # from the step on
@@ -21,15 +20,39 @@ fitted_first=1200                            # ps, first REF and DIV edge
 [[ $phase_cycles =~ ^[0-9]+$ && $ratio_cycles =~ ^[0-9]+$ ]] || fail "AGREE_PHASE_CYCLES and AGREE_RATIO_CYCLES must be counts"
 
 # ---- preset band -------------------------------------------------------------
-# A RATIO write keeps the band only when the new target lies between the
-# band's counts at 0.25 and 0.75 of vdd, so every target must lie there.
+# The logic's rule on a band's counts at 0.25 and 0.75 of vdd: N * fref must
+# lie in its window, and for the ratio step the RATIO write to N + 1 must keep
+# the band, which needs the new lock voltage in the middle half. The band
+# nearer the middle target is tried first, then the other bands characterised.
+# The varactor runs stay at band_mid, as the model bench's do for every band.
 read -r quarter three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }')
-f_quarter=${freq[$band $quarter]:-}
-f_three=${freq[$band $three]:-}
-awk -v lo="$f_quarter" -v hi="$f_three" -v t="$agree_targets" 'BEGIN {
-    n = split(t, f, " "); ok = lo != "" && hi != ""
-    for (k = 1; k <= n; k++) if (f[k] < lo || f[k] > hi) ok = 0
-    exit !ok }' || fail "band $band spans $f_quarter to $f_three GHz over the middle half, short of $agree_targets GHz"
+band_rule() { awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }' <<< "$2"; }
+
+# band_fits BAND   true when the band holds both steps, its codes in band_figures
+band_fits() {
+    local try=$1 low=${freq[$1 $quarter]:-} high=${freq[$1 $three]:-} codes rule=in_window at=$ratio
+    band_figures="band $try, $low and $high GHz at $quarter and $three V"
+    [ -n "$low" ] && [ -n "$high" ] || { band_figures="$band_figures: no ring point"; return 1; }
+    for at in $ratio $([ "$agree_step" = phase ] || echo "$next_ratio"); do
+        [ "$at" = "$ratio" ] && rule=in_window || rule=keeps_band
+        codes=$("$measure" codes --f-low "${low}g" --f-high "${high}g" --ratio "$at" 2>&1) ||
+            { band_figures="$band_figures: $codes"; return 1; }
+        band_figures="$band_figures; N = $at: $(echo "$codes" | awk '$2 == "=" { printf "%s%s %s", sep, $1, $3; sep = ", " }')"
+        [ "$(band_rule "$rule" "$codes")" = 1 ] || return 1
+    done
+}
+
+band=
+tried=()
+for try in $band_mid $(echo "$bands" | tr ' ' '\n' | grep -vx "$band_mid"); do
+    if band_fits "$try"; then band=$try; break; fi
+    tried+=("$band_figures")
+done
+if [ -z "$band" ]; then
+    printf '%s\n' "${tried[@]}" >&2
+    fail "no characterised band holds $agree_targets GHz by the logic's rule (each band tried is listed above)"
+fi
+[ "$band" = "$band_mid" ] || echo "agree: band $band is used, since band $band_mid fails the logic's rule (${tried[0]})" >&2
 
 # ---- model -------------------------------------------------------------------
 # Both steps come in one run, the RATIO write phase_cycles after the phase
@@ -84,7 +107,7 @@ source "$bench_here/fitted_loop.sh"
 : > progress.log
 mkdir -p ring
 ring_points "$band" "$fit_vctrls" > fit_points.txt || exit 1
-read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring 0)
+read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload _ < <(fit_ring 0)
 [ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "$target_ghz GHz is outside band $band's window"
 calibrate_fit
 
@@ -112,11 +135,9 @@ if [ "$agree_step" != phase ]; then
     count=$((lock_cycles + ratio_cycles))
     [ "$agree_step" = both ] && count=$((lock_cycles + phase_cycles + ratio_cycles))
 fi
-fitted_deck "agree_$runs" "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-    "$(reference_pwl "$fitted_first" "$count" "$([ "$agree_step" = ratio ] && echo 0 || echo "$step_at")" "$shift_ps")"
+step_params "$v_lock" "$fitted_first" "$count" "$step_at" "$shift_ps"
 unset fit_next_ratio fit_ratio_at fit_next_trim fit_trim_at
-run_deck "agree_$runs"
+run_deck step "$step_deck"
 
 # ---- comparison --------------------------------------------------------------
 # paired_errors FILE   "k div-ref" in ps, the k-th REF edge with the k-th DIV edge
@@ -146,7 +167,7 @@ step_figures() {
 }
 
 # Each step's record ends where the next one starts.
-paired_errors "agree_$runs.txt" > fitted_all.errors
+paired_errors step.txt > fitted_all.errors
 awk -v o="$offset" '!/^#/ { print $1 + o, $2 }' "model_$runs.txt" > model_all.errors
 awk -v lo=-2000 -v hi=2000 '$2 < lo || $2 > hi { exit 1 }' fitted_all.errors ||
     fail "the fitted loop slipped a cycle (see fitted_all.errors)"

@@ -4,28 +4,19 @@
 # Sourced after common.sh. The caller sets vdd, ratio, band, trim and
 # target_ghz, and enters its run folder.
 
-fitted=$bench_here/loop_fitted.sp
 dut=$bench_here/loop_dut.sp
 ring_dut=$bench_here/ring_dut.sp
-ring_div=$bench_here/behavioural/ring_div_model.sp
-require_files "$fitted" "$dut" "$ring_dut" "$ring_div"
+settle_deck=$bench_here/loop/settle.sp
+step_deck=$bench_here/loop/step.sp
+require_files "$dut" "$ring_dut" "$settle_deck" "$step_deck" "$bench_here/loop_fitted.sp" \
+    "$bench_here/behavioural/ring_div_model.sp"
+write_corner_include .
 
 # ---- settings ----------------------------------------------------------------
 # Every transistor ring run and every ring point of the fit uses this maximum
 # step, because the ring's frequency depends on it (0.09 % between 2 and 4 ps,
 # which is 3.6 ps of edge error a reference cycle).
 max_step=4p
-
-# A fitted deck lowers chgtol, so that the kit's gate charges (below the
-# default 10 fC) count in the truncation error. The edges of the refbuf, PFD
-# and pump and the fitted ring's step pacing then set the step, and the
-# maximum step bounds only the quiet stretches. A step run also sets trtol=1,
-# because with the default its trace drifted from a 2 ps run by up to 0.3 ps
-# at 4 ps and 0.7 ps at 8 ps. At 32 ps the settling run stopped on a
-# timestep error at ref_in. At chgtol=1e-15 the step run at ss read the
-# loop's correction 0.6 points above a 2 ps run, and at 1e-16 within 0.1.
-fitted_max_step=16p
-fitted_options="chgtol=1e-16 trtol=1"
 
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 fit_vctrls=$(awk -v v="$vdd" 'BEGIN { for (k = 2; k <= 6; k++) printf "%.4g ", v * k / 8 }')
@@ -168,9 +159,10 @@ ring_points() {
     for vctrl in $2; do echo "$vctrl $(cat "ring/b${band}_v$vctrl.result")"; done
 }
 
-# fit_ring SHIFT_HZ   prints the coefficients, lock voltage, local slope and load
+# fit_ring SHIFT_HZ   prints the coefficients, lock voltage, local slope, load
+# and the frequencies at 0.25 and 0.75 of vdd (Hz)
 fit_ring() {
-    awk -v shift="$1" -v v0="$vmid" -v t="$target_ghz" -v lo="$vlow" -v hi="$vhigh" '
+    awk -v shift="$1" -v v0="$vmid" -v t="$target_ghz" -v lo="$vlow" -v hi="$vhigh" -v vdd="$vdd" '
     function f(x) { return p[0] + p[1] * x + p[2] * x ^ 2 + p[3] * x ^ 3 + p[4] * x ^ 4 - t * 1e9 }
     { x[NR] = $1 - v0; y[NR] = $2 * 1e9 + shift; c[NR] = $3 }
     END {
@@ -202,7 +194,8 @@ fit_ring() {
         # load on vctrl, interpolated between the nearest points
         for (k = 1; k < n - 1 && x[k + 1] < xm; k++) ;
         w = (xm - x[k]) / (x[k + 1] - x[k]); if (w < 0) w = 0; if (w > 1) w = 1
-        printf "%.9g %.9g %.9g %.9g %.9g %.6f %.6g %.4g\n", p[0], p[1], p[2], p[3], p[4], xm + v0, g, c[k] + w * (c[k + 1] - c[k])
+        printf "%.9g %.9g %.9g %.9g %.9g %.6f %.6g %.4g %.9g %.9g\n", p[0], p[1], p[2], p[3], p[4], xm + v0, g,
+            c[k] + w * (c[k + 1] - c[k]), f(vdd / 4 - v0) + t * 1e9, f(3 * vdd / 4 - v0) + t * 1e9
     }' fit_points.txt
 }
 
@@ -255,58 +248,33 @@ whole_deck() {
     } > "$name.sp"
 }
 
-# fitted_deck NAME VSTART FIRST_DIV PHI0 STOP REFERENCE
-# A step deck sets fit_next_trim and fit_trim_at (s) to change the trim, and
-# fit_next_ratio and fit_ratio_at (s) to change N, during the run.
-fitted_deck() {
-    local name=$1 vstart=$2 stop=$5 reference=$6
-    cat > "$name.sp" <<EOF
-Fitted loop at N = $ratio, band $band, trim $trim
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include "$ring_div"
-$(bits "$trim" trim)
-$(bits "${fit_next_trim:-$trim}" next_trim)
-.param trim_at=${fit_trim_at:-1}
-.param ratio=$ratio next_ratio=${fit_next_ratio:-$ratio} ratio_at=${fit_ratio_at:-1} vstart=$vstart phi0=$4
-.param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_a4=$fit_a4 fit_v0=$vmid
-.param fit_delay=${div_delay}p fit_cload=$cload
-$reference
-.include "$fitted"
-* One INVx4 input on each logic input cell, as in the whole loop's deck. An open
-* output stopped run 1 at ff on a timestep error at a reference edge.
-Cll_ref  log_ref  0  {2.3f*cscale}
-Cll_div  log_div  0  {2.3f*cscale}
-.options method=trap rshunt=1e10${fitted_options:+ $fitted_options}
-.tran 1p ${stop}n 0 $fitted_max_step
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk_ref) v(clk_div) v(vctrl) v(xlf.zero)
-run
-wrdata $name.txt v(clk_ref) v(clk_div) v(vctrl) v(xlf.zero)
-rusage everything
-.endc
-.end
-EOF
+# ---- fitted decks ------------------------------------------------------------
+# The committed decks in benches/loop read the run's values from NAME.param,
+# written here, and write NAME.txt.
+
+# fit_params   the fitted ring and divider
+fit_params() {
+    echo ".param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_a4=$fit_a4 fit_v0=$vmid"
+    echo ".param fit_delay=${div_delay}p fit_cload=$cload"
 }
 
-# phi0 VSTART FIRST_DIV_PS   phase offset that puts the fitted DIV's first edge there
-# Until the first reference edge the pump is idle, so vctrl holds its start
-# and the excess phase grows at f(VSTART) - N*fref.
-phi0() {
-    awk -v v="$1" -v td="$2" -v v0="$vmid" -v d="$div_delay" -v n="$ratio" \
-        -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" 'BEGIN {
-        x = v - v0
-        df = a0 + a1 * x + a2 * x ^ 2 + a3 * x ^ 3 + a4 * x ^ 4 - n * 250e6
-        printf "%.9g\n", -n * 250e6 * (td - d) * 1e-12 - df * td * 1e-12
-    }'
+# step_params VSTART FIRST_PS EDGES STEP_AT STEP_PS   writes step.param
+# fit_next_trim and fit_trim_at (s) change the trim during the run, and
+# fit_next_ratio and fit_ratio_at (s) change N.
+step_params() {
+    {
+        fit_params
+        echo ".param ratio=$ratio next_ratio=${fit_next_ratio:-$ratio} ratio_at=${fit_ratio_at:-1}"
+        echo ".param trim=$trim next_trim=${fit_next_trim:-$trim} trim_at=${fit_trim_at:-1}"
+        echo ".param vstart=$1 first=${2}p edges=$3 step_at=$4 step_ps=${5}p"
+    } > step.param || fail "cannot write step.param"
 }
 
+# run_deck NAME [DECK]   runs DECK (NAME.sp by default) into NAME.log and NAME.txt
 run_deck() {
-    local name=$1
+    local name=$1 deck=${2:-$1.sp}
     rm -f "$name.txt" "$name"_*.txt
-    ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "ngspice exit status $? on $name (see $name.log)"
+    ngspice -b "$deck" > "$name.log" 2>&1 || fail "ngspice exit status $? on $name (see $name.log)"
     check_log "$name.log"
     [ -s "$name.txt" ] || fail "$name wrote no waveform"
     progress "$name done, $(analysis_seconds "$name.log") s of analysis"
@@ -333,7 +301,7 @@ calibrate_fit() {
         fail "too few ring edges in the calibration run"
     shift_hz=$(awk -v f="$f_loop" -v v="$v_loop" -v v0="$vmid" -v a0="$fit_a0" -v a1="$fit_a1" -v a2="$fit_a2" -v a3="$fit_a3" -v a4="$fit_a4" \
         'BEGIN { x = v - v0; printf "%.6g\n", f - (a0 + x * (a1 + x * (a2 + x * (a3 + x * a4)))) }')
-    read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring "$shift_hz")
+    read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload f_quarter f_three < <(fit_ring "$shift_hz")
     [ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "target $target_ghz GHz is outside band $band's window after the calibration"
     div_delay=$({ edges calibrate.txt 'v(clk_div)' | awk '{ print "d", $1 }'; edges calibrate.txt 'v(clk_i)' | awk '{ print "i", $1 }'; } |
         sort -k2,2g | awk '$2 > 4e-9 && $1 == "i" { t = $2 } $2 > 4e-9 && $1 == "d" && t != "" { printf "%.3f\n", ($2 - t) * 1e12; exit }')

@@ -21,11 +21,9 @@ full=${LOOP_FULL:-0}
 jobs=${LOOP_JOBS:-2}
 [[ $jobs =~ ^[1-9]$ ]] || fail "LOOP_JOBS must be 1 to 9"
 target_ghz=$(awk -v n="$ratio" 'BEGIN { printf "%.6g", n * 0.25 }')
-gain_target=13500            # Icp*Kvco/N in A*Hz/V, 150 uA x 90 MHz/V
-unit_current=16.5e-6
 phase_error=200              # ps, run 1 and the full run
 ref_step=20                  # ps, reference step of the step runs
-settle_cycles=${LOOP_SETTLE_CYCLES:-130}
+settle_cycles=${LOOP_SETTLE_CYCLES:-400}    # most cycles of run 1 after release
 lock_cycles=10
 step_cycles=9
 full_stop=${LOOP_TSTOP:-500n}
@@ -65,31 +63,35 @@ fi
 # ---- fit ----------------------------------------------------------------------
 # A quartic through five points across the window gives f(vctrl) about mid,
 # exactly at every point. Its local slope at the lock voltage is the fitted
-# ring's gain there. The trim follows the calibration, from the two-point
-# secant over the middle half.
+# ring's gain there.
 others=$(echo "$fit_vctrls" | awk -v m="$vmid" '{ for (k = 1; k <= NF; k++) if ($k != m) printf "%s ", $k }')
 ring_points "$band" "$others" > fit_points.txt || exit 1
 echo "$vmid ${fmid[$band]} $(awk '{ print $2 }' "ring/b${band}_v$vmid.result")" >> fit_points.txt
 sort -n fit_points.txt -o fit_points.txt
 
-read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload < <(fit_ring 0)
+read -r fit_a0 fit_a1 fit_a2 fit_a3 fit_a4 v_lock slope cload f_quarter f_three < <(fit_ring 0)
 [ -n "${v_lock:-}" ] && [ "$v_lock" != nan ] || fail "target $target_ghz GHz is outside band $band's window"
-flow=$(awk -v v="$vlow" '$1 == v { print $2 }' fit_points.txt)
-fhigh=$(awk -v v="$vhigh" '$1 == v { print $2 }' fit_points.txt)
-read -r kvco trim < <(awk -v lo="$flow" -v hi="$fhigh" -v dv="$(awk -v a="$vlow" -v b="$vhigh" 'BEGIN { print b - a }')" \
-    -v g="$gain_target" -v n="$ratio" -v u="$unit_current" 'BEGIN {
-        k = (hi - lo) * 1e9 / dv
-        if (k <= 0) { print "nan -1"; exit }
-        t = int(g * n / k / u - 4 + 0.5)
-        if (t < 0) t = 0
-        if (t > 15) t = 15
-        printf "%.6g %d\n", k, t
-    }')
-[ "$trim" -ge 0 ] || fail "ring gain in band $band is not positive ($flow to $fhigh GHz)"
-progress "band $band, trim $trim, lock at $v_lock V, slope $(awk -v g="$slope" 'BEGIN { printf "%.4g", g / 1e9 }') GHz/V"
 
 # ---- calibration run ---------------------------------------------------------
+# Its pump is off, so it runs at trim 0.
+trim=0
 calibrate_fit
+
+# ---- codes -------------------------------------------------------------------
+# The logic's counts, trim and preset code, from the fitted ring after the
+# calibration run has shifted it onto the ring inside the whole loop, which is
+# the ring that run 1 settles.
+codes=$("$measure" codes --f-low "$f_quarter" --f-high "$f_three" --ratio "$ratio") ||
+    fail "bobriq-measure codes failed on band $band ($f_quarter and $f_three Hz at 0.25 and 0.75 of vdd)"
+code_value() { echo "$codes" | awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { exit !found }'; }
+trim=$(code_value trim) && preset_code=$(code_value preset_code) && in_window=$(code_value in_window) &&
+    count_low=$(code_value count_low) && count_high=$(code_value count_high) ||
+    fail "bobriq-measure codes printed no trim, preset code or window figure"
+if [ "$in_window" != 1 ]; then
+    echo "$codes"
+    fail "N * fref lies outside band $band's window by the logic's rule (counts $count_low and $count_high at N = $ratio)"
+fi
+progress "band $band, counts $count_low and $count_high, trim $trim, preset code $preset_code, lock at $v_lock V"
 
 # ---- run 2 pre-run -----------------------------------------------------------
 # The reference is held low, so the divider edges are those of run 2 up to its
@@ -133,42 +135,52 @@ whole_deck whole "$v_lock" 1 "$step_stop" "$(reference_pwl "$div_first" "$count"
 # transistor divider does. With it high at the operating point, the pump at ss
 # pulled vctrl down by 90 mV before the first reference edge.
 fitted_first=1200
-fitted_deck fitted_step "$v_lock" "$fitted_first" "$(phi0 "$v_lock" "$fitted_first")" \
-    "$(awk -v f="$fitted_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')" \
-    "$(reference_pwl "$fitted_first" "$count" "$step_at" "$ref_step")"
+step_params "$v_lock" "$fitted_first" "$count" "$step_at" "$ref_step"
 
-# The settling run keeps the default trtol, since only its last ten cycles
-# are read and with trtol=1 it took 56 % more Newton iterations. It needs
-# chgtol=1e-16, because at 1e-15 its lock_pp fell from 0.89 to 0.33 ps.
-settle_stop=$(awk -v f="$fitted_first" -v e="$phase_error" -v n="$settle_cycles" 'BEGIN { printf "%d", (f + e) / 1000 + (n - 1) * 4 + 2 }')
-fitted_options="chgtol=1e-16" \
-    fitted_deck fitted_settle "$vmid" "$fitted_first" "$(phi0 "$vmid" "$fitted_first")" "$settle_stop" \
-    "$(reference_pwl $((fitted_first + phase_error)) "$settle_cycles" 0 0)"
+# Run 1 starts from the 0.75 vdd count's preset, with its first reference edge
+# at the fitted step run's, and stops once settled (benches/loop/settle.sp).
+{
+    fit_params
+    echo ".param ratio=$ratio trim=$trim preset_code=$preset_code vlock=$v_lock"
+    echo ".param first=$((fitted_first + phase_error))p phase_error=${phase_error}p max_cycles=$settle_cycles"
+} > settle.param || fail "cannot write settle.param"
 
 # The whole run is the long one, so it starts first.
 if [ "$jobs" -ge 2 ]; then
     run_deck whole &
     whole_pid=$!
-    run_deck fitted_settle
-    run_deck fitted_step
+    run_deck settle "$settle_deck"
+    run_deck step "$step_deck"
     wait "$whole_pid" || exit 1
 else
     run_deck whole
-    run_deck fitted_settle
-    run_deck fitted_step
+    run_deck settle "$settle_deck"
+    run_deck step "$step_deck"
 fi
 
 [ "$full" -eq 1 ] && { wait "$full_pid" || exit 1; }
 
 # ---- run 1 figures -----------------------------------------------------------
+# lock_pp is taken over the last ten cycles of the record, which ends with the
+# cycle at which the deck found the run settled, or with its last cycle.
+settle_value() { awk -v name="$1" '$1 == name && $2 == "=" { v = $3; found = 1 } END { if (!found) exit 1; print v }' settle.log; }
+if missing=$(settle_value run1_missing_edge); then fail "run 1 has no REF or DIV edge at cycle $missing (see settle.log)"; fi
+run1_cycles=$(settle_value run1_cycles) && run1_settled=$(settle_value run1_settled) &&
+    run1_change=$(settle_value run1_block_change_ps) && settle_ps=$(settle_value run1_start_ps) &&
+    preset_zero=$(settle_value run1_preset_zero_v) && preset_offset=$(settle_value run1_preset_offset_mv) &&
+    release_step=$(settle_value run1_release_step_mv) || fail "run 1 printed no cycle count or preset figure (see settle.log)"
+[ "$run1_cycles" -ge 10 ] || fail "run 1 ran $run1_cycles cycles, too few for its lock figure"
 awk 'NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; print "time vctrl zero ref div"; next }
-     { print $1, $col["v(vctrl)"], $col["v(xlf.zero)"], $col["v(clk_ref)"], $col["v(clk_div)"] }' fitted_settle.txt > loop_wave.txt ||
+     { print $1, $col["v(vctrl)"], $col["v(xlf.zero)"], $col["v(clk_ref)"], $col["v(clk_div)"] }' settle.txt > loop_wave.txt ||
     fail "cannot write loop_wave.txt"
-settle_out=$("$measure" lock fitted_settle.txt --ref 'v(clk_ref)' --div 'v(clk_div)' --level "$level" --period 4n --cycles 10) ||
+settle_out=$("$measure" lock settle.txt --ref 'v(clk_ref)' --div 'v(clk_div)' --level "$level" --period 4n --cycles 10) ||
     fail "lock measure of run 1 failed"
 lock_pp=$(echo "$settle_out" | awk '$1 == "lock_pp_ps" { print $3 }')
-cycle_errors fitted_settle.txt > run1_errors.txt
-settle_ps=$(awk 'NR == 1 { print $2 }' run1_errors.txt)
+cycle_errors settle.txt > run1_errors.txt
+if [ "$run1_settled" != 1 ]; then
+    progress "run 1 did not settle in $settle_cycles cycles: its last two ten-cycle means differ by $run1_change ps," \
+        "and lock_pp_ps is taken over its last ten cycles"
+fi
 
 # ---- run 2 figures -----------------------------------------------------------
 # Static phase, spur and power come from the ten cycles in lock, the count
@@ -193,7 +205,7 @@ read -r _ periods _ miscounts _ < run2_counts.txt
 # The correction of cycle k after the step is the DIV-REF error's return from
 # its value just after the step, so both start at 0 and head for 20 ps.
 cycle_errors whole.txt > run2_errors.txt
-cycle_errors fitted_step.txt > run1_step_errors.txt
+cycle_errors step.txt > run1_step_errors.txt
 read -r correction_err worst_cycle < <(
     awk 'NR == FNR { e2[$1] = $2; next } $1 in e2 { print $1, e2[$1], $2 }' run2_errors.txt run1_step_errors.txt |
     awk -v at="$step_at" -v s="$ref_step" '
@@ -218,14 +230,18 @@ if [ "$full" -eq 1 ]; then
 fi
 
 # ---- report ------------------------------------------------------------------
-logs=(ring/*/log calibrate.log prerun.log whole.log fitted_settle.log fitted_step.log)
-[ "$full" -eq 1 ] && logs+=(full_prerun.log full.log)
 cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 
 # run 1, fitted ring and divider around transistor pump and filter
 echo "lock_pp_ps = $lock_pp"
+[ "$run1_settled" = 1 ] && echo "run1_settled_cycle = $run1_cycles"
+echo "run1_cycles = $run1_cycles"
+echo "run1_settled = $run1_settled"
+echo "run1_block_change_ps = $run1_change"
 echo "run1_start_error_ps = $settle_ps"
-echo "run1_cycles = $settle_cycles"
+echo "run1_preset_zero_v = $preset_zero"
+echo "run1_preset_offset_mv = $preset_offset"
+echo "run1_release_step_mv = $release_step"
 echo "run1_vctrl_final_v = $(tail -n 1 loop_wave.txt | awk '{ print $2 }')"
 # run 2, whole transistor loop, the cycles in lock
 echo "$lock_out" | awk '$1 == "static_phase_ps" || $1 == "phase_mean_ps" { print "run2_" $0 } $1 == "static_phase_ps" { print }'
@@ -240,7 +256,10 @@ echo "correction_worst_cycle = $worst_cycle"
 # the fit
 echo "band_used = $band"
 echo "trim_used = $trim"
-echo "kvco_secant_ghz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.4g", k / 1e9 }')"
+echo "preset_code_used = $preset_code"
+echo "count_low = $count_low"
+echo "count_high = $count_high"
+echo "kvco_secant_ghz_per_v = $(awk -v a="$f_quarter" -v b="$f_three" -v v="$vdd" 'BEGIN { printf "%.4g", (b - a) / (v / 2) / 1e9 }')"
 echo "kvco_local_ghz_per_v = $(awk -v k="$slope" 'BEGIN { printf "%.4g", k / 1e9 }')"
 echo "vctrl_fit_v = $v_fit"
 echo "vctrl_lock_v = $v_lock"

@@ -3,18 +3,19 @@
 * =============================================================================
 
 .subckt ring_div_model vdd vss vctrl div a0=5e9 a1=1e9 a2=0 a3=0 a4=0 v0=0.35 ratio=20 fref=250e6
-+ next_ratio=20 ratio_at=1 delay=100p phi0=0 cload=50f sharp=40 swing=0.7 pace=4.15 pace_tau=20p
++ next_ratio=20 ratio_at=1 delay=100p phi0=0 cload=50f sharp=40 swing=0.7 pace=4.15 pace_tau=20p start=1f
 
 * ---- excess phase ------------------------------------------------------------
 * The node holds the divider's phase beyond fref*time, scaled by the first
 * ratio to ring cycles, so it stays small over a long run. The ratio moves to
 * next_ratio at ratio_at, which a step deck puts on a divider cycle start.
-* u(time - 1f) keeps the operating point at zero phase, since ngspice gives
-* u(0) = 0.5.
+* The phase integrates from start. The default of 1 fs keeps the operating
+* point at zero phase, since ngspice gives u(0) = 0.5, and a later start holds
+* the divider at N*fref until then, as over the filter's preset.
 Bphase   vss      phase    I = (({a0} + (v(vctrl,vss) - {v0})*({a1} + (v(vctrl,vss) - {v0})*({a2}
 +                            + (v(vctrl,vss) - {v0})*({a3} + (v(vctrl,vss) - {v0})*{a4}))))
 +                            *{ratio}/({ratio} + ({next_ratio} - {ratio})*u(time - {ratio_at}))
-+                            - {ratio}*{fref})*u(time - 1f)
++                            - {ratio}*{fref})*u(time - {start})
 Cphase   phase    vss      1
 Rphase   phase    vss      1e15
 
