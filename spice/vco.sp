@@ -126,39 +126,42 @@ Ns3_n3    s3_n3   band3   vss   vss  nmos_rvt   l=20n  nfin=256   asej={256*fin_
 
 * An open switch node would ride the ring swing down to about -0.35 V, turn
 * its switch on backwards and stall the simulator, so each is held near vdd
-* through a resistor far above the capacitor's reactance.
-Rp0_p0    s0_p0   vdd     {1meg*rscale}
-Rp1_p0    s1_p0   vdd     {1meg*rscale}
-Rp2_p0    s2_p0   vdd     {1meg*rscale}
-Rp3_p0    s3_p0   vdd     {1meg*rscale}
-Rp0_n0    s0_n0   vdd     {1meg*rscale}
-Rp1_n0    s1_n0   vdd     {1meg*rscale}
-Rp2_n0    s2_n0   vdd     {1meg*rscale}
-Rp3_n0    s3_n0   vdd     {1meg*rscale}
-Rp0_p1    s0_p1   vdd     {1meg*rscale}
-Rp1_p1    s1_p1   vdd     {1meg*rscale}
-Rp2_p1    s2_p1   vdd     {1meg*rscale}
-Rp3_p1    s3_p1   vdd     {1meg*rscale}
-Rp0_n1    s0_n1   vdd     {1meg*rscale}
-Rp1_n1    s1_n1   vdd     {1meg*rscale}
-Rp2_n1    s2_n1   vdd     {1meg*rscale}
-Rp3_n1    s3_n1   vdd     {1meg*rscale}
-Rp0_p2    s0_p2   vdd     {1meg*rscale}
-Rp1_p2    s1_p2   vdd     {1meg*rscale}
-Rp2_p2    s2_p2   vdd     {1meg*rscale}
-Rp3_p2    s3_p2   vdd     {1meg*rscale}
-Rp0_n2    s0_n2   vdd     {1meg*rscale}
-Rp1_n2    s1_n2   vdd     {1meg*rscale}
-Rp2_n2    s2_n2   vdd     {1meg*rscale}
-Rp3_n2    s3_n2   vdd     {1meg*rscale}
-Rp0_p3    s0_p3   vdd     {1meg*rscale}
-Rp1_p3    s1_p3   vdd     {1meg*rscale}
-Rp2_p3    s2_p3   vdd     {1meg*rscale}
-Rp3_p3    s3_p3   vdd     {1meg*rscale}
-Rp0_n3    s0_n3   vdd     {1meg*rscale}
-Rp1_n3    s1_n3   vdd     {1meg*rscale}
-Rp2_n3    s2_n3   vdd     {1meg*rscale}
-Rp3_n3    s3_n3   vdd     {1meg*rscale}
+* through a resistor far above the capacitor's reactance. At 100 kOhm the
+* node reaches its running level within about 15 ns of a start or a band
+* change, where 1 MOhm took about 100 ns and left the ring's frequency
+* creeping through the loop runs.
+Rp0_p0    s0_p0   vdd     {100k*rscale}
+Rp1_p0    s1_p0   vdd     {100k*rscale}
+Rp2_p0    s2_p0   vdd     {100k*rscale}
+Rp3_p0    s3_p0   vdd     {100k*rscale}
+Rp0_n0    s0_n0   vdd     {100k*rscale}
+Rp1_n0    s1_n0   vdd     {100k*rscale}
+Rp2_n0    s2_n0   vdd     {100k*rscale}
+Rp3_n0    s3_n0   vdd     {100k*rscale}
+Rp0_p1    s0_p1   vdd     {100k*rscale}
+Rp1_p1    s1_p1   vdd     {100k*rscale}
+Rp2_p1    s2_p1   vdd     {100k*rscale}
+Rp3_p1    s3_p1   vdd     {100k*rscale}
+Rp0_n1    s0_n1   vdd     {100k*rscale}
+Rp1_n1    s1_n1   vdd     {100k*rscale}
+Rp2_n1    s2_n1   vdd     {100k*rscale}
+Rp3_n1    s3_n1   vdd     {100k*rscale}
+Rp0_p2    s0_p2   vdd     {100k*rscale}
+Rp1_p2    s1_p2   vdd     {100k*rscale}
+Rp2_p2    s2_p2   vdd     {100k*rscale}
+Rp3_p2    s3_p2   vdd     {100k*rscale}
+Rp0_n2    s0_n2   vdd     {100k*rscale}
+Rp1_n2    s1_n2   vdd     {100k*rscale}
+Rp2_n2    s2_n2   vdd     {100k*rscale}
+Rp3_n2    s3_n2   vdd     {100k*rscale}
+Rp0_p3    s0_p3   vdd     {100k*rscale}
+Rp1_p3    s1_p3   vdd     {100k*rscale}
+Rp2_p3    s2_p3   vdd     {100k*rscale}
+Rp3_p3    s3_p3   vdd     {100k*rscale}
+Rp0_n3    s0_n3   vdd     {100k*rscale}
+Rp1_n3    s1_n3   vdd     {100k*rscale}
+Rp2_n3    s2_n3   vdd     {100k*rscale}
+Rp3_n3    s3_n3   vdd     {100k*rscale}
 
 * ---- control varactors ------------------------------------------------------
 * Gate on the node and channel on the control side, so the load falls as the
