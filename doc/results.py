@@ -107,7 +107,7 @@ def rows_table(run, name):
     for row_name, row in limits().items():
         bench, _, figure = row["figure"].partition(".")
         for corner in row_corners(row):
-            printed = figures(run / "spec" / bench / corner / "command.log")
+            printed = bench_figures(run / "spec" / bench / corner)
             if figure in printed and corner not in found.get(row_name, {}):
                 found.setdefault(row_name, {})[corner] = float(printed[figure])
     lines = [f"The table below gives every row of the specification from {name}. The analog rows are from the schematic "
@@ -133,6 +133,11 @@ def figures(log):
     return dict(VALUE.match(line).groups() for line in log.read_text().splitlines() if VALUE.match(line))
 
 
+# A command bench's figures are in its command.log, a deck's in its run.log.
+def bench_figures(folder):
+    return figures(folder / "command.log") or figures(folder / "run.log")
+
+
 def benches_table(run, name):
     lines = [f"The table below gives the CPU time of each bench at each corner from {name}, the user and "
              "system time of every process that the bench ran and waited for.", "", "| Bench | tt (s) | ss (s) | ff (s) |", "|---|---|---|---|"]
@@ -143,7 +148,8 @@ def benches_table(run, name):
                 for fault in sorted((run / "faults").glob("*/run/spec/*")) if fault.parents[2].name != "clean-spec"]
     totals = dict.fromkeys(CORNERS, 0.0)
     for label, folder in folders:
-        cells = [figures(folder / corner / "command.log").get("cpu_s", "") for corner in CORNERS]
+        cells = [bench_figures(folder / corner).get("cpu_s", "") for corner in CORNERS]
+        cells = [f"{float(cpu):.1f}" if cpu else "" for cpu in cells]
         for corner, cpu in zip(CORNERS, cells):
             if cpu:
                 totals[corner] += float(cpu)
@@ -183,10 +189,15 @@ FIGURES = {
     ]),
     "loop": ("the loop bench", [
         ("band_used", "Band"),
+        ("count_low", "Count at 0.25 of vdd, 128 cycles"),
+        ("count_high", "Count at 0.75 of vdd, 128 cycles"),
         ("trim_used", "Trim"),
+        ("preset_code_used", "Preset code, 64ths of vdd"),
         ("kvco_local_ghz_per_v", "Local ring slope at lock (GHz/V)"),
+        ("vctrl_lock_v", "Lock vctrl of the fitted ring (V)"),
         ("lock_pp_ps", "Run 1: edge error peak to peak, last ten cycles (ps)"),
-        ("run1_cycles", "Run 1: reference cycles"),
+        ("run1_settled_cycle", "Run 1: cycle at which two ten-cycle means agree within 0.5 ps"),
+        ("run1_cycles", "Run 1: reference cycles run"),
         ("static_phase_ps", "Run 2: static phase error (ps)"),
         ("spur_dbc", "Run 2: reference spur (dBc)"),
         ("power_mw", "Run 2: supply power of the analog blocks (mW)"),
@@ -201,11 +212,34 @@ FIGURES = {
         ("bw3db_min_mhz", "Least closed-loop -3 dB bandwidth (MHz)"),
         ("bw3db_max_mhz", "Greatest closed-loop -3 dB bandwidth (MHz)"),
         ("peaking_max_db", "Greatest closed-loop peaking (dB)"),
-        ("coldstart_us", "Cold start, worst ratio (us)"),
+        ("coldstart_us", "Cold start, worse of the plain and band-moved starts (us)"),
+        ("coldstart_plain_us", "Cold start, plain, worst ratio (us)"),
         ("coldstart_band_move_us", "Cold start with the band moved in step 3 (us)"),
+        ("band_move_cases", "Band-moved starts found by the scan"),
         ("pfd_reset_ps", "PFD reset pulse (ps)"),
         ("pfd_deadzone_ps", "PFD and pump dead zone (ps)"),
         ("div_delay_ps", "Divider delay (ps)"),
+    ]),
+    "pump": ("the pump bench", [
+        ("iu_ua", "Bias unit current at the corner (uA)"),
+        ("iu_r_mv", "Unit current times R at the corner (mV)"),
+        ("iu_r_cold_mv", "Unit current times R at -40 C (mV)"),
+        ("iu_r_hot_mv", "Unit current times R at 125 C (mV)"),
+        ("iu_r_temp_spread_pct", "Spread over -40 to 125 C (%)"),
+        ("iu_r_dev_pct", "Largest distance from the typical value (%)"),
+        ("icp_up0_ua", "Pump UP current at trim 0, mid window (uA)"),
+        ("icp_dn0_ua", "Pump DN current at trim 0, mid window (uA)"),
+        ("icp_up15_ua", "Pump UP current at trim 15, mid window (uA)"),
+        ("icp_dn15_ua", "Pump DN current at trim 15, mid window (uA)"),
+        ("trim_step_max_pct", "Largest step between adjacent trim codes (%)"),
+        ("start_error_pct", "Unit current after a supply ramp against its operating point (%)"),
+    ]),
+    "preset": ("the preset bench", [
+        ("preset_error_mv", "Worst preset error with the half step, after 12 cycles (mV)"),
+        ("count_settle_mv", "Worst count preset error after 8 cycles (mV)"),
+        ("static_error_mv", "Worst settled error over codes 14 to 50 (mV)"),
+        ("idle_current_ua", "Supply current with the preset off (uA)"),
+        ("leak_na", "Leakage into the filter in lock (nA)"),
     ]),
     "model_noise": ("the model bench's jitter estimate", [
         ("jitter_band", "Band at N = 20"),
@@ -266,13 +300,18 @@ FIGURES = {
 def figures_table(run, name, key):
     label, wanted = FIGURES[key]
     bench = key.split("_")[0]
-    printed = {corner: figures(run / "spec" / bench / corner / "command.log") for corner in CORNERS}
+    printed = {corner: bench_figures(run / "spec" / bench / corner) for corner in CORNERS}
     lines = [f"The table below gives figures of {label} from {name}. A blank cell is a figure that the "
              "bench did not print at that corner.", "",
              "| Figure | tt | ss | ff |", "|---|---|---|---|"]
     for figure, text in wanted:
-        lines.append(f"| {text} | " + " | ".join(printed[corner].get(figure, "") for corner in CORNERS) + " |")
+        lines.append(f"| {text} | " + " | ".join(plain(printed[corner].get(figure, "")) for corner in CORNERS) + " |")
     return lines
+
+
+# ngspice prints its own figures in exponent form, shown here to five digits.
+def plain(value):
+    return f"{float(value):.5g}" if "e" in value.lower() and re.fullmatch(r"[-+0-9.eE]+", value) else value
 
 
 def full_table(runs):
