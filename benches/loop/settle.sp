@@ -12,7 +12,7 @@ Run 1 of the loop bench, fitted loop from the logic's preset until settled
 .param fit_a0=5e9 fit_a1=3e9 fit_a2=0 fit_a3=0 fit_a4=0 fit_v0=0.35
 .param fit_delay=45p fit_cload=60f
 .param first=1.4n phase_error=200p logic_delay=100p
-.param settle_ps=0.5 min_cycles=20 max_cycles=400 vlock=0.35
+.param settle_ps=0.5 min_cycles=30 max_cycles=400 vlock=0.35
 .include settle.param
 
 * ---- sequence ----------------------------------------------------------------
@@ -101,12 +101,16 @@ save v(clk_ref) v(clk_div) v(vctrl) v(xlf.zero)
 * ---- run until settled -------------------------------------------------------
 * The run stops 2.5 ns after each REF edge from cycle 1 on, so the DIV edge
 * paired with it is in the record, and ends at the first cycle k whose last
-* two ten-cycle blocks of DIV - REF have means under settle_ps apart.
+* two ten-cycle blocks of DIV - REF have means under settle_ps apart, and
+* the block before them is as close to the first. A single pair of blocks
+* met the rule at ff at cycle 41, on either side of the error's swing through
+* its mean, with 2.06 ps peak to peak left in the last ten cycles.
 let errors = vector(max_cycles + 1)
 let cycle = 0
 let settled = 0
 let change = 0
 let error = 0
+let earliest = 0
 let earlier = 0
 let later = 0
 let j = 0
@@ -134,16 +138,18 @@ while cycle < max_cycles
   let error = 1e12*(edge_div - edge_ref)
   let errors[cycle] = error
   if cycle >= min_cycles
+    let earliest = 0
     let earlier = 0
     let later = 0
     let j = 0
     while j < 10
+      let earliest = earliest + errors[cycle - 29 + j]/10
       let earlier = earlier + errors[cycle - 19 + j]/10
       let later = later + errors[cycle - 9 + j]/10
       let j = j + 1
     end
     let change = later - earlier
-    if abs(change) < settle_ps
+    if abs(change) < settle_ps and abs(earlier - earliest) < settle_ps
       let settled = 1
       break
     end
