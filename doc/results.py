@@ -196,7 +196,7 @@ FIGURES = {
         ("kvco_local_ghz_per_v", "Local ring slope at lock (GHz/V)"),
         ("vctrl_lock_v", "Lock vctrl of the fitted ring (V)"),
         ("lock_pp_ps", "Run 1: edge error peak to peak, last ten cycles (ps)"),
-        ("run1_settled_cycle", "Run 1: cycle at which two ten-cycle means agree within 0.5 ps"),
+        ("run1_settled_cycle", "Run 1: cycle at which three ten-cycle means agree within 0.5 ps"),
         ("run1_cycles", "Run 1: reference cycles run"),
         ("static_phase_ps", "Run 2: static phase error (ps)"),
         ("spur_dbc", "Run 2: reference spur (dBc)"),
