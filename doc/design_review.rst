@@ -58,7 +58,8 @@ the pending list (signoff/pending).
      - Serious
      - Counts of fvco/8 at 0.25 and 0.75 of vdd, Icp = Iu (4 + trim) with
        Iu = 16.5 uA, a failed calibration under 6 counts, and a varactor C-V
-       held flat over the middle half of the window.
+       held flat over the middle half of the window. The pump is now
+       Icp = Iu (13 + trim) with Iu a third of the bias unit (DR22).
      - bandwidth_low at ff over every ratio on the model bench, the logic
        bench case with a difference of 5 counts, and tuning_flatness on the
        ring bench.
@@ -68,11 +69,12 @@ the pending list (signoff/pending).
      - Serious
      - The 2.0 Cu swing of DR2, a preset band holding 4.5 and 4.75 GHz in the
        agree bench, and a RATIO write that recalibrates when the new target
-       lies outside the band's measured span.
+       lies outside the band's measured span, since narrowed to the middle
+       half of the window (DR26).
      - The logic bench cases with RATIO written while locked inside and
-       outside the band's measured span, and the agree bench, whose preset
-       band must hold 4.5 and 4.75 GHz between its frequencies at 0.25 and
-       0.75 of vdd or the bench stops. agree_ratio_peak and
+       outside the middle half, and the agree bench, whose preset band must
+       hold 4.5 GHz inside the window and keep the band for 4.75 GHz by the
+       logic's rule or the bench stops. agree_ratio_peak and
        agree_ratio_settle are met at tt, ss and ff in the whole sign-off run
        recorded in the datasheet (section 8).
    * - DR6
@@ -241,9 +243,8 @@ table gives each finding and what covers it now.
      - Each node's varactor is split between SLVT devices on a source
        follower below vctrl and SRAM-threshold devices on vctrl, which holds
        the local slope within 6 percent of the secant over the middle half
-       of the window. A RATIO write keeps the band only when the new target
-       lies between the band's counts at 0.25 and 0.75 of vdd, a span wider
-       than that middle half (DR26).
+       of the window. A RATIO write keeps the band only when the new
+       target's predicted lock voltage lies in that middle half (DR26).
      - tuning_flatness on the ring bench at every corner, and
        bandwidth_low, bandwidth_high and phase_margin on the model bench
        over every band, ratio and kept-band RATIO write.
@@ -298,11 +299,11 @@ table gives each finding and what covers it now.
 
 The built design was read once more with every netlist, the loop and agree
 benches, the model's equations and tests, the logic, the pending list and the
-records, beside the figures of a clean-clone CI run. DR23, DR24, DR29 and
-DR32 are fixed in the design and DR33 in the records. The fixes of the other
-findings are planned and not yet in the design, so where the table names a
-row as cover, that row shows the failure today and has no run of the fix
-behind it.
+records, beside the figures of a clean-clone CI run. DR22 to DR26, DR29 and
+DR32 are fixed in the design, DR30 in part, and DR33 in the records. The
+fixes of DR27, DR28 and DR31 are planned and not yet in the design, so where
+the table names a row as their cover, that row shows the failure as it
+stands and has no run of the fix behind it.
 
 .. list-table::
    :header-rows: 1
@@ -323,15 +324,20 @@ behind it.
        at ff with resistors 20 percent high. The trim also steps by 17 to 25
        percent at codes 0 to 2 and aims 5 percent low.
      - Serious
-     - Not built. A CTAT leg beside the beta-multiplier (a gate-source voltage
-       over a resistor of the same kind) is to hold the unit current times R
-       within 6 percent over -40 to 125 C at every corner, with four trim bits
-       over a larger base, steps of at most 8 percent over the codes in use,
-       and the aim at target.
-     - None yet. The row on the unit current times R is not built, and no
-       committed bench runs the bias cell's operating point alone.
-       bandwidth_low, bandwidth_high and phase_margin on the model bench and at
-       the crossings (make crossings) show the misses.
+     - Fixed. The bias sums its PTAT core, now a ratio of 8 deep in weak
+       inversion, with a CTAT leg, a PMOS source-gate voltage held across a
+       resistor of the same kind, into the output mirror. The pump is
+       Icp = Iu (13 + trim) with Iu a third of the bias unit (5.66 uA at tt),
+       so every step is at most 7.7 percent, and the trim aims at 13,500
+       A Hz/V (failure note "Pump unit current times R follows absolute
+       temperature").
+     - The pump bench's rows bias_temperature (the unit current times R
+       within 6 percent over -40 to 125 C, 0.8 to 2.0 percent at every corner
+       and crossing), bias_corner (within 10 percent of typical, at most 4.6
+       percent), bias_start and pump_trim_step (at most 7.7 percent).
+       bandwidth_low, bandwidth_high and phase_margin on the model bench at
+       tt, ss and ff in the clean-clone CI run (datasheet sections 3 and 8)
+       and at the four crossings of make crossings (datasheet section 12).
    * - DR23
      - The first-stage NMOS of outbuf (8 fins, 5.3 mV) gives about 0.9 degrees
        rms a quadrant, and the drivers and ring leave a floor of about 0.7
@@ -379,12 +385,22 @@ behind it.
        ps peak to peak at cycle 130 (12.7 ps measured). The same estimate gives
        0.8 ps at tt, where 0.887 ps was measured.
      - Serious
-     - Not built. C2 is to be preset to the lock voltage that the two counts
-       predict (0.469 V against 0.464 V here) through a ladder fine enough for
-       15 mV, and run 1 is to start from the preset that the logic chooses and
-       run, limited by a count of cycles, until its last ten cycles hold.
-     - lock on the loop bench at every corner, which misses at ss and stands in
-       the pending list. No run of the fix exists yet.
+     - Fixed. The filter's preset is a 6-bit DAC at code/64 of vdd, within 8
+       mV of its code at every corner and crossing with the half step
+       included. After its counts the logic presets to the lock voltage that
+       the two counts predict, 32 + round(16 e / d), for 12 cycles before it
+       releases the preset and turns the pump on. Run 1 of the loop bench
+       starts from the 0.75 vdd count's preset with the codes and trim that
+       the logic's rules give on the fitted ring, goes through the same 12
+       cycles and release, and runs, limited to 400 cycles, until three
+       successive ten-cycle means of its edge error lie within 0.5 ps.
+     - lock_tt, lock and the own row loop_settled on the loop bench at every
+       corner (datasheet section 7), and the preset bench's row
+       preset_error at every corner and crossing. The divider's phase at
+       release is not aligned with the reference, so the first comparison
+       can move the filter away from the preset before the loop settles,
+       which the model's cold start includes and no row isolates (failure
+       note "Pump kick at release moves vctrl far from the preset").
    * - DR26
      - A RATIO write keeps the band whenever the new target lies between the
        band's counts at 0.25 and 0.75 of vdd, not only in the middle half of
@@ -393,13 +409,17 @@ behind it.
        RATIO 19 keep band 5, which locks at 0.528 V with trim 2 and sets the tt
        bandwidth_low figure (5.53 MHz).
      - Serious
-     - Not built. The logic is to keep the band only inside the middle half,
-       with the bound written once for the logic and both benches, and the
-       logic bench is to gain cases between the middle-half edge and the count
-       point that must recalibrate.
-     - None yet. logic_bench holds the present rule. bobriq-model sweep on
-       tests/cases/model_tt.char at commit 5ae6c36 shows the case (5.52 MHz,
-       band 5, N = 19, trim 2, vctrl 0.528 V).
+     - Fixed. A RATIO write in lock keeps the band only when 7 abs(e) <= 4 d,
+       the predicted lock voltage inside the middle half of the window. The
+       bound is written once in rtl/bobriq_pkg.sv, from which the model's
+       build generates its C++ constants and bobriq-measure codes answers the
+       benches.
+     - logic_bench: the cases in the middle half (band kept), below and
+       above it between the middle half's edge and the count point (each
+       must recalibrate) and beyond the count points, and tb/arith_tb.sv's
+       checks of the rules. The agree bench picks its band by the same rule
+       through bobriq-measure codes, and the model's sweep over every RATIO
+       write gives bandwidth_low and phase_margin.
    * - DR27
      - Some inputs of the model are typed or taken from another circuit. The
        preset time constant is a typed 4 ns, searched bands other than the
@@ -473,15 +493,17 @@ behind it.
        cold_start leaves out the band-moved start (2.852 against 2.564 us at
        tt), while a corner with no band-move case passes with a blank.
      - Minor
-     - Not built. Known loops at N = 16 and 20, exact trims except at a
-       rounding boundary, a sweep that fails on a lock outside the window, and
-       cold_start taken as the worse of the plain and band-moved starts, with a
-       corner that has no band-move case failing.
-     - None yet for the loops, the sweep and cold_start, which ctest and the
-       model bench hold as they were. The logic bench now runs an arithmetic
-       testbench (tb/arith_tb.sv) that checks the trim rule against its
-       formula at every count difference from 0 to 2047 for N = 16 to 20, but
-       its closed-loop cases still check trims to one code.
+     - Partly fixed. cold_start is the worse of the plain and band-moved
+       starts, and a run with no band-moved start fails; the scan of plants
+       that force the move reaches down to slope cuts of 0.9, since at ss the
+       deeper cuts left no start that calibrated. The logic bench checks the
+       trim exactly against the rule from the logic's own counts. Not built:
+       known loops at N = 16 and 20 in the margin tests, and a sweep that
+       fails on a lock outside the window.
+     - cold_start on the model bench (with coldstart_plain_us and
+       coldstart_band_move_us beside it) at every corner and crossing,
+       logic_bench, and the ctest cases of the codes command. None yet for
+       the margin tests at N = 16 and 20 and the sweep's window check.
    * - DR31
      - Run 2's spur and static phase come from ten cycles after a start that is
        not yet in lock, and the fitted decks leave the header's load off pbias.
@@ -492,8 +514,13 @@ behind it.
        or its gate load on pbias in every fitted and characterisation deck,
        which may also explain the loop_correction miss at ff with doubled wire
        loads.
-     - None yet. ref_spur, static_phase and loop_correction hold the present
-       runs.
+     - None yet for the pre-roll and the header's load. ref_spur,
+       static_phase and loop_correction hold the present runs. The ring's
+       open band switch nodes took about 100 ns to settle after the start of
+       a whole-loop run, which lifted loop_correction at ss to 30 percent;
+       they now settle within about 15 ns (failure note "Loop correction at
+       ss against a drifting transistor ring"), which may bear on the
+       doubled-wire misses too.
    * - DR32
      - The ring's ISF from its waveform and from the charge kicks differ by 28
        percent (rms 0.119 against 0.153 at tt), and the jitter estimate takes
@@ -533,3 +560,112 @@ behind it.
        Not changed: the README's opening paragraph, which calls the
        subcircuits hand-written in the specification's sense of SPICE written
        as source rather than drawn.
+
+5. Review of the scaled ring and the fast sign-off run
+======================================================
+
+The design with the scaled ring was read again with a clean-clone CI run of
+it, and the model's ss case was solved from first principles. Of the findings
+below, DR34 is fixed in the loop bench. The others have no fix in the design
+yet, and DR36 belongs to the planned fractional-N mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR34
+     - Run 1 ended at cycle 130 with the means of its last two ten-cycle
+       blocks 1.9 ps apart at tt and 1.7 ps at ss, while at ss the edge error
+       still drifted by 0.14 ps a cycle, so 1.38 ps over the last ten cycles
+       passed with about 6 ps left to settle.
+     - Serious
+     - Fixed. Run 1 starts from the logic's preset (DR25) and ends, limited
+       to 400 cycles, at the first cycle at which the means of its last three
+       ten-cycle blocks lie within 0.5 ps of each other in turn, and prints
+       that cycle. Two blocks alone met the rule at ff on either side of the
+       error's swing, with 2 ps peak to peak left, so the third block was
+       added.
+     - lock_tt, lock and loop_settled on the loop bench at every corner, with
+       run1_settled_cycle printed (datasheet section 7).
+   * - DR35
+     - The filter's resistors give as much jitter as the ring: 0.86 of the
+       1.27 ps estimate at tt, R3 0.78 ps of it.
+     - Minor
+     - None yet. A lower R3 with C3 and C1 raised to hold the third pole, or
+       a lower-impedance filter at the same loop gain, is the lever for the
+       jitter's stretch row and the fractional mode.
+     - jitter and jitter_stretch on the model bench, which print the filter's
+       part. No run of a fix exists.
+   * - DR36
+     - The eight first-stage outputs of outbuf carry unequal loads (clock
+       drivers, divbuf and nothing), so the octants that a phase selector
+       would use are not evenly spaced.
+     - Minor
+     - None yet. In the fractional mode every first-stage output is to carry
+       the same load.
+     - None yet. The fractional mode and its frac_spur row are not built.
+   * - DR37
+     - The static phase error of about 20 ps at every corner had no recorded
+       cause.
+     - Minor
+     - None yet in the design. The pump's charge at zero phase was measured
+       with REF and DIV aligned: a fixed 1.35 fC less Icp times 11.4 ps on
+       the pump of base 13, about 6 ps of phase at code 0 at tt (failure note
+       "Pump charge at zero phase offsets the low codes"), and the idle
+       preset ladder of the first design leaked 164 to 233 nA out of the
+       filter at ss (failure note "Idle preset leaks into the filter at 125
+       °C"). Run 2's UP and DN charge in lock and the input
+       paths' delays have not been measured, so the cause is not recorded.
+     - static_phase on the loop bench (11.8 to 13.7 ps at tt, ss and ff in
+       the runs of this change, datasheet section 7).
+   * - DR38
+     - The ring's header is sized as a switch, so the ring follows vdd
+       directly, and no pushing figure exists.
+     - Minor
+     - None yet.
+     - None yet. The ring bench prints no pushing figure.
+
+6. Review of the fractional-N plan
+==================================
+
+The planned fractional-N mode was read with cycle models of the divider, the
+filter and a dithered modulator. The mode is not built, so none of its rows
+exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR39
+     - A forward octant move retimed from the selector's output has a window
+       that closes across corners, 0.3 ps at the plan's divider margin.
+     - Serious
+     - None in the design. The plan clocks each forward move from the falling
+       edge of the incoming phase.
+     - None yet. frac_divider_margin and frac_count are not built.
+   * - DR40
+     - A modulus of 15 through the OR extension, switched cycle by cycle,
+       re-enters the fourth cell at an arbitrary phase and puts two DIV edges
+       or none in one reference period.
+     - Serious
+     - None in the design. The plan keeps the chain at 16 to 20 and makes an
+       octant count of -1 one move back in a cycle of N.
+     - None yet. frac_count and frac_lock are not built.
+   * - DR41
+     - The spur budget has no room for the selector's own mismatch, and a
+       spur row from the ring's octants alone would not see it.
+     - Serious
+     - None in the design. The plan puts the selector in the mismatch run,
+       holds each path to about 0.2 ps and adds a FRAC word at the
+       closed-loop peak.
+     - None yet. frac_spur is not built.

@@ -1,6 +1,6 @@
 # BOBRIQ
 
-BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and by MOS capacitors on the control voltage whose tuning curve is flat over the middle half of the control window. SystemVerilog logic on the reference clock searches the band, trims the pump current from a two-point frequency count and watches lock. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the analog design is pre-layout, while the logic is placed and routed by the stock OpenROAD flow. A C++17 event-driven model of the loop around the Verilated logic gives the bandwidth, phase margin and cold start.
+BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 16 to 20 Gb/s per lane, quarter rate. It is an integer-N charge-pump PLL that makes the four clocks I, Q, IB and QB at 4.0 to 5.0 GHz from a 250 MHz reference, with a ratio N of 16 to 20. Its oscillator is a four-stage pseudo-differential inverter ring, tuned by a 16-band switched-capacitor bank on every node and by MOS capacitors on the control voltage whose tuning curve is flat over the middle half of the control window. SystemVerilog logic on the reference clock searches the band, trims the pump current from a two-point frequency count, presets the loop filter to the lock voltage that the two counts predict, and watches lock. A CTAT leg in the bias holds the pump current times the filter resistor flat over temperature, so the trim sets the loop gain. Every analog block is a hand-written SPICE subcircuit on the ASAP7 predictive FinFET models at 0.7 V ±5% and −40 to 125 °C, and the analog design is pre-layout, while the logic is placed and routed by the stock OpenROAD flow. A C++17 event-driven model of the loop around the Verilated logic gives the bandwidth, phase margin and cold start.
 
 ## Block diagram
 
@@ -94,7 +94,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 | `make ring-starts CORNER=tt` | The ring bench with every start case on each of the 30 mismatch seeds, 2,516 CPU-s at tt and 2,969 at ff in the runs of datasheet section 5 |
 | `make coldstart CORNER=tt N=20` | The model's cold start from reset release at one ratio, with its plot of band, trim, vctrl and lock in doc/plots. The characterisation is the corner's model.char of the whole run in build/signoff/bobriq, or else tests/cases/model_CORNER.char. |
 | `make datasheet RUN="..."` | The README and datasheet tables and the plots of tuning, lock, step correction, phase noise and cold start redrawn from the whole run in build/signoff/bobriq, whose description RUN gives. FULL_TT, FULL_SS and FULL_FF name the folders of the whole-transistor loop runs, and FULL_TT_RUN and so on their descriptions. |
-| `make crossings JOBS=3` | The ring, model and divider benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, 5,202 CPU-s in the run at commit e93a01f (datasheet section 12), with a table of every row in build/crossings/table.md |
+| `make crossings JOBS=4` | The ring, divider, pump, preset and model benches at slow-cold, fast-hot-low-supply and both crossings of passives against transistors, 2,928 CPU-s in the run at commit 5899ccf (datasheet section 12), with a table of every row in build/crossings/table.md |
 
 ## Sign-off
 

@@ -10,11 +10,11 @@ The blocks are listed in the table below. Each is one subcircuit in spice/.
 
 | Block | File | Function |
 |---|---|---|
-| bias | bias.sp | Beta-multiplier with start-up, 16.5 µA reference, nbias and pbias mirror gates |
+| bias | bias.sp | Beta-multiplier with start-up and a CTAT leg (a PMOS gate-source voltage over a resistor of the same kind) summed into the output mirror, 16.5 µA unit whose product with R is flat over temperature, nbias and pbias mirror gates |
 | refbuf | refbuf.sp | Two inverters that square the 250 MHz reference |
 | pfd | pfd.sp | Tri-state PFD of two TSPC flip-flops, reset through a delay against the dead zone |
-| cp | cp.sp | Source-switched pump, idle branch held by a unity-gain buffer, replica loop that matches UP to DN, Icp = 16.5 µA × (4 + trim) |
-| lf | lf.sp | Third-order filter with a switched preset ladder on all three capacitor nodes |
+| cp | cp.sp | Source-switched pump, idle branch held by a unity-gain buffer, replica loop that matches UP to DN, Icp = Iu × (13 + trim) with Iu a third of the bias unit |
+| lf | lf.sp | Third-order filter with a 6-bit binary-weighted resistor DAC that presets all three capacitor nodes to code/64 of vdd |
 | vco | vco.sp | Four-stage ring, 16-band bank and split MOS capacitors on every node, source follower below vctrl, PMOS header from pbias |
 | outbuf | outbuf.sp | One first-stage inverter on each ring node, drivers for I = p0, Q = p2, IB = n0, QB = n2, and the divider tap from p1 |
 | divbuf | divbuf.sp | Drives the divider from the tap |
@@ -31,10 +31,10 @@ The ports of the top subcircuit are listed in the table below. Codes are static 
 | vdd, vss | supply | 0.7 V analog supply and ground |
 | ref_in | input | 250 MHz reference |
 | band3..band0 | input | Band code, 0 fastest |
-| trim3..trim0 | input | Pump trim, Icp = 16.5 µA × (4 + trim) |
+| trim3..trim0 | input | Pump trim, Icp = Iu × (13 + trim), Iu = 5.66 µA at tt |
 | ratio3..ratio0 | input | N − 16 |
 | cp_en | input | Pump enable |
-| preset_en, preset_sel1..0 | input | Filter preset, to 0.25 of vdd for code 01, 0.75 for 11 and 0.50 for 10 or 00 |
+| preset_en, preset5..preset0 | input | Filter preset enable and code. While preset_en is high the filter's nodes go to code/64 of vdd. The logic drives code 0 while preset_en is low, and the DAC then draws no current. |
 | clk_i, clk_q, clk_ib, clk_qb | output | Quadrature clocks, each for one serializer clock input |
 | clk_ref, clk_div, clk_tap | output | Reference, divided clock and fvco/8 for the logic |
 
@@ -49,7 +49,17 @@ The filter is sized on the whole network, with the third pole, the load of C3 on
 | R3 | 14 kΩ |
 | C3 | 20 fF, plus the ring's MOS capacitance on vctrl, 50 fF at mid window and about 90 fF at the window bottom (section 5) |
 
-Bandwidth in this datasheet is the open-loop unity-gain frequency, where the phase margin is taken. The closed-loop −3 dB bandwidth and peaking are given beside it. The calibration trims the pump so that Icp·Kvco/N lands 5% below 13,500 A·Hz/V, with Kvco taken from the two-point count. Because the ring's local slope stays within 10% of that secant over the middle half of the window, the trimmed loop gain follows it there.
+Bandwidth in this datasheet is the open-loop unity-gain frequency, where the phase margin is taken. The closed-loop −3 dB bandwidth and peaking are given beside it. The calibration trims the pump so that Icp·Kvco/N lands at 13,500 A·Hz/V, with Kvco taken from the two-point count (section 4). Because the ring's local slope stays within 10% of that secant over the middle half of the window, the trimmed loop gain follows it there.
+
+The trim sees Kvco alone, so the loop gain holds only if the pump current times R2 holds. The bias's unit current therefore sums a PTAT current from a beta-multiplier deep in weak inversion (a ratio of 8, 6.4 µA at tt) with a CTAT current, the source-gate voltage of a PMOS at 0.13 µA a fin held across a resistor of the same kind as the core's. The two resistors scale together with the corner's passives, so the unit current times R is set by the two voltages alone, and their temperature slopes cancel. The pump's unit is a third of the bias unit, and its base of 13 units keeps every trim step at or under 7.7%. The table below gives the pump bench's figures, from the schematic. The bench holds the bias with the pump on its mirrors, sweeps the temperature from −40 to 125 °C at the corner's process, supply and passives, steps the trim through its 16 codes at mid window, and ramps the supply from 0 V.
+
+<!-- results: pump -->
+<!-- end -->
+
+The preset drives C2's node through a switch from a binary-weighted resistor DAC (40 Ω for the MSB to 1,280 Ω for the LSB, 20 Ω at its output), whose six drivers each drop the same share of their leg so that their resistance cancels in the ratio. cp and vctrl are tied to C2's node while the preset is on. Each bit reaches its driver through 0.6 ns of RC, so the switch opens before the DAC falls to code 0 on the edge that releases the preset. The DAC draws 5.5 to 8.1 mA at tt while it is on and no current while it is off, and its idle switch is parked so that both of its filter-side devices are reverse-biased by the lock voltage's distance to a rail. The table below gives the preset bench's figures, from the schematic. The bench drives the preset pins as the logic's output flops would, through the sequence of a cold start (code 32, 16, 48, then a predicted code for 12 cycles and the release), and loads vctrl with 90 fF for the ring.
+
+<!-- results: preset -->
+<!-- end -->
 
 ## 4. Calibration and logic
 
@@ -57,14 +67,28 @@ The logic runs on clk_ref at 250 MHz. It searches the band by counting clk_tap (
 
 | Step | Action | Reference cycles |
 |---|---|---|
-| 1 | Pump off, ratio 16, filter preset to 0.50·vdd | 16 |
+| 1 | Pump off, ratio 16, filter preset to 0.50·vdd (code 32) | 16 |
 | 2 | Binary band search, four steps of 8 settling and 32 counting cycles, then the neighbour across the target counted and the nearer band kept | 200 |
-| 3 | 128-cycle counts at 0.25·vdd and 0.75·vdd after 8 settling cycles each, trim from their difference | 272 |
-| 3a | Only if the two-point line misses the target: the band moves one step, and one 40-cycle count at 0.50·vdd follows 8 settling cycles | 48 |
-| 4 | Ratio N, preset released, pump on, acquisition | up to 100 |
-| 5 | Lock: clk_div halved and sampled on the falling clk_ref edge alternates for 64 cycles | 64 |
+| 3 | 128-cycle counts at 0.25·vdd and 0.75·vdd (codes 16 and 48) after 8 settling cycles each, then the two-point line checked against the target | 273 |
+| 3a | Only if the line misses the target: the band moves one step, one 40-cycle count at 0.50·vdd follows 8 settling cycles, and the line is carried to the new band | 67 |
+| 4 | Trim and predicted preset code from the line (7 cycles, the last count's preset held), ratio N, 12 cycles at the predicted code, then the preset released and the pump turned on in one edge | 19 |
+| 5 | Acquisition and lock: clk_div halved and sampled on the falling clk_ref edge alternates for 64 cycles | 65 and up |
 
-The trim is trim = round(0.95 × 18.33 × N / d) − 4, clamped to 0 to 15, where d is the difference of the two 128-cycle counts. When the band moves in step 3a, the difference is carried to the new band as d′ = round(40.96 × d × k² / s²), where k is the 40-cycle count and s the sum of the two 128-cycle counts, and the trim follows from d′. The scaling ends 18 cycles after the 40-cycle count has been read, and the pump turns on 6 cycles later with the new trim. Calibration fails when the target lies outside every band or d is under 6 counts. A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target lies between the band's two counts at 0.25 and 0.75 of vdd, and then recomputes the trim from the stored difference. That span is wider than the middle half of the window, where the tuning curve is held flat (design review DR26). Otherwise the sequence recalibrates.
+The filter is preset in 64ths of vdd. With low and high the 128-cycle counts at codes 16 and 48, d = high − low, T = 16 N the count that N × 250 MHz would give, and e = 2T − low − high, the line through the two counts meets the target at 0.5 + e / (4d) of vdd. The logic uses the rules in the table below, whose constants are held once in rtl/bobriq_pkg.sv, from which the model's build and the benches' tools take them.
+
+| Rule | Condition or value |
+|---|---|
+| Band reaches the target inside the window (0.15 V from each rail) | 7 \|e\| + 45 ≤ 8 d |
+| Predicted preset code | 32 + round(16 e / d), clamped to 14 to 50 |
+| Trim | round(53.43 × N / d) − 13, clamped to 0 to 15 |
+| RATIO write in lock keeps the band | 7 \|e\| ≤ 4 d, the middle half of the window |
+| Calibration fails | the target outside every band, or d under 6 |
+
+The trim aims the loop gain Icp·Kvco/N at 13,500 A·Hz/V. One count of a 128-cycle window is 15.625 MHz and the count points lie 0.35 V apart at 0.7 V, so the pump current that gives the target is 13,500 × 0.35 / 15.625 MHz × N / d, and 53.43 is that current in pump units of 5.66 µA. The exact integer test of the logic is that code c passes when (2c + 25) d ≤ ⌊2 × 1,512,000 × N / 28,300⌋. When the band moves in step 3a, the difference is carried to the new band as d′ = round(40.96 × d × k² / s²), where k is the 40-cycle count and s the sum of the two 128-cycle counts, and the line of the new band is centred on its count at mid. A band held by BAND bit 7 is counted as in step 3 and presets to its clamped code even where its line misses, and with band and trim both held there are no counts and the preset stays at code 32.
+
+A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target's predicted lock voltage lies in the middle half of the window, the same middle half over which the ring bench holds the tuning curve flat, and then recomputes the trim from the stored difference with no preset, so the loop follows the step in frequency. Otherwise the sequence recalibrates.
+
+The divider's phase at release is not set, so the first comparison after release can see up to a reference period of error, and the pump moves the filter away from the preset for a few cycles before the loop settles (failure note "Pump kick at release moves vctrl far from the preset"). The model's cold start includes this.
 
 The registers are listed in the table below. A value of RATIO outside 16 to 20 is refused, and the old ratio is kept.
 
@@ -75,7 +99,7 @@ The registers are listed in the table below. A value of RATIO outside 16 to 20 i
 | TRIM | 2 | 3:0, 7 | rw | Trim from step 3. Bit 7 holds a written trim and skips the trim. |
 | STATUS | 3 | 0 to 3 | r | Lock, calibrating, calibration failed, ratio refused |
 
-The logic is nine SystemVerilog modules. Its arithmetic is done one bit a cycle during the windows that calibration already spends. The trim is found over four cycles with one adder, from the product (2 × trim + 7) × d carried between cycles. The scaling of step 3a forms its products and quotient on one residue kept below 25 × s². The old band's part takes 37 cycles during the new band's settling and count, and two passes over k follow the count. The counter is ten bits wide, since a 128-cycle window at the 1.5 GHz for which clk_tap is timed reads at most 768. Yosys (read_slang, generic synthesis) maps the logic with no latch and no warning, which a ctest case checks. The Icarus reset test counts the output bits that are unknown after reset. An Icarus testbench (tb/arith_tb.sv) checks the trim at every difference from 0 to 2047 at each ratio, and the scaling and its latency at 6,125 sets of counts, against the formulas above. The logic bench runs both and then closes the loop around the C++ model of section 6 at tt with the characterisation in tests/cases/model_tt.char.
+The logic is ten SystemVerilog modules and one package. Its arithmetic is done one bit a cycle during the windows that calibration already spends. The trim is found over four cycles with one adder, from the product (2 × trim + 25) × d carried between cycles. The predicted code comes from a restoring division of 32 |e| by d, one quotient bit a cycle over six cycles, then halved with rounding and clamped. The scaling of step 3a forms its products and quotient on one residue kept below 25 × s². The old band's part takes 37 cycles during the new band's settling and count, and two passes over k follow the count. The counter is ten bits wide, since a 128-cycle window at the 1.5 GHz for which clk_tap is timed reads at most 768. Yosys (read_slang, generic synthesis) maps the logic with no latch and no warning, which a ctest case checks. The Icarus reset test counts the output bits that are unknown after reset. An Icarus testbench (tb/arith_tb.sv) checks the trim at every difference from 0 to 2047 at each ratio, the predicted code on both sides of every rounding threshold and over dense and random sets of e and d, and the scaling and its latency at 6,125 sets of counts, against the rules above. The logic bench runs it and then closes the loop around the C++ model of section 6 at tt with the characterisation in tests/cases/model_tt.char. Its cases include RATIO writes in lock that keep the band in the middle half and that must recalibrate with the target between the middle half's edge and a count point, on each side, and every cold start checks that the preset code equals the rule's code from the logic's own counts and that the trim is exact.
 
 ## 5. Oscillator
 
@@ -108,6 +132,8 @@ The ring bench measures each point over three periods after two, with a maximum 
 The I/Q outputs take their rising edges from alternate ring nodes (clk_i from p0, clk_q from p2, clk_ib from n0, clk_qb from n2) through two inverters of outbuf. Their spacing is judged with mismatch and without trim. The ring bench draws a threshold offset for every device of vco, outbuf, bias, divbuf and div23 from a normal of σ = 15 mV over the root of its fin count, one netlist for each of seeds 1 to 30, and releases the ring from the latched state at the 5.0 GHz band and the vctrl that the quadratic through that band's three map points gives for 5.0 GHz. Each quadrant spacing is averaged over five cycles from 0.6 ns, and the figure is the worst error from 90 deg over the four quadrants and every seed. The kit's DELVTRAND lowers |Vt| by its own value in NMOS and PMOS alike, and the model does not scale it by the fin count. A value of 30 mV moved the threshold of single devices of one and four fins by 30.0 mV at tt, in a check made before commit 8fa4c4c whose deck was not committed.
 
 The ring and outbuf are sized for this spread rather than for power. Every ring inverter, bank capacitor and switch, varactor and the follower, and every first-stage inverter and clock driver of outbuf, has four times the fins or capacitance of the first design, which halves each draw's σ while every load keeps its ratio to its drive. The ring draws 2.6 to 5.4 mA at 5.0 GHz over the corners. Its PMOS header takes its gate from pbias, and is sized so that with the bias pair's mirror 3 σ weak (8 mV, from 32 fins) it still carries at least twice the ring's current at every corner and crossing, so it never sets the ring's frequency. The ring bench gives this margin as a figure of its own (table above), from an operating point of the bias cell and the header's line alone.
+
+The switch node of every open bank capacitor is held toward vdd through 100 kΩ, so that it cannot ride the ring's swing below ground and turn its switch on backwards. It reaches its running level within about 15 ns of a start or a band change, and the ring's frequency then holds through the loop runs. With 1 MΩ it took about 100 ns, and the ring crept by 5 MHz through run 2 of the loop bench (failure note "Loop correction at ss against a drifting transistor ring"). A closed switch draws 6.6 to 7.4 µA through its resistor.
 
 The table below gives the I/Q figures from the schematic, in the ring bench's mismatch run (signoff sim of the ring bench, seeds 1 to 30, RING_JOBS=3, at commit cb75a32). The nominal figure comes from the bench's load run in the same band at mid window, without mismatch.
 
@@ -162,7 +188,7 @@ The plot below follows the model's band, trim, vctrl and lock flag from reset re
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
-The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, and the bench stops unless 4.5 and 4.75 GHz both lie between the band's frequencies at 0.25 and 0.75 of vdd, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
+The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, or else the other band characterised, whichever first meets the logic's rules from its frequencies at 0.25 and 0.75 of vdd (`bobriq-measure codes`): 4.5 GHz inside the window, and 4.75 GHz in its middle half, where a RATIO write keeps the band. The bench stops with every band's figures when neither does. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
 
 Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
 
@@ -217,7 +243,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 
 ## 7. Loop runs on transistors
 
-The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles for 130 reference cycles from the preset band, trim and vctrl with DIV 200 ps early, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
+The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. The ring's open band switch nodes settle within about 15 ns of its start (failure note "Loop correction at ss against a drifting transistor ring"). Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
 The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -253,7 +279,7 @@ The table below gives each whole-transistor loop run from 200 ps of phase error,
 | ff | make loop CORNER=ff N=20 FULL=1 at commit 7d5a402 | 0.584 | 27.209 | 0.119 |
 <!-- end -->
 
-The tt and ss runs came from the loop bench before run 1 was lengthened to 130 cycles, so their run 1 ran 100 cycles. At ss that bench stopped on the record fault of the failure note "Run 2 lock measure failed at ss" after the whole run had finished, so the figures of its whole run were measured from its waveform by doc/results.py and it gave no run 1 figure. The whole loop at ss starts about 320 MHz slow at the preset vctrl on band 1 and is still settling at 500 ns, as run 1 is at 130 cycles. All three runs predate the scaling of the ring and outbuf (section 5) and have not been repeated on it.
+The tt and ss runs came from the loop bench before run 1 was lengthened to 130 cycles, so their run 1 ran 100 cycles. At ss that bench stopped on the record fault of the failure note "Run 2 lock measure failed at ss" after the whole run had finished, so the figures of its whole run were measured from its waveform by doc/results.py and it gave no run 1 figure. The whole loop at ss starts about 320 MHz slow at the preset vctrl on band 1 and is still settling at 500 ns, as run 1 is at 130 cycles. All three runs predate the scaling of the ring and outbuf (section 5), the CTAT bias, the pump of base 13, the preset DAC and the ring's 100 kΩ switch-node holds, and have not been repeated on them. `make loop FULL=1` still starts its whole-transistor run from mid window with the old run's phase error, not from the logic's preset as run 1 now does.
 
 ## 8. Results
 
@@ -502,7 +528,7 @@ Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is th
 
 ## 12. Corner crossings
 
-The locked corners pair slow transistors with a hot die and high resistors and capacitors, and fast transistors with a cold die and low ones. The specification's ranges (0.7 V ±5 %, −40 to 125 °C, resistors and capacitors within 20 %) also allow the crossings of those pairs. `make crossings` runs the shortest bench of each block once at four of them, outside CI, and writes build/crossings/table.md. The benches are ring (vco, outbuf, bias, divbuf and div23), divider (div) and model. The model bench characterises refbuf, the PFD, the pump, the filter, the divider and the ring at the crossing and then runs the loop model and the jitter estimate, so it shows whether the loop still calibrates and locks there and what bandwidth, phase margin and jitter it keeps. The loop and agree benches are not run at the crossings.
+The locked corners pair slow transistors with a hot die and high resistors and capacitors, and fast transistors with a cold die and low ones. The specification's ranges (0.7 V ±5 %, −40 to 125 °C, resistors and capacitors within 20 %) also allow the crossings of those pairs. `make crossings` runs the shortest bench of each block once at four of them, outside CI, and writes build/crossings/table.md. The benches are ring (vco, outbuf, bias, divbuf and div23), divider (div), pump (bias and cp), preset (lf) and model. The model bench characterises refbuf, the PFD, the pump, the filter, the divider and the ring at the crossing and then runs the loop model and the jitter estimate, so it shows whether the loop still calibrates and locks there and what bandwidth, phase margin and jitter it keeps. The loop and agree benches are not run at the crossings.
 
 The crossings are set as follows, each from a locked corner with one or two values changed.
 
@@ -513,43 +539,47 @@ The crossings are set as follows, each from a locked corner with one or two valu
 | ss_rc_low | `--corner ss --at rscale=0.8 --at cscale=0.8` | ss | 0.665 | 125 | 0.8 |
 | ff_rc_high | `--corner ff --at rscale=1.2 --at cscale=1.2` | ff | 0.735 | −40 | 1.2 |
 
-The table below gives each row's figure and, in parentheses, its margin to the limit in the row's unit, negative for a miss. The figures are from the schematic, from `make crossings JOBS=4 N=20` at commit f47aa03, after the ring and outbuf were scaled four times and the header resized (section 5). The jitter rows are estimates from simulated sensitivities and device noise (section 10).
+The table below gives each row's figure and, in parentheses, its margin to the limit in the row's unit. The figures are from the schematic, from `make crossings JOBS=4 N=20` at commit 5899ccf, with the CTAT bias, the pump of base 13, the preset DAC and the ring's 100 kΩ switch-node holds. The jitter rows are estimates from simulated sensitivities and device noise (section 10), and the bandwidth, phase margin and cold start come from the model.
 
 | Row | Limit | ss_cold | ff_hot_lowv | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|
-| range_low | ≤ 4 GHz | 1.721 (2.279) | 3.017 (0.983) | 2.045 (1.955) | 2.669 (1.331) |
-| range_high | ≥ 5 GHz | 7.676 (2.676) | 9.549 (4.549) | 6.784 (1.784) | 11.38 (6.377) |
-| band_overlap | ≥ 25 % | 49.17 (24.17) | 264.2 (239.2) | 115.8 (90.84) | 215.7 (190.7) |
-| iq_spacing | ≤ 3 deg | 1.81 (1.19) | 1.719 (1.281) | 2.045 (0.9549) | 1.498 (1.502) |
-| divider_margin | ≥ 1 | 1.611 (0.6105) | 2.229 (1.229) | 1.719 (0.7186) | 2.651 (1.651) |
-| jitter | ≤ 4 ps | 1.431 (2.569) | 1.246 (2.753) | 1.184 (2.816) | 1.718 (2.282) |
-| jitter_stretch | ≤ 3 ps | 1.431 (1.569) | 1.246 (1.754) | 1.184 (1.816) | 1.718 (1.282) |
-| bandwidth_low | ≥ 5 MHz | 4.71 (−0.2902), missed | 8.348 (3.348) | 9.197 (4.197) | 3.794 (−1.206), missed |
-| bandwidth_high | ≤ 12 MHz | 6.545 (5.455) | 11.87 (0.1319) | 12.29 (−0.2918), missed | 5.415 (6.585) |
-| phase_margin | ≥ 50 deg | 61.5 (11.5) | 55.23 (5.235) | 56.43 (6.435) | 62.04 (12.04) |
-| cold_start | ≤ 3 us | 2.572 (0.428) | 2.564 (0.436) | 2.568 (0.432) | 2.584 (0.416) |
+| range_low | ≤ 4 GHz | 1.723 (2.277) | 3.014 (0.986) | 2.042 (1.958) | 2.675 (1.325) |
+| range_high | ≥ 5 GHz | 7.716 (2.716) | 9.608 (4.608) | 6.822 (1.822) | 11.4 (6.404) |
+| band_overlap | ≥ 25 % | 47.42 (22.42) | 258.6 (233.6) | 112.9 (87.9) | 213.6 (188.6) |
+| iq_spacing | ≤ 3 deg | 1.676 (1.324) | 1.611 (1.389) | 1.716 (1.284) | 1.548 (1.452) |
+| divider_margin | ≥ 1 | 1.611 (0.6105) | 2.229 (1.229) | 1.682 (0.6818) | 2.651 (1.651) |
+| jitter | ≤ 4 ps | 1.223 (2.777) | 1.43 (2.57) | 1.333 (2.667) | 1.161 (2.839) |
+| jitter_stretch | ≤ 3 ps | 1.223 (1.777) | 1.43 (1.57) | 1.333 (1.667) | 1.161 (1.839) |
+| bandwidth_low | ≥ 5 MHz | 6.34 (1.34) | 6.841 (1.841) | 7.423 (2.423) | 6.082 (1.082) |
+| bandwidth_high | ≤ 12 MHz | 8.265 (3.735) | 8.921 (3.079) | 8.866 (3.134) | 7.622 (4.378) |
+| phase_margin | ≥ 50 deg | 58.07 (8.068) | 58.02 (8.018) | 58.84 (8.836) | 57.41 (7.408) |
+| cold_start | ≤ 3 us | 2.92 (0.08) | 2.928 (0.072) | 2.924 (0.076) | 2.904 (0.096) |
 | ring_start | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
 | ring_start_mismatch | ≤ 0 | 0 (0) | 0 (0) | 0 (0) | 0 (0) |
-| tuning_flatness | ≤ 10 % | 8.02 (1.98) | 8.83 (1.17) | 4.93 (5.07) | 4.76 (5.24) |
+| tuning_flatness | ≤ 10 % | 7.15 (2.85) | 8.59 (1.41) | 4.38 (5.62) | 4.91 (5.09) |
+| bias_temperature | ≤ 6 % | 1.227 (4.773) | 1.093 (4.907) | 0.7961 (5.204) | 1.989 (4.011) |
+| bias_corner | ≤ 10 % | 2.601 (7.399) | 1.675 (8.325) | 4.586 (5.414) | 3.086 (6.914) |
+| bias_start | ≤ 1 % | 0.000219 (0.9998) | 0.0002436 (0.9998) | 4.644e-05 (1) | 0.0003612 (0.9996) |
+| pump_trim_step | ≤ 8 % | 7.677 (0.3226) | 7.505 (0.4949) | 7.582 (0.4175) | 7.684 (0.3163) |
+| preset_error | ≤ 15 mV | 5.908 (9.092) | 6.277 (8.723) | 7.653 (7.347) | 7.131 (7.869) |
+| preset_count | ≤ 3 mV | 1.758 (1.242) | 0.0004549 (3) | 0.0005594 (2.999) | 0.0005292 (2.999) |
+| preset_leak | ≤ 15 nA | 1.379 (13.62) | 7.097 (7.903) | 4.342 (10.66) | 4.109 (10.89) |
 
-Every ring oscillates and every divider divides at every crossing, and in the loop model every loop of the sweep calibrates and locks (29 to 36 loops a crossing, none unlocked), with the cold start under 2.6 µs. The I/Q spacing is met at all four with at least 0.95 deg to spare, every seed starts, and the jitter estimate is at most 1.72 ps. The ring's header carries 2.18 to 11.8 times the ring's current with its mirror 3 σ weak, least at ff_rc_high. The misses are the following, and each has a row crossing-NAME-ROW in signoff/pending. All three come from the spread of the loop gain that design review DR22 describes, which the trim cannot see.
+Every row is met at all four crossings. Every ring oscillates and every divider divides, and in the loop model every loop of the sweep calibrates and locks (29 to 36 loops a crossing, none unlocked). The least bandwidth is 6.08 MHz, at ff_rc_high (band 8 at N = 19 with trim 6, locked at 0.569 V), and the greatest 8.92 MHz, at ff_hot_lowv. The unit current times R stays within 2.0 % over temperature and within 4.6 % of its typical value, so the loop gain no longer follows the temperature and the passives as it did before the CTAT leg (design review DR22), when the least bandwidth was 4.71 MHz at ss_cold and 3.79 MHz at ff_rc_high and the greatest 12.29 MHz at ss_rc_low (the failure notes "Least bandwidth 3.9 MHz at ss and -40 C", "Narrow loop and high jitter at ff with passives at 1.2" and "Greatest bandwidth over 12 MHz at ss with passives at 0.8"). The ring's header carries 3.19 to 8.47 times the ring's current with its mirror 3 σ weak, least at ff_rc_high. The cold start is at most 2.928 µs, at ff_hot_lowv, so it keeps 72 ns to its limit.
 
-1. The least bandwidth is 4.71 MHz at ss_cold and 3.79 MHz at ff_rc_high, against 3.86 and 3.22 MHz before the scaling. The pump current goes as 1/(μ·R²) and R2 as R, so the loop gain drops with the higher mobility at −40 °C, and at ff_rc_high the resistors at 1.2 no longer offset it as they do at the ff corner (failure notes "Least bandwidth 3.9 MHz at ss and -40 C" and "Narrow loop and high jitter at ff with passives at 1.2").
-2. The greatest bandwidth is 12.29 MHz at ss_rc_low, where it was 10.79 MHz before. The resistors at 0.8 raise the pump current times R2 by about a quarter, and the scaled ring raised the greatest bandwidth at ss as well (failure note "Greatest bandwidth over 12 MHz at ss with passives at 0.8").
-
-Before the scaling, at commit e93a01f, the I/Q spacing missed at all four crossings (3.89 to 4.27 deg, and no figure at ff_rc_high), ring_start_mismatch was 2 at ff_rc_high, where the bias mirror's mismatch slowed two seeds below the I/Q run's window, and the jitter estimate there was 6.15 ps with a starved ring (failure notes "Slow mismatch seeds read as start failures at ff with passives at 1.2" and "Narrow loop and high jitter at ff with passives at 1.2").
+Before the scaling of the ring, at commit e93a01f, the I/Q spacing missed at all four crossings (3.89 to 4.27 deg, and no figure at ff_rc_high), ring_start_mismatch was 2 at ff_rc_high, where the bias mirror's mismatch slowed two seeds below the I/Q run's window, and the jitter estimate there was 6.15 ps with a starved ring (failure notes "Slow mismatch seeds read as start failures at ff with passives at 1.2" and "Narrow loop and high jitter at ff with passives at 1.2").
 
 The table below gives each run's CPU time, the cpu_s that the bench prints.
 
-| Crossing | ring (s) | model (s) | divider (s) | Total (s) |
-|---|---|---|---|---|
-| ss_cold | 189.4 | 136.0 | 89.1 | 414.5 |
-| ff_hot_lowv | 237.4 | 207.0 | 118.3 | 562.7 |
-| ss_rc_low | 186.9 | 129.4 | 97.6 | 413.9 |
-| ff_rc_high | 241.0 | 199.7 | 98.5 | 539.2 |
-| Total | 854.7 | 672.1 | 403.5 | 1930.3 |
+| Crossing | ring (s) | model (s) | divider (s) | pump (s) | preset (s) | Total (s) |
+|---|---|---|---|---|---|---|
+| ss_cold | 202.1 | 225.1 | 123.5 | 5.5 | 40.1 | 596.3 |
+| ff_hot_lowv | 299.6 | 330.6 | 177.4 | 8.2 | 31.4 | 847.2 |
+| ss_rc_low | 286.1 | 205.3 | 116.2 | 7.6 | 28.3 | 643.5 |
+| ff_rc_high | 356.8 | 313.0 | 129.9 | 7.4 | 33.5 | 840.6 |
+| Total | 1144.6 | 1074.0 | 547.0 | 28.7 | 133.3 | 2927.6 |
 
-With `JOBS=4` the ring runs take three tuning points side by side and their load deck beside them, and the model and divider runs go four at a time. The whole target took about 10 minutes of wall time on the 8-core machine, which a loop bench of two simulations and two single ngspice runs shared.
+With `JOBS=4` the ring runs take three tuning points side by side and their load deck beside them, and the other runs go four at a time. The whole target took about 14 minutes of wall time on the 8-core machine, which a loop bench run and `make wireload CORNER=tt` shared.
 
 ## 13. Logic layout
 
