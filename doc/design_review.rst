@@ -335,9 +335,11 @@ stands and has no run of the fix behind it.
        within 6 percent over -40 to 125 C, 0.8 to 2.0 percent at every corner
        and crossing), bias_corner (within 10 percent of typical, at most 4.6
        percent), bias_start and pump_trim_step (at most 7.7 percent).
-       bandwidth_low, bandwidth_high and phase_margin on the model bench at
-       tt, ss and ff in the clean-clone CI run (datasheet sections 3 and 8)
-       and at the four crossings of make crossings (datasheet section 12).
+       bandwidth_low, bandwidth_high and phase_margin on the model bench:
+       6.47 to 8.23 MHz and at least 57.5 degrees at tt, ss and ff in the
+       clean-clone CI run at commit 2e44ef3 (datasheet section 8), and 6.08
+       to 8.92 MHz and at least 57.4 degrees at the four crossings of make
+       crossings at commit 5899ccf (datasheet section 12).
    * - DR23
      - The first-stage NMOS of outbuf (8 fins, 5.3 mV) gives about 0.9 degrees
        rms a quadrant, and the drivers and ring leave a floor of about 0.7
@@ -395,8 +397,10 @@ stands and has no run of the fix behind it.
        cycles and release, and runs, limited to 400 cycles, until three
        successive ten-cycle means of its edge error lie within 0.5 ps.
      - lock_tt, lock and the own row loop_settled on the loop bench at every
-       corner (datasheet section 7), and the preset bench's row
-       preset_error at every corner and crossing. The divider's phase at
+       corner: 0.029, 0.366 and 0.002 ps at tt, ss and ff, settled at cycles
+       131, 160 and 93, in the clean-clone CI run at commit 2e44ef3
+       (datasheet section 7). The preset bench's row preset_error at every
+       corner and crossing (at most 7.65 mV). The divider's phase at
        release is not aligned with the reference, so the first comparison
        can move the filter away from the preset before the loop settles,
        which the model's cold start includes and no row isolates (failure
@@ -621,8 +625,8 @@ yet, and DR36 belongs to the planned fractional-N mode.
        filter at ss (failure note "Idle preset leaks into the filter at 125
        °C"). Run 2's UP and DN charge in lock and the input
        paths' delays have not been measured, so the cause is not recorded.
-     - static_phase on the loop bench (11.8 to 13.7 ps at tt, ss and ff in
-       the runs of this change, datasheet section 7).
+     - static_phase on the loop bench (11.7 to 13.7 ps at tt, ss and ff in
+       the clean-clone CI run at commit 2e44ef3, datasheet section 7).
    * - DR38
      - The ring's header is sized as a switch, so the ring follows vdd
        directly, and no pushing figure exists.

@@ -18,43 +18,51 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 2.327 | 1.511 | 3.482 | 0.518 | pass |
-| range_high | ≥ 5.0 GHz | 8.896 | 6.674 | 11.51 | 1.674 | pass |
-| band_overlap | ≥ 25 % | 149 | 37.65 | 393.2 | 12.65 | pass |
-| iq_spacing | ≤ 3.0 deg | 1.998 | 1.806 | 1.614 | 1.002 | pass |
-| divider_margin | ≥ 1.0 | 2 | 1.646 | 3.221 | 0.6458 | pass |
-| lock_tt | ≤ 2.0 ps | 1.48 | n/a | n/a | 0.52 | pass |
-| lock | ≤ 2.0 ps | 1.48 | 1.377 | 0.08 | 0.52 | pass |
-| static_phase | ≤ 60 ps | 19.87 | 20.54 | 21.83 | 38.17 | pass |
-| ref_spur | ≤ -35 dBc | -55.36 | -55.68 | -53.83 | 18.83 | pass |
-| power | ≤ 20 mW | 3.08 | n/a | n/a | 16.92 | pass |
-| power_stretch | ≤ 14 mW | 3.08 | n/a | n/a | 10.92 | stretch, printed only |
-| jitter | ≤ 4.0 ps | 1.274 | 1.52 | 1.157 | 2.48 | pass |
-| jitter_stretch | ≤ 3.0 ps | 1.274 | 1.52 | 1.157 | 1.48 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 6.098 | 9.041 | 4.801 | -0.1992 | open (pending) |
-| bandwidth_high | ≤ 12 MHz | 7.734 | 10.33 | 6.313 | 1.671 | pass |
-| phase_margin | ≥ 50 deg | 59.79 | 51.3 | 55.24 | 1.304 | pass |
-| cold_start | ≤ 3.0 us | 2.556 | 2.58 | 2.568 | 0.42 | pass |
-| agree_phase_peak | ≤ 20 % | 4.37 | 10.3 | 6.42 | 9.7 | pass |
-| agree_phase_settle | ≤ 20 % | 0 | 73.08 | 35.29 | -53.08 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 7.1 | 13.16 | 5.54 | 6.84 | pass |
-| agree_ratio_settle | ≤ 20 % | 1.69 | 3.23 | 4.17 | 15.83 | pass |
+| range_low | ≤ 4.0 GHz | 2.328 | 1.508 | 3.485 | 0.515 | pass |
+| range_high | ≥ 5.0 GHz | 8.927 | 6.711 | 11.54 | 1.711 | pass |
+| band_overlap | ≥ 25 % | 146 | 36.05 | 387.9 | 11.05 | pass |
+| iq_spacing | ≤ 3.0 deg | 1.907 | 1.903 | 1.551 | 1.093 | pass |
+| divider_margin | ≥ 1.0 | 2 | 1.611 | 3.221 | 0.6105 | pass |
+| lock_tt | ≤ 2.0 ps | 0.029 | n/a | n/a | 1.971 | pass |
+| lock | ≤ 2.0 ps | 0.029 | 0.366 | 0.002 | 1.634 | pass |
+| static_phase | ≤ 60 ps | 11.84 | 13.67 | 11.67 | 46.33 | pass |
+| ref_spur | ≤ -35 dBc | -40.95 | -40.66 | -43.99 | 5.658 | pass |
+| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.86 | pass |
+| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.86 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 1.2 | 1.674 | 0.928 | 2.326 | pass |
+| jitter_stretch | ≤ 3.0 ps | 1.2 | 1.674 | 0.928 | 1.326 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 6.577 | 6.811 | 6.472 | 1.472 | pass |
+| bandwidth_high | ≤ 12 MHz | 7.996 | 7.936 | 8.225 | 3.775 | pass |
+| phase_margin | ≥ 50 deg | 59.68 | 57.73 | 57.48 | 7.475 | pass |
+| cold_start | ≤ 3.0 us | 2.904 | 2.92 | 2.932 | 0.068 | pass |
+| agree_phase_peak | ≤ 20 % | 6.25 | 4.68 | 4.3 | 13.75 | pass |
+| agree_phase_settle | ≤ 20 % | 59.09 | 10 | 21.43 | -39.09 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 4.43 | 5.69 | 3.2 | 14.31 | pass |
+| agree_ratio_settle | ≤ 20 % | 1.72 | 1.64 | 2.22 | 17.78 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| logic_cases | ≥ 7 | 27 | n/a | n/a | 20 | pass |
+| logic_cases | ≥ 7 | 34 | n/a | n/a | 27 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| flow_setup | ≥ 0 ns | 0.0639 | n/a | n/a | 0.0639 | pass |
-| flow_hold | ≥ 0 ns | 0.0201 | n/a | n/a | 0.0201 | pass |
-| logic_power | ≤ 1000 uW | 591.7 | n/a | n/a | 408.3 | stretch, printed only |
+| flow_setup | ≥ 0 ns | 0.0583 | n/a | n/a | 0.0583 | pass |
+| flow_hold | ≥ 0 ns | 0.0277 | n/a | n/a | 0.0277 | pass |
+| logic_power | ≤ 1000 uW | 1231 | n/a | n/a | -231.3 | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| tuning_flatness | ≤ 10 % | 3.48 | 5.33 | 4.56 | 4.67 | pass |
+| tuning_flatness | ≤ 10 % | 4.5 | 4.85 | 4.81 | 5.15 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 7.52 | 19.63 | 17.1 | 0.37 | pass |
+| loop_correction | ≤ 20 % | 3.75 | 5.25 | 3.57 | 14.75 | pass |
+| bias_temperature | ≤ 6 % | 1.132 | 1.227 | 1.004 | 4.773 | pass |
+| bias_corner | ≤ 10 % | 1.729 | 2.601 | 4.019 | 5.981 | pass |
+| bias_start | ≤ 1 % | 0.0001821 | 0.0002217 | 4.669e-05 | 0.9998 | pass |
+| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3199 | pass |
+| preset_error | ≤ 15 mV | 6.335 | 6.526 | 7.484 | 7.516 | pass |
+| preset_count | ≤ 3 mV | 0.0006205 | 0.06565 | 0.0003133 | 2.934 | pass |
+| preset_leak | ≤ 15 nA | 2.463 | 4.342 | 4.109 | 10.66 | pass |
+| loop_settled | ≥ 1 | 1 | 1 | 1 | 0 | pass |
 <!-- end -->
 
 The table is generated by doc/results.py from the output folder of a whole sign-off run. The CPU time of each bench is in the datasheet (doc/datasheet.md), with the design, ports and open items.
@@ -63,7 +71,7 @@ The plots are in doc/plots. The tuning curves of all 16 bands, the lock transien
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 65b67c0 with an empty HOME on the 8-core machine with no other run, `make plots` took 5.0 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 204 CPU-s and the loop bench 381 CPU-s. It ended with status 0, and every row of the two benches was met. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while a row stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 65b67c0 with an empty HOME on the 8-core machine with no other run, `make plots` took 5.0 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 204 CPU-s and the loop bench 381 CPU-s. It ended with status 0, and every row of the two benches was met. The loop bench has changed since that run (run 1 now starts from the logic's preset and runs until it has settled, 541 CPU-s at tt in the CI run above), and the main job has not been run again on it. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while a row stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
@@ -98,7 +106,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-21 at commit 0c7b7e3 ended SIGNOFF OPEN, on the four rows that stand open, with all four faults caught, in 5,029 CPU-s against the 12,000 that the sign-off run may take, and 15.6 minutes of wall time on 8 cores (datasheet section 9).
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 2e44ef3 ended SIGNOFF OPEN, on the one row that stands open (agree_phase_settle), with all four faults caught, in 6,824 CPU-s against the 12,000 that the sign-off run may take, and 20.3 minutes of wall time on 8 cores (datasheet sections 9 and 15).
 
 ## Layout
 

@@ -54,11 +54,36 @@ Bandwidth in this datasheet is the open-loop unity-gain frequency, where the pha
 The trim sees Kvco alone, so the loop gain holds only if the pump current times R2 holds. The bias's unit current therefore sums a PTAT current from a beta-multiplier deep in weak inversion (a ratio of 8, 6.4 µA at tt) with a CTAT current, the source-gate voltage of a PMOS at 0.13 µA a fin held across a resistor of the same kind as the core's. The two resistors scale together with the corner's passives, so the unit current times R is set by the two voltages alone, and their temperature slopes cancel. The pump's unit is a third of the bias unit, and its base of 13 units keeps every trim step at or under 7.7%. The table below gives the pump bench's figures, from the schematic. The bench holds the bias with the pump on its mirrors, sweeps the temperature from −40 to 125 °C at the corner's process, supply and passives, steps the trim through its 16 codes at mid window, and ramps the supply from 0 V.
 
 <!-- results: pump -->
+The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Bias unit current at the corner (uA) | 16.471 | 13.53 | 21.416 |
+| Unit current times R at the corner (mV) | 169.65 | 167.23 | 176.47 |
+| Unit current times R at -40 C (mV) | 172.58 | 169.34 | 176.47 |
+| Unit current times R at 125 C (mV) | 171.18 | 167.23 | 175.72 |
+| Spread over -40 to 125 C (%) | 1.1315 | 1.2274 | 1.0043 |
+| Largest distance from the typical value (%) | 1.7288 | 2.6012 | 4.0188 |
+| Pump UP current at trim 0, mid window (uA) | 73.665 | 61.196 | 95.802 |
+| Pump DN current at trim 0, mid window (uA) | 73.684 | 60.578 | 95.844 |
+| Pump UP current at trim 15, mid window (uA) | 158.34 | 130.49 | 206.03 |
+| Pump DN current at trim 15, mid window (uA) | 158.34 | 129.36 | 206.06 |
+| Largest step between adjacent trim codes (%) | 7.6722 | 7.526 | 7.6801 |
+| Unit current after a supply ramp against its operating point (%) | 0.00018214 | 0.00022172 | 4.6694e-05 |
 <!-- end -->
 
 The preset drives C2's node through a switch from a binary-weighted resistor DAC (40 Ω for the MSB to 1,280 Ω for the LSB, 20 Ω at its output), whose six drivers each drop the same share of their leg so that their resistance cancels in the ratio. cp and vctrl are tied to C2's node while the preset is on. Each bit reaches its driver through 0.6 ns of RC, so the switch opens before the DAC falls to code 0 on the edge that releases the preset. The DAC draws 5.5 to 8.1 mA at tt while it is on and no current while it is off, and its idle switch is parked so that both of its filter-side devices are reverse-biased by the lock voltage's distance to a rail. The table below gives the preset bench's figures, from the schematic. The bench drives the preset pins as the logic's output flops would, through the sequence of a cold start (code 32, 16, 48, then a predicted code for 12 cycles and the release), and loads vctrl with 90 fF for the ring.
 
 <!-- results: preset -->
+The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Worst preset error with the half step, after 12 cycles (mV) | 6.33535 | 6.52606 | 7.48396 |
+| Worst count preset error after 8 cycles (mV) | 0.000620493 | 0.0656504 | 0.000313302 |
+| Worst settled error over codes 14 to 50 (mV) | 0.76206 | 1.13612 | 1.68564 |
+| Supply current with the preset off (uA) | 0.133023 | 6.25054 | 0.0316468 |
+| Leakage into the filter in lock (nA) | 2.46297 | 4.3424 | 4.10858 |
 <!-- end -->
 
 ## 4. Calibration and logic
@@ -106,24 +131,24 @@ The logic is ten SystemVerilog modules and one package. Its arithmetic is done o
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Slowest band at the window bottom (GHz) | 2.3270 | 1.5110 | 3.4820 |
-| Fastest band at the window top (GHz) | 8.8960 | 6.6740 | 11.5080 |
-| Least band overlap (% of step) | 148.99 | 37.65 | 393.25 |
-| Worst local slope against the secant (%) | 3.48 | 5.33 | 4.56 |
-| Lower-half over upper-half mean slope | 1.104 | 1.135 | 1.081 |
-| Secant slope of the 5.0 GHz band (GHz/V) | 2.8650 | 3.0822 | 3.0299 |
-| Ring load on vctrl at mid window (fF) | 50.0 | 50.7 | 51.5 |
-| Ring supply current (uA) | 3709.8 | 2618.1 | 5382.1 |
-| Header current with its mirror 3 sigma weak (mA) | 19.575 | 20.592 | 19.302 |
-| That current over the ring's supply current | 5.28 | 7.87 | 3.59 |
-| vctrl for 5.0 GHz in that band (V) | 0.3699 | 0.3199 | 0.3418 |
-| Worst I/Q spacing error over the mismatch seeds (deg) | 1.9980 | 1.8056 | 1.6141 |
+| Slowest band at the window bottom (GHz) | 2.3280 | 1.5080 | 3.4850 |
+| Fastest band at the window top (GHz) | 8.9270 | 6.7110 | 11.5410 |
+| Least band overlap (% of step) | 145.97 | 36.05 | 387.88 |
+| Worst local slope against the secant (%) | 4.50 | 4.85 | 4.81 |
+| Lower-half over upper-half mean slope | 1.098 | 1.134 | 1.089 |
+| Secant slope of the 5.0 GHz band (GHz/V) | 2.8675 | 3.1014 | 3.0391 |
+| Ring load on vctrl at mid window (fF) | 50.0 | 50.4 | 51.0 |
+| Ring supply current (uA) | 3776.4 | 2664.5 | 5566.2 |
+| Header current with its mirror 3 sigma weak (mA) | 20.229 | 15.901 | 25.881 |
+| That current over the ring's supply current | 5.36 | 5.97 | 4.65 |
+| vctrl for 5.0 GHz in that band (V) | 0.3657 | 0.3139 | 0.3389 |
+| Worst I/Q spacing error over the mismatch seeds (deg) | 1.9069 | 1.9026 | 1.5514 |
 | Seed of the worst spacing error | 4 | 4 | 4 |
-| I/Q spacing error without mismatch (deg) | 0.1413 | 0.2783 | 0.1009 |
+| I/Q spacing error without mismatch (deg) | 0.3074 | 0.5087 | 0.1600 |
 | Seeds that did not start from the latched state | 0 | 0 | 0 |
 <!-- end -->
 
@@ -167,24 +192,26 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Least open-loop bandwidth (MHz) | 6.09843 | 9.04093 | 4.80077 |
-| Greatest open-loop bandwidth (MHz) | 7.73444 | 10.3291 | 6.31257 |
-| Least phase margin (deg) | 59.791 | 51.3042 | 55.2422 |
-| Least closed-loop -3 dB bandwidth (MHz) | 10.0844 | 16.7496 | 7.55584 |
-| Greatest closed-loop -3 dB bandwidth (MHz) | 13.5154 | 19.7156 | 10.0551 |
-| Greatest closed-loop peaking (dB) | 1.50658 | 1.29628 | 2.55387 |
-| Cold start, worst ratio (us) | 2.556 | 2.58 | 2.568 |
-| Cold start with the band moved in step 3 (us) | 2.836 |  | 2.816 |
-| PFD reset pulse (ps) | 40.46 | 51.27 | 34.02 |
+| Least open-loop bandwidth (MHz) | 6.57715 | 6.81125 | 6.4718 |
+| Greatest open-loop bandwidth (MHz) | 7.99611 | 7.93636 | 8.22519 |
+| Least phase margin (deg) | 59.6835 | 57.7263 | 57.4752 |
+| Least closed-loop -3 dB bandwidth (MHz) | 10.697 | 11.7642 | 10.1936 |
+| Greatest closed-loop -3 dB bandwidth (MHz) | 13.8653 | 14.4497 | 13.8624 |
+| Greatest closed-loop peaking (dB) | 1.40493 | 1.03302 | 2.03341 |
+| Cold start, worse of the plain and band-moved starts (us) | 2.904 | 2.92 | 2.932 |
+| Cold start, plain, worst ratio (us) | 2.616 | 2.62 | 2.62 |
+| Cold start with the band moved in step 3 (us) | 2.904 | 2.92 | 2.932 |
+| Band-moved starts found by the scan | 4 | 6 | 5 |
+| PFD reset pulse (ps) | 42.39 | 53.39 | 34.92 |
 | PFD and pump dead zone (ps) | 0 | 0 | 0 |
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
-The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make coldstart CORNER=tt` at commit af0c22c, with the model on the tt characterisation of the clean-clone CI run at commit a574156, and the model gave a cold start of 2.54 µs.
+The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make datasheet` (its `make coldstart CORNER=tt N=20` step) with the model on the tt characterisation of the clean-clone CI run at commit 2e44ef3, and the model gave a cold start of 2.616 µs at N = 20. The counts at 0.25 and 0.75 of vdd, the 12 cycles at the predicted code and the kick of the first comparison after release (section 4) are seen in vctrl.
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
@@ -206,23 +233,23 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band | 5 | 2 | 11 |
-| Trim before the RATIO write | 2 | 2 | 1 |
-| Trim after the RATIO write | 2 | 2 | 2 |
-| Lock vctrl, model (V) | 0.338198 | 0.383976 | 0.328407 |
-| Lock vctrl, fitted loop (V) | 0.355478 | 0.407877 | 0.340373 |
-| Phase step peak, model (ps) | 22.622 | 22.235 | 24.181 |
-| Phase step peak, fitted loop (ps) | 23.655 | 20.159 | 22.723 |
-| Phase step settling, model (ns) | 36.00 | 28.00 | 44.00 |
-| Phase step settling, fitted loop (ns) | 36.00 | 104.00 | 68.00 |
-| Ratio step peak, model (ps) | 967.675 | 860.781 | 1055.832 |
-| Ratio step peak, fitted loop (ps) | 1041.684 | 991.242 | 1117.778 |
-| Ratio step settling, model (ns) | 232.00 | 240.00 | 184.00 |
-| Ratio step settling, fitted loop (ns) | 236.00 | 248.00 | 192.00 |
+| Preset band | 5 | 1 | 11 |
+| Trim before the RATIO write | 4 | 1 | 3 |
+| Trim after the RATIO write | 5 | 2 | 4 |
+| Lock vctrl, model (V) | 0.335034 | 0.159408 | 0.325387 |
+| Lock vctrl, fitted loop (V) | 0.351886 | 0.175106 | 0.337525 |
+| Phase step peak, model (ps) | 22.636 | 22.309 | 23.381 |
+| Phase step peak, fitted loop (ps) | 24.144 | 23.404 | 24.431 |
+| Phase step settling, model (ns) | 36.00 | 36.00 | 88.00 |
+| Phase step settling, fitted loop (ns) | 88.00 | 40.00 | 112.00 |
+| Ratio step peak, model (ps) | 943.149 | 1018.407 | 850.353 |
+| Ratio step peak, fitted loop (ps) | 986.822 | 1079.800 | 878.433 |
+| Ratio step settling, model (ns) | 228.00 | 240.00 | 176.00 |
+| Ratio step settling, fitted loop (ns) | 232.00 | 244.00 | 180.00 |
 <!-- end -->
 
 `make step CORNER=tt N=18 STEP=phase` runs the phase step alone, with the preset band chosen for 4.5 GHz only. At commit b915184 it took band 5 and trim 2 and gave a peak of 22.76 ps in the model against 24.16 ps in the fitted loop (5.82 %) and settling times of 36 and 44 ns (18.18 %), for 610 CPU-s.
@@ -246,21 +273,26 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. The ring's open band switch nodes settle within about 15 ns of its start (failure note "Loop correction at ss against a drifting transistor ring"). Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band | 4 | 1 | 9 |
-| Trim | 2 | 1 | 1 |
-| Local ring slope at lock (GHz/V) | 2.807 | 3.033 | 3.021 |
-| Run 1: edge error peak to peak, last ten cycles (ps) | 1.480 | 1.377 | 0.080 |
-| Run 1: reference cycles | 130 | 130 | 130 |
-| Run 2: static phase error (ps) | 19.869 | 20.540 | 21.826 |
-| Run 2: reference spur (dBc) | -55.361 | -55.678 | -53.833 |
-| Run 2: supply power of the analog blocks (mW) | 3.0802 | 2.1867 | 4.4582 |
+| Count at 0.25 of vdd, 128 cycles | 281 | 286 | 286 |
+| Count at 0.75 of vdd, 128 cycles | 345 | 350 | 358 |
+| Trim | 4 | 4 | 2 |
+| Preset code, 64ths of vdd | 36 | 33 | 31 |
+| Local ring slope at lock (GHz/V) | 2.834 | 3.063 | 3.024 |
+| Lock vctrl of the fitted ring (V) | 0.383663 | 0.334149 | 0.352400 |
+| Run 1: edge error peak to peak, last ten cycles (ps) | 0.029 | 0.366 | 0.002 |
+| Run 1: cycle at which three ten-cycle means agree within 0.5 ps | 131 | 160 | 93 |
+| Run 1: reference cycles run | 131 | 160 | 93 |
+| Run 2: static phase error (ps) | 11.841 | 13.671 | 11.670 |
+| Run 2: reference spur (dBc) | -40.946 | -40.658 | -43.992 |
+| Run 2: supply power of the analog blocks (mW) | 3.14475 | 2.19216 | 4.66412 |
 | Run 2: miscounted divider periods | 0 | 0 | 0 |
 | Run 2: divider periods checked | 19 | 19 | 19 |
-| Step correction, run 2 against run 1 (%) | 7.52 | 19.63 | 17.10 |
+| Step correction, run 2 against run 1 (%) | 3.75 | 5.25 | 3.57 |
 <!-- end -->
 
 The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff, each with an output folder of its own), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
@@ -284,69 +316,79 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 4.0 GHz | 2.327 | 1.511 | 3.482 | 0.518 | pass |
-| range_high | ≥ 5.0 GHz | 8.896 | 6.674 | 11.51 | 1.674 | pass |
-| band_overlap | ≥ 25 % | 149 | 37.65 | 393.2 | 12.65 | pass |
-| iq_spacing | ≤ 3.0 deg | 1.998 | 1.806 | 1.614 | 1.002 | pass |
-| divider_margin | ≥ 1.0 | 2 | 1.646 | 3.221 | 0.6458 | pass |
-| lock_tt | ≤ 2.0 ps | 1.48 | n/a | n/a | 0.52 | pass |
-| lock | ≤ 2.0 ps | 1.48 | 1.377 | 0.08 | 0.52 | pass |
-| static_phase | ≤ 60 ps | 19.87 | 20.54 | 21.83 | 38.17 | pass |
-| ref_spur | ≤ -35 dBc | -55.36 | -55.68 | -53.83 | 18.83 | pass |
-| power | ≤ 20 mW | 3.08 | n/a | n/a | 16.92 | pass |
-| power_stretch | ≤ 14 mW | 3.08 | n/a | n/a | 10.92 | stretch, printed only |
-| jitter | ≤ 4.0 ps | 1.274 | 1.52 | 1.157 | 2.48 | pass |
-| jitter_stretch | ≤ 3.0 ps | 1.274 | 1.52 | 1.157 | 1.48 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 6.098 | 9.041 | 4.801 | -0.1992 | open (pending) |
-| bandwidth_high | ≤ 12 MHz | 7.734 | 10.33 | 6.313 | 1.671 | pass |
-| phase_margin | ≥ 50 deg | 59.79 | 51.3 | 55.24 | 1.304 | pass |
-| cold_start | ≤ 3.0 us | 2.556 | 2.58 | 2.568 | 0.42 | pass |
-| agree_phase_peak | ≤ 20 % | 4.37 | 10.3 | 6.42 | 9.7 | pass |
-| agree_phase_settle | ≤ 20 % | 0 | 73.08 | 35.29 | -53.08 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 7.1 | 13.16 | 5.54 | 6.84 | pass |
-| agree_ratio_settle | ≤ 20 % | 1.69 | 3.23 | 4.17 | 15.83 | pass |
+| range_low | ≤ 4.0 GHz | 2.328 | 1.508 | 3.485 | 0.515 | pass |
+| range_high | ≥ 5.0 GHz | 8.927 | 6.711 | 11.54 | 1.711 | pass |
+| band_overlap | ≥ 25 % | 146 | 36.05 | 387.9 | 11.05 | pass |
+| iq_spacing | ≤ 3.0 deg | 1.907 | 1.903 | 1.551 | 1.093 | pass |
+| divider_margin | ≥ 1.0 | 2 | 1.611 | 3.221 | 0.6105 | pass |
+| lock_tt | ≤ 2.0 ps | 0.029 | n/a | n/a | 1.971 | pass |
+| lock | ≤ 2.0 ps | 0.029 | 0.366 | 0.002 | 1.634 | pass |
+| static_phase | ≤ 60 ps | 11.84 | 13.67 | 11.67 | 46.33 | pass |
+| ref_spur | ≤ -35 dBc | -40.95 | -40.66 | -43.99 | 5.658 | pass |
+| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.86 | pass |
+| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.86 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 1.2 | 1.674 | 0.928 | 2.326 | pass |
+| jitter_stretch | ≤ 3.0 ps | 1.2 | 1.674 | 0.928 | 1.326 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 6.577 | 6.811 | 6.472 | 1.472 | pass |
+| bandwidth_high | ≤ 12 MHz | 7.996 | 7.936 | 8.225 | 3.775 | pass |
+| phase_margin | ≥ 50 deg | 59.68 | 57.73 | 57.48 | 7.475 | pass |
+| cold_start | ≤ 3.0 us | 2.904 | 2.92 | 2.932 | 0.068 | pass |
+| agree_phase_peak | ≤ 20 % | 6.25 | 4.68 | 4.3 | 13.75 | pass |
+| agree_phase_settle | ≤ 20 % | 59.09 | 10 | 21.43 | -39.09 | open (pending) |
+| agree_ratio_peak | ≤ 20 % | 4.43 | 5.69 | 3.2 | 14.31 | pass |
+| agree_ratio_settle | ≤ 20 % | 1.72 | 1.64 | 2.22 | 17.78 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| logic_cases | ≥ 7 | 27 | n/a | n/a | 20 | pass |
+| logic_cases | ≥ 7 | 34 | n/a | n/a | 27 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | flow_route | ≤ 0 | 0 | n/a | n/a | 0 | pass |
-| flow_setup | ≥ 0 ns | 0.0639 | n/a | n/a | 0.0639 | pass |
-| flow_hold | ≥ 0 ns | 0.0201 | n/a | n/a | 0.0201 | pass |
-| logic_power | ≤ 1000 uW | 591.7 | n/a | n/a | 408.3 | stretch, printed only |
+| flow_setup | ≥ 0 ns | 0.0583 | n/a | n/a | 0.0583 | pass |
+| flow_hold | ≥ 0 ns | 0.0277 | n/a | n/a | 0.0277 | pass |
+| logic_power | ≤ 1000 uW | 1231 | n/a | n/a | -231.3 | stretch, printed only |
 | ring_start | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| tuning_flatness | ≤ 10 % | 3.48 | 5.33 | 4.56 | 4.67 | pass |
+| tuning_flatness | ≤ 10 % | 4.5 | 4.85 | 4.81 | 5.15 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 7.52 | 19.63 | 17.1 | 0.37 | pass |
+| loop_correction | ≤ 20 % | 3.75 | 5.25 | 3.57 | 14.75 | pass |
+| bias_temperature | ≤ 6 % | 1.132 | 1.227 | 1.004 | 4.773 | pass |
+| bias_corner | ≤ 10 % | 1.729 | 2.601 | 4.019 | 5.981 | pass |
+| bias_start | ≤ 1 % | 0.0001821 | 0.0002217 | 4.669e-05 | 0.9998 | pass |
+| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3199 | pass |
+| preset_error | ≤ 15 mV | 6.335 | 6.526 | 7.484 | 7.516 | pass |
+| preset_count | ≤ 3 mV | 0.0006205 | 0.06565 | 0.0003133 | 2.934 | pass |
+| preset_leak | ≤ 15 nA | 2.463 | 4.342 | 4.109 | 10.66 | pass |
+| loop_settled | ≥ 1 | 1 | 1 | 1 | 0 | pass |
 <!-- end -->
 
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 214.9 | 191.2 | 247.8 |
-| divider | 69.9 | 79.9 | 82.2 |
-| loop | 412.2 | 378.0 | 433.3 |
-| model | 169.2 | 117.2 | 190.9 |
-| agree | 281.6 | 244.5 | 295.8 |
-| logic | 8.8 |  |  |
-| flow | 626.2 |  |  |
-| fault divider_bits_reversed (divider) | 21.6 | 26.8 | 27.8 |
-| fault flow_slow_corner_libraries (flow) | 615.5 |  |  |
-| fault lock_forgives_repeat (logic) | 6.7 |  |  |
-| fault pump_unit_double (model) | 140.8 | 107.9 | 170.9 |
-| total | 2567.4 | 1145.5 | 1448.7 |
+| ring | 283.9 | 261.4 | 316.1 |
+| divider | 91.5 | 110.1 | 94.3 |
+| pump | 4.8 | 3.5 | 6.2 |
+| preset | 41.8 | 37.3 | 34.6 |
+| loop | 541.0 | 537.8 | 510.1 |
+| model | 206.6 | 178.1 | 265.9 |
+| agree | 304.2 | 301.1 | 347.1 |
+| logic | 23.4 |  |  |
+| flow | 793.6 |  |  |
+| fault divider_bits_reversed (divider) | 26.8 | 32.4 | 27.6 |
+| fault flow_slow_corner_libraries (flow) | 826.9 |  |  |
+| fault lock_forgives_repeat (logic) | 18.6 |  |  |
+| fault pump_unit_double (model) | 193.7 | 161.2 | 242.5 |
+| total | 3356.8 | 1622.9 | 1844.4 |
 
-The whole run sums to 5162 CPU-s, the faults included.
+The whole run sums to 6824 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 5,162 CPU-s, of which the faults take 1,118, and its largest bench is the flow bench at 626 CPU-s. The whole `bash .ci/run` took 15.6 minutes of wall time on the 8-core machine, of which the benches took 10.2 and the faults 4.7. The scaled ring (section 5) left the ring and loop benches within 10 % of their cost at commit 0c7b7e3, while the model bench rose by 26 % at tt and fell by 1 and 8 % at ss and ff, and the I/Q runs last 17 % longer (2.225 ns against 1.9 ns) for their window at 4.0 GHz. The divider bench took 70 to 82 CPU-s against 46 to 51, because the ring's faster bands raise the top frequency that its search must divide. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 6,824 CPU-s, of which the faults take 1,530, and its largest bench is the fault run of the flow at 827 CPU-s. The whole `bash .ci/run` took 20.3 minutes of wall time on the 8-core machine with no other run. Against the run at commit aa53012 (5,162 CPU-s), the loop bench rose from 378 to 433 CPU-s a corner to 510 to 541, since run 1 now runs from the preset until it has settled (93 to 160 cycles against a fixed 130, at a higher pump current), the pump and preset benches add 128 CPU-s over the three corners, the ring bench rose by 28 to 37 %, which was not traced to one change of the circuits, and the flow and its fault by 27 and 34 % on the larger logic. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
@@ -375,37 +417,37 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band at N = 20 | 4 | 1 | 9 |
-| Trim at N = 20 | 1 | 1 | 1 |
-| Lock vctrl (V) | 0.3697 | 0.3199 | 0.3425 |
-| Pump current at lock (uA) | 81.787 | 92.777 | 79.843 |
-| Ring slope at lock (GHz/V) | 2.9145 | 3.1448 | 3.1428 |
-| Open-loop bandwidth at that lock point (MHz) | 6.823 | 9.483 | 6.035 |
-| Ring part (ps) | 0.8731 | 0.9890 | 0.8015 |
-| Pump part (ps) | 0.3259 | 0.4213 | 0.2920 |
-| Filter part (ps) | 0.8635 | 1.0593 | 0.7803 |
-| Reference buffer part (ps) | 0.0147 | 0.0288 | 0.0092 |
-| PFD part (ps) | 0.0565 | 0.1090 | 0.0367 |
-| Divider part (ps) | 0.0655 | 0.1379 | 0.0371 |
-| Random jitter estimate, 10 kHz to 125 MHz (ps) | 1.2735 | 1.5197 | 1.1573 |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -105.04 | -104.69 | -107.39 |
-| Ring phase noise at 1 MHz (dBc/Hz) | -87.18 | -85.78 | -88.25 |
-| Ring figure of merit (dB) | -156.98 | -157.34 | -156.25 |
-| ISF rms from the waveform | 0.1231 | 0.1236 | 0.1296 |
-| ISF rms from the charge kicks | 0.1628 | 0.1594 | 0.1552 |
-| ISF dc term from the waveform | 0.0133 | 0.0192 | 0.0185 |
-| Ring phase noise at 1 MHz from the waveform (dBc/Hz) | -88.53 | -87.08 | -89.23 |
-| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -88.32 | -86.77 | -90.21 |
-| Thermal term, kicks over waveform | 0.837 | 0.998 | 0.506 |
-| Flicker term, kicks over waveform | 1.343 | 1.219 | 1.195 |
-| Share of the thermal term taken from the kicks | 0.422 | 0.419 | 0.205 |
-| Share of the flicker term taken from the kicks | 0.543 | 0.513 | 0.495 |
-| Flicker corner (MHz) | 0.882 | 0.608 | 0.940 |
-| Ring power (mW) | 2.6077 | 1.7310 | 3.9546 |
+| Trim at N = 20 | 3 | 3 | 2 |
+| Lock vctrl (V) | 0.3655 | 0.3142 | 0.3397 |
+| Pump current at lock (uA) | 90.960 | 74.260 | 109.695 |
+| Ring slope at lock (GHz/V) | 2.9252 | 3.1720 | 3.1709 |
+| Open-loop bandwidth at that lock point (MHz) | 7.563 | 7.806 | 8.114 |
+| Ring part (ps) | 0.7986 | 1.1363 | 0.5585 |
+| Pump part (ps) | 0.3221 | 0.4148 | 0.2704 |
+| Filter part (ps) | 0.8304 | 1.1460 | 0.6873 |
+| Reference buffer part (ps) | 0.0155 | 0.0256 | 0.0107 |
+| PFD part (ps) | 0.0595 | 0.0960 | 0.0422 |
+| Divider part (ps) | 0.0691 | 0.1226 | 0.0427 |
+| Random jitter estimate, 10 kHz to 125 MHz (ps) | 1.1998 | 1.6738 | 0.9280 |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -106.12 | -102.64 | -110.61 |
+| Ring phase noise at 1 MHz (dBc/Hz) | -87.44 | -85.34 | -89.25 |
+| Ring figure of merit (dB) | -157.16 | -156.84 | -157.12 |
+| ISF rms from the waveform | 0.1243 | 0.1248 | 0.1301 |
+| ISF rms from the charge kicks | 0.1598 | 0.1583 | 0.1544 |
+| ISF dc term from the waveform | 0.0138 | 0.0196 | 0.0186 |
+| Ring phase noise at 1 MHz from the waveform (dBc/Hz) | -88.72 | -86.45 | -90.50 |
+| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -88.50 | -86.77 | -90.27 |
+| Thermal term, kicks over waveform | 0.883 | 0.822 | 0.878 |
+| Flicker term, kicks over waveform | 1.257 | 1.164 | 1.185 |
+| Share of the thermal term taken from the kicks | 0.425 | 0.338 | 0.343 |
+| Share of the flicker term taken from the kicks | 0.520 | 0.458 | 0.449 |
+| Flicker corner (MHz) | 0.955 | 0.533 | 1.553 |
+| Ring power (mW) | 2.6553 | 1.7588 | 4.0797 |
 <!-- end -->
 
 The two ISFs do not agree. The waveform's treats each node as if it swung alone and reads the ring's own devices low, while kicks on one node read the path from the bias cell and header through vr low (failure note "Ring ISF from the waveform and from charge kicks 28% apart"). The ring's phase noise is therefore formed both ways, device by device, and each device's thermal and flicker part is taken from the kicks where it exceeds the waveform's by more than 10%, and from the waveform otherwise. The table gives the sum of each estimate, their ratio for each term and the share of the taken term that came from the kicks. The ring and the filter give about equal parts of the jitter at every corner, and ss is the worst corner. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
@@ -429,101 +471,123 @@ The ring's phase noise improved by 5.6 to 8.4 dB for 4.2 to 4.4 times its power,
 
 ## 11. Doubled wire loads
 
-Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run at the same commit. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. On the scaled ring (section 5) three rows do, and the two of the first size no longer do. At tt loop_correction rises from 7.52 to 22.17 % (at most 20 %), as it did at ff on the first-size ring, which gives 14.66 % at ff now. At ss lock rises from 1.38 to 3.18 ps (at most 2.0 ps). The doubled wire slows the ring, so band 1 locks at 0.365 V against 0.341 V, further from run 1's preset at mid window (design review DR25). The agree bench stops there without a figure, because band 2 then spans only 3.93 to 4.70 GHz between 0.25 and 0.75 of vdd, short of the 4.5 and 4.75 GHz targets of its steps. The band overlap at ss is 40.38 % at 0.3 fF, since the bank's switch nodes now carry four times the capacitance against the same wire. The divider margin at ss falls to 1.04 and is met. The rows already missed at 0.15 fF stay missed, and every other row stays met at every corner. What in the ring raises the transistor loop's correction with the wire has not been found.
+Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run on the same circuits and benches. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. With the CTAT bias, the pump of base 13, the preset DAC and the ring's 100 kΩ switch-node holds, no row does, at any corner. loop_correction, which rose from 7.52 to 22.17 % at tt with doubled wire on the earlier design, gives 4.90 %, which points at the ring's slowly settling switch nodes (section 5), since they carry the wire. Lock at ss, which rose to 3.18 ps, gives 0.339 ps, since run 1 now starts from the logic's preset at the predicted lock voltage, and the agree bench at ss, which stopped without a figure because its one band could not hold both steps, meets its four rows on band 1, which it now picks by the logic's rule. agree_phase_settle is missed at tt and ff at both loads. The divider margin at ss falls from 1.61 to 1.24 and is met. The pump and preset benches give the same figures at both loads, since 0.15 fF is small against their nodes' capacitors.
 
 <!-- wireload: tt -->
-Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 2.327 | 2.325 | 1.673 | 1.675 | +0.0 % | met |
-| range_high | schematic | at least 5.0 | 8.896 | 8.78 | 3.896 | 3.78 | -2.3 % | met |
-| band_overlap | schematic | at least 25 | 149 | 153.3 | 124 | 128.3 | +17.4 % | met |
-| iq_spacing | schematic | at most 3.0 | 1.998 | 1.95 | 1.002 | 1.05 | +1.6 % | met |
+| range_low | schematic | at most 4.0 | 2.328 | 2.326 | 1.672 | 1.674 | +0.0 % | met |
+| range_high | schematic | at least 5.0 | 8.927 | 8.811 | 3.927 | 3.811 | -2.3 % | met |
+| band_overlap | schematic | at least 25 | 146 | 149.2 | 121 | 124.2 | +12.8 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.907 | 1.888 | 1.093 | 1.112 | +0.6 % | met |
 | divider_margin | schematic | at least 1.0 | 2 | 1.576 | 1 | 0.576 | -42.4 % | met |
-| lock_tt | schematic | at most 2.0 | 1.48 | 1.91 | 0.52 | 0.09 | -21.5 % | met |
-| lock | schematic | at most 2.0 | 1.48 | 1.91 | 0.52 | 0.09 | -21.5 % | met |
-| static_phase | schematic | at most 60 | 19.87 | 19.22 | 40.13 | 40.78 | +1.1 % | met |
-| ref_spur | schematic | at most -35 | -55.36 | -50.3 | 20.36 | 15.3 | -14.5 % | met |
-| power | schematic | at most 20 | 3.08 | 3.096 | 16.92 | 16.9 | -0.1 % | met |
-| power_stretch | schematic | at most 14 | 3.08 | 3.096 | 10.92 | 10.9 | -0.1 % | met (stretch) |
-| jitter | estimate | at most 4.0 | 1.274 | 1.262 | 2.726 | 2.739 | +0.3 % | met |
-| jitter_stretch | estimate | at most 3.0 | 1.274 | 1.262 | 1.726 | 1.738 | +0.4 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 6.098 | 6.082 | 1.098 | 1.082 | -0.3 % | met |
-| bandwidth_high | model | at most 12 | 7.734 | 7.717 | 4.266 | 4.283 | +0.1 % | met |
-| phase_margin | model | at least 50 | 59.79 | 59.88 | 9.791 | 9.884 | +0.2 % | met |
-| cold_start | model | at most 3.0 | 2.556 | 2.572 | 0.444 | 0.428 | -0.5 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 4.37 | 5.23 | 15.63 | 14.77 | -4.3 % | met |
-| agree_phase_settle | model and schematic | at most 20 | 0 | 0 | 20 | 20 | +0.0 % | met |
-| agree_ratio_peak | model and schematic | at most 20 | 7.1 | 7.19 | 12.9 | 12.81 | -0.5 % | met |
-| agree_ratio_settle | model and schematic | at most 20 | 1.69 | 1.69 | 18.31 | 18.31 | +0.0 % | met |
+| lock_tt | schematic | at most 2.0 | 0.029 | 0.322 | 1.971 | 1.678 | -14.7 % | met |
+| lock | schematic | at most 2.0 | 0.029 | 0.322 | 1.971 | 1.678 | -14.7 % | met |
+| static_phase | schematic | at most 60 | 11.84 | 11.31 | 48.16 | 48.69 | +0.9 % | met |
+| ref_spur | schematic | at most -35 | -40.95 | -41.1 | 5.946 | 6.101 | +0.4 % | met |
+| power | schematic | at most 20 | 3.145 | 3.161 | 16.86 | 16.84 | -0.1 % | met |
+| power_stretch | schematic | at most 14 | 3.145 | 3.161 | 10.86 | 10.84 | -0.1 % | met (stretch) |
+| jitter | estimate | at most 4.0 | 1.2 | 1.187 | 2.8 | 2.813 | +0.3 % | met |
+| jitter_stretch | estimate | at most 3.0 | 1.2 | 1.187 | 1.8 | 1.813 | +0.4 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 6.577 | 6.777 | 1.577 | 1.777 | +4.0 % | met |
+| bandwidth_high | model | at most 12 | 7.996 | 7.999 | 4.004 | 4.001 | -0.0 % | met |
+| phase_margin | model | at least 50 | 59.68 | 59.76 | 9.684 | 9.759 | +0.2 % | met |
+| cold_start | model | at most 3.0 | 2.904 | 2.92 | 0.096 | 0.08 | -0.5 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 6.25 | 6.41 | 13.75 | 13.59 | -0.8 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 59.09 | 57.14 | -39.09 | -37.14 | +9.8 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 4.43 | 5.45 | 15.57 | 14.55 | -5.1 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 1.72 | 3.45 | 18.28 | 16.55 | -8.7 % | met |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 3.48 | 3.69 | 6.52 | 6.31 | -2.1 % | met |
+| tuning_flatness | schematic | at most 10 | 4.5 | 3.83 | 5.5 | 6.17 | +6.7 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 7.52 | 22.17 | 12.48 | -2.17 | -73.3 % | missed |
+| loop_correction | schematic | at most 20 | 3.75 | 4.9 | 16.25 | 15.1 | -5.8 % | met |
+| bias_temperature | schematic | at most 6 | 1.132 | 1.132 | 4.868 | 4.868 | +0.0 % | met |
+| bias_corner | schematic | at most 10 | 1.729 | 1.729 | 8.271 | 8.271 | +0.0 % | met |
+| bias_start | schematic | at most 1 | 0.0001821 | 0.0001821 | 0.9998 | 0.9998 | +0.0 % | met |
+| pump_trim_step | schematic | at most 8 | 7.672 | 7.672 | 0.3278 | 0.3278 | +0.0 % | met |
+| preset_error | schematic | at most 15 | 6.335 | 6.335 | 8.665 | 8.665 | +0.0 % | met |
+| preset_count | schematic | at most 3 | 0.0006205 | 0.0006205 | 2.999 | 2.999 | +0.0 % | met |
+| preset_leak | schematic | at most 15 | 2.463 | 2.463 | 12.54 | 12.54 | +0.0 % | met |
+| loop_settled | schematic | at least 1 | 1 | 1 | 0 | 0 | +0.0 % | met |
 <!-- end -->
 
 <!-- wireload: ss -->
-Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 1.511 | 1.509 | 2.489 | 2.491 | +0.1 % | met |
-| range_high | schematic | at least 5.0 | 6.674 | 6.559 | 1.674 | 1.559 | -2.3 % | met |
-| band_overlap | schematic | at least 25 | 37.65 | 40.38 | 12.65 | 15.38 | +10.9 % | met |
-| iq_spacing | schematic | at most 3.0 | 1.806 | 1.775 | 1.194 | 1.225 | +1.0 % | met |
-| divider_margin | schematic | at least 1.0 | 1.646 | 1.044 | 0.6458 | 0.0443 | -60.1 % | met |
-| lock | schematic | at most 2.0 | 1.377 | 3.176 | 0.623 | -1.176 | -90.0 % | missed |
-| static_phase | schematic | at most 60 | 20.54 | 16.83 | 39.46 | 43.17 | +6.2 % | met |
-| ref_spur | schematic | at most -35 | -55.68 | -45.19 | 20.68 | 10.19 | -30.0 % | met |
-| jitter | estimate | at most 4.0 | 1.52 | 1.512 | 2.48 | 2.488 | +0.2 % | met |
-| jitter_stretch | estimate | at most 3.0 | 1.52 | 1.512 | 1.48 | 1.488 | +0.3 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 9.041 | 9.24 | 4.041 | 4.24 | +4.0 % | met |
-| bandwidth_high | model | at most 12 | 10.33 | 10.32 | 1.671 | 1.676 | +0.0 % | met |
-| phase_margin | model | at least 50 | 51.3 | 51.48 | 1.304 | 1.48 | +0.4 % | met |
-| cold_start | model | at most 3.0 | 2.58 | 2.576 | 0.42 | 0.424 | +0.1 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 10.3 | none | | | | not measured |
-| agree_phase_settle | model and schematic | at most 20 | 73.08 | none | | | | not measured |
-| agree_ratio_peak | model and schematic | at most 20 | 13.16 | none | | | | not measured |
-| agree_ratio_settle | model and schematic | at most 20 | 3.23 | none | | | | not measured |
+| range_low | schematic | at most 4.0 | 1.508 | 1.507 | 2.492 | 2.493 | +0.0 % | met |
+| range_high | schematic | at least 5.0 | 6.711 | 6.595 | 1.711 | 1.595 | -2.3 % | met |
+| band_overlap | schematic | at least 25 | 36.05 | 37.65 | 11.05 | 12.65 | +6.4 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.903 | 1.939 | 1.097 | 1.061 | -1.2 % | met |
+| divider_margin | schematic | at least 1.0 | 1.611 | 1.242 | 0.6105 | 0.2418 | -36.9 % | met |
+| lock | schematic | at most 2.0 | 0.366 | 0.339 | 1.634 | 1.661 | +1.4 % | met |
+| static_phase | schematic | at most 60 | 13.67 | 13.82 | 46.33 | 46.17 | -0.3 % | met |
+| ref_spur | schematic | at most -35 | -40.66 | -39.5 | 5.658 | 4.502 | -3.3 % | met |
+| jitter | estimate | at most 4.0 | 1.674 | 1.66 | 2.326 | 2.34 | +0.4 % | met |
+| jitter_stretch | estimate | at most 3.0 | 1.674 | 1.66 | 1.326 | 1.34 | +0.5 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 6.811 | 6.658 | 1.811 | 1.658 | -3.1 % | met |
+| bandwidth_high | model | at most 12 | 7.936 | 8.185 | 4.064 | 3.815 | -2.1 % | met |
+| phase_margin | model | at least 50 | 57.73 | 57.48 | 7.726 | 7.479 | -0.5 % | met |
+| cold_start | model | at most 3.0 | 2.92 | 2.916 | 0.08 | 0.084 | +0.1 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 4.68 | 5.52 | 15.32 | 14.48 | -4.2 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 10 | 0 | 10 | 20 | +50.0 % | met |
+| agree_ratio_peak | model and schematic | at most 20 | 5.69 | 6.98 | 14.31 | 13.02 | -6.4 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 1.64 | 0 | 18.36 | 20 | +8.2 % | met |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 5.33 | 5.63 | 4.67 | 4.37 | -3.0 % | met |
+| tuning_flatness | schematic | at most 10 | 4.85 | 5.3 | 5.15 | 4.7 | -4.5 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 19.63 | 19.97 | 0.37 | 0.03 | -1.7 % | met |
-
-4 row(s) had no figure at one of the two loads.
+| loop_correction | schematic | at most 20 | 5.25 | 7.93 | 14.75 | 12.07 | -13.4 % | met |
+| bias_temperature | schematic | at most 6 | 1.227 | 1.227 | 4.773 | 4.773 | +0.0 % | met |
+| bias_corner | schematic | at most 10 | 2.601 | 2.601 | 7.399 | 7.399 | +0.0 % | met |
+| bias_start | schematic | at most 1 | 0.0002217 | 0.0002217 | 0.9998 | 0.9998 | +0.0 % | met |
+| pump_trim_step | schematic | at most 8 | 7.526 | 7.526 | 0.474 | 0.474 | +0.0 % | met |
+| preset_error | schematic | at most 15 | 6.526 | 6.526 | 8.474 | 8.474 | -0.0 % | met |
+| preset_count | schematic | at most 3 | 0.06565 | 0.06575 | 2.934 | 2.934 | -0.0 % | met |
+| preset_leak | schematic | at most 15 | 4.342 | 4.342 | 10.66 | 10.66 | +0.0 % | met |
+| loop_settled | schematic | at least 1 | 1 | 1 | 0 | 0 | +0.0 % | met |
 <!-- end -->
 
 <!-- wireload: ff -->
-Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff JOBS=2` at commit 78d839a in a fresh clone for 0.3 fF and the clean-clone CI run at commit 105f552, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
-| range_low | schematic | at most 4.0 | 3.482 | 3.479 | 0.518 | 0.521 | +0.1 % | met |
-| range_high | schematic | at least 5.0 | 11.51 | 11.4 | 6.508 | 6.398 | -2.2 % | met |
-| band_overlap | schematic | at least 25 | 393.2 | 398.8 | 368.2 | 373.8 | +22.0 % | met |
-| iq_spacing | schematic | at most 3.0 | 1.614 | 1.599 | 1.386 | 1.401 | +0.5 % | met |
-| divider_margin | schematic | at least 1.0 | 3.221 | 2.708 | 2.221 | 1.708 | -51.3 % | met |
-| lock | schematic | at most 2.0 | 0.08 | 0.083 | 1.92 | 1.917 | -0.1 % | met |
-| static_phase | schematic | at most 60 | 21.83 | 24.45 | 38.17 | 35.55 | -4.4 % | met |
-| ref_spur | schematic | at most -35 | -53.83 | -48.39 | 18.83 | 13.39 | -15.6 % | met |
-| jitter | estimate | at most 4.0 | 1.157 | 1.158 | 2.843 | 2.842 | -0.0 % | met |
-| jitter_stretch | estimate | at most 3.0 | 1.157 | 1.158 | 1.843 | 1.842 | -0.0 % | met (stretch) |
-| bandwidth_low | model | at least 5 | 4.801 | 4.775 | -0.1992 | -0.2251 | -0.5 % | missed |
-| bandwidth_high | model | at most 12 | 6.313 | 6.371 | 5.687 | 5.629 | -0.5 % | met |
-| phase_margin | model | at least 50 | 55.24 | 55.2 | 5.242 | 5.2 | -0.1 % | met |
-| cold_start | model | at most 3.0 | 2.568 | 2.572 | 0.432 | 0.428 | -0.1 % | met |
-| agree_phase_peak | model and schematic | at most 20 | 6.42 | 6.35 | 13.58 | 13.65 | +0.4 % | met |
-| agree_phase_settle | model and schematic | at most 20 | 35.29 | 35.29 | -15.29 | -15.29 | +0.0 % | missed |
-| agree_ratio_peak | model and schematic | at most 20 | 5.54 | 6.07 | 14.46 | 13.93 | -2.7 % | met |
-| agree_ratio_settle | model and schematic | at most 20 | 4.17 | 4.17 | 15.83 | 15.83 | +0.0 % | met |
+| range_low | schematic | at most 4.0 | 3.485 | 3.483 | 0.515 | 0.517 | +0.0 % | met |
+| range_high | schematic | at least 5.0 | 11.54 | 11.44 | 6.541 | 6.435 | -2.1 % | met |
+| band_overlap | schematic | at least 25 | 387.9 | 395.7 | 362.9 | 370.7 | +31.2 % | met |
+| iq_spacing | schematic | at most 3.0 | 1.551 | 1.55 | 1.449 | 1.45 | +0.1 % | met |
+| divider_margin | schematic | at least 1.0 | 3.221 | 2.651 | 2.221 | 1.651 | -57.0 % | met |
+| lock | schematic | at most 2.0 | 0.002 | 0.068 | 1.998 | 1.932 | -3.3 % | met |
+| static_phase | schematic | at most 60 | 11.67 | 9.581 | 48.33 | 50.42 | +3.5 % | met |
+| ref_spur | schematic | at most -35 | -43.99 | -41.78 | 8.992 | 6.777 | -6.3 % | met |
+| jitter | estimate | at most 4.0 | 0.928 | 0.9276 | 3.072 | 3.072 | +0.0 % | met |
+| jitter_stretch | estimate | at most 3.0 | 0.928 | 0.9276 | 2.072 | 2.072 | +0.0 % | met (stretch) |
+| bandwidth_low | model | at least 5 | 6.472 | 6.772 | 1.472 | 1.772 | +6.0 % | met |
+| bandwidth_high | model | at most 12 | 8.225 | 8.255 | 3.775 | 3.745 | -0.2 % | met |
+| phase_margin | model | at least 50 | 57.48 | 57.49 | 7.475 | 7.494 | +0.0 % | met |
+| cold_start | model | at most 3.0 | 2.932 | 2.872 | 0.068 | 0.128 | +2.0 % | met |
+| agree_phase_peak | model and schematic | at most 20 | 4.3 | 4.61 | 15.7 | 15.39 | -1.5 % | met |
+| agree_phase_settle | model and schematic | at most 20 | 21.43 | 21.43 | -1.43 | -1.43 | +0.0 % | missed |
+| agree_ratio_peak | model and schematic | at most 20 | 3.2 | 2.96 | 16.8 | 17.04 | +1.2 % | met |
+| agree_ratio_settle | model and schematic | at most 20 | 2.22 | 2.22 | 17.78 | 17.78 | +0.0 % | met |
 | ring_start | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
 | ring_start_mismatch | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| tuning_flatness | schematic | at most 10 | 4.56 | 4.04 | 5.44 | 5.96 | +5.2 % | met |
+| tuning_flatness | schematic | at most 10 | 4.81 | 4.52 | 5.19 | 5.48 | +2.9 % | met |
 | loop_count | schematic | at most 0 | 0 | 0 | 0 | 0 | +0 | met |
-| loop_correction | schematic | at most 20 | 17.1 | 14.66 | 2.9 | 5.34 | +12.2 % | met |
+| loop_correction | schematic | at most 20 | 3.57 | 6.08 | 16.43 | 13.92 | -12.5 % | met |
+| bias_temperature | schematic | at most 6 | 1.004 | 1.004 | 4.996 | 4.996 | +0.0 % | met |
+| bias_corner | schematic | at most 10 | 4.019 | 4.019 | 5.981 | 5.981 | +0.0 % | met |
+| bias_start | schematic | at most 1 | 4.669e-05 | 4.669e-05 | 1 | 1 | +0.0 % | met |
+| pump_trim_step | schematic | at most 8 | 7.68 | 7.68 | 0.3199 | 0.3199 | +0.0 % | met |
+| preset_error | schematic | at most 15 | 7.484 | 7.484 | 7.516 | 7.516 | +0.0 % | met |
+| preset_count | schematic | at most 3 | 0.0003133 | 0.0003133 | 3 | 3 | +0.0 % | met |
+| preset_leak | schematic | at most 15 | 4.109 | 4.109 | 10.89 | 10.89 | +0.0 % | met |
+| loop_settled | schematic | at least 1 | 1 | 1 | 0 | 0 | +0.0 % | met |
 <!-- end -->
 
 ## 12. Corner crossings
@@ -607,17 +671,17 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit aa53012, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Detailed-route DRC errors | 0 |  |  |
 | Nets that fail the antenna check | 0 |  |  |
 | Violations, the two counts above | 0 |  |  |
-| Worst setup slack, slow and fast, 5% derate (ns) | 0.0639 |  |  |
-| Worst hold slack, slow and fast, 5% derate (ns) | 0.0201 |  |  |
-| Power at typical, an estimate from set activity (uW) | 591.7 |  |  |
-| Bench CPU time (s) | 626.2 |  |  |
+| Worst setup slack, slow and fast, 5% derate (ns) | 0.0583 |  |  |
+| Worst hold slack, slow and fast, 5% derate (ns) | 0.0277 |  |  |
+| Power at typical, an estimate from set activity (uW) | 1231.3 |  |  |
+| Bench CPU time (s) | 793.6 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -634,7 +698,7 @@ Four faults are planted to show that the sign-off catches slips of the kind a de
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | divider_bits_reversed | The programming bits of the 2/3 chain wired in reverse order, p3 to the first cell | divider_margin (divider bench) |
-| pump_unit_double | The pump's bias unit drawn with 64 fins where the mirror ratios assume 32, so every pump unit carries twice its current | phase_margin (model bench) |
+| pump_unit_double | The pump's reference unit drawn with 64 fins where the mirror ratios assume 32, so every pump unit carries twice its current | phase_margin (model bench) |
 | lock_forgives_repeat | A lock detector that lets one repeat of its samples pass | logic_bench (logic bench) |
 | flow_slow_corner_libraries | The flow's slow corner given the fast libraries in flow/config.mk, so repair never sees slow timing | flow_setup (flow bench) |
 
@@ -653,18 +717,16 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 | Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
 |---|---|---|---|
-| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 97 over three corners |
-| pump_unit_double | phase_margin | 33.0 deg at ss, with the three corners from 33.0 to 56.7 deg and two of them under 50 | 438 over three corners |
-| lock_forgives_repeat | logic_bench | 7 failures | 7.9 |
-| flow_slow_corner_libraries | flow_setup | −0.0685 ns | 612 |
+| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 87 over three corners |
+| pump_unit_double | phase_margin | 42.7 deg at ss, with the three corners from 42.7 to 51.3 deg and two of them under 50, and the greatest bandwidth 14.2 to 15.4 MHz | 597 over three corners |
+| lock_forgives_repeat | logic_bench | 7 failures | 18.6 |
+| flow_slow_corner_libraries | flow_setup | −0.0591 ns | 827 |
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit aa53012 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (99 of 99 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 3.67 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 28 of its 30 rows. It failed on the two rows that stand open in signoff/pending: bandwidth_low at ff and agree_phase_settle at ss and ff (section 16). The tables of sections 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 2e44ef3 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (107 of 107 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 37 of its 38 items. It failed on the one row that stands open in signoff/pending, agree_phase_settle at tt and ff (section 16). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
 
-The run took 5,162 CPU-s in its benches and faults, of which the faults took 1,118, and 15.6 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The same run at commits 105f552 and c1e4d1f gave every row's figure to the digit in 5,273 and 5,164 CPU-s. Commit c1e4d1f differs from 105f552 in comments and records alone, and aa53012 from c1e4d1f in the ring bench's header run, whose figures are unchanged. The run before the ring's scaling, at commit 0c7b7e3, took 5,029 CPU-s and 15.6 minutes.
-
-The release run of 2026-12-21 (`signoff run signoff/bobriq.toml --release` at commit 217f1eb) ran the same faults on the larger logic and the earlier benches. It ended SIGNOFF FAIL on the same four rows, with all four faults caught, in 17,739 CPU-s on a machine shared with other runs.
+The run took 6,824 CPU-s in its benches and faults, of which the faults took 1,530, and 20.3 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads.
 
 ## 16. Open items
 
@@ -672,7 +734,7 @@ Every row that is not met or not built yet stands in signoff/pending with its re
 
 | Row | Worst figure | Limit | Why it is open |
 |---|---|---|---|
-| bandwidth_low | 4.80 MHz at ff | at least 5 | Band 9 held at N = 18 locks at 0.182 V, near the window bottom, with trim 0 (the clean-clone CI run of section 15). The pump current times R goes with absolute temperature and the trim sees Kvco alone (design review DR22). |
-| agree_phase_settle | 73.1% at ss | at most 20 | The fitted loop is still drifting toward its own static phase error when the step comes (failure notes "Agree phase settling at ss" and "Agree phase settling at ff"). It gives 35.3% at ff. |
+| agree_phase_settle | 59.1 % at tt | at most 20 | The fitted loop is still creeping toward its own static phase error when the step comes, so its settling time is not its step response alone (failure notes "Agree phase settling at tt" and "Agree phase settling at ff", design review DR28). It gives 21.4 % at ff and 10.0 % at ss. The row was met at tt before this change, at 0 %, and missed at ss and ff. |
+| logic_power (stretch) | 1231.3 µW | at most 1000 | The vectorless estimate of the routed logic rose with the preset division and the line checks (failure note "Logic power estimate raised by the shared line comparison"). The row is printed and gates nothing. |
 
-The project's own open items are the whole-transistor step runs (make step FULL=1), which are not built, the three items open at doubled wire load (section 11), and the three bandwidth misses at the corner crossings (section 12).
+The project's own open items are the whole-transistor step runs (make step FULL=1), which are not built, and the whole-transistor loop runs of section 7, which predate this design and still start from mid window. The divider's phase at release is not aligned with the reference, so the first comparison after release can move the filter away from its preset (section 4). No row holds the preset's effect on the cold start alone.

@@ -39,4 +39,4 @@ Each attempt was judged on the spread over −40 to 125 °C and the largest devi
 
 The built cell starts from a supply ramp of 10 µs at every process corner, at 0.665, 0.70 and 0.735 V, at −40, 25 and 125 °C and with passives at 0.8, 1.0 and 1.2 (45 cases, unit within 0.03% of its operating point 5 µs after the ramp), and from a ramp of 1 ns in the same 45 cases (within 0.02% after 200 ns). These start runs were scratch decks and were not committed. The pump bench repeats the 10 µs ramp at its corner (start_error_pct).
 
-Run: the pump bench, `signoff sim` with a configuration that includes signoff/bobriq.toml and holds the bench `pump` (deck benches/pump/pump.sp, cells bias and cp), at `--corner tt`, `ss`, `ff` and at the crossings of benches/crossings.sh. The first cell is reproduced by that bench with spice/bias.sp from commit 34e6cbd. Attempts 1 to 3 were cells that were never committed, so no committed bench reproduces them.
+Run: the pump bench, `signoff sim signoff/bobriq.toml pump` at `--corner tt`, `ss`, `ff` and at the crossings of benches/crossings.sh (`make crossings`). The first cell is reproduced by that bench with spice/bias.sp from commit 34e6cbd. Attempts 1 to 3 were cells that were never committed, so no committed bench reproduces them.
