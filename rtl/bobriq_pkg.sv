@@ -27,6 +27,7 @@ package bobriq_pkg;
   localparam int RATIO_MAX        = 20;
 
   // ---- preset codes, in 64ths of vdd ---------------------------------------------
+  localparam int PRESET_STEPS  = 64;              // codes a vdd, the filter's 6-bit DAC
   localparam int PRESET_LOW    = 16;
   localparam int PRESET_MID    = 32;
   localparam int PRESET_HIGH   = 48;

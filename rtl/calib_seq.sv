@@ -441,8 +441,8 @@ module calib_seq
   assign band        = band_hold ? band_written : cal_band;
   assign trim        = trim_hold ? trim_written : cal_trim;
 
-  // The ladder draws no current at code 0, so every state without a preset
-  // drives it.
+  // The preset DAC draws no current at code 0, so every state without a
+  // preset drives it.
   always_comb
     case (state)
       LOW_POINT:               preset_code = 6'(PRESET_LOW);

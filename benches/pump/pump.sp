@@ -163,12 +163,13 @@ let start_error_pct = abs(unit_end*1e6/$unit_op - 1)*100
 print start_error_pct
 
 * ---- CPU time ----------------------------------------------------------------
-* User and system time of this ngspice process so far, from its /proc entry.
-* ngspice lowers the case of a command line, hence the search for clk_tck.
-let cpu_user    = `fmt -w1 /proc/$$/stat | sed -n 14p`
-let cpu_sys     = `fmt -w1 /proc/$$/stat | sed -n 15p`
-let cpu_tick_hz = `getconf -a | grep -i ^clk_tck | fmt -w1 | sed -n 2p`
-let cpu_s       = (cpu_user + cpu_sys)/cpu_tick_hz
+* User and system time of this ngspice process so far, from its /proc entry,
+* read as the preset bench reads it. ngspice lowers the case of a command
+* line, hence the search for clk_tck.
+let user_ticks   = `sed 's/^.*) //' /proc/$$/stat | cut -d' ' -f12`
+let system_ticks = `sed 's/^.*) //' /proc/$$/stat | cut -d' ' -f13`
+let tick_hz      = `getconf -a | grep -i '^clk_tck ' | tr -s ' ' | cut -d' ' -f2`
+let cpu_s        = (user_ticks + system_ticks)/tick_hz
 print cpu_s
 
 .endc

@@ -54,6 +54,11 @@ int preset_rule(long error, long difference)
     return static_cast<int>(std::clamp<long long>(code, PRESET_MIN, PRESET_MAX));
 }
 
+double preset_fraction(int code)
+{
+    return static_cast<double>(code) / PRESET_STEPS;
+}
+
 bool in_window(long error, long difference)
 {
     return LINE_ERROR_WEIGHT * std::labs(error) + LINE_MARGIN <= WINDOW_SPAN_WEIGHT * difference;

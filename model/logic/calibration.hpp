@@ -20,6 +20,9 @@ int trim_rule(long difference, int ratio);
 // clamp(PRESET_MID + round(PRESET_GAIN e / d), PRESET_MIN, PRESET_MAX)
 int preset_rule(long error, long difference);
 
+// share of vdd at which a preset code puts the filter
+double preset_fraction(int code);
+
 bool in_window(long error, long difference);     // 7 |e| + margin <= 8 d
 bool keeps_band(long error, long difference);    // 7 |e| <= 4 d
 

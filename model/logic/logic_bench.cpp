@@ -330,7 +330,7 @@ void check_final_preset(Bench& b, const PresetRecord& record, const LoopSim& sim
     b.check("after the previous code " + std::to_string(previous), final.previous == previous,
             "code " + std::to_string(final.previous));
     b.check("preset opens at code 0 as the pump turns on", final.opened_at_zero);
-    double preset_v = final.code / 64.0 * b.c.vdd_v;
+    double preset_v = preset_fraction(final.code) * b.c.vdd_v;
     b.check("vctrl at the code as the preset opens", std::fabs(final.release_v - preset_v) < 1e-3,
             text(final.release_v * 1e3, 4) + " mV against " + text(preset_v * 1e3, 4) + " mV");
 }
@@ -377,7 +377,7 @@ void cold_start_case(Bench& b, int ratio)
     if (record.final_preset(final) && characterised(b.c, sim.band())) {
         Oscillator ring(b.c);
         double lock_v = ring.vctrl_for(sim.band(), b.target_hz(ratio));
-        b.note("preset " + std::to_string(final.code) + " at " + text(final.code / 64.0 * b.c.vdd_v, 4) +
+        b.note("preset " + std::to_string(final.code) + " at " + text(preset_fraction(final.code) * b.c.vdd_v, 4) +
                " V, the ring's lock voltage in " + band_name(b.c, sim.band()) + " " + text(lock_v, 4) + " V");
     }
     b.check("ratio as written", sim.ratio() == ratio && (sim.read(addr_ratio) & 31) == ratio,

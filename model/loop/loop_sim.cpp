@@ -4,6 +4,7 @@
 
 #include "loop_sim.hpp"
 
+#include "calibration.hpp"
 #include "divider.hpp"
 #include "filter.hpp"
 #include "matrix.hpp"
@@ -174,7 +175,7 @@ void LoopSim::Impl::take_outputs()
     }
 }
 
-double LoopSim::Impl::preset_v() const { return preset_code / 64.0 * c.vdd_v; }
+double LoopSim::Impl::preset_v() const { return preset_fraction(preset_code) * c.vdd_v; }
 
 // =============================================================================
 // bus

@@ -544,7 +544,7 @@ void codes(const Options& options, std::ostream& out)
     print(out, "line_error", "%.0f", static_cast<double>(result.error));
     print(out, "trim", "%.0f", result.trim);
     print(out, "preset_code", "%.0f", result.preset_code);
-    print(out, "preset_frac", "%.6f", result.preset_code / 64.0);
+    print(out, "preset_frac", "%.6f", preset_fraction(result.preset_code));
     print(out, "in_window", "%.0f", result.in_window ? 1.0 : 0.0);
     print(out, "keeps_band", "%.0f", result.keeps_band ? 1.0 : 0.0);
 }
@@ -564,33 +564,24 @@ int run_measure(const std::vector<std::string>& args, std::ostream& out, std::os
         return 2;
     }
 
-    if (args[0] == "codes") {
-        try {
-            std::ostringstream figures;
-            codes(Options(command->second, args, 1), figures);
-            out << figures.str();
-            return 0;
-        } catch (const UsageError& error) {
-            err << "bobriq-measure: codes: " << error.message << " (see bobriq-measure help)\n";
-            return 2;
-        } catch (const std::exception& error) {
-            err << "bobriq-measure: codes: " << error.what() << '\n';
-            return 1;
-        }
-    }
-    if (args.size() < 2) {
+    // codes reads no file, so its options follow the command and its errors
+    // name the command.
+    const bool reads_file = args[0] != "codes";
+    if (reads_file && args.size() < 2) {
         err << "bobriq-measure: " << args[0] << ": no FILE given (see bobriq-measure help)\n";
         return 2;
     }
 
-    const std::string& path = args[1];
+    const std::string& path = reads_file ? args[1] : args[0];
     try {
-        const Options options(command->second, args);
+        const Options options(command->second, args, reads_file ? 2 : 1);
 
         // Figures are held back until every one has been computed, so an
         // error never leaves a partial set on stdout.
         std::ostringstream figures;
-        if (args[0] == "mismatch") {
+        if (!reads_file) {
+            codes(options, figures);
+        } else if (args[0] == "mismatch") {
             mismatch(path, options, figures);
         } else {
             const Waveform wave = read_wrdata(path);
