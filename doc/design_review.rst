@@ -337,7 +337,7 @@ stands and has no run of the fix behind it.
        percent), bias_start and pump_trim_step (at most 7.7 percent).
        bandwidth_low, bandwidth_high and phase_margin on the model bench:
        6.47 to 8.23 MHz and at least 57.5 degrees at tt, ss and ff in the
-       clean-clone CI run at commit 2e44ef3 (datasheet section 8), and 6.08
+       clean-clone CI run at commit 19debad (datasheet section 8), and 6.08
        to 8.92 MHz and at least 57.4 degrees at the four crossings of make
        crossings at commit 5899ccf (datasheet section 12).
    * - DR23
@@ -398,7 +398,7 @@ stands and has no run of the fix behind it.
        successive ten-cycle means of its edge error lie within 0.5 ps.
      - lock_tt, lock and the own row loop_settled on the loop bench at every
        corner: 0.029, 0.366 and 0.002 ps at tt, ss and ff, settled at cycles
-       131, 160 and 93, in the clean-clone CI run at commit 2e44ef3
+       131, 160 and 93, in the clean-clone CI run at commit 19debad
        (datasheet section 7). The preset bench's row preset_error at every
        corner and crossing (at most 7.65 mV). The divider's phase at
        release is not aligned with the reference, so the first comparison
@@ -626,7 +626,7 @@ yet, and DR36 belongs to the planned fractional-N mode.
        °C"). Run 2's UP and DN charge in lock and the input
        paths' delays have not been measured, so the cause is not recorded.
      - static_phase on the loop bench (11.7 to 13.7 ps at tt, ss and ff in
-       the clean-clone CI run at commit 2e44ef3, datasheet section 7).
+       the clean-clone CI run at commit 19debad, datasheet section 7).
    * - DR38
      - The ring's header is sized as a switch, so the ring follows vdd
        directly, and no pushing figure exists.

@@ -18,7 +18,7 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -71,7 +71,7 @@ The plots are in doc/plots. The tuning curves of all 16 bands, the lock transien
 
 ## Use
 
-Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 65b67c0 with an empty HOME on the 8-core machine with no other run, `make plots` took 5.0 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 204 CPU-s and the loop bench 381 CPU-s. It ended with status 0, and every row of the two benches was met. The loop bench has changed since that run (run 1 now starts from the logic's preset and runs until it has settled, 541 CPU-s at tt in the CI run above), and the main job has not been run again on it. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while a row stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
+Two commands set up and test a fresh machine. The first runs the main job, which is the ring bench and the loop bench at the typical corner with N = 20, and draws the plots in doc/plots. The two benches run side by side, the ring bench with four tuning points at a time and the loop bench with two simulations at a time, so the job uses six cores. The loop bench sets its length. Run in a fresh clone of commit 65b67c0 with an empty HOME on the 8-core machine with no other run, `make plots` took 5.0 minutes from its start to its last plot, with the model build and the plotting environment's install, and the ring bench took 204 CPU-s and the loop bench 381 CPU-s. It ended with status 0, and every row of the two benches was met. The loop bench has changed since that run (run 1 now starts from the logic's preset and runs until it has settled, 478 CPU-s at tt in the CI run above), and the main job has not been run again on it. A line is printed as each ngspice run ends, with the CPU time of its process as last read from /proc, which can fall short by the CPU time of a fifth of a second. The process table is read once a second, so a run shorter than that could go unseen, and every run of the two benches takes longer. At the end each bench's own cpu_s is printed, the CPU time of all of its processes. A row that misses its limit is printed with its figure, and the plots are still drawn, so the job ends with status 0 while a row stays open. The job ends with a non-zero status when a bench run fails, when a row is not measured, or when a figure that the plots need is missing from a run. The second command runs every test of the project and is the command that CI runs.
 
 ```
 make plots
@@ -106,7 +106,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 2e44ef3 ended SIGNOFF OPEN, on the one row that stands open (agree_phase_settle), with all four faults caught, in 6,824 CPU-s against the 12,000 that the sign-off run may take, and 20.3 minutes of wall time on 8 cores (datasheet sections 9 and 15).
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 19debad ended SIGNOFF OPEN, on the one row that stands open (agree_phase_settle), with all four faults caught, in 6,268 CPU-s against the 12,000 that the sign-off run may take, and 18.9 minutes of wall time on 8 cores (datasheet sections 9 and 15).
 
 ## Layout
 

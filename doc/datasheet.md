@@ -54,7 +54,7 @@ Bandwidth in this datasheet is the open-loop unity-gain frequency, where the pha
 The trim sees Kvco alone, so the loop gain holds only if the pump current times R2 holds. The bias's unit current therefore sums a PTAT current from a beta-multiplier deep in weak inversion (a ratio of 8, 6.4 µA at tt) with a CTAT current, the source-gate voltage of a PMOS at 0.13 µA a fin held across a resistor of the same kind as the core's. The two resistors scale together with the corner's passives, so the unit current times R is set by the two voltages alone, and their temperature slopes cancel. The pump's unit is a third of the bias unit, and its base of 13 units keeps every trim step at or under 7.7%. The table below gives the pump bench's figures, from the schematic. The bench holds the bias with the pump on its mirrors, sweeps the temperature from −40 to 125 °C at the corner's process, supply and passives, steps the trim through its 16 codes at mid window, and ramps the supply from 0 V.
 
 <!-- results: pump -->
-The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The table below gives figures of the pump bench from the clean-clone CI run of 2
 The preset drives C2's node through a switch from a binary-weighted resistor DAC (40 Ω for the MSB to 1,280 Ω for the LSB, 20 Ω at its output), whose six drivers each drop the same share of their leg so that their resistance cancels in the ratio. cp and vctrl are tied to C2's node while the preset is on. Each bit reaches its driver through 0.6 ns of RC, so the switch opens before the DAC falls to code 0 on the edge that releases the preset. The DAC draws 5.5 to 8.1 mA at tt while it is on and no current while it is off, and its idle switch is parked so that both of its filter-side devices are reverse-biased by the lock voltage's distance to a rail. The table below gives the preset bench's figures, from the schematic. The bench drives the preset pins as the logic's output flops would, through the sequence of a cold start (code 32, 16, 48, then a predicted code for 12 cycles and the release), and loads vctrl with 90 fF for the ring.
 
 <!-- results: preset -->
-The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -131,7 +131,7 @@ The logic is ten SystemVerilog modules and one package. Its arithmetic is done o
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -192,7 +192,7 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -211,7 +211,7 @@ The table below gives figures of the model bench from the clean-clone CI run of 
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
-The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make datasheet` (its `make coldstart CORNER=tt N=20` step) with the model on the tt characterisation of the clean-clone CI run at commit 2e44ef3, and the model gave a cold start of 2.616 µs at N = 20. The counts at 0.25 and 0.75 of vdd, the 12 cycles at the predicted code and the kick of the first comparison after release (section 4) are seen in vctrl.
+The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make datasheet` (its `make coldstart CORNER=tt N=20` step) with the model on the tt characterisation of the clean-clone CI run at commit 19debad, and the model gave a cold start of 2.616 µs at N = 20. The counts at 0.25 and 0.75 of vdd, the 12 cycles at the predicted code and the kick of the first comparison after release (section 4) are seen in vctrl.
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
@@ -233,7 +233,7 @@ The figures are defined in the following table. Every error is DIV − REF at th
 The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -273,7 +273,7 @@ The whole transistor loop through the same steps from a snapshot in lock (`make 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. The ring's open band switch nodes settle within about 15 ns of its start (failure note "Loop correction at ss against a drifting transistor ring"). Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -316,7 +316,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -366,29 +366,29 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 283.9 | 261.4 | 316.1 |
-| divider | 91.5 | 110.1 | 94.3 |
-| pump | 4.8 | 3.5 | 6.2 |
-| preset | 41.8 | 37.3 | 34.6 |
-| loop | 541.0 | 537.8 | 510.1 |
-| model | 206.6 | 178.1 | 265.9 |
-| agree | 304.2 | 301.1 | 347.1 |
-| logic | 23.4 |  |  |
-| flow | 793.6 |  |  |
-| fault divider_bits_reversed (divider) | 26.8 | 32.4 | 27.6 |
-| fault flow_slow_corner_libraries (flow) | 826.9 |  |  |
-| fault lock_forgives_repeat (logic) | 18.6 |  |  |
-| fault pump_unit_double (model) | 193.7 | 161.2 | 242.5 |
-| total | 3356.8 | 1622.9 | 1844.4 |
+| ring | 246.5 | 230.6 | 286.1 |
+| divider | 80.4 | 94.7 | 77.6 |
+| pump | 4.2 | 3.0 | 4.0 |
+| preset | 32.7 | 27.6 | 35.0 |
+| loop | 477.9 | 465.4 | 446.2 |
+| model | 183.5 | 151.4 | 237.3 |
+| agree | 277.0 | 259.4 | 323.8 |
+| logic | 20.9 |  |  |
+| flow | 796.4 |  |  |
+| fault divider_bits_reversed (divider) | 24.2 | 27.9 | 23.3 |
+| fault flow_slow_corner_libraries (flow) | 811.2 |  |  |
+| fault lock_forgives_repeat (logic) | 17.5 |  |  |
+| fault pump_unit_double (model) | 187.2 | 161.5 | 254.0 |
+| total | 3159.6 | 1421.5 | 1687.3 |
 
-The whole run sums to 6824 CPU-s, the faults included.
+The whole run sums to 6268 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 6,824 CPU-s, of which the faults take 1,530, and its largest bench is the fault run of the flow at 827 CPU-s. The whole `bash .ci/run` took 20.3 minutes of wall time on the 8-core machine with no other run. Against the run at commit aa53012 (5,162 CPU-s), the loop bench rose from 378 to 433 CPU-s a corner to 510 to 541, since run 1 now runs from the preset until it has settled (93 to 160 cycles against a fixed 130, at a higher pump current), the pump and preset benches add 128 CPU-s over the three corners, the ring bench rose by 28 to 37 %, which was not traced to one change of the circuits, and the flow and its fault by 27 and 34 % on the larger logic. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 6,268 CPU-s, of which the faults take 1,507, and its largest bench is the fault run of the flow at 811 CPU-s. The whole `bash .ci/run` took 18.9 minutes of wall time on the 8-core machine with no other run. The run at commit 2e44ef3, whose circuits and benches differ only in the refactor of commit 19debad, gave every row's figure to the digit in 6,824 CPU-s and 20.3 minutes. Against the run at commit aa53012 (5,162 CPU-s), the loop bench rose from 378 to 433 CPU-s a corner to 446 to 478, since run 1 now runs from the preset until it has settled (93 to 160 cycles against a fixed 130, at a higher pump current), the pump and preset benches add 107 CPU-s over the three corners, the ring bench rose by 15 to 21 %, which was not traced to one change of the circuits, and the flow and its fault by 27 and 32 % on the larger logic. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
@@ -417,7 +417,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -474,7 +474,7 @@ The ring's phase noise improved by 5.6 to 8.4 dB for 4.2 to 4.4 times its power,
 Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run on the same circuits and benches. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. With the CTAT bias, the pump of base 13, the preset DAC and the ring's 100 kΩ switch-node holds, no row does, at any corner. loop_correction, which rose from 7.52 to 22.17 % at tt with doubled wire on the earlier design, gives 4.90 %, which points at the ring's slowly settling switch nodes (section 5), since they carry the wire. Lock at ss, which rose to 3.18 ps, gives 0.339 ps, since run 1 now starts from the logic's preset at the predicted lock voltage, and the agree bench at ss, which stopped without a figure because its one band could not hold both steps, meets its four rows on band 1, which it now picks by the logic's rule. agree_phase_settle is missed at tt and ff at both loads. The divider margin at ss falls from 1.61 to 1.24 and is met. The pump and preset benches give the same figures at both loads, since 0.15 fF is small against their nodes' capacitors.
 
 <!-- wireload: tt -->
-Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 19debad, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
@@ -515,7 +515,7 @@ Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is th
 <!-- end -->
 
 <!-- wireload: ss -->
-Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ss JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 19debad, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
@@ -553,7 +553,7 @@ Rows at corner ss with cwire at 0.15 fF and at 0.3 fF. The source of a row is th
 <!-- end -->
 
 <!-- wireload: ff -->
-Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 2e44ef3, whose circuits and benches are the same, for 0.15 fF.
+Rows at corner ff with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=ff JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 19debad, whose circuits and benches are the same, for 0.15 fF.
 
 | Row | Source | Limit | 0.15 fF | 0.3 fF | Margin 0.15 fF | Margin 0.3 fF | Change | Status at 0.3 fF |
 |---|---|---|---|---|---|---|---|---|
@@ -671,7 +671,7 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 2e44ef3, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -681,7 +681,7 @@ The table below gives figures of the flow bench (routed layout, OpenROAD flow, o
 | Worst setup slack, slow and fast, 5% derate (ns) | 0.0583 |  |  |
 | Worst hold slack, slow and fast, 5% derate (ns) | 0.0277 |  |  |
 | Power at typical, an estimate from set activity (uW) | 1231.3 |  |  |
-| Bench CPU time (s) | 793.6 |  |  |
+| Bench CPU time (s) | 796.4 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -717,16 +717,16 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 | Fault | Caught by | Figure in the patched copy | Bench CPU time (s) |
 |---|---|---|---|
-| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 87 over three corners |
-| pump_unit_double | phase_margin | 42.7 deg at ss, with the three corners from 42.7 to 51.3 deg and two of them under 50, and the greatest bandwidth 14.2 to 15.4 MHz | 597 over three corners |
-| lock_forgives_repeat | logic_bench | 7 failures | 18.6 |
-| flow_slow_corner_libraries | flow_setup | −0.0591 ns | 827 |
+| divider_bits_reversed | divider_margin | fmax_ratio 0 at tt, ss and ff | 75 over three corners |
+| pump_unit_double | phase_margin | 42.7 deg at ss, with the three corners from 42.7 to 51.3 deg and two of them under 50, and the greatest bandwidth 14.2 to 15.4 MHz | 603 over three corners |
+| lock_forgives_repeat | logic_bench | 7 failures | 17.5 |
+| flow_slow_corner_libraries | flow_setup | −0.0591 ns | 811 |
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 2e44ef3 with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (107 of 107 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 37 of its 38 items. It failed on the one row that stands open in signoff/pending, agree_phase_settle at tt and ff (section 16). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 19debad with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (107 of 107 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 37 of its 38 items. It failed on the one row that stands open in signoff/pending, agree_phase_settle at tt and ff (section 16). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
 
-The run took 6,824 CPU-s in its benches and faults, of which the faults took 1,530, and 20.3 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads.
+The run took 6,268 CPU-s in its benches and faults, of which the faults took 1,507, and 18.9 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The same run at commit 2e44ef3 gave every row's figure and every fault's figure to the digit in 6,824 CPU-s; commit 19debad differs from it in a refactor of the measurement tool's error path, the model's preset scale, a comment of the logic and the pump bench's CPU reading.
 
 ## 16. Open items
 
