@@ -5,10 +5,9 @@
 # target_ghz, and enters its run folder.
 
 dut=$bench_here/loop_dut.sp
-ring_dut=$bench_here/ring_dut.sp
 settle_deck=$bench_here/loop/settle.sp
 step_deck=$bench_here/loop/step.sp
-require_files "$dut" "$ring_dut" "$settle_deck" "$step_deck" "$bench_here/loop_fitted.sp" \
+require_files "$dut" "$settle_deck" "$step_deck" "$bench_here/loop_fitted.sp" \
     "$bench_here/behavioural/ring_div_model.sp"
 write_corner_include .
 
@@ -66,98 +65,11 @@ cycle_errors() {
 }
 
 # ---- ring points -------------------------------------------------------------
-# ring_point BAND VCTRL DIR   prints "f_ghz cload_f"
-# The ring with the ring bench's loads runs at vctrl for about ten cycles, and
-# vctrl then ramps by 30 mV over 1.2 ns. The mean current of the ramp over
-# whole cycles, less that of the hold, gives the ring's load on vctrl. The
-# deck adds the top's wire loads and uses the loop runs' options, because
-# without the wire loads the ring ran 0.8 % fast and with xmu=0.4 a further
-# 1.0 %, both against the ring inside the whole loop at tt.
-ring_point() {
-    local band=$1 vctrl=$2 dir=$3 k bits=() hold ramp
-    for k in 3 2 1 0; do
-        if (( (band >> k) & 1 )); then bits+=("{vdd}"); else bits+=("0"); fi
-    done
-    read -r hold ramp < <(awk -v b="$band" -v p="${SIGNOFF_PROCESS:-tt}" 'BEGIN {
-        s = p == "ss" ? 0.6 : p == "ff" ? 1.45 : 1.0
-        t = 111 * (1 + 0.19 * b) / s
-        r = 5 * t < 1200 ? 1200 : 5 * t
-        printf "%.0f %.0f\n", 400 + 11 * t, r }')
-    mkdir -p "$dir" && write_spiceinit "$dir"
-    cat > "$dir/deck.sp" <<EOF
-Ring point at band $band, vctrl $vctrl V, step $max_step
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include "$ring_dut"
-
-Vdd     vdd    0  {vdd}
-Vddl    vddl   0  {vdd}
-Vctrl   vctrl  0  PWL(0 $vctrl ${hold}p $vctrl $((hold + ramp))p {$vctrl + 0.03})
-Vband3  band3  0  ${bits[0]}
-Vband2  band2  0  ${bits[1]}
-Vband1  band1  0  ${bits[2]}
-Vband0  band0  0  ${bits[3]}
-
-$(k=0; for node in pbias vctrl p0 n0 p1 n1 p2 n2 p3 n3 tap div_in; do k=$((k + 1)); echo "Cw$k  $node  0  {cwire*cscale}"; done)
-
-.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap rshunt=1e10
-.tran 1p $((hold + ramp))p 0 $max_step
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata ring.dat v(clk_i) i(vctrl)
-rusage everything
-.endc
-.end
-EOF
-    (cd "$dir" && rm -f ring.dat && ngspice -b deck.sp > log 2>&1) || fail "ngspice exit status $? in $dir"
-    check_log "$dir/log"
-    [ -s "$dir/ring.dat" ] || fail "$dir wrote no waveform"
-    { edges "$dir/ring.dat" 'v(clk_i)' | awk '{ print "e", $1 }'
-      awk 'NR > 1 { print "w", $1, $3 }' "$dir/ring.dat"; } |
-    awk -v hold="${hold}e-12" -v ramp="${ramp}e-12" '
-        $1 == "e" { e[++n] = $2; next }
-        { t[++m] = $2; i[m] = $3 }
-        function mean(a, b,   s, j, lo, hi) {
-            s = 0
-            for (j = 2; j <= m; j++) {
-                if (t[j] <= a || t[j - 1] >= b) continue
-                lo = t[j - 1] < a ? a : t[j - 1]; hi = t[j] > b ? b : t[j]
-                s += (hi - lo) * (i[j] + i[j - 1]) / 2
-            }
-            return s / (b - a)
-        }
-        END {
-            for (k = 1; k <= n && e[k] < 0.4e-9; k++) ;
-            first = k
-            for (k = first; k <= n && e[k] < hold; k++) ;
-            last = k - 1
-            for (k = last + 1; k <= n && e[k] < hold + 0.1e-9; k++) ;
-            start = k
-            stop = n
-            if (last - first < 6 || stop - start < 3) exit 1
-            f = (last - first) / (e[last] - e[first])
-            c = -(mean(e[start], e[stop]) - mean(e[first], e[last])) / (0.03 / ramp)
-            printf "%.6f %.4g\n", f / 1e9, c
-        }' || fail "ring point band $band vctrl $vctrl has too few edges"
-}
-
-# ring_points BAND "VCTRLS"   prints "vctrl f_ghz cload_f", points side by side
-ring_points() {
-    local band=$1 vctrl running=0 status=0
-    for vctrl in $2; do
-        ( ring_point "$band" "$vctrl" "ring/b${band}_v$vctrl" > "ring/b${band}_v$vctrl.result" &&
-          progress "ring point band $band vctrl $vctrl: $(cat "ring/b${band}_v$vctrl.result")" ) &
-        running=$((running + 1))
-        if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
-    done
-    while [ "$running" -gt 0 ]; do wait -n || status=1; running=$((running - 1)); done
-    [ "$status" -eq 0 ] || fail "ring points of band $band failed"
-    for vctrl in $2; do echo "$vctrl $(cat "ring/b${band}_v$vctrl.result")"; done
-}
+# ring_point and ring_points (benches/ring/point.sh) run the ring of the loop
+# with the top's wire loads and the loop runs' options, because without the
+# wire loads the ring ran 0.8 % fast and with xmu=0.4 a further 1.0 %, both
+# against the ring inside the whole loop at tt.
+source "$bench_here/ring/point.sh"
 
 # fit_ring SHIFT_HZ   prints the coefficients, lock voltage, local slope, load
 # and the frequencies at 0.25 and 0.75 of vdd (Hz)

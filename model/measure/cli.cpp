@@ -36,6 +36,8 @@ const char* const usage_text =
     "  spur   FILE --signal NAME --level V --fref F --cycles M\n"
     "  power  FILE --current NAME --vdd V --period T --cycles M\n"
     "  edges  FILE --signal NAME --level V\n"
+    "  ringpoint FILE --signal NAME --current NAME --level V --start T --hold T --ramp T --swing V\n"
+    "         [--settle T]\n"
     "  iq     FILE --signals I,Q,IB,QB --level V --start T --cycles M\n"
     "  mismatch NETLIST --out FILE --cells A,B,.. --seed S --sigma V\n"
     "  states FILE --nodes A,B,.. --level V --start T --count N\n"
@@ -62,6 +64,7 @@ const std::map<std::string, Command> commands = {
     {"spur",   {{"signal", "level", "fref", "cycles"}, {}}},
     {"power",  {{"current", "vdd", "period", "cycles"}, {}}},
     {"edges",  {{"signal", "level"}, {}}},
+    {"ringpoint", {{"signal", "current", "level", "start", "hold", "ramp", "swing"}, {"settle"}}},
     {"iq",     {{"signals", "level", "start", "cycles"}, {}}},
     {"mismatch", {{"out", "cells", "seed", "sigma"}, {}}},
     {"states", {{"nodes", "level", "start", "count"}, {}}},
@@ -436,6 +439,20 @@ void run_command(const std::string& command, const Waveform& wave, const Options
             throw MeasureError("no rising edges of '" + options.text("signal") + "'");
         for (double t : edges)
             print(out, "edge", "%.12g", t);
+
+    } else if (command == "ringpoint") {
+        RingPointWindow window;
+        window.start = options.real("start");
+        window.hold = options.positive("hold");
+        window.settle = options.has("settle") ? options.real("settle") : 100e-12;
+        window.ramp = options.positive("ramp");
+        window.swing = options.real("swing");
+        const auto result = ring_point(wave.time, wave.column(options.text("signal")),
+                                       wave.column(options.text("current")), options.real("level"), window);
+        print(out, "f_ghz", "%.12g", result.frequency_hz * 1e-9);
+        print(out, "cload_f", "%.9g", result.load_f);
+        print(out, "hold_cycles", "%.0f", result.hold_cycles);
+        print(out, "ramp_cycles", "%.0f", result.ramp_cycles);
 
     } else if (command == "iq") {
         const auto names = node_list(options.text("signals"));

@@ -261,6 +261,71 @@ SpurResult reference_spur(const Samples& time, const Samples& value, double leve
     return result;
 }
 
+// ---- ring point --------------------------------------------------------------
+
+namespace {
+
+// Mean of a sampled signal over [from, to], trapezoids with the ends
+// interpolated.
+double mean_between(const Samples& time, const Samples& value, double from, double to)
+{
+    const size_t first = static_cast<size_t>(std::upper_bound(time.begin(), time.end(), from) - time.begin());
+    double previous_time = from;
+    double previous_value = interpolate(time, value, from);
+    double area = 0.0;
+    for (size_t i = first; i < time.size() && time[i] < to; ++i) {
+        area += 0.5 * (previous_value + value[i]) * (time[i] - previous_time);
+        previous_time = time[i];
+        previous_value = value[i];
+    }
+    area += 0.5 * (previous_value + interpolate(time, value, to)) * (to - previous_time);
+    return area / (to - from);
+}
+
+}  // namespace
+
+RingPointResult ring_point(const Samples& time, const Samples& signal, const Samples& current, double level,
+                           const RingPointWindow& window)
+{
+    check_lengths(time, signal);
+    check_lengths(time, current);
+    if (!(window.ramp > 0.0) || window.swing == 0.0 || !(window.hold > window.start) || window.settle < 0.0)
+        fail("ring point window needs start < hold, a settle of at least 0, a positive ramp and a swing");
+    if (time.back() < window.hold + window.ramp * (1.0 - 1e-6))
+        fail("record ends at " + number(time.back() * 1e9) + " ns, before the ramp ends at " +
+             number((window.hold + window.ramp) * 1e9) + " ns");
+
+    // Whole cycles of the hold from the first edge after start, and whole
+    // cycles of the ramp from the first edge after hold + settle.
+    const Samples edges = rising_edges(time, signal, level);
+    const auto at = [&](double t) {
+        return static_cast<size_t>(std::lower_bound(edges.begin(), edges.end(), t) - edges.begin());
+    };
+    const size_t first = at(window.start);
+    const size_t hold_end = at(window.hold);
+    const size_t ramp_first = at(window.hold + window.settle);
+    const int hold_cycles = hold_end > first ? static_cast<int>(hold_end - first - 1) : 0;
+    const int ramp_cycles = edges.size() > ramp_first ? static_cast<int>(edges.size() - ramp_first - 1) : 0;
+    if (hold_cycles < 6 || ramp_cycles < 3)
+        fail("too few whole cycles (" + std::to_string(hold_cycles) + " in the hold, need 6, and " +
+             std::to_string(ramp_cycles) + " in the ramp, need 3)");
+
+    const double hold_from = edges[first], hold_to = edges[hold_end - 1];
+    const double ramp_from = edges[ramp_first], ramp_to = edges.back();
+
+    // ngspice gives the source a negative current when it charges the ring's
+    // load, so a load draws less than the hold's leakage on a rising ramp.
+    RingPointResult result;
+    result.frequency_hz = hold_cycles / (hold_to - hold_from);
+    result.load_f = -(mean_between(time, current, ramp_from, ramp_to) - mean_between(time, current, hold_from, hold_to)) /
+                    (window.swing / window.ramp);
+    result.hold_cycles = hold_cycles;
+    result.ramp_cycles = ramp_cycles;
+    if (!(result.load_f > 0.0))
+        fail("load on the controlled source is not positive (" + number(result.load_f * 1e15) + " fF)");
+    return result;
+}
+
 // ---- supply power ------------------------------------------------------------
 
 double mean_power(const Samples& time, const Samples& current, double vdd, double period, int cycles)

@@ -22,6 +22,21 @@ struct EdgeErrorResult {
     std::vector<double> errors;
 };
 
+struct RingPointResult {
+    double frequency_hz = 0.0;
+    double load_f = 0.0;
+    int hold_cycles = 0;
+    int ramp_cycles = 0;
+};
+
+struct RingPointWindow {
+    double start = 0.0;     // first edge read
+    double hold = 0.0;      // end of the hold, start of the ramp
+    double settle = 0.0;    // edges read from hold + settle on
+    double ramp = 0.0;      // ramp length
+    double swing = 0.0;     // ramp height (V)
+};
+
 struct SpurResult {
     double spur_dbc = 0.0;
     double lower_dbc = 0.0;
@@ -46,6 +61,9 @@ EdgeErrorResult edge_error(const Samples& ref_edges, const Samples& div_edges, d
                            double record_start, double record_stop);
 
 SpurResult reference_spur(const Samples& time, const Samples& value, double level, double fref, int cycles);
+
+RingPointResult ring_point(const Samples& time, const Samples& signal, const Samples& current, double level,
+                           const RingPointWindow& window);
 
 double mean_power(const Samples& time, const Samples& current, double vdd, double period, int cycles);
 

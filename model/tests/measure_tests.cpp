@@ -527,6 +527,108 @@ void power_window()
                  "window longer than the record");
 }
 
+// ---- ring point --------------------------------------------------------------
+
+// A 4.5 GHz sine clock whose rising crossings of vdd/2 fall on k/f, and a
+// vctrl current of -2 uA leakage plus a 30 uA ripple at the ring frequency.
+// From the ramp on, a load of 50 fF draws C*dv/dt more (negative, as
+// ngspice reads a source that charges its load), times load_sign.
+struct RingRecord {
+    Samples time, clock, current;
+};
+
+constexpr double ring_f = 4.5e9;
+constexpr double ring_load = 50e-15;
+constexpr double ring_hold = 2.78 * ns;
+constexpr double ring_ramp = 1.2 * ns;
+constexpr double ring_swing = 0.03;
+
+RingRecord ring_record(double hold, double load_sign)
+{
+    RingRecord record;
+    const double stop = hold + ring_ramp;
+    for (long j = 0; j <= std::lround(stop / ps); ++j) {
+        const double t = j * ps;
+        const double phase = 2 * pi * ring_f * t;
+        double i = -2e-6 + 30e-6 * std::sin(phase + 0.7);
+        if (t > hold)
+            i -= load_sign * ring_load * ring_swing / ring_ramp;
+        record.time.push_back(t);
+        record.clock.push_back(0.35 + 0.35 * std::sin(phase));
+        record.current.push_back(i);
+    }
+    return record;
+}
+
+RingPointWindow ring_window(double hold)
+{
+    RingPointWindow window;
+    window.start = 0.4 * ns;
+    window.hold = hold;
+    window.settle = 0.1 * ns;
+    window.ramp = ring_ramp;
+    window.swing = ring_swing;
+    return window;
+}
+
+void ring_point_known()
+{
+    const RingRecord r = ring_record(ring_hold, 1.0);
+    const RingPointResult result = ring_point(r.time, r.clock, r.current, 0.35, ring_window(ring_hold));
+    check_near(result.frequency_hz / 1e9, 4.5, 1e-7, "frequency over the hold (GHz)");
+    check_near(result.load_f * 1e15, 50.0, 0.05, "load from the ramp (fF)");
+    // edges at k/f: 0.444 to 2.667 ns in the hold, 2.889 to 3.778 ns in the ramp
+    check(result.hold_cycles == 10, "ten whole cycles in the hold, not " + std::to_string(result.hold_cycles));
+    check(result.ramp_cycles == 4, "four whole cycles in the ramp, not " + std::to_string(result.ramp_cycles));
+}
+
+void ring_point_sign()
+{
+    const RingRecord r = ring_record(ring_hold, -1.0);
+    check_throws([&] { ring_point(r.time, r.clock, r.current, 0.35, ring_window(ring_hold)); }, "not positive",
+                 "a ramp that returns charge gives no load");
+}
+
+void ring_point_few_cycles()
+{
+    const RingRecord r = ring_record(1.6 * ns, 1.0);
+    check_throws([&] { ring_point(r.time, r.clock, r.current, 0.35, ring_window(1.6 * ns)); }, "too few whole cycles",
+                 "five cycles of hold");
+    const RingRecord full = ring_record(ring_hold, 1.0);
+    RingPointWindow late = ring_window(ring_hold);
+    late.ramp = 2 * ring_ramp;
+    check_throws([&] { ring_point(full.time, full.clock, full.current, 0.35, late); }, "before the ramp ends",
+                 "record shorter than the ramp");
+}
+
+void write_ring_record(const std::string& path, const RingRecord& r)
+{
+    std::ofstream file(path);
+    file << " time  v(clk_i)  i(vctrl)\n";
+    char row[128];
+    for (size_t i = 0; i < r.time.size(); ++i) {
+        std::snprintf(row, sizeof row, " %.12e  %.12e  %.12e \n", r.time[i], r.clock[i], r.current[i]);
+        file << row;
+    }
+}
+
+void cli_ring_point_file()
+{
+    write_ring_record("measure_ring_point.txt", ring_record(ring_hold, 1.0));
+    const std::vector<std::string> args = {"ringpoint", "measure_ring_point.txt", "--signal", "v(clk_i)", "--current",
+                                           "i(vctrl)", "--level", "0.35", "--start", "0.4n", "--hold", "2780p",
+                                           "--ramp", "1200p", "--swing", "0.03"};
+    const ToolRun run = run_tool(args);
+    check(run.status == 0, "exit 0");
+    check_near(figure(run.out, "f_ghz"), 4.5, 1e-7, "f_ghz");
+    check_near(figure(run.out, "cload_f") * 1e15, 50.0, 0.05, "cload_f (fF)");
+    check_near(figure(run.out, "hold_cycles"), 10, 0, "hold_cycles");
+
+    std::vector<std::string> wrong = args;
+    wrong[5] = "i(vdd)";
+    expect_file_error(wrong, "measure_ring_point.txt", "i(vdd)");
+}
+
 // ---- reader ------------------------------------------------------------------
 
 void reader_scale_per_vector()
@@ -1433,6 +1535,10 @@ const std::map<std::string, void (*)()> cases = {
     {"power_pulse",                   power_pulse},
     {"power_sign",                    power_sign},
     {"power_window",                  power_window},
+    {"ring_point_known",              ring_point_known},
+    {"ring_point_sign",               ring_point_sign},
+    {"ring_point_few_cycles",         ring_point_few_cycles},
+    {"cli_ring_point_file",           cli_ring_point_file},
     {"reader_scale_per_vector",       reader_scale_per_vector},
     {"cli_freq_file",                 cli_freq_file},
     {"cli_lock_file",                 cli_lock_file},
