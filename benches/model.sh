@@ -5,9 +5,9 @@
 
 set -u
 
-# model characterises every band around 4.0 to 5.0 GHz and runs the model.
-# agree characterises the preset band and its neighbour, then steps the model
-# and the fitted loop from the same band and trim.
+# model characterises every band that the logic can enter for 4.0 to 5.0 GHz
+# and runs the model. agree characterises the preset band, its neighbour and
+# band 8, then steps the model and the fitted loop from the same band and trim.
 mode=${1:-model}
 case $mode in
     model|agree) ;;
@@ -17,11 +17,8 @@ bench_name=$mode
 source "$(dirname "${BASH_SOURCE[0]}")/common.sh"
 
 model=$bench_root/build/model/bobriq-model
-ring_table=$bench_here/ring_table.sh
-dut_ring=$bench_here/ring_dut.sp
 
 require_env SIGNOFF_CORNER
-require_files "$ring_table" "$dut_ring"
 bench_start
 unique_netlist "$SIGNOFF_DIR/cells_once.sp"
 rm -f model.char model.char.tmp
@@ -31,11 +28,9 @@ vdd=$SIGNOFF_VDD
 corner=$SIGNOFF_CORNER
 level=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
-# Two more ring points a band, at 3/8 and 5/8 of vdd, took the ff run to 1071
-# CPU-s against a budget of 800, so the window ends and quarter points stand
-# alone. The varactor runs take the quarter points.
-vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g %.4g %.4g", 0.15, v / 4, v / 2, 3 * v / 4, v - 0.15 }')
-varactor_vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g %.4g", v / 4, v / 2, 3 * v / 4 }')
+# The fitted loop's five points at vdd*k/8 and the window ends, which the
+# model reads for a band's reach.
+vctrls=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", 0.15; for (k = 2; k <= 6; k++) printf " %.4g", v * k / 8; printf " %.4g", v - 0.15 }')
 targets="4.0 4.25 4.5 4.75 5.0"
 band_target=4.5
 # The agree bench's preset band must hold N*fref and, for the ratio step,
@@ -52,19 +47,14 @@ if [ "$mode" = agree ]; then
     band_target=$targets
 fi
 phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
-varactor_step=0.02
 divider_clock_ghz=4.5
 jobs=${MODEL_JOBS:-2}
 [[ $jobs =~ ^[1-9]$ ]] || fail "MODEL_JOBS must be 1 to 9"
+# MODEL_BANDS=all writes all 16 bands, as make char does for the logic bench,
+# whose plants can drive the search to any band.
+model_bands=${MODEL_BANDS:-searched}
+[[ $model_bands =~ ^(searched|all)$ ]] || fail "MODEL_BANDS must be searched or all"
 pump_points=9
-
-# The ring decks follow ring_table.sh: a maximum step of 1/58 of a period,
-# capped per corner because longer steps stop on a timestep error.
-case ${SIGNOFF_PROCESS:-tt} in
-    ss) step_cap=4 ;;
-    ff) step_cap=2 ;;
-    *)  step_cap=3 ;;
-esac
 
 # The PFD deck stops on a timestep error at ref_in at ff with a 5 ps step.
 case ${SIGNOFF_PROCESS:-tt} in
@@ -79,13 +69,6 @@ esac
 # stepping and never by direct iteration, and source stepping fails on them at
 # ff, so they only skip the direct attempt.
 source_op="noopiter gminsteps=0"
-
-# Each band's held ring state is solved once into a nodeset for its points.
-# Without one, every point's operating point failed Newton and fell back to
-# gmin stepping. Nodesets of an earlier run are cleared, so that each run
-# starts from its own.
-ring_nodesets=$SIGNOFF_DIR/ring_nodesets
-rm -rf "$ring_nodesets"
 
 # ---- runs --------------------------------------------------------------------
 # run_batch NAME...   runs NAME.sp, two at a time
@@ -428,55 +411,93 @@ read -r deadzone gain_min < <(awk -v icp="$icp_mid" '
 # =============================================================================
 # Ring
 # =============================================================================
-declare -A freq
+# Every ring point and the ring's load on vctrl come from the fitted loop's own
+# ring deck (benches/ring/point.sp) at the loop runs' 4 ps step, with the top's
+# wire loads, so the model and the fitted loop run the same ring.
+source "$bench_here/ring/point.sh"
+rm -rf ring
+declare -A freq cload
 
-# ring_points "BANDS" "VCTRLS"   runs the points not yet known
-ring_points() {
-    local bands=() points=() band vctrl line
+# ring_run "BANDS" "VCTRLS"   runs the points not yet known
+ring_run() {
+    local pairs=() band vctrl b v f c
     for band in $1; do
         for vctrl in $2; do
-            if [ -z "${freq[$band $vctrl]:-}" ]; then bands+=("$band"); break; fi
+            [ -n "${freq[$band $vctrl]:-}" ] || pairs+=("$band:$vctrl")
         done
     done
-    for vctrl in $2; do
-        for band in $1; do
-            if [ -z "${freq[$band $vctrl]:-}" ]; then points+=("$vctrl"); break; fi
-        done
-    done
-    [ "${#bands[@]}" -gt 0 ] || return 0
-    RING_JOBS=$jobs RING_NODESETS=$ring_nodesets bash "$ring_table" "$SIGNOFF_DIR/ring" "${bands[*]}" "${points[*]}" > ring_points.txt ||
-        fail "ring points failed for bands ${bands[*]} (see $SIGNOFF_DIR/ring)"
-    while read -r line; do
-        set -- $line
-        [ "$#" -eq 3 ] || fail "ring table line '$line' not understood"
-        freq[$1 $2]=$3
+    [ "${#pairs[@]}" -gt 0 ] || return 0
+    ring_pairs "${pairs[*]}" > ring_points.txt
+    while read -r b v f c; do
+        [ -n "${c:-}" ] || fail "ring point line '$b $v $f' not understood"
+        freq[$b $v]=$f
+        cload[$b $v]=$c
     done < ring_points.txt
 }
 
-# The calibration's binary search at mid window, run for every target at
-# once, one search step at a time.
+# ---- band search -------------------------------------------------------------
+# The calibration's binary search at mid window, one search step at a time for
+# every target at once. Besides the five targets, the model bench searches for
+# targets every 20 MHz over the range and 3 % beyond it. A search count of
+# fvco/8 over 32 reference cycles resolves 1.4 to 1.6 %, so the logic can take
+# either side of a band that lies within two counts of its target, and the
+# cold start's band-move plants scale the ring by up to 10 %.
+search_targets=$targets
+if [ "$mode" = model ]; then
+    search_targets="$targets $(awk -v t="$targets" 'BEGIN {
+        n = split(t, list, " ")
+        for (k = 0; 0.02 * k <= list[n] * 1.03 - list[1] / 1.03 + 1e-9; k++) printf "%.4g ", list[1] / 1.03 + 0.02 * k }')"
+fi
 declare -A band_of
-for target in $targets; do band_of[$target]=0; done
+for target in $search_targets; do band_of[$target]=0; done
+searched=
 for bit in 8 4 2 1; do
-    tries=$(for target in $targets; do echo $((band_of[$target] + bit)); done | sort -n -u | tr '\n' ' ')
-    ring_points "$tries" "$vmid"
-    for target in $targets; do
+    tries=$(for target in $search_targets; do echo $((band_of[$target] + bit)); done | sort -n -u | tr '\n' ' ')
+    ring_run "$tries" "$vmid"
+    searched="$searched $tries"
+    for target in $search_targets; do
         try=$((band_of[$target] + bit))
         if awk -v f="${freq[$try $vmid]}" -v t="$target" 'BEGIN { exit !(f >= t) }'; then band_of[$target]=$try; fi
     done
 done
 
-# Each band found and its neighbour across the target
-bands=$(for target in $targets; do
+# ---- bands written -----------------------------------------------------------
+# The logic counts the search's last band and its neighbour across the target,
+# keeps the nearer, and may move one band in step 3, so the model can enter any
+# band from one below the band found to two above it, besides every band tried.
+# The agree bench holds its band, so it writes band 8, which the logic holds
+# out of reset, and the two bands around its target.
+bands=$(for target in $search_targets; do
     band=${band_of[$target]}
-    echo "$band"
-    [ "$band" -lt 15 ] && echo $((band + 1))
+    if [ "$mode" = model ]; then
+        for step in -1 0 1 2; do
+            [ $((band + step)) -ge 0 ] && [ $((band + step)) -le 15 ] && echo $((band + step))
+        done
+    elif [ "$target" = "$band_target" ]; then
+        echo "$band"
+        [ "$band" -lt 15 ] && echo $((band + 1))
+    fi
 done | sort -n -u | tr '\n' ' ')
-ring_points "$bands" "$vmid"
+if [ "$mode" = model ] && [ "$model_bands" = all ]; then
+    bands=$(seq 0 15 | tr '\n' ' ')
+    band_origin="every band (MODEL_BANDS=all)"
+elif [ "$mode" = model ]; then
+    bands=$(echo "$bands $searched" | tr ' ' '\n' | grep -v '^$' | sort -n -u | tr '\n' ' ')
+    band_origin="every band that the search at $vmid V tries, and one below to two above each band found"
+else
+    bands=$(echo "$bands 8" | tr ' ' '\n' | grep -v '^$' | sort -n -u | tr '\n' ' ')
+    band_origin="band 8 and the bands around the agree target at $vmid V"
+fi
+ring_run "$bands" "$vctrls"
+ring=$(for band in $bands; do
+    for vctrl in $vctrls; do
+        awk -v b="$band" -v v="$vctrl" -v f="${freq[$band $vctrl]}" -v c="${cload[$band $vctrl]}" \
+            'BEGIN { printf "ring %d %s %.10g %.6g\n", b, v, f * 1e9, c }'
+    done
+done)
+band_list=($bands)
 
-# The band nearer the middle target carries the varactor runs. The agree bench
-# characterises this band and the other one tried, the least that the model
-# needs to stand in for the bands that the logic passes out of reset.
+# The band nearer the middle target, which the agree bench presets
 band_mid=${band_of[$band_target]}
 next=$((band_mid + 1))
 if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next $vmid]}" -v t="$band_target" \
@@ -484,99 +505,17 @@ if [ "$next" -le 15 ] && awk -v a="${freq[$band_mid $vmid]}" -v b="${freq[$next 
     band_mid=$next
 fi
 
-ring_points "$bands" "$vctrls"
-ring=$(for band in $bands; do
-    for vctrl in $vctrls; do
-        awk -v b="$band" -v v="$vctrl" -v f="${freq[$band $vctrl]}" 'BEGIN { printf "ring %d %s %.6g\n", b, v, f * 1e9 }'
-    done
-done)
-
-# =============================================================================
-# Varactor
-# =============================================================================
-# The ring runs at the band above with vctrl held, then vctrl is ramped by
-# 20 mV over 50 ps. The charge drawn from the source between a rising p0 edge
-# before the ramp and one three cycles after it, less the leakage over the
-# same time, is the ring's load on vctrl. Both ends sit at the same ring phase,
-# so the large charge that the ring nodes swap with vctrl every cycle cancels.
-declare -A ramp_at
-varactor_names=()
-for vctrl in $varactor_vctrls; do
-    name=char_varactor_$vctrl
-    read -r period tmax ramp_start stop v0 v1 < <(awk -v f="${freq[$band_mid $vctrl]}" -v c="$step_cap" \
-        -v v="$vctrl" -v d="$varactor_step" 'BEGIN {
-            p = 1e3 / f; t = p / 58; if (t > c) t = c
-            printf "%.2f %.2fp %.0f %.0fp %.6g %.6g\n", p, t, 150 + 4 * p, 150 + 9 * p, v - d / 2, v + d / 2 }')
-    bits=()
-    for k in 3 2 1 0; do bits+=("$(bit_level "$band_mid" "$k")"); done
-    {
-        deck_head "Ring load on vctrl at band $band_mid, $vctrl V"
-        echo ".include \"$dut_ring\""
-        cat <<EOF
-
-* ---- supplies and controls ---------------------------------------------------
-Vdd      vdd      0        {vdd}
-Vddl     vddl     0        {vdd}
-Vctrl    vctrl    0        PWL(0 $v0 ${ramp_start}p $v0 $((ramp_start + 50))p $v1)
-Vband3   band3    0        ${bits[0]}
-Vband2   band2    0        ${bits[1]}
-Vband1   band1    0        ${bits[2]}
-Vband0   band0    0        ${bits[3]}
-
-* ---- analysis ----------------------------------------------------------------
-* As in the ring table, the ring starts from a travelling state. The run stops
-* at the fourth p0 edge after the ramp (autostop), the last one read, and quit
-* keeps batch ngspice from running it again for the .meas line.
-.ic v(p0)={vdd} v(p1)=0 v(p2)={vdd} v(p3)=0 v(n0)=0 v(n1)={vdd} v(n2)=0 v(n3)={vdd}
-.options method=trap xmu=0.4 rshunt=1e10 autostop
-.meas tran edge_stop when v(p0)=$level rise=4 td=$((ramp_start + 50))p
-.tran 1p $stop 0 $tmax
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata $name.txt v(p0) i(vctrl)
-rusage everything
-quit
-.endc
-.end
-EOF
-    } > "$name.sp"
-    varactor_names+=("$name")
-    ramp_at[$vctrl]=$ramp_start
-done
-run_decks "${varactor_names[@]}"
-
-varactor=$(for vctrl in $varactor_vctrls; do
-    name=char_varactor_$vctrl
-    ramp_start=$(awk -v t="${ramp_at[$vctrl]}" 'BEGIN { printf "%.6g", t * 1e-12 }')
-    edges=$(crossings "$name.txt" 'v(p0)' "$level" rise)
-    read -r t0 t1 t2 < <(awk -v a="$ramp_start" -v b="$(awk -v a="$ramp_start" 'BEGIN { print a + 50e-12 }')" '
-        { t[++n] = $1 }
-        END {
-            for (k = 1; k <= n; k++) if (t[k] < a) last = k
-            for (k = 1; k <= n; k++) if (t[k] > b) { first = k; break }
-            if (last < 3 || !first || first + 3 > n) exit 1
-            print t[last - 2], t[last], t[first + 3]
-        }' <<< "$edges") || { echo "too few p0 edges in $name.txt" >&2; exit 1; }
-    leak=$(integral "$name.txt" 'i(vctrl)' "$t0" "$t1") || exit 1
-    drawn=$(integral "$name.txt" 'i(vctrl)' "$t1" "$t2") || exit 1
-    awk -v v="$vctrl" -v leak="$leak" -v drawn="$drawn" -v t0="$t0" -v t1="$t1" -v t2="$t2" -v d="$varactor_step" \
-        'BEGIN { printf "varactor_f %s %.6g\n", v, -(drawn - leak * (t2 - t1) / (t1 - t0)) / d }'
-done) || fail "varactor load not measured"
-
 # =============================================================================
 # Characterisation file
 # =============================================================================
 {
     echo "# BOBRIQ block characterisation at corner $corner, written by benches/model.sh"
-    echo "# Ring bands from the calibration's search at $vmid V; varactor runs at band $band_mid"
+    echo "# Ring points from benches/ring/point.sp: band, vctrl, frequency and load on vctrl"
+    echo "# Bands ${bands% }: $band_origin"
     printf 'corner        %s\n' "$corner"
     printf 'vdd_v         %s\n' "$vdd"
     printf 'fref_hz       250e6\n'
     printf 'filter        %s\n' "$filter"
-    awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$varactor"
     awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$ring"
     awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pump"
     awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pfd"
@@ -596,7 +535,11 @@ block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v d
         printf "icp_trim8_ua = %.2f\n", icp * 1e6
         printf "band_4g5 = %d\n", band
     }')
-varactor_mid=$(awk -v v="$vmid" '$2 == v { printf "varactor_mid_ff = %.2f\n", $3 * 1e15 }' <<< "$varactor")
+ring_figures=$(awk -v count="${#band_list[@]}" -v low="${band_list[0]}" -v high="${band_list[-1]}" \
+    -v load="${cload[$band_mid $vmid]}" 'BEGIN {
+        printf "char_bands = %d\nchar_band_low = %d\nchar_band_high = %d\n", count, low, high
+        printf "char_load_mid_ff = %.2f\n", load * 1e15
+    }')
 
 if [ "$mode" = agree ]; then
     source "$bench_here/agree_steps.sh"
@@ -633,6 +576,6 @@ cpu=$(bench_cpu_seconds) || fail "cannot read the CPU time of the bench"
 echo "$sweep"
 echo "$coldstart"
 echo "$block_figures"
-echo "$varactor_mid"
+echo "$ring_figures"
 echo "$noise"
 echo "cpu_s = $cpu"

@@ -46,24 +46,33 @@ ring_point() {
         fail "ring point band $band vctrl $vctrl: no figures in $dir/point.txt"
 }
 
-# ring_grid "BANDS" "VCTRLS"   prints "band vctrl f_ghz cload_f", every point
+# ring_pairs "BAND:VCTRL ..."   prints "band vctrl f_ghz cload_f", every point
 # side by side, jobs at a time, in ring/bBAND_vVCTRL
-ring_grid() {
-    local band vctrl running=0 status=0
+ring_pairs() {
+    local pair band vctrl running=0 status=0
     mkdir -p ring || fail "cannot make ring"
-    for band in $1; do
-        for vctrl in $2; do
-            ( ring_point "$band" "$vctrl" "ring/b${band}_v$vctrl" > "ring/b${band}_v$vctrl.result" &&
-              progress "ring point band $band vctrl $vctrl: $(cat "ring/b${band}_v$vctrl.result")" ) &
-            running=$((running + 1))
-            if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
-        done
+    for pair in $1; do
+        band=${pair%%:*} vctrl=${pair#*:}
+        ( ring_point "$band" "$vctrl" "ring/b${band}_v$vctrl" > "ring/b${band}_v$vctrl.result" &&
+          progress "ring point band $band vctrl $vctrl: $(cat "ring/b${band}_v$vctrl.result")" ) &
+        running=$((running + 1))
+        if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
     done
     while [ "$running" -gt 0 ]; do wait -n || status=1; running=$((running - 1)); done
-    [ "$status" -eq 0 ] || fail "ring points failed for bands $1 at $2 V"
-    for band in $1; do
-        for vctrl in $2; do echo "$band $vctrl $(cat "ring/b${band}_v$vctrl.result")"; done
+    [ "$status" -eq 0 ] || fail "ring points failed among $1"
+    for pair in $1; do
+        band=${pair%%:*} vctrl=${pair#*:}
+        echo "$band $vctrl $(cat "ring/b${band}_v$vctrl.result")"
     done
+}
+
+# ring_grid "BANDS" "VCTRLS"   ring_pairs over every band and vctrl
+ring_grid() {
+    local band vctrl pairs=()
+    for band in $1; do
+        for vctrl in $2; do pairs+=("$band:$vctrl"); done
+    done
+    ring_pairs "${pairs[*]}"
 }
 
 # ring_points BAND "VCTRLS"   prints "vctrl f_ghz cload_f"

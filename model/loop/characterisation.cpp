@@ -62,7 +62,7 @@ struct Reader {
 
 const std::map<std::string, size_t> fields_of = {
     {"corner", 1},   {"vdd_v", 1},       {"fref_hz", 1},     {"filter", 5},
-    {"varactor_f", 2}, {"ring", 3},      {"pump", 4},        {"pfd", 2},
+    {"ring", 4},     {"pump", 4},        {"pfd", 2},
     {"pfd_reset_s", 1}, {"div_delay_s", 1}, {"tap_delay_s", 1}, {"preset_tau_s", 1},
 };
 
@@ -71,7 +71,7 @@ const std::set<std::string> single = {
 };
 
 const std::set<std::string> required = {
-    "corner", "vdd_v", "fref_hz", "filter", "varactor_f", "ring", "pump", "pfd",
+    "corner", "vdd_v", "fref_hz", "filter", "ring", "pump", "pfd",
     "pfd_reset_s", "div_delay_s", "tap_delay_s",
 };
 
@@ -133,14 +133,9 @@ Characterisation read_characterisation(const std::string& path)
             result.c2_f   = reader.positive(fields[2]);
             result.r3_ohm = reader.positive(fields[3]);
             result.c3_f   = reader.positive(fields[4]);
-        } else if (key == "varactor_f") {
-            double c = reader.number(fields[1]);
-            if (c < 0.0)
-                reader.fail("negative varactor capacitance");
-            result.varactor.push_back({reader.number(fields[0]), c});
         } else if (key == "ring") {
             int band = reader.code(fields[0], 0, 15);
-            result.ring[band].push_back({reader.number(fields[1]), reader.positive(fields[2])});
+            result.ring[band].push_back({reader.number(fields[1]), reader.positive(fields[2]), reader.positive(fields[3])});
         } else if (key == "pump") {
             int trim = reader.code(fields[0], 0, 15);
             double up = reader.number(fields[2]);
@@ -170,10 +165,6 @@ Characterisation read_characterisation(const std::string& path)
             reader.fail("missing record '" + key + "'");
     if (result.div_delay_s < 0.0 || result.tap_delay_s < 0.0)
         reader.fail("negative divider delay");
-    if (result.varactor.size() < 3)
-        reader.fail("fewer than 3 varactor_f lines");
-    check_ascending(reader, result.varactor, [](const VaractorPoint& p) { return p.vctrl_v; }, "varactor_f vctrl");
-
     for (const auto& [band, points] : result.ring) {
         std::string name = "ring band " + std::to_string(band);
         if (points.size() < 5)

@@ -11,14 +11,10 @@
 
 namespace bobriq {
 
-struct VaractorPoint {
-    double vctrl_v;
-    double c_f;
-};
-
 struct RingPoint {
     double vctrl_v;
     double f_hz;
+    double load_f;    // the ring's load on vctrl
 };
 
 struct PumpPoint {
@@ -45,7 +41,6 @@ struct Characterisation {
     double c3_f   = 0.0;
 
     // ---- tables --------------------------------------------------------------
-    std::vector<VaractorPoint>             varactor;
     std::map<int, std::vector<RingPoint>>  ring;    // by band, vctrl ascending
     std::array<std::vector<PumpPoint>, 16> pump;    // by trim, vctrl ascending
     std::vector<PfdPoint>                  pfd;     // phase ascending

@@ -4,7 +4,6 @@
 
 #include "jitter.hpp"
 
-#include "curve.hpp"
 #include "loop_sim.hpp"
 #include "oscillator.hpp"
 #include "pfd_pump.hpp"
@@ -62,16 +61,6 @@ Lock lock_point(const Characterisation& c)
     return {sim.band(), sim.trim(), ring.vctrl_for(sim.band(), ratio * c.fref_hz)};
 }
 
-double ring_load(const Characterisation& c, double vctrl)
-{
-    std::vector<double> v, cap;
-    for (const auto& point : c.varactor)
-        v.push_back(point.vctrl_v), cap.push_back(point.c_f);
-    if (v.empty())
-        throw std::runtime_error("jitter: no varactor points in the file");
-    return TableCurve(v, cap).value(vctrl);
-}
-
 }  // namespace
 
 int jitter_main(const Characterisation& c, const std::vector<std::string>& args)
@@ -79,7 +68,7 @@ int jitter_main(const Characterisation& c, const std::vector<std::string>& args)
     const Lock lock = lock_point(c);
     Oscillator ring(c);
     Pump pump(c);
-    const double load = ring_load(c, lock.vctrl_v);
+    const double load = ring.load(lock.band, lock.vctrl_v);
 
     LinearLoop loop{};
     loop.icp_a = pump.icp(lock.trim, lock.vctrl_v);

@@ -21,6 +21,7 @@
 #include <limits>
 #include <ostream>
 #include <queue>
+#include <sstream>
 #include <stdexcept>
 #include <vector>
 
@@ -70,7 +71,6 @@ struct LoopSim::Impl {
     Pump             pump;
     Pfd              pfd;
     Divider          divider;
-    TableCurve       varactor;
     double           period_s;
     double           pfd_offset_c;    // transfer at zero phase beyond the timing model
 
@@ -95,7 +95,6 @@ struct LoopSim::Impl {
     bool          write_active = false;
     bool          lock_lost = false;
     long          restarts = 0;
-    long          stand_in_cycles = 0;
     std::ostream* trace_out = nullptr;
     double        trace_origin_s = 0.0;
 
@@ -118,13 +117,6 @@ LoopSim::Impl::Impl(const Characterisation& characterisation, const Plant& plant
       pfd(characterisation.pfd_reset_s), period_s(1.0 / characterisation.fref_hz)
 {
     ring.set_deviation(deviation_of(plant));
-
-    std::vector<double> vx, cx;
-    for (const auto& point : c.varactor) {
-        vx.push_back(point.vctrl_v);
-        cx.push_back(point.c_f);
-    }
-    varactor = TableCurve(vx, cx);
 
     double vmid = 0.5 * c.vdd_v;
     pfd_offset_c = interpolate_pfd(c.pfd, 0.0) -
@@ -217,8 +209,6 @@ void LoopSim::Impl::ref_edge(bool rising)
 
     pfd.ref_edge(t);
     ++cycles;
-    if (!ring.characterised(band))
-        ++stand_in_cycles;
     if (write_active) {
         logic->bus_we = 0;
         write_active = false;
@@ -271,13 +261,20 @@ void LoopSim::Impl::advance(double t_end)
         double span = t_stop - t;
 
         // ---- interval system, ring linearised at its start --------------------
+        // A band without ring points has no stand-in.
+        if (!ring.characterised(band)) {
+            std::ostringstream message;
+            message << "loop model: the ring runs in band " << band << " at " << t * 1e6
+                    << " us, and the characterisation leaves that band out";
+            throw std::runtime_error(message.str());
+        }
         double v_start = v[2];
         double f0 = ring.frequency(band, v_start);
         double k0 = ring.slope(band, v_start);
         FilterDrive drive;
         if (cp_en)
             drive.current_a = (pfd.up() ? pump.up(trim, v[0]) : 0.0) - (pfd.down() ? pump.down(trim, v[0]) : 0.0);
-        drive.varactor_f = varactor.value(v_start);
+        drive.varactor_f = ring.load(band, v_start);
         drive.preset = preset_en;
         drive.preset_v = preset_v();
         drive.preset_tau_s = c.preset_tau_s;
@@ -423,7 +420,6 @@ bool   LoopSim::preset_en() const { return impl_->preset_en; }
 int    LoopSim::preset_code() const { return impl_->preset_code; }
 bool   LoopSim::cp_en() const { return impl_->cp_en; }
 long   LoopSim::ref_cycles() const { return impl_->cycles; }
-long   LoopSim::stand_in_band_uses() const { return impl_->stand_in_cycles; }
 
 LogicCounts LoopSim::logic_counts() const
 {

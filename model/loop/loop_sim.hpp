@@ -65,7 +65,6 @@ public:
     bool   cp_en() const;
     double pump_node_v() const;
     long   ref_cycles() const;
-    long   stand_in_band_uses() const;
 
 private:
     struct Impl;

@@ -64,18 +64,12 @@ struct LockPoint {
 
 LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pump& pump, const LockPoint& point)
 {
-    TableCurve varactor = [&] {
-        std::vector<double> v, cap;
-        for (const auto& p : c.varactor)
-            v.push_back(p.vctrl_v), cap.push_back(p.c_f);
-        return TableCurve(v, cap);
-    }();
     LinearLoop loop{};
     loop.icp_a = pump.icp(point.trim, point.vctrl_v);
     loop.kvco_hz_per_v = ring.slope(point.band, point.vctrl_v);
     loop.ratio = point.ratio;
     loop.filter = filter_values(c);
-    loop.filter.c3_f += varactor.value(point.vctrl_v);
+    loop.filter.c3_f += ring.load(point.band, point.vctrl_v);
     loop.delay_s = 0.5 / c.fref_hz;
     return analyse(loop);
 }
@@ -83,7 +77,7 @@ LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pum
 struct SweepTotals {
     Extremes bandwidth, margin, bandwidth_3db, peaking, lock_error;
     std::vector<LockPoint> points;
-    long     unlocked = 0, lost = 0, outside_window = 0, stand_in = 0, kept_band = 0;
+    long     unlocked = 0, lost = 0, outside_window = 0, kept_band = 0;
 };
 
 void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& ring, const Pump& pump,
@@ -95,13 +89,13 @@ void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& 
     if (!sim.lock())
         ++totals.lost;
     LockPoint point{sim.band(), sim.trim(), ratio, 0.0, sim.vctrl_v()};
-    if (!ring.characterised(point.band)) {
-        ++totals.stand_in;
-        return;
-    }
     point.vctrl_v = ring.vctrl_for(point.band, ratio * c.fref_hz);
-    if (point.vctrl_v < ring.window_low() || point.vctrl_v > ring.window_high())
+    if (point.vctrl_v < ring.window_low() || point.vctrl_v > ring.window_high()) {
+        std::cerr << "sweep: " << how << " locks in band " << point.band << " at N = " << ratio << " at "
+                  << point.vctrl_v << " V, outside the window of " << ring.window_low() << " to "
+                  << ring.window_high() << " V\n";
         ++totals.outside_window;
+    }
     LoopFigures figures = loop_at(c, ring, pump, point);
     std::cerr << "loop " << how << ": band " << point.band << " N " << ratio << " trim " << point.trim << " vctrl "
               << point.vctrl_v << " V Kvco " << ring.slope(point.band, point.vctrl_v) / 1e9 << " GHz/V Icp "
@@ -208,13 +202,12 @@ int sweep(const Characterisation& c)
     print("unlocked", static_cast<double>(totals.unlocked));
     print("lock_lost_after_lock", static_cast<double>(totals.lost));
     print("lock_outside_window", static_cast<double>(totals.outside_window));
-    print("lock_on_uncharacterised_band", static_cast<double>(totals.stand_in));
 
-    // A loop that never locked or sits on a band the file leaves out has no
-    // figures, so the extremes above would be incomplete.
-    if (totals.unlocked || totals.lost || totals.stand_in) {
-        std::cerr << "sweep: " << totals.unlocked + totals.lost << " runs without lock, " << totals.stand_in
-                  << " locked on an uncharacterised band\n";
+    // A loop that never locked has no figures, so the extremes above would be
+    // incomplete, and one that locks outside the window has no margin left.
+    if (totals.unlocked || totals.lost || totals.outside_window) {
+        std::cerr << "sweep: " << totals.unlocked + totals.lost << " runs without lock, " << totals.outside_window
+                  << " locked outside the control window\n";
         return 1;
     }
     return 0;

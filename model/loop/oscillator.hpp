@@ -29,20 +29,20 @@ public:
     double frequency(int band, double vctrl) const;
     double slope(int band, double vctrl) const;        // Hz/V, local
     double vctrl_for(int band, double f_hz) const;     // may lie outside the window
+    double load(int band, double vctrl) const;         // F on vctrl
     double window_low() const { return window_low_; }
     double window_high() const { return window_high_; }
     bool   holds(int band, double f_hz) const;
 
 private:
     struct Band {
-        const MonotoneCurve* curve;
-        double factor;      // 1 for a characterised band
+        MonotoneCurve frequency;
+        TableCurve    load;
     };
-    Band band_of(int band) const;
+    const Band& band_of(int band) const;
 
-    std::map<int, MonotoneCurve> bands_;
+    std::map<int, Band> bands_;
     double vmid_, window_low_, window_high_;
-    double fit_offset_ = 0.0, fit_step_ = 0.0;   // 1/f at mid against band code
     RingDeviation deviation_;
 };
 

@@ -17,42 +17,42 @@ GAIN = mp.mpf("150e-6") * mp.mpf("90e6")
 DELAY = mp.mpf("2e-9")
 
 
-def impedance(f):
+def impedance(f, c3=C3):
     """vctrl over pump current, from the 2x2 nodal matrix of pump node and vctrl."""
     s = 2j * mp.pi * f
     y_branch = 1 / (R2 + 1 / (s * C2))
     g3 = 1 / R3
-    a = mp.matrix([[s * C1 + y_branch + g3, -g3], [-g3, s * C3 + g3]])
+    a = mp.matrix([[s * C1 + y_branch + g3, -g3], [-g3, s * c3 + g3]])
     v = mp.lu_solve(a, mp.matrix([1, 0]))
     return v[1]
 
 
-def open_loop(f, gain=GAIN, delay=DELAY):
+def open_loop(f, gain=GAIN, delay=DELAY, c3=C3):
     s = 2j * mp.pi * f
-    return gain * impedance(f) * mp.exp(-s * delay) / s
+    return gain * impedance(f, c3) * mp.exp(-s * delay) / s
 
 
-def crossover(gain=GAIN, delay=DELAY):
-    return mp.findroot(lambda lf: mp.log(abs(open_loop(mp.exp(lf), gain, delay))), mp.log(7e6))
+def crossover(gain=GAIN, delay=DELAY, c3=C3):
+    return mp.findroot(lambda lf: mp.log(abs(open_loop(mp.exp(lf), gain, delay, c3))), mp.log(7e6))
 
 
-def margin(f, gain=GAIN, delay=DELAY):
+def margin(f, gain=GAIN, delay=DELAY, c3=C3):
     # unwrapped: two integrators give -180 at low frequency
-    phase = mp.arg(open_loop(f, gain, delay) / (-1))
+    phase = mp.arg(open_loop(f, gain, delay, c3) / (-1))
     return mp.degrees(phase)
 
 
-def closed(f, gain=GAIN, delay=DELAY):
-    l = open_loop(f, gain, delay)
+def closed(f, gain=GAIN, delay=DELAY, c3=C3):
+    l = open_loop(f, gain, delay, c3)
     return abs(l / (1 + l))
 
 
-def report(name, gain=GAIN, delay=DELAY):
-    fc = mp.exp(crossover(gain, delay))
-    pm = margin(fc, gain, delay)
-    f3 = mp.exp(mp.findroot(lambda lf: closed(mp.exp(lf), gain, delay) - 1 / mp.sqrt(2), mp.log(1.5 * fc)))
-    peak_lf = mp.findroot(lambda lf: mp.diff(lambda x: closed(mp.exp(x), gain, delay), lf), mp.log(0.5 * fc))
-    peak = 20 * mp.log10(closed(mp.exp(peak_lf), gain, delay))
+def report(name, gain=GAIN, delay=DELAY, c3=C3):
+    fc = mp.exp(crossover(gain, delay, c3))
+    pm = margin(fc, gain, delay, c3)
+    f3 = mp.exp(mp.findroot(lambda lf: closed(mp.exp(lf), gain, delay, c3) - 1 / mp.sqrt(2), mp.log(1.5 * fc)))
+    peak_lf = mp.findroot(lambda lf: mp.diff(lambda x: closed(mp.exp(x), gain, delay, c3), lf), mp.log(0.5 * fc))
+    peak = 20 * mp.log10(closed(mp.exp(peak_lf), gain, delay, c3))
     print(f"{name}: crossover {mp.nstr(fc, 12)} Hz, margin {mp.nstr(pm, 12)} deg, "
           f"-3 dB {mp.nstr(f3, 12)} Hz, peaking {mp.nstr(peak, 12)} dB")
 
@@ -60,6 +60,13 @@ def report(name, gain=GAIN, delay=DELAY):
 report("plan loop")
 report("plan loop, no delay", delay=mp.mpf(0))
 report("plan loop, gain x1.3", gain=GAIN * mp.mpf("1.3"))
+
+# ---- known loops with the divider's ratio --------------------------------------
+# The as-built filter (C3 of 20 fF) with the ring's load on vctrl added to C3,
+# the pump current and the ring's slope at the lock point, and 1/N taken here.
+for n, icp, kvco, load in ((16, "104.5e-6", "2.47e9", "77e-15"), (20, "90.96e-6", "2.9252e9", "50.6e-15")):
+    report(f"N = {n}, {icp} A, {kvco} Hz/V, {load} F of ring load",
+           gain=mp.mpf(icp) * mp.mpf(kvco) / n, c3=mp.mpf("20e-15") + mp.mpf(load))
 
 # ---- two-node step: C1 beside R2 + C2, 100 uA for 3 ns ------------------------
 I, T = mp.mpf("100e-6"), mp.mpf("3e-9")
@@ -82,10 +89,9 @@ for line in char.read_text().splitlines():
         continue
     if words[0] == "ring" and words[1] == "8":
         ring.append((mp.mpf(words[2]), mp.mpf(words[3])))
+        varactor.append((mp.mpf(words[2]), mp.mpf(words[4])))
     elif words[0] == "pump" and words[1] == "8":
         pump[mp.mpf(words[2])] = (mp.mpf(words[3]), mp.mpf(words[4]))
-    elif words[0] == "varactor_f":
-        varactor.append((mp.mpf(words[1]), mp.mpf(words[2])))
 
 
 def linear(points, x):

@@ -194,6 +194,33 @@ void margin_high_gain()
     check_near(figures.peaking_db, 1.14837786484, 1e-6, "peaking at 1.3 times gain");
 }
 
+// Known loops at the ends of the ratio range, with Icp and Kvco as the tt
+// characterisation gives them and 1/N in the open loop, so that a loop
+// without its 1/N reads 16 or 20 times the gain.
+LinearLoop known_loop(int ratio, double icp, double kvco, double ring_load)
+{
+    FilterValues filter = {1.0e-12, 3700.0, 31e-12, 14000.0, 20e-15 + ring_load};
+    return {icp, kvco, ratio, filter, 2 * ns};
+}
+
+void margin_known_n16()
+{
+    LoopFigures figures = analyse(known_loop(16, 104.5e-6, 2.47e9, 77e-15));
+    check_near(figures.bandwidth_hz, 9023028.86557, 1.0, "N = 16 crossover");
+    check_near(figures.phase_margin_deg, 57.8650992572, 1e-6, "N = 16 margin");
+    check_near(figures.bandwidth_3db_hz, 16530316.3963, 2.0, "N = 16 -3 dB");
+    check_near(figures.peaking_db, 1.18099459793, 1e-6, "N = 16 peaking");
+}
+
+void margin_known_n20()
+{
+    LoopFigures figures = analyse(known_loop(20, 90.96e-6, 2.9252e9, 50.6e-15));
+    check_near(figures.bandwidth_hz, 7562542.48056, 1.0, "N = 20 crossover");
+    check_near(figures.phase_margin_deg, 61.1701494932, 1e-6, "N = 20 margin");
+    check_near(figures.bandwidth_3db_hz, 12827710.4337, 2.0, "N = 20 -3 dB");
+    check_near(figures.peaking_db, 1.27309427467, 1e-6, "N = 20 peaking");
+}
+
 void extremes_both_orders()
 {
     Extremes rising, falling;
@@ -287,9 +314,26 @@ void oscillator_plant()
     check_near(ring.slope(8, 0.50), 0.0, 0.0, "stuck ring has no slope");
 
     ring.set_deviation({});
+    check_near(ring.load(8, 0.30), 54.75e-15, 1e-21, "load on vctrl between points");
+    check_near(ring.load(8, 0.60), 46e-15, 1e-21, "load on vctrl at the table's end");
+
+    // A band the file leaves out is refused, never scaled from its neighbour.
     check(ring.characterised(8) && !ring.characterised(1), "bands 3 to 12 only");
-    double stand_in = ring.frequency(1, 0.35);
-    check_near(stand_in, 5.6e9 / 0.82, 0.005 * stand_in, "band 1 from the fitted period law");
+    for (const auto& [what, call] : std::vector<std::pair<std::string, std::function<void()>>>{
+             {"frequency", [&] { ring.frequency(1, 0.35); }},
+             {"slope", [&] { ring.slope(13, 0.35); }},
+             {"lock voltage", [&] { ring.vctrl_for(2, 5e9); }},
+             {"load", [&] { ring.load(0, 0.35); }}}) {
+        try {
+            call();
+            check(false, what + " of an uncharacterised band was given");
+        } catch (const std::runtime_error& error) {
+            std::string message = error.what();
+            check(message.find("is not in the characterisation") != std::string::npos &&
+                      message.find("holds bands 3 4 5 6 7 8 9 10 11 12") != std::string::npos,
+                  what + " message '" + message + "'");
+        }
+    }
 }
 
 void divider_tap_eighth()
@@ -346,10 +390,14 @@ void char_faults()
                    "ring band 7 has fewer than 5");
     expect_refused("pfd_one_side", without(without(good, "pfd           -"), "pfd           0e"), "fewer than 5 pfd");
     expect_refused("twice", good + "vdd_v 0.7\n", "given twice");
-    expect_refused("band_16", good + "ring 16 0.3 5e9\n", "code out of range");
+    expect_refused("band_16", good + "ring 16 0.3 5e9 50e-15\n", "code out of range");
     expect_refused("nan", replaced(good, "fref_hz       250e6", "fref_hz       nan"), "not a number");
     expect_refused("descending", replaced(good, "ring          10  0.45", "ring          10  0.25"),
                    "ring band 10 vctrl not strictly ascending");
+    expect_refused("ring_no_load", replaced(good, "ring           9  0.35  4.308e9  53.0e-15", "ring           9  0.35  4.308e9"),
+                   "'ring' needs 4 fields");
+    expect_refused("ring_zero_load", replaced(good, "4.308e9  53.0e-15", "4.308e9  0"), "must be positive");
+    expect_refused("varactor_line", good + "varactor_f 0.35 53e-15\n", "unknown key 'varactor_f'");
 }
 
 #ifdef LOOP_TESTS_SIM
@@ -584,6 +632,48 @@ void sim_coldstart_trace()
     check_near(vctrl.back(), 0.33987342, 1e-3, "vctrl at the band's 4.5 GHz point");
 }
 
+void sim_band_left_out()
+{
+    // The search at N = 18 tries band 12 second, which this file leaves out.
+    LoopSim sim(read_characterisation(write_case("no_band_12", without(read_text(round_char), "ring          12"))));
+    sim.hold_reset(4);
+    sim.run(4);
+    sim.write(reg_ratio, 18);
+    try {
+        sim.run(600);
+        check(false, "the loop ran in band 12 without its ring points");
+    } catch (const std::runtime_error& error) {
+        std::string message = error.what();
+        check(message.find("runs in band 12") != std::string::npos &&
+                  message.find("leaves that band out") != std::string::npos,
+              "message '" + message + "'");
+    }
+}
+
+void sim_sweep_outside_window()
+{
+    // Band 9 is bent flat below 0.175 V, so at N = 17 its counts (272 and
+    // 320, e = -48 of d = 48) put the line's lock inside the window at
+    // 0.175 V while the ring reaches 4.25 GHz at 0.1414 V. A recalibration
+    // into band 9 then locks outside the window, and the sweep must fail.
+    std::string text = without(read_text(round_char), "ring           9 ");
+    for (const char* line : {"ring 9 0.05 4.230e9 60.0e-15", "ring 9 0.15 4.2515e9 60.0e-15",
+                             "ring 9 0.175 4.2555e9 59.125e-15", "ring 9 0.25 4.30e9 56.5e-15",
+                             "ring 9 0.35 4.37e9 53.0e-15", "ring 9 0.45 4.65e9 49.5e-15",
+                             "ring 9 0.525 5.005e9 46.875e-15", "ring 9 0.55 5.10e9 46.0e-15",
+                             "ring 9 0.65 5.40e9 46.0e-15"})
+        text += std::string(line) + "\n";
+    std::string path = write_case("bent_band_9", text);
+    std::string command = std::string(MODEL_TOOL) + " sweep " + path + " > sweep_bent.out 2> sweep_bent.err";
+    int raw = std::system(command.c_str());
+    check(WIFEXITED(raw) && WEXITSTATUS(raw) == 1, "sweep exits 1");
+    check(read_text("sweep_bent.out").find("lock_outside_window = 3\n") != std::string::npos, "three locks outside");
+    std::string errors = read_text("sweep_bent.err");
+    check(errors.find("locks in band 9 at N = 17 at 0.1414") != std::string::npos &&
+              errors.find("outside the window of 0.15 to 0.55 V") != std::string::npos,
+          "each lock outside named: " + errors);
+}
+
 void sim_cli_faults()
 {
     auto status = [](const std::string& arguments) {
@@ -607,6 +697,8 @@ const std::map<std::string, std::function<void()>> cases = {
     {"margin_plan_loop", margin_plan_loop},
     {"margin_without_delay", margin_without_delay},
     {"margin_high_gain", margin_high_gain},
+    {"margin_known_n16", margin_known_n16},
+    {"margin_known_n20", margin_known_n20},
     {"extremes_both_orders", extremes_both_orders},
     {"pfd_swapped_edges", pfd_swapped_edges},
     {"pump_tables", pump_tables},
@@ -623,6 +715,8 @@ const std::map<std::string, std::function<void()>> cases = {
     {"sim_step_both", sim_step_both},
     {"sim_pfd_offset", sim_pfd_offset},
     {"sim_coldstart_trace", sim_coldstart_trace},
+    {"sim_band_left_out", sim_band_left_out},
+    {"sim_sweep_outside_window", sim_sweep_outside_window},
     {"sim_cli_faults", sim_cli_faults},
 #endif
 };

@@ -28,6 +28,7 @@ The commands and the figures that they print are given in the table below. Times
 | `spur` | `--signal NAME --level V --fref F --cycles M` | `spur_dbc`, `carrier_ghz` |
 | `power` | `--current NAME --vdd V --period T --cycles M` | `power_mw` |
 | `edges` | `--signal NAME --level V` | one `edge` line per rising edge |
+| `ringpoint` | `--signal NAME --current NAME --level V --start T --hold T --ramp T --swing V [--settle T]` | `f_ghz`, `cload_f`, `hold_cycles`, `ramp_cycles` |
 | `codes` | `--f-low HZ --f-high HZ --ratio N`, with no FILE | `count_low`, `count_high`, `difference`, `line_error`, `trim`, `preset_code`, `preset_frac`, `in_window`, `keeps_band` |
 
 `codes` gives the counts and codes that the calibration logic would reach in a band whose ring runs at f-low at 0.25 of vdd and f-high at 0.75 of vdd, for ratio N, so that a bench can start a loop from the codes that the logic would choose.
@@ -47,6 +48,9 @@ The figures are defined as follows.
 | `spur_dbc` | Larger of the two sidebands at the carrier +- fref, relative to the carrier |
 | `carrier_ghz` | Frequency of the largest DFT bin |
 | `power_mw` | Time-weighted mean of -vdd * i over the last M periods |
+| `f_ghz` of `ringpoint` | Whole cycles of the signal from its first rising edge after start to its last before hold, over their time |
+| `cload_f` | -(Iramp - Ihold) / (swing / ramp), where Ihold is the mean current over those whole cycles and Iramp over the whole cycles from the first edge after hold + settle (100 ps by default) to the last edge of the record, each a trapezoid integral with its ends interpolated |
+| `hold_cycles`, `ramp_cycles` | The whole cycles of each window, at least 6 and 3 |
 | `count_low`, `count_high` | floor(f x 128 / (8 x 250 MHz)), the 128-cycle count of clk_tap. A window of the logic reads the floor or the count above it. |
 | `difference` | d = count_high - count_low |
 | `line_error` | e = 2T - count_low - count_high, with T = 16 N the count at N x 250 MHz |
@@ -56,7 +60,7 @@ A REF edge is used by `lock` only when half a period of record lies on both side
 
 The spur record is the last M/fref seconds of the file, resampled uniformly and transformed by FFT. Because the record holds a whole number of reference periods, a locked carrier and its reference sidebands fall on bins and no window function is used. An unlocked carrier leaks into nearby bins and will read as a larger spur.
 
-ngspice gives a voltage source that delivers power a negative branch current, so `power_mw` is positive for a supply that feeds the circuit.
+ngspice gives a voltage source that delivers power a negative branch current, so `power_mw` is positive for a supply that feeds the circuit. For the same reason a source that charges the ring's load on a rising ramp draws a negative current, and `ringpoint` fails when the load it finds is not positive. The whole cycles cancel the charge that the ring nodes swap with vctrl every cycle.
 
 ## 5. Errors
 
@@ -79,6 +83,8 @@ The ctest cases are listed in the table below. Each is a named case of `measure_
 | `spur_am_upper_larger`, `spur_am_lower_larger` | Added AM of +-1% makes one sideband 9.5 dB larger, on either side |
 | `spur_clean_square`, `spur_square_jitter` | A clean square is below -100 dBc, a 0.5 ps sinusoidal edge shift gives -42.10 dBc |
 | `power_pulse`, `power_sign`, `power_window` | 0.875 mW from a pulsed 1.25 mA mean at 0.7 V, sign reversal, start-up excluded |
+| `ring_point_known` | A 4.5 GHz sine with 30 uA of ripple on the current and 50 fF drawn over a 30 mV ramp of 1.2 ns: 4.5 GHz, 50.00 fF, 10 and 4 whole cycles |
+| `ring_point_sign`, `ring_point_few_cycles` | A ramp that returns charge, a hold of five cycles and a record shorter than the ramp fail |
 | `reader_scale_per_vector` | Layout without `wr_singlescale`, time running backwards, NaN |
 | `cli_*` | The tool on generated files, on `tests/cases/measure_ngspice_clock.txt` and on broken files |
 | `codes_known_counts` | Counts 263 and 313 at N = 19: e = 32, trim 8 (x = 20.89), code 42, in the window and outside its middle half; at N = 17 e = -32, code 22 and trim 6 |
@@ -118,7 +124,7 @@ The code is split by block, as listed in the table below.
 
 ## 8. Event model
 
-The filter has the pump node v1 (C1), the node v2 behind R2 (C2) and vctrl v3 (C3 with the ring's varactor load Cv), with pump current I into v1:
+The filter has the pump node v1 (C1), the node v2 behind R2 (C2) and vctrl v3 (C3 with the ring's load Cv of the band in use), with pump current I into v1:
 
 ```
 C1 dv1/dt      = I - (v1 - v2)/R2 - (v1 - v3)/R3
@@ -142,7 +148,7 @@ The blocks are modelled as follows.
 | Preset | While preset_en is high, each capacitor node is pulled to preset_code/64 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of its code after eight reference cycles |
 | Logic | Evaluated at every clock edge. Band, trim, ratio, preset and cp_en take effect at once. Construction resets the logic and releases it at time zero. |
 
-A band that the file leaves out is not part of the model. The band search still visits such bands, so while it counts them the model uses the nearest characterised band scaled by a least-squares line of 1/f at mid vctrl against the band code. `sweep` refuses a loop that locks on such a band.
+A band that the file leaves out is not part of the model, and a run stops with an error when the ring runs in one. The model bench therefore writes every band that the logic can enter (Section 10).
 
 `Plant` deviations scale every band's frequency (`ring_scale`), scale f(vctrl) about its value at mid vctrl (`kvco_scale`), or hold the ring at `stuck_hz`. A register write is applied on the next rising clk_ref edge, one write per edge. Note that the logic synchronises its reset release, so a write in the first two cycles after release is lost.
 
@@ -153,7 +159,7 @@ The linear loop at a lock point is
 ```
 L(s) = Icp Kvco Z(s) exp(-s T/2) / (N s)
 Z(s) = 1 / (s B(s) (1 + s R3 C3'))
-B(s) = C1 + C2/(1 + s R2 C2) + C3'/(1 + s R3 C3'),   C3' = C3 + Cv(vlock)
+B(s) = C1 + C2/(1 + s R2 C2) + C3'/(1 + s R3 C3'),   C3' = C3 + Cv(band, vlock)
 ```
 
 with T the reference period, vlock the vctrl at which the band's curve gives N fref, Kvco the local slope there and Icp the mean of the up and down currents at the logic's trim and vlock. Bandwidth is the frequency of unit |L|, and the phase margin is taken there. The closed-loop -3 dB bandwidth and peaking are those of L/(1 + L).
@@ -167,7 +173,7 @@ The commands print `name = number` lines and exit non-zero on any error, a missi
 | `step CHAR phase\|ratio --band B --ratio N --trace FILE [--cycles K]` | Band B held by BAND bit 7 at N, locked and settled 1500 cycles, then ten cycles in lock and either every REF edge 20 ps later or a RATIO write of N + 1, followed for K cycles (120 by default). FILE gets one line a cycle: cycle, DIV - REF (ps), vctrl, trim, ratio and lock. | `step_band`, `step_trim`, `step_vctrl_v`, `step_cycle` (first edge of the step), `step_lock_lost` |
 | `logic CHAR` | `run_logic_bench` of `model/logic` | `failures`, `cases` |
 
-`sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete. It lists every loop on stderr with its band, ratio, trim, lock vctrl, Kvco, Icp, bandwidth and margin, and how it was reached.
+`sweep` exits non-zero when a run does not lock or loses lock, since its extremes would then be incomplete, and when a loop locks outside the window (`lock_outside_window`), which it names on stderr. It lists every loop on stderr with its band, ratio, trim, lock vctrl, Kvco, Icp, bandwidth and margin, and how it was reached.
 
 When each band reaches half-way to its neighbours inside the window, as the frequency plan requires, the band move of step 3 never happens on its own. `coldstart` therefore forces it with a `Plant`: `kvco_scale` of 0.5, 0.35 and 0.25 with `ring_scale` from 0.900 to 1.100 in steps of 0.0025, at N = 18 or the ratio given. A run counts when the band changes on leaving the 0.75 vdd count and the loop then locks inside the window, and the slowest such run gives `coldstart_band_move_us`. When no plant of the scan moves the band, `band_move_cases` is 0, neither `coldstart_band_move_us` nor `coldstart_us` is printed, and the command fails, since the cold start would then leave out the slower path.
 
@@ -180,12 +186,13 @@ The file is plain text with one record a line, `#` starting a comment and SI uni
 | `corner` | name | required |
 | `vdd_v`, `fref_hz` | value | required |
 | `filter` | C1_F R2_ohm C2_F R3_ohm C3_F | required, one line |
-| `varactor_f` | VCTRL_V C_F | 3 or more, vctrl ascending |
-| `ring` | BAND VCTRL_V F_HZ | 5 or more a band, vctrl and frequency ascending |
+| `ring` | BAND VCTRL_V F_HZ LOAD_F | 5 or more a band, vctrl and frequency ascending, load on vctrl positive |
 | `pump` | TRIM VCTRL_V IUP_A IDN_A | every trim 0 to 15 at 3 or more vctrl |
 | `pfd` | PHASE_S CHARGE_C | 5 or more, spanning zero, charge rising with REF leading |
 | `pfd_reset_s`, `div_delay_s`, `tap_delay_s` | value | required |
 | `preset_tau_s` | value | optional, 4e-9 by default |
+
+The model bench (`benches/model.sh`) takes each ring point and its load from the fitted loop's own ring deck, `benches/ring/point.sp`, at the loop runs' 4 ps step with the top's wire loads. A band gets points at 0.15 V, vdd k/8 for k = 2 to 6 and vdd - 0.15 V. The bands written are every band that the calibration's search tries for targets every 20 MHz from 4.0/1.03 to 5.0 x 1.03 GHz, and for each target the band found with one band below and two above it, which covers the neighbour count and the band move of step 3. The agree bench writes band 8, which the logic holds out of reset, and the two bands around its target, and `make char` writes all 16 bands for the logic bench.
 
 ## 11. Loop model tests
 
@@ -199,19 +206,23 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `margin_plan_loop` | The plan's filter at 150 uA x 90 MHz/V with the 2 ns delay: 7.6423 MHz, 59.700 deg, -3 dB at 13.356 MHz, 1.297 dB peaking |
 | `margin_without_delay` | The same without the delay: 65.203 deg |
 | `margin_high_gain` | The same at 1.3 times gain: 9.7492 MHz, 56.488 deg |
+| `margin_known_n16` | The as-built filter with 77 fF of ring load on C3, 104.5 uA and 2.47 GHz/V at N = 16: 9.0230 MHz, 57.865 deg, -3 dB at 16.530 MHz, 1.181 dB peaking. Without the 1/N of the open loop the case fails. |
+| `margin_known_n20` | The same with 50.6 fF, 90.96 uA and 2.9252 GHz/V at N = 20: 7.5625 MHz, 61.170 deg, -3 dB at 12.828 MHz, 1.273 dB peaking |
 | `extremes_both_orders` | Smallest and largest of three figures in both orders |
 | `pump_tables` | Table points and interpolation at trims 0 and 8, no up current at vdd and no down current at ground |
 | `pfd_swapped_edges` | +5 fC with REF 50 ps ahead, -5 fC with the edges swapped, 0.4 fC from 10 uA mismatch over 40 ps |
 | `curve_local_slope` | Exact slope and held end slope of a straight table; slope 6 at x = 3 of x^2, against a secant of 5 |
-| `oscillator_plant` | Ring scale, slope scale about mid, stuck ring, and a left-out band from the period fit |
+| `oscillator_plant` | Ring scale, slope scale about mid, stuck ring, the load on vctrl between points and beyond them, and a left-out band refused with the bands held named |
 | `divider_tap_eighth` | clk_tap every 8 ring cycles at N = 16, the new N loaded at the cycle end |
-| `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band and a one-sided PFD table refused |
+| `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band, a ring line without its load or with a zero load, a `varactor_f` line and a one-sided PFD table refused |
 | `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
 | `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
 | `sim_pfd_offset` | 1 fC added to the whole PFD transfer moves the lock by -1 fC / 197.95 uA = -5.05 ps |
 | `sim_step_phase` | Band 8 held at N = 18, counts 271 and 307, so trim 14 (x = 27.49); the first stepped edge 20 ps later |
 | `sim_step_ratio`, `sim_step_both` | Band 7 held, where 4.75 GHz lies in the middle half (counts 286 and 322, e = 0, d = 36), so the RATIO write from 18 to 19 keeps the band: DIV one ring cycle (222.2 ps) later on the first period at 19, lock again and vctrl raised by more than 0.1 V |
 | `sim_coldstart_trace` | Cold start at N = 18: one trace line a rising edge at (k + 1/2) x 4 ns from release, lock on the last line only, half a period before the printed time, presets at 0.50, 0.25 and 0.75 of vdd, bands 8, 12, 10, 9 and 8, counts 272 and 307, so the final preset at code 31 (0.3390625 V) and trim 15, and vctrl at lock within 1 mV of 0.33987 V |
+| `sim_band_left_out` | With band 12 taken out of the file, the cold start at N = 18 stops with an error naming band 12 when the search tries it |
+| `sim_sweep_outside_window` | Band 9 bent flat below 0.175 V, so that the logic's line puts N = 17 inside the window while the ring locks at 0.1414 V: `sweep` exits 1 with `lock_outside_window = 3` and names each lock |
 | `sim_cli_faults` | The commands fail on a missing or garbled file and on an unknown command |
 
 ## 12. Calibration rules
