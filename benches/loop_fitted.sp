@@ -39,6 +39,7 @@ Xrefbuf  vdd  0  ref_in  clk_ref  refbuf
 Xpfd     vdd  0  clk_ref  clk_div  up  upb  dn  dnb  pfd
 Xcp      vdd  0  up  upb  dn  dnb  trim3 trim2 trim1 trim0  cp_en  nbias  pbias  cp  cp
 Xlf      vdd  0  cp  vctrl  preset_en  preset5 preset4 preset3 preset2 preset1 preset0  lf
+Xhdr     vdd  0  pbias  header_load
 Cw1      nbias    0        {cwire*cscale}
 Cw2      pbias    0        {cwire*cscale}
 Cw3      up       0        {cwire*cscale}
@@ -47,6 +48,8 @@ Cw5      dn       0        {cwire*cscale}
 Cw6      dnb      0        {cwire*cscale}
 Cw7      cp       0        {cwire*cscale}
 Cw8      vctrl    0        {cwire*cscale}
+
+.include header_load.sp
 
 * ---- fitted ring and divider -------------------------------------------------
 Xring    vdd  0  vctrl  clk_div  ring_div_model  a0={fit_a0} a1={fit_a1} a2={fit_a2} a3={fit_a3} a4={fit_a4}

@@ -51,7 +51,6 @@ if [ "$mode" = agree ]; then
     targets=$(echo "$agree_targets" | awk '{ printf "%.6g", ($1 + $NF) / 2 }')
     band_target=$targets
 fi
-phases_ps="-50 -20 -10 -5 -2 0 2 5 10 20 50"
 varactor_step=0.02
 divider_clock_ghz=4.5
 jobs=${MODEL_JOBS:-2}
@@ -197,8 +196,12 @@ filter=$(awk '
 # =============================================================================
 # Pump
 # =============================================================================
-cp "$bench_here/model/pump.sp" char_pump.sp || fail "cannot copy the pump deck"
-run_decks char_pump
+# The deck runs in place, since it includes the header load beside it.
+ngspice -b "$bench_here/model/pump.sp" > char_pump.log 2>&1 || echo "error: ngspice exit status $?" >> char_pump.log
+err=$(log_error char_pump.log)
+[ -z "$err" ] || fail "char_pump: $err (see $SIGNOFF_DIR/char_pump.log)"
+grep -q 'Total analysis time' char_pump.log || fail "char_pump ran no analysis (see $SIGNOFF_DIR/char_pump.log)"
+grep -q 'Total analysis time' char_pump.log || fail "char_pump ran no analysis (see $SIGNOFF_DIR/char_pump.log)"
 
 # ngspice gives the source a positive current when the pump drives into it.
 pump=$(for trim in $(seq 0 15); do
@@ -297,133 +300,52 @@ done
 # =============================================================================
 # PFD and pump
 # =============================================================================
-# The reference comes through 50 Ohm and refbuf as in the loop. DIV comes
-# through 50 Ohm and a divbuf, whose two stages match the divider's output
-# buffer. The pump is at trim 8 into a source at mid vctrl. Phase is taken at
-# the PFD inputs, so a short run first measures the two path delays.
-pfd_deck() {
-    local name=$1 stop=$2 div_wave=$3 measures=${4:-}
-    deck_head "PFD and pump charge against phase"
-    cat <<EOF
+# benches/model/pfd.sp brings the reference through 50 Ohm and refbuf and DIV
+# through 50 Ohm and divbuf to the PFD, and drives the pump at a trim into the
+# filter, whose nodes start at a given vctrl, with the ring's header on pbias.
+# One reference cycle settles, then ten phases about zero are read at the PFD
+# inputs. The line over the points within 16 ps of zero gives the offset and
+# the gain that the model takes at that trim and vctrl.
+pfd_deck=$bench_here/model/pfd.sp
+pfd_fit=16p
+require_files "$pfd_deck" "$bench_here/header_load.sp"
 
-* ---- supplies and clocks -----------------------------------------------------
-Vdd      vdd      0        {vdd}
-Vddl     vddl     0        {vdd}
-Vref     ref_src  0        PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)
-Rref     ref_src  ref_in   50
-Vdiv     div_src  0        $div_wave
-Rdiv     div_src  div_in   50
-
-* ---- bias, buffers, detector and pump -----------------------------------------
-Xbias    vdd 0 nbias pbias  bias
-Xrefbuf  vdd 0 ref_in clk_ref  refbuf
-Xdivbuf  vdd 0 div_in clk_div  divbuf
-Xpfd     vdd 0 clk_ref clk_div up upb dn dnb  pfd
-Xcp      vdd 0 up upb dn dnb vdd 0 0 0 vdd nbias pbias out  cp
-Vout     out      0        {vdd/2}
-
-* ---- wire and logic loads -----------------------------------------------------
-Cw1      nbias    0        {cwire*cscale}
-Cw2      pbias    0        {cwire*cscale}
-Cw3      up       0        {cwire*cscale}
-Cw4      upb      0        {cwire*cscale}
-Cw5      dn       0        {cwire*cscale}
-Cw6      dnb      0        {cwire*cscale}
-Cw7      out      0        {cwire*cscale}
-Xlog_ref 0 vddl clk_ref log_ref  INVx4_ASAP7_75t_R
-Xlog_div 0 vddl clk_div log_div  INVx4_ASAP7_75t_R
-
-* ---- analysis ----------------------------------------------------------------
-.options method=trap xmu=0.4 rshunt=1e10 $source_op${measures:+ autostop}
-${measures}
-.tran 1p $stop 0 $pfd_step
-
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata $name.txt v(ref_src) v(div_src) v(clk_ref) v(clk_div) v(up) v(dn) i(vout)
-rusage everything
-quit
-.endc
-.end
-EOF
+# pfd_transfer TRIM VCTRL   prints the pfd and pfd_point lines of model.char
+# The figures stay in pfd/tTRIM_vVCTRL/figures.txt. A run stopped by a
+# timestep error runs once more at half the step.
+pfd_transfer() {
+    local trim=$1 vctrl=$2 dir step=$pfd_step err attempt
+    [[ $trim =~ ^([0-9]|1[0-5])$ ]] || fail "pfd_transfer: trim '$trim' is not 0 to 15"
+    awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { exit !(v + 0 == v && v > 0 && v < vdd) }' ||
+        fail "pfd_transfer: vctrl '$vctrl' is not inside the supply"
+    dir=$SIGNOFF_DIR/pfd/t${trim}_v$vctrl
+    mkdir -p "$dir" || fail "cannot make $dir"
+    write_spiceinit "$dir"
+    write_corner_include "$dir"
+    for attempt in first second; do
+        printf '.param trim=%s vstart=%s tstep=%s\n' "$trim" "$vctrl" "$step" > "$dir/pfd.param" ||
+            fail "cannot write $dir/pfd.param"
+        rm -f "$dir/pfd.txt"
+        (cd "$dir" && ngspice -b "$pfd_deck" > pfd.log 2>&1) || echo "error: ngspice exit status $?" >> "$dir/pfd.log"
+        grep -q 'Timestep too small' "$dir/pfd.log" && [ "$attempt" = first ] || break
+        mv "$dir/pfd.log" "$dir/pfd.first.log"
+        step=$(awk -v s="${step%p}" 'BEGIN { printf "%gp", s / 2 }')
+    done
+    err=$(log_error "$dir/pfd.log")
+    [ -z "$err" ] || fail "PFD transfer at trim $trim, $vctrl V: $err (see $dir/pfd.log)"
+    "$measure" pfd "$dir/pfd.txt" --ref 'v(clk_ref)' --div 'v(clk_div)' --current 'i(vsense)' --up 'v(up)' \
+        --dn 'v(dn)' --level "$level" --period 4n --skip 1 --cycles 10 --fit "$pfd_fit" > "$dir/figures.txt" ||
+        fail "PFD transfer at trim $trim, $vctrl V not measured (see $dir)"
+    awk -v trim="$trim" -v v="$vctrl" '
+        $1 == "point" && NF == 4 { printf "pfd_point     %2d %s %s %s\n", trim, v, $3, $4; next }
+        $1 == "pfd_offset_c" { offset = $3 }
+        $1 == "pfd_gain_a"   { gain = $3 }
+        $1 == "pfd_span_s"   { span = $3 }
+        END {
+            if (offset == "" || gain == "" || span == "") exit 1
+            printf "pfd           %2d %s %s %s %s\n", trim, v, offset, gain, span
+        }' "$dir/figures.txt" || fail "no PFD line in $dir/figures.txt"
 }
-
-# The delay run stops once both buffered clocks have risen (autostop), since
-# only their first edges are read. quit keeps batch ngspice from running the
-# analysis a second time for the .meas lines.
-pfd_deck char_pfd_delay 5n "PULSE(0 {vdd} 1n 20p 20p {2n-20p} 4n)" \
-    ".meas tran ref_stop when v(clk_ref)=$level rise=1
-.meas tran div_stop when v(clk_div)=$level rise=1" > char_pfd_delay.sp
-run_decks char_pfd_delay
-skew=$(for vector in 'v(ref_src)' 'v(clk_ref)' 'v(div_src)' 'v(clk_div)'; do
-        crossings char_pfd_delay.txt "$vector" "$level" rise | head -n 1
-    done | awk 'NF { t[++n] = $1 } END { if (n != 4) exit 1; printf "%.6g\n", (t[2] - t[1]) - (t[4] - t[3]) }') ||
-    fail "no clock edges in char_pfd_delay.txt"
-
-# One reference cycle settles the start, then one cycle per phase.
-div_wave=$(awk -v phases="0 $phases_ps" -v skew="$skew" -v v="$vdd" 'BEGIN {
-    n = split(phases, list, " ")
-    printf "PWL(0 0"
-    for (k = 1; k <= n; k++) {
-        t = 1e-9 + 4e-9 * (k - 1) + list[k] * 1e-12 + skew
-        printf " %.6g 0 %.6g %s %.6g %s %.6g 0", t, t + 20e-12, v, t + 2e-9, v, t + 2.02e-9
-    }
-    printf ")"
-}')
-cycles=$(( $(wc -w <<< "$phases_ps") + 1 ))
-pfd_deck char_pfd "$((4 * cycles + 1))n" "$div_wave" > char_pfd.sp
-run_decks char_pfd
-
-ref_edges=$(crossings char_pfd.txt 'v(clk_ref)' "$level" rise)
-div_edges=$(crossings char_pfd.txt 'v(clk_div)' "$level" rise)
-[ "$(wc -l <<< "$ref_edges")" -eq "$cycles" ] && [ "$(wc -l <<< "$div_edges")" -eq "$cycles" ] ||
-    fail "expected $cycles reference and divider edges in char_pfd.txt"
-pfd=$(for ((k = 2; k <= cycles; k++)); do
-    start=$(awk -v k="$k" 'BEGIN { printf "%.6g", 4e-9 * (k - 1) + 0.5e-9 }')
-    charge=$(integral char_pfd.txt 'i(vout)' "$start" "$(awk -v s="$start" 'BEGIN { printf "%.6g", s + 4e-9 }')") ||
-        { echo "no charge for cycle $k" >&2; exit 1; }
-    phase=$(awk -v r="$(sed -n "${k}p" <<< "$ref_edges")" -v d="$(sed -n "${k}p" <<< "$div_edges")" 'BEGIN { printf "%.6g", d - r }')
-    echo "pfd $phase $charge"
-done | sort -k2,2g) || fail "PFD charge not measured (see char_pfd.txt)"
-
-# The reset pulse is the time that UP and DN are both high, in the cycle at
-# zero phase.
-zero_cycle=$(awk -v phases="0 $phases_ps" 'BEGIN { n = split(phases, list, " "); for (k = 2; k <= n; k++) if (list[k] == 0) { print k; exit } }')
-reset=$(zero_start=$(awk -v k="$zero_cycle" 'BEGIN { printf "%.6g", 4e-9 * (k - 1) + 0.5e-9 }')
-    for vector in 'v(up)' 'v(dn)'; do
-        for dir in rise fall; do
-            crossings char_pfd.txt "$vector" "$level" "$dir" | awk -v a="$zero_start" '$1 > a { print; exit }'
-        done
-    done | awk 'NF { t[++n] = $1 } END {
-        if (n != 4) exit 1
-        on = t[1] > t[3] ? t[1] : t[3]; off = t[2] < t[4] ? t[2] : t[4]
-        if (off <= on) exit 1
-        printf "%.6g\n", off - on
-    }') || fail "no overlap of UP and DN at zero phase in char_pfd.txt"
-
-# A phase interval is dead when the charge rises by less than half of what the
-# trim 8 current at mid vctrl gives over it. The dead zone is the run of dead
-# intervals that holds zero phase.
-icp_mid=$(awk -v v="$vmid" '$1 == "pump" && $2 == 8 && $3 == v { printf "%.6g", ($4 + $5) / 2 }' <<< "$pump")
-[ -n "$icp_mid" ] || fail "no trim 8 pump current at $vmid V"
-read -r deadzone gain_min < <(awk -v icp="$icp_mid" '
-    { phase[++n] = $2; charge[n] = $3 }
-    END {
-        gain_min = 1e9
-        for (k = 1; k < n; k++) {
-            gain[k] = (charge[k + 1] - charge[k]) / (phase[k + 1] - phase[k]) / icp
-            dead[k] = gain[k] < 0.5
-            if (phase[k] > -10.1e-12 && phase[k + 1] < 10.1e-12 && gain[k] < gain_min) gain_min = gain[k]
-        }
-        for (k = 1; k < n; k++) if (phase[k] <= 0 && phase[k + 1] >= 0 && dead[k]) { lo = k; hi = k; break }
-        if (!lo) { printf "0 %.4g\n", gain_min; exit }
-        while (lo > 1 && dead[lo - 1]) lo--
-        while (hi < n - 1 && dead[hi + 1]) hi++
-        printf "%.4g %.4g\n", (phase[hi + 1] - phase[lo]) * 1e12, gain_min
-    }' <<< "$pfd")
-[ -n "${gain_min:-}" ] || fail "PFD gain not computed"
 
 # =============================================================================
 # Ring
@@ -567,6 +489,113 @@ varactor=$(for vctrl in $varactor_vctrls; do
 done) || fail "varactor load not measured"
 
 # =============================================================================
+# PFD and pump transfers
+# =============================================================================
+# Each target is measured at its lock after calibration: the band that the
+# search keeps, the trim and preset code that the logic's rule gives from the
+# band's points at 0.25 and 0.75 of vdd, and vctrl at that code. The model
+# takes the nearest of these at other trims and vctrls. Five transfers, one a
+# ratio, cost about 110 CPU-s at tt, where one a characterised band and target
+# would cost twice that for loops that the logic reaches only by a written
+# band. The agree bench measures its own ratio in its preset band.
+read -r quarter three < <(awk -v v="$vdd" 'BEGIN { printf "%.4g %.4g\n", v / 4, 3 * v / 4 }')
+
+# lock_codes BAND N   "trim vctrl" by the logic's rule, or a failure when the
+# band's line misses N * fref inside the window
+lock_codes() {
+    local low=${freq[$1 $quarter]:-} high=${freq[$1 $three]:-} codes
+    [ -n "$low" ] && [ -n "$high" ] || return 1
+    codes=$("$measure" codes --f-low "${low}g" --f-high "${high}g" --ratio "$2" 2> /dev/null) || return 1
+    awk -v vdd="$vdd" '$2 == "=" { value[$1] = $3 }
+        END { if (value["in_window"] != 1) exit 1; printf "%d %.4g\n", value["trim"], value["preset_frac"] * vdd }' <<< "$codes"
+}
+
+if [ "$mode" = agree ]; then
+    lock_at="$agree_ratio:$band_mid"
+else
+    lock_at=$(for target in $targets; do
+        awk -v t="$target" -v b="${band_of[$target]}" 'BEGIN { printf "%d:%d ", t * 4, b }'
+    done)
+fi
+
+# The search keeps the nearer of its band and the neighbour across the
+# target, and the logic moves to the other when the line misses.
+declare -A transfer_seen
+transfer_points=()
+for entry in $lock_at; do
+    ratio_n=${entry%:*} found=${entry#*:} point=
+    order="$found $((found + 1))"
+    if [ "$found" -lt 15 ] && [ -n "${freq[$((found + 1)) $vmid]:-}" ] &&
+        awk -v a="${freq[$found $vmid]}" -v b="${freq[$((found + 1)) $vmid]}" -v t="$(awk -v n="$ratio_n" 'BEGIN { print n / 4 }')" \
+            'BEGIN { da = a - t; db = b - t; exit !((db < 0 ? -db : db) < (da < 0 ? -da : da)) }'; then
+        order="$((found + 1)) $found"
+    fi
+    for try in $order; do
+        point=$(lock_codes "$try" "$ratio_n") && break
+    done
+    if [ -z "$point" ]; then
+        echo "$mode: no characterised band holds N = $ratio_n by the logic's rule, so it has no PFD transfer" >&2
+        continue
+    fi
+    [ -z "${transfer_seen[$point]:-}" ] || continue
+    transfer_seen[$point]=1
+    transfer_points+=("$point")
+done
+[ "${#transfer_points[@]}" -gt 0 ] || fail "no lock point for a PFD transfer"
+
+running=0
+status=0
+for point in "${transfer_points[@]}"; do
+    read -r trim vctrl <<< "$point"
+    ( pfd_transfer "$trim" "$vctrl" > "pfd_${trim}_$vctrl.char" ) &
+    running=$((running + 1))
+    if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
+done
+while [ "$running" -gt 0 ]; do wait -n || status=1; running=$((running - 1)); done
+[ "$status" -eq 0 ] || fail "a PFD transfer failed (see $SIGNOFF_DIR/pfd)"
+
+pfd=$(for point in "${transfer_points[@]}"; do read -r trim vctrl <<< "$point"; cat "pfd_${trim}_$vctrl.char"; done)
+pfd_figures=$(for point in "${transfer_points[@]}"; do
+    read -r trim vctrl <<< "$point"
+    cat "$SIGNOFF_DIR/pfd/t${trim}_v$vctrl/figures.txt"
+done)
+
+# The reset pulse is the PFD's own, so the first transfer's serves.
+read -r reset deadzone gain_min static_low static_high < <(awk '
+    $1 == "pfd_reset_s" && reset == "" { reset = $3 }
+    $1 == "pfd_deadzone_ps" { if (dz == "" || $3 > dz) dz = $3 }
+    $1 == "pfd_gain_min"    { if (gm == "" || $3 < gm) gm = $3 }
+    $1 == "pfd_static_ps"   { if (lo == "" || $3 < lo) lo = $3; if (hi == "" || $3 > hi) hi = $3 }
+    END { if (reset == "" || dz == "" || gm == "" || lo == "") exit 1; print reset, dz, gm, lo, hi }' <<< "$pfd_figures") ||
+    fail "PFD figures incomplete (see $SIGNOFF_DIR/pfd)"
+
+# =============================================================================
+# Preset
+# =============================================================================
+# benches/model/preset.sp steps the preset between the two count codes with
+# the logic's output drive, the pump off on cp and the ring's load on vctrl.
+# Each node's time constant is the mean of its rising and falling steps.
+mkdir -p preset && write_spiceinit preset && write_corner_include preset
+printf '.param code_low=16 code_high=48\n' > preset/preset.param || fail "cannot write preset/preset.param"
+(cd preset && ngspice -b "$bench_here/model/preset.sp" > preset.log 2>&1) || echo "error: ngspice exit status $?" >> preset/preset.log
+err=$(log_error preset/preset.log)
+[ -z "$err" ] || fail "preset transient: $err (see $SIGNOFF_DIR/preset/preset.log)"
+! grep -q '^preset_missing = ' preset/preset.log || fail "preset transient: a node did not step (see $SIGNOFF_DIR/preset/preset.log)"
+preset_taus=$(awk '
+    $1 == "node" { node = $3 }
+    $1 == "preset_tau_up_s"   { up[node] = $3 }
+    $1 == "preset_tau_down_s" { down[node] = $3 }
+    END {
+        split("cp xlf.zero vctrl", names, " ")
+        for (k = 1; k <= 3; k++) {
+            n = names[k]
+            if (!(n in up) || !(n in down) || up[n] <= 0 || down[n] <= 0) exit 1
+            printf "%s%.6g", (k > 1 ? " " : ""), (up[n] + down[n]) / 2
+        }
+        print ""
+    }' preset/preset.log) || fail "preset time constants not found in $SIGNOFF_DIR/preset/preset.log"
+
+# =============================================================================
 # Characterisation file
 # =============================================================================
 {
@@ -581,16 +610,27 @@ done) || fail "varactor load not measured"
     awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pump"
     awk '{ $1 = sprintf("%-13s", $1); print }' <<< "$pfd"
     printf 'pfd_reset_s   %s\n' "$reset"
+    printf 'preset_tau_s  %s\n' "$preset_taus"
     printf 'div_delay_s   %s\n' "$div_delay"
     printf 'tap_delay_s   %s\n' "$tap_delay"
 } > model.char.tmp || fail "cannot write model.char"
 mv model.char.tmp model.char
 
+icp_mid=$(awk -v v="$vmid" '$1 == "pump" && $2 == 8 && $3 == v { printf "%.6g", ($4 + $5) / 2 }' <<< "$pump")
+[ -n "$icp_mid" ] || fail "no trim 8 pump current at $vmid V"
 block_figures=$(awk -v dz="$deadzone" -v gain="$gain_min" -v reset="$reset" -v div="$div_delay" -v tap="$tap_delay" \
-    -v icp="$icp_mid" -v band="$band_mid" 'BEGIN {
+    -v icp="$icp_mid" -v band="$band_mid" -v lo="$static_low" -v hi="$static_high" -v count="${#transfer_points[@]}" \
+    -v taus="$preset_taus" 'BEGIN {
+        split(taus, tau, " ")
+        printf "pfd_transfers = %d\n", count
         printf "pfd_deadzone_ps = %s\n", dz
         printf "pfd_gain_min = %s\n", gain
+        printf "pfd_static_low_ps = %s\n", lo
+        printf "pfd_static_high_ps = %s\n", hi
         printf "pfd_reset_ps = %.2f\n", reset * 1e12
+        printf "preset_tau_cp_ns = %.3f\n", tau[1] * 1e9
+        printf "preset_tau_zero_ns = %.3f\n", tau[2] * 1e9
+        printf "preset_tau_vctrl_ns = %.3f\n", tau[3] * 1e9
         printf "div_delay_ps = %.2f\n", div * 1e12
         printf "tap_delay_ps = %.2f\n", tap * 1e12
         printf "icp_trim8_ua = %.2f\n", icp * 1e6

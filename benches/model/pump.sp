@@ -9,6 +9,7 @@ Pump current per trim code against vctrl
 * ---- supplies and bias -------------------------------------------------------
 Vdd      vdd      0        {vdd}
 Xbias    vdd 0 nbias pbias  bias
+Xhdr     vdd 0 pbias  header_load
 Cw1      nbias    0        {cwire*cscale}
 Cw2      pbias    0        {cwire*cscale}
 
@@ -23,6 +24,8 @@ Vtrim1   trim1    0        0
 Vtrim0   trim0    0        0
 Xcp      vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 vdd nbias pbias out  cp
 Vout     out      0        {vdd/2}
+
+.include ../header_load.sp
 
 * ---- analysis ----------------------------------------------------------------
 * UP or DN is held on and the output is swept as a DC source over the control

@@ -9,6 +9,7 @@ Bias unit over temperature and pump trim steps
 .include "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
 .include "../../spice/bias.sp"
 .include "../../spice/cp.sp"
+.include "../header_load.sp"
 
 .param vdd       = 0.70
 .param rscale    = 1.0
@@ -29,11 +30,11 @@ Bias unit over temperature and pump trim steps
 Vdd      vdd      0        DC {vdd} PWL(0 0 10u {vdd})
 
 * ---- bias and its load -------------------------------------------------------
-* The pump loads nbias and pbias as in the loop, its output held at mid window.
-* The ring's header gate on pbias draws no current, and the ring bench starts
-* the bias with it.
+* The pump loads nbias and pbias as in the loop, its output held at mid window,
+* and the ring's header loads pbias.
 Xbias    vdd  0  nbias  pbias  bias
 Xcp      vdd  0  up  upb  dn  dnb  trim3 trim2 trim1 trim0  en  nbias  pbias  out  cp
+Xhdr     vdd  0  pbias  header_load
 Vout     out      0        DC {vdd/2} PWL(0 0 10u {vdd/2})
 
 * ---- unit probe --------------------------------------------------------------

@@ -62,8 +62,9 @@ struct Reader {
 
 const std::map<std::string, size_t> fields_of = {
     {"corner", 1},   {"vdd_v", 1},       {"fref_hz", 1},     {"filter", 5},
-    {"varactor_f", 2}, {"ring", 3},      {"pump", 4},        {"pfd", 2},
-    {"pfd_reset_s", 1}, {"div_delay_s", 1}, {"tap_delay_s", 1}, {"preset_tau_s", 1},
+    {"varactor_f", 2}, {"ring", 3},      {"pump", 4},        {"pfd", 5},
+    {"pfd_point", 4},  {"pfd_reset_s", 1}, {"div_delay_s", 1}, {"tap_delay_s", 1},
+    {"preset_tau_s", 3},
 };
 
 const std::set<std::string> single = {
@@ -72,7 +73,7 @@ const std::set<std::string> single = {
 
 const std::set<std::string> required = {
     "corner", "vdd_v", "fref_hz", "filter", "varactor_f", "ring", "pump", "pfd",
-    "pfd_reset_s", "div_delay_s", "tap_delay_s",
+    "pfd_reset_s", "div_delay_s", "tap_delay_s", "preset_tau_s",
 };
 
 template <typename Point, typename Key>
@@ -149,7 +150,14 @@ Characterisation read_characterisation(const std::string& path)
                 reader.fail("pump currents must be positive");
             result.pump[trim].push_back({reader.number(fields[1]), up, down});
         } else if (key == "pfd") {
-            result.pfd.push_back({reader.number(fields[0]), reader.number(fields[1])});
+            double gain = reader.number(fields[3]);
+            if (gain <= 0.0)
+                reader.fail("pfd charge does not rise with REF leading");
+            result.pfd.push_back({reader.code(fields[0], 0, 15), reader.positive(fields[1]), reader.number(fields[2]),
+                                  gain, reader.positive(fields[4])});
+        } else if (key == "pfd_point") {
+            result.pfd_points.push_back({reader.code(fields[0], 0, 15), reader.positive(fields[1]),
+                                         reader.number(fields[2]), reader.number(fields[3])});
         } else if (key == "pfd_reset_s") {
             result.pfd_reset_s = reader.positive(fields[0]);
         } else if (key == "div_delay_s") {
@@ -157,7 +165,8 @@ Characterisation read_characterisation(const std::string& path)
         } else if (key == "tap_delay_s") {
             result.tap_delay_s = reader.number(fields[0]);
         } else if (key == "preset_tau_s") {
-            result.preset_tau_s = reader.positive(fields[0]);
+            for (int node = 0; node < 3; ++node)
+                result.preset_tau_s[node] = reader.positive(fields[node]);
         }
     }
     if (file.bad())
@@ -189,14 +198,22 @@ Characterisation read_characterisation(const std::string& path)
         check_ascending(reader, result.pump[trim], [](const PumpPoint& p) { return p.vctrl_v; }, name + " vctrl");
     }
 
-    // The transfer must pass through zero with REF leading giving UP charge.
-    if (result.pfd.size() < 5)
-        reader.fail("fewer than 5 pfd lines");
-    check_ascending(reader, result.pfd, [](const PfdPoint& p) { return p.phase_s; }, "pfd phase");
-    if (!(result.pfd.front().phase_s < 0.0 && result.pfd.back().phase_s > 0.0))
-        reader.fail("pfd transfer does not span zero phase");
-    if (!(result.pfd.back().charge_c > result.pfd.front().charge_c))
-        reader.fail("pfd charge does not rise with REF leading");
+    // One line a trim and vctrl, inside the supply, and each recorded
+    // transfer in phase order.
+    for (size_t i = 0; i < result.pfd.size(); ++i) {
+        const PfdLine& line = result.pfd[i];
+        if (line.vctrl_v >= result.vdd_v)
+            reader.fail("pfd vctrl outside the supply");
+        for (size_t j = 0; j < i; ++j)
+            if (result.pfd[j].trim == line.trim && result.pfd[j].vctrl_v == line.vctrl_v)
+                reader.fail("pfd line given twice at trim " + std::to_string(line.trim));
+    }
+    for (size_t i = 1; i < result.pfd_points.size(); ++i) {
+        const PfdPoint& a = result.pfd_points[i - 1];
+        const PfdPoint& b = result.pfd_points[i];
+        if (a.trim == b.trim && a.vctrl_v == b.vctrl_v && !(b.phase_s > a.phase_s))
+            reader.fail("pfd_point phase not strictly ascending");
+    }
 
     return result;
 }

@@ -27,7 +27,19 @@ struct PumpPoint {
     double idn_a;
 };
 
+// Charge per pulse pair about zero phase, offset_c + gain_a * phase, fitted
+// within span_s of zero at one trim and vctrl
+struct PfdLine {
+    int    trim;
+    double vctrl_v;
+    double offset_c;
+    double gain_a;
+    double span_s;
+};
+
 struct PfdPoint {
+    int    trim;
+    double vctrl_v;
     double phase_s;
     double charge_c;
 };
@@ -48,15 +60,16 @@ struct Characterisation {
     std::vector<VaractorPoint>             varactor;
     std::map<int, std::vector<RingPoint>>  ring;    // by band, vctrl ascending
     std::array<std::vector<PumpPoint>, 16> pump;    // by trim, vctrl ascending
-    std::vector<PfdPoint>                  pfd;     // phase ascending
+    std::vector<PfdLine>                   pfd;
+    std::vector<PfdPoint>                  pfd_points;    // the measured transfers, for the record
 
     // ---- delays --------------------------------------------------------------
     double pfd_reset_s = 0.0;
     double div_delay_s = 0.0;
     double tap_delay_s = 0.0;
 
-    // ---- optional records ----------------------------------------------------
-    double preset_tau_s = 4e-9;   // preset switch time constant
+    // ---- preset, per node: C1, C2 and vctrl ------------------------------------
+    std::array<double, 3> preset_tau_s{};
 };
 
 Characterisation read_characterisation(const std::string& path);

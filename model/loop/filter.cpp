@@ -29,12 +29,12 @@ void filter_system(const FilterValues& f, const FilterDrive& drive, Matrix<3>& a
     b[0] = drive.current_a / c[0];
 
     // ---- preset switches -------------------------------------------------------
-    // Each node sees its own switch sized to its capacitance, so every node
-    // relaxes toward the tap with the same time constant.
+    // Each node relaxes toward the tap with the time constant measured on it,
+    // which takes in the drive, the switches and the filter's own coupling.
     if (drive.preset) {
         for (int i = 0; i < 3; ++i) {
-            a[i][i] -= 1.0 / drive.preset_tau_s;
-            b[i] += drive.preset_v / drive.preset_tau_s;
+            a[i][i] -= 1.0 / drive.preset_tau_s[i];
+            b[i] += drive.preset_v / drive.preset_tau_s[i];
         }
     }
 }

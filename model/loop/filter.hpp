@@ -7,6 +7,8 @@
 #include "characterisation.hpp"
 #include "matrix.hpp"
 
+#include <array>
+
 namespace bobriq {
 
 struct FilterValues {
@@ -20,11 +22,11 @@ FilterValues filter_values(const Characterisation& c);
 using FilterState = Vector<3>;
 
 struct FilterDrive {
-    double current_a  = 0.0;   // pump into node 0
-    double varactor_f = 0.0;   // ring load added to C3
-    bool   preset     = false;
-    double preset_v   = 0.0;
-    double preset_tau_s = 4e-9;
+    double                current_a  = 0.0;   // pump into node 0
+    double                varactor_f = 0.0;   // ring load added to C3
+    bool                  preset     = false;
+    double                preset_v   = 0.0;
+    std::array<double, 3> preset_tau_s{};     // each node's, from the preset transient
 };
 
 // dv/dt = a v + b

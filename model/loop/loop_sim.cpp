@@ -47,16 +47,6 @@ RingDeviation deviation_of(const Plant& p)
     return {p.ring_scale, p.kvco_scale, p.ring_stuck, p.stuck_hz};
 }
 
-double interpolate_pfd(const std::vector<PfdPoint>& points, double phase)
-{
-    for (size_t i = 0; i + 1 < points.size(); ++i)
-        if (phase <= points[i + 1].phase_s) {
-            double t = (phase - points[i].phase_s) / (points[i + 1].phase_s - points[i].phase_s);
-            return points[i].charge_c + t * (points[i + 1].charge_c - points[i].charge_c);
-        }
-    return points.back().charge_c;
-}
-
 }  // namespace
 
 // =============================================================================
@@ -68,11 +58,11 @@ struct LoopSim::Impl {
     FilterValues     values;
     Oscillator       ring;
     Pump             pump;
+    PfdTransfer      transfer;
     Pfd              pfd;
     Divider          divider;
     TableCurve       varactor;
     double           period_s;
-    double           pfd_offset_c;    // transfer at zero phase beyond the timing model
 
     std::unique_ptr<VerilatedContext> context;
     std::unique_ptr<Vbobriq_ctrl>     logic;
@@ -115,7 +105,7 @@ struct LoopSim::Impl {
 
 LoopSim::Impl::Impl(const Characterisation& characterisation, const Plant& plant)
     : c(characterisation), values(filter_values(characterisation)), ring(characterisation), pump(characterisation),
-      pfd(characterisation.pfd_reset_s), period_s(1.0 / characterisation.fref_hz)
+      transfer(c, pump), pfd(characterisation.pfd_reset_s), period_s(1.0 / characterisation.fref_hz)
 {
     ring.set_deviation(deviation_of(plant));
 
@@ -127,9 +117,6 @@ LoopSim::Impl::Impl(const Characterisation& characterisation, const Plant& plant
     varactor = TableCurve(vx, cx);
 
     double vmid = 0.5 * c.vdd_v;
-    pfd_offset_c = interpolate_pfd(c.pfd, 0.0) -
-                   pair_charge(0.0, 0.0, c.pfd_reset_s, pump.up(8, vmid), pump.down(8, vmid));
-
     v = {vmid, vmid, vmid};
 
     context = std::make_unique<VerilatedContext>();
@@ -243,13 +230,11 @@ void LoopSim::Impl::divider_edge(const Edge& edge)
 
 void LoopSim::Impl::pfd_reset()
 {
-    // The transfer's offset at zero phase beyond the timing model (charge
-    // injection and sharing) is put on C1 at the end of each pulse pair.
-    if (cp_en) {
-        double vmid = 0.5 * c.vdd_v;
-        double scale = pump.icp(trim, v[0]) / pump.icp(8, vmid);
-        v[0] += pfd_offset_c * scale / values.c1_f;
-    }
+    // The pair's charge so far is the pump's currents over its edges. At the
+    // reset it is made up to the measured line, offset plus gain times phase,
+    // at the trim and pump node voltage in use.
+    if (cp_en)
+        v[0] += transfer.correction(trim, v[0], pfd.last_error_s(), c.pfd_reset_s) / values.c1_f;
     pfd.clear();
 }
 

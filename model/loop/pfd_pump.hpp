@@ -55,4 +55,25 @@ private:
 // Net pump charge of one REF and DIV edge pair.
 double pair_charge(double t_ref, double t_div, double reset_s, double iup_a, double idn_a);
 
+// The measured charge per pair about zero phase at a trim and vctrl. The lines
+// of the nearest measured trim (the lower on a tie) are interpolated in vctrl
+// and held beyond the end ones. From another trim the offset and the gain are
+// scaled by the pump's current against the measured trim's, which keeps the
+// line's zero, a time, as measured.
+class PfdTransfer {
+public:
+    PfdTransfer(const Characterisation& c, const Pump& pump);
+
+    PfdLine at(int trim, double v) const;
+
+    // Charge that, added when a pair at phase_s (DIV - REF) resets, gives the
+    // line in place of the pair's timed charge. Beyond the line's span the
+    // phase is held at the span, so a wide pair keeps the timed slope.
+    double correction(int trim, double v, double phase_s, double reset_s) const;
+
+private:
+    std::vector<PfdLine> lines_;    // by trim, then vctrl
+    const Pump&          pump_;
+};
+
 }  // namespace bobriq

@@ -10,6 +10,7 @@
 #include "mismatch.hpp"
 #include "noise.hpp"
 #include "quadrature.hpp"
+#include "transfer.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
@@ -42,6 +43,8 @@ const char* const usage_text =
     "  ringnoise FILE --nodes A,B,.. --level V --start T --count N --noise DIR\n"
     "         --kicked FILE --kick-first T --kick-spacing T --kick-count N --kick-charge Q\n"
     "         --supply NAME --vdd V --rscale R --cscale C\n"
+    "  pfd    FILE --ref NAME --div NAME --current NAME --up NAME --dn NAME --level V\n"
+    "         --period T --skip K --cycles M --fit T\n"
     "  codes  --f-low HZ --f-high HZ --ratio N   (no FILE)\n";
 
 struct UsageError {
@@ -67,6 +70,7 @@ const std::map<std::string, Command> commands = {
     {"states", {{"nodes", "level", "start", "count"}, {}}},
     {"ringnoise", {{"nodes", "level", "start", "count", "noise", "kicked", "kick-first", "kick-spacing",
                     "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
+    {"pfd",    {{"ref", "div", "current", "up", "dn", "level", "period", "skip", "cycles", "fit"}, {}}},
     {"codes",  {{"f-low", "f-high", "ratio"}, {}}},
 };
 
@@ -472,6 +476,27 @@ void run_command(const std::string& command, const Waveform& wave, const Options
 
     } else if (command == "ringnoise") {
         ring_noise(wave, options, out);
+
+    } else if (command == "pfd") {
+        const TransferWaves waves{&wave.time, &wave.column(options.text("ref")), &wave.column(options.text("div")),
+                                  &wave.column(options.text("current")), &wave.column(options.text("up")),
+                                  &wave.column(options.text("dn"))};
+        const Transfer result = pfd_transfer(waves, options.real("level"), options.positive("period"),
+                                             options.count("skip", 0), options.count("cycles", 3),
+                                             options.positive("fit"));
+        for (const auto& point : result.points) {
+            char text[64];
+            std::snprintf(text, sizeof text, "%.6g %.6g", point.phase_s, point.charge_c);
+            out << "point = " << text << '\n';
+        }
+        print(out, "pfd_offset_c", "%.6g", result.offset_c);
+        print(out, "pfd_gain_a", "%.6g", result.gain_a);
+        print(out, "pfd_span_s", "%.6g", result.span_s);
+        print(out, "pfd_fitted", "%.0f", result.fitted);
+        print(out, "pfd_static_ps", "%.3f", -result.offset_c / result.gain_a * 1e12);
+        print(out, "pfd_deadzone_ps", "%.3f", result.deadzone_s * 1e12);
+        print(out, "pfd_gain_min", "%.4f", result.gain_min);
+        print(out, "pfd_reset_s", "%.6g", result.reset_s);
     }
 }
 

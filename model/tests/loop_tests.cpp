@@ -150,13 +150,28 @@ void filter_preset()
     FilterDrive drive;
     drive.preset = true;
     drive.preset_v = 0.525;
-    drive.preset_tau_s = 4 * ns;
+    drive.preset_tau_s = {4 * ns, 4 * ns, 4 * ns};
     drive.varactor_f = 53e-15;
     FilterState end = filter_step(f, {0.10, 0.10, 0.10}, drive, 32 * ns);
     double expected = 0.525 + (0.10 - 0.525) * std::exp(-8.0);
     for (int node = 0; node < 3; ++node)
         check_near(end[node], expected, 1e-12, "preset node " + std::to_string(node));
     check(std::fabs(end[2] - 0.525) < 0.001 * 0.70, "preset within 0.1% of vdd in eight cycles");
+}
+
+void filter_preset_per_node()
+{
+    // R2 and R3 open: each node relaxes alone with its own time constant.
+    FilterValues f = plan_filter();
+    f.r2_ohm = f.r3_ohm = 1e18;
+    FilterDrive drive;
+    drive.preset = true;
+    drive.preset_v = 0.5;
+    drive.preset_tau_s = {2 * ns, 4 * ns, 8 * ns};
+    FilterState end = filter_step(f, {0.1, 0.1, 0.1}, drive, 8 * ns);
+    const double tau[3] = {2, 4, 8};
+    for (int node = 0; node < 3; ++node)
+        check_near(end[node], 0.5 - 0.4 * std::exp(-8.0 / tau[node]), 1e-9, "node " + std::to_string(node) + " on its own tau");
 }
 
 // =============================================================================
@@ -307,6 +322,47 @@ void divider_tap_eighth()
     check(tap.size() == 4 && tap[1] == 8.0 && tap[2] == 16.0 && tap[3] == 24.5, "clk_tap every 8 cycles at N = 16");
 }
 
+void pfd_transfer_nearest()
+{
+    // Lines at trim 4 (0.2 and 0.5 V) and trim 12 (0.35 V) on the round
+    // pump, whose current is 16.5 uA (4 + trim) at 0.35 V.
+    std::string text = without(read_text(round_char), "pfd            8");
+    text += "pfd 4 0.2 1e-15 100e-6 10e-12\npfd 4 0.5 3e-15 140e-6 20e-12\npfd 12 0.35 -2e-15 250e-6 15e-12\n";
+    const Characterisation c = read_characterisation(write_case("pfd_nearest", text));
+    const Pump pump(c);
+    const PfdTransfer transfer(c, pump);
+
+    PfdLine line = transfer.at(4, 0.35);
+    check_near(line.offset_c, 2e-15, 1e-24, "midway in vctrl: offset");
+    check_near(line.gain_a, 120e-6, 1e-15, "midway in vctrl: gain");
+    check_near(line.span_s, 10e-12, 0.0, "the shorter span");
+    line = transfer.at(4, 0.1);
+    check_near(line.offset_c, 1e-15, 1e-24, "below the lines: the lower one");
+    line = transfer.at(5, 0.6);
+    check_near(line.gain_a, 140e-6 * pump.icp(5, 0.6) / pump.icp(4, 0.6), 1e-15, "above the lines, trim 5 from trim 4");
+    line = transfer.at(11, 0.35);
+    check_near(line.offset_c, -2e-15 * 15.0 / 16.0, 1e-24, "trim 11 from trim 12: offset scaled");
+    check_near(line.gain_a, 250e-6 * 15.0 / 16.0, 1e-15, "trim 11 from trim 12: gain scaled");
+    check_near(-line.offset_c / line.gain_a, 8e-12, 1e-18, "the zero kept");
+    line = transfer.at(8, 0.35);
+    check_near(line.gain_a, 120e-6 * 12.0 / 8.0, 1e-15, "tie between 4 and 12 goes to the lower trim");
+}
+
+void pfd_correction_span()
+{
+    // Inside the span the pair gives the line, outside it the timed slope.
+    Characterisation c = read_characterisation(round_char);
+    const Pump pump(c);
+    const PfdTransfer transfer(c, pump);
+    const double v = 0.15, up = pump.up(8, v), down = pump.down(8, v), reset = c.pfd_reset_s;
+    for (double phase : {-15 * ps, -1 * ps, 0.0, 7 * ps, 19 * ps}) {
+        const double total = pair_charge(0.0, phase, reset, up, down) + transfer.correction(8, v, phase, reset);
+        check_near(total, 198e-6 * phase, 1e-22, "line at " + std::to_string(phase / ps) + " ps");
+    }
+    const double wide = pair_charge(0.0, 50 * ps, reset, up, down) + transfer.correction(8, v, 50 * ps, reset);
+    check_near(wide, 198e-6 * 20 * ps + up * 30 * ps, 1e-22, "timed slope beyond the span");
+}
+
 // =============================================================================
 // characterisation file
 // =============================================================================
@@ -321,8 +377,13 @@ void char_reads_round()
     check(c.ring.size() == 10 && c.ring.count(3) && c.ring.count(12), "ten bands");
     check(c.pump[15].size() == 3, "trim 15 at three points");
     check_near(c.pump[8][1].iup_a, 198e-6, 1e-12, "trim 8 up current at mid");
-    check_near(c.preset_tau_s, 4e-9, 0.0, "preset time constant defaults to 4 ns");
-    check(c.pfd.size() == 5, "five pfd points");
+    check_near(c.preset_tau_s[0], 4.0e-9, 0.0, "C1 preset time constant");
+    check_near(c.preset_tau_s[1], 3.5e-9, 0.0, "C2 preset time constant");
+    check_near(c.preset_tau_s[2], 4.5e-9, 0.0, "vctrl preset time constant");
+    check(c.pfd.size() == 1 && c.pfd[0].trim == 8, "one pfd line at trim 8");
+    check_near(c.pfd[0].gain_a, 198e-6, 0.0, "pfd gain");
+    check_near(c.pfd[0].span_s, 20e-12, 0.0, "pfd span");
+    check(c.pfd_points.size() == 3, "three recorded transfer points");
 }
 
 void char_faults()
@@ -344,7 +405,12 @@ void char_faults()
     expect_refused("short_band", without(without(without(good, "ring           7  0.65"), "ring           7  0.55"),
                                          "ring           7  0.45"),
                    "ring band 7 has fewer than 5");
-    expect_refused("pfd_one_side", without(without(good, "pfd           -"), "pfd           0e"), "fewer than 5 pfd");
+    expect_refused("no_pfd", without(good, "pfd            8"), "missing record 'pfd'");
+    expect_refused("pfd_falling", replaced(good, "0  198e-6  20e-12", "0  -198e-6  20e-12"), "does not rise");
+    expect_refused("pfd_twice", good + "pfd 8 0.35 1e-15 1e-4 1e-11\n", "pfd line given twice");
+    expect_refused("pfd_point_order", good + "pfd_point 8 0.35 -30e-12 0\n", "pfd_point phase not strictly ascending");
+    expect_refused("no_preset", without(good, "preset_tau_s"), "missing record 'preset_tau_s'");
+    expect_refused("preset_short", replaced(good, "4.0e-9  3.5e-9  4.5e-9", "4.0e-9  3.5e-9"), "needs 3 fields");
     expect_refused("twice", good + "vdd_v 0.7\n", "given twice");
     expect_refused("band_16", good + "ring 16 0.3 5e9\n", "code out of range");
     expect_refused("nan", replaced(good, "fref_hz       250e6", "fref_hz       nan"), "not a number");
@@ -489,31 +555,31 @@ void sim_step_both()
     check(run.cycles.back().lock, "lock again by the end");
 }
 
+double locked_phase(const Characterisation& c)
+{
+    LoopSim sim(c);
+    check(lock_band_8(sim), "lock in band 8");
+    sim.run(3000);
+    return sim.last_phase_error_s();
+}
+
 void sim_pfd_offset()
 {
-    // 1 fC more at every point of the transfer shifts the lock by -1 fC / Icp
-    std::string text = read_text(round_char);
-    for (const char* line : {"pfd           -100e-12  -1.980e-14", "pfd           -50e-12  -9.900e-15",
-                             "pfd           0e-12  0.000e+00", "pfd           50e-12  9.900e-15",
-                             "pfd           100e-12  1.980e-14"}) {
-        std::istringstream words(line);
-        std::string key, phase;
-        double charge;
-        words >> key >> phase >> charge;
-        std::ostringstream shifted;
-        shifted << key << "  " << phase << "  " << charge + 1e-15;
-        text = replaced(text, line, shifted.str());
-    }
+    // 1 fC of offset shifts the lock by -1 fC / gain
+    const std::string text = replaced(read_text(round_char), "8  0.35  0  198e-6", "8  0.35  1e-15  198e-6");
+    double plain = locked_phase(read_characterisation(round_char));
+    double offset = locked_phase(read_characterisation(write_case("pfd_offset", text)));
+    check_near((offset - plain) / ps, -1e-15 / 198e-6 / ps, 0.1, "lock moved by the transfer's offset");
+}
 
-    auto static_phase = [](const Characterisation& c) {
-        LoopSim sim(c);
-        check(lock_band_8(sim), "lock in band 8");
-        sim.run(3000);
-        return sim.last_phase_error_s();
-    };
-    double plain = static_phase(read_characterisation(round_char));
-    double offset = static_phase(read_characterisation(write_case("pfd_offset", text)));
-    check_near((offset - plain) / ps, -1e-15 / 197.95e-6 / ps, 0.1, "lock moved by the transfer's offset");
+void sim_pfd_gain()
+{
+    // The lock sits where the line crosses zero, -2 fC / 150 uA, and not at
+    // the -10.1 ps that the pump's 198 uA would give.
+    const std::string text = replaced(read_text(round_char), "8  0.35  0  198e-6", "8  0.35  2e-15  150e-6");
+    double plain = locked_phase(read_characterisation(round_char));
+    double moved = locked_phase(read_characterisation(write_case("pfd_gain", text)));
+    check_near((moved - plain) / ps, -2e-15 / 150e-6 / ps, 0.15, "lock at the line's zero");
 }
 
 void sim_coldstart_trace()
@@ -609,6 +675,9 @@ const std::map<std::string, std::function<void()>> cases = {
     {"margin_high_gain", margin_high_gain},
     {"extremes_both_orders", extremes_both_orders},
     {"pfd_swapped_edges", pfd_swapped_edges},
+    {"pfd_transfer_nearest", pfd_transfer_nearest},
+    {"pfd_correction_span", pfd_correction_span},
+    {"filter_preset_per_node", filter_preset_per_node},
     {"pump_tables", pump_tables},
     {"curve_local_slope", curve_local_slope},
     {"oscillator_plant", oscillator_plant},
@@ -622,6 +691,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"sim_step_ratio", sim_step_ratio},
     {"sim_step_both", sim_step_both},
     {"sim_pfd_offset", sim_pfd_offset},
+    {"sim_pfd_gain", sim_pfd_gain},
     {"sim_coldstart_trace", sim_coldstart_trace},
     {"sim_cli_faults", sim_cli_faults},
 #endif

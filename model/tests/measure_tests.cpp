@@ -7,6 +7,7 @@
 #include "mismatch.hpp"
 #include "noise.hpp"
 #include "quadrature.hpp"
+#include "transfer.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
@@ -204,6 +205,182 @@ void expect_file_error(const std::vector<std::string>& args, const std::string& 
     check(run.err.find(file) != std::string::npos, "message names the file");
     check(run.err.find(fragment) != std::string::npos, "message contains '" + fragment + "'");
     check(std::count(run.err.begin(), run.err.end(), '\n') == 1, "message is one line");
+}
+
+
+// =============================================================================
+// PFD and pump transfer
+// =============================================================================
+
+// A tri-state detector and pump drawn cycle by cycle: UP from REF, DN from
+// DIV, both cleared one reset after the later edge, each current ramped over
+// 0.5 ps about its switching times so that the trapezoid sums it exactly. Every
+// cycle adds a pulse of extra charge late in the cycle. Phases are DIV - REF,
+// and within +-dead of zero neither current flows.
+struct PfdCase {
+    std::vector<double> phases{0.0, -1 * ps, 1 * ps, -3 * ps, 3 * ps, -6 * ps, 6 * ps, -12 * ps, 12 * ps,
+                               -30 * ps, 30 * ps};
+    double current = 100e-6;
+    double extra = 0.5e-15;
+    double reset = 40 * ps;
+    double dead = 0.0;
+};
+
+struct PfdWaves {
+    Trace ref, div, up, down, current;
+};
+
+struct Pulse {
+    double on, off, level;
+};
+
+// Pulses that never overlap, each ramped over ramp about its ends
+Trace pulses(const std::vector<Pulse>& list, double ramp, double stop)
+{
+    Samples corner_time{0.0}, corner_value{0.0};
+    for (const auto& pulse : list) {
+        for (auto [t, v] : {std::pair{pulse.on - ramp / 2, 0.0}, std::pair{pulse.on + ramp / 2, pulse.level},
+                            std::pair{pulse.off - ramp / 2, pulse.level}, std::pair{pulse.off + ramp / 2, 0.0}}) {
+            corner_time.push_back(t);
+            corner_value.push_back(v);
+        }
+    }
+    corner_time.push_back(stop);
+    corner_value.push_back(0.0);
+    Trace trace;
+    trace.time = corner_time;
+    for (double t = 0.0; t < stop; t += 3 * ps)
+        trace.time.push_back(t);
+    std::sort(trace.time.begin(), trace.time.end());
+    trace.time.erase(std::unique(trace.time.begin(), trace.time.end()), trace.time.end());
+    for (double t : trace.time)
+        trace.value.push_back(interpolate(corner_time, corner_value, t));
+    return trace;
+}
+
+PfdWaves pfd_waves(const PfdCase& c)
+{
+    const double period = 4 * ns, first = 1 * ns, stop = first + c.phases.size() * period - 0.4 * ns;
+    std::vector<Pulse> ref, div, up, down, net;
+    for (size_t k = 0; k < c.phases.size(); ++k) {
+        const double r = first + k * period, d = r + c.phases[k], off = std::max(r, d) + c.reset;
+        ref.push_back({r, r + period / 2, 0.7});
+        div.push_back({d, d + period / 2, 0.7});
+        up.push_back({r, off, 0.7});
+        down.push_back({d, off, 0.7});
+        if (c.phases[k] > c.dead)
+            net.push_back({r + c.dead, d, c.current});
+        if (c.phases[k] < -c.dead)
+            net.push_back({d + c.dead, r, -c.current});
+        net.push_back({r + 1 * ns, r + 1 * ns + 100 * ps, c.extra / (100 * ps)});
+    }
+    return {pulses(ref, 20 * ps, stop), pulses(div, 20 * ps, stop), pulses(up, 20 * ps, stop),
+            pulses(down, 20 * ps, stop), pulses(net, 0.5 * ps, stop)};
+}
+
+Transfer measure_pfd(const PfdWaves& w, double fit, int cycles = 10)
+{
+    // every trace on the current's grid
+    auto on_grid = [&](const Trace& trace) {
+        Samples values;
+        for (double t : w.current.time)
+            values.push_back(interpolate(trace.time, trace.value, t));
+        return values;
+    };
+    const Samples ref = on_grid(w.ref), div = on_grid(w.div), up = on_grid(w.up), down = on_grid(w.down);
+    return pfd_transfer({&w.current.time, &ref, &div, &w.current.value, &up, &down}, 0.35, 4 * ns, 1, cycles, fit);
+}
+
+void pfd_line_known()
+{
+    // With equal currents the charge is I * phase + extra, so the line's gain
+    // is I, its offset the extra charge, and the lock sits at -extra / I.
+    const PfdCase c;
+    const Transfer t = measure_pfd(pfd_waves(c), 8 * ps);
+    check(t.points.size() == 10, "ten points after the settling cycle");
+    check_near(t.points.front().phase_s / ps, -30, 1e-3, "most negative phase first");
+    check_near(t.gain_a / 1e-6, 100, 0.05, "gain is the pump current (uA)");
+    check_near(t.offset_c / 1e-15, 0.5, 0.002, "offset is the extra charge (fC)");
+    check_near(-t.offset_c / t.gain_a / ps, -5, 0.02, "lock at -5 ps");
+    check_near(t.span_s / ps, 6, 1e-3, "line spans the points within 8 ps");
+    check(t.fitted == 6, "six points under the line");
+    check_near(t.deadzone_s, 0.0, 0.0, "no dead zone");
+    check_near(t.gain_min, 1.0, 0.01, "every local slope equals the gain");
+    check_near(t.reset_s / ps, 40, 0.05, "reset pulse at zero phase");
+}
+
+void pfd_offset_sign()
+{
+    // A negative extra charge moves the lock to positive phase.
+    PfdCase c;
+    c.extra = -0.3e-15;
+    c.current = 60e-6;
+    const Transfer t = measure_pfd(pfd_waves(c), 8 * ps);
+    check_near(t.offset_c / 1e-15, -0.3, 0.002, "negative offset (fC)");
+    check_near(-t.offset_c / t.gain_a / ps, 5, 0.03, "lock at +5 ps");
+    check_near(t.gain_a / 1e-6, 60, 0.05, "gain (uA)");
+}
+
+void pfd_deadzone_known()
+{
+    // No current within 5 ps of zero: the local slopes from -6 to 6 ps fall
+    // under half the gain of the line over the whole sweep.
+    PfdCase c;
+    c.extra = 0.0;
+    c.dead = 5 * ps;
+    const Transfer t = measure_pfd(pfd_waves(c), 31 * ps);
+    check_near(t.deadzone_s / ps, 12, 1e-3, "dead from -6 to 6 ps");
+    check_near(t.gain_min, 0.0, 1e-6, "flat at zero phase");
+    check(t.gain_a < 100e-6, "line gain under the pump current");
+}
+
+void pfd_swapped_inputs()
+{
+    // REF and DIV swapped: the charge falls as the read phase rises.
+    PfdWaves w = pfd_waves(PfdCase{});
+    std::swap(w.ref, w.div);
+    check_throws([&] { measure_pfd(w, 8 * ps); }, "does not rise", "swapped REF and DIV refused");
+}
+
+void pfd_short_record()
+{
+    const PfdWaves w = pfd_waves(PfdCase{});
+    check_throws([&] { measure_pfd(w, 8 * ps, 11); }, "too few REF edges", "eleven cycles asked of ten");
+    check_throws([&] { measure_pfd(w, 0.5 * ps); }, "fewer than 3 points", "no points under a narrow line");
+}
+
+void cli_pfd_file()
+{
+    const PfdWaves w = pfd_waves(PfdCase{});
+    {
+        std::ofstream file("pfd_case.txt");
+        file << " time v(clk_ref) v(clk_div) v(up) v(dn) i(vsense)\n";
+        char row[200];
+        for (size_t i = 0; i < w.current.time.size(); ++i) {
+            const double t = w.current.time[i];
+            std::snprintf(row, sizeof row, " %.12e %.9e %.9e %.9e %.9e %.12e\n", t, interpolate(w.ref.time, w.ref.value, t),
+                          interpolate(w.div.time, w.div.value, t), interpolate(w.up.time, w.up.value, t),
+                          interpolate(w.down.time, w.down.value, t), w.current.value[i]);
+            file << row;
+        }
+    }
+    const std::vector<std::string> args = {"pfd", "pfd_case.txt", "--ref", "v(clk_ref)", "--div", "v(clk_div)",
+                                           "--current", "i(vsense)", "--up", "v(up)", "--dn", "v(dn)",
+                                           "--level", "0.35", "--period", "4n", "--skip", "1", "--cycles", "10",
+                                           "--fit", "8p"};
+    const ToolRun run = run_tool(args);
+    check(run.status == 0, "pfd runs");
+    size_t points = 0;
+    for (size_t at = run.out.find("point = "); at != std::string::npos; at = run.out.find("point = ", at + 1))
+        ++points;
+    check(points == 10 && run.out.compare(0, 14, "point = -3e-11") == 0, "ten points printed, most negative first");
+    check_near(figure(run.out, "pfd_offset_c") / 1e-15, 0.5, 0.002, "offset (fC)");
+    check_near(figure(run.out, "pfd_gain_a") / 1e-6, 100, 0.05, "gain (uA)");
+    check_near(figure(run.out, "pfd_static_ps"), -5, 0.02, "lock phase (ps)");
+
+    std::vector<std::string> missing = args;
+    missing[9] = "i(vout)";
+    expect_file_error(missing, "pfd_case.txt", "i(vout)");
 }
 
 // ---- edges and frequency -----------------------------------------------------
@@ -1486,6 +1663,12 @@ const std::map<std::string, void (*)()> cases = {
     {"codes_window_edge",             codes_window_edge},
     {"codes_clamp",                   codes_clamp},
     {"codes_faults",                  codes_faults},
+    {"pfd_line_known",                pfd_line_known},
+    {"pfd_offset_sign",               pfd_offset_sign},
+    {"pfd_deadzone_known",            pfd_deadzone_known},
+    {"pfd_swapped_inputs",            pfd_swapped_inputs},
+    {"pfd_short_record",              pfd_short_record},
+    {"cli_pfd_file",                  cli_pfd_file},
 };
 
 }  // namespace

@@ -28,7 +28,10 @@ The commands and the figures that they print are given in the table below. Times
 | `spur` | `--signal NAME --level V --fref F --cycles M` | `spur_dbc`, `carrier_ghz` |
 | `power` | `--current NAME --vdd V --period T --cycles M` | `power_mw` |
 | `edges` | `--signal NAME --level V` | one `edge` line per rising edge |
+| `pfd` | `--ref NAME --div NAME --current NAME --up NAME --dn NAME --level V --period T --skip K --cycles M --fit T` | one `point` line (phase, charge) per cycle in phase order, `pfd_offset_c`, `pfd_gain_a`, `pfd_span_s`, `pfd_fitted`, `pfd_static_ps`, `pfd_deadzone_ps`, `pfd_gain_min`, `pfd_reset_s` |
 | `codes` | `--f-low HZ --f-high HZ --ratio N`, with no FILE | `count_low`, `count_high`, `difference`, `line_error`, `trim`, `preset_code`, `preset_frac`, `in_window`, `keeps_band` |
+
+`pfd` reads a PFD and pump transfer run (benches/model/pfd.sp). After the first skip REF edges, each of the next M cycles gives one point: the phase DIV - REF at the PFD inputs and the current integrated from T/8 before the REF edge to 7T/8 after it. A least-squares line through the points within `--fit` of zero gives the offset (charge at zero phase) and the gain (its slope), and `pfd_static_ps` is the line's zero. An interval between neighbouring points is dead when its slope is under half the gain, and the dead zone is the run of dead intervals that holds zero phase. `pfd_gain_min` is the least interval slope under the line over the gain, and `pfd_reset_s` the time that UP and DN are both high in the cycle nearest zero phase.
 
 `codes` gives the counts and codes that the calibration logic would reach in a band whose ring runs at f-low at 0.25 of vdd and f-high at 0.75 of vdd, for ratio N, so that a bench can start a loop from the codes that the logic would choose.
 
@@ -89,6 +92,11 @@ The ctest cases are listed in the table below. Each is a named case of `measure_
 | `codes_window_edge` | \|e\| = 32 reaches the window at d = 34 and not at d = 32; e = -64 at d = 32 gives the clamp 14 |
 | `codes_clamp` | e = +-100 at d = 40 gives codes 50 and 14 |
 | `codes_faults` | A missing, garbled, negative, repeated or unknown option, a ratio of 15, 21 or 18.5 and a FILE argument exit 2; counts above 1023 and a difference of 5 exit 1, while 6 passes |
+| `pfd_line_known` | A drawn PFD and pump of 100 uA with 0.5 fC a cycle: ten points, gain 100 uA, offset 0.5 fC, zero at -5 ps, no dead zone, reset 40 ps |
+| `pfd_offset_sign` | -0.3 fC at 60 uA puts the zero at +5 ps |
+| `pfd_deadzone_known` | No current within 5 ps of zero gives a dead zone of 12 ps (from -6 to 6 ps) and a least slope of 0 |
+| `pfd_swapped_inputs`, `pfd_short_record` | REF and DIV swapped, eleven cycles asked of ten and a line with no points refused |
+| `cli_pfd_file` | The same through the command, and a missing vector refused |
 
 The file `tests/cases/measure_ngspice_clock.txt` is the output of `measure_ngspice_clock.cir` in the same folder. The files `measure_garbled.txt`, `measure_truncated.txt`, `measure_ragged.txt` and `measure_noheader.txt` are cut from it.
 
@@ -136,10 +144,10 @@ The blocks are modelled as follows.
 | Reference | clk_ref rises at (k + 1/2)/fref from construction and falls at k/fref. `run()` stops on a falling edge. |
 | PFD | UP set by the reference edge, DN by the clk_div edge, both cleared `pfd_reset_s` after the later one |
 | Pump | Iup(trim, v1) while UP and Idn(trim, v1) out while DN, taken at the pump node at each interval start, off while cp_en is low. Linear between table points. Beyond the table each current falls linearly to zero at the rail that it drives toward. |
-| PFD offset | The `pfd` table at zero phase less the timing model's (Iup - Idn) x `pfd_reset_s` at trim 8 and mid vctrl, put on C1 at each reset and scaled by Icp(trim)/Icp(8) |
+| PFD and pump transfer | At each reset the pair's charge is made up on C1 to the measured line Q = offset + gain x phase, phase = DIV - REF of the pair held within the line's span, so within the span the loop sees the measured offset and gain and beyond it the pump's timed slope. The line is taken at the trim in use and the pump node voltage: the lines of the nearest measured trim (the lower on a tie), linear in vctrl between them and held beyond, with offset and gain scaled by Icp(trim)/Icp(measured trim) at that voltage |
 | Ring | Monotone cubic (Fritsch-Carlson) through each band's points, Kvco its local slope. Beyond the characterised vctrl the end slope is held, with a floor of 1 MHz. |
 | Divider | N = 16 + ratio_p is loaded at each output cycle. clk_div is high for the first N/2 ring cycles and rises `div_delay_s` after its mark. clk_tap rises every N/2 ring cycles (fvco/8 at N = 16) and `tap_delay_s` after its mark. |
-| Preset | While preset_en is high, each capacitor node is pulled to preset_code/64 of vdd through a switch of conductance C/tau, tau = `preset_tau_s` (4 ns by default), so a preset is within e^-8 of its code after eight reference cycles |
+| Preset | While preset_en is high, each capacitor node is pulled to preset_code/64 of vdd through a switch of conductance C/tau, with each node's own tau from `preset_tau_s`, measured on the preset transient |
 | Logic | Evaluated at every clock edge. Band, trim, ratio, preset and cp_en take effect at once. Construction resets the logic and releases it at time zero. |
 
 A band that the file leaves out is not part of the model. The band search still visits such bands, so while it counts them the model uses the nearest characterised band scaled by a least-squares line of 1/f at mid vctrl against the band code. `sweep` refuses a loop that locks on such a band.
@@ -183,9 +191,10 @@ The file is plain text with one record a line, `#` starting a comment and SI uni
 | `varactor_f` | VCTRL_V C_F | 3 or more, vctrl ascending |
 | `ring` | BAND VCTRL_V F_HZ | 5 or more a band, vctrl and frequency ascending |
 | `pump` | TRIM VCTRL_V IUP_A IDN_A | every trim 0 to 15 at 3 or more vctrl |
-| `pfd` | PHASE_S CHARGE_C | 5 or more, spanning zero, charge rising with REF leading |
+| `pfd` | TRIM VCTRL_V OFFSET_C GAIN_A SPAN_S | 1 or more, one a trim and vctrl, gain positive |
+| `pfd_point` | TRIM VCTRL_V PHASE_S CHARGE_C | optional, the measured transfers, phase ascending within each |
 | `pfd_reset_s`, `div_delay_s`, `tap_delay_s` | value | required |
-| `preset_tau_s` | value | optional, 4e-9 by default |
+| `preset_tau_s` | TAU_C1_S TAU_C2_S TAU_VCTRL_S | required |
 
 ## 11. Loop model tests
 
@@ -196,19 +205,23 @@ The cases of `loop_tests` are listed in the table below. The expected figures of
 | `filter_charge` | 150 uA for 3.7 ns adds exactly I dt of charge, and a negative current lowers v1 |
 | `filter_two_node` | R3 open: v1 = 0.206250 V and v2 = 3.024 mV after 100 uA for 3 ns from zero |
 | `filter_preset` | Every node at 0.525 + (0.10 - 0.525) e^-8 V after 32 ns of preset |
+| `filter_preset_per_node` | R2 and R3 open, taus of 2, 4 and 8 ns: each node at 0.5 - 0.4 e^(-8 ns/tau) V after 8 ns |
 | `margin_plan_loop` | The plan's filter at 150 uA x 90 MHz/V with the 2 ns delay: 7.6423 MHz, 59.700 deg, -3 dB at 13.356 MHz, 1.297 dB peaking |
 | `margin_without_delay` | The same without the delay: 65.203 deg |
 | `margin_high_gain` | The same at 1.3 times gain: 9.7492 MHz, 56.488 deg |
 | `extremes_both_orders` | Smallest and largest of three figures in both orders |
 | `pump_tables` | Table points and interpolation at trims 0 and 8, no up current at vdd and no down current at ground |
 | `pfd_swapped_edges` | +5 fC with REF 50 ps ahead, -5 fC with the edges swapped, 0.4 fC from 10 uA mismatch over 40 ps |
+| `pfd_transfer_nearest` | Lines at trim 4 (0.2 and 0.5 V) and 12: midway in vctrl, held below and above, trims 5 and 11 scaled by the pump's current with the zero kept, a tie to the lower trim |
+| `pfd_correction_span` | Timed pair charge plus the correction gives 198 uA x phase from -15 to 19 ps, and the timed slope beyond the 20 ps span |
 | `curve_local_slope` | Exact slope and held end slope of a straight table; slope 6 at x = 3 of x^2, against a secant of 5 |
 | `oscillator_plant` | Ring scale, slope scale about mid, stuck ring, and a left-out band from the period fit |
 | `divider_tap_eighth` | clk_tap every 8 ring cycles at N = 16, the new N loaded at the cycle end |
-| `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band and a one-sided PFD table refused |
+| `char_reads_round`, `char_faults` | The test file read back; a missing file, a garbled number, unknown key, short and long lines, missing records, a short band, a falling or repeated PFD line, a PFD point out of order and a short preset line refused |
 | `sim_locks` | Band 8 and trim 8 held at N = 18: lock, vctrl within 0.5 mV of 0.33987 V, static phase under 2 ps |
 | `sim_phase_step` | A 10 ps reference step follows the sampled linear loop within 0.15 ps over 120 cycles |
-| `sim_pfd_offset` | 1 fC added to the whole PFD transfer moves the lock by -1 fC / 197.95 uA = -5.05 ps |
+| `sim_pfd_offset` | 1 fC of offset moves the lock by -1 fC / 198 uA = -5.05 ps |
+| `sim_pfd_gain` | 2 fC of offset over a gain of 150 uA moves the lock by -13.33 ps, not the -10.1 ps of the pump's 198 uA |
 | `sim_step_phase` | Band 8 held at N = 18, counts 271 and 307, so trim 14 (x = 27.49); the first stepped edge 20 ps later |
 | `sim_step_ratio`, `sim_step_both` | Band 7 held, where 4.75 GHz lies in the middle half (counts 286 and 322, e = 0, d = 36), so the RATIO write from 18 to 19 keeps the band: DIV one ring cycle (222.2 ps) later on the first period at 19, lock again and vctrl raised by more than 0.1 V |
 | `sim_coldstart_trace` | Cold start at N = 18: one trace line a rising edge at (k + 1/2) x 4 ns from release, lock on the last line only, half a period before the printed time, presets at 0.50, 0.25 and 0.75 of vdd, bands 8, 12, 10, 9 and 8, counts 272 and 307, so the final preset at code 31 (0.3390625 V) and trim 15, and vctrl at lock within 1 mV of 0.33987 V |
