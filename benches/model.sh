@@ -201,7 +201,6 @@ ngspice -b "$bench_here/model/pump.sp" > char_pump.log 2>&1 || echo "error: ngsp
 err=$(log_error char_pump.log)
 [ -z "$err" ] || fail "char_pump: $err (see $SIGNOFF_DIR/char_pump.log)"
 grep -q 'Total analysis time' char_pump.log || fail "char_pump ran no analysis (see $SIGNOFF_DIR/char_pump.log)"
-grep -q 'Total analysis time' char_pump.log || fail "char_pump ran no analysis (see $SIGNOFF_DIR/char_pump.log)"
 
 # ngspice gives the source a positive current when the pump drives into it.
 pump=$(for trim in $(seq 0 15); do

@@ -29,8 +29,9 @@ void filter_system(const FilterValues& f, const FilterDrive& drive, Matrix<3>& a
     b[0] = drive.current_a / c[0];
 
     // ---- preset switches -------------------------------------------------------
-    // Each node relaxes toward the tap with the time constant measured on it,
-    // which takes in the drive, the switches and the filter's own coupling.
+    // Each node relaxes toward the tap with its own time constant from the
+    // preset transient. The nodes move together there, so R2 and R3 carry
+    // little of the step.
     if (drive.preset) {
         for (int i = 0; i < 3; ++i) {
             a[i][i] -= 1.0 / drive.preset_tau_s[i];
