@@ -311,7 +311,9 @@ require_files "$pfd_deck" "$bench_here/header_load.sp"
 
 # pfd_transfer TRIM VCTRL   prints the pfd and pfd_point lines of model.char
 # The figures stay in pfd/tTRIM_vVCTRL/figures.txt. A run stopped by a
-# timestep error runs once more at half the step.
+# timestep error runs once more at half the step. A failure exits the shell
+# that runs it, so a caller takes the lines in a command substitution and
+# checks its status. The model refuses a second line at the same trim and vctrl.
 pfd_transfer() {
     local trim=$1 vctrl=$2 dir step=$pfd_step err attempt
     [[ $trim =~ ^([0-9]|1[0-5])$ ]] || fail "pfd_transfer: trim '$trim' is not 0 to 15"

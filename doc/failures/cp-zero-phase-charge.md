@@ -6,4 +6,4 @@ Cause: the net charge at zero phase is linear in the pump current. At tt it is 2
 
 Fix: partial. The pump with a base of 13 thirds of the bias unit and half the switch width gives 1.35 fC less the current times 13.3 ps at tt, which is the charge of 5.7 ps of phase error on code 0 and -4.5 ps on code 15. At ss the figures are -2.8 and -10.2 ps, at ff 12.7 and 0.1 ps. The largest is 27.2 ps on code 0 at ff with resistors and capacitors at 1.2, where the beta-multiplier without the CTAT leg gives the pump only 41 uA. The switches were not changed further.
 
-Run: transient decks of refbuf, the PFD and the pump at tt, ss, ff and the four crossings with DIV 20 ps early, aligned and 20 ps late, schematic, which were not committed. No committed bench gives this charge at the codes that the loops use. The model bench's PFD and pump transfer (the pfd lines of model.char, `signoff sim signoff/bobriq.toml model --corner tt`) takes it at trim 8 alone.
+Run: transient decks of refbuf, the PFD and the pump at tt, ss, ff and the four crossings with DIV 20 ps early, aligned and 20 ps late, schematic, which were not committed. The committed transfer deck benches/model/pfd.sp now gives the charge at the trim and vctrl of each target's lock, with the filter on the pump and the ring's header on pbias, as the pfd lines of model.char (`signoff sim signoff/bobriq.toml model --corner tt`). Its five locks at tt give 1.16 fC less the line's gain times 9.8 ps, within 0.07 fC, which puts the lock at -4.5 ps on trim 3 and -0.3 ps on trim 7.
