@@ -13,14 +13,14 @@ Fitted loop from lock through a reference step, a trim write and a ratio write
 .param vstart=0.35
 .param fit_a0=5e9 fit_a1=3e9 fit_a2=0 fit_a3=0 fit_a4=0 fit_v0=0.35
 .param fit_delay=45p fit_cload=60f
-.param first=1.2n edges=20 step_at=12 step_ps=20p
+.param first=1.2n edges=20 step_at=12 step_ps=20p start_ps=0
 .include step.param
 
 * ---- timing ------------------------------------------------------------------
-* REF and DIV start together at first. From edge step_at on every REF edge
-* comes step_ps later, so step_ps = 0 leaves the reference unstepped.
+* REF starts at first and DIV start_ps after it. From edge step_at on every
+* REF edge comes step_ps later, so step_ps = 0 leaves the reference unstepped.
 .param tref={1/fref}
-.param div_first={first} vphase={vstart} phase_start=1f
+.param div_first={first + start_ps} vphase={vstart} phase_start=1f
 .param tstop={first + (edges - 1)*tref + 2n}
 .param late_first={first + (step_at - 1)*tref + step_ps}
 

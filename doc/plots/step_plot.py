@@ -5,7 +5,8 @@
 """usage: step_plot.py DAT STEP CORNER N OUT_DIR
 
 DAT is agree_phase.dat or agree_ratio.dat from the agree bench, with one line
-a reference cycle: cycle, model DIV-REF (ps), fitted loop DIV-REF (ps).
+a reference cycle: cycle, then the model's and the fitted loop's DIV-REF less
+that of their own unstepped twins (ps).
 """
 
 import sys
@@ -53,7 +54,7 @@ def main(argv):
     axes.plot(time_ns, fitted, marker="o", markersize=2.0, linewidth=1.0, label="transistors, fitted ring (agree bench)")
     axes.plot(time_ns, model, marker="s", markersize=2.0, linewidth=1.0, label="model (bobriq-model step)")
     axes.set_xlabel("time from the first recorded REF edge (ns)")
-    axes.set_ylabel("DIV - REF at the PFD (ps)")
+    axes.set_ylabel("DIV - REF less the unstepped twin (ps)")
     axes.set_title(f"{TITLES[step].format(n=ratio, m=ratio + 1)}, {corner}", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)

@@ -388,6 +388,8 @@ void LoopSim::shift_reference(double seconds)
     impl_->ref_offset_s += seconds;
 }
 
+void LoopSim::set_vctrl(double volts) { impl_->v = {volts, volts, volts}; }
+
 double LoopSim::time_s() const { return impl_->t; }
 double LoopSim::vctrl_v() const { return impl_->v[2]; }
 double LoopSim::pump_node_v() const { return impl_->v[0]; }

@@ -59,6 +59,7 @@ public:
 
     // ---- extra views for the model's own figures -----------------------------
     void   shift_reference(double seconds);    // later REF edges from now on, under a quarter period
+    void   set_vctrl(double volts);            // every filter node, as a start state
     bool   preset_en() const;
     int    preset_code() const;        // 64ths of vdd, 0 with the preset open
     LogicCounts logic_counts() const;

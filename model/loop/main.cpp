@@ -359,6 +359,7 @@ int step(const Characterisation& c, const StepSetup& setup, const std::string& t
     print("step_band", run.band);
     print("step_trim", run.trim_before);
     print("step_vctrl_v", run.vctrl_before_v);
+    print("step_settled_error_ps", run.error_before_s * 1e12);
     print("step_cycle", run.step_cycle);
     if (setup.kind == StepKind::both)
         print("ratio_step_cycle", run.ratio_step_cycle);
@@ -401,12 +402,75 @@ int logic(const Characterisation& c)
 #endif
 }
 
+int usage();
+
+// step CHAR KIND OPTIONS
+int step_main(const Characterisation& c, const std::vector<std::string>& args)
+{
+    StepSetup setup;
+    const std::string& kind = args[2];
+    if (kind == "none")
+        setup.kind = StepKind::none;
+    else if (kind == "ratio")
+        setup.kind = StepKind::ratio;
+    else if (kind == "both")
+        setup.kind = StepKind::both;
+    else if (kind != "phase")
+        return usage();
+
+    std::string trace_path;
+    for (size_t i = 3; i < args.size(); i += 2) {
+        if (i + 1 >= args.size())
+            return usage();
+        const std::string& option = args[i];
+        const std::string& text = args[i + 1];
+        if (option == "--trace") {
+            trace_path = text;
+            continue;
+        }
+        char* end = nullptr;
+        if (option == "--vctrl" || option == "--phase-ps") {
+            double value = std::strtod(text.c_str(), &end);
+            if (text.empty() || *end || !std::isfinite(value))
+                return usage();
+            if (option == "--vctrl" && value > 0.0 && value < c.vdd_v)
+                setup.set_vctrl = true, setup.start_vctrl_v = value;
+            else if (option == "--phase-ps" && std::fabs(value) < 500.0)
+                setup.set_error = true, setup.start_error_s = value * 1e-12;
+            else
+                return usage();
+            continue;
+        }
+        long value = std::strtol(text.c_str(), &end, 10);
+        if (text.empty() || *end)
+            return usage();
+        if (option == "--band" && value >= 0 && value <= 15)
+            setup.band = static_cast<int>(value);
+        else if (option == "--ratio" && value >= ratio_low && value <= ratio_high)
+            setup.ratio = static_cast<int>(value);
+        else if (option == "--cycles" && value >= 10 && value <= 2000)
+            setup.step_cycles = static_cast<int>(value);
+        else if (option == "--lock-cycles" && value >= 1 && value <= 2000)
+            setup.lock_cycles = static_cast<int>(value);
+        else if (option == "--phase-cycles" && value >= 10 && value <= 2000 && setup.kind == StepKind::both)
+            setup.phase_cycles = static_cast<int>(value);
+        else
+            return usage();
+    }
+    if (trace_path.empty())
+        return usage();
+    if ((setup.kind == StepKind::ratio || setup.kind == StepKind::both) && setup.ratio == ratio_high)
+        return usage();
+    setup.ratio_after = setup.ratio + 1;
+    return step(c, setup, trace_path);
+}
+
 int usage()
 {
     std::cerr << "usage: bobriq-model sweep CHAR\n"
                  "       bobriq-model coldstart CHAR [--trace FILE] [--ratio N]\n"
-                 "       bobriq-model step CHAR phase|ratio|both --band B --ratio N --trace FILE [--cycles K]\n"
-                 "            [--phase-cycles K]\n"
+                 "       bobriq-model step CHAR none|phase|ratio|both --band B --ratio N --trace FILE [--cycles K]\n"
+                 "            [--lock-cycles K] [--phase-cycles K] [--vctrl V] [--phase-ps PS]\n"
                  "       bobriq-model logic CHAR\n"
                  "       bobriq-model jitter CHAR --lock | NOISE [--table FILE]\n";
     return 2;
@@ -428,43 +492,8 @@ int main(int argc, char** argv)
             return logic(c);
         if (command == "jitter")
             return jitter_main(c, args);
-        if (command == "step" && args.size() >= 3) {
-            StepSetup setup;
-            if (args[2] == "ratio")
-                setup.kind = StepKind::ratio;
-            else if (args[2] == "both")
-                setup.kind = StepKind::both;
-            else if (args[2] != "phase")
-                return usage();
-            std::string trace_path;
-            for (size_t i = 3; i + 1 < args.size(); i += 2) {
-                const std::string& option = args[i];
-                if (option == "--trace") {
-                    trace_path = args[i + 1];
-                    continue;
-                }
-                char* end = nullptr;
-                long value = std::strtol(args[i + 1].c_str(), &end, 10);
-                if (*end)
-                    return usage();
-                if (option == "--band" && value >= 0 && value <= 15)
-                    setup.band = static_cast<int>(value);
-                else if (option == "--ratio" && value >= ratio_low && value <= ratio_high)
-                    setup.ratio = static_cast<int>(value);
-                else if (option == "--cycles" && value >= 10 && value <= 2000)
-                    setup.step_cycles = static_cast<int>(value);
-                else if (option == "--phase-cycles" && value >= 10 && value <= 2000 && setup.kind == StepKind::both)
-                    setup.phase_cycles = static_cast<int>(value);
-                else
-                    return usage();
-            }
-            if (trace_path.empty() || (args.size() - 3) % 2)
-                return usage();
-            if (setup.kind != StepKind::phase && setup.ratio == ratio_high)
-                return usage();
-            setup.ratio_after = setup.ratio + 1;
-            return step(c, setup, trace_path);
-        }
+        if (command == "step" && args.size() >= 3)
+            return step_main(c, args);
         if (command == "coldstart") {
             std::string trace_path;
             int ratio = 0;

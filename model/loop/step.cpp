@@ -5,6 +5,7 @@
 #include "step.hpp"
 
 #include "loop_sim.hpp"
+#include "oscillator.hpp"
 
 namespace bobriq {
 
@@ -41,6 +42,25 @@ StepRun run_step(const Characterisation& c, const StepSetup& setup)
     run.band = sim.band();
     run.trim_before = sim.trim();
     run.vctrl_before_v = sim.vctrl_v();
+    run.error_before_s = sim.last_phase_error_s();
+
+    // ---- start state
+    // run() stops half a period before a REF edge, so a shift now moves that
+    // edge. The settled error of the last edge stands for the next one's, less
+    // the lead that the new vctrl gives the ring until the next DIV edge.
+    if (setup.set_vctrl || setup.set_error) {
+        double lead = 0.0;
+        if (setup.set_vctrl) {
+            const Oscillator ring(c);
+            const double before = ring.frequency(run.band, run.vctrl_before_v);
+            const double after = ring.frequency(run.band, setup.start_vctrl_v);
+            const double span = 0.5 / c.fref_hz + run.error_before_s - c.div_delay_s;
+            lead = span * (1.0 - before / after);
+            sim.set_vctrl(setup.start_vctrl_v);
+        }
+        const double target = setup.set_error ? setup.start_error_s : run.error_before_s;
+        sim.shift_reference(run.error_before_s - lead - target);
+    }
 
     // ---- cycles in lock
     int cycle = 0;
@@ -54,7 +74,7 @@ StepRun run_step(const Characterisation& c, const StepSetup& setup)
     // that edge and all later ones. A RATIO write is taken at that edge.
     if (setup.kind == StepKind::ratio)
         sim.write(reg_ratio, setup.ratio_after);
-    else
+    else if (setup.kind != StepKind::none)
         sim.shift_reference(setup.shift_s);
     run.step_cycle = cycle + 1;
 

@@ -11,7 +11,7 @@
 
 namespace bobriq {
 
-enum class StepKind { phase, ratio, both };
+enum class StepKind { none, phase, ratio, both };
 
 struct StepSetup {
     StepKind kind         = StepKind::phase;
@@ -23,6 +23,14 @@ struct StepSetup {
     int      step_cycles  = 120;       // recorded from the step on
     int      phase_cycles = 40;        // both, phase step to RATIO write
     long     settle_cycles = 1500;     // after lock, before the record
+
+    // ---- start state -----------------------------------------------------------
+    // After the settling cycles every filter node is set to start_vctrl_v, and
+    // the reference is moved so that the first recorded error is start_error_s.
+    bool     set_vctrl   = false;
+    double   start_vctrl_v = 0.0;
+    bool     set_error   = false;
+    double   start_error_s = 0.0;
 };
 
 struct StepCycle {
@@ -38,14 +46,16 @@ struct StepRun {
     bool   locked = false;
     int    band = 0;
     int    trim_before = 0;
-    double vctrl_before_v = 0.0;
-    int    step_cycle = 0;        // first recorded edge that the step reaches
-    int    ratio_step_cycle = 0;  // both, the edge that takes the RATIO write
+    double vctrl_before_v = 0.0;   // settled, before any start state is set
+    double error_before_s = 0.0;   // the same
+    int    step_cycle = 0;         // first recorded edge that the step reaches
+    int    ratio_step_cycle = 0;   // both, the edge that takes the RATIO write
     std::vector<StepCycle> cycles;
 };
 
 // The loop locks with its band held, settles, and is stepped from there. The
-// both kind takes the phase step, then the RATIO write phase_cycles later.
+// both kind takes the phase step, then the RATIO write phase_cycles later, and
+// the none kind records the same cycles without a step.
 StepRun run_step(const Characterisation& c, const StepSetup& setup);
 
 }  // namespace bobriq

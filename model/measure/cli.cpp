@@ -11,6 +11,7 @@
 #include "noise.hpp"
 #include "quadrature.hpp"
 #include "transfer.hpp"
+#include "steps.hpp"
 #include "wrdata.hpp"
 
 #include <algorithm>
@@ -47,7 +48,13 @@ const char* const usage_text =
     "         --supply NAME --vdd V --rscale R --cscale C\n"
     "  pfd    FILE --ref NAME --div NAME --current NAME --up NAME --dn NAME --level V\n"
     "         --period T --skip K --cycles M --fit T\n"
-    "  codes  --f-low HZ --f-high HZ --ratio N   (no FILE)\n";
+    "  codes  --f-low HZ --f-high HZ --ratio N   (no FILE)\n"
+    "  errors FILE --ref NAME --div NAME --level V --period T\n"
+    "  settle ERRORS --from K [--final PS | --next ERRORS] [--share S] [--period T]\n"
+    "         [--twin ERRORS] [--block M] [--tolerance PS] [--min-cycles M] [--response FILE]\n"
+    "  settled ERRORS [--block M] [--tolerance PS] [--from K]\n"
+    "  correction ERRORS --fitted ERRORS --from K --step PS [--table FILE]\n"
+    "ERRORS files hold \"cycle error_ps\" lines, as errors writes them.\n";
 
 struct UsageError {
     std::string message;
@@ -75,7 +82,14 @@ const std::map<std::string, Command> commands = {
                     "kick-count", "kick-charge", "supply", "vdd", "rscale", "cscale"}, {}}},
     {"pfd",    {{"ref", "div", "current", "up", "dn", "level", "period", "skip", "cycles", "fit"}, {}}},
     {"codes",  {{"f-low", "f-high", "ratio"}, {}}},
+    {"errors", {{"ref", "div", "level", "period"}, {}}},
+    {"settle", {{"from"}, {"final", "share", "period", "twin", "next", "block", "tolerance", "min-cycles", "response"}}},
+    {"settled", {{}, {"block", "tolerance", "from"}}},
+    {"correction", {{"fitted", "from", "step"}, {"table"}}},
 };
+
+// Commands that read a file of cycle errors rather than a waveform
+const std::set<std::string> error_commands = {"settle", "settled", "correction"};
 
 // SPICE scale suffixes, so that 400p or 250meg can be passed as in a deck.
 // Returns 0 for anything else.
@@ -150,6 +164,21 @@ public:
             throw UsageError{"--" + name + " needs a whole number of at least " + std::to_string(least) +
                              ", got '" + field + "'"};
         return static_cast<int>(value);
+    }
+
+    // A figure in ps from a file of cycle errors takes no scale suffix, so
+    // that 20p is refused rather than read as 2e-11 ps.
+    double picoseconds(const std::string& name, double fallback) const
+    {
+        if (!has(name))
+            return fallback;
+        const std::string& field = values_.at(name);
+        char* end = nullptr;
+        errno = 0;
+        const double value = std::strtod(field.c_str(), &end);
+        if (field.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            throw UsageError{"--" + name + " needs a plain number of ps, got '" + field + "'"};
+        return value;
     }
 
 private:
@@ -415,6 +444,9 @@ void run_command(const std::string& command, const Waveform& wave, const Options
         const auto result = check_divide(in_edges, out_edges, options.count("ratio", 1), options.count("skip", 0));
         print(out, "divide_ok", "%.0f", result.ok ? 1.0 : 0.0);
         print(out, "out_periods", "%.0f", result.periods);
+        print(out, "miscounts", "%.0f",
+              static_cast<double>(std::count_if(result.counts.begin(), result.counts.end(),
+                                                [&](int count) { return count != options.count("ratio", 1); })));
 
     } else if (command == "lock") {
         const double level = options.real("level");
@@ -514,6 +546,131 @@ void run_command(const std::string& command, const Waveform& wave, const Options
         print(out, "pfd_deadzone_ps", "%.3f", result.deadzone_s * 1e12);
         print(out, "pfd_gain_min", "%.4f", result.gain_min);
         print(out, "pfd_reset_s", "%.6g", result.reset_s);
+    } else if (command == "errors") {
+        const double level = options.real("level");
+        const auto errors = pair_edges(rising_edges(wave.time, wave.column(options.text("ref")), level),
+                                       rising_edges(wave.time, wave.column(options.text("div")), level),
+                                       options.positive("period"));
+        out << "# cycle error_ps\n";
+        char line[64];
+        for (const auto& [cycle, error] : errors) {
+            std::snprintf(line, sizeof line, "%d %.4f\n", cycle, error);
+            out << line;
+        }
+    }
+}
+
+// ---- step responses ------------------------------------------------------------
+
+constexpr int    settle_block     = 10;
+constexpr double settle_tolerance = 0.5;    // ps between successive block means
+
+void step_command(const std::string& command, const std::string& path, const Options& options, std::ostream& out)
+{
+    const CycleErrors errors = read_cycle_errors(path);
+    const int block = options.count("block", 1, settle_block);
+    const double tolerance = options.picoseconds("tolerance", settle_tolerance);
+    if (!(tolerance > 0.0))
+        throw UsageError{"--tolerance must be positive"};
+
+    if (command == "settled") {
+        const int first = options.has("from") ? options.count("from", 0) : errors.begin()->first;
+        const SettledValue value = settled_value(errors, first, block, tolerance);
+        if (!value.settled)
+            throw MeasureError("not settled: the last two " + std::to_string(block) + "-cycle means differ by " +
+                               std::to_string(value.change) + " ps");
+        print(out, "settled_ps", "%.3f", value.mean);
+        print(out, "block_change_ps", "%.3f", value.change);
+
+    } else if (command == "settle") {
+        const int first = options.count("from", 0);
+        const bool twin = options.has("twin");
+        const CycleErrors response = twin ? subtract(errors, read_cycle_errors(options.text("twin"))) : errors;
+        const int cycles = response.rbegin()->first - first + 1;
+        const int least = options.count("min-cycles", 2, 2 * block);
+        if (!response.count(first) || cycles < least)
+            throw MeasureError(std::to_string(std::max(cycles, 0)) + " cycles from cycle " + std::to_string(first) +
+                               ", fewer than " + std::to_string(least));
+
+        // ---- final value
+        // Given, or the settled error in the state after the step less the
+        // twin's, or else the mean of the response's own last block.
+        if (options.has("final") && options.has("next"))
+            throw UsageError{"--final and --next exclude each other"};
+        if (options.has("next") && !twin)
+            throw UsageError{"--next needs --twin"};
+        auto settled_or_fail = [&](const CycleErrors& record, const std::string& what) {
+            const SettledValue value = settled_value(record, record.begin()->first, block, tolerance);
+            if (!value.settled)
+                throw MeasureError("no final value: the last two " + std::to_string(block) + "-cycle means of " +
+                                   what + " differ by " + std::to_string(value.change) + " ps");
+            return value;
+        };
+        double final_value = options.picoseconds("final", 0.0);
+        SettledValue next, base, tail;
+        if (options.has("next")) {
+            next = settled_or_fail(read_cycle_errors(options.text("next")), options.text("next"));
+            base = settled_or_fail(read_cycle_errors(options.text("twin")), options.text("twin"));
+            final_value = next.mean - base.mean;
+        } else if (!options.has("final")) {
+            CycleErrors after;
+            for (const auto& [cycle, error] : response)
+                if (cycle >= first)
+                    after[cycle] = error;
+            tail = settled_or_fail(after, "the response");
+            final_value = tail.mean;
+        }
+
+        const double share = options.has("share") ? options.real("share") : 0.1;
+        const double period = options.has("period") ? options.positive("period") : 4e-9;
+        const Settling result = settling(response, first, final_value, share);
+        if (options.has("response")) {
+            std::ofstream file(options.text("response"));
+            file << "# cycle response_ps\n";
+            char line[64];
+            for (const auto& [cycle, error] : response) {
+                std::snprintf(line, sizeof line, "%d %.4f\n", cycle, error);
+                file << line;
+            }
+            file.close();
+            if (!file)
+                throw MeasureError("cannot write " + options.text("response"));
+        }
+        print(out, "start_ps", "%.4f", result.start);
+        print(out, "peak_ps", "%.4f", result.peak);
+        print(out, "band_ps", "%.4f", result.band);
+        print(out, "final_ps", "%.4f", result.final_value);
+        if (options.has("next")) {
+            print(out, "next_settled_ps", "%.4f", next.mean);
+            print(out, "next_block_change_ps", "%.4f", next.change);
+            print(out, "twin_settled_ps", "%.4f", base.mean);
+            print(out, "twin_block_change_ps", "%.4f", base.change);
+        } else if (!options.has("final")) {
+            print(out, "final_change_ps", "%.4f", tail.change);
+        }
+        print(out, "settle_cycles", "%.4f", result.settle_cycles);
+        print(out, "settle_ns", "%.4f", result.settle_cycles * period * 1e9);
+        print(out, "cycles", "%.0f", cycles);
+
+    } else if (command == "correction") {
+        const Correction result = correction(errors, read_cycle_errors(options.text("fitted")),
+                                             options.count("from", 1), options.picoseconds("step", 0.0));
+        if (options.has("table")) {
+            std::ofstream table(options.text("table"));
+            table << "# cycle whole_ps fitted_ps\n";
+            char line[80];
+            for (const auto& [cycle, pair] : result.table) {
+                std::snprintf(line, sizeof line, "%d %.3f %.3f\n", cycle, pair.first, pair.second);
+                table << line;
+            }
+            table.close();
+            if (!table)
+                throw MeasureError("cannot write " + options.text("table"));
+        }
+        print(out, "correction_err_pct", "%.2f", result.worst_pct);
+        print(out, "correction_worst_cycle", "%.0f", result.worst_cycle);
+        print(out, "correction_peak_ps", "%.3f", result.peak);
+        print(out, "correction_cycles", "%.0f", result.cycles);
     }
 }
 
@@ -625,6 +782,8 @@ int run_measure(const std::vector<std::string>& args, std::ostream& out, std::os
             codes(options, figures);
         } else if (args[0] == "mismatch") {
             mismatch(path, options, figures);
+        } else if (error_commands.count(args[0])) {
+            step_command(args[0], path, options, figures);
         } else {
             const Waveform wave = read_wrdata(path);
             run_command(args[0], wave, options, figures);

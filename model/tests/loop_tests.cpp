@@ -611,6 +611,33 @@ double locked_phase(const Characterisation& c)
     return sim.last_phase_error_s();
 }
 
+void sim_step_start()
+{
+    // Started 20 mV above the settled vctrl and 15 ps from the settled error,
+    // the loop returns to both, and the none kind records the same cycles.
+    Characterisation c = read_characterisation(round_char);
+    StepSetup setup;
+    setup.kind = StepKind::none;
+    setup.band = 8;
+    setup.step_cycles = 290;
+    StepRun settled = run_step(c, setup);
+    check(settled.locked, "lock before the record");
+    check(static_cast<int>(settled.cycles.size()) == setup.lock_cycles + setup.step_cycles, "one entry a cycle");
+    check_near((settled.cycles.back().error_s - settled.error_before_s) / ps, 0.0, 0.05, "no step, no change");
+
+    setup.set_vctrl = true;
+    setup.start_vctrl_v = settled.vctrl_before_v + 0.02;
+    setup.set_error = true;
+    setup.start_error_s = settled.error_before_s + 15 * ps;
+    StepRun started = run_step(c, setup);
+    check_near(started.cycles.front().error_s / ps, setup.start_error_s / ps, 1.0, "first error at the start error");
+    check(started.cycles.front().vctrl_v > settled.vctrl_before_v + 0.01, "vctrl starts high");
+    check_near(started.cycles.back().vctrl_v, settled.vctrl_before_v, 0.002, "vctrl returns");
+    check_near(started.cycles.back().error_s / ps, settled.error_before_s / ps, 0.5, "error returns");
+    for (const auto& entry : started.cycles)
+        check(entry.lock && entry.trim == settled.trim_before, "lock and trim kept from the start state");
+}
+
 void sim_pfd_offset()
 {
     // 1 fC of offset shifts the lock by -1 fC / gain
@@ -782,6 +809,7 @@ const std::map<std::string, std::function<void()>> cases = {
     {"sim_step_phase", sim_step_phase},
     {"sim_step_ratio", sim_step_ratio},
     {"sim_step_both", sim_step_both},
+    {"sim_step_start", sim_step_start},
     {"sim_pfd_offset", sim_pfd_offset},
     {"sim_pfd_gain", sim_pfd_gain},
     {"sim_coldstart_trace", sim_coldstart_trace},
