@@ -58,15 +58,24 @@ pfd: model
 # ---- one step, model against transistors -------------------------------------
 # The agree bench runs STEP (phase, or ratio from N to N + 1) alone, and the
 # plot goes to doc/plots. The bench returns non-zero when its other step's rows
-# are missing, so the plot needs only this run's trace.
+# are missing, so the plot needs only this run's trace. FULL=1 runs both steps
+# and the whole transistor loop through each from the tie's start, less a
+# whole unstepped twin (benches/agree_steps.sh), about 8,000 CPU-s at one
+# corner; JOBS runs at a time, and both plots carry the whole loop's response.
 AGREE_RUN = build/signoff/bobriq.sim.agree/spec/agree/$(CORNER)
 
 step: model build/venv/bin/python
 	@case "$(STEP)" in phase|ratio) ;; *) echo "STEP must be phase or ratio"; exit 2 ;; esac
-	@[ "$(FULL)" = 0 ] || { echo "make step has no FULL=1 run: the whole transistor loop from a snapshot in lock is not in the agree bench"; exit 2; }
+ifeq ($(FULL),1)
+	rm -f $(AGREE_RUN)/agree_phase.dat $(AGREE_RUN)/agree_ratio.dat
+	AGREE_STEP=both AGREE_FULL=1 MODEL_JOBS=$(JOBS) $(SIM) agree --corner $(CORNER) || test -s $(AGREE_RUN)/whole_ratio.settle
+	build/venv/bin/python doc/plots/step_plot.py $(AGREE_RUN)/agree_phase.dat phase $(CORNER) $(N) doc/plots
+	build/venv/bin/python doc/plots/step_plot.py $(AGREE_RUN)/agree_ratio.dat ratio $(CORNER) $(N) doc/plots
+else
 	rm -f $(AGREE_RUN)/agree_$(STEP).dat
 	AGREE_STEP=$(STEP) $(SIM) agree --corner $(CORNER) || test -s $(AGREE_RUN)/agree_$(STEP).dat
 	build/venv/bin/python doc/plots/step_plot.py $(AGREE_RUN)/agree_$(STEP).dat $(STEP) $(CORNER) $(N) doc/plots
+endif
 
 # ---- characterisation file for the logic bench -------------------------------
 # The bench writes its file before the model runs, so the file is copied even
@@ -142,7 +151,7 @@ datasheet: model build/venv/bin/python
 	    $(if $(FULL_SS),--full ss=$(FULL_SS) "$(FULL_SS_RUN)") \
 	    $(if $(FULL_FF),--full ff=$(FULL_FF) "$(FULL_FF_RUN)") \
 	    README.md doc/datasheet.md
-	build/venv/bin/python doc/plots/make_plots.py $(WHOLE_RUN)/spec/ring/tt $(WHOLE_RUN)/spec/loop/tt doc/plots
+	build/venv/bin/python doc/plots/make_plots.py $(WHOLE_RUN)/spec/ring/tt $(WHOLE_RUN)/spec/loop/tt doc/plots $(WHOLE_RUN)/spec/agree/tt
 	build/venv/bin/python doc/plots/noise_plots.py doc/plots $(WHOLE_RUN)/spec/model/tt $(WHOLE_RUN)/spec/model/ff
 	$(PYTHON_EXE) doc/plots/layout_plot.py $(WHOLE_RUN)/spec/flow/tt/orfs/results/asap7/bobriq_ctrl/base/6_final.gds doc/plots/layout.png
 	@$(MAKE) --no-print-directory coldstart CORNER=$(CORNER) N=$(N)

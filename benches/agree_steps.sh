@@ -21,6 +21,9 @@ least_cycles=60
 next_edges=40                                # fitted loop at N + 1, for its static phase
 model_cycles=300                             # model, from the step on
 tie_edges=20                                 # whole loop, step on edge step_at
+full=${AGREE_FULL:-0}                        # 1: the whole loop through both steps too
+[[ $full =~ ^[01]$ ]] || fail "AGREE_FULL must be 0 or 1"
+[ "$full" = 0 ] || [ "$agree_step" = both ] || fail "AGREE_FULL=1 needs both steps (AGREE_STEP=both)"
 settle_share=0.1                             # settling band, share of the peak
 fitted_first=1200                            # ps, first REF edge
 [[ $phase_cycles =~ ^[0-9]+$ && $ratio_cycles =~ ^[0-9]+$ ]] || fail "AGREE_PHASE_CYCLES and AGREE_RATIO_CYCLES must be counts"
@@ -97,17 +100,25 @@ fi
 # ---- model inputs ------------------------------------------------------------
 # The band in use takes the fitted ring's own points, shifted as the fit was,
 # with their loads on vctrl, and the divider delay of the calibration run, so
-# that the model and the fitted loop lock at one vctrl.
-awk -v band="$band" -v shift="$shift_hz" -v delay="$div_delay" '
-    NR == FNR { vctrl[++n] = $1; f[n] = $2; load[n] = $3; next }
-    ($1 == "ring" && $2 == band) || $1 == "varactor_f" { next }
-    $1 == "div_delay_s" { printf "%-13s %.6g\n", $1, delay * 1e-12; next }
-    { print }
-    END {
-        print "# band " band " from the fitted loop'"'"'s ring points, shifted by " shift " Hz"
-        for (k = 1; k <= n; k++) printf "%-13s %d %s %.9g\n", "ring", band, vctrl[k], f[k] * 1e9 + shift
-        for (k = 1; k <= n; k++) printf "%-13s %s %s\n", "varactor_f", vctrl[k], load[k]
-    }' fit_points.txt model.char > model_agree.char || fail "cannot write model_agree.char"
+# that the model and the fitted loop lock at one vctrl. write_agree_char PFD
+# writes model_agree.char with the PFD lines PFD in place of model.char's.
+write_agree_char() {
+    awk -v band="$band" -v shift="$shift_hz" -v delay="$div_delay" -v pfd="$1" '
+        NR == FNR { vctrl[++n] = $1; f[n] = $2; load[n] = $3; next }
+        $1 == "ring" && $2 == band { next }
+        pfd != "" && ($1 == "pfd" || $1 == "pfd_point") { next }
+        $1 == "div_delay_s" { printf "%-13s %.6g\n", $1, delay * 1e-12; next }
+        { print }
+        END {
+            print "# band " band " from the fitted loop'"'"'s ring points, shifted by " shift " Hz"
+            for (k = 1; k <= n; k++) printf "%-13s %d %s %.9g %s\n", "ring", band, vctrl[k], f[k] * 1e9 + shift, load[k]
+            if (pfd != "") {
+                print "# PFD transfer at the trim and vctrl in use"
+                print pfd
+            }
+        }' fit_points.txt model.char > model_agree.char || fail "cannot write model_agree.char"
+}
+write_agree_char ""
 
 # model_step NAME KIND CYCLES [OPTION...]   bobriq-model step into model_NAME.*
 # model_NAME.errors holds its "cycle error_ps" lines.
@@ -136,24 +147,49 @@ ratio_timing() {
 # ---- model state -------------------------------------------------------------
 # The model settles on its own first. Its trim, its settled errors at N and
 # N + 1 and the cycles at which the logic takes the RATIO write and changes
-# the trim set the fitted runs.
-state_kind=ratio
-[ "$agree_step" = phase ] && state_kind=none
-model_step state "$state_kind" "$model_cycles"
-trim=$(model_value state step_trim) && model_vctrl=$(model_value state step_vctrl_v) &&
-    settled_error=$(model_value state step_settled_error_ps) && model_step_cycle=$(model_value state step_cycle) ||
-    fail "the model's state run printed no trim, vctrl, settled error or step cycle"
-[ "$model_step_cycle" = "$step_at" ] || fail "the model's step falls on cycle $model_step_cycle, not $step_at"
-next_trim=$trim
-if [ "$agree_step" != phase ]; then
-    read -r ratio_cycle trim_cycle next_trim trim_changes < <(ratio_timing state)
-    [ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
-    [ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
-    [ "$trim_cycle" -gt 0 ] || next_trim=$trim
-    awk '!/^#/ { lock = $6 } END { exit lock != 1 }' model_state.txt || fail "the model is not in lock at the end of its ratio run"
-    next_error=$("$measure" settled model_state.errors | awk '$1 == "settled_ps" { print $3 }') ||
-        fail "the model is not settled at N = $next_ratio after $model_cycles cycles"
-fi
+# the trim set the fitted runs. model_state reads them from its settling on
+# model_agree.char.
+model_state() {
+    state_kind=ratio
+    [ "$agree_step" = phase ] && state_kind=none
+    model_step state "$state_kind" "$model_cycles"
+    trim=$(model_value state step_trim) && model_vctrl=$(model_value state step_vctrl_v) &&
+        settled_error=$(model_value state step_settled_error_ps) && model_step_cycle=$(model_value state step_cycle) ||
+        fail "the model's state run printed no trim, vctrl, settled error or step cycle"
+    [ "$model_step_cycle" = "$step_at" ] || fail "the model's step falls on cycle $model_step_cycle, not $step_at"
+    next_trim=$trim
+    if [ "$agree_step" != phase ]; then
+        read -r ratio_cycle trim_cycle next_trim trim_changes < <(ratio_timing state)
+        [ "$ratio_cycle" -gt 0 ] || fail "the model's ratio register did not change"
+        [ "$trim_changes" -le 1 ] || fail "the model changed its trim $trim_changes times after the RATIO write"
+        [ "$trim_cycle" -gt 0 ] || next_trim=$trim
+        awk '!/^#/ { lock = $6 } END { exit lock != 1 }' model_state.txt || fail "the model is not in lock at the end of its ratio run"
+        next_error=$("$measure" settled model_state.errors | awk '$1 == "settled_ps" { print $3 }') ||
+            fail "the model is not settled at N = $next_ratio after $model_cycles cycles"
+    fi
+}
+model_state
+# The PFD and pump transfer is then measured at the model's trims and the
+# fitted lock voltages, N and, for the ratio step, N + 1, and the model takes
+# those lines alone and settles again. The trims come from the ring's counts,
+# so they must not move.
+transfer_at=("$trim $v_lock")
+[ "$agree_step" = phase ] || [ "$next_trim $v_next" = "$trim $v_lock" ] || transfer_at+=("$next_trim $v_next")
+running=0 status=0
+for point in "${transfer_at[@]}"; do
+    ( pfd_transfer ${point% *} ${point#* } > "pfd_agree_${point% *}_${point#* }.char" ) &
+    running=$((running + 1))
+    if [ "$running" -ge "$jobs" ]; then wait -n || status=1; running=$((running - 1)); fi
+done
+while [ "$running" -gt 0 ]; do wait -n || status=1; running=$((running - 1)); done
+[ "$status" -eq 0 ] || fail "a PFD transfer at the agree lock failed (see $SIGNOFF_DIR/pfd)"
+agree_pfd=$(for point in "${transfer_at[@]}"; do
+    awk '{ $1 = sprintf("%-13s", $1); print }' "pfd_agree_${point% *}_${point#* }.char"; done)
+first_trims="$trim $next_trim"
+write_agree_char "$agree_pfd"
+model_state
+[ "$trim $next_trim" = "$first_trims" ] ||
+    fail "the model's trims moved from $first_trims to $trim $next_trim with the PFD transfer at its lock"
 progress "model: band $band, trim $trim, next trim $next_trim, settled at $settled_error ps, vctrl $model_vctrl V"
 
 # ---- runs --------------------------------------------------------------------
@@ -163,7 +199,7 @@ queued=()
 queue_run() { queued+=("$1|$2|$3|$4"); }
 
 run_queue() {
-    local entry label dir deck stem pid err
+    local entry label dir deck stem pid
     local -A running=() status=()
     for entry in "${queued[@]}"; do
         IFS='|' read -r label dir deck stem <<< "$entry"
@@ -256,8 +292,31 @@ if [ "$tie" = 1 ]; then
     tie_stop=$(awk -v f="$tie_first" -v n="$tie_edges" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
     whole_deck tie "$v_lock" 1 "$tie_stop" "$(reference_pwl "$tie_first" "$tie_edges" "$step_at" "$ref_step")" \
         "v(clk_ref) v(clk_div) v(clk_i)"
-    queue_run tie . tie.sp tie
 fi
+
+# ---- whole transistor steps (AGREE_FULL=1) -------------------------------------
+# The whole loop from the tie's start, an unstepped twin as long as the ratio
+# record, the 20 ps phase step and the RATIO write, each response less the
+# twin. The logic's output flops change the ratio bits, and the trim bits when
+# the model changed its trim, 30 ps after the reference edge on which the
+# model's logic changed them. These runs are the longest, so they go first.
+if [ "$full" = 1 ]; then
+    full_stop() { awk -v f="$tie_first" -v n="$1" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }'; }
+    flop_time() { awk -v f="$tie_first" -v k="$1" 'BEGIN { printf "%.3fp", f + (k - 1) * 4000 + 30 }'; }
+    full_vectors="v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl)"
+    whole_deck full_twin "$v_lock" 1 "$(full_stop "$twin_edges")" \
+        "$(reference_pwl "$tie_first" "$twin_edges" "$step_at" 0)" "$full_vectors"
+    (
+        whole_next_ratio=$next_ratio whole_ratio_at=$(flop_time "$ratio_cycle")
+        [ "$trim_cycle" -gt 0 ] && whole_next_trim=$next_trim whole_trim_at=$(flop_time "$trim_cycle")
+        whole_deck full_ratio "$v_lock" 1 "$(full_stop $((lock_cycles + ratio_cycles)))" \
+            "$(reference_pwl "$tie_first" $((lock_cycles + ratio_cycles)) "$step_at" 0)" "$full_vectors"
+    )
+    whole_deck full_phase "$v_lock" 1 "$(full_stop $((lock_cycles + phase_cycles)))" \
+        "$(reference_pwl "$tie_first" $((lock_cycles + phase_cycles)) "$step_at" "$ref_step")" "$full_vectors"
+    for name in twin ratio phase; do queue_run "full_$name" . "full_$name.sp" "full_$name"; done
+fi
+[ "$tie" = 1 ] && queue_run tie . tie.sp tie
 fitted_run twin twin "start_ps=$start_ps" "edges=$twin_edges"
 if [ "$agree_step" != phase ]; then
     ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + 1)))" -v e="$settled_error" -v d="$div_delay" \
@@ -350,6 +409,26 @@ if [ "$tie" = 1 ]; then
         fail "the tie's divider periods cannot be counted"
 fi
 
+# the whole transistor steps, each less the whole twin
+if [ "$full" = 1 ]; then
+    for name in twin ratio phase; do run_errors . "full_$name"; done
+    "$measure" settle full_phase.errors --from "$step_at" --twin full_twin.errors --final 0 --share "$settle_share" \
+        --period 4n --min-cycles "$least_cycles" --response whole_phase.response > whole_phase.settle ||
+        fail "no settling figure for the whole loop's phase step"
+    "$measure" settle full_ratio.errors --from "$step_at" --twin full_twin.errors --share "$settle_share" \
+        --period 4n --min-cycles "$least_cycles" --response whole_ratio.response > whole_ratio.settle ||
+        fail "no settling figure for the whole loop's ratio step"
+    for kind in phase ratio; do
+        awk 'FILENAME == ARGV[1] { if (!/^#/) w[$1] = $2; next } FNR == 1 { print $0, "whole_ps"; next } $1 in w { print $0, w[$1] }' \
+            "whole_$kind.response" "agree_$kind.dat" > "agree_$kind.dat.tmp" && mv "agree_$kind.dat.tmp" "agree_$kind.dat" ||
+            fail "cannot add the whole loop's response to agree_$kind.dat"
+    done
+    full_static=$("$measure" settled full_twin.errors) || full_static=
+    full_twin_counts=$("$measure" divide full_twin.txt --in 'v(clk_i)' --out 'v(clk_div)' --level "$level" --ratio "$ratio") &&
+        full_phase_counts=$("$measure" divide full_phase.txt --in 'v(clk_i)' --out 'v(clk_div)' --level "$level" --ratio "$ratio") ||
+        fail "the whole runs' divider periods cannot be counted"
+fi
+
 # ---- state for the whole transistor steps ------------------------------------
 {
     echo "# Written by benches/agree_steps.sh: the state of the fitted phase-step run"
@@ -404,6 +483,21 @@ if [ "$tie" = 1 ]; then
     echo "$tie_out" | awk '$1 == "correction_err_pct" || $1 == "correction_worst_cycle"'
     echo "tie_miscounts = $(awk '$1 == "miscounts" { print $3 }' <<< "$divide_out")"
     echo "tie_periods = $(awk '$1 == "out_periods" { print $3 }' <<< "$divide_out")"
+fi
+if [ "$full" = 1 ]; then
+    for kind in phase ratio; do
+        awk -v kind="$kind" '$1 == "peak_ps" || $1 == "settle_ns" || $1 == "final_ps" {
+            name = $1; sub(/_/, "_whole_", name); print kind "_" name " = " $3 }' "whole_$kind.settle"
+    done
+    if [ -n "$full_static" ]; then
+        echo "static_phase_whole_ps = $(awk '$1 == "settled_ps" { print $3 }' <<< "$full_static")"
+    else
+        echo "static_phase_whole_settled = 0"
+    fi
+    echo "whole_miscounts = $(awk '$1 == "miscounts" { s += $3 } END { print s }' <<< "$full_twin_counts
+$full_phase_counts")"
+    echo "whole_periods = $(awk '$1 == "out_periods" { s += $3 } END { print s }' <<< "$full_twin_counts
+$full_phase_counts")"
 fi
 echo "start_error_fitted_ps = $start_error"
 echo "start_error_model_ps = $model_start"

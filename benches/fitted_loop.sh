@@ -115,7 +115,9 @@ fit_ring() {
 # whole_deck NAME VSTART PUMP STOP REFERENCE VECTORS [CHUNK [MARK]]
 # The whole transistor loop. A run longer than CHUNK ns writes its waveform
 # every CHUNK ns, so a run cut short still leaves its record, and MARK (ns)
-# writes NAME_mark.txt on the way.
+# writes NAME_mark.txt on the way. Set, whole_next_ratio and whole_ratio_at
+# (with its unit, as 41.2n) change N during the run, and whole_next_trim and
+# whole_trim_at the trim; unset, both are held past the run's end.
 whole_deck() {
     local name=$1 vstart=$2 pump=$3 stop=$4 reference=$5 vectors=$6 chunk=${7:-0} mark=${8:-0} t
     {
@@ -125,6 +127,9 @@ whole_deck() {
         bits "$band" band
         bits "$trim" trim
         bits $((ratio - 16)) ratio
+        bits "${whole_next_trim:-$trim}" next_trim
+        bits $((${whole_next_ratio:-$ratio} - 16)) next_ratio
+        echo ".param trim_at=${whole_trim_at:-1} ratio_at=${whole_ratio_at:-1}"
         echo ".param pump=$pump vstart=$vstart"
         echo "$reference"
         echo ".include \"$dut\""

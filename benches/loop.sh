@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # =============================================================================
-# loop.sh    Loop lock, static phase and step response in two runs
+# loop.sh    Loop lock, static phase, spur, power and count in two runs
 # =============================================================================
 
 set -u -o pipefail
@@ -22,10 +22,9 @@ jobs=${LOOP_JOBS:-2}
 [[ $jobs =~ ^[1-9]$ ]] || fail "LOOP_JOBS must be 1 to 9"
 target_ghz=$(awk -v n="$ratio" 'BEGIN { printf "%.6g", n * 0.25 }')
 phase_error=200              # ps, run 1 and the full run
-ref_step=20                  # ps, reference step of the step runs
 settle_cycles=${LOOP_SETTLE_CYCLES:-400}    # most cycles of run 1 after release
-lock_cycles=10
-step_cycles=9
+preroll_cycles=2             # run 2, in lock before its record
+lock_cycles=32               # run 2, the windowed cycles of its figures
 full_stop=${LOOP_TSTOP:-500n}
 [[ $settle_cycles =~ ^[0-9]+$ ]] && [ "$settle_cycles" -ge 20 ] || fail "LOOP_SETTLE_CYCLES must be 20 or more"
 [[ $full_stop =~ ^[0-9]+n$ ]] || fail "LOOP_TSTOP must be whole nanoseconds, as 500n"
@@ -119,26 +118,23 @@ if [ "$full" -eq 1 ]; then
 fi
 
 # ---- runs --------------------------------------------------------------------
-# Run 2 and the fitted step run share the reference: eleven cycles in lock
-# from an edge on the first DIV edge, then nine with every edge 20 ps later.
-# The first edge can come within 1 ns of the start, where the lock measure has
-# no half period of record before it, so the ten cycles in lock are the last
-# ten before the step.
-step_at=$((lock_cycles + 2))
-count=$((lock_cycles + 1 + step_cycles))
-step_stop=$(awk -v f="$div_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
-step_mark=$(awk -v f="$div_first" -v n="$step_at" 'BEGIN { printf "%d", int(f / 1000) + (n - 1) * 4 }')
-whole_deck whole "$v_lock" 1 "$step_stop" "$(reference_pwl "$div_first" "$count" "$step_at" "$ref_step")" \
-    "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)" 0 "$step_mark"
+# Run 2 puts its first reference edge on the first DIV edge, holds two cycles
+# of pre-roll in lock and then the 32 cycles whose window gives its figures.
+# Its record ends 2 ns after the last reference edge, so a window of 32
+# reference periods that ends with the record holds the last 32 edges.
+count=$((preroll_cycles + lock_cycles + 1))
+whole_stop=$(awk -v f="$div_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
+whole_deck whole "$v_lock" 1 "$whole_stop" "$(reference_pwl "$div_first" "$count" 0 0)" \
+    "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)"
 
 # The fitted DIV is low from the start and rises first at 1.2 ns, as the
 # transistor divider does. With it high at the operating point, the pump at ss
 # pulled vctrl down by 90 mV before the first reference edge.
 fitted_first=1200
-step_params "$v_lock" "$fitted_first" "$count" "$step_at" "$ref_step"
 
 # Run 1 starts from the 0.75 vdd count's preset, with its first reference edge
-# at the fitted step run's, and stops once settled (benches/loop/settle.sp).
+# 200 ps after the fitted DIV's first, and stops once settled
+# (benches/loop/settle.sp).
 {
     fit_params
     echo ".param ratio=$ratio trim=$trim preset_code=$preset_code vlock=$v_lock"
@@ -150,12 +146,10 @@ if [ "$jobs" -ge 2 ]; then
     run_deck whole &
     whole_pid=$!
     run_deck settle "$settle_deck"
-    run_deck step "$step_deck"
     wait "$whole_pid" || exit 1
 else
     run_deck whole
     run_deck settle "$settle_deck"
-    run_deck step "$step_deck"
 fi
 
 [ "$full" -eq 1 ] && { wait "$full_pid" || exit 1; }
@@ -183,14 +177,13 @@ if [ "$run1_settled" != 1 ]; then
 fi
 
 # ---- run 2 figures -----------------------------------------------------------
-# Static phase, spur and power come from the ten cycles in lock, the count
-# from every divider period of the run.
-[ -s whole_mark.txt ] || fail "run 2 wrote no record of its cycles in lock"
-lock_out=$("$measure" lock whole_mark.txt --ref 'v(clk_ref)' --div 'v(clk_div)' --level "$level" --period 4n --cycles "$lock_cycles") ||
+# Static phase, spur and power come from the last 32 cycles, the count from
+# every divider period of the run.
+lock_out=$("$measure" lock whole.txt --ref 'v(clk_ref)' --div 'v(clk_div)' --level "$level" --period 4n --cycles "$lock_cycles") ||
     fail "lock measure of run 2 failed"
-spur_out=$("$measure" spur whole_mark.txt --signal 'v(clk_i)' --level "$level" --fref 250meg --cycles "$lock_cycles") ||
+spur_out=$("$measure" spur whole.txt --signal 'v(clk_i)' --level "$level" --fref 250meg --cycles "$lock_cycles") ||
     fail "spur measure of run 2 failed"
-power_out=$("$measure" power whole_mark.txt --current 'i(vdd)' --vdd "$vdd" --period 4n --cycles "$lock_cycles") ||
+power_out=$("$measure" power whole.txt --current 'i(vdd)' --vdd "$vdd" --period 4n --cycles "$lock_cycles") ||
     fail "power measure of run 2 failed"
 { edges whole.txt 'v(clk_div)' | awk '{ print "d", $1 }'
   edges whole.txt 'v(clk_i)' | awk '{ print "i", $1 }'; } | sort -k2,2g |
@@ -200,27 +193,6 @@ awk -v n="$ratio" '
     END { printf "periods %d miscounts %d counts%s\n", periods, bad, counts }' > run2_counts.txt
 read -r _ periods _ miscounts _ < run2_counts.txt
 [ "$periods" -ge $((count - 1)) ] || fail "run 2 has $periods divider periods, fewer than $((count - 1))"
-
-# ---- step comparison ---------------------------------------------------------
-# The correction of cycle k after the step is the DIV-REF error's return from
-# its value just after the step, so both start at 0 and head for 20 ps.
-cycle_errors whole.txt > run2_errors.txt
-cycle_errors step.txt > run1_step_errors.txt
-read -r correction_err worst_cycle < <(
-    awk 'NR == FNR { e2[$1] = $2; next } $1 in e2 { print $1, e2[$1], $2 }' run2_errors.txt run1_step_errors.txt |
-    awk -v at="$step_at" -v s="$ref_step" '
-        $1 == at - 1 { e2 = $2; e1 = $3 }
-        $1 >= at && e2 != "" {
-            c2 = $2 - (e2 - s); c1 = $3 - (e1 - s)
-            d = c2 - c1; if (d < 0) d = -d
-            m = c1 < 0 ? -c1 : c1
-            if (d > worst) { worst = d; cycle = $1 - at + 1 }
-            if (m > peak) peak = m
-            printf "%d %.3f %.3f\n", $1 - at + 1, c2, c1 > "step_corrections.txt"
-            n++
-        }
-        END { if (n < 5 || peak <= 0) exit 1; printf "%.2f %d\n", 100 * worst / peak, cycle }') ||
-    fail "too few cycles after the step to compare"
 
 # ---- full run figures --------------------------------------------------------
 if [ "$full" -eq 1 ]; then
@@ -243,16 +215,13 @@ echo "run1_preset_zero_v = $preset_zero"
 echo "run1_preset_offset_mv = $preset_offset"
 echo "run1_release_step_mv = $release_step"
 echo "run1_vctrl_final_v = $(tail -n 1 loop_wave.txt | awk '{ print $2 }')"
-# run 2, whole transistor loop, the cycles in lock
+# run 2, whole transistor loop, the 32 cycles after its pre-roll
 echo "$lock_out" | awk '$1 == "static_phase_ps" || $1 == "phase_mean_ps" { print "run2_" $0 } $1 == "static_phase_ps" { print }'
 echo "$spur_out" | awk '$1 == "spur_dbc" { print } { print "run2_" $0 }'
 echo "$power_out"
 echo "miscounts = $miscounts"
 echo "run2_periods = $periods"
 echo "run2_vctrl_final_v = $(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xdut.vctrl)") c = i; next } { v = $c } END { print v }' whole.txt)"
-# both runs, the 20 ps reference step
-echo "correction_err_pct = $correction_err"
-echo "correction_worst_cycle = $worst_cycle"
 # the fit
 echo "band_used = $band"
 echo "trim_used = $trim"

@@ -12,18 +12,21 @@ Vddl     vddl     0        {vdd}
 Rref     ref_src  ref_in   50
 
 * ---- codes -------------------------------------------------------------------
+* Each trim and ratio bit is the logic's output flop, which may change once in a
+* run: to next_trimK at trim_at and to next_ratioK at ratio_at, with a 20 ps
+* edge. A run that holds its codes puts both times past its end.
 Vband3   band3    0        {band3*vdd}
 Vband2   band2    0        {band2*vdd}
 Vband1   band1    0        {band1*vdd}
 Vband0   band0    0        {band0*vdd}
-Vtrim3   trim3    0        {trim3*vdd}
-Vtrim2   trim2    0        {trim2*vdd}
-Vtrim1   trim1    0        {trim1*vdd}
-Vtrim0   trim0    0        {trim0*vdd}
-Vratio3  ratio3   0        {ratio3*vdd}
-Vratio2  ratio2   0        {ratio2*vdd}
-Vratio1  ratio1   0        {ratio1*vdd}
-Vratio0  ratio0   0        {ratio0*vdd}
+Vtrim3   trim3    0        PWL(0 {trim3*vdd} {trim_at} {trim3*vdd} {trim_at+20p} {next_trim3*vdd})
+Vtrim2   trim2    0        PWL(0 {trim2*vdd} {trim_at} {trim2*vdd} {trim_at+20p} {next_trim2*vdd})
+Vtrim1   trim1    0        PWL(0 {trim1*vdd} {trim_at} {trim1*vdd} {trim_at+20p} {next_trim1*vdd})
+Vtrim0   trim0    0        PWL(0 {trim0*vdd} {trim_at} {trim0*vdd} {trim_at+20p} {next_trim0*vdd})
+Vratio3  ratio3   0        PWL(0 {ratio3*vdd} {ratio_at} {ratio3*vdd} {ratio_at+20p} {next_ratio3*vdd})
+Vratio2  ratio2   0        PWL(0 {ratio2*vdd} {ratio_at} {ratio2*vdd} {ratio_at+20p} {next_ratio2*vdd})
+Vratio1  ratio1   0        PWL(0 {ratio1*vdd} {ratio_at} {ratio1*vdd} {ratio_at+20p} {next_ratio1*vdd})
+Vratio0  ratio0   0        PWL(0 {ratio0*vdd} {ratio_at} {ratio0*vdd} {ratio_at+20p} {next_ratio0*vdd})
 Vcp_en   cp_en    0        {pump*vdd}
 Vpreset  preset   0        0
 Vcode    code     0        0

@@ -198,12 +198,11 @@ FIGURES = {
         ("lock_pp_ps", "Run 1: edge error peak to peak, last ten cycles (ps)"),
         ("run1_settled_cycle", "Run 1: cycle at which three ten-cycle means agree within 0.5 ps"),
         ("run1_cycles", "Run 1: reference cycles run"),
-        ("static_phase_ps", "Run 2: static phase error (ps)"),
-        ("spur_dbc", "Run 2: reference spur (dBc)"),
-        ("power_mw", "Run 2: supply power of the analog blocks (mW)"),
+        ("static_phase_ps", "Run 2: static phase error, 32 cycles after the pre-roll (ps)"),
+        ("spur_dbc", "Run 2: reference spur, 32 Hann-windowed cycles (dBc)"),
+        ("power_mw", "Run 2: supply power of the analog blocks, 32 cycles (mW)"),
         ("miscounts", "Run 2: miscounted divider periods"),
         ("run2_periods", "Run 2: divider periods checked"),
-        ("correction_err_pct", "Step correction, run 2 against run 1 (%)"),
     ]),
     "model": ("the model bench", [
         ("bw_min_mhz", "Least open-loop bandwidth (MHz)"),
@@ -293,6 +292,12 @@ FIGURES = {
         ("ratio_peak_fitted_ps", "Ratio step peak, fitted loop (ps)"),
         ("ratio_settle_model_ns", "Ratio step settling, model (ns)"),
         ("ratio_settle_fitted_ns", "Ratio step settling, fitted loop (ns)"),
+        ("static_phase_model_ps", "Static phase error of the unstepped twin, model (ps)"),
+        ("static_phase_fitted_ps", "Static phase error of the unstepped twin, fitted loop (ps)"),
+        ("static_phase_diff_ps", "Their difference (ps)"),
+        ("correction_err_pct", "Whole transistor loop's step correction against the fitted loop's (%)"),
+        ("correction_worst_cycle", "Cycle after the step of the largest difference"),
+        ("tie_miscounts", "Miscounted divider periods in the tie"),
     ]),
 }
 

@@ -18,7 +18,7 @@ BENCHES = {
     "ring": {"RING_JOBS": "4"},
     "loop": {"LOOP_JOBS": "2", "LOOP_FULL": "0"},
 }
-PLOTS = ("tuning", "lock", "step")
+PLOTS = ("tuning", "lock")
 ROW = re.compile(r"row (\S+), (met|missed|not measured|measured)(?: on the schematic)?: (.*)")
 
 

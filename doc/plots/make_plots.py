@@ -2,11 +2,12 @@
 # =============================================================================
 # make_plots.py    Tuning and lock plots from bench runs
 # =============================================================================
-"""usage: make_plots.py RING_RUN_DIR LOOP_RUN_DIR OUT_DIR
+"""usage: make_plots.py RING_RUN_DIR LOOP_RUN_DIR OUT_DIR [AGREE_RUN_DIR]
 
-RING_RUN_DIR holds ring_table.txt from the ring bench, LOOP_RUN_DIR holds
-loop_wave.txt (run 1) and step_corrections.txt (runs 1 and 2) from the loop
-bench, both at one corner.
+RING_RUN_DIR holds ring_table.txt from the ring bench and LOOP_RUN_DIR
+loop_wave.txt (run 1) from the loop bench. AGREE_RUN_DIR, when given, holds
+tie_corrections.txt (the whole transistor loop and the fitted loop after a
+20 ps reference step) from the agree bench. All are at one corner.
 """
 
 import subprocess
@@ -103,20 +104,21 @@ def lock(run, out, corner):
 
 # ---- step correction ---------------------------------------------------------
 def step(run, out, corner):
-    table = run / "step_corrections.txt"
+    table = run / "tie_corrections.txt"
     if not table.is_file():
         fail(f"missing {table}")
-    rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines() if line.strip()]
+    rows = [[float(word) for word in line.split()] for line in table.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
     if not rows or any(len(row) != 3 for row in rows):
         fail(f"{table}: cannot read")
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
     axes.plot([row[0] for row in rows], [row[1] for row in rows], marker="o", markersize=3, linewidth=1.0,
-              label="whole transistor loop (run 2)")
+              label="whole transistor loop")
     axes.plot([row[0] for row in rows], [row[2] for row in rows], marker="s", markersize=3, linewidth=1.0,
-              label="fitted ring and divider (run 1)")
+              label="fitted ring and divider")
     axes.set_xlabel("reference cycle after the step")
     axes.set_ylabel("correction (ps)")
-    axes.set_title(f"Correction of a 20 ps reference step, N = 20, {corner['name']} (schematic, loop bench)",
+    axes.set_title(f"Correction of a 20 ps reference step, N = 18, {corner['name']} (schematic, agree bench)",
                    fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(linewidth=0.3)
@@ -135,16 +137,17 @@ def header_vdd(run):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) not in (4, 5):
         fail(__doc__.strip().splitlines()[0])
-    ring, loop, out = (Path(arg) for arg in sys.argv[1:])
+    ring, loop, out = (Path(arg) for arg in sys.argv[1:4])
     if not MEASURE.is_file():
         fail(f"missing {MEASURE}; build model/ first")
     out.mkdir(parents=True, exist_ok=True)
     corner = {"name": ring.name, "vdd": header_vdd(ring), "ref": "ref", "div": "div"}
     tuning(ring, out, corner)
     lock(loop, out, corner)
-    step(loop, out, corner)
+    if len(sys.argv) == 5:
+        step(Path(sys.argv[4]), out, corner)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@
 
 DAT is agree_phase.dat or agree_ratio.dat from the agree bench, with one line
 a reference cycle: cycle, then the model's and the fitted loop's DIV-REF less
-that of their own unstepped twins (ps).
+that of their own unstepped twins (ps), and, from a run with AGREE_FULL=1, the
+whole transistor loop's.
 """
 
 import sys
@@ -34,17 +35,20 @@ def main(argv):
     if not dat.is_file():
         fail(f"missing {dat}")
 
-    cycles, model, fitted = [], [], []
+    cycles, model, fitted, whole = [], [], [], []
     lines = dat.read_text().splitlines()
-    if not lines or lines[0].split() != ["cycle", "model_ps", "fitted_ps"]:
+    header = lines[0].split() if lines else []
+    if header not in (["cycle", "model_ps", "fitted_ps"], ["cycle", "model_ps", "fitted_ps", "whole_ps"]):
         fail(f"{dat}: unexpected header")
     for line in lines[1:]:
         words = line.split()
-        if len(words) != 3:
+        if len(words) != len(header):
             fail(f"{dat}: cannot read '{line}'")
         cycles.append(int(words[0]))
         model.append(float(words[1]))
         fitted.append(float(words[2]))
+        if len(words) == 4:
+            whole.append(float(words[3]))
     if len(cycles) < 20:
         fail(f"{dat}: {len(cycles)} cycles, too few to plot")
 
@@ -53,6 +57,8 @@ def main(argv):
     figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=110)
     axes.plot(time_ns, fitted, marker="o", markersize=2.0, linewidth=1.0, label="transistors, fitted ring (agree bench)")
     axes.plot(time_ns, model, marker="s", markersize=2.0, linewidth=1.0, label="model (bobriq-model step)")
+    if whole:
+        axes.plot(time_ns, whole, marker="^", markersize=2.0, linewidth=1.0, label="whole transistor loop (AGREE_FULL=1)")
     axes.set_xlabel("time from the first recorded REF edge (ns)")
     axes.set_ylabel("DIV - REF less the unstepped twin (ps)")
     axes.set_title(f"{TITLES[step].format(n=ratio, m=ratio + 1)}, {corner}", fontsize=9)

@@ -209,9 +209,11 @@ SpurResult reference_spur(const Samples& time, const Samples& value, double leve
         fail("fref must be positive and cycles at least 1");
 
     // The record is exactly cycles/fref long, so every harmonic of fref falls
-    // on a bin. With a locked carrier the carrier and its reference sidebands
-    // are all bin-centred and no window is needed. An unlocked carrier leaks
-    // into its neighbours and reads as a worse spur, never a better one.
+    // on a bin. A Hann window leaves a bin-centred tone in its own bin and the
+    // two beside it, with the same coherent gain for the carrier and its
+    // sidebands, so their ratio is the unwindowed one. A carrier that still
+    // drifts falls between bins; without the window it leaked into the
+    // sideband bins as 1/(pi k) of itself, -28 dB at 8 bins, and read as a spur.
     const double length = cycles / fref;
     const double start = window_start(time, length, "spur");
 
@@ -236,8 +238,10 @@ SpurResult reference_spur(const Samples& time, const Samples& value, double leve
 
     std::vector<std::complex<double>> spectrum(points);
     const double step = length / static_cast<double>(points);
-    for (size_t j = 0; j < points; ++j)
-        spectrum[j] = interpolate(time, value, start + step * static_cast<double>(j)) - level;
+    for (size_t j = 0; j < points; ++j) {
+        const double hann = 0.5 * (1.0 - std::cos(2.0 * pi * static_cast<double>(j) / static_cast<double>(points)));
+        spectrum[j] = hann * (interpolate(time, value, start + step * static_cast<double>(j)) - level);
+    }
     fft(spectrum);
 
     // carrier and sidebands

@@ -650,6 +650,19 @@ void spur_square_jitter()
     check_near(result.spur_dbc, expected, 0.1, "square with 0.5 ps sinusoidal edge shift (dBc)");
 }
 
+void spur_carrier_between_bins()
+{
+    // A clean tone a third of a bin off 5.0 GHz, as a carrier that still
+    // drifts: without a window it leaks -28 dB into the sideband bins.
+    const double lead = 4 / fref;
+    const double stop = lead + spur_cycles / fref;
+    const double off_bin = carrier_hz + fref / spur_cycles / 3;
+    const Trace tone = sampled(stop, 1 * ps, [&](double t) { return 0.35 + 0.3 * std::cos(2 * pi * off_bin * t); });
+    const SpurResult result = reference_spur(tone.time, tone.value, 0.35, fref, spur_cycles);
+    check(result.spur_dbc < -60.0, "a clean carrier between bins reads no spur");
+    std::cout << "      spur_dbc " << result.spur_dbc << "\n";
+}
+
 // ---- supply power ------------------------------------------------------------
 
 // 1 mA steady plus a 10 mA trapezoid of 100 ps area-width each 4 ns, drawn
@@ -1707,6 +1720,7 @@ const std::map<std::string, void (*)()> cases = {
     {"spur_pm_bessel",                spur_pm_bessel},
     {"spur_am_upper_larger",          spur_am_upper_larger},
     {"spur_am_lower_larger",          spur_am_lower_larger},
+    {"spur_carrier_between_bins",     spur_carrier_between_bins},
     {"spur_clean_square",             spur_clean_square},
     {"spur_square_jitter",            spur_square_jitter},
     {"power_pulse",                   power_pulse},
