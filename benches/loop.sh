@@ -23,7 +23,7 @@ jobs=${LOOP_JOBS:-2}
 target_ghz=$(awk -v n="$ratio" 'BEGIN { printf "%.6g", n * 0.25 }')
 phase_error=200              # ps, run 1 and the full run
 settle_cycles=${LOOP_SETTLE_CYCLES:-400}    # most cycles of run 1 after release
-preroll_cycles=2             # run 2, in lock before its record
+preroll_cycles=4             # run 2, in lock before its record
 lock_cycles=32               # run 2, the windowed cycles of its figures
 full_stop=${LOOP_TSTOP:-500n}
 [[ $settle_cycles =~ ^[0-9]+$ ]] && [ "$settle_cycles" -ge 20 ] || fail "LOOP_SETTLE_CYCLES must be 20 or more"
@@ -93,13 +93,19 @@ fi
 progress "band $band, counts $count_low and $count_high, trim $trim, preset code $preset_code, lock at $v_lock V"
 
 # ---- run 2 pre-run -----------------------------------------------------------
-# The reference is held low, so the divider edges are those of run 2 up to its
-# first reference edge, which is then put on the first one. DIV-REF then
-# starts at minus the reference buffer's delay (about 23 ps at tt).
-whole_deck prerun "$v_lock" 0 5 "$quiet_ref" "v(clk_i) v(clk_div)"
+# With the pump off, the divider edges are those of run 2 up to its first
+# reference edge, and one reference edge at 1 ns gives the lead of clk_ref
+# over the start of the source's edge (the reference buffer's delay and half
+# the 20 ps edge). Run 2's first source edge then comes that lead before the
+# first DIV edge, so that DIV-REF starts near zero: put on the DIV edge, it
+# started at -23 ps at tt and took about 15 cycles to reach its static phase.
+whole_deck prerun "$v_lock" 0 5 "$(reference_pwl 1000 1 0 0)" "v(clk_i) v(clk_div) v(clk_ref)"
 run_deck prerun
 div_first=$(edges prerun.txt 'v(clk_div)' | awk '$1 > 0.2e-9 { printf "%.3f\n", $1 * 1e12; exit }')
 [ -n "$div_first" ] || fail "no divider edge in the pre-run"
+ref_lead=$(edges prerun.txt 'v(clk_ref)' | awk '$1 > 0.9e-9 { printf "%.3f\n", $1 * 1e12 - 1000; exit }')
+[ -n "$ref_lead" ] || fail "no reference edge in the pre-run"
+ref_first=$(awk -v d="$div_first" -v l="$ref_lead" 'BEGIN { printf "%.3f", d - l }')
 
 # ---- full run ----------------------------------------------------------------
 # The whole transistor loop from the preset vctrl with DIV 200 ps early, as
@@ -118,13 +124,13 @@ if [ "$full" -eq 1 ]; then
 fi
 
 # ---- runs --------------------------------------------------------------------
-# Run 2 puts its first reference edge on the first DIV edge, holds two cycles
+# Run 2 meets the first DIV edge with its first reference edge, holds four cycles
 # of pre-roll in lock and then the 32 cycles whose window gives its figures.
-# Its record ends 2 ns after the last reference edge, so a window of 32
+# Its record ends 1 to 2 ns after the last reference edge, so a window of 32
 # reference periods that ends with the record holds the last 32 edges.
 count=$((preroll_cycles + lock_cycles + 1))
-whole_stop=$(awk -v f="$div_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
-whole_deck whole "$v_lock" 1 "$whole_stop" "$(reference_pwl "$div_first" "$count" 0 0)" \
+whole_stop=$(awk -v f="$ref_first" -v n="$count" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
+whole_deck whole "$v_lock" 1 "$whole_stop" "$(reference_pwl "$ref_first" "$count" 0 0)" \
     "v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl) v(xdut.xlf.zero) i(vdd)"
 
 # The fitted DIV is low from the start and rises first at 1.2 ns, as the
@@ -221,6 +227,8 @@ echo "$spur_out" | awk '$1 == "spur_dbc" { print } { print "run2_" $0 }'
 echo "$power_out"
 echo "miscounts = $miscounts"
 echo "run2_periods = $periods"
+echo "run2_ref_lead_ps = $ref_lead"
+echo "run2_start_error_ps = $(cycle_errors whole.txt | awk 'NR == 1 { print $2 }')"
 echo "run2_vctrl_final_v = $(awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(xdut.vctrl)") c = i; next } { v = $c } END { print v }' whole.txt)"
 # the fit
 echo "band_used = $band"

@@ -245,6 +245,7 @@ FIGURES = {
         ("jitter_trim", "Trim at N = 20"),
         ("jitter_vctrl_v", "Lock vctrl (V)"),
         ("jitter_icp_ua", "Pump current at lock (uA)"),
+        ("jitter_pfd_gain_ua", "Measured PFD and pump gain at lock, the loop's (uA)"),
         ("jitter_kvco_ghz_per_v", "Ring slope at lock (GHz/V)"),
         ("jitter_bw_mhz", "Open-loop bandwidth at that lock point (MHz)"),
         ("jitter_ring_ps", "Ring part (ps)"),

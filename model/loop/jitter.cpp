@@ -70,8 +70,9 @@ int jitter_main(const Characterisation& c, const std::vector<std::string>& args)
     Pump pump(c);
     const double load = ring.load(lock.band, lock.vctrl_v);
 
+    // gain of the phase detector, as the measured charge per pair's slope
     LinearLoop loop{};
-    loop.icp_a = pump.icp(lock.trim, lock.vctrl_v);
+    loop.icp_a = PfdTransfer(c, pump).at(lock.trim, lock.vctrl_v).gain_a;
     loop.kvco_hz_per_v = ring.slope(lock.band, lock.vctrl_v);
     loop.ratio = ratio;
     loop.filter = filter_values(c);
@@ -82,7 +83,8 @@ int jitter_main(const Characterisation& c, const std::vector<std::string>& args)
         print("lock_band", "%.0f", lock.band);
         print("lock_trim", "%.0f", lock.trim);
         print("lock_vctrl_v", "%.4f", lock.vctrl_v);
-        print("lock_icp_ua", "%.3f", loop.icp_a * 1e6);
+        print("lock_icp_ua", "%.3f", pump.icp(lock.trim, lock.vctrl_v) * 1e6);
+        print("lock_pfd_gain_ua", "%.3f", loop.icp_a * 1e6);
         return 0;
     }
     std::string table;
@@ -123,7 +125,8 @@ int jitter_main(const Characterisation& c, const std::vector<std::string>& args)
     print("jitter_band", "%.0f", lock.band);
     print("jitter_trim", "%.0f", lock.trim);
     print("jitter_vctrl_v", "%.4f", lock.vctrl_v);
-    print("jitter_icp_ua", "%.3f", loop.icp_a * 1e6);
+    print("jitter_icp_ua", "%.3f", pump.icp(lock.trim, lock.vctrl_v) * 1e6);
+    print("jitter_pfd_gain_ua", "%.3f", loop.icp_a * 1e6);
     print("jitter_kvco_ghz_per_v", "%.4f", loop.kvco_hz_per_v * 1e-9);
     print("jitter_bw_mhz", "%.3f", figures.bandwidth_hz * 1e-6);
 

@@ -64,8 +64,12 @@ struct LockPoint {
 
 LoopFigures loop_at(const Characterisation& c, const Oscillator& ring, const Pump& pump, const LockPoint& point)
 {
+    // The phase detector's gain is the slope of the measured charge per pulse
+    // pair about zero phase, which is the pump current less what the PFD's
+    // edges lose, at the trim and vctrl of the lock.
+    const PfdTransfer transfer(c, pump);
     LinearLoop loop{};
-    loop.icp_a = pump.icp(point.trim, point.vctrl_v);
+    loop.icp_a = transfer.at(point.trim, point.vctrl_v).gain_a;
     loop.kvco_hz_per_v = ring.slope(point.band, point.vctrl_v);
     loop.ratio = point.ratio;
     loop.filter = filter_values(c);
@@ -99,7 +103,8 @@ void add_loop(SweepTotals& totals, const Characterisation& c, const Oscillator& 
     LoopFigures figures = loop_at(c, ring, pump, point);
     std::cerr << "loop " << how << ": band " << point.band << " N " << ratio << " trim " << point.trim << " vctrl "
               << point.vctrl_v << " V Kvco " << ring.slope(point.band, point.vctrl_v) / 1e9 << " GHz/V Icp "
-              << pump.icp(point.trim, point.vctrl_v) * 1e6 << " uA bw " << figures.bandwidth_hz / 1e6 << " MHz pm "
+              << pump.icp(point.trim, point.vctrl_v) * 1e6 << " uA gain " << PfdTransfer(c, pump).at(point.trim, point.vctrl_v).gain_a * 1e6
+              << " uA bw " << figures.bandwidth_hz / 1e6 << " MHz pm "
               << figures.phase_margin_deg << " deg\n";
     totals.bandwidth.add(figures.bandwidth_hz);
     totals.margin.add(figures.phase_margin_deg);
