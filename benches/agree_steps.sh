@@ -298,11 +298,16 @@ fi
 # The whole loop from the tie's start, an unstepped twin as long as the ratio
 # record, the 20 ps phase step and the RATIO write, each response less the
 # twin. The logic's output flops change the ratio bits, and the trim bits when
-# the model changed its trim, 30 ps after the reference edge on which the
-# model's logic changed them. These runs are the longest, so they go first.
+# the model changed its trim, 100 ps after the start of the reference edge on
+# which the model's logic changed them: clk_ref crosses mid-supply about 23 ps
+# after that start at tt, and the flop's clock-to-output takes the rest. At
+# 30 ps, 7 ps after clk_ref, the ratio run stopped on "timestep too small" at
+# the next falling REF edge at every corner (failure note "Whole ratio step
+# stops on a timestep at the REF fall"). These runs are the longest, so they
+# go first.
 if [ "$full" = 1 ]; then
     full_stop() { awk -v f="$tie_first" -v n="$1" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }'; }
-    flop_time() { awk -v f="$tie_first" -v k="$1" 'BEGIN { printf "%.3fp", f + (k - 1) * 4000 + 30 }'; }
+    flop_time() { awk -v f="$tie_first" -v k="$1" 'BEGIN { printf "%.3fp", f + (k - 1) * 4000 + 100 }'; }
     full_vectors="v(clk_ref) v(clk_div) v(clk_i) v(xdut.vctrl)"
     whole_deck full_twin "$v_lock" 1 "$(full_stop "$twin_edges")" \
         "$(reference_pwl "$tie_first" "$twin_edges" "$step_at" 0)" "$full_vectors"
