@@ -60,7 +60,7 @@ pfd: model
 # plot goes to doc/plots. The bench returns non-zero when its other step's rows
 # are missing, so the plot needs only this run's trace. FULL=1 runs both steps
 # and the whole transistor loop through each from the tie's start, less a
-# whole unstepped twin (benches/agree_steps.sh), about 8,000 CPU-s at one
+# whole unstepped twin (benches/agree_steps.sh), about 5,200 CPU-s at one
 # corner; JOBS runs at a time, and both plots carry the whole loop's response.
 AGREE_RUN = build/signoff/bobriq.sim.agree/spec/agree/$(CORNER)
 

@@ -420,8 +420,11 @@ if [ "$full" = 1 ]; then
     "$measure" settle full_phase.errors --from "$step_at" --twin full_twin.errors --final 0 --share "$settle_share" \
         --period 4n --min-cycles "$least_cycles" --response whole_phase.response > whole_phase.settle ||
         fail "no settling figure for the whole loop's phase step"
-    "$measure" settle full_ratio.errors --from "$step_at" --twin full_twin.errors --share "$settle_share" \
-        --period 4n --min-cycles "$least_cycles" --response whole_ratio.response > whole_ratio.settle ||
+    # The whole loop's own final value after the ratio step is not reached in
+    # 110 cycles (9.6 ps left at tt against a band of 99 ps), and no whole run
+    # at N + 1 is made, so its response is taken against the fitted loop's.
+    "$measure" settle full_ratio.errors --from "$step_at" --twin full_twin.errors --final "$fitted_ratio_final" \
+        --share "$settle_share" --period 4n --min-cycles "$least_cycles" --response whole_ratio.response > whole_ratio.settle ||
         fail "no settling figure for the whole loop's ratio step"
     for kind in phase ratio; do
         awk 'FILENAME == ARGV[1] { if (!/^#/) w[$1] = $2; next } FNR == 1 { print $0, "whole_ps"; next } $1 in w { print $0, w[$1] }' \

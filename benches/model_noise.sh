@@ -76,8 +76,12 @@ cd "$SIGNOFF_DIR/noise" || fail "cannot enter $SIGNOFF_DIR/noise"
     cat <<EOF
 
 * ---- supplies and bias -------------------------------------------------------
+* The ring's header hangs on pbias in the loop, and its gate filters the
+* bias's noise, so it is here too (benches/header_load.sp).
 Vdd      vdd      0        {vdd}
 Xbias    vdd 0 nbias pbias  bias
+Xhdr     vdd 0 pbias  header_load
+.include "$bench_here/header_load.sp"
 Cw1      nbias    0        {cwire*cscale}
 Cw2      pbias    0        {cwire*cscale}
 
@@ -158,6 +162,8 @@ EOF
 
 * ---- PFD into the pump --------------------------------------------------------
 Xbias    vdd 0 nbias pbias  bias
+Xhdr     vdd 0 pbias  header_load
+.include "$bench_here/header_load.sp"
 Cw1      nbias    0        {cwire*cscale}
 Cw2      pbias    0        {cwire*cscale}
 Vpref    pfd_ref  0        {vdd}

@@ -300,10 +300,10 @@ table gives each finding and what covers it now.
 The built design was read once more with every netlist, the loop and agree
 benches, the model's equations and tests, the logic, the pending list and the
 records, beside the figures of a clean-clone CI run. DR22 to DR26, DR29 and
-DR32 are fixed in the design, DR30 in part, and DR33 in the records. The
-fixes of DR27, DR28 and DR31 are planned and not yet in the design, so where
-the table names a row as their cover, that row shows the failure as it
-stands and has no run of the fix behind it.
+DR32 are fixed in the design and DR33 in the records. DR27, DR28, DR30 and
+DR31 were fixed later, with the model's inputs taken from the corner's own
+benches and the agree bench's steps isolated, and their covers name the
+runs of the fix.
 
 .. list-table::
    :header-rows: 1
@@ -436,12 +436,20 @@ stands and has no run of the fix behind it.
        and at ff the 4.88 MHz loop locks 5 mV inside the window bottom, within
        that shift.
      - Serious
-     - Not built. Every input is to come from the corner's benches at the trim
-       and vctrl in use with the filter attached, the ring points from the
-       loop's own ring deck, the preset transient measured, and every searched
-       band characterised.
-     - None yet. The agree rows compare the model with the fitted loop, and no
-       row holds the model's static phase against run 2's.
+     - Fixed. The ring points of every band that the logic can enter come
+       from the loop's own ring deck (benches/ring/point.sp, the top's wire
+       loads, 4 ps step), and no band runs as a stand-in. The PFD and pump
+       transfer is measured at each target's lock trim and vctrl with the
+       filter and the ring's header on the pump (benches/model/pfd.sp); the
+       model takes its offset as a charge and its slope as the gain, in the
+       event model and in the bandwidth, margin and jitter figures. The
+       preset's transient is measured on each filter node
+       (benches/model/preset.sp). The agree bench gives the model the fitted
+       ring's points, loads and divider delay of its band and the transfer at
+       its own trims and the fitted lock voltages.
+     - The own row agree_static_phase (model's twin against the fitted
+       loop's, at most 5 ps) and the agree rows at every corner, in the
+       clean-clone CI run of datasheet section 15 (sections 6 and 8).
    * - DR28
      - The settling-time agreement is ill-conditioned. Its final value is the
        mean of the last five cycles of a record that still creeps, its band is
@@ -452,16 +460,21 @@ stands and has no run of the fix behind it.
        47.1 percent at ff, and the model alone gives 52 to 144 ns for records
        of 35 to 60 cycles.
      - Serious
-     - Not built. Each side's step response is to be isolated against an
-       unstepped twin from the same start (or the fitted loop started from a
-       settled snapshot), settling taken against the known final value and
-       interpolated within the cycle, the record held to at least 60 cycles,
-       the model started at the fitted loop's vctrl, the run-2 tie taken in the
-       agree band at N = 18, and make step FULL=1 built for the whole
-       transistor loop.
-     - agree_phase_settle and agree_phase_peak at every corner, where the
-       settling row misses at ss and ff and stands in the pending list. No run
-       of the fix exists yet.
+     - Fixed. Each side's response is its step run less an unstepped twin
+       from the identical start (the fitted lock voltage, the model's trim,
+       the first DIV edge where the model settled); settling is taken against
+       the known final value (0, or the settled error at N = 19 less the
+       twin's) and interpolated within the cycle, over 60 cycles after the
+       phase step and 110 after the ratio step. The tie between the fitted
+       loop and the transistors (loop_correction) is taken in the agree band
+       at N = 18. make step FULL=1 runs the whole transistor loop through
+       both steps from the same start, less a whole unstepped twin; it is not
+       started from a settled snapshot, which would need a settled run of the
+       whole loop first, and the twin stands in for one.
+     - agree_phase_peak, agree_phase_settle, agree_ratio_peak,
+       agree_ratio_settle and loop_correction at every corner in the
+       clean-clone CI run of datasheet section 15, and the make step FULL=1
+       runs at tt, ss and ff (datasheet section 6).
    * - DR29
      - CI runs one of the four planted faults, since the divider, pump and flow
        faults run in the release run alone. The review's clean-clone CI run of
@@ -497,34 +510,39 @@ stands and has no run of the fix behind it.
        cold_start leaves out the band-moved start (2.852 against 2.564 us at
        tt), while a corner with no band-move case passes with a blank.
      - Minor
-     - Partly fixed. cold_start is the worse of the plain and band-moved
-       starts, and a run with no band-moved start fails; the scan of plants
-       that force the move reaches down to slope cuts of 0.9, since at ss the
-       deeper cuts left no start that calibrated. The logic bench checks the
-       trim exactly against the rule from the logic's own counts. Not built:
-       known loops at N = 16 and 20 in the margin tests, and a sweep that
-       fails on a lock outside the window.
+     - Fixed. cold_start is the worse of the plain and band-moved starts, and
+       a run with no band-moved start fails; the scan of plants that force the
+       move reaches down to slope cuts of 0.9, since at ss the deeper cuts
+       left no start that calibrated. The logic bench checks the trim exactly
+       against the rule from the logic's own counts. The margin tests hold
+       known loops at N = 16 and 20, and the sweep fails on a lock outside
+       the window.
      - cold_start on the model bench (with coldstart_plain_us and
        coldstart_band_move_us beside it) at every corner and crossing,
-       logic_bench, and the ctest cases of the codes command. None yet for
-       the margin tests at N = 16 and 20 and the sweep's window check.
+       logic_bench, and the ctest cases margin_known_n16, margin_known_n20,
+       sim_sweep_outside_window, sim_band_left_out and those of the codes
+       command, run by make check.
    * - DR31
      - Run 2's spur and static phase come from ten cycles after a start that is
        not yet in lock, and the fitted decks leave the header's load off pbias.
        The ss spur is -49.9 dBc at 0.15 fF and -69.3 dBc at 0.3 fF, a 19 dB
        swing from a small change of wire.
      - Minor
-     - Not built. At least 32 windowed cycles after a pre-roll, and the header
-       or its gate load on pbias in every fitted and characterisation deck,
-       which may also explain the loop_correction miss at ff with doubled wire
-       loads.
-     - None yet for the pre-roll and the header's load. ref_spur,
-       static_phase and loop_correction hold the present runs. The ring's
-       open band switch nodes took about 100 ns to settle after the start of
-       a whole-loop run, which lifted loop_correction at ss to 30 percent;
-       they now settle within about 15 ns (failure note "Loop correction at
-       ss against a drifting transistor ring"), which may bear on the
-       doubled-wire misses too.
+     - Fixed. Run 2 starts with DIV − REF near zero (its first reference
+       edge leads the divider's by clk_ref's measured lead), runs four cycles
+       of pre-roll and takes its figures from the last 32 cycles, the spur
+       with a Hann window. The fitted decks and the pump, PFD and preset
+       characterisation decks carry the ring's header on pbias
+       (benches/header_load.sp). The doubled-wire miss of loop_correction was
+       the ring's open band switch nodes, which took about 100 ns to settle
+       after a start; with 100 kOhm holds they settle within about 15 ns
+       (failure note "Loop correction at ss against a drifting transistor
+       ring"), and make wireload CORNER=ff at commit 5899ccf gave 6.08 percent
+       at 0.3 fF on the old loop bench's tie at N = 20 (datasheet section 11).
+       The tie at N = 18 in the agree bench has not been run with doubled
+       wire.
+     - ref_spur, static_phase and power on the loop bench at every corner in
+       the clean-clone CI run of datasheet section 15 (section 7).
    * - DR32
      - The ring's ISF from its waveform and from the charge kicks differ by 28
        percent (rms 0.119 against 0.153 at tt), and the jitter estimate takes

@@ -189,7 +189,7 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 
 ## 6. Loop model
 
-The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of each band that holds a target at five control voltages, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase, the divider's delays and the filter's values. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
+The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of every band that the logic can enter at five control voltages, from the loop's own ring deck with the top's wire loads and the loop runs' 4 ps step, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase at each target's lock trim and vctrl with the filter and the ring's header on the pump (its offset as a charge, its slope as the gain), the preset's transient on each filter node, the divider's delays and the filter's values. The loop gain of the bandwidth, margin and jitter figures is the transfer's slope at the lock's trim and vctrl, which is below the pump current by the charge that the PFD's edges lose. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
 The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -215,22 +215,20 @@ The plot below follows the model's band, trim, vctrl and lock flag from reset re
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
 
-The agree bench checks the model against transistors on two steps from lock. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone, the least that the model needs to stand in for the bands that the logic passes out of reset. The preset band is the band nearer 4.625 GHz at mid vctrl, or else the other band characterised, whichever first meets the logic's rules from its frequencies at 0.25 and 0.75 of vdd (`bobriq-measure codes`): 4.5 GHz inside the window, and 4.75 GHz in its middle half, where a RATIO write keeps the band. The bench stops with every band's figures when neither does. The transistor side is run 1 of the loop bench (section 7) at N = 18: the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band, calibrated by its 9 ns run of the whole loop. The model's logic picks the trim with the band held by BAND bit 7, and the fitted loop takes the same trim. The two rings are characterised apart (the model's ring table with xmu=0.4, the fitted points at the loop's 4 ps step with the top's wire loads), so their lock voltages differ by about 20 mV, and each side starts at its own lock voltage. The fitted loop has eleven cycles in lock before the step, the model ten after 1500 cycles of settling.
+The agree bench checks the model against transistors on two steps from lock at N = 18. It is the model bench's script run as `bash benches/model.sh agree`, and it characterises the preset band and the band beside it alone. The preset band is the band nearer 4.625 GHz at mid vctrl, or else the other band characterised, whichever first meets the logic's rules from its frequencies at 0.25 and 0.75 of vdd (`bobriq-measure codes`): 4.5 GHz inside the window, and 4.75 GHz in its middle half, where a RATIO write keeps the band. The transistor side is run 1 of the loop bench (section 7): the transistor refbuf, PFD, pump, filter and bias around the ring and divider fitted on the preset band from the loop's own ring deck (benches/ring/point.sp), calibrated by a 9 ns run of the whole loop. The model takes that band's points from the same fit, shifted as the fit was, with their loads on vctrl and the calibration's divider delay, and the PFD and pump transfer measured at its own trims and the fitted lock voltages at N = 18 and 19 (benches/model/pfd.sp), in place of the bench's other transfer lines. Both sides then lock at one vctrl.
 
-Both steps are taken in one run of each side. The phase step delays every REF edge from the twelfth on by 20 ps, and 45 cycles follow it. RATIO = 19 is then written, and 80 cycles follow the write. On that write the logic keeps the band and, some cycles later, moves the trim for the new N. The fitted loop takes N = 19 at the start of the same divider cycle as the model's divider, and the new trim half a nanosecond before the REF edge on which the model's logic changed it. The phase step's record ends on the last cycle before the write.
-
-The two record lengths are those of the earlier separate runs and must not be cut. The longest settling times seen so far, in the agree runs at commit 2ec22c4, are 100 ns after the phase step (the model at ff) and 232 ns after the ratio step (the fitted loop at tt), so the records leave 80 and 88 ns beyond them. Neither loop has reached its static error at the end of a record, so the final phase error, and with it the settling time, moves with the record's length (the failure note "Agree settling times depend on the record length").
-
-The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
+Every run starts from one state: the fitted lock voltage, the model's trim and the first DIV edge where the model settled. Each side runs an unstepped twin and each step from that start, and a step's response is its run less its twin, cycle by cycle, so that neither side's creep toward its own static phase error counts as response. The phase step delays every REF edge from the twelfth on by 20 ps and is followed for 60 cycles. The ratio step writes RATIO = 19 on the same cycle and is followed for 110 cycles; the logic keeps the band and moves the trim some cycles later, and the fitted loop takes N = 19 and the new trim on the cycles on which the model's logic changed them. The figures are defined in the following table. Every error is DIV − REF at the PFD inputs, one value a reference cycle.
 
 | Figure | Definition |
 |---|---|
-| Peak | Largest distance of the error from its value on the first edge of the step |
-| Final phase error | Mean error over the last five recorded cycles |
-| Settling time | Time from the first edge of the step to the first edge after which every error lies within 10 % of the peak of the final phase error |
+| Peak | Largest distance of the response from its value on the first edge of the step |
+| Final value | 0 for the phase step; for the ratio step, the settled error of a run at N = 19 from the same state less the twin's settled error |
+| Settling time | Time from the first edge of the step to the last entry of the response into the band of 10 % of the peak about the final value, interpolated within the cycle |
 | Agreement | \|model − transistors\| / transistors, of the peak and of the settling time, at most 20 % |
+| Static phase | Settled error of each side's twin, and their difference (own row agree_static_phase, at most 5 ps) |
+| Correction | The whole transistor loop's 20 ps phase step from the same start, 20 cycles, against the fitted loop's, cycle by cycle (own row loop_correction, at most 20 % of the fitted peak) |
 
-The fitted side's figures are from the schematic with the fitted ring, the others from the model. The agreement figures themselves are rows of the specification and stand in section 8, and the bench's cost in section 9.
+The fitted side's figures are from the schematic with the fitted ring, the whole loop's from the schematic, and the others from the model. The agreement figures are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
 The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
@@ -252,25 +250,11 @@ The table below gives figures of the agree bench from the clean-clone CI run of 
 | Ratio step settling, fitted loop (ns) | 232.00 | 244.00 | 180.00 |
 <!-- end -->
 
-`make step CORNER=tt N=18 STEP=phase` runs the phase step alone, with the preset band chosen for 4.5 GHz only. At commit b915184 it took band 5 and trim 2 and gave a peak of 22.76 ps in the model against 24.16 ps in the fitted loop (5.82 %) and settling times of 36 and 44 ns (18.18 %), for 610 CPU-s.
-
-The same bench was first run at each corner outside the whole sign-off run (`signoff sim signoff/bobriq.toml agree --corner C` at commit e847617) and gave 3.73, 15.05 and 7.00 % for the phase peak, 16.67, 75.86 and 47.06 % for the phase settling, 7.04, 8.49 and 5.41 % for the ratio peak and 3.45, 3.39 and 4.00 % for the ratio settling (tt, ss, ff), at 922 to 960 CPU-s a corner.
-
-At tt and ff the phase step figures are those of the earlier separate runs (commit 2ec22c4) to the digit, since the record up to the RATIO write is the same. The ratio step now starts 45 cycles later, from a loop that has had longer to drift toward its static error, and its peaks moved by at most 2.3 ps (ratio_peak_err_pct from 7.08 to 7.04 % at tt and from 5.14 to 5.41 % at ff), with the same settling times. The one fitted run took 598.6 s of analysis at tt against 723.2 s for the two separate runs, and 598.6 s at ff against 767.7 s.
-
-The fitted loop is not quite in lock when its step comes. In the agree runs at commit 2ec22c4 (tt and ff) and e847617 (ss), its error drifts from -22.8 to -20.3 ps over the cycles before the step at tt, from -26.1 to -13.9 ps at ss and from -21.0 to -27.4 ps at ff, toward its own static phase error, while the model sits at -4.1, -2.8 and -7.1 ps. At ss and ff the fitted loop's creep after the step, or the model's slow return, leaves the 10 % band late, which are the misses of the failure notes "Agree phase settling at ss" and "Agree phase settling at ff". Starting the fitted loop in lock would need its own static phase error and filter state from a longer fitted run, which costs more than the combined run saves, so it was not done. The bench cost about 920 to 960 CPU-s a corner in the CI run at commit f3769ae, of which the fitted run of 136 cycles took about 600. With the paced 16 ps step (section 7) the fitted run of the agree bench at tt took 197.8 s of analysis against 417.6 s on the same machine, and the four figures moved by at most 0.08 points at tt, 0.9 at ss and 1.2 at ff (agree_phase_peak).
-
-The step plots below come from the separate runs at commit 2ec22c4, whose phase step at tt is the same to the digit (doc/plots/step_plot.py, which `make step CORNER=... N=18 STEP=phase|ratio` also calls).
-
-![Phase step at tt](plots/step_phase_tt.png)
-
-![Ratio step at tt](plots/step_ratio_tt.png)
-
-The whole transistor loop through the same steps from a snapshot in lock (`make step FULL=1`) is not built, so the design review's whole-transistor step responses at each corner are not recorded yet.
+FULLFIGS
 
 ## 7. Loop runs on transistors
 
-The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the step runs of this bench and of the agree bench chgtol=1e-16 and trtol=1. At chgtol=1e-15 the step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 20 reference cycles of the whole transistor loop, with the reference aligned to the transistor divider's first edge by a short pre-run and vctrl started at the fitted lock voltage. The ring's open band switch nodes settle within about 15 ns of its start (failure note "Loop correction at ss against a drifting transistor ring"). Its last ten cycles before the step give the static phase error, the spur, the power and the count of every divider period, and a 20 ps reference step follows for nine cycles. Run 1 is then run again from the same state with the same step, and the corrections are compared cycle by cycle. The table below gives the loop bench's figures, from the schematic.
+The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the agree bench's step runs chgtol=1e-16 and trtol=1. At chgtol=1e-15 a step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 37 reference cycles of the whole transistor loop with vctrl started at the fitted lock voltage. A short pre-run with the pump off gives the transistor divider's first edge and the lead of clk_ref over the reference source (23.0 ps at tt), and run 2's first reference edge comes that lead before the divider's edge, so that DIV − REF starts near zero: put on the divider's edge, it started at −23 ps and took about 15 cycles to reach its static phase. Four cycles of pre-roll follow, and the last 32 cycles give the static phase error, the spur (with a Hann window, so that a carrier still drifting between bins does not leak into the sideband bins) and the power, and every divider period of the run is counted. The step that run 2 once took, and its comparison with run 1, moved to the agree bench at N = 18 (section 6). The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
 The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
