@@ -20,7 +20,8 @@ ratio_cycles=${AGREE_RATIO_CYCLES:-110}
 least_cycles=60
 next_edges=40                                # fitted loop at N + 1, for its static phase
 model_cycles=300                             # model, from the step on
-tie_edges=20                                 # whole loop, step on edge step_at
+tie_edges=12                                 # whole loop and its twin
+tie_step=4                                   # the whole loop's step edge
 full=${AGREE_FULL:-0}                        # 1: the whole loop through both steps too
 [[ $full =~ ^[01]$ ]] || fail "AGREE_FULL must be 0 or 1"
 [ "$full" = 0 ] || [ "$agree_step" = both ] || fail "AGREE_FULL=1 needs both steps (AGREE_STEP=both)"
@@ -290,7 +291,20 @@ if [ "$tie" = 1 ]; then
     [ -n "$div_first" ] || fail "no divider edge in the tie's pre-run"
     tie_first=$(awk -v d="$div_first" -v s="$start_ps" 'BEGIN { printf "%.3f", d - s }')
     tie_stop=$(awk -v f="$tie_first" -v n="$tie_edges" 'BEGIN { printf "%d", f / 1000 + (n - 1) * 4 + 2 }')
-    whole_deck tie "$v_lock" 1 "$tie_stop" "$(reference_pwl "$tie_first" "$tie_edges" "$step_at" "$ref_step")" \
+    # The whole loop takes its step on the fourth edge and runs nine cycles
+    # from it, and its unstepped twin runs beside it, so that its drift from
+    # the fitted loop's settled state toward its own static phase does not
+    # count as correction. Without the twin, from that start at ss, the whole
+    # loop's correction lagged the fitted loop's by 21 percent of its peak at
+    # the ninth cycle (failure note "Tie at ss without twins"). Each side's
+    # response less its twin is compared from its own step, so the whole loop
+    # needs no eleven cycles before its step. AGREE_FULL=1 takes the whole
+    # twin's first cycles instead.
+    whole_deck tie "$v_lock" 1 "$tie_stop" "$(reference_pwl "$tie_first" "$tie_edges" "$tie_step" "$ref_step")" \
+        "v(clk_ref) v(clk_div) v(clk_i)"
+    tie_twin=tie_twin
+    [ "$full" = 1 ] && tie_twin=full_twin
+    [ "$full" = 1 ] || whole_deck tie_twin "$v_lock" 1 "$tie_stop" "$(reference_pwl "$tie_first" "$tie_edges" "$tie_step" 0)" \
         "v(clk_ref) v(clk_div) v(clk_i)"
 fi
 
@@ -322,6 +336,7 @@ if [ "$full" = 1 ]; then
     for name in twin ratio phase; do queue_run "full_$name" . "full_$name.sp" "full_$name"; done
 fi
 [ "$tie" = 1 ] && queue_run tie . tie.sp tie
+[ "$tie" = 1 ] && [ "$full" = 0 ] && queue_run tie_twin . tie_twin.sp tie_twin
 fitted_run twin twin "start_ps=$start_ps" "edges=$twin_edges"
 if [ "$agree_step" != phase ]; then
     ratio_at=$(awk -v t="$(ref_time $((ratio_cycle + 1)))" -v e="$settled_error" -v d="$div_delay" \
@@ -408,8 +423,10 @@ static_fitted_ps=$(awk '$1 == "settled_ps" { print $3 }' <<< "$static_fitted")
 # the tie, cycle by cycle from the step
 if [ "$tie" = 1 ]; then
     run_errors . tie
-    tie_out=$("$measure" correction tie.errors --fitted step.errors --from "$step_at" --step "$ref_step" \
-        --table tie_corrections.txt) || fail "the tie's correction cannot be compared"
+    run_errors . "$tie_twin"
+    tie_out=$("$measure" correction tie.errors --fitted step.errors --from "$tie_step" --fitted-from "$step_at" \
+        --step "$ref_step" --twin "$tie_twin.errors" --fitted-twin twin/step.errors --table tie_corrections.txt) ||
+        fail "the tie's correction cannot be compared"
     divide_out=$("$measure" divide tie.txt --in 'v(clk_i)' --out 'v(clk_div)' --level "$level" --ratio "$ratio") ||
         fail "the tie's divider periods cannot be counted"
 fi

@@ -539,8 +539,10 @@ runs of the fix.
        (failure note "Loop correction at ss against a drifting transistor
        ring"), and make wireload CORNER=ff at commit 5899ccf gave 6.08 percent
        at 0.3 fF on the old loop bench's tie at N = 20 (datasheet section 11).
-       The tie at N = 18 in the agree bench has not been run with doubled
-       wire.
+       The tie at N = 18 in the agree bench gave 5.79 percent at ff with
+       doubled wire (signoff sim signoff/bobriq.toml agree --corner ff --at
+       cwire=0.3e-15 at commit 2cd4e3b, schematic), with the other five agree
+       rows met.
      - ref_spur, static_phase and power on the loop bench at every corner in
        the clean-clone CI run of datasheet section 15 (section 7).
    * - DR32

@@ -54,6 +54,7 @@ const char* const usage_text =
     "         [--twin ERRORS] [--block M] [--tolerance PS] [--min-cycles M] [--response FILE]\n"
     "  settled ERRORS [--block M] [--tolerance PS] [--from K]\n"
     "  correction ERRORS --fitted ERRORS --from K --step PS [--table FILE]\n"
+    "         [--twin ERRORS --fitted-twin ERRORS] [--fitted-from K]\n"
     "ERRORS files hold \"cycle error_ps\" lines, as errors writes them.\n";
 
 struct UsageError {
@@ -85,7 +86,7 @@ const std::map<std::string, Command> commands = {
     {"errors", {{"ref", "div", "level", "period"}, {}}},
     {"settle", {{"from"}, {"final", "share", "period", "twin", "next", "block", "tolerance", "min-cycles", "response"}}},
     {"settled", {{}, {"block", "tolerance", "from"}}},
-    {"correction", {{"fitted", "from", "step"}, {"table"}}},
+    {"correction", {{"fitted", "from", "step"}, {"table", "twin", "fitted-twin", "fitted-from"}}},
 };
 
 // Commands that read a file of cycle errors rather than a waveform
@@ -653,8 +654,20 @@ void step_command(const std::string& command, const std::string& path, const Opt
         print(out, "cycles", "%.0f", cycles);
 
     } else if (command == "correction") {
-        const Correction result = correction(errors, read_cycle_errors(options.text("fitted")),
-                                             options.count("from", 1), options.picoseconds("step", 0.0));
+        // Each side less its own unstepped twin from the same start, when both
+        // are given, so that neither side's drift toward its own static phase
+        // counts as correction.
+        if (options.has("twin") != options.has("fitted-twin"))
+            throw UsageError{"--twin and --fitted-twin go together"};
+        CycleErrors whole = errors;
+        CycleErrors fitted = read_cycle_errors(options.text("fitted"));
+        if (options.has("twin")) {
+            whole = subtract(whole, read_cycle_errors(options.text("twin")));
+            fitted = subtract(fitted, read_cycle_errors(options.text("fitted-twin")));
+        }
+        const int first = options.count("from", 1);
+        const Correction result = correction(whole, fitted, first, options.count("fitted-from", 1, first),
+                                             options.picoseconds("step", 0.0));
         if (options.has("table")) {
             std::ofstream table(options.text("table"));
             table << "# cycle whole_ps fitted_ps\n";

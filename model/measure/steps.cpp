@@ -181,15 +181,22 @@ Settling settling(const CycleErrors& errors, int first, double final_value, doub
 
 Correction correction(const CycleErrors& whole, const CycleErrors& fitted, int first, double step_ps)
 {
+    return correction(whole, fitted, first, first, step_ps);
+}
+
+Correction correction(const CycleErrors& whole, const CycleErrors& fitted, int first, int fitted_first,
+                      double step_ps)
+{
     const double whole_before = error_at(whole, first - 1, "the whole loop's record");
-    const double fitted_before = error_at(fitted, first - 1, "the fitted loop's record");
+    const double fitted_before = error_at(fitted, fitted_first - 1, "the fitted loop's record");
+    const int shift = fitted_first - first;
     Correction result;
     double worst = -1.0;
     for (const auto& [cycle, value] : whole) {
-        if (cycle < first || !fitted.count(cycle))
+        if (cycle < first || !fitted.count(cycle + shift))
             continue;
         const double c_whole = value - whole_before + step_ps;
-        const double c_fitted = fitted.at(cycle) - fitted_before + step_ps;
+        const double c_fitted = fitted.at(cycle + shift) - fitted_before + step_ps;
         const int index = cycle - first + 1;
         result.table[index] = {c_whole, c_fitted};
         result.peak = std::max(result.peak, std::fabs(c_fitted));

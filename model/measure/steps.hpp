@@ -67,4 +67,9 @@ struct Correction {
 // step, plus the step, so both traces start near 0 and head for step_ps.
 Correction correction(const CycleErrors& whole, const CycleErrors& fitted, int first, double step_ps);
 
+// The same with the fitted loop's step on cycle fitted_first, compared cycle
+// by cycle from each side's own step.
+Correction correction(const CycleErrors& whole, const CycleErrors& fitted, int first, int fitted_first,
+                      double step_ps);
+
 }  // namespace bobriq

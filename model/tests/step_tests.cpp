@@ -216,6 +216,15 @@ void correction_known()
     check_near(result.table.at(1).second, 4.0, 1e-12, "fitted correction one cycle ahead");
     check_throws([&] { correction(whole, trace(1, 14, [](int) { return 0.0; }), 12, 20.0); }, "fewer than 5",
                  "short fitted record");
+
+    // The same whole response with its step on cycle 4, against the fitted
+    // step on cycle 12: each side is taken from its own step.
+    const CycleErrors early = trace(1, 13, [](int k) { return k < 4 ? 5.0 : 5.0 - 20.0 + 4.0 * (k - 4); });
+    const Correction shifted = correction(early, fitted, 4, 12, 20.0);
+    check(shifted.cycles == 9, "cycles both records hold from their steps");
+    check_near(shifted.worst_pct, result.worst_pct, 1e-9, "same worst difference");
+    check_near(shifted.table.at(9).first, result.table.at(9).first, 1e-12, "ninth cycle's whole correction");
+    check_near(shifted.table.at(9).second, result.table.at(9).second, 1e-12, "ninth cycle's fitted correction");
 }
 
 void edges_paired()
@@ -319,6 +328,24 @@ void cli_settled_and_correction()
     check_near(figure(run.out, "correction_err_pct"), 11.11, 0.005, "4 ps of 36");
     check_near(figure(run.out, "correction_worst_cycle"), 1, 0, "worst cycle");
     check(read_text("step_table.txt").find("1 0.000 4.000") != std::string::npos, "table written");
+
+    // The same responses on a whole loop that drifts by -0.3 ps a cycle toward
+    // its own static phase: the drift reads as a lag unless each side's twin
+    // is taken off.
+    auto drift = [](int k) { return -0.3 * k; };
+    write_errors("step_whole_drift.txt",
+                 trace(1, 21, [&](int k) { return drift(k) + (k < 12 ? 5.0 : 5.0 - 20.0 + 4.0 * (k - 12)); }));
+    write_errors("step_whole_twin.txt", trace(1, 21, [&](int k) { return drift(k) + 5.0; }));
+    write_errors("step_fitted_twin.txt", trace(1, 20, [](int) { return -2.0; }));
+    run = run_tool({"correction", "step_whole_drift.txt", "--fitted", "step_fitted.txt", "--from", "12", "--step", "20"});
+    check(run.status == 0 && figure(run.out, "correction_err_pct") > 15.0, "drift counts without the twins");
+    run = run_tool({"correction", "step_whole_drift.txt", "--fitted", "step_fitted.txt", "--from", "12", "--step", "20",
+                    "--twin", "step_whole_twin.txt", "--fitted-twin", "step_fitted_twin.txt"});
+    check(run.status == 0, "exit 0 with twins");
+    check_near(figure(run.out, "correction_err_pct"), 11.11, 0.005, "twins take the drift off");
+    run = run_tool({"correction", "step_whole_drift.txt", "--fitted", "step_fitted.txt", "--from", "12", "--step", "20",
+                    "--twin", "step_whole_twin.txt"});
+    check(run.status == 2, "one twin alone refused");
 }
 
 void cli_errors()
