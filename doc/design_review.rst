@@ -474,7 +474,11 @@ runs of the fix.
      - agree_phase_peak, agree_phase_settle, agree_ratio_peak,
        agree_ratio_settle and loop_correction at every corner in the
        clean-clone CI run of datasheet section 15, and the make step FULL=1
-       runs at tt, ss and ff (datasheet section 6).
+       runs at tt, ss and ff (datasheet section 6). Those runs show the whole
+       loop settling 16, 63 and 60 percent later than the fitted loop after
+       the phase step at tt, ss and ff, with the peaks and the ratio step
+       within 7 percent; that difference has no row and stands in
+       signoff/pending.
    * - DR29
      - CI runs one of the four planted faults, since the divider, pump and flow
        faults run in the release run alone. The review's clean-clone CI run of
@@ -643,10 +647,17 @@ yet, and DR36 belongs to the planned fractional-N mode.
        "Pump charge at zero phase offsets the low codes"), and the idle
        preset ladder of the first design leaked 164 to 233 nA out of the
        filter at ss (failure note "Idle preset leaks into the filter at 125
-       °C"). Run 2's UP and DN charge in lock and the input
+       °C"). The PFD and pump transfer into the filter at each lock
+       (benches/model/pfd.sp) gives a fixed UP charge of about 1.2 fC less
+       the gain times 10 to 12.6 ps by which DN outlasts UP (failure note
+       "Model's static phase short of the fitted loop's"). Run 2 now starts
+       near lock and takes 32 cycles after a pre-roll (DR31), and its static
+       phase fell from 11.8, 13.7 and 11.7 ps (tt, ss, ff, clean-clone CI
+       run at commit 19debad) to 4.6, 6.5 and 7.5 ps (clean-clone CI run at
+       commit 6aaa227), so most of the former figure was the start's -23 ps
+       still decaying. Run 2's own UP and DN charge in lock and the input
        paths' delays have not been measured, so the cause is not recorded.
-     - static_phase on the loop bench (11.7 to 13.7 ps at tt, ss and ff in
-       the clean-clone CI run at commit 19debad, datasheet section 7).
+     - static_phase on the loop bench at every corner (datasheet section 7).
    * - DR38
      - The ring's header is sized as a switch, so the ring follows vdd
        directly, and no pushing figure exists.

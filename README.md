@@ -18,7 +18,7 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -27,22 +27,22 @@ The table below gives every row of the specification from the clean-clone CI run
 | band_overlap | ≥ 25 % | 146 | 36.05 | 387.9 | 11.05 | pass |
 | iq_spacing | ≤ 3.0 deg | 1.907 | 1.903 | 1.551 | 1.093 | pass |
 | divider_margin | ≥ 1.0 | 2 | 1.611 | 3.221 | 0.6105 | pass |
-| lock_tt | ≤ 2.0 ps | 0.029 | n/a | n/a | 1.971 | pass |
-| lock | ≤ 2.0 ps | 0.029 | 0.366 | 0.002 | 1.634 | pass |
-| static_phase | ≤ 60 ps | 11.84 | 13.67 | 11.67 | 46.33 | pass |
-| ref_spur | ≤ -35 dBc | -40.95 | -40.66 | -43.99 | 5.658 | pass |
-| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.86 | pass |
-| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.86 | stretch, printed only |
-| jitter | ≤ 4.0 ps | 1.2 | 1.674 | 0.928 | 2.326 | pass |
-| jitter_stretch | ≤ 3.0 ps | 1.2 | 1.674 | 0.928 | 1.326 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 6.577 | 6.811 | 6.472 | 1.472 | pass |
-| bandwidth_high | ≤ 12 MHz | 7.996 | 7.936 | 8.225 | 3.775 | pass |
-| phase_margin | ≥ 50 deg | 59.68 | 57.73 | 57.48 | 7.475 | pass |
-| cold_start | ≤ 3.0 us | 2.904 | 2.92 | 2.932 | 0.068 | pass |
-| agree_phase_peak | ≤ 20 % | 6.25 | 4.68 | 4.3 | 13.75 | pass |
-| agree_phase_settle | ≤ 20 % | 59.09 | 10 | 21.43 | -39.09 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 4.43 | 5.69 | 3.2 | 14.31 | pass |
-| agree_ratio_settle | ≤ 20 % | 1.72 | 1.64 | 2.22 | 17.78 | pass |
+| lock_tt | ≤ 2.0 ps | 0.013 | n/a | n/a | 1.987 | pass |
+| lock | ≤ 2.0 ps | 0.013 | 0.333 | 0 | 1.667 | pass |
+| static_phase | ≤ 60 ps | 4.586 | 6.482 | 7.532 | 52.47 | pass |
+| ref_spur | ≤ -35 dBc | -79.89 | -72.41 | -74.04 | 37.41 | pass |
+| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.85 | pass |
+| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.85 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 1.197 | 1.622 | 0.9509 | 2.378 | pass |
+| jitter_stretch | ≤ 3.0 ps | 1.197 | 1.622 | 0.9509 | 1.378 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 6.094 | 7.289 | 6.688 | 1.094 | pass |
+| bandwidth_high | ≤ 12 MHz | 7.625 | 8.138 | 7.718 | 3.862 | pass |
+| phase_margin | ≥ 50 deg | 59.94 | 57.06 | 57.53 | 7.059 | pass |
+| cold_start | ≤ 3.0 us | 2.88 | 2.904 | 2.916 | 0.084 | pass |
+| agree_phase_peak | ≤ 20 % | 0.27 | 0.07 | 0.15 | 19.73 | pass |
+| agree_phase_settle | ≤ 20 % | 3.03 | 12.74 | 0.35 | 7.26 | pass |
+| agree_ratio_peak | ≤ 20 % | 4.55 | 5.82 | 0.99 | 14.18 | pass |
+| agree_ratio_settle | ≤ 20 % | 1.21 | 0.29 | 1.77 | 18.23 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | logic_cases | ≥ 7 | 34 | n/a | n/a | 27 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
@@ -54,11 +54,12 @@ The table below gives every row of the specification from the clean-clone CI run
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | tuning_flatness | ≤ 10 % | 4.5 | 4.85 | 4.81 | 5.15 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 3.75 | 5.25 | 3.57 | 14.75 | pass |
-| bias_temperature | ≤ 6 % | 1.132 | 1.227 | 1.004 | 4.773 | pass |
-| bias_corner | ≤ 10 % | 1.729 | 2.601 | 4.019 | 5.981 | pass |
-| bias_start | ≤ 1 % | 0.0001821 | 0.0002217 | 4.669e-05 | 0.9998 | pass |
-| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3199 | pass |
+| loop_correction | ≤ 20 % | 5.42 | 7.96 | 7.86 | 12.04 | pass |
+| agree_static_phase | ≤ 5 ps | 3.118 | 0.524 | 2.941 | 1.882 | pass |
+| bias_temperature | ≤ 6 % | 1.144 | 1.243 | 1.013 | 4.757 | pass |
+| bias_corner | ≤ 10 % | 1.712 | 2.652 | 4.006 | 5.994 | pass |
+| bias_start | ≤ 1 % | 0.0001822 | 7.396e-05 | 0.0001401 | 0.9998 | pass |
+| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3197 | pass |
 | preset_error | ≤ 15 mV | 6.335 | 6.526 | 7.484 | 7.516 | pass |
 | preset_count | ≤ 3 mV | 0.0006205 | 0.06565 | 0.0003133 | 2.934 | pass |
 | preset_leak | ≤ 15 nA | 2.463 | 4.342 | 4.109 | 10.66 | pass |
@@ -107,7 +108,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 19debad ended SIGNOFF OPEN, on the one row that stands open (agree_phase_settle), with all four faults caught, in 6,268 CPU-s against the 12,000 that the sign-off run may take, and 18.9 minutes of wall time on 8 cores (datasheet sections 9 and 15).
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 0e4b9dd ended SIGNOFF PASS, with every row of the specification met and all four faults caught, in 9,492 CPU-s against the 12,000 that the sign-off run may take, and about 30 minutes of wall time on 8 cores (datasheet sections 9 and 15). The stretch row logic_power is missed and printed, and stands in signoff/pending with the project's own open item on the whole loop's phase settling.
 
 ## Layout
 

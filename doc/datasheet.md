@@ -54,28 +54,28 @@ Bandwidth in this datasheet is the open-loop unity-gain frequency, where the pha
 The trim sees Kvco alone, so the loop gain holds only if the pump current times R2 holds. The bias's unit current therefore sums a PTAT current from a beta-multiplier deep in weak inversion (a ratio of 8, 6.4 µA at tt) with a CTAT current, the source-gate voltage of a PMOS at 0.13 µA a fin held across a resistor of the same kind as the core's. The two resistors scale together with the corner's passives, so the unit current times R is set by the two voltages alone, and their temperature slopes cancel. The pump's unit is a third of the bias unit, and its base of 13 units keeps every trim step at or under 7.7%. The table below gives the pump bench's figures, from the schematic. The bench holds the bias with the pump on its mirrors, sweeps the temperature from −40 to 125 °C at the corner's process, supply and passives, steps the trim through its 16 codes at mid window, and ramps the supply from 0 V.
 
 <!-- results: pump -->
-The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Bias unit current at the corner (uA) | 16.471 | 13.53 | 21.416 |
-| Unit current times R at the corner (mV) | 169.65 | 167.23 | 176.47 |
-| Unit current times R at -40 C (mV) | 172.58 | 169.34 | 176.47 |
-| Unit current times R at 125 C (mV) | 171.18 | 167.23 | 175.72 |
-| Spread over -40 to 125 C (%) | 1.1315 | 1.2274 | 1.0043 |
-| Largest distance from the typical value (%) | 1.7288 | 2.6012 | 4.0188 |
-| Pump UP current at trim 0, mid window (uA) | 73.665 | 61.196 | 95.802 |
-| Pump DN current at trim 0, mid window (uA) | 73.684 | 60.578 | 95.844 |
-| Pump UP current at trim 15, mid window (uA) | 158.34 | 130.49 | 206.03 |
-| Pump DN current at trim 15, mid window (uA) | 158.34 | 129.36 | 206.06 |
-| Largest step between adjacent trim codes (%) | 7.6722 | 7.526 | 7.6801 |
-| Unit current after a supply ramp against its operating point (%) | 0.00018214 | 0.00022172 | 4.6694e-05 |
+| Bias unit current at the corner (uA) | 16.466 | 13.521 | 21.413 |
+| Unit current times R at the corner (mV) | 169.6 | 167.12 | 176.45 |
+| Unit current times R at -40 C (mV) | 172.56 | 169.31 | 176.45 |
+| Unit current times R at 125 C (mV) | 171.08 | 167.11 | 175.64 |
+| Spread over -40 to 125 C (%) | 1.1437 | 1.2433 | 1.0129 |
+| Largest distance from the typical value (%) | 1.7125 | 2.6518 | 4.0061 |
+| Pump UP current at trim 0, mid window (uA) | 73.645 | 61.155 | 95.79 |
+| Pump DN current at trim 0, mid window (uA) | 73.663 | 60.537 | 95.832 |
+| Pump UP current at trim 15, mid window (uA) | 158.29 | 130.4 | 206 |
+| Pump DN current at trim 15, mid window (uA) | 158.3 | 129.28 | 206.03 |
+| Largest step between adjacent trim codes (%) | 7.6721 | 7.5259 | 7.6803 |
+| Unit current after a supply ramp against its operating point (%) | 0.00018219 | 7.396e-05 | 0.0001401 |
 <!-- end -->
 
 The preset drives C2's node through a switch from a binary-weighted resistor DAC (40 Ω for the MSB to 1,280 Ω for the LSB, 20 Ω at its output), whose six drivers each drop the same share of their leg so that their resistance cancels in the ratio. cp and vctrl are tied to C2's node while the preset is on. Each bit reaches its driver through 0.6 ns of RC, so the switch opens before the DAC falls to code 0 on the edge that releases the preset. The DAC draws 5.5 to 8.1 mA at tt while it is on and no current while it is off, and its idle switch is parked so that both of its filter-side devices are reverse-biased by the lock voltage's distance to a rail. The table below gives the preset bench's figures, from the schematic. The bench drives the preset pins as the logic's output flops would, through the sequence of a cold start (code 32, 16, 48, then a predicted code for 12 cycles and the release), and loads vctrl with 90 fF for the ring.
 
 <!-- results: preset -->
-The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -131,7 +131,7 @@ The logic is ten SystemVerilog modules and one package. Its arithmetic is done o
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -192,22 +192,22 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of every band that the logic can enter at five control voltages, from the loop's own ring deck with the top's wire loads and the loop runs' 4 ps step, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase at each target's lock trim and vctrl with the filter and the ring's header on the pump (its offset as a charge, its slope as the gain), the preset's transient on each filter node, the divider's delays and the filter's values. The loop gain of the bandwidth, margin and jitter figures is the transfer's slope at the lock's trim and vctrl, which is below the pump current by the charge that the PFD's edges lose. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Least open-loop bandwidth (MHz) | 6.57715 | 6.81125 | 6.4718 |
-| Greatest open-loop bandwidth (MHz) | 7.99611 | 7.93636 | 8.22519 |
-| Least phase margin (deg) | 59.6835 | 57.7263 | 57.4752 |
-| Least closed-loop -3 dB bandwidth (MHz) | 10.697 | 11.7642 | 10.1936 |
-| Greatest closed-loop -3 dB bandwidth (MHz) | 13.8653 | 14.4497 | 13.8624 |
-| Greatest closed-loop peaking (dB) | 1.40493 | 1.03302 | 2.03341 |
-| Cold start, worse of the plain and band-moved starts (us) | 2.904 | 2.92 | 2.932 |
-| Cold start, plain, worst ratio (us) | 2.616 | 2.62 | 2.62 |
-| Cold start with the band moved in step 3 (us) | 2.904 | 2.92 | 2.932 |
-| Band-moved starts found by the scan | 4 | 6 | 5 |
-| PFD reset pulse (ps) | 42.39 | 53.39 | 34.92 |
-| PFD and pump dead zone (ps) | 0 | 0 | 0 |
+| Least open-loop bandwidth (MHz) | 6.09392 | 7.28941 | 6.68843 |
+| Greatest open-loop bandwidth (MHz) | 7.6246 | 8.13841 | 7.71816 |
+| Least phase margin (deg) | 59.942 | 57.059 | 57.5293 |
+| Least closed-loop -3 dB bandwidth (MHz) | 9.7402 | 12.8776 | 10.8816 |
+| Greatest closed-loop -3 dB bandwidth (MHz) | 13.2626 | 14.9781 | 13.0254 |
+| Greatest closed-loop peaking (dB) | 1.46487 | 0.99692 | 2.0349 |
+| Cold start, worse of the plain and band-moved starts (us) | 2.88 | 2.904 | 2.916 |
+| Cold start, plain, worst ratio (us) | 2.616 | 2.628 | 2.616 |
+| Cold start with the band moved in step 3 (us) | 2.88 | 2.904 | 2.916 |
+| Band-moved starts found by the scan | 3 | 5 | 2 |
+| PFD reset pulse (ps) | 41.05 | 52.52 | 34.93 |
+| PFD and pump dead zone (ps) | 0.000 | 0.000 | 0.000 |
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
@@ -226,38 +226,68 @@ Every run starts from one state: the fitted lock voltage, the model's trim and t
 | Settling time | Time from the first edge of the step to the last entry of the response into the band of 10 % of the peak about the final value, interpolated within the cycle |
 | Agreement | \|model − transistors\| / transistors, of the peak and of the settling time, at most 20 % |
 | Static phase | Settled error of each side's twin, and their difference (own row agree_static_phase, at most 5 ps) |
-| Correction | The whole transistor loop's 20 ps phase step from the same start, 20 cycles, against the fitted loop's, cycle by cycle (own row loop_correction, at most 20 % of the fitted peak) |
+| Correction | The whole transistor loop's 20 ps phase step from the same start, on its fourth edge and 12 edges long, less its unstepped twin, against the fitted loop's less its own, cycle by cycle from each side's step for nine cycles (own row loop_correction, at most 20 % of the fitted peak) |
 
 The fitted side's figures are from the schematic with the fitted ring, the whole loop's from the schematic, and the others from the model. The agreement figures are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band | 5 | 1 | 11 |
-| Trim before the RATIO write | 4 | 1 | 3 |
-| Trim after the RATIO write | 5 | 2 | 4 |
-| Lock vctrl, model (V) | 0.335034 | 0.159408 | 0.325387 |
-| Lock vctrl, fitted loop (V) | 0.351886 | 0.175106 | 0.337525 |
-| Phase step peak, model (ps) | 22.636 | 22.309 | 23.381 |
-| Phase step peak, fitted loop (ps) | 24.144 | 23.404 | 24.431 |
-| Phase step settling, model (ns) | 36.00 | 36.00 | 88.00 |
-| Phase step settling, fitted loop (ns) | 88.00 | 40.00 | 112.00 |
-| Ratio step peak, model (ps) | 943.149 | 1018.407 | 850.353 |
-| Ratio step peak, fitted loop (ps) | 986.822 | 1079.800 | 878.433 |
-| Ratio step settling, model (ns) | 228.00 | 240.00 | 176.00 |
-| Ratio step settling, fitted loop (ns) | 232.00 | 244.00 | 180.00 |
+| Preset band | 4 | 1 | 11 |
+| Trim before the RATIO write | 2 | 2 | 4 |
+| Trim after the RATIO write | 3 | 3 | 5 |
+| Lock vctrl, model (V) | 0.210036 | 0.175181 | 0.337469 |
+| Lock vctrl, fitted loop (V) | 0.209645 | 0.175106 | 0.337525 |
+| Phase step peak, model (ps) | 22.7687 | 22.2861 | 23.5196 |
+| Phase step peak, fitted loop (ps) | 22.8304 | 22.3022 | 23.4855 |
+| Phase step settling, model (ns) | 112.9028 | 72.7538 | 114.5313 |
+| Phase step settling, fitted loop (ns) | 116.4299 | 83.3773 | 114.1309 |
+| Ratio step peak, model (ps) | 942.2801 | 972.2830 | 833.8401 |
+| Ratio step peak, fitted loop (ps) | 987.1697 | 1032.4176 | 842.1910 |
+| Ratio step settling, model (ns) | 270.2604 | 378.0706 | 176.9780 |
+| Ratio step settling, fitted loop (ns) | 273.5607 | 379.1691 | 180.1654 |
+| Static phase error of the unstepped twin, model (ps) | -6.325 | -11.658 | -4.175 |
+| Static phase error of the unstepped twin, fitted loop (ps) | -9.443 | -12.182 | -7.116 |
+| Their difference (ps) | 3.118 | 0.524 | 2.941 |
+| Whole transistor loop's step correction against the fitted loop's (%) | 5.42 | 7.96 | 7.86 |
+| Cycle after the step of the largest difference | 5 | 8 | 8 |
+| Miscounted divider periods in the tie | 0 | 0 | 0 |
 <!-- end -->
 
-FULLFIGS
+The tie's corrections at tt, drawn by doc/plots/make_plots.py from the agree bench of the run of section 15, are below, each less its own twin and counted from its own step.
+
+![Correction of a 20 ps reference step at tt, N = 18](plots/step_tt.png)
+
+`make step CORNER=C N=18 FULL=1 JOBS=3` adds the whole transistor loop through both steps from the tie's start, less a whole unstepped twin of 121 cycles (benches/agree_steps.sh with AGREE_FULL=1). The ratio bits, and the trim bits where the model's logic moved the trim, change 100 ps after the start of the reference edge on which the model's logic changed them, as the logic's output flop would (the failure note "Whole ratio step stops on a timestep at the REF fall" gives why not earlier). The whole loop's own final value after the ratio step is not reached in 110 cycles (9.6 ps left at tt against a band of 99 ps), and no whole run at N = 19 is made, so its ratio response is taken against the fitted loop's final value. The table below gives the three sides from those runs at commit 6aaa227, the fitted and whole loops from the schematic and the model from its characterisation; the static phase is each side's unstepped twin settled. Each run took about 4,800 to 5,000 CPU-s a corner (cpu_s 4,983.7 at tt, 4,771.5 at ss and 4,804.0 at ff), with three simulations at a time. The tie's correction printed by those runs was taken without twins and is superseded by the fix of the failure note "Tie at ss without twins".
+
+| Corner | Side | Phase peak (ps) | Phase settling (ns) | Ratio peak (ps) | Ratio settling (ns) | Static phase (ps) |
+|---|---|---|---|---|---|---|
+| tt | model | 22.77 | 112.9 | 942.3 | 270.3 | -6.33 |
+| tt | fitted loop | 22.83 | 116.4 | 987.2 | 273.6 | -9.44 |
+| tt | whole loop | 23.60 | 134.9 | 988.1 | 267.8 | -7.78 |
+| ss | model | 22.29 | 72.8 | 972.3 | 378.1 | -11.66 |
+| ss | fitted loop | 22.30 | 83.4 | 1032.4 | 379.2 | -12.18 |
+| ss | whole loop | 22.38 | 136.1 | 1037.3 | 377.9 | -13.52 |
+| ff | model | 23.52 | 114.5 | 833.8 | 177.0 | -4.18 |
+| ff | fitted loop | 23.49 | 114.1 | 842.2 | 180.2 | -7.12 |
+| ff | whole loop | 24.26 | 182.5 | 861.9 | 176.4 | -4.47 |
+
+The peaks and the ratio step agree on all three sides within 7 %. After the phase step the whole loop overshoots by about 1 ps more than the fitted loop (3.6 against 2.7 ps at tt), so it leaves the band of 10 % of the peak later, and its phase settling is 16 % longer than the fitted loop's at tt, 63 % at ss and 60 % at ff. The agree rows hold the model to the fitted loop, which therefore settles faster than the transistors after a phase step at ss and ff. The cause is not found, and it stands in signoff/pending as the project's own item.
+
+![Phase step at tt, N = 18](plots/step_phase_tt.png)
+
+![Ratio step at tt, N = 18 to 19](plots/step_ratio_tt.png)
+
+The step plots above are from the make step FULL=1 run at tt at commit 6aaa227 (doc/plots/step_plot.py).
 
 ## 7. Loop runs on transistors
 
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the agree bench's step runs chgtol=1e-16 and trtol=1. At chgtol=1e-15 a step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 37 reference cycles of the whole transistor loop with vctrl started at the fitted lock voltage. A short pre-run with the pump off gives the transistor divider's first edge and the lead of clk_ref over the reference source (23.0 ps at tt), and run 2's first reference edge comes that lead before the divider's edge, so that DIV − REF starts near zero: put on the divider's edge, it started at −23 ps and took about 15 cycles to reach its static phase. Four cycles of pre-roll follow, and the last 32 cycles give the static phase error, the spur (with a Hann window, so that a carrier still drifting between bins does not leak into the sideband bins) and the power, and every divider period of the run is counted. The step that run 2 once took, and its comparison with run 1, moved to the agree bench at N = 18 (section 6). The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -268,15 +298,14 @@ The table below gives figures of the loop bench from the clean-clone CI run of 2
 | Preset code, 64ths of vdd | 36 | 33 | 31 |
 | Local ring slope at lock (GHz/V) | 2.834 | 3.063 | 3.024 |
 | Lock vctrl of the fitted ring (V) | 0.383663 | 0.334149 | 0.352400 |
-| Run 1: edge error peak to peak, last ten cycles (ps) | 0.029 | 0.366 | 0.002 |
-| Run 1: cycle at which three ten-cycle means agree within 0.5 ps | 131 | 160 | 93 |
-| Run 1: reference cycles run | 131 | 160 | 93 |
-| Run 2: static phase error (ps) | 11.841 | 13.671 | 11.670 |
-| Run 2: reference spur (dBc) | -40.946 | -40.658 | -43.992 |
-| Run 2: supply power of the analog blocks (mW) | 3.14475 | 2.19216 | 4.66412 |
+| Run 1: edge error peak to peak, last ten cycles (ps) | 0.013 | 0.333 | 0.000 |
+| Run 1: cycle at which three ten-cycle means agree within 0.5 ps | 132 | 160 | 93 |
+| Run 1: reference cycles run | 132 | 160 | 93 |
+| Run 2: static phase error, 32 cycles after the pre-roll (ps) | 4.586 | 6.482 | 7.532 |
+| Run 2: reference spur, 32 Hann-windowed cycles (dBc) | -79.894 | -72.411 | -74.042 |
+| Run 2: supply power of the analog blocks, 32 cycles (mW) | 3.14528 | 2.19251 | 4.66435 |
 | Run 2: miscounted divider periods | 0 | 0 | 0 |
-| Run 2: divider periods checked | 19 | 19 | 19 |
-| Step correction, run 2 against run 1 (%) | 3.75 | 5.25 | 3.57 |
+| Run 2: divider periods checked | 36 | 36 | 36 |
 <!-- end -->
 
 The operating points keep gmin stepping. In the loop bench runs at commit e847617 (`signoff sim signoff/bobriq.toml loop --corner tt`, and the same at ff, each with an output folder of its own), it failed at tt in run 2 and in both fitted runs, which then converged by source stepping with 27 s and about 6 s of analysis before the transient. At ff it converged in run 2, the calibration, the pre-run and the settling run, and failed only in the fitted step run. Earlier runs at ss show the same mix, so no deck fails it at every corner, and skipping it (`noopiter gminsteps=0`) would change the path to the operating point where it now converges. The figures of both runs are those of the table above to the digit, at 1437.9 CPU-s at tt and 1478.0 CPU-s at ff.
@@ -300,7 +329,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -309,22 +338,22 @@ The table below gives every row of the specification from the clean-clone CI run
 | band_overlap | ≥ 25 % | 146 | 36.05 | 387.9 | 11.05 | pass |
 | iq_spacing | ≤ 3.0 deg | 1.907 | 1.903 | 1.551 | 1.093 | pass |
 | divider_margin | ≥ 1.0 | 2 | 1.611 | 3.221 | 0.6105 | pass |
-| lock_tt | ≤ 2.0 ps | 0.029 | n/a | n/a | 1.971 | pass |
-| lock | ≤ 2.0 ps | 0.029 | 0.366 | 0.002 | 1.634 | pass |
-| static_phase | ≤ 60 ps | 11.84 | 13.67 | 11.67 | 46.33 | pass |
-| ref_spur | ≤ -35 dBc | -40.95 | -40.66 | -43.99 | 5.658 | pass |
-| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.86 | pass |
-| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.86 | stretch, printed only |
-| jitter | ≤ 4.0 ps | 1.2 | 1.674 | 0.928 | 2.326 | pass |
-| jitter_stretch | ≤ 3.0 ps | 1.2 | 1.674 | 0.928 | 1.326 | stretch, printed only |
-| bandwidth_low | ≥ 5 MHz | 6.577 | 6.811 | 6.472 | 1.472 | pass |
-| bandwidth_high | ≤ 12 MHz | 7.996 | 7.936 | 8.225 | 3.775 | pass |
-| phase_margin | ≥ 50 deg | 59.68 | 57.73 | 57.48 | 7.475 | pass |
-| cold_start | ≤ 3.0 us | 2.904 | 2.92 | 2.932 | 0.068 | pass |
-| agree_phase_peak | ≤ 20 % | 6.25 | 4.68 | 4.3 | 13.75 | pass |
-| agree_phase_settle | ≤ 20 % | 59.09 | 10 | 21.43 | -39.09 | open (pending) |
-| agree_ratio_peak | ≤ 20 % | 4.43 | 5.69 | 3.2 | 14.31 | pass |
-| agree_ratio_settle | ≤ 20 % | 1.72 | 1.64 | 2.22 | 17.78 | pass |
+| lock_tt | ≤ 2.0 ps | 0.013 | n/a | n/a | 1.987 | pass |
+| lock | ≤ 2.0 ps | 0.013 | 0.333 | 0 | 1.667 | pass |
+| static_phase | ≤ 60 ps | 4.586 | 6.482 | 7.532 | 52.47 | pass |
+| ref_spur | ≤ -35 dBc | -79.89 | -72.41 | -74.04 | 37.41 | pass |
+| power | ≤ 20 mW | 3.145 | n/a | n/a | 16.85 | pass |
+| power_stretch | ≤ 14 mW | 3.145 | n/a | n/a | 10.85 | stretch, printed only |
+| jitter | ≤ 4.0 ps | 1.197 | 1.622 | 0.9509 | 2.378 | pass |
+| jitter_stretch | ≤ 3.0 ps | 1.197 | 1.622 | 0.9509 | 1.378 | stretch, printed only |
+| bandwidth_low | ≥ 5 MHz | 6.094 | 7.289 | 6.688 | 1.094 | pass |
+| bandwidth_high | ≤ 12 MHz | 7.625 | 8.138 | 7.718 | 3.862 | pass |
+| phase_margin | ≥ 50 deg | 59.94 | 57.06 | 57.53 | 7.059 | pass |
+| cold_start | ≤ 3.0 us | 2.88 | 2.904 | 2.916 | 0.084 | pass |
+| agree_phase_peak | ≤ 20 % | 0.27 | 0.07 | 0.15 | 19.73 | pass |
+| agree_phase_settle | ≤ 20 % | 3.03 | 12.74 | 0.35 | 7.26 | pass |
+| agree_ratio_peak | ≤ 20 % | 4.55 | 5.82 | 0.99 | 14.18 | pass |
+| agree_ratio_settle | ≤ 20 % | 1.21 | 0.29 | 1.77 | 18.23 | pass |
 | logic_bench | ≤ 0 | 0 | n/a | n/a | 0 | pass |
 | logic_cases | ≥ 7 | 34 | n/a | n/a | 27 | pass |
 | logic_reset | ≤ 0 | 0 | n/a | n/a | 0 | pass |
@@ -336,11 +365,12 @@ The table below gives every row of the specification from the clean-clone CI run
 | ring_start_mismatch | ≤ 0 | 0 | 0 | 0 | 0 | pass |
 | tuning_flatness | ≤ 10 % | 4.5 | 4.85 | 4.81 | 5.15 | pass |
 | loop_count | ≤ 0 | 0 | 0 | 0 | 0 | pass |
-| loop_correction | ≤ 20 % | 3.75 | 5.25 | 3.57 | 14.75 | pass |
-| bias_temperature | ≤ 6 % | 1.132 | 1.227 | 1.004 | 4.773 | pass |
-| bias_corner | ≤ 10 % | 1.729 | 2.601 | 4.019 | 5.981 | pass |
-| bias_start | ≤ 1 % | 0.0001821 | 0.0002217 | 4.669e-05 | 0.9998 | pass |
-| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3199 | pass |
+| loop_correction | ≤ 20 % | 5.42 | 7.96 | 7.86 | 12.04 | pass |
+| agree_static_phase | ≤ 5 ps | 3.118 | 0.524 | 2.941 | 1.882 | pass |
+| bias_temperature | ≤ 6 % | 1.144 | 1.243 | 1.013 | 4.757 | pass |
+| bias_corner | ≤ 10 % | 1.712 | 2.652 | 4.006 | 5.994 | pass |
+| bias_start | ≤ 1 % | 0.0001822 | 7.396e-05 | 0.0001401 | 0.9998 | pass |
+| pump_trim_step | ≤ 8 % | 7.672 | 7.526 | 7.68 | 0.3197 | pass |
 | preset_error | ≤ 15 mV | 6.335 | 6.526 | 7.484 | 7.516 | pass |
 | preset_count | ≤ 3 mV | 0.0006205 | 0.06565 | 0.0003133 | 2.934 | pass |
 | preset_leak | ≤ 15 nA | 2.463 | 4.342 | 4.109 | 10.66 | pass |
@@ -350,29 +380,29 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 246.5 | 230.6 | 286.1 |
-| divider | 80.4 | 94.7 | 77.6 |
-| pump | 4.2 | 3.0 | 4.0 |
-| preset | 32.7 | 27.6 | 35.0 |
-| loop | 477.9 | 465.4 | 446.2 |
-| model | 183.5 | 151.4 | 237.3 |
-| agree | 277.0 | 259.4 | 323.8 |
-| logic | 20.9 |  |  |
-| flow | 796.4 |  |  |
-| fault divider_bits_reversed (divider) | 24.2 | 27.9 | 23.3 |
-| fault flow_slow_corner_libraries (flow) | 811.2 |  |  |
-| fault lock_forgives_repeat (logic) | 17.5 |  |  |
-| fault pump_unit_double (model) | 187.2 | 161.5 | 254.0 |
-| total | 3159.6 | 1421.5 | 1687.3 |
+| ring | 202.1 | 181.7 | 233.5 |
+| divider | 69.0 | 78.3 | 68.1 |
+| pump | 3.6 | 2.9 | 4.1 |
+| preset | 28.1 | 25.3 | 29.8 |
+| loop | 495.3 | 495.6 | 511.3 |
+| model | 348.8 | 367.9 | 533.3 |
+| agree | 805.0 | 810.0 | 991.7 |
+| logic | 16.2 |  |  |
+| flow | 667.3 |  |  |
+| fault divider_bits_reversed (divider) | 30.4 | 39.6 | 24.7 |
+| fault flow_slow_corner_libraries (flow) | 863.0 |  |  |
+| fault lock_forgives_repeat (logic) | 18.4 |  |  |
+| fault pump_unit_double (model) | 474.1 | 500.1 | 572.4 |
+| total | 4021.3 | 2501.4 | 2968.9 |
 
-The whole run sums to 6268 CPU-s, the faults included.
+The whole run sums to 9492 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 6,268 CPU-s, of which the faults take 1,507, and its largest bench is the fault run of the flow at 811 CPU-s. The whole `bash .ci/run` took 18.9 minutes of wall time on the 8-core machine with no other run. The run at commit 2e44ef3, whose circuits and benches differ only in the refactor of commit 19debad, gave every row's figure to the digit in 6,824 CPU-s and 20.3 minutes. Against the run at commit aa53012 (5,162 CPU-s), the loop bench rose from 378 to 433 CPU-s a corner to 446 to 478, since run 1 now runs from the preset until it has settled (93 to 160 cycles against a fixed 130, at a higher pump current), the pump and preset benches add 107 CPU-s over the three corners, the ring bench rose by 15 to 21 %, which was not traced to one change of the circuits, and the flow and its fault by 27 and 32 % on the larger logic. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 9,492 CPU-s, of which the faults take 2,523, and its largest bench is the agree bench at ff at 992 CPU-s. The whole `bash .ci/run` took about 30 minutes of wall time on the 8-core machine, whose first 8 minutes shared it with the last of the make step FULL=1 runs (three simulations). Against the run at commit 19debad (6,268 CPU-s), the agree bench rose from 259 to 324 CPU-s a corner to 805 to 992, with its twins, its records of 60 and 110 cycles, its two PFD transfers and the whole loop's tie and twin, which moved to it from the loop bench; the model bench and its fault rose from 151 to 254 CPU-s a corner to 349 to 572, with the ring points of every band that the logic can enter and five PFD transfers; and the loop bench rose from 446 to 478 to 495 to 511, with run 2's 37 cycles in place of 20 and its fitted step run gone. The first clean-clone CI run at commit 6aaa227, while three make step FULL=1 runs loaded the machine for all of it, summed to about 11,450 CPU-s for the same kind of work (ring 259 against 202 CPU-s at tt, agree 980 against 805), so a loaded machine adds about a quarter. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
@@ -401,37 +431,38 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band at N = 20 | 4 | 1 | 9 |
-| Trim at N = 20 | 3 | 3 | 2 |
-| Lock vctrl (V) | 0.3655 | 0.3142 | 0.3397 |
-| Pump current at lock (uA) | 90.960 | 74.260 | 109.695 |
-| Ring slope at lock (GHz/V) | 2.9252 | 3.1720 | 3.1709 |
-| Open-loop bandwidth at that lock point (MHz) | 7.563 | 7.806 | 8.114 |
-| Ring part (ps) | 0.7986 | 1.1363 | 0.5585 |
-| Pump part (ps) | 0.3221 | 0.4148 | 0.2704 |
-| Filter part (ps) | 0.8304 | 1.1460 | 0.6873 |
-| Reference buffer part (ps) | 0.0155 | 0.0256 | 0.0107 |
-| PFD part (ps) | 0.0595 | 0.0960 | 0.0422 |
-| Divider part (ps) | 0.0691 | 0.1226 | 0.0427 |
-| Random jitter estimate, 10 kHz to 125 MHz (ps) | 1.1998 | 1.6738 | 0.9280 |
-| Phase noise at 1 MHz in lock (dBc/Hz) | -106.12 | -102.64 | -110.61 |
-| Ring phase noise at 1 MHz (dBc/Hz) | -87.44 | -85.34 | -89.25 |
-| Ring figure of merit (dB) | -157.16 | -156.84 | -157.12 |
-| ISF rms from the waveform | 0.1243 | 0.1248 | 0.1301 |
-| ISF rms from the charge kicks | 0.1598 | 0.1583 | 0.1544 |
-| ISF dc term from the waveform | 0.0138 | 0.0196 | 0.0186 |
-| Ring phase noise at 1 MHz from the waveform (dBc/Hz) | -88.72 | -86.45 | -90.50 |
-| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -88.50 | -86.77 | -90.27 |
-| Thermal term, kicks over waveform | 0.883 | 0.822 | 0.878 |
-| Flicker term, kicks over waveform | 1.257 | 1.164 | 1.185 |
-| Share of the thermal term taken from the kicks | 0.425 | 0.338 | 0.343 |
-| Share of the flicker term taken from the kicks | 0.520 | 0.458 | 0.449 |
-| Flicker corner (MHz) | 0.955 | 0.533 | 1.553 |
-| Ring power (mW) | 2.6553 | 1.7588 | 4.0797 |
+| Trim at N = 20 | 4 | 4 | 2 |
+| Lock vctrl (V) | 0.3835 | 0.3351 | 0.3530 |
+| Pump current at lock (uA) | 97.012 | 79.221 | 110.086 |
+| Measured PFD and pump gain at lock, the loop's (uA) | 90.823 | 79.177 | 101.582 |
+| Ring slope at lock (GHz/V) | 2.8439 | 3.0583 | 3.0158 |
+| Open-loop bandwidth at that lock point (MHz) | 7.357 | 8.011 | 7.226 |
+| Ring part (ps) | 0.7899 | 1.0975 | 0.5934 |
+| Pump part (ps) | 0.3667 | 0.4532 | 0.2757 |
+| Filter part (ps) | 0.8164 | 1.0938 | 0.6876 |
+| Reference buffer part (ps) | 0.0152 | 0.0259 | 0.0100 |
+| PFD part (ps) | 0.0585 | 0.0972 | 0.0397 |
+| Divider part (ps) | 0.0680 | 0.1242 | 0.0403 |
+| Random jitter estimate, 10 kHz to 125 MHz (ps) | 1.1971 | 1.6223 | 0.9509 |
+| Phase noise at 1 MHz in lock (dBc/Hz) | -105.87 | -103.00 | -109.69 |
+| Ring phase noise at 1 MHz (dBc/Hz) | -87.56 | -85.42 | -89.15 |
+| Ring figure of merit (dB) | -157.35 | -157.01 | -157.08 |
+| ISF rms from the waveform | 0.1248 | 0.1235 | 0.1309 |
+| ISF rms from the charge kicks | 0.1592 | 0.1484 | 0.1661 |
+| ISF dc term from the waveform | 0.0127 | 0.0183 | 0.0182 |
+| Ring phase noise at 1 MHz from the waveform (dBc/Hz) | -88.67 | -86.43 | -90.41 |
+| Ring phase noise at 1 MHz from the kicks (dBc/Hz) | -88.61 | -86.96 | -90.23 |
+| Thermal term, kicks over waveform | 0.848 | 0.771 | 0.862 |
+| Flicker term, kicks over waveform | 1.221 | 1.139 | 1.181 |
+| Share of the thermal term taken from the kicks | 0.410 | 0.309 | 0.336 |
+| Share of the flicker term taken from the kicks | 0.553 | 0.459 | 0.495 |
+| Flicker corner (MHz) | 0.944 | 0.535 | 1.539 |
+| Ring power (mW) | 2.6647 | 1.7668 | 4.0889 |
 <!-- end -->
 
 The two ISFs do not agree. The waveform's treats each node as if it swung alone and reads the ring's own devices low, while kicks on one node read the path from the bias cell and header through vr low (failure note "Ring ISF from the waveform and from charge kicks 28% apart"). The ring's phase noise is therefore formed both ways, device by device, and each device's thermal and flicker part is taken from the kicks where it exceeds the waveform's by more than 10%, and from the waveform otherwise. The table gives the sum of each estimate, their ratio for each term and the share of the taken term that came from the kicks. The ring and the filter give about equal parts of the jitter at every corner, and ss is the worst corner. The pump's flicker noise sets the phase noise below about 100 kHz. The plots below give the phase noise by source at tt and ff from the run named in the table (doc/plots/noise_plots.py, from each corner's noise/pn_by_source.txt). In the model bench runs of 2026-12-21 outside the whole sign-off run (signoff sim of the model bench at commit 6e31d07 for tt, 77e3e16 for ss and ab3b44c for ff), the noise decks took 151 s of analysis at tt, 118 s at ss and 162 s at ff on top of the rest of the bench, and the ring's decks take most of it.
@@ -456,6 +487,8 @@ The ring's phase noise improved by 5.6 to 8.4 dB for 4.2 to 4.4 times its power,
 ## 11. Doubled wire loads
 
 Nothing analog is drawn, so every local net carries an estimated wire load (cwire, 0.15 fF at every corner). To show how much of each row's margin a layout could take, `make wireload CORNER=C` runs every corner bench again with cwire doubled to 0.3 fF (`signoff sim signoff/bobriq.toml BENCH --corner C --at cwire=0.3e-15`) and tables each row's figure and its distance to the limit at both loads. The nominal figures come from a whole sign-off run on the same circuits and benches. A row that misses its limit only with doubled wire is listed in signoff/pending as the project's own item. With the CTAT bias, the pump of base 13, the preset DAC and the ring's 100 kΩ switch-node holds, no row does, at any corner. loop_correction, which rose from 7.52 to 22.17 % at tt with doubled wire on the earlier design, gives 4.90 %, which points at the ring's slowly settling switch nodes (section 5), since they carry the wire. Lock at ss, which rose to 3.18 ps, gives 0.339 ps, since run 1 now starts from the logic's preset at the predicted lock voltage, and the agree bench at ss, which stopped without a figure because its one band could not hold both steps, meets its four rows on band 1, which it now picks by the logic's rule. agree_phase_settle is missed at tt and ff at both loads. The divider margin at ss falls from 1.61 to 1.24 and is met. The pump and preset benches give the same figures at both loads, since 0.15 fF is small against their nodes' capacitors.
+
+The tables below predate the agree bench's twins and tie and run 2's 32-cycle window, so their agree, loop_correction, static_phase and ref_spur rows are those of the former benches. On the present agree bench at ff with doubled wire (`signoff sim signoff/bobriq.toml agree --corner ff --at cwire=0.3e-15` at commit 2cd4e3b, schematic and model, the tie without twins), the six agree rows were met: phase peak 0.11 %, phase settling 0.50 %, ratio peak 0.73 %, ratio settling 1.67 %, loop_correction 5.79 % and static phase 2.72 ps. The other corners and benches have not been run again with doubled wire.
 
 <!-- wireload: tt -->
 Rows at corner tt with cwire at 0.15 fF and at 0.3 fF. The source of a row is the schematic for a transistor bench, the loop model on the corner's characterisation from the schematic, or an estimate for the jitter, and an agree row compares the model with the fitted loop on the schematic. Margin is the distance to the limit, and its change is the doubled margin less the nominal, as a share of the limit (in the row's unit for a limit of 0), from `make wireload CORNER=tt JOBS=2` on the circuits and benches of commit 5899ccf for 0.3 fF and the clean-clone CI run at commit 19debad, whose circuits and benches are the same, for 0.15 fF.
@@ -655,7 +688,7 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 19debad, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -665,7 +698,7 @@ The table below gives figures of the flow bench (routed layout, OpenROAD flow, o
 | Worst setup slack, slow and fast, 5% derate (ns) | 0.0583 |  |  |
 | Worst hold slack, slow and fast, 5% derate (ns) | 0.0277 |  |  |
 | Power at typical, an estimate from set activity (uW) | 1231.3 |  |  |
-| Bench CPU time (s) | 796.4 |  |  |
+| Bench CPU time (s) | 667.3 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -708,17 +741,16 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 19debad with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (107 of 107 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF OPEN with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the four faults were caught (section 14), and the spec check passed 37 of its 38 items. It failed on the one row that stands open in signoff/pending, agree_phase_settle at tt and ff (section 16). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 0e4b9dd with an empty HOME and the shared folder beside it, on the 8-core machine. It installs the tools, builds the measurement tool and the model, runs `make check` (140 of 140 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF PASS with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the spec check passed all 39 of its items, and the four faults were caught (section 14). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing and stands in signoff/pending. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
 
-The run took 6,268 CPU-s in its benches and faults, of which the faults took 1,507, and 18.9 minutes of wall time for the whole of `bash .ci/run`. The flow bench and the flow fault ran on eight threads. The same run at commit 2e44ef3 gave every row's figure and every fault's figure to the digit in 6,824 CPU-s; commit 19debad differs from it in a refactor of the measurement tool's error path, the model's preset scale, a comment of the logic and the pump bench's CPU reading.
+The run took 9,492 CPU-s in its benches and faults, of which the faults took 2,523, and about 30 minutes of wall time for the whole of `bash .ci/run` (section 9). The flow bench and the flow fault ran on eight threads. The clean-clone CI run before it, at commit 6aaa227, ended SIGNOFF FAIL on loop_correction at ss (20.98 %), the miss of the failure note "Tie at ss without twins", which commit 0e4b9dd mends.
 
 ## 16. Open items
 
-Every row that is not met or not built yet stands in signoff/pending with its reason and best figure, and is still run and printed. The rows of the specification that are missed are the following.
+Every row that is not met or not built yet stands in signoff/pending with its reason and best figure, and is still run and printed. No row of the specification is missed in the run of section 15. The stretch row below is printed only.
 
 | Row | Worst figure | Limit | Why it is open |
 |---|---|---|---|
-| agree_phase_settle | 59.1 % at tt | at most 20 | The fitted loop is still creeping toward its own static phase error when the step comes, so its settling time is not its step response alone (failure notes "Agree phase settling at tt" and "Agree phase settling at ff", design review DR28). It gives 21.4 % at ff and 10.0 % at ss. The row was met at tt before this change, at 0 %, and missed at ss and ff. |
 | logic_power (stretch) | 1231.3 µW | at most 1000 | The vectorless estimate of the routed logic rose with the preset division and the line checks (failure note "Logic power estimate raised by the shared line comparison"). The row is printed and gates nothing. |
 
-The project's own open items are the whole-transistor step runs (make step FULL=1), which are not built, and the whole-transistor loop runs of section 7, which predate this design and still start from mid window. The divider's phase at release is not aligned with the reference, so the first comparison after release can move the filter away from its preset (section 4). No row holds the preset's effect on the cold start alone.
+The project's own open items are the whole transistor loop's phase settling, 16 to 63 % longer than the fitted loop's after a 20 ps reference step in the make step FULL=1 runs (section 6, signoff/pending), and the whole-transistor loop runs from 200 ps of error of section 7, which predate this design and still start from mid window. The divider's phase at release is not aligned with the reference, so the first comparison after release can move the filter away from its preset (section 4). No row holds the preset's effect on the cold start alone.

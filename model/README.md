@@ -31,8 +31,14 @@ The commands and the figures that they print are given in the table below. Times
 | `ringpoint` | `--signal NAME --current NAME --level V --start T --hold T --ramp T --swing V [--settle T]` | `f_ghz`, `cload_f`, `hold_cycles`, `ramp_cycles` |
 | `pfd` | `--ref NAME --div NAME --current NAME --up NAME --dn NAME --level V --period T --skip K --cycles M --fit T` | one `point` line (phase, charge) per cycle in phase order, `pfd_offset_c`, `pfd_gain_a`, `pfd_span_s`, `pfd_fitted`, `pfd_static_ps`, `pfd_deadzone_ps`, `pfd_gain_min`, `pfd_reset_s` |
 | `codes` | `--f-low HZ --f-high HZ --ratio N`, with no FILE | `count_low`, `count_high`, `difference`, `line_error`, `trim`, `preset_code`, `preset_frac`, `in_window`, `keeps_band` |
+| `errors` | `--ref NAME --div NAME --level V --period T` | one `cycle error_ps` line a REF edge, DIV - REF |
+| `settle` | ERRORS `--from K [--final PS \| --next ERRORS] [--twin ERRORS] [--share S] [--period T] [--block M] [--tolerance PS] [--min-cycles M] [--response FILE]` | `start_ps`, `peak_ps`, `band_ps`, `final_ps`, `settle_cycles`, `settle_ns`, `cycles` |
+| `settled` | ERRORS `[--block M] [--tolerance PS] [--from K]` | `settled_ps`, `block_change_ps` |
+| `correction` | ERRORS `--fitted ERRORS --from K --step PS [--fitted-from K] [--twin ERRORS --fitted-twin ERRORS] [--table FILE]` | `correction_err_pct`, `correction_worst_cycle`, `correction_peak_ps`, `correction_cycles` |
 
 `pfd` reads a PFD and pump transfer run (benches/model/pfd.sp). After the first skip REF edges, each of the next M cycles gives one point: the phase DIV - REF at the PFD inputs and the current integrated from T/8 before the REF edge to 7T/8 after it. A least-squares line through the points within `--fit` of zero gives the offset (charge at zero phase) and the gain (its slope), and `pfd_static_ps` is the line's zero. An interval between neighbouring points is dead when its slope is under half the gain, and the dead zone is the run of dead intervals that holds zero phase. `pfd_gain_min` is the least interval slope under the line over the gain, and `pfd_reset_s` the time that UP and DN are both high in the cycle nearest zero phase.
+
+`settle` takes a step's response, the run less its unstepped twin when `--twin` is given, against a known final value (`--final`, or the settled error of the state after the step less the twin's with `--next`, or else the settled mean of the response's own last block), and interpolates within the cycle the last entry into the band of `--share` of the peak. `correction` compares the whole loop's correction of a reference step with the fitted loop's, cycle by cycle from each side's own step (`--from` and `--fitted-from`), each less its unstepped twin when both twins are given, as a share of the fitted peak. The `spur` window is Hann, so a bin-centred carrier and its sidebands keep their ratio and a drifting carrier does not leak into the sideband bins.
 
 `codes` gives the counts and codes that the calibration logic would reach in a band whose ring runs at f-low at 0.25 of vdd and f-high at 0.75 of vdd, for ratio N, so that a bench can start a loop from the codes that the logic would choose.
 
@@ -170,7 +176,7 @@ Z(s) = 1 / (s B(s) (1 + s R3 C3'))
 B(s) = C1 + C2/(1 + s R2 C2) + C3'/(1 + s R3 C3'),   C3' = C3 + Cv(band, vlock)
 ```
 
-with T the reference period, vlock the vctrl at which the band's curve gives N fref, Kvco the local slope there and Icp the mean of the up and down currents at the logic's trim and vlock. Bandwidth is the frequency of unit |L|, and the phase margin is taken there. The closed-loop -3 dB bandwidth and peaking are those of L/(1 + L).
+with T the reference period, vlock the vctrl at which the band's curve gives N fref, Kvco the local slope there and Icp the phase detector's gain, the slope of the measured PFD and pump transfer at the logic's trim and vlock (below the pump's current by the charge that the PFD's edges lose). Bandwidth is the frequency of unit |L|, and the phase margin is taken there. The closed-loop -3 dB bandwidth and peaking are those of L/(1 + L).
 
 The commands print `name = number` lines and exit non-zero on any error, a missing or garbled characterisation file included. Their main figures are given in the table below.
 

@@ -6,6 +6,6 @@ The fitted loop starts at its lock voltage with its first DIV edge on the first 
 
 The model's static phase error (-7.1 ps at ff, -4.1 ps at tt) is also far from the fitted loop's (about -28 and -22 ps), which the agree rows do not cover.
 
-The fix is to start the fitted loop in lock: its DIV edge at its own static phase error and its filter nodes at their values in lock, for example from a snapshot of a longer fitted run. The row stays missed until then.
+The fix is to start the fitted loop in lock: its DIV edge at its own static phase error and its filter nodes at their values in lock, for example from a snapshot of a longer fitted run. That was not built; the agree bench instead takes each side's response less an unstepped twin from the identical start, with the final value known (0 after the phase step) and the settling time interpolated within the cycle (design review DR28), which takes the creep out of the response. In the clean-clone CI run at commit 6aaa227 the row was met at 0.35 % at ff (model 114.5 ns against the fitted loop's 114.1 ns, band 11, trim 4).
 
 On the tree with the CTAT bias leg, the pump of 13 + trim units and the preset DAC, `BOBRIQ_RATIO=18 signoff sim signoff/bobriq.toml agree --corner ff` took band 11 and trim 3 (4 after the RATIO write) and still missed the row, at 21.43 % (the model settled 88 ns after the step, the fitted loop 112 ns after it). The other three rows were met (phase peak 4.27 %, ratio peak 3.48 %, ratio settling 2.22 %).

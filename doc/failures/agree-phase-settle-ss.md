@@ -7,3 +7,5 @@ The cause is the one of the failure note "Agree phase settling at ff". The fitte
 The fix is the same as at ff: start the fitted loop in lock, with its DIV edge at its own static phase error and its filter nodes at their values in lock. The row stayed missed on band 2.
 
 With the preset band now chosen by the logic's rule (N · fref in the window at N = 18, and the band kept on the RATIO write to 19), band 2 no longer qualifies at ss: 4.75 GHz lies above its frequency at 0.75 of vdd (4.747 GHz), and the bench takes band 1. There the row was met at 0.00 % (both loops settled 36 ns after the step), with the phase peak at 3.78 %, the ratio peak at 6.04 % and the ratio settling at 0.00 %, in `BOBRIQ_RATIO=18 signoff sim signoff/bobriq.toml agree --corner ss` on the tree with the CTAT bias leg, the pump of 13 + trim units and the preset DAC (band 1, trim 2). The fitted loop locks there at 0.182 V, near the bottom of the window.
+
+Fix: the agree bench now takes each side's response less an unstepped twin from the identical start, settles it against the known final value (0 after the phase step) interpolated within the cycle, and follows the phase step for 60 cycles (design review DR28). In the clean-clone CI run at commit 6aaa227 the row was met at 12.74 % at ss (band 1, trim 2).

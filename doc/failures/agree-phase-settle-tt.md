@@ -6,6 +6,6 @@ The cause is the one of the failure note "Agree phase settling at ff". The fitte
 
 The committed step deck does not cause the miss. The former generated deck run with the same values gives the same 63.64 %, and a phase peak of 4.89 % against 4.94 %.
 
-No fix is in place. As for ss and ff, the fitted loop would have to start in lock at its own static phase error.
+Fix: the agree bench now takes each side's response less an unstepped twin from the identical start, settles it against the known final value (0 after the phase step) interpolated within the cycle, and follows the phase step for 60 cycles (design review DR28). In the clean-clone CI run at commit 6aaa227 the row was met at 3.03 % at tt (model 112.9 ns, fitted loop 116.4 ns), 12.74 % at ss and 0.35 % at ff.
 
 Run: `BOBRIQ_RATIO=18 signoff sim signoff/bobriq.toml agree --corner tt` (phase_settle_err_pct).

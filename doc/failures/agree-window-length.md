@@ -15,3 +15,5 @@ The table below gives the settling times that the bench's own measure returns fo
 Both records keep their lengths (45 cycles after the phase step and 80 after the RATIO write), so the four agree figures keep their meaning. The combined run saves only the second run's eleven cycles in lock and its operating point. A settling time that is independent of the record would need the final error from a longer record or from the loop's static error, which is a change of the figure's definition and was not made.
 
 Model runs: `bobriq-model step` at commit 2ec22c4 on the model.char of each agree run (`signoff sim signoff/bobriq.toml agree --corner tt`, and `--corner ff`), with its phase and ratio records set to each length. The fitted loop's figures were read from the same runs' recorded errors cut short, by a script that was not committed.
+
+The agree bench no longer takes its final value from the record: after the phase step it is 0, and after the ratio step the settled error of a run at N = 19 less the twin's, each response being its run less an unstepped twin (design review DR28). The records are 60 cycles after the phase step and 110 after the ratio step, from separate runs.
