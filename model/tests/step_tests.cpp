@@ -5,6 +5,7 @@
 #include "measure.hpp"
 #include "steps.hpp"
 #include "wrdata.hpp"
+#include "tool_checks.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -20,43 +21,9 @@
 #include <sys/wait.h>
 
 using namespace bobriq;
+using namespace bobriq_tests;
 
 namespace {
-
-int failures = 0;
-
-// ---- checks ------------------------------------------------------------------
-
-void check(bool condition, const std::string& what)
-{
-    std::cout << (condition ? "ok    " : "FAIL  ") << what << '\n';
-    if (!condition)
-        ++failures;
-}
-
-void check_near(double value, double expected, double tolerance, const std::string& what)
-{
-    const bool ok = std::fabs(value - expected) <= tolerance;
-    std::cout << (ok ? "ok    " : "FAIL  ") << what << ": " << value << " (expected " << expected << " +- "
-              << tolerance << ")\n";
-    if (!ok)
-        ++failures;
-}
-
-void check_throws(const std::function<void()>& action, const std::string& fragment, const std::string& what)
-{
-    try {
-        action();
-    } catch (const MeasureError& error) {
-        const bool ok = std::string(error.what()).find(fragment) != std::string::npos;
-        std::cout << (ok ? "ok    " : "FAIL  ") << what << ": " << error.what() << '\n';
-        if (!ok)
-            ++failures;
-        return;
-    }
-    std::cout << "FAIL  " << what << ": no error raised\n";
-    ++failures;
-}
 
 // ---- traces and files ----------------------------------------------------------
 
@@ -79,46 +46,9 @@ void write_errors(const std::string& path, const CycleErrors& errors)
     }
 }
 
-struct ToolRun {
-    int status = -1;
-    std::string out;
-    std::string err;
-};
-
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 ToolRun run_tool(const std::vector<std::string>& args)
 {
-    std::string command = "'" MEASURE_TOOL "'";
-    for (const auto& arg : args)
-        command += " '" + arg + "'";
-    command += " >step_stdout.txt 2>step_stderr.txt";
-    std::cout << "run   " << command << '\n';
-    ToolRun run;
-    const int status = std::system(command.c_str());
-    run.status = (status != -1 && WIFEXITED(status)) ? WEXITSTATUS(status) : -1;
-    run.out = read_text("step_stdout.txt");
-    run.err = read_text("step_stderr.txt");
-    std::cout << run.out << run.err;
-    return run;
-}
-
-double figure(const std::string& out, const std::string& name)
-{
-    std::istringstream lines(out);
-    std::string line;
-    const std::string prefix = name + " = ";
-    while (std::getline(lines, line))
-        if (line.compare(0, prefix.size(), prefix) == 0)
-            return std::stod(line.substr(prefix.size()));
-    check(false, "figure " + name + " printed");
-    return std::nan("");
+    return bobriq_tests::run_tool(args, "step");
 }
 
 // First-order return from -20 ps to 0 with a time constant of five cycles
