@@ -195,6 +195,16 @@ void print(std::ostream& out, const char* name, const char* format, double value
     out << name << " = " << text << '\n';
 }
 
+// Writes text to a file named on the command line, or fails.
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file)
+        throw MeasureError("cannot write " + path);
+}
+
 // ---- ring noise --------------------------------------------------------------
 
 constexpr double two_pi = 6.283185307179586476925;
@@ -626,16 +636,13 @@ void step_command(const std::string& command, const std::string& path, const Opt
         const double period = options.has("period") ? options.positive("period") : 4e-9;
         const Settling result = settling(response, first, final_value, share);
         if (options.has("response")) {
-            std::ofstream file(options.text("response"));
-            file << "# cycle response_ps\n";
+            std::string text = "# cycle response_ps\n";
             char line[64];
             for (const auto& [cycle, error] : response) {
                 std::snprintf(line, sizeof line, "%d %.4f\n", cycle, error);
-                file << line;
+                text += line;
             }
-            file.close();
-            if (!file)
-                throw MeasureError("cannot write " + options.text("response"));
+            write_text(options.text("response"), text);
         }
         print(out, "start_ps", "%.4f", result.start);
         print(out, "peak_ps", "%.4f", result.peak);
@@ -669,16 +676,13 @@ void step_command(const std::string& command, const std::string& path, const Opt
         const Correction result = correction(whole, fitted, first, options.count("fitted-from", 1, first),
                                              options.picoseconds("step", 0.0));
         if (options.has("table")) {
-            std::ofstream table(options.text("table"));
-            table << "# cycle whole_ps fitted_ps\n";
+            std::string text = "# cycle whole_ps fitted_ps\n";
             char line[80];
             for (const auto& [cycle, pair] : result.table) {
                 std::snprintf(line, sizeof line, "%d %.3f %.3f\n", cycle, pair.first, pair.second);
-                table << line;
+                text += line;
             }
-            table.close();
-            if (!table)
-                throw MeasureError("cannot write " + options.text("table"));
+            write_text(options.text("table"), text);
         }
         print(out, "correction_err_pct", "%.2f", result.worst_pct);
         print(out, "correction_worst_cycle", "%.0f", result.worst_cycle);
@@ -711,12 +715,7 @@ void mismatch(const std::string& path, const Options& options, std::ostream& out
         throw UsageError{"--sigma must not be negative, got '" + options.text("sigma") + "'"};
 
     const MismatchResult result = apply_mismatch(text.str(), cells, static_cast<std::uint64_t>(seed), sigma);
-    const std::string target = options.text("out");
-    std::ofstream file(target);
-    file << result.netlist;
-    file.close();
-    if (!file)
-        throw MeasureError("cannot write " + target);
+    write_text(options.text("out"), result.netlist);
 
     print(out, "devices", "%.0f", static_cast<double>(result.draws.size()));
     for (const auto& draw : result.draws) {
