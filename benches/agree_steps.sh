@@ -433,7 +433,8 @@ fi
 
 # the whole transistor steps, each less the whole twin
 if [ "$full" = 1 ]; then
-    for name in twin ratio phase; do run_errors . "full_$name"; done
+    # full_twin.errors was written for the tie, which AGREE_FULL=1 always runs
+    for name in ratio phase; do run_errors . "full_$name"; done
     "$measure" settle full_phase.errors --from "$step_at" --twin full_twin.errors --final 0 --share "$settle_share" \
         --period 4n --min-cycles "$least_cycles" --response whole_phase.response > whole_phase.settle ||
         fail "no settling figure for the whole loop's phase step"

@@ -112,14 +112,14 @@ fit_ring() {
 }
 
 # ---- transistor decks --------------------------------------------------------
-# whole_deck NAME VSTART PUMP STOP REFERENCE VECTORS [CHUNK [MARK]]
+# whole_deck NAME VSTART PUMP STOP REFERENCE VECTORS [CHUNK]
 # The whole transistor loop. A run longer than CHUNK ns writes its waveform
-# every CHUNK ns, so a run cut short still leaves its record, and MARK (ns)
-# writes NAME_mark.txt on the way. Set, whole_next_ratio and whole_ratio_at
-# (with its unit, as 41.2n) change N during the run, and whole_next_trim and
-# whole_trim_at the trim; unset, both are held past the run's end.
+# every CHUNK ns, so a run cut short still leaves its record. Set,
+# whole_next_ratio and whole_ratio_at (with its unit, as 41.2n) change N
+# during the run, and whole_next_trim and whole_trim_at the trim; unset, both
+# are held past the run's end.
 whole_deck() {
-    local name=$1 vstart=$2 pump=$3 stop=$4 reference=$5 vectors=$6 chunk=${7:-0} mark=${8:-0} t
+    local name=$1 vstart=$2 pump=$3 stop=$4 reference=$5 vectors=$6 chunk=${7:-0} t
     {
         echo "Whole loop at N = $ratio, band $band, trim $trim"
         echo ".include \"$SIGNOFF_HEADER\""
@@ -141,13 +141,7 @@ whole_deck() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "save $vectors"
-        if [ "$mark" -gt 0 ]; then
-            echo "stop when time > ${mark}n"
-            echo "run"
-            echo "wrdata ${name}_mark.txt $vectors"
-            echo "delete all"
-            echo "resume"
-        elif [ "$chunk" -gt 0 ]; then
+        if [ "$chunk" -gt 0 ]; then
             for ((t = chunk; t < stop; t += chunk)); do
                 echo "stop when time > ${t}n"
                 [ "$t" -eq "$chunk" ] && echo "run" || echo "resume"
@@ -173,18 +167,6 @@ whole_deck() {
 fit_params() {
     echo ".param fit_a0=$fit_a0 fit_a1=$fit_a1 fit_a2=$fit_a2 fit_a3=$fit_a3 fit_a4=$fit_a4 fit_v0=$vmid"
     echo ".param fit_delay=${div_delay}p fit_cload=$cload"
-}
-
-# step_params VSTART FIRST_PS EDGES STEP_AT STEP_PS   writes step.param
-# fit_next_trim and fit_trim_at (s) change the trim during the run, and
-# fit_next_ratio and fit_ratio_at (s) change N.
-step_params() {
-    {
-        fit_params
-        echo ".param ratio=$ratio next_ratio=${fit_next_ratio:-$ratio} ratio_at=${fit_ratio_at:-1}"
-        echo ".param trim=$trim next_trim=${fit_next_trim:-$trim} trim_at=${fit_trim_at:-1}"
-        echo ".param vstart=$1 first=${2}p edges=$3 step_at=$4 step_ps=${5}p"
-    } > step.param || fail "cannot write step.param"
 }
 
 # run_deck NAME [DECK]   runs DECK (NAME.sp by default) into NAME.log and NAME.txt
