@@ -545,8 +545,8 @@ runs of the fix.
        at 0.3 fF on the old loop bench's tie at N = 20 (datasheet section 11).
        The tie at N = 18 in the agree bench gave 5.79 percent at ff with
        doubled wire (signoff sim signoff/bobriq.toml agree --corner ff --at
-       cwire=0.3e-15 at commit 2cd4e3b, schematic), with the other five agree
-       rows met.
+       cwire=0.3e-15 at commit 2cd4e3b, schematic, the tie then taken
+       without twins), with the other five agree rows met.
      - ref_spur, static_phase and power on the loop bench at every corner in
        the clean-clone CI run of datasheet section 15 (section 7).
    * - DR32

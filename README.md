@@ -18,7 +18,7 @@ BOBRIQ is the quadrature transmit clock of a forwarded-clock die-to-die link at 
 ## Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 0e4b9dd ended SIGNOFF PASS, with every row of the specification met and all four faults caught, in 9,492 CPU-s against the 12,000 that the sign-off run may take, and about 30 minutes of wall time on 8 cores (datasheet sections 9 and 15). The stretch row logic_power is missed and printed, and stands in signoff/pending with the project's own open item on the whole loop's phase settling.
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 6259e5d ended SIGNOFF PASS, with every row of the specification met and all four faults caught, in 10,847 CPU-s against the 12,000 that the sign-off run may take, and about 39 minutes of wall time on 8 cores (datasheet sections 9 and 15). The stretch row logic_power is missed and printed, and stands in signoff/pending with the project's own open item on the whole loop's phase settling.
 
 ## Layout
 

@@ -54,7 +54,7 @@ Bandwidth in this datasheet is the open-loop unity-gain frequency, where the pha
 The trim sees Kvco alone, so the loop gain holds only if the pump current times R2 holds. The bias's unit current therefore sums a PTAT current from a beta-multiplier deep in weak inversion (a ratio of 8, 6.4 µA at tt) with a CTAT current, the source-gate voltage of a PMOS at 0.13 µA a fin held across a resistor of the same kind as the core's. The two resistors scale together with the corner's passives, so the unit current times R is set by the two voltages alone, and their temperature slopes cancel. The pump's unit is a third of the bias unit, and its base of 13 units keeps every trim step at or under 7.7%. The table below gives the pump bench's figures, from the schematic. The bench holds the bias with the pump on its mirrors, sweeps the temperature from −40 to 125 °C at the corner's process, supply and passives, steps the trim through its 16 codes at mid window, and ramps the supply from 0 V.
 
 <!-- results: pump -->
-The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the pump bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -75,7 +75,7 @@ The table below gives figures of the pump bench from the clean-clone CI run of 2
 The preset drives C2's node through a switch from a binary-weighted resistor DAC (40 Ω for the MSB to 1,280 Ω for the LSB, 20 Ω at its output), whose six drivers each drop the same share of their leg so that their resistance cancels in the ratio. cp and vctrl are tied to C2's node while the preset is on. Each bit reaches its driver through 0.6 ns of RC, so the switch opens before the DAC falls to code 0 on the edge that releases the preset. The DAC draws 5.5 to 8.1 mA at tt while it is on and no current while it is off, and its idle switch is parked so that both of its filter-side devices are reverse-biased by the lock voltage's distance to a rail. The table below gives the preset bench's figures, from the schematic. The bench drives the preset pins as the logic's output flops would, through the sequence of a cold start (code 32, 16, 48, then a predicted code for 12 cycles and the release), and loads vctrl with 90 fF for the ring.
 
 <!-- results: preset -->
-The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the preset bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -131,7 +131,7 @@ The logic is ten SystemVerilog modules and one package. Its arithmetic is done o
 The ring covers the output range at every corner in 16 bands. The table below gives its figures, from the schematic.
 
 <!-- results: ring -->
-The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the ring bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -192,7 +192,7 @@ Every run in this table but the last was made on the ring and outbuf at their fi
 The model is an event-driven C++17 simulation of the loop around the Verilated logic (the bobriq-model part of the model's README, sections 7 to 11). Between events it advances the three-node filter and the ring phase exactly, with the ring linearised at the start of each interval, and the ring's gain is the local slope of f(vctrl) at the operating point. Its parameters come from the model bench's block simulations at each corner: f(vctrl) of every band that the logic can enter at five control voltages, from the loop's own ring deck with the top's wire loads and the loop runs' 4 ps step, the ring's load on vctrl, the pump's currents for every trim against vctrl, the PFD and pump transfer around zero phase at each target's lock trim and vctrl with the filter and the ring's header on the pump (its offset as a charge, its slope as the gain), the preset's transient on each filter node, the divider's delays and the filter's values. The loop gain of the bandwidth, margin and jitter figures is the transfer's slope at the lock's trim and vctrl, which is below the pump current by the charge that the PFD's edges lose. The sweep takes every such band held by BAND bit 7 at every ratio, and every pair of ratios through a cold start and a RATIO write while locked, with the trim that the logic picks. The table below gives its figures at each corner.
 
 <!-- results: model -->
-The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -231,7 +231,7 @@ Every run starts from one state: the fitted lock voltage, the model's trim and t
 The fitted side's figures are from the schematic with the fitted ring, the whole loop's from the schematic, and the others from the model. The agreement figures are rows of the specification and stand in section 8, and the bench's cost in section 9.
 
 <!-- results: agree -->
-The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the agree bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -287,7 +287,7 @@ The step plots above are from the make step FULL=1 run at tt at commit 6aaa227 (
 The whole transistor loop costs too much CPU time to settle at every corner in CI, so the loop bench takes two runs in its place. Run 1 settles from the state that the logic leaves after its calibration, with the transistor refbuf, PFD, pump, filter and bias around a ring and divider that give only the divided edge. The band comes from the calibration's search, and the trim and preset code from the logic's rules (section 4) applied to the fitted ring's frequencies at 0.25 and 0.75 of vdd. The filter starts at the 0.75·vdd count's code, the predicted code is driven onto the preset for 12 reference cycles as the logic's output flops would drive it, and the preset is released and the pump turned on 100 ps after a reference edge. The fitted divider holds its phase until the release, so that its first edge after it comes 200 ps ahead of the reference. The run then goes on, limited to 400 cycles, until the means of its last three ten-cycle blocks of edge error lie within 0.5 ps of each other in turn, and the lock figure is the peak-to-peak error over its last ten cycles there. One pair of blocks alone met that rule at ff on either side of the error's swing through its mean, with 2 ps peak to peak left. The fitted ring is a quartic through five points of the band, run at the loop's 4 ps step with the top's wire loads, and loads vctrl with its measured capacitance. Every fitted run takes a maximum step of 16 ps. A pacing node in the fitted divider, driven from the same integrated phase as the DIV edge, holds the step short across each DIV edge, which a behavioural source would otherwise cross in full steps. The settling run adds chgtol=1e-16, and the agree bench's step runs chgtol=1e-16 and trtol=1. At chgtol=1e-15 a step run read the correction at ss 0.6 points above the same deck run at 2 ps, and at 1e-16 within 0.1 points (the failure note "Fitted loop stops with a maximum step above 4 ps"). A 9 ns run of the whole loop with the pump off calibrates the fit and gives the divider delay. Run 2 is 37 reference cycles of the whole transistor loop with vctrl started at the fitted lock voltage. A short pre-run with the pump off gives the transistor divider's first edge and the lead of clk_ref over the reference source (23.0 ps at tt), and run 2's first reference edge comes that lead before the divider's edge, so that DIV − REF starts near zero: put on the divider's edge, it started at −23 ps and took about 15 cycles to reach its static phase. Four cycles of pre-roll follow, and the last 32 cycles give the static phase error, the spur (with a Hann window, so that a carrier still drifting between bins does not leak into the sideband bins) and the power, and every divider period of the run is counted. The step that run 2 once took, and its comparison with run 1, moved to the agree bench at N = 18 (section 6). The table below gives the loop bench's figures, from the schematic.
 
 <!-- results: loop -->
-The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the loop bench from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -329,7 +329,7 @@ The tt and ss runs came from the loop bench before run 1 was lengthened to 130 c
 ## 8. Results
 
 <!-- results: rows -->
-The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
+The table below gives every row of the specification from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). The analog rows are from the schematic (no analog block is drawn), the flow rows and logic_power from the logic's routed layout, the logic rows from the logic's testbenches, and the jitter rows are estimates from simulated sensitivities and device noise. A blank cell is a corner that the run could not measure or a row with no bench yet, for the reason in signoff/pending, and n/a a corner at which the row is not taken. A figure of a row with a failed corner is read from its bench log. The margin is the least distance to the limit over the measured corners, in the row's unit, and negative for a miss.
 
 | Row | Limit | tt | ss | ff | Margin | Status |
 |---|---|---|---|---|---|---|
@@ -380,29 +380,29 @@ The table below gives every row of the specification from the clean-clone CI run
 ## 9. Bench cost
 
 <!-- results: benches -->
-The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
+The table below gives the CPU time of each bench at each corner from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c), the user and system time of every process that the bench ran and waited for.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 202.1 | 181.7 | 233.5 |
-| divider | 69.0 | 78.3 | 68.1 |
-| pump | 3.6 | 2.9 | 4.1 |
-| preset | 28.1 | 25.3 | 29.8 |
-| loop | 495.3 | 495.6 | 511.3 |
-| model | 348.8 | 367.9 | 533.3 |
-| agree | 805.0 | 810.0 | 991.7 |
-| logic | 16.2 |  |  |
-| flow | 667.3 |  |  |
-| fault divider_bits_reversed (divider) | 30.4 | 39.6 | 24.7 |
-| fault flow_slow_corner_libraries (flow) | 863.0 |  |  |
-| fault lock_forgives_repeat (logic) | 18.4 |  |  |
-| fault pump_unit_double (model) | 474.1 | 500.1 | 572.4 |
-| total | 4021.3 | 2501.4 | 2968.9 |
+| ring | 236.0 | 216.2 | 270.9 |
+| divider | 90.2 | 95.3 | 79.4 |
+| pump | 3.7 | 3.4 | 4.7 |
+| preset | 33.2 | 30.4 | 35.8 |
+| loop | 594.4 | 593.8 | 623.0 |
+| model | 402.8 | 433.0 | 635.3 |
+| agree | 980.4 | 975.3 | 1156.0 |
+| logic | 17.7 |  |  |
+| flow | 801.6 |  |  |
+| fault divider_bits_reversed (divider) | 28.7 | 32.7 | 25.1 |
+| fault flow_slow_corner_libraries (flow) | 823.6 |  |  |
+| fault lock_forgives_repeat (logic) | 18.5 |  |  |
+| fault pump_unit_double (model) | 474.2 | 497.1 | 634.4 |
+| total | 4505.0 | 2877.2 | 3464.6 |
 
-The whole run sums to 9492 CPU-s, the faults included.
+The whole run sums to 10847 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 9,492 CPU-s, of which the faults take 2,523, and its largest bench is the agree bench at ff at 992 CPU-s. The whole `bash .ci/run` took about 30 minutes of wall time on the 8-core machine, whose first 8 minutes shared it with the last of the make step FULL=1 runs (three simulations). Against the run at commit 19debad (6,268 CPU-s), the agree bench rose from 259 to 324 CPU-s a corner to 805 to 992, with its twins, its records of 60 and 110 cycles, its two PFD transfers and the whole loop's tie and twin, which moved to it from the loop bench; the model bench and its fault rose from 151 to 254 CPU-s a corner to 349 to 572, with the ring points of every band that the logic can enter and five PFD transfers; and the loop bench rose from 446 to 478 to 495 to 511, with run 2's 37 cycles in place of 20 and its fitted step run gone. The first clean-clone CI run at commit 6aaa227, while three make step FULL=1 runs loaded the machine for all of it, summed to about 11,450 CPU-s for the same kind of work (ring 259 against 202 CPU-s at tt, agree 980 against 805), so a loaded machine adds about a quarter. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 10,847 CPU-s, of which the faults take 2,534, and its largest bench is the agree bench at ff at 1,156 CPU-s. The whole `bash .ci/run` took about 39 minutes of wall time on the 8-core machine with no other run. The clean-clone CI run at commit 0e4b9dd, whose benches differ only in the dead code that commit 6259e5d removed, gave every row's figure to the digit in 9,492 CPU-s, so the same work varies by about 14 % from run to run on this machine. Against the run at commit 19debad (6,268 CPU-s), the agree bench rose from 259 to 324 CPU-s a corner to 975 to 1,156, with its twins, its records of 60 and 110 cycles, its two PFD transfers and the whole loop's tie and twin, which moved to it from the loop bench; the model bench and its fault rose from 151 to 254 CPU-s a corner to 403 to 635, with the ring points of every band that the logic can enter and five PFD transfers; and the loop bench rose from 446 to 478 to 594 to 623, with run 2's 37 cycles in place of 20 and its fitted step run gone. The first clean-clone CI run at commit 6aaa227, while three make step FULL=1 runs loaded the machine for all of it, summed to about 11,450 CPU-s for the same kind of work. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
@@ -431,7 +431,7 @@ The ring's impulse sensitivity function (ISF) is formed for each node from the s
 The table below gives each source's part of the estimate, its sum and the ring's own figures. Every figure is an estimate from the model and the schematic's noise.
 
 <!-- results: model_noise -->
-The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the model bench's jitter estimate from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -688,7 +688,7 @@ Every cell and net delay is derated by 5% at both corners, 0.95 early and 1.05 l
 The flow bench (benches/flow.sh) runs the flow, then times the routed design with its extracted SPEF in OpenROAD at the platform's slow, fast and typical libraries, with the same SDC. Its violations are the detailed router's DRC count plus the nets that fail the antenna check. The power is taken at the typical library with every clock at its SDC rate and every input toggling 0.1 times a cycle, propagated through the logic, so it is an estimate of activity on a routed netlist.
 
 <!-- results: flow -->
-The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 0e4b9dd, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
+The table below gives figures of the flow bench (routed layout, OpenROAD flow, one run under tt) from the clean-clone CI run of 2026-12-22 (bash .ci/run in a fresh clone with an empty HOME at commit 6259e5d, signoff 1.6c). A blank cell is a figure that the bench did not print at that corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -698,7 +698,7 @@ The table below gives figures of the flow bench (routed layout, OpenROAD flow, o
 | Worst setup slack, slow and fast, 5% derate (ns) | 0.0583 |  |  |
 | Worst hold slack, slow and fast, 5% derate (ns) | 0.0277 |  |  |
 | Power at typical, an estimate from set activity (uW) | 1231.3 |  |  |
-| Bench CPU time (s) | 667.3 |  |  |
+| Bench CPU time (s) | 801.6 |  |  |
 <!-- end -->
 
 The router's DRC and the antenna check are the only layout checks. The flow's `make lvs` fails as installed, so no LVS was run on the logic's layout, and the platform's KLayout DRC deck was not run either. Detailed routing takes about two thirds of the bench's CPU time, and its first two iterations each reroute every net (the failure note "CPU time of the logic's OpenROAD flow").
@@ -741,9 +741,9 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 0e4b9dd with an empty HOME and the shared folder beside it, on the 8-core machine. It installs the tools, builds the measurement tool and the model, runs `make check` (140 of 140 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF PASS with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the spec check passed all 39 of its items, and the four faults were caught (section 14). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing and stands in signoff/pending. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 6259e5d with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (140 of 140 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF PASS with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the spec check passed all 39 of its items, and the four faults were caught (section 14). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing and stands in signoff/pending. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
 
-The run took 9,492 CPU-s in its benches and faults, of which the faults took 2,523, and about 30 minutes of wall time for the whole of `bash .ci/run` (section 9). The flow bench and the flow fault ran on eight threads. The clean-clone CI run before it, at commit 6aaa227, ended SIGNOFF FAIL on loop_correction at ss (20.98 %), the miss of the failure note "Tie at ss without twins", which commit 0e4b9dd mends.
+The run took 10,847 CPU-s in its benches and faults, of which the faults took 2,534, and about 39 minutes of wall time for the whole of `bash .ci/run` (section 9). The flow bench and the flow fault ran on eight threads. The clean-clone CI run at commit 6aaa227 ended SIGNOFF FAIL on loop_correction at ss (20.98 %), the miss of the failure note "Tie at ss without twins", which commit 0e4b9dd mends; the run at commit 0e4b9dd ended SIGNOFF PASS with the same figures as this one.
 
 ## 16. Open items
 

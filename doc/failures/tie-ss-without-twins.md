@@ -6,4 +6,4 @@ Cause: both runs start from the fitted loop's settled state (DIV - REF at -11.7 
 
 Fix: the agree bench runs the whole loop's unstepped twin beside the tie and takes each side's response less its twin (bobriq-measure correction --twin and --fitted-twin), as the design review's DR28 asks of the agree steps. Each side is compared from its own step, so the whole loop takes its step on the fourth edge and its two runs hold 12 edges each, about the cost of the former single run of 20.
 
-Run: `signoff sim signoff/bobriq.toml agree --corner ss` at commit 6aaa227 gives the miss; with the fix, the clean-clone CI run at commit 0e4b9dd gave 5.42, 7.96 and 7.86 % at tt, ss and ff.
+Run: `signoff sim signoff/bobriq.toml agree --corner ss` at commit 6aaa227 gives the miss; with the fix, the clean-clone CI runs at commits 0e4b9dd and 6259e5d gave 5.42, 7.96 and 7.86 % at tt, ss and ff.
