@@ -230,11 +230,8 @@ table gives each finding and what covers it now.
        loop's own loads and options.
      - The failure note "Transistor loop settles slower than its behavioural
        fit" with its comparison, the loop_correction row, and the four agree
-       rows (model against the fitted loop of run 1). agree_phase_settle is
-       missed at ss and ff, because the fitted loop is still drifting toward
-       its static phase error when the step comes, and the whole-transistor
-       step responses (make step FULL=1) are not built. Both stand in the
-       pending list.
+       rows (model against the fitted loop of run 1). Against the whole
+       transistor loop agree_phase_settle is missed at ss and ff (DR42).
    * - DR17
      - The ring's local slope at mid window was 1.27 times its two-point
        secant and fell to about 0.6 of it near the quarter points, so the
@@ -477,8 +474,7 @@ runs of the fix.
        runs at tt, ss and ff (datasheet section 6). Those runs show the whole
        loop settling 16, 63 and 60 percent later than the fitted loop after
        the phase step at tt, ss and ff, with the peaks and the ratio step
-       within 7 percent; that difference has no row and stands in
-       signoff/pending.
+       within 7 percent (DR42).
    * - DR29
      - CI runs one of the four planted faults, since the divider, pump and flow
        faults run in the release run alone. The review's clean-clone CI run of
@@ -704,3 +700,25 @@ exist yet.
        holds each path to about 0.2 ps and adds a FRAC word at the
        closed-loop peak.
      - None yet. frac_spur is not built.
+
+7. Review of the documents
+==========================
+
+The README and datasheet were read against the make step FULL=1 runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR42
+     - The documents called every row met, while the model's phase settling
+       lies 46.5 percent from the whole transistor loop's at ss and 37.3 at
+       ff.
+     - Serious
+     - Documents corrected. Cause not found.
+     - make step FULL=1 (datasheet section 6).

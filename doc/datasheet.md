@@ -113,6 +113,8 @@ The trim aims the loop gain Icp·Kvco/N at 13,500 A·Hz/V. One count of a 128-cy
 
 A single repeat of the lock samples drops lock and restarts at step 1. After three restarts the sequence stops with calibration failed set, until reset or a RATIO write, and the restart count is cleared only after lock has held for 4096 reference cycles. RATIO resets to 16, and a write before lock restarts step 1 at once without counting as a restart. A RATIO write while locked keeps the band when the new target's predicted lock voltage lies in the middle half of the window, the same middle half over which the ring bench holds the tuning curve flat, and then recomputes the trim from the stored difference with no preset, so the loop follows the step in frequency. Otherwise the sequence recalibrates.
 
+Band and trim are held while lock holds. A temperature change after calibration moves the lock voltage inside the held band. A change across most of the −40 to 125 °C range can carry it outside the control window, where the loop is narrower than the figures of section 6 give, and at the slow and fast corners past the band's reach, so that lock is lost and the sequence restarts, with no valid clock until it relocks.
+
 The divider's phase at release is not set, so the first comparison after release can see up to a reference period of error, and the pump moves the filter away from the preset for a few cycles before the loop settles (failure note "Pump kick at release moves vctrl far from the preset"). The model's cold start includes this.
 
 The registers are listed in the table below. A value of RATIO outside 16 to 20 is refused, and the old ratio is kept.
@@ -211,6 +213,8 @@ The table below gives figures of the model bench from the clean-clone CI run of 
 | Divider delay (ps) | 43.44 | 64.61 | 31.31 |
 <!-- end -->
 
+The bandwidth and phase margin above hold for a calibration made at the present temperature (section 4).
+
 The plot below follows the model's band, trim, vctrl and lock flag from reset release at N = 20, with RATIO written on the 50th reference cycle and the control window dashed. It was drawn by `make datasheet` (its `make coldstart CORNER=tt N=20` step) with the model on the tt characterisation of the clean-clone CI run at commit 19debad, and the model gave a cold start of 2.616 µs at N = 20. The counts at 0.25 and 0.75 of vdd, the 12 cycles at the predicted code and the kick of the first comparison after release (section 4) are seen in vctrl.
 
 ![Cold start at tt, N = 20, model](plots/coldstart_tt.png)
@@ -274,7 +278,7 @@ The tie's corrections at tt, drawn by doc/plots/make_plots.py from the agree ben
 | ff | fitted loop | 23.49 | 114.1 | 842.2 | 180.2 | -7.12 |
 | ff | whole loop | 24.26 | 182.5 | 861.9 | 176.4 | -4.47 |
 
-The peaks and the ratio step agree on all three sides within 7 %. After the phase step the whole loop overshoots by about 1 ps more than the fitted loop (3.6 against 2.7 ps at tt), so it leaves the band of 10 % of the peak later, and its phase settling is 16 % longer than the fitted loop's at tt, 63 % at ss and 60 % at ff. The agree rows hold the model to the fitted loop, which therefore settles faster than the transistors after a phase step at ss and ff. The cause is not found, and it stands in signoff/pending as the project's own item.
+The peaks and the ratio step agree on all three sides within 7 %. After the phase step the whole loop overshoots by about 1 ps more than the fitted loop (3.6 against 2.7 ps at tt), so it leaves the band of 10 % of the peak later, and its phase settling is 16 % longer than the fitted loop's at tt, 63 % at ss and 60 % at ff. The agree rows hold the model to the fitted loop. Against the whole transistor loop, with agreement taken as defined above, the model's phase settling is 16.3 % apart at tt, 46.5 % at ss and 37.3 % at ff, so agree_phase_settle is missed against the transistors at ss and ff. The cause is not found, and the row stands open in section 16 and signoff/pending.
 
 ![Phase step at tt, N = 18](plots/step_phase_tt.png)
 
@@ -376,6 +380,8 @@ The table below gives every row of the specification from the clean-clone CI run
 | preset_leak | ≤ 15 nA | 2.463 | 4.342 | 4.109 | 10.66 | pass |
 | loop_settled | ≥ 1 | 1 | 1 | 1 | 0 | pass |
 <!-- end -->
+
+The agree_phase_settle row holds the model to the fitted loop, and against the whole transistor loop it is missed at ss (46.5 %) and ff (37.3 %) (section 6). The bandwidth and phase-margin figures hold for a calibration made at the present temperature (section 4).
 
 ## 9. Bench cost
 
@@ -741,16 +747,17 @@ The `--only faults` run was stopped after both of its faults had run, in the cle
 
 ## 15. Sign-off run
 
-The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 6259e5d with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (140 of 140 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF PASS with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the spec check passed all 39 of its items, and the four faults were caught (section 14). The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing and stands in signoff/pending. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
+The clean-clone CI run of 2026-12-22 ran `bash .ci/run` in a fresh clone of commit 6259e5d with an empty HOME and the shared folder beside it, on the 8-core machine with no other run. It installs the tools, builds the measurement tool and the model, runs `make check` (140 of 140 tests passed) and then `signoff run signoff/bobriq.toml` whole, with the four planted faults. Its verdict was SIGNOFF PASS with exit status 0. The lock check and the goal (power_total_mw, 4.38 mW against at most 20) passed, the spec check passed all 39 of its items, and the four faults were caught (section 14). Its agree_phase_settle item compares the model with the fitted loop. Against the whole transistor loop, in the make step FULL=1 runs at commit 6aaa227, that row is missed at ss (46.5 %) and ff (37.3 %) (section 6), so not every row of the specification is met. The stretch row logic_power was missed and printed (1231.3 µW against 1000 µW), which gates nothing and stands in signoff/pending. The tables of sections 3 and 5 to 10 and 13 and the README are generated from this run.
 
 The run took 10,847 CPU-s in its benches and faults, of which the faults took 2,534, and about 39 minutes of wall time for the whole of `bash .ci/run` (section 9). The flow bench and the flow fault ran on eight threads. The clean-clone CI run at commit 6aaa227 ended SIGNOFF FAIL on loop_correction at ss (20.98 %), the miss of the failure note "Tie at ss without twins", which commit 0e4b9dd mends; the run at commit 0e4b9dd ended SIGNOFF PASS with the same figures as this one.
 
 ## 16. Open items
 
-Every row that is not met or not built yet stands in signoff/pending with its reason and best figure, and is still run and printed. No row of the specification is missed in the run of section 15. The stretch row below is printed only.
+Every row that is not met or not built yet stands in signoff/pending with its reason and best figure, which CI prints. The run of section 15 misses no row, but agree_phase_settle, which it takes against the fitted loop, is missed against the whole transistor loop. The table below gives the open rows, of which logic_power is a stretch row and is printed only.
 
 | Row | Worst figure | Limit | Why it is open |
 |---|---|---|---|
+| agree_phase_settle, against the whole transistor loop | 46.5 % at ss (37.3 % at ff, 16.3 % at tt) | at most 20 % | The model settles after a 20 ps phase step in 72.8 ns at ss, the whole loop in 136.1 ns, in make step CORNER=ss N=18 FULL=1 at commit 6aaa227 (section 6). The peaks and the ratio step agree within 7 %. The cause is not found. |
 | logic_power (stretch) | 1231.3 µW | at most 1000 | The vectorless estimate of the routed logic rose with the preset division and the line checks (failure note "Logic power estimate raised by the shared line comparison"). The row is printed and gates nothing. |
 
-The project's own open items are the whole transistor loop's phase settling, 16 to 63 % longer than the fitted loop's after a 20 ps reference step in the make step FULL=1 runs (section 6, signoff/pending), and the whole-transistor loop runs from 200 ps of error of section 7, which predate this design and still start from mid window. The divider's phase at release is not aligned with the reference, so the first comparison after release can move the filter away from its preset (section 4). No row holds the preset's effect on the cold start alone.
+The project's own open items are the whole-transistor loop runs from 200 ps of error of section 7, which predate this design and still start from mid window, and the band and trim held through a temperature change after calibration (section 4). No row asks the held band to follow temperature, and every bench calibrates at the temperature it runs at, so no run shows the loop after such a change. The divider's phase at release is not aligned with the reference, so the first comparison after release can move the filter away from its preset (section 4). No row holds the preset's effect on the cold start alone.
