@@ -110,7 +110,7 @@ Each bench also runs alone at one corner, for example `make ring CORNER=ss` or `
 
 ## Sign-off
 
-.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 6259e5d ended SIGNOFF PASS, with all four faults caught, in 10,847 CPU-s against the 12,000 that the sign-off run may take, and about 39 minutes of wall time on 8 cores (datasheet sections 9 and 15). Its agree_phase_settle row compares the model with the fitted loop, whose ring and divider are behavioural. Against the whole transistor loop, in the make step FULL=1 runs at commit 6aaa227, the model's phase settling is 46.5 % apart at ss and 37.3 % at ff, so the specification's 20 % is missed there. That row and the missed stretch row logic_power stand in signoff/pending. The clean-clone CI run at commit bf2f015, on the same benches, gave every figure to the digit in 17,231 CPU-s, over the 12,000, on a machine that ran the same benches more slowly (datasheet section 9), and that miss stands in signoff/pending too.
+.ci/run installs Verilator and Icarus, checks for the rest of the tools, builds the measurement tool and the model, runs `make check`, runs `signoff run signoff/bobriq.toml` whole and prints signoff/pending, the list of rows that are not met yet or not built yet, each with its reason. The locked limits are in signoff/bobriq.limits.toml, a copy that is never edited. Four planted faults (tests/faults) show that the sign-off catches a slip in the divider, the pump, the lock detector and the logic's flow, and every sign-off run, CI's included, runs all four (datasheet section 14). The clean-clone CI run of 2026-12-22 at commit 6259e5d ended SIGNOFF PASS, with all four faults caught, in 10,847 CPU-s against the 12,000 that the sign-off run may take, and about 39 minutes of wall time on 8 cores (datasheet sections 9 and 15). Its agree_phase_settle row compares the model with the fitted loop, whose ring and divider are behavioural. Against the whole transistor loop, in the make step FULL=1 runs at commit 6aaa227, the model's phase settling is 46.5 % apart at ss and 37.3 % at ff, so the specification's 20 % is missed there. That row and the missed stretch row logic_power stand in signoff/pending. The clean-clone CI run at commit bf2f015, on the same benches, gave every figure to the digit in 17,231 CPU-s, over the 12,000, on a machine that ran them more slowly (datasheet section 9), and that miss stands in signoff/pending too.
 
 ## Layout
 

@@ -408,7 +408,7 @@ The table below gives the CPU time of each bench at each corner from the clean-c
 The whole run sums to 10847 CPU-s, the faults included.
 <!-- end -->
 
-The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. The clean-clone CI run at commit bf2f015, whose benches and circuits are those of commit 6259e5d, ended SIGNOFF PASS with every figure of the run above to the digit, but summed to 17,231 CPU-s, and the agree bench at ff took 1,590.7 CPU-s, so both limits were missed on that machine. The divider bench at tt, run alone on the same machine when it was idle afterwards, took 118.1 CPU-s against 90.2 in the run above, so that machine did the same work more slowly. The miss stands in signoff/pending. It sums to 10,847 CPU-s, of which the faults take 2,534, and its largest bench is the agree bench at ff at 1,156 CPU-s. The whole `bash .ci/run` took about 39 minutes of wall time on the 8-core machine with no other run. The clean-clone CI run at commit 0e4b9dd, whose benches differ only in the dead code that commit 6259e5d removed, gave every row's figure to the digit in 9,492 CPU-s, so the same work varies by about 14 % from run to run on this machine. Against the run at commit 19debad (6,268 CPU-s), the agree bench rose from 259 to 324 CPU-s a corner to 975 to 1,156, with its twins, its records of 60 and 110 cycles, its two PFD transfers and the whole loop's tie and twin, which moved to it from the loop bench; the model bench and its fault rose from 151 to 254 CPU-s a corner to 403 to 635, with the ring points of every band that the logic can enter and five PFD transfers; and the loop bench rose from 446 to 478 to 594 to 623, with run 2's 37 cycles in place of 20 and its fitted step run gone. The first clean-clone CI run at commit 6aaa227, while three make step FULL=1 runs loaded the machine for all of it, summed to about 11,450 CPU-s for the same kind of work. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
+The whole sign-off run must stay under 12,000 CPU-s, faults included, so that CI finishes within two hours on a 2-core machine, and no bench may take over 25 CPU-minutes at one corner. Both hold in the run above. It sums to 10,847 CPU-s, of which the faults take 2,534, and its largest bench is the agree bench at ff at 1,156 CPU-s. The whole `bash .ci/run` took about 39 minutes of wall time on the 8-core machine with no other run. The clean-clone CI run at commit bf2f015, whose benches and circuits are those of commit 6259e5d, ended SIGNOFF PASS with every figure of the run above to the digit, but summed to 17,231 CPU-s, and the agree bench at ff took 1,590.7 CPU-s, so both limits were missed on that machine. The divider bench at tt, run alone on the same machine when it was idle afterwards (`signoff sim signoff/bobriq.toml divider --corner tt`), took 118.1 CPU-s against 90.2 in the run above, so that machine did the same work more slowly. The miss stands in signoff/pending. The clean-clone CI run at commit 0e4b9dd, whose benches differ only in the dead code that commit 6259e5d removed, gave every row's figure to the digit in 9,492 CPU-s, so the same work varies by about 14 % from run to run on this machine. Against the run at commit 19debad (6,268 CPU-s), the agree bench rose from 259 to 324 CPU-s a corner to 975 to 1,156, with its twins, its records of 60 and 110 cycles, its two PFD transfers and the whole loop's tie and twin, which moved to it from the loop bench; the model bench and its fault rose from 151 to 254 CPU-s a corner to 403 to 635, with the ring points of every band that the logic can enter and five PFD transfers; and the loop bench rose from 446 to 478 to 594 to 623, with run 2's 37 cycles in place of 20 and its fitted step run gone. The first clean-clone CI run at commit 6aaa227, while three make step FULL=1 runs loaded the machine for all of it, summed to about 11,450 CPU-s for the same kind of work. Each bench's cpu_s is the user and system time of every process that it ran, measured from /proc, and a deck bench's is its ngspice process's own.
 
 The cost of the same work depends on the machine and its load, so the changes are compared by Newton iterations in their failure notes. The ring bench at tt at commit ac82891 took 334 to 374 CPU-s on this machine while other runs loaded it (a load average of 4 to 7), 206 CPU-s in the clean-clone CI run at commit 0c7b7e3 with about 11 % fewer iterations, and 675 CPU-s in the clean-clone CI run at commit f3769ae on the machine of that run, which took 15,818 CPU-s in all. Scaled from that run by each bench's cost before and after the changes below, the run at commit 0c7b7e3 would take about 12,700 CPU-s on that machine, an estimate, with the flow fault near 1,480 CPU-s, and the run above about 5 % more. On two cores that is still under two hours.
 
